@@ -1,0 +1,41 @@
+# Uxel: `make` installs what is missing and builds + signs off every cell; `make test` runs the tests.
+# Every kit tool needs PDK=ihp-sg13g2 (this machine's default PDK is another kit). A PDK given on the
+# command line (make PDK=...) is kept, and the flow then stops with a clear error if it is not SG13G2.
+PDK = ihp-sg13g2
+export PDK
+export OMP_NUM_THREADS = 1
+PY ?= python3
+CELL ?=
+
+.PHONY: all setup cell check drc lvs pex sim bench test clean
+all: setup check
+
+setup:
+	@$(PY) -c "import klayout.db, numpy, scipy, pytest, jinja2, liberty" 2>/dev/null || \
+	  $(PY) -m pip install -q -e .
+
+# make cell CELL=x -> build/x/x.gds (top cell x) and build/x/x.spice (xschem netlist, subckt x)
+cell:
+	@test -n "$(CELL)" || { echo "make cell needs CELL=<name>"; exit 2; }
+	$(PY) -m uxel.flow build $(CELL)
+
+# every check (DRC alone and abutted, LVS, extraction, tt/ss simulation) for CELL or all cells
+check: setup
+	$(PY) -m uxel.flow check $(CELL)
+drc: setup
+	$(PY) -m uxel.flow check --steps drc,abut $(CELL)
+lvs: setup
+	$(PY) -m uxel.flow check --steps lvs $(CELL)
+pex: setup
+	$(PY) -m uxel.flow check --steps pex $(CELL)
+sim: setup
+	$(PY) -m uxel.flow check --steps sim $(CELL)
+
+bench: setup
+	$(PY) -m uxel.flow bench $(CELL)
+
+test: setup
+	$(PY) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,3 @@
+// uxel_fill_1: double-height fill cell, no logic.
+module uxel_fill_1 ();
+endmodule

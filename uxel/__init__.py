@@ -1,0 +1,1 @@
+"""Uxel: open CMOS<->CML level-crossing cells for IHP SG13G2."""

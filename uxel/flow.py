@@ -1,0 +1,249 @@
+"""Chains the steps for every cell, cells in parallel on all cores.
+
+  python -m uxel.flow build [CELL ...]   schematic netlist + layout  (make cell)
+  python -m uxel.flow check [CELL ...]   build, then DRC (alone and abutted), LVS, extraction, tt/ss simulation
+  python -m uxel.flow bench              check everything and print seconds per cell per step
+
+Results go to build/<cell>/status.json; a failing cell prints one line naming the cell, the file and the
+cause (or where the report is) and never stops the other cells.
+"""
+import argparse
+import json
+import os
+import sys
+import time
+import traceback
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor, as_completed
+from pathlib import Path
+
+from uxel import drc, layout, lvs, pex, schematic, sim, spec, tech
+from uxel.tech import FlowError
+
+STEPS = ["spec", "netlist", "layout", "drc", "abut", "lvs", "pex", "sim_tt", "sim_ss"]
+
+
+class Cell:
+    def __init__(self, name):
+        self.name = name
+        self.dir = tech.BUILD / name
+        self.dir.mkdir(parents=True, exist_ok=True)
+        self.status = {}
+        self.spec = None
+
+    @property
+    def gds(self):
+        return self.dir / f"{self.name}.gds"
+
+    @property
+    def spice(self):
+        return self.dir / f"{self.name}.spice"
+
+    @property
+    def pex(self):
+        return self.dir / "pex" / f"{self.name}.pex.spice"
+
+    def step(self, name, fn):
+        t0 = time.time()
+        try:
+            detail = fn()
+            ok = detail.get("ok", True) if isinstance(detail, dict) else True
+            rec = {"ok": ok, "detail": detail}
+            if not ok:
+                rec["error"] = f"{self.name}: " + detail.get("why", "check failed")
+        except FlowError as e:
+            rec = {"ok": False, "error": str(e)}
+        except Exception as e:  # a bug of ours: keep the other cells going, say where
+            tb = traceback.extract_tb(e.__traceback__)[-1]
+            rec = {"ok": False, "error": f"{self.name}: {tb.filename}:{tb.lineno}: {type(e).__name__}: {e}"}
+        rec["seconds"] = round(time.time() - t0, 2)
+        self.status[name] = rec
+        return rec["ok"]
+
+    def save(self):
+        (self.dir / "status.json").write_text(json.dumps(self.status, indent=1, default=str))
+
+
+def _drc(c):
+    v = drc.run_drc(c.name, c.gds, c.name, c.dir / "drc")
+    return {"ok": not v, "violations": v, "why": f"DRC: {sum(v.values())} violations {sorted(v)}, "
+            f"report {c.dir / 'drc'}"}
+
+
+def _abut(c):
+    out = c.dir / "abut" / f"abut_{c.name}.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    top = drc.abutment_array(c.name, c.gds, out)
+    v = drc.run_drc(c.name, out, top, c.dir / "abut" / "drc")
+    return {"ok": not v, "violations": v, "why": f"abutment DRC: {sum(v.values())} violations {sorted(v)}, "
+            f"report {c.dir / 'abut' / 'drc'}"}
+
+
+def _lvs(c):
+    if c.spec["kind"] == "fill":
+        gds, net, top = lvs.fill_context(c.name, c.gds, c.spice, c.dir / "lvs_ctx")
+        r = lvs.run_lvs(c.name, gds, net, c.dir / "lvs", top=top)
+    else:
+        r = lvs.run_lvs(c.name, c.gds, c.spice, c.dir / "lvs")
+    r["why"] = (f"LVS: {'match' if r['match'] else 'no match'}, pins layout {r['layout_pins']} "
+                f"schematic {r['schematic_pins']}, report {r['log']}")
+    return r
+
+
+def _sim(c, corner):
+    load = c.spec.get("bench", {}).get("load", "self")
+    load_pex = None if load == "self" else tech.BUILD / load / "pex" / f"{load}.pex.spice"
+    if load_pex is not None and not load_pex.exists():
+        raise FlowError(c.name, load_pex, f"load cell {load} has no extraction (build it first)")
+    r = sim.check(c.name, c.spec, c.pex, corner, c.dir / f"sim_{corner}", load_pex)
+    r["why"] = f"sim {corner}: {'; '.join(r['fails'])}, report {c.dir / f'sim_{corner}' / 'result.json'}"
+    return r
+
+
+def build_cell(name):
+    c = Cell(name)
+
+    def _spec():
+        c.spec = spec.load(name)
+        return {"kind": c.spec["kind"]}
+
+    ok = c.step("spec", _spec)
+    ok = c.step("netlist", lambda: str(schematic.netlist(name))) and ok
+    ok = c.step("layout", lambda: str(layout.build(name))) and ok
+    return c, ok
+
+
+CHECKS = ("drc", "abut", "lvs", "pex", "sim")
+
+
+def check_cell(name, steps=CHECKS):
+    """The checks (all by default) for one cell after building it; returns (name, status dict)."""
+    c, ok = build_cell(name)
+    if ok:
+        def extracted_chain():
+            if "lvs" in steps:
+                c.step("lvs", lambda: _lvs(c))
+            if c.spec["kind"] != "cml" or not ({"pex", "sim"} & set(steps)):
+                return
+            if c.step("pex", lambda: str(pex.extract(name, c.gds, c.dir / "pex"))) and "sim" in steps:
+                for corner in tech.CORNERS:
+                    c.step(f"sim_{corner}", lambda corner=corner: _sim(c, corner))
+
+        with ThreadPoolExecutor(3) as ex:
+            futs = [ex.submit(extracted_chain)]
+            if "drc" in steps:
+                futs.append(ex.submit(c.step, "drc", lambda: _drc(c)))
+            if "abut" in steps:
+                futs.append(ex.submit(c.step, "abut", lambda: _abut(c)))
+            for f in futs:
+                f.result()
+    c.save()
+    return name, c.status
+
+
+def jobs():
+    return int(os.environ.get("UXEL_JOBS", os.cpu_count() or 2))
+
+
+def order(names):
+    """Cells whose bench loads another cell run after it."""
+    first, later = [], []
+    for n in names:
+        try:
+            load = spec.load(n).get("bench", {}).get("load", "self")
+        except FlowError:
+            load = "self"
+        (later if load not in ("self", n) else first).append(n)
+    return first, later
+
+
+def run_many(fn, names, quiet=False, **kw):
+    results = {}
+    if not names:
+        return results
+    with ProcessPoolExecutor(max(1, min(jobs(), len(names)))) as ex:
+        futs = {ex.submit(fn, n, **kw): n for n in names}
+        for f in as_completed(futs):
+            n = futs[f]
+            try:
+                name, st = f.result()
+            except Exception as e:  # the worker itself died
+                name, st = n, {"flow": {"ok": False, "error": f"{n}: worker died: {e}"}}
+            results[name] = st
+            if not quiet:
+                report_line(name, st)
+    return results
+
+
+def check_all(names, steps=CHECKS, quiet=False):
+    first, later = order(names)
+    res = run_many(check_cell, first, quiet=quiet, steps=steps)
+    res.update(run_many(check_cell, later, quiet=quiet, steps=steps))
+    return res
+
+
+def report_line(name, st):
+    if isinstance(st, tuple):
+        st = st[1]
+    bad = [s for s in st.values() if not s.get("ok")]
+    t = sum(s.get("seconds", 0) for s in st.values())
+    if bad:
+        for s in bad:
+            print(f"FAIL {s.get('error')}", flush=True)
+    else:
+        print(f"ok   {name} ({t:.0f} s of steps)", flush=True)
+
+
+def _build_only(name):
+    c, ok = build_cell(name)
+    c.save()
+    return name, c.status
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="uxel.flow")
+    ap.add_argument("what", choices=["build", "check", "bench"])
+    ap.add_argument("cells", nargs="*")
+    ap.add_argument("--steps", default=",".join(CHECKS), help=f"comma list of {CHECKS}")
+    a = ap.parse_intermixed_args(argv)
+    steps = tuple(x for x in a.steps.split(",") if x)
+    bad = [x for x in steps if x not in CHECKS]
+    if bad:
+        print(f"FAIL --steps: unknown step {bad[0]} (known: {', '.join(CHECKS)})")
+        return 2
+    try:
+        tech.kit()
+    except FlowError as e:
+        print(f"FAIL {e}")
+        return 2
+    names = a.cells or tech.cell_names()
+    unknown = [n for n in names if not (tech.CELLS / n).is_dir()]
+    if unknown:
+        print(f"FAIL {unknown[0]}: {tech.CELLS / unknown[0]}: no such cell")
+        return 2
+    t0 = time.time()
+    print(f"uxel: {a.what} {len(names)} cells on {jobs()} cores", flush=True)
+    if a.what == "build":
+        res = run_many(_build_only, names)
+    else:
+        res = check_all(names, steps)
+    wall = time.time() - t0
+    if a.what == "bench":
+        print_bench(res, wall)
+    failed = [n for n, st in res.items() if any(not s.get("ok") for s in st.values())]
+    print(f"uxel: {len(names) - len(failed)} of {len(names)} cells clean in {wall:.0f} s"
+          + (f"; failing: {' '.join(sorted(failed))}" if failed else ""), flush=True)
+    return 1 if failed else 0
+
+
+def print_bench(res, wall):
+    cols = [s for s in STEPS if any(s in st for st in res.values())]
+    print(f"{'cell':22s}" + "".join(f"{c:>8s}" for c in cols) + f"{'sum':>8s}")
+    for n in sorted(res):
+        st = res[n]
+        print(f"{n:22s}" + "".join(f"{st[c]['seconds']:8.1f}" if c in st else f"{'-':>8s}" for c in cols)
+              + f"{sum(s.get('seconds', 0) for s in st.values()):8.1f}")
+    print(f"wall time {wall:.1f} s for {len(res)} cells on {jobs()} cores")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

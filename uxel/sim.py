@@ -1,0 +1,250 @@
+"""Step: ngspice on the extracted netlist at a kit corner, outputs digitised and compared with the
+cell's Verilog model run through Icarus Verilog on the same vectors.
+
+Bench facts (stated, the same for every cell until uxel_bias_tail exists):
+  * VBN from an ideal reference mirror: 50 uA into a diode-connected sg13_lv_nmos W 1.8 um L 0.5 um,
+    so each tail unit (2 x 1.8 um / 0.5 um) carries 100 uA;
+  * CML inputs driven by ideal sources: high = VDD, low = VDD - the cell's promised minimum differential
+    swing (so the input is no larger than what a Uxel cell guarantees), 30 ps edges;
+  * CMOS inputs rail to rail, 30 ps edges;
+  * each CML output pair loaded by the CML input of an extracted copy of the load cell (spec [bench] load);
+    CMOS outputs by 10 fF.
+CML outputs are digitised as the sign of V(XP) - V(XN), CMOS outputs against VDD/2, at 90 % of each bit.
+"""
+import itertools
+import json
+import random
+import re
+from pathlib import Path
+
+import numpy as np
+
+from uxel import tech
+from uxel.proc import run
+from uxel.schematic import subckt_pins
+from uxel.spec import ports
+from uxel.tech import FlowError
+
+BIT = 1.0e-9       # vector period
+EDGE = 30e-12
+SAMPLE = 0.9       # sample point within a bit
+CLOAD = 10e-15
+
+
+def vectors(n_inputs, seed=1):
+    """Every input combination, then the same again in a seeded shuffle, so each output toggles."""
+    base = list(itertools.product((0, 1), repeat=n_inputs))
+    rnd = random.Random(seed)
+    extra = base[:]
+    rnd.shuffle(extra)
+    seq = base + list(reversed(base)) + extra
+    return seq
+
+
+def spiceinit(run_dir):
+    k = tech.kit_tech() / "ngspice"
+    lines = [f"osdi '{k / 'osdi' / f}'" for f in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    (Path(run_dir) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def _pwl(node, bits, lo, hi):
+    pts = [(0.0, hi if bits[0] else lo)]
+    for i in range(1, len(bits)):
+        if bits[i] != bits[i - 1]:
+            t = i * BIT
+            pts.append((t, hi if bits[i - 1] else lo))
+            pts.append((t + EDGE, hi if bits[i] else lo))
+    body = " ".join(f"{t:.4g} {v:.4g}" for t, v in pts)
+    return f"V{node} {node} 0 PWL({body})"
+
+
+def _inst(name, subckt, pins, nodes):
+    missing = [p for p in pins if p not in nodes]
+    if missing:
+        raise FlowError(subckt, "bench", f"no bench node for pins {missing}")
+    return f"{name} " + " ".join(nodes[p] for p in pins) + f" {subckt}"
+
+
+def deck(cell, spec, pex, corner, load_pex=None, seq=None, vbn_ua=50.0):
+    c = tech.CORNERS[corner]
+    vdd = c["vdd"]
+    ins, outs = ports(spec)
+    p = spec["pins"]
+    logical_in = p["cml_in"] + p["cmos_in"]
+    seq = seq or vectors(len(logical_in))
+    n = len(seq)
+    swing = spec.get("swing", {}).get("min_diff_mv", 300) / 1000.0
+    k = tech.kit_tech() / "ngspice" / "models"
+    lines = [f"* {cell} at {corner}: mos {c['mos']}, res {c['res']}, VDD {vdd} V, {c['temp']} C",
+             f".lib {k / 'cornerMOSlv.lib'} {c['mos']}",
+             f".lib {k / 'cornerRES.lib'} {c['res']}",
+             f".include {Path(pex).resolve()}"]
+    if load_pex and Path(load_pex).resolve() != Path(pex).resolve():
+        lines.append(f".include {Path(load_pex).resolve()}")
+    lines += [f".temp {c['temp']}", ".option rshunt=1e12",
+              f"VDD vdd 0 {vdd}",
+              "* ideal reference mirror for VBN (stated bench fact)",
+              f"IREF vdd vbn {vbn_ua}u",
+              "XMREF vbn vbn 0 0 sg13_lv_nmos w=1.8u l=0.5u ng=1 m=1"]
+    lines.append("VDUT vdut 0 {}".format(vdd))   # the cell under test has a supply of its own
+    nodes = {"VDD": "vdut", "VSS": "0", "VBN": "vbn"}
+    for j, name in enumerate(logical_in):
+        bits = [v[j] for v in seq]
+        if name in p["cml_in"]:
+            lines.append(_pwl(f"{name.lower()}p", bits, vdd - swing, vdd))
+            lines.append(_pwl(f"{name.lower()}n", [1 - b for b in bits], vdd - swing, vdd))
+            nodes[name + "P"], nodes[name + "N"] = f"{name.lower()}p", f"{name.lower()}n"
+        else:
+            lines.append(_pwl(name.lower(), bits, 0.0, vdd))
+            nodes[name] = name.lower()
+    for o in outs:
+        nodes[o] = o.lower()
+    pins = subckt_pins(Path(pex), cell)
+    lines.append(_inst("XDUT", cell, pins, nodes))
+    # loads
+    load_cell = spec.get("bench", {}).get("load", "self")
+    load_cell = cell if load_cell == "self" else load_cell
+    for x in p["cml_out"]:
+        lp = subckt_pins(Path(load_pex or pex), load_cell)
+        ln = {"VDD": "vdd", "VSS": "0", "VBN": "vbn", "AP": f"{x.lower()}p", "AN": f"{x.lower()}n"}
+        for q in lp:
+            ln.setdefault(q, f"load_{x.lower()}_{q.lower()}")
+        lines.append(_inst(f"XLOAD{x}", load_cell, lp, ln))
+    for x in p["cmos_out"]:
+        lines.append(f"CL{x} {x.lower()} 0 {CLOAD}")
+    tstop = n * BIT
+    probes = " ".join(f"v({nodes[o]})" for o in outs) + " i(VDUT)"
+    lines += [f".tran 1p {tstop:.4g}", ".control", "set wr_singlescale", "set wr_vecnames",
+              "option numdgt=7", "run", f"wrdata wave.txt {probes}", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", seq
+
+
+def read_wave(path):
+    with open(path) as fh:
+        head = fh.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    return {h.lower(): data[:, i] for i, h in enumerate(head)}
+
+
+def simulate(cell, spec, pex, corner, run_dir, load_pex=None):
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    spiceinit(run_dir)
+    text, seq = deck(cell, spec, pex, corner, load_pex)
+    (run_dir / "bench.cir").write_text(text)
+    (run_dir / "wave.txt").unlink(missing_ok=True)
+    run(cell, [tech.tool("ngspice"), "-b", "bench.cir"], run_dir, run_dir / "ngspice.log", timeout=600,
+        what="ngspice")
+    if not (run_dir / "wave.txt").exists():
+        raise FlowError(cell, run_dir / "ngspice.log", "ngspice wrote no waveform")
+    w = read_wave(run_dir / "wave.txt")
+    return measure(cell, spec, corner, w, seq)
+
+
+def measure(cell, spec, corner, w, seq):
+    vdd = tech.CORNERS[corner]["vdd"]
+    t = w["time"]
+    p = spec["pins"]
+    logical_in = p["cml_in"] + p["cmos_in"]
+    res = {"corner": corner, "vectors": ["".join(map(str, v)) for v in seq], "outputs": {}}
+    ts = [(i + SAMPLE) * BIT for i in range(len(seq))]
+    swings = []
+    for x in p["cml_out"]:
+        d = w[f"v({x.lower()}p)"] - w[f"v({x.lower()}n)"]
+        ds = np.interp(ts, t, d)
+        res["outputs"][x] = "".join("1" if v > 0 else "0" for v in ds)
+        swings += list(np.abs(ds))
+    for x in p["cmos_out"]:
+        v = np.interp(ts, t, w[f"v({x.lower()})"])
+        res["outputs"][x] = "".join("1" if u > vdd / 2 else "0" for u in v)
+    res["min_swing_mv"] = round(float(min(swings)) * 1000, 1) if swings else None
+    # delay: input zero crossing (mid-edge) to the output's differential zero crossing / VDD/2 crossing
+    delays = []
+    for j, _ in enumerate(logical_in):
+        for i in range(1, len(seq)):
+            if seq[i][j] == seq[i - 1][j]:
+                continue
+            t_in = i * BIT + EDGE / 2
+            for x in p["cml_out"] + p["cmos_out"]:
+                sig = (w[f"v({x.lower()}p)"] - w[f"v({x.lower()}n)"]) if x in p["cml_out"] \
+                    else w[f"v({x.lower()})"] - vdd / 2
+                m = (t > t_in) & (t < t_in + BIT)
+                tt_, ss_ = t[m], sig[m]
+                cross = np.nonzero(np.diff(np.sign(ss_)) != 0)[0]
+                if len(cross):
+                    a = cross[0]
+                    tc = tt_[a] - ss_[a] * (tt_[a + 1] - tt_[a]) / (ss_[a + 1] - ss_[a])
+                    delays.append(tc - t_in)
+    res["max_delay_ps"] = round(float(max(delays)) * 1e12, 2) if delays else None
+    res["mean_delay_ps"] = round(float(np.mean(delays)) * 1e12, 2) if delays else None
+    i = -w["i(vdut)"]
+    res["supply_ua"] = round(float(np.mean(i[t > BIT])) * 1e6, 1)
+    return res
+
+
+# ---- the Verilog side ---------------------------------------------------------
+
+def verilog_outputs(cell, spec, model, seq, run_dir):
+    """Run the cell's Verilog model in Icarus on the vectors; returns {output: bitstring}."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    p = spec["pins"]
+    logical_in = p["cml_in"] + p["cmos_in"]
+    ins, outs = ports(spec)
+    decl = "\n".join(f"  reg {x};" for x in ins) + "\n" + "\n".join(f"  wire {x};" for x in outs)
+    conn = ", ".join(f".{x}({x})" for x in ins + outs)
+    body = []
+    for v in seq:
+        for j, name in enumerate(logical_in):
+            if name in p["cml_in"]:
+                body.append(f"    {name}P = 1'b{v[j]}; {name}N = 1'b{1 - v[j]};")
+            else:
+                body.append(f"    {name} = 1'b{v[j]};")
+        show = " ".join("%b" for _ in p["cml_out"] + p["cmos_out"])
+        args = ", ".join((x + "P") if x in p["cml_out"] else x for x in p["cml_out"] + p["cmos_out"])
+        body.append(f'    #1 $display("V {show}", {args});')
+        # CML pairs must also come out complementary in the model
+        for x in p["cml_out"]:
+            body.append(f'    if ({x}P !== ~{x}N) $display("NONCOMPLEMENTARY {x}");')
+    tb = f"""`timescale 1ns/1ps
+module tb;
+{decl}
+  {cell} dut({conn});
+  initial begin
+{chr(10).join(body)}
+    $finish;
+  end
+endmodule
+"""
+    (run_dir / "tb.v").write_text(tb)
+    run(cell, [tech.tool("iverilog"), "-g2012", "-o", "tb.vvp", "tb.v", Path(model).resolve()], run_dir,
+        run_dir / "iverilog.log", timeout=60, what="iverilog")
+    run(cell, [tech.tool("vvp"), "-n", "tb.vvp"], run_dir, run_dir / "vvp.log", timeout=60, what="vvp")
+    lines = (run_dir / "vvp.log").read_text().splitlines()
+    if any(ln.startswith("NONCOMPLEMENTARY") for ln in lines):
+        raise FlowError(cell, model, "model drives a CML output pair non-complementary")
+    vals = [ln.split()[1:] for ln in lines if ln.startswith("V ")]
+    names = p["cml_out"] + p["cmos_out"]
+    return {x: "".join(v[i] for v in vals) for i, x in enumerate(names)}
+
+
+def check(cell, spec, pex, corner, run_dir, load_pex=None, model=None):
+    """The extracted-netlist-versus-Verilog check at one corner, with the swing and delay promises."""
+    model = Path(model or tech.CELLS / cell / f"{cell}.v")
+    r = simulate(cell, spec, pex, corner, Path(run_dir), load_pex)
+    seq = [tuple(int(c) for c in v) for v in r["vectors"]]
+    r["verilog"] = verilog_outputs(cell, spec, model, seq, Path(run_dir) / "verilog")
+    r["logic_ok"] = r["verilog"] == r["outputs"]
+    fails = []
+    if not r["logic_ok"]:
+        fails.append("outputs differ from the Verilog model")
+    sw = spec.get("swing", {}).get("min_diff_mv")
+    if sw and spec["pins"]["cml_out"] and (r["min_swing_mv"] is None or r["min_swing_mv"] < sw):
+        fails.append(f"differential swing {r['min_swing_mv']} mV < {sw} mV")
+    dl = spec.get("delay", {}).get("max_ps")
+    if dl and (r["max_delay_ps"] is None or r["max_delay_ps"] > dl):
+        fails.append(f"delay {r['max_delay_ps']} ps > {dl} ps")
+    r["fails"] = fails
+    r["ok"] = not fails
+    (Path(run_dir) / "result.json").write_text(json.dumps(r, indent=1))
+    return r

@@ -1,0 +1,44 @@
+"""Read and validate a cell's spec.toml (the datasheet's promises)."""
+import tomllib
+from pathlib import Path
+
+from uxel.tech import FlowError, CELLS
+
+KINDS = ("cml", "fill")
+
+
+def load(cell):
+    path = CELLS / cell / "spec.toml"
+    if not path.exists():
+        raise FlowError(cell, path, "spec.toml missing")
+    try:
+        s = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as e:
+        raise FlowError(cell, path, f"malformed TOML: {e}") from None
+    kind = s.get("kind")
+    if kind not in KINDS:
+        raise FlowError(cell, path, f"'kind' must be one of {KINDS}, got {kind!r}")
+    pins = s.get("pins", {})
+    for key in ("cml_in", "cml_out", "cmos_in", "cmos_out"):
+        v = pins.get(key, [])
+        if not isinstance(v, list) or not all(isinstance(x, str) for x in v):
+            raise FlowError(cell, path, f"[pins] {key} must be a list of names")
+        pins[key] = v
+    s["pins"] = pins
+    if kind == "cml":
+        for sect, key in (("tail", "current_ua"), ("swing", "min_diff_mv"), ("delay", "max_ps")):
+            v = s.get(sect, {}).get(key)
+            if not isinstance(v, (int, float)) or v <= 0:
+                raise FlowError(cell, path, f"[{sect}] {key} must be a positive number, got {v!r}")
+        if not pins["cml_out"] and not pins["cmos_out"]:
+            raise FlowError(cell, path, "a cml cell needs at least one output in [pins]")
+    s["path"] = Path(path)
+    return s
+
+
+def ports(s):
+    """Signal port names of the cell, as in the schematic (CML pin X -> XP, XN)."""
+    p = s["pins"]
+    ins = [x + sfx for x in p["cml_in"] for sfx in ("P", "N")] + p["cmos_in"]
+    outs = [x + sfx for x in p["cml_out"] for sfx in ("P", "N")] + p["cmos_out"]
+    return ins, outs

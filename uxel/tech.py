@@ -1,0 +1,100 @@
+"""Technology facts for IHP SG13G2 as Uxel uses them, and the kit/tool lookup.
+
+Everything here is plain Python (no klayout import) so that every step can use it.
+Lengths are in micrometres unless a name ends in _nm.
+"""
+import os
+import shutil
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"
+BUILD = ROOT / "build"
+
+KIT_NAME = "ihp-sg13g2"
+
+# ---- grid and frame -------------------------------------------------------
+DBU = 0.001
+SITE_W = 0.48            # kit CoreSite width
+ROW_H = 3.78             # kit CoreSite height
+CELL_H = 2 * ROW_H       # UxelDoubleSite height: 7.56
+RAIL_W = 0.44            # Metal1 rail width, centred on the row edge
+M1_PITCH = 0.42          # Metal1 horizontal tracks, offset 0
+M2_PITCH = 0.48          # Metal2 vertical tracks, offset 0 (= the site grid)
+BIAS_TRACK_X = 3 * M2_PITCH   # VBN: Metal2 track at x = 1.44 um from the cell's left edge
+EDGE_KEEPOUT = 0.48      # no Activ of ours within this of a cell's left/right edge (kit NWell overhang 0.24 + NW.f)
+
+# ---- GDS layers (layer, datatype) ------------------------------------------
+L = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0),
+    "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
+    "Via1": (19, 0),
+    "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
+    "pSD": (14, 0), "NWell": (31, 0), "prBoundary": (189, 4),
+    "Substrate": (40, 0), "TEXT": (63, 0),
+}
+
+# ---- corners (kit corner names) -------------------------------------------
+CORNERS = {
+    "tt": {"mos": "mos_tt", "res": "res_typ", "vdd": 1.20, "temp": 25},
+    "ss": {"mos": "mos_ss", "res": "res_wcs", "vdd": 1.08, "temp": 125},
+}
+
+
+class FlowError(Exception):
+    """An error that names the cell, the file and the cause on one line."""
+
+    def __init__(self, cell, path, cause):
+        self.cell, self.path, self.cause = cell, str(path), cause
+        super().__init__(f"{cell}: {path}: {cause}")
+
+
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def kit():
+    """Path of the SG13G2 kit; raises FlowError when it is missing or PDK names another kit."""
+    pdk = os.environ.get("PDK")
+    if pdk and pdk != KIT_NAME:
+        raise FlowError("-", "$PDK", f"PDK is set to '{pdk}', Uxel needs '{KIT_NAME}'")
+    k = pdk_root() / KIT_NAME
+    if not (k / "libs.tech").is_dir():
+        raise FlowError("-", k, f"kit {KIT_NAME} not found (set PDK_ROOT)")
+    return k
+
+
+def kit_tech():
+    return kit() / "libs.tech"
+
+
+def kit_env():
+    """Environment for every kit tool call (the kit's scripts read $PDK)."""
+    env = dict(os.environ)
+    env["PDK"] = KIT_NAME
+    env["PDK_ROOT"] = str(pdk_root())
+    env["KLAYOUT_PATH"] = str(kit_tech() / "klayout")
+    return env
+
+
+def kit_python():
+    """The Python that the kit's run_drc.py / run_lvs.py want (has klayout and docopt)."""
+    p = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python")
+    if not Path(p).exists():
+        raise FlowError("-", p, "kit Python ($PYTHON_EXE) not found")
+    return p
+
+
+def tool(name):
+    p = shutil.which(name)
+    if not p:
+        raise FlowError("-", name, f"tool '{name}' not on PATH")
+    return p
+
+
+def stdcell_gds():
+    return kit() / "libs.ref" / "sg13g2_stdcell" / "gds" / "sg13g2_stdcell.gds"
+
+
+def cell_names():
+    return sorted(p.name for p in CELLS.iterdir() if (p / "layout.py").exists())
