@@ -26,6 +26,9 @@ def netlist(cell, sch=None, out_dir=None):
     text = tmp.read_text()
     if not re.search(rf"^\.subckt {re.escape(sch.stem)}\b", text, re.M | re.I):
         raise FlowError(cell, sch, f"netlist has no .subckt {sch.stem}")
+    miss = re.search(r"^\*\s*(\S+)\s+-\s+(\S+)\s+IS MISSING", text, re.M)
+    if miss:
+        raise FlowError(cell, sch, f"symbol {miss.group(2)} of {miss.group(1)} not found (schematic does not netlist)")
     if "expr_eng" in text or "@" in text:
         raise FlowError(cell, sch, "netlist holds unevaluated parameters (give rppd 'value' directly)")
     tmp.replace(out)   # an earlier good netlist is only replaced by a new good one

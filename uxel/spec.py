@@ -7,8 +7,8 @@ from uxel.tech import FlowError, CELLS
 KINDS = ("cml", "fill")
 
 
-def load(cell):
-    path = CELLS / cell / "spec.toml"
+def load(cell, path=None):
+    path = Path(path or CELLS / cell / "spec.toml")
     if not path.exists():
         raise FlowError(cell, path, "spec.toml missing")
     try:

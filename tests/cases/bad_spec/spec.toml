@@ -1,0 +1,2 @@
+# a malformed spec: unterminated string
+kind = "cml

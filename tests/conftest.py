@@ -1,0 +1,30 @@
+import os
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+# every kit tool needs PDK=ihp-sg13g2; this machine's default PDK names another kit
+os.environ["PDK"] = "ihp-sg13g2"
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
+from uxel import flow, tech  # noqa: E402
+
+
+@pytest.fixture(scope="session")
+def results():
+    """Rebuild every cell from source and run every check, cells in parallel on all cores."""
+    return flow.check_all(tech.cell_names())
+
+
+def pytest_terminal_summary(terminalreporter):
+    mod = sys.modules.get("test_damaged") or sys.modules.get("tests.test_damaged")
+    rows = getattr(mod, "ROWS", [])
+    if rows:
+        w = terminalreporter
+        w.section("damaged copies")
+        w.line(f"{'damage':42s} {'check':20s} caught")
+        for dmg, chk, caught in rows:
+            w.line(f"{dmg:42s} {chk:20s} {'yes' if caught else 'no'}")

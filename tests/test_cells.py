@@ -1,0 +1,35 @@
+"""Every cell from source: netlist, layout, DRC alone and abutted, LVS, extraction, tt/ss simulation."""
+import pytest
+
+from uxel import spec, tech
+
+CELLS = tech.cell_names()
+
+
+def _steps(cell):
+    kind = spec.load(cell)["kind"]
+    base = ["spec", "netlist", "layout", "drc", "abut", "lvs"]
+    return base + (["pex"] + [f"sim_{c}" for c in tech.CORNERS] if kind == "cml" else [])
+
+
+@pytest.mark.parametrize("cell,step", [(c, s) for c in CELLS for s in _steps(c)])
+def test_cell_step(results, cell, step):
+    st = results[cell]
+    assert step in st, f"{cell}: step {step} did not run ({[k for k, v in st.items() if not v['ok']]} failed)"
+    assert st[step]["ok"], st[step].get("error")
+
+
+def test_make_cell_interface(results):
+    for c in CELLS:
+        assert (tech.BUILD / c / f"{c}.gds").exists()
+        text = (tech.BUILD / c / f"{c}.spice").read_text()
+        assert f".subckt {c} " in text
+
+
+@pytest.mark.parametrize("cell", [c for c in CELLS if spec.load(c)["kind"] == "cml"])
+def test_swing_and_logic_both_corners(results, cell):
+    s = spec.load(cell)
+    for corner in tech.CORNERS:
+        d = results[cell][f"sim_{corner}"]["detail"]
+        assert d["logic_ok"], f"{cell} {corner}: {d['outputs']} != model {d['verilog']}"
+        assert d["min_swing_mv"] >= s["swing"]["min_diff_mv"]

@@ -1,0 +1,55 @@
+# Uxel
+
+Open level-crossing cells for IHP SG13G2: a CMOS block built on `sg13g2_stdcell` talks to a
+current-mode (CML) data path, with the cells placed by OpenROAD in ordinary rows.
+
+## Two commands (fresh machine of the `chip` kind, kit in `$PDK_ROOT`)
+
+```
+make          # installs the Python packages it lacks, builds every cell and view, signs each one off
+make test     # rebuilds every cell from source and runs every check and damaged copy (pytest)
+```
+
+`.ci/run` runs `make test`. Everything built goes to `build/` (ignored by git).
+
+## What a cell is
+
+`cells/<cell>/`: `<cell>.sch` (xschem 3.4, the source of truth), `layout.py` (klayout.db with the kit's
+SG13_dev PCells, drawn on the Uxel frame), `<cell>.v` (Verilog model), `spec.toml` (what the datasheet promises).
+
+`make cell CELL=x` leaves `build/x/x.gds` (top cell `x`) and `build/x/x.spice` (xschem netlist, subckt `x`).
+`make check|drc|lvs|pex|sim [CELL=x]` runs the checks; `make bench` prints seconds per cell per step.
+Each cell's results are in `build/<cell>/status.json`; a failing check prints one line with where its report is.
+
+## The frame (UxelDoubleSite, 0.48 x 7.56 um)
+
+- Two kit rows: VSS Metal1 rails (0.44 um, Metal1 + Metal1.pin) on both outer edges, VDD on the centre rail.
+- p-tap under both VSS rails across the full width, as in the kit's cells.
+- Cells with PMOS carry the kit's NWell band (y 1.75..5.81, 0.24 um past the edges) with an n-tap under VDD;
+  NMOS-only CML cells carry no NWell and keep their Activ 0.48 um from the left/right edges, clear of a
+  neighbour's NWell overhang. Fill cells carry the NWell band so kit cells on both sides stay one well.
+- A closed p+ guard ring (VSS) around each differential pair and its tail; its bottom side is the rail tap.
+- VBN: a Metal2 pin on the track x = 1.44 um from the cell's left edge, inside the bottom row, never on a rail.
+- Checked by the kit DRC alone and in an abutment array: the cell beside itself, beside its mirror, above
+  itself (R0 and MX), and the kit's sg13g2_inv_1 beside it in both rows, below it and above it.
+
+## Checks
+
+- DRC: the kit's `run_drc.py --no_density`, full rule set, zero violations (alone and abutted).
+- LVS: the kit's KLayout deck in deep mode against the xschem netlist; pass = the match message and equal pin
+  names. Fill cells have no devices, which the deck cannot compare alone: they are compared in context, with
+  the kit's sg13g2_inv_1 beside them in both rows.
+- Extraction: Magic 8.3.629 with coupling capacitance (`ext2spice cthresh 0`). It is older than 8.3.679 and
+  overestimates sidewall capacitance, so extracted delays lean slow.
+- Simulation: ngspice 45 on the extraction at tt (mos_tt, res_typ, 1.2 V, 25 C) and ss (mos_ss, res_wcs,
+  1.08 V, 125 C); outputs digitised (CML: sign of the differential voltage) and compared with the Verilog
+  model in Icarus on the same vectors; CML outputs must reach the swing in spec.toml, driving a copy of a
+  Uxel CML input. VBN comes from an ideal reference mirror stated in the bench (50 uA into a diode-connected
+  sg13_lv_nmos 1.8/0.5 um; one tail unit of 2 x 1.8/0.5 um then carries 100 uA).
+- Damaged copies built by the tests from a real cell: a Metal1 spacing cut (DRC), the only contact of a node
+  removed (LVS), an inner node cut (LVS), AP/AN swapped in layout and schematic (ngspice versus Verilog).
+
+## Packages
+
+Python 3.11: klayout, numpy, scipy, pytest, jinja2, liberty-parser (from `pyproject.toml`). The kit's DRC and
+LVS scripts run on `$PYTHON_EXE` (/opt/eda/bin/python), as the kit asks.
