@@ -1,15 +1,18 @@
 """Every cell from source: netlist, layout, DRC alone and abutted, LVS, extraction, tt/ss simulation."""
 import pytest
 
-from uxel import spec, tech
+from uxel import flow, spec, tech
 
 CELLS = tech.cell_names()
 
 
 def _steps(cell):
-    kind = spec.load(cell)["kind"]
+    s = spec.load(cell)
     base = ["spec", "netlist", "layout", "drc", "abut", "lvs"]
-    return base + (["pex"] + [f"sim_{c}" for c in tech.CORNERS] if kind == "cml" else [])
+    if s["kind"] == "fill":
+        return base
+    sims = [f"sim_{c}" for c in tech.CORNERS] if s["kind"] == "cml" else []
+    return base + ["pex"] + sims + [flow.extra_step_name(e) for e in spec.extra_checks(s)]
 
 
 @pytest.mark.parametrize("cell,step", [(c, s) for c in CELLS for s in _steps(c)])
@@ -32,4 +35,5 @@ def test_swing_and_logic_both_corners(results, cell):
     for corner in tech.CORNERS:
         d = results[cell][f"sim_{corner}"]["detail"]
         assert d["logic_ok"], f"{cell} {corner}: {d['outputs']} != model {d['verilog']}"
-        assert d["min_swing_mv"] >= s["swing"]["min_diff_mv"]
+        if s["pins"]["cml_out"]:
+            assert d["min_swing_mv"] >= s["swing"]["min_diff_mv"]

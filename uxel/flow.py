@@ -8,6 +8,7 @@ Results go to build/<cell>/status.json; a failing cell prints one line naming th
 cause (or where the report is) and never stops the other cells.
 """
 import argparse
+import importlib
 import json
 import os
 import sys
@@ -99,6 +100,19 @@ def _sim(c, corner):
     return r
 
 
+def extra_step_name(entry):
+    return "x_" + entry.split(":")[1]
+
+
+def _extra(c, entry):
+    """A family check named in spec.toml [checks] extra: fn(cell) -> dict(ok=..., why=..., numbers...)."""
+    mod, fn = entry.split(":")
+    f = getattr(importlib.import_module(mod), fn, None)
+    if f is None:
+        raise FlowError(c.name, c.spec["path"], f"[checks] extra: {entry} not found")
+    return f(c)
+
+
 def build_cell(name):
     c = Cell(name)
 
@@ -122,11 +136,14 @@ def check_cell(name, steps=CHECKS):
         def extracted_chain():
             if "lvs" in steps:
                 c.step("lvs", lambda: _lvs(c))
-            if c.spec["kind"] != "cml" or not ({"pex", "sim"} & set(steps)):
+            if c.spec["kind"] == "fill" or not ({"pex", "sim"} & set(steps)):
                 return
             if c.step("pex", lambda: str(pex.extract(name, c.gds, c.dir / "pex"))) and "sim" in steps:
-                for corner in tech.CORNERS:
-                    c.step(f"sim_{corner}", lambda corner=corner: _sim(c, corner))
+                if c.spec["kind"] == "cml":
+                    for corner in tech.CORNERS:
+                        c.step(f"sim_{corner}", lambda corner=corner: _sim(c, corner))
+                for entry in spec.extra_checks(c.spec):
+                    c.step(extra_step_name(entry), lambda entry=entry: _extra(c, entry))
 
         with ThreadPoolExecutor(3) as ex:
             futs = [ex.submit(extracted_chain)]
@@ -227,6 +244,13 @@ def main(argv=None):
     else:
         res = check_all(names, steps)
     wall = time.time() - t0
+    if a.what != "build" and set(steps) == set(CHECKS):
+        from uxel import datasheet
+        for n in names:
+            try:
+                datasheet.render(n)
+            except Exception as e:
+                print(f"FAIL {n}: datasheet: {type(e).__name__}: {e}")
     if a.what == "bench":
         print_bench(res, wall)
     failed = [n for n, st in res.items() if any(not s.get("ok") for s in st.values())]

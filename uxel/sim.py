@@ -4,11 +4,11 @@ cell's Verilog model run through Icarus Verilog on the same vectors.
 Bench facts (stated, the same for every cell until uxel_bias_tail exists):
   * VBN from an ideal reference mirror: 50 uA into a diode-connected sg13_lv_nmos W 1.8 um L 0.5 um,
     so each tail unit (2 x 1.8 um / 0.5 um) carries 100 uA;
-  * CML inputs driven by ideal sources: high = VDD, low = VDD - the cell's promised minimum differential
-    swing (so the input is no larger than what a Uxel cell guarantees), 30 ps edges;
+  * CML inputs driven by ideal sources: high = VDD, low = VDD - [bench] input_diff_mv (default: the cell's
+    promised minimum differential swing, so the input is no larger than what a Uxel cell guarantees), 30 ps edges;
   * CMOS inputs rail to rail, 30 ps edges;
   * each CML output pair loaded by the CML input of an extracted copy of the load cell (spec [bench] load);
-    CMOS outputs by 10 fF.
+    CMOS outputs by [bench] cload_ff (default 10 fF).
 CML outputs are digitised as the sign of V(XP) - V(XN), CMOS outputs against VDD/2, at 90 % of each bit.
 """
 import itertools
@@ -70,10 +70,13 @@ def deck(cell, spec, pex, corner, load_pex=None, seq=None, vbn_ua=50.0):
     vdd = c["vdd"]
     ins, outs = ports(spec)
     p = spec["pins"]
-    logical_in = p["cml_in"] + p["cmos_in"]
+    fixed = bench_fixed(spec)
+    logical_in = [x for x in p["cml_in"] + p["cmos_in"] if x not in fixed]
     seq = seq or vectors(len(logical_in))
     n = len(seq)
-    swing = spec.get("swing", {}).get("min_diff_mv", 300) / 1000.0
+    bench = spec.get("bench", {})
+    swing = bench.get("input_diff_mv", spec.get("swing", {}).get("min_diff_mv", 300)) / 1000.0
+    cload = bench.get("cload_ff", CLOAD * 1e15) * 1e-15
     k = tech.kit_tech() / "ngspice" / "models"
     lines = [f"* {cell} at {corner}: mos {c['mos']}, res {c['res']}, VDD {vdd} V, {c['temp']} C",
              f".lib {k / 'cornerMOSlv.lib'} {c['mos']}",
@@ -97,6 +100,9 @@ def deck(cell, spec, pex, corner, load_pex=None, seq=None, vbn_ua=50.0):
         else:
             lines.append(_pwl(name.lower(), bits, 0.0, vdd))
             nodes[name] = name.lower()
+    for name, val in fixed.items():   # CMOS inputs held at a fixed level during the logic bench
+        lines.append(f"V{name.lower()} {name.lower()} 0 {vdd if val else 0.0}")
+        nodes[name] = name.lower()
     for o in outs:
         nodes[o] = o.lower()
     pins = subckt_pins(Path(pex), cell)
@@ -111,12 +117,17 @@ def deck(cell, spec, pex, corner, load_pex=None, seq=None, vbn_ua=50.0):
             ln.setdefault(q, f"load_{x.lower()}_{q.lower()}")
         lines.append(_inst(f"XLOAD{x}", load_cell, lp, ln))
     for x in p["cmos_out"]:
-        lines.append(f"CL{x} {x.lower()} 0 {CLOAD}")
+        lines.append(f"CL{x} {x.lower()} 0 {cload}")
     tstop = n * BIT
     probes = " ".join(f"v({nodes[o]})" for o in outs) + " i(VDUT)"
     lines += [f".tran 1p {tstop:.4g}", ".control", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=7", "run", f"wrdata wave.txt {probes}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", seq
+
+
+def bench_fixed(spec):
+    """[bench] fixed = {EN = 1}: CMOS inputs held constant in the logic bench (checked elsewhere)."""
+    return {k: int(v) for k, v in spec.get("bench", {}).get("fixed", {}).items()}
 
 
 def read_wave(path):
@@ -145,7 +156,7 @@ def measure(cell, spec, corner, w, seq):
     vdd = tech.CORNERS[corner]["vdd"]
     t = w["time"]
     p = spec["pins"]
-    logical_in = p["cml_in"] + p["cmos_in"]
+    logical_in = [x for x in p["cml_in"] + p["cmos_in"] if x not in bench_fixed(spec)]
     res = {"corner": corner, "vectors": ["".join(map(str, v)) for v in seq], "outputs": {}}
     ts = [(i + SAMPLE) * BIT for i in range(len(seq))]
     swings = []
@@ -189,11 +200,12 @@ def verilog_outputs(cell, spec, model, seq, run_dir):
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     p = spec["pins"]
-    logical_in = p["cml_in"] + p["cmos_in"]
+    fixed = bench_fixed(spec)
+    logical_in = [x for x in p["cml_in"] + p["cmos_in"] if x not in fixed]
     ins, outs = ports(spec)
     decl = "\n".join(f"  reg {x};" for x in ins) + "\n" + "\n".join(f"  wire {x};" for x in outs)
     conn = ", ".join(f".{x}({x})" for x in ins + outs)
-    body = []
+    body = [f"    {k} = 1'b{v};" for k, v in fixed.items()]
     for v in seq:
         for j, name in enumerate(logical_in):
             if name in p["cml_in"]:

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from uxel.tech import FlowError, CELLS
 
-KINDS = ("cml", "fill")
+KINDS = ("cml", "analog", "fill")   # analog: no logic bench; pex + [checks] extra only
 
 
 def load(cell, path=None):
@@ -26,14 +26,25 @@ def load(cell, path=None):
         pins[key] = v
     s["pins"] = pins
     if kind == "cml":
-        for sect, key in (("tail", "current_ua"), ("swing", "min_diff_mv"), ("delay", "max_ps")):
+        need = [("tail", "current_ua"), ("delay", "max_ps")]
+        if pins["cml_out"]:
+            need.append(("swing", "min_diff_mv"))
+        for sect, key in need:
             v = s.get(sect, {}).get(key)
             if not isinstance(v, (int, float)) or v <= 0:
                 raise FlowError(cell, path, f"[{sect}] {key} must be a positive number, got {v!r}")
         if not pins["cml_out"] and not pins["cmos_out"]:
             raise FlowError(cell, path, "a cml cell needs at least one output in [pins]")
+    for entry in s.get("checks", {}).get("extra", []):
+        if not isinstance(entry, str) or ":" not in entry:
+            raise FlowError(cell, path, f"[checks] extra entries are 'module:function', got {entry!r}")
     s["path"] = Path(path)
     return s
+
+
+def extra_checks(s):
+    """[checks] extra = ["uxel.module:function", ...]: family checks run after the simulations."""
+    return list(s.get("checks", {}).get("extra", []))
 
 
 def ports(s):
