@@ -7,8 +7,18 @@ export OMP_NUM_THREADS = 1
 PY ?= python3
 CELL ?=
 
-.PHONY: all setup cell check drc lvs pex sim bench test clean
-all: setup check
+.PHONY: all setup cell check drc lvs pex sim views lef pinaccess bench test clean
+all: setup check views
+
+# committed views regenerated from the built cells
+views: lef
+
+lef:
+	$(PY) -m uxel.lef
+	$(PY) -m uxel.lef --check
+
+pinaccess:
+	$(PY) -m uxel.pinaccess
 
 setup:
 	@$(PY) -c "import klayout.db, numpy, scipy, pytest, jinja2, liberty" 2>/dev/null || \

@@ -65,7 +65,7 @@ def damage_cut_inner_node(gds, out):
     m2 = _li(ly, "Metal2")
     r = db.Region(c.shapes(m2))
     # the gap between the tail device and the pair, on the T bar's height
-    cut = db.Region(db.Box(_um(3.14), _um(0.55), _um(3.38), _um(0.95)))
+    cut = db.Region(db.Box(_um(3.5), _um(0.55), _um(3.9), _um(0.95)))
     assert not (r & cut).is_empty(), "the T bar must cross the cut"
     c.shapes(m2).clear()
     c.shapes(m2).insert(r - cut)

@@ -13,6 +13,7 @@ Y_DEV = 0.50          # Activ bottom of every device in the bottom row
 Y_T = 0.75            # Via1 height on tail-node strips (Metal2 bar T)
 Y_D = 1.25            # Via1 height on pair drain strips
 RING_TOP = 3.24       # guard ring outer top edge (ring 0.30 wide)
+PIN_EXT = 1.05        # AP/AN gate lines run this far past the pair, clear of any Metal2: >= 2 free Metal2 tracks
 
 
 def rppd_r(w, l):
@@ -39,10 +40,10 @@ def cmlbuf(name, n, r_load, w_res, out):
     x_tail = ring_x1 + 0.30 + 0.27
     pitch_t = 0.88
     w_tail = 0.30 + ng * pitch_t
-    x_m1 = x_tail + w_tail + 0.30
+    x_m1 = x_tail + w_tail + 0.30 + PIN_EXT
     w_pair = 0.30 + ng * 0.51
     x_m2 = x_m1 + w_pair + 0.30
-    ring_x2_min = x_m2 + w_pair + 0.27 + 0.30
+    ring_x2_min = x_m2 + w_pair + PIN_EXT + 0.27 + 0.30
     res_right = 1.2 + l_res + 0.43 + 0.61
     sites = site_ceil(max(ring_x2_min, res_right) + tech.EDGE_KEEPOUT)
     f = Frame(name, sites)
@@ -71,8 +72,8 @@ def cmlbuf(name, n, r_load, w_res, out):
         for k in d.drains:
             f.strip_via(d, k, Y_D)
     f.m2h(Y_T, tail.strip_cx(1) - 0.145, m2.strip_cx(ng) + 0.145)
-    ap = f.gate_bar(m1)
-    an = f.gate_bar(m2)
+    ap = f.gate_bar(m1, extend_left=PIN_EXT)
+    an = f.gate_bar(m2, extend_right=PIN_EXT)
     f.pin("AP", "Metal1", *ap)
     f.pin("AN", "Metal1", *an)
 

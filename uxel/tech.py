@@ -97,4 +97,7 @@ def stdcell_gds():
 
 
 def cell_names():
-    return sorted(p.name for p in CELLS.iterdir() if (p / "layout.py").exists())
+    """Every cell (a folder under cells/ with a layout.py); UXEL_CELLS="a b" narrows it for a quick run."""
+    names = sorted(p.name for p in CELLS.iterdir() if (p / "layout.py").exists())
+    only = os.environ.get("UXEL_CELLS", "").split()
+    return [n for n in names if n in only] if only else names
