@@ -7,7 +7,7 @@ export OMP_NUM_THREADS = 1
 PY ?= python3
 CELL ?=
 
-.PHONY: all setup cell check drc lvs pex sim views lef pinaccess bench test clean
+.PHONY: all setup cell check drc lvs pex sim views lef pinaccess xor block bench test clean
 all: setup check views
 
 # committed views regenerated from the built cells
@@ -19,6 +19,9 @@ lef:
 
 pinaccess:
 	$(PY) -m uxel.pinaccess
+
+xor:
+	$(PY) -m uxel.xor
 
 setup:
 	@$(PY) -c "import klayout.db, numpy, scipy, pytest, jinja2, liberty" 2>/dev/null || \
