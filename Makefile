@@ -7,11 +7,14 @@ export OMP_NUM_THREADS = 1
 PY ?= python3
 CELL ?=
 
-.PHONY: all setup cell check drc lvs pex sim views lef pinaccess xor block bench test clean
+.PHONY: all setup cell check drc lvs pex sim views lef pinaccess xor block overview bench test clean
 all: setup check views
 
 # committed views regenerated from the built cells
-views: lef
+views: lef overview
+
+overview:
+	$(PY) -m uxel.overview
 
 lef:
 	$(PY) -m uxel.lef

@@ -62,7 +62,7 @@ def size(gds):
     return b.width() * ly.dbu, b.height() * ly.dbu
 
 
-def render(cell):
+def render(cell, out_dir=None):
     s = specmod.load(cell)
     st = json.loads((tech.BUILD / cell / "status.json").read_text())
     w, h = size(tech.BUILD / cell / f"{cell}.gds")
@@ -93,8 +93,9 @@ def render(cell):
               if k in names or k.startswith("x_")]
     text = jinja2.Template(TEMPLATE, trim_blocks=True, lstrip_blocks=True).render(
         name=cell, function=s.get("function", cell), table=table, facts=facts, corners=corners, cols=cols, bench=BENCH, sections=sections, checks=checks)
-    DOCS.mkdir(parents=True, exist_ok=True)
-    out = DOCS / f"{cell}.md"
+    out_dir = Path(out_dir or DOCS)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    out = out_dir / f"{cell}.md"
     text = re.sub(r"\n+(## |Bench:)", r"\n\n\1", text)
     out.write_text(text.rstrip() + "\n")
     return out
