@@ -13,17 +13,35 @@ os.environ.setdefault("OMP_NUM_THREADS", "1")
 from uxel import flow, tech  # noqa: E402
 
 
+import time  # noqa: E402
+from collections import defaultdict  # noqa: E402
+
+STAGES = defaultdict(float)
+
+
 @pytest.fixture(scope="session")
 def results():
     """Rebuild every cell from source and run every check, cells in parallel on all cores."""
-    return flow.check_all(tech.cell_names())
+    t0 = time.time()
+    res = flow.check_all(tech.cell_names())   # prints one line per cell as it finishes
+    STAGES["cells: build + DRC + abutment + LVS + extraction + tt/ss + family checks"] += time.time() - t0
+    return res
+
+
+def pytest_runtest_logreport(report):
+    if report.when == "call":
+        STAGES[report.nodeid.split("::")[0]] += report.duration
 
 
 def pytest_terminal_summary(terminalreporter):
+    w = terminalreporter
+    if STAGES:
+        w.section("time per stage (s)")
+        for k, v in STAGES.items():
+            w.line(f"{v:8.1f}  {k}")
     mod = sys.modules.get("test_damaged") or sys.modules.get("tests.test_damaged")
     rows = getattr(mod, "ROWS", [])
     if rows:
-        w = terminalreporter
         w.section("damaged copies")
         w.line(f"{'damage':42s} {'check':20s} caught")
         for dmg, chk, caught in rows:

@@ -205,9 +205,9 @@ def report_line(name, st):
     t = sum(s.get("seconds", 0) for s in st.values())
     if bad:
         for s in bad:
-            print(f"FAIL {s.get('error')}", flush=True)
+            print(f"FAIL {s.get('error')}", flush=True, file=sys.__stdout__)
     else:
-        print(f"ok   {name} ({t:.0f} s of steps)", flush=True)
+        print(f"ok   {name} ({t:.0f} s of steps)", flush=True, file=sys.__stdout__)
 
 
 def _build_only(name):
