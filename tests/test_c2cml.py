@@ -18,27 +18,8 @@ LOADS = ["uxel_cmlbuf_1", "uxel_cmlbuf_2", "uxel_cmlbuf_4"]
 EN = "uxel_c2cml_en_2"
 
 
-@pytest.fixture(scope="module")
-def results():
-    missing = [c for c in LOADS if not (tech.BUILD / c / "pex" / f"{c}.pex.spice").exists()]
-    if missing:   # the benches load the converters with extracted buffers
-        flow.check_all(missing, steps=("pex",), quiet=True)
-    return flow.check_all(CELLS, quiet=True)
-
-
-def _steps(cell):
-    s = spec.load(cell)
-    return (["spec", "netlist", "layout", "drc", "abut", "lvs", "pex"] + [f"sim_{c}" for c in tech.CORNERS]
-            + [flow.extra_step_name(e) for e in spec.extra_checks(s)])
-
-
-@pytest.mark.parametrize("cell,step", [(c, s) for c in CELLS for s in _steps(c)])
-def test_cell_step(results, cell, step):
-    st = results[cell]
-    assert step in st, f"{cell}: step {step} did not run ({[k for k, v in st.items() if not v['ok']]} failed)"
-    assert st[step]["ok"], st[step].get("error")
-
-
+# `results` is the session fixture of tests/conftest.py (every cell checked once, from source);
+# the per-step assertions for these cells live in tests/test_cells.py.
 @pytest.mark.parametrize("cell", CELLS)
 def test_swing_polarity_both_corners(results, cell):
     s = spec.load(cell)
