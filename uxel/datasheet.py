@@ -33,6 +33,7 @@ TEMPLATE = """# {{ name }}
 
 {{ table(s.header, s.rows) }}
 {% for n in s.get("notes", []) %}
+
 {{ n }}
 {% endfor %}
 {% endfor %}
@@ -67,7 +68,10 @@ def render(cell, out_dir=None):
     st = json.loads((tech.BUILD / cell / "status.json").read_text())
     w, h = size(tech.BUILD / cell / f"{cell}.gds")
     ins, outs = specmod.ports(s)
-    pins = ", ".join(ins + outs + ([s["pins"]["bias"]] if s["pins"].get("bias") else []) + ["VDD", "VSS"])
+    from uxel.lef import pins_from_layout
+    drawn = pins_from_layout(tech.BUILD / cell / f"{cell}.gds")
+    named = ins + outs + ([s["pins"]["bias"]] if s["pins"].get("bias") else [])
+    pins = ", ".join(named + sorted(p for p in drawn if p not in named and p not in ("VDD", "VSS")) + ["VDD", "VSS"])
     facts = [("size", f"{w:.2f} x {h:.2f} um ({round(w / tech.SITE_W)} sites of UxelDoubleSite), "
                       f"area {w * h:.2f} um2"), ("pins", pins)]
     if s["kind"] == "cml":

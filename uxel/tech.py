@@ -30,6 +30,7 @@ L = {
     "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
     "Via1": (19, 0),
     "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
+    "Via2": (29, 0), "Metal3": (30, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
     "pSD": (14, 0), "NWell": (31, 0), "prBoundary": (189, 4),
     "Substrate": (40, 0), "TEXT": (63, 0),
 }
