@@ -25,9 +25,14 @@ Each cell's results are in `build/<cell>/status.json`; a failing check prints on
 
 - Two kit rows: VSS Metal1 rails (0.44 um, Metal1 + Metal1.pin) on both outer edges, VDD on the centre rail.
 - p-tap under both VSS rails across the full width, as in the kit's cells.
-- Cells with PMOS carry the kit's NWell band (y 1.75..5.81, 0.24 um past the edges) with an n-tap under VDD;
-  NMOS-only CML cells carry no NWell and keep their Activ 0.48 um from the left/right edges, clear of a
-  neighbour's NWell overhang. Fill cells carry the NWell band so kit cells on both sides stay one well.
+- Wells, three variants, each checked in the abutment array:
+  - full band: the kit's NWell of both rows (y 1.75..5.81, 0.24 um past the edges) with an n-tap under VDD
+    (fill cells, so kit cells on both sides stay one well; cells whose PMOS sit in both rows);
+  - top-row band: only the kit's MX-row NWell (y 3.39..5.81) with the n-tap under VDD, PMOS in the top row,
+    the bottom row free for full-size NMOS, pairs and guard rings (converters with an inverter, bias cells);
+    rppd loads sit wholly inside that well and their body terminal is VDD in the schematic;
+  - none: NMOS-only CML cells; their Activ stays 0.48 um from the left/right edges, clear of a
+    neighbour's NWell overhang.
 - A closed p+ guard ring (VSS) around each differential pair and its tail; its bottom side is the rail tap.
 - VBN: a Metal2 pin on the track x = 1.44 um from the cell's left edge, inside the bottom row, never on a rail.
 - Checked by the kit DRC alone and in an abutment array: the cell beside itself, beside its mirror, above
