@@ -7,11 +7,14 @@ export OMP_NUM_THREADS = 1
 PY ?= python3
 CELL ?=
 
-.PHONY: all setup cell check drc lvs pex sim views lef pinaccess xor block overview bench test clean
+.PHONY: all setup cell check drc lvs pex sim views lef lib pinaccess xor block overview bench test clean
 all: setup check views
 
 # committed views regenerated from the built cells
-views: lef overview
+views: lef lib overview
+
+lib:
+	$(PY) -m uxel.char
 
 overview:
 	$(PY) -m uxel.overview
@@ -49,6 +52,7 @@ sim: setup
 
 bench: setup
 	$(PY) -m uxel.flow bench $(CELL)
+	$(PY) bench/char_bench.py
 
 test: setup
 	$(PY) -m pytest -q tests

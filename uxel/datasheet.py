@@ -37,6 +37,10 @@ TEMPLATE = """# {{ name }}
 {{ n }}
 {% endfor %}
 {% endfor %}
+## Timing views
+
+{{ liberty }}
+
 ## Sign-off
 
 {{ table(["check", "result"], checks) }}
@@ -61,6 +65,11 @@ def size(gds):
     top = ly.top_cell()
     b = db.Region(top.begin_shapes_rec(ly.layer(*tech.L["prBoundary"]))).bbox()
     return b.width() * ly.dbu, b.height() * ly.dbu
+
+
+def liberty_text(cell):
+    from uxel import char
+    return char.datasheet_text(cell)
 
 
 def render(cell, out_dir=None):
@@ -96,7 +105,7 @@ def render(cell, out_dir=None):
     checks = [(names.get(k, k), "clean" if v.get("ok") else "FAIL") for k, v in sorted(st.items())
               if k in names or k.startswith("x_")]
     text = jinja2.Template(TEMPLATE, trim_blocks=True, lstrip_blocks=True).render(
-        name=cell, function=s.get("function", cell), table=table, facts=facts, corners=corners, cols=cols, bench=BENCH, sections=sections, checks=checks)
+        name=cell, function=s.get("function", cell), table=table, facts=facts, liberty=liberty_text(cell), corners=corners, cols=cols, bench=BENCH, sections=sections, checks=checks)
     out_dir = Path(out_dir or DOCS)
     out_dir.mkdir(parents=True, exist_ok=True)
     out = out_dir / f"{cell}.md"

@@ -1,0 +1,136 @@
+"""Liberty views: regenerated equal committed, OpenSTA reads them cleanly and lists every arc, one arc per
+cell re-simulated off the table grid within 10 %, and damaged copies that the checks must catch."""
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from uxel import char, spec, tech
+
+CELLS = tech.cell_names()
+TIMED = [c for c in CELLS if spec.load(c)["kind"] == "cml"]
+LIBS = [char.LIB_DIR / f"{char.LIBS[c]}.lib" for c in char.CORNERS]
+
+
+@pytest.fixture(scope="module")
+def regenerated():
+    """Every cell characterised again at the three corners, into build/char/test_libs (all cores)."""
+    out = tech.BUILD / "char" / "test_libs"
+    r = char.run(out_dir=out)
+    assert r["ok"], f"characterisation failed: {r['failed']}"
+    return out
+
+
+def test_regenerated_equals_committed(regenerated):
+    c = char.compare_libs(char.LIB_DIR, regenerated)
+    assert c["ok"], c["why"]
+
+
+def test_compare_catches_one_changed_value(regenerated, tmp_path):
+    """Damaged copy: one table value of the typical library changed in a scratch copy."""
+    for f in regenerated.glob("*.lib"):
+        shutil.copy(f, tmp_path / f.name)
+    lib = tmp_path / f"{char.LIBS['tt']}.lib"
+    lines = lib.read_text().splitlines(keepends=True)
+    i = next(k for k, ln in enumerate(lines) if re.match(r'\s+"[-0-9.e]+,', ln))
+    first = lines[i].split('"')[1].split(",")[0]
+    lines[i] = lines[i].replace(first, char.fmt(float(first) * 1.01), 1)
+    lib.write_text("".join(lines))
+    c = char.compare_libs(regenerated, tmp_path)
+    assert not c["ok"]
+    assert f"line {i + 1} differs" in c["why"]
+
+
+def _sta(tcl, tmp_path):
+    f = tmp_path / "run.tcl"
+    f.write_text(tcl + "\nexit\n")
+    r = subprocess.run([tech.tool("sta"), "-no_init", "-no_splash", "-exit", str(f)], capture_output=True,
+                       text=True, timeout=300)
+    return r.stdout + r.stderr
+
+
+def _lib_arcs(lib):
+    """{cell: {(related, pin)}} from the .lib itself (liberty-parser)."""
+    from liberty.parser import parse_liberty
+    L = parse_liberty(lib.read_text())
+    out = {}
+    for cg in L.get_groups("cell"):
+        name = str(cg.args[0]).strip('"')
+        out[name] = {(str(t["related_pin"]).strip('"'), str(pg.args[0]).strip('"'))
+                     for pg in cg.get_groups("pin") for t in pg.get_groups("timing")}
+    return out
+
+
+@pytest.mark.parametrize("lib", LIBS, ids=[char.LIBS[c] for c in char.CORNERS])
+def test_opensta_reads_and_lists_arcs(lib, tmp_path):
+    assert lib.exists(), f"{lib} missing (python3 -m uxel.char)"
+    name = lib.stem
+    text = lib.read_text()
+    assert "zero crossing" in text.split("*/")[0], "the header must state the CML modelling and thresholds"
+    tcl = [f"read_liberty {lib}"] + [f'puts "CELL {c}"\nreport_lib_cell {name}/{c}' for c in CELLS]
+    log = _sta("\n".join(tcl), tmp_path)
+    bad = [ln for ln in log.splitlines() if re.search(r"warning|error", ln, re.I)]
+    assert not bad, f"OpenSTA on {lib}: {bad[:3]}"
+    expected = _lib_arcs(lib)
+    blocks = dict(re.findall(r"CELL (\S+)\n(.*?)(?=CELL |\Z)", log, re.S))
+    for c in CELLS:
+        assert c in expected, f"{c} missing from {lib.name}"
+        assert c in blocks and f"Cell {c}" in blocks[c], f"report_lib_cell lists nothing for {c}"
+        listed = set(re.findall(r"^ (\S+) -> (\S+)$", blocks[c], re.M))
+        assert listed == expected[c], f"{c}: OpenSTA arcs {sorted(listed)} vs .lib {sorted(expected[c])}"
+        if c in TIMED:
+            assert listed, f"{c}: a CML cell with no timing arcs"
+        else:
+            assert not listed, f"{c}: a {spec.load(c)['kind']} cell must carry no arcs"
+
+
+def _damaged_opensta_lib(tmp_path):
+    lib = tmp_path / "bad.lib"
+    text = LIBS[0].read_text()
+    lib.write_text(re.sub(r'related_pin : "[^"]+"', 'related_pin : "QQ"', text, count=1))
+    return lib
+
+
+def test_opensta_check_catches_broken_lib(tmp_path):
+    """Damaged copy: an arc related to a pin the cell does not have must make OpenSTA warn."""
+    lib = _damaged_opensta_lib(tmp_path)
+    log = _sta(f"read_liberty {lib}", tmp_path)
+    assert re.search(r"warning.*port QQ not found", log, re.I), log
+
+
+@pytest.mark.parametrize("cell", TIMED)
+def test_resimulated_arc_within_10_percent(cell):
+    v = char.verify(cell)
+    assert v["ok"], v["why"]
+    i1, i2, _, _ = char.read_lib_table(LIBS[0], cell, v["arc"].split()[2], v["arc"].split()[0])
+    assert v["slew_ns"] not in list(i1) and v["load_pf"] not in list(i2), "the point must be off the grid"
+
+
+def _halve(text, cell, out_pin, related, kind="cell_rise"):
+    a = text.index(f"cell ({cell})")
+    b = text.index(f"pin ({out_pin})", a)
+    c = text.index(f'related_pin : "{related}"', b)
+    d = text.index(f"{kind} (", c)
+    e = text.index("values (", d)
+    f = text.index(");", e)
+    block = re.sub(r"-?\d+(\.\d+)?(e[-+]?\d+)?", lambda m: char.fmt(float(m.group(0)) / 2), text[e + 8:f])
+    return text[:e + 8] + block + text[f:]
+
+
+@pytest.mark.skipif(not TIMED, reason="no timed cell")
+def test_resimulation_catches_halved_delay(tmp_path):
+    """Damaged copy: the re-simulated arc's cell_rise table halved in a scratch copy of the library."""
+    cell = TIMED[0]
+    good = char.verify(cell)
+    rel, _, out = good["arc"].split()[:3]
+    bad = tmp_path / LIBS[0].name
+    bad.write_text(_halve(LIBS[0].read_text(), cell, out, rel))
+    v = char.verify(cell, lib=bad)
+    assert not v["ok"], v["why"]
+    assert 40 < v["error_pct"] < 60, v["why"]
+
+
+def test_datasheet_text_states_thresholds():
+    t = char.datasheet_text(TIMED[0] if TIMED else None)
+    assert "zero crossing" in t and "20/80" in t
