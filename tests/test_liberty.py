@@ -14,7 +14,7 @@ LIBS = [char.LIB_DIR / f"{char.LIBS[c]}.lib" for c in char.CORNERS]
 
 
 @pytest.fixture(scope="module")
-def regenerated():
+def regenerated(results):
     """Every cell characterised again at the three corners, into build/char/test_libs (all cores)."""
     out = tech.BUILD / "char" / "test_libs"
     r = char.run(out_dir=out)

@@ -30,4 +30,33 @@ def extract(cell, gds, out_dir):
         out_dir, out_dir / "magic.log", timeout=300, what="magic")
     if not out.exists() or ".subckt" not in out.read_text():
         raise FlowError(cell, out_dir / "magic.log", "Magic wrote no extracted netlist")
+    out.write_text(canonical(out.read_text()))
     return out
+
+
+def canonical(text):
+    """Magic writes the same devices and coupling capacitors in an order that varies from run to run; sort
+    them (capacitor nodes in order) and renumber, so that the simulation, to the last bit, depends only on
+    what was extracted."""
+    lines = text.splitlines()
+    if any(ln.startswith("+") for ln in lines):
+        return text                       # continuation lines: leave the netlist as it is
+
+    def cap(ln):
+        f = ln.split()
+        return ln[:1] in "Cc" and len(f) >= 4
+
+    def dev(ln):
+        return ln[:1] in "Xx" and len(ln.split()) >= 3
+    caps = sorted((*sorted(ln.split()[1:3]), " ".join(ln.split()[3:])) for ln in lines if cap(ln))
+    devs = sorted(ln.split(None, 1)[1] for ln in lines if dev(ln))
+    out, ci, di = [], iter(caps), iter(devs)
+    for ln in lines:
+        if cap(ln):
+            a, b, v = next(ci)
+            out.append(f"C{len([x for x in out if x.startswith('C')])} {a} {b} {v}")
+        elif dev(ln):
+            out.append(f"X{len([x for x in out if x.startswith('X')])} {next(di)}")
+        else:
+            out.append(ln)
+    return "\n".join(out) + "\n"
