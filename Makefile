@@ -29,6 +29,10 @@ pinaccess:
 xor:
 	$(PY) -m uxel.xor
 
+# the demonstration block: build/block/uxel_demo.gds (merged) and .cdl, docs/block.md
+block: setup
+	$(PY) -m uxel.block
+
 setup:
 	@$(PY) -c "import klayout.db, numpy, scipy, pytest, jinja2, liberty" 2>/dev/null || \
 	  $(PY) -m pip install -q -e .

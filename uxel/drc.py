@@ -36,7 +36,8 @@ KIT_NEIGHBOUR = "sg13g2_inv_1"
 
 def abutment_array(cell, gds, out):
     """The cell beside itself, beside its mirror (MY), above itself (R0 and MX) and with the kit's
-    sg13g2_inv_1 beside it in both rows it spans, below it and above it."""
+    sg13g2_inv_1 beside it in both rows it spans, below it and above it, and the kit's sg13g2_fill_8
+    beside it in both rows."""
     ly = db.Layout()
     ly.read(str(gds))
     ly.read(str(tech.stdcell_gds()))
@@ -67,6 +68,11 @@ def abutment_array(cell, gds, out):
     put(c, db.Trans(x + W, H))
     put(k, db.Trans(x + 2 * W, H))
     put(k, db.Trans(db.Trans.M0, db.Vector(x + 2 * W, H + 2 * KH)))
+    # left of band 1: the kit's sg13g2_fill_8 in both rows (N+ Activ right at its edge)
+    f8 = ly.cell("sg13g2_fill_8")
+    f8w = db.Region(f8.begin_shapes_rec(ly.layer(*tech.L["prBoundary"]))).bbox().width()
+    put(f8, db.Trans(x - f8w, H))
+    put(f8, db.Trans(db.Trans.M0, db.Vector(x - f8w, H + 2 * KH)))
     # below band 0: a row of kit cells (MX, VSS shared at y 0) under the cells
     n = max(1, (3 * W) // KW)
     for i in range(n):

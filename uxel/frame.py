@@ -120,12 +120,14 @@ class Frame:
             self.box("Metal1", 0, y - hw, W, y + hw)
             self.box("Metal1.pin", 0, y - hw, W, y + hw)
             self.text("Metal1.text", net, W / 2, y)
-        # p-taps under both VSS rails, as the kit's cells
+        # p-taps under both VSS rails, as the kit's cells. A one-site cell carries none: its tap pSD alone
+        # would be under pSD.k (0.25 um2), and a wider pSD reaches a kit neighbour's N+ (pSD.d); its
+        # neighbours' taps serve it.
+        if (W + 0.14) * 0.36 < 0.25:
+            return
         for y in (0.0, H):
             self.box("Activ", 0, y - 0.15, W, y + 0.15)
-            # the kit's tap pSD (+/-0.18); a cell narrower than 2 sites needs +/-0.22 to meet pSD.k (0.25 um2)
-            h = 0.18 if (W + 0.14) * 0.36 >= 0.25 else 0.22
-            self.box("pSD", -0.07, y - h, W + 0.07, y + h)
+            self.box("pSD", -0.07, y - 0.18, W + 0.07, y + 0.18)
             self._rail_contacts(y)
 
     def _rail_contacts(self, y):

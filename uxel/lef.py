@@ -6,7 +6,7 @@ Written from build/<cell>/<cell>.gds with klayout.db:
   * MACRO CLASS CORE, SITE UxelDoubleSite, SIZE from prBoundary; PINs are the labelled pin shapes
     (Metal1.pin / Metal2.pin with a label on .text), USE POWER/GROUND for VDD/VSS, ANALOG for the bias pin,
     SIGNAL otherwise; ANTENNAGATEAREA / ANTENNADIFFAREA summed over the devices of the Magic extraction
-    of the same layout; OBS = all other Metal1, Metal2 and Metal3.
+    of the same layout; OBS = all other metal (Metal1 to TopMetal1).
 Checks (check_lef): outer rails VSS and centre rail VDD, the bias pin on the fixed Metal2 track and never over
 a rail, and every LEF pin rectangle equal to a pin shape of the same name in the layout.
 """
@@ -21,6 +21,8 @@ from uxel import tech
 from uxel.tech import FlowError
 
 LEF = tech.ROOT / "lib" / "uxel.lef"
+OBS_LAYERS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
+              "TopMetal1": (126, 0)}
 PIN_LAYERS = {"Metal1": ("Metal1.pin", "Metal1.text"), "Metal2": ("Metal2.pin", "Metal2.text")}
 
 
@@ -63,8 +65,11 @@ def boundary(gds):
 def obstructions(gds, pins):
     ly, top = _read(gds)
     obs = []
-    for layer in ("Metal1", "Metal2", "Metal3"):
-        r = db.Region(top.begin_shapes_rec(ly.layer(*tech.L[layer]))).merged()
+    for layer in OBS_LAYERS:
+        li = ly.find_layer(*OBS_LAYERS[layer])
+        if li is None:
+            continue
+        r = db.Region(top.begin_shapes_rec(li)).merged()
         for net, shapes in pins.items():
             for lay, (x1, y1, x2, y2) in shapes:
                 if lay == layer:

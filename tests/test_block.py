@@ -1,0 +1,111 @@
+"""The demonstration block uxel_demo (uxel/block.py): OpenROAD places and routes every built Uxel cell in
+ordinary rows; the merged GDS passes the kit DRC and LVS; timing is reported at tt and ss; a bias pin moved
+onto a rail is rejected by the LEF check and, when the flow is forced past it, by the block's LVS."""
+import re
+
+import pytest
+
+from uxel import block, lef, tech
+from uxel.tech import FlowError
+
+
+@pytest.fixture(scope="module")
+def res(tmp_path_factory):
+    out = tmp_path_factory.mktemp("block") / "block"
+    return block.run_flow(out=out, report=False)
+
+
+def test_every_built_cell_is_in_the_block(res):
+    built, _ = block.built_cells()
+    inst = res["netlist"]["instances"]
+    missing = [c for c in built if inst.get(c, 0) < 1]
+    assert not missing, f"built cells not in the block: {missing}"
+    assert block.FLOP in inst and block.XOR in inst
+
+
+def test_rows_of_both_sites_and_both_orientations(res):
+    assert res["rows"].get("CoreSite", 0) > 0 and res["rows"].get("UxelDoubleSite", 0) > 0, res["rows"]
+    assert res["placement_ok"] and res["placement_after_fill_ok"]
+
+
+def test_route_clean(res):
+    assert res["drt_violations"] == 0, f"detailed-route violations: {res['out']}/drt.rpt"
+    assert res["inst_pins_no_ap"] == 0, f"pins without access points: {res['out']}/openroad.log"
+    assert res["route_s"] is not None and res["total_s"] > 0
+
+
+def test_fill_cells_only(res):
+    assert res["fills"], "no fill inserted"
+    assert all(m in block.KIT_FILLS or m.startswith("uxel_fill_") for m in res["fills"]), res["fills"]
+
+
+def test_bias_nets_driven_and_on_metal2_up(res):
+    d = res["netlist"]
+    built, _ = block.built_cells()
+    if any(c in built for c in ("uxel_bias_tail", "uxel_bias_replica")):
+        assert all(n.startswith("vbn_") for n in d["bias_nets"]), d["bias_nets"]
+    n_vbn = sum(len(v) for v in d["bias"].values())
+    assert n_vbn > 0
+    assert res["bias_on_metal2_up"], res["bias_layers"]
+
+
+def test_merged_gds_drc_clean(res):
+    assert res["drc_errors"] == 0, f"kit DRC on the merged GDS: {res['drc']} ({res['out']}/drc)"
+
+
+def test_lvs_match(res):
+    assert res["lvs_ok"], f"block LVS: {res['lvs']['log']}"
+
+
+def test_timing_tt_and_ss(res):
+    for corner in ("tt", "ss"):
+        s = res[f"sta_{corner}"]
+        assert s["setup_ns"] is not None and s["hold_ns"] is not None, s
+        if block.lib_path(corner).exists():
+            assert s["uxel_lib"], f"{corner}: Uxel Liberty exists but was not read"
+
+
+# ---- damaged copy: the bias pin of uxel_cmlbuf_1 moved onto the VDD rail ----------------------------------
+
+def _bias_on_rail(text, cell="uxel_cmlbuf_1", pin="VBN"):
+    m = re.search(rf"MACRO {cell}\n.*?END {cell}\n", text, re.S)
+    blk = m.group(0)
+    p = re.search(rf"  PIN {pin}\n.*?  END {pin}\n", blk, re.S).group(0)
+    r = re.search(r"RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ;", p)
+    x1, _, x2, _ = map(float, r.groups())
+    new = p.replace(r.group(0), f"RECT {lef.f3(x1)} {lef.f3(tech.ROW_H - 0.3)} {lef.f3(x2)} {lef.f3(tech.ROW_H + 0.3)} ;", 1)
+    return text.replace(blk, blk.replace(p, new, 1), 1)
+
+
+SMALL = ("uxel_c2cml_1", "uxel_cmlbuf_1", "uxel_bias_tail", "uxel_fill_1")
+
+
+@pytest.fixture(scope="module")
+def damaged_lef(res, tmp_path_factory):
+    bad = tmp_path_factory.mktemp("block_bad") / "bias_on_rail.lef"
+    bad.write_text(_bias_on_rail((block.Path(res["out"]) / "uxel.lef").read_text()))
+    return bad
+
+
+def test_damaged_bias_on_rail_rejected_by_lef_check(damaged_lef, tmp_path):
+    probs = lef.check_lef(damaged_lef, ["uxel_cmlbuf_1"])
+    assert any("bias pin VBN" in p and "overlaps the rail" in p for p in probs), probs
+    with pytest.raises(FlowError, match="LEF check failed"):
+        block.run_flow(out=tmp_path / "b", lef_override=damaged_lef, report=False, quiet=True)
+
+
+def test_damaged_bias_on_rail_rejected_by_block_lvs(damaged_lef, tmp_path):
+    """Forced past the LEF check (a small block of the damaged cell, its driver and its bias): the router
+    connects VBN at the false place, and the block LVS must not match."""
+    built, _ = block.built_cells()
+    if not all(c in built for c in SMALL):
+        pytest.skip(f"needs {SMALL} built")
+    exclude = [c for c in built if c not in SMALL]
+    try:
+        r = block.run_flow(out=tmp_path / "b", lef_override=damaged_lef, check_lef=False, steps=("lvs",),
+                           report=False, quiet=True, exclude=exclude)
+    except FlowError as e:      # the router could not reach the false pin: also a rejection, but say which
+        assert "pin access" in str(e) or "DRT-0073" in str(e), str(e)
+        return
+    assert r["lef_problems"], "the damaged LEF passed the LEF check"
+    assert not r["lvs_ok"], f"block LVS matched with VBN of uxel_cmlbuf_1 on the rail: {r['lvs']['log']}"

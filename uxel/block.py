@@ -1,0 +1,699 @@
+"""The demonstration block uxel_demo: every built Uxel cell placed and routed by OpenROAD in ordinary rows.
+
+  python3 -m uxel.block          (make block)
+
+Steps, all results under build/block/:
+  1. cells: every cell of cells/ whose layout and xschem netlist are built (others are skipped, with a note);
+  2. LEF of those cells (build/block/uxel.lef) and our LEF check (rails, bias track, pins = layout): a bias pin
+     on a rail stops the flow here;
+  3. netlist (written to block/uxel_demo.v and build/block/uxel_demo.v): kit flip-flops and XOR logic launch
+     data -> CMOS->CML converters -> CML chain (buffers, selectors) -> CML->CMOS converters -> kit
+     sg13g2_dfrbp_1 capture; each CML output pair drives one CML input pair; every VBN is driven by a bias
+     cell's VBN output (round robin over the bias cells);
+  4. OpenROAD (block/pnr.tcl): floorplan with CoreSite + UxelDoubleSite rows, power grid, placement, CTS,
+     global and detailed routing on Metal2..Metal5, fill with fill cells only; DEF, CDL, SPEF;
+  5. merged GDS (build/block/uxel_demo.gds, top cell uxel_demo) from the DEF, the kit GDS and the Uxel GDS;
+  6. kit DRC (run_drc.py --no_density) and kit LVS (deep) against build/block/uxel_demo.cdl;
+  7. OpenSTA at tt and ss (block/sta.tcl) with the kit and Uxel Liberty and the extracted SPEF;
+  8. docs/block.md (and build/block/uxel_demo.png).
+"""
+import argparse
+import json
+import os
+import re
+import shutil
+import sys
+import time
+from collections import deque
+from pathlib import Path
+
+from uxel import lef as leflib
+from uxel import spec as specmod
+from uxel import tech
+from uxel.proc import run
+from uxel.tech import FlowError
+
+NAME = "uxel_demo"
+BLOCK_SRC = tech.ROOT / "block"
+OUT = tech.BUILD / "block"
+REPORT = tech.ROOT / "docs" / "block.md"
+
+# the cells the block is meant to show (the lead's list); any cell of cells/ that is built joins too
+EXPECTED = ["uxel_c2cml_1", "uxel_c2cml_2", "uxel_c2cml_4", "uxel_c2cml_mux2_2", "uxel_c2cml_en_2",
+            "uxel_cmlbuf_1", "uxel_cmlbuf_2", "uxel_cmlbuf_4",
+            "uxel_cml2c_1", "uxel_cml2c_2", "uxel_cml2c_4", "uxel_cml2c_cmp_1",
+            "uxel_bias_tail", "uxel_bias_replica", "uxel_isteer4",
+            "uxel_fill_1", "uxel_fill_2", "uxel_fill_4", "uxel_fill_8"]
+
+FLOP = "sg13g2_dfrbp_1"          # launch and capture
+XOR = "sg13g2_xor2_1"            # launch logic
+DRIVER = "sg13g2_buf_4"          # between a launch flop and a Uxel CMOS input
+IO_DELAY_NS = 0.3                # input/output delays of the ports (min and max), against the clock at the pins
+KIT_FILLS = ["sg13g2_fill_1", "sg13g2_fill_2", "sg13g2_fill_4", "sg13g2_fill_8"]   # no decaps (M1.b)
+CLOCK_NS = 1.0
+UTIL = 0.45
+MARGIN_X, MARGIN_Y = 9.6, 7.56  # core inset: power ring 1..5 um from the core, >= 2.6 um clear of the pins at the die edge;
+#                                 x on the Metal2 pitch, y on the double-row grid (IFP snaps the core to it)
+LIBS = {"tt": "typ_1p20V_25C", "ss": "slow_1p08V_125C"}
+
+
+def kit_ref():
+    return tech.kit() / "libs.ref" / "sg13g2_stdcell"
+
+
+def lib_path(corner):
+    return tech.ROOT / "lib" / f"uxel_{LIBS[corner]}.lib"
+
+
+# ---- which cells ---------------------------------------------------------------------------------
+
+def built_cells(exclude=()):
+    """(built, notes): cells with a layout and a netlist; a note for every expected cell that is missing."""
+    names = sorted(set(tech.cell_names()) | set(EXPECTED))
+    built, notes = [], []
+    for c in names:
+        if c in exclude:
+            notes.append(f"{c}: left out on request (--exclude)")
+            continue
+        gds, sp = tech.BUILD / c / f"{c}.gds", tech.BUILD / c / f"{c}.spice"
+        if not (tech.CELLS / c / "spec.toml").exists():
+            notes.append(f"{c}: not in cells/ yet, skipped")
+        elif not gds.exists() or not sp.exists():
+            notes.append(f"{c}: not built (no {gds.name} or {sp.name}), skipped")
+        else:
+            built.append(c)
+    return built, notes
+
+
+def verilog_ports(cell):
+    """{port: direction} from the module header of cells/<cell>/<cell>.v (ANSI or classic style)."""
+    text = re.sub(r"//.*", "", (tech.CELLS / cell / f"{cell}.v").read_text())
+    m = re.search(rf"module\s+{cell}\s*\((.*?)\)\s*;(.*?)endmodule", text, re.S)
+    if not m:
+        raise FlowError(cell, tech.CELLS / cell / f"{cell}.v", "no module header")
+    head, body = m.group(1), m.group(2)
+    ports, cur = {}, None
+    for tok in [t.strip() for t in head.split(",")]:
+        t = tok.split()
+        if not t:
+            continue
+        if t[0] in ("input", "output", "inout"):
+            cur = t[0]
+        ports[t[-1]] = cur
+    for d, names in re.findall(r"\b(input|output|inout)\b([^;]*);", body):
+        for n in names.replace("wire", "").split(","):
+            if n.strip() in ports:
+                ports[n.strip()] = d
+    return ports
+
+
+def roles(cell):
+    s = specmod.load(cell)
+    p = s["pins"]
+    ports = verilog_ports(cell)
+    bias = p.get("bias")
+    ins, outs = specmod.ports(s)
+    extra = {n: d for n, d in ports.items() if n not in ins and n not in outs and n != bias}
+    return {"kind": s["kind"], "cml_in": p["cml_in"], "cml_out": p["cml_out"], "cmos_in": p["cmos_in"],
+            "cmos_out": p["cmos_out"], "bias": bias, "bias_dir": ports.get(bias) if bias else None,
+            "extra": extra}
+
+
+# ---- netlist ------------------------------------------------------------------------------------
+
+class Netlist:
+    def __init__(self):
+        self.insts = []            # (master, name, {pin: net})
+        self.inputs, self.outputs, self.inouts = [], [], []
+        self.wires = []
+        self.n_launch = 0
+        self.n_capture = 0
+        self.pending = deque()     # CML pairs (p, n) still without a receiver
+        self.n_pair = 0
+        self.cml_nets = []
+        self.notes = []
+        self.analog = []
+
+    def wire(self, n):
+        if n not in self.wires:
+            self.wires.append(n)
+        return n
+
+    def add(self, master, name, conns):
+        self.insts.append((master, name, conns))
+
+    def launch(self):
+        """A CMOS data source: din[k] XOR the previous launch flop's Q -> kit flip-flop; returns its Q net."""
+        k = self.n_launch
+        self.n_launch += 1
+        x, q = self.wire(f"lx{k}"), self.wire(f"lq{k}")
+        self.add(XOR, f"u_lxor{k}", {"A": f"din[{k}]", "B": f"lq{k - 1}" if k else "LQ_LAST", "X": x})
+        self.add(FLOP, f"u_launch{k}", {"CLK": "clk", "D": x, "RESET_B": "rst_n", "Q": q})
+        dq = self.wire(f"ld{k}")        # a kit buffer drives the Uxel CMOS input (up to 42 fF for c2cml_4)
+        self.add(DRIVER, f"u_ldrv{k}", {"A": q, "X": dq})
+        return dq
+
+    def capture(self, net):
+        k = self.n_capture
+        self.n_capture += 1
+        self.add(FLOP, f"u_capture{k}", {"CLK": "clk", "D": net, "RESET_B": "rst_n", "Q": f"dout[{k}]"})
+
+    def pair(self):
+        k = self.n_pair
+        self.n_pair += 1
+        p, n = self.wire(f"cml{k}_p"), self.wire(f"cml{k}_n")
+        self.cml_nets += [p, n]
+        return p, n
+
+
+def build_netlist(cells):
+    """The block's structural netlist (text) and a description {instances, bias, notes}."""
+    R = {c: roles(c) for c in cells}
+    fills = [c for c in cells if R[c]["kind"] == "fill"]
+    bias_src = [c for c in cells if R[c]["bias"] and R[c]["bias_dir"] == "output"]
+    used = [c for c in cells if c not in fills and c not in bias_src]
+    sources = [c for c in used if R[c]["cml_out"] and not R[c]["cml_in"]]
+    mids = [c for c in used if R[c]["cml_in"] and R[c]["cml_out"]]
+    sinks = [c for c in used if R[c]["cml_in"] and not R[c]["cml_out"]]
+    others = [c for c in used if c not in sources + mids + sinks]
+    N = Netlist()
+    inst_of = {}
+    bias_consumers = []   # (instance, pin)
+
+    def short(c):
+        return c.replace("uxel_", "")
+
+    def name_for(c):
+        k = sum(1 for _m, _n, _ in N.insts if _m == c)
+        return f"u_{short(c)}" + (f"_{k}" if k else "")
+
+    def place(c):
+        r = R[c]
+        name = name_for(c)
+        conns = {}
+        for a in r["cmos_in"]:
+            conns[a] = N.launch()
+        for a in r["cml_in"]:
+            if not N.pending:                        # every receiver gets its own driver
+                extra_source()
+            p, n = N.pending.popleft()
+            conns[a + "P"], conns[a + "N"] = p, n
+        for a in r["cml_out"]:
+            p, n = N.pair()
+            conns[a + "P"], conns[a + "N"] = p, n
+            N.pending.append((p, n))
+        for a in r["cmos_out"]:
+            if r["kind"] == "analog":          # e.g. uxel_isteer4's current outputs: no logic receiver
+                top = f"{name[2:]}_{a}"
+                conns[a] = top
+                N.outputs.append(top)
+                N.analog.append(top)
+                N.notes.append(f"{name}.{a} (analog output) is the top-level pin {top}: the library has no CML "
+                               "pair without its own tail for it to feed")
+                continue
+            net = N.wire(f"{name}_{a}".replace("u_", "c_"))
+            conns[a] = net
+            N.capture(net)
+        if r["bias"]:
+            bias_consumers.append((name, r["bias"]))
+        for a, d in r["extra"].items():
+            top = f"{name[2:]}_{a}"
+            conns[a] = top
+            {"input": N.inputs, "output": N.outputs, "inout": N.inouts}[d or "inout"].append(top)
+            N.notes.append(f"{name}.{a} ({d}) is the top-level pin {top}")
+        N.add(c, name, conns)
+        inst_of.setdefault(c, []).append(name)
+        return name
+
+    def extra_source():
+        if sources:
+            place(sorted(sources)[0])
+            return
+        p, n = N.pair()
+        N.wires.remove(p)
+        N.wires.remove(n)
+        N.inputs += [p, n]
+        N.pending.append((p, n))
+        N.notes.append(f"no uxel_c2cml_* in the block: CML pair {p}/{n} enters on top-level pins")
+
+    for c in sources + mids + sinks + others:
+        place(c)
+    # CML pairs still without a receiver: one more CML->CMOS converter each, or top-level pins
+    while N.pending:
+        if sinks:
+            place(sorted(sinks)[0])
+        else:
+            p, n = N.pending.popleft()
+            N.outputs += [p, n]
+            N.wires.remove(p)
+            N.wires.remove(n)
+            N.notes.append(f"no uxel_cml2c_* built: CML pair {p}/{n} leaves the block on top-level pins")
+    # bias: one net per bias cell, receivers round robin
+    bias_nets = []
+    if bias_src:
+        for c in bias_src:
+            name = name_for(c)
+            net = N.wire(f"vbn_{short(c)}")
+            conns = {R[c]["bias"]: net}
+            for a, d in R[c]["extra"].items():
+                top = f"{short(c)}_{a}"
+                conns[a] = top
+                {"input": N.inputs, "output": N.outputs, "inout": N.inouts}[d or "inout"].append(top)
+                N.notes.append(f"{name}.{a} ({d}) is the top-level pin {top}")
+            N.add(c, name, conns)
+            inst_of.setdefault(c, []).append(name)
+            bias_nets.append(net)
+    else:
+        N.inputs.append("VBN")
+        bias_nets.append("VBN")
+        N.notes.append("no bias cell built: every VBN comes from the top-level input pin VBN")
+    bias_map = {}
+    for i, (inst, pin) in enumerate(bias_consumers):
+        net = bias_nets[i % len(bias_nets)]
+        bias_map.setdefault(net, []).append(f"{inst}/{pin}")
+        for m, n, conns in N.insts:
+            if n == inst:
+                conns[pin] = net
+    for c in fills:
+        name = name_for(c)
+        N.add(c, name, {})
+        inst_of.setdefault(c, []).append(name)
+    # close the launch logic ring
+    for m, n, conns in N.insts:
+        if conns.get("B") == "LQ_LAST":
+            conns["B"] = f"lq{N.n_launch - 1}"
+    # text
+    din = f"din[{N.n_launch - 1}:0]" if N.n_launch else None
+    dout = f"dout[{N.n_capture - 1}:0]" if N.n_capture else None
+    ports = ["clk", "rst_n"] + (["din"] if din else []) + (["dout"] if dout else []) + N.inputs + N.outputs + N.inouts
+    L = ["// uxel_demo: generated by uxel/block.py (python3 -m uxel.block) from the cells built; do not edit.",
+         f"// cells: {', '.join(cells)}",
+         f"module {NAME} ({', '.join(ports)});",
+         "  input clk, rst_n;"]
+    if din:
+        L.append(f"  input [{N.n_launch - 1}:0] din;")
+    if dout:
+        L.append(f"  output [{N.n_capture - 1}:0] dout;")
+    for kind, lst in (("input", N.inputs), ("output", N.outputs), ("inout", N.inouts)):
+        if lst:
+            L.append(f"  {kind} {', '.join(lst)};")
+    if N.wires:
+        L.append(f"  wire {', '.join(N.wires)};")
+    for m, n, conns in N.insts:
+        L.append(f"  {m} {n} ({', '.join(f'.{p}({net})' for p, net in conns.items())});")
+    L.append("endmodule")
+    desc = {"instances": {m: sum(1 for mm, _, _ in N.insts if mm == m) for m, _, _ in N.insts},
+            "uxel_instances": inst_of, "bias": bias_map, "bias_nets": bias_nets,
+            "cml_nets": N.cml_nets, "notes": N.notes,
+            "n_launch": N.n_launch, "n_capture": N.n_capture,
+            "analog_ports": N.inouts + [p for p in N.inputs if p != "VBN"] + N.analog
+            + [p for p in N.outputs if p.startswith("cml")]}
+    return "\n".join(L) + "\n", desc
+
+
+# ---- OpenROAD -----------------------------------------------------------------------------------
+
+def floorplan(lef_path, desc):
+    """Die and core boxes (um) for the target utilisation: a square core of whole double rows."""
+    macros = leflib.parse(lef_path)
+    kit = leflib.parse(kit_ref() / "lef" / "sg13g2_stdcell.lef")
+    area = 0.0
+    for m, k in desc["instances"].items():
+        mm = macros.get(m) or kit.get(m)
+        if mm is None:
+            raise FlowError(NAME, lef_path, f"no LEF macro {m}")
+        area += mm["size"][0] * mm["size"][1] * k
+    side = (area / UTIL) ** 0.5
+    h = max(4, round(side / tech.CELL_H)) * tech.CELL_H
+    w = max(40, round(area / UTIL / h / tech.SITE_W)) * tech.SITE_W
+    core = (MARGIN_X, MARGIN_Y, round(MARGIN_X + w, 3), round(MARGIN_Y + h, 3))
+    die = (0, 0, round(core[2] + MARGIN_X, 3), round(core[3] + MARGIN_Y, 3))
+    return die, core, area
+
+
+def tcl_list(items):
+    return "{" + " ".join(str(i) for i in items) + "}"
+
+
+def write_config(out, cells, desc, lef_path, libs, die, core):
+    kit = kit_ref()
+    masters = [kit / "cdl" / "sg13g2_stdcell.cdl"] + [tech.BUILD / c / f"{c}.spice" for c in cells]
+    fills = KIT_FILLS + [c for c in cells if specmod.load(c)["kind"] == "fill"]
+    threads = int(os.environ.get("UXEL_BLOCK_THREADS", min(4, os.cpu_count() or 2)))
+    text = f"""# generated by uxel/block.py
+set design {NAME}
+set tech_lef {kit / 'lef' / 'sg13g2_tech.lef'}
+set lefs {tcl_list([kit / 'lef' / 'sg13g2_stdcell.lef', Path(lef_path).resolve()])}
+set libs {tcl_list(libs)}
+set verilog {(out / f'{NAME}.v').resolve()}
+set sdc {(out / f'{NAME}.sdc').resolve()}
+set die {tcl_list(die)}
+set core {tcl_list(core)}
+set fills {tcl_list(fills)}
+set protect {tcl_list(desc['bias_nets'] + desc['cml_nets'])}
+set analog_ports {tcl_list(desc['analog_ports'])}
+set cdl_masters {tcl_list(masters)}
+set rcx_rules {Path('/opt/orfs/flow/platforms/ihp-sg13g2/IHP_rcx_patterns.rules')}
+set out {out.resolve()}
+set threads {threads}
+"""
+    (out / "config.tcl").write_text(text)
+
+
+def write_sdc(out, desc):
+    ins = "{rst_n din[*]}" if desc["n_launch"] else "rst_n"
+    lines = [f"create_clock -name clk -period {CLOCK_NS} [get_ports clk]",
+             f"set_input_delay {IO_DELAY_NS} -clock clk [get_ports {ins}]",
+             f"set_driving_cell -lib_cell sg13g2_buf_4 [get_ports {ins}]"]
+    if desc["n_capture"]:
+        lines += [f"set_output_delay {IO_DELAY_NS} -clock clk [get_ports {{dout[*]}}]",
+                  "set_load 0.005 [get_ports {dout[*]}]"]
+    (out / f"{NAME}.sdc").write_text("\n".join(lines) + "\n")
+
+
+def parse_pnr_log(log):
+    text = Path(log).read_text(errors="replace")
+    res = {}
+
+    def last(pat, cast=float):
+        m = re.findall(pat, text)
+        return cast(m[-1]) if m else None
+
+    res["route_s"] = last(r"UXEL route_s ([0-9.]+)")
+    res["drt_violations"] = last(r"UXEL drt_violations (\d+)", int)
+    res["pins_no_ap"] = last(r"#stdCellPinNoAp\s*=?\s*(\d+)", int)
+    res["inst_pins_no_ap"] = last(r"UXEL pins_without_access (\d+)", int)
+    res["util_pct"] = last(r"UXEL util ([0-9.]+)")
+    res["std_area"] = last(r"UXEL std_area ([0-9.]+)")
+    res["core_area"] = last(r"UXEL core_area ([0-9.]+)")
+    res["placement_ok"] = "UXEL check_placement ok" in text
+    res["placement_after_fill_ok"] = "UXEL check_placement_fill ok" in text
+    res["fills"] = dict((m, int(n)) for m, n in re.findall(r"UXEL fill (\S+) (\d+)", text))
+    res["orients"] = dict((m, o) for m, o in re.findall(r"UXEL orient (\S+) (\S+)", text))
+    res["rows"] = dict((s, int(n)) for s, n in re.findall(r"UXEL rows (\S+) (\d+)", text))
+    return res
+
+
+# ---- GDS merge, DRC, LVS ------------------------------------------------------------------------
+
+def merge_gds(out, def_path, lefs, gds_files, gds_out):
+    """DEF -> GDS with the layer map of the ORFS sg13g2 platform, then the cells replaced by their GDS."""
+    import klayout.db as db
+    opt = db.LoadLayoutOptions()
+    cfg = opt.lefdef_config
+    cfg.map_file = "/opt/orfs/flow/platforms/ihp-sg13g2/sg13g2.map"
+    cfg.lef_files = [str(p) for p in lefs]
+    cfg.read_lef_with_def = False
+    cfg.dbu = 0.001
+    ly = db.Layout()
+    ly.read(str(def_path), opt)
+    top = ly.cell(NAME)
+    if top is None:
+        raise FlowError(NAME, def_path, "DEF has no top cell uxel_demo")
+    for c in ly.each_cell():
+        if c.cell_index() != top.cell_index() and not c.name.startswith("VIA_"):
+            c.clear()
+    for g in gds_files:
+        ly.read(str(g))
+    res = db.Layout()
+    res.dbu = ly.dbu
+    t = res.create_cell(NAME)
+    t.copy_tree(ly.cell(NAME))
+    empty = [c.name for c in res.each_cell() if c.is_empty()]
+    if empty:
+        raise FlowError(NAME, gds_out, f"cells without GDS after the merge: {empty}")
+    orphans = [c.name for c in res.each_cell() if c.name != NAME and c.parent_cells() == 0]
+    if orphans:
+        raise FlowError(NAME, gds_out, f"orphan cells after the merge: {orphans}")
+    o = db.SaveLayoutOptions()
+    o.write_context_info = False
+    res.write(str(gds_out), o)
+    return gds_out
+
+
+def write_cdl(out, cells, top_cdl, cdl_out):
+    """The LVS netlist: the kit CDL, Uxel's xschem netlists, then the block's own subckt from write_cdl."""
+    parts = [f"* {NAME}: LVS netlist written by uxel/block.py"]
+    parts.append((kit_ref() / "cdl" / "sg13g2_stdcell.cdl").read_text())
+    for c in cells:
+        parts.append((tech.BUILD / c / f"{c}.spice").read_text())
+    parts.append(Path(top_cdl).read_text())
+    Path(cdl_out).write_text("\n".join(parts) + "\n")
+    return cdl_out
+
+
+def bias_route_layers(def_path, nets):
+    """{net: set of routing layers used} from the DEF's NETS section (vias not counted)."""
+    text = Path(def_path).read_text()
+    m = re.search(r"\nNETS \d+ ;(.*?)END NETS", text, re.S)
+    res = {}
+    for blk in m.group(1).split(";\n") if m else []:
+        h = re.match(r"\s*-\s+(\S+)", blk)
+        if not h:
+            continue
+        name = h.group(1).replace("\\", "")
+        if name in nets:
+            res[name] = set(re.findall(r"(?:ROUTED|NEW)\s+(\w+)", blk))
+    return res
+
+
+# ---- timing ------------------------------------------------------------------------------------
+
+def lib_cells(path):
+    if not Path(path).exists():
+        return set()
+    return set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", Path(path).read_text(), re.M))
+
+
+def run_sta(out, corner, cells, threads_env, cml_nets=()):
+    d = out / f"sta_{corner}"
+    d.mkdir(parents=True, exist_ok=True)
+    kit_lib = kit_ref() / "lib" / f"sg13g2_stdcell_{LIBS[corner]}.lib"
+    ulib = lib_path(corner)
+    have = lib_cells(ulib)
+    missing = [c for c in cells if c not in have]
+    stubs = []
+    for c in missing:
+        ports = verilog_ports(c)
+        stubs.append(f"module {c} ({', '.join(ports)});\n" +
+                     "".join(f"  {d_ or 'inout'} {p};\n" for p, d_ in ports.items()) + "endmodule\n")
+    (d / "stubs.v").write_text("".join(stubs))
+    cfg = [f"set kit_lib {kit_lib}", f"set uxel_lib {{{ulib if have else ''}}}",
+           f"set stubs {d / 'stubs.v'}", f"set verilog {out / (NAME + '_final.v')}",
+           f"set sdc {out / (NAME + '.sdc')}", f"set spef {out / (NAME + '.spef')}", f"set design {NAME}",
+           f"set rpt {d / 'timing.rpt'}", f"set cml_rpt {d / 'cml_path.rpt'}",
+           f"set cml_nets {tcl_list(cml_nets)}"]
+    (d / "config.tcl").write_text("\n".join(cfg) + "\n")
+    run(NAME, [tech.tool("sta"), "-no_init", "-no_splash", "-exit", BLOCK_SRC / "sta.tcl"], d, d / "sta.log",
+        timeout=600, env=dict(threads_env, BLOCK_STA_CONFIG=str(d / "config.tcl")), what=f"OpenSTA {corner}")
+    text = (d / "sta.log").read_text(errors="replace")
+
+    def val(key):
+        m = re.findall(rf"UXEL {key} (\S+)", text)
+        try:
+            return float(m[-1]) if m else None
+        except ValueError:
+            return None
+    rpt = (d / "cml_path.rpt").read_text(errors="replace") if (d / "cml_path.rpt").exists() else ""
+    sp, ep = re.search(r"Startpoint: (\S+)", rpt), re.search(r"Endpoint: (\S+)", rpt)
+    path = [f"{sp.group(1)} -> {ep.group(1)}"] if sp and ep else []
+    return {"setup_ns": val("wns_setup"), "hold_ns": val("wns_hold"), "tns_ns": val("tns"),
+            "no_liberty": missing, "uxel_lib": str(ulib) if have else None, "report": str(d / "timing.rpt"),
+            "cml_path": path[-1] if path else "", "cml_slack_ns": val("cml_slack")}
+
+
+# ---- picture ------------------------------------------------------------------------------------
+
+def png(gds, out_png):
+    try:
+        import klayout.lay as lay
+    except ImportError:
+        return None
+    lv = lay.LayoutView()
+    lv.load_layout(str(gds), 0)
+    lyp = tech.kit_tech() / "klayout" / "tech" / "sg13g2.lyp"
+    if lyp.exists():
+        lv.load_layer_props(str(lyp))
+    lv.max_hier()
+    lv.zoom_fit()
+    lv.save_image(str(out_png), 1400, 1400)
+    return out_png
+
+
+# ---- the flow ----------------------------------------------------------------------------------
+
+def run_flow(out=OUT, lef_override=None, steps=("drc", "lvs", "sta"), report=True, check_lef=True, quiet=False,
+             exclude=()):
+    """Run the whole block flow; returns the result dict (also in out/result.json)."""
+    t_start = time.time()
+    out = Path(out)
+    shutil.rmtree(out, ignore_errors=True)
+    out.mkdir(parents=True)
+    say = (lambda *a: None) if quiet else (lambda *a: print(*a, flush=True))
+    cells, notes = built_cells(exclude)
+    for n in notes:
+        say(f"block: note: {n}")
+    res = {"cells": cells, "skipped": notes, "ok": False, "out": str(out)}
+    # 2. LEF
+    lef_path = out / "uxel.lef"
+    leflib.write(cells, lef_path)
+    if lef_override is not None:
+        shutil.copy(lef_override, lef_path)
+    probs = leflib.check_lef(lef_path, cells)
+    res["lef_problems"] = probs
+    if probs and check_lef:
+        for p in probs:
+            say(f"block: LEF: {p}")
+        raise FlowError(NAME, lef_path, f"LEF check failed ({len(probs)} problems): {probs[0]}")
+    # 3. netlist
+    v, desc = build_netlist(cells)
+    (out / f"{NAME}.v").write_text(v)
+    if lef_override is None and out.resolve() == OUT.resolve():
+        (BLOCK_SRC / f"{NAME}.v").write_text(v)
+    res["netlist"] = desc
+    for n in desc["notes"]:
+        say(f"block: note: {n}")
+    die, core, cell_area = floorplan(lef_path, desc)
+    res["die"], res["core"] = die, core
+    libs_tt = [kit_ref() / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"]
+    if lib_path("tt").exists():
+        libs_tt.append(lib_path("tt"))
+    write_config(out, cells, desc, lef_path, libs_tt, die, core)
+    write_sdc(out, desc)
+    # 4. OpenROAD
+    env = tech.kit_env()
+    env["BLOCK_CONFIG"] = str((out / "config.tcl").resolve())
+    t0 = time.time()
+    run(NAME, [tech.tool("openroad"), "-no_init", "-no_splash", "-exit", BLOCK_SRC / "pnr.tcl"], out,
+        out / "openroad.log", timeout=3600, env=env, what="openroad")
+    res["pnr_s"] = round(time.time() - t0, 1)
+    res.update(parse_pnr_log(out / "openroad.log"))
+    say(f"block: route time {res['route_s']} s, place-and-route {res['pnr_s']} s, "
+        f"{res['drt_violations']} detailed-route violations, {res['inst_pins_no_ap']} pins without access points")
+    res["bias_layers"] = {k: sorted(v) for k, v in
+                          bias_route_layers(out / f"{NAME}.def", set(desc["bias_nets"])).items()}
+    # 5. merged GDS and LVS netlist
+    kit = kit_ref()
+    lefs = [kit / "lef" / "sg13g2_tech.lef", kit / "lef" / "sg13g2_stdcell.lef", lef_path]
+    gds = merge_gds(out, out / f"{NAME}.def", lefs,
+                    [kit / "gds" / "sg13g2_stdcell.gds"] + [tech.BUILD / c / f"{c}.gds" for c in cells],
+                    out / f"{NAME}.gds")
+    cdl = write_cdl(out, cells, out / f"{NAME}_top.cdl", out / f"{NAME}.cdl")
+    # 6/7. DRC, LVS, STA (in parallel)
+    from concurrent.futures import ThreadPoolExecutor
+    from uxel import drc as drcmod
+    from uxel import lvs as lvsmod
+    futs = {}
+    with ThreadPoolExecutor(4) as ex:
+        if "drc" in steps:
+            futs["drc"] = ex.submit(drcmod.run_drc, NAME, gds, NAME, out / "drc")
+        if "lvs" in steps:
+            futs["lvs"] = ex.submit(lvsmod.run_lvs, NAME, gds, cdl, out / "lvs")
+        if "sta" in steps:
+            for corner in ("tt", "ss"):
+                futs[f"sta_{corner}"] = ex.submit(run_sta, out, corner, cells, tech.kit_env(), desc["cml_nets"])
+        for k, f in futs.items():
+            res[k] = f.result()
+    if "drc" in res:
+        res["drc_errors"] = sum(res["drc"].values())
+    if "lvs" in res:
+        res["lvs_ok"] = res["lvs"]["ok"]
+    if "sta_tt" in res and "sta_ss" in res:
+        pass
+    res["total_s"] = round(time.time() - t_start, 1)
+    bias_ok = all(lay and all(x not in ("Metal1",) for x in lay) for lay in res["bias_layers"].values()) \
+        and len(res["bias_layers"]) == len(desc["bias_nets"])
+    res["bias_on_metal2_up"] = bias_ok
+    res["ok"] = (res["drt_violations"] == 0 and res["inst_pins_no_ap"] == 0 and res["placement_ok"]
+                 and res["placement_after_fill_ok"] and bias_ok
+                 and res.get("drc_errors", 0) == 0 and res.get("lvs_ok", True))
+    if report:
+        res["png"] = str(png(gds, out / f"{NAME}.png") or "")
+        write_report(res, REPORT if out.resolve() == OUT.resolve() else out / "block.md")
+    (out / "result.json").write_text(json.dumps(res, indent=1, default=str))
+    say(f"block: total flow time {res['total_s']} s (route {res['route_s']} s)")
+    return res
+
+
+def fmt(v, nd=3):
+    return "n/a" if v is None else f"{v:.{nd}f}"
+
+
+def write_report(res, path=REPORT):
+    d = res["netlist"]
+    uxel = {c: len(v) for c, v in d["uxel_instances"].items()}
+    kit = {m: k for m, k in d["instances"].items() if not m.startswith("uxel_")}
+    die, core = res["die"], res["core"]
+    L = ["# uxel_demo: the demonstration block", "",
+         "Generated by `make block` (`python3 -m uxel.block`, uxel/block.py with block/pnr.tcl and block/sta.tcl);"
+         " do not edit. Numbers are from the run that wrote this file.", "",
+         "## What is in it", "",
+         f"- Uxel cells ({sum(uxel.values())} instances; each uxel_fill_* is placed once as an instance): "
+         + ", ".join(f"{c} x{k}" for c, k in sorted(uxel.items())),
+         f"- Kit cells: " + ", ".join(f"{m} x{k}" for m, k in sorted(kit.items())),
+         f"- Path: din -> {XOR} -> {FLOP} (launch, {d['n_launch']}) -> {DRIVER} -> CMOS->CML -> CML chain -> CML->CMOS -> "
+         f"{FLOP} (capture, {d['n_capture']}) -> dout; each CML output pair drives one CML input pair.",
+         "- Bias: " + "; ".join(f"{net} drives {len(v)} VBN pins" for net, v in d["bias"].items()),
+         f"- Bias nets routed on layers: " + "; ".join(f"{n}: {', '.join(l)}" for n, l in res["bias_layers"].items())
+         + (" (Metal2 and above, never Metal1)" if res["bias_on_metal2_up"] else " (NOT only Metal2 and above)")]
+    for n in res["skipped"] + d["notes"]:
+        L.append(f"- Note: {n}")
+    L += ["", "## Physical", "",
+          f"- Die {die[2]:.2f} x {die[3]:.2f} um, core {core[2] - core[0]:.2f} x {core[3] - core[1]:.2f} um "
+          f"({res.get('core_area') or 0:.1f} um2); cell area {res.get('std_area') or 0:.1f} um2, "
+          f"utilisation {res.get('util_pct') or 0:.1f} % before fill",
+          f"- Rows: " + ", ".join(f"{s} {n}" for s, n in res["rows"].items()),
+          "- Uxel cell orientations used: " + ", ".join(sorted(set(res["orients"].values()))),
+          f"- Fill (fill cells only, no decaps): " + ", ".join(f"{m} x{k}" for m, k in sorted(res["fills"].items())),
+          f"- check_placement: {'clean' if res['placement_ok'] else 'FAILED'} after detailed placement, "
+          f"{'clean' if res['placement_after_fill_ok'] else 'FAILED'} after fill",
+          f"- Detailed route: {res['drt_violations']} violations; pins without access points: {res['inst_pins_no_ap']}",
+          f"- Kit DRC (run_drc.py --no_density) on the merged GDS: "
+          + (f"{res['drc_errors']} errors" if "drc_errors" in res else "not run")
+          + (f" ({res['drc']})" if res.get("drc") else ""),
+          f"- Kit LVS (deep) against build/block/uxel_demo.cdl: "
+          + ("match" if res.get("lvs_ok") else "MISMATCH" if "lvs" in res else "not run"),
+          f"- Times: route {res['route_s']} s, place and route {res['pnr_s']} s, whole flow {res['total_s']} s "
+          f"(OpenROAD threads: {os.environ.get('UXEL_BLOCK_THREADS', min(4, os.cpu_count() or 2))})", "",
+          "## Timing (OpenSTA, SPEF from OpenROAD's extraction, clock "
+          f"{CLOCK_NS} ns, propagated after CTS, port delays {IO_DELAY_NS} ns)", "",
+          "| corner | kit lib | Uxel lib | setup WNS (ns) | hold WNS (ns) | TNS (ns) | worst slack through CML nets (ns) |",
+          "|---|---|---|---|---|---|---|"]
+    for corner in ("tt", "ss"):
+        s = res.get(f"sta_{corner}")
+        if not s:
+            continue
+        L.append(f"| {corner} | sg13g2_stdcell_{LIBS[corner]} | {Path(s['uxel_lib']).name if s['uxel_lib'] else 'none'}"
+                 f" | {fmt(s['setup_ns'])} | {fmt(s['hold_ns'])} | {fmt(s['tns_ns'])} | {fmt(s['cml_slack_ns'])} |")
+    for corner in ("tt", "ss"):
+        s = res.get(f"sta_{corner}")
+        if s and s["no_liberty"]:
+            L.append(f"\n{corner}: no Uxel Liberty for {', '.join(s['no_liberty'])}: timed as black boxes "
+                     "(paths through them are not timed).")
+        if s and s["cml_path"]:
+            L.append(f"\n{corner}: worst path through the CML nets {s['cml_path']} (build/block/sta_{corner}/cml_path.rpt)")
+    L += ["", "## Picture", "",
+          "build/block/uxel_demo.png (generated, not committed): the routed block, kit layer colours; "
+          "Uxel cells are the double-height (7.56 um) cells among the single-height kit rows; the "
+          "TopMetal1/TopMetal2 power ring surrounds the core and feeds the Metal1 rails from both ends."]
+    Path(path).write_text("\n".join(L) + "\n")
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python3 -m uxel.block")
+    ap.add_argument("--out", default=str(OUT))
+    ap.add_argument("--exclude", nargs="*", default=[], help="cells to leave out (said in the report)")
+    a = ap.parse_args(argv)
+    try:
+        res = run_flow(Path(a.out), exclude=a.exclude)
+    except FlowError as e:
+        print(f"block: FAIL {e}")
+        return 1
+    print(f"block: {'PASS' if res['ok'] else 'FAIL'}: DRC {res.get('drc_errors')} errors, LVS "
+          f"{'match' if res.get('lvs_ok') else 'mismatch'}, setup WNS tt {fmt(res['sta_tt']['setup_ns'])} ns "
+          f"ss {fmt(res['sta_ss']['setup_ns'])} ns; report {REPORT}")
+    return 0 if res["ok"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
