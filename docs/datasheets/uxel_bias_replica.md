@@ -22,14 +22,21 @@ Replica swing bias: a half-scale uxel_cmlbuf_1 half circuit (tail 1.8/0.5 um, tw
 | ss | 85 | 76.4 | 623.5 | 323.1 | 320.7 | 320.5 | -1.07 | 81.5 |
 | ss | 125 | 79.4 | 625.2 | 323.1 | 321.5 | 321.2 | -0.88 | 81.1 |
 
+
 The swing of an extracted uxel_cmlbuf_1 switched hard (AP = VDD, AN = VDD - 0.5 V) on this VBN stays within -1.46 .. +2.50 % of 0.3 x VDD over the table (promise: +/- 5 %, >= 250 mV; supply <= 120 uA). The target follows VDD: 360 mV at 1.2 V (tt), 324 mV at 1.08 V (ss). tt: mos_tt, res_typ, 1.2 V; ss: mos_ss, res_wcs, 1.08 V.
 
+
 Start-up: VDD ramps from 0 in 10 ns with four extracted uxel_cmlbuf_1 tails on VBN (promise: settled within 1 % by 200 ns, overshoot <= 5 %).
+
 
 | corner (25 C) | final VBN (mV) | overshoot (%) | settled within 1 % after (ns) |
 |---|---|---|---|
 | tt | 593.2 | 1.44 | 10 |
 | ss | 622.4 | 0.62 | 11 |
+
+## Timing views
+
+Liberty (lib/uxel_typ_1p20V_25C.lib, uxel_slow_1p08V_125C.lib, uxel_fast_1p32V_m40C.lib; mos_tt/res_typ 1.2 V 25 C, mos_ss/res_wcs 1.08 V 125 C, mos_ff/res_bcs 1.32 V -40 C): each CML pair XP/XN is two pins with their own arcs; arcs from a CML input are given from both XP and XN (XN with the opposite sense, same tables). Thresholds 50 % (delay) and 20/80 % (slew): for a CML pin they are percentages of the differential signal V(XP)-V(XN) between -S and +S, so 50 % is the differential zero crossing (a CML output pin that switches without its partner, as on an enable, is timed at the midpoint of its own swing); for a CMOS pin, of VDD. Tables are 5 x 5 (slew x load) from the extracted netlist, worst case over the input states that sensitise each arc. uxel_bias_replica (analog) carries pins and area, no arcs.
 
 ## Sign-off
 

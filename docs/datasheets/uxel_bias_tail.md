@@ -5,7 +5,7 @@ Tail reference: IREF (25 uA drawn out of the pin) through an rppd-degenerated PM
 |  |  |
 |---|---|
 | size | 14.88 x 7.56 um (31 sites of UxelDoubleSite), area 112.49 um2 |
-| pins | VBN, VDD, VSS |
+| pins | VBN, IREF, VDD, VSS |
 
 ## DC over temperature (after extraction), IREF = 25 uA
 
@@ -22,16 +22,24 @@ Tail reference: IREF (25 uA drawn out of the pin) through an rppd-degenerated PM
 | ss | 85 | 73.4 | 634.2 | -5.7 | 86.0 | 88.4 | 338.2 | 347.6 | 131.4 | 127.2 | 243 |
 | ss | 125 | 73.3 | 637.6 | -6.9 | 85.7 | 88.2 | 339.1 | 349.0 | 132.4 | 127.8 | 252 |
 
+
 Per tail unit (a hard-switched uxel_cmlbuf_1 at tt 25 C): 94.7 uA from this VBN, 95.5 uA from the bench's mirror; the VBN diode (sg13_lv_nmos 1.8/0.5 um, as the bench's) carries IREF x 1.982 = 49.6 uA (the bench: 50 uA). IREF is drawn out of its pin (an NMOS current sink, for example); the pin sits 236..439 mV above VSS.
+
 
 Limits ([dc] in spec.toml): tail unit >= 80 uA and within 4 % of the bench's, cmlbuf_1 swing >= 250 mV, supply <= 90 uA, degeneration drop >= 100 mV. Tail unit: the supply current of an extracted uxel_cmlbuf_1 (one tail unit, 2 x 1.8/0.5 um) switched hard (AP = VDD, AN = VDD - 0.5 V) on this VBN; bench: the same on the flow's ideal reference mirror (50 uA into sg13_lv_nmos 1.8/0.5 um). tt: mos_tt, res_typ, 1.2 V; ss: mos_ss, res_wcs, 1.08 V.
 
+
 Degeneration: R1 = 4.8 kohm (one rppd unit) carries IREF, R2 = 2.4 kohm (two units in parallel) carries 2 x IREF: the ratio is set by the resistor ratio. Ratio error of the same extracted mirror with and without its resistors (resistors replaced by 1 mohm): degeneration lowers the random error; the systematic error is set by the output device's smaller source-drain voltage (the drop takes about 0.12 V of it at ss, 1.08 V), which degeneration does not remove.
+
 
 | mirror 1:2 | ratio tt 25 C | max systematic error (tt, ss, -40..125 C) | Monte Carlo sigma (tt 25 C, 200 samples, seed 5) |
 |---|---|---|---|
 | degenerated (as built) | 1.9823 | 3.46 % | 0.88 % |
-| resistors shorted | 1.9962 | 2.90 % | 1.51 % |
+| resistors shorted | 1.9962 | 2.90 % | 1.50 % |
+
+## Timing views
+
+Liberty (lib/uxel_typ_1p20V_25C.lib, uxel_slow_1p08V_125C.lib, uxel_fast_1p32V_m40C.lib; mos_tt/res_typ 1.2 V 25 C, mos_ss/res_wcs 1.08 V 125 C, mos_ff/res_bcs 1.32 V -40 C): each CML pair XP/XN is two pins with their own arcs; arcs from a CML input are given from both XP and XN (XN with the opposite sense, same tables). Thresholds 50 % (delay) and 20/80 % (slew): for a CML pin they are percentages of the differential signal V(XP)-V(XN) between -S and +S, so 50 % is the differential zero crossing (a CML output pin that switches without its partner, as on an enable, is timed at the midpoint of its own swing); for a CMOS pin, of VDD. Tables are 5 x 5 (slew x load) from the extracted netlist, worst case over the input states that sensitise each arc. uxel_bias_tail (analog) carries pins and area, no arcs.
 
 ## Sign-off
 

@@ -29,9 +29,12 @@ Bench: VBN from an ideal 50 uA reference mirror (sg13_lv_nmos 1.8/0.5 um diode);
 | ss | 1 | 225.5 | 156.5 | 302.5 | 149.5 | 1.080 / 1.079 | 186.6 / 183.1 |
 | ss | 0 | 218.5 | 156.5 | 291.5 | 167.5 | 1.079 / 1.080 | 186.6 / 183.1 |
 
+
 Disabled (EN = 0): the tail current flows through the dummy device into VDD, none through the loads; both outputs high (ZP = ZN = 1 in the Verilog model). Times from EN at VDD/2 (30 ps edge) until the differential output stays within 10 % of its final value, and until the branch that carries the tail current in the new state (dummy on disable, enable switch on enable) stays within 10 % of its final current. Bench as the logic bench (loaded by uxel_cmlbuf_2). While disabled the pair's common source floats up to 1.11 V (tt) / 1.05 V (ss) (the off pair leaks it towards VDD); most of the enable time is spent pulling it back down.
 
+
 Operating regions from the ngspice operating point of the extracted netlist (PSP vgt < 0: off; vds >= vdsat: saturation; else linear), A = 1, every finger; current summed over the fingers. Each device at tt and ss with EN = 1 and 0 and A = 0 and 1 is checked against the intended region:
+
 
 | device (fingers) | intended EN=1 | tt EN=1 | ss EN=1 | intended EN=0 | tt EN=0 | ss EN=0 | min vds - vdsat in saturation (mV) |
 |---|---|---|---|---|---|---|---|
@@ -44,6 +47,10 @@ Operating regions from the ngspice operating point of the extracted netlist (PSP
 | pair A (ZN side) (6) | saturation | saturation (194.4 uA) | saturation (183.1 uA) | off | off (0.0 uA) | off (0.0 uA) | 92 |
 | pair AB (ZP side) (6) | off | off (0.0 uA) | off (0.0 uA) | off | off (0.0 uA) | off (0.0 uA) | - |
 | tail (4) | saturation | saturation (194.4 uA) | saturation (183.1 uA) | saturation | saturation (196.6 uA) | saturation (186.6 uA) | 29 |
+
+## Timing views
+
+Liberty (lib/uxel_typ_1p20V_25C.lib, uxel_slow_1p08V_125C.lib, uxel_fast_1p32V_m40C.lib; mos_tt/res_typ 1.2 V 25 C, mos_ss/res_wcs 1.08 V 125 C, mos_ff/res_bcs 1.32 V -40 C): each CML pair XP/XN is two pins with their own arcs; arcs from a CML input are given from both XP and XN (XN with the opposite sense, same tables). Thresholds 50 % (delay) and 20/80 % (slew): for a CML pin they are percentages of the differential signal V(XP)-V(XN) between -S and +S, so 50 % is the differential zero crossing (a CML output pin that switches without its partner, as on an enable, is timed at the midpoint of its own swing); for a CMOS pin, of VDD. Tables are 5 x 5 (slew x load) from the extracted netlist, worst case over the input states that sensitise each arc.
 
 ## Sign-off
 

@@ -24,12 +24,18 @@
 
 Bench: VBN from the flow's ideal reference mirror; I0..I3 are the tails of four pairs (sg13_lv_nmos 2 x 1.0/0.13 um, as uxel_cmlbuf_1) sharing two 3.6 kohm rppd loads, inputs AP = VDD, AN = VDD - 0.4 V. Direct tail unit: pair 3 on a plain 2 x 1.8/0.5 um tail on VBN. Supply: this cell's VDD current (it carries the parked tail current when EN = 0). Node C is the tail drain: it moves only between the selected pair's tail voltage less the two switch drops and VDD less a VGS when parked, so the tail stays in saturation (small internal swing).
 
+
 Limits ([dc]): steering loss <= 8 %, unselected or parked output <= 1.0 uA, selector swing >= 250 mV, selection <= 500 ps. Logic: 24 vectors of S0, S1, EN, 2 ns each, 50 ps edges; an output is 1 when it carries more than 40 uA at 90 % of the bit; selection time from the input edge to 50 % of the selected current. tt: 25 C, ss: 125 C.
+
 
 | corner | outputs vs Verilog | selected min (uA) | selected max (uA) | worst unselected (uA) | worst output while parked (uA) | selection time (ps) |
 |---|---|---|---|---|---|---|
 | tt | match | 93.2 | 93.2 | 0.555 | 0.604 | 327 |
 | ss | match | 82.3 | 82.4 | 0.649 | 0.756 | 482 |
+
+## Timing views
+
+Liberty (lib/uxel_typ_1p20V_25C.lib, uxel_slow_1p08V_125C.lib, uxel_fast_1p32V_m40C.lib; mos_tt/res_typ 1.2 V 25 C, mos_ss/res_wcs 1.08 V 125 C, mos_ff/res_bcs 1.32 V -40 C): each CML pair XP/XN is two pins with their own arcs; arcs from a CML input are given from both XP and XN (XN with the opposite sense, same tables). Thresholds 50 % (delay) and 20/80 % (slew): for a CML pin they are percentages of the differential signal V(XP)-V(XN) between -S and +S, so 50 % is the differential zero crossing (a CML output pin that switches without its partner, as on an enable, is timed at the midpoint of its own swing); for a CMOS pin, of VDD. Tables are 5 x 5 (slew x load) from the extracted netlist, worst case over the input states that sensitise each arc. uxel_isteer4 (analog) carries pins and area, no arcs.
 
 ## Sign-off
 
