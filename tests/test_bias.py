@@ -28,21 +28,7 @@ def _cell(name, d, gds):
     return c
 
 
-def _load(gds, name):
-    ly = db.Layout()
-    ly.read(str(gds))
-    return ly, ly.cell(name)
-
-
-def _save(ly, path):
-    opt = db.SaveLayoutOptions()
-    opt.write_context_info = False
-    ly.write(str(path), opt)
-    return path
-
-
-def _um(v):
-    return int(round(v * 1000))
+from gdsedit import load as _load, save as _save, um as _um
 
 
 def short_resistor(gds, name, out, yc, pick=min):

@@ -39,21 +39,7 @@ def test_enable_datasheet_section(results):
 
 # ---- damaged copies -----------------------------------------------------------------------------------
 
-def _load(gds, cell):
-    ly = db.Layout()
-    ly.read(str(gds))
-    return ly, ly.cell(cell)
-
-
-def _save(ly, path):
-    opt = db.SaveLayoutOptions()
-    opt.write_context_info = False
-    ly.write(str(path), opt)
-    return path
-
-
-def _um(v):
-    return int(round(v * 1000))
+from gdsedit import load as _load, save as _save, um as _um
 
 
 def swap_labels(gds, out, cell, a, b):

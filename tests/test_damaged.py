@@ -4,7 +4,9 @@ import shutil
 from concurrent.futures import ThreadPoolExecutor
 
 import klayout.db as db
+import gdsedit
 import pytest
+from gdsedit import save as _save, um as _um
 
 from uxel import drc, lvs, pex, schematic, sim, spec, tech
 
@@ -13,24 +15,13 @@ ROWS = []
 
 
 def _load(gds):
-    ly = db.Layout()
-    ly.read(str(gds))
-    return ly, ly.cell(CELL)
-
-
-def _save(ly, path):
-    opt = db.SaveLayoutOptions()
-    opt.write_context_info = False
-    ly.write(str(path), opt)
-    return path
+    return gdsedit.load(gds, CELL)
 
 
 def _li(ly, name):
     return ly.layer(*tech.L[name])
 
 
-def _um(v):
-    return int(round(v * 1000))
 
 
 @pytest.fixture(scope="module")
