@@ -39,10 +39,10 @@ def pytest_terminal_summary(terminalreporter):
         w.section("time per stage (s)")
         for k, v in STAGES.items():
             w.line(f"{v:8.1f}  {k}")
-    mod = sys.modules.get("test_damaged") or sys.modules.get("tests.test_damaged")
-    rows = getattr(mod, "ROWS", [])
-    if rows:
+    mod = sys.modules.get("test_damage_suite") or sys.modules.get("tests.test_damage_suite")
+    if mod is not None and any("test_damage_suite" in k for k in STAGES):
+        # every damage of the suite, caught only when its test saw the check's specific failure
         w.section("damaged copies")
-        w.line(f"{'damage':42s} {'check':20s} caught")
-        for dmg, chk, caught in rows:
-            w.line(f"{dmg:42s} {chk:20s} {'yes' if caught else 'no'}")
+        w.line(f"{'damage':58s} {'check':26s} caught")
+        for key, dmg, chk in mod.DAMAGES:
+            w.line(f"{dmg:58s} {chk:26s} {'yes' if mod.CAUGHT.get(key) else 'no' if key in mod.CAUGHT else 'no (not reached)'}")

@@ -87,13 +87,6 @@ def damaged_lef(res, tmp_path_factory):
     return bad
 
 
-def test_damaged_bias_on_rail_rejected_by_lef_check(damaged_lef, tmp_path):
-    probs = lef.check_lef(damaged_lef, ["uxel_cmlbuf_1"])
-    assert any("bias pin VBN" in p and "overlaps the rail" in p for p in probs), probs
-    with pytest.raises(FlowError, match="LEF check failed"):
-        block.run_flow(out=tmp_path / "b", lef_override=damaged_lef, report=False, quiet=True)
-
-
 def test_damaged_bias_on_rail_rejected_by_block_lvs(damaged_lef, tmp_path):
     """Forced past the LEF check (a small block of the damaged cell, its driver and its bias): the router
     connects VBN at the false place, and the block LVS must not match."""

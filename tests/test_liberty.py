@@ -1,5 +1,6 @@
 """Liberty views: regenerated equal committed, OpenSTA reads them cleanly and lists every arc, one arc per
-cell re-simulated off the table grid within 10 %, and damaged copies that the checks must catch."""
+cell re-simulated off the table grid within 10 %, and damaged copies that the checks must catch (the halved
+delay the re-simulation must catch is in test_damage_suite.py)."""
 import re
 import shutil
 import subprocess
@@ -105,30 +106,6 @@ def test_resimulated_arc_within_10_percent(cell):
     assert v["ok"], v["why"]
     i1, i2, _, _ = char.read_lib_table(LIBS[0], cell, v["arc"].split()[2], v["arc"].split()[0])
     assert v["slew_ns"] not in list(i1) and v["load_pf"] not in list(i2), "the point must be off the grid"
-
-
-def _halve(text, cell, out_pin, related, kind="cell_rise"):
-    a = text.index(f"cell ({cell})")
-    b = text.index(f"pin ({out_pin})", a)
-    c = text.index(f'related_pin : "{related}"', b)
-    d = text.index(f"{kind} (", c)
-    e = text.index("values (", d)
-    f = text.index(");", e)
-    block = re.sub(r"-?\d+(\.\d+)?(e[-+]?\d+)?", lambda m: char.fmt(float(m.group(0)) / 2), text[e + 8:f])
-    return text[:e + 8] + block + text[f:]
-
-
-@pytest.mark.skipif(not TIMED, reason="no timed cell")
-def test_resimulation_catches_halved_delay(tmp_path):
-    """Damaged copy: the re-simulated arc's cell_rise table halved in a scratch copy of the library."""
-    cell = TIMED[0]
-    good = char.verify(cell)
-    rel, _, out = good["arc"].split()[:3]
-    bad = tmp_path / LIBS[0].name
-    bad.write_text(_halve(LIBS[0].read_text(), cell, out, rel))
-    v = char.verify(cell, lib=bad)
-    assert not v["ok"], v["why"]
-    assert 40 < v["error_pct"] < 60, v["why"]
 
 
 def test_datasheet_text_states_thresholds():

@@ -42,7 +42,7 @@ REPORT = tech.ROOT / "docs" / "block.md"
 EXPECTED = ["uxel_c2cml_1", "uxel_c2cml_2", "uxel_c2cml_4", "uxel_c2cml_mux2_2", "uxel_c2cml_en_2",
             "uxel_cmlbuf_1", "uxel_cmlbuf_2", "uxel_cmlbuf_4",
             "uxel_cml2c_1", "uxel_cml2c_2", "uxel_cml2c_4", "uxel_cml2c_cmp_1",
-            "uxel_bias_tail", "uxel_bias_replica", "uxel_isteer4",
+            "uxel_bias_tail", "uxel_bias_replica", "uxel_isteer4", "uxel_cmlpair_1", "uxel_cmlload_1",
             "uxel_fill_1", "uxel_fill_2", "uxel_fill_4", "uxel_fill_8"]
 
 FLOP = "sg13g2_dfrbp_1"          # launch and capture
@@ -54,6 +54,8 @@ CLOCK_NS = 1.0
 UTIL = 0.45
 MARGIN_X, MARGIN_Y = 9.6, 7.56  # core inset: power ring 1..5 um from the core, >= 2.6 um clear of the pins at the die edge;
 #                                 x on the Metal2 pitch, y on the double-row grid (IFP snaps the core to it)
+# the 4:1 CML selector: the decoder steers one tail into one of four tail-less pairs sharing one load
+SELECTOR = ("uxel_isteer4", "uxel_cmlpair_1", "uxel_cmlload_1")
 LIBS = {"tt": "typ_1p20V_25C", "ss": "slow_1p08V_125C"}
 
 
@@ -171,7 +173,8 @@ def build_netlist(cells):
     R = {c: roles(c) for c in cells}
     fills = [c for c in cells if R[c]["kind"] == "fill"]
     bias_src = [c for c in cells if R[c]["bias"] and R[c]["bias_dir"] == "output"]
-    used = [c for c in cells if c not in fills and c not in bias_src]
+    selector = all(c in cells for c in SELECTOR)
+    used = [c for c in cells if c not in fills and c not in bias_src and not (selector and c in SELECTOR)]
     sources = [c for c in used if R[c]["cml_out"] and not R[c]["cml_in"]]
     mids = [c for c in used if R[c]["cml_in"] and R[c]["cml_out"]]
     sinks = [c for c in used if R[c]["cml_in"] and not R[c]["cml_out"]]
@@ -236,7 +239,35 @@ def build_netlist(cells):
         N.pending.append((p, n))
         N.notes.append(f"no uxel_c2cml_* in the block: CML pair {p}/{n} enters on top-level pins")
 
-    for c in sources + mids + sinks + others:
+    def place_selector():
+        """uxel_isteer4 (S0, S1, EN from launch flops) -> I0..I3 = tails of four uxel_cmlpair_1, each fed by
+        its own CML pair; their drains share one uxel_cmlload_1; the selected pair goes on down the chain."""
+        dec = name_for("uxel_isteer4")
+        conns = {a: N.launch() for a in R["uxel_isteer4"]["cmos_in"]}
+        tails = [N.wire(f"sel_i{k}") for k in range(4)]
+        N.cml_nets += tails                          # tail currents: protected like the CML nets
+        conns.update({f"I{k}": tails[k] for k in range(4)})
+        N.add("uxel_isteer4", dec, conns)
+        inst_of.setdefault("uxel_isteer4", []).append(dec)
+        bias_consumers.append((dec, R["uxel_isteer4"]["bias"]))
+        zp, zn = N.pair()
+        for k in range(4):
+            if not N.pending:
+                extra_source()
+            p, n = N.pending.popleft()
+            name = name_for("uxel_cmlpair_1")
+            N.add("uxel_cmlpair_1", name, {"AP": p, "AN": n, "ZP": zp, "ZN": zn, "T": tails[k]})
+            inst_of.setdefault("uxel_cmlpair_1", []).append(name)
+        name = name_for("uxel_cmlload_1")
+        N.add("uxel_cmlload_1", name, {"ZP": zp, "ZN": zn})
+        inst_of.setdefault("uxel_cmlload_1", []).append(name)
+        N.pending.append((zp, zn))
+
+    for c in sources:
+        place(c)
+    if selector:
+        place_selector()
+    for c in mids + sinks + others:
         place(c)
     # CML pairs still without a receiver: one more CML->CMOS converter each, or top-level pins
     while N.pending:
@@ -672,6 +703,10 @@ def write_report(res, path=REPORT):
                      "(paths through them are not timed).")
         if s and s["cml_path"]:
             L.append(f"\n{corner}: worst path through the CML nets {s['cml_path']} (build/block/sta_{corner}/cml_path.rpt)")
+        if s and s["setup_ns"] is not None and s["setup_ns"] < 0:
+            L.append(f"\n{corner}: setup VIOLATED by {fmt(-s['setup_ns'])} ns at {CLOCK_NS} ns: a launch flop, its "
+                     "driver, the CML chain and a CML->CMOS converter do not fit in one cycle at this corner "
+                     "(the path report lists each stage).")
     L += ["", "## Picture", "",
           "build/block/uxel_demo.png (generated, not committed): the routed block, kit layer colours; "
           "Uxel cells are the double-height (7.56 um) cells among the single-height kit rows; the "
@@ -689,9 +724,11 @@ def main(argv=None):
     except FlowError as e:
         print(f"block: FAIL {e}")
         return 1
-    print(f"block: {'PASS' if res['ok'] else 'FAIL'}: DRC {res.get('drc_errors')} errors, LVS "
+    late = [c for c in ("tt", "ss") if (res[f"sta_{c}"]["setup_ns"] or 0) < 0]
+    print(f"block: {'PASS' if res['ok'] else 'FAIL'} (route, DRC, LVS): DRC {res.get('drc_errors')} errors, LVS "
           f"{'match' if res.get('lvs_ok') else 'mismatch'}, setup WNS tt {fmt(res['sta_tt']['setup_ns'])} ns "
-          f"ss {fmt(res['sta_ss']['setup_ns'])} ns; report {REPORT}")
+          f"ss {fmt(res['sta_ss']['setup_ns'])} ns at {CLOCK_NS} ns"
+          + (f" (setup VIOLATED at {', '.join(late)})" if late else "") + f"; report {REPORT}")
     return 0 if res["ok"] else 1
 
 

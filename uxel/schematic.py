@@ -18,9 +18,14 @@ def netlist(cell, sch=None, out_dir=None):
     tmp = tmp_dir / out.name
     tmp_dir.mkdir(parents=True, exist_ok=True)
     tmp.unlink(missing_ok=True)
+    # xschem rewrites $HOME/.xschem/recent_files on every run: parallel runs sharing it failed now and then
+    # (exit 1, empty log), so each run gets its own HOME
+    home = tmp_dir / "home"
+    home.mkdir(exist_ok=True)
+    env = dict(tech.kit_env(), HOME=str(home))
     run(cell, [tech.tool("xschem"), "-n", "-s", "-q", "-x", "--rcfile", tech.kit_tech() / "xschem" / "xschemrc",
                "-o", tmp_dir, "--tcl", "set top_is_subckt 1; set lvs_netlist 1", Path(sch).resolve()],
-        tmp_dir, tmp_dir / "xschem.log", timeout=60, what="xschem")
+        tmp_dir, tmp_dir / "xschem.log", timeout=60, env=env, what="xschem")
     if not tmp.exists():
         raise FlowError(cell, sch, "xschem wrote no netlist (schematic does not netlist)")
     text = tmp.read_text()

@@ -1,0 +1,105 @@
+#!/usr/bin/env python3
+"""45-corner sweep of the CML-to-CMOS converters (a script, not a CI test).
+
+  PDK=ihp-sg13g2 python3 bench/pvt45_cml2c.py [CELL ...] [--jobs 4]
+
+Each cell's extraction (build/<cell>/pex/<cell>.pex.spice: run `python3 -m uxel.flow check <cell>` first) is
+simulated at tt/ss/ff/sf/fs x 1.08/1.20/1.32 V x -40/25/125 C with a 5 Gb/s input of 300 mV peak
+differential (the flow bench's common mode: high = VDD, low = VDD - 300 mV, 30 ps edges, VBN from the 50 uA
+reference) into 20 fF on every output. A corner passes when
+  * every input edge gives exactly one output edge of the right direction (ZN: the opposite one),
+  * every bit sampled at the centre of the output eye (input bit centre + the median delay) is right,
+    with at least 75 % of VDD for a one and at most 25 % of VDD for a zero,
+  * the duty cycle of the output for the 1010 part of the pattern is within 50 +/- 5 %.
+Prints one line per corner and a summary; exit code 1 if a corner fails.
+"""
+import argparse
+import statistics
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from uxel import cml2c, tech  # noqa: E402
+
+BIT = 200e-12
+LOAD_FF = 20
+AMP_MV = 300
+DUTY_TOL = 5.0
+# 1010 for the duty cycle, then a PRBS-7 stretch (x^7 + x^6 + 1) for the eye
+_p, PRBS = 0x7F, []
+for _ in range(40):
+    b = ((_p >> 6) ^ (_p >> 5)) & 1
+    _p = ((_p << 1) | b) & 0x7F
+    PRBS.append(b)
+BITS = [0, 1] * 6 + PRBS
+
+
+def one(args):
+    cell, cor_t = args
+    cor = cml2c.corner(cor_t)
+    pex = tech.BUILD / cell / "pex" / f"{cell}.pex.spice"
+    tag = "_".join(str(v).replace(".", "p").replace("-", "m") for v in cor_t)
+    run_dir = tech.BUILD / cell / "pvt45" / tag
+    try:
+        res, vdd = cml2c.run_copies(cell, pex, cor, [{"tag": "p", "amp_mv": AMP_MV, "bits": BITS, "bit": BIT,
+                                                       "cload_ff": LOAD_FF}], (len(BITS) + 2) * BIT, run_dir, step=2e-12)
+    except Exception as e:  # report, keep going
+        return cell, cor_t, False, f"simulation failed: {e}"
+    import numpy as np
+    w = res["p"]
+    why, worst = [], {}
+    for o in [x.lower() for x in cml2c.outputs(cell)]:
+        e = cml2c.edges(w, vdd, o)
+        bad = sum(1 for x in e if x is None)
+        if bad or not e:
+            why.append(f"{o.upper()}: {bad} of {len(e)} edges missed or wrong")
+            continue
+        d = statistics.median(x[1] - x[0] for x in e)
+        worst[o] = max(x[1] - x[0] for x in e) * 1e12
+        vals = [float(np.interp((i + 0.5) * BIT + EDGE_MID + d, w["t"], w[o])) for i in range(1, len(BITS))]
+        want = BITS[1:] if o == "z" else [1 - b for b in BITS[1:]]
+        lo = max([v for v, b in zip(vals, want) if not b], default=0.0)
+        hi = min([v for v, b in zip(vals, want) if b], default=vdd)
+        if lo > 0.25 * vdd or hi < 0.75 * vdd:
+            why.append(f"{o.upper()}: eye {lo:.2f}..{hi:.2f} V")
+        duty = cml2c._duty({"t": w["t"][w["t"] < 12 * BIT + d], o: w[o][w["t"] < 12 * BIT + d]}, vdd, o, 2 * BIT)
+        if duty is None or abs(duty - 50) > DUTY_TOL:
+            why.append(f"{o.upper()}: duty {duty if duty is None else round(duty, 1)} %")
+        else:
+            worst[o + "_duty"] = duty
+    ok = not why
+    info = ", ".join(f"{k.upper()} {'duty ' if 'duty' in k else 'delay '}{v:.1f}{' %' if 'duty' in k else ' ps'}"
+                     for k, v in worst.items())
+    return cell, cor_t, ok, (info if ok else "; ".join(why))
+
+
+EDGE_MID = cml2c.EDGE / 2
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser()
+    ap.add_argument("cells", nargs="*", default=["uxel_cml2c_1", "uxel_cml2c_2", "uxel_cml2c_4", "uxel_cml2c_cmp_1"])
+    ap.add_argument("--jobs", type=int, default=4)
+    a = ap.parse_args(argv)
+    tech.kit()
+    for c in a.cells:
+        if not (tech.BUILD / c / "pex" / f"{c}.pex.spice").exists():
+            print(f"FAIL {c}: no extraction, run: python3 -m uxel.flow check {c}")
+            return 2
+    jobs = [(c, t) for c in a.cells for t in cml2c.PVT45]
+    fails = {c: 0 for c in a.cells}
+    with ProcessPoolExecutor(a.jobs) as ex:
+        for cell, cor_t, ok, msg in ex.map(one, jobs):
+            m, v, t = cor_t
+            print(f"{cell:18s} {m} {v:.2f} V {t:4d} C  {'pass' if ok else 'FAIL'}  {msg}", flush=True)
+            fails[cell] += not ok
+    print(f"5 Gb/s, {AMP_MV} mV, {LOAD_FF} fF:")
+    for c in a.cells:
+        print(f"  {c}: {len(cml2c.PVT45) - fails[c]} of {len(cml2c.PVT45)} corners pass")
+    return 1 if any(fails.values()) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

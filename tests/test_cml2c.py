@@ -1,0 +1,147 @@
+"""CML-to-CMOS converters: damaged copies of uxel_cml2c_1, built here in a scratch folder. Each check must
+catch its damage and report the specific failure (a crash is not a catch); the real cell passes each check."""
+import types
+
+import klayout.db as db
+import pytest
+
+from uxel import cml2c, pex, spec, tech
+
+CELL = "uxel_cml2c_1"
+UM = 1000
+
+
+@pytest.fixture(scope="module")
+def family(results):
+    """The session's one check of every cell (tests/conftest.py)."""
+    return results
+
+
+@pytest.fixture(scope="module")
+def real(family, tmp_path_factory):
+    st = family[CELL]
+    for step in ("layout", "lvs", "pex"):
+        assert st[step]["ok"], f"the real cell must be clean first: {st[step].get('error')}"
+    return tmp_path_factory.mktemp("cml2c"), tech.BUILD / CELL / f"{CELL}.gds", spec.load(CELL)
+
+
+def _load(gds):
+    ly = db.Layout()
+    ly.read(str(gds))
+    return ly, ly.cell(CELL)
+
+
+def _save(ly, path):
+    opt = db.SaveLayoutOptions()
+    opt.write_context_info = False
+    ly.write(str(path), opt)
+    return path
+
+
+def _li(ly, name):
+    return ly.layer(*tech.L[name])
+
+
+def _box(x1, y1, x2, y2):
+    return db.Region(db.Box(round(x1 * UM), round(y1 * UM), round(x2 * UM), round(y2 * UM)))
+
+
+def _cut(ly, c, layer, boxes):
+    """Remove the parts of a layer inside the boxes; asserts that each box hit something."""
+    li = _li(ly, layer)
+    r = db.Region(c.shapes(li))
+    for b in boxes:
+        assert not (r & b).is_empty(), f"nothing on {layer} at {b.bbox()}"
+        r -= b
+    c.shapes(li).clear()
+    c.shapes(li).insert(r)
+
+
+def _damaged_cell(d, name, gds):
+    """A Cell-like object for a family check: the damaged GDS, its extraction, the real spec."""
+    p = pex.extract(CELL, gds, d / name / "pex")
+    return types.SimpleNamespace(name=CELL, dir=d / name, gds=gds, pex=p, spec=spec.load(CELL))
+
+
+def _geometry():
+    """Where the real cell's pieces are (from the generator's own plan)."""
+    import math
+    P = tech.SITE_W
+    nt, npair = cml2c.CORE["tail"], cml2c.CORE["pair"]
+    ap_lo = 1.80 + 0.07 + nt * 0.88 + 0.16 + 0.18
+    k0 = math.ceil((ap_lo + 0.145) / P)
+    px1 = round((k0 + 1) * P + 0.145 + 0.14 + 0.01, 2)
+    px2 = round(px1 + npair * 0.51 + 0.30 + 0.80, 2)
+    return px1, px2
+
+
+# ---- ngspice versus Verilog: AP and AN swapped in layout and schematic -----------------------------------
+# (the AP/AN swap of uxel_cml2c_1 lives in tests/test_damage_suite.py)
+
+
+# ---- amplitude sweep: the AN pair loses four of its five drain strips (an input offset) ------------------
+def test_amplitude_sweep_catches_unbalanced_pair(family, real):
+    d, gds, s = real
+    assert family[CELL]["x_amplitude_sweep"]["ok"]
+    px1, px2 = _geometry()
+    ly, c = _load(gds)
+    # M2's drain strips (odd strips) rise from the device (top 1.03) to the Y bus (1.42): cut four of five
+    xs = [px2 + 0.07 + k * 0.51 for k in (1, 3, 5, 7)]
+    _cut(ly, c, "Metal1", [_box(x - 0.01, 1.12, x + 0.17, 1.36) for x in xs])
+    bad = _save(ly, d / f"{CELL}_offset.gds")
+    r = cml2c.amplitude_sweep(_damaged_cell(d, "offset", bad))
+    assert not r["ok"], "the amplitude sweep passed a pair with an input offset"
+    promise = s["swing"]["min_input_mv"]
+    assert any(m is None or m > promise for m in r["min_swing_mv"].values()), r["min_swing_mv"]
+    assert "minimum swing" in r["why"] or "no amplitude" in r["why"]
+
+
+# ---- load table: the output inverter loses one of its two fingers --------------------------------------
+def test_load_table_catches_weak_output(family, real):
+    d, gds, s = real
+    assert family[CELL]["x_load_table"]["ok"]
+    ly, c = _load(gds)
+    # I2 (ng=2: strips source, drain, source) ends the Z bar with its drain strip (bar right = strip + 0.16);
+    # cut its left source strip where it runs to the top VSS rail and down to the VDD rail
+    z = [sh for sh in c.shapes(_li(ly, "Metal1.text")).each() if sh.text_string == "Z"][0]
+    pins = db.Region(c.shapes(_li(ly, "Metal1.pin")))
+    zb = [p.bbox() for p in pins.each() if p.bbox().contains(z.text_pos)][0]
+    x = zb.right / UM - 0.16 - 0.51
+    _cut(ly, c, "Metal1", [_box(x - 0.01, 6.75, x + 0.17, 7.10), _box(x - 0.01, 4.05, x + 0.17, 4.25)])
+    bad = _save(ly, d / f"{CELL}_weak.gds")
+    r = cml2c.load_table(_damaged_cell(d, "weak", bad))
+    assert not r["ok"], "the load table passed an output inverter with half its drive"
+    assert "ps at 20 fF >" in r["why"] and f"{s['delay']['max_ps']} ps" in r["why"]
+
+
+# ---- duty cycle: the NMOS mirror's output loses half its fingers (weak pull-down of O) -------------------
+def test_dcd_catches_weak_pulldown(family, real):
+    d, gds, s = real
+    assert family[CELL]["x_dcd_power"]["ok"]
+    ly, c = _load(gds)
+    # C's output strips have Via1 at y 6.57; remove one of the two (its two fingers then drive nothing)
+    v = db.Region(c.shapes(_li(ly, "Via1")))
+    hits = [p.bbox() for p in v.each() if abs(p.bbox().center().y - 6.57 * UM) < 10]
+    assert len(hits) == 2, hits
+    _cut(ly, c, "Via1", [db.Region(hits[0])])
+    bad = _save(ly, d / f"{CELL}_pulldown.gds")
+    r = cml2c.dcd_power(_damaged_cell(d, "pulldown", bad))
+    assert not r["ok"], "the DCD check passed a converter with half its pull-down"
+    assert "duty cycle of Z" in r["why"] and f"50 +/- {s['dcd']['max_pct']} %" in r["why"]
+
+
+# ---- kit comparison: Z disconnected from the output inverter --------------------------------------------
+def test_kit_compare_catches_dead_output(family, real):
+    d, gds, s = real
+    assert family[CELL]["x_kit_compare"]["ok"]
+    ly, c = _load(gds)
+    z = [sh for sh in c.shapes(_li(ly, "Metal1.text")).each() if sh.text_string == "Z"][0]
+    pins = db.Region(c.shapes(_li(ly, "Metal1.pin")))
+    zb = [p.bbox() for p in pins.each() if p.bbox().contains(z.text_pos)][0]
+    x2 = zb.right / UM
+    # the drain strip's Metal1 meets the bar at its right end: cut it above and below the bar
+    _cut(ly, c, "Metal1", [_box(x2 - 0.17, 5.45, x2 + 0.01, 5.59), _box(x2 - 0.17, 5.87, x2 + 0.01, 6.05)])
+    bad = _save(ly, d / f"{CELL}_dead.gds")
+    r = cml2c.kit_compare(_damaged_cell(d, "dead", bad))
+    assert not r["ok"], "the kit comparison passed a converter whose output is cut off"
+    assert "missed or inverted an edge" in r["why"]

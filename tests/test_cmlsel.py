@@ -1,0 +1,104 @@
+"""The 4:1 CML selector cells (uxel_cmlpair_1, uxel_cmlload_1): every flow step, the selector check of
+uxel/cmlsel.py (uxel_isteer4 + 4 x uxel_cmlpair_1 + uxel_cmlload_1, all extracted, tt and ss), and a damaged
+copy for each thing it checks, built here from the real cells in a scratch folder; each must be caught with
+its own failure message (a crash is not a catch)."""
+import types
+
+import klayout.db as db
+import pytest
+
+from gdsedit import load as _load, save as _save, um as _um
+from uxel import cmlsel, flow, lvs, pex, schematic, spec, tech
+
+CELLS = [cmlsel.PAIR_CELL, cmlsel.LOAD_CELL]
+
+
+@pytest.fixture(scope="module")
+def scratch(tmp_path_factory):
+    return tmp_path_factory.mktemp("cmlsel_damaged")
+
+
+def _cell(name, d, gds):
+    """A flow-like cell object for a damaged copy: its extraction and results live in the scratch folder d."""
+    d.mkdir(parents=True, exist_ok=True)
+    c = types.SimpleNamespace(name=name, dir=d, gds=gds, spice=None, spec=spec.load(name))
+    c.pex = pex.extract(name, gds, d / "pex")
+    return c
+
+
+def _real(results, name):
+    st = results[name]
+    assert st["x_check_selector"]["ok"], st["x_check_selector"].get("error")
+    return tech.BUILD / name / f"{name}.gds"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_cell_clean(results, cell):
+    st = results[cell]
+    want = ["spec", "netlist", "layout", "drc", "abut", "lvs", "pex"] + \
+        [flow.extra_step_name(e) for e in spec.extra_checks(spec.load(cell))]
+    for step in want:
+        assert step in st, f"{cell}: step {step} did not run"
+        assert st[step]["ok"], st[step].get("error")
+
+
+def test_selector_numbers(results):
+    """Both corners: output equal to the models in every vector, every selection carries the swing."""
+    d = results[cmlsel.PAIR_CELL]["x_check_selector"]["detail"]
+    lim = spec.load(cmlsel.PAIR_CELL)["selector"]
+    for corner in tech.CORNERS:
+        r = d["corners"][corner]
+        assert r["logic_ok"] and set(r["word"]) == {"0", "1"}
+        assert min(r["swing_by_select_mv"].values()) >= lim["min_diff_mv"]
+        assert len(r["select_delays_ps"]) == len(cmlsel.SEL_PATH) - 1
+
+
+def test_selector_catches_swapped_pair_inputs(results, scratch):
+    """AP/AN swapped in the pair's layout labels and schematic: LVS still matches (a consistent swap), the
+    selector's output comes out inverted against the models for every selection."""
+    name = cmlsel.PAIR_CELL
+    gds = _real(results, name)
+    d = scratch / "pair_swap"
+    d.mkdir()
+    ly, c = _load(gds, name)
+    n = 0
+    for s in c.shapes(ly.layer(*tech.L["Metal1.text"])).each():
+        if s.text_string in ("AP", "AN"):
+            s.text_string = "AN" if s.text_string == "AP" else "AP"
+            n += 1
+    assert n == 2
+    bad = _save(ly, d / f"{name}.gds")
+    sch = (tech.CELLS / name / f"{name}.sch").read_text()
+    sch = sch.replace("lab=AP}", "lab=@@}").replace("lab=AN}", "lab=AP}").replace("lab=@@}", "lab=AN}")
+    (d / f"{name}.sch").write_text(sch)
+    lv = lvs.run_lvs(name, bad, schematic.netlist(name, d / f"{name}.sch", d), d / "lvs")
+    assert lv["match"] and lv["pins_equal"], "the swapped copy is meant to pass LVS (a consistent swap)"
+    r = cmlsel.check_selector(_cell(name, d, bad))
+    assert not r["ok"]
+    assert "differs from the Verilog model" in r["why"], r["why"]
+    for corner in tech.CORNERS:
+        rc = r["corners"][corner]
+        inv = "".join("1" if b == "0" else "0" for b in rc["verilog"])
+        assert rc["word"] == inv, f"{corner}: the output should be the model's, inverted"
+
+
+def test_selector_catches_shorted_load(results, scratch):
+    """The ZP load resistor (upper one) shorted by Metal1 from head to head: ZP sits at VDD, the swing
+    halves and the selector check must report it."""
+    name = cmlsel.LOAD_CELL
+    gds = _real(results, name)
+    d = scratch / "load_short"
+    d.mkdir()
+    ly, c = _load(gds, name)
+    bodies = sorted((b.bbox() for b in db.Region(c.begin_shapes_rec(ly.layer(128, 0))).merged().each()),
+                    key=lambda b: b.center().y)
+    assert len(bodies) == 2, "expected two rppd bodies"
+    b = bodies[-1]
+    c.shapes(ly.layer(*tech.L["Metal1"])).insert(
+        db.Box(b.left - _um(0.30), b.center().y - _um(0.09), b.right + _um(0.30), b.center().y + _um(0.09)))
+    bad = _save(ly, d / f"{name}.gds")
+    r = cmlsel.check_selector(_cell(name, d, bad))
+    assert not r["ok"]
+    assert "selector swing" in r["why"], r["why"]
+    for corner in tech.CORNERS:
+        assert r["corners"][corner]["min_swing_mv"] < 200

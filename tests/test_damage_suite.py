@@ -1,0 +1,285 @@
+"""The damaged-copy suite (issue 8): each damaged copy is built here from a real, clean cell in a scratch folder,
+and the matching check must fail with its specific failure (a crash is not a catch: every entry asserts the
+check's own failure message). tests/conftest.py prints the table (damage | check | caught) at the end of the run;
+an entry whose test never reached its verdict is printed as not caught.
+
+Only geometry-independent edits are used on uxel_cml2c_1 (being redesigned): its AP/AN pin labels and schematic
+labels are swapped, nothing inside the cell is touched."""
+import re
+
+import klayout.db as db
+import pytest
+
+import gdsedit
+from gdsedit import save as _save, um as _um
+from uxel import block, char, drc, lef, lvs, pex, schematic, sim, spec, tech, xor
+from uxel.tech import FlowError
+
+BUF = "uxel_cmlbuf_1"          # the CML buffer most damages are cut into
+MUX = "uxel_c2cml_mux2_2"      # an asymmetric cell: ZP = S ? A1 : A0
+CML2C = "uxel_cml2c_1"         # the CML-to-CMOS converter
+
+# (key, damage, check), in table order; CAUGHT[key] is set by the entry's test once its verdict is known
+DAMAGES = [
+    ("m1_spacing", f"Metal1 spacing cut below M1.b ({BUF})", "DRC"),
+    ("only_contact", f"only contact of a node removed ({BUF})", "LVS"),
+    ("inputs_swapped", f"inputs S/A0 swapped in layout ({MUX})", "LVS"),
+    ("inner_node", f"inner node T cut ({BUF})", "LVS"),
+    ("pin_moved", f"LEF pin AP moved off its shape ({BUF})", "LEF check"),
+    ("delay_halved", f"Liberty cell_rise halved ({BUF}, tt)", "re-simulation"),
+    ("bias_on_rail", f"bias pin VBN moved onto the VDD rail ({BUF})", "LEF check (+ block flow)"),
+    ("ap_an_cml2c", f"AP/AN swapped, layout + schematic ({CML2C})", "ngspice vs Verilog"),
+    ("ap_an_buf", f"AP/AN swapped, layout + schematic ({BUF})", "ngspice vs Verilog"),
+    ("kit_pasted", f"kit sg13g2_inv_1 pasted in, both rows ({BUF})", "kit-cell XOR"),
+]
+CAUGHT = {}
+
+LVS_FAIL = "ERROR : Netlists don't match"     # the kit deck's own verdict in its log
+
+
+def _mark(key, caught):
+    CAUGHT[key] = bool(caught)
+    return caught
+
+
+def _li(ly, name):
+    return ly.layer(*tech.L[name])
+
+
+def _real(results, cell, steps=("layout", "lvs")):
+    st = results.get(cell)
+    assert st is not None, f"{cell} was not checked (is it in UXEL_CELLS?)"
+    for step in steps:
+        assert st[step]["ok"], f"the real {cell} must be clean first ({step}: {st[step].get('error')})"
+    return tech.BUILD / cell / f"{cell}.gds", tech.BUILD / cell / f"{cell}.spice", spec.load(cell)
+
+
+@pytest.fixture(scope="module")
+def scratch(tmp_path_factory):
+    return tmp_path_factory.mktemp("damaged")
+
+
+def _lvs_caught(r):
+    """LVS caught the damage: the deck reports the mismatch itself (not merely a pin-name difference)."""
+    log = open(r["log"], errors="replace").read()
+    return not r["match"] and LVS_FAIL in log and r["pins_equal"]
+
+
+# ---- damages ------------------------------------------------------------------------------------------------
+
+def damage_m1_spacing(gds, out):
+    """A Metal1 box 0.10 um below the VDD rail (M1.b: 0.18 um)."""
+    ly, c = gdsedit.load(gds, BUF)
+    y = tech.ROW_H - tech.RAIL_W / 2 - 0.10
+    c.shapes(_li(ly, "Metal1")).insert(db.Box(_um(3.0), _um(y - 0.3), _um(3.5), _um(y)))
+    return _save(ly, out)
+
+
+def damage_only_contact(gds, out):
+    """Remove the only contact of the upper load resistor's VDD head: that node opens."""
+    ly, c = gdsedit.load(gds, BUF)
+    cont = _li(ly, "Cont")
+    victims = [s for s in c.shapes(cont).each()
+               if s.bbox().center().x < _um(1.2) and _um(5.0) < s.bbox().center().y < _um(7.0)]
+    assert len(victims) == 1, "expected exactly one contact on that head"
+    c.shapes(cont).erase(victims[0])
+    return _save(ly, out)
+
+
+def damage_cut_inner_node(gds, out):
+    """Cut the tail node T (the Metal2 bar joining the tail's drains to the pair's sources)."""
+    ly, c = gdsedit.load(gds, BUF)
+    m2 = _li(ly, "Metal2")
+    r = db.Region(c.shapes(m2))
+    cut = db.Region(db.Box(_um(3.5), _um(0.55), _um(3.9), _um(0.95)))
+    assert not (r & cut).is_empty(), "the T bar must cross the cut"
+    c.shapes(m2).clear()
+    c.shapes(m2).insert(r - cut)
+    return _save(ly, out)
+
+
+def swap_labels(gds, out, cell, a, b):
+    """Swap the pin texts a and b (Metal1/Metal2 .text): a pure label edit, no geometry touched."""
+    ly, c = gdsedit.load(gds, cell)
+    n = 0
+    for lay in ("Metal1.text", "Metal2.text"):
+        for s in c.shapes(_li(ly, lay)).each():
+            if s.text_string in (a, b):
+                s.text_string = b if s.text_string == a else a
+                n += 1
+    assert n == 2, f"expected one label each of {a} and {b}, found {n}"
+    return _save(ly, out)
+
+
+def swap_sch_labels(sch, out, a, b):
+    text = sch.read_text()
+    assert f"lab={a}}}" in text and f"lab={b}}}" in text, f"{sch}: no lab={a} / lab={b}"
+    text = text.replace(f"lab={a}}}", "lab=@@}").replace(f"lab={b}}}", f"lab={a}}}").replace("lab=@@}", f"lab={b}}}")
+    out.write_text(text)
+    return out
+
+
+def edit_lef_pin(text, cell, pin, fn):
+    """Apply fn to the first RECT of PIN pin in MACRO cell."""
+    block_ = re.search(rf"MACRO {cell}\n.*?END {cell}\n", text, re.S).group(0)
+    pin_block = re.search(rf"  PIN {pin}\n.*?  END {pin}\n", block_, re.S).group(0)
+    r = re.search(r"RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ;", pin_block)
+    new_rect = "RECT " + " ".join(lef.f3(v) for v in fn(*map(float, r.groups()))) + " ;"
+    new_pin = pin_block.replace(r.group(0), new_rect, 1)
+    return text.replace(block_, block_.replace(pin_block, new_pin, 1), 1)
+
+
+def halve_cell_rise(text, cell):
+    """Every cell_rise table of one cell divided by two (the arc char.verify re-simulates among them)."""
+    a = text.index(f"cell ({cell})")
+    b = text.find("\n  cell (", a + 1)
+    b = len(text) if b < 0 else b
+    blk = text[a:b]
+    n = blk.count("cell_rise (")
+    assert n, f"no cell_rise table of {cell}"
+
+    def halve(m):
+        vals = re.sub(r"-?\d+(\.\d+)?(e[-+]?\d+)?", lambda v: char.fmt(float(v.group(0)) / 2), m.group(2))
+        return m.group(1) + vals + m.group(3)
+    new = re.sub(r"(cell_rise \([^)]*\) \{.*?values \()(.*?)(\);)", halve, blk, flags=re.S)
+    assert new != blk
+    return text[:a] + new + text[b:], n
+
+
+def paste_kit_cell(src, out, kit, x_um, row):
+    """Replace Activ/GatPoly/Metal1 of the cell inside the kit cell's window by the kit cell's own shapes."""
+    ly = db.Layout()
+    ly.read(str(src))
+    top = ly.top_cell()
+    kl = db.Layout()
+    kl.read(str(tech.stdcell_gds()))
+    kc = kl.cell(kit)
+    kb = db.Region(kc.begin_shapes_rec(kl.layer(*tech.L["prBoundary"]))).bbox()
+    H = round(tech.CELL_H / ly.dbu)
+    x = round(x_um / ly.dbu)
+    t = db.Trans(x, 0) if row == "bottom" else db.Trans(db.Trans.M0, db.Vector(x, H))
+    win = db.Region(db.Box(kb)).transformed(t)
+    for n in xor.LAYERS:
+        li = ly.layer(*tech.L[n])
+        mine = db.Region(top.begin_shapes_rec(li)) - win
+        theirs = db.Region(kc.begin_shapes_rec(kl.layer(*tech.L[n]))).transformed(t) & win
+        top.shapes(li).clear()
+        top.shapes(li).insert(mine + theirs)
+    ly.write(str(out))
+    return out
+
+
+# ---- the suite ---------------------------------------------------------------------------------------------
+
+def test_drc_catches_metal1_spacing(results, scratch):
+    gds, _, _ = _real(results, BUF, ("layout", "drc"))
+    bad = damage_m1_spacing(gds, scratch / f"{BUF}_m1.gds")
+    v = drc.run_drc(BUF, bad, BUF, scratch / "drc_m1")
+    assert _mark("m1_spacing", v.get("M1.b", 0) > 0), f"DRC did not report M1.b: {v}"
+
+
+def test_lvs_catches_removed_only_contact(results, scratch):
+    gds, net, _ = _real(results, BUF)
+    bad = damage_only_contact(gds, scratch / f"{BUF}_cont.gds")
+    r = lvs.run_lvs(BUF, bad, net, scratch / "lvs_cont")
+    assert _mark("only_contact", _lvs_caught(r)), f"LVS did not report '{LVS_FAIL}': {r}"
+
+
+def test_lvs_catches_swapped_inputs_of_asymmetric_cell(results, scratch):
+    """S and A0 of the 2:1 selector swapped in the layout only (the schematic unchanged): same pin names,
+    but S drives the select pair and A0 a data pair, so the deck must report the mismatch."""
+    gds, net, _ = _real(results, MUX)
+    bad = swap_labels(gds, scratch / f"{MUX}_swap.gds", MUX, "S", "A0")
+    r = lvs.run_lvs(MUX, bad, net, scratch / "lvs_swap")
+    assert _mark("inputs_swapped", _lvs_caught(r)), f"LVS did not report '{LVS_FAIL}': {r}"
+
+
+def test_lvs_catches_cut_inner_node(results, scratch):
+    gds, net, _ = _real(results, BUF)
+    bad = damage_cut_inner_node(gds, scratch / f"{BUF}_cut.gds")
+    r = lvs.run_lvs(BUF, bad, net, scratch / "lvs_cut")
+    assert _mark("inner_node", _lvs_caught(r)), f"LVS did not report '{LVS_FAIL}': {r}"
+
+
+@pytest.fixture(scope="module")
+def lef_text(results, scratch):
+    """The LEF of every built cell, as the block flow writes it."""
+    _real(results, BUF)
+    cells, _ = block.built_cells()
+    good = lef.write(cells, scratch / "uxel.lef")
+    assert lef.check_lef(good, [BUF]) == [], "the real LEF must pass the LEF check first"
+    return good.read_text()
+
+
+def test_lef_check_catches_pin_moved_off_its_shape(lef_text, scratch):
+    bad = scratch / "moved.lef"
+    bad.write_text(edit_lef_pin(lef_text, BUF, "AP", lambda a, b, c, d: (a + 0.48, b, c + 0.48, d)))
+    probs = lef.check_lef(bad, [BUF])
+    caught = any(p.startswith(f"{BUF}: pin AP in LEF") and "differs from the layout" in p for p in probs)
+    assert _mark("pin_moved", caught), probs
+
+
+def test_lef_check_catches_bias_pin_on_rail(lef_text, scratch):
+    """VBN moved onto the VDD rail: the LEF check reports it, and the block flow refuses the LEF."""
+    bad = scratch / "bias_on_rail.lef"
+    bad.write_text(edit_lef_pin(lef_text, BUF, "VBN", lambda a, b, c, d: (a, tech.ROW_H - 0.3, c, tech.ROW_H + 0.3)))
+    probs = lef.check_lef(bad, [BUF])
+    caught = any(p.startswith(f"{BUF}: bias pin VBN") and "overlaps the rail at y=3.78" in p for p in probs)
+    try:
+        block.run_flow(out=scratch / "block_bad", lef_override=bad, report=False, quiet=True)
+        refused = ""
+    except FlowError as e:
+        refused = str(e)
+    caught = caught and "LEF check failed" in refused and f"{BUF}: bias pin VBN" in refused
+    assert _mark("bias_on_rail", caught), f"LEF check: {probs}; block flow: {refused or 'ran on'}"
+
+
+def test_resimulation_catches_halved_delay(results, scratch):
+    """The re-simulated arc's cell_rise table halved in a scratch copy of the typical library: the
+    re-simulation must report about 50 % error (the real table is within 10 %, checked in test_liberty.py)."""
+    _real(results, BUF, ("layout", "pex"))
+    lib = char.LIB_DIR / f"{char.LIBS['tt']}.lib"
+    text, n = halve_cell_rise(lib.read_text(), BUF)
+    bad = scratch / lib.name
+    bad.write_text(text)
+    v = char.verify(BUF, lib=bad)
+    caught = (not v["ok"] and v["arc"].endswith("cell_rise") and 40 < v["error_pct"] < 60 and "limit 10 %" in v["why"])
+    assert _mark("delay_halved", caught), v["why"]
+
+
+def _sim_swap(results, scratch, cell, key):
+    """AP/AN swapped in layout labels and schematic labels: a consistent swap LVS accepts, so only the
+    ngspice-versus-Verilog check can see that the output is inverted."""
+    gds, _, s = _real(results, cell)
+    d = scratch / f"swap_{cell}"
+    d.mkdir()
+    bad = swap_labels(gds, d / f"{cell}.gds", cell, "AP", "AN")
+    sch = swap_sch_labels(tech.CELLS / cell / f"{cell}.sch", d / f"{cell}.sch", "AP", "AN")
+    net = schematic.netlist(cell, sch, d)
+    r = lvs.run_lvs(cell, bad, net, d / "lvs")
+    assert r["match"] and r["pins_equal"], f"the swapped copy is meant to pass LVS (a consistent swap): {r}"
+    p = pex.extract(cell, bad, d / "pex")
+    res = sim.check(cell, s, p, "tt", d / "sim_tt")
+    out = s["pins"]["cmos_out"][0] if s["pins"].get("cmos_out") else s["pins"]["cml_out"][0]
+    inverted = all(a != b for a, b in zip(res["outputs"][out], res["verilog"][out]))
+    caught = not res["logic_ok"] and "outputs differ from the Verilog model" in res["fails"] and inverted
+    assert _mark(key, caught), f"{cell}: ngspice vs Verilog: {res['fails']}"
+
+
+def test_sim_catches_ap_an_swap_cml2c(results, scratch):
+    _sim_swap(results, scratch, CML2C, "ap_an_cml2c")
+
+
+def test_sim_catches_ap_an_swap_cmlbuf(results, scratch):
+    _sim_swap(results, scratch, BUF, "ap_an_buf")
+
+
+def test_xor_catches_pasted_kit_cell(results, scratch):
+    gds, _, _ = _real(results, BUF)
+    kits = xor.kit_cells()
+    assert xor.scan(gds, kits) == [], "the real cell must hold no kit cell first"
+    found = []
+    for row in ("bottom", "top"):
+        bad = paste_kit_cell(gds, scratch / f"pasted_{row}.gds", "sg13g2_inv_1", 2.4, row)
+        found.append(("sg13g2_inv_1", row, 2.4, "R0") in xor.scan(bad, kits))
+    assert _mark("kit_pasted", all(found)), f"kit cell found per row (bottom, top): {found}"

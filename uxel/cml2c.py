@@ -1,0 +1,797 @@
+"""CML-to-CMOS converters (uxel_cml2c_1/_2/_4, uxel_cml2c_cmp_1): sizes, layout generator, schematic
+writer and the family checks named in their spec.toml [checks] extra.
+
+Circuit (one core for all four cells, only the output stage differs):
+  * input pair M1 (AP) / M2 (AN) on a tail T1 mirrored from VBN (14 fingers 0.55/0.5 um, about 190 uA with
+    the bench's 50 uA reference), inside a closed p+ guard ring;
+  * PMOS diode loads P1 (X) / P2 (Y), each mirrored once: P3 (gate X) pulls O up, P4 (gate Y) feeds the
+    NMOS diode N1 (W) whose mirror N2 pulls O down: a symmetric OTA whose output O swings rail to rail
+    at every corner (a mirror-load pair alone cannot pull its output below the tail node, which sits at
+    VDD - Vgs and is above VDD/2 at ff/1.32 V);
+  * O is buffered by two inverters sized like the kit's sg13g2_buf_1/_2/_4: output stage the kit's widths
+    (split into fingers of 0.37/0.56 um); first stage 0.55/1.0 um for _1 and cmp_1, 2 x 0.37/0.84 um (the
+    buf_4's first stage) for _2 and _4 (with buf_2's 0.64/1.0 um, _2 lost 5 Gb/s pulses at ss after extraction);
+  * uxel_cml2c_cmp_1: Z is the output inverter on O1 (as in uxel_cml2c_1), ZN the same output inverter
+    after a small third inverter, so ZN trails Z by that inverter's delay (the stated skew).
+
+Frame rows (double height, NWell band 1.75..5.81): NMOS in the bottom row (in the guard ring, fingers
+<= 0.55 um: pSD.j keeps NFET gates 0.30 um from the ring's and the rail tap's pSD) and in the top row;
+PMOS in the band; thin poly bars (0.13 um, 0.07 um past the Activ) join the gates so that no Metal1 runs
+across a device; gate contacts sit on pads at a device's end.
+"""
+import json
+import math
+import time
+from pathlib import Path
+
+from uxel import tech
+
+# ---------------------------------------------------------------------------------------------------
+# sizes (um).  One finger width per row; finger counts per device.
+# ---------------------------------------------------------------------------------------------------
+WF_RING = 0.55      # bottom-row NMOS inside the guard ring
+WF_P = 1.0          # lower-band PMOS (mirrors)
+WF_C = 0.9          # top-row NMOS mirror
+CORE = {"tail": 14, "pair": 10, "mirror_p": (4, 4), "mirror_n": (4, 4)}
+
+# output stages: (nmos finger width, pmos finger width, fingers) per inverter
+CELLS = {
+    "uxel_cml2c_1": {"inv1": (0.55, 1.00, 1), "out": (0.37, 0.56, 2), "drive": "sg13g2_buf_1"},
+    "uxel_cml2c_2": {"inv1": (0.37, 0.84, 2), "out": (0.37, 0.56, 4), "drive": "sg13g2_buf_2"},
+    "uxel_cml2c_4": {"inv1": (0.37, 0.84, 2), "out": (0.37, 0.56, 8), "drive": "sg13g2_buf_4"},
+    "uxel_cml2c_cmp_1": {"inv1": (0.55, 1.00, 1), "out": (0.37, 0.56, 2), "inv3": (0.37, 0.56, 1),
+                         "drive": "sg13g2_buf_1"},
+}
+# uxel_cml2c_2 and uxel_cml2c_cmp_1 are generated but not in cells/: after extraction at ss (1.08 V, 125 C) their
+# output misses pulses of a 5 Gb/s 1010 input (duty cycle promise 50 +/- 8 % broken); see issue 4's notes.
+
+
+def devices(name):
+    """The cell's devices as (name, kind, d, g, s, b, w_finger, l, fingers): the schematic's list and the
+    layout's, from one table."""
+    c = CELLS[name]
+    tp, pp = CORE["tail"], CORE["pair"]
+    (pd, po), (nd, no) = CORE["mirror_p"], CORE["mirror_n"]
+    dv = [("T1", "n", "T", "VBN", "VSS", "VSS", WF_RING, 0.5, tp),
+          ("M1", "n", "X", "AP", "T", "VSS", WF_RING, 0.13, pp),
+          ("M2", "n", "Y", "AN", "T", "VSS", WF_RING, 0.13, pp),
+          ("P1", "p", "X", "X", "VDD", "VDD", WF_P, 0.13, pd),
+          ("P3", "p", "O", "X", "VDD", "VDD", WF_P, 0.13, po),
+          ("P2", "p", "Y", "Y", "VDD", "VDD", WF_P, 0.13, pd),
+          ("P4", "p", "W", "Y", "VDD", "VDD", WF_P, 0.13, po),
+          ("N1", "n", "W", "W", "VSS", "VSS", WF_C, 0.13, nd),
+          ("N2", "n", "O", "W", "VSS", "VSS", WF_C, 0.13, no)]
+    wn, wp, k = c["inv1"]
+    dv += [("I1N", "n", "O1", "O", "VSS", "VSS", wn, 0.13, k), ("I1P", "p", "O1", "O", "VDD", "VDD", wp, 0.13, k)]
+    wn, wp, k = c["out"]
+    dv += [("I2N", "n", "Z", "O1", "VSS", "VSS", wn, 0.13, k), ("I2P", "p", "Z", "O1", "VDD", "VDD", wp, 0.13, k)]
+    if "inv3" in c:
+        w3n, w3p, k3 = c["inv3"]
+        dv += [("I3N", "n", "O3", "O1", "VSS", "VSS", w3n, 0.13, k3), ("I3P", "p", "O3", "O1", "VDD", "VDD", w3p, 0.13, k3),
+               ("I4N", "n", "ZN", "O3", "VSS", "VSS", wn, 0.13, k), ("I4P", "p", "ZN", "O3", "VDD", "VDD", wp, 0.13, k)]
+    return dv
+
+
+def outputs(name):
+    return ["Z", "ZN"] if "inv3" in CELLS[name] else ["Z"]
+
+
+# ---------------------------------------------------------------------------------------------------
+# schematic (xschem 3.4) from the device table
+# ---------------------------------------------------------------------------------------------------
+_PIN = {"n": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
+        "p": {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)}}
+_SYM = {"n": "sg13g2_pr/sg13_lv_nmos.sym", "p": "sg13g2_pr/sg13_lv_pmos.sym"}
+
+
+def schematic_text(name):
+    out = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+    k = 0
+    for i, (dn, kind, d, g, s, b, wf, l, ng) in enumerate(devices(name)):
+        x, y = 200 * (i % 6), 200 * (i // 6)
+        model = f"sg13_lv_{kind}mos"
+        out.append(f"C {{{_SYM[kind]}}} {x} {y} 0 0 {{name={dn} l={l:g}u w={wf * ng:.3f}u ng={ng} m=1 "
+                   f"model={model} spiceprefix=X}}")
+        for pin, net in (("D", d), ("G", g), ("S", s), ("B", b)):
+            dx, dy = _PIN[kind][pin]
+            k += 1
+            out.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 0 {{name=l{k} sig_type=std_logic lab={net}}}")
+    ports = [("ipin", "AP"), ("ipin", "AN")] + [("opin", o) for o in outputs(name)] + \
+        [("ipin", "VBN"), ("iopin", "VDD"), ("iopin", "VSS")]
+    for j, (kind, net) in enumerate(ports):
+        out.append(f"C {{{kind}.sym}} -400 {60 * j} 0 0 {{name=p{j + 1} lab={net}}}")
+    return "\n".join(out) + "\n"
+
+
+def write_schematic(name, path=None):
+    path = Path(path or tech.CELLS / name / f"{name}.sch")
+    path.write_text(schematic_text(name))
+    return path
+
+
+def verilog_text(name):
+    outs = outputs(name)
+    decl = "output Z" + (", output ZN" if "ZN" in outs else "")
+    body = "  assign Z = (AP === ~AN) ? AP : 1'bx;\n" + ("  assign ZN = ~Z;\n" if "ZN" in outs else "")
+    return (f"// {name}: CML-to-CMOS converter. Z follows the sign of AP - AN"
+            + (", ZN is its complement" if "ZN" in outs else "") + ".\n"
+            "// VBN is the tail bias (analog), VDD/VSS are the supplies; neither changes the logic.\n"
+            "`timescale 1ns/1ps\n"
+            f"module {name} (input AP, input AN, {decl}, input VBN);\n{body}endmodule\n")
+
+
+# ---------------------------------------------------------------------------------------------------
+# layout
+# ---------------------------------------------------------------------------------------------------
+# vertical plan (um)
+Y_NB = 0.48          # bottom-row NMOS Activ bottom (pSD.j: 0.30 from the rail tap's pSD at 0.18)
+Y_TVIA = 0.555       # Via1 height on tail-node strips (strips extended down to 0.41)
+Y_XBUS = (1.42, 1.70)   # Metal1 buses X / Y (pair drains, diode gates)
+RING_TOP = (1.36, 1.51)  # guard ring top side Activ (NW.f 0.24 below the band at 1.75), no Metal1
+Y_PL = 2.30          # lower-band PMOS Activ bottom
+Y_PVIA = 2.80        # Via1 height on lower-band PMOS output strips
+Y_OBUS = (4.24, 4.53)   # Metal1 bus O (upper band)
+Y_WBUS = (4.74, 5.03)   # Metal1 bus W
+Y_PU = 4.30          # upper-band PMOS Activ bottom (inverters)
+Y_NT = 6.12          # top-row NMOS Activ bottom (NW.d 0.31 above the band at 5.81)
+Y_CVIA = 6.57        # Via1 height on the top-row mirror's output strips
+Y_GAPBAR = (5.60, 5.86)  # inverter input pad / output bar Metal1 in the gap between band and top row
+
+
+class _Lay:
+    """Drawing helpers on the Uxel frame (imported lazily: the frame needs klayout)."""
+
+    def __init__(self, name, sites):
+        from uxel.frame import Frame
+        self.f = Frame(name, sites, nwell=True)
+
+    def __getattr__(self, k):
+        return getattr(self.f, k)
+
+    # poly bar joining all gates of d, 0.07..0.20 past its Activ, on side 'top' or 'bot'
+    def pbar(self, d, side, x_from=None, x_to=None):
+        y1, y2 = (d.top + 0.07, d.top + 0.20) if side == "top" else (d.y - 0.20, d.y - 0.07)
+        xa = d.gates[0] if x_from is None else min(x_from, d.gates[0])
+        xb = d.gates[-1] + d.l if x_to is None else max(x_to, d.gates[-1] + d.l)
+        self.box("GatPoly", xa, y1, xb, y2)
+
+    def pad(self, d, side, end):
+        """Poly pad with a contact at one end of d's poly bar. Returns (cx, cy) of the contact."""
+        if end == "left":
+            px1 = d.x - 0.37
+        else:
+            px1 = d.x + d.width + 0.07
+        if side == "top":
+            py1 = d.top + 0.20 - 0.30
+        else:
+            py1 = d.y - 0.20
+        self.box("GatPoly", px1, py1, px1 + 0.30, py1 + 0.30)
+        cx, cy = px1 + 0.15, py1 + 0.15
+        self.box("Cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
+        self.box("Metal1", cx - 0.08, cy - 0.13, cx + 0.08, cy + 0.13)
+        if side == "top":
+            self.pbar(d, side, x_from=px1 if end == "left" else None, x_to=px1 + 0.30 if end == "right" else None)
+        else:
+            self.pbar(d, side, x_from=px1 if end == "left" else None, x_to=px1 + 0.30 if end == "right" else None)
+        return cx, cy
+
+    def strip(self, d, k, y1, y2):
+        """Metal1 on strip k of d from y1 to y2 (extends the PCell's strip)."""
+        x = d.strips[k]
+        self.box("Metal1", x, min(y1, y2), x + 0.16, max(y1, y2))
+
+    def v1(self, x, y):
+        self.via1(x, y)
+
+    def ring(self, x1, x2, bumps=()):
+        """Closed p+ guard ring: bottom = the rail tap, sides 0.30 with contacts, top side 0.15 Activ (no
+        Metal1) at RING_TOP, its pSD widened upwards to 0.31 (pSD.a). The top side carries a contact on
+        a bump (Activ up to 1.66, under a local 0.15 um notch of the NWell band) at each x in bumps, so that
+        no point of the tie is more than 6 um from a contact (LU.d1)."""
+        t1, t2 = RING_TOP
+        for xa in (x1, x2 - 0.30):
+            self.box("Activ", xa, -0.15, xa + 0.30, t2)
+            self.box("pSD", xa - 0.03, -0.18, xa + 0.33, t2 + 0.03)
+            self.box("Metal1", xa, 0.0, xa + 0.30, 1.25)
+            self.f.cont_col(xa + 0.15, 0.20, 1.25)
+        self.box("Activ", x1, t1, x2, t2)
+        self.box("pSD", x1 - 0.03, t1 - 0.03, x2 + 0.03, t1 - 0.03 + 0.31)
+        self.notches = []
+        for bx in bumps:
+            self.box("Activ", bx - 0.15, t1, bx + 0.15, 1.66)
+            self.box("pSD", bx - 0.18, t1 - 0.03, bx + 0.18, 1.69)
+            self.box("Cont", bx - 0.08, 1.43, bx + 0.08, 1.59)
+            self.box("Metal1", bx - 0.15, 1.36, bx + 0.15, 1.66)
+            self.notches.append((bx - 0.50, 1.70, bx + 0.50, 1.90))
+
+    def finish(self, out):
+        """Cut the NWell notches above the ring's contact bumps, then write."""
+        from uxel.frame import db, nm
+        li = self.f.li["NWell"]
+        top = self.f.top
+        r = db.Region(top.shapes(li))
+        for (a, b, c_, d) in getattr(self, "notches", []):
+            r -= db.Region(db.Box(nm(a), nm(b), nm(c_), nm(d)))
+        top.shapes(li).clear()
+        top.shapes(li).insert(r)
+        self.f.write(out)
+
+
+def _is_diode(i, n_diode, n_out):
+    """Drain strip i of a mirror device (two fingers per strip, strips alternate): diode or output side.
+    The larger group takes the even strips."""
+    assert n_diode % 2 == 0 and n_out % 2 == 0 and abs(n_diode - n_out) <= 2
+    return (i % 2 == 0) if n_diode >= n_out else (i % 2 == 1)
+
+
+def _site_ceil(x):
+    return int(math.ceil(x / tech.SITE_W - 1e-9))
+
+
+def layout(name, out):
+    """Draw the cell (see the module docstring) and write out."""
+    c = CELLS[name]
+    P = tech.SITE_W
+    nt, npair = CORE["tail"], CORE["pair"]
+    # ---- x plan of the bottom row ------------------------------------------------------------------
+    ring_x1 = 0.48
+    tx = 1.80
+    tail_w = nt * 0.88 + 0.30
+    # AP pin between the tail and the AP pair: two Metal2 tracks clear of everything
+    ap_lo = tx + 0.07 + nt * 0.88 + 0.16 + 0.18          # pin Metal1 left edge
+    k0 = math.ceil((ap_lo + 0.145) / P)
+    px1 = (k0 + 1) * P + 0.145 + 0.14 + 0.01              # AP pair Activ left (pad M1 right = px1-0.14)
+    px1 = round(px1, 2)
+    pair_w = npair * 0.51 + 0.30
+    px2 = round(px1 + pair_w + 0.80, 2)
+    an_lo = px2 + pair_w + 0.14                           # AN pad Metal1 left edge
+    k1 = math.ceil((an_lo + 0.145) / P)
+    an_hi = (k1 + 1) * P + 0.145
+    ring_x2 = an_hi + 0.18 + 0.30
+    sites = _site_ceil(ring_x2 + 0.48)
+    L = _Lay(name, sites)
+    L.inv_psd = []
+
+    # ---- bottom row: tail, pair, guard ring ----------------------------------------------------------
+    tail = L.mos("nmos", WF_RING, 0.5, nt, tx, Y_NB)
+    m1 = L.mos("nmos", WF_RING, 0.13, npair, px1, Y_NB)
+    m2 = L.mos("nmos", WF_RING, 0.13, npair, px2, Y_NB)
+    gap_x = (px1 + pair_w + px2) / 2
+    nb = max(1, math.ceil((px1 - ring_x1) / 11.0))
+    bumps = [ring_x1 + (px1 - 0.8 - ring_x1) * (i + 1) / (nb + 1) for i in range(nb)]
+    L.ring(ring_x1, ring_x2, bumps=[round(v, 3) for v in bumps] + [round(gap_x, 3)])
+    # tail: sources to the rail, drains to the T bar
+    for k in tail.sources:
+        L.strip_to_rail(tail, k)
+    tcx = []
+    for k in tail.drains:
+        L.strip(tail, k, 0.41, Y_NB + 0.01)
+        L.v1(tail.strip_cx(k), Y_TVIA)
+        tcx.append(tail.strip_cx(k))
+    # VBN: pad left of the tail, Metal1 to the Via1 on the track x = 1.44, Metal2 pin
+    cx, cy = L.pad(tail, "top", "left")
+    xb = tech.BIAS_TRACK_X
+    L.box("Metal1", xb - 0.145, cy - 0.13, cx + 0.08, cy + 0.13)
+    L.via1(xb, cy)
+    L.bias_pin(0.55, 2.81)          # up to 2.81 as in the other cells: three on-grid Metal2 access points
+    # pair: sources to the T bar, drains up to the X / Y buses
+    for d in (m1, m2):
+        for k in d.sources:
+            L.strip(d, k, 0.41, Y_NB + 0.01)
+            L.v1(d.strip_cx(k), Y_TVIA)
+            tcx.append(d.strip_cx(k))
+        for k in d.drains:
+            L.strip(d, k, d.top - 0.01, Y_XBUS[1])
+    L.m2h(Y_TVIA, min(tcx) - 0.145, max(tcx) + 0.145)
+    # AP / AN pins: pads at the outer ends, Metal1 spanning two Metal2 tracks
+    cx, cy = L.pad(m1, "top", "left")
+    L.pin("AP", "Metal1", ap_lo, cy - 0.14, cx + 0.08, cy + 0.14)
+    cx, cy = L.pad(m2, "top", "right")
+    L.pin("AN", "Metal1", cx - 0.08, cy - 0.14, an_hi, cy + 0.14)
+
+    # ---- lower band: PMOS mirrors A (gate X) over the AP pair, B (gate Y) over the AN pair ----------
+    pd, po = CORE["mirror_p"]
+    ngp = pd + po
+    a = L.mos("pmos", WF_P, 0.13, ngp, px1, Y_PL)
+    b = L.mos("pmos", WF_P, 0.13, ngp, px2, Y_PL)
+    # drain strips: odd strips alternate diode / output (each odd strip serves two fingers)
+    for d, busx, end in ((a, m1, "left"), (b, m2, "right")):
+        for k in d.sources:
+            L.strip(d, k, d.top - 0.01, tech.ROW_H)
+        for i, k in enumerate(d.drains):
+            if _is_diode(i, pd, po):      # diode drains: down to the bus
+                L.strip(d, k, d.y + 0.01, Y_XBUS[0] + 0.05)
+            else:               # output drains: Via1, Metal2 up
+                L.v1(d.strip_cx(k), Y_PVIA)
+        cx, cy = L.pad(d, "bot", end)
+        L.box("Metal1", cx - 0.08, Y_XBUS[0], cx + 0.08, cy)
+        xs = [busx.strip_cx(k) for k in busx.drains] + \
+            [d.strip_cx(k) for i, k in enumerate(d.drains) if _is_diode(i, pd, po)] + [cx]
+        L.box("Metal1", min(xs) - 0.08, Y_XBUS[0], max(xs) + 0.08, Y_XBUS[1])
+
+    # ---- top row: NMOS mirror C over A; buses O and W in the upper band -----------------------------
+    ndn, non = CORE["mirror_n"]
+    # place C so that its output strips lie over A's output strips
+    a_out = [k for i, k in enumerate(a.drains) if not _is_diode(i, pd, po)]
+    c_out = [2 * i + 1 for i in range(ndn + non) if 2 * i + 1 <= ndn + non and not _is_diode(i, ndn, non)]
+    cdev = L.mos("nmos", WF_C, 0.13, ndn + non, round(px1 + (a_out[0] - c_out[0]) * a.pitch, 3), Y_NT)
+    for k in cdev.sources:
+        L.strip(cdev, k, cdev.top - 0.01, tech.CELL_H)
+    o_x = []
+    for i, k in enumerate(cdev.drains):
+        if _is_diode(i, ndn, non):   # W (diode) drains: Metal1 down to the W bus
+            L.strip(cdev, k, Y_WBUS[0] + 0.05, cdev.y + 0.01)
+        else:                   # O drains: Via1, Metal2 down to the O bus
+            L.v1(cdev.strip_cx(k), Y_CVIA)
+            o_x.append(cdev.strip_cx(k))
+    cx_c, cy_c = L.pad(cdev, "bot", "left")
+    L.box("Metal1", cx_c - 0.08, Y_WBUS[0], cx_c + 0.08, cy_c)
+    # A's output strips lie under C's output strips: one Metal2 line each, through the O bus
+    for i, k in enumerate(a.drains):
+        if not _is_diode(i, pd, po):
+            x = a.strip_cx(k)
+            assert any(abs(x - xo) < 1e-6 for xo in o_x), (x, o_x)
+            L.m2v(x, Y_PVIA, Y_CVIA)
+            L.v1(x, sum(Y_OBUS) / 2)
+    w_x = [b.strip_cx(k) for i, k in enumerate(b.drains) if not _is_diode(i, pd, po)]
+    for x in w_x:
+        L.m2v(x, Y_PVIA, sum(Y_WBUS) / 2)
+        L.v1(x, sum(Y_WBUS) / 2)
+    wxs = w_x + [cdev.strip_cx(k) for i, k in enumerate(cdev.drains) if _is_diode(i, ndn, non)] + [cx_c]
+    L.box("Metal1", min(wxs) - 0.145, Y_WBUS[0], max(wxs) + 0.145, Y_WBUS[1])
+
+    # ---- inverters over the tail region, right to left: pad on the right, output bar to the left ----
+    def inverter(xr, wn, wp, ng, pad_dx=0.0):
+        """Inverter whose Activ ends at xr. Returns (device left x, pad (cx, cy), output bar y, drains)."""
+        w = ng * 0.51 + 0.30
+        x = xr - w
+        pn = L.mos("nmos", wn, 0.13, ng, x, Y_NT)
+        pp = L.mos("pmos", wp, 0.13, ng, x, Y_PU)
+        L.inv_psd.append((x - 0.18, x + w + 0.18, pp.top + 0.30))
+        for g in pp.gates:               # poly from the PMOS gate ends to the NMOS gate ends
+            L.box("GatPoly", g, pp.top, g + 0.13, pn.y)
+        cx, cy = x + w + 0.22 + pad_dx, sum(Y_GAPBAR) / 2
+        L.box("GatPoly", pp.gates[0], cy - 0.065, cx, cy + 0.065)
+        L.box("GatPoly", cx - 0.15, cy - 0.15, cx + 0.15, cy + 0.15)
+        L.box("Cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
+        L.box("Metal1", cx - 0.08, Y_GAPBAR[0], cx + 0.08, Y_GAPBAR[1])
+        for k in pp.sources:
+            L.strip(pp, k, pp.y + 0.01, tech.ROW_H)
+            L.strip(pn, k, pn.top - 0.01, tech.CELL_H)
+        dx = []
+        for k in pp.drains:
+            L.strip(pp, k, pp.top - 0.01, pn.y + 0.01)
+            dx.append(pp.strips[k])
+        return x, (cx, cy), dx
+
+    xr = px1 - 0.37 - 0.18 - 0.37 - 0.07     # I1's Activ right edge: its pad clears C's pad (poly 0.18)
+    xr = min(xr, cx_c - 0.08 - 0.18 - 0.30 - 0.08 + 0.0)
+    wn, wp, k = c["inv1"]
+    x1, (pcx, pcy), d1 = inverter(xr, wn, wp, k)
+    # O: from the O bus up to I1's pad
+    L.box("Metal1", pcx - 0.08, Y_OBUS[0], pcx + 0.08, Y_GAPBAR[1])
+    L.box("Metal1", pcx - 0.08, Y_OBUS[0], max(o_x) + 0.145, Y_OBUS[1])
+    wn, wp, k = c["out"]
+    # I2's pad (Metal1 right edge) 0.21 left of I1's first strip
+    xr2 = x1 + 0.07 - 0.21 - 0.30
+    if "inv3" in c:
+        # complementary outputs: O1 -> I3 -> O3 -> I4 -> ZN beside I1; I2 (O1 -> Z) at the left end,
+        # its input brought from I3's pad over Metal2 in the upper band
+        w3n, w3p, k3 = c["inv3"]
+        x3, (p3x, p3y), d3 = inverter(xr2 - 0.06, w3n, w3p, k3, pad_dx=0.06)
+        L.box("Metal1", p3x - 0.08, Y_GAPBAR[0], max(d1) + 0.16, Y_GAPBAR[1])     # O1: I1 -> I3
+        xr4 = x3 + 0.07 - 0.21 - 0.30
+        x4, (p4x, p4y), d4 = inverter(xr4, wn, wp, k)
+        L.box("Metal1", p4x - 0.08, Y_GAPBAR[0], max(d3) + 0.16, Y_GAPBAR[1])     # O3: I3 -> I4
+        zn_hi = x4 + 0.07 + 0.16                                                  # ZN bar right end
+        zn_lo = math.floor((x4 - 0.40) / P) * P - P - 0.145 - 0.05
+        L.pin("ZN", "Metal1", zn_lo, Y_GAPBAR[0], max(d4) + 0.16, Y_GAPBAR[1])
+        xr2b = zn_lo - 0.62
+        x2, (qcx, qcy), d2 = inverter(xr2b, wn, wp, k, pad_dx=0.06)
+        # O1 over Metal2: I3's pad -> down to the upper band -> left -> up to I2's pad
+        ym = 5.05
+        for (px_, py_) in ((p3x, p3y), (qcx, qcy)):
+            L.via1(px_, py_)
+            L.box("Metal1", px_ - 0.15, py_ - 0.15, px_ + 0.15, py_ + 0.15)
+            L.m2v(px_, ym - 0.10, py_)
+        L.m2h(ym, qcx - 0.10, p3x + 0.10)
+    else:
+        x2, (qcx, qcy), d2 = inverter(xr2, wn, wp, k)
+        # O1: I1's output bar to I2's pad
+        L.box("Metal1", qcx - 0.08, Y_GAPBAR[0], max(d1) + 0.16, Y_GAPBAR[1])
+    # Z: I2's drains and a bar reaching left over two Metal2 tracks
+    z_lo = min(x2 - 0.30, math.floor((x2 - 0.6) / P) * P - 0.145)
+    L.pin("Z", "Metal1", z_lo, Y_GAPBAR[0], max(d2) + 0.16, Y_GAPBAR[1])
+    xs = [x for x in L.inv_psd]
+    L.box("pSD", min(v[0] for v in xs), Y_PU - 0.30, max(v[1] for v in xs), min(v[2] for v in xs))
+    L.finish(out)
+    return L
+
+
+# ---------------------------------------------------------------------------------------------------
+# family checks: extracted netlist (Magic, C) in ngspice, several copies of the cell per deck
+# ---------------------------------------------------------------------------------------------------
+EDGE = 30e-12                       # input edges, as the flow's bench
+AMPS_MV = [50, 75, 100, 150, 200, 250, 300, 400, 600, 800]
+NOMINAL_MV = 300
+LOADS_FF = [2, 5, 10, 20, 50]
+RATES_GBPS = [1.0, 2.5, 5.0]
+KIT_AREA = {"sg13g2_buf_1": 1.92 * 3.78, "sg13g2_buf_2": 2.40 * 3.78, "sg13g2_buf_4": 3.84 * 3.78}
+# the 45 corners of the sweep script (mos, vdd, temp); resistors do not occur in these cells
+PVT45 = [(m, v, t) for m in ("tt", "ss", "ff", "sf", "fs") for v in (1.08, 1.20, 1.32) for t in (-40, 25, 125)]
+
+
+def corner(name_or_tuple):
+    if isinstance(name_or_tuple, str):
+        c = tech.CORNERS[name_or_tuple]
+        return {"mos": c["mos"], "res": c["res"], "vdd": c["vdd"], "temp": c["temp"], "name": name_or_tuple}
+    m, v, t = name_or_tuple
+    return {"mos": f"mos_{m}", "res": "res_typ", "vdd": v, "temp": t, "name": f"{m}/{v:.2f}V/{t}C"}
+
+
+def _pwl(bits, lo, hi, bit, t0=0.0):
+    pts = [(0.0, hi if bits[0] else lo)]
+    for i in range(1, len(bits)):
+        if bits[i] != bits[i - 1]:
+            t = t0 + i * bit
+            pts += [(t, hi if bits[i - 1] else lo), (t + EDGE, hi if bits[i] else lo)]
+    return "PWL(" + " ".join(f"{a:.6g} {b:.6g}" for a, b in pts) + ")"
+
+
+def run_copies(cell, pex, cor, copies, tstop, run_dir, step=1e-12):
+    """One ngspice run with one copy of the extracted cell per entry of copies: dicts with tag, amp_mv,
+    bits, bit (s), cload_ff. Each copy has its own supply source. Returns {tag: {'t', 'z', 'zn', 'i',
+    'd' (input difference)}} and the corner's VDD."""
+    import numpy as np
+    from uxel import sim
+    from uxel.proc import run
+    from uxel.schematic import subckt_pins
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    sim.spiceinit(run_dir)
+    vdd = cor["vdd"]
+    k = tech.kit_tech() / "ngspice" / "models"
+    pins = subckt_pins(Path(pex), cell)
+    outs = outputs(cell) if cell in CELLS else ["Z"]
+    lines = [f"* {cell} family check at {cor['name']}", f".lib {k / 'cornerMOSlv.lib'} {cor['mos']}",
+             f".lib {k / 'cornerRES.lib'} {cor['res']}", f".include {Path(pex).resolve()}",
+             f".temp {cor['temp']}", ".option rshunt=1e12", f"VDD vdd 0 {vdd}",
+             "IREF vdd vbn 50u", "XMREF vbn vbn 0 0 sg13_lv_nmos w=1.8u l=0.5u ng=1 m=1"]
+    probes = []
+    for c in copies:
+        t = c["tag"]
+        amp = c["amp_mv"] / 1000.0
+        lines.append(f"V{t}s vdd_{t} 0 {vdd}")
+        lines.append(f"V{t}p ap_{t} 0 {_pwl(c['bits'], vdd - amp, vdd, c['bit'])}")
+        lines.append(f"V{t}n an_{t} 0 {_pwl([1 - b for b in c['bits']], vdd - amp, vdd, c['bit'])}")
+        nodes = {"AP": f"ap_{t}", "AN": f"an_{t}", "VBN": "vbn", "VDD": f"vdd_{t}", "VSS": "0"}
+        for o in outs:
+            nodes[o] = f"{o.lower()}_{t}"
+            lines.append(f"C{o}{t} {o.lower()}_{t} 0 {c['cload_ff']}f")
+        lines.append(f"X{t} " + " ".join(nodes[p] for p in pins) + f" {cell}")
+        probes += [f"v(ap_{t})", f"v(an_{t})"] + [f"v({o.lower()}_{t})" for o in outs] + [f"i(V{t}s)"]
+    lines += [f".tran {step:.3g} {tstop:.6g}", ".control", "set wr_singlescale", "set wr_vecnames",
+              "option numdgt=7", "run", f"wrdata wave.txt {' '.join(probes)}", "quit", ".endc", ".end"]
+    (run_dir / "deck.cir").write_text("\n".join(lines) + "\n")
+    (run_dir / "wave.txt").unlink(missing_ok=True)
+    run(cell, [tech.tool("ngspice"), "-b", "deck.cir"], run_dir, run_dir / "ngspice.log", timeout=600,
+        what="ngspice")
+    with open(run_dir / "wave.txt") as fh:
+        head = [h.lower() for h in fh.readline().split()]
+    data = np.loadtxt(run_dir / "wave.txt", skiprows=1, ndmin=2)
+    col = {h: data[:, i] for i, h in enumerate(head)}
+    res = {}
+    for c in copies:
+        t = c["tag"].lower()
+        r = {"t": col["time"], "d": col[f"v(ap_{t})"] - col[f"v(an_{t})"], "i": -col[f"i(v{t}s)"]}
+        for o in outs:
+            r[o.lower()] = col[f"v({o.lower()}_{t})"]
+        res[c["tag"]] = r
+    return res, vdd
+
+
+def _cross(t, s):
+    import numpy as np
+    sg = np.where(s > 0, 1, -1)
+    i = np.nonzero(np.diff(sg) != 0)[0]
+    return [(float(t[a] - s[a] * (t[a + 1] - t[a]) / (s[a + 1] - s[a])), 1 if s[a + 1] > s[a] else -1) for a in i]
+
+
+def edges(w, vdd, out="z"):
+    """Pair the k-th input zero crossing with the k-th VDD/2 crossing of the output after the first input
+    crossing (the delay may exceed a bit). ZN crosses the other way. Returns a list of (t_in, t_out, input
+    direction), None for an edge the output missed or got wrong, and one more None for surplus output edges."""
+    ci = _cross(w["t"], w["d"])
+    if not ci:
+        return []
+    co = [x for x in _cross(w["t"], w[out] - vdd / 2) if x[0] > ci[0][0]]
+    res = []
+    for j, (a, s) in enumerate(ci):
+        if j >= len(co):
+            res.append(None)
+            continue
+        b, d = co[j]
+        want = -s if out == "zn" else s
+        res.append((a, b, s) if d == want and 0 < b - a < 2e-9 else None)
+    if len(co) > len(ci):
+        res.append(None)
+    return res
+
+
+def transition(w, vdd, t0, t1, out="z", lo=0.2, hi=0.8):
+    """20-80 % output transition time of the edge between t0 and t1."""
+    import numpy as np
+    m = (w["t"] >= t0) & (w["t"] <= t1)
+    t, v = w["t"][m], w[out][m]
+    ca = _cross(t, v - lo * vdd)
+    cb = _cross(t, v - hi * vdd)
+    if not ca or not cb:
+        return None
+    return abs(cb[0][0] - ca[0][0])
+
+
+def _status_dir(c, what):
+    return Path(c.dir) / "family" / what
+
+
+def _spec(c):
+    return c.spec
+
+
+# ---- 1. input amplitude sweep and minimum swing --------------------------------------------------------
+SWEEP_BITS = [0, 1, 0, 1, 0]
+SWEEP_BIT = 0.5e-9
+
+
+def amplitude_sweep(c, corners=("tt", "ss"), amps=AMPS_MV):
+    """Delay against input differential amplitude at tt and ss, after extraction; the minimum swing is the
+    smallest amplitude from which upward every edge is correct and the worst delay stays within 10 % of
+    the delay at the nominal 300 mV input (the reference until the Liberty table exists)."""
+    load = c.spec.get("bench", {}).get("cload_ff", 20)
+    rows, mins, fails = {}, {}, []
+    for cn in corners:
+        cor = corner(cn)
+        copies = [{"tag": f"a{a}", "amp_mv": a, "bits": SWEEP_BITS, "bit": SWEEP_BIT, "cload_ff": load} for a in amps]
+        res, vdd = run_copies(c.name, c.pex, cor, copies, len(SWEEP_BITS) * SWEEP_BIT, _status_dir(c, f"sweep_{cn}"), step=2e-12)
+        dl = {}
+        for a in amps:
+            e = edges(res[f"a{a}"], vdd)
+            dl[a] = None if (not e or any(x is None for x in e)) else max(x[1] - x[0] for x in e) * 1e12
+        ref = dl.get(NOMINAL_MV)
+        ms = None
+        if ref is not None:
+            for a in sorted(amps, reverse=True):
+                if dl[a] is not None and dl[a] <= 1.10 * ref:
+                    ms = a
+                else:
+                    break
+        mins[cn] = ms
+        rows[cn] = (dl, ref)
+    promise = c.spec.get("swing", {}).get("min_input_mv")
+    for cn in corners:
+        if mins[cn] is None:
+            fails.append(f"{cn}: no amplitude meets the 10 % delay window (reference {rows[cn][1]})")
+        elif promise is not None and mins[cn] > promise:
+            fails.append(f"{cn}: minimum swing {mins[cn]} mV > promised {promise} mV")
+    table = []
+    for a in amps:
+        r = [a]
+        for cn in corners:
+            dl, ref = rows[cn]
+            d = dl[a]
+            r.append("wrong/missed edge" if d is None else f"{d:.0f}" + ("" if ref and d <= 1.1 * ref else " (>+10 %)"))
+        table.append(r)
+    out = {"ok": not fails, "min_swing_mv": mins, "delay_ps": {cn: rows[cn][0] for cn in corners},
+           "why": (f"amplitude sweep: {'; '.join(fails)}, report {_status_dir(c, 'sweep_tt').parent}" if fails
+                   else f"amplitude sweep: minimum swing {mins}"),
+           "datasheet": {
+               "title": "Input amplitude sweep and minimum swing (after extraction)",
+               "header": ["input (mV peak differential)"] + [f"worst delay {cn} (ps)" for cn in corners],
+               "rows": table,
+               "notes": [f"Minimum input swing: {', '.join(f'{mins[cn]} mV at {cn}' for cn in corners)} "
+                         f"(promised {promise} mV). Reference delay: the worst delay at the nominal {NOMINAL_MV} mV "
+                         f"input at the same corner and load ({load} fF); a swing passes when every edge is "
+                         "correct and the worst delay is within 10 % of the reference, for it and every larger swing. "
+                         "Liberty does not exist yet: the reference is to be pointed at the Liberty table's value.",
+                         f"Bench: common mode as the flow's bench (high = VDD, low = VDD - swing), {EDGE * 1e12:.0f} ps "
+                         f"input edges, bits of {SWEEP_BIT * 1e9:.1f} ns, VBN from the 50 uA reference."]}}
+    return out
+
+
+# ---- 2. delay and transition against load ---------------------------------------------------------------
+def load_table(c, corners=("tt", "ss"), loads=LOADS_FF):
+    """Delay (rise/fall) and 20-80 % output transition against the output load at tt and ss."""
+    promise = c.spec.get("delay", {}).get("max_ps")
+    bench_load = c.spec.get("bench", {}).get("cload_ff", 20)
+    table, fails, got = [], [], {}
+    outs = [o.lower() for o in outputs(c.name)]
+    for cn in corners:
+        cor = corner(cn)
+        copies = [{"tag": f"l{l}", "amp_mv": NOMINAL_MV, "bits": SWEEP_BITS, "bit": SWEEP_BIT, "cload_ff": l} for l in loads]
+        res, vdd = run_copies(c.name, c.pex, cor, copies, len(SWEEP_BITS) * SWEEP_BIT, _status_dir(c, f"load_{cn}"), step=2e-12)
+        for l in loads:
+            for o in outs:
+                e = edges(res[f"l{l}"], vdd, o)
+                if not e or any(x is None for x in e):
+                    table.append([cn, o.upper(), l, "missed edge", "", "", ""])
+                    if l == bench_load:
+                        fails.append(f"{cn} {o.upper()}: an edge missed at {l} fF")
+                    continue
+                w = res[f"l{l}"]
+                want = 1 if o == "z" else -1          # input direction that makes this output rise
+                rise = [x[1] - x[0] for x in e if x[2] == want]
+                fall = [x[1] - x[0] for x in e if x[2] != want]
+                tr = [transition(w, vdd, x[1] - SWEEP_BIT / 2, x[1] + SWEEP_BIT / 2, o) for x in e]
+                trr = [v for v, x in zip(tr, e) if x[2] == want and v]
+                trf = [v for v, x in zip(tr, e) if x[2] != want and v]
+                dmax = max(rise + fall) * 1e12
+                got[(cn, o, l)] = dmax
+                table.append([cn, o.upper(), l, f"{max(rise) * 1e12:.0f}", f"{max(fall) * 1e12:.0f}",
+                              f"{max(trr) * 1e12:.0f}" if trr else "-", f"{max(trf) * 1e12:.0f}" if trf else "-"])
+                if l == bench_load and promise and dmax > promise:
+                    fails.append(f"{cn} {o.upper()}: delay {dmax:.0f} ps at {l} fF > {promise} ps")
+    return {"ok": not fails, "delay_ps": {f"{k[0]}/{k[1]}/{k[2]}fF": v for k, v in got.items()},
+            "why": (f"load table: {'; '.join(fails)}, report {_status_dir(c, 'load_tt').parent}" if fails
+                    else "load table: measured"),
+            "datasheet": {"title": "Delay and transition against load (after extraction, 300 mV input)",
+                          "header": ["corner", "output", "load (fF)", "delay rise (ps)", "delay fall (ps)",
+                                     "transition rise 20-80 % (ps)", "transition fall 20-80 % (ps)"],
+                          "rows": table,
+                          "notes": ["Delay: input zero crossing to the output at VDD/2; rise/fall name the output edge. "
+                                    f"Promised delay at {bench_load} fF: <= {promise} ps at tt and ss."]}}
+
+
+# ---- 3. duty-cycle distortion, Z/ZN skew and supply current -----------------------------------------------
+def _duty(w, vdd, out, t_from):
+    """High time / period of a clock-pattern output after t_from, from its VDD/2 crossings."""
+    import numpy as np
+    cr = [x for x in _cross(w["t"], w[out] - vdd / 2) if x[0] > t_from]
+    up = [t for t, d in cr if d > 0]
+    dn = [t for t, d in cr if d < 0]
+    if len(up) < 2 or len(dn) < 2:
+        return None
+    per = float(np.mean(np.diff(up)))
+    hs = [min([d for d in dn if d > u], default=None) for u in up[:-1]]
+    hs = [h - u for h, u in zip(hs, up[:-1]) if h is not None]
+    return 100.0 * float(np.mean(hs)) / per if hs and per > 0 else None
+
+
+def dcd_power(c, corners=("tt", "ss")):
+    """Duty cycle of Z (and ZN) for a 1010 input at 5 Gb/s into the bench load, the Z/ZN crossing skew of the
+    complementary cell, and the supply current: static (input held low / high) and at 1, 2.5, 5 Gb/s."""
+    import numpy as np
+    load = c.spec.get("bench", {}).get("cload_ff", 20)
+    max_dcd = c.spec.get("dcd", {}).get("max_pct")
+    max_skew = c.spec.get("skew", {}).get("max_ps")
+    outs = [o.lower() for o in outputs(c.name)]
+    rows, fails, num = [], [], {}
+    for cn in corners:
+        cor = corner(cn)
+        copies = [{"tag": "s0", "amp_mv": NOMINAL_MV, "bits": [0, 0], "bit": 1e-9, "cload_ff": load},
+                  {"tag": "s1", "amp_mv": NOMINAL_MV, "bits": [1, 1], "bit": 1e-9, "cload_ff": load}]
+        tstop, nbits = 0, {}
+        for r in RATES_GBPS:
+            bit = 1e-9 / r
+            n = max(4, int(round(2.0e-9 / bit)) // 2 * 2)
+            nbits[r] = n
+            copies.append({"tag": f"r{int(r * 10)}", "amp_mv": NOMINAL_MV, "bits": [0, 1] * (n // 2), "bit": bit,
+                           "cload_ff": load})
+            tstop = max(tstop, n * bit)
+        res, vdd = run_copies(c.name, c.pex, cor, copies, tstop, _status_dir(c, f"dcd_{cn}"), step=2e-12)
+        t = res["s0"]["t"]
+        st = [float(np.mean(res[s]["i"][t > 0.3e-9])) * 1e6 for s in ("s0", "s1")]
+        cur = {}
+        for r in RATES_GBPS:
+            w = res[f"r{int(r * 10)}"]
+            bit = 1e-9 / r
+            m = (w["t"] > 2 * bit) & (w["t"] <= nbits[r] * bit)   # whole periods of the pattern
+            cur[r] = float(np.mean(w["i"][m])) * 1e6
+        w5 = res[f"r{int(RATES_GBPS[-1] * 10)}"]
+        duty = {o: _duty(w5, vdd, o, 2 * 1e-9 / RATES_GBPS[-1]) for o in outs}
+        skew = None
+        if "zn" in outs:
+            cz = [x for x in _cross(w5["t"], w5["z"] - vdd / 2) if x[0] > 0.4e-9]
+            czn = [x for x in _cross(w5["t"], w5["zn"] - vdd / 2) if x[0] > 0.4e-9]
+            sk = []
+            for tz, dz in cz:
+                nb = [tn for tn, dn in czn if dn == -dz and abs(tn - tz) < 0.1e-9]
+                if nb:
+                    sk.append((nb[0] - tz) * 1e12)
+            skew = max(sk, key=abs) if sk else None
+        num[cn] = {"static_ua": st, "rate_ua": cur, "duty_pct": duty, "skew_ps": skew}
+        for o in outs:
+            d = duty[o]
+            ui = 1e12 / (RATES_GBPS[-1] * 1e9)
+            rows.append([cn, f"duty cycle of {o.upper()} at {RATES_GBPS[-1]:g} Gb/s (1010), {load} fF",
+                         "no clean toggle" if d is None else f"{d:.1f} % (DCD {abs(d - 50) / 100 * 2 * ui:.1f} ps)"])
+            if d is None or (max_dcd is not None and abs(d - 50) > max_dcd):
+                fails.append(f"{cn}: duty cycle of {o.upper()} {d if d is None else round(d, 1)} % outside 50 +/- {max_dcd} %")
+        if "zn" in outs:
+            rows.append([cn, "Z/ZN crossing skew (ZN minus Z at VDD/2, worst edge)", "-" if skew is None else f"{skew:.1f} ps"])
+            if skew is None or (max_skew is not None and abs(skew) > max_skew):
+                fails.append(f"{cn}: Z/ZN skew {skew} ps > {max_skew} ps")
+        rows.append([cn, "supply current, input held low / high", f"{st[0]:.0f} / {st[1]:.0f} uA"])
+        for r in RATES_GBPS:
+            rows.append([cn, f"supply current at {r:g} Gb/s (1010), {load} fF", f"{cur[r]:.0f} uA"])
+    return {"ok": not fails, **{"numbers": num},
+            "why": (f"DCD/power: {'; '.join(fails)}, report {_status_dir(c, 'dcd_tt').parent}" if fails
+                    else "DCD/power: measured"),
+            "datasheet": {"title": "Duty-cycle distortion and supply current (after extraction, 300 mV input)",
+                          "header": ["corner", "quantity", "value"], "rows": rows,
+                          "notes": [f"Duty cycle: high time over period of the output for a 1010 input; DCD = |duty - 50 %| "
+                                    f"x period (half the high/low time difference). Promised: within 50 +/- {max_dcd} % at tt and ss"
+                                    + (f"; Z/ZN skew within {max_skew} ps." if "zn" in outs else "."),
+                                    "Supply current: the cell's own VDD source, averaged over whole periods; the VBN "
+                                    "reference (50 uA) is the bench's, not the cell's."]}}
+
+
+# ---- 4. the kit comparison ---------------------------------------------------------------------------------
+def _kit_delay(kit_cell, cor, load_ff, run_dir):
+    """Worst delay of a kit buffer (A driven rail to rail, 30 ps edges) into load_ff, same bits as the sweep."""
+    import numpy as np
+    from uxel import sim
+    from uxel.proc import run
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    sim.spiceinit(run_dir)
+    vdd = cor["vdd"]
+    k = tech.kit_tech() / "ngspice" / "models"
+    spice = tech.kit() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    deck = [f"* {kit_cell} at {cor['name']}", f".lib {k / 'cornerMOSlv.lib'} {cor['mos']}", f".include {spice}",
+            f".temp {cor['temp']}", f"VDD vdd 0 {vdd}", f"VA a 0 {_pwl(SWEEP_BITS, 0.0, vdd, SWEEP_BIT)}",
+            f"X1 x a vdd 0 {kit_cell}", f"CL x 0 {load_ff}f", f".tran 2p {len(SWEEP_BITS) * SWEEP_BIT:.6g}",
+            ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run", "wrdata wave.txt v(a) v(x)",
+            "quit", ".endc", ".end"]
+    (run_dir / "deck.cir").write_text("\n".join(deck) + "\n")
+    run(kit_cell, [tech.tool("ngspice"), "-b", "deck.cir"], run_dir, run_dir / "ngspice.log", timeout=120, what="ngspice")
+    data = np.loadtxt(run_dir / "wave.txt", skiprows=1, ndmin=2)
+    w = {"t": data[:, 0], "d": data[:, 1] - vdd / 2, "z": data[:, 2]}
+    e = edges(w, vdd)
+    return None if not e or any(x is None for x in e) else max(x[1] - x[0] for x in e) * 1e12
+
+
+def _area(gds):
+    from uxel import datasheet
+    wd, ht = datasheet.size(gds)
+    return wd * ht
+
+
+def kit_compare(c, load_ff=20):
+    """uxel_cml2c_1/_2/_4 beside sg13g2_buf_1/_2/_4 at the same load (tt): worst delay and area. This cell's
+    row is measured now; its siblings' rows come from their own last run (build/<cell>/family/kit_row.json)."""
+    cor = corner("tt")
+    kit_cell = CELLS[c.name]["drive"]
+    res, vdd = run_copies(c.name, c.pex, cor, [{"tag": "k", "amp_mv": NOMINAL_MV, "bits": SWEEP_BITS, "bit": SWEEP_BIT,
+                                                "cload_ff": load_ff}], len(SWEEP_BITS) * SWEEP_BIT, _status_dir(c, "kit"), step=2e-12)
+    e = edges(res["k"], vdd)
+    mine = None if not e or any(x is None for x in e) else max(x[1] - x[0] for x in e) * 1e12
+    kd = _kit_delay(kit_cell, cor, load_ff, _status_dir(c, "kit") / kit_cell)
+    row = {"cell": c.name, "area": round(_area(c.gds), 2), "delay": mine, "kit": kit_cell,
+           "kit_area": round(KIT_AREA[kit_cell], 2), "kit_delay": kd, "when": time.strftime("%Y-%m-%d %H:%M")}
+    (_status_dir(c, "kit")).mkdir(parents=True, exist_ok=True)
+    (_status_dir(c, "kit").parent / "kit_row.json").write_text(json.dumps(row))
+    rows = []
+    for n in ("uxel_cml2c_1", "uxel_cml2c_2", "uxel_cml2c_4"):
+        f = tech.BUILD / n / "family" / "kit_row.json"
+        r = row if n == c.name else (json.loads(f.read_text()) if f.exists() else None)
+        if r is None:
+            rows.append([n, "-", "not built", KIT_AREA[CELLS[n]["drive"]], CELLS[n]["drive"], "-"])
+            continue
+        fmt = lambda v: "missed edge" if v is None else f"{v:.0f}"  # noqa: E731
+        rows.append([r["cell"], f"{r['area']:.1f}", fmt(r["delay"]), CELLS[n]["drive"], f"{r['kit_area']:.1f}",
+                     fmt(r["kit_delay"])])
+    fails = []
+    if mine is None:
+        fails.append(f"{c.name} missed or inverted an edge at {load_ff} fF")
+    if kd is None:
+        fails.append(f"{kit_cell} did not simulate")
+    return {"ok": not fails, "row": row,
+            "why": (f"kit comparison: {'; '.join(fails)}, report {_status_dir(c, 'kit')}" if fails
+                    else f"kit comparison: {mine:.0f} ps vs {kit_cell} {kd:.0f} ps"),
+            "datasheet": {"title": f"Beside the kit's buffers ({load_ff} fF, tt)",
+                          "header": ["Uxel cell", "area (um2)", "worst delay (ps)", "kit cell", "area (um2)",
+                                     "worst delay (ps)"],
+                          "rows": rows,
+                          "notes": [f"Uxel: extracted (Magic, C), {NOMINAL_MV} mV CML input; kit: its spice netlist "
+                                    "(sg13g2_stdcell.spice, no layout parasitics), rail-to-rail input; both 30 ps input "
+                                    "edges, worst of four edges. Rows of the other Uxel cells are from their own last run."]}}

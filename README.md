@@ -51,8 +51,13 @@ Each cell's results are in `build/<cell>/status.json`; a failing check prints on
   model in Icarus on the same vectors; CML outputs must reach the swing in spec.toml, driving a copy of a
   Uxel CML input. VBN comes from an ideal reference mirror stated in the bench (50 uA into a diode-connected
   sg13_lv_nmos 1.8/0.5 um; one tail unit of 2 x 1.8/0.5 um then carries 100 uA).
-- Damaged copies built by the tests from a real cell: a Metal1 spacing cut (DRC), the only contact of a node
-  removed (LVS), an inner node cut (LVS), AP/AN swapped in layout and schematic (ngspice versus Verilog).
+- Damaged copies: `tests/test_damage_suite.py` builds one from a real cell for every check in a scratch folder
+  and asserts the check's own failure message (a crash is not a catch): Metal1 spacing cut (DRC), the only
+  contact of a node removed (LVS), two inputs of an asymmetric cell swapped (LVS), an inner node cut (LVS), a
+  LEF pin moved off its shape and a bias pin moved onto a rail (LEF check), a Liberty delay halved
+  (re-simulation), AP/AN swapped in a CML-to-CMOS converter (ngspice versus Verilog), a kit cell pasted in
+  (kit-cell XOR). `make test` ends with the table damage / check / caught. Family checks (converters, bias,
+  selector) keep their own damaged copies next to them (tests/test_<family>.py).
 
 ## Packages
 
