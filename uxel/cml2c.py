@@ -757,8 +757,8 @@ def _area(gds):
 
 
 def kit_compare(c, load_ff=20):
-    """uxel_cml2c_1/_2/_4 beside sg13g2_buf_1/_2/_4 at the same load (tt): worst delay and area. This cell's
-    row is measured now; its siblings' rows come from their own last run (build/<cell>/family/kit_row.json)."""
+    """This converter beside the kit buffer of its drive (sg13g2_buf_1/_2/_4) at the same load (tt): worst delay
+    and area. The row is also left in build/<cell>/family/kit_row.json for the library overview's one table."""
     cor = corner("tt")
     kit_cell = CELLS[c.name]["drive"]
     res, vdd = run_copies(c.name, c.pex, cor, [{"tag": "k", "amp_mv": NOMINAL_MV, "bits": SWEEP_BITS, "bit": SWEEP_BIT,
@@ -770,16 +770,8 @@ def kit_compare(c, load_ff=20):
            "kit_area": round(KIT_AREA[kit_cell], 2), "kit_delay": kd, "when": time.strftime("%Y-%m-%d %H:%M")}
     (_status_dir(c, "kit")).mkdir(parents=True, exist_ok=True)
     (_status_dir(c, "kit").parent / "kit_row.json").write_text(json.dumps(row))
-    rows = []
-    for n in ("uxel_cml2c_1", "uxel_cml2c_2", "uxel_cml2c_4"):
-        f = tech.BUILD / n / "family" / "kit_row.json"
-        r = row if n == c.name else (json.loads(f.read_text()) if f.exists() else None)
-        if r is None:
-            rows.append([n, "-", "not built", KIT_AREA[CELLS[n]["drive"]], CELLS[n]["drive"], "-"])
-            continue
-        fmt = lambda v: "missed edge" if v is None else f"{v:.0f}"  # noqa: E731
-        rows.append([r["cell"], f"{r['area']:.1f}", fmt(r["delay"]), CELLS[n]["drive"], f"{r['kit_area']:.1f}",
-                     fmt(r["kit_delay"])])
+    fmt = lambda v: "missed edge" if v is None else f"{v:.0f}"  # noqa: E731
+    rows = [[c.name, f"{row['area']:.1f}", fmt(mine), kit_cell, f"{row['kit_area']:.1f}", fmt(kd)]]
     fails = []
     if mine is None:
         fails.append(f"{c.name} missed or inverted an edge at {load_ff} fF")
@@ -794,4 +786,4 @@ def kit_compare(c, load_ff=20):
                           "rows": rows,
                           "notes": [f"Uxel: extracted (Magic, C), {NOMINAL_MV} mV CML input; kit: its spice netlist "
                                     "(sg13g2_stdcell.spice, no layout parasitics), rail-to-rail input; both 30 ps input "
-                                    "edges, worst of four edges. Rows of the other Uxel cells are from their own last run."]}}
+                                    "edges, worst of four edges. docs/README.md puts every converter's row in one table."]}}

@@ -78,10 +78,8 @@ Supply current: the cell's own VDD source, averaged over whole periods; the VBN 
 | Uxel cell | area (um2) | worst delay (ps) | kit cell | area (um2) | worst delay (ps) |
 |---|---|---|---|---|---|
 | uxel_cml2c_1 | 225.0 | 263 | sg13g2_buf_1 | 7.3 | 100 |
-| uxel_cml2c_2 | - | not built | 9.072 | sg13g2_buf_2 | - |
-| uxel_cml2c_4 | 225.0 | 263 | sg13g2_buf_4 | 14.5 | 78 |
 
-Uxel: extracted (Magic, C), 300 mV CML input; kit: its spice netlist (sg13g2_stdcell.spice, no layout parasitics), rail-to-rail input; both 30 ps input edges, worst of four edges. Rows of the other Uxel cells are from their own last run.
+Uxel: extracted (Magic, C), 300 mV CML input; kit: its spice netlist (sg13g2_stdcell.spice, no layout parasitics), rail-to-rail input; both 30 ps input edges, worst of four edges. docs/README.md puts every converter's row in one table.
 
 ## Timing views
 
