@@ -543,12 +543,30 @@ SWEEP_BITS = [0, 1, 0, 1, 0]
 SWEEP_BIT = 0.5e-9
 
 
+def _lib_delay(cell, cn, load_ff):
+    """The cell's Liberty delay AP -> Z (ps) at the bench's input slew and load_ff, or None if not there."""
+    from uxel import char
+    from uxel.tech import FlowError
+    lib = char.LIB_DIR / f"{char.LIBS[cn]}.lib"
+    if not lib.exists():
+        return None
+    try:
+        vals = []
+        for kind in ("cell_rise", "cell_fall"):
+            i1, i2, v, _rp = char.read_lib_table(lib, cell, "Z", "AP", kind)
+            vals.append(char.interp2(i1, i2, v, 0.6 * EDGE * 1e9, load_ff / 1000.0))
+    except FlowError:
+        return None
+    return max(vals) * 1000.0
+
+
 def amplitude_sweep(c, corners=("tt", "ss"), amps=AMPS_MV):
     """Delay against input differential amplitude at tt and ss, after extraction; the minimum swing is the
     smallest amplitude from which upward every edge is correct and the worst delay stays within 10 % of
-    the delay at the nominal 300 mV input (the reference until the Liberty table exists)."""
+    the cell's Liberty table (lib/, AP -> Z, worse of cell_rise/cell_fall at the bench's input slew and load);
+    a cell not yet in the Liberty files is held to its simulated delay at the nominal 300 mV input instead."""
     load = c.spec.get("bench", {}).get("cload_ff", 20)
-    rows, mins, fails = {}, {}, []
+    rows, mins, fails, ref_src = {}, {}, [], {}
     for cn in corners:
         cor = corner(cn)
         copies = [{"tag": f"a{a}", "amp_mv": a, "bits": SWEEP_BITS, "bit": SWEEP_BIT, "cload_ff": load} for a in amps]
@@ -557,7 +575,9 @@ def amplitude_sweep(c, corners=("tt", "ss"), amps=AMPS_MV):
         for a in amps:
             e = edges(res[f"a{a}"], vdd)
             dl[a] = None if (not e or any(x is None for x in e)) else max(x[1] - x[0] for x in e) * 1e12
-        ref = dl.get(NOMINAL_MV)
+        ref, ref_src[cn] = _lib_delay(c.name, cn, load), "Liberty"
+        if ref is None:
+            ref, ref_src[cn] = dl.get(NOMINAL_MV), f"simulated at {NOMINAL_MV} mV (cell not in the Liberty files)"
         ms = None
         if ref is not None:
             for a in sorted(amps, reverse=True):
@@ -589,10 +609,11 @@ def amplitude_sweep(c, corners=("tt", "ss"), amps=AMPS_MV):
                "header": ["input (mV peak differential)"] + [f"worst delay {cn} (ps)" for cn in corners],
                "rows": table,
                "notes": [f"Minimum input swing: {', '.join(f'{mins[cn]} mV at {cn}' for cn in corners)} "
-                         f"(promised {promise} mV). Reference delay: the worst delay at the nominal {NOMINAL_MV} mV "
-                         f"input at the same corner and load ({load} fF); a swing passes when every edge is "
-                         "correct and the worst delay is within 10 % of the reference, for it and every larger swing. "
-                         "Liberty does not exist yet: the reference is to be pointed at the Liberty table's value.",
+                         f"(promised {promise} mV). Reference delay: "
+                         + ", ".join(f"{cn} {rows[cn][1]:.0f} ps ({ref_src[cn]})" for cn in corners if rows[cn][1])
+                         + f" at {load} fF and the bench's input slew ({0.6 * EDGE * 1e12:.0f} ps 20-80 %); a swing "
+                         "passes when every edge is correct and the worst delay is within 10 % of the reference, "
+                         "for it and every larger swing.",
                          f"Bench: common mode as the flow's bench (high = VDD, low = VDD - swing), {EDGE * 1e12:.0f} ps "
                          f"input edges, bits of {SWEEP_BIT * 1e9:.1f} ns, VBN from the 50 uA reference."]}}
     return out

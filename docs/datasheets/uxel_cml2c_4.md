@@ -33,7 +33,7 @@ Bench: VBN from an ideal 50 uA reference mirror (sg13_lv_nmos 1.8/0.5 um diode);
 | 600 | 267 | 349 |
 | 800 | 278 | 361 |
 
-Minimum input swing: 250 mV at tt, 250 mV at ss (promised 250 mV). Reference delay: the worst delay at the nominal 300 mV input at the same corner and load (20 fF); a swing passes when every edge is correct and the worst delay is within 10 % of the reference, for it and every larger swing. Liberty does not exist yet: the reference is to be pointed at the Liberty table's value.
+Minimum input swing: 250 mV at tt, 250 mV at ss (promised 250 mV). Reference delay: tt 263 ps (Liberty), ss 351 ps (Liberty) at 20 fF and the bench's input slew (18 ps 20-80 %); a swing passes when every edge is correct and the worst delay is within 10 % of the reference, for it and every larger swing.
 
 Bench: common mode as the flow's bench (high = VDD, low = VDD - swing), 30 ps input edges, bits of 0.5 ns, VBN from the 50 uA reference.
 
