@@ -834,7 +834,7 @@ def render_lib(corner, cells):
 # ---- the step --------------------------------------------------------------------------------------------
 
 def jobs_default():
-    return int(os.environ.get("UXEL_JOBS", os.cpu_count() or 2))
+    return int(os.environ.get("UXEL_JOBS", tech.cores()))
 
 
 def run(cells=None, jobs=None, out_dir=None):

@@ -158,7 +158,7 @@ def check_cell(name, steps=CHECKS):
 
 
 def jobs():
-    return int(os.environ.get("UXEL_JOBS", os.cpu_count() or 2))
+    return int(os.environ.get("UXEL_JOBS", tech.cores()))
 
 
 def order(names):

@@ -83,7 +83,7 @@ def run_check(cells=None, lef=None, run_dir=None):
     run_dir = Path(run_dir or tech.BUILD / "pinaccess")
     macros = leflib.parse(lef)
     res = {}
-    with ThreadPoolExecutor(max(1, min(len(cells), os.cpu_count() or 2))) as ex:
+    with ThreadPoolExecutor(max(1, min(len(cells), tech.cores()))) as ex:
         futs = []
         for cell in cells:
             m = macros[cell]

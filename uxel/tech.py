@@ -69,6 +69,14 @@ def kit_tech():
     return kit() / "libs.tech"
 
 
+def cores():
+    """Cores this process may run on (respects taskset/cgroup affinity, unlike os.cpu_count())."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return os.cpu_count() or 2
+
+
 def kit_env():
     """Environment for every kit tool call (the kit's scripts read $PDK)."""
     env = dict(os.environ)

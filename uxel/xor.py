@@ -87,7 +87,7 @@ def _scan_cell(args):
 def run(cells=None):
     cells = cells or tech.cell_names()
     todo = [(c, tech.BUILD / c / f"{c}.gds") for c in cells]
-    with ProcessPoolExecutor(max(1, min(len(todo), __import__("os").cpu_count() or 2))) as ex:
+    with ProcessPoolExecutor(max(1, min(len(todo), tech.cores()))) as ex:
         return dict(ex.map(_scan_cell, todo))
 
 
