@@ -2,8 +2,10 @@
 catch its damage and report the specific failure (a crash is not a catch); the real cell passes each check."""
 import types
 
+import gdsedit
 import klayout.db as db
 import pytest
+from gdsedit import save as _save
 
 from uxel import cml2c, pex, spec, tech
 
@@ -26,16 +28,7 @@ def real(family, tmp_path_factory):
 
 
 def _load(gds):
-    ly = db.Layout()
-    ly.read(str(gds))
-    return ly, ly.cell(CELL)
-
-
-def _save(ly, path):
-    opt = db.SaveLayoutOptions()
-    opt.write_context_info = False
-    ly.write(str(path), opt)
-    return path
+    return gdsedit.load(gds, CELL)
 
 
 def _li(ly, name):

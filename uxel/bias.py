@@ -42,12 +42,7 @@ R_DIV_TOP, R_DIV_BOT, R_OTA_TAIL = 12000.0, 28000.0, 15000.0
 CMLBUF_LOAD_L = 6.73                # uxel_cmlbuf_1 load: rppd w 0.5 l 6.73 (3598 ohm)
 
 
-def rppd_r(w, l):
-    return 70.0 / w + RSH_RPPD * l / (w + 0.006)
-
-
-def rppd_l(w, r):
-    return round((r - 70.0 / w) * (w + 0.006) / RSH_RPPD, 2)
+rppd_r, rppd_l = tech.rppd_r, tech.rppd_l
 
 
 def rhigh_r(w, l):

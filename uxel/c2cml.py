@@ -13,7 +13,6 @@ too, their bodies wholly inside the well (raised over them): the kit LVS deck gi
 on as its third terminal, so the schematics state body=VDD (a body straddling the well edge shorts VDD to VSS).
 """
 import json
-import math
 import re
 from pathlib import Path
 
@@ -40,16 +39,7 @@ PIN_EXT = 1.6         # output pins run this far along the resistor (>= 2 free M
 PIN_IN = 1.0          # input pins: a Metal1 bar from the inverter's input contact
 
 
-def rppd_r(w, l):
-    return 70.0 / w + 260.0 * l / (w + 0.006)
-
-
-def rppd_l(w, r):
-    return round((r - 70.0 / w) * (w + 0.006) / 260.0, 2)
-
-
-def site_ceil(x):
-    return int(math.ceil(x / tech.SITE_W - 1e-9))
+rppd_r, rppd_l, site_ceil = tech.rppd_r, tech.rppd_l, tech.site_ceil
 
 
 def _frame_cls():

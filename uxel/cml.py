@@ -1,5 +1,4 @@
 """Layout generators for the CML family, drawn on the Uxel frame (used by cells/*/layout.py)."""
-import math
 
 from uxel import tech
 from uxel.frame import Frame
@@ -16,18 +15,7 @@ RING_TOP = 3.24       # guard ring outer top edge (ring 0.30 wide)
 PIN_EXT = 1.05        # AP/AN gate lines run this far past the pair, clear of any Metal2: >= 2 free Metal2 tracks
 
 
-def rppd_r(w, l):
-    """The kit's rppd value (ohm) for width w and length l in um (xschem symbol formula, b = 0)."""
-    return 70.0 / w + 260.0 * l / (w + 0.006)
-
-
-def rppd_l(w, r):
-    """rppd length (um, on the 0.01 um grid) giving about r ohm at width w."""
-    return round((r - 70.0 / w) * (w + 0.006) / 260.0, 2)
-
-
-def site_ceil(x):
-    return int(math.ceil(x / tech.SITE_W - 1e-9))
+rppd_r, rppd_l, site_ceil = tech.rppd_r, tech.rppd_l, tech.site_ceil
 
 
 def cmlbuf(name, n, r_load, w_res, out):

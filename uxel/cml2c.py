@@ -224,8 +224,7 @@ def _is_diode(i, n_diode, n_out):
     return (i % 2 == 0) if n_diode >= n_out else (i % 2 == 1)
 
 
-def _site_ceil(x):
-    return int(math.ceil(x / tech.SITE_W - 1e-9))
+_site_ceil = tech.site_ceil
 
 
 def layout(name, out):

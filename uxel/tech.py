@@ -69,6 +69,26 @@ def kit_tech():
     return kit() / "libs.tech"
 
 
+# rppd (the kit's xschem symbol formula, b = 0): head resistance 70 ohm um / w plus 260 ohm/sq over (w + 0.006)
+RSH_RPPD = 260.0
+
+
+def rppd_r(w, l):
+    """The kit's rppd value (ohm) for width w and length l in um."""
+    return 70.0 / w + RSH_RPPD * l / (w + 0.006)
+
+
+def rppd_l(w, r):
+    """rppd length (um, on the 0.01 um grid) giving about r ohm at width w."""
+    return round((r - 70.0 / w) * (w + 0.006) / RSH_RPPD, 2)
+
+
+def site_ceil(x):
+    """Sites (0.48 um) needed to hold x um."""
+    import math
+    return int(math.ceil(x / SITE_W - 1e-9))
+
+
 def cores():
     """Cores this process may run on (respects taskset/cgroup affinity, unlike os.cpu_count())."""
     try:
