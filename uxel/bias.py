@@ -21,7 +21,7 @@ from uxel import tech
 
 # ---- design facts -----------------------------------------------------------------------------------
 TAIL_WF, TAIL_L = 1.8, 0.5          # one CML tail unit = 2 fingers of this (100 uA from the bench VBN)
-NW_Y1, NW_Y2 = 3.39, 5.81           # HalfWellFrame NWell (the kit's MX-row band)
+NW_Y1, NW_Y2 = 3.39, 5.81           # the frame's top-row NWell (Frame nwell="top")
 LOW_KEEPOUT = 0.60                  # lower-row N+ Activ from the left/right edges
 Y_N = 0.50                          # Activ bottom of lower-row NMOS
 Y_P = 4.30                          # Activ bottom of upper-row PMOS (its pSD clear of the n-tap)
@@ -170,11 +170,7 @@ def half_well_frame(name, sites):
 
     class HalfWellFrame(fr.Frame):
         def __init__(self):
-            super().__init__(name, sites, nwell=False)
-            W, y = self.W, tech.ROW_H
-            self.box("NWell", -0.24, NW_Y1, W + 0.24, NW_Y2)
-            self.box("Activ", 0, y - 0.15, W, y + 0.15)
-            self._rail_contacts(y)
+            super().__init__(name, sites, nwell="top")
 
         def m1(self, x1, y1, x2, y2):
             self.box("Metal1", x1, y1, x2, y2)

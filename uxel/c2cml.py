@@ -48,12 +48,6 @@ def _frame_cls():
     class TopRowFrame(Frame):
         """Frame whose top row carries a kit MX-row NWell with the n-tap under VDD; bottom row NMOS only."""
 
-        def _nwell(self):
-            W, y = self.W, tech.ROW_H
-            self.box("NWell", -0.24, NW_Y1, W + 0.24, NW_Y2)
-            self.box("Activ", 0, y - 0.15, W, y + 0.15)
-            self._rail_contacts(y)
-
         # via with its own pad sizes (Metal1 / Metal2 enclosure of Via1 0.01 / 0.05 endcap)
         def via(self, x, y, m1=(0.29, 0.29), m2=(0.29, 0.29)):
             self.box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
@@ -237,7 +231,7 @@ def c2cml(name, n, r_load, w_res, out):
     x_zn = x_zp + w_pair + 0.30
     ring_x2_min = x_zn + w_pair + 0.27 + 0.30 + 0.20
     sites = site_ceil(ring_x2_min + tech.EDGE_KEEPOUT)
-    f = Frame(name, sites, nwell=True)
+    f = Frame(name, sites, nwell="top")
     ring_x2 = f.W - tech.EDGE_KEEPOUT
 
     tail = tail_block(f, n, x_tail)
@@ -299,7 +293,7 @@ def c2cml_en(name, n, r_load, w_res, out, ng_pair=None, ng_en=None, ng_inv_a=2):
     x_zn = x_zp + dev_width(ngp) + 0.30
     ring_x2_min = x_zn + dev_width(ngp) + 0.27 + 0.30 + 0.20
     sites = site_ceil(ring_x2_min + tech.EDGE_KEEPOUT)
-    f = Frame(name, sites, nwell=True)
+    f = Frame(name, sites, nwell="top")
     ring_x2 = f.W - tech.EDGE_KEEPOUT
 
     tail = tail_block(f, n, x_tail)
@@ -674,7 +668,7 @@ def c2cml_mux2(name, n, r_load, w_res, out, ng_sw=None, ng_sel=None):
         xs.append(xs[-1] + dev_width(w) + 0.30)
     ring_x2_min = xs[-1] + dev_width(ngs) + 0.51 + 0.27 + 0.30 + 0.10
     sites = site_ceil(ring_x2_min + tech.EDGE_KEEPOUT)
-    f = Frame(name, sites, nwell=True)
+    f = Frame(name, sites, nwell="top")
     ring_x2 = f.W - tech.EDGE_KEEPOUT
 
     tail = tail_block(f, n, x_tail)

@@ -5,7 +5,9 @@ Frame facts (all cells):
   * Metal1 rails 0.44 um (Metal1 + Metal1.pin) centred on y = 0 (VSS), 3.78 (VDD), 7.56 (VSS);
   * p-tap under both VSS rails across the full width, as in the kit's cells (Activ +/-0.15, pSD +/-0.18,
     0.07 past the cell edge, contacts at x = 0.16 + 0.48k);
-  * cells with PMOS carry the kit's NWell band (1.75..5.81, 0.24 past the edges) with an n-tap under VDD;
+  * cells with PMOS carry the kit's NWell band (1.75..5.81, 0.24 past the edges) with an n-tap under VDD
+    (Frame(..., nwell=True)), or only its top-row half 3.39..5.81 (nwell="top": PMOS in the top row, the
+    bottom row free for full-size NMOS pairs and guard rings);
     NMOS-only cells carry no NWell and keep their Activ EDGE_KEEPOUT (0.48 um) from the left/right edges,
     clear of a neighbour's NWell overhang;
   * guard ring: a closed p+ tap ring tied to VSS around each differential pair (bottom side = rail tap);
@@ -52,6 +54,7 @@ class Dev:
 
 class Frame:
     def __init__(self, name, sites, nwell=False):
+        """nwell: False (NMOS-only cell), True (the kit's band in both rows) or "top" (top row only)."""
         self.name = name
         self.sites = int(sites)
         self.W = self.sites * tech.SITE_W
@@ -63,7 +66,7 @@ class Frame:
         self.li = {k: self.ly.layer(*v) for k, v in tech.L.items()}
         self._rails()
         if nwell:
-            self._nwell()
+            self._nwell(top_only=(nwell == "top"))
         self.box("prBoundary", 0, 0, self.W, self.H)
 
     # ---- primitives -------------------------------------------------------
@@ -137,10 +140,11 @@ class Frame:
             self.box("Cont", x, y - 0.08, x + 0.16, y + 0.08)
             k += 1
 
-    def _nwell(self):
-        """The kit's NWell band (both rows, mirrored) and an n-tap under the VDD rail."""
+    def _nwell(self, top_only=False):
+        """The kit's NWell band (both rows, mirrored; top_only: the top (MX) row's half, y 3.39..5.81, leaving
+        the bottom row to full-size NMOS) and an n-tap under the VDD rail."""
         W, y = self.W, tech.ROW_H
-        self.box("NWell", -0.24, 1.75, W + 0.24, self.H - 1.75)
+        self.box("NWell", -0.24, 3.39 if top_only else 1.75, W + 0.24, self.H - 1.75)
         self.box("Activ", 0, y - 0.15, W, y + 0.15)
         self._rail_contacts(y)
 
