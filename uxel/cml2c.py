@@ -600,7 +600,9 @@ def amplitude_sweep(c, corners=("tt", "ss"), amps=AMPS_MV):
             d = dl[a]
             r.append("wrong/missed edge" if d is None else f"{d:.0f}" + ("" if ref and d <= 1.1 * ref else " (>+10 %)"))
         table.append(r)
-    out = {"ok": not fails, "min_swing_mv": mins, "delay_ps": {cn: rows[cn][0] for cn in corners},
+    worst = None if any(mins[cn] is None for cn in corners) else max(mins[cn] for cn in corners)
+    out = {"ok": not fails, "min_swing_mv": mins, "min_input_swing_mv": worst,   # the overview's column
+           "delay_ps": {cn: rows[cn][0] for cn in corners},
            "why": (f"amplitude sweep: {'; '.join(fails)}, report {_status_dir(c, 'sweep_tt').parent}" if fails
                    else f"amplitude sweep: minimum swing {mins}"),
            "datasheet": {
