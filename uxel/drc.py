@@ -17,27 +17,62 @@ def count(lyrdb):
     return {c.name(): c.num_items() for c in r.each_category() if c.num_items()}
 
 
-def run_drc(cell, gds, top, run_dir):
-    """Run the kit DRC; returns {rule: count} (empty = clean). Raises FlowError if DRC did not run."""
+def run_drc(cell, gds, top, run_dir, report=False, threads=1):
+    """Run the kit DRC; returns {rule: count} (empty = clean), or with report=True the path of its *_full.lyrdb.
+    Raises FlowError if DRC did not run. threads: KLayout threads of the run (the kit's --density_thr, which
+    run_drc.py hands to every deck; its default is every core, and with 8 threads the deep-mode deck crashed
+    now and then with signal 11 and no report). Cells are checked in parallel, so one thread each."""
     run_dir = Path(run_dir)
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
     drc = tech.kit_tech() / "klayout" / "tech" / "drc" / "run_drc.py"
     run(cell, [tech.kit_python(), drc, f"--path={Path(gds).resolve()}", f"--topcell={top}", "--no_density",
-               f"--run_dir={run_dir.resolve()}"], run_dir, run_dir / "drc.log", timeout=900, check=False)
+               f"--run_dir={run_dir.resolve()}", f"--density_thr={threads}"], run_dir, run_dir / "drc.log", timeout=900,
+        check=False)
     dbs = sorted(run_dir.glob("*_full.lyrdb"))
     if not dbs:
         raise FlowError(cell, run_dir / "drc.log", "DRC produced no report")
-    return count(dbs[0])
+    return dbs[0] if report else count(dbs[0])
+
+
+LONE_GAP = 20.0     # um between the abutment array and the copy of the cell placed alone in the same layout
+
+
+def split(lyrdb, top, lone):
+    """({rule: count} of the cell alone, {rule: count} of the abutment array) from one run on the layout of
+    abutment_array(..., lone=True). A marker the deck reports inside a cell (deep mode) lies in every copy:
+    it counts for both. A marker of the top cell counts for the cell alone when it touches the lone copy's
+    box (lone, um), for the array otherwise. Deep mode reports a marker inside the cell once per orientation
+    variant of it, so the alone count can exceed a run on the cell's own GDS; the rules named are the same."""
+    r = rdb.ReportDatabase("")
+    r.load(str(lyrdb))
+    cells = {c.rdb_id(): c.name() for c in r.each_cell()}
+    alone, abut = {}, {}
+    for it in r.each_item():
+        rule = r.category_by_id(it.category_id()).name()
+        where = cells.get(it.cell_id(), top)
+        boxes = []
+        for v in it.each_value():
+            for kind in ("box", "polygon", "edge", "edge_pair", "path"):
+                if getattr(v, f"is_{kind}")():
+                    g = getattr(v, kind)()
+                    boxes.append(g if kind == "box" else g.bbox())
+        in_lone = any(b.overlaps(lone) or lone.contains(b.center()) for b in boxes)
+        if where != top or in_lone:
+            alone[rule] = alone.get(rule, 0) + 1
+        if where != top or not in_lone:
+            abut[rule] = abut.get(rule, 0) + 1
+    return alone, abut
 
 
 KIT_NEIGHBOUR = "sg13g2_inv_1"
 
 
-def abutment_array(cell, gds, out):
+def abutment_array(cell, gds, out, lone=False):
     """The cell beside itself, beside its mirror (MY), above itself (R0 and MX) and with the kit's
     sg13g2_inv_1 beside it in both rows it spans, below it and above it, and the kit's sg13g2_fill_8
-    beside it in both rows."""
+    beside it in both rows. lone=True adds one more copy LONE_GAP to the left of everything (so that one DRC
+    run checks the cell alone and abutted) and returns (top cell name, that copy's box in um)."""
     ly = db.Layout()
     ly.read(str(gds))
     ly.read(str(tech.stdcell_gds()))
@@ -77,7 +112,12 @@ def abutment_array(cell, gds, out):
     n = max(1, (3 * W) // KW)
     for i in range(n):
         put(k, db.Trans(db.Trans.M0, db.Vector(x + i * KW, 0)))
+    lone_box = None
+    if lone:
+        lx = -round((W + LONE_GAP * 1000))
+        put(c, db.Trans(lx, 0))
+        lone_box = db.DBox(lx / 1000.0, 0, (lx + W) / 1000.0, H / 1000.0)
     opt = db.SaveLayoutOptions()
     opt.write_context_info = False
     ly.write(str(out), opt)
-    return top.name
+    return (top.name, lone_box) if lone else top.name

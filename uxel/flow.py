@@ -64,19 +64,19 @@ class Cell:
         (self.dir / "status.json").write_text(json.dumps(self.status, indent=1, default=str))
 
 
-def _drc(c):
-    v = drc.run_drc(c.name, c.gds, c.name, c.dir / "drc")
-    return {"ok": not v, "violations": v, "why": f"DRC: {sum(v.values())} violations {sorted(v)}, "
-            f"report {c.dir / 'drc'}"}
-
-
-def _abut(c):
+def _drc_both(c):
+    """One kit DRC run on the abutment array that also holds a copy of the cell alone, LONE_GAP away:
+    returns the two step results (alone, abutted)."""
     out = c.dir / "abut" / f"abut_{c.name}.gds"
     out.parent.mkdir(parents=True, exist_ok=True)
-    top = drc.abutment_array(c.name, c.gds, out)
-    v = drc.run_drc(c.name, out, top, c.dir / "abut" / "drc")
-    return {"ok": not v, "violations": v, "why": f"abutment DRC: {sum(v.values())} violations {sorted(v)}, "
-            f"report {c.dir / 'abut' / 'drc'}"}
+    top, lone = drc.abutment_array(c.name, c.gds, out, lone=True)
+    db_path = drc.run_drc(c.name, out, top, c.dir / "abut" / "drc", report=True)
+    alone, abut = drc.split(db_path, top, lone)
+    rep = c.dir / "abut" / "drc"
+    return ({"ok": not alone, "violations": alone, "why": f"DRC (cell alone): {sum(alone.values())} violations "
+             f"{sorted(alone)}, report {rep}"},
+            {"ok": not abut, "violations": abut, "why": f"abutment DRC: {sum(abut.values())} violations "
+             f"{sorted(abut)}, report {rep}"})
 
 
 def _lvs(c):
@@ -147,10 +147,21 @@ def check_cell(name, steps=CHECKS):
 
         with ThreadPoolExecutor(3) as ex:
             futs = [ex.submit(extracted_chain)]
-            if "drc" in steps:
-                futs.append(ex.submit(c.step, "drc", lambda: _drc(c)))
-            if "abut" in steps:
-                futs.append(ex.submit(c.step, "abut", lambda: _abut(c)))
+            if {"drc", "abut"} & set(steps):
+                def drc_steps():
+                    both = {}
+
+                    def run_both():
+                        both["r"] = _drc_both(c)
+                        return both["r"][0]
+
+                    def abut_result():
+                        if "r" not in both:
+                            raise FlowError(c.name, c.dir / "abut", "DRC did not run (see the drc step)")
+                        return both["r"][1]
+                    c.step("drc", run_both)
+                    c.step("abut", abut_result)
+                futs.append(ex.submit(drc_steps))
             for f in futs:
                 f.result()
     c.save()
