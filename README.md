@@ -40,7 +40,9 @@ Each cell's results are in `build/<cell>/status.json`; a failing check prints on
 
 ## Checks
 
-- DRC: the kit's `run_drc.py --no_density`, full rule set, zero violations (alone and abutted).
+- DRC: the kit's `run_drc.py --no_density`, full rule set, one KLayout thread, zero violations (alone and
+  abutted). One run per cell: the abutment array plus a copy of the cell alone 20 um away; markers are split
+  by place (a marker inside the cell counts for both).
 - LVS: the kit's KLayout deck in deep mode against the xschem netlist; pass = the match message and equal pin
   names. Fill cells have no devices, which the deck cannot compare alone: they are compared in context, with
   the kit's sg13g2_inv_1 beside them in both rows.
