@@ -363,9 +363,8 @@ def _inst(iname, name, pins, nodes, extra=()):
 
 
 def _spiceinit(run_dir):
-    k = tech.kit_tech() / "ngspice"
-    lines = [f"osdi '{k / 'osdi' / f}'" for f in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    (Path(run_dir) / ".spiceinit").write_text("\n".join(lines) + "\n")
+    from uxel import sim
+    sim.spiceinit(run_dir)
 
 
 def _ngspice(cell, run_dir, name, text, tag="ROW"):

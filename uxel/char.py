@@ -316,10 +316,8 @@ def static_deck(plan, corner):
 # ---- ngspice runs and measurements ----------------------------------------------------------------------
 
 def spiceinit(run_dir):
-    k = tech.kit_tech() / "ngspice"
-    lines = ["set num_threads=1"] + [f"osdi '{k / 'osdi' / f}'" for f in
-                                     ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    (Path(run_dir) / ".spiceinit").write_text("\n".join(lines) + "\n")
+    from uxel import sim
+    sim.spiceinit(run_dir)
 
 
 def ngspice(cell, text, run_dir, raws):

@@ -42,8 +42,12 @@ def vectors(n_inputs, seed=1):
 
 
 def spiceinit(run_dir):
+    """.spiceinit of every ngspice run: the kit's OSDI models, and one thread. ngspice otherwise starts an
+    OpenMP thread per core it may use, and with several runs per core their barriers spin: on 2 cores a 4 s
+    deck took 40 s to 5 min."""
     k = tech.kit_tech() / "ngspice"
-    lines = [f"osdi '{k / 'osdi' / f}'" for f in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    lines = ["set num_threads=1"] + [f"osdi '{k / 'osdi' / f}'" for f in
+                                     ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
     (Path(run_dir) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
