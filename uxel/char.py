@@ -50,6 +50,7 @@ from uxel import tech
 from uxel.proc import run as run_tool
 from uxel.pex import canonical as canonical_pex
 from uxel.schematic import subckt_pins
+from uxel.sim import run_verilog
 from uxel.tech import FlowError
 
 # ---- corners (kit names) and library files -------------------------------------------------------------
@@ -102,8 +103,6 @@ def truth_table(cell, spec, model, run_dir):
     p = spec["pins"]
     logical = p["cml_in"] + p["cmos_in"]
     ins, outs = specmod.ports(spec)
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
     states = list(itertools.product((0, 1), repeat=len(logical)))
     body = []
     for st in states:
@@ -116,14 +115,11 @@ def truth_table(cell, spec, model, run_dir):
         body.append(f'    #1 $display("T {fmt_}", {", ".join(outs)});')
     decl = "\n".join(f"  reg {x};" for x in ins) + "\n" + "\n".join(f"  wire {x};" for x in outs)
     conn = ", ".join(f".{x}({x})" for x in ins + outs)
-    (run_dir / "tt.v").write_text(f"`timescale 1ns/1ps\nmodule tb;\n{decl}\n  {cell} dut({conn});\n"
-                                  f"  initial begin\n{chr(10).join(body)}\n    $finish;\n  end\nendmodule\n")
-    run_tool(cell, [tech.tool("iverilog"), "-g2012", "-o", "tt.vvp", "tt.v", Path(model).resolve()], run_dir,
-             run_dir / "iverilog.log", timeout=60, what="iverilog")
-    run_tool(cell, [tech.tool("vvp"), "-n", "tt.vvp"], run_dir, run_dir / "vvp.log", timeout=60, what="vvp")
-    rows = [ln.split()[1:] for ln in (run_dir / "vvp.log").read_text().splitlines() if ln.startswith("T ")]
+    tb = (f"`timescale 1ns/1ps\nmodule tb;\n{decl}\n  {cell} dut({conn});\n"
+          f"  initial begin\n{chr(10).join(body)}\n    $finish;\n  end\nendmodule\n")
+    rows = [ln.split()[1:] for ln in run_verilog(tb, [model], run_dir, cell=cell) if ln.startswith("T ")]
     if len(rows) != len(states):
-        raise FlowError(cell, run_dir / "vvp.log", f"truth table has {len(rows)} rows, expected {len(states)}")
+        raise FlowError(cell, Path(run_dir) / "vvp.log", f"truth table has {len(rows)} rows, expected {len(states)}")
     return {st: {o: (int(v) if v in "01" else None) for o, v in zip(outs, r)} for st, r in zip(states, rows)}
 
 

@@ -227,9 +227,8 @@ def deck(corner, px, seq, swing):
 def verilog_words(c, seq, run_dir):
     """The cells' Verilog models wired as the selector, in Icarus, on the same vectors: '1' for ZP = 1 and
     ZN = 0, '0' for ZP = 0 and ZN = 1, 'x' otherwise."""
-    from uxel.proc import run
+    from uxel.sim import run_verilog
     run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
     body = []
     for v in seq:
         s1, s0, *d = v[:6]
@@ -252,13 +251,9 @@ module tb;
   end
 endmodule
 """
-    (run_dir / "tb.v").write_text(tb)
     models = [tech.CELLS / n / f"{n}.v" for n in (STEER_CELL, PAIR_CELL, LOAD_CELL)]
-    run(c.name, [tech.tool("iverilog"), "-g2012", "-o", "tb.vvp", "tb.v", *models], run_dir,
-        run_dir / "iverilog.log", timeout=60, what="iverilog")
-    run(c.name, [tech.tool("vvp"), "-n", "tb.vvp"], run_dir, run_dir / "vvp.log", timeout=60, what="vvp")
     word = ""
-    for ln in (run_dir / "vvp.log").read_text().splitlines():
+    for ln in run_verilog(tb, models, run_dir, cell=c.name):
         if ln.startswith("V "):
             zp_zn = ln.split()[1]
             word += {"10": "1", "01": "0"}.get(zp_zn, "x")

@@ -199,10 +199,21 @@ def measure(cell, spec, corner, w, seq):
 
 # ---- the Verilog side ---------------------------------------------------------
 
-def verilog_outputs(cell, spec, model, seq, run_dir):
-    """Run the cell's Verilog model in Icarus on the vectors; returns {output: bitstring}."""
+def run_verilog(tb, models, run_dir, cell="tb"):
+    """Write the testbench tb (Verilog text) to run_dir/tb.v, compile it with the models in Icarus
+    (-g2012) and run it; returns the lines vvp printed (also in run_dir/vvp.log). cell names the cell
+    in a failure message."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / "tb.v").write_text(tb)
+    run(cell, [tech.tool("iverilog"), "-g2012", "-o", "tb.vvp", "tb.v", *(Path(m).resolve() for m in models)],
+        run_dir, run_dir / "iverilog.log", timeout=60, what="iverilog")
+    run(cell, [tech.tool("vvp"), "-n", "tb.vvp"], run_dir, run_dir / "vvp.log", timeout=60, what="vvp")
+    return (run_dir / "vvp.log").read_text().splitlines()
+
+
+def verilog_outputs(cell, spec, model, seq, run_dir):
+    """Run the cell's Verilog model in Icarus on the vectors; returns {output: bitstring}."""
     p = spec["pins"]
     fixed = bench_fixed(spec)
     logical_in = [x for x in p["cml_in"] + p["cmos_in"] if x not in fixed]
@@ -232,11 +243,7 @@ module tb;
   end
 endmodule
 """
-    (run_dir / "tb.v").write_text(tb)
-    run(cell, [tech.tool("iverilog"), "-g2012", "-o", "tb.vvp", "tb.v", Path(model).resolve()], run_dir,
-        run_dir / "iverilog.log", timeout=60, what="iverilog")
-    run(cell, [tech.tool("vvp"), "-n", "tb.vvp"], run_dir, run_dir / "vvp.log", timeout=60, what="vvp")
-    lines = (run_dir / "vvp.log").read_text().splitlines()
+    lines = run_verilog(tb, [model], run_dir, cell=cell)
     if any(ln.startswith("NONCOMPLEMENTARY") for ln in lines):
         raise FlowError(cell, model, "model drives a CML output pair non-complementary")
     vals = [ln.split()[1:] for ln in lines if ln.startswith("V ")]
