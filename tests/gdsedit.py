@@ -1,5 +1,10 @@
-"""GDS helpers shared by the damaged-copy tests: read a built cell, write a damaged copy, um -> dbu."""
+"""Helpers shared by the damaged-copy tests: read a built cell, write a damaged copy, um -> dbu, and a
+flow-like cell object for a damaged copy."""
+import types
+
 import klayout.db as db
+
+from uxel import pex, spec
 
 
 def load(gds, cell):
@@ -17,3 +22,11 @@ def save(ly, path):
 
 def um(v):
     return int(round(v * 1000))
+
+
+def scratch_cell(name, d, gds):
+    """A flow-like cell object for a damaged copy: its extraction and results live in the scratch folder d."""
+    d.mkdir(parents=True, exist_ok=True)
+    c = types.SimpleNamespace(name=name, dir=d, gds=gds, spice=None, spec=spec.load(name))
+    c.pex = pex.extract(name, gds, d / "pex")
+    return c

@@ -2,12 +2,11 @@
 checks of uxel/bias.py, and a damaged copy for each of those checks (built here from the real cells in a
 scratch folder; each must be caught with its specific failure). The offset Monte Carlo runs in its own test."""
 import shutil
-import types
 
 import klayout.db as db
 import pytest
 
-from uxel import bias, flow, lvs, pex, schematic, spec, tech
+from uxel import bias, flow, lvs, schematic, spec, tech
 
 CELLS = ["uxel_bias_tail", "uxel_bias_replica", "uxel_isteer4"]
 
@@ -20,15 +19,7 @@ def scratch(tmp_path_factory):
     return tmp_path_factory.mktemp("bias_damaged")
 
 
-def _cell(name, d, gds):
-    """A flow-like cell object for a damaged copy: its extraction and results live in the scratch folder d."""
-    d.mkdir(parents=True, exist_ok=True)
-    c = types.SimpleNamespace(name=name, dir=d, gds=gds, spice=None, spec=spec.load(name))
-    c.pex = pex.extract(name, gds, d / "pex")
-    return c
-
-
-from gdsedit import load as _load, save as _save, um as _um
+from gdsedit import load as _load, save as _save, scratch_cell, um as _um
 
 
 def short_resistor(gds, name, out, yc, pick=min):
@@ -79,7 +70,7 @@ def test_bias_tail_catches_shorted_degeneration(results, scratch):
     d = scratch / "tail_short"
     d.mkdir()
     bad = short_resistor(tech.BUILD / name / f"{name}.gds", name, d / f"{name}.gds", 1.04)
-    r = bias.check_bias_tail(_cell(name, d, bad))
+    r = bias.check_bias_tail(scratch_cell(name, d, bad))
     assert not r["ok"]
     assert "degeneration drop" in r["why"], r["why"]
 
@@ -91,7 +82,7 @@ def test_bias_replica_catches_shorted_replica_load(results, scratch):
     d = scratch / "replica_short"
     d.mkdir()
     bad = short_resistor(tech.BUILD / name / f"{name}.gds", name, d / f"{name}.gds", 6.56, pick=max)
-    r = bias.check_bias_replica(_cell(name, d, bad))
+    r = bias.check_bias_replica(scratch_cell(name, d, bad))
     assert not r["ok"]
     assert "off 0.3 x VDD" in r["why"], r["why"]
     assert max(r["swing_error_pct"]) > 50
@@ -102,7 +93,7 @@ def test_bias_replica_catches_lost_phase_margin(results, scratch):
     as a misplaced MOS capacitor would): the start-up transient must see VBN ring."""
     name = "uxel_bias_replica"
     d = scratch / "replica_cap"
-    c = _cell(name, d, tech.BUILD / name / f"{name}.gds")
+    c = scratch_cell(name, d, tech.BUILD / name / f"{name}.gds")
     text = c.pex.read_text()
     rep = bias._replica_nodes(c, text)["REP"]
     assert text.count(".ends") == 1
@@ -130,7 +121,7 @@ def test_isteer4_catches_swapped_selects(results, scratch):
     net = schematic.netlist(name, d / f"{name}.sch", d)
     lv = lvs.run_lvs(name, bad, net, d / "lvs")
     assert lv["match"] and lv["pins_equal"], "the swapped copy is meant to pass LVS (a consistent swap)"
-    r = bias.check_isteer4(_cell(name, d, bad))
+    r = bias.check_isteer4(scratch_cell(name, d, bad))
     assert not r["ok"]
     for corner in tech.CORNERS:
         lg = r["logic"][corner]

@@ -2,13 +2,11 @@
 uxel/cmlsel.py (uxel_isteer4 + 4 x uxel_cmlpair_1 + uxel_cmlload_1, all extracted, tt and ss), and a damaged
 copy for each thing it checks, built here from the real cells in a scratch folder; each must be caught with
 its own failure message (a crash is not a catch)."""
-import types
-
 import klayout.db as db
 import pytest
 
-from gdsedit import load as _load, save as _save, um as _um
-from uxel import cmlsel, flow, lvs, pex, schematic, spec, tech
+from gdsedit import load as _load, save as _save, scratch_cell, um as _um
+from uxel import cmlsel, flow, lvs, schematic, spec, tech
 
 CELLS = [cmlsel.PAIR_CELL, cmlsel.LOAD_CELL]
 
@@ -16,14 +14,6 @@ CELLS = [cmlsel.PAIR_CELL, cmlsel.LOAD_CELL]
 @pytest.fixture(scope="module")
 def scratch(tmp_path_factory):
     return tmp_path_factory.mktemp("cmlsel_damaged")
-
-
-def _cell(name, d, gds):
-    """A flow-like cell object for a damaged copy: its extraction and results live in the scratch folder d."""
-    d.mkdir(parents=True, exist_ok=True)
-    c = types.SimpleNamespace(name=name, dir=d, gds=gds, spice=None, spec=spec.load(name))
-    c.pex = pex.extract(name, gds, d / "pex")
-    return c
 
 
 def _real(results, name):
@@ -73,7 +63,7 @@ def test_selector_catches_swapped_pair_inputs(results, scratch):
     (d / f"{name}.sch").write_text(sch)
     lv = lvs.run_lvs(name, bad, schematic.netlist(name, d / f"{name}.sch", d), d / "lvs")
     assert lv["match"] and lv["pins_equal"], "the swapped copy is meant to pass LVS (a consistent swap)"
-    r = cmlsel.check_selector(_cell(name, d, bad))
+    r = cmlsel.check_selector(scratch_cell(name, d, bad))
     assert not r["ok"]
     assert "differs from the Verilog model" in r["why"], r["why"]
     for corner in tech.CORNERS:
@@ -97,7 +87,7 @@ def test_selector_catches_shorted_load(results, scratch):
     c.shapes(ly.layer(*tech.L["Metal1"])).insert(
         db.Box(b.left - _um(0.30), b.center().y - _um(0.09), b.right + _um(0.30), b.center().y + _um(0.09)))
     bad = _save(ly, d / f"{name}.gds")
-    r = cmlsel.check_selector(_cell(name, d, bad))
+    r = cmlsel.check_selector(scratch_cell(name, d, bad))
     assert not r["ok"]
     assert "selector swing" in r["why"], r["why"]
     for corner in tech.CORNERS:
