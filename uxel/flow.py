@@ -14,7 +14,7 @@ import os
 import sys
 import time
 import traceback
-from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor, as_completed
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, ThreadPoolExecutor, wait
 from pathlib import Path
 
 from uxel import drc, layout, lvs, pex, schematic, sim, spec, tech
@@ -172,41 +172,65 @@ def jobs():
     return int(os.environ.get("UXEL_JOBS", tech.cores()))
 
 
-def order(names):
-    """Cells whose bench loads another cell run after it."""
-    first, later = [], []
-    for n in names:
+def needs(name):
+    """Cells whose extraction this cell's checks read: its bench load, and the cells named by the `needs`
+    attribute of its family checks (e.g. the selector check reads the other selector cells)."""
+    try:
+        s = spec.load(name)
+    except FlowError:
+        return set()
+    out = {s.get("bench", {}).get("load", "self")}
+    for entry in spec.extra_checks(s):
+        mod, fn = entry.split(":")
         try:
-            load = spec.load(n).get("bench", {}).get("load", "self")
-        except FlowError:
-            load = "self"
-        (later if load not in ("self", n) else first).append(n)
-    return first, later
+            out |= set(getattr(getattr(importlib.import_module(mod), fn), "needs", ()))
+        except (ImportError, AttributeError):
+            pass            # reported by the check step itself
+    return out - {"self", name}
 
 
-def run_many(fn, names, quiet=False, **kw):
+def order(names):
+    """{cell: the cells of names it must run after}: a cell starts once the cells whose extractions it reads
+    are done (the others it reads from build/ if up to date, or builds them itself)."""
+    return {n: needs(n) & set(names) for n in names}
+
+
+def run_many(fn, names, quiet=False, after=None, **kw):
+    """fn(name, **kw) for every name in worker processes; a name starts once all of after[name] are done."""
     results = {}
     if not names:
         return results
+    after = after or {}
+    waiting = list(names)
     with ProcessPoolExecutor(max(1, min(jobs(), len(names)))) as ex:
-        futs = {ex.submit(fn, n, **kw): n for n in names}
-        for f in as_completed(futs):
-            n = futs[f]
-            try:
-                name, st = f.result()
-            except Exception as e:  # the worker itself died
-                name, st = n, {"flow": {"ok": False, "error": f"{n}: worker died: {e}"}}
-            results[name] = st
-            if not quiet:
-                report_line(name, st)
+        futs = {}
+
+        def submit_ready():
+            ready = [n for n in waiting if not (after.get(n, set()) - set(results))]
+            if not ready and not futs and waiting:
+                ready = list(waiting)          # a cycle in the needs: run them anyway
+            for n in ready:
+                waiting.remove(n)
+                futs[ex.submit(fn, n, **kw)] = n
+
+        submit_ready()
+        while futs:
+            done, _ = wait(futs, return_when=FIRST_COMPLETED)
+            for f in done:
+                n = futs.pop(f)
+                try:
+                    name, st = f.result()
+                except Exception as e:  # the worker itself died
+                    name, st = n, {"flow": {"ok": False, "error": f"{n}: worker died: {e}"}}
+                results[name] = st
+                if not quiet:
+                    report_line(name, st)
+            submit_ready()
     return results
 
 
 def check_all(names, steps=CHECKS, quiet=False):
-    first, later = order(names)
-    res = run_many(check_cell, first, quiet=quiet, steps=steps)
-    res.update(run_many(check_cell, later, quiet=quiet, steps=steps))
-    return res
+    return run_many(check_cell, names, quiet=quiet, after=order(names), steps=steps)
 
 
 def report_line(name, st):
