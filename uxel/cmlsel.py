@@ -7,7 +7,8 @@
   uxel_cmlload_1  the two 3.6 kohm rppd loads of uxel_cmlbuf_1 (w 0.5 um, l 6.73 um), VDD -> ZP and VDD -> ZN.
 
 A 4:1 selector = one uxel_isteer4 + four uxel_cmlpair_1 (tails on I0..I3, drains on one ZP/ZN pair) + one
-uxel_cmlload_1. check_selector simulates exactly that, every cell extracted, at tt and ss.
+uxel_cmlload_1. check_selector simulates exactly that, every cell extracted, at tt and ss; it is
+uxel_cmlpair_1's family check, and uxel_cmlload_1's datasheet shows its result ([datasheet] from).
 
 This module is imported inside KLayout (layout.py) and by the flow: only the standard library at the top.
 """
@@ -21,6 +22,7 @@ PAIR_CELL = "uxel_cmlpair_1"
 LOAD_CELL = "uxel_cmlload_1"
 STEER_CELL = "uxel_isteer4"
 FANOUT_CELL = "uxel_cmlbuf_1"
+SELECTOR_CELLS = (PAIR_CELL, LOAD_CELL, STEER_CELL, FANOUT_CELL)   # every cell of the selector bench
 
 # top-row Metal1 pin lines of the pair (centres); 0.30 tall
 Y_ZN, Y_ZP, Y_TP = 4.45, 4.95, 5.45
@@ -175,18 +177,21 @@ def _pwl(node, bits, lo, hi):
 
 
 def parts(c):
-    """Extracted netlists of the selector's cells: this cell's own extraction, the others built from source
-    into this cell's build folder (so a damaged copy of one cell is simulated with the real others)."""
+    """Extracted netlists of the selector's cells: this cell's own extraction; each of the others the flow's
+    own extraction if it is up to date (pex.current), else built from source into this cell's build folder
+    (so a damaged copy of one cell is simulated with the real others)."""
     from uxel import layout, pex
     out = {}
-    for cell in (PAIR_CELL, LOAD_CELL, STEER_CELL, FANOUT_CELL):
+    for cell in SELECTOR_CELLS:
         if cell == c.name:
             out[cell] = Path(c.pex)
             continue
-        d = Path(c.dir) / "selector" / cell
-        d.mkdir(parents=True, exist_ok=True)
-        gds = layout.build(cell, out=d / f"{cell}.gds")
-        out[cell] = pex.extract(cell, gds, d / "pex")
+        out[cell] = pex.current(cell)
+        if out[cell] is None:
+            d = Path(c.dir) / "selector" / cell
+            d.mkdir(parents=True, exist_ok=True)
+            gds = layout.build(cell, out=d / f"{cell}.gds")
+            out[cell] = pex.extract(cell, gds, d / "pex")
     return out
 
 
@@ -315,10 +320,14 @@ def simulate(c, corner, px, seq, lim, run_dir):
 
 def check_selector(c):
     """The 4:1 selector after extraction at tt and ss: output word against the cells' Verilog models wired
-    the same way, differential swing, data and select delays (limits in spec.toml [selector])."""
-    lim = c.spec.get("selector")
+    the same way, differential swing, data and select delays (limits in uxel_cmlpair_1's spec.toml
+    [selector]). The flow runs it once, as uxel_cmlpair_1's check; c may be any selector cell (a damaged
+    copy of uxel_cmlload_1 runs it too)."""
+    from uxel import spec
+    s = c.spec if c.name == PAIR_CELL else spec.load(PAIR_CELL)
+    lim = s.get("selector")
     if not isinstance(lim, dict) or not all(k in lim for k in ("min_diff_mv", "data_max_ps", "select_max_ps")):
-        raise tech.FlowError(c.name, c.spec["path"], "[selector] limits missing")
+        raise tech.FlowError(c.name, s["path"], "[selector] limits missing")
     px = parts(c)
     seq = vectors()
     run = Path(c.dir) / "selector"
@@ -380,3 +389,6 @@ def check_selector(c):
                   f"ps, select delay <= {lim['select_max_ps']} ps, output equal to the model in every vector."]}
     (run / "result.json").write_text(json.dumps(out, indent=1, default=str))
     return out
+
+
+check_selector.needs = SELECTOR_CELLS   # the flow runs it after these cells' extractions (flow.order)

@@ -60,3 +60,22 @@ def canonical(text):
         else:
             out.append(ln)
     return "\n".join(out) + "\n"
+
+
+def current(cell):
+    """The flow's own extraction build/<cell>/pex/<cell>.pex.spice if it is up to date, else None. Up to date:
+    the cell's last flow run built its layout and extraction without error (status.json), and the extraction
+    is newer than its GDS and than every source it comes from (cells/<cell>/, uxel/*.py)."""
+    import json
+    d = tech.BUILD / cell
+    out, gds, st = d / "pex" / f"{cell}.pex.spice", d / f"{cell}.gds", d / "status.json"
+    try:
+        status = json.loads(st.read_text())
+        if not all(status.get(k, {}).get("ok") for k in ("layout", "pex")):
+            return None
+        t = out.stat().st_mtime
+        srcs = [gds, *(p for p in (tech.CELLS / cell).rglob("*") if p.is_file()),
+                *Path(__file__).parent.glob("*.py")]
+        return out if all(p.stat().st_mtime <= t for p in srcs) else None
+    except (OSError, ValueError):
+        return None
