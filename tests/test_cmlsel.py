@@ -17,7 +17,8 @@ def scratch(tmp_path_factory):
 
 
 def _real(results, name):
-    st = results[name]
+    assert results[name]["pex"]["ok"], results[name]["pex"].get("error")
+    st = results[cmlsel.PAIR_CELL]          # the selector check runs once, as the pair's family check
     assert st["x_check_selector"]["ok"], st["x_check_selector"].get("error")
     return tech.BUILD / name / f"{name}.gds"
 
@@ -92,3 +93,12 @@ def test_selector_catches_shorted_load(results, scratch):
     assert "selector swing" in r["why"], r["why"]
     for corner in tech.CORNERS:
         assert r["corners"][corner]["min_swing_mv"] < 200
+
+
+def test_selector_check_runs_once_after_its_cells():
+    """The selector check is the pair's alone, and the flow starts the pair after the cells it reads."""
+    every = tech.CELLS.iterdir()
+    owners = [p.name for p in every if "uxel.cmlsel:check_selector" in spec.extra_checks(spec.load(p.name))]
+    assert owners == [cmlsel.PAIR_CELL]
+    others = set(cmlsel.SELECTOR_CELLS) - {cmlsel.PAIR_CELL}
+    assert flow.order(list(cmlsel.SELECTOR_CELLS))[cmlsel.PAIR_CELL] == others

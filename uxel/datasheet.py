@@ -2,7 +2,8 @@
 
 Numbers come from build/<cell>/status.json (written by the flow). A family check named in spec.toml
 [checks] extra may return a "datasheet" entry: {"title": str, "header": [...], "rows": [[...], ...],
-"notes": [str, ...]}; it is rendered as a section of its own.
+"notes": [str, ...]}; it is rendered as a section of its own. spec.toml [datasheet] from = ["cell:step"]
+shows such a section (and its sign-off row) of another cell's check too, without running the check twice.
 """
 import json
 import re
@@ -72,6 +73,24 @@ def liberty_text(cell):
     return char.datasheet_text(cell)
 
 
+def borrowed(s, strict=True):
+    """[datasheet] from = ["cell:step", ...]: another cell's family check whose result this cell's datasheet
+    shows too (the check runs once, in that cell's flow run). Returns [(cell, step, status record)]; a missing
+    result is an error (strict) or left out."""
+    out = []
+    for entry in s.get("datasheet", {}).get("from", []):
+        src, step = entry.split(":")
+        stp = tech.BUILD / src / "status.json"
+        rec = json.loads(stp.read_text()).get(step) if stp.exists() else None
+        if rec is None:
+            if strict:
+                raise tech.FlowError(s["path"].parent.name, stp,
+                                     f"[datasheet] from: no {step} result of {src} (check {src} too)")
+            continue
+        out.append((src, step, rec))
+    return out
+
+
 def render(cell, out_dir=None):
     s = specmod.load(cell)
     st = json.loads((tech.BUILD / cell / "status.json").read_text())
@@ -100,10 +119,20 @@ def render(cell, out_dir=None):
                             r.get("mean_delay_ps"), r.get("supply_ua"), "match" if r.get("logic_ok") else "MISMATCH"])
     sections = [v["detail"]["datasheet"] for k, v in st.items()
                 if k.startswith("x_") and isinstance(v.get("detail"), dict) and "datasheet" in v["detail"]]
+    lent = borrowed(s)
+    for src, step, rec in lent:
+        d = rec.get("detail")
+        if isinstance(d, dict) and "datasheet" in d:
+            sec = dict(d["datasheet"])
+            sec["notes"] = list(sec.get("notes", [])) + [
+                f"\nThis check runs once, as {src}'s family check ({step}); its result is shown here and in "
+                f"{src}.md."]
+            sections.append(sec)
     names = {"drc": "kit DRC (alone)", "abut": "kit DRC (abutment array)", "lvs": "kit LVS (deep) vs xschem",
              "sim_tt": "extracted ngspice vs Verilog, tt", "sim_ss": "extracted ngspice vs Verilog, ss"}
     checks = [(names.get(k, k), "clean" if v.get("ok") else "FAIL") for k, v in sorted(st.items())
               if k in names or k.startswith("x_")]
+    checks += [(f"{step} (run by {src})", "clean" if rec.get("ok") else "FAIL") for src, step, rec in lent]
     text = jinja2.Template(TEMPLATE, trim_blocks=True, lstrip_blocks=True).render(
         name=cell, function=s.get("function", cell), table=table, facts=facts, liberty=liberty_text(cell), corners=corners, cols=cols, bench=BENCH, sections=sections, checks=checks)
     out_dir = Path(out_dir or DOCS)

@@ -68,9 +68,10 @@ def rows():
         for k, label in (("drc", "DRC"), ("abut", "abut"), ("lvs", "LVS"), ("sim_tt", "tt"), ("sim_ss", "ss")):
             if k in st:
                 checks.append(f"{label} {'ok' if st[k].get('ok') else 'FAIL'}")
-        extra = [k for k in st if k.startswith("x_")]
+        extra = [st[k].get("ok") for k in st if k.startswith("x_")] + \
+            [rec.get("ok") for _, _, rec in datasheet.borrowed(s, strict=False)]
         if extra:
-            checks.append(f"family {'ok' if all(st[k].get('ok') for k in extra) else 'FAIL'}")
+            checks.append(f"family {'ok' if all(extra) else 'FAIL'}")
         km = KIT_MATCH.get(c)
         ka, kd = kit.get(km, (None, None)) if km else (None, None)
         out.append([c, _fmt(w * h if w else None), _fmt(s.get("tail", {}).get("current_ua")),

@@ -38,6 +38,9 @@ def load(cell, path=None):
     for entry in s.get("checks", {}).get("extra", []):
         if not isinstance(entry, str) or ":" not in entry:
             raise FlowError(cell, path, f"[checks] extra entries are 'module:function', got {entry!r}")
+    for entry in s.get("datasheet", {}).get("from", []):
+        if not isinstance(entry, str) or entry.count(":") != 1:
+            raise FlowError(cell, path, f"[datasheet] from entries are 'cell:step', got {entry!r}")
     s["path"] = Path(path)
     return s
 

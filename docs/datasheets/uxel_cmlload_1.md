@@ -19,6 +19,9 @@ Bench: every cell extracted (Magic, C; the wiring between the cells is not inclu
 
 Limits ([selector]): swing >= 250 mV, data delay <= 60 ps, select delay <= 500 ps, output equal to the model in every vector.
 
+
+This check runs once, as uxel_cmlpair_1's family check (x_check_selector); its result is shown here and in uxel_cmlpair_1.md.
+
 ## Timing views
 
 Liberty (lib/uxel_typ_1p20V_25C.lib, uxel_slow_1p08V_125C.lib, uxel_fast_1p32V_m40C.lib; mos_tt/res_typ 1.2 V 25 C, mos_ss/res_wcs 1.08 V 125 C, mos_ff/res_bcs 1.32 V -40 C): each CML pair XP/XN is two pins with their own arcs; arcs from a CML input are given from both XP and XN (XN with the opposite sense, same tables). Thresholds 50 % (delay) and 20/80 % (slew): for a CML pin they are percentages of the differential signal V(XP)-V(XN) between -S and +S, so 50 % is the differential zero crossing (a CML output pin that switches without its partner, as on an enable, is timed at the midpoint of its own swing); for a CMOS pin, of VDD. Tables are 5 x 5 (slew x load) from the extracted netlist, worst case over the input states that sensitise each arc. uxel_cmlload_1 (analog) carries pins and area, no arcs.
@@ -30,4 +33,4 @@ Liberty (lib/uxel_typ_1p20V_25C.lib, uxel_slow_1p08V_125C.lib, uxel_fast_1p32V_m
 | kit DRC (abutment array) | clean |
 | kit DRC (alone) | clean |
 | kit LVS (deep) vs xschem | clean |
-| x_check_selector | clean |
+| x_check_selector (run by uxel_cmlpair_1) | clean |
