@@ -28,11 +28,11 @@ local terms smm_rsh, smm_w, smm_l; the contact heads carry no mismatch).
 
 | mismatch switched on | sum of squares sigma (mV) | Monte Carlo sigma (mV) | Monte Carlo mean (mV) |
 |---|---|---|---|
-| MOS and rppd (mos_tt_mismatch, res_typ_mismatch) | 11.24 | 11.21 | -0.29 |
-| MOS only (mos_tt_mismatch, res_typ) | 11.10 | 10.56 | -0.09 |
+| MOS and rppd (mos_tt_mismatch, res_typ_mismatch) | 11.24 | 11.44 | -0.31 |
+| MOS only (mos_tt_mismatch, res_typ) | 11.10 | 10.71 | -1.12 |
 | rppd only (mos_tt, res_typ_mismatch) | 1.81 | 1.53 | +0.01 |
 
-MOS-only share of the offset variance: 97 % by the sum of squares, 89 % by Monte Carlo.
+MOS-only share of the offset variance: 97 % by the sum of squares, 88 % by Monte Carlo.
 Unlike the thesis's bipolar stage, where the resistors dominated (eq. 4.13), the small input pair dominates here.
 
 Monte Carlo: ngspice, 200 samples, `.option seed=5` (reproducible: the same seed gives the same
