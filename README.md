@@ -53,6 +53,10 @@ Each cell's results are in `build/<cell>/status.json`; a failing check prints on
   model in Icarus on the same vectors; CML outputs must reach the swing in spec.toml, driving a copy of a
   Uxel CML input. VBN comes from an ideal reference mirror stated in the bench (50 uA into a diode-connected
   sg13_lv_nmos 1.8/0.5 um; one tail unit of 2 x 1.8/0.5 um then carries 100 uA).
+- Family checks (spec.toml `[checks] extra`) run after the extraction. A cell whose bench load or family check
+  reads other cells' extractions starts once those cells are done, and reads their `build/` extractions (rebuilt
+  in its own folder only if not up to date). The 4:1 selector check runs once, as uxel_cmlpair_1's;
+  uxel_cmlload_1's datasheet shows its result (`[datasheet] from`).
 - Damaged copies: `tests/test_damage_suite.py` builds one from a real cell for every check in a scratch folder
   and asserts the check's own failure message (a crash is not a catch): Metal1 spacing cut (DRC), the only
   contact of a node removed (LVS), two inputs of an asymmetric cell swapped (LVS), an inner node cut (LVS), a
