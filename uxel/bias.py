@@ -394,8 +394,12 @@ def _temp_loop(exprs):
 
 
 def fanout_pex(c):
-    """An extracted copy of uxel_cmlbuf_1 built from its source into this cell's build folder."""
+    """The extraction of uxel_cmlbuf_1: the flow's own if it is up to date (pex.current), else one built from
+    its source into this cell's build folder."""
     from uxel import layout, pex
+    own = pex.current(FANOUT_CELL)
+    if own is not None:
+        return own
     d = c.dir / "fanout"
     d.mkdir(parents=True, exist_ok=True)
     gds = layout.build(FANOUT_CELL, out=d / f"{FANOUT_CELL}.gds")
@@ -1348,3 +1352,7 @@ if __name__ == "__main__":
         write_schematics()
     else:
         print("usage: python3 -m uxel.bias offset | sch")
+
+
+# the flow runs these after uxel_cmlbuf_1's checks, so that fanout_pex finds its extraction (flow.order)
+check_bias_tail.needs = check_bias_replica.needs = (FANOUT_CELL,)
