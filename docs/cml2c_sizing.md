@@ -29,3 +29,14 @@ What the runs say:
 - Conclusion: this topology (pair, PMOS diode loads, three mirrors, two inverters) does not reach all 45 corners
   by sizing. The committed cells keep the base sizes: variant D's three more corners cost 29 % more tail
   current and 3.5 um of width.
+
+The two cells kept out of `cells/`, drawn by the same generator (`uxel.cml2c.CELLS`), same sweep:
+
+| cell | core | corners passing | at ss, 1.08 V, 125 C (the flow's ss corner) |
+|---|---|---|---|
+| uxel_cml2c_2 | base | 31 of 45 | duty 65.6 %, eye 0.52..0.67 V |
+| uxel_cml2c_2, first inverter 0.55 / 1.0 um | base | 29 of 45 | 24 of 28 edges missed |
+| uxel_cml2c_2 | tail 18 | 37 of 45 | duty 62.1 %, eye 0.37..0.88 V |
+| uxel_cml2c_cmp_1 | tail 18 | 21 of 45 | Z 27, ZN 25 of 28 edges missed |
+
+Each still breaks the datasheet's own ss promise (duty 50 +/- 8 %), so neither joins the library.
