@@ -1,12 +1,11 @@
 """Bias and steering cells (uxel_bias_tail, uxel_bias_replica, uxel_isteer4): every flow step, the family
 checks of uxel/bias.py, and a damaged copy for each of those checks (built here from the real cells in a
 scratch folder; each must be caught with its specific failure). The offset Monte Carlo runs in its own test."""
-import shutil
 
 import klayout.db as db
 import pytest
 
-from uxel import bias, flow, lvs, schematic, spec, tech
+from uxel import bias, lvs, schematic, tech
 
 CELLS = ["uxel_bias_tail", "uxel_bias_replica", "uxel_isteer4"]
 
@@ -35,16 +34,7 @@ def short_resistor(gds, name, out, yc, pick=min):
 
 
 # ---- the real cells -------------------------------------------------------------------------------------
-@pytest.mark.parametrize("cell", CELLS)
-def test_cell_clean(results, cell):
-    st = results[cell]
-    want = ["spec", "netlist", "layout", "drc", "abut", "lvs", "pex"] + \
-        [flow.extra_step_name(e) for e in spec.extra_checks(spec.load(cell))]
-    for step in want:
-        assert step in st, f"{cell}: step {step} did not run"
-        assert st[step]["ok"], st[step].get("error")
-
-
+# (every flow step of these cells, their family checks included, is asserted in test_cells.py)
 @pytest.mark.parametrize("cell", CELLS)
 def test_schematic_is_generated(cell):
     assert (tech.CELLS / cell / f"{cell}.sch").read_text() == bias.schematic_text(cell), \

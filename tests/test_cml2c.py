@@ -50,6 +50,13 @@ def _cut(ly, c, layer, boxes):
     c.shapes(li).insert(r)
 
 
+def _z_pin(ly, c):
+    """The Metal1.pin box under the Z label."""
+    z = [sh for sh in c.shapes(_li(ly, "Metal1.text")).each() if sh.text_string == "Z"][0]
+    pins = db.Region(c.shapes(_li(ly, "Metal1.pin")))
+    return [p.bbox() for p in pins.each() if p.bbox().contains(z.text_pos)][0]
+
+
 def _damaged_cell(d, name, gds):
     """A Cell-like object for a family check: the damaged GDS, its extraction, the real spec."""
     p = pex.extract(CELL, gds, d / name / "pex")
@@ -96,9 +103,7 @@ def test_load_table_catches_weak_output(family, real):
     ly, c = _load(gds)
     # I2 (ng=2: strips source, drain, source) ends the Z bar with its drain strip (bar right = strip + 0.16);
     # cut its left source strip where it runs to the top VSS rail and down to the VDD rail
-    z = [sh for sh in c.shapes(_li(ly, "Metal1.text")).each() if sh.text_string == "Z"][0]
-    pins = db.Region(c.shapes(_li(ly, "Metal1.pin")))
-    zb = [p.bbox() for p in pins.each() if p.bbox().contains(z.text_pos)][0]
+    zb = _z_pin(ly, c)
     x = zb.right / UM - 0.16 - 0.51
     _cut(ly, c, "Metal1", [_box(x - 0.01, 6.75, x + 0.17, 7.10), _box(x - 0.01, 4.05, x + 0.17, 4.25)])
     bad = _save(ly, d / f"{CELL}_weak.gds")
@@ -128,9 +133,7 @@ def test_kit_compare_catches_dead_output(family, real):
     d, gds, s = real
     assert family[CELL]["x_kit_compare"]["ok"]
     ly, c = _load(gds)
-    z = [sh for sh in c.shapes(_li(ly, "Metal1.text")).each() if sh.text_string == "Z"][0]
-    pins = db.Region(c.shapes(_li(ly, "Metal1.pin")))
-    zb = [p.bbox() for p in pins.each() if p.bbox().contains(z.text_pos)][0]
+    zb = _z_pin(ly, c)
     x2 = zb.right / UM
     # the drain strip's Metal1 meets the bar at its right end: cut it above and below the bar
     _cut(ly, c, "Metal1", [_box(x2 - 0.17, 5.45, x2 + 0.01, 5.59), _box(x2 - 0.17, 5.87, x2 + 0.01, 6.05)])

@@ -23,16 +23,7 @@ def _real(results, name):
     return tech.BUILD / name / f"{name}.gds"
 
 
-@pytest.mark.parametrize("cell", CELLS)
-def test_cell_clean(results, cell):
-    st = results[cell]
-    want = ["spec", "netlist", "layout", "drc", "abut", "lvs", "pex"] + \
-        [flow.extra_step_name(e) for e in spec.extra_checks(spec.load(cell))]
-    for step in want:
-        assert step in st, f"{cell}: step {step} did not run"
-        assert st[step]["ok"], st[step].get("error")
-
-
+# (every flow step of these cells, their family checks included, is asserted in test_cells.py)
 def test_selector_numbers(results):
     """Both corners: output equal to the models in every vector, every selection carries the swing."""
     d = results[cmlsel.PAIR_CELL]["x_check_selector"]["detail"]
