@@ -11,6 +11,8 @@ reference) into 20 fF on every output. A corner passes when
   * every bit sampled at the centre of the output eye (input bit centre + the median delay) is right,
     with at least 75 % of VDD for a one and at most 25 % of VDD for a zero,
   * the duty cycle of the output for the 1010 part of the pattern is within 50 +/- 5 %.
+A kit buffer named as a cell (sg13g2_buf_1, _2, _4) is driven rail to rail by the same bits and judged the
+same way: the reference for what an output stage of that size does at this load and rate.
 Prints one line per corner and a summary; exit code 1 if a corner fails.
 """
 import argparse
@@ -47,10 +49,14 @@ def one(args):
                                                        "cload_ff": LOAD_FF}], (len(BITS) + 2) * BIT, run_dir, step=2e-12)
     except Exception as e:  # report, keep going
         return cell, cor_t, False, f"simulation failed: {e}"
+    return (cell, cor_t) + judge(res["p"], vdd, [x.lower() for x in cml2c.outputs(cell)])
+
+
+def judge(w, vdd, outs):
+    """The pass criterion on one run's waves: (ok, message)."""
     import numpy as np
-    w = res["p"]
     why, worst = [], {}
-    for o in [x.lower() for x in cml2c.outputs(cell)]:
+    for o in outs:
         e = cml2c.edges(w, vdd, o)
         bad = sum(1 for x in e if x is None)
         if bad or not e:
@@ -72,10 +78,48 @@ def one(args):
     ok = not why
     info = ", ".join(f"{k.upper()} {'duty ' if 'duty' in k else 'delay '}{v:.1f}{' %' if 'duty' in k else ' ps'}"
                      for k, v in worst.items())
-    return cell, cor_t, ok, (info if ok else "; ".join(why))
+    return ok, (info if ok else "; ".join(why))
+
+
+def one_kit(args):
+    """The same criterion on a kit buffer driven rail to rail (30 ps edges) with the same bits: the
+    reference for what an output stage of that size can do at 20 fF and 5 Gb/s."""
+    kit_cell, cor_t = args
+    import numpy as np
+    from uxel import sim
+    from uxel.proc import run
+    cor = cml2c.corner(cor_t)
+    vdd = cor["vdd"]
+    tag = "_".join(str(v).replace(".", "p").replace("-", "m") for v in cor_t)
+    run_dir = tech.BUILD / "pvt45_kit" / kit_cell / tag
+    run_dir.mkdir(parents=True, exist_ok=True)
+    sim.spiceinit(run_dir)
+    k = tech.kit_tech() / "ngspice" / "models"
+    spice = tech.kit() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    deck = [f"* {kit_cell} at {cor['name']}", f".lib {k / 'cornerMOSlv.lib'} {cor['mos']}", f".include {spice}",
+            f".temp {cor['temp']}", f"VDD vdd 0 {vdd}", f"VA a 0 {cml2c._pwl(BITS, 0.0, vdd, BIT)}",
+            f"X1 z a vdd 0 {kit_cell}", f"CL z 0 {LOAD_FF}f", f".tran 2p {(len(BITS) + 2) * BIT:.6g}",
+            ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run", "wrdata wave.txt v(a) v(z)",
+            "quit", ".endc", ".end"]
+    (run_dir / "deck.cir").write_text("\n".join(deck) + "\n")
+    try:
+        run(kit_cell, [tech.tool("ngspice"), "-b", "deck.cir"], run_dir, run_dir / "ngspice.log", timeout=300,
+            what="ngspice")
+    except Exception as e:  # report, keep going
+        return kit_cell, cor_t, False, f"simulation failed: {e}"
+    data = np.loadtxt(run_dir / "wave.txt", skiprows=1, ndmin=2)
+    w = {"t": data[:, 0], "d": data[:, 1] - vdd / 2, "z": data[:, 2]}
+    return (kit_cell, cor_t) + judge(w, vdd, ["z"])
 
 
 EDGE_MID = cml2c.EDGE / 2
+
+
+KIT = ("sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_buf_4")
+
+
+def one_any(args):
+    return one_kit(args) if args[0] in KIT else one(args)
 
 
 def main(argv=None):
@@ -85,13 +129,15 @@ def main(argv=None):
     a = ap.parse_args(argv)
     tech.kit()
     for c in a.cells:
+        if c in KIT:
+            continue
         if not (tech.BUILD / c / "pex" / f"{c}.pex.spice").exists():
             print(f"FAIL {c}: no extraction, run: python3 -m uxel.flow check {c}")
             return 2
     jobs = [(c, t) for c in a.cells for t in cml2c.PVT45]
     fails = {c: 0 for c in a.cells}
     with ProcessPoolExecutor(a.jobs) as ex:
-        for cell, cor_t, ok, msg in ex.map(one, jobs):
+        for cell, cor_t, ok, msg in ex.map(one_any, jobs):
             m, v, t = cor_t
             print(f"{cell:18s} {m} {v:.2f} V {t:4d} C  {'pass' if ok else 'FAIL'}  {msg}", flush=True)
             fails[cell] += not ok

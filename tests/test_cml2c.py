@@ -67,7 +67,7 @@ def _geometry():
     """Where the real cell's pieces are (from the generator's own plan)."""
     import math
     P = tech.SITE_W
-    nt, npair = cml2c.CORE["tail"], cml2c.CORE["pair"]
+    nt, npair = cml2c.core(CELL)["tail"], cml2c.core(CELL)["pair"]
     ap_lo = 1.80 + 0.07 + nt * 0.88 + 0.16 + 0.18
     k0 = math.ceil((ap_lo + 0.145) / P)
     px1 = round((k0 + 1) * P + 0.145 + 0.14 + 0.01, 2)

@@ -37,21 +37,27 @@ CORE = {"tail": 14, "pair": 10, "mirror_p": (4, 4), "mirror_n": (4, 4)}
 # output stages: (nmos finger width, pmos finger width, fingers) per inverter
 CELLS = {
     "uxel_cml2c_1": {"inv1": (0.55, 1.00, 1), "out": (0.37, 0.56, 2), "drive": "sg13g2_buf_1"},
-    "uxel_cml2c_2": {"inv1": (0.37, 0.84, 2), "out": (0.37, 0.56, 4), "drive": "sg13g2_buf_2"},
+    "uxel_cml2c_2": {"inv1": (0.37, 1.00, 2), "out": (0.37, 0.56, 4), "drive": "sg13g2_buf_2", "core": {"tail": 18}},
     "uxel_cml2c_4": {"inv1": (0.37, 0.84, 2), "out": (0.37, 0.56, 8), "drive": "sg13g2_buf_4"},
-    "uxel_cml2c_cmp_1": {"inv1": (0.55, 1.00, 1), "out": (0.37, 0.56, 2), "inv3": (0.37, 0.56, 1),
-                         "drive": "sg13g2_buf_1"},
+    "uxel_cml2c_cmp_1": {"inv1": (0.37, 0.84, 2), "out": (0.37, 0.56, 2), "inv3": (0.37, 0.56, 1),
+                         "drive": "sg13g2_buf_1", "core": {"tail": 18}},
 }
 # uxel_cml2c_2 and uxel_cml2c_cmp_1 are generated but not in cells/: after extraction at ss (1.08 V, 125 C) their
 # output misses pulses of a 5 Gb/s 1010 input (duty cycle promise 50 +/- 8 % broken); see issue 4's notes.
+
+
+def core(name):
+    """CORE with the cell's own overrides (CELLS[name]["core"])."""
+    return {**CORE, **CELLS[name].get("core", {})}
 
 
 def devices(name):
     """The cell's devices as (name, kind, d, g, s, b, w_finger, l, fingers): the schematic's list and the
     layout's, from one table."""
     c = CELLS[name]
-    tp, pp = CORE["tail"], CORE["pair"]
-    (pd, po), (nd, no) = CORE["mirror_p"], CORE["mirror_n"]
+    k_ = core(name)
+    tp, pp = k_["tail"], k_["pair"]
+    (pd, po), (nd, no) = k_["mirror_p"], k_["mirror_n"]
     dv = [("T1", "n", "T", "VBN", "VSS", "VSS", WF_RING, 0.5, tp),
           ("M1", "n", "X", "AP", "T", "VSS", WF_RING, 0.13, pp),
           ("M2", "n", "Y", "AN", "T", "VSS", WF_RING, 0.13, pp),
@@ -231,7 +237,8 @@ def layout(name, out):
     """Draw the cell (see the module docstring) and write out."""
     c = CELLS[name]
     P = tech.SITE_W
-    nt, npair = CORE["tail"], CORE["pair"]
+    k_ = core(name)
+    nt, npair = k_["tail"], k_["pair"]
     # ---- x plan of the bottom row ------------------------------------------------------------------
     ring_x1 = 0.48
     tx = 1.80
@@ -258,7 +265,7 @@ def layout(name, out):
     gap_x = (px1 + pair_w + px2) / 2
     nb = max(1, math.ceil((px1 - ring_x1) / 11.0))
     bumps = [ring_x1 + (px1 - 0.8 - ring_x1) * (i + 1) / (nb + 1) for i in range(nb)]
-    L.ring(ring_x1, ring_x2, bumps=[round(v, 3) for v in bumps] + [round(gap_x, 3)])
+    L.ring(ring_x1, ring_x2, bumps=[round(round(v * 200) / 200, 3) for v in bumps] + [round(round(gap_x * 200) / 200, 3)])
     # tail: sources to the rail, drains to the T bar
     for k in tail.sources:
         L.strip_to_rail(tail, k)
@@ -289,7 +296,7 @@ def layout(name, out):
     L.pin("AN", "Metal1", cx - 0.08, cy - 0.14, an_hi, cy + 0.14)
 
     # ---- lower band: PMOS mirrors A (gate X) over the AP pair, B (gate Y) over the AN pair ----------
-    pd, po = CORE["mirror_p"]
+    pd, po = k_["mirror_p"]
     ngp = pd + po
     a = L.mos("pmos", WF_P, 0.13, ngp, px1, Y_PL)
     b = L.mos("pmos", WF_P, 0.13, ngp, px2, Y_PL)
@@ -309,7 +316,7 @@ def layout(name, out):
         L.box("Metal1", min(xs) - 0.08, Y_XBUS[0], max(xs) + 0.08, Y_XBUS[1])
 
     # ---- top row: NMOS mirror C over A; buses O and W in the upper band -----------------------------
-    ndn, non = CORE["mirror_n"]
+    ndn, non = k_["mirror_n"]
     # place C so that its output strips lie over A's output strips
     a_out = [k for i, k in enumerate(a.drains) if not _is_diode(i, pd, po)]
     c_out = [2 * i + 1 for i in range(ndn + non) if 2 * i + 1 <= ndn + non and not _is_diode(i, ndn, non)]

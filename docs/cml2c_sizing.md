@@ -40,3 +40,58 @@ The two cells kept out of `cells/`, drawn by the same generator (`uxel.cml2c.CEL
 | uxel_cml2c_cmp_1 | tail 18 | 21 of 45 | Z 27, ZN 25 of 28 edges missed |
 
 Each still breaks the datasheet's own ss promise (duty 50 +/- 8 %), so neither joins the library.
+
+## Session 4 (2026-12-16): what an output stage of the kit's size can do, and other front ends
+
+### The kit's own buffers under the same criterion
+
+`bench/pvt45_cml2c.py sg13g2_buf_1 sg13g2_buf_2 sg13g2_buf_4` drives each kit buffer rail to rail (30 ps
+edges, the sweep's bits) into 20 fF and judges it like a converter:
+
+| kit cell | corners passing | failures |
+|---|---|---|
+| sg13g2_buf_1 | 39 of 45 | ss and fs at 1.08 V, every temperature: duty 43.2-44.5 % |
+| sg13g2_buf_2 | 45 of 45 | |
+| sg13g2_buf_4 | 45 of 45 | |
+
+So an output stage of sg13g2_buf_1's size, given a perfect CMOS input, already misses the duty window at six
+corners at 20 fF and 5 Gb/s. uxel_cml2c_1 keeps buf_1's output stage (the issue asks for it), so its front end
+would have to pre-distort to reach 45 of 45. That makes the target one for _2 and _4.
+
+### Other front ends, before layout
+
+These runs used schematic netlists with lumped capacitors on the internal nodes (X/Y 3-4 fF, O 3.5 fF, W 3 fF,
+T 3 fF, O1 1.5 fF; "caps x1.5" scales all of them). The same criterion and corners were used. As a check, the
+committed core drawn this way passes 40 of 45 without the capacitors and 38 of 45 with them; after Magic
+extraction it passes 31. Runs marked "20 corners" used only -40/125 C and 1.08/1.32 V.
+
+| front end | output stage | corners passing |
+|---|---|---|
+| committed core | buf_2's two stages (0.64/1.0, 1.48/2.24 um) | 32 of 45 |
+| same, NMOS output mirror 5 fingers against 4 | same | 4 of 45 (duty 37-44 % everywhere) |
+| same, NMOS output mirror 6 against 4 | same | 0 of 45 |
+| same, mirrors at L = 0.2 um | same | 31 of 45 |
+| same, PMOS cross-coupled pair (1 finger) across X/Y | same | 35 of 45 |
+| same, keep-alive sinks of 1/2/4 tail fingers on X and Y | same | 29 / 27 / 18 of 45 |
+| same, 12 or 24 kOhm from X and Y to VDD | buf_1 | 14 / 15 of 20 corners |
+| same, feedback resistor 4/8/16 kOhm around the first inverter | buf_1 | 0 / 1 / 8 of 20 corners |
+| PMOS triode loads (gate at VSS), plain PMOS/NMOS output devices | buf_1 | 2-12 of 20 corners |
+| folded: PMOS sources into NMOS diode loads | buf_1 | 2-5 of 20 corners |
+| fully differential: two mirrored outputs O/OB, a cross-coupled latch (0.3/0.42 um) on O1/O1B | buf_2's output | 38 of 45 |
+| same, plus PMOS cross-coupled pair, tail 18 | same | 42 of 45 |
+| same, tail 22, caps x1.5 | same | 43 of 45 (ss 1.08 V at -40 and 25 C: duty 55-57 %) |
+| same, tail 22, caps x2 | same | 38 of 45 |
+| committed core, tail 18, caps x1.5 | same | 27 of 45 |
+
+What these runs show:
+- The committed core has two weak points:
+  - O settles where the pull-up and pull-down currents balance, not at a rail. One extra finger in the NMOS
+    output mirror moves the duty cycle from about 57 % to about 40 %.
+  - Its pull-down takes one more mirror than its pull-up. At low VDD that makes it late (55-62 %).
+- The DC point at ss, 1.08 V, -40 C shows the pair steering properly: 145 uA against 7.4 uA. The failure is in
+  the transitions.
+- The fully differential core has two symmetric paths, and the latch averages them. It keeps 42-43 of 45 with
+  half again as much parasitic capacitance, where the committed core drops to 27. That makes it the best front
+  end found.
+- Its cost: twice the mirrors, a 22-finger tail instead of 14, and a new layout. It still fails ss at
+  1.08 V. Because it did not reach 45 before layout, it was not drawn this session.
