@@ -27,6 +27,24 @@ def real(family, tmp_path_factory):
     return tmp_path_factory.mktemp("cml2c"), tech.BUILD / CELL / f"{CELL}.gds", spec.load(CELL)
 
 
+@pytest.mark.parametrize("cell", [c for c in cml2c.CELLS if (tech.CELLS / c).is_dir()])
+def test_schematic_and_model_are_generated(cell):
+    """Each converter's schematic and Verilog model are the generator's (sizes live in uxel.cml2c only)."""
+    assert (tech.CELLS / cell / f"{cell}.sch").read_text() == cml2c.schematic_text(cell), \
+        f"{cell}.sch differs from uxel.cml2c.devices(): rewrite it with uxel.cml2c.write_schematic"
+    assert (tech.CELLS / cell / f"{cell}.v").read_text() == cml2c.verilog_text(cell)
+
+
+def test_schematic_check_catches_a_changed_size():
+    """Damaged copy: the generator with another tail size no longer matches the committed schematic."""
+    saved = dict(cml2c.CELLS[CELL])
+    try:
+        cml2c.CELLS[CELL]["core"] = {"tail": cml2c.CORE["tail"] + 2}
+        assert (tech.CELLS / CELL / f"{CELL}.sch").read_text() != cml2c.schematic_text(CELL)
+    finally:
+        cml2c.CELLS[CELL] = saved
+
+
 def _load(gds):
     return gdsedit.load(gds, CELL)
 

@@ -10,7 +10,7 @@ Circuit (one core for all four cells, only the output stage differs):
     VDD - Vgs and is above VDD/2 at ff/1.32 V);
   * O is buffered by two inverters sized like the kit's sg13g2_buf_1/_2/_4: output stage the kit's widths
     (split into fingers of 0.37/0.56 um); first stage 0.55/1.0 um for _1 and cmp_1, 2 x 0.37/0.84 um (the
-    buf_4's first stage) for _2 and _4 (with buf_2's 0.64/1.0 um, _2 lost 5 Gb/s pulses at ss after extraction);
+    buf_4's first stage) for _4, 2 x 0.37/1.0 um for _2, whose tail is 18 fingers (CELLS[...]["core"]);
   * uxel_cml2c_cmp_1: Z is the output inverter on O1 (as in uxel_cml2c_1), ZN the same output inverter
     after a small third inverter, so ZN trails Z by that inverter's delay (the stated skew).
 
@@ -39,11 +39,13 @@ CELLS = {
     "uxel_cml2c_1": {"inv1": (0.55, 1.00, 1), "out": (0.37, 0.56, 2), "drive": "sg13g2_buf_1"},
     "uxel_cml2c_2": {"inv1": (0.37, 1.00, 2), "out": (0.37, 0.56, 4), "drive": "sg13g2_buf_2", "core": {"tail": 18}},
     "uxel_cml2c_4": {"inv1": (0.37, 0.84, 2), "out": (0.37, 0.56, 8), "drive": "sg13g2_buf_4"},
-    "uxel_cml2c_cmp_1": {"inv1": (0.37, 0.84, 2), "out": (0.37, 0.56, 2), "inv3": (0.37, 0.56, 1),
-                         "drive": "sg13g2_buf_1", "core": {"tail": 18}},
+    "uxel_cml2c_cmp_1": {"inv1": (0.55, 1.00, 1), "out": (0.37, 0.56, 2), "inv3": (0.37, 0.56, 1),
+                         "drive": "sg13g2_buf_1"},
 }
-# uxel_cml2c_2 and uxel_cml2c_cmp_1 are generated but not in cells/: after extraction at ss (1.08 V, 125 C) their
-# output misses pulses of a 5 Gb/s 1010 input (duty cycle promise 50 +/- 8 % broken); see issue 4's notes.
+# uxel_cml2c_2 has its own core: tail 18 (about 240 uA) and a first inverter of 2 x 0.37/1.0 um; with the
+# shared core (tail 14) and buf_4's first stage it lost pulses at ss and broke its duty promise.
+# uxel_cml2c_cmp_1 is generated but not in cells/: after extraction at ss (1.08 V, 125 C) its ZN (three
+# inversions after O) is later than 400 ps at 20 fF and misses 5 Gb/s pulses; see docs/cml2c_sizing.md.
 
 
 def core(name):

@@ -95,3 +95,33 @@ What these runs show:
   end found.
 - Its cost: twice the mirrors, a 22-finger tail instead of 14, and a new layout. It still fails ss at
   1.08 V. Because it did not reach 45 before layout, it was not drawn this session.
+
+### uxel_cml2c_2 joins the library; uxel_cml2c_cmp_1 stays out
+
+- uxel_cml2c_2 now has its own core: an 18-finger tail (241 uA at tt, 25 C, from the 50 uA reference;
+  uxel.cml2c.CELLS[...]["core"]) and a first inverter of 2 x 0.37/1.0 um. It is clean in every flow check,
+  its family checks included. At the flow's ss corner its duty cycle is 50.1 % (tt 47.2 %). It passes 31 of
+  45 corners in the sweep; the failures are ss at 1.08 V, and below 45 % at 125 C and 1.2/1.32 V. Other
+  first stages, extracted, with an 18-finger tail unless noted:
+  - 2 x 0.30/1.0 um: 15 of 45;
+  - 2 x 0.37/1.2 um: 20 of 45;
+  - 2 x 0.37/1.0 um with a 16-finger tail: 28 of 45.
+- The same sizes on uxel_cml2c_4 (tail 18, first inverter 2 x 0.37/1.0 um) pass 17 of 45, against 19 for the
+  committed cell, so _4 keeps its sizes.
+- uxel_cml2c_cmp_1, extracted, 18-finger tail. Corners passing out of 45:
+
+  | first inverter | third inverter | corners passing |
+  |---|---|---|
+  | 2 x 0.37/1.0 um | - | 14 |
+  | 2 x 0.37/0.84 um | - | 20 |
+  | 2 x 0.37/1.0 um (20-finger tail) | - | 16 |
+  | 2 x 0.37/1.0 um | 0.55/1.0 um | 12 |
+  | 2 x 0.55/1.0 um | 0.55/1.0 um | 17 |
+
+  In the flow's own checks, the ss ZN delay at 20 fF was 412-436 ps, over the 400 ps promise, in each of
+  three of these (first inverter 2 x 0.55/1.0 or 1.2 um, third inverter 0.55/1.0 or 0.37/0.84 um, tail 18
+  or 22). Their ss duty cycle could not be measured, because pulses were lost.
+- Driving ZN straight from O with an inverter of buf_1's output size loads O too much. Before layout, with
+  caps x1.5, this passes 4 of 45 corners (ZN duty 33 % at tt).
+- The fully differential core would give ZN a path of its own. Before layout (caps x2) it is slow: 279 ps at
+  tt, and it loses pulses at the flow's ss corner. So it is no way out for cmp_1 either.
