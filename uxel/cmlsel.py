@@ -14,6 +14,7 @@ This module is imported inside KLayout (layout.py) and by the flow: only the sta
 """
 import json
 import math
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from uxel import tech
@@ -337,8 +338,12 @@ def check_selector(c):
     def worst(xs):
         return None if not xs or any(x is None for x in xs) else max(xs)
 
+    # the corners' transient runs are independent ngspice processes: side by side
+    with ThreadPoolExecutor(len(tech.CORNERS)) as ex:
+        sims = dict(zip(tech.CORNERS, ex.map(lambda cn: simulate(c, cn, px, seq, lim, run / f"tran_{cn}"),
+                                             tech.CORNERS)))
     for corner in tech.CORNERS:
-        r = simulate(c, corner, px, seq, lim, run / f"tran_{corner}")
+        r = sims[corner]
         r["verilog"] = ver
         r["logic_ok"] = r["word"] == ver
         bad = [i for i, (a, b) in enumerate(zip(r["word"], ver)) if a != b]
