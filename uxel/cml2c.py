@@ -43,7 +43,8 @@ CELLS = {
                          "drive": "sg13g2_buf_1"},
 }
 # uxel_cml2c_2 has its own core: tail 18 (about 240 uA) and a first inverter of 2 x 0.37/1.0 um; with the
-# shared core (tail 14) and buf_4's first stage it lost pulses at ss and broke its duty promise.
+# shared core (tail 14) and buf_4's first stage it lost pulses at ss and broke its duty promise. Tail 18 on
+# _1 and _4 passes more sweep corners (34 and 25 of 45) but breaks their ss duty promise (68.7 % and 62.4 %).
 # uxel_cml2c_cmp_1 is generated but not in cells/: after extraction at ss (1.08 V, 125 C) its ZN (three
 # inversions after O) is later than 400 ps at 20 fF and misses 5 Gb/s pulses; see docs/cml2c_sizing.md.
 

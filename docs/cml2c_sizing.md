@@ -125,3 +125,7 @@ What these runs show:
   caps x1.5, this passes 4 of 45 corners (ZN duty 33 % at tt).
 - The fully differential core would give ZN a path of its own. Before layout (caps x2) it is slow: 279 ps at
   tt, and it loses pulses at the flow's ss corner. So it is no way out for cmp_1 either.
+- The 18-finger tail was tried as the shared core. Extracted, it lifts uxel_cml2c_1 from 31 to 34 and
+  uxel_cml2c_4 from 19 to 25 of the 45 sweep corners. It also breaks both cells' own ss promise in the flow:
+  the duty cycle at ss is 68.7 % (_1) and 62.4 % (_4), against 50 +/- 8 %. Those two cells keep the 14-finger
+  tail, and only _2 has the larger one.
