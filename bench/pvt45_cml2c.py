@@ -122,10 +122,32 @@ def one_any(args):
     return one_kit(args) if args[0] in KIT else one(args)
 
 
+def report(cells, got, fails):
+    """Markdown: the summary, then one row per corner (pass, or the first reason of the failure)."""
+    import time
+    n = len(cml2c.PVT45)
+    out = ["# 45-corner sweep of the CML-to-CMOS converters", "",
+           f"Written by `bench/pvt45_cml2c.py --report` on {time.strftime('%Y-%m-%d')}: 5 Gb/s, {AMP_MV} mV peak "
+           f"differential, {LOAD_FF} fF, duty 50 +/- {DUTY_TOL:g} % (criterion in the script's docstring). Kit "
+           "buffers are driven rail to rail with the same bits, as the reference for their output stage.", "",
+           "| cell | corners passing |", "|---|---|"]
+    out += [f"| {c} | {n - fails[c]} of {n} |" for c in cells]
+    out += ["", "| corner | " + " | ".join(cells) + " |", "|---|" + "---|" * len(cells)]
+    for cor_t in cml2c.PVT45:
+        m, v, t = cor_t
+        cols = []
+        for c in cells:
+            ok, msg = got[c, cor_t]
+            cols.append("pass" if ok else "FAIL: " + msg.split(";")[0])
+        out.append(f"| {m} {v:.2f} V {t} C | " + " | ".join(cols) + " |")
+    return "\n".join(out) + "\n"
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("cells", nargs="*", default=["uxel_cml2c_1", "uxel_cml2c_2", "uxel_cml2c_4", "uxel_cml2c_cmp_1"])
     ap.add_argument("--jobs", type=int, default=4)
+    ap.add_argument("--report", help="also write a markdown table (one row per corner, one column per cell)")
     a = ap.parse_args(argv)
     tech.kit()
     for c in a.cells:
@@ -136,11 +158,16 @@ def main(argv=None):
             return 2
     jobs = [(c, t) for c in a.cells for t in cml2c.PVT45]
     fails = {c: 0 for c in a.cells}
+    got = {}
     with ProcessPoolExecutor(a.jobs) as ex:
         for cell, cor_t, ok, msg in ex.map(one_any, jobs):
             m, v, t = cor_t
             print(f"{cell:18s} {m} {v:.2f} V {t:4d} C  {'pass' if ok else 'FAIL'}  {msg}", flush=True)
             fails[cell] += not ok
+            got[cell, cor_t] = (ok, msg)
+    if a.report:
+        Path(a.report).write_text(report(a.cells, got, fails))
+        print(f"wrote {a.report}")
     print(f"5 Gb/s, {AMP_MV} mV, {LOAD_FF} fF:")
     for c in a.cells:
         print(f"  {c}: {len(cml2c.PVT45) - fails[c]} of {len(cml2c.PVT45)} corners pass")
