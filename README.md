@@ -65,6 +65,14 @@ Each cell's results are in `build/<cell>/status.json`; a failing check prints on
   (kit-cell XOR). `make test` ends with the table damage / check / caught. Family checks (converters, bias,
   selector) keep their own damaged copies next to them (tests/test_<family>.py).
 
+## Benches (scripts, not CI)
+
+- `bench/pvt45_cml2c.py [CELL ...] [--report docs/pvt45.md]`: the CML-to-CMOS converters at 45 corners
+  (tt/ss/ff/sf/fs x 1.08/1.2/1.32 V x -40/25/125 C), 5 Gb/s, 300 mV, 20 fF. It prints pass/fail per corner, and
+  judges the kit buffers named as cells the same way. Its last report is `docs/pvt45.md`; the sizing and
+  topology study behind it is in `docs/cml2c_sizing.md`.
+- `make bench`: seconds per cell per step.
+
 ## Packages
 
 Python 3.11: klayout, numpy, scipy, pytest, jinja2, liberty-parser (from `pyproject.toml`). The kit's DRC and
