@@ -85,36 +85,17 @@ def one_kit(args):
     """The same criterion on a kit buffer driven rail to rail (30 ps edges) with the same bits: the
     reference for what an output stage of that size can do at 20 fF and 5 Gb/s."""
     kit_cell, cor_t = args
-    import numpy as np
-    from uxel import sim
-    from uxel.proc import run
     cor = cml2c.corner(cor_t)
-    vdd = cor["vdd"]
     tag = "_".join(str(v).replace(".", "p").replace("-", "m") for v in cor_t)
-    run_dir = tech.BUILD / "pvt45_kit" / kit_cell / tag
-    run_dir.mkdir(parents=True, exist_ok=True)
-    sim.spiceinit(run_dir)
-    k = tech.kit_tech() / "ngspice" / "models"
-    spice = tech.kit() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-    deck = [f"* {kit_cell} at {cor['name']}", f".lib {k / 'cornerMOSlv.lib'} {cor['mos']}", f".include {spice}",
-            f".temp {cor['temp']}", f"VDD vdd 0 {vdd}", f"VA a 0 {cml2c._pwl(BITS, 0.0, vdd, BIT)}",
-            f"X1 z a vdd 0 {kit_cell}", f"CL z 0 {LOAD_FF}f", f".tran 2p {(len(BITS) + 2) * BIT:.6g}",
-            ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run", "wrdata wave.txt v(a) v(z)",
-            "quit", ".endc", ".end"]
-    (run_dir / "deck.cir").write_text("\n".join(deck) + "\n")
     try:
-        run(kit_cell, [tech.tool("ngspice"), "-b", "deck.cir"], run_dir, run_dir / "ngspice.log", timeout=300,
-            what="ngspice")
+        w = cml2c.kit_waves(kit_cell, cor, LOAD_FF, tech.BUILD / "pvt45_kit" / kit_cell / tag, BITS, BIT,
+                            (len(BITS) + 2) * BIT)
     except Exception as e:  # report, keep going
         return kit_cell, cor_t, False, f"simulation failed: {e}"
-    data = np.loadtxt(run_dir / "wave.txt", skiprows=1, ndmin=2)
-    w = {"t": data[:, 0], "d": data[:, 1] - vdd / 2, "z": data[:, 2]}
-    return (kit_cell, cor_t) + judge(w, vdd, ["z"])
+    return (kit_cell, cor_t) + judge(w, cor["vdd"], ["z"])
 
 
 EDGE_MID = cml2c.EDGE / 2
-
-
 KIT = ("sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_buf_4")
 
 

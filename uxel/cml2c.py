@@ -758,8 +758,9 @@ def dcd_power(c, corners=("tt", "ss")):
 
 
 # ---- 4. the kit comparison ---------------------------------------------------------------------------------
-def _kit_delay(kit_cell, cor, load_ff, run_dir):
-    """Worst delay of a kit buffer (A driven rail to rail, 30 ps edges) into load_ff, same bits as the sweep."""
+def kit_waves(kit_cell, cor, load_ff, run_dir, bits=SWEEP_BITS, bit=SWEEP_BIT, tstop=None):
+    """A kit buffer (A driven rail to rail by bits, 30 ps edges) into load_ff: waves {'t', 'd' (input minus
+    VDD/2), 'z'} as edges() reads them."""
     import numpy as np
     from uxel import sim
     from uxel.proc import run
@@ -770,15 +771,19 @@ def _kit_delay(kit_cell, cor, load_ff, run_dir):
     k = tech.kit_tech() / "ngspice" / "models"
     spice = tech.kit() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     deck = [f"* {kit_cell} at {cor['name']}", f".lib {k / 'cornerMOSlv.lib'} {cor['mos']}", f".include {spice}",
-            f".temp {cor['temp']}", f"VDD vdd 0 {vdd}", f"VA a 0 {_pwl(SWEEP_BITS, 0.0, vdd, SWEEP_BIT)}",
-            f"X1 x a vdd 0 {kit_cell}", f"CL x 0 {load_ff}f", f".tran 2p {len(SWEEP_BITS) * SWEEP_BIT:.6g}",
+            f".temp {cor['temp']}", f"VDD vdd 0 {vdd}", f"VA a 0 {_pwl(bits, 0.0, vdd, bit)}",
+            f"X1 x a vdd 0 {kit_cell}", f"CL x 0 {load_ff}f", f".tran 2p {tstop or len(bits) * bit:.6g}",
             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run", "wrdata wave.txt v(a) v(x)",
             "quit", ".endc", ".end"]
     (run_dir / "deck.cir").write_text("\n".join(deck) + "\n")
-    run(kit_cell, [tech.tool("ngspice"), "-b", "deck.cir"], run_dir, run_dir / "ngspice.log", timeout=120, what="ngspice")
+    run(kit_cell, [tech.tool("ngspice"), "-b", "deck.cir"], run_dir, run_dir / "ngspice.log", timeout=300, what="ngspice")
     data = np.loadtxt(run_dir / "wave.txt", skiprows=1, ndmin=2)
-    w = {"t": data[:, 0], "d": data[:, 1] - vdd / 2, "z": data[:, 2]}
-    e = edges(w, vdd)
+    return {"t": data[:, 0], "d": data[:, 1] - vdd / 2, "z": data[:, 2]}
+
+
+def _kit_delay(kit_cell, cor, load_ff, run_dir):
+    """Worst delay of a kit buffer (A driven rail to rail, 30 ps edges) into load_ff, same bits as the sweep."""
+    e = edges(kit_waves(kit_cell, cor, load_ff, run_dir), cor["vdd"])
     return None if not e or any(x is None for x in e) else max(x[1] - x[0] for x in e) * 1e12
 
 
