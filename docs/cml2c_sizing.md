@@ -79,9 +79,13 @@ extraction it passes 31. Runs marked "20 corners" used only -40/125 C and 1.08/1
 | folded: PMOS sources into NMOS diode loads | buf_1 | 2-5 of 20 corners |
 | fully differential: two mirrored outputs O/OB, a cross-coupled latch (0.3/0.42 um) on O1/O1B | buf_2's output | 38 of 45 |
 | same, plus PMOS cross-coupled pair, tail 18 | same | 42 of 45 |
-| same, tail 22, caps x1.5 | same | 43 of 45 (ss 1.08 V at -40 and 25 C: duty 55-57 %) |
+| same, tail 22 | same | 43 of 45 (ss 1.08 V at -40 and 25 C: duty 55-57 %) |
 | same, tail 22, caps x2 | same | 38 of 45 |
-| committed core, tail 18, caps x1.5 | same | 27 of 45 |
+| candidate "D": same, tail 22, NMOS mirror fingers 1.2 um, first inverters 0.8/1.4 um, latch 0.2/0.3 um, no load on O1B but the latch, caps x1.5 | buf_2's output on O1 | 44 of 45 (ss 1.08 V -40 C: eye) |
+| candidate D with a copy of the output stage on O1B, caps x1.5 / x2 | same | 43 / 42 of 45 |
+| candidate D without the PMOS cross-coupled pair, caps x1.5 | same | 40 of 45 |
+| candidate D with an 18-finger tail, caps x1.5 | same | 40 of 45 |
+| uxel_cml2c_2's core and first inverter (tail 18, 2 x 0.37/1.0 um), caps x1 / x1.5 / x2 | same | 33 / 28 / 26 of 45 |
 
 What these runs show:
 - The committed core has two weak points:
@@ -90,10 +94,12 @@ What these runs show:
   - Its pull-down takes one more mirror than its pull-up. At low VDD that makes it late (55-62 %).
 - The DC point at ss, 1.08 V, -40 C shows the pair steering properly: 145 uA against 7.4 uA. The failure is in
   the transitions.
-- The fully differential core has two symmetric paths, and the latch averages them. It keeps 42-43 of 45 with
-  half again as much parasitic capacitance, where the committed core drops to 27. That makes it the best front
-  end found.
-- Its cost: twice the mirrors, a 22-finger tail instead of 14, and a new layout. It still fails ss at
+- The fully differential core has two symmetric paths, and the latch averages them. Candidate D keeps 42-44 of
+  45 with 1.5 to 2 times the capacitors, where uxel_cml2c_2's core drops to 26-28. Extracted, uxel_cml2c_2
+  passes 31, so the real parasitics sit near "caps x1.2". That makes D the best front end found. Before
+  layout, at caps x1.5: 235 ps at tt (duty 50.1 %), 316 ps and 52.3 % duty at the flow's ss corner.
+- Its cost: twice the mirrors, two cross-coupled PMOS, two more inverters, a 22-finger tail instead of 14, and
+  a new layout. In the layout, X/Y and O/OB each have to cross between the two halves of the cell. It still fails ss at
   1.08 V. Because it did not reach 45 before layout, it was not drawn this session.
 
 ### uxel_cml2c_2 joins the library; uxel_cml2c_cmp_1 stays out
@@ -129,3 +135,44 @@ What these runs show:
   uxel_cml2c_4 from 19 to 25 of the 45 sweep corners. It also breaks both cells' own ss promise in the flow:
   the duty cycle at ss is 68.7 % (_1) and 62.4 % (_4), against 50 +/- 8 %. Those two cells keep the 14-finger
   tail, and only _2 has the larger one.
+
+### Candidate D, the netlist as simulated (caps x1.5; for the next layout)
+
+```
+.subckt uxel_cml2c_1 AP AN Z VBN VDD VSS
+XT1 T VBN VSS VSS sg13_lv_nmos w=12.100u l=0.5u ng=22 m=1
+XM1 X AP T VSS sg13_lv_nmos w=5.500u l=0.13u ng=10 m=1
+XM2 Y AN T VSS sg13_lv_nmos w=5.500u l=0.13u ng=10 m=1
+XP1 X X VDD VDD sg13_lv_pmos w=4.000u l=0.13u ng=4 m=1
+XP2 Y Y VDD VDD sg13_lv_pmos w=4.000u l=0.13u ng=4 m=1
+XP3 O X VDD VDD sg13_lv_pmos w=4.000u l=0.13u ng=4 m=1
+XP4 W Y VDD VDD sg13_lv_pmos w=4.000u l=0.13u ng=4 m=1
+XP5 OB Y VDD VDD sg13_lv_pmos w=4.000u l=0.13u ng=4 m=1
+XP6 WB X VDD VDD sg13_lv_pmos w=4.000u l=0.13u ng=4 m=1
+XN1 W W VSS VSS sg13_lv_nmos w=4.800u l=0.13u ng=4 m=1
+XN2 O W VSS VSS sg13_lv_nmos w=4.800u l=0.13u ng=4 m=1
+XN3 WB WB VSS VSS sg13_lv_nmos w=4.800u l=0.13u ng=4 m=1
+XN4 OB WB VSS VSS sg13_lv_nmos w=4.800u l=0.13u ng=4 m=1
+XI1N O1 O VSS VSS sg13_lv_nmos w=0.800u l=0.13u ng=1 m=1
+XI1P O1 O VDD VDD sg13_lv_pmos w=1.400u l=0.13u ng=1 m=1
+XJ1N O1B OB VSS VSS sg13_lv_nmos w=0.800u l=0.13u ng=1 m=1
+XJ1P O1B OB VDD VDD sg13_lv_pmos w=1.400u l=0.13u ng=1 m=1
+XI2N Z O1 VSS VSS sg13_lv_nmos w=1.480u l=0.13u ng=2 m=1
+XI2P Z O1 VDD VDD sg13_lv_pmos w=2.240u l=0.13u ng=2 m=1
+XL1N O1B O1 VSS VSS sg13_lv_nmos w=0.200u l=0.13u ng=1 m=1
+XL1P O1B O1 VDD VDD sg13_lv_pmos w=0.300u l=0.13u ng=1 m=1
+XL2N O1 O1B VSS VSS sg13_lv_nmos w=0.200u l=0.13u ng=1 m=1
+XL2P O1 O1B VDD VDD sg13_lv_pmos w=0.300u l=0.13u ng=1 m=1
+CX X 0 6.0f
+CY Y 0 6.0f
+CO O 0 5.25f
+COB OB 0 5.25f
+CW W 0 4.5f
+CWB WB 0 4.5f
+CT T 0 4.5f
+CO1 O1 0 3.0f
+CO1B O1B 0 3.0f
+XC1 X Y VDD VDD sg13_lv_pmos w=1.000u l=0.13u ng=1 m=1
+XC2 Y X VDD VDD sg13_lv_pmos w=1.000u l=0.13u ng=1 m=1
+.ends
+```
