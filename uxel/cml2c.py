@@ -37,9 +37,12 @@ CORE = {"tail": 14, "pair": 10, "mirror_p": (4, 4), "mirror_n": (4, 4)}
 # output stages: (nmos finger width, pmos finger width, fingers) per inverter
 CELLS = {
     "uxel_cml2c_1": {"inv1": (0.55, 1.00, 1), "out": (0.37, 0.56, 2), "drive": "sg13g2_buf_1"},
-    "uxel_cml2c_2": {"inv1": (0.37, 1.00, 2), "out": (0.37, 0.56, 4), "drive": "sg13g2_buf_2", "core": {"tail": 18}},
+    "uxel_cml2c_2": {"fd": True, "inv1": (0.40, 0.70, 2), "latch": (0.30, 0.45), "out": (0.37, 0.56, 4),
+                     "drive": "sg13g2_buf_2"},
     "uxel_cml2c_4": {"inv1": (0.37, 0.84, 2), "out": (0.37, 0.56, 8), "drive": "sg13g2_buf_4"},
-    "uxel_cml2c_cmp_1": {"inv1": (0.55, 1.00, 1), "out": (0.37, 0.56, 2), "inv3": (0.37, 0.56, 1),
+    "uxel_cml2c_cmp_1": {"fd": True, "zn": True, "inv1": (0.40, 0.70, 2), "latch": (0.30, 0.45),
+                         "out": (0.37, 0.56, 2), "drive": "sg13g2_buf_1"},
+    "uxel_cml2c_cmp_1_old": {"inv1": (0.55, 1.00, 1), "out": (0.37, 0.56, 2), "inv3": (0.37, 0.56, 1),
                          "drive": "sg13g2_buf_1"},
 }
 # uxel_cml2c_2 has its own core: tail 18 (about 240 uA) and a first inverter of 2 x 0.37/1.0 um; with the
@@ -49,15 +52,21 @@ CELLS = {
 # inversions after O) is later than 400 ps at 20 fF and misses 5 Gb/s pulses; see docs/cml2c_sizing.md.
 
 
+FD_CORE = {"tail": 22, "pair": 10, "group": 4, "xc": 1, "group_n": 4}
+
+
 def core(name):
-    """CORE with the cell's own overrides (CELLS[name]["core"])."""
-    return {**CORE, **CELLS[name].get("core", {})}
+    """CORE (FD_CORE for a fully differential cell) with the cell's own overrides (CELLS[name]["core"])."""
+    base = FD_CORE if CELLS[name].get("fd") else CORE
+    return {**base, **CELLS[name].get("core", {})}
 
 
 def devices(name):
     """The cell's devices as (name, kind, d, g, s, b, w_finger, l, fingers): the schematic's list and the
     layout's, from one table."""
     c = CELLS[name]
+    if c.get("fd"):
+        return _devices_fd(name)
     k_ = core(name)
     tp, pp = k_["tail"], k_["pair"]
     (pd, po), (nd, no) = k_["mirror_p"], k_["mirror_n"]
@@ -82,7 +91,35 @@ def devices(name):
 
 
 def outputs(name):
-    return ["Z", "ZN"] if "inv3" in CELLS[name] else ["Z"]
+    c = CELLS[name]
+    return ["Z", "ZN"] if ("inv3" in c or c.get("zn")) else ["Z"]
+
+
+def _devices_fd(name):
+    """Fully differential core (see FD_DOC)."""
+    c = CELLS[name]
+    k_ = core(name)
+    tp, pp, g, xc = k_["tail"], k_["pair"], k_["group"], k_["xc"]
+    ng = k_["group_n"]
+    p = lambda n, d, gt, w, f: (n, "p", d, gt, "VDD", "VDD", w, 0.13, f)  # noqa: E731
+    n = lambda n_, d, gt, w, f: (n_, "n", d, gt, "VSS", "VSS", w, 0.13, f)  # noqa: E731
+    dv = [("T1", "n", "T", "VBN", "VSS", "VSS", WF_RING, 0.5, tp),
+          ("M1", "n", "X", "AP", "T", "VSS", WF_RING, 0.13, pp),
+          ("M2", "n", "Y", "AN", "T", "VSS", WF_RING, 0.13, pp),
+          p("P1", "X", "X", WF_P, g), p("P3", "O", "X", WF_P, g), p("P6", "WB", "X", WF_P, g),
+          p("C2", "Y", "X", WF_P, xc),
+          p("P2", "Y", "Y", WF_P, g), p("P4", "W", "Y", WF_P, g), p("P5", "OB", "Y", WF_P, g),
+          p("C1", "X", "Y", WF_P, xc),
+          n("N1", "W", "W", WF_C, ng), n("N2", "O", "W", WF_C, ng),
+          n("N3", "WB", "WB", WF_C, ng), n("N4", "OB", "WB", WF_C, ng)]
+    inv = [("I1", "O", "O1", c["inv1"]), ("J1", "OB", "O1B", c["inv1"]),
+           ("L1", "O1", "O1B", c["latch"] + (1,)), ("L2", "O1B", "O1", c["latch"] + (1,)),
+           ("I2", "O1", "Z", c["out"])]
+    if c.get("zn"):
+        inv.append(("J2", "O1B", "ZN", c["out"]))
+    for nm_, a, z, (wn, wp, k) in inv:
+        dv += [n(nm_ + "N", z, a, wn, k), p(nm_ + "P", z, a, wp, k)]
+    return dv
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -213,6 +250,30 @@ class _Lay:
             self.box("Metal1", bx - 0.15, 1.36, bx + 0.15, 1.66)
             self.notches.append((bx - 0.50, 1.70, bx + 0.50, 1.90))
 
+    def inverter(self, xr, wn, wp, ng, pad_dx=0.0):
+        """Inverter whose Activ ends at xr: NMOS in the top row, PMOS in the upper band, input pad on the
+        right in the gap between them. Returns (device left x, pad (cx, cy), drain strip left edges)."""
+        w = ng * 0.51 + 0.30
+        x = xr - w
+        pn = self.mos("nmos", wn, 0.13, ng, x, Y_NT)
+        pp = self.mos("pmos", wp, 0.13, ng, x, Y_PU)
+        self.inv_psd.append((x - 0.18, x + w + 0.18, pp.top + 0.30))
+        for g in pp.gates:               # poly from the PMOS gate ends to the NMOS gate ends
+            self.box("GatPoly", g, pp.top, g + 0.13, pn.y)
+        cx, cy = x + w + 0.22 + pad_dx, sum(Y_GAPBAR) / 2
+        self.box("GatPoly", pp.gates[0], cy - 0.065, cx, cy + 0.065)
+        self.box("GatPoly", cx - 0.15, cy - 0.15, cx + 0.15, cy + 0.15)
+        self.box("Cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
+        self.box("Metal1", cx - 0.08, Y_GAPBAR[0], cx + 0.08, Y_GAPBAR[1])
+        for k in pp.sources:
+            self.strip(pp, k, pp.y + 0.01, tech.ROW_H)
+            self.strip(pn, k, pn.top - 0.01, tech.CELL_H)
+        dx = []
+        for k in pp.drains:
+            self.strip(pp, k, pp.top - 0.01, pn.y + 0.01)
+            dx.append(pp.strips[k])
+        return x, (cx, cy), dx
+
     def finish(self, out):
         """Cut the NWell notches above the ring's contact bumps, then write."""
         from uxel.frame import db, nm
@@ -239,6 +300,8 @@ _site_ceil = tech.site_ceil
 def layout(name, out):
     """Draw the cell (see the module docstring) and write out."""
     c = CELLS[name]
+    if c.get("fd"):
+        return layout_fd(name, out)
     P = tech.SITE_W
     k_ = core(name)
     nt, npair = k_["tail"], k_["pair"]
@@ -350,29 +413,7 @@ def layout(name, out):
     L.box("Metal1", min(wxs) - 0.145, Y_WBUS[0], max(wxs) + 0.145, Y_WBUS[1])
 
     # ---- inverters over the tail region, right to left: pad on the right, output bar to the left ----
-    def inverter(xr, wn, wp, ng, pad_dx=0.0):
-        """Inverter whose Activ ends at xr. Returns (device left x, pad (cx, cy), output bar y, drains)."""
-        w = ng * 0.51 + 0.30
-        x = xr - w
-        pn = L.mos("nmos", wn, 0.13, ng, x, Y_NT)
-        pp = L.mos("pmos", wp, 0.13, ng, x, Y_PU)
-        L.inv_psd.append((x - 0.18, x + w + 0.18, pp.top + 0.30))
-        for g in pp.gates:               # poly from the PMOS gate ends to the NMOS gate ends
-            L.box("GatPoly", g, pp.top, g + 0.13, pn.y)
-        cx, cy = x + w + 0.22 + pad_dx, sum(Y_GAPBAR) / 2
-        L.box("GatPoly", pp.gates[0], cy - 0.065, cx, cy + 0.065)
-        L.box("GatPoly", cx - 0.15, cy - 0.15, cx + 0.15, cy + 0.15)
-        L.box("Cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
-        L.box("Metal1", cx - 0.08, Y_GAPBAR[0], cx + 0.08, Y_GAPBAR[1])
-        for k in pp.sources:
-            L.strip(pp, k, pp.y + 0.01, tech.ROW_H)
-            L.strip(pn, k, pn.top - 0.01, tech.CELL_H)
-        dx = []
-        for k in pp.drains:
-            L.strip(pp, k, pp.top - 0.01, pn.y + 0.01)
-            dx.append(pp.strips[k])
-        return x, (cx, cy), dx
-
+    inverter = L.inverter
     xr = px1 - 0.37 - 0.18 - 0.37 - 0.07     # I1's Activ right edge: its pad clears C's pad (poly 0.18)
     xr = min(xr, cx_c - 0.08 - 0.18 - 0.30 - 0.08 + 0.0)
     wn, wp, k = c["inv1"]
@@ -413,6 +454,232 @@ def layout(name, out):
     L.pin("Z", "Metal1", z_lo, Y_GAPBAR[0], max(d2) + 0.16, Y_GAPBAR[1])
     xs = [x for x in L.inv_psd]
     L.box("pSD", min(v[0] for v in xs), Y_PU - 0.30, max(v[1] for v in xs), min(v[2] for v in xs))
+    L.finish(out)
+    return L
+
+
+# fully differential layout (CELLS[...]["fd"]): upper-band Metal1 levels over the mirrors
+Y_L1, Y_L2, Y_L3 = (4.24, 4.53), (4.74, 5.03), (5.24, 5.53)   # upper-band Metal1 bus levels (see layout_fd)
+Y_XC_VIA = 2.75       # Via1 on B's cross-coupled strip (X), clear of B's gate pad
+Y_XC_M2 = 2.05        # Metal2 from that strip back to the X bus, under the band's Via1 pads
+Y_J_OB, Y_J_O1B, Y_J_O1 = 4.885, 6.40, 6.90
+Y_OB_M3 = 6.95       # Metal3: OB from C' over B, across A, to the inverter area   # Metal2 jumpers in the inverter area
+
+
+def _roles(n_groups_strips):
+    """Roles of the drain strips of a band mirror (A or B): strips 1..11 serve two fingers each and cycle
+    diode / output / cross output; strip 13 serves the single cross-coupled finger."""
+    return ["d", "o", "w"] * (n_groups_strips // 3)
+
+
+def layout_fd(name, out):
+    """Draw a fully differential converter (FD_DOC) and write out."""
+    c = CELLS[name]
+    P = tech.SITE_W
+    k_ = core(name)
+    nt, npair, g, xc, gn = k_["tail"], k_["pair"], k_["group"], k_["xc"], k_["group_n"]
+    assert g == 4 and xc == 1 and gn % 2 == 0, "layout_fd draws groups of 4 and one cross-coupled finger"
+    nga = 3 * g + xc
+    ring_x1 = 0.48
+    tx = 1.80
+    ap_lo = tx + 0.07 + nt * 0.88 + 0.16 + 0.18
+    k0 = math.ceil((ap_lo + 0.145) / P)
+    px1 = round((k0 + 1) * P + 0.145 + 0.14 + 0.01, 2)
+    pair_w = npair * 0.51 + 0.30
+    a_w = nga * 0.51 + 0.30
+    px2 = round(px1 + a_w + 0.80, 2)
+    an_lo = px2 + pair_w + 0.14
+    k1 = math.ceil((an_lo + 0.145) / P)
+    an_hi = (k1 + 1) * P + 0.145
+    ring_x2 = max(an_hi, px2 + a_w + 0.37 + 0.18) + 0.18 + 0.30
+    sites = _site_ceil(ring_x2 + 0.48)
+    L = _Lay(name, sites)
+    L.inv_psd = []
+
+    # ---- bottom row: tail, pair --------------------------------------------------------------------
+    tail = L.mos("nmos", WF_RING, 0.5, nt, tx, Y_NB)
+    m1 = L.mos("nmos", WF_RING, 0.13, npair, px1, Y_NB)
+    m2 = L.mos("nmos", WF_RING, 0.13, npair, px2, Y_NB)
+    for k in tail.sources:
+        L.strip_to_rail(tail, k)
+    tcx = []
+    for k in tail.drains:
+        L.strip(tail, k, 0.41, Y_NB + 0.01)
+        L.v1(tail.strip_cx(k), Y_TVIA)
+        tcx.append(tail.strip_cx(k))
+    cx, cy = L.pad(tail, "top", "left")
+    xb = tech.BIAS_TRACK_X
+    L.box("Metal1", xb - 0.145, cy - 0.13, cx + 0.08, cy + 0.13)
+    L.via1(xb, cy)
+    L.bias_pin(0.55, 2.81)
+    for d in (m1, m2):
+        for k in d.sources:
+            L.strip(d, k, 0.41, Y_NB + 0.01)
+            L.v1(d.strip_cx(k), Y_TVIA)
+            tcx.append(d.strip_cx(k))
+        for k in d.drains:
+            L.strip(d, k, d.top - 0.01, Y_XBUS[1])
+    L.m2h(Y_TVIA, min(tcx) - 0.145, max(tcx) + 0.145)
+    cx, cy = L.pad(m1, "top", "left")
+    L.pin("AP", "Metal1", ap_lo, cy - 0.14, cx + 0.08, cy + 0.14)
+    cx, cy = L.pad(m2, "top", "right")
+    L.pin("AN", "Metal1", cx - 0.08, cy - 0.14, an_hi, cy + 0.14)
+
+    # ---- lower band: A (gate X) over M1, B (gate Y) over M2 ----------------------------------------
+    a = L.mos("pmos", WF_P, 0.13, nga, px1, Y_PL)
+    b = L.mos("pmos", WF_P, 0.13, nga, px2, Y_PL)
+    roles = _roles(len(a.drains) - 1) + ["x"]
+    vx = {}                               # (device, role) -> strip centres
+    for d in (a, b):
+        for k in d.sources:
+            L.strip(d, k, d.top - 0.01, tech.ROW_H)
+        for k, r in zip(d.drains, roles):
+            vx.setdefault((d is a, r), []).append(d.strip_cx(k))
+            if r == "d":
+                L.strip(d, k, d.y + 0.01, Y_XBUS[0] + 0.05)
+            elif r in ("o", "w"):
+                L.v1(d.strip_cx(k), Y_PVIA)
+    # A's cross finger (C2: drain Y) down to the Y bus; B's (C1: drain X) over Metal2 back to the X bus
+    xa = vx[(True, "x")][0]
+    L.box("Metal1", xa - 0.08, Y_XBUS[0] + 0.05, xa + 0.08, a.y + 0.01)
+    xbx = vx[(False, "x")][0]
+    cxa, cya = L.pad(a, "bot", "left")
+    L.box("Metal1", cxa - 0.08, Y_XBUS[0], cxa + 0.08, cya)
+    x_bus = [m1.strip_cx(k) for k in m1.drains] + vx[(True, "d")] + [cxa]
+    xbus_hi = max(x_bus) + 0.08
+    L.box("Metal1", min(x_bus) - 0.08, Y_XBUS[0], xbus_hi, Y_XBUS[1])
+    cxb, cyb = L.pad(b, "bot", "right")
+    L.box("Metal1", cxb - 0.08, Y_XBUS[0], cxb + 0.08, cyb)
+    y_bus = [m2.strip_cx(k) for k in m2.drains] + vx[(False, "d")] + [cxb, xa]
+    ybus_lo = min(y_bus) - 0.08
+    L.box("Metal1", ybus_lo, Y_XBUS[0], max(y_bus) + 0.08, Y_XBUS[1])
+    x_land = xbus_hi - 0.145
+    L.v1(xbx, Y_XC_VIA)
+    L.m2v(xbx, Y_XC_M2 - 0.10, Y_XC_VIA)
+    L.m2h(Y_XC_M2, x_land - 0.10, xbx + 0.10)
+    L.via1(x_land, sum(Y_XBUS) / 2)
+    L.m2v(x_land, sum(Y_XBUS) / 2, Y_XC_M2)
+    # guard ring: a contact bump between the X bus and the Y bus
+    bx = round(round((xbus_hi + 0.18 + 0.15) * 200) / 200, 3)
+    assert bx + 0.15 + 0.18 <= ybus_lo + 1e-9, (bx, ybus_lo)
+    nb = max(1, math.ceil((px1 - ring_x1) / 11.0))
+    bumps = [ring_x1 + (px1 - 0.8 - ring_x1) * (i + 1) / (nb + 1) for i in range(nb)]
+    L.ring(ring_x1, ring_x2, bumps=[round(round(v * 200) / 200, 3) for v in bumps] + [bx])
+
+    # ---- top row: C (N1 W diode / N2 O) over A, C' (N3 WB diode / N4 OB) over B --------------------
+    # Upper-band Metal1 levels: over A  L1 O, L2 WB, L3 W;  over B  L1 WB, L2 W, L3 OB. So O lies only beside
+    # WB (in phase with it) and OB only beside W; W and WB change level in the gap between A and B (x_w,
+    # x_wb), and OB crosses A in Metal3 to J1.
+    lev = {("A", "O"): Y_L1, ("A", "WB"): Y_L2, ("A", "W"): Y_L3,
+           ("B", "WB"): Y_L1, ("B", "W"): Y_L2, ("B", "OB"): Y_L3}
+    buses = {}                                  # (side, net) -> via x positions on that bus
+
+    def drop(side, net, x, y_from):
+        """Metal2 from y_from to net's level on side, Via1 onto the bus."""
+        yb = sum(lev[(side, net)]) / 2
+        L.m2v(x, min(yb, y_from), max(yb, y_from))
+        L.v1(x, yb)
+        buses.setdefault((side, net), []).append(x)
+
+    ob_m2 = []
+    for d, side, n_o, n_w in ((a, "A", "O", "W"), (b, "B", "OB", "WB")):
+        cd = L.mos("nmos", WF_C, 0.13, 2 * gn, round(d.x + d.pitch, 3), Y_NT)
+        for k in cd.sources:
+            L.strip(cd, k, cd.top - 0.01, tech.CELL_H)
+        for i, k in enumerate(cd.drains):
+            x = cd.strip_cx(k)
+            if _is_diode(i, gn, gn) and side == "A":        # W diodes: Metal1 straight down to L3
+                L.strip(cd, k, Y_L3[0] + 0.05, cd.y + 0.01)
+                buses.setdefault((side, n_w), []).append(x)
+                continue
+            L.v1(x, Y_CVIA)
+            drop(side, n_w if _is_diode(i, gn, gn) else n_o, x, Y_CVIA)
+            if not _is_diode(i, gn, gn) and side == "B":
+                ob_m2.append(x)
+        pcx, pcy = L.pad(cd, "bot", "left")
+        if side == "A":
+            L.box("Metal1", pcx - 0.08, Y_L3[0], pcx + 0.08, pcy)
+            buses[(side, n_w)].append(pcx)
+        else:
+            vx_, vy_ = pcx - 0.15, Y_L3[1] + 0.18 + 0.145    # Via1 below-left of the pad, clear of L3
+            L.box("Metal1", vx_ - 0.145, vy_ - 0.145, pcx + 0.08, pcy + 0.13)
+            L.via1(vx_, vy_)
+            drop(side, n_w, vx_, vy_)
+    # the band mirrors' outputs: A's O and WB strips, B's OB and W strips
+    for d, side in ((a, "A"), (b, "B")):
+        is_a = d is a
+        for r, net in (("o", "O" if is_a else "OB"), ("w", "WB" if is_a else "W")):
+            for x in vx[(is_a, r)]:
+                drop(side, net, x, Y_PVIA)
+    # level changes in the gap: WB (A: L2 -> B: L1) at x_wb, W (A: L3 -> B: L2) at x_w
+    a_m2 = max(x for (sd, _), xs in buses.items() if sd == "A" for x in xs)
+    x_wb = round(max(a_m2, max(buses[("A", "O")]) + 0.145 + 0.18) + 0.50, 3)
+    x_w = x_wb + 0.50
+    b_m2 = min(x for (sd, _), xs in buses.items() if sd == "B" for x in xs)
+    assert x_w + 0.50 <= b_m2 + 1e-9, (x_w, b_m2)
+    for x, net, y1, y2 in ((x_wb, "WB", Y_L2, Y_L1), (x_w, "W", Y_L3, Y_L2)):
+        L.v1(x, sum(y1) / 2)
+        L.v1(x, sum(y2) / 2)
+        L.m2v(x, sum(y2) / 2, sum(y1) / 2)
+        buses[("A", net)].append(x)
+        buses[("B", net)].append(x)
+    for (side, net), xs in buses.items():
+        if (side, net) == ("A", "O"):
+            continue
+        y = lev[(side, net)]
+        L.box("Metal1", min(xs) - 0.145, y[0], max(xs) + 0.145, y[1])
+
+    # ---- inverters over the tail region, right to left: I1, L1, J1, L2, I2 -------------------------
+    xr = px1 - 0.37 - 0.18 - 0.37 - 0.07
+    wn, wp, k = c["inv1"]
+    x_i1, (pi1x, pi1y), d_i1 = L.inverter(xr, wn, wp, k)
+    L.box("Metal1", pi1x - 0.08, Y_L1[0], pi1x + 0.08, Y_GAPBAR[1])          # O up to I1's pad
+    L.box("Metal1", pi1x - 0.08, Y_L1[0], max(buses[("A", "O")]) + 0.145, Y_L1[1])
+    # OB: from C''s OB strip up to Metal3, across A, down at x_j to the jumper that feeds J1's pad
+    x_j = pi1x + 0.45
+    xo = min(ob_m2)
+    L.box("Metal2", xo - 0.145, Y_CVIA, xo + 0.145, Y_OB_M3)     # one pad for Via1 and Via2 (no notch)
+    for x in (xo, x_j):
+        L.via2(x, Y_OB_M3)
+    L.box("Metal3", x_j - 0.145, Y_OB_M3 - 0.10, xo + 0.145, Y_OB_M3 + 0.10)
+    L.m2v(x_j, Y_J_OB, Y_OB_M3)
+    lwn, lwp = c["latch"]
+    x_l1, (pl1x, _), d_l1 = L.inverter(x_i1 + 0.07 - 0.21 - 0.30, lwn, lwp, 1)
+    L.box("Metal1", pl1x - 0.08, Y_GAPBAR[0], max(d_i1) + 0.16, Y_GAPBAR[1])  # O1: I1 -> L1
+    q1 = x_l1 - 0.30                                                           # O1B via on L1's bar
+    L.box("Metal1", q1 - 0.145, Y_GAPBAR[0], max(d_l1) + 0.16, Y_GAPBAR[1])
+    x_j1, (pj1x, pj1y), d_j1 = L.inverter(q1 - 0.145 - 0.22 - 0.365 - 0.06, wn, wp, k, pad_dx=0.06)
+    x_l2, (pl2x, _), d_l2 = L.inverter(x_j1 + 0.07 - 0.21 - 0.30, lwn, lwp, 1)
+    L.box("Metal1", pl2x - 0.08, Y_GAPBAR[0], max(d_j1) + 0.16, Y_GAPBAR[1])  # O1B: J1 -> L2
+    wn2, wp2, k2 = c["out"]
+    x_i2, (pi2x, _), d_i2 = L.inverter(x_l2 + 0.07 - 0.21 - 0.30 - 0.06, wn2, wp2, k2, pad_dx=0.06)
+    L.box("Metal1", pi2x - 0.08, Y_GAPBAR[0], max(d_l2) + 0.16, Y_GAPBAR[1])  # O1: L2 -> I2
+    z_lo = min(x_i2 - 0.30, math.floor((x_i2 - 0.6) / P) * P - 0.145)
+    L.pin("Z", "Metal1", z_lo, Y_GAPBAR[0], max(d_i2) + 0.16, Y_GAPBAR[1])
+    ym = sum(Y_GAPBAR) / 2
+    o1b_lo = min(d_j1) + 0.08
+    if c.get("zn"):
+        # J2 (O1B -> ZN) left of the Z bar, its pad fed by the O1B jumper extended over I2
+        x_j2, (pj2x, _), d_j2 = L.inverter(z_lo - 0.18 - 0.425, wn2, wp2, k2, pad_dx=0.06)
+        L.via1(pj2x, ym)
+        L.box("Metal1", pj2x - 0.145, ym - 0.30, pj2x + 0.145, ym + 0.145)
+        L.m2v(pj2x, ym, Y_J_O1B)
+        o1b_lo = pj2x
+        zn_lo = min(x_j2 - 0.30, math.floor((x_j2 - 0.6) / P) * P - 0.145)
+        L.pin("ZN", "Metal1", zn_lo, Y_GAPBAR[0], max(d_j2) + 0.16, Y_GAPBAR[1])
+    # OB: bus end -> J1's pad (Metal2 along the OB level, up to the pad)
+    L.via1(pj1x, ym)
+    L.box("Metal1", pj1x - 0.145, ym - 0.30, pj1x + 0.145, ym + 0.145)   # M1.d: the pad alone is too small
+    L.m2h(Y_J_OB, pj1x - 0.10, x_j + 0.10)
+    L.m2v(pj1x, Y_J_OB, ym)
+    # O1B: L1's bar <-> J1's drain; O1: I1's drain <-> L2's drain
+    for xa_, xb_, y in ((min(d_j1) + 0.08, q1, Y_J_O1B), (pi2x, min(d_i1) + 0.08, Y_J_O1)):
+        for x in (xa_, xb_):
+            L.via1(x, ym)
+            L.m2v(x, ym, y)
+        L.m2h(y, min(xa_, o1b_lo if y == Y_J_O1B else xa_) - 0.10, xb_ + 0.10)
+    L.box("pSD", min(v[0] for v in L.inv_psd), Y_PU - 0.30, max(v[1] for v in L.inv_psd),
+          max(v[2] for v in L.inv_psd))
     L.finish(out)
     return L
 

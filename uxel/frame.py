@@ -108,6 +108,12 @@ class Frame:
         if m2:
             self.box("Metal2", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
 
+    def via2(self, x, y):
+        """Via2 (0.19) centred at x, y with 0.05 Metal2/Metal3 pads around it."""
+        self.box("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.box("Metal2", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+        self.box("Metal3", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
     def m2v(self, x, y1, y2):
         """Metal2 vertical wire 0.20 wide centred on x."""
         self.box("Metal2", x - 0.10, y1, x + 0.10, y2)
