@@ -39,7 +39,7 @@ def test_schematic_check_catches_a_changed_size():
     """Damaged copy: the generator with another tail size no longer matches the committed schematic."""
     saved = dict(cml2c.CELLS[CELL])
     try:
-        cml2c.CELLS[CELL]["core"] = {"tail": cml2c.CORE["tail"] + 2}
+        cml2c.CELLS[CELL]["core"] = {"tail": cml2c.core(CELL)["tail"] + 2}
         assert (tech.CELLS / CELL / f"{CELL}.sch").read_text() != cml2c.schematic_text(CELL)
     finally:
         cml2c.CELLS[CELL] = saved
@@ -82,14 +82,8 @@ def _damaged_cell(d, name, gds):
 
 
 def _geometry():
-    """Where the real cell's pieces are (from the generator's own plan)."""
-    import math
-    P = tech.SITE_W
-    nt, npair = cml2c.core(CELL)["tail"], cml2c.core(CELL)["pair"]
-    ap_lo = 1.80 + 0.07 + nt * 0.88 + 0.16 + 0.18
-    k0 = math.ceil((ap_lo + 0.145) / P)
-    px1 = round((k0 + 1) * P + 0.145 + 0.14 + 0.01, 2)
-    px2 = round(px1 + npair * 0.51 + 0.30 + 0.80, 2)
+    """Where the real cell's pairs are (from the generator's own plan)."""
+    _, px1, px2 = cml2c.fd_plan(CELL)
     return px1, px2
 
 
@@ -135,9 +129,12 @@ def test_dcd_catches_weak_pulldown(family, real):
     d, gds, s = real
     assert family[CELL]["x_dcd_power"]["ok"]
     ly, c = _load(gds)
-    # C's output strips have Via1 at y 6.57; remove one of the two (its two fingers then drive nothing)
+    # C (over A, left of B) has Via1 at y 6.57 on its two O strips only; remove one (two fingers then drive
+    # nothing)
+    _, px2 = _geometry()
     v = db.Region(c.shapes(_li(ly, "Via1")))
-    hits = [p.bbox() for p in v.each() if abs(p.bbox().center().y - 6.57 * UM) < 10]
+    hits = [p.bbox() for p in v.each() if abs(p.bbox().center().y - 6.57 * UM) < 10
+            and p.bbox().center().x < px2 * UM]
     assert len(hits) == 2, hits
     _cut(ly, c, "Via1", [db.Region(hits[0])])
     bad = _save(ly, d / f"{CELL}_pulldown.gds")

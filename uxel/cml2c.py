@@ -1,23 +1,23 @@
 """CML-to-CMOS converters (uxel_cml2c_1/_2/_4, uxel_cml2c_cmp_1): sizes, layout generator, schematic
 writer and the family checks named in their spec.toml [checks] extra.
 
-Circuit (one core for all four cells, only the output stage differs):
-  * input pair M1 (AP) / M2 (AN) on a tail T1 mirrored from VBN (14 fingers 0.55/0.5 um, about 190 uA with
+Circuit (one fully differential core for all four cells; only the output stages differ):
+  * input pair M1 (AP) / M2 (AN) on a tail T1 mirrored from VBN (22 fingers 0.55/0.5 um, about 300 uA with
     the bench's 50 uA reference), inside a closed p+ guard ring;
-  * PMOS diode loads P1 (X) / P2 (Y), each mirrored once: P3 (gate X) pulls O up, P4 (gate Y) feeds the
-    NMOS diode N1 (W) whose mirror N2 pulls O down: a symmetric OTA whose output O swings rail to rail
-    at every corner (a mirror-load pair alone cannot pull its output below the tail node, which sits at
-    VDD - Vgs and is above VDD/2 at ff/1.32 V);
-  * O is buffered by two inverters sized like the kit's sg13g2_buf_1/_2/_4: output stage the kit's widths
-    (split into fingers of 0.37/0.56 um); first stage 0.55/1.0 um for _1 and cmp_1, 2 x 0.37/0.84 um (the
-    buf_4's first stage) for _4, 2 x 0.37/1.0 um for _2, whose tail is 18 fingers (CELLS[...]["core"]);
-  * uxel_cml2c_cmp_1: Z is the output inverter on O1 (as in uxel_cml2c_1), ZN the same output inverter
-    after a small third inverter, so ZN trails Z by that inverter's delay (the stated skew).
+  * PMOS diode loads P1 (X) / P2 (Y), each mirrored twice: P3 (gate X) pulls O up and P6 (gate X) feeds the
+    NMOS diode N3 (WB) whose mirror N4 pulls OB down; P5 (gate Y) pulls OB up and P4 (gate Y) feeds N1 (W)
+    whose mirror N2 pulls O down. O and OB are two symmetric OTA outputs in antiphase that swing rail to
+    rail. A one-finger cross-coupled pair C1 (X, gate Y) / C2 (Y, gate X) adds a little positive feedback
+    on the diode loads;
+  * I1 (O -> O1) and J1 (OB -> O1B), joined by a weak latch L1/L2, square up the two halves, so the output
+    edges no longer depend on how fast a single-ended node rises versus falls (the duty cycle);
+  * I2 (O1 -> Z) is the output stage sized like the kit's sg13g2_buf_1/_2/_4 (fingers of 0.37/0.56 um);
+    uxel_cml2c_cmp_1 adds J2 (O1B -> ZN), the same stage on the other half, so Z and ZN are symmetric.
 
 Frame rows (double height, NWell band 1.75..5.81): NMOS in the bottom row (in the guard ring, fingers
 <= 0.55 um: pSD.j keeps NFET gates 0.30 um from the ring's and the rail tap's pSD) and in the top row;
 PMOS in the band; thin poly bars (0.13 um, 0.07 um past the Activ) join the gates so that no Metal1 runs
-across a device; gate contacts sit on pads at a device's end.
+across a device; gate contacts sit on pads at a device's end. layout_fd tells where each net runs.
 """
 import json
 import math
@@ -32,67 +32,39 @@ from uxel import tech
 WF_RING = 0.55      # bottom-row NMOS inside the guard ring
 WF_P = 1.0          # lower-band PMOS (mirrors)
 WF_C = 0.9          # top-row NMOS mirror
-CORE = {"tail": 14, "pair": 10, "mirror_p": (4, 4), "mirror_n": (4, 4)}
 
-# output stages: (nmos finger width, pmos finger width, fingers) per inverter
+# output stages: (nmos finger width, pmos finger width, fingers) per inverter; latch: (nmos, pmos) width
 CELLS = {
-    "uxel_cml2c_1": {"inv1": (0.55, 1.00, 1), "out": (0.37, 0.56, 2), "drive": "sg13g2_buf_1"},
+    "uxel_cml2c_1": {"fd": True, "inv1": (0.40, 0.70, 2), "latch": (0.30, 0.45), "out": (0.37, 0.56, 2),
+                     "drive": "sg13g2_buf_1"},
     "uxel_cml2c_2": {"fd": True, "inv1": (0.40, 0.70, 2), "latch": (0.30, 0.45), "out": (0.37, 0.56, 4),
                      "drive": "sg13g2_buf_2"},
-    "uxel_cml2c_4": {"inv1": (0.37, 0.84, 2), "out": (0.37, 0.56, 8), "drive": "sg13g2_buf_4"},
+    "uxel_cml2c_4": {"fd": True, "inv1": (0.34, 0.80, 3), "latch": (0.30, 0.45), "out": (0.37, 0.56, 8),
+                     "drive": "sg13g2_buf_4"},
     "uxel_cml2c_cmp_1": {"fd": True, "zn": True, "inv1": (0.40, 0.70, 2), "latch": (0.30, 0.45),
                          "out": (0.37, 0.56, 2), "drive": "sg13g2_buf_1"},
-    "uxel_cml2c_cmp_1_old": {"inv1": (0.55, 1.00, 1), "out": (0.37, 0.56, 2), "inv3": (0.37, 0.56, 1),
-                         "drive": "sg13g2_buf_1"},
 }
-# uxel_cml2c_2 has its own core: tail 18 (about 240 uA) and a first inverter of 2 x 0.37/1.0 um; with the
-# shared core (tail 14) and buf_4's first stage it lost pulses at ss and broke its duty promise. Tail 18 on
-# _1 and _4 passes more sweep corners (34 and 25 of 45) but breaks their ss duty promise (68.7 % and 62.4 %).
-# uxel_cml2c_cmp_1 is generated but not in cells/: after extraction at ss (1.08 V, 125 C) its ZN (three
-# inversions after O) is later than 400 ps at 20 fF and misses 5 Gb/s pulses; see docs/cml2c_sizing.md.
+# The first inverters (I1, J1) drive the output stage; _4's larger output stage needs 3 x 0.34/0.8 um (with
+# 2 x 0.4/0.7 um its duty cycle at ss and fs, 1.08 V, was 55-60 % before layout). See docs/cml2c_sizing.md.
 
 
 FD_CORE = {"tail": 22, "pair": 10, "group": 4, "xc": 1, "group_n": 4}
 
 
 def core(name):
-    """CORE (FD_CORE for a fully differential cell) with the cell's own overrides (CELLS[name]["core"])."""
-    base = FD_CORE if CELLS[name].get("fd") else CORE
-    return {**base, **CELLS[name].get("core", {})}
+    """FD_CORE with the cell's own overrides (CELLS[name]["core"])."""
+    return {**FD_CORE, **CELLS[name].get("core", {})}
 
 
 def devices(name):
     """The cell's devices as (name, kind, d, g, s, b, w_finger, l, fingers): the schematic's list and the
     layout's, from one table."""
-    c = CELLS[name]
-    if c.get("fd"):
-        return _devices_fd(name)
-    k_ = core(name)
-    tp, pp = k_["tail"], k_["pair"]
-    (pd, po), (nd, no) = k_["mirror_p"], k_["mirror_n"]
-    dv = [("T1", "n", "T", "VBN", "VSS", "VSS", WF_RING, 0.5, tp),
-          ("M1", "n", "X", "AP", "T", "VSS", WF_RING, 0.13, pp),
-          ("M2", "n", "Y", "AN", "T", "VSS", WF_RING, 0.13, pp),
-          ("P1", "p", "X", "X", "VDD", "VDD", WF_P, 0.13, pd),
-          ("P3", "p", "O", "X", "VDD", "VDD", WF_P, 0.13, po),
-          ("P2", "p", "Y", "Y", "VDD", "VDD", WF_P, 0.13, pd),
-          ("P4", "p", "W", "Y", "VDD", "VDD", WF_P, 0.13, po),
-          ("N1", "n", "W", "W", "VSS", "VSS", WF_C, 0.13, nd),
-          ("N2", "n", "O", "W", "VSS", "VSS", WF_C, 0.13, no)]
-    wn, wp, k = c["inv1"]
-    dv += [("I1N", "n", "O1", "O", "VSS", "VSS", wn, 0.13, k), ("I1P", "p", "O1", "O", "VDD", "VDD", wp, 0.13, k)]
-    wn, wp, k = c["out"]
-    dv += [("I2N", "n", "Z", "O1", "VSS", "VSS", wn, 0.13, k), ("I2P", "p", "Z", "O1", "VDD", "VDD", wp, 0.13, k)]
-    if "inv3" in c:
-        w3n, w3p, k3 = c["inv3"]
-        dv += [("I3N", "n", "O3", "O1", "VSS", "VSS", w3n, 0.13, k3), ("I3P", "p", "O3", "O1", "VDD", "VDD", w3p, 0.13, k3),
-               ("I4N", "n", "ZN", "O3", "VSS", "VSS", wn, 0.13, k), ("I4P", "p", "ZN", "O3", "VDD", "VDD", wp, 0.13, k)]
-    return dv
+    return _devices_fd(name)
 
 
 def outputs(name):
     c = CELLS[name]
-    return ["Z", "ZN"] if ("inv3" in c or c.get("zn")) else ["Z"]
+    return ["Z", "ZN"] if c.get("zn") else ["Z"]
 
 
 def _devices_fd(name):
@@ -176,8 +148,6 @@ Y_XBUS = (1.42, 1.70)   # Metal1 buses X / Y (pair drains, diode gates)
 RING_TOP = (1.36, 1.51)  # guard ring top side Activ (NW.f 0.24 below the band at 1.75), no Metal1
 Y_PL = 2.30          # lower-band PMOS Activ bottom
 Y_PVIA = 2.80        # Via1 height on lower-band PMOS output strips
-Y_OBUS = (4.24, 4.53)   # Metal1 bus O (upper band)
-Y_WBUS = (4.74, 5.03)   # Metal1 bus W
 Y_PU = 4.30          # upper-band PMOS Activ bottom (inverters)
 Y_NT = 6.12          # top-row NMOS Activ bottom (NW.d 0.31 above the band at 5.81)
 Y_CVIA = 6.57        # Via1 height on the top-row mirror's output strips
@@ -299,163 +269,7 @@ _site_ceil = tech.site_ceil
 
 def layout(name, out):
     """Draw the cell (see the module docstring) and write out."""
-    c = CELLS[name]
-    if c.get("fd"):
-        return layout_fd(name, out)
-    P = tech.SITE_W
-    k_ = core(name)
-    nt, npair = k_["tail"], k_["pair"]
-    # ---- x plan of the bottom row ------------------------------------------------------------------
-    ring_x1 = 0.48
-    tx = 1.80
-    tail_w = nt * 0.88 + 0.30
-    # AP pin between the tail and the AP pair: two Metal2 tracks clear of everything
-    ap_lo = tx + 0.07 + nt * 0.88 + 0.16 + 0.18          # pin Metal1 left edge
-    k0 = math.ceil((ap_lo + 0.145) / P)
-    px1 = (k0 + 1) * P + 0.145 + 0.14 + 0.01              # AP pair Activ left (pad M1 right = px1-0.14)
-    px1 = round(px1, 2)
-    pair_w = npair * 0.51 + 0.30
-    px2 = round(px1 + pair_w + 0.80, 2)
-    an_lo = px2 + pair_w + 0.14                           # AN pad Metal1 left edge
-    k1 = math.ceil((an_lo + 0.145) / P)
-    an_hi = (k1 + 1) * P + 0.145
-    ring_x2 = an_hi + 0.18 + 0.30
-    sites = _site_ceil(ring_x2 + 0.48)
-    L = _Lay(name, sites)
-    L.inv_psd = []
-
-    # ---- bottom row: tail, pair, guard ring ----------------------------------------------------------
-    tail = L.mos("nmos", WF_RING, 0.5, nt, tx, Y_NB)
-    m1 = L.mos("nmos", WF_RING, 0.13, npair, px1, Y_NB)
-    m2 = L.mos("nmos", WF_RING, 0.13, npair, px2, Y_NB)
-    gap_x = (px1 + pair_w + px2) / 2
-    nb = max(1, math.ceil((px1 - ring_x1) / 11.0))
-    bumps = [ring_x1 + (px1 - 0.8 - ring_x1) * (i + 1) / (nb + 1) for i in range(nb)]
-    L.ring(ring_x1, ring_x2, bumps=[round(round(v * 200) / 200, 3) for v in bumps] + [round(round(gap_x * 200) / 200, 3)])
-    # tail: sources to the rail, drains to the T bar
-    for k in tail.sources:
-        L.strip_to_rail(tail, k)
-    tcx = []
-    for k in tail.drains:
-        L.strip(tail, k, 0.41, Y_NB + 0.01)
-        L.v1(tail.strip_cx(k), Y_TVIA)
-        tcx.append(tail.strip_cx(k))
-    # VBN: pad left of the tail, Metal1 to the Via1 on the track x = 1.44, Metal2 pin
-    cx, cy = L.pad(tail, "top", "left")
-    xb = tech.BIAS_TRACK_X
-    L.box("Metal1", xb - 0.145, cy - 0.13, cx + 0.08, cy + 0.13)
-    L.via1(xb, cy)
-    L.bias_pin(0.55, 2.81)          # up to 2.81 as in the other cells: three on-grid Metal2 access points
-    # pair: sources to the T bar, drains up to the X / Y buses
-    for d in (m1, m2):
-        for k in d.sources:
-            L.strip(d, k, 0.41, Y_NB + 0.01)
-            L.v1(d.strip_cx(k), Y_TVIA)
-            tcx.append(d.strip_cx(k))
-        for k in d.drains:
-            L.strip(d, k, d.top - 0.01, Y_XBUS[1])
-    L.m2h(Y_TVIA, min(tcx) - 0.145, max(tcx) + 0.145)
-    # AP / AN pins: pads at the outer ends, Metal1 spanning two Metal2 tracks
-    cx, cy = L.pad(m1, "top", "left")
-    L.pin("AP", "Metal1", ap_lo, cy - 0.14, cx + 0.08, cy + 0.14)
-    cx, cy = L.pad(m2, "top", "right")
-    L.pin("AN", "Metal1", cx - 0.08, cy - 0.14, an_hi, cy + 0.14)
-
-    # ---- lower band: PMOS mirrors A (gate X) over the AP pair, B (gate Y) over the AN pair ----------
-    pd, po = k_["mirror_p"]
-    ngp = pd + po
-    a = L.mos("pmos", WF_P, 0.13, ngp, px1, Y_PL)
-    b = L.mos("pmos", WF_P, 0.13, ngp, px2, Y_PL)
-    # drain strips: odd strips alternate diode / output (each odd strip serves two fingers)
-    for d, busx, end in ((a, m1, "left"), (b, m2, "right")):
-        for k in d.sources:
-            L.strip(d, k, d.top - 0.01, tech.ROW_H)
-        for i, k in enumerate(d.drains):
-            if _is_diode(i, pd, po):      # diode drains: down to the bus
-                L.strip(d, k, d.y + 0.01, Y_XBUS[0] + 0.05)
-            else:               # output drains: Via1, Metal2 up
-                L.v1(d.strip_cx(k), Y_PVIA)
-        cx, cy = L.pad(d, "bot", end)
-        L.box("Metal1", cx - 0.08, Y_XBUS[0], cx + 0.08, cy)
-        xs = [busx.strip_cx(k) for k in busx.drains] + \
-            [d.strip_cx(k) for i, k in enumerate(d.drains) if _is_diode(i, pd, po)] + [cx]
-        L.box("Metal1", min(xs) - 0.08, Y_XBUS[0], max(xs) + 0.08, Y_XBUS[1])
-
-    # ---- top row: NMOS mirror C over A; buses O and W in the upper band -----------------------------
-    ndn, non = k_["mirror_n"]
-    # place C so that its output strips lie over A's output strips
-    a_out = [k for i, k in enumerate(a.drains) if not _is_diode(i, pd, po)]
-    c_out = [2 * i + 1 for i in range(ndn + non) if 2 * i + 1 <= ndn + non and not _is_diode(i, ndn, non)]
-    cdev = L.mos("nmos", WF_C, 0.13, ndn + non, round(px1 + (a_out[0] - c_out[0]) * a.pitch, 3), Y_NT)
-    for k in cdev.sources:
-        L.strip(cdev, k, cdev.top - 0.01, tech.CELL_H)
-    o_x = []
-    for i, k in enumerate(cdev.drains):
-        if _is_diode(i, ndn, non):   # W (diode) drains: Metal1 down to the W bus
-            L.strip(cdev, k, Y_WBUS[0] + 0.05, cdev.y + 0.01)
-        else:                   # O drains: Via1, Metal2 down to the O bus
-            L.v1(cdev.strip_cx(k), Y_CVIA)
-            o_x.append(cdev.strip_cx(k))
-    cx_c, cy_c = L.pad(cdev, "bot", "left")
-    L.box("Metal1", cx_c - 0.08, Y_WBUS[0], cx_c + 0.08, cy_c)
-    # A's output strips lie under C's output strips: one Metal2 line each, through the O bus
-    for i, k in enumerate(a.drains):
-        if not _is_diode(i, pd, po):
-            x = a.strip_cx(k)
-            assert any(abs(x - xo) < 1e-6 for xo in o_x), (x, o_x)
-            L.m2v(x, Y_PVIA, Y_CVIA)
-            L.v1(x, sum(Y_OBUS) / 2)
-    w_x = [b.strip_cx(k) for i, k in enumerate(b.drains) if not _is_diode(i, pd, po)]
-    for x in w_x:
-        L.m2v(x, Y_PVIA, sum(Y_WBUS) / 2)
-        L.v1(x, sum(Y_WBUS) / 2)
-    wxs = w_x + [cdev.strip_cx(k) for i, k in enumerate(cdev.drains) if _is_diode(i, ndn, non)] + [cx_c]
-    L.box("Metal1", min(wxs) - 0.145, Y_WBUS[0], max(wxs) + 0.145, Y_WBUS[1])
-
-    # ---- inverters over the tail region, right to left: pad on the right, output bar to the left ----
-    inverter = L.inverter
-    xr = px1 - 0.37 - 0.18 - 0.37 - 0.07     # I1's Activ right edge: its pad clears C's pad (poly 0.18)
-    xr = min(xr, cx_c - 0.08 - 0.18 - 0.30 - 0.08 + 0.0)
-    wn, wp, k = c["inv1"]
-    x1, (pcx, pcy), d1 = inverter(xr, wn, wp, k)
-    # O: from the O bus up to I1's pad
-    L.box("Metal1", pcx - 0.08, Y_OBUS[0], pcx + 0.08, Y_GAPBAR[1])
-    L.box("Metal1", pcx - 0.08, Y_OBUS[0], max(o_x) + 0.145, Y_OBUS[1])
-    wn, wp, k = c["out"]
-    # I2's pad (Metal1 right edge) 0.21 left of I1's first strip
-    xr2 = x1 + 0.07 - 0.21 - 0.30
-    if "inv3" in c:
-        # complementary outputs: O1 -> I3 -> O3 -> I4 -> ZN beside I1; I2 (O1 -> Z) at the left end,
-        # its input brought from I3's pad over Metal2 in the upper band
-        w3n, w3p, k3 = c["inv3"]
-        x3, (p3x, p3y), d3 = inverter(xr2 - 0.06, w3n, w3p, k3, pad_dx=0.06)
-        L.box("Metal1", p3x - 0.08, Y_GAPBAR[0], max(d1) + 0.16, Y_GAPBAR[1])     # O1: I1 -> I3
-        xr4 = x3 + 0.07 - 0.21 - 0.30
-        x4, (p4x, p4y), d4 = inverter(xr4, wn, wp, k)
-        L.box("Metal1", p4x - 0.08, Y_GAPBAR[0], max(d3) + 0.16, Y_GAPBAR[1])     # O3: I3 -> I4
-        zn_hi = x4 + 0.07 + 0.16                                                  # ZN bar right end
-        zn_lo = math.floor((x4 - 0.40) / P) * P - P - 0.145 - 0.05
-        L.pin("ZN", "Metal1", zn_lo, Y_GAPBAR[0], max(d4) + 0.16, Y_GAPBAR[1])
-        xr2b = zn_lo - 0.62
-        x2, (qcx, qcy), d2 = inverter(xr2b, wn, wp, k, pad_dx=0.06)
-        # O1 over Metal2: I3's pad -> down to the upper band -> left -> up to I2's pad
-        ym = 5.05
-        for (px_, py_) in ((p3x, p3y), (qcx, qcy)):
-            L.via1(px_, py_)
-            L.box("Metal1", px_ - 0.15, py_ - 0.15, px_ + 0.15, py_ + 0.15)
-            L.m2v(px_, ym - 0.10, py_)
-        L.m2h(ym, qcx - 0.10, p3x + 0.10)
-    else:
-        x2, (qcx, qcy), d2 = inverter(xr2, wn, wp, k)
-        # O1: I1's output bar to I2's pad
-        L.box("Metal1", qcx - 0.08, Y_GAPBAR[0], max(d1) + 0.16, Y_GAPBAR[1])
-    # Z: I2's drains and a bar reaching left over two Metal2 tracks
-    z_lo = min(x2 - 0.30, math.floor((x2 - 0.6) / P) * P - 0.145)
-    L.pin("Z", "Metal1", z_lo, Y_GAPBAR[0], max(d2) + 0.16, Y_GAPBAR[1])
-    xs = [x for x in L.inv_psd]
-    L.box("pSD", min(v[0] for v in xs), Y_PU - 0.30, max(v[1] for v in xs), min(v[2] for v in xs))
-    L.finish(out)
-    return L
+    return layout_fd(name, out)
 
 
 # fully differential layout (CELLS[...]["fd"]): upper-band Metal1 levels over the mirrors
@@ -463,6 +277,7 @@ Y_L1, Y_L2, Y_L3 = (4.24, 4.53), (4.74, 5.03), (5.24, 5.53)   # upper-band Metal
 Y_XC_VIA = 2.75       # Via1 on B's cross-coupled strip (X), clear of B's gate pad
 Y_XC_M2 = 2.05        # Metal2 from that strip back to the X bus, under the band's Via1 pads
 Y_J_OB, Y_J_O1B, Y_J_O1 = 4.885, 6.40, 6.90
+Y_J_ZN = 4.40        # Metal2: O1B to J2 (uxel_cml2c_cmp_1)
 Y_OB_M3 = 6.95       # Metal3: OB from C' over B, across A, to the inverter area   # Metal2 jumpers in the inverter area
 
 
@@ -470,6 +285,17 @@ def _roles(n_groups_strips):
     """Roles of the drain strips of a band mirror (A or B): strips 1..11 serve two fingers each and cycle
     diode / output / cross output; strip 13 serves the single cross-coupled finger."""
     return ["d", "o", "w"] * (n_groups_strips // 3)
+
+
+def fd_plan(name):
+    """x plan of a fully differential cell: (AP pin Metal1 left edge, A/M1 left x, B/M2 left x)."""
+    k_ = core(name)
+    P = tech.SITE_W
+    ap_lo = 1.80 + 0.07 + k_["tail"] * 0.88 + 0.16 + 0.18
+    k0 = math.ceil((ap_lo + 0.145) / P)
+    px1 = round((k0 + 1) * P + 0.145 + 0.14 + 0.01, 2)
+    a_w = (3 * k_["group"] + k_["xc"]) * 0.51 + 0.30
+    return ap_lo, px1, round(px1 + a_w + 0.80, 2)
 
 
 def layout_fd(name, out):
@@ -482,12 +308,9 @@ def layout_fd(name, out):
     nga = 3 * g + xc
     ring_x1 = 0.48
     tx = 1.80
-    ap_lo = tx + 0.07 + nt * 0.88 + 0.16 + 0.18
-    k0 = math.ceil((ap_lo + 0.145) / P)
-    px1 = round((k0 + 1) * P + 0.145 + 0.14 + 0.01, 2)
+    ap_lo, px1, px2 = fd_plan(name)
     pair_w = npair * 0.51 + 0.30
     a_w = nga * 0.51 + 0.30
-    px2 = round(px1 + a_w + 0.80, 2)
     an_lo = px2 + pair_w + 0.14
     k1 = math.ceil((an_lo + 0.145) / P)
     an_hi = (k1 + 1) * P + 0.145
@@ -657,14 +480,16 @@ def layout_fd(name, out):
     z_lo = min(x_i2 - 0.30, math.floor((x_i2 - 0.6) / P) * P - 0.145)
     L.pin("Z", "Metal1", z_lo, Y_GAPBAR[0], max(d_i2) + 0.16, Y_GAPBAR[1])
     ym = sum(Y_GAPBAR) / 2
-    o1b_lo = min(d_j1) + 0.08
     if c.get("zn"):
         # J2 (O1B -> ZN) left of the Z bar, its pad fed by the O1B jumper extended over I2
         x_j2, (pj2x, _), d_j2 = L.inverter(z_lo - 0.18 - 0.425, wn2, wp2, k2, pad_dx=0.06)
         L.via1(pj2x, ym)
         L.box("Metal1", pj2x - 0.145, ym - 0.30, pj2x + 0.145, ym + 0.145)
-        L.m2v(pj2x, ym, Y_J_O1B)
-        o1b_lo = pj2x
+        # O1B from J1's drain, under the O1 jumper's drop at I2's pad: Metal2 at Y_J_ZN in the upper band
+        xd = min(d_j1) + 0.08
+        L.m2v(pj2x, Y_J_ZN, ym)
+        L.m2v(xd, Y_J_ZN, ym)
+        L.m2h(Y_J_ZN, pj2x - 0.10, xd + 0.10)
         zn_lo = min(x_j2 - 0.30, math.floor((x_j2 - 0.6) / P) * P - 0.145)
         L.pin("ZN", "Metal1", zn_lo, Y_GAPBAR[0], max(d_j2) + 0.16, Y_GAPBAR[1])
     # OB: bus end -> J1's pad (Metal2 along the OB level, up to the pad)
@@ -677,7 +502,7 @@ def layout_fd(name, out):
         for x in (xa_, xb_):
             L.via1(x, ym)
             L.m2v(x, ym, y)
-        L.m2h(y, min(xa_, o1b_lo if y == Y_J_O1B else xa_) - 0.10, xb_ + 0.10)
+        L.m2h(y, xa_ - 0.10, xb_ + 0.10)
     L.box("pSD", min(v[0] for v in L.inv_psd), Y_PU - 0.30, max(v[1] for v in L.inv_psd),
           max(v[2] for v in L.inv_psd))
     L.finish(out)

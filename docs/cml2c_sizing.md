@@ -176,3 +176,39 @@ XC1 X Y VDD VDD sg13_lv_pmos w=1.000u l=0.13u ng=1 m=1
 XC2 Y X VDD VDD sg13_lv_pmos w=1.000u l=0.13u ng=1 m=1
 .ends
 ```
+
+## Session 5 (2026-12-16): candidate D drawn; every converter is now fully differential
+
+`uxel.cml2c.layout_fd` draws candidate D for all three drives (one core: tail 22, pair 10, band mirrors of
+3 x 4 fingers + 1 cross-coupled finger, top-row mirrors 4 + 4 x 0.9 um, latch 0.3/0.45 um). Sizes before
+layout (caps x1.5, `/tmp` harness): top-row mirror fingers 4 x 0.9 um give 44/45 as 4 x 1.2 um did
+(the 1.2 um fingers do not fit under the top rail's tap); a latch NMOS of 0.2 um breaks Gat.d/M1.d in
+the kit's PCell, 0.3/0.3 um gives 42, 0.3/0.45 um 44. `_4` needs a larger first stage (1.0/2.4 um total:
+44/45; 0.8/1.4: 40, 1.2/2.1: 41, 1.4/2.0: 35).
+
+### The layout lesson: which nets lie side by side
+
+First drawing (O bus over both halves at L1, OB bus over both at the next level, 0.21 um apart): 37/45
+after extraction. The extraction had 2.68 fF between O and OB, which swing in antiphase (Miller-doubled).
+Deleting that one capacitor from the extracted netlist: 42/45. With the W/WB buses between O and OB,
+O lay beside W and OB beside WB (both pairs in antiphase, 1.3-1.8 fF each): 38/45; deleting those two
+capacitors: 42/45. The drawn fix puts each output mirror over its own half (C: N1/N2 over A, C': N3/N4
+over B), so O is a bus over A only and OB over B only; W and WB change level in the gap so that O only
+lies beside WB and OB only beside W (in phase); OB crosses A to J1 in Metal3. Result after extraction:
+
+| cell | sweep corners (45) | before (session 4) |
+|---|---|---|
+| uxel_cml2c_1 | 40 | 31 |
+| uxel_cml2c_2 | 42 | 31 |
+| uxel_cml2c_4 | 39 | 19 |
+
+Failures left: ss 1.08 V at every temperature for all three (edges lost or a closed eye), and a few
+duty cycles of 44-45 % at fs/sf. sg13g2_buf_1 itself fails 6 corners (ss and fs at 1.08 V, duty),
+so uxel_cml2c_1 stays short of 45 by construction.
+
+### uxel_cml2c_cmp_1 stays out (again)
+
+Drawn in the same core (J2 = O1B -> ZN at the left end of the inverter row, fed over a Metal2 jumper
+along the band): DRC and LVS clean, but 31/45 in the sweep, and the flow's own check fails at ss: ZN duty
+76.1 %, Z/ZN skew 78.9 ps (promise 30 ps). The long O1B jumper and J2's input make O1B much slower than
+O1. The next attempt should put J2 next to J1 (a ZN pin in the middle of the row) instead of at the end.

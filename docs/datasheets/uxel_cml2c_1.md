@@ -4,17 +4,17 @@ CML-to-CMOS converter, Z follows AP (output stage sized like sg13g2_buf_1). Gene
 
 |  |  |
 |---|---|
-| size | 29.76 x 7.56 um (62 sites of UxelDoubleSite), area 224.99 um2 |
+| size | 39.36 x 7.56 um (82 sites of UxelDoubleSite), area 297.56 um2 |
 | pins | AP, AN, Z, VBN, VDD, VSS |
-| tail current (design) | 190 uA |
+| tail current (design) | 290 uA |
 | promised delay | <= 400 ps at tt and ss |
 
 ## Measured after extraction (Magic, C)
 
 | corner | min diff swing (mV) | max delay (ps) | mean delay (ps) | supply current (uA) | logic vs Verilog |
 |---|---|---|---|---|---|
-| tt | - | 263.12 | 261.06 | 313.3 | match |
-| ss | - | 362.96 | 355.01 | 274.8 | match |
+| tt | - | 266.01 | 265.43 | 566.2 | match |
+| ss | - | 365.48 | 365.28 | 465.8 | match |
 
 Bench: VBN from an ideal 50 uA reference mirror (sg13_lv_nmos 1.8/0.5 um diode); CML inputs from ideal sources swinging from VDD down by the bench input amplitude, 30 ps edges; delay from the input's zero crossing to the output's differential zero crossing (CML) or VDD/2 (CMOS). tt: mos_tt, res_typ, 1.2 V, 25 C; ss: mos_ss, res_wcs, 1.08 V, 125 C.
 
@@ -23,17 +23,17 @@ Bench: VBN from an ideal 50 uA reference mirror (sg13_lv_nmos 1.8/0.5 um diode);
 | input (mV peak differential) | worst delay tt (ps) | worst delay ss (ps) |
 |---|---|---|
 | 50 | wrong/missed edge | wrong/missed edge |
-| 75 | 439 (>+10 %) | wrong/missed edge |
-| 100 | 389 (>+10 %) | wrong/missed edge |
-| 150 | 326 (>+10 %) | wrong/missed edge |
-| 200 | 290 (>+10 %) | 418 (>+10 %) |
-| 250 | 272 | 381 |
-| 300 | 263 | 363 |
-| 400 | 263 | 355 |
-| 600 | 266 | 359 |
-| 800 | 276 | 362 |
+| 75 | 457 (>+10 %) | wrong/missed edge |
+| 100 | 396 (>+10 %) | wrong/missed edge |
+| 150 | 325 (>+10 %) | 470 (>+10 %) |
+| 200 | 288 | 408 (>+10 %) |
+| 250 | 271 | 377 |
+| 300 | 266 | 365 |
+| 400 | 280 | 380 |
+| 600 | 285 | 389 |
+| 800 | 285 | 391 |
 
-Minimum input swing: 250 mV at tt, 250 mV at ss (promised 250 mV). Reference delay: tt 263 ps (Liberty), ss 363 ps (Liberty) at 20 fF and the bench's input slew (18 ps 20-80 %); a swing passes when every edge is correct and the worst delay is within 10 % of the reference, for it and every larger swing.
+Minimum input swing: 200 mV at tt, 250 mV at ss (promised 250 mV). Reference delay: tt 266 ps (Liberty), ss 365 ps (Liberty) at 20 fF and the bench's input slew (18 ps 20-80 %); a swing passes when every edge is correct and the worst delay is within 10 % of the reference, for it and every larger swing.
 
 Bench: common mode as the flow's bench (high = VDD, low = VDD - swing), 30 ps input edges, bits of 0.5 ns, VBN from the 50 uA reference.
 
@@ -41,16 +41,16 @@ Bench: common mode as the flow's bench (high = VDD, low = VDD - swing), 30 ps in
 
 | corner | output | load (fF) | delay rise (ps) | delay fall (ps) | transition rise 20-80 % (ps) | transition fall 20-80 % (ps) |
 |---|---|---|---|---|---|---|
-| tt | Z | 2 | 206 | 217 | 23 | 21 |
-| tt | Z | 5 | 216 | 226 | 33 | 30 |
-| tt | Z | 10 | 231 | 239 | 51 | 44 |
-| tt | Z | 20 | 259 | 263 | 89 | 73 |
-| tt | Z | 50 | 341 | 327 | 207 | 164 |
-| ss | Z | 2 | 264 | 286 | 35 | 33 |
-| ss | Z | 5 | 280 | 301 | 51 | 47 |
-| ss | Z | 10 | 303 | 323 | 79 | 71 |
-| ss | Z | 20 | 347 | 363 | 139 | 122 |
-| ss | Z | 50 | 476 | 431 | 319 | 278 |
+| tt | Z | 2 | 214 | 219 | 21 | 18 |
+| tt | Z | 5 | 223 | 227 | 31 | 26 |
+| tt | Z | 10 | 238 | 240 | 49 | 41 |
+| tt | Z | 20 | 266 | 263 | 88 | 70 |
+| tt | Z | 50 | 348 | 327 | 205 | 163 |
+| ss | Z | 2 | 283 | 290 | 33 | 28 |
+| ss | Z | 5 | 298 | 304 | 48 | 43 |
+| ss | Z | 10 | 321 | 325 | 77 | 67 |
+| ss | Z | 20 | 365 | 364 | 137 | 118 |
+| ss | Z | 50 | 494 | 430 | 318 | 396 |
 
 Delay: input zero crossing to the output at VDD/2; rise/fall name the output edge. Promised delay at 20 fF: <= 400 ps at tt and ss.
 
@@ -58,16 +58,16 @@ Delay: input zero crossing to the output at VDD/2; rise/fall name the output edg
 
 | corner | quantity | value |
 |---|---|---|
-| tt | duty cycle of Z at 5 Gb/s (1010), 20 fF | 49.8 % (DCD 0.7 ps) |
-| tt | supply current, input held low / high | 367 / 237 uA |
-| tt | supply current at 1 Gb/s (1010), 20 fF | 332 uA |
-| tt | supply current at 2.5 Gb/s (1010), 20 fF | 378 uA |
-| tt | supply current at 5 Gb/s (1010), 20 fF | 442 uA |
-| ss | duty cycle of Z at 5 Gb/s (1010), 20 fF | 56.3 % (DCD 25.4 ps) |
-| ss | supply current, input held low / high | 311 / 215 uA |
-| ss | supply current at 1 Gb/s (1010), 20 fF | 289 uA |
-| ss | supply current at 2.5 Gb/s (1010), 20 fF | 329 uA |
-| ss | supply current at 5 Gb/s (1010), 20 fF | 355 uA |
+| tt | duty cycle of Z at 5 Gb/s (1010), 20 fF | 47.8 % (DCD 8.8 ps) |
+| tt | supply current, input held low / high | 512 / 512 uA |
+| tt | supply current at 1 Gb/s (1010), 20 fF | 579 uA |
+| tt | supply current at 2.5 Gb/s (1010), 20 fF | 680 uA |
+| tt | supply current at 5 Gb/s (1010), 20 fF | 820 uA |
+| ss | duty cycle of Z at 5 Gb/s (1010), 20 fF | 48.2 % (DCD 7.0 ps) |
+| ss | supply current, input held low / high | 418 / 418 uA |
+| ss | supply current at 1 Gb/s (1010), 20 fF | 477 uA |
+| ss | supply current at 2.5 Gb/s (1010), 20 fF | 566 uA |
+| ss | supply current at 5 Gb/s (1010), 20 fF | 657 uA |
 
 Duty cycle: high time over period of the output for a 1010 input; DCD = |duty - 50 %| x period (half the high/low time difference). Promised: within 50 +/- 8 % at tt and ss.
 
@@ -77,7 +77,7 @@ Supply current: the cell's own VDD source, averaged over whole periods; the VBN 
 
 | Uxel cell | area (um2) | worst delay (ps) | kit cell | area (um2) | worst delay (ps) |
 |---|---|---|---|---|---|
-| uxel_cml2c_1 | 225.0 | 263 | sg13g2_buf_1 | 7.3 | 100 |
+| uxel_cml2c_1 | 297.6 | 266 | sg13g2_buf_1 | 7.3 | 100 |
 
 Uxel: extracted (Magic, C), 300 mV CML input; kit: its spice netlist (sg13g2_stdcell.spice, no layout parasitics), rail-to-rail input; both 30 ps input edges, worst of four edges. docs/README.md puts every converter's row in one table.
 

@@ -6,15 +6,15 @@ CML-to-CMOS converter, Z follows AP (output stage sized like sg13g2_buf_2). Gene
 |---|---|
 | size | 39.36 x 7.56 um (82 sites of UxelDoubleSite), area 297.56 um2 |
 | pins | AP, AN, Z, VBN, VDD, VSS |
-| tail current (design) | 240 uA |
+| tail current (design) | 290 uA |
 | promised delay | <= 400 ps at tt and ss |
 
 ## Measured after extraction (Magic, C)
 
 | corner | min diff swing (mV) | max delay (ps) | mean delay (ps) | supply current (uA) | logic vs Verilog |
 |---|---|---|---|---|---|
-| tt | - | 278.29 | 276.29 | 574.1 | match |
-| ss | - | 377.15 | 374.05 | 472.6 | match |
+| tt | - | 252.48 | 250.65 | 569.4 | match |
+| ss | - | 342.98 | 340.7 | 468.6 | match |
 
 Bench: VBN from an ideal 50 uA reference mirror (sg13_lv_nmos 1.8/0.5 um diode); CML inputs from ideal sources swinging from VDD down by the bench input amplitude, 30 ps edges; delay from the input's zero crossing to the output's differential zero crossing (CML) or VDD/2 (CMOS). tt: mos_tt, res_typ, 1.2 V, 25 C; ss: mos_ss, res_wcs, 1.08 V, 125 C.
 
@@ -23,17 +23,17 @@ Bench: VBN from an ideal 50 uA reference mirror (sg13_lv_nmos 1.8/0.5 um diode);
 | input (mV peak differential) | worst delay tt (ps) | worst delay ss (ps) |
 |---|---|---|
 | 50 | wrong/missed edge | wrong/missed edge |
-| 75 | wrong/missed edge | wrong/missed edge |
-| 100 | 444 (>+10 %) | wrong/missed edge |
-| 150 | 360 (>+10 %) | wrong/missed edge |
-| 200 | 312 (>+10 %) | 436 (>+10 %) |
-| 250 | 287 (>+10 %) | 395 (>+10 %) |
-| 300 | 277 (>+10 %) | 376 (>+10 %) |
-| 400 | 283 (>+10 %) | 380 (>+10 %) |
-| 600 | 287 (>+10 %) | 386 (>+10 %) |
-| 800 | 287 (>+10 %) | 388 (>+10 %) |
+| 75 | 457 (>+10 %) | wrong/missed edge |
+| 100 | 392 (>+10 %) | wrong/missed edge |
+| 150 | 316 (>+10 %) | 456 (>+10 %) |
+| 200 | 276 | 388 (>+10 %) |
+| 250 | 257 | 355 |
+| 300 | 251 | 342 |
+| 400 | 263 | 353 |
+| 600 | 268 | 362 |
+| 800 | 268 | 364 |
 
-Minimum input swing: None mV at tt, None mV at ss (promised 250 mV). Reference delay: tt 230 ps (Liberty), ss 312 ps (Liberty) at 20 fF and the bench's input slew (18 ps 20-80 %); a swing passes when every edge is correct and the worst delay is within 10 % of the reference, for it and every larger swing.
+Minimum input swing: 200 mV at tt, 250 mV at ss (promised 250 mV). Reference delay: tt 252 ps (Liberty), ss 342 ps (Liberty) at 20 fF and the bench's input slew (18 ps 20-80 %); a swing passes when every edge is correct and the worst delay is within 10 % of the reference, for it and every larger swing.
 
 Bench: common mode as the flow's bench (high = VDD, low = VDD - swing), 30 ps input edges, bits of 0.5 ns, VBN from the 50 uA reference.
 
@@ -41,16 +41,16 @@ Bench: common mode as the flow's bench (high = VDD, low = VDD - swing), 30 ps in
 
 | corner | output | load (fF) | delay rise (ps) | delay fall (ps) | transition rise 20-80 % (ps) | transition fall 20-80 % (ps) |
 |---|---|---|---|---|---|---|
-| tt | Z | 2 | 245 | 250 | 21 | 18 |
-| tt | Z | 5 | 251 | 256 | 25 | 22 |
-| tt | Z | 10 | 259 | 264 | 33 | 29 |
-| tt | Z | 20 | 274 | 277 | 51 | 43 |
-| tt | Z | 50 | 316 | 312 | 108 | 88 |
-| ss | Z | 2 | 325 | 333 | 31 | 28 |
-| ss | Z | 5 | 334 | 341 | 39 | 35 |
-| ss | Z | 10 | 347 | 354 | 52 | 47 |
-| ss | Z | 20 | 371 | 376 | 79 | 71 |
-| ss | Z | 50 | 436 | 434 | 169 | 147 |
+| tt | Z | 2 | 220 | 225 | 20 | 17 |
+| tt | Z | 5 | 225 | 230 | 25 | 22 |
+| tt | Z | 10 | 234 | 238 | 33 | 29 |
+| tt | Z | 20 | 248 | 251 | 51 | 43 |
+| tt | Z | 50 | 290 | 286 | 108 | 88 |
+| ss | Z | 2 | 293 | 299 | 31 | 28 |
+| ss | Z | 5 | 302 | 307 | 38 | 35 |
+| ss | Z | 10 | 315 | 320 | 51 | 47 |
+| ss | Z | 20 | 338 | 342 | 79 | 71 |
+| ss | Z | 50 | 404 | 400 | 169 | 147 |
 
 Delay: input zero crossing to the output at VDD/2; rise/fall name the output edge. Promised delay at 20 fF: <= 400 ps at tt and ss.
 
@@ -58,16 +58,16 @@ Delay: input zero crossing to the output at VDD/2; rise/fall name the output edg
 
 | corner | quantity | value |
 |---|---|---|
-| tt | duty cycle of Z at 5 Gb/s (1010), 20 fF | 49.9 % (DCD 0.3 ps) |
+| tt | duty cycle of Z at 5 Gb/s (1010), 20 fF | 49.9 % (DCD 0.2 ps) |
 | tt | supply current, input held low / high | 512 / 512 uA |
-| tt | supply current at 1 Gb/s (1010), 20 fF | 589 uA |
-| tt | supply current at 2.5 Gb/s (1010), 20 fF | 705 uA |
-| tt | supply current at 5 Gb/s (1010), 20 fF | 862 uA |
-| ss | duty cycle of Z at 5 Gb/s (1010), 20 fF | 44.8 % (DCD 20.6 ps) |
+| tt | supply current at 1 Gb/s (1010), 20 fF | 583 uA |
+| tt | supply current at 2.5 Gb/s (1010), 20 fF | 691 uA |
+| tt | supply current at 5 Gb/s (1010), 20 fF | 846 uA |
+| ss | duty cycle of Z at 5 Gb/s (1010), 20 fF | 53.3 % (DCD 13.2 ps) |
 | ss | supply current, input held low / high | 418 / 418 uA |
-| ss | supply current at 1 Gb/s (1010), 20 fF | 485 uA |
-| ss | supply current at 2.5 Gb/s (1010), 20 fF | 588 uA |
-| ss | supply current at 5 Gb/s (1010), 20 fF | 657 uA |
+| ss | supply current at 1 Gb/s (1010), 20 fF | 480 uA |
+| ss | supply current at 2.5 Gb/s (1010), 20 fF | 575 uA |
+| ss | supply current at 5 Gb/s (1010), 20 fF | 676 uA |
 
 Duty cycle: high time over period of the output for a 1010 input; DCD = |duty - 50 %| x period (half the high/low time difference). Promised: within 50 +/- 8 % at tt and ss.
 
@@ -77,7 +77,7 @@ Supply current: the cell's own VDD source, averaged over whole periods; the VBN 
 
 | Uxel cell | area (um2) | worst delay (ps) | kit cell | area (um2) | worst delay (ps) |
 |---|---|---|---|---|---|
-| uxel_cml2c_2 | 297.6 | 277 | sg13g2_buf_2 | 9.1 | 82 |
+| uxel_cml2c_2 | 297.6 | 251 | sg13g2_buf_2 | 9.1 | 82 |
 
 Uxel: extracted (Magic, C), 300 mV CML input; kit: its spice netlist (sg13g2_stdcell.spice, no layout parasitics), rail-to-rail input; both 30 ps input edges, worst of four edges. docs/README.md puts every converter's row in one table.
 
@@ -94,7 +94,7 @@ Liberty (lib/uxel_typ_1p20V_25C.lib, uxel_slow_1p08V_125C.lib, uxel_fast_1p32V_m
 | kit LVS (deep) vs xschem | clean |
 | extracted ngspice vs Verilog, ss | clean |
 | extracted ngspice vs Verilog, tt | clean |
-| x_amplitude_sweep | FAIL |
+| x_amplitude_sweep | clean |
 | x_dcd_power | clean |
 | x_kit_compare | clean |
 | x_load_table | clean |

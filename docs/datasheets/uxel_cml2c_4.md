@@ -4,17 +4,17 @@ CML-to-CMOS converter, Z follows AP (output stage sized like sg13g2_buf_4). Gene
 
 |  |  |
 |---|---|
-| size | 29.76 x 7.56 um (62 sites of UxelDoubleSite), area 224.99 um2 |
+| size | 39.36 x 7.56 um (82 sites of UxelDoubleSite), area 297.56 um2 |
 | pins | AP, AN, Z, VBN, VDD, VSS |
-| tail current (design) | 190 uA |
+| tail current (design) | 290 uA |
 | promised delay | <= 400 ps at tt and ss |
 
 ## Measured after extraction (Magic, C)
 
 | corner | min diff swing (mV) | max delay (ps) | mean delay (ps) | supply current (uA) | logic vs Verilog |
 |---|---|---|---|---|---|
-| tt | - | 263.43 | 261.04 | 323.2 | match |
-| ss | - | 351.84 | 349.33 | 283.4 | match |
+| tt | - | 253.4 | 251.53 | 579.8 | match |
+| ss | - | 343.4 | 338.77 | 477.6 | match |
 
 Bench: VBN from an ideal 50 uA reference mirror (sg13_lv_nmos 1.8/0.5 um diode); CML inputs from ideal sources swinging from VDD down by the bench input amplitude, 30 ps edges; delay from the input's zero crossing to the output's differential zero crossing (CML) or VDD/2 (CMOS). tt: mos_tt, res_typ, 1.2 V, 25 C; ss: mos_ss, res_wcs, 1.08 V, 125 C.
 
@@ -22,18 +22,18 @@ Bench: VBN from an ideal 50 uA reference mirror (sg13_lv_nmos 1.8/0.5 um diode);
 
 | input (mV peak differential) | worst delay tt (ps) | worst delay ss (ps) |
 |---|---|---|
-| 50 | 586 (>+10 %) | wrong/missed edge |
-| 75 | 485 (>+10 %) | wrong/missed edge |
-| 100 | 425 (>+10 %) | wrong/missed edge |
-| 150 | 346 (>+10 %) | wrong/missed edge |
-| 200 | 300 (>+10 %) | 415 (>+10 %) |
-| 250 | 276 | 370 |
-| 300 | 263 | 352 |
-| 400 | 257 | 340 |
-| 600 | 267 | 349 |
-| 800 | 278 | 361 |
+| 50 | wrong/missed edge | wrong/missed edge |
+| 75 | 464 (>+10 %) | 747 (>+10 %) |
+| 100 | 399 (>+10 %) | wrong/missed edge |
+| 150 | 321 (>+10 %) | 456 (>+10 %) |
+| 200 | 281 (>+10 %) | 388 (>+10 %) |
+| 250 | 260 | 357 |
+| 300 | 253 | 343 |
+| 400 | 266 | 356 |
+| 600 | 270 | 363 |
+| 800 | 271 | 365 |
 
-Minimum input swing: 250 mV at tt, 250 mV at ss (promised 250 mV). Reference delay: tt 263 ps (Liberty), ss 351 ps (Liberty) at 20 fF and the bench's input slew (18 ps 20-80 %); a swing passes when every edge is correct and the worst delay is within 10 % of the reference, for it and every larger swing.
+Minimum input swing: 250 mV at tt, 250 mV at ss (promised 250 mV). Reference delay: tt 253 ps (Liberty), ss 343 ps (Liberty) at 20 fF and the bench's input slew (18 ps 20-80 %); a swing passes when every edge is correct and the worst delay is within 10 % of the reference, for it and every larger swing.
 
 Bench: common mode as the flow's bench (high = VDD, low = VDD - swing), 30 ps input edges, bits of 0.5 ns, VBN from the 50 uA reference.
 
@@ -41,16 +41,16 @@ Bench: common mode as the flow's bench (high = VDD, low = VDD - swing), 30 ps in
 
 | corner | output | load (fF) | delay rise (ps) | delay fall (ps) | transition rise 20-80 % (ps) | transition fall 20-80 % (ps) |
 |---|---|---|---|---|---|---|
-| tt | Z | 2 | 243 | 241 | 28 | 24 |
-| tt | Z | 5 | 247 | 245 | 31 | 26 |
-| tt | Z | 10 | 253 | 250 | 35 | 29 |
-| tt | Z | 20 | 263 | 259 | 43 | 36 |
-| tt | Z | 50 | 287 | 280 | 68 | 57 |
-| ss | Z | 2 | 319 | 319 | 44 | 36 |
-| ss | Z | 5 | 326 | 324 | 48 | 40 |
-| ss | Z | 10 | 336 | 333 | 55 | 46 |
-| ss | Z | 20 | 352 | 347 | 68 | 58 |
-| ss | Z | 50 | 390 | 381 | 107 | 94 |
+| tt | Z | 2 | 235 | 232 | 21 | 18 |
+| tt | Z | 5 | 239 | 235 | 23 | 20 |
+| tt | Z | 10 | 244 | 240 | 28 | 23 |
+| tt | Z | 20 | 253 | 248 | 36 | 31 |
+| tt | Z | 50 | 276 | 268 | 63 | 52 |
+| ss | Z | 2 | 315 | 307 | 33 | 27 |
+| ss | Z | 5 | 321 | 312 | 37 | 31 |
+| ss | Z | 10 | 329 | 320 | 43 | 37 |
+| ss | Z | 20 | 343 | 333 | 56 | 49 |
+| ss | Z | 50 | 379 | 365 | 98 | 86 |
 
 Delay: input zero crossing to the output at VDD/2; rise/fall name the output edge. Promised delay at 20 fF: <= 400 ps at tt and ss.
 
@@ -58,16 +58,16 @@ Delay: input zero crossing to the output at VDD/2; rise/fall name the output edg
 
 | corner | quantity | value |
 |---|---|---|
-| tt | duty cycle of Z at 5 Gb/s (1010), 20 fF | 47.8 % (DCD 8.7 ps) |
-| tt | supply current, input held low / high | 367 / 237 uA |
-| tt | supply current at 1 Gb/s (1010), 20 fF | 344 uA |
-| tt | supply current at 2.5 Gb/s (1010), 20 fF | 407 uA |
-| tt | supply current at 5 Gb/s (1010), 20 fF | 497 uA |
-| ss | duty cycle of Z at 5 Gb/s (1010), 20 fF | 54.8 % (DCD 19.3 ps) |
-| ss | supply current, input held low / high | 311 / 215 uA |
-| ss | supply current at 1 Gb/s (1010), 20 fF | 300 uA |
-| ss | supply current at 2.5 Gb/s (1010), 20 fF | 357 uA |
-| ss | supply current at 5 Gb/s (1010), 20 fF | 377 uA |
+| tt | duty cycle of Z at 5 Gb/s (1010), 20 fF | 47.7 % (DCD 9.1 ps) |
+| tt | supply current, input held low / high | 512 / 512 uA |
+| tt | supply current at 1 Gb/s (1010), 20 fF | 595 uA |
+| tt | supply current at 2.5 Gb/s (1010), 20 fF | 724 uA |
+| tt | supply current at 5 Gb/s (1010), 20 fF | 906 uA |
+| ss | duty cycle of Z at 5 Gb/s (1010), 20 fF | 48.3 % (DCD 7.0 ps) |
+| ss | supply current, input held low / high | 418 / 418 uA |
+| ss | supply current at 1 Gb/s (1010), 20 fF | 492 uA |
+| ss | supply current at 2.5 Gb/s (1010), 20 fF | 603 uA |
+| ss | supply current at 5 Gb/s (1010), 20 fF | 703 uA |
 
 Duty cycle: high time over period of the output for a 1010 input; DCD = |duty - 50 %| x period (half the high/low time difference). Promised: within 50 +/- 8 % at tt and ss.
 
@@ -77,7 +77,7 @@ Supply current: the cell's own VDD source, averaged over whole periods; the VBN 
 
 | Uxel cell | area (um2) | worst delay (ps) | kit cell | area (um2) | worst delay (ps) |
 |---|---|---|---|---|---|
-| uxel_cml2c_4 | 225.0 | 263 | sg13g2_buf_4 | 14.5 | 78 |
+| uxel_cml2c_4 | 297.6 | 253 | sg13g2_buf_4 | 14.5 | 78 |
 
 Uxel: extracted (Magic, C), 300 mV CML input; kit: its spice netlist (sg13g2_stdcell.spice, no layout parasitics), rail-to-rail input; both 30 ps input edges, worst of four edges. docs/README.md puts every converter's row in one table.
 
