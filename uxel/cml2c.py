@@ -46,6 +46,8 @@ CELLS = {
 }
 # The first inverters (I1, J1) drive the output stage; _4's larger output stage needs 3 x 0.34/0.8 um (with
 # 2 x 0.4/0.7 um its duty cycle at ss and fs, 1.08 V, was 55-60 % before layout). See docs/cml2c_sizing.md.
+# uxel_cml2c_cmp_1 is generated (DRC and LVS clean) but not in cells/: ZN's duty cycle at ss is 76 % and the
+# Z/ZN skew 79 ps (O1B carries the long jumper to J2); see docs/cml2c_sizing.md, session 5.
 
 
 FD_CORE = {"tail": 22, "pair": 10, "group": 4, "xc": 1, "group_n": 4}
