@@ -46,8 +46,9 @@ CELLS = {
 }
 # The first inverters (I1, J1) drive the output stage; _4's larger output stage needs 3 x 0.34/0.8 um (with
 # 2 x 0.4/0.7 um its duty cycle at ss and fs, 1.08 V, was 55-60 % before layout). See docs/cml2c_sizing.md.
-# uxel_cml2c_cmp_1 is generated (DRC and LVS clean) but not in cells/: ZN's duty cycle at ss is 76 % and the
-# Z/ZN skew 79 ps (O1B carries the long jumper to J2); see docs/cml2c_sizing.md, session 5.
+# uxel_cml2c_cmp_1 is generated (DRC and LVS clean) but not in cells/: 29 of 45 sweep corners, ZN fails where Z
+# passes. OB reaches J1 over a 20 um Metal3/Metal2 route, and ZN (from OB) shows twice Z's pattern-dependent delay
+# spread (249-333 ps against 273-319 ps at ss, 1.2 V, 25 C). See docs/cml2c_sizing.md, session 5.
 
 
 FD_CORE = {"tail": 22, "pair": 10, "group": 4, "xc": 1, "group_n": 4}
@@ -279,7 +280,6 @@ Y_L1, Y_L2, Y_L3 = (4.24, 4.53), (4.74, 5.03), (5.24, 5.53)   # upper-band Metal
 Y_XC_VIA = 2.75       # Via1 on B's cross-coupled strip (X), clear of B's gate pad
 Y_XC_M2 = 2.05        # Metal2 from that strip back to the X bus, under the band's Via1 pads
 Y_J_OB, Y_J_O1B, Y_J_O1 = 4.885, 6.40, 6.90
-Y_J_ZN = 4.40        # Metal2: O1B to J2 (uxel_cml2c_cmp_1)
 Y_OB_M3 = 6.95       # Metal3: OB from C' over B, across A, to the inverter area   # Metal2 jumpers in the inverter area
 
 
@@ -454,7 +454,7 @@ def layout_fd(name, out):
         y = lev[(side, net)]
         L.box("Metal1", min(xs) - 0.145, y[0], max(xs) + 0.145, y[1])
 
-    # ---- inverters over the tail region, right to left: I1, L1, J1, L2, I2 -------------------------
+    # ---- inverters over the tail region, right to left: I1, L1, (J2,) J1, L2, I2 --------------------
     xr = px1 - 0.37 - 0.18 - 0.37 - 0.07
     wn, wp, k = c["inv1"]
     x_i1, (pi1x, pi1y), d_i1 = L.inverter(xr, wn, wp, k)
@@ -471,35 +471,32 @@ def layout_fd(name, out):
     lwn, lwp = c["latch"]
     x_l1, (pl1x, _), d_l1 = L.inverter(x_i1 + 0.07 - 0.21 - 0.30, lwn, lwp, 1)
     L.box("Metal1", pl1x - 0.08, Y_GAPBAR[0], max(d_i1) + 0.16, Y_GAPBAR[1])  # O1: I1 -> L1
-    q1 = x_l1 - 0.30                                                           # O1B via on L1's bar
-    L.box("Metal1", q1 - 0.145, Y_GAPBAR[0], max(d_l1) + 0.16, Y_GAPBAR[1])
-    x_j1, (pj1x, pj1y), d_j1 = L.inverter(q1 - 0.145 - 0.22 - 0.365 - 0.06, wn, wp, k, pad_dx=0.06)
+    wn2, wp2, k2 = c["out"]
+    ym = sum(Y_GAPBAR) / 2
+    if c.get("zn"):
+        # J2 (O1B -> ZN) on L1's output bar, the ZN bar left of it; the O1B via on J2's pad
+        x_j2, (q1, _), d_j2 = L.inverter(x_l1 + 0.07 - 0.21 - 0.30 - 0.06, wn2, wp2, k2, pad_dx=0.06)
+        L.box("Metal1", q1 - 0.08, Y_GAPBAR[0], max(d_l1) + 0.16, Y_GAPBAR[1])
+        zn_lo = min(x_j2 - 0.30, math.floor((x_j2 - 0.6) / P) * P - 0.145)
+        L.pin("ZN", "Metal1", zn_lo, Y_GAPBAR[0], max(d_j2) + 0.16, Y_GAPBAR[1])
+        j1_r = zn_lo - 0.18 - 0.425
+    else:
+        q1 = x_l1 - 0.30                                                       # O1B via on L1's bar
+        L.box("Metal1", q1 - 0.145, Y_GAPBAR[0], max(d_l1) + 0.16, Y_GAPBAR[1])
+        j1_r = q1 - 0.145 - 0.22 - 0.365 - 0.06
+    x_j1, (pj1x, pj1y), d_j1 = L.inverter(j1_r, wn, wp, k, pad_dx=0.06)
     x_l2, (pl2x, _), d_l2 = L.inverter(x_j1 + 0.07 - 0.21 - 0.30, lwn, lwp, 1)
     L.box("Metal1", pl2x - 0.08, Y_GAPBAR[0], max(d_j1) + 0.16, Y_GAPBAR[1])  # O1B: J1 -> L2
-    wn2, wp2, k2 = c["out"]
     x_i2, (pi2x, _), d_i2 = L.inverter(x_l2 + 0.07 - 0.21 - 0.30 - 0.06, wn2, wp2, k2, pad_dx=0.06)
     L.box("Metal1", pi2x - 0.08, Y_GAPBAR[0], max(d_l2) + 0.16, Y_GAPBAR[1])  # O1: L2 -> I2
     z_lo = min(x_i2 - 0.30, math.floor((x_i2 - 0.6) / P) * P - 0.145)
     L.pin("Z", "Metal1", z_lo, Y_GAPBAR[0], max(d_i2) + 0.16, Y_GAPBAR[1])
-    ym = sum(Y_GAPBAR) / 2
-    if c.get("zn"):
-        # J2 (O1B -> ZN) left of the Z bar, its pad fed by the O1B jumper extended over I2
-        x_j2, (pj2x, _), d_j2 = L.inverter(z_lo - 0.18 - 0.425, wn2, wp2, k2, pad_dx=0.06)
-        L.via1(pj2x, ym)
-        L.box("Metal1", pj2x - 0.145, ym - 0.30, pj2x + 0.145, ym + 0.145)
-        # O1B from J1's drain, under the O1 jumper's drop at I2's pad: Metal2 at Y_J_ZN in the upper band
-        xd = min(d_j1) + 0.08
-        L.m2v(pj2x, Y_J_ZN, ym)
-        L.m2v(xd, Y_J_ZN, ym)
-        L.m2h(Y_J_ZN, pj2x - 0.10, xd + 0.10)
-        zn_lo = min(x_j2 - 0.30, math.floor((x_j2 - 0.6) / P) * P - 0.145)
-        L.pin("ZN", "Metal1", zn_lo, Y_GAPBAR[0], max(d_j2) + 0.16, Y_GAPBAR[1])
     # OB: bus end -> J1's pad (Metal2 along the OB level, up to the pad)
     L.via1(pj1x, ym)
     L.box("Metal1", pj1x - 0.145, ym - 0.30, pj1x + 0.145, ym + 0.145)   # M1.d: the pad alone is too small
     L.m2h(Y_J_OB, pj1x - 0.10, x_j + 0.10)
     L.m2v(pj1x, Y_J_OB, ym)
-    # O1B: L1's bar <-> J1's drain; O1: I1's drain <-> L2's drain
+    # O1B: L1's bar (or J2's pad) <-> J1's drain; O1: I1's drain <-> I2's pad
     for xa_, xb_, y in ((min(d_j1) + 0.08, q1, Y_J_O1B), (pi2x, min(d_i1) + 0.08, Y_J_O1)):
         for x in (xa_, xb_):
             L.via1(x, ym)

@@ -212,3 +212,24 @@ Drawn in the same core (J2 = O1B -> ZN at the left end of the inverter row, fed 
 along the band): DRC and LVS clean, but 31/45 in the sweep, and the flow's own check fails at ss: ZN duty
 76.1 %, Z/ZN skew 78.9 ps (promise 30 ps). The long O1B jumper and J2's input make O1B much slower than
 O1. The next attempt should put J2 next to J1 (a ZN pin in the middle of the row) instead of at the end.
+
+### Tried after landing, not kept
+
+- Deleting C1/C2 (the cross-coupled fingers) from the extracted `_2`: 39/45 (42 with them). They stay.
+- The extracted `_2` with 4 more tail fingers (26): 42; with 4 fewer (18): 36; with 14-finger pairs: 42.
+- Tail 26, band-mirror groups of 6 and I1/J1 PMOS 2 x 0.9 um: 45/45 before layout (caps x1.5), 44 at caps
+  x2. Drawn and extracted: uxel_cml2c_1 34, _2 42, _4 40 (against 40/42/39 for the committed core). Wider A and B add
+  W-WB coupling (2.5 fF, antiphase). Deleting it from the extraction gives 43; also deleting OB-WB gives 44.
+  Not kept: same or fewer corners, more area and current.
+- In every variant, the corner that still fails is ss 1.08 V -40 C. At the operating point (ss, 1.08 V, 25 C)
+  the conducting side's pair drain sits 65 mV above the tail node (X 0.23 V, T 0.16 V): the pair is in
+  triode there, and the PMOS diode loads take 0.85 V.
+
+### uxel_cml2c_cmp_1, second drawing
+
+J2 moved next to L1 (it takes O1B straight from L1's output bar; the ZN pin sits in the middle of the
+inverter row), so the O1B jumper is short. DRC and LVS are clean, but it passes 29 of 45 corners. The cause is
+upstream: at ss, 1.2 V, 25 C, ZN's delay ranges over 249-333 ps across the PRBS pattern and Z's over
+273-319 ps. ZN follows OB, which reaches J1 over about 20 um of Metal3 and Metal2, while O is local to
+I1. A complementary-output cell needs the OB half's first inverter next to the OB mirror, on the B side
+of the cell. Not drawn in this session.
