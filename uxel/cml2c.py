@@ -17,7 +17,7 @@ Circuit (one fully differential core for all four cells; only the output stages 
 Frame rows (double height, NWell band 1.75..5.81): NMOS in the bottom row (in the guard ring, fingers
 <= 0.55 um: pSD.j keeps NFET gates 0.30 um from the ring's and the rail tap's pSD) and in the top row;
 PMOS in the band; thin poly bars (0.13 um, 0.07 um past the Activ) join the gates so that no Metal1 runs
-across a device; gate contacts sit on pads at a device's end. layout_fd tells where each net runs.
+across a device; gate contacts sit on pads at a device's end. layout tells where each net runs.
 """
 import json
 import math
@@ -71,7 +71,7 @@ def outputs(name):
 
 
 def _devices_fd(name):
-    """Fully differential core (see FD_DOC)."""
+    """The fully differential core (module docstring) and the cell's inverters."""
     c = CELLS[name]
     k_ = core(name)
     tp, pp, g, xc = k_["tail"], k_["pair"], k_["group"], k_["xc"]
@@ -270,13 +270,8 @@ def _is_diode(i, n_diode, n_out):
 _site_ceil = tech.site_ceil
 
 
-def layout(name, out):
-    """Draw the cell (see the module docstring) and write out."""
-    return layout_fd(name, out)
-
-
 # fully differential layout (CELLS[...]["fd"]): upper-band Metal1 levels over the mirrors
-Y_L1, Y_L2, Y_L3 = (4.24, 4.53), (4.74, 5.03), (5.24, 5.53)   # upper-band Metal1 bus levels (see layout_fd)
+Y_L1, Y_L2, Y_L3 = (4.24, 4.53), (4.74, 5.03), (5.24, 5.53)   # upper-band Metal1 bus levels (see layout)
 Y_XC_VIA = 2.75       # Via1 on B's cross-coupled strip (X), clear of B's gate pad
 Y_XC_M2 = 2.05        # Metal2 from that strip back to the X bus, under the band's Via1 pads
 Y_J_OB, Y_J_O1B, Y_J_O1 = 4.885, 6.40, 6.90
@@ -300,13 +295,13 @@ def fd_plan(name):
     return ap_lo, px1, round(px1 + a_w + 0.80, 2)
 
 
-def layout_fd(name, out):
-    """Draw a fully differential converter (FD_DOC) and write out."""
+def layout(name, out):
+    """Draw the converter (see the module docstring) and write out."""
     c = CELLS[name]
     P = tech.SITE_W
     k_ = core(name)
     nt, npair, g, xc, gn = k_["tail"], k_["pair"], k_["group"], k_["xc"], k_["group_n"]
-    assert g == 4 and xc == 1 and gn % 2 == 0, "layout_fd draws groups of 4 and one cross-coupled finger"
+    assert g == 4 and xc == 1 and gn % 2 == 0, "layout draws groups of 4 and one cross-coupled finger"
     nga = 3 * g + xc
     ring_x1 = 0.48
     tx = 1.80
@@ -457,7 +452,7 @@ def layout_fd(name, out):
     # ---- inverters over the tail region, right to left: I1, L1, (J2,) J1, L2, I2 --------------------
     xr = px1 - 0.37 - 0.18 - 0.37 - 0.07
     wn, wp, k = c["inv1"]
-    x_i1, (pi1x, pi1y), d_i1 = L.inverter(xr, wn, wp, k)
+    x_i1, (pi1x, _), d_i1 = L.inverter(xr, wn, wp, k)
     L.box("Metal1", pi1x - 0.08, Y_L1[0], pi1x + 0.08, Y_GAPBAR[1])          # O up to I1's pad
     L.box("Metal1", pi1x - 0.08, Y_L1[0], max(buses[("A", "O")]) + 0.145, Y_L1[1])
     # OB: from C''s OB strip up to Metal3, across A, down at x_j to the jumper that feeds J1's pad
@@ -484,7 +479,7 @@ def layout_fd(name, out):
         q1 = x_l1 - 0.30                                                       # O1B via on L1's bar
         L.box("Metal1", q1 - 0.145, Y_GAPBAR[0], max(d_l1) + 0.16, Y_GAPBAR[1])
         j1_r = q1 - 0.145 - 0.22 - 0.365 - 0.06
-    x_j1, (pj1x, pj1y), d_j1 = L.inverter(j1_r, wn, wp, k, pad_dx=0.06)
+    x_j1, (pj1x, _), d_j1 = L.inverter(j1_r, wn, wp, k, pad_dx=0.06)
     x_l2, (pl2x, _), d_l2 = L.inverter(x_j1 + 0.07 - 0.21 - 0.30, lwn, lwp, 1)
     L.box("Metal1", pl2x - 0.08, Y_GAPBAR[0], max(d_j1) + 0.16, Y_GAPBAR[1])  # O1B: J1 -> L2
     x_i2, (pi2x, _), d_i2 = L.inverter(x_l2 + 0.07 - 0.21 - 0.30 - 0.06, wn2, wp2, k2, pad_dx=0.06)

@@ -179,7 +179,7 @@ XC2 Y X VDD VDD sg13_lv_pmos w=1.000u l=0.13u ng=1 m=1
 
 ## Session 5 (2026-12-16): candidate D drawn; every converter is now fully differential
 
-`uxel.cml2c.layout_fd` draws candidate D for all three drives (one core: tail 22, pair 10, band mirrors of
+`uxel.cml2c.layout` draws candidate D for all three drives (one core: tail 22, pair 10, band mirrors of
 3 x 4 fingers + 1 cross-coupled finger, top-row mirrors 4 + 4 x 0.9 um, latch 0.3/0.45 um). Sizes before
 layout (caps x1.5, `/tmp` harness): top-row mirror fingers 4 x 0.9 um give 44/45 as 4 x 1.2 um did
 (the 1.2 um fingers do not fit under the top rail's tap); a latch NMOS of 0.2 um breaks Gat.d/M1.d in
