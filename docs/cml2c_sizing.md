@@ -233,3 +233,9 @@ upstream: at ss, 1.2 V, 25 C, ZN's delay ranges over 249-333 ps across the PRBS 
 273-319 ps. ZN follows OB, which reaches J1 over about 20 um of Metal3 and Metal2, while O is local to
 I1. A complementary-output cell needs the OB half's first inverter next to the OB mirror, on the B side
 of the cell. Not drawn in this session.
+
+Also before layout (cmp_1, caps x1.5): the top-row output mirror's ratio must stay 1:1. With 4 diode
+fingers and 6 output fingers every corner fails on duty cycle (26-44 %); with 2 output fingers every
+corner fails (duty 60-92 % or lost edges). Z and ZN fail differently in the same circuit because ZN sees
+the complement of the PRBS pattern: O's rising and falling edges are not equally robust, and the
+pattern decides which output meets the weaker one after a long run.
