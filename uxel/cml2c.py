@@ -284,11 +284,19 @@ def _roles(n_groups_strips):
     return ["d", "o", "w"] * (n_groups_strips // 3)
 
 
+TAIL_X = 1.80         # tail Activ left edge (right of the VBN track)
+
+
+def _grid5(v):
+    """v rounded to the 5 nm manufacturing grid."""
+    return round(round(v * 200) / 200, 3)
+
+
 def fd_plan(name):
     """x plan of a fully differential cell: (AP pin Metal1 left edge, A/M1 left x, B/M2 left x)."""
     k_ = core(name)
     P = tech.SITE_W
-    ap_lo = 1.80 + 0.07 + k_["tail"] * 0.88 + 0.16 + 0.18
+    ap_lo = TAIL_X + 0.07 + k_["tail"] * 0.88 + 0.16 + 0.18
     k0 = math.ceil((ap_lo + 0.145) / P)
     px1 = round((k0 + 1) * P + 0.145 + 0.14 + 0.01, 2)
     a_w = (3 * k_["group"] + k_["xc"]) * 0.51 + 0.30
@@ -304,7 +312,7 @@ def layout(name, out):
     assert g == 4 and xc == 1 and gn % 2 == 0, "layout draws groups of 4 and one cross-coupled finger"
     nga = 3 * g + xc
     ring_x1 = 0.48
-    tx = 1.80
+    tx = TAIL_X
     ap_lo, px1, px2 = fd_plan(name)
     pair_w = npair * 0.51 + 0.30
     a_w = nga * 0.51 + 0.30
@@ -380,11 +388,11 @@ def layout(name, out):
     L.via1(x_land, sum(Y_XBUS) / 2)
     L.m2v(x_land, sum(Y_XBUS) / 2, Y_XC_M2)
     # guard ring: a contact bump between the X bus and the Y bus
-    bx = round(round((xbus_hi + 0.18 + 0.15) * 200) / 200, 3)
+    bx = _grid5(xbus_hi + 0.18 + 0.15)
     assert bx + 0.15 + 0.18 <= ybus_lo + 1e-9, (bx, ybus_lo)
     nb = max(1, math.ceil((px1 - ring_x1) / 11.0))
     bumps = [ring_x1 + (px1 - 0.8 - ring_x1) * (i + 1) / (nb + 1) for i in range(nb)]
-    L.ring(ring_x1, ring_x2, bumps=[round(round(v * 200) / 200, 3) for v in bumps] + [bx])
+    L.ring(ring_x1, ring_x2, bumps=[_grid5(v) for v in bumps] + [bx])
 
     # ---- top row: C (N1 W diode / N2 O) over A, C' (N3 WB diode / N4 OB) over B --------------------
     # Upper-band Metal1 levels: over A  L1 O, L2 WB, L3 W;  over B  L1 WB, L2 W, L3 OB. So O lies only beside
