@@ -6,7 +6,7 @@
 Each cell's extraction (build/<cell>/pex/<cell>.pex.spice: run `python3 -m uxel.flow check <cell>` first) is
 simulated at tt/ss/ff/sf/fs x 1.08/1.20/1.32 V x -40/25/125 C with a 5 Gb/s input of 300 mV peak
 differential (the flow bench's common mode: high = VDD, low = VDD - 300 mV, 30 ps edges, VBN from the 50 uA
-reference) into 20 fF on every output. A corner passes when
+reference) into 20 fF on every output: 12 bits of 1010, then one whole PRBS-7 period. A corner passes when
   * every input edge gives exactly one output edge of the right direction (ZN: the opposite one),
   * every bit sampled at the centre of the output eye (input bit centre + the median delay) is right,
     with at least 75 % of VDD for a one and at most 25 % of VDD for a zero,
@@ -29,9 +29,11 @@ BIT = 200e-12
 LOAD_FF = 20
 AMP_MV = 300
 DUTY_TOL = 5.0
-# 1010 for the duty cycle, then a PRBS-7 stretch (x^7 + x^6 + 1) for the eye
+# 1010 for the duty cycle, then one whole PRBS-7 period (x^7 + x^6 + 1, 127 bits) for the eye. A whole period
+# holds every 7-bit word but 0000000, so Z and ZN (which sees the complement) meet the same runs; a 40-bit stretch
+# (before 2026-12-16, session 6) held more long runs of one polarity and judged ZN harder than Z.
 _p, PRBS = 0x7F, []
-for _ in range(40):
+for _ in range(127):
     b = ((_p >> 6) ^ (_p >> 5)) & 1
     _p = ((_p << 1) | b) & 0x7F
     PRBS.append(b)

@@ -68,9 +68,9 @@ def _cut(ly, c, layer, boxes):
     c.shapes(li).insert(r)
 
 
-def _z_pin(ly, c):
-    """The Metal1.pin box under the Z label."""
-    z = [sh for sh in c.shapes(_li(ly, "Metal1.text")).each() if sh.text_string == "Z"][0]
+def _z_pin(ly, c, name="Z"):
+    """The Metal1.pin box under the Z (or another output's) label."""
+    z = [sh for sh in c.shapes(_li(ly, "Metal1.text")).each() if sh.text_string == name][0]
     pins = db.Region(c.shapes(_li(ly, "Metal1.pin")))
     return [p.bbox() for p in pins.each() if p.bbox().contains(z.text_pos)][0]
 
@@ -156,3 +156,28 @@ def test_kit_compare_catches_dead_output(family, real):
     r = cml2c.kit_compare(_damaged_cell(d, "dead", bad))
     assert not r["ok"], "the kit comparison passed a converter whose output is cut off"
     assert "missed or inverted an edge" in r["why"]
+
+
+# ---- Z/ZN skew (uxel_cml2c_cmp_1): ZN's output inverter loses one of its two fingers ------------------------
+CMP = "uxel_cml2c_cmp_1"
+
+
+@pytest.mark.skipif(not (tech.CELLS / CMP).is_dir(), reason=f"{CMP} is not in cells/")
+def test_skew_catches_weak_zn_output(family, tmp_path):
+    st = family[CMP]
+    for step in ("lvs", "pex", "x_dcd_power"):
+        assert st[step]["ok"], f"the real cell must be clean first: {st[step].get('error')}"
+    s = spec.load(CMP)
+    ly, c = gdsedit.load(tech.BUILD / CMP / f"{CMP}.gds", CMP)
+    # B's inverters are A's mirrored: J2's drain strip starts the ZN bar (bar left = strip left) and its other
+    # source strip lies one finger pitch right of it; cut that strip where it runs to the top VSS rail and down
+    # to the VDD rail
+    zb = _z_pin(ly, c, "ZN")
+    x = zb.left / UM + 0.51
+    _cut(ly, c, "Metal1", [_box(x - 0.01, 6.75, x + 0.17, 7.10), _box(x - 0.01, 4.05, x + 0.17, 4.25)])
+    bad = _save(ly, tmp_path / f"{CMP}_weak_zn.gds")
+    cell = types.SimpleNamespace(name=CMP, dir=tmp_path / "weak_zn", gds=bad,
+                                 pex=pex.extract(CMP, bad, tmp_path / "weak_zn" / "pex"), spec=s)
+    r = cml2c.dcd_power(cell)
+    assert not r["ok"], "the DCD/skew check passed a complementary converter whose ZN stage has half its drive"
+    assert "Z/ZN skew" in r["why"] and f"> {s['skew']['max_ps']} ps" in r["why"], r["why"]

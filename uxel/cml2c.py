@@ -12,7 +12,9 @@ Circuit (one fully differential core for all four cells; only the output stages 
   * I1 (O -> O1) and J1 (OB -> O1B), joined by a weak latch L1/L2, square up the two halves, so the output
     edges no longer depend on how fast a single-ended node rises versus falls (the duty cycle);
   * I2 (O1 -> Z) is the output stage sized like the kit's sg13g2_buf_1/_2/_4 (fingers of 0.37/0.56 um);
-    uxel_cml2c_cmp_1 adds J2 (O1B -> ZN), the same stage on the other half, so Z and ZN are symmetric.
+    uxel_cml2c_cmp_1 adds J2 (O1B -> ZN), the same stage on the other half, so Z and ZN are symmetric. It has
+    no latch: each half's two inverters sit next to that half's output mirror (A's left of A, B's right of B,
+    drawn mirrored), and a latch between them would have to cross the cell.
 
 Frame rows (double height, NWell band 1.75..5.81): NMOS in the bottom row (in the guard ring, fingers
 <= 0.55 um: pSD.j keeps NFET gates 0.30 um from the ring's and the rail tap's pSD) and in the top row;
@@ -41,14 +43,13 @@ CELLS = {
                      "drive": "sg13g2_buf_2"},
     "uxel_cml2c_4": {"fd": True, "inv1": (0.34, 0.80, 3), "latch": (0.30, 0.45), "out": (0.37, 0.56, 8),
                      "drive": "sg13g2_buf_4"},
-    "uxel_cml2c_cmp_1": {"fd": True, "zn": True, "inv1": (0.40, 0.70, 2), "latch": (0.30, 0.45),
+    "uxel_cml2c_cmp_1": {"fd": True, "zn": True, "inv1": (0.34, 0.80, 2), "latch": None,
                          "out": (0.37, 0.56, 2), "drive": "sg13g2_buf_1"},
 }
 # The first inverters (I1, J1) drive the output stage; _4's larger output stage needs 3 x 0.34/0.8 um (with
 # 2 x 0.4/0.7 um its duty cycle at ss and fs, 1.08 V, was 55-60 % before layout). See docs/cml2c_sizing.md.
-# uxel_cml2c_cmp_1 is generated (DRC and LVS clean) but not in cells/: 29 of 45 sweep corners, ZN fails where Z
-# passes. OB reaches J1 over a 20 um Metal3/Metal2 route, and ZN (from OB) shows twice Z's pattern-dependent delay
-# spread (249-333 ps against 273-319 ps at ss, 1.2 V, 25 C). See docs/cml2c_sizing.md, session 5.
+# uxel_cml2c_cmp_1: no latch ("latch": None), each half's inverters next to its own mirror output; see
+# _cmp_inverters and docs/cml2c_sizing.md, session 6.
 
 
 FD_CORE = {"tail": 22, "pair": 10, "group": 4, "xc": 1, "group_n": 4}
@@ -87,9 +88,10 @@ def _devices_fd(name):
           p("C1", "X", "Y", WF_P, xc),
           n("N1", "W", "W", WF_C, ng), n("N2", "O", "W", WF_C, ng),
           n("N3", "WB", "WB", WF_C, ng), n("N4", "OB", "WB", WF_C, ng)]
-    inv = [("I1", "O", "O1", c["inv1"]), ("J1", "OB", "O1B", c["inv1"]),
-           ("L1", "O1", "O1B", c["latch"] + (1,)), ("L2", "O1B", "O1", c["latch"] + (1,)),
-           ("I2", "O1", "Z", c["out"])]
+    inv = [("I1", "O", "O1", c["inv1"]), ("J1", "OB", "O1B", c["inv1"])]
+    if c["latch"]:
+        inv += [("L1", "O1", "O1B", c["latch"] + (1,)), ("L2", "O1B", "O1", c["latch"] + (1,))]
+    inv.append(("I2", "O1", "Z", c["out"]))
     if c.get("zn"):
         inv.append(("J2", "O1B", "ZN", c["out"]))
     for nm_, a, z, (wn, wp, k) in inv:
@@ -303,6 +305,39 @@ def fd_plan(name):
     return ap_lo, px1, round(px1 + a_w + 0.80, 2)
 
 
+def _inv_w(ng):
+    """Activ width of an inverter of ng fingers drawn by _Lay.inverter."""
+    return ng * 0.51 + 0.30
+
+
+def _group_plan(c, xr):
+    """x plan of one half's inverter pair of uxel_cml2c_cmp_1, right to left from xr (see _inv_group):
+    (input pad x, left end of the output pin bar)."""
+    P = tech.SITE_W
+    x1 = xr - _inv_w(c["inv1"][2])
+    x2 = x1 + 0.07 - 0.21 - 0.30 - _inv_w(c["out"][2])
+    return xr + 0.22, min(x2 - 0.30, math.floor((x2 - 0.6) / P) * P - 0.145)
+
+
+def _inv_group(L, c, xr, n_pin):
+    """uxel_cml2c_cmp_1: one half's two inverters, right to left from xr: the first inverter (its input pad on
+    its right) and the output inverter, whose pad takes the first one's output bar; the output bar is the
+    pin n_pin. The A half is drawn in place, the B half mirrored (layout). Returns the input pad's x."""
+    P = tech.SITE_W
+    L.inv_psd = []
+    wn, wp, k = c["inv1"]
+    x_1, (p1x, _), d_1 = L.inverter(xr, wn, wp, k)
+    wn2, wp2, k2 = c["out"]
+    x_2, (p2x, _), d_2 = L.inverter(x_1 + 0.07 - 0.21 - 0.30, wn2, wp2, k2)
+    L.box("Metal1", p2x - 0.08, Y_GAPBAR[0], max(d_1) + 0.16, Y_GAPBAR[1])     # first -> output inverter
+    lo = min(x_2 - 0.30, math.floor((x_2 - 0.6) / P) * P - 0.145)
+    assert (p1x, lo) == _group_plan(c, xr), "_group_plan out of step with _inv_group"
+    L.pin(n_pin, "Metal1", lo, Y_GAPBAR[0], max(d_2) + 0.16, Y_GAPBAR[1])
+    L.box("pSD", min(v[0] for v in L.inv_psd), Y_PU - 0.30, max(v[1] for v in L.inv_psd),
+          max(v[2] for v in L.inv_psd))
+    return p1x
+
+
 def layout(name, out):
     """Draw the converter (see the module docstring) and write out."""
     c = CELLS[name]
@@ -320,7 +355,14 @@ def layout(name, out):
     k1 = math.ceil((an_lo + 0.145) / P)
     an_hi = (k1 + 1) * P + 0.145
     ring_x2 = max(an_hi, px2 + a_w + 0.37 + 0.18) + 0.18 + 0.30
-    sites = _site_ceil(ring_x2 + 0.48)
+    right = ring_x2 + 0.48
+    if c.get("zn"):
+        # the B half's inverter group, drawn at xr = 0 and mirrored by x -> d_b - x (d_b on the site grid, so
+        # that ZN's Metal2 access stays on track): its input pad lands 0.55 um right of B
+        pad0, lo0 = _group_plan(c, 0.0)
+        d_b = math.ceil((px2 + a_w + 0.55 + pad0) / P) * P
+        right = max(right, d_b - lo0 + 0.48)
+    sites = _site_ceil(right)
     L = _Lay(name, sites)
     L.inv_psd = []
 
@@ -400,6 +442,11 @@ def layout(name, out):
     # x_wb), and OB crosses A in Metal3 to J1.
     lev = {("A", "O"): Y_L1, ("A", "WB"): Y_L2, ("A", "W"): Y_L3,
            ("B", "WB"): Y_L1, ("B", "W"): Y_L2, ("B", "OB"): Y_L3}
+    zn = bool(c.get("zn"))
+    if zn:
+        # cmp_1: B's levels mirror A's (L1 OB, L2 W, L3 WB), so that OB meets WB (antiphase) exactly as O meets
+        # W and ZN's edges match Z's; W and WB then cross in the gap (below)
+        lev.update({("B", "OB"): Y_L1, ("B", "W"): Y_L2, ("B", "WB"): Y_L3})
     buses = {}                                  # (side, net) -> via x positions on that bus
 
     def drop(side, net, x, y_from):
@@ -416,7 +463,7 @@ def layout(name, out):
             L.strip(cd, k, cd.top - 0.01, tech.CELL_H)
         for i, k in enumerate(cd.drains):
             x = cd.strip_cx(k)
-            if _is_diode(i, gn, gn) and side == "A":        # W diodes: Metal1 straight down to L3
+            if _is_diode(i, gn, gn) and (side == "A" or zn):    # diodes: Metal1 straight down to L3
                 L.strip(cd, k, Y_L3[0] + 0.05, cd.y + 0.01)
                 buses.setdefault((side, n_w), []).append(x)
                 continue
@@ -425,7 +472,7 @@ def layout(name, out):
             if not _is_diode(i, gn, gn) and side == "B":
                 ob_m2.append(x)
         pcx, pcy = L.pad(cd, "bot", "left")
-        if side == "A":
+        if side == "A" or zn:
             L.box("Metal1", pcx - 0.08, Y_L3[0], pcx + 0.08, pcy)
             buses[(side, n_w)].append(pcx)
         else:
@@ -444,21 +491,45 @@ def layout(name, out):
     x_wb = round(max(a_m2, max(buses[("A", "O")]) + 0.145 + 0.18) + 0.50, 3)
     x_w = x_wb + 0.50
     b_m2 = min(x for (sd, _), xs in buses.items() if sd == "B" for x in xs)
-    assert x_w + 0.50 <= b_m2 + 1e-9, (x_w, b_m2)
-    for x, net, y1, y2 in ((x_wb, "WB", Y_L2, Y_L1), (x_w, "W", Y_L3, Y_L2)):
-        L.v1(x, sum(y1) / 2)
-        L.v1(x, sum(y2) / 2)
-        L.m2v(x, sum(y2) / 2, sum(y1) / 2)
-        buses[("A", net)].append(x)
-        buses[("B", net)].append(x)
+    if zn:
+        # W and WB swap levels: W (A: L3) steps down at x_w, runs under WB's step in Metal2 at Y_L1's height and
+        # comes up onto B's L2 at x_w2; WB (A: L2 -> B: L3) steps up at x_wb between them
+        x_w, x_wb = x_wb, x_wb + 0.50
+        x_w2 = x_wb + 0.50
+        assert x_w2 + 0.50 <= b_m2 + 1e-9, (x_w2, b_m2)
+        y1, y2, y3 = (sum(v) / 2 for v in (Y_L1, Y_L2, Y_L3))
+        L.v1(x_w, y3)
+        L.m2v(x_w, y1 - 0.10, y3)
+        L.m2h(y1, x_w - 0.10, x_w2 + 0.10)
+        L.m2v(x_w2, y1 - 0.10, y2)
+        L.v1(x_w2, y2)
+        L.v1(x_wb, y2)
+        L.v1(x_wb, y3)
+        L.m2v(x_wb, y2, y3)
+        buses[("A", "W")].append(x_w)
+        buses[("B", "W")].append(x_w2)
+        buses[("A", "WB")].append(x_wb)
+        buses[("B", "WB")].append(x_wb)
+    else:
+        assert x_w + 0.50 <= b_m2 + 1e-9, (x_w, b_m2)
+        for x, net, y1, y2 in ((x_wb, "WB", Y_L2, Y_L1), (x_w, "W", Y_L3, Y_L2)):
+            L.v1(x, sum(y1) / 2)
+            L.v1(x, sum(y2) / 2)
+            L.m2v(x, sum(y2) / 2, sum(y1) / 2)
+            buses[("A", net)].append(x)
+            buses[("B", net)].append(x)
     for (side, net), xs in buses.items():
         if (side, net) == ("A", "O"):
             continue
         y = lev[(side, net)]
         L.box("Metal1", min(xs) - 0.145, y[0], max(xs) + 0.145, y[1])
 
-    # ---- inverters over the tail region, right to left: I1, L1, (J2,) J1, L2, I2 --------------------
     xr = px1 - 0.37 - 0.18 - 0.37 - 0.07
+    if c.get("zn"):
+        _cmp_inverters(L, c, xr, buses, d_b)
+        L.finish(out)
+        return L
+    # ---- inverters over the tail region, right to left: I1, L1, J1, L2, I2 ---------------------------
     wn, wp, k = c["inv1"]
     x_i1, (pi1x, _), d_i1 = L.inverter(xr, wn, wp, k)
     L.box("Metal1", pi1x - 0.08, Y_L1[0], pi1x + 0.08, Y_GAPBAR[1])          # O up to I1's pad
@@ -476,17 +547,9 @@ def layout(name, out):
     L.box("Metal1", pl1x - 0.08, Y_GAPBAR[0], max(d_i1) + 0.16, Y_GAPBAR[1])  # O1: I1 -> L1
     wn2, wp2, k2 = c["out"]
     ym = sum(Y_GAPBAR) / 2
-    if c.get("zn"):
-        # J2 (O1B -> ZN) on L1's output bar, the ZN bar left of it; the O1B via on J2's pad
-        x_j2, (q1, _), d_j2 = L.inverter(x_l1 + 0.07 - 0.21 - 0.30 - 0.06, wn2, wp2, k2, pad_dx=0.06)
-        L.box("Metal1", q1 - 0.08, Y_GAPBAR[0], max(d_l1) + 0.16, Y_GAPBAR[1])
-        zn_lo = min(x_j2 - 0.30, math.floor((x_j2 - 0.6) / P) * P - 0.145)
-        L.pin("ZN", "Metal1", zn_lo, Y_GAPBAR[0], max(d_j2) + 0.16, Y_GAPBAR[1])
-        j1_r = zn_lo - 0.18 - 0.425
-    else:
-        q1 = x_l1 - 0.30                                                       # O1B via on L1's bar
-        L.box("Metal1", q1 - 0.145, Y_GAPBAR[0], max(d_l1) + 0.16, Y_GAPBAR[1])
-        j1_r = q1 - 0.145 - 0.22 - 0.365 - 0.06
+    q1 = x_l1 - 0.30                                                           # O1B via on L1's bar
+    L.box("Metal1", q1 - 0.145, Y_GAPBAR[0], max(d_l1) + 0.16, Y_GAPBAR[1])
+    j1_r = q1 - 0.145 - 0.22 - 0.365 - 0.06
     x_j1, (pj1x, _), d_j1 = L.inverter(j1_r, wn, wp, k, pad_dx=0.06)
     x_l2, (pl2x, _), d_l2 = L.inverter(x_j1 + 0.07 - 0.21 - 0.30, lwn, lwp, 1)
     L.box("Metal1", pl2x - 0.08, Y_GAPBAR[0], max(d_j1) + 0.16, Y_GAPBAR[1])  # O1B: J1 -> L2
@@ -499,7 +562,7 @@ def layout(name, out):
     L.box("Metal1", pj1x - 0.145, ym - 0.30, pj1x + 0.145, ym + 0.145)   # M1.d: the pad alone is too small
     L.m2h(Y_J_OB, pj1x - 0.10, x_j + 0.10)
     L.m2v(pj1x, Y_J_OB, ym)
-    # O1B: L1's bar (or J2's pad) <-> J1's drain; O1: I1's drain <-> I2's pad
+    # O1B: L1's bar <-> J1's drain; O1: I1's drain <-> I2's pad
     for xa_, xb_, y in ((min(d_j1) + 0.08, q1, Y_J_O1B), (pi2x, min(d_i1) + 0.08, Y_J_O1)):
         for x in (xa_, xb_):
             L.via1(x, ym)
@@ -509,6 +572,25 @@ def layout(name, out):
           max(v[2] for v in L.inv_psd))
     L.finish(out)
     return L
+
+
+def _cmp_inverters(L, c, xr, buses, d_b):
+    """uxel_cml2c_cmp_1's inverters: each half's own pair next to its mirror output, so that O and OB reach their
+    first inverters over equally short routes: A's (I1 O -> O1, I2 O1 -> Z) over the tail, left of A; B's
+    (J1 OB -> O1B, J2 O1B -> ZN) right of B, drawn as A's and mirrored. No latch joins O1 and O1B: closed
+    across the cell it cost 8 of the 45 sweep corners (docs/cml2c_sizing.md, session 6)."""
+    from uxel.frame import db, nm
+    pa = _inv_group(L, c, xr, "Z")
+    L.box("Metal1", pa - 0.08, Y_L1[0], pa + 0.08, Y_GAPBAR[1])               # O up to I1's pad
+    L.box("Metal1", pa - 0.08, Y_L1[0], max(buses[("A", "O")]) + 0.145, Y_L1[1])
+    main = L.f.top
+    half = L.f.ly.create_cell(L.f.name + "_b")
+    L.f.top = half
+    pb = d_b - _inv_group(L, c, 0.0, "ZN")
+    L.f.top = main
+    main.insert(db.CellInstArray(half.cell_index(), db.Trans(db.Trans.M90, db.Vector(nm(d_b), 0))))
+    L.box("Metal1", pb - 0.08, Y_L1[0], pb + 0.08, Y_GAPBAR[1])               # OB up to J1's pad
+    L.box("Metal1", min(buses[("B", "OB")]) - 0.145, Y_L1[0], pb + 0.08, Y_L1[1])
 
 
 # ---------------------------------------------------------------------------------------------------

@@ -68,7 +68,8 @@ Each cell's results are in `build/<cell>/status.json`; a failing check prints on
 ## Benches (scripts, not CI)
 
 - `bench/pvt45_cml2c.py [CELL ...] [--report docs/pvt45.md]`: the CML-to-CMOS converters at 45 corners
-  (tt/ss/ff/sf/fs x 1.08/1.2/1.32 V x -40/25/125 C), 5 Gb/s, 300 mV, 20 fF. It prints pass/fail per corner, and
+  (tt/ss/ff/sf/fs x 1.08/1.2/1.32 V x -40/25/125 C), 5 Gb/s, 300 mV, 20 fF, 1010 then one whole PRBS-7 period
+  (so Z and ZN, which sees the complement, meet the same runs). It prints pass/fail per corner, and
   judges the kit buffers named as cells the same way. Its last report is `docs/pvt45.md`; the sizing and
   topology study behind it is in `docs/cml2c_sizing.md`.
 - `make bench`: seconds per cell per step.

@@ -239,3 +239,45 @@ fingers and 6 output fingers every corner fails on duty cycle (26-44 %); with 2 
 corner fails (duty 60-92 % or lost edges). Z and ZN fail differently in the same circuit because ZN sees
 the complement of the PRBS pattern: O's rising and falling edges are not equally robust, and the
 pattern decides which output meets the weaker one after a long run.
+
+## Session 6 (2026-12-16): uxel_cml2c_cmp_1 drawn a third time, without a latch; the sweep on a whole PRBS-7 period
+
+### Each half's inverters next to its own mirror output
+
+The session-5 note named the cause of cmp_1's failures: OB reached J1 over about 20 um while O was local to I1.
+`uxel.cml2c._cmp_inverters` now draws each half's inverters beside its own output mirror: A's (I1, I2 -> Z) over
+the tail, left of A, as before; B's (J1, J2 -> ZN) right of B, drawn as A's and mirrored (x -> d_b - x, d_b on the
+site grid so ZN's Metal2 access stays on track). O and OB now reach their first inverters over equal short
+routes. uxel_cml2c_1/_2/_4 are byte-identical (LayoutDiff). Runs, each a Magic extraction through
+`bench/pvt45_cml2c.py` (the 40-bit bench unless noted):
+
+| cmp_1 variant | corners passing | flow check at ss (1.08 V, 125 C, 1010 at 5 Gb/s) |
+|---|---|---|
+| latch L1/L2 kept, closed across the cell in Metal3 (O1 line 1.9 um from the O1B line) | 27 of 45 | ZN no clean toggle, skew 80 ps |
+| same, the 1.09 fF O1-O1B capacitor deleted from the extraction | 34 of 45 | - |
+| same, first inverters 3 x 0.34/0.80 um | 21 of 45 | - |
+| same, first inverters 3 x 0.40/0.70 um | 27 of 45 | - |
+| latch devices deleted from the extraction (and the Metal3 lines) | 35 of 45 | - |
+| no latch, drawn | 36 of 45 | Z duty 54.0 %, ZN 64.6 %, skew -64 ps |
+| no latch, B's bus levels mirrored from A's (below) | 36 of 45 (whole PRBS-7) | ZN duty 63.4 % in the sweep |
+| no latch, +0.64 fF from Y to VDD in the extraction (X carries 0.64 fF more wiring than Y) | 36 of 45 (whole PRBS-7) | unchanged |
+| no latch, first inverters 2 x 0.30/0.80 um | - | Z duty 39.2 % (fails) |
+| **no latch, first inverters 2 x 0.34/0.80 um (the cell)** | see docs/pvt45.md | Z 43.7 %, ZN 55.3 %, skew -20 ps (pass) |
+
+What the runs say:
+- Magic's extraction style has `sidehalo 8`: two Metal3 lines 1.5-3.3 um apart over 20 um still couple by
+  0.9-1.2 fF. Moving the O1 line from 1.9 to 3.3 um above the O1B line took the O1-O1B capacitor only from 1.09 to
+  0.92 fF. A latch across the cell costs more than it gives, so cmp_1 has none (`"latch": None`).
+- Without the latch each half keeps its own duty distortion: O and OB rise through one PMOS (P3, P5) and fall
+  through a mirror (N2, N4). At ss, 1.08 V, 125 C a long 1010 run settles at 60.9 % (Z) and 61.2 % (ZN); the
+  flow's 2 ns window still holds the start from rest (Z starts low, ZN high), hence 54.0 % against 64.6 %. A first
+  inverter with a higher threshold (2 x 0.34/0.80 um against 2 x 0.40/0.70 um) trims that to 43.7 / 55.3 % (tt
+  46.4 / 46.9 %), at the cost of duty cycles near 44 % at 125 C and 1.2-1.32 V in the sweep.
+- B's Metal1 bus levels now mirror A's (over A: L1 O, L2 WB, L3 W; over B: L1 OB, L2 W, L3 WB, cmp_1 only; W and
+  WB cross in the gap in Metal2). OB's antiphase neighbour capacitor (to WB) fell from 0.63 to 0.15 fF (O to W:
+  0.31 fF), but the sweep did not move: the coupling was not the cause of ZN's extra distortion.
+- Z and ZN are judged on complementary bits. With the 40-bit PRBS-7 stretch, inverting the bits swapped their
+  failures exactly (tt 1.08 V 25 C, sf 1.08 V 25 C, ss 1.2 V 25 C, fs 1.08 V 25 C: "ZN: eye 0.33..0.92 V" became
+  "Z: eye 0.31..0.92 V"). The stretch held more long runs of one polarity, so the sweep judged ZN harder than Z, and
+  judged uxel_cml2c_1/_2/_4 (Z only) on the easier polarity. `bench/pvt45_cml2c.py` now runs one whole PRBS-7 period
+  (127 bits, every 7-bit word but 0000000) after the 1010 preamble; docs/pvt45.md is regenerated on it.
