@@ -262,7 +262,7 @@ routes. uxel_cml2c_1/_2/_4 are byte-identical (LayoutDiff). Runs, each a Magic e
 | no latch, B's bus levels mirrored from A's (below) | 36 of 45 (whole PRBS-7) | ZN duty 63.4 % in the sweep |
 | no latch, +0.64 fF from Y to VDD in the extraction (X carries 0.64 fF more wiring than Y) | 36 of 45 (whole PRBS-7) | unchanged |
 | no latch, first inverters 2 x 0.30/0.80 um | - | Z duty 39.2 % (fails) |
-| **no latch, first inverters 2 x 0.34/0.80 um (the cell)** | see docs/pvt45.md | Z 43.7 %, ZN 55.3 %, skew -20 ps (pass) |
+| **no latch, first inverters 2 x 0.34/0.80 um (the cell)** | 9 failing of the 16 corners run (whole PRBS-7; run stopped for time) | Z 43.7 %, ZN 55.3 %, skew -20 ps (pass) |
 
 What the runs say:
 - Magic's extraction style has `sidehalo 8`: two Metal3 lines 1.5-3.3 um apart over 20 um still couple by

@@ -1,5 +1,7 @@
 # 45-corner sweep of the CML-to-CMOS converters
 
+> Hand-added on 2026-12-16 (session 6), not by the script: the table below was written by the earlier bench, whose 40-bit PRBS-7 stretch judged Z on the easier polarity (docs/cml2c_sizing.md, session 6). The bench now runs one whole PRBS-7 period; its full report was not re-run this session. Partial run on the whole period: uxel_cml2c_1 failed 8 of the 37 corners it reached (the five below, plus sf 1.08 V at -40 and 25 C and ss 1.2 V at -40 C: eye); uxel_cml2c_cmp_1 (not in the table) fails 9 of 45 with 2 x 0.40/0.70 um first inverters, and its committed 2 x 0.34/0.80 um version failed 9 of the 16 corners reached before the run was stopped (tt at 125 C and ss 1.2 V 125 C: duty 43.9-44.7 %; ss 1.08 V; tt 1.08 V and ss 1.2 V at -40 C).
+
 Written by `bench/pvt45_cml2c.py --report` on 2026-12-16: 5 Gb/s, 300 mV peak differential, 20 fF, duty 50 +/- 5 % (criterion in the script's docstring). Kit buffers are driven rail to rail with the same bits, as the reference for their output stage.
 
 | cell | corners passing |
