@@ -75,10 +75,10 @@ def _z_pin(ly, c, name="Z"):
     return [p.bbox() for p in pins.each() if p.bbox().contains(z.text_pos)][0]
 
 
-def _damaged_cell(d, name, gds):
+def _damaged_cell(d, name, gds, cell=CELL):
     """A Cell-like object for a family check: the damaged GDS, its extraction, the real spec."""
-    p = pex.extract(CELL, gds, d / name / "pex")
-    return types.SimpleNamespace(name=CELL, dir=d / name, gds=gds, pex=p, spec=spec.load(CELL))
+    p = pex.extract(cell, gds, d / name / "pex")
+    return types.SimpleNamespace(name=cell, dir=d / name, gds=gds, pex=p, spec=spec.load(cell))
 
 
 def _geometry():
@@ -176,8 +176,6 @@ def test_skew_catches_weak_zn_output(family, tmp_path):
     x = zb.left / UM + 0.51
     _cut(ly, c, "Metal1", [_box(x - 0.01, 6.75, x + 0.17, 7.10), _box(x - 0.01, 4.05, x + 0.17, 4.25)])
     bad = _save(ly, tmp_path / f"{CMP}_weak_zn.gds")
-    cell = types.SimpleNamespace(name=CMP, dir=tmp_path / "weak_zn", gds=bad,
-                                 pex=pex.extract(CMP, bad, tmp_path / "weak_zn" / "pex"), spec=s)
-    r = cml2c.dcd_power(cell)
+    r = cml2c.dcd_power(_damaged_cell(tmp_path, "weak_zn", bad, CMP))
     assert not r["ok"], "the DCD/skew check passed a complementary converter whose ZN stage has half its drive"
     assert "Z/ZN skew" in r["why"] and f"> {s['skew']['max_ps']} ps" in r["why"], r["why"]

@@ -228,7 +228,7 @@ class _Lay:
     def inverter(self, xr, wn, wp, ng, pad_dx=0.0):
         """Inverter whose Activ ends at xr: NMOS in the top row, PMOS in the upper band, input pad on the
         right in the gap between them. Returns (device left x, pad (cx, cy), drain strip left edges)."""
-        w = ng * 0.51 + 0.30
+        w = _inv_w(ng)
         x = xr - w
         pn = self.mos("nmos", wn, 0.13, ng, x, Y_NT)
         pp = self.mos("pmos", wp, 0.13, ng, x, Y_PU)
@@ -310,32 +310,34 @@ def _inv_w(ng):
     return ng * 0.51 + 0.30
 
 
-def _group_plan(c, xr):
-    """x plan of one half's inverter pair of uxel_cml2c_cmp_1, right to left from xr (see _inv_group):
-    (input pad x, left end of the output pin bar)."""
+def _pin_lo(x):
+    """Left end of an output bar whose inverter's Activ starts at x: 0.30 past it and 0.145 past a Metal2 track,
+    so that the pin has on-grid Metal2 access left of the device."""
     P = tech.SITE_W
+    return min(x - 0.30, math.floor((x - 0.6) / P) * P - 0.145)
+
+
+def _group_plan(c, xr):
+    """x plan of one half's inverter pair of uxel_cml2c_cmp_1, right to left from xr (see _inv_group): (first
+    inverter's right end, output inverter's right end, input pad x, left end of the output pin bar)."""
     x1 = xr - _inv_w(c["inv1"][2])
-    x2 = x1 + 0.07 - 0.21 - 0.30 - _inv_w(c["out"][2])
-    return xr + 0.22, min(x2 - 0.30, math.floor((x2 - 0.6) / P) * P - 0.145)
+    r2 = x1 + 0.07 - 0.21 - 0.30
+    return xr, r2, xr + 0.22, _pin_lo(r2 - _inv_w(c["out"][2]))
 
 
 def _inv_group(L, c, xr, n_pin):
     """uxel_cml2c_cmp_1: one half's two inverters, right to left from xr: the first inverter (its input pad on
     its right) and the output inverter, whose pad takes the first one's output bar; the output bar is the
     pin n_pin. The A half is drawn in place, the B half mirrored (layout). Returns the input pad's x."""
-    P = tech.SITE_W
+    r1, r2, pad, lo = _group_plan(c, xr)
     L.inv_psd = []
-    wn, wp, k = c["inv1"]
-    x_1, (p1x, _), d_1 = L.inverter(xr, wn, wp, k)
-    wn2, wp2, k2 = c["out"]
-    x_2, (p2x, _), d_2 = L.inverter(x_1 + 0.07 - 0.21 - 0.30, wn2, wp2, k2)
+    _, _, d_1 = L.inverter(r1, *c["inv1"])
+    _, (p2x, _), d_2 = L.inverter(r2, *c["out"])
     L.box("Metal1", p2x - 0.08, Y_GAPBAR[0], max(d_1) + 0.16, Y_GAPBAR[1])     # first -> output inverter
-    lo = min(x_2 - 0.30, math.floor((x_2 - 0.6) / P) * P - 0.145)
-    assert (p1x, lo) == _group_plan(c, xr), "_group_plan out of step with _inv_group"
     L.pin(n_pin, "Metal1", lo, Y_GAPBAR[0], max(d_2) + 0.16, Y_GAPBAR[1])
     L.box("pSD", min(v[0] for v in L.inv_psd), Y_PU - 0.30, max(v[1] for v in L.inv_psd),
           max(v[2] for v in L.inv_psd))
-    return p1x
+    return pad
 
 
 def layout(name, out):
@@ -356,10 +358,11 @@ def layout(name, out):
     an_hi = (k1 + 1) * P + 0.145
     ring_x2 = max(an_hi, px2 + a_w + 0.37 + 0.18) + 0.18 + 0.30
     right = ring_x2 + 0.48
-    if c.get("zn"):
+    zn = bool(c.get("zn"))
+    if zn:
         # the B half's inverter group, drawn at xr = 0 and mirrored by x -> d_b - x (d_b on the site grid, so
         # that ZN's Metal2 access stays on track): its input pad lands 0.55 um right of B
-        pad0, lo0 = _group_plan(c, 0.0)
+        _, _, pad0, lo0 = _group_plan(c, 0.0)
         d_b = math.ceil((px2 + a_w + 0.55 + pad0) / P) * P
         right = max(right, d_b - lo0 + 0.48)
     sites = _site_ceil(right)
@@ -442,7 +445,6 @@ def layout(name, out):
     # x_wb), and OB crosses A in Metal3 to J1.
     lev = {("A", "O"): Y_L1, ("A", "WB"): Y_L2, ("A", "W"): Y_L3,
            ("B", "WB"): Y_L1, ("B", "W"): Y_L2, ("B", "OB"): Y_L3}
-    zn = bool(c.get("zn"))
     if zn:
         # cmp_1: B's levels mirror A's (L1 OB, L2 W, L3 WB), so that OB meets WB (antiphase) exactly as O meets
         # W and ZN's edges match Z's; W and WB then cross in the gap (below)
@@ -525,7 +527,7 @@ def layout(name, out):
         L.box("Metal1", min(xs) - 0.145, y[0], max(xs) + 0.145, y[1])
 
     xr = px1 - 0.37 - 0.18 - 0.37 - 0.07
-    if c.get("zn"):
+    if zn:
         _cmp_inverters(L, c, xr, buses, d_b)
         L.finish(out)
         return L
@@ -555,7 +557,7 @@ def layout(name, out):
     L.box("Metal1", pl2x - 0.08, Y_GAPBAR[0], max(d_j1) + 0.16, Y_GAPBAR[1])  # O1B: J1 -> L2
     x_i2, (pi2x, _), d_i2 = L.inverter(x_l2 + 0.07 - 0.21 - 0.30 - 0.06, wn2, wp2, k2, pad_dx=0.06)
     L.box("Metal1", pi2x - 0.08, Y_GAPBAR[0], max(d_l2) + 0.16, Y_GAPBAR[1])  # O1: L2 -> I2
-    z_lo = min(x_i2 - 0.30, math.floor((x_i2 - 0.6) / P) * P - 0.145)
+    z_lo = _pin_lo(x_i2)
     L.pin("Z", "Metal1", z_lo, Y_GAPBAR[0], max(d_i2) + 0.16, Y_GAPBAR[1])
     # OB: bus end -> J1's pad (Metal2 along the OB level, up to the pad)
     L.via1(pj1x, ym)
