@@ -30,3 +30,14 @@ def scratch_cell(name, d, gds):
     c = types.SimpleNamespace(name=name, dir=d, gds=gds, spice=None, spec=spec.load(name))
     c.pex = pex.extract(name, gds, d / "pex")
     return c
+
+
+def start(jobs):
+    """The damaged copies of one test module built and checked side by side (each job is Magic, LVS and ngspice
+    processes): jobs is {name: fn}; returns {name: Future}. Each test reads its own job's result, so a failure
+    (or a crash, which is not a catch) lands in that test."""
+    from concurrent.futures import ThreadPoolExecutor
+    ex = ThreadPoolExecutor(max(1, len(jobs)))
+    futs = {k: ex.submit(fn) for k, fn in jobs.items()}
+    ex.shutdown(wait=False)
+    return futs

@@ -18,6 +18,7 @@ def scratch(tmp_path_factory):
     return tmp_path_factory.mktemp("bias_damaged")
 
 
+import gdsedit
 from gdsedit import load as _load, save as _save, scratch_cell, um as _um
 
 
@@ -52,33 +53,26 @@ def test_vbn_pins_on_the_bias_track(results):
         assert b.bottom > _um(tech.RAIL_W / 2) and b.top < _um(tech.ROW_H - tech.RAIL_W / 2), f"{cell}: VBN on a rail"
 
 
-# ---- damaged copies of the family checks -------------------------------------------------------------
-def test_bias_tail_catches_shorted_degeneration(results, scratch):
+# ---- damaged copies of the family checks: built and checked side by side (gdsedit.start) -------------------
+def _tail_short(scratch):
     """R2A (lower row A, VDD to S2) shorted: the 1:2 ratio loses its degeneration and the tail current."""
     name = "uxel_bias_tail"
-    assert results[name]["x_check_bias_tail"]["ok"]
     d = scratch / "tail_short"
     d.mkdir()
     bad = short_resistor(tech.BUILD / name / f"{name}.gds", name, d / f"{name}.gds", 1.04)
-    r = bias.check_bias_tail(scratch_cell(name, d, bad))
-    assert not r["ok"]
-    assert "degeneration drop" in r["why"], r["why"]
+    return bias.check_bias_tail(scratch_cell(name, d, bad))
 
 
-def test_bias_replica_catches_shorted_replica_load(results, scratch):
+def _replica_short(scratch):
     """RL1 (top zone, right) shorted: the replica's load halves, the loop doubles the tail current."""
     name = "uxel_bias_replica"
-    assert results[name]["x_check_bias_replica"]["ok"]
     d = scratch / "replica_short"
     d.mkdir()
     bad = short_resistor(tech.BUILD / name / f"{name}.gds", name, d / f"{name}.gds", 6.56, pick=max)
-    r = bias.check_bias_replica(scratch_cell(name, d, bad))
-    assert not r["ok"]
-    assert "off 0.3 x VDD" in r["why"], r["why"]
-    assert max(r["swing_error_pct"]) > 50
+    return bias.check_bias_replica(scratch_cell(name, d, bad))
 
 
-def test_bias_replica_catches_lost_phase_margin(results, scratch):
+def _replica_cap(scratch):
     """A 2 pF capacitor on the replica node REP added to the extraction (the loop's second pole moved down,
     as a misplaced MOS capacitor would): the start-up transient must see VBN ring."""
     name = "uxel_bias_replica"
@@ -88,16 +82,12 @@ def test_bias_replica_catches_lost_phase_margin(results, scratch):
     rep = bias._replica_nodes(c, text)["REP"]
     assert text.count(".ends") == 1
     c.pex.write_text(text.replace(".ends", f"CDAMAGE {rep} VSS 2p\n.ends"))
-    r = bias.check_bias_replica(c)
-    assert not r["ok"]
-    assert "VBN overshoot" in r["why"], r["why"]
+    return bias.check_bias_replica(c)
 
 
-def test_isteer4_catches_swapped_selects(results, scratch):
-    """S0 and S1 swapped in layout and schematic: LVS still matches, the ngspice-versus-Verilog check
-    must see I1 and I2 exchanged."""
+def _swapped_selects(scratch):
+    """S0 and S1 swapped in layout and schematic: (the LVS result, the family check's result)."""
     name = "uxel_isteer4"
-    assert results[name]["x_check_isteer4"]["ok"]
     d = scratch / "swap"
     d.mkdir()
     ly, c = _load(tech.BUILD / name / f"{name}.gds", name)
@@ -110,8 +100,45 @@ def test_isteer4_catches_swapped_selects(results, scratch):
     (d / f"{name}.sch").write_text(sch)
     net = schematic.netlist(name, d / f"{name}.sch", d)
     lv = lvs.run_lvs(name, bad, net, d / "lvs")
+    return lv, bias.check_isteer4(scratch_cell(name, d, bad))
+
+
+@pytest.fixture(scope="module")
+def damaged(results, scratch):
+    return gdsedit.start({"tail_short": lambda: _tail_short(scratch), "replica_short": lambda: _replica_short(scratch),
+                          "replica_cap": lambda: _replica_cap(scratch), "swap": lambda: _swapped_selects(scratch)})
+
+
+def test_bias_tail_catches_shorted_degeneration(results, damaged):
+    name = "uxel_bias_tail"
+    assert results[name]["x_check_bias_tail"]["ok"]
+    r = damaged["tail_short"].result()
+    assert not r["ok"]
+    assert "degeneration drop" in r["why"], r["why"]
+
+
+def test_bias_replica_catches_shorted_replica_load(results, damaged):
+    name = "uxel_bias_replica"
+    assert results[name]["x_check_bias_replica"]["ok"]
+    r = damaged["replica_short"].result()
+    assert not r["ok"]
+    assert "off 0.3 x VDD" in r["why"], r["why"]
+    assert max(r["swing_error_pct"]) > 50
+
+
+def test_bias_replica_catches_lost_phase_margin(results, damaged):
+    r = damaged["replica_cap"].result()
+    assert not r["ok"]
+    assert "VBN overshoot" in r["why"], r["why"]
+
+
+def test_isteer4_catches_swapped_selects(results, damaged):
+    """S0 and S1 swapped in layout and schematic: LVS still matches, the ngspice-versus-Verilog check
+    must see I1 and I2 exchanged."""
+    name = "uxel_isteer4"
+    assert results[name]["x_check_isteer4"]["ok"]
+    lv, r = damaged["swap"].result()
     assert lv["match"] and lv["pins_equal"], "the swapped copy is meant to pass LVS (a consistent swap)"
-    r = bias.check_isteer4(scratch_cell(name, d, bad))
     assert not r["ok"]
     for corner in tech.CORNERS:
         lg = r["logic"][corner]

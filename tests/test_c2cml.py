@@ -39,6 +39,7 @@ def test_enable_datasheet_section(results):
 
 # ---- damaged copies -----------------------------------------------------------------------------------
 
+import gdsedit
 from gdsedit import load as _load, save as _save, um as _um
 
 
@@ -60,29 +61,21 @@ def swap_sch(sch, out, a, b):
     return out
 
 
-def test_sim_catches_zp_zn_swap(results, tmp_path):
-    """ZP/ZN swapped in layout and schematic: LVS passes (consistent), the polarity check must fail."""
+def _zp_zn_swap(d):
+    """ZP/ZN swapped in layout and schematic: (the LVS result, the tt check's result)."""
     cell = "uxel_c2cml_1"
-    assert results[cell]["lvs"]["ok"], "the real cell must be clean first"
-    d = tmp_path / "swap"
     d.mkdir()
     bad = swap_labels(tech.BUILD / cell / f"{cell}.gds", d / f"{cell}.gds", cell, "ZP", "ZN")
     sch = swap_sch(tech.CELLS / cell / f"{cell}.sch", d / f"{cell}.sch", "ZP", "ZN")
     net = schematic.netlist(cell, sch, d)
-    r = lvs.run_lvs(cell, bad, net, d / "lvs")
-    assert r["match"] and r["pins_equal"], "the swapped copy is meant to pass LVS (a consistent swap)"
+    lv = lvs.run_lvs(cell, bad, net, d / "lvs")
     p = pex.extract(cell, bad, d / "pex")
     s = spec.load(cell)
     load = tech.BUILD / s["bench"]["load"] / "pex" / f"{s['bench']['load']}.pex.spice"
-    res = sim.check(cell, s, p, "tt", d / "sim_tt", load)
-    assert not res["logic_ok"], "the polarity check passed a converter whose outputs are swapped"
-    assert "outputs differ from the Verilog model" in res["fails"]
-    assert all(x != y for x, y in zip(res["outputs"]["Z"], res["verilog"]["Z"])), "ZP must follow NOT A"
+    return lv, sim.check(cell, s, p, "tt", d / "sim_tt", load)
 
 
-def _enable_copy(results, tmp_path, name, damage):
-    assert results[EN]["lvs"]["ok"], "the real cell must be clean first"
-    d = tmp_path / name
+def _enable_copy(d, damage):
     d.mkdir()
     ly, c = _load(tech.BUILD / EN / f"{EN}.gds", EN)
     damage(ly, c)
@@ -90,6 +83,26 @@ def _enable_copy(results, tmp_path, name, damage):
     p = pex.extract(EN, gds, d / "pex")
     cell = SimpleNamespace(name=EN, dir=d, gds=gds, pex=p, spec=spec.load(EN))
     return c2cml.check_enable(cell)
+
+
+@pytest.fixture(scope="module")
+def damaged(results, tmp_path_factory):
+    """The three damaged copies built and checked side by side (gdsedit.start)."""
+    d = tmp_path_factory.mktemp("c2cml_damaged")
+    return gdsedit.start({"swap": lambda: _zp_zn_swap(d / "swap"),
+                          "nodummy": lambda: _enable_copy(d / "nodummy", cut_dummy_from_vdd),
+                          "bypass": lambda: _enable_copy(d / "bypass", bypass_enable_switch)})
+
+
+def test_sim_catches_zp_zn_swap(results, damaged):
+    """ZP/ZN swapped in layout and schematic: LVS passes (consistent), the polarity check must fail."""
+    cell = "uxel_c2cml_1"
+    assert results[cell]["lvs"]["ok"], "the real cell must be clean first"
+    r, res = damaged["swap"].result()
+    assert r["match"] and r["pins_equal"], "the swapped copy is meant to pass LVS (a consistent swap)"
+    assert not res["logic_ok"], "the polarity check passed a converter whose outputs are swapped"
+    assert "outputs differ from the Verilog model" in res["fails"]
+    assert all(x != y for x, y in zip(res["outputs"]["Z"], res["verilog"]["Z"])), "ZP must follow NOT A"
 
 
 def cut_dummy_from_vdd(ly, c):
@@ -116,14 +129,16 @@ def bypass_enable_switch(ly, c):
     c.shapes(li).insert(db.Box(x - 100, y0, x + 100, y1))
 
 
-def test_enable_check_catches_starved_tail(results, tmp_path):
-    r = _enable_copy(results, tmp_path, "nodummy", cut_dummy_from_vdd)
+def test_enable_check_catches_starved_tail(results, damaged):
+    assert results[EN]["lvs"]["ok"], "the real cell must be clean first"
+    r = damaged["nodummy"].result()
     assert not r["ok"], "the enable check passed a converter whose dummy branch is open"
     assert any("(tail) is linear, designed saturation" in f and "EN=0" in f for f in r["fails"]), r["fails"]
 
 
-def test_enable_check_catches_bypassed_switch(results, tmp_path):
-    r = _enable_copy(results, tmp_path, "bypass", bypass_enable_switch)
+def test_enable_check_catches_bypassed_switch(results, damaged):
+    assert results[EN]["lvs"]["ok"], "the real cell must be clean first"
+    r = damaged["bypass"].result()
     assert not r["ok"], "the enable check passed a converter whose enable switch is bypassed"
     assert any("still flows to the loads" in f for f in r["fails"]), r["fails"]
     assert any("disabled outputs not both high" in f for f in r["fails"]), r["fails"]

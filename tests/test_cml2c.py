@@ -90,28 +90,24 @@ def _geometry():
 # ---- ngspice versus Verilog: AP and AN swapped in layout and schematic -----------------------------------
 # (the AP/AN swap of uxel_cml2c_1 lives in tests/test_damage_suite.py)
 
+# ---- the damaged copies: built and checked side by side (gdsedit.start), each asserted in its own test ------
+CMP = "uxel_cml2c_cmp_1"
+HAS_CMP = (tech.CELLS / CMP).is_dir()
 
-# ---- amplitude sweep: the AN pair loses four of its five drain strips (an input offset) ------------------
-def test_amplitude_sweep_catches_unbalanced_pair(family, real):
-    d, gds, s = real
-    assert family[CELL]["x_amplitude_sweep"]["ok"]
-    px1, px2 = _geometry()
+
+def _offset(d, gds):
+    """Amplitude sweep: the AN pair loses four of its five drain strips (an input offset)."""
+    _, px2 = _geometry()
     ly, c = _load(gds)
     # M2's drain strips (odd strips) rise from the device (top 1.03) to the Y bus (1.42): cut four of five
     xs = [px2 + 0.07 + k * 0.51 for k in (1, 3, 5, 7)]
     _cut(ly, c, "Metal1", [_box(x - 0.01, 1.12, x + 0.17, 1.36) for x in xs])
     bad = _save(ly, d / f"{CELL}_offset.gds")
-    r = cml2c.amplitude_sweep(_damaged_cell(d, "offset", bad))
-    assert not r["ok"], "the amplitude sweep passed a pair with an input offset"
-    promise = s["swing"]["min_input_mv"]
-    assert any(m is None or m > promise for m in r["min_swing_mv"].values()), r["min_swing_mv"]
-    assert "minimum swing" in r["why"] or "no amplitude" in r["why"]
+    return cml2c.amplitude_sweep(_damaged_cell(d, "offset", bad))
 
 
-# ---- load table: the output inverter loses one of its two fingers --------------------------------------
-def test_load_table_catches_weak_output(family, real):
-    d, gds, s = real
-    assert family[CELL]["x_load_table"]["ok"]
+def _weak(d, gds):
+    """Load table: the output inverter loses one of its two fingers."""
     ly, c = _load(gds)
     # I2 (ng=2: strips source, drain, source) ends the Z bar with its drain strip (bar right = strip + 0.16);
     # cut its left source strip where it runs to the top VSS rail and down to the VDD rail
@@ -119,15 +115,11 @@ def test_load_table_catches_weak_output(family, real):
     x = zb.right / UM - 0.16 - 0.51
     _cut(ly, c, "Metal1", [_box(x - 0.01, 6.75, x + 0.17, 7.10), _box(x - 0.01, 4.05, x + 0.17, 4.25)])
     bad = _save(ly, d / f"{CELL}_weak.gds")
-    r = cml2c.load_table(_damaged_cell(d, "weak", bad))
-    assert not r["ok"], "the load table passed an output inverter with half its drive"
-    assert "ps at 20 fF >" in r["why"] and f"{s['delay']['max_ps']} ps" in r["why"]
+    return cml2c.load_table(_damaged_cell(d, "weak", bad))
 
 
-# ---- duty cycle: the NMOS mirror's output loses half its fingers (weak pull-down of O) -------------------
-def test_dcd_catches_weak_pulldown(family, real):
-    d, gds, s = real
-    assert family[CELL]["x_dcd_power"]["ok"]
+def _pulldown(d, gds):
+    """Duty cycle: the NMOS mirror's output loses half its fingers (weak pull-down of O)."""
     ly, c = _load(gds)
     # C (over A, left of B) has Via1 at y 6.57 on its two O strips only; remove one (two fingers then drive
     # nothing)
@@ -138,36 +130,22 @@ def test_dcd_catches_weak_pulldown(family, real):
     assert len(hits) == 2, hits
     _cut(ly, c, "Via1", [db.Region(hits[0])])
     bad = _save(ly, d / f"{CELL}_pulldown.gds")
-    r = cml2c.dcd_power(_damaged_cell(d, "pulldown", bad))
-    assert not r["ok"], "the DCD check passed a converter with half its pull-down"
-    assert "duty cycle of Z" in r["why"] and f"50 +/- {s['dcd']['max_pct']} %" in r["why"]
+    return cml2c.dcd_power(_damaged_cell(d, "pulldown", bad))
 
 
-# ---- kit comparison: Z disconnected from the output inverter --------------------------------------------
-def test_kit_compare_catches_dead_output(family, real):
-    d, gds, s = real
-    assert family[CELL]["x_kit_compare"]["ok"]
+def _dead(d, gds):
+    """Kit comparison: Z disconnected from the output inverter."""
     ly, c = _load(gds)
     zb = _z_pin(ly, c)
     x2 = zb.right / UM
     # the drain strip's Metal1 meets the bar at its right end: cut it above and below the bar
     _cut(ly, c, "Metal1", [_box(x2 - 0.17, 5.45, x2 + 0.01, 5.59), _box(x2 - 0.17, 5.87, x2 + 0.01, 6.05)])
     bad = _save(ly, d / f"{CELL}_dead.gds")
-    r = cml2c.kit_compare(_damaged_cell(d, "dead", bad))
-    assert not r["ok"], "the kit comparison passed a converter whose output is cut off"
-    assert "missed or inverted an edge" in r["why"]
+    return cml2c.kit_compare(_damaged_cell(d, "dead", bad))
 
 
-# ---- Z/ZN skew (uxel_cml2c_cmp_1): ZN's output inverter loses one of its two fingers ------------------------
-CMP = "uxel_cml2c_cmp_1"
-
-
-@pytest.mark.skipif(not (tech.CELLS / CMP).is_dir(), reason=f"{CMP} is not in cells/")
-def test_skew_catches_weak_zn_output(family, tmp_path):
-    st = family[CMP]
-    for step in ("lvs", "pex", "x_dcd_power"):
-        assert st[step]["ok"], f"the real cell must be clean first: {st[step].get('error')}"
-    s = spec.load(CMP)
+def _weak_zn(d):
+    """Z/ZN skew (uxel_cml2c_cmp_1): ZN's output inverter loses one of its two fingers."""
     ly, c = gdsedit.load(tech.BUILD / CMP / f"{CMP}.gds", CMP)
     # B's inverters are A's mirrored: J2's drain strip starts the ZN bar (bar left = strip left) and its other
     # source strip lies one finger pitch right of it; cut that strip where it runs to the top VSS rail and down
@@ -175,7 +153,60 @@ def test_skew_catches_weak_zn_output(family, tmp_path):
     zb = _z_pin(ly, c, "ZN")
     x = zb.left / UM + 0.51
     _cut(ly, c, "Metal1", [_box(x - 0.01, 6.75, x + 0.17, 7.10), _box(x - 0.01, 4.05, x + 0.17, 4.25)])
-    bad = _save(ly, tmp_path / f"{CMP}_weak_zn.gds")
-    r = cml2c.dcd_power(_damaged_cell(tmp_path, "weak_zn", bad, CMP))
+    bad = _save(ly, d / f"{CMP}_weak_zn.gds")
+    return cml2c.dcd_power(_damaged_cell(d, "weak_zn", bad, CMP))
+
+
+@pytest.fixture(scope="module")
+def damaged(family, real):
+    d, gds, _ = real
+    jobs = {"offset": lambda: _offset(d, gds), "weak": lambda: _weak(d, gds),
+            "pulldown": lambda: _pulldown(d, gds), "dead": lambda: _dead(d, gds)}
+    if HAS_CMP and all(family[CMP][k]["ok"] for k in ("lvs", "pex")):
+        jobs["weak_zn"] = lambda: _weak_zn(d)
+    return gdsedit.start(jobs)
+
+
+def test_amplitude_sweep_catches_unbalanced_pair(family, real, damaged):
+    d, gds, s = real
+    assert family[CELL]["x_amplitude_sweep"]["ok"]
+    r = damaged["offset"].result()
+    assert not r["ok"], "the amplitude sweep passed a pair with an input offset"
+    promise = s["swing"]["min_input_mv"]
+    assert any(m is None or m > promise for m in r["min_swing_mv"].values()), r["min_swing_mv"]
+    assert "minimum swing" in r["why"] or "no amplitude" in r["why"]
+
+
+def test_load_table_catches_weak_output(family, real, damaged):
+    d, gds, s = real
+    assert family[CELL]["x_load_table"]["ok"]
+    r = damaged["weak"].result()
+    assert not r["ok"], "the load table passed an output inverter with half its drive"
+    assert "ps at 20 fF >" in r["why"] and f"{s['delay']['max_ps']} ps" in r["why"]
+
+
+def test_dcd_catches_weak_pulldown(family, real, damaged):
+    d, gds, s = real
+    assert family[CELL]["x_dcd_power"]["ok"]
+    r = damaged["pulldown"].result()
+    assert not r["ok"], "the DCD check passed a converter with half its pull-down"
+    assert "duty cycle of Z" in r["why"] and f"50 +/- {s['dcd']['max_pct']} %" in r["why"]
+
+
+def test_kit_compare_catches_dead_output(family, real, damaged):
+    d, gds, s = real
+    assert family[CELL]["x_kit_compare"]["ok"]
+    r = damaged["dead"].result()
+    assert not r["ok"], "the kit comparison passed a converter whose output is cut off"
+    assert "missed or inverted an edge" in r["why"]
+
+
+@pytest.mark.skipif(not HAS_CMP, reason=f"{CMP} is not in cells/")
+def test_skew_catches_weak_zn_output(family, damaged):
+    st = family[CMP]
+    for step in ("lvs", "pex", "x_dcd_power"):
+        assert st[step]["ok"], f"the real cell must be clean first: {st[step].get('error')}"
+    s = spec.load(CMP)
+    r = damaged["weak_zn"].result()
     assert not r["ok"], "the DCD/skew check passed a complementary converter whose ZN stage has half its drive"
     assert "Z/ZN skew" in r["why"] and f"> {s['skew']['max_ps']} ps" in r["why"], r["why"]

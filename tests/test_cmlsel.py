@@ -5,6 +5,7 @@ its own failure message (a crash is not a catch)."""
 import klayout.db as db
 import pytest
 
+import gdsedit
 from gdsedit import load as _load, save as _save, scratch_cell, um as _um
 from uxel import cmlsel, flow, lvs, schematic, spec, tech
 
@@ -35,11 +36,9 @@ def test_selector_numbers(results):
         assert len(r["select_delays_ps"]) == len(cmlsel.SEL_PATH) - 1
 
 
-def test_selector_catches_swapped_pair_inputs(results, scratch):
-    """AP/AN swapped in the pair's layout labels and schematic: LVS still matches (a consistent swap), the
-    selector's output comes out inverted against the models for every selection."""
+def _swapped_pair_inputs(gds, scratch):
+    """AP/AN swapped in the pair's layout labels and schematic: (the LVS result, the selector check's result)."""
     name = cmlsel.PAIR_CELL
-    gds = _real(results, name)
     d = scratch / "pair_swap"
     d.mkdir()
     ly, c = _load(gds, name)
@@ -54,21 +53,12 @@ def test_selector_catches_swapped_pair_inputs(results, scratch):
     sch = sch.replace("lab=AP}", "lab=@@}").replace("lab=AN}", "lab=AP}").replace("lab=@@}", "lab=AN}")
     (d / f"{name}.sch").write_text(sch)
     lv = lvs.run_lvs(name, bad, schematic.netlist(name, d / f"{name}.sch", d), d / "lvs")
-    assert lv["match"] and lv["pins_equal"], "the swapped copy is meant to pass LVS (a consistent swap)"
-    r = cmlsel.check_selector(scratch_cell(name, d, bad))
-    assert not r["ok"]
-    assert "differs from the Verilog model" in r["why"], r["why"]
-    for corner in tech.CORNERS:
-        rc = r["corners"][corner]
-        inv = "".join("1" if b == "0" else "0" for b in rc["verilog"])
-        assert rc["word"] == inv, f"{corner}: the output should be the model's, inverted"
+    return lv, cmlsel.check_selector(scratch_cell(name, d, bad))
 
 
-def test_selector_catches_shorted_load(results, scratch):
-    """The ZP load resistor (upper one) shorted by Metal1 from head to head: ZP sits at VDD, the swing
-    halves and the selector check must report it."""
+def _shorted_load(gds, scratch):
+    """The ZP load resistor (upper one) shorted by Metal1 from head to head."""
     name = cmlsel.LOAD_CELL
-    gds = _real(results, name)
     d = scratch / "load_short"
     d.mkdir()
     ly, c = _load(gds, name)
@@ -79,7 +69,34 @@ def test_selector_catches_shorted_load(results, scratch):
     c.shapes(ly.layer(*tech.L["Metal1"])).insert(
         db.Box(b.left - _um(0.30), b.center().y - _um(0.09), b.right + _um(0.30), b.center().y + _um(0.09)))
     bad = _save(ly, d / f"{name}.gds")
-    r = cmlsel.check_selector(scratch_cell(name, d, bad))
+    return cmlsel.check_selector(scratch_cell(name, d, bad))
+
+
+@pytest.fixture(scope="module")
+def damaged(results, scratch):
+    """Both damaged copies built and checked side by side (gdsedit.start)."""
+    pair, load = (_real(results, n) for n in (cmlsel.PAIR_CELL, cmlsel.LOAD_CELL))
+    return gdsedit.start({"pair_swap": lambda: _swapped_pair_inputs(pair, scratch),
+                          "load_short": lambda: _shorted_load(load, scratch)})
+
+
+def test_selector_catches_swapped_pair_inputs(results, damaged):
+    """AP/AN swapped in the pair's layout labels and schematic: LVS still matches (a consistent swap), the
+    selector's output comes out inverted against the models for every selection."""
+    lv, r = damaged["pair_swap"].result()
+    assert lv["match"] and lv["pins_equal"], "the swapped copy is meant to pass LVS (a consistent swap)"
+    assert not r["ok"]
+    assert "differs from the Verilog model" in r["why"], r["why"]
+    for corner in tech.CORNERS:
+        rc = r["corners"][corner]
+        inv = "".join("1" if b == "0" else "0" for b in rc["verilog"])
+        assert rc["word"] == inv, f"{corner}: the output should be the model's, inverted"
+
+
+def test_selector_catches_shorted_load(results, damaged):
+    """The ZP load resistor (upper one) shorted by Metal1 from head to head: ZP sits at VDD, the swing
+    halves and the selector check must report it."""
+    r = damaged["load_short"].result()
     assert not r["ok"]
     assert "selector swing" in r["why"], r["why"]
     for corner in tech.CORNERS:

@@ -677,6 +677,13 @@ def run_copies(cell, pex, cor, copies, tstop, run_dir, step=1e-12):
     return res, vdd
 
 
+def _per_corner(fn, corners):
+    """{corner: fn(corner)}, the corners side by side: each is an independent ngspice process."""
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max(1, len(corners))) as ex:
+        return dict(zip(corners, ex.map(fn, corners)))
+
+
 def _cross(t, s):
     import numpy as np
     sg = np.where(s > 0, 1, -1)
@@ -754,10 +761,11 @@ def amplitude_sweep(c, corners=("tt", "ss"), amps=AMPS_MV):
     a cell not yet in the Liberty files is held to its simulated delay at the nominal 300 mV input instead."""
     load = c.spec.get("bench", {}).get("cload_ff", 20)
     rows, mins, fails, ref_src = {}, {}, [], {}
+    copies = [{"tag": f"a{a}", "amp_mv": a, "bits": SWEEP_BITS, "bit": SWEEP_BIT, "cload_ff": load} for a in amps]
+    sims = _per_corner(lambda cn: run_copies(c.name, c.pex, corner(cn), copies, len(SWEEP_BITS) * SWEEP_BIT,
+                                             _status_dir(c, f"sweep_{cn}"), step=2e-12), corners)
     for cn in corners:
-        cor = corner(cn)
-        copies = [{"tag": f"a{a}", "amp_mv": a, "bits": SWEEP_BITS, "bit": SWEEP_BIT, "cload_ff": load} for a in amps]
-        res, vdd = run_copies(c.name, c.pex, cor, copies, len(SWEEP_BITS) * SWEEP_BIT, _status_dir(c, f"sweep_{cn}"), step=2e-12)
+        res, vdd = sims[cn]
         dl = {}
         for a in amps:
             e = edges(res[f"a{a}"], vdd)
@@ -815,10 +823,11 @@ def load_table(c, corners=("tt", "ss"), loads=LOADS_FF):
     bench_load = c.spec.get("bench", {}).get("cload_ff", 20)
     table, fails, got = [], [], {}
     outs = [o.lower() for o in outputs(c.name)]
+    copies = [{"tag": f"l{l}", "amp_mv": NOMINAL_MV, "bits": SWEEP_BITS, "bit": SWEEP_BIT, "cload_ff": l} for l in loads]
+    sims = _per_corner(lambda cn: run_copies(c.name, c.pex, corner(cn), copies, len(SWEEP_BITS) * SWEEP_BIT,
+                                             _status_dir(c, f"load_{cn}"), step=2e-12), corners)
     for cn in corners:
-        cor = corner(cn)
-        copies = [{"tag": f"l{l}", "amp_mv": NOMINAL_MV, "bits": SWEEP_BITS, "bit": SWEEP_BIT, "cload_ff": l} for l in loads]
-        res, vdd = run_copies(c.name, c.pex, cor, copies, len(SWEEP_BITS) * SWEEP_BIT, _status_dir(c, f"load_{cn}"), step=2e-12)
+        res, vdd = sims[cn]
         for l in loads:
             for o in outs:
                 e = edges(res[f"l{l}"], vdd, o)
@@ -875,19 +884,20 @@ def dcd_power(c, corners=("tt", "ss")):
     max_skew = c.spec.get("skew", {}).get("max_ps")
     outs = [o.lower() for o in outputs(c.name)]
     rows, fails, num = [], [], {}
+    copies = [{"tag": "s0", "amp_mv": NOMINAL_MV, "bits": [0, 0], "bit": 1e-9, "cload_ff": load},
+              {"tag": "s1", "amp_mv": NOMINAL_MV, "bits": [1, 1], "bit": 1e-9, "cload_ff": load}]
+    tstop, nbits = 0, {}
+    for r in RATES_GBPS:
+        bit = 1e-9 / r
+        n = max(4, int(round(2.0e-9 / bit)) // 2 * 2)
+        nbits[r] = n
+        copies.append({"tag": f"r{int(r * 10)}", "amp_mv": NOMINAL_MV, "bits": [0, 1] * (n // 2), "bit": bit,
+                       "cload_ff": load})
+        tstop = max(tstop, n * bit)
+    sims = _per_corner(lambda cn: run_copies(c.name, c.pex, corner(cn), copies, tstop, _status_dir(c, f"dcd_{cn}"),
+                                             step=2e-12), corners)
     for cn in corners:
-        cor = corner(cn)
-        copies = [{"tag": "s0", "amp_mv": NOMINAL_MV, "bits": [0, 0], "bit": 1e-9, "cload_ff": load},
-                  {"tag": "s1", "amp_mv": NOMINAL_MV, "bits": [1, 1], "bit": 1e-9, "cload_ff": load}]
-        tstop, nbits = 0, {}
-        for r in RATES_GBPS:
-            bit = 1e-9 / r
-            n = max(4, int(round(2.0e-9 / bit)) // 2 * 2)
-            nbits[r] = n
-            copies.append({"tag": f"r{int(r * 10)}", "amp_mv": NOMINAL_MV, "bits": [0, 1] * (n // 2), "bit": bit,
-                           "cload_ff": load})
-            tstop = max(tstop, n * bit)
-        res, vdd = run_copies(c.name, c.pex, cor, copies, tstop, _status_dir(c, f"dcd_{cn}"), step=2e-12)
+        res, vdd = sims[cn]
         t = res["s0"]["t"]
         st = [float(np.mean(res[s]["i"][t > 0.3e-9])) * 1e6 for s in ("s0", "s1")]
         cur = {}
