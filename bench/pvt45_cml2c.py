@@ -14,6 +14,11 @@ reference) into 20 fF on every output: 12 bits of 1010, then one whole PRBS-7 pe
 A kit buffer named as a cell (sg13g2_buf_1, _2, _4) is driven rail to rail by the same bits and judged the
 same way: the reference for what an output stage of that size does at this load and rate.
 Prints one line per corner and a summary; exit code 1 if a corner fails.
+
+--report docs/pvt45.json writes the run's figures (per cell and corner: pass, the reason, and per output the
+median and worst delay, the eye and the duty) and, beside it, docs/pvt45.md rendered from that JSON alone
+(`--render` renders it again; the tests check the committed page equal to it). The unmet list
+(`make unmet`) reads the JSON; neither file is edited by hand.
 """
 import argparse
 import statistics
@@ -50,19 +55,20 @@ def one(args):
         res, vdd = cml2c.run_copies(cell, pex, cor, [{"tag": "p", "amp_mv": AMP_MV, "bits": BITS, "bit": BIT,
                                                        "cload_ff": LOAD_FF}], (len(BITS) + 2) * BIT, run_dir, step=2e-12)
     except Exception as e:  # report, keep going
-        return cell, cor_t, False, f"simulation failed: {e}"
+        return cell, cor_t, False, f"simulation failed: {e}", {}
     return (cell, cor_t) + judge(res["p"], vdd, [x.lower() for x in cml2c.outputs(cell)])
 
 
 def judge(w, vdd, outs):
-    """The pass criterion on one run's waves: (ok, message)."""
+    """The pass criterion on one run's waves: (ok, message, figures per output)."""
     import numpy as np
-    why, worst = [], {}
+    why, worst, figs = [], {}, {}
     for o in outs:
         e = cml2c.edges(w, vdd, o)
         bad = sum(1 for x in e if x is None)
         if bad or not e:
             why.append(f"{o.upper()}: {bad} of {len(e)} edges missed or wrong")
+            figs[o.upper()] = {"edges": len(e), "edges_wrong": bad}
             continue
         d = statistics.median(x[1] - x[0] for x in e)
         worst[o] = max(x[1] - x[0] for x in e) * 1e12
@@ -77,10 +83,13 @@ def judge(w, vdd, outs):
             why.append(f"{o.upper()}: duty {duty if duty is None else round(duty, 1)} %")
         else:
             worst[o + "_duty"] = duty
+        figs[o.upper()] = {"edges": len(e), "edges_wrong": 0, "median_delay_ps": round(d * 1e12, 1),
+                           "worst_delay_ps": round(worst[o], 1), "eye_lo_v": round(lo, 3), "eye_hi_v": round(hi, 3),
+                           "duty_pct": None if duty is None else round(duty, 1)}
     ok = not why
     info = ", ".join(f"{k.upper()} {'duty ' if 'duty' in k else 'delay '}{v:.1f}{' %' if 'duty' in k else ' ps'}"
                      for k, v in worst.items())
-    return ok, (info if ok else "; ".join(why))
+    return ok, (info if ok else "; ".join(why)), figs
 
 
 def one_kit(args):
@@ -93,7 +102,7 @@ def one_kit(args):
         w = cml2c.kit_waves(kit_cell, cor, LOAD_FF, tech.BUILD / "pvt45_kit" / kit_cell / tag, BITS, BIT,
                             (len(BITS) + 2) * BIT)
     except Exception as e:  # report, keep going
-        return kit_cell, cor_t, False, f"simulation failed: {e}"
+        return kit_cell, cor_t, False, f"simulation failed: {e}", {}
     return (kit_cell, cor_t) + judge(w, cor["vdd"], ["z"])
 
 
@@ -105,33 +114,77 @@ def one_any(args):
     return one_kit(args) if args[0] in KIT else one(args)
 
 
-def report(cells, got, fails):
-    """Markdown: the summary, then one row per corner (pass, or the first reason of the failure)."""
+def corner_name(cor_t):
+    m, v, t = cor_t
+    return f"{m} {v:.2f} V {t} C"
+
+
+def results(cells, got):
+    """The run as the JSON report holds it: the bench's conditions, then per cell the count and per corner the
+    verdict, its reasons and the figures of each output."""
+    import subprocess
     import time
+    head = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], capture_output=True, text=True,
+                          cwd=Path(__file__).resolve().parent).stdout.strip()
     n = len(cml2c.PVT45)
+    return {"written_by": "bench/pvt45_cml2c.py --report", "date": time.strftime("%Y-%m-%d"), "commit": head,
+            "rate_gbps": round(1e-9 / BIT, 3), "input_mv": AMP_MV, "load_ff": LOAD_FF, "duty_tol_pct": DUTY_TOL,
+            "eye_pct": [25, 75], "bits": len(BITS), "corners": n,
+            "cells": {c: {"kit": c in KIT, "passing": sum(got[c, t][0] for t in cml2c.PVT45),
+                          "runs": [{"corner": corner_name(t), "mos": t[0], "vdd": t[1], "temp": t[2],
+                                    "ok": got[c, t][0], "why": "" if got[c, t][0] else got[c, t][1],
+                                    "outputs": got[c, t][2]} for t in cml2c.PVT45]}
+                      for c in cells}}
+
+
+def render(data, source="pvt45.json"):
+    """Markdown from the JSON report alone: the summary, then one row per corner (pass, or the first reason)."""
+    cells = list(data["cells"])
+    n = data["corners"]
     out = ["# 45-corner sweep of the CML-to-CMOS converters", "",
-           f"Written by `bench/pvt45_cml2c.py --report` on {time.strftime('%Y-%m-%d')}: 5 Gb/s, {AMP_MV} mV peak "
-           f"differential, {LOAD_FF} fF, duty 50 +/- {DUTY_TOL:g} % (criterion in the script's docstring). Kit "
-           "buffers are driven rail to rail with the same bits, as the reference for their output stage.", "",
-           "| cell | corners passing |", "|---|---|"]
-    out += [f"| {c} | {n - fails[c]} of {n} |" for c in cells]
+           f"Written by `{data['written_by']}` on {data['date']} (commit {data['commit']}) from `{source}` beside it; "
+           f"do not edit. {data['rate_gbps']:g} Gb/s, {data['input_mv']} mV peak differential, {data['load_ff']} fF, "
+           f"{data['bits']} bits (1010, then one whole PRBS-7 period), eye within {data['eye_pct'][0]}/"
+           f"{data['eye_pct'][1]} % of VDD, duty 50 +/- {data['duty_tol_pct']:g} % (criterion in the script's "
+           "docstring). Kit buffers are driven rail to rail with the same bits, as the reference for their output "
+           "stage.", "",
+           "| cell | corners passing | Z delay at tt 1.20 V 25 C, median / worst (ps) |", "|---|---|---|"]
+    for c in cells:
+        tt = next(r for r in data["cells"][c]["runs"] if r["corner"] == "tt 1.20 V 25 C")
+        z = tt["outputs"].get("Z", {})
+        d = (f"{z['median_delay_ps']:.1f} / {z['worst_delay_ps']:.1f}" if "worst_delay_ps" in z else "n/a")
+        out.append(f"| {c} | {data['cells'][c]['passing']} of {n} | {d} |")
     out += ["", "| corner | " + " | ".join(cells) + " |", "|---|" + "---|" * len(cells)]
-    for cor_t in cml2c.PVT45:
-        m, v, t = cor_t
+    for i, r0 in enumerate(data["cells"][cells[0]]["runs"]):
         cols = []
         for c in cells:
-            ok, msg = got[c, cor_t]
-            cols.append("pass" if ok else "FAIL: " + msg.split(";")[0])
-        out.append(f"| {m} {v:.2f} V {t} C | " + " | ".join(cols) + " |")
+            r = data["cells"][c]["runs"][i]
+            cols.append("pass" if r["ok"] else "FAIL: " + r["why"].split(";")[0])
+        out.append(f"| {r0['corner']} | " + " | ".join(cols) + " |")
     return "\n".join(out) + "\n"
+
+
+def write_report(path, data):
+    """path.json (the figures) and path.md (rendered from them)."""
+    import json
+    path = Path(path).with_suffix(".json")
+    path.write_text(json.dumps(data, indent=1) + "\n")
+    path.with_suffix(".md").write_text(render(data, path.name))
+    return path, path.with_suffix(".md")
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("cells", nargs="*", default=["uxel_cml2c_1", "uxel_cml2c_2", "uxel_cml2c_4", "uxel_cml2c_cmp_1"])
     ap.add_argument("--jobs", type=int, default=4)
-    ap.add_argument("--report", help="also write a markdown table (one row per corner, one column per cell)")
+    ap.add_argument("--report", help="also write PATH.json (the figures) and PATH.md (rendered from them)")
+    ap.add_argument("--render", metavar="JSON", help="only render JSON's markdown page beside it, and stop")
     a = ap.parse_args(argv)
+    if a.render:
+        import json
+        write_report(a.render, json.loads(Path(a.render).read_text()))
+        print(f"wrote {Path(a.render).with_suffix('.md')}")
+        return 0
     tech.kit()
     for c in a.cells:
         if c in KIT:
@@ -143,14 +196,14 @@ def main(argv=None):
     fails = {c: 0 for c in a.cells}
     got = {}
     with ProcessPoolExecutor(a.jobs) as ex:
-        for cell, cor_t, ok, msg in ex.map(one_any, jobs):
+        for cell, cor_t, ok, msg, figs in ex.map(one_any, jobs):
             m, v, t = cor_t
             print(f"{cell:18s} {m} {v:.2f} V {t:4d} C  {'pass' if ok else 'FAIL'}  {msg}", flush=True)
             fails[cell] += not ok
-            got[cell, cor_t] = (ok, msg)
+            got[cell, cor_t] = (ok, msg, figs)
     if a.report:
-        Path(a.report).write_text(report(a.cells, got, fails))
-        print(f"wrote {a.report}")
+        for f in write_report(a.report, results(a.cells, got)):
+            print(f"wrote {f}")
     print(f"5 Gb/s, {AMP_MV} mV, {LOAD_FF} fF:")
     for c in a.cells:
         print(f"  {c}: {len(cml2c.PVT45) - fails[c]} of {len(cml2c.PVT45)} corners pass")
