@@ -7,7 +7,7 @@ export OMP_NUM_THREADS = 1
 PY ?= python3
 CELL ?=
 
-.PHONY: all setup cell check drc lvs pex sim views lef lib pinaccess xor block overview bench test clean
+.PHONY: all setup cell check drc lvs pex sim views lef lib pinaccess xor block overview bench test unmet release clean
 all: setup check views
 
 # committed views regenerated from the built cells
@@ -60,6 +60,19 @@ bench: setup
 
 test: setup
 	$(PY) -m pytest -q tests
+
+# the one list of promises not yet kept (targets.toml, cells/*/spec.toml, block/constraints.toml against
+# build/ and the committed reports): one line per miss, the last line `unmet: N`
+unmet:
+	@$(PY) -m uxel.unmet
+
+# a release is cut only when the unmet list is empty: build/release/uxel-<version>.tar.gz (LEF, Liberty,
+# Verilog models, datasheets)
+release:
+	@$(PY) -m uxel.unmet --release
+	@mkdir -p build/release
+	tar -czf build/release/uxel-$$($(PY) -c "import tomllib;print(tomllib.load(open('pyproject.toml','rb'))['project']['version'])").tar.gz \
+	  lib docs cells/*/*.v targets.toml
 
 clean:
 	rm -rf build

@@ -46,3 +46,14 @@ def pytest_terminal_summary(terminalreporter):
         w.line(f"{'damage':58s} {'check':26s} caught")
         for key, dmg, chk in mod.DAMAGES:
             w.line(f"{dmg:58s} {chk:26s} {'yes' if mod.CAUGHT.get(key) else 'no' if key in mod.CAUGHT else 'no (not reached)'}")
+
+    # the promises not yet kept, from the results this run left in build/ and the committed reports: every run
+    # prints the list, the last line `unmet: N` (make unmet prints the same)
+    from uxel import unmet
+    w.section("unmet")
+    try:
+        lines = unmet.report()
+    except tech.FlowError as e:
+        lines = [f"unmet: FAIL {e}"]
+    for ln in lines:
+        w.line(ln)

@@ -10,9 +10,9 @@ from uxel.tech import FlowError
 
 
 @pytest.fixture(scope="module")
-def res(tmp_path_factory):
-    out = tmp_path_factory.mktemp("block") / "block"
-    return block.run_flow(out=out, report=False)
+def res():
+    """The block in build/block, where the unmet list reads its slack (docs/block.md is left to `make block`)."""
+    return block.run_flow(out=block.OUT, report=False)
 
 
 def test_every_built_cell_is_in_the_block(res):

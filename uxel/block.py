@@ -27,6 +27,7 @@ import time
 from collections import deque
 from pathlib import Path
 
+from uxel import constraints
 from uxel import lef as leflib
 from uxel import spec as specmod
 from uxel import tech
@@ -48,9 +49,12 @@ EXPECTED = ["uxel_c2cml_1", "uxel_c2cml_2", "uxel_c2cml_4", "uxel_c2cml_mux2_2",
 FLOP = "sg13g2_dfrbp_1"          # launch and capture
 XOR = "sg13g2_xor2_1"            # launch logic
 DRIVER = "sg13g2_buf_4"          # between a launch flop and a Uxel CMOS input
-IO_DELAY_NS = 0.3                # input/output delays of the ports (min and max), against the clock at the pins
 KIT_FILLS = ["sg13g2_fill_1", "sg13g2_fill_2", "sg13g2_fill_4", "sg13g2_fill_8"]   # no decaps (M1.b)
-CLOCK_NS = 1.0
+# the clock, the port delays and the timed corners: block/constraints.toml, stated once
+CONSTRAINTS = constraints.load()
+CLOCK_NS = CONSTRAINTS["period_ns"]
+IO_DELAY_NS = CONSTRAINTS["io_delay_ns"]    # input/output delays of the ports (min and max), against the clock
+CORNERS = CONSTRAINTS["corners"]
 UTIL = 0.45
 MARGIN_X, MARGIN_Y = 9.6, 7.56  # core inset: power ring 1..5 um from the core, >= 2.6 um clear of the pins at the die edge;
 #                                 x on the Metal2 pitch, y on the double-row grid (IFP snaps the core to it)
@@ -564,7 +568,8 @@ def run_flow(out=OUT, lef_override=None, steps=("drc", "lvs", "sta"), report=Tru
     cells, notes = built_cells(exclude)
     for n in notes:
         say(f"block: note: {n}")
-    res = {"cells": cells, "skipped": notes, "ok": False, "out": str(out)}
+    res = {"cells": cells, "skipped": notes, "ok": False, "out": str(out), "clock_ns": CLOCK_NS,
+           "io_delay_ns": IO_DELAY_NS}
     # 2. LEF
     lef_path = out / "uxel.lef"
     leflib.write(cells, lef_path)
@@ -579,7 +584,7 @@ def run_flow(out=OUT, lef_override=None, steps=("drc", "lvs", "sta"), report=Tru
     # 3. netlist
     v, desc = build_netlist(cells)
     (out / f"{NAME}.v").write_text(v)
-    if lef_override is None and out.resolve() == OUT.resolve():
+    if report and lef_override is None and out.resolve() == OUT.resolve():
         (BLOCK_SRC / f"{NAME}.v").write_text(v)
     res["netlist"] = desc
     for n in desc["notes"]:
@@ -621,7 +626,7 @@ def run_flow(out=OUT, lef_override=None, steps=("drc", "lvs", "sta"), report=Tru
         if "lvs" in steps:
             futs["lvs"] = ex.submit(lvsmod.run_lvs, NAME, gds, cdl, out / "lvs")
         if "sta" in steps:
-            for corner in ("tt", "ss"):
+            for corner in CORNERS:
                 futs[f"sta_{corner}"] = ex.submit(run_sta, out, corner, cells, tech.kit_env(), desc["cml_nets"])
         for k, f in futs.items():
             res[k] = f.result()
@@ -629,8 +634,6 @@ def run_flow(out=OUT, lef_override=None, steps=("drc", "lvs", "sta"), report=Tru
         res["drc_errors"] = sum(res["drc"].values())
     if "lvs" in res:
         res["lvs_ok"] = res["lvs"]["ok"]
-    if "sta_tt" in res and "sta_ss" in res:
-        pass
     res["total_s"] = round(time.time() - t_start, 1)
     bias_ok = all(lay and all(x not in ("Metal1",) for x in lay) for lay in res["bias_layers"].values()) \
         and len(res["bias_layers"]) == len(desc["bias_nets"])
@@ -690,13 +693,13 @@ def write_report(res, path=REPORT):
           f"{CLOCK_NS} ns, propagated after CTS, port delays {IO_DELAY_NS} ns)", "",
           "| corner | kit lib | Uxel lib | setup WNS (ns) | hold WNS (ns) | TNS (ns) | worst slack through CML nets (ns) |",
           "|---|---|---|---|---|---|---|"]
-    for corner in ("tt", "ss"):
+    for corner in CORNERS:
         s = res.get(f"sta_{corner}")
         if not s:
             continue
         L.append(f"| {corner} | sg13g2_stdcell_{LIBS[corner]} | {Path(s['uxel_lib']).name if s['uxel_lib'] else 'none'}"
                  f" | {fmt(s['setup_ns'])} | {fmt(s['hold_ns'])} | {fmt(s['tns_ns'])} | {fmt(s['cml_slack_ns'])} |")
-    for corner in ("tt", "ss"):
+    for corner in CORNERS:
         s = res.get(f"sta_{corner}")
         if s and s["no_liberty"]:
             L.append(f"\n{corner}: no Uxel Liberty for {', '.join(s['no_liberty'])}: timed as black boxes "
@@ -724,7 +727,7 @@ def main(argv=None):
     except FlowError as e:
         print(f"block: FAIL {e}")
         return 1
-    late = [c for c in ("tt", "ss") if (res[f"sta_{c}"]["setup_ns"] or 0) < 0]
+    late = [c for c in CORNERS if (res[f"sta_{c}"]["setup_ns"] or 0) < 0]
     print(f"block: {'PASS' if res['ok'] else 'FAIL'} (route, DRC, LVS): DRC {res.get('drc_errors')} errors, LVS "
           f"{'match' if res.get('lvs_ok') else 'mismatch'}, setup WNS tt {fmt(res['sta_tt']['setup_ns'])} ns "
           f"ss {fmt(res['sta_ss']['setup_ns'])} ns at {CLOCK_NS} ns"

@@ -7,14 +7,20 @@ from uxel.tech import FlowError, CELLS
 KINDS = ("cml", "analog", "fill")   # analog: no logic bench; pex + [checks] extra only
 
 
+def read_toml(path, who):
+    """A spec file's table; FlowError naming who, the file and the cause when it is missing or malformed."""
+    path = Path(path)
+    if not path.exists():
+        raise FlowError(who, path, f"{path.name} missing")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as e:
+        raise FlowError(who, path, f"malformed TOML: {e}") from None
+
+
 def load(cell, path=None):
     path = Path(path or CELLS / cell / "spec.toml")
-    if not path.exists():
-        raise FlowError(cell, path, "spec.toml missing")
-    try:
-        s = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as e:
-        raise FlowError(cell, path, f"malformed TOML: {e}") from None
+    s = read_toml(path, cell)
     kind = s.get("kind")
     if kind not in KINDS:
         raise FlowError(cell, path, f"'kind' must be one of {KINDS}, got {kind!r}")

@@ -1,0 +1,42 @@
+# tests/test_unmet.py: one target of each kind, set against figures the test writes beside it
+[[target]]
+id = "part"
+kind = "part"
+what = "uxel_part, a part of the brief"
+cell = "uxel_part"
+report = "docs/part.md"
+
+[[target]]
+id = "offset"
+kind = "offset"
+what = "the receiver's offset on a converter's input pair"
+report = "docs/offset.md"
+stage = "uxel_cml2c_"
+
+[[target]]
+id = "pvt45"
+kind = "pvt45"
+what = "{cell} corners passing of the 45"
+report = "docs/pvt45.json"
+cells = ["uxel_cml2c_1"]
+of = "passing"
+min = 45
+unit = "corners"
+input_mv = 300
+rate_gbps = 5
+load_ff = 20
+
+[[target]]
+id = "tt_delay"
+kind = "pvt45"
+what = "{cell} worst output delay at tt 1.20 V 25 C"
+report = "docs/pvt45.json"
+cells = ["uxel_cml2c_1"]
+of = "worst_delay_ps"
+corner = "tt 1.20 V 25 C"
+max = 160
+digits = 1
+unit = "ps"
+input_mv = 300
+rate_gbps = 5
+load_ff = 20

@@ -1,0 +1,316 @@
+"""The unmet list (uxel/unmet.py, `make unmet`, `make release`): it holds the brief's rows with their numbers,
+lists a figure with no measurement as not measured, and puts each kind of target on the right side of its
+limit: just met leaves the list, just missed by one unit of its last digit joins it."""
+import importlib.util
+import json
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from uxel import unmet
+from uxel.tech import FlowError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE = Path(__file__).parent / "cases" / "unmet"
+CONVERTERS = ["uxel_cml2c_1", "uxel_cml2c_2", "uxel_cml2c_4", "uxel_cml2c_cmp_1"]
+
+
+def _bench():
+    spec = importlib.util.spec_from_file_location("pvt45_cml2c", ROOT / "bench" / "pvt45_cml2c.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+# ---- the real list --------------------------------------------------------------------------------------
+
+def test_the_real_list_holds_the_brief_with_its_numbers(tmp_path):
+    """With no build/ (a fresh clone): the HBT parts not built, the offset on the wrong stage, the converters'
+    45-corner counts from the committed report, and the block's slack and the cells' figures not measured."""
+    rows = {r.id: r for r in unmet.unmet(ROOT, build=tmp_path / "build")}
+    for part in ("c2ecl", "ecl2c", "ecl_release_table"):
+        assert rows[part].measured == unmet.NOT_BUILT, rows[part]
+    assert rows["offset_receiver"].measured == "the input pair of uxel_cmlbuf_1", rows["offset_receiver"]
+    data = json.loads((ROOT / "docs" / "pvt45.json").read_text())
+    for c in CONVERTERS:
+        n = data["cells"][c]["passing"]
+        assert n < 45 and rows[f"pvt45.{c}"].measured == f"{n} corners", rows[f"pvt45.{c}"]
+    for corner in ("tt", "ss"):
+        for kind in ("setup", "hold"):
+            r = rows[f"block.{kind}_{corner}"]
+            assert r.measured == unmet.NOT_MEASURED and "build/block/result.json" in r.where, r
+    cell_rows = [r for r in rows.values() if r.id.startswith("uxel_")]
+    assert cell_rows and all(r.measured == unmet.NOT_MEASURED for r in cell_rows)
+    assert {"uxel_cmlbuf_1.delay_tt", "uxel_cmlbuf_1.swing_ss", "uxel_cml2c_cmp_1.dcd_power"} <= set(rows)
+
+
+def test_make_unmet_prints_one_line_per_miss_and_the_count():
+    r = subprocess.run(["make", "-s", "unmet"], cwd=ROOT, capture_output=True, text=True)
+    lines = r.stdout.strip().splitlines()
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert lines[-1] == f"unmet: {len(lines) - 1}" and len(lines) > 1, lines[-3:]
+    assert all(ln.startswith("UNMET ") and " - target " in ln and ", measured " in ln for ln in lines[:-1])
+    assert any(ln.startswith("UNMET c2ecl: ") and "measured not built" in ln for ln in lines)
+
+
+def test_make_release_refuses_while_the_list_holds_a_row():
+    r = subprocess.run(["make", "-s", "release"], cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode != 0
+    assert "UNMET c2ecl: " in r.stdout and "release: refused" in r.stdout, r.stdout
+    assert not list((ROOT / "build" / "release").glob("*.tar.gz"))
+
+
+def test_pvt45_page_is_its_json_rendered():
+    """docs/pvt45.md is what the bench renders from docs/pvt45.json: no hand edits."""
+    b = _bench()
+    data = json.loads((ROOT / "docs" / "pvt45.json").read_text())
+    assert data["written_by"] == "bench/pvt45_cml2c.py --report" and data["corners"] == 45
+    assert set(CONVERTERS) <= set(data["cells"])
+    assert _page_diff((ROOT / "docs" / "pvt45.md").read_text(), b.render(data)) is None
+
+
+def _page_diff(page, fresh):
+    for i, (a, b) in enumerate(zip(page.splitlines() + [""] * 999, fresh.splitlines()), 1):
+        if a != b:
+            return f"docs/pvt45.md line {i} is not the bench's rendering of docs/pvt45.json: {a!r}"
+    return None
+
+
+def test_damaged_pvt45_page_is_caught():
+    b = _bench()
+    data = json.loads((ROOT / "docs" / "pvt45.json").read_text())
+    page = (ROOT / "docs" / "pvt45.md").read_text()
+    n = data["cells"]["uxel_cml2c_1"]["passing"]
+    bad = page.replace(f"| uxel_cml2c_1 | {n} of 45 |", f"| uxel_cml2c_1 | {n + 1} of 45 |", 1)
+    assert bad != page
+    msg = _page_diff(bad, b.render(data))
+    assert msg and "is not the bench's rendering" in msg and f"{n + 1} of 45" in msg
+
+
+# ---- each kind of target on both sides of its limit ------------------------------------------------------
+
+@pytest.fixture
+def root(tmp_path):
+    """A small project: the case's targets.toml, the real block constraints, two real cells' spec.toml."""
+    r = tmp_path / "root"
+    shutil.copytree(CASE, r)
+    (r / "block").mkdir()
+    shutil.copy(ROOT / "block" / "constraints.toml", r / "block")
+    for c in ("uxel_cmlbuf_1", "uxel_cml2c_cmp_1"):
+        (r / "cells" / c).mkdir(parents=True)
+        shutil.copy(ROOT / "cells" / c / "spec.toml", r / "cells" / c)
+    (r / "docs").mkdir()
+    return r
+
+
+def _row(root, rid):
+    rows = {x.id: x for x in unmet.rows(root)}
+    return rows[rid]
+
+
+def _pvt45(root, passing=45, delay=150.0, **over):
+    runs = [{"corner": "tt 1.20 V 25 C", "ok": True, "why": "",
+             "outputs": {"Z": {"worst_delay_ps": delay}, "ZN": {"worst_delay_ps": delay - 5}}}]
+    d = {"date": "2026-12-17", "corners": 45, "input_mv": 300, "rate_gbps": 5.0, "load_ff": 20,
+         "cells": {"uxel_cml2c_1": {"passing": passing, "runs": runs}}}
+    d.update(over)
+    (root / "docs" / "pvt45.json").write_text(json.dumps(d))
+
+
+def _status(root, cell, **steps):
+    p = root / "build" / cell / "status.json"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(json.dumps(steps))
+
+
+def _block(root, clock=1.0, **slack):
+    p = root / "build" / "block" / "result.json"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    res = {"clock_ns": clock}
+    for corner in ("tt", "ss"):
+        res[f"sta_{corner}"] = {"setup_ns": slack.get(f"setup_{corner}", 0.1),
+                                "hold_ns": slack.get(f"hold_{corner}", 0.1)}
+    p.write_text(json.dumps(res))
+
+
+@pytest.mark.parametrize("of,inside,past", [("pvt45", 45, 44), ("tt_delay", 160.0, 160.1)])
+def test_pvt45_rows_both_sides(root, of, inside, past):
+    rid = f"{of}.uxel_cml2c_1"
+    key = "passing" if of == "pvt45" else "delay"
+    _pvt45(root, **{key: inside})
+    assert _row(root, rid).met
+    _pvt45(root, **{key: past})
+    r = _row(root, rid)
+    assert not r.met and r.line().startswith(f"UNMET {rid}: ") and f"measured {past}" in r.line(), r.line()
+
+
+def test_pvt45_delay_is_the_worst_output(root):
+    """cmp_1 has Z and ZN: the row takes the worse of the two, not the better."""
+    runs = [{"corner": "tt 1.20 V 25 C", "ok": True, "why": "",
+             "outputs": {"Z": {"worst_delay_ps": 150.0}, "ZN": {"worst_delay_ps": 160.1}}}]
+    _pvt45(root)
+    d = json.loads((root / "docs" / "pvt45.json").read_text())
+    d["cells"]["uxel_cml2c_1"]["runs"] = runs
+    (root / "docs" / "pvt45.json").write_text(json.dumps(d))
+    r = _row(root, "tt_delay.uxel_cml2c_1")
+    assert not r.met and "measured 160.1 ps" in r.line()
+
+
+@pytest.mark.parametrize("field,value", [("input_mv", 150), ("rate_gbps", 2.5), ("load_ff", 10)])
+def test_pvt45_report_at_other_conditions_is_not_measured(root, field, value):
+    _pvt45(root, **{field: value})
+    r = _row(root, "pvt45.uxel_cml2c_1")
+    assert not r.met and r.measured == unmet.NOT_MEASURED and "not the target's" in r.where
+
+
+def test_pvt45_missing_report_or_cell_is_not_measured(root):
+    r = _row(root, "pvt45.uxel_cml2c_1")
+    assert not r.met and r.measured == unmet.NOT_MEASURED and "no docs/pvt45.json" in r.where
+    _pvt45(root)
+    d = json.loads((root / "docs" / "pvt45.json").read_text())
+    d["cells"] = {"uxel_cml2c_2": d["cells"]["uxel_cml2c_1"]}
+    (root / "docs" / "pvt45.json").write_text(json.dumps(d))
+    r = _row(root, "pvt45.uxel_cml2c_1")
+    assert not r.met and "uxel_cml2c_1 not in docs/pvt45.json" in r.where
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_block_slack_both_sides(root, kind, corner):
+    rid = f"block.{kind}_{corner}"
+    _block(root, **{f"{kind}_{corner}": 0.0})
+    assert _row(root, rid).met
+    _block(root, **{f"{kind}_{corner}": -0.001})
+    r = _row(root, rid)
+    assert not r.met and "target >= 0.000 ns, measured -0.001 ns" in r.line(), r.line()
+
+
+def test_block_timed_at_another_clock_is_not_measured(root):
+    _block(root, clock=1.01)
+    r = _row(root, "block.setup_ss")
+    assert not r.met and r.measured == unmet.NOT_MEASURED and "not the stated 1.0 ns" in r.where
+
+
+def test_block_missing_slack_is_not_measured(root):
+    _block(root)
+    p = root / "build" / "block" / "result.json"
+    res = json.loads(p.read_text())
+    res["sta_ss"]["hold_ns"] = None
+    p.write_text(json.dumps(res))
+    r = _row(root, "block.hold_ss")
+    assert not r.met and r.measured == unmet.NOT_MEASURED and "unread" in r.where
+
+
+def _sim(delay, swing, ok=True):
+    return {"ok": ok, "detail": {"max_delay_ps": delay, "min_swing_mv": swing}}
+
+
+def test_cell_delay_and_swing_both_sides(root):
+    """uxel_cmlbuf_1 promises delay <= 60 ps and swing >= 250 mV at tt and ss."""
+    good = _sim(60.0, 250.0)
+    _status(root, "uxel_cmlbuf_1", sim_tt=good, sim_ss=good)
+    for rid in ("delay_tt", "delay_ss", "swing_tt", "swing_ss"):
+        assert _row(root, f"uxel_cmlbuf_1.{rid}").met, rid
+    _status(root, "uxel_cmlbuf_1", sim_tt=_sim(60.1, 250.0, False), sim_ss=_sim(60.0, 249.9, False))
+    r = _row(root, "uxel_cmlbuf_1.delay_tt")
+    assert not r.met and "target <= 60.0 ps, measured 60.1 ps" in r.line()
+    r = _row(root, "uxel_cmlbuf_1.swing_ss")
+    assert not r.met and "target >= 250.0 mV, measured 249.9 mV" in r.line()
+    assert _row(root, "uxel_cmlbuf_1.swing_tt").met and _row(root, "uxel_cmlbuf_1.delay_ss").met
+
+
+def test_cell_step_that_failed_without_figures_is_not_measured(root):
+    _status(root, "uxel_cmlbuf_1", sim_tt={"ok": False, "error": "uxel_cmlbuf_1: ngspice failed"})
+    r = _row(root, "uxel_cmlbuf_1.delay_tt")
+    assert not r.met and r.measured == unmet.NOT_MEASURED and "ngspice failed" in r.where
+    r = _row(root, "uxel_cmlbuf_1.delay_ss")
+    assert not r.met and "no step sim_ss" in r.where
+
+
+def test_family_check_rows(root):
+    steps = {f"x_{n}": {"ok": True} for n in ("amplitude_sweep", "load_table", "dcd_power", "kit_compare")}
+    _status(root, "uxel_cml2c_cmp_1", sim_tt=_sim(400.0, None), sim_ss=_sim(400.0, None), **steps)
+    ids = [r.id for r in unmet.unmet(root)]
+    assert not [i for i in ids if i.startswith("uxel_cml2c_cmp_1.")], ids
+    steps["x_dcd_power"] = {"ok": False, "error": "uxel_cml2c_cmp_1: duty 41.9 % at ss (50 +/- 8 %)"}
+    _status(root, "uxel_cml2c_cmp_1", sim_tt=_sim(400.0, None), sim_ss=_sim(400.1, None), **steps)
+    miss = {r.id: r for r in unmet.unmet(root) if r.id.startswith("uxel_cml2c_cmp_1.")}
+    assert set(miss) == {"uxel_cml2c_cmp_1.dcd_power", "uxel_cml2c_cmp_1.delay_ss"}, miss
+    assert "measured FAIL: uxel_cml2c_cmp_1: duty 41.9 %" in miss["uxel_cml2c_cmp_1.dcd_power"].line()
+
+
+def test_offset_stage(root):
+    page = "# Input offset\n\nStage: {} (extracted with Magic)\n"
+    (root / "docs" / "offset.md").write_text(page.format("uxel_cml2c_1"))
+    assert _row(root, "offset").met
+    (root / "docs" / "offset.md").write_text(page.format("uxel_cmlbuf_1"))
+    r = _row(root, "offset")
+    assert not r.met and r.measured == "the input pair of uxel_cmlbuf_1"
+    (root / "docs" / "offset.md").write_text("# Input offset\n")
+    assert _row(root, "offset").measured == unmet.NOT_MEASURED
+
+
+def test_part_not_built_then_not_measured_then_met(root):
+    r = _row(root, "part")
+    assert not r.met and r.measured == unmet.NOT_BUILT
+    (root / "cells" / "uxel_part").mkdir()
+    (root / "cells" / "uxel_part" / "spec.toml").write_text('kind = "analog"\n')
+    r = _row(root, "part")
+    assert not r.met and r.measured == unmet.NOT_MEASURED and "no docs/part.md" in r.where
+    (root / "docs" / "part.md").write_text("# table\n")
+    assert _row(root, "part").met
+
+
+def test_everything_met_leaves_an_empty_list(root):
+    _pvt45(root)
+    _block(root)
+    (root / "docs" / "offset.md").write_text("Stage: uxel_cml2c_2\n")
+    (root / "cells" / "uxel_part").mkdir()
+    (root / "cells" / "uxel_part" / "spec.toml").write_text('kind = "analog"\n')
+    (root / "docs" / "part.md").write_text("# table\n")
+    _status(root, "uxel_cmlbuf_1", sim_tt=_sim(50.0, 300.0), sim_ss=_sim(55.0, 280.0))
+    steps = {f"x_{n}": {"ok": True} for n in ("amplitude_sweep", "load_table", "dcd_power", "kit_compare")}
+    _status(root, "uxel_cml2c_cmp_1", sim_tt=_sim(300.0, None), sim_ss=_sim(350.0, None), **steps)
+    assert unmet.report(root) == ["unmet: 0"]
+    r = subprocess.run([sys.executable, "-m", "uxel.unmet", "--release", "--root", str(root)], cwd=ROOT,
+                       capture_output=True, text=True)
+    assert r.returncode == 0 and r.stdout.strip() == "unmet: 0", r.stdout
+
+
+# ---- bad input: one line naming the file and the cause ----------------------------------------------------
+
+@pytest.mark.parametrize("text,cause", [
+    ("[[target]\nid = 1\n", "malformed TOML"),
+    ("x = 1\n", "no [[target]] rows"),
+    ('[[target]]\nid = "a"\nkind = "nokit"\nwhat = "w"\n', "'kind' must be one of"),
+    ('[[target]]\nid = "a"\nkind = "part"\nwhat = "w"\n', "needs cell, report"),
+    ('[[target]]\nid = "a"\nkind = "pvt45"\nwhat = "w"\nreport = "r"\ncells = []\nof = "passing"\n',
+     "needs 'min' or 'max'"),
+])
+def test_malformed_targets(root, text, cause):
+    (root / "targets.toml").write_text(text)
+    with pytest.raises(FlowError) as e:
+        unmet.rows(root)
+    assert "targets.toml" in str(e.value) and cause in str(e.value), str(e.value)
+    r = subprocess.run([sys.executable, "-m", "uxel.unmet", "--root", str(root)], cwd=ROOT,
+                       capture_output=True, text=True)
+    out = r.stdout.strip().splitlines()
+    assert r.returncode == 2 and len(out) == 1 and out[0].startswith("unmet: FAIL ") and cause in out[0], r.stdout
+
+
+@pytest.mark.parametrize("text,cause", [
+    ("[clock\n", "malformed TOML"),
+    ("[clock]\nperiod_ns = 1.0\n", "missing 'io'"),
+    ('[clock]\nperiod_ns = "1"\n[io]\ndelay_ns = 0.3\n[slack]\ncorners = ["tt"]\nsetup_min_ns = 0\n'
+     'hold_min_ns = 0\n', "period_ns must be a number"),
+    ('[clock]\nperiod_ns = 1.0\n[io]\ndelay_ns = 0.3\n[slack]\ncorners = ["nokit"]\nsetup_min_ns = 0\n'
+     'hold_min_ns = 0\n', "[slack] corners must list"),
+])
+def test_malformed_constraints(root, text, cause):
+    (root / "block" / "constraints.toml").write_text(text)
+    with pytest.raises(FlowError) as e:
+        unmet.rows(root)
+    assert "constraints.toml" in str(e.value) and cause in str(e.value), str(e.value)

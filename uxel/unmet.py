@@ -1,0 +1,267 @@
+"""The one list of promises not yet kept: every target of the spec files against its latest measured figure.
+
+  python3 -m uxel.unmet              (make unmet)    one line per miss, then `unmet: N`; exit 0
+  python3 -m uxel.unmet --release    (make release)  the same, exit 1 while the list holds a row
+
+Targets come from three kinds of spec file, and nowhere else:
+  * targets.toml: the library's targets and the parts of the brief not built yet (the HBT ECL blocks, the
+    receiver's offset, the converters' 45-corner sweep);
+  * cells/<cell>/spec.toml: each cell's promises (delay and swing at tt and ss, and the limits its family
+    checks judge);
+  * block/constraints.toml: the block's clock and its setup and hold slack at every corner it times.
+Figures come from build/ (build/<cell>/status.json, build/block/result.json) and from the committed reports
+that scripts write (docs/pvt45.json, docs/offset.md). A target with no measurement is unmet, never met: in a
+clone with no build/ every figure that needs build/ is listed as not measured.
+"""
+import argparse
+import json
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from uxel import constraints
+from uxel import spec as specmod
+from uxel import tech
+from uxel.tech import FlowError
+
+NOT_BUILT, NOT_MEASURED = "not built", "not measured"
+
+
+@dataclass
+class Row:
+    id: str
+    what: str
+    target: str
+    measured: str
+    where: str
+    met: bool
+
+    def line(self):
+        return f"UNMET {self.id}: {self.what} - target {self.target}, measured {self.measured} ({self.where})"
+
+
+def _num(v, digits):
+    return f"{v:.{digits}f}"
+
+
+def _bound(path, t, who):
+    """(lo, hi, digits, unit) of a row with `min` and/or `max`; FlowError if it has neither or a non-number."""
+    lo, hi = t.get("min"), t.get("max")
+    for k, v in (("min", lo), ("max", hi)):
+        if v is not None and (isinstance(v, bool) or not isinstance(v, (int, float))):
+            raise FlowError(who, path, f"'{k}' must be a number, got {v!r}")
+    if lo is None and hi is None:
+        raise FlowError(who, path, "a figure needs 'min' or 'max'")
+    return lo, hi, int(t.get("digits", 0)), t.get("unit", "")
+
+
+def compare(value, lo, hi, digits=0, unit=""):
+    """(met, target text, measured text) for one number against its bounds: met when lo <= value <= hi."""
+    u = f" {unit}" if unit else ""
+    target = " and ".join(([f">= {_num(lo, digits)}{u}"] if lo is not None else [])
+                          + ([f"<= {_num(hi, digits)}{u}"] if hi is not None else []))
+    if value is None:
+        return False, target, NOT_MEASURED
+    met = (lo is None or value >= lo) and (hi is None or value <= hi)
+    return met, target, f"{_num(value, digits)}{u}"
+
+
+def _rel(root, p):
+    try:
+        return str(Path(p).relative_to(root))
+    except ValueError:
+        return str(p)
+
+
+# ---- targets.toml -------------------------------------------------------------------------------------
+
+def _part(root, t):
+    """A part of the brief: built when cells/<cell>/spec.toml exists, measured when its report exists."""
+    if not (root / "cells" / t["cell"] / "spec.toml").exists():
+        return [Row(t["id"], t["what"], "built and measured", NOT_BUILT, f"no cells/{t['cell']}/spec.toml", False)]
+    rep = root / t["report"]
+    ok = rep.exists()
+    return [Row(t["id"], t["what"], "built and measured", "built, report present" if ok else NOT_MEASURED,
+                t["report"] if ok else f"no {t['report']}", ok)]
+
+
+def _offset(root, t):
+    """The receiver's offset: the stage the committed offset report analyses must be one of `stage`'s cells."""
+    rep = root / t["report"]
+    want = f"the input pair of {t['stage']}*"
+    if not rep.exists():
+        return [Row(t["id"], t["what"], want, NOT_MEASURED, f"no {t['report']}", False)]
+    m = re.search(r"^Stage: (\S+)", rep.read_text(), re.M)
+    if not m:
+        return [Row(t["id"], t["what"], want, NOT_MEASURED, f"{t['report']} names no 'Stage:'", False)]
+    stage = m.group(1)
+    return [Row(t["id"], t["what"], want, f"the input pair of {stage}", t["report"], stage.startswith(t["stage"]))]
+
+
+def _pvt45(root, t, path):
+    """The 45-corner bench's committed report: per cell, a figure `of` it (passing corners, or the worst delay
+    of any output at one corner), under the conditions the target states."""
+    rep = root / t["report"]
+    lo, hi, digits, unit = _bound(path, t, t["id"])
+    rows = []
+    data = json.loads(rep.read_text()) if rep.exists() else None
+    cond = {k: t[k] for k in ("input_mv", "rate_gbps", "load_ff") if k in t}
+    for cell in t["cells"]:
+        rid, what = f"{t['id']}.{cell}", t["what"].format(cell=cell)
+        where = f"{t['report']}" + (f", {data.get('date')}" if data else "")
+        value, why = None, None
+        if data is None:
+            why = f"no {t['report']}"
+        elif any(data.get(k) != v for k, v in cond.items()):
+            why = f"{t['report']} ran at " + ", ".join(f"{k} {data.get(k)}" for k in cond) + ", not the target's"
+        elif cell not in data.get("cells", {}):
+            why = f"{cell} not in {t['report']}"
+        elif t["of"] == "passing":
+            value = data["cells"][cell]["passing"]
+            where += f", of {data['corners']} corners"
+        elif t["of"] == "worst_delay_ps":
+            run = [r for r in data["cells"][cell]["runs"] if r["corner"] == t["corner"]]
+            d = [o.get("worst_delay_ps") for o in run[0]["outputs"].values()] if run else [None]
+            if None in d or not d:
+                why = f"{cell} at {t['corner']}: no delay in {t['report']} ({run[0]['why'] if run else 'no run'})"
+            else:
+                value = max(d)
+                where += f", {t['corner']}"
+        else:
+            raise FlowError(t["id"], path, f"'of' must be 'passing' or 'worst_delay_ps', got {t['of']!r}")
+        met, target, measured = compare(value, lo, hi, digits, unit)
+        rows.append(Row(rid, what, target, measured, why or where, met))
+    return rows
+
+
+KINDS = {"part": (("cell", "report"), _part), "offset": (("report", "stage"), _offset),
+         "pvt45": (("report", "cells", "of"), _pvt45)}
+
+
+def library_rows(root):
+    path = root / "targets.toml"
+    d = specmod.read_toml(path, "targets")
+    rows, seen = [], set()
+    targets = d.get("target")
+    if not isinstance(targets, list) or not targets:
+        raise FlowError("targets", path, "no [[target]] rows")
+    for t in targets:
+        tid = t.get("id")
+        if not isinstance(tid, str) or not tid or tid in seen:
+            raise FlowError("targets", path, f"every [[target]] needs its own string 'id', got {tid!r}")
+        seen.add(tid)
+        kind = t.get("kind")
+        if kind not in KINDS:
+            raise FlowError(tid, path, f"'kind' must be one of {sorted(KINDS)}, got {kind!r}")
+        need, fn = KINDS[kind]
+        missing = [k for k in ("what",) + need if k not in t]
+        if missing:
+            raise FlowError(tid, path, f"a '{kind}' target needs {', '.join(missing)}")
+        rows += fn(root, t, path) if kind == "pvt45" else fn(root, t)
+    return rows
+
+
+# ---- cells/<cell>/spec.toml ---------------------------------------------------------------------------
+
+def cell_rows(root, build):
+    """Each cell's promises: delay (and swing, for CML outputs) at tt and ss from the flow's simulations, and
+    each family check of [checks] extra, from build/<cell>/status.json."""
+    rows = []
+    for sp in sorted((root / "cells").glob("*/spec.toml")):
+        cell = sp.parent.name
+        s = specmod.load(cell, sp)
+        st_path = build / cell / "status.json"
+        st = json.loads(st_path.read_text()) if st_path.exists() else None
+        where = _rel(root, st_path)
+        figs = []
+        if s["kind"] == "cml":
+            for corner in tech.CORNERS:
+                figs.append((f"delay_{corner}", f"{cell} delay at {corner}", f"sim_{corner}", "max_delay_ps",
+                             None, s["delay"]["max_ps"], "ps"))
+                if s["pins"]["cml_out"]:
+                    figs.append((f"swing_{corner}", f"{cell} differential swing at {corner}", f"sim_{corner}",
+                                 "min_swing_mv", s["swing"]["min_diff_mv"], None, "mV"))
+        for fid, what, step, key, lo, hi, unit in figs:
+            rec = (st or {}).get(step)
+            value = (rec or {}).get("detail", {}).get(key) if isinstance((rec or {}).get("detail"), dict) else None
+            met, target, measured = compare(value, lo, hi, 1, unit)
+            why = (f"no {where}" if st is None else f"no step {step} in {where}" if rec is None
+                   else f"{step}: {rec.get('error')}" if value is None else where)
+            rows.append(Row(f"{cell}.{fid}", what, target, measured, why, met))
+        for entry in specmod.extra_checks(s):
+            step = "x_" + entry.split(":")[1]
+            rec = (st or {}).get(step)
+            what = f"{cell} family check {entry} against the limits of cells/{cell}/spec.toml"
+            if rec is None:
+                rows.append(Row(f"{cell}.{step[2:]}", what, "pass", NOT_MEASURED,
+                                f"no {where}" if st is None else f"no step {step} in {where}", False))
+            else:
+                rows.append(Row(f"{cell}.{step[2:]}", what, "pass", "pass" if rec.get("ok") else
+                                f"FAIL: {rec.get('error')}", where, bool(rec.get("ok"))))
+    return rows
+
+
+# ---- block/constraints.toml ---------------------------------------------------------------------------
+
+def block_rows(root, build):
+    c = constraints.load(root)
+    res_path = build / "block" / "result.json"
+    res = json.loads(res_path.read_text()) if res_path.exists() else None
+    where = _rel(root, res_path)
+    rows = []
+    for corner in c["corners"]:
+        for kind in ("setup", "hold"):
+            what = f"uxel_demo {kind} slack at {corner}, clock {c['period_ns']} ns"
+            value, why = None, None
+            if res is None:
+                why = f"no {where}"
+            elif res.get("clock_ns") != c["period_ns"]:
+                why = f"{where} timed at clock {res.get('clock_ns')} ns, not the stated {c['period_ns']} ns"
+            elif not isinstance(res.get(f"sta_{corner}"), dict):
+                why = f"no {corner} timing in {where}"
+            else:
+                value = res[f"sta_{corner}"].get(f"{kind}_ns")
+                why = where if value is not None else f"{corner} {kind} slack unread in {where}"
+            met, target, measured = compare(value, c[f"{kind}_min_ns"], None, 3, "ns")
+            rows.append(Row(f"block.{kind}_{corner}", what, target, measured, why, met))
+    return rows
+
+
+def rows(root=tech.ROOT, build=None):
+    """Every target with its measurement (met or not), library first, then cells, then the block."""
+    root = Path(root)
+    build = Path(build) if build is not None else root / "build"
+    return library_rows(root) + cell_rows(root, build) + block_rows(root, build)
+
+
+def unmet(root=tech.ROOT, build=None):
+    return [r for r in rows(root, build) if not r.met]
+
+
+def report(root=tech.ROOT, build=None):
+    """The printed list: one line per miss, the last line `unmet: N`."""
+    miss = unmet(root, build)
+    return [r.line() for r in miss] + [f"unmet: {len(miss)}"]
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python3 -m uxel.unmet")
+    ap.add_argument("--release", action="store_true", help="exit 1 while the list holds a row")
+    ap.add_argument("--root", default=str(tech.ROOT), help=argparse.SUPPRESS)
+    ap.add_argument("--build", default=None, help=argparse.SUPPRESS)
+    a = ap.parse_args(argv)
+    try:
+        lines = report(Path(a.root), a.build)
+    except FlowError as e:
+        print(f"unmet: FAIL {e}")
+        return 2
+    print("\n".join(lines))
+    if a.release and len(lines) > 1:
+        print(f"release: refused, {len(lines) - 1} targets unmet")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -12,6 +12,23 @@ make test     # rebuilds every cell from source and runs every check and damaged
 
 `.ci/run` runs `make test`. Everything built goes to `build/` (ignored by git).
 
+## What is not met yet: `make unmet`
+
+Every figure Uxel promises lives in a spec file: `cells/<cell>/spec.toml` (each cell's promises),
+`block/constraints.toml` (the block's clock and its setup and hold slack at every timed corner) and
+`targets.toml` (the library's targets and the parts of the brief not built yet: the HBT ECL blocks, the
+receiver's offset on a converter's input pair, the converters' 45-corner sweep). `make unmet`
+(`python3 -m uxel.unmet`) sets each against its latest measured figure, from `build/` and from the committed
+reports that scripts write (`docs/pvt45.json`, `docs/offset.md`), and prints one line per miss:
+
+```
+UNMET <id>: <what> - target <value>, measured <value | not built | not measured> (<where measured>)
+```
+
+and last `unmet: N`. A figure with no measurement is unmet: in a clone with no `build/` the cells' figures and
+the block's slack are listed as not measured. `make test` prints the list at its end, after the damaged-copies
+table; `make release` (a tarball of the views in `build/release/`) refuses while the list holds a row.
+
 ## What a cell is
 
 `cells/<cell>/`: `<cell>.sch` (xschem 3.4, the source of truth), `layout.py` (klayout.db with the kit's
@@ -67,11 +84,12 @@ Each cell's results are in `build/<cell>/status.json`; a failing check prints on
 
 ## Benches (scripts, not CI)
 
-- `bench/pvt45_cml2c.py [CELL ...] [--report docs/pvt45.md]`: the CML-to-CMOS converters at 45 corners
+- `bench/pvt45_cml2c.py [CELL ...] [--report docs/pvt45.json]`: the CML-to-CMOS converters at 45 corners
   (tt/ss/ff/sf/fs x 1.08/1.2/1.32 V x -40/25/125 C), 5 Gb/s, 300 mV, 20 fF, 1010 then one whole PRBS-7 period
   (so Z and ZN, which sees the complement, meet the same runs). It prints pass/fail per corner, and
-  judges the kit buffers named as cells the same way. Its last report is `docs/pvt45.md`; the sizing and
-  topology study behind it is in `docs/cml2c_sizing.md`.
+  judges the kit buffers named as cells the same way. `--report` writes the figures to `docs/pvt45.json`
+  (read by `make unmet`) and renders `docs/pvt45.md` from them; neither is edited by hand, and a test checks
+  the page equal to the JSON's rendering. The sizing and topology study behind it is in `docs/cml2c_sizing.md`.
 - `make bench`: seconds per cell per step.
 
 ## Packages
