@@ -8,7 +8,7 @@ PY ?= python3
 CELL ?=
 
 .PHONY: all setup cell check drc lvs pex sim views lef lib pinaccess xor block overview bench test unmet release clean
-all: setup check views
+all: setup check views unmet
 
 # committed views regenerated from the built cells
 views: lef lib overview

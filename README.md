@@ -6,7 +6,7 @@ current-mode (CML) data path, with the cells placed by OpenROAD in ordinary rows
 ## Two commands (fresh machine of the `chip` kind, kit in `$PDK_ROOT`)
 
 ```
-make          # installs the Python packages it lacks, builds every cell and view, signs each one off
+make          # installs the Python packages it lacks, builds every cell and view, signs each one off, prints the unmet list
 make test     # rebuilds every cell from source and runs every check and damaged copy (pytest)
 ```
 
