@@ -131,9 +131,9 @@ def results(cells, got):
             "rate_gbps": round(1e-9 / BIT, 3), "input_mv": AMP_MV, "load_ff": LOAD_FF, "duty_tol_pct": DUTY_TOL,
             "eye_pct": [25, 75], "bits": len(BITS), "corners": n,
             "cells": {c: {"kit": c in KIT, "passing": sum(got[c, t][0] for t in cml2c.PVT45),
-                          "runs": [{"corner": corner_name(t), "mos": t[0], "vdd": t[1], "temp": t[2],
-                                    "ok": got[c, t][0], "why": "" if got[c, t][0] else got[c, t][1],
-                                    "outputs": got[c, t][2]} for t in cml2c.PVT45]}
+                          "runs": [{"corner": corner_name(t), "ok": got[c, t][0],
+                                    "why": "" if got[c, t][0] else got[c, t][1], "outputs": got[c, t][2]}
+                                   for t in cml2c.PVT45]}
                       for c in cells}}
 
 
@@ -164,11 +164,22 @@ def render(data, source="pvt45.json"):
     return "\n".join(out) + "\n"
 
 
+def dumps(data):
+    """The JSON report, one line per run (a corner of a cell), so that a new run's diff reads corner by corner."""
+    import json
+    head = {k: v for k, v in data.items() if k != "cells"}
+    out = ["{" + json.dumps(head)[1:-1] + ', "cells": {']
+    for i, (c, d) in enumerate(data["cells"].items()):
+        out.append(f' {json.dumps(c)}: {{"kit": {json.dumps(d["kit"])}, "passing": {d["passing"]}, "runs": [')
+        out += ["  " + json.dumps(r) + ("," if j < len(d["runs"]) - 1 else "") for j, r in enumerate(d["runs"])]
+        out.append(" ]}" + ("," if i < len(data["cells"]) - 1 else ""))
+    return "\n".join(out) + "\n}}\n"
+
+
 def write_report(path, data):
     """path.json (the figures) and path.md (rendered from them)."""
-    import json
     path = Path(path).with_suffix(".json")
-    path.write_text(json.dumps(data, indent=1) + "\n")
+    path.write_text(dumps(data))
     path.with_suffix(".md").write_text(render(data, path.name))
     return path, path.with_suffix(".md")
 

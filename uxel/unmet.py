@@ -107,6 +107,12 @@ def _pvt45(root, t, path):
     rows = []
     data = json.loads(rep.read_text()) if rep.exists() else None
     cond = {k: t[k] for k in ("input_mv", "rate_gbps", "load_ff") if k in t}
+    if t["of"] not in ("passing", "worst_delay_ps"):
+        raise FlowError(t["id"], path, f"'of' must be 'passing' or 'worst_delay_ps', got {t['of']!r}")
+    if t["of"] == "worst_delay_ps" and "corner" not in t:
+        raise FlowError(t["id"], path, "'of = worst_delay_ps' needs the 'corner' it is read at")
+    if not isinstance(t["cells"], list) or not t["cells"]:
+        raise FlowError(t["id"], path, f"'cells' must list cells, got {t['cells']!r}")
     for cell in t["cells"]:
         rid, what = f"{t['id']}.{cell}", t["what"].format(cell=cell)
         where = f"{t['report']}" + (f", {data.get('date')}" if data else "")
@@ -120,7 +126,7 @@ def _pvt45(root, t, path):
         elif t["of"] == "passing":
             value = data["cells"][cell]["passing"]
             where += f", of {data['corners']} corners"
-        elif t["of"] == "worst_delay_ps":
+        else:
             run = [r for r in data["cells"][cell]["runs"] if r["corner"] == t["corner"]]
             d = [o.get("worst_delay_ps") for o in run[0]["outputs"].values()] if run else [None]
             if None in d or not d:
@@ -128,8 +134,6 @@ def _pvt45(root, t, path):
             else:
                 value = max(d)
                 where += f", {t['corner']}"
-        else:
-            raise FlowError(t["id"], path, f"'of' must be 'passing' or 'worst_delay_ps', got {t['of']!r}")
         met, target, measured = compare(value, lo, hi, digits, unit)
         rows.append(Row(rid, what, target, measured, why or where, met))
     return rows
