@@ -289,6 +289,12 @@ def test_everything_met_leaves_an_empty_list(root):
     ('[[target]]\nid = "a"\nkind = "part"\nwhat = "w"\n', "needs cell, report"),
     ('[[target]]\nid = "a"\nkind = "pvt45"\nwhat = "w"\nreport = "r"\ncells = []\nof = "passing"\n',
      "needs 'min' or 'max'"),
+    ('[[target]]\nid = "a"\nkind = "pvt45"\nwhat = "w"\nreport = "r"\ncells = ["c"]\nof = "best"\nmax = 1\n',
+     "'of' must be 'passing' or 'worst_delay_ps'"),
+    ('[[target]]\nid = "a"\nkind = "pvt45"\nwhat = "w"\nreport = "r"\ncells = ["c"]\nof = "worst_delay_ps"\n'
+     'max = 1\n', "needs the 'corner'"),
+    ('[[target]]\nid = "a"\nkind = "pvt45"\nwhat = "w"\nreport = "r"\ncells = []\nof = "passing"\nmin = 1\n',
+     "'cells' must list cells"),
 ])
 def test_malformed_targets(root, text, cause):
     (root / "targets.toml").write_text(text)
