@@ -1,6 +1,6 @@
 # 45-corner sweep of the CML-to-CMOS converters
 
-Written by `bench/pvt45_cml2c.py --report` on 2026-12-17 (commit 7cd1e37) from `pvt45.json` beside it; do not edit. 5 Gb/s, 300 mV peak differential, 20 fF, 139 bits (1010, then one whole PRBS-7 period), eye within 25/75 % of VDD, duty 50 +/- 5 % (criterion in the script's docstring). Kit buffers are driven rail to rail with the same bits, as the reference for their output stage.
+Written by `bench/pvt45_cml2c.py --report` on 2026-12-17 (commit 5f1e6aa) from `pvt45.json` beside it; do not edit. 5 Gb/s, 300 mV peak differential, 20 fF, 139 bits (1010, then one whole PRBS-7 period), eye within 25/75 % of VDD, duty 50 +/- 5 % (criterion in the script's docstring). Kit buffers are driven rail to rail with the same bits, as the reference for their output stage.
 
 | cell | corners passing | Z delay at tt 1.20 V 25 C, median / worst (ps) |
 |---|---|---|
