@@ -193,8 +193,9 @@ def main(argv=None):
     a = ap.parse_args(argv)
     if a.render:
         import json
-        write_report(a.render, json.loads(Path(a.render).read_text()))
-        print(f"wrote {Path(a.render).with_suffix('.md')}")
+        src = Path(a.render)
+        src.with_suffix(".md").write_text(render(json.loads(src.read_text()), src.name))
+        print(f"wrote {src.with_suffix('.md')}")
         return 0
     tech.kit()
     for c in a.cells:

@@ -2,6 +2,7 @@
 lists a figure with no measurement as not measured, and puts each kind of target on the right side of its
 limit: just met leaves the list, just missed by one unit of its last digit joins it."""
 import importlib.util
+import itertools
 import json
 import shutil
 import subprocess
@@ -73,7 +74,7 @@ def test_pvt45_page_is_its_json_rendered():
 
 
 def _page_diff(page, fresh):
-    for i, (a, b) in enumerate(zip(page.splitlines() + [""] * 999, fresh.splitlines()), 1):
+    for i, (a, b) in enumerate(itertools.zip_longest(page.splitlines(), fresh.splitlines()), 1):
         if a != b:
             return f"docs/pvt45.md line {i} is not the bench's rendering of docs/pvt45.json: {a!r}"
     return None
@@ -88,6 +89,10 @@ def test_damaged_pvt45_page_is_caught():
     assert bad != page
     msg = _page_diff(bad, b.render(data))
     assert msg and "is not the bench's rendering" in msg and f"{n + 1} of 45" in msg
+    # a line added after the last row, and the last row dropped: both caught
+    for bad in (page + "| extra | row |\n", page.rstrip("\n").rsplit("\n", 1)[0] + "\n"):
+        msg = _page_diff(bad, b.render(data))
+        assert msg and "is not the bench's rendering" in msg, bad[-200:]
 
 
 # ---- each kind of target on both sides of its limit ------------------------------------------------------

@@ -188,7 +188,8 @@ def cell_rows(root, build):
                                  "min_swing_mv", s["swing"]["min_diff_mv"], None, "mV"))
         for fid, what, step, key, lo, hi, unit in figs:
             rec = (st or {}).get(step)
-            value = (rec or {}).get("detail", {}).get(key) if isinstance((rec or {}).get("detail"), dict) else None
+            detail = (rec or {}).get("detail")
+            value = detail.get(key) if isinstance(detail, dict) else None
             met, target, measured = compare(value, lo, hi, 1, unit)
             why = (f"no {where}" if st is None else f"no step {step} in {where}" if rec is None
                    else f"{step}: {rec.get('error')}" if value is None else where)
