@@ -13,32 +13,73 @@ os.environ.setdefault("OMP_NUM_THREADS", "1")
 from uxel import flow, tech  # noqa: E402
 
 
+import json  # noqa: E402
 import time  # noqa: E402
 from collections import defaultdict  # noqa: E402
 
-STAGES = defaultdict(float)
+# wall and CPU seconds (this process and every child it waited for) per stage: a test file, with the set-up
+# and tear-down of its tests, or a fixture's set-up (the cells' sign-off, the block flow, the Liberty
+# regeneration ...), which is taken out of the test that first asked for it
+STAGES = defaultdict(lambda: [0.0, 0.0])
+TESTS = {}                 # nodeid -> [wall, cpu] of set-up + call + tear-down, less fixture set-ups
+_IN_FIXTURES = [0.0, 0.0]  # fixture set-up inside the test being run
+
+
+def _cpu():
+    return flow.process_cpu()
 
 
 @pytest.fixture(scope="session")
 def results():
     """Rebuild every cell from source and run every check, cells in parallel on all cores."""
-    t0 = time.time()
-    res = flow.check_all(tech.cell_names())   # prints one line per cell as it finishes
-    STAGES["cells: build + DRC + abutment + LVS + extraction + tt/ss + family checks"] += time.time() - t0
-    return res
+    return flow.check_all(tech.cell_names())   # prints one line per cell as it finishes
 
 
-def pytest_runtest_logreport(report):
-    if report.when == "call":
-        STAGES[report.nodeid.split("::")[0]] += report.duration
+@pytest.hookimpl(hookwrapper=True)
+def pytest_fixture_setup(fixturedef, request):
+    t0, c0 = time.time(), _cpu()
+    yield
+    dt, dc = time.time() - t0, _cpu() - c0
+    if dt > 0.05:
+        st = STAGES[f"fixture {fixturedef.argname} ({fixturedef.scope}, {request.node.nodeid.split('::')[0]})"
+                    if fixturedef.scope != "session" else f"fixture {fixturedef.argname} (session)"]
+        st[0] += dt
+        st[1] += dc
+    _IN_FIXTURES[0] += dt
+    _IN_FIXTURES[1] += dc
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_protocol(item, nextitem):
+    _IN_FIXTURES[:] = [0.0, 0.0]
+    t0, c0 = time.time(), _cpu()
+    yield
+    dt, dc = time.time() - t0 - _IN_FIXTURES[0], _cpu() - c0 - _IN_FIXTURES[1]
+    st = STAGES[item.nodeid.split("::")[0]]
+    st[0] += dt
+    st[1] += dc
+    TESTS[item.nodeid] = [round(dt, 2), round(dc, 2)]
+
+
+def _write_costs(stages):
+    """build/cost/tests.json: the stage table and every test's cost, read by bench/cost.py."""
+    out = tech.BUILD / "cost"
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "tests.json").write_text(json.dumps({
+        "stages": {k: [round(v[0], 2), round(v[1], 2)] for k, v in stages.items()},
+        "tests": TESTS, "cpu_total": round(_cpu(), 2)}, indent=1))
 
 
 def pytest_terminal_summary(terminalreporter):
     w = terminalreporter
     if STAGES:
-        w.section("time per stage (s)")
-        for k, v in STAGES.items():
-            w.line(f"{v:8.1f}  {k}")
+        w.section("time per stage: wall and CPU seconds (set-up of fixtures included)")
+        w.line(f"{'wall':>8s} {'CPU':>8s}  stage")
+        for k, (dt, dc) in sorted(STAGES.items(), key=lambda kv: -kv[1][1]):
+            w.line(f"{dt:8.1f} {dc:8.1f}  {k}")
+        w.line(f"{sum(v[0] for v in STAGES.values()):8.1f} {sum(v[1] for v in STAGES.values()):8.1f}  all stages; "
+               f"this run's CPU in all {_cpu():.0f} s")
+        _write_costs(STAGES)
     mod = sys.modules.get("test_damage_suite") or sys.modules.get("tests.test_damage_suite")
     if mod is not None and any("test_damage_suite" in k for k in STAGES):
         # every damage of the suite, caught only when its test saw the check's specific failure

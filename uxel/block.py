@@ -30,7 +30,7 @@ from pathlib import Path
 from uxel import constraints
 from uxel import lef as leflib
 from uxel import spec as specmod
-from uxel import tech
+from uxel import proc, tech
 from uxel.proc import run
 from uxel.tech import FlowError
 
@@ -599,9 +599,16 @@ def run_flow(out=OUT, lef_override=None, steps=("drc", "lvs", "sta"), report=Tru
     # 4. OpenROAD
     env = tech.kit_env()
     env["BLOCK_CONFIG"] = str((out / "config.tcl").resolve())
+    cost = res["cost"] = {}       # wall and CPU seconds per step (uxel.proc meters), for bench/cost.py
+
+    def metered(key, fn, *a, **kw):
+        with proc.metered() as m:
+            r = fn(*a, **kw)
+        cost[key] = {"seconds": round(m.seconds, 2), "cpu": round(m.cpu, 2)}
+        return r
     t0 = time.time()
-    run(NAME, [tech.tool("openroad"), "-no_init", "-no_splash", "-exit", BLOCK_SRC / "pnr.tcl"], out,
-        out / "openroad.log", timeout=3600, env=env, what="openroad")
+    metered("openroad", run, NAME, [tech.tool("openroad"), "-no_init", "-no_splash", "-exit", BLOCK_SRC / "pnr.tcl"],
+            out, out / "openroad.log", timeout=3600, env=env, what="openroad")
     res["pnr_s"] = round(time.time() - t0, 1)
     res.update(parse_pnr_log(out / "openroad.log"))
     say(f"block: route time {res['route_s']} s, place-and-route {res['pnr_s']} s, "
@@ -611,23 +618,23 @@ def run_flow(out=OUT, lef_override=None, steps=("drc", "lvs", "sta"), report=Tru
     # 5. merged GDS and LVS netlist
     kit = kit_ref()
     lefs = [kit / "lef" / "sg13g2_tech.lef", kit / "lef" / "sg13g2_stdcell.lef", lef_path]
-    gds = merge_gds(out, out / f"{NAME}.def", lefs,
+    gds = metered("merge", merge_gds, out, out / f"{NAME}.def", lefs,
                     [kit / "gds" / "sg13g2_stdcell.gds"] + [tech.BUILD / c / f"{c}.gds" for c in cells],
                     out / f"{NAME}.gds")
     cdl = write_cdl(out, cells, out / f"{NAME}_top.cdl", out / f"{NAME}.cdl")
     # 6/7. DRC, LVS, STA (in parallel)
-    from concurrent.futures import ThreadPoolExecutor
     from uxel import drc as drcmod
     from uxel import lvs as lvsmod
     futs = {}
-    with ThreadPoolExecutor(4) as ex:
+    with proc.threads(4) as ex:
         if "drc" in steps:
-            futs["drc"] = ex.submit(drcmod.run_drc, NAME, gds, NAME, out / "drc")
+            futs["drc"] = ex.submit(metered, "drc", drcmod.run_drc, NAME, gds, NAME, out / "drc")
         if "lvs" in steps:
-            futs["lvs"] = ex.submit(lvsmod.run_lvs, NAME, gds, cdl, out / "lvs")
+            futs["lvs"] = ex.submit(metered, "lvs", lvsmod.run_lvs, NAME, gds, cdl, out / "lvs")
         if "sta" in steps:
             for corner in CORNERS:
-                futs[f"sta_{corner}"] = ex.submit(run_sta, out, corner, cells, tech.kit_env(), desc["cml_nets"])
+                futs[f"sta_{corner}"] = ex.submit(metered, f"sta_{corner}", run_sta, out, corner, cells, tech.kit_env(),
+                                                  desc["cml_nets"])
         for k, f in futs.items():
             res[k] = f.result()
     if "drc" in res:

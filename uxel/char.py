@@ -551,8 +551,9 @@ def task_static(plan, corner):
 
 
 def _cpu():
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return r.ru_utime + r.ru_stime
+    """CPU seconds of this worker process and the ngspice runs it waited for (one task per worker at a time)."""
+    s, r = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return s.ru_utime + s.ru_stime + r.ru_utime + r.ru_stime
 
 
 def _run_task(plan, corner, what, arg):
@@ -883,6 +884,9 @@ def run(cells=None, jobs=None, out_dir=None):
         path.write_text(render_lib(corner, models))
         libs.append(path)
     wall = time.time() - t_start
+    WORK.mkdir(parents=True, exist_ok=True)     # the last run's cost, for bench/cost.py
+    (WORK / "cost.json").write_text(json.dumps({"cpu": cpu, "seconds": seconds, "wall": round(wall, 2),
+                                                "jobs": jobs, "tasks": len(tasks)}, indent=1))
     return {"ok": not failed, "failed": failed, "seconds": seconds, "cpu": cpu, "libs": libs, "wall": wall,
             "cells": good, "jobs": jobs}
 
@@ -1040,8 +1044,8 @@ def verify(cell, corner="tt", lib=None, plan=None):
 # ---- CLI ---------------------------------------------------------------------------------------------------
 
 def print_bench(r):
-    """Seconds per cell per corner: ngspice CPU time (independent of other load on the machine) and the
-    tasks' wall time in brackets; then the wall time of the whole run."""
+    """Seconds per cell per corner: CPU time of the tasks and their ngspice runs (independent of other load on
+    the machine) and the tasks' wall time in brackets; then the wall time of the whole run."""
     cols = list(CORNERS)
     print(f"{'cell':24s}" + "".join(f"{c + ' cpu (wall)':>18s}" for c in cols) + f"{'cpu sum':>10s}")
     for n in sorted(r["seconds"]):
@@ -1050,7 +1054,7 @@ def print_bench(r):
               + f"{sum(c.values()):10.1f}")
     tot = sum(sum(c.values()) for c in r["cpu"].values())
     print(f"wall time {r['wall']:.1f} s on {r['jobs']} processes for {len(r['cells'])} cells; "
-          f"{tot:.0f} s of ngspice CPU in all")
+          f"{tot:.0f} CPU-s in all")
 
 
 def main(argv=None):

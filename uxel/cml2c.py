@@ -26,7 +26,7 @@ import math
 import time
 from pathlib import Path
 
-from uxel import tech
+from uxel import proc, tech
 
 # ---------------------------------------------------------------------------------------------------
 # sizes (um).  One finger width per row; finger counts per device.
@@ -679,8 +679,7 @@ def run_copies(cell, pex, cor, copies, tstop, run_dir, step=1e-12):
 
 def _per_corner(fn, corners):
     """{corner: fn(corner)}, the corners side by side: each is an independent ngspice process."""
-    from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(max(1, len(corners))) as ex:
+    with proc.threads(max(1, len(corners))) as ex:
         return dict(zip(corners, ex.map(fn, corners)))
 
 

@@ -14,10 +14,9 @@ This module is imported inside KLayout (layout.py) and by the flow: only the sta
 """
 import json
 import math
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from uxel import tech
+from uxel import proc, tech
 
 PAIR_CELL = "uxel_cmlpair_1"
 LOAD_CELL = "uxel_cmlload_1"
@@ -339,7 +338,7 @@ def check_selector(c):
         return None if not xs or any(x is None for x in xs) else max(xs)
 
     # the corners' transient runs are independent ngspice processes: side by side
-    with ThreadPoolExecutor(len(tech.CORNERS)) as ex:
+    with proc.threads(len(tech.CORNERS)) as ex:
         sims = dict(zip(tech.CORNERS, ex.map(lambda cn: simulate(c, cn, px, seq, lim, run / f"tran_{cn}"),
                                              tech.CORNERS)))
     for corner in tech.CORNERS:

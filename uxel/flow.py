@@ -11,13 +11,14 @@ import argparse
 import importlib
 import json
 import os
+import resource
 import sys
 import time
 import traceback
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, ThreadPoolExecutor, wait
 from pathlib import Path
 
-from uxel import drc, layout, lvs, pex, schematic, sim, spec, tech
+from uxel import drc, layout, lvs, pex, proc, schematic, sim, spec, tech
 from uxel.tech import FlowError
 
 STEPS = ["spec", "netlist", "layout", "drc", "abut", "lvs", "pex", "sim_tt", "sim_ss"]
@@ -45,8 +46,10 @@ class Cell:
 
     def step(self, name, fn):
         t0 = time.time()
+        m = proc.metered()
         try:
-            detail = fn()
+            with m:
+                detail = fn()
             ok = detail.get("ok", True) if isinstance(detail, dict) else True
             rec = {"ok": ok, "detail": detail}
             if not ok:
@@ -57,6 +60,7 @@ class Cell:
             tb = traceback.extract_tb(e.__traceback__)[-1]
             rec = {"ok": False, "error": f"{self.name}: {tb.filename}:{tb.lineno}: {type(e).__name__}: {e}"}
         rec["seconds"] = round(time.time() - t0, 2)
+        rec["cpu"] = round(m.cpu, 2)      # CPU seconds of the step's tools and Python (uxel.proc)
         self.status[name] = rec
         return rec["ok"]
 
@@ -131,6 +135,7 @@ CHECKS = ("drc", "abut", "lvs", "pex", "sim")
 
 def check_cell(name, steps=CHECKS):
     """The checks (all by default) for one cell after building it; returns (name, status dict)."""
+    t0, c0 = time.time(), process_cpu()
     c, ok = build_cell(name)
     if ok:
         def extracted_chain():
@@ -165,7 +170,16 @@ def check_cell(name, steps=CHECKS):
             for f in futs:
                 f.result()
     c.save()
+    # the cell's whole cost: this worker process and every tool it waited for (one cell per worker at a time)
+    (c.dir / "cost.json").write_text(json.dumps({"cpu": round(process_cpu() - c0, 2),
+                                                 "seconds": round(time.time() - t0, 2)}))
     return name, c.status
+
+
+def process_cpu():
+    """CPU seconds of this process and of every child it has waited for (user + system)."""
+    s, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
 
 
 def jobs():

@@ -2,12 +2,11 @@
 points of every signal pin of every cell, placed at R0 and at MX; each must offer at least two."""
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from uxel import lef as leflib
 from uxel import spec as specmod
-from uxel import tech
+from uxel import proc, tech
 from uxel.proc import run
 
 MIN_POINTS = 2
@@ -83,7 +82,7 @@ def run_check(cells=None, lef=None, run_dir=None):
     run_dir = Path(run_dir or tech.BUILD / "pinaccess")
     macros = leflib.parse(lef)
     res = {}
-    with ThreadPoolExecutor(max(1, min(len(cells), tech.cores()))) as ex:
+    with proc.threads(max(1, min(len(cells), tech.cores()))) as ex:
         futs = []
         for cell in cells:
             m = macros[cell]
