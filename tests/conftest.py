@@ -31,18 +31,29 @@ def _cpu():
 
 @pytest.fixture(scope="session")
 def results():
-    """Rebuild every cell from source and run every check, cells in parallel on all cores."""
-    return flow.check_all(tech.cell_names())   # prints one line per cell as it finishes
+    """Rebuild every cell from source and run every check, cells in parallel on all cores. (A session
+    fixture's set-up does not pass through this file's pytest_fixture_setup: it times itself.)"""
+    t0, c0 = time.time(), _cpu()
+    res = flow.check_all(tech.cell_names())   # prints one line per cell as it finishes
+    dt, dc = time.time() - t0, _cpu() - c0
+    st = STAGES["fixture results (session): every cell built and checked"]
+    st[0] += dt
+    st[1] += dc
+    _IN_FIXTURES[0] += dt
+    _IN_FIXTURES[1] += dc
+    return res
 
 
 @pytest.hookimpl(hookwrapper=True)
 def pytest_fixture_setup(fixturedef, request):
+    if fixturedef.scope == "session":      # the session's fixtures time themselves (see results)
+        yield
+        return
     t0, c0 = time.time(), _cpu()
     yield
     dt, dc = time.time() - t0, _cpu() - c0
     if dt > 0.05:
-        st = STAGES[f"fixture {fixturedef.argname} ({fixturedef.scope}, {request.node.nodeid.split('::')[0]})"
-                    if fixturedef.scope != "session" else f"fixture {fixturedef.argname} (session)"]
+        st = STAGES[f"fixture {fixturedef.argname} ({fixturedef.scope}, {request.node.nodeid.split('::')[0]})"]
         st[0] += dt
         st[1] += dc
     _IN_FIXTURES[0] += dt

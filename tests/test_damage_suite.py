@@ -6,22 +6,24 @@ an entry whose test never reached its verdict is printed as not caught.
 Only geometry-independent edits are used on uxel_cml2c_1 (being redesigned): its AP/AN pin labels and schematic
 labels are swapped, nothing inside the cell is touched."""
 import re
+import shutil
 
 import klayout.db as db
 import pytest
 
 import gdsedit
 from gdsedit import save as _save, um as _um
-from uxel import block, char, drc, lef, lvs, pex, schematic, sim, spec, tech, xor
+from uxel import block, char, drc, flow, lef, lvs, pex, schematic, sim, spec, tech, xor
 from uxel.tech import FlowError
 
 BUF = "uxel_cmlbuf_1"          # the CML buffer most damages are cut into
 MUX = "uxel_c2cml_mux2_2"      # an asymmetric cell: ZP = S ? A1 : A0
 CML2C = "uxel_cml2c_1"         # the CML-to-CMOS converter
+FILL = "uxel_fill_1"           # a clean cell beside the DRC damage in one batch
 
 # (key, damage, check), in table order; CAUGHT[key] is set by the entry's test once its verdict is known
 DAMAGES = [
-    ("m1_spacing", f"Metal1 spacing cut below M1.b ({BUF})", "DRC"),
+    ("m1_spacing", f"Metal1 spacing cut below M1.b ({BUF})", "DRC (batch of all cells)"),
     ("only_contact", f"only contact of a node removed ({BUF})", "LVS"),
     ("inputs_swapped", f"inputs S/A0 swapped in layout ({MUX})", "LVS"),
     ("inner_node", f"inner node T cut ({BUF})", "LVS"),
@@ -172,10 +174,19 @@ def paste_kit_cell(src, out, kit, x_um, row):
 # ---- the suite ---------------------------------------------------------------------------------------------
 
 def test_drc_catches_metal1_spacing(results, scratch):
+    """The flow's DRC (one kit run for every cell, drc.run_batch): the damaged copy beside a clean cell must
+    fail with M1.b, alone and abutted, and the clean cell must stay clean."""
     gds, _, _ = _real(results, BUF, ("layout", "drc"))
-    bad = damage_m1_spacing(gds, scratch / f"{BUF}_m1.gds")
-    v = drc.run_drc(BUF, bad, BUF, scratch / "drc_m1")
-    assert _mark("m1_spacing", v.get("M1.b", 0) > 0), f"DRC did not report M1.b: {v}"
+    (scratch / "m1" / BUF).mkdir(parents=True)
+    bad = damage_m1_spacing(gds, scratch / "m1" / BUF / f"{BUF}.gds")
+    (scratch / "m1" / FILL).mkdir()
+    clean = shutil.copy(tech.BUILD / FILL / f"{FILL}.gds", scratch / "m1" / FILL / f"{FILL}.gds")
+    res, lyrdb = drc.run_batch({BUF: bad, FILL: clean}, scratch / "m1" / "batch")
+    batch = {"cells": res, "report": str(lyrdb), "seconds": 0, "cpu": 0, "n": 2}
+    alone, abut = flow._drc_steps(BUF, batch)
+    assert _mark("m1_spacing", not alone["ok"] and "M1.b" in alone["error"] and "M1.b" in abut["error"]), \
+        f"DRC did not report M1.b: {alone}"
+    assert all(r["ok"] for r in flow._drc_steps(FILL, batch)), f"the clean {FILL} failed beside the damaged copy"
 
 
 def test_lvs_catches_removed_only_contact(results, scratch):

@@ -1,4 +1,5 @@
 """Step: the kit's KLayout DRC (run_drc.py, full rule set, --no_density) on a cell and on its abutment array."""
+import re
 import shutil
 from pathlib import Path
 
@@ -121,3 +122,122 @@ def abutment_array(cell, gds, out, lone=False):
     opt.write_context_info = False
     ly.write(str(out), opt)
     return (top.name, lone_box) if lone else top.name
+
+
+# ---- every cell in one run ---------------------------------------------------------------------------------
+BATCH_GAP = 40.0    # um between the cells' abutment arrays in the batch layout (more than any rule reaches)
+
+
+def batch_layout(cells, out):
+    """One layout holding, for each cell of cells ({name: gds}), its abutment array with the lone copy
+    (abutment_array(lone=True), written beside its GDS as abut/abut_<cell>.gds), stacked BATCH_GAP apart.
+    Each array keeps its own copy of every cell it holds (the kit's included), so a marker inside a cell
+    belongs to one array. Returns (top, {cell: {"top": array cell, "cells": names in its tree,
+    "at": its offset (um), "box": its box, "lone": lone copy box (um, the array's own coordinates)}})."""
+    big = db.Layout()
+    big.dbu = 0.001
+    top = big.create_cell("uxel_drc_batch")
+    where, y = {}, 0
+    for name, gds in cells.items():
+        arr = Path(gds).parent / "abut" / f"abut_{name}.gds"
+        arr.parent.mkdir(parents=True, exist_ok=True)
+        atop, lone = abutment_array(name, gds, arr, lone=True)
+        ly = db.Layout()
+        ly.read(str(arr))
+        c = big.create_cell(atop)
+        c.copy_tree(ly.cell(atop))
+        bb = c.bbox()
+        t = db.Trans(-bb.left, y - bb.bottom)
+        top.insert(db.CellInstArray(c.cell_index(), t))
+        tree = {big.cell(i).name for i in c.each_child_cell()}
+        todo = list(c.each_child_cell())
+        while todo:
+            ci = todo.pop()
+            for k in big.cell(ci).each_child_cell():
+                if big.cell(k).name not in tree:
+                    tree.add(big.cell(k).name)
+                    todo.append(k)
+        where[name] = {"top": c.name, "cells": tree, "at": (t.disp.x / 1000.0, t.disp.y / 1000.0),
+                       "box": db.DBox(bb.left / 1000.0, bb.bottom / 1000.0, bb.right / 1000.0, bb.top / 1000.0)
+                       .moved(db.DVector(t.disp.x / 1000.0, t.disp.y / 1000.0)), "lone": lone}
+        y += bb.height() + round(BATCH_GAP * 1000)
+    opt = db.SaveLayoutOptions()
+    opt.write_context_info = False
+    big.write(str(out), opt)
+    return top.name, where
+
+
+def _boxes(it):
+    out = []
+    for v in it.each_value():
+        for kind in ("box", "polygon", "edge", "edge_pair", "path"):
+            if getattr(v, f"is_{kind}")():
+                g = getattr(v, kind)()
+                out.append(g if kind == "box" else g.bbox())
+    return out
+
+
+def split_batch(lyrdb, top, where):
+    """{cell: ({rule: count} alone, {rule: count} abutted)} from one run on batch_layout's layout, by the
+    rules of split(): a marker inside a cell of an array's tree counts for that cell alone and abutted; a
+    marker of an array's own top cell, or of the batch's top cell inside an array's box, counts for the cell
+    alone when it touches the lone copy, for the array otherwise. A marker that no array owns is returned
+    under the key None (the batch is then not clean)."""
+    r = rdb.ReportDatabase("")
+    r.load(str(lyrdb))
+    cells = {c.rdb_id(): c.name() for c in r.each_cell()}
+    res = {n: ({}, {}) for n in where}
+    owner_of = {}
+    for n, w in where.items():
+        owner_of[w["top"]] = (n, "top")
+        for sub in w["cells"]:
+            owner_of[sub] = (n, "sub")
+    stray = {}
+
+    def add(d, rule):
+        d[rule] = d.get(rule, 0) + 1
+
+    for it in r.each_item():
+        rule = r.category_by_id(it.category_id()).name()
+        cname = cells.get(it.cell_id(), top)
+        boxes = _boxes(it)
+        if cname == top:      # batch coordinates: find the array, move into its coordinates
+            hit = [n for n, w in where.items() if any(w["box"].overlaps(b) or w["box"].contains(b.center())
+                                                      for b in boxes)]
+            if not hit:
+                add(stray, rule)
+                continue
+            n = hit[0]
+            dx, dy = where[n]["at"]
+            boxes = [b.moved(db.DVector(-dx, -dy)) for b in boxes]
+            kind = "top"
+        elif re.sub(r"\$VAR\d+$", "", cname) in owner_of:      # deep mode's orientation variants
+            n, kind = owner_of[re.sub(r"\$VAR\d+$", "", cname)]
+        else:
+            add(stray, rule)
+            continue
+        alone, abut = res[n]
+        if kind == "sub":
+            add(alone, rule)
+            add(abut, rule)
+            continue
+        lone = where[n]["lone"]
+        if any(b.overlaps(lone) or lone.contains(b.center()) for b in boxes):
+            add(alone, rule)
+        else:
+            add(abut, rule)
+    if stray:
+        res[None] = (stray, stray)
+    return res
+
+
+def run_batch(cells, run_dir):
+    """The kit DRC, once, on every cell of cells ({name: gds}) alone and abutted (batch_layout): returns
+    ({cell: (alone, abutted)}, path of the report). The deck's start-up and its rule set cost about the same
+    for one small cell as for twenty: one run checks them all."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    gds = run_dir / "uxel_drc_batch.gds"
+    top, where = batch_layout(cells, gds)
+    lyrdb = run_drc("drc batch", gds, top, run_dir / "drc", report=True)
+    return split_batch(lyrdb, top, where), lyrdb

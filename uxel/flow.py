@@ -16,7 +16,6 @@ import sys
 import time
 import traceback
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, ThreadPoolExecutor, wait
-from pathlib import Path
 
 from uxel import drc, layout, lvs, pex, proc, schematic, sim, spec, tech
 from uxel.tech import FlowError
@@ -133,10 +132,22 @@ def build_cell(name):
 CHECKS = ("drc", "abut", "lvs", "pex", "sim")
 
 
-def check_cell(name, steps=CHECKS):
-    """The checks (all by default) for one cell after building it; returns (name, status dict)."""
+def load_built(name):
+    """The cell as _build_only left it (build/<cell>/status.json): (Cell, every build step ok)."""
+    c = Cell(name)
+    st = json.loads((c.dir / "status.json").read_text())
+    c.status = {k: st[k] for k in ("spec", "netlist", "layout") if k in st}
+    ok = len(c.status) == 3 and all(v.get("ok") for v in c.status.values())
+    if ok:
+        c.spec = spec.load(name)
+    return c, ok
+
+
+def check_cell(name, steps=CHECKS, built=False):
+    """The checks (all by default) for one cell after building it (or, built=True, on the build that
+    _build_only left); returns (name, status dict)."""
     t0, c0 = time.time(), process_cpu()
-    c, ok = build_cell(name)
+    c, ok = load_built(name) if built else build_cell(name)
     if ok:
         def extracted_chain():
             if "lvs" in steps:
@@ -171,7 +182,8 @@ def check_cell(name, steps=CHECKS):
                 f.result()
     c.save()
     # the cell's whole cost: this worker process and every tool it waited for (one cell per worker at a time)
-    (c.dir / "cost.json").write_text(json.dumps({"cpu": round(process_cpu() - c0, 2),
+    build_cpu = sum(c.status[k].get("cpu", 0) for k in ("spec", "netlist", "layout") if k in c.status) if built else 0
+    (c.dir / "cost.json").write_text(json.dumps({"cpu": round(process_cpu() - c0 + build_cpu, 2),
                                                  "seconds": round(time.time() - t0, 2)}))
     return name, c.status
 
@@ -209,8 +221,10 @@ def order(names):
     return {n: needs(n) & set(names) for n in names}
 
 
-def run_many(fn, names, quiet=False, after=None, **kw):
-    """fn(name, **kw) for every name in worker processes; a name starts once all of after[name] are done."""
+def run_many(fn, names, quiet=False, after=None, report=None, **kw):
+    """fn(name, **kw) for every name in worker processes; a name starts once all of after[name] are done.
+    report(name, status) is called as each finishes (default: one line per cell, unless quiet)."""
+    report = report or (None if quiet else report_line)
     results = {}
     if not names:
         return results
@@ -237,14 +251,106 @@ def run_many(fn, names, quiet=False, after=None, **kw):
                 except Exception as e:  # the worker itself died
                     name, st = n, {"flow": {"ok": False, "error": f"{n}: worker died: {e}"}}
                 results[name] = st
-                if not quiet:
-                    report_line(name, st)
+                if report is not None:
+                    report(name, st)
             submit_ready()
     return results
 
 
+DRC_BATCH = "(drc batch)"
+DRC_DIR = tech.BUILD / "drc_batch"
+
+
+def _job(name, steps):
+    """A worker's job in check_all: the one DRC run of every built cell, or one cell's other checks."""
+    if name != DRC_BATCH:
+        return check_cell(name, steps, built=True)
+    t0, c0 = time.time(), process_cpu()
+    cells = {}
+    for n in steps:             # here: the cells to check
+        try:
+            c, ok = load_built(n)
+        except (OSError, ValueError):
+            ok = False
+        if ok:
+            cells[n] = c.gds
+    try:
+        res, lyrdb = drc.run_batch(cells, DRC_DIR)
+        out = {"cells": res, "report": str(lyrdb)}
+    except FlowError as e:
+        out = {"error": str(e)}
+    except Exception as e:  # a bug of ours: every cell's DRC step says where
+        tb = traceback.extract_tb(e.__traceback__)[-1]
+        out = {"error": f"DRC batch: {tb.filename}:{tb.lineno}: {type(e).__name__}: {e}"}
+    out.update(cpu=round(process_cpu() - c0, 2), seconds=round(time.time() - t0, 2), n=len(cells))
+    DRC_DIR.mkdir(parents=True, exist_ok=True)
+    (DRC_DIR / "cost.json").write_text(json.dumps({k: out[k] for k in ("cpu", "seconds", "n")}))
+    return name, out
+
+
+def _drc_steps(name, batch):
+    """The drc and abut step records of one cell from the batch's result (its cost shared equally)."""
+    share = {"seconds": round(batch["seconds"] / max(1, batch["n"]), 2),
+             "cpu": round(batch["cpu"] / max(1, batch["n"]), 2), "batch": batch["n"]}
+    if "error" in batch or name not in batch["cells"]:
+        err = batch.get("error") or f"{name}: not in the DRC batch"
+        return ({"ok": False, "error": err, **share}, {"ok": False, "error": err, **share})
+    alone, abut = batch["cells"][name]
+    stray = batch["cells"].get(None, ({}, {}))[0]
+    rep = batch["report"]
+    bad_alone = dict(alone)
+    for k, v in stray.items():      # a marker no array owns: no cell of the batch is clean
+        bad_alone[k] = bad_alone.get(k, 0) + v
+    why_stray = f" and {sum(stray.values())} markers of no cell {sorted(stray)}" if stray else ""
+    recs = []
+    for ok, v, what in ((not bad_alone, alone, "DRC (cell alone)"), (not abut and not stray, abut, "abutment DRC")):
+        rec = {"ok": ok, "detail": {"violations": v, "unowned": stray, "report": rep}, **share}
+        if not ok:
+            rec["error"] = f"{name}: {what}: {sum(v.values())} violations {sorted(v)}{why_stray}, report {rep}"
+        recs.append(rec)
+    return tuple(recs)
+
+
 def check_all(names, steps=CHECKS, quiet=False):
-    return run_many(check_cell, names, quiet=quiet, after=order(names), steps=steps)
+    """Every check of every cell. With DRC among the steps and more than one cell, the kit DRC runs once on
+    all the built cells (drc.run_batch, beside the other checks in the same pool of workers) instead of
+    once per cell: its start-up and rule set cost as much for one small cell as for all of them."""
+    if not ({"drc", "abut"} & set(steps)) or len(names) < 2:
+        return run_many(check_cell, names, quiet=quiet, after=order(names), steps=steps)
+    run_many(_build_only, names, quiet=True)
+    rest = tuple(s for s in steps if s not in ("drc", "abut"))
+    held, batch = {}, {}
+
+    def report(name, st):
+        if name == DRC_BATCH:
+            batch.update(st)
+            for n in list(held):
+                report(n, held.pop(n))
+            return
+        if not batch:
+            held[name] = st           # its DRC is still running: said once the batch is done
+            return
+        if "layout" in st and st["layout"].get("ok"):
+            st["drc"], st["abut"] = _drc_steps(name, batch)
+            d = tech.BUILD / name
+            (d / "status.json").write_text(json.dumps(st, indent=1, default=str))
+            cost = json.loads((d / "cost.json").read_text()) if (d / "cost.json").exists() else {}
+            cost["drc_share_cpu"] = st["drc"]["cpu"]
+            (d / "cost.json").write_text(json.dumps(cost))
+        if not quiet:
+            report_line(name, st)
+
+    after = order(names)
+    after[DRC_BATCH] = set()
+    kw = {n: rest for n in names}
+    kw[DRC_BATCH] = tuple(names)
+    res = run_many(_job_kw, [DRC_BATCH] + list(names), quiet=quiet, after=after, report=report, steps=kw)
+    res.pop(DRC_BATCH, None)
+    return res
+
+
+def _job_kw(name, steps):
+    return _job(name, steps[name])
 
 
 def report_line(name, st):
