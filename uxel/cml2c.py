@@ -625,10 +625,11 @@ def _pwl(bits, lo, hi, bit, t0=0.0):
     return "PWL(" + " ".join(f"{a:.6g} {b:.6g}" for a, b in pts) + ")"
 
 
-def run_copies(cell, pex, cor, copies, tstop, run_dir, step=1e-12):
+def run_copies(cell, pex, cor, copies, tstop, run_dir, step=1e-12, tmax=None):
     """One ngspice run with one copy of the extracted cell per entry of copies: dicts with tag, amp_mv,
-    bits, bit (s), cload_ff. Each copy has its own supply source. Returns {tag: {'t', 'z', 'zn', 'i',
-    'd' (input difference)}} and the corner's VDD."""
+    bits, bit (s), cload_ff. Each copy has its own supply source. step is the transient's step (and its
+    largest step, unless tmax gives another). Returns {tag: {'t', 'z', 'zn', 'i', 'd' (input difference)}}
+    and the corner's VDD."""
     import numpy as np
     from uxel import sim
     from uxel.proc import run
@@ -657,7 +658,7 @@ def run_copies(cell, pex, cor, copies, tstop, run_dir, step=1e-12):
             lines.append(f"C{o}{t} {o.lower()}_{t} 0 {c['cload_ff']}f")
         lines.append(f"X{t} " + " ".join(nodes[p] for p in pins) + f" {cell}")
         probes += [f"v(ap_{t})", f"v(an_{t})"] + [f"v({o.lower()}_{t})" for o in outs] + [f"i(V{t}s)"]
-    lines += [f".tran {step:.3g} {tstop:.6g}", ".control", "set wr_singlescale", "set wr_vecnames",
+    lines += [f".tran {step:.3g} {tstop:.6g}" + (f" 0 {tmax:.3g}" if tmax else ""), ".control", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=7", "run", f"wrdata wave.txt {' '.join(probes)}", "quit", ".endc", ".end"]
     (run_dir / "deck.cir").write_text("\n".join(lines) + "\n")
     (run_dir / "wave.txt").unlink(missing_ok=True)
@@ -762,7 +763,7 @@ def amplitude_sweep(c, corners=("tt", "ss"), amps=AMPS_MV):
     rows, mins, fails, ref_src = {}, {}, [], {}
     copies = [{"tag": f"a{a}", "amp_mv": a, "bits": SWEEP_BITS, "bit": SWEEP_BIT, "cload_ff": load} for a in amps]
     sims = _per_corner(lambda cn: run_copies(c.name, c.pex, corner(cn), copies, len(SWEEP_BITS) * SWEEP_BIT,
-                                             _status_dir(c, f"sweep_{cn}"), step=2e-12), corners)
+                                             _status_dir(c, f"sweep_{cn}"), step=2e-12, tmax=FAST_TMAX), corners)
     for cn in corners:
         res, vdd = sims[cn]
         dl = {}
@@ -874,10 +875,20 @@ def _duty(w, vdd, out, t_from):
     return 100.0 * float(np.mean(hs)) / per if hs and per > 0 else None
 
 
+def _tmean(t, y, m):
+    from uxel.sim import tmean
+    return tmean(t, y, m)
+
+
+# the largest transient step of the sweep and of the DCD/power runs: they read delays, duty cycles and mean
+# currents, which agree with a 2 ps run within 0.05 % of a delay and 0.2 % of a current (uxel_cml2c_cmp_1,
+# 2026-12-17) at half the CPU. The load table keeps 2 ps: a 20-80 % transition of a few tens of ps needs it.
+FAST_TMAX = 5e-12
+
+
 def dcd_power(c, corners=("tt", "ss")):
     """Duty cycle of Z (and ZN) for a 1010 input at 5 Gb/s into the bench load, the Z/ZN crossing skew of the
     complementary cell, and the supply current: static (input held low / high) and at 1, 2.5, 5 Gb/s."""
-    import numpy as np
     load = c.spec.get("bench", {}).get("cload_ff", 20)
     max_dcd = c.spec.get("dcd", {}).get("max_pct")
     max_skew = c.spec.get("skew", {}).get("max_ps")
@@ -894,17 +905,17 @@ def dcd_power(c, corners=("tt", "ss")):
                        "cload_ff": load})
         tstop = max(tstop, n * bit)
     sims = _per_corner(lambda cn: run_copies(c.name, c.pex, corner(cn), copies, tstop, _status_dir(c, f"dcd_{cn}"),
-                                             step=2e-12), corners)
+                                             step=2e-12, tmax=FAST_TMAX), corners)
     for cn in corners:
         res, vdd = sims[cn]
         t = res["s0"]["t"]
-        st = [float(np.mean(res[s]["i"][t > 0.3e-9])) * 1e6 for s in ("s0", "s1")]
+        st = [_tmean(t, res[s]["i"], t > 0.3e-9) * 1e6 for s in ("s0", "s1")]
         cur = {}
         for r in RATES_GBPS:
             w = res[f"r{int(r * 10)}"]
             bit = 1e-9 / r
             m = (w["t"] > 2 * bit) & (w["t"] <= nbits[r] * bit)   # whole periods of the pattern
-            cur[r] = float(np.mean(w["i"][m])) * 1e6
+            cur[r] = _tmean(w["t"], w["i"], m) * 1e6
         w5 = res[f"r{int(RATES_GBPS[-1] * 10)}"]
         duty = {o: _duty(w5, vdd, o, 2 * 1e-9 / RATES_GBPS[-1]) for o in outs}
         skew = None

@@ -133,6 +133,7 @@ def cmlload(name, out, r_load=3600.0, w_res=0.5):
 BIT = 1.5e-9                # one vector
 EDGE = 30e-12
 SAMPLE = 0.9                # digitised at 90 % of each vector
+TMAX = "5p"                 # the largest transient step (the delays agree with a 2 ps run, see uxel/sim.py TMAX)
 SEL_PATH = (0, 1, 2, 3, 0, 2, 1, 3, 2, 0, 3, 1, 0)   # every ordered change of selection once
 STEER_PINS = {"VDD": "vsel", "VSS": "0", "VBN": "vbn", "I0": "t0", "I1": "t1", "I2": "t2", "I3": "t3",
               "S0": "s0", "S1": "s1", "EN": "vsel"}
@@ -224,7 +225,7 @@ def deck(corner, px, seq, swing):
     lines.append(_inst("XFAN", FANOUT_CELL, pins[FANOUT_CELL], {
         "AP": "zp", "AN": "zn", "ZP": "fzp", "ZN": "fzn", "VBN": "vbn", "VDD": "vdd", "VSS": "0"}))
     tstop = len(seq) * BIT
-    lines += [".control", "option numdgt=7", f"tran 2p {tstop:.5g}", "set wr_singlescale", "set wr_vecnames",
+    lines += [".control", "option numdgt=7", f"tran 2p {tstop:.5g} 0 {TMAX}", "set wr_singlescale", "set wr_vecnames",
               "wrdata wave.txt v(zp) v(zn) v(s0) v(s1) i(VSEL)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -282,7 +283,7 @@ def simulate(c, corner, px, seq, lim, run_dir):
     """One corner: digitised output word, swing, data and select delays, supply."""
     import numpy as np
     from uxel.proc import run
-    from uxel.sim import read_wave, spiceinit
+    from uxel.sim import read_wave, spiceinit, tmean
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     spiceinit(run_dir)
@@ -315,7 +316,7 @@ def simulate(c, corner, px, seq, lim, run_dir):
     return {"corner": corner, "word": word, "min_swing_mv": round(float(np.min(np.abs(ds))) * 1000, 1),
             "swing_by_select_mv": {f"I{k}": round(v, 1) for k, v in sorted(per_sel.items())},
             "data_delays_ps": data_d, "select_delays_ps": sel_d,
-            "supply_ua": round(float(np.mean(isup[t > BIT])) * 1e6, 1)}
+            "supply_ua": round(tmean(t, isup, t > BIT) * 1e6, 1)}
 
 
 def check_selector(c):

@@ -15,8 +15,8 @@ CMOS-to-CML converter with enable: ZP follows A when EN = 1; EN = 0 steers the t
 
 | corner | min diff swing (mV) | max delay (ps) | mean delay (ps) | supply current (uA) | logic vs Verilog |
 |---|---|---|---|---|---|
-| tt | 346.0 | 66.3 | 65.97 | 208.6 | match |
-| ss | 360.4 | 81.58 | 77.63 | 195.3 | match |
+| tt | 346.0 | 66.31 | 65.98 | 207.6 | match |
+| ss | 360.4 | 81.59 | 77.63 | 194.9 | match |
 
 Bench: VBN from an ideal 50 uA reference mirror (sg13_lv_nmos 1.8/0.5 um diode); CML inputs from ideal sources swinging from VDD down by the bench input amplitude, 30 ps edges; delay from the input's zero crossing to the output's differential zero crossing (CML) or VDD/2 (CMOS). tt: mos_tt, res_typ, 1.2 V, 25 C; ss: mos_ss, res_wcs, 1.08 V, 125 C.
 

@@ -13,8 +13,8 @@ CML-to-CMOS converter, Z follows AP (output stage sized like sg13g2_buf_1). Gene
 
 | corner | min diff swing (mV) | max delay (ps) | mean delay (ps) | supply current (uA) | logic vs Verilog |
 |---|---|---|---|---|---|
-| tt | - | 266.01 | 265.43 | 566.2 | match |
-| ss | - | 365.48 | 365.28 | 465.8 | match |
+| tt | - | 266.0 | 265.43 | 566.3 | match |
+| ss | - | 365.49 | 365.3 | 465.8 | match |
 
 Bench: VBN from an ideal 50 uA reference mirror (sg13_lv_nmos 1.8/0.5 um diode); CML inputs from ideal sources swinging from VDD down by the bench input amplitude, 30 ps edges; delay from the input's zero crossing to the output's differential zero crossing (CML) or VDD/2 (CMOS). tt: mos_tt, res_typ, 1.2 V, 25 C; ss: mos_ss, res_wcs, 1.08 V, 125 C.
 
@@ -29,7 +29,7 @@ Bench: VBN from an ideal 50 uA reference mirror (sg13_lv_nmos 1.8/0.5 um diode);
 | 200 | 288 | 408 (>+10 %) |
 | 250 | 271 | 377 |
 | 300 | 266 | 365 |
-| 400 | 280 | 380 |
+| 400 | 280 | 381 |
 | 600 | 285 | 389 |
 | 800 | 285 | 391 |
 
@@ -62,12 +62,12 @@ Delay: input zero crossing to the output at VDD/2; rise/fall name the output edg
 | tt | supply current, input held low / high | 512 / 512 uA |
 | tt | supply current at 1 Gb/s (1010), 20 fF | 579 uA |
 | tt | supply current at 2.5 Gb/s (1010), 20 fF | 680 uA |
-| tt | supply current at 5 Gb/s (1010), 20 fF | 820 uA |
+| tt | supply current at 5 Gb/s (1010), 20 fF | 819 uA |
 | ss | duty cycle of Z at 5 Gb/s (1010), 20 fF | 48.2 % (DCD 7.0 ps) |
 | ss | supply current, input held low / high | 418 / 418 uA |
 | ss | supply current at 1 Gb/s (1010), 20 fF | 477 uA |
 | ss | supply current at 2.5 Gb/s (1010), 20 fF | 566 uA |
-| ss | supply current at 5 Gb/s (1010), 20 fF | 657 uA |
+| ss | supply current at 5 Gb/s (1010), 20 fF | 656 uA |
 
 Duty cycle: high time over period of the output for a 1010 input; DCD = |duty - 50 %| x period (half the high/low time difference). Promised: within 50 +/- 8 % at tt and ss.
 

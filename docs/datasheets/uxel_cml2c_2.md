@@ -13,8 +13,8 @@ CML-to-CMOS converter, Z follows AP (output stage sized like sg13g2_buf_2). Gene
 
 | corner | min diff swing (mV) | max delay (ps) | mean delay (ps) | supply current (uA) | logic vs Verilog |
 |---|---|---|---|---|---|
-| tt | - | 252.48 | 250.65 | 569.4 | match |
-| ss | - | 342.98 | 340.7 | 468.6 | match |
+| tt | - | 252.5 | 250.66 | 569.6 | match |
+| ss | - | 343.0 | 340.71 | 468.7 | match |
 
 Bench: VBN from an ideal 50 uA reference mirror (sg13_lv_nmos 1.8/0.5 um diode); CML inputs from ideal sources swinging from VDD down by the bench input amplitude, 30 ps edges; delay from the input's zero crossing to the output's differential zero crossing (CML) or VDD/2 (CMOS). tt: mos_tt, res_typ, 1.2 V, 25 C; ss: mos_ss, res_wcs, 1.08 V, 125 C.
 
@@ -61,12 +61,12 @@ Delay: input zero crossing to the output at VDD/2; rise/fall name the output edg
 | tt | duty cycle of Z at 5 Gb/s (1010), 20 fF | 49.9 % (DCD 0.2 ps) |
 | tt | supply current, input held low / high | 512 / 512 uA |
 | tt | supply current at 1 Gb/s (1010), 20 fF | 583 uA |
-| tt | supply current at 2.5 Gb/s (1010), 20 fF | 691 uA |
-| tt | supply current at 5 Gb/s (1010), 20 fF | 846 uA |
-| ss | duty cycle of Z at 5 Gb/s (1010), 20 fF | 53.3 % (DCD 13.2 ps) |
+| tt | supply current at 2.5 Gb/s (1010), 20 fF | 690 uA |
+| tt | supply current at 5 Gb/s (1010), 20 fF | 843 uA |
+| ss | duty cycle of Z at 5 Gb/s (1010), 20 fF | 53.3 % (DCD 13.3 ps) |
 | ss | supply current, input held low / high | 418 / 418 uA |
-| ss | supply current at 1 Gb/s (1010), 20 fF | 480 uA |
-| ss | supply current at 2.5 Gb/s (1010), 20 fF | 575 uA |
+| ss | supply current at 1 Gb/s (1010), 20 fF | 481 uA |
+| ss | supply current at 2.5 Gb/s (1010), 20 fF | 576 uA |
 | ss | supply current at 5 Gb/s (1010), 20 fF | 676 uA |
 
 Duty cycle: high time over period of the output for a 1010 input; DCD = |duty - 50 %| x period (half the high/low time difference). Promised: within 50 +/- 8 % at tt and ss.

@@ -13,8 +13,8 @@ CML-to-CMOS converter, Z follows AP (output stage sized like sg13g2_buf_4). Gene
 
 | corner | min diff swing (mV) | max delay (ps) | mean delay (ps) | supply current (uA) | logic vs Verilog |
 |---|---|---|---|---|---|
-| tt | - | 253.4 | 251.53 | 579.8 | match |
-| ss | - | 343.4 | 338.77 | 477.6 | match |
+| tt | - | 253.4 | 251.54 | 580.0 | match |
+| ss | - | 343.42 | 338.78 | 477.7 | match |
 
 Bench: VBN from an ideal 50 uA reference mirror (sg13_lv_nmos 1.8/0.5 um diode); CML inputs from ideal sources swinging from VDD down by the bench input amplitude, 30 ps edges; delay from the input's zero crossing to the output's differential zero crossing (CML) or VDD/2 (CMOS). tt: mos_tt, res_typ, 1.2 V, 25 C; ss: mos_ss, res_wcs, 1.08 V, 125 C.
 
@@ -60,13 +60,13 @@ Delay: input zero crossing to the output at VDD/2; rise/fall name the output edg
 |---|---|---|
 | tt | duty cycle of Z at 5 Gb/s (1010), 20 fF | 47.7 % (DCD 9.1 ps) |
 | tt | supply current, input held low / high | 512 / 512 uA |
-| tt | supply current at 1 Gb/s (1010), 20 fF | 595 uA |
-| tt | supply current at 2.5 Gb/s (1010), 20 fF | 724 uA |
-| tt | supply current at 5 Gb/s (1010), 20 fF | 906 uA |
+| tt | supply current at 1 Gb/s (1010), 20 fF | 596 uA |
+| tt | supply current at 2.5 Gb/s (1010), 20 fF | 723 uA |
+| tt | supply current at 5 Gb/s (1010), 20 fF | 903 uA |
 | ss | duty cycle of Z at 5 Gb/s (1010), 20 fF | 48.3 % (DCD 7.0 ps) |
 | ss | supply current, input held low / high | 418 / 418 uA |
 | ss | supply current at 1 Gb/s (1010), 20 fF | 492 uA |
-| ss | supply current at 2.5 Gb/s (1010), 20 fF | 603 uA |
+| ss | supply current at 2.5 Gb/s (1010), 20 fF | 604 uA |
 | ss | supply current at 5 Gb/s (1010), 20 fF | 703 uA |
 
 Duty cycle: high time over period of the output for a 1010 input; DCD = |duty - 50 %| x period (half the high/low time difference). Promised: within 50 +/- 8 % at tt and ss.

@@ -13,8 +13,8 @@ CML-to-CMOS converter with complementary outputs: Z follows AP, ZN follows AN (o
 
 | corner | min diff swing (mV) | max delay (ps) | mean delay (ps) | supply current (uA) | logic vs Verilog |
 |---|---|---|---|---|---|
-| tt | - | 243.58 | 241.77 | 571.9 | match |
-| ss | - | 330.69 | 329.67 | 471.3 | match |
+| tt | - | 243.56 | 241.78 | 572.0 | match |
+| ss | - | 330.7 | 329.68 | 471.4 | match |
 
 Bench: VBN from an ideal 50 uA reference mirror (sg13_lv_nmos 1.8/0.5 um diode); CML inputs from ideal sources swinging from VDD down by the bench input amplitude, 30 ps edges; delay from the input's zero crossing to the output's differential zero crossing (CML) or VDD/2 (CMOS). tt: mos_tt, res_typ, 1.2 V, 25 C; ss: mos_ss, res_wcs, 1.08 V, 125 C.
 
@@ -31,7 +31,7 @@ Bench: VBN from an ideal 50 uA reference mirror (sg13_lv_nmos 1.8/0.5 um diode);
 | 300 | 242 | 329 |
 | 400 | 252 | 339 |
 | 600 | 256 | 345 |
-| 800 | 256 | 347 |
+| 800 | 257 | 347 |
 
 Minimum input swing: 200 mV at tt, 200 mV at ss (promised 250 mV). Reference delay: tt 242 ps (Liberty), ss 329 ps (Liberty) at 20 fF and the bench's input slew (18 ps 20-80 %); a swing passes when every edge is correct and the worst delay is within 10 % of the reference, for it and every larger swing.
 
@@ -73,8 +73,8 @@ Delay: input zero crossing to the output at VDD/2; rise/fall name the output edg
 | tt | Z/ZN crossing skew (ZN minus Z at VDD/2, worst edge) | 14.1 ps |
 | tt | supply current, input held low / high | 512 / 512 uA |
 | tt | supply current at 1 Gb/s (1010), 20 fF | 586 uA |
-| tt | supply current at 2.5 Gb/s (1010), 20 fF | 699 uA |
-| tt | supply current at 5 Gb/s (1010), 20 fF | 855 uA |
+| tt | supply current at 2.5 Gb/s (1010), 20 fF | 698 uA |
+| tt | supply current at 5 Gb/s (1010), 20 fF | 853 uA |
 | ss | duty cycle of Z at 5 Gb/s (1010), 20 fF | 43.7 % (DCD 25.1 ps) |
 | ss | duty cycle of ZN at 5 Gb/s (1010), 20 fF | 55.3 % (DCD 21.1 ps) |
 | ss | Z/ZN crossing skew (ZN minus Z at VDD/2, worst edge) | -20.4 ps |

@@ -1,0 +1,73 @@
+# What CI costs
+
+Written by `python3 bench/cost.py` (`make bench`) from a whole run of the test suite, as `.ci/run` runs it; do not edit. CPU seconds are user + system of every process the run started, each tool's read from the kernel's accounting of that process (uxel/proc.py), so they do not depend on what else the machine did; wall seconds do. `drc` is one kit DRC run that checks the cell alone and abutted.
+
+| run | commit | date | cores | wall (min) | CPU (CPU-min) | CPU per cell (CPU-s) |
+|---|---|---|---|---|---|---|
+| before | 683f7e4 | 2026-12-17 | 2 (taskset -c 0,1) | 29.1 | 55.0 | 157 |
+
+## CPU-s per cell per step (before, 683f7e4)
+
+Flow steps and family checks from the cells' sign-off (the suite's `results` fixture); char: the Liberty regeneration per corner; re-simulation: the independent check of one Liberty arc; other tests: the tests named after the cell.
+
+| cell | netlist | layout | drc | lvs | pex | sim_tt | sim_ss | family checks | char tt | char ss | char ff | re-simulation | other tests | sum |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| uxel_bias_replica | 0.1 | 2.4 | 13.0 | 3.8 | 0.3 | - | - | 4.4 (check_bias_replica 4) | - | - | - | - | 0.0 | 23.8 |
+| uxel_bias_tail | 0.0 | 2.1 | 12.8 | 3.4 | 0.3 | - | - | 18.9 (check_bias_tail 19) | - | - | - | - | 0.0 | 37.5 |
+| uxel_c2cml_1 | 0.0 | 2.1 | 12.8 | 3.3 | 0.3 | 1.2 | 1.2 | - | 6.5 | 8.2 | 6.5 | 0.5 | 0.0 | 42.5 |
+| uxel_c2cml_2 | 0.0 | 2.2 | 14.0 | 3.9 | 0.3 | 1.9 | 1.9 | - | 9.4 | 9.2 | 9.3 | 0.6 | 0.0 | 52.7 |
+| uxel_c2cml_4 | 0.1 | 2.2 | 14.2 | 4.0 | 0.4 | 3.8 | 3.5 | - | 16.9 | 21.5 | 17.1 | 0.9 | 0.0 | 84.4 |
+| uxel_c2cml_en_2 | 0.1 | 2.4 | 15.7 | 3.5 | 0.3 | 3.2 | 3.3 | 16.9 (check_enable 17) | 62.3 | 61.3 | 62.9 | 1.0 | 0.0 | 232.9 |
+| uxel_c2cml_mux2_2 | 0.1 | 2.3 | 15.4 | 4.3 | 0.3 | 13.1 | 13.0 | - | 133.3 | 139.0 | 127.7 | 1.8 | 0.0 | 450.3 |
+| uxel_cml2c_1 | 0.1 | 2.4 | 14.6 | 4.0 | 0.3 | 6.2 | 5.9 | 91.4 (amplitude_sweep 45, dcd_power 27, kit_compare 2, load_table 18) | 66.2 | 88.5 | 74.5 | 2.6 | 0.0 | 356.7 |
+| uxel_cml2c_2 | 0.1 | 2.4 | 14.8 | 3.9 | 0.3 | 6.7 | 6.2 | 93.6 (amplitude_sweep 45, dcd_power 28, kit_compare 2, load_table 19) | 73.2 | 77.5 | 78.8 | 2.7 | 0.0 | 360.1 |
+| uxel_cml2c_4 | 0.1 | 2.1 | 14.9 | 3.5 | 0.3 | 6.5 | 6.8 | 99.5 (amplitude_sweep 47, dcd_power 31, kit_compare 2, load_table 19) | 96.5 | 90.7 | 85.8 | 3.0 | 0.0 | 409.8 |
+| uxel_cml2c_cmp_1 | 0.1 | 2.1 | 15.0 | 3.4 | 0.3 | 5.6 | 5.7 | 84.8 (amplitude_sweep 39, dcd_power 27, kit_compare 2, load_table 18) | 77.8 | 101.9 | 74.5 | 2.8 | 0.0 | 373.9 |
+| uxel_cmlbuf_1 | 0.0 | 2.1 | 11.4 | 3.4 | 0.3 | 1.0 | 0.9 | - | 4.2 | 4.3 | 4.4 | 0.4 | 0.0 | 32.5 |
+| uxel_cmlbuf_2 | 0.0 | 2.1 | 11.5 | 3.2 | 0.2 | 1.6 | 1.5 | - | 6.3 | 6.2 | 6.4 | 0.5 | 0.0 | 39.5 |
+| uxel_cmlbuf_4 | 0.0 | 2.1 | 12.5 | 3.4 | 0.3 | 2.9 | 2.9 | - | 11.0 | 10.8 | 11.2 | 0.7 | 0.0 | 57.7 |
+| uxel_cmlload_1 | 0.0 | 2.1 | 12.0 | 3.2 | 0.3 | - | - | - | - | - | - | - | 0.0 | 17.5 |
+| uxel_cmlpair_1 | 0.0 | 2.3 | 12.1 | 3.6 | 0.2 | - | - | 55.9 (check_selector 56) | - | - | - | - | 0.0 | 74.2 |
+| uxel_fill_1 | 0.0 | 2.2 | 11.5 | 3.5 | - | - | - | - | - | - | - | - | 0.0 | 17.2 |
+| uxel_fill_2 | 0.0 | 2.2 | 11.3 | 3.6 | - | - | - | - | - | - | - | - | 0.0 | 17.1 |
+| uxel_fill_4 | 0.0 | 2.1 | 13.6 | 3.8 | - | - | - | - | - | - | - | - | 0.0 | 19.5 |
+| uxel_fill_8 | 0.0 | 2.2 | 12.2 | 4.0 | - | - | - | - | - | - | - | - | 0.0 | 18.4 |
+| uxel_isteer4 | 0.1 | 2.4 | 13.0 | 3.9 | 0.3 | - | - | 11.9 (check_isteer4 12) | - | - | - | - | 0.0 | 31.5 |
+| all cells | 1 | 46 | 278 | 76 | 5 | 54 | 53 | 477 | 564 | 619 | 559 | 17 | 0 | 2750 |
+
+### The block flow (before)
+
+| step | wall s | CPU-s |
+|---|---|---|
+| drc | 40.3 | 40.0 |
+| lvs | 5.9 | 5.4 |
+| merge | 0.1 | 0.0 |
+| openroad | 63.0 | 95.6 |
+| sta_ss | 0.3 | 0.1 |
+| sta_tt | 0.3 | 0.1 |
+
+### Every stage of the suite (before), largest first
+
+A stage is a test file (its tests' set-up, call and tear-down) or a fixture's set-up (the cells' sign-off, the block flow, the Liberty regeneration, the damaged copies ...).
+
+| stage | wall s | CPU-s |
+|---|---|---|
+| fixture regenerated (module, tests/test_liberty.py) | 871.8 | 1742.3 |
+| tests/test_bias.py | 541.3 | 1050.9 |
+| fixture res (module, tests/test_block.py) | 103.5 | 141.5 |
+| tests/test_cml2c.py | 66.1 | 126.7 |
+| tests/test_cmlsel.py | 56.0 | 109.2 |
+| tests/test_c2cml.py | 19.6 | 38.6 |
+| tests/test_damage_suite.py | 31.9 | 31.9 |
+| tests/test_lef.py | 21.7 | 25.2 |
+| tests/test_liberty.py | 17.8 | 17.8 |
+| tests/test_block.py | 7.0 | 8.3 |
+| tests/test_xor.py | 4.3 | 4.3 |
+| tests/test_bad_input.py | 2.5 | 2.5 |
+| tests/test_views.py | 0.9 | 0.9 |
+| tests/test_unmet.py | 0.8 | 0.8 |
+| fixture lef_text (module, tests/test_damage_suite.py) | 0.1 | 0.1 |
+| tests/test_cells.py | 0.1 | 0.1 |
+| fixture fresh (module, tests/test_lef.py) | 0.1 | 0.1 |
+
+CI average: 157 CPU-s a cell
