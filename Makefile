@@ -54,9 +54,11 @@ pex: setup
 sim: setup
 	$(PY) -m uxel.flow check --steps sim $(CELL)
 
+# what CI costs: the whole test suite on 2 cores (taskset -c 0,1), then docs/cost.json and docs/cost.md (CPU and
+# wall seconds per cell per step, per block step, per stage); run it in a clean clone. `python3 -m uxel.flow
+# bench` and bench/char_bench.py time the cells' sign-off and the Liberty run alone.
 bench: setup
-	$(PY) -m uxel.flow bench $(CELL)
-	$(PY) bench/char_bench.py
+	$(PY) bench/cost.py
 
 test: setup
 	$(PY) -m pytest -q tests

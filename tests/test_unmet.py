@@ -269,7 +269,39 @@ def test_part_not_built_then_not_measured_then_met(root):
     assert _row(root, "part").met
 
 
+def _cost(root, cpu=90.0, wall=1800.0, cores=2, label="after"):
+    run = {"label": label, "commit": "abc1234", "cores": cores, "cpu_per_cell_s": cpu, "wall_s": wall}
+    (root / "docs" / "cost.json").write_text(json.dumps({"runs": {label: run}, "latest": label}))
+
+
+@pytest.mark.parametrize("rid,key,inside,past", [("cpu", "cpu", 90.0, 91.0), ("wall", "wall", 1800.0, 1801.0)])
+def test_cost_rows_both_sides(root, rid, key, inside, past):
+    _cost(root, **{key: inside})
+    assert _row(root, rid).met
+    _cost(root, **{key: past})
+    r = _row(root, rid)
+    assert not r.met and r.measured.startswith(str(int(past))), r
+
+
+def test_cost_on_other_cores_or_missing_is_not_measured(root):
+    _cost(root, cores=8)
+    r = _row(root, "wall")
+    assert not r.met and r.measured == unmet.NOT_MEASURED and "not the target's 2" in r.where, r
+    assert _row(root, "cpu").met          # CPU seconds do not depend on the cores
+    (root / "docs" / "cost.json").unlink()
+    r = _row(root, "cpu")
+    assert not r.met and r.measured == unmet.NOT_MEASURED and "no docs/cost.json" in r.where, r
+
+
+def test_malformed_cost_report(root):
+    (root / "docs" / "cost.json").write_text('{"runs": {}}')
+    with pytest.raises(FlowError) as e:
+        unmet.rows(root)
+    assert "cost.json" in str(e.value) and "not a cost report" in str(e.value), str(e.value)
+
+
 def test_everything_met_leaves_an_empty_list(root):
+    _cost(root)
     _pvt45(root)
     _block(root)
     (root / "docs" / "offset.md").write_text("Stage: uxel_cml2c_2\n")
@@ -300,6 +332,9 @@ def test_everything_met_leaves_an_empty_list(root):
      'max = 1\n', "needs the 'corner'"),
     ('[[target]]\nid = "a"\nkind = "pvt45"\nwhat = "w"\nreport = "r"\ncells = []\nof = "passing"\nmin = 1\n',
      "'cells' must list cells"),
+    ('[[target]]\nid = "a"\nkind = "cost"\nwhat = "w"\nreport = "r"\nof = "seconds"\nmax = 1\n',
+     "'of' must be one of cpu_per_cell_s, wall_s"),
+    ('[[target]]\nid = "a"\nkind = "cost"\nwhat = "w"\nreport = "r"\nof = "wall_s"\n', "needs 'min' or 'max'"),
 ])
 def test_malformed_targets(root, text, cause):
     (root / "targets.toml").write_text(text)

@@ -415,12 +415,18 @@ def main(argv=None):
 
 
 def print_bench(res, wall):
+    """CPU seconds per cell per step (each tool's own, uxel.proc) and, in a second table, wall seconds."""
     cols = [s for s in STEPS if any(s in st for st in res.values())]
-    print(f"{'cell':22s}" + "".join(f"{c:>8s}" for c in cols) + f"{'sum':>8s}")
-    for n in sorted(res):
-        st = res[n]
-        print(f"{n:22s}" + "".join(f"{st[c]['seconds']:8.1f}" if c in st else f"{'-':>8s}" for c in cols)
-              + f"{sum(s.get('seconds', 0) for s in st.values()):8.1f}")
+    fam = sorted({k for st in res.values() for k in st if k.startswith("x_")})
+    for what, key in (("CPU seconds", "cpu"), ("wall seconds", "seconds")):
+        print(f"{what} per cell per step (drc: the cell's share of the one DRC run of all cells)")
+        print(f"{'cell':22s}" + "".join(f"{c:>8s}" for c in cols) + f"{'family':>8s}{'sum':>8s}")
+        for n in sorted(res):
+            st = res[n]
+            v = [st[c].get(key, 0) if c in st else None for c in cols]
+            f = sum(st[k].get(key, 0) for k in fam if k in st)
+            print(f"{n:22s}" + "".join(f"{x:8.1f}" if x is not None else f"{'-':>8s}" for x in v)
+                  + f"{f:8.1f}{sum(x or 0 for x in v) + f:8.1f}")
     print(f"wall time {wall:.1f} s for {len(res)} cells on {jobs()} cores")
 
 

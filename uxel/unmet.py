@@ -10,7 +10,7 @@ Targets come from three kinds of spec file, and nowhere else:
     checks judge);
   * block/constraints.toml: the block's clock and its setup and hold slack at every corner it times.
 Figures come from build/ (build/<cell>/status.json, build/block/result.json) and from the committed reports
-that scripts write (docs/pvt45.json, docs/offset.md). A target with no measurement is unmet, never met: in a
+that scripts write (docs/pvt45.json, docs/offset.md, docs/cost.json). A target with no measurement is unmet, never met: in a
 clone with no build/ every figure that needs build/ is listed as not measured.
 """
 import argparse
@@ -139,8 +139,36 @@ def _pvt45(root, t, path):
     return rows
 
 
+COST_OF = ("cpu_per_cell_s", "wall_s")
+
+
+def _cost(root, t, path):
+    """What CI costs, from the cost bench's committed report (bench/cost.py, docs/cost.json): its latest run's
+    CPU per cell or wall time; with `cores`, only a run on that many cores measures it."""
+    lo, hi, digits, unit = _bound(path, t, t["id"])
+    if t["of"] not in COST_OF:
+        raise FlowError(t["id"], path, f"'of' must be one of {', '.join(COST_OF)}, got {t['of']!r}")
+    rep = root / t["report"]
+    value, where = None, t["report"]
+    if not rep.exists():
+        where = f"no {t['report']}"
+    else:
+        try:
+            data = json.loads(rep.read_text())
+            run = data["runs"][data["latest"]]
+        except (ValueError, KeyError, TypeError) as e:
+            raise FlowError(t["id"], rep, f"not a cost report ({type(e).__name__}: {e})") from None
+        where = f"{t['report']}, run '{data['latest']}' of {run.get('commit')} on {run.get('cores')} cores"
+        if "cores" in t and run.get("cores") != t["cores"]:
+            where += f", not the target's {t['cores']}"
+        else:
+            value = run.get(t["of"])
+    met, target, measured = compare(value, lo, hi, digits, unit)
+    return [Row(t["id"], t["what"], target, measured, where, met)]
+
+
 KINDS = {"part": (("cell", "report"), _part), "offset": (("report", "stage"), _offset),
-         "pvt45": (("report", "cells", "of"), _pvt45)}
+         "pvt45": (("report", "cells", "of"), _pvt45), "cost": (("report", "of"), _cost)}
 
 
 def library_rows(root):
@@ -162,7 +190,7 @@ def library_rows(root):
         missing = [k for k in ("what",) + need if k not in t]
         if missing:
             raise FlowError(tid, path, f"a '{kind}' target needs {', '.join(missing)}")
-        rows += fn(root, t, path) if kind == "pvt45" else fn(root, t)
+        rows += fn(root, t, path) if kind in ("pvt45", "cost") else fn(root, t)
     return rows
 
 

@@ -40,3 +40,22 @@ unit = "ps"
 input_mv = 300
 rate_gbps = 5
 load_ff = 20
+
+[[target]]
+id = "cpu"
+kind = "cost"
+what = "CI CPU per cell"
+report = "docs/cost.json"
+of = "cpu_per_cell_s"
+max = 90
+unit = "CPU-s"
+
+[[target]]
+id = "wall"
+kind = "cost"
+what = "CI wall time on 2 cores"
+report = "docs/cost.json"
+of = "wall_s"
+cores = 2
+max = 1800
+unit = "s"

@@ -35,7 +35,8 @@ table; `make release` (a tarball of the views in `build/release/`) refuses while
 SG13_dev PCells, drawn on the Uxel frame), `<cell>.v` (Verilog model), `spec.toml` (what the datasheet promises).
 
 `make cell CELL=x` leaves `build/x/x.gds` (top cell `x`) and `build/x/x.spice` (xschem netlist, subckt `x`).
-`make check|drc|lvs|pex|sim [CELL=x]` runs the checks; `make bench` prints seconds per cell per step.
+`make check|drc|lvs|pex|sim [CELL=x]` runs the checks (with more than one cell, the kit DRC runs once on all of
+them); `python3 -m uxel.flow bench` prints CPU and wall seconds per cell per step.
 Each cell's results are in `build/<cell>/status.json`; a failing check prints one line with where its report is.
 
 ## The frame (UxelDoubleSite, 0.48 x 7.56 um)
@@ -90,7 +91,11 @@ Each cell's results are in `build/<cell>/status.json`; a failing check prints on
   judges the kit buffers named as cells the same way. `--report` writes the figures to `docs/pvt45.json`
   (read by `make unmet`) and renders `docs/pvt45.md` from them; neither is edited by hand, and a test checks
   the page equal to the JSON's rendering. The sizing and topology study behind it is in `docs/cml2c_sizing.md`.
-- `make bench`: seconds per cell per step.
+- `make bench` (`bench/cost.py`, in a clean clone): the whole test suite on 2 cores (`taskset -c 0,1`), then
+  `docs/cost.json` and `docs/cost.md`: CPU and wall seconds per cell per step, per block step and per test
+  stage, a run before and after the last cuts, ending `CI average: N CPU-s a cell`. `make unmet` reads the
+  CPU per cell and the 2-core wall time against `targets.toml`; a test checks the page equal to the JSON's
+  rendering. Every tool's CPU is read from the kernel's accounting of that process (`uxel/proc.py`).
 
 ## Packages
 
