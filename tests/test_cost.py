@@ -1,12 +1,12 @@
 """What CI costs (issue 16): the meters that count each tool's CPU, and the cost bench's committed report
 (bench/cost.py writes docs/cost.json and renders docs/cost.md from it; no test times itself)."""
 import importlib.util
-import itertools
 import json
 import sys
 from pathlib import Path
 
 import pytest
+from pages import page_diff
 
 from uxel import proc
 
@@ -56,10 +56,7 @@ def test_a_meter_misses_a_plain_pool(tmp_path):
 
 
 def _page_diff(page, fresh):
-    for i, (a, b) in enumerate(itertools.zip_longest(page.splitlines(), fresh.splitlines()), 1):
-        if a != b:
-            return f"docs/cost.md line {i} is not the bench's rendering of docs/cost.json: {a!r}"
-    return None
+    return page_diff("docs/cost.md", page, fresh, "docs/cost.json")
 
 
 def test_cost_page_is_its_json_rendered():

@@ -2,7 +2,6 @@
 lists a figure with no measurement as not measured, and puts each kind of target on the right side of its
 limit: just met leaves the list, just missed by one unit of its last digit joins it."""
 import importlib.util
-import itertools
 import json
 import shutil
 import subprocess
@@ -10,6 +9,7 @@ import sys
 from pathlib import Path
 
 import pytest
+from pages import page_diff
 
 from uxel import unmet
 from uxel.tech import FlowError
@@ -74,10 +74,7 @@ def test_pvt45_page_is_its_json_rendered():
 
 
 def _page_diff(page, fresh):
-    for i, (a, b) in enumerate(itertools.zip_longest(page.splitlines(), fresh.splitlines()), 1):
-        if a != b:
-            return f"docs/pvt45.md line {i} is not the bench's rendering of docs/pvt45.json: {a!r}"
-    return None
+    return page_diff("docs/pvt45.md", page, fresh, "docs/pvt45.json")
 
 
 def test_damaged_pvt45_page_is_caught():

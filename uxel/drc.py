@@ -52,12 +52,7 @@ def split(lyrdb, top, lone):
     for it in r.each_item():
         rule = r.category_by_id(it.category_id()).name()
         where = cells.get(it.cell_id(), top)
-        boxes = []
-        for v in it.each_value():
-            for kind in ("box", "polygon", "edge", "edge_pair", "path"):
-                if getattr(v, f"is_{kind}")():
-                    g = getattr(v, kind)()
-                    boxes.append(g if kind == "box" else g.bbox())
+        boxes = _boxes(it)
         in_lone = any(b.overlaps(lone) or lone.contains(b.center()) for b in boxes)
         if where != top or in_lone:
             alone[rule] = alone.get(rule, 0) + 1
@@ -168,6 +163,7 @@ def batch_layout(cells, out):
 
 
 def _boxes(it):
+    """The bounding boxes (um) of a report item's markers."""
     out = []
     for v in it.each_value():
         for kind in ("box", "polygon", "edge", "edge_pair", "path"):
