@@ -115,7 +115,8 @@ def render():
     order = sorted(runs, key=lambda k: (k != "before", k))
     lines = ["# What CI costs",
              "",
-             "Written by `python3 bench/cost.py` (`make bench`) from a whole run of the test suite, as `.ci/run` runs it; "
+             "Written by `python3 bench/cost.py` (`make bench`) from a whole run of the test suite, as `.ci/run` runs "
+             "it; "
              "do not edit. CPU seconds are user + system of every process the run started, each tool's read from "
              "the kernel's accounting of that process (uxel/proc.py), so they do not depend on what else the "
              "machine did; wall seconds do. `drc` is one kit DRC run that checks the cell alone and abutted.",

@@ -19,7 +19,10 @@ How a cell is characterised (all of it stated in each .lib header, see NOTES):
     edge's window is the slowest ramp plus 1 ns (CML outputs) or 2 ns (CMOS outputs), doubled until every
     output has settled (within 1 % of its swing over the window's last fifth);
   * the extraction is copied with its devices and capacitors sorted (Magic's order varies between runs),
-    so the same layout gives the same .lib byte for byte (numbers at 5 significant digits);
+    so the same layout gives the same .lib byte for byte (numbers at 5 significant digits), and with its
+    identical parallel fingers as one device with m (uxel.pex.merge_parallel: the same circuit, each model
+    evaluated once; every entry within 0.01 % of the finger-by-finger tables, at about half the CPU for the
+    converters). The re-simulation (--verify) simulates the fingers one by one;
   * CML arcs: delay from the input pair's differential zero crossing to the output pair's differential zero
     crossing, slew 20-80 % of the differential swing (settled levels); a CML output pin that switches without
     its partner (an enable) is timed at the midpoint of its own settled swing. CMOS pins: 50 % VDD, 20-80 % VDD;
@@ -49,6 +52,7 @@ from uxel import spec as specmod
 from uxel import tech
 from uxel.proc import run as run_tool
 from uxel.pex import canonical as canonical_pex
+from uxel.pex import merge_parallel
 from uxel.schematic import subckt_pins
 from uxel.sim import run_verilog
 from uxel.tech import FlowError
@@ -123,8 +127,9 @@ def truth_table(cell, spec, model, run_dir):
     return {st: {o: (int(v) if v in "01" else None) for o, v in zip(outs, r)} for st, r in zip(states, rows)}
 
 
-def make_plan(cell, spec=None, pex=None, gds=None, model=None, area=None):
-    """Everything the workers need about a cell, as plain data (picklable)."""
+def make_plan(cell, spec=None, pex=None, gds=None, model=None, area=None, merge=True):
+    """Everything the workers need about a cell, as plain data (picklable). merge: simulate identical
+    parallel fingers as one device with m (uxel.pex.merge_parallel); False: finger by finger."""
     spec = spec or specmod.load(cell)
     d = tech.BUILD / cell
     pex = Path(pex or d / "pex" / f"{cell}.pex.spice")
@@ -152,12 +157,13 @@ def make_plan(cell, spec=None, pex=None, gds=None, model=None, area=None):
         if not pex.exists():
             raise FlowError(cell, pex, "no extracted netlist (run the flow's pex step)")
         # a snapshot, so that every corner sees the same extraction even if the flow rewrites it meanwhile
-        snap = WORK / cell / f"{cell}.pex.spice"
+        snap = WORK / cell / f"{cell}.{'pex' if merge else 'fingers'}.spice"
         snap.parent.mkdir(parents=True, exist_ok=True)
         text = pex.read_text()
         if ".ends" not in text:
             raise FlowError(cell, pex, "extracted netlist incomplete (being rewritten?)")
-        snap.write_text(canonical_pex(text))
+        text = canonical_pex(text)
+        snap.write_text(merge_parallel(text) if merge else text)
         plan["pex"] = str(snap.resolve())
         plan["ports"] = subckt_pins(snap, cell)
         model = Path(model or tech.CELLS / cell / f"{cell}.v")
@@ -779,7 +785,8 @@ Modelling of CML pins (OpenSTA ignores complementary_pin; thresholds are per lib
  output pin that switches without its partner (an enable) is timed at the midpoint of its own swing.
  CMOS pins: percentages of VDD. OpenSTA sums the tables' numbers, so CML-to-CML, CMOS-to-CML and
  CML-to-CMOS paths add up at the zero crossing without threshold conversion.
-Characterisation: extracted netlists (Magic 8.3.629, C; it overestimates sidewall C, so delays lean slow);
+Characterisation: extracted netlists (Magic 8.3.629, C; it overestimates sidewall C, so delays lean slow;
+ identical parallel fingers simulated as one device with m);
  ideal linear input ramps (slew = 0.6 x ramp); CML inputs swing between VDD-S and VDD per pin;
  every output pin loaded by the load value; bias pin from an ideal 50 uA reference mirror (diode
  sg13_lv_nmos 1.8/0.5 um), whose current is not in the leakage; tables are the worst case over the
@@ -993,10 +1000,11 @@ def interp2(i1, i2, v, x, y):
 
 def verify(cell, corner="tt", lib=None, plan=None):
     """Re-simulate one arc of a cell in ngspice after extraction, at a slew and load between index points
-    (geometric means of index 2-3 and 3-4), and compare with the Liberty table interpolated there.
+    (geometric means of index 2-3 and 3-4), and compare with the Liberty table interpolated there. It
+    simulates the extraction finger by finger (the tables come from merged fingers).
     Returns {"ok", "why", "sim_ps", "lib_ps", ...}; ok when within 10 %."""
     lib = Path(lib or LIB_DIR / f"{LIBS[corner]}.lib")
-    plan = plan or make_plan(cell)
+    plan = plan or make_plan(cell, merge=False)
     if plan["kind"] != "cml":
         return {"ok": True, "why": f"{cell}: {plan['kind']} cell, no arcs", "skipped": True}
     sens = sensitising(plan)

@@ -632,6 +632,7 @@ def run_copies(cell, pex, cor, copies, tstop, run_dir, step=1e-12, tmax=None):
     and the corner's VDD."""
     import numpy as np
     from uxel import sim
+    from uxel.pex import merged
     from uxel.proc import run
     from uxel.schematic import subckt_pins
     run_dir = Path(run_dir)
@@ -642,7 +643,7 @@ def run_copies(cell, pex, cor, copies, tstop, run_dir, step=1e-12, tmax=None):
     pins = subckt_pins(Path(pex), cell)
     outs = outputs(cell) if cell in CELLS else ["Z"]
     lines = [f"* {cell} family check at {cor['name']}", f".lib {k / 'cornerMOSlv.lib'} {cor['mos']}",
-             f".lib {k / 'cornerRES.lib'} {cor['res']}", f".include {Path(pex).resolve()}",
+             f".lib {k / 'cornerRES.lib'} {cor['res']}", f".include {merged(pex).resolve()}",
              f".temp {cor['temp']}", ".option rshunt=1e12", f"VDD vdd 0 {vdd}",
              "IREF vdd vbn 50u", "XMREF vbn vbn 0 0 sg13_lv_nmos w=1.8u l=0.5u ng=1 m=1"]
     probes = []

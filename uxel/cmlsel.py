@@ -198,13 +198,14 @@ def parts(c):
 
 def deck(corner, px, seq, swing):
     from uxel.schematic import subckt_pins
+    from uxel.pex import merged
     from uxel.sim import _inst
     cn = tech.CORNERS[corner]
     vdd = cn["vdd"]
     k = tech.kit_tech() / "ngspice" / "models"
     lines = [f"* 4:1 CML selector (extracted {STEER_CELL} + 4 x {PAIR_CELL} + {LOAD_CELL}) at {corner}",
              f".lib {k / 'cornerMOSlv.lib'} {cn['mos']}", f".lib {k / 'cornerRES.lib'} {cn['res']}"]
-    lines += [f".include {Path(p).resolve()}" for p in px.values()]
+    lines += [f".include {merged(p).resolve()}" for p in px.values()]
     lines += [f".temp {cn['temp']}", ".option rshunt=1e12", f"VDD vdd 0 {vdd}",
               "* ideal reference mirror for VBN (stated bench fact)",
               "IREF vdd vbn 50u", "XMREF vbn vbn 0 0 sg13_lv_nmos w=1.8u l=0.5u ng=1 m=1",

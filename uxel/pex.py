@@ -1,6 +1,8 @@
 """Step: Magic extraction with coupling capacitance (C) -> build/<cell>/<cell>.pex.spice.
 
 Magic 8.3.629 is older than 8.3.679 and overestimates sidewall capacitance: extracted delays lean slow."""
+import os
+import threading
 from pathlib import Path
 
 from uxel import tech
@@ -60,6 +62,59 @@ def canonical(text):
         else:
             out.append(ln)
     return "\n".join(out) + "\n"
+
+
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+
+_SD = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+
+
+def _mos_key(f):
+    """One key for a MOSFET line and for its twin with drain and source (and their areas and perimeters)
+    exchanged: the kit's PSP model is symmetric in drain and source."""
+    params = dict(w.split("=", 1) for w in f[6:])
+    a = (f[1], f[2], f[3], f[4], f[5], tuple(sorted(params.items())))
+    b = (f[3], f[2], f[1], f[4], f[5], tuple(sorted((_SD.get(k, k), v) for k, v in params.items())))
+    return min(a, b)
+
+
+def merge_parallel(text):
+    """For simulation: MOSFETs that Magic wrote as one line per finger, between the same four nets (drain and
+    source either way round) with the same size, areas and perimeters, become one line with m = their number
+    (the kit's subckt hands m to the model's mult, which scales every current and charge). The circuit is the
+    same; each model and its kit parameters are evaluated once instead of once a finger, which halves a
+    converter's simulation time. Deterministic: the first line of each group keeps its place and its
+    orientation. Not for Monte Carlo (one mismatch draw would serve N fingers) nor for a check that names
+    devices: those read the extraction itself."""
+    first, count, out = {}, {}, []
+    for ln in text.splitlines():
+        f = ln.split()
+        if (ln[:1] in "Xx" and len(f) >= 6 and f[5] in MOS and all("=" in w for w in f[6:])
+                and not any(w.startswith("m=") for w in f[6:])):
+            key = _mos_key(f)
+            if key in first:
+                count[key] += 1
+                continue
+            first[key], count[key] = len(out), 1
+        out.append(ln)
+    for key, i in first.items():
+        if count[key] > 1:
+            out[i] = f"{out[i]} m={count[key]}"
+    return "\n".join(out) + "\n"
+
+
+def merged(path):
+    """The extraction at path with parallel fingers merged (merge_parallel), written beside it as
+    <cell>.sim.spice (atomically: corners run side by side); returns its path."""
+    path = Path(path)
+    out = path.with_name(path.name.replace(".pex.spice", "") + ".sim.spice")
+    text = merge_parallel(path.read_text())
+    if not out.exists() or out.read_text() != text:
+        tmp = out.with_name(f"{out.name}.{os.getpid()}.{threading.get_ident()}.tmp")
+        tmp.write_text(text)
+        os.replace(tmp, out)
+    return out
 
 
 def current(cell):

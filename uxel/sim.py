@@ -20,6 +20,7 @@ from pathlib import Path
 import numpy as np
 
 from uxel import tech
+from uxel.pex import merged
 from uxel.proc import run
 from uxel.schematic import subckt_pins
 from uxel.spec import ports
@@ -88,9 +89,9 @@ def deck(cell, spec, pex, corner, load_pex=None, seq=None, vbn_ua=50.0):
     lines = [f"* {cell} at {corner}: mos {c['mos']}, res {c['res']}, VDD {vdd} V, {c['temp']} C",
              f".lib {k / 'cornerMOSlv.lib'} {c['mos']}",
              f".lib {k / 'cornerRES.lib'} {c['res']}",
-             f".include {Path(pex).resolve()}"]
+             f".include {merged(pex).resolve()}"]
     if load_pex and Path(load_pex).resolve() != Path(pex).resolve():
-        lines.append(f".include {Path(load_pex).resolve()}")
+        lines.append(f".include {merged(load_pex).resolve()}")
     lines += [f".temp {c['temp']}", ".option rshunt=1e12",
               f"VDD vdd 0 {vdd}",
               "* ideal reference mirror for VBN (stated bench fact)",

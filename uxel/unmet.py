@@ -10,8 +10,8 @@ Targets come from three kinds of spec file, and nowhere else:
     checks judge);
   * block/constraints.toml: the block's clock and its setup and hold slack at every corner it times.
 Figures come from build/ (build/<cell>/status.json, build/block/result.json) and from the committed reports
-that scripts write (docs/pvt45.json, docs/offset.md, docs/cost.json). A target with no measurement is unmet, never met: in a
-clone with no build/ every figure that needs build/ is listed as not measured.
+that scripts write (docs/pvt45.json, docs/offset.md, docs/cost.json). A target with no measurement is unmet, never
+met: in a clone with no build/ every figure that needs build/ is listed as not measured.
 """
 import argparse
 import json
