@@ -70,4 +70,11 @@ A stage is a test file (its tests' set-up, call and tear-down) or a fixture's se
 | tests/test_cells.py | 0.1 | 0.1 |
 | fixture fresh (module, tests/test_lef.py) | 0.1 | 0.1 |
 
+## What was cut, and the accuracy kept
+
+- The kit DRC runs once on all cells (uxel/drc.py `run_batch`): every cell's abutment array with its lone copy, 40 um apart in one layout, the markers split back by array. The deck's start-up and its rule set cost as much for one small cell as for twenty. The same rules run on the same shapes; the damaged copy (Metal1 spacing) is caught in a batch beside a clean cell.
+- Identical parallel fingers are simulated as one device with m (uxel/pex.py `merge_parallel`; the kit's subckt hands m to PSP's mult): the converters' 100 devices become 34. Liberty: every entry within 0.0084 % of the finger-by-finger tables; no generated page changed. The re-simulation of the Liberty, the enable check, the bias checks and the offset Monte Carlo simulate the fingers one by one.
+- The family checks' amplitude sweep and DCD/power runs and the selector cap their transient step at 5 ps instead of 2 ps, and the flow's tt/ss bench at 2 ps instead of 1 ps; mean supply currents are time averages. Every changed figure in docs/ stayed within 1 % (largest: a DCD printed 13.2 -> 13.3 ps). The load table keeps 2 ps: its 20-80 % transitions of a few tens of ps need it.
+- Left alone: the Liberty runs' 2 ps cap. At 5 ps the fastest transitions (11 ps at ff) moved 7 % and delays 1.7 %, and 2.8 % still with a quadratic crossing; a window per slew row moved delays 1.2 % (the outputs have not quite settled); 1 ns of settling for the converters' CMOS outputs is too short at ss.
+
 CI average: 157 CPU-s a cell
