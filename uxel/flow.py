@@ -324,6 +324,12 @@ def check_all(names, steps=CHECKS, quiet=False):
     def report(name, st):
         if name == DRC_BATCH:
             batch.update(st)
+            if not quiet:
+                bad = sorted(n for n, (a, b) in st.get("cells", {}).items() if a or b)
+                print(f"{'FAIL' if 'error' in st or bad else 'ok  '} kit DRC of {st['n']} cells in one run "
+                      f"({st['cpu']:.0f} CPU-s)" + (f": {st['error']}" if "error" in st else
+                                                    f": violations in {' '.join(map(str, bad))}" if bad else ""),
+                      flush=True, file=sys.__stdout__)
             for n in list(held):
                 report(n, held.pop(n))
             return
