@@ -305,6 +305,7 @@ def _drc_steps(name, batch):
     recs = []
     for ok, v, what in ((not bad_alone, alone, "DRC (cell alone)"), (not abut and not stray, abut, "abutment DRC")):
         rec = {"ok": ok, "detail": {"violations": v, "unowned": stray, "report": rep}, **share}
+        share = dict(share, seconds=0.0, cpu=0.0)      # one run: its cost is the drc step's
         if not ok:
             rec["error"] = f"{name}: {what}: {sum(v.values())} violations {sorted(v)}{why_stray}, report {rep}"
         recs.append(rec)
