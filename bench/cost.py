@@ -67,13 +67,15 @@ def collect(build, wall, cpus, label, commit):
             d[1] += c
     for cell, d in by_cell.items():
         cells[cell]["tests"] = {k: [round(v[0], 2), round(v[1], 2)] for k, v in d.items()}
+    damage = {k: v for k, v in tests["tests"].items()
+              if any(w in k.split("::")[-1] for w in ("catch", "damaged", "rejected"))}
     block = (_load(build / "block" / "result.json") or {}).get("cost", {})
     n = len([c for c in cells if (ROOT / "cells" / c).is_dir()])
     cpu = tests["cpu_total"]
     return {"label": label, "commit": commit, "date": date.today().isoformat(), "cpus": cpus,
             "cores": len(cpus.split(",")) if cpus else os.cpu_count(), "wall_s": round(wall, 1),
             "cpu_s": round(cpu, 1), "cells_n": n, "cpu_per_cell_s": round(cpu / n, 1) if n else None,
-            "cells": cells, "block": block, "stages": tests["stages"]}
+            "cells": cells, "block": block, "stages": tests["stages"], "damage": damage}
 
 
 # what changed between the runs, each with the accuracy it keeps (no check, corner, vector or tolerance dropped)
@@ -158,6 +160,13 @@ def render():
             lines += ["", f"### The block flow ({k})", "", "| step | wall s | CPU-s |", "|---|---|---|"]
             for s, v in r["block"].items():
                 lines.append(f"| {s} | {v['seconds']:.1f} | {v['cpu']:.1f} |")
+        if r.get("damage"):
+            lines += ["", f"### Damaged copies ({k})", "",
+                      "Each test that builds a damaged copy and sees its check catch it. A damaged copy built in the "
+                      "background (gdsedit.start) counts in the first test that waits for it.", "",
+                      "| test | wall s | CPU-s |", "|---|---|---|"]
+            for t, (w, c) in sorted(r["damage"].items()):
+                lines.append(f"| {t} | {w:.1f} | {c:.1f} |")
         lines += ["", f"### Every stage of the suite ({k}), largest first", "",
                   "A stage is a test file (its tests' set-up, call and tear-down) or a fixture's set-up (the cells' "
                   "sign-off, the block flow, the Liberty regeneration, the damaged copies ...).", "",

@@ -46,6 +46,43 @@ Flow steps and family checks from the cells' sign-off (the suite's `results` fix
 | sta_ss | 0.3 | 0.1 |
 | sta_tt | 0.3 | 0.1 |
 
+### Damaged copies (before)
+
+Each test that builds a damaged copy and sees its check catch it. A damaged copy built in the background (gdsedit.start) counts in the first test that waits for it.
+
+| test | wall s | CPU-s |
+|---|---|---|
+| tests/test_bias.py::test_bias_replica_catches_lost_phase_margin | 0.0 | 0.0 |
+| tests/test_bias.py::test_bias_replica_catches_shorted_replica_load | 0.0 | 0.0 |
+| tests/test_bias.py::test_bias_tail_catches_shorted_degeneration | 21.1 | 39.9 |
+| tests/test_bias.py::test_isteer4_catches_swapped_selects | 0.0 | 0.0 |
+| tests/test_block.py::test_damaged_bias_on_rail_rejected_by_block_lvs | 7.0 | 8.3 |
+| tests/test_c2cml.py::test_enable_check_catches_bypassed_switch | 0.6 | 4.7 |
+| tests/test_c2cml.py::test_enable_check_catches_starved_tail | 9.1 | 19.7 |
+| tests/test_c2cml.py::test_sim_catches_zp_zn_swap | 9.9 | 14.2 |
+| tests/test_cml2c.py::test_amplitude_sweep_catches_unbalanced_pair | 66.1 | 126.7 |
+| tests/test_cml2c.py::test_dcd_catches_weak_pulldown | 0.0 | 0.0 |
+| tests/test_cml2c.py::test_kit_compare_catches_dead_output | 0.0 | 0.0 |
+| tests/test_cml2c.py::test_load_table_catches_weak_output | 0.0 | 0.0 |
+| tests/test_cml2c.py::test_schematic_check_catches_a_changed_size | 0.0 | 0.0 |
+| tests/test_cml2c.py::test_skew_catches_weak_zn_output | 0.0 | 0.0 |
+| tests/test_cmlsel.py::test_selector_catches_shorted_load | 0.0 | 0.0 |
+| tests/test_cmlsel.py::test_selector_catches_swapped_pair_inputs | 55.9 | 109.2 |
+| tests/test_damage_suite.py::test_drc_catches_metal1_spacing | 9.0 | 9.0 |
+| tests/test_damage_suite.py::test_lef_check_catches_bias_pin_on_rail | 0.1 | 0.1 |
+| tests/test_damage_suite.py::test_lef_check_catches_pin_moved_off_its_shape | 0.0 | 0.0 |
+| tests/test_damage_suite.py::test_lvs_catches_cut_inner_node | 3.0 | 3.0 |
+| tests/test_damage_suite.py::test_lvs_catches_removed_only_contact | 3.2 | 3.2 |
+| tests/test_damage_suite.py::test_lvs_catches_swapped_inputs_of_asymmetric_cell | 3.1 | 3.1 |
+| tests/test_damage_suite.py::test_resimulation_catches_halved_delay | 0.3 | 0.3 |
+| tests/test_damage_suite.py::test_sim_catches_ap_an_swap_cml2c | 8.8 | 8.8 |
+| tests/test_damage_suite.py::test_sim_catches_ap_an_swap_cmlbuf | 4.3 | 4.3 |
+| tests/test_damage_suite.py::test_xor_catches_pasted_kit_cell | 0.2 | 0.2 |
+| tests/test_lef.py::test_damaged_rails_swapped | 0.0 | 0.0 |
+| tests/test_liberty.py::test_compare_catches_one_changed_value | 0.0 | 0.0 |
+| tests/test_liberty.py::test_opensta_check_catches_broken_lib | 0.0 | 0.0 |
+| tests/test_unmet.py::test_damaged_pvt45_page_is_caught | 0.0 | 0.0 |
+
 ### Every stage of the suite (before), largest first
 
 A stage is a test file (its tests' set-up, call and tear-down) or a fixture's set-up (the cells' sign-off, the block flow, the Liberty regeneration, the damaged copies ...).
