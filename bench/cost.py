@@ -10,9 +10,8 @@
         docs/cost.md again from docs/cost.json (the tests check the committed page equal to this)
 
 Run it in a clean clone (the run records `git describe --dirty`). The figures come from the meters of the
-flow (uxel.proc: each tool's CPU read from the kernel's rusage of that child), from build/<cell>/cost.json
-(each cell's whole sign-off: its worker process and every tool it waited for), from the Liberty run's
-build/char/cost.json, the block's build/block/result.json and the suite's build/cost/tests.json (every stage:
+flow (uxel.proc: each tool's CPU read from the kernel's rusage of that child) in build/<cell>/status.json,
+from the Liberty run's build/char/cost.json, the block's build/block/result.json and the suite's build/cost/tests.json (every stage:
 a test file with its tests' set-up and tear-down, or a fixture's set-up). CPU seconds are user + system. The
 unmet list (make unmet) reads the latest run's CPU per cell and 2-core wall time against targets.toml; no test
 times itself.
@@ -50,12 +49,10 @@ def collect(build, wall, cpus, label, commit):
     for st_path in sorted(build.glob("*/status.json")):
         cell = st_path.parent.name
         st = json.loads(st_path.read_text())
-        tot = _load(st_path.parent / "cost.json") or {}
-        cells[cell] = {"steps": {k: [v.get("seconds", 0.0), v.get("cpu")] for k, v in st.items()},
-                       "total": [tot.get("seconds"), tot.get("cpu")]}
+        cells[cell] = {"steps": {k: [v.get("seconds", 0.0), v.get("cpu")] for k, v in st.items()}}
     char = _load(build / "char" / "cost.json") or {}
     for cell, per in (char.get("cpu") or {}).items():
-        cells.setdefault(cell, {"steps": {}, "total": [None, None]})["char"] = {c: round(v, 2) for c, v in per.items()}
+        cells.setdefault(cell, {"steps": {}})["char"] = {c: round(v, 2) for c, v in per.items()}
     by_cell = {}
     for nodeid, (w, c) in tests["tests"].items():
         param = nodeid.split("[", 1)[1].rstrip("]") if "[" in nodeid else ""

@@ -659,8 +659,8 @@ def run_copies(cell, pex, cor, copies, tstop, run_dir, step=1e-12, tmax=None):
             lines.append(f"C{o}{t} {o.lower()}_{t} 0 {c['cload_ff']}f")
         lines.append(f"X{t} " + " ".join(nodes[p] for p in pins) + f" {cell}")
         probes += [f"v(ap_{t})", f"v(an_{t})"] + [f"v({o.lower()}_{t})" for o in outs] + [f"i(V{t}s)"]
-    lines += [f".tran {step:.3g} {tstop:.6g}" + (f" 0 {tmax:.3g}" if tmax else ""), ".control", "set wr_singlescale", "set wr_vecnames",
-              "option numdgt=7", "run", f"wrdata wave.txt {' '.join(probes)}", "quit", ".endc", ".end"]
+    lines += [f".tran {step:.3g} {tstop:.6g}" + (f" 0 {tmax:.3g}" if tmax else ""), ".control",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run", f"wrdata wave.txt {' '.join(probes)}", "quit", ".endc", ".end"]
     (run_dir / "deck.cir").write_text("\n".join(lines) + "\n")
     (run_dir / "wave.txt").unlink(missing_ok=True)
     run(cell, [tech.tool("ngspice"), "-b", "deck.cir"], run_dir, run_dir / "ngspice.log", timeout=600,
@@ -876,11 +876,6 @@ def _duty(w, vdd, out, t_from):
     return 100.0 * float(np.mean(hs)) / per if hs and per > 0 else None
 
 
-def _tmean(t, y, m):
-    from uxel.sim import tmean
-    return tmean(t, y, m)
-
-
 # the largest transient step of the sweep and of the DCD/power runs: they read delays, duty cycles and mean
 # currents, which agree with a 2 ps run within 0.05 % of a delay and 0.2 % of a current (uxel_cml2c_cmp_1,
 # 2026-12-17) at half the CPU. The load table keeps 2 ps: a 20-80 % transition of a few tens of ps needs it.
@@ -905,18 +900,19 @@ def dcd_power(c, corners=("tt", "ss")):
         copies.append({"tag": f"r{int(r * 10)}", "amp_mv": NOMINAL_MV, "bits": [0, 1] * (n // 2), "bit": bit,
                        "cload_ff": load})
         tstop = max(tstop, n * bit)
+    from uxel.sim import tmean
     sims = _per_corner(lambda cn: run_copies(c.name, c.pex, corner(cn), copies, tstop, _status_dir(c, f"dcd_{cn}"),
                                              step=2e-12, tmax=FAST_TMAX), corners)
     for cn in corners:
         res, vdd = sims[cn]
         t = res["s0"]["t"]
-        st = [_tmean(t, res[s]["i"], t > 0.3e-9) * 1e6 for s in ("s0", "s1")]
+        st = [tmean(t, res[s]["i"], t > 0.3e-9) * 1e6 for s in ("s0", "s1")]
         cur = {}
         for r in RATES_GBPS:
             w = res[f"r{int(r * 10)}"]
             bit = 1e-9 / r
             m = (w["t"] > 2 * bit) & (w["t"] <= nbits[r] * bit)   # whole periods of the pattern
-            cur[r] = _tmean(w["t"], w["i"], m) * 1e6
+            cur[r] = tmean(w["t"], w["i"], m) * 1e6
         w5 = res[f"r{int(RATES_GBPS[-1] * 10)}"]
         duty = {o: _duty(w5, vdd, o, 2 * 1e-9 / RATES_GBPS[-1]) for o in outs}
         skew = None

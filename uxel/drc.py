@@ -39,28 +39,6 @@ def run_drc(cell, gds, top, run_dir, report=False, threads=1):
 LONE_GAP = 20.0     # um between the abutment array and the copy of the cell placed alone in the same layout
 
 
-def split(lyrdb, top, lone):
-    """({rule: count} of the cell alone, {rule: count} of the abutment array) from one run on the layout of
-    abutment_array(..., lone=True). A marker the deck reports inside a cell (deep mode) lies in every copy:
-    it counts for both. A marker of the top cell counts for the cell alone when it touches the lone copy's
-    box (lone, um), for the array otherwise. Deep mode reports a marker inside the cell once per orientation
-    variant of it, so the alone count can exceed a run on the cell's own GDS; the rules named are the same."""
-    r = rdb.ReportDatabase("")
-    r.load(str(lyrdb))
-    cells = {c.rdb_id(): c.name() for c in r.each_cell()}
-    alone, abut = {}, {}
-    for it in r.each_item():
-        rule = r.category_by_id(it.category_id()).name()
-        where = cells.get(it.cell_id(), top)
-        boxes = _boxes(it)
-        in_lone = any(b.overlaps(lone) or lone.contains(b.center()) for b in boxes)
-        if where != top or in_lone:
-            alone[rule] = alone.get(rule, 0) + 1
-        if where != top or not in_lone:
-            abut[rule] = abut.get(rule, 0) + 1
-    return alone, abut
-
-
 KIT_NEIGHBOUR = "sg13g2_inv_1"
 
 
@@ -174,8 +152,9 @@ def _boxes(it):
 
 
 def split_batch(lyrdb, top, where):
-    """{cell: ({rule: count} alone, {rule: count} abutted)} from one run on batch_layout's layout, by the
-    rules of split(): a marker inside a cell of an array's tree counts for that cell alone and abutted; a
+    """{cell: ({rule: count} alone, {rule: count} abutted)} from one run on batch_layout's layout: a marker
+    inside a cell of an array's tree (deep mode reports it once per orientation variant, so the counts can
+    exceed a run on the cell's own GDS; the rules named are the same) counts for that cell alone and abutted; a
     marker of an array's own top cell, or of the batch's top cell inside an array's box, counts for the cell
     alone when it touches the lone copy, for the array otherwise. A marker that no array owns is returned
     under the key None (the batch is then not clean)."""

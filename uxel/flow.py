@@ -67,19 +67,27 @@ class Cell:
         (self.dir / "status.json").write_text(json.dumps(self.status, indent=1, default=str))
 
 
-def _drc_both(c):
-    """One kit DRC run on the abutment array that also holds a copy of the cell alone, LONE_GAP away:
-    returns the two step results (alone, abutted)."""
-    out = c.dir / "abut" / f"abut_{c.name}.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    top, lone = drc.abutment_array(c.name, c.gds, out, lone=True)
-    db_path = drc.run_drc(c.name, out, top, c.dir / "abut" / "drc", report=True)
-    alone, abut = drc.split(db_path, top, lone)
-    rep = c.dir / "abut" / "drc"
-    return ({"ok": not alone, "violations": alone, "why": f"DRC (cell alone): {sum(alone.values())} violations "
-             f"{sorted(alone)}, report {rep}"},
-            {"ok": not abut, "violations": abut, "why": f"abutment DRC: {sum(abut.values())} violations "
-             f"{sorted(abut)}, report {rep}"})
+def _drc_verdicts(name, batch):
+    """[(ok, violations, why)] for the cell alone and abutted, from a DRC batch's result (drc.run_batch: its
+    cells, report, or error). A marker that no array owns fails every cell of the batch."""
+    if "error" in batch or name not in batch["cells"]:
+        err = batch.get("error") or f"{name}: not in the DRC batch"
+        return [(False, {}, err), (False, {}, err)]
+    alone, abut = batch["cells"][name]
+    stray = batch["cells"].get(None, ({}, {}))[0]
+    more = f" and {sum(stray.values())} markers of no cell {sorted(stray)}" if stray else ""
+    out = []
+    for v, what in ((alone, "DRC (cell alone)"), (abut, "abutment DRC")):
+        out.append((not v and not stray, v,
+                    f"{name}: {what}: {sum(v.values())} violations {sorted(v)}{more}, report {batch['report']}"))
+    return out
+
+
+def _drc_one(c):
+    """The kit DRC of one cell alone and abutted (a batch of one): the two step details."""
+    res, lyrdb = drc.run_batch({c.name: c.gds}, c.dir / "abut" / "drc")
+    return [{"ok": ok, "violations": v, "why": why}
+            for ok, v, why in _drc_verdicts(c.name, {"cells": res, "report": str(lyrdb)})]
 
 
 def _lvs(c):
@@ -146,7 +154,6 @@ def load_built(name):
 def check_cell(name, steps=CHECKS, built=False):
     """The checks (all by default) for one cell after building it (or, built=True, on the build that
     _build_only left); returns (name, status dict)."""
-    t0, c0 = time.time(), process_cpu()
     c, ok = load_built(name) if built else build_cell(name)
     if ok:
         def extracted_chain():
@@ -168,7 +175,7 @@ def check_cell(name, steps=CHECKS, built=False):
                     both = {}
 
                     def run_both():
-                        both["r"] = _drc_both(c)
+                        both["r"] = _drc_one(c)
                         return both["r"][0]
 
                     def abut_result():
@@ -181,10 +188,6 @@ def check_cell(name, steps=CHECKS, built=False):
             for f in futs:
                 f.result()
     c.save()
-    # the cell's whole cost: this worker process and every tool it waited for (one cell per worker at a time)
-    build_cpu = sum(c.status[k].get("cpu", 0) for k in ("spec", "netlist", "layout") if k in c.status) if built else 0
-    (c.dir / "cost.json").write_text(json.dumps({"cpu": round(process_cpu() - c0 + build_cpu, 2),
-                                                 "seconds": round(time.time() - t0, 2)}))
     return name, c.status
 
 
@@ -283,32 +286,21 @@ def _job(name, steps):
         tb = traceback.extract_tb(e.__traceback__)[-1]
         out = {"error": f"DRC batch: {tb.filename}:{tb.lineno}: {type(e).__name__}: {e}"}
     out.update(cpu=round(process_cpu() - c0, 2), seconds=round(time.time() - t0, 2), n=len(cells))
-    DRC_DIR.mkdir(parents=True, exist_ok=True)
-    (DRC_DIR / "cost.json").write_text(json.dumps({k: out[k] for k in ("cpu", "seconds", "n")}))
     return name, out
 
 
 def _drc_steps(name, batch):
-    """The drc and abut step records of one cell from the batch's result (its cost shared equally)."""
+    """The drc and abut step records of one cell from the batch's result; the run's cost is shared equally
+    and counted once, in the drc step."""
     share = {"seconds": round(batch["seconds"] / max(1, batch["n"]), 2),
              "cpu": round(batch["cpu"] / max(1, batch["n"]), 2), "batch": batch["n"]}
-    if "error" in batch or name not in batch["cells"]:
-        err = batch.get("error") or f"{name}: not in the DRC batch"
-        return ({"ok": False, "error": err, **share}, {"ok": False, "error": err, **share})
-    alone, abut = batch["cells"][name]
-    stray = batch["cells"].get(None, ({}, {}))[0]
-    rep = batch["report"]
-    bad_alone = dict(alone)
-    for k, v in stray.items():      # a marker no array owns: no cell of the batch is clean
-        bad_alone[k] = bad_alone.get(k, 0) + v
-    why_stray = f" and {sum(stray.values())} markers of no cell {sorted(stray)}" if stray else ""
     recs = []
-    for ok, v, what in ((not bad_alone, alone, "DRC (cell alone)"), (not abut and not stray, abut, "abutment DRC")):
-        rec = {"ok": ok, "detail": {"violations": v, "unowned": stray, "report": rep}, **share}
-        share = dict(share, seconds=0.0, cpu=0.0)      # one run: its cost is the drc step's
+    for ok, v, why in _drc_verdicts(name, batch):
+        rec = {"ok": ok, "detail": {"violations": v, "report": batch.get("report")}, **share}
         if not ok:
-            rec["error"] = f"{name}: {what}: {sum(v.values())} violations {sorted(v)}{why_stray}, report {rep}"
+            rec["error"] = why
         recs.append(rec)
+        share = dict(share, seconds=0.0, cpu=0.0)
     return tuple(recs)
 
 
@@ -341,9 +333,6 @@ def check_all(names, steps=CHECKS, quiet=False):
             st["drc"], st["abut"] = _drc_steps(name, batch)
             d = tech.BUILD / name
             (d / "status.json").write_text(json.dumps(st, indent=1, default=str))
-            cost = json.loads((d / "cost.json").read_text()) if (d / "cost.json").exists() else {}
-            cost["drc_share_cpu"] = st["drc"]["cpu"]
-            (d / "cost.json").write_text(json.dumps(cost))
         if not quiet:
             report_line(name, st)
 
