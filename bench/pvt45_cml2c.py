@@ -1,23 +1,28 @@
-#!/usr/bin/env python3
 """45-corner sweep of the CML-to-CMOS converters (a script, not a CI test).
 
-  PDK=ihp-sg13g2 python3 bench/pvt45_cml2c.py [CELL ...] [--jobs 4]
+  PDK=ihp-sg13g2 python3 bench/pvt45_cml2c.py [CELL ...] [--jobs 4] [--input-mv 300] [--netlist FILE]
 
-Each cell's extraction (build/<cell>/pex/<cell>.pex.spice: run `python3 -m uxel.flow check <cell>` first) is
-simulated at tt/ss/ff/sf/fs x 1.08/1.20/1.32 V x -40/25/125 C with a 5 Gb/s input of 300 mV peak
-differential (the flow bench's common mode: high = VDD, low = VDD - 300 mV, 30 ps edges, VBN from the 50 uA
-reference) into 20 fF on every output: 12 bits of 1010, then one whole PRBS-7 period. A corner passes when
-  * every input edge gives exactly one output edge of the right direction (ZN: the opposite one),
-  * every bit sampled at the centre of the output eye (input bit centre + the median delay) is right,
-    with at least 75 % of VDD for a one and at most 25 % of VDD for a zero,
-  * the duty cycle of the output for the 1010 part of the pattern is within 50 +/- 5 %.
-A kit buffer named as a cell (sg13g2_buf_1, _2, _4) is driven rail to rail by the same bits and judged the
-same way: the reference for what an output stage of that size does at this load and rate.
+Each cell's extraction (build/<cell>/pex/<cell>.pex.spice: run `python3 -m uxel.flow check <cell>` first), or with
+--netlist any netlist that holds `.subckt CELL` (a schematic netlist with lumped capacitors, for a study before
+layout), is simulated at tt/ss/ff/sf/fs x 1.08/1.20/1.32 V x -40/25/125 C, the resistor corner following the MOS
+corner (RES_OF: the NMOS letter, s -> res_wcs, t -> res_typ, f -> res_bcs), at 5 Gb/s into 20 fF on every output.
+Input: each pin between VDD - S and VDD (S = --input-mv, 300 mV by default: the flow bench's common mode), 50 ps
+edges, VBN from the 50 uA reference. Bits: 8 settling bits of 1010, one whole PRBS-7 period (127 bits, every 7-bit
+word but 0000000, so Z and ZN, which sees the complement, meet the same runs), then 32 bits of 1010.
+A corner passes when, on every output:
+  * every input edge gives exactly one output edge of the right direction (ZN: the opposite one), within 2 ns;
+  * every bit after the settling bits is decoded right: sampled at the bit's centre plus the median delay, a one
+    is above VDD/2 and a zero below;
+  * every run of equal bits after the settling bits reaches 90 % of VDD (ones) or 10 % of VDD (zeros) between
+    the output edges that start and end it;
+  * the duty cycle of the final 1010 (its first two bits left out) is within 50 +/- 5 %.
+A kit buffer named as a cell (sg13g2_buf_1, _2, _4) is driven rail to rail by the same bits and edges and judged
+the same way: the reference for what an output stage of that size does at this load and rate.
 Prints one line per corner and a summary; exit code 1 if a corner fails.
 
---report docs/pvt45.json writes the run's figures (per cell and corner: pass, the reason, and per output the
-median and worst delay, the eye and the duty) and, beside it, docs/pvt45.md rendered from that JSON alone
-(`--render` renders it again; the tests check the committed page equal to it). The unmet list
+--report docs/pvt45.json writes the run's figures (per cell and corner: pass, the reasons, and per output the
+median and worst delay, the worst run levels and the duty) and, beside it, docs/pvt45.md rendered from that JSON
+alone (`--render` renders it again; the tests check the committed page equal to it). The unmet list
 (`make unmet`) reads the JSON; neither file is edited by hand.
 """
 import argparse
@@ -29,84 +34,140 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from uxel import cml2c, tech  # noqa: E402
+from uxel.schematic import subckt_pins  # noqa: E402
 
 BIT = 200e-12
 LOAD_FF = 20
 AMP_MV = 300
+EDGE = 50e-12          # input edges (0-100 %)
 DUTY_TOL = 5.0
-# 1010 for the duty cycle, then one whole PRBS-7 period (x^7 + x^6 + 1, 127 bits) for the eye. A whole period
-# holds every 7-bit word but 0000000, so Z and ZN (which sees the complement) meet the same runs; a 40-bit stretch
-# (before 2026-12-16, session 6) held more long runs of one polarity and judged ZN harder than Z.
+RUN_PCT = (10, 90)     # every run of zeros reaches 10 % of VDD, every run of ones 90 %
+RES_OF = {"t": "res_typ", "s": "res_wcs", "f": "res_bcs"}
+# 8 settling bits, one whole PRBS-7 period (x^7 + x^6 + 1, 127 bits), then 32 bits of 1010 for the duty cycle.
+# A whole period holds every 7-bit word but 0000000, so Z and ZN (which sees the complement) meet the same runs.
 _p, PRBS = 0x7F, []
 for _ in range(127):
     b = ((_p >> 6) ^ (_p >> 5)) & 1
     _p = ((_p << 1) | b) & 0x7F
     PRBS.append(b)
-BITS = [0, 1] * 6 + PRBS
+SETTLE = [0, 1] * 4
+TAIL = [1, 0] * 16
+BITS = SETTLE + PRBS + TAIL
+TSTOP = (len(BITS) + 2) * BIT
+
+
+def corner(cor_t):
+    """The bench's corner: MOS corner, VDD and temperature, the resistor corner following the NMOS letter."""
+    m, v, t = cor_t
+    return {"mos": f"mos_{m}", "res": RES_OF[m[0]], "vdd": v, "temp": t, "name": f"{m}/{v:.2f}V/{t}C"}
+
+
+def _tag(cor_t):
+    return "_".join(str(v).replace(".", "p").replace("-", "m") for v in cor_t)
+
+
+def simulate(cell, cor_t, netlist, amp_mv, run_dir):
+    """One corner of one cell (its netlist or extraction): the waves and VDD."""
+    res, vdd = cml2c.run_copies(cell, netlist, corner(cor_t), [{"tag": "p", "amp_mv": amp_mv, "bits": BITS,
+                                                                "bit": BIT, "cload_ff": LOAD_FF, "edge": EDGE}],
+                                TSTOP, run_dir, step=2e-12)
+    return res["p"], vdd
 
 
 def one(args):
-    cell, cor_t = args
-    cor = cml2c.corner(cor_t)
-    pex = tech.BUILD / cell / "pex" / f"{cell}.pex.spice"
-    tag = "_".join(str(v).replace(".", "p").replace("-", "m") for v in cor_t)
-    run_dir = tech.BUILD / cell / "pvt45" / tag
+    cell, cor_t, netlist, amp_mv, outs = args
+    src = Path(netlist) if netlist else tech.BUILD / cell / "pex" / f"{cell}.pex.spice"
+    run_dir = (Path(netlist).parent / "pvt45" / f"{cell}_{amp_mv}" if netlist else
+               tech.BUILD / cell / "pvt45" / str(amp_mv)) / _tag(cor_t)
     try:
-        res, vdd = cml2c.run_copies(cell, pex, cor, [{"tag": "p", "amp_mv": AMP_MV, "bits": BITS, "bit": BIT,
-                                                       "cload_ff": LOAD_FF}], (len(BITS) + 2) * BIT, run_dir, step=2e-12)
+        w, vdd = simulate(cell, cor_t, src, amp_mv, run_dir)
     except Exception as e:  # report, keep going
         return cell, cor_t, False, f"simulation failed: {e}", {}
-    return (cell, cor_t) + judge(res["p"], vdd, [x.lower() for x in cml2c.outputs(cell)])
+    return (cell, cor_t) + judge(w, vdd, outs)
 
 
-def judge(w, vdd, outs):
+def worst(values, kind):
+    """The worst of values for a run level: 'ones' -> the least peak, 'zeros' -> the greatest trough."""
+    if not values:
+        return None
+    return min(values) if kind == "ones" else max(values)
+
+
+def run_levels(w, vdd, o, e, bits=BITS, bit=BIT, first=len(SETTLE)):
+    """Per run of equal output levels after the settling bits, the level it reaches between the output edges
+    that start and end it: ([peaks of the runs of ones], [troughs of the runs of zeros]). e is edges()'s list,
+    every entry paired (no None)."""
+    import numpy as np
+    t, v = w["t"], w[o]
+    ones, zeros = [], []
+    for j, (t_in, t_out, s) in enumerate(e):
+        t_next_in = e[j + 1][0] if j + 1 < len(e) else t[-1]
+        if t_next_in < first * bit:      # the run ends inside the settling bits
+            continue
+        t_end = e[j + 1][1] if j + 1 < len(e) else t[-1]
+        m = (t >= t_out) & (t <= t_end)
+        if not m.any():
+            m = np.abs(t - t_out) == np.abs(t - t_out).min()
+        high = (s > 0) == (o != "zn")
+        (ones if high else zeros).append(float(v[m].max() if high else v[m].min()))
+    return ones, zeros
+
+
+def judge(w, vdd, outs, bits=BITS, bit=BIT, first=len(SETTLE), tail=len(TAIL), edge=EDGE):
     """The pass criterion on one run's waves: (ok, message, figures per output)."""
     import numpy as np
-    why, worst, figs = [], {}, {}
+    why, worst_d, figs = [], {}, {}
     for o in outs:
         e = cml2c.edges(w, vdd, o)
         bad = sum(1 for x in e if x is None)
-        if bad or not e:
-            why.append(f"{o.upper()}: {bad} of {len(e)} edges missed or wrong")
-            figs[o.upper()] = {"edges": len(e), "edges_wrong": bad}
+        n_in = sum(1 for i in range(1, len(bits)) if bits[i] != bits[i - 1])
+        if bad or len(e) != n_in:
+            why.append(f"{o.upper()}: {bad + abs(n_in - len(e))} of {n_in} edges missed or wrong")
+            figs[o.upper()] = {"edges": n_in, "edges_wrong": bad + abs(n_in - len(e))}
             continue
         d = statistics.median(x[1] - x[0] for x in e)
-        worst[o] = max(x[1] - x[0] for x in e) * 1e12
-        vals = [float(np.interp((i + 0.5) * BIT + EDGE_MID + d, w["t"], w[o])) for i in range(1, len(BITS))]
-        want = BITS[1:] if o == "z" else [1 - b for b in BITS[1:]]
-        lo = max([v for v, b in zip(vals, want) if not b], default=0.0)
-        hi = min([v for v, b in zip(vals, want) if b], default=vdd)
-        if lo > 0.25 * vdd or hi < 0.75 * vdd:
-            why.append(f"{o.upper()}: eye {lo:.2f}..{hi:.2f} V")
-        duty = cml2c._duty({"t": w["t"][w["t"] < 12 * BIT + d], o: w[o][w["t"] < 12 * BIT + d]}, vdd, o, 2 * BIT)
+        worst_d[o] = max(x[1] - x[0] for x in e) * 1e12
+        ones, zeros = run_levels(w, vdd, o, e, bits, bit, first)
+        hi, lo = worst(ones, "ones"), worst(zeros, "zeros")
+        if hi is None or hi < RUN_PCT[1] / 100 * vdd:
+            why.append(f"{o.upper()}: a run of ones peaks at {hi if hi is None else round(hi, 3)} V "
+                       f"(< {RUN_PCT[1]} % of {vdd:.2f} V)")
+        if lo is None or lo > RUN_PCT[0] / 100 * vdd:
+            why.append(f"{o.upper()}: a run of zeros bottoms at {lo if lo is None else round(lo, 3)} V "
+                       f"(> {RUN_PCT[0]} % of {vdd:.2f} V)")
+        want = bits if o != "zn" else [1 - b for b in bits]
+        ts = [(i + 0.5) * bit + edge / 2 + d for i in range(first, len(bits))]
+        vals = np.interp(ts, w["t"], w[o]) if ts[-1] <= w["t"][-1] else None
+        wrong = (len(ts) if vals is None else
+                 sum(1 for v, b in zip(vals, want[first:]) if (v > vdd / 2) != bool(b)))
+        if wrong:
+            why.append(f"{o.upper()}: {wrong} of {len(ts)} bits decoded wrong")
+        t_tail = (len(bits) - tail + 2) * bit + d
+        keep = w["t"] > t_tail - bit
+        duty = cml2c._duty({"t": w["t"][keep], o: w[o][keep]}, vdd, o, t_tail)
         if duty is None or abs(duty - 50) > DUTY_TOL:
             why.append(f"{o.upper()}: duty {duty if duty is None else round(duty, 1)} %")
-        else:
-            worst[o + "_duty"] = duty
         figs[o.upper()] = {"edges": len(e), "edges_wrong": 0, "median_delay_ps": round(d * 1e12, 1),
-                           "worst_delay_ps": round(worst[o], 1), "eye_lo_v": round(lo, 3), "eye_hi_v": round(hi, 3),
+                           "worst_delay_ps": round(worst_d[o], 1), "ones_reach_v": None if hi is None else round(hi, 3),
+                           "zeros_reach_v": None if lo is None else round(lo, 3), "bits_wrong": wrong,
                            "duty_pct": None if duty is None else round(duty, 1)}
     ok = not why
-    info = ", ".join(f"{k.upper()} {'duty ' if 'duty' in k else 'delay '}{v:.1f}{' %' if 'duty' in k else ' ps'}"
-                     for k, v in worst.items())
+    info = ", ".join(f"{k.upper()} delay {v:.1f} ps" for k, v in worst_d.items())
     return ok, (info if ok else "; ".join(why)), figs
 
 
 def one_kit(args):
-    """The same criterion on a kit buffer driven rail to rail (30 ps edges) with the same bits: the
-    reference for what an output stage of that size can do at 20 fF and 5 Gb/s."""
-    kit_cell, cor_t = args
-    cor = cml2c.corner(cor_t)
-    tag = "_".join(str(v).replace(".", "p").replace("-", "m") for v in cor_t)
+    """The same criterion on a kit buffer driven rail to rail with the same bits and edges: the reference for
+    what an output stage of that size can do at 20 fF and 5 Gb/s."""
+    kit_cell, cor_t, _netlist, _amp, _outs = args
     try:
-        w = cml2c.kit_waves(kit_cell, cor, LOAD_FF, tech.BUILD / "pvt45_kit" / kit_cell / tag, BITS, BIT,
-                            (len(BITS) + 2) * BIT)
+        w = cml2c.kit_waves(kit_cell, corner(cor_t), LOAD_FF, tech.BUILD / "pvt45_kit" / kit_cell / _tag(cor_t), BITS,
+                            BIT, TSTOP, edge=EDGE)
     except Exception as e:  # report, keep going
         return kit_cell, cor_t, False, f"simulation failed: {e}", {}
-    return (kit_cell, cor_t) + judge(w, cor["vdd"], ["z"])
+    return (kit_cell, cor_t) + judge(w, cor_t[1], ["z"])
 
 
-EDGE_MID = cml2c.EDGE / 2
 KIT = ("sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_buf_4")
 
 
@@ -119,7 +180,30 @@ def corner_name(cor_t):
     return f"{m} {v:.2f} V {t} C"
 
 
-def results(cells, got):
+def run(cells, amp_mv=AMP_MV, netlist=None, jobs=4, outs=None, quiet=False, corners=None):
+    """Every corner of every cell: {(cell, corner): (ok, message, figures)}, printing one line per corner."""
+    corners = corners or cml2c.PVT45
+    todo = [(c, t, netlist, amp_mv, outs or [x.lower() for x in (cml2c.outputs(c) if c in cml2c.CELLS else ["Z"])])
+            for c in cells for t in corners]
+    got = {}
+    with ProcessPoolExecutor(jobs) as ex:
+        for cell, cor_t, ok, msg, figs in ex.map(one_any, todo):
+            if not quiet:
+                m, v, t = cor_t
+                print(f"{cell:18s} {m} {v:.2f} V {t:4d} C  {'pass' if ok else 'FAIL'}  {msg}", flush=True)
+            got[cell, cor_t] = (ok, msg, figs)
+    return got
+
+
+def criterion():
+    """The criterion as the JSON report states it."""
+    return {"settle_bits": len(SETTLE), "prbs7_bits": len(PRBS), "tail_1010_bits": len(TAIL),
+            "edge_ps": round(EDGE * 1e12), "run_pct": list(RUN_PCT), "duty_tol_pct": DUTY_TOL,
+            "decode": "every bit after the settling bits, at its centre plus the median delay, against VDD/2",
+            "res_of_mos": RES_OF}
+
+
+def results(cells, got, amp_mv=AMP_MV, netlist=None):
     """The run as the JSON report holds it: the bench's conditions, then per cell the count and per corner the
     verdict, its reasons and the figures of each output."""
     import subprocess
@@ -128,8 +212,9 @@ def results(cells, got):
                           cwd=Path(__file__).resolve().parent).stdout.strip()
     n = len(cml2c.PVT45)
     return {"written_by": "bench/pvt45_cml2c.py --report", "date": time.strftime("%Y-%m-%d"), "commit": head,
-            "rate_gbps": round(1e-9 / BIT, 3), "input_mv": AMP_MV, "load_ff": LOAD_FF, "duty_tol_pct": DUTY_TOL,
-            "eye_pct": [25, 75], "bits": len(BITS), "corners": n,
+            "rate_gbps": round(1e-9 / BIT, 3), "input_mv": amp_mv, "load_ff": LOAD_FF,
+            "source": netlist or "build/<cell>/pex/<cell>.pex.spice (Magic extraction)",
+            "criterion": criterion(), "bits": len(BITS), "corners": n,
             "cells": {c: {"kit": c in KIT, "passing": sum(got[c, t][0] for t in cml2c.PVT45),
                           "runs": [{"corner": corner_name(t), "ok": got[c, t][0],
                                     "why": "" if got[c, t][0] else got[c, t][1], "outputs": got[c, t][2]}
@@ -141,13 +226,17 @@ def render(data, source="pvt45.json"):
     """Markdown from the JSON report alone: the summary, then one row per corner (pass, or the first reason)."""
     cells = list(data["cells"])
     n = data["corners"]
+    k = data["criterion"]
     out = ["# 45-corner sweep of the CML-to-CMOS converters", "",
            f"Written by `{data['written_by']}` on {data['date']} (commit {data['commit']}) from `{source}` beside it; "
-           f"do not edit. {data['rate_gbps']:g} Gb/s, {data['input_mv']} mV peak differential, {data['load_ff']} fF, "
-           f"{data['bits']} bits (1010, then one whole PRBS-7 period), eye within {data['eye_pct'][0]}/"
-           f"{data['eye_pct'][1]} % of VDD, duty 50 +/- {data['duty_tol_pct']:g} % (criterion in the script's "
-           "docstring). Kit buffers are driven rail to rail with the same bits, as the reference for their output "
-           "stage.", "",
+           f"do not edit. Simulated: {data['source']}. {data['rate_gbps']:g} Gb/s, each input pin between VDD - "
+           f"{data['input_mv']} mV and VDD ({k['edge_ps']} ps edges), {data['load_ff']} fF, {data['bits']} bits "
+           f"({k['settle_bits']} settling bits of 1010, one whole PRBS-7 period, {k['tail_1010_bits']} bits of 1010). "
+           f"A corner passes when every edge is followed, every bit is decoded right, every run of equal bits "
+           f"reaches {k['run_pct'][1]} % of VDD (ones) and {k['run_pct'][0]} % (zeros), and the final 1010's duty "
+           f"cycle is 50 +/- {k['duty_tol_pct']:g} % (criterion in the script's docstring; resistor corner: "
+           + ", ".join(f"{m} -> {r}" for m, r in k["res_of_mos"].items()) + " by the NMOS letter). Kit buffers are "
+           "driven rail to rail with the same bits, as the reference for their output stage.", "",
            "| cell | corners passing | Z delay at tt 1.20 V 25 C, median / worst (ps) |", "|---|---|---|"]
     for c in cells:
         tt = next(r for r in data["cells"][c]["runs"] if r["corner"] == "tt 1.20 V 25 C")
@@ -188,6 +277,8 @@ def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("cells", nargs="*", default=["uxel_cml2c_1", "uxel_cml2c_2", "uxel_cml2c_4", "uxel_cml2c_cmp_1"])
     ap.add_argument("--jobs", type=int, default=4)
+    ap.add_argument("--input-mv", type=int, default=AMP_MV, help="S: each input pin between VDD - S and VDD")
+    ap.add_argument("--netlist", help="simulate this netlist (it holds .subckt CELL) instead of the extraction")
     ap.add_argument("--report", help="also write PATH.json (the figures) and PATH.md (rendered from them)")
     ap.add_argument("--render", metavar="JSON", help="only render JSON's markdown page beside it, and stop")
     a = ap.parse_args(argv)
@@ -201,25 +292,25 @@ def main(argv=None):
     for c in a.cells:
         if c in KIT:
             continue
-        if not (tech.BUILD / c / "pex" / f"{c}.pex.spice").exists():
-            print(f"FAIL {c}: no extraction, run: python3 -m uxel.flow check {c}")
+        src = Path(a.netlist) if a.netlist else tech.BUILD / c / "pex" / f"{c}.pex.spice"
+        if not src.exists():
+            print(f"FAIL {c}: {src}: no such netlist" + ("" if a.netlist else
+                                                         f", run: python3 -m uxel.flow check {c}"))
             return 2
-    jobs = [(c, t) for c in a.cells for t in cml2c.PVT45]
-    fails = {c: 0 for c in a.cells}
-    got = {}
-    with ProcessPoolExecutor(a.jobs) as ex:
-        for cell, cor_t, ok, msg, figs in ex.map(one_any, jobs):
-            m, v, t = cor_t
-            print(f"{cell:18s} {m} {v:.2f} V {t:4d} C  {'pass' if ok else 'FAIL'}  {msg}", flush=True)
-            fails[cell] += not ok
-            got[cell, cor_t] = (ok, msg, figs)
+        try:
+            subckt_pins(src, c)
+        except tech.FlowError as e:
+            print(f"FAIL {e}")
+            return 2
+    got = run(a.cells, a.input_mv, a.netlist, a.jobs)
     if a.report:
-        for f in write_report(a.report, results(a.cells, got)):
+        for f in write_report(a.report, results(a.cells, got, a.input_mv, a.netlist)):
             print(f"wrote {f}")
-    print(f"5 Gb/s, {AMP_MV} mV, {LOAD_FF} fF:")
+    n = len(cml2c.PVT45)
+    print(f"5 Gb/s, {a.input_mv} mV, {LOAD_FF} fF:")
     for c in a.cells:
-        print(f"  {c}: {len(cml2c.PVT45) - fails[c]} of {len(cml2c.PVT45)} corners pass")
-    return 1 if any(fails.values()) else 0
+        print(f"  {c}: {sum(got[c, t][0] for t in cml2c.PVT45)} of {n} corners pass")
+    return 1 if not all(v[0] for v in got.values()) else 0
 
 
 if __name__ == "__main__":

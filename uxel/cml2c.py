@@ -616,18 +616,19 @@ def corner(name_or_tuple):
     return {"mos": f"mos_{m}", "res": "res_typ", "vdd": v, "temp": t, "name": f"{m}/{v:.2f}V/{t}C"}
 
 
-def _pwl(bits, lo, hi, bit, t0=0.0):
+def _pwl(bits, lo, hi, bit, t0=0.0, edge=EDGE):
     pts = [(0.0, hi if bits[0] else lo)]
     for i in range(1, len(bits)):
         if bits[i] != bits[i - 1]:
             t = t0 + i * bit
-            pts += [(t, hi if bits[i - 1] else lo), (t + EDGE, hi if bits[i] else lo)]
+            pts += [(t, hi if bits[i - 1] else lo), (t + edge, hi if bits[i] else lo)]
     return "PWL(" + " ".join(f"{a:.6g} {b:.6g}" for a, b in pts) + ")"
 
 
 def run_copies(cell, pex, cor, copies, tstop, run_dir, step=1e-12, tmax=None):
     """One ngspice run with one copy of the extracted cell per entry of copies: dicts with tag, amp_mv,
-    bits, bit (s), cload_ff. Each copy has its own supply source. step is the transient's step (and its
+    bits, bit (s), cload_ff and optionally edge (s, the input's 0-100 % edge; EDGE if absent). pex is the
+    extraction or any netlist holding .subckt cell. Each copy has its own supply source. step is the transient's step (and its
     largest step, unless tmax gives another). Returns {tag: {'t', 'z', 'zn', 'i', 'd' (input difference)}}
     and the corner's VDD."""
     import numpy as np
@@ -651,8 +652,9 @@ def run_copies(cell, pex, cor, copies, tstop, run_dir, step=1e-12, tmax=None):
         t = c["tag"]
         amp = c["amp_mv"] / 1000.0
         lines.append(f"V{t}s vdd_{t} 0 {vdd}")
-        lines.append(f"V{t}p ap_{t} 0 {_pwl(c['bits'], vdd - amp, vdd, c['bit'])}")
-        lines.append(f"V{t}n an_{t} 0 {_pwl([1 - b for b in c['bits']], vdd - amp, vdd, c['bit'])}")
+        e = c.get("edge", EDGE)
+        lines.append(f"V{t}p ap_{t} 0 {_pwl(c['bits'], vdd - amp, vdd, c['bit'], edge=e)}")
+        lines.append(f"V{t}n an_{t} 0 {_pwl([1 - b for b in c['bits']], vdd - amp, vdd, c['bit'], edge=e)}")
         nodes = {"AP": f"ap_{t}", "AN": f"an_{t}", "VBN": "vbn", "VDD": f"vdd_{t}", "VSS": "0"}
         for o in outs:
             nodes[o] = f"{o.lower()}_{t}"
@@ -953,8 +955,8 @@ def dcd_power(c, corners=("tt", "ss")):
 
 
 # ---- 4. the kit comparison ---------------------------------------------------------------------------------
-def kit_waves(kit_cell, cor, load_ff, run_dir, bits=SWEEP_BITS, bit=SWEEP_BIT, tstop=None):
-    """A kit buffer (A driven rail to rail by bits, 30 ps edges) into load_ff: waves {'t', 'd' (input minus
+def kit_waves(kit_cell, cor, load_ff, run_dir, bits=SWEEP_BITS, bit=SWEEP_BIT, tstop=None, edge=EDGE):
+    """A kit buffer (A driven rail to rail by bits, 30 ps edges unless edge says otherwise) into load_ff: waves {'t', 'd' (input minus
     VDD/2), 'z'} as edges() reads them."""
     import numpy as np
     from uxel import sim
@@ -966,7 +968,7 @@ def kit_waves(kit_cell, cor, load_ff, run_dir, bits=SWEEP_BITS, bit=SWEEP_BIT, t
     k = tech.kit_tech() / "ngspice" / "models"
     spice = tech.kit() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     deck = [f"* {kit_cell} at {cor['name']}", f".lib {k / 'cornerMOSlv.lib'} {cor['mos']}", f".include {spice}",
-            f".temp {cor['temp']}", f"VDD vdd 0 {vdd}", f"VA a 0 {_pwl(bits, 0.0, vdd, bit)}",
+            f".temp {cor['temp']}", f"VDD vdd 0 {vdd}", f"VA a 0 {_pwl(bits, 0.0, vdd, bit, edge=edge)}",
             f"X1 x a vdd 0 {kit_cell}", f"CL x 0 {load_ff}f", f".tran 2p {tstop or len(bits) * bit:.6g}",
             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run", "wrdata wave.txt v(a) v(x)",
             "quit", ".endc", ".end"]

@@ -1,0 +1,556 @@
+#!/usr/bin/env python3
+"""Front ends for the CML-to-CMOS converters, studied on schematic netlists before layout (a script, not a CI test).
+
+  PDK=ihp-sg13g2 python3 bench/cml2c_study.py caps                  the lumped capacitors, from the extraction
+  PDK=ihp-sg13g2 python3 bench/cml2c_study.py search CAND [--runs N] the seeded sizing search of one candidate
+  PDK=ihp-sg13g2 python3 bench/cml2c_study.py full CAND [--sizes JSON] [--label L]
+                                                                     the full criterion on one sizing
+  python3 bench/cml2c_study.py render                                docs/cml2c_study.md from docs/cml2c_study.json
+
+Every candidate is judged by bench/pvt45_cml2c.py's criterion (its `judge`, on its 45 corners, bits, edges and load),
+on a schematic netlist: the candidate's devices (the kit's sg13_lv_nmos/pmos and rppd, whose models compute their
+own junction areas) plus one lumped capacitor to VSS on every internal node. A node's capacitor is the wiring
+capacitance of the node with the same role in today's Magic extraction of uxel_cml2c_2 (`caps`: every capacitor
+that touches the net, to ground or to another net, summed; of two symmetric nets the larger), at x1 and x1.5.
+
+`search` draws RUNS sizings (the first is the candidate's hand-picked base, the rest uniform in each size's range,
+from a random.Random seeded with SEED + the candidate's index), runs each on the SCREEN corners at S = 150 mV and
+caps x1.5, and keeps the best by (corners passed, then the fewest over-target figures, then the tt delay). `full`
+runs one sizing at all 45 corners at S = 150 and 300 mV, caps x1 and x1.5, and records corners passed, the tt delay
+(worst of all edges, tt 1.20 V 25 C), the supply current at 5 Gb/s (tt, the cell's own VDD source averaged over the
+PRBS-7 period and the 1010), the device count and the area estimate. Results go to docs/cml2c_study.json; the page
+docs/cml2c_study.md is rendered from it alone. Run folders: build/study/<candidate>/<label>/.
+"""
+import argparse
+import json
+import math
+import random
+import re
+import sys
+import time
+from collections import defaultdict
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+sys.path.insert(0, str(HERE))
+
+import pvt45_cml2c as pvt  # noqa: E402
+
+from uxel import cml2c, tech  # noqa: E402
+
+SEED = 17
+REPORT = tech.ROOT / "docs" / "cml2c_study.json"
+RUNS = 24
+SCALES = (1.0, 1.5)
+AMPS = (150, 300)
+# the corners a search run is judged on (S = 150 mV, caps x1.5): the low-VDD and skewed corners where the
+# committed converters and the kit's buf_1 fail, the fast hot corner, and tt for the delay
+SCREEN = [("ss", 1.08, -40), ("ss", 1.08, 125), ("sf", 1.08, -40), ("fs", 1.08, 125), ("fs", 1.08, -40),
+          ("sf", 1.32, 125), ("ff", 1.32, 125), ("tt", 1.20, 25)]
+TT = ("tt", 1.20, 25)
+# the targets for the winner, before layout, at caps x1.5 (issue 17; targets.toml states them for the unmet list)
+TARGET = {"passing_150": 45, "tt_delay_ps": 130.0, "tt_current_ua": 400.0, "area_um2": 200.0}
+# the output stage of every candidate: one inverter sized like sg13g2_buf_2's output stage (as uxel_cml2c_2)
+OUT = (0.37, 0.56, 4)
+UNIT_UA = 50.0 * 0.55 / 1.8   # one 0.55/0.5 um tail finger on VBN (the bench's 50 uA into 1.8/0.5 um)
+
+# ---- lumped capacitors from the extraction ---------------------------------------------------------------
+ROLES = {"drain": ("X", "Y"), "gate": ("W", "WB"), "out": ("O", "OB"), "tail": ("T",), "inv": ("O1", "O1B"),
+         "z": ("Z",)}
+ROLE_TEXT = {"drain": "a pair's drain / diode-load node (X, Y)", "gate": "an NMOS mirror's gate node (W, WB)",
+             "out": "a high-impedance node driving a first inverter (O, OB)", "tail": "a tail node (T)",
+             "inv": "between two inverters (O1, O1B)", "z": "the output pin (Z)"}
+
+
+def _parse(path):
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    devs, caps, pins = [], defaultdict(float), None
+    for ln in text.splitlines():
+        f = ln.split()
+        if not f:
+            continue
+        if f[0].lower() == ".subckt":
+            pins = [p for p in f[2:] if "=" not in p]
+        elif f[0][0] in "XxMm" and len(f) >= 6 and "mos" in f[5]:
+            kv = dict(w.split("=", 1) for w in f[6:] if "=" in w)
+            devs.append((f[5], f[1], f[2], f[3], str(round(float(kv["l"].rstrip("u")), 3))))
+        elif f[0][0] in "Cc" and len(f) >= 4:
+            v = f[3].lower()
+            if v == "0":
+                continue
+            if not re.fullmatch(r"[0-9.e+-]+f", v):
+                raise ValueError(f"{path}: capacitor {f[0]} in unexpected units: {f[3]}")
+            v = float(v[:-1])
+            caps[f[1]] += v
+            caps[f[2]] += v
+    if pins is None:
+        raise ValueError(f"{path}: no .subckt line")
+    return devs, caps, pins
+
+
+def _labels(devs, pins, rounds=8):
+    """Net labels refined by their devices' neighbours (pins keep their names): equal labels, same net."""
+    nets = {n for _, d, g, s, _l in devs for n in (d, g, s)}
+    lab = {n: (n if n in pins else "") for n in nets}
+    for _ in range(rounds):
+        new = {}
+        for n in nets:
+            sig = set()
+            for m, d, g, s, l in devs:
+                if n in (d, s):
+                    sig.add((m, "ds", l, lab[g], tuple(sorted(lab[x] for x in (d, s)))))
+                if n == g:
+                    sig.add((m, "g", l, "", tuple(sorted((lab[d], lab[s])))))
+            new[n] = (n if n in pins else "") + repr(hash((lab[n], tuple(sorted(sig)))))
+        lab = new
+    return lab
+
+
+def node_caps(pex, sch):
+    """{schematic net: fF}: every capacitor of the extraction that touches the net, summed, with the extraction's
+    nets named by matching them to the schematic's through their devices."""
+    pd, pc, pp = _parse(pex)
+    sd, _, sp = _parse(sch)
+    lp, ls = _labels(pd, pp), _labels(sd, sp)
+    by = defaultdict(list)
+    for n, lab in lp.items():
+        by[lab].append(n)
+    out = {}
+    for n, lab in ls.items():
+        if len(by.get(lab, [])) != 1:
+            raise ValueError(f"{pex}: net {n} of {sch} matches {by.get(lab, [])}, not one net")
+        out[n] = round(pc[by[lab][0]], 3)
+    return out
+
+
+def role_caps(caps):
+    return {r: max(caps[n] for n in nets) for r, nets in ROLES.items()}
+
+
+def extraction_caps(cell="uxel_cml2c_2"):
+    pex = tech.BUILD / cell / "pex" / f"{cell}.pex.spice"
+    sch = tech.BUILD / cell / f"{cell}.spice"
+    for p in (pex, sch):
+        if not p.exists():
+            raise SystemExit(f"FAIL {p}: missing; run: python3 -m uxel.flow check --steps pex {cell}")
+    caps = node_caps(pex, sch)
+    return caps, role_caps(caps)
+
+
+# ---- candidates --------------------------------------------------------------------------------------------
+# a device: (name, kind, d, g, s, b, finger width um, l um, fingers); kind n / p (sg13_lv_*), r (rppd: d, g = its
+# two ends, s = its body, w, l; fingers = 1)
+def _n(nm, d, g, s, w, f, l=0.13):
+    return (nm, "n", d, g, s, "VSS", w, l, int(f))
+
+
+def _p(nm, d, g, s, w, f, l=0.13):
+    return (nm, "p", d, g, s, "VDD", w, l, int(f))
+
+
+def _inv(nm, a, z, wn, wp, f):
+    return [_n(nm + "N", z, a, "VSS", wn, f), _p(nm + "P", z, a, "VDD", wp, f)]
+
+
+def _tail(nm, d, k):
+    return _n(nm, d, "VBN", "VSS", 0.55, k, 0.5)
+
+
+def _rppd(nm, a, b, l):
+    return (nm, "r", a, b, "VSS", "VSS", 0.5, round(l, 2), 1)
+
+
+def cand_rcml(p):
+    """A: a resistor-loaded CML gain stage (the library's pair and rppd loads) whose loads hang from a node M one
+    shared resistor RC below VDD: its outputs QP/QN swing between M - I x R and M, M = VDD - I x RC with I the tail
+    current, a level shift that follows no supply. The second stage, an NMOS pair with a PMOS mirror load (diode P1
+    on X, mirror P2 on O), is biased for that lower common mode: its tail node and its drains keep their headroom at
+    1.08 V. Then two inverters."""
+    return ([_tail("T1", "T", p["tail"]), _n("M1", "QN", "AP", "T", 0.55, p["pair"]),
+             _n("M2", "QP", "AN", "T", 0.55, p["pair"]),
+             _rppd("RC", "VDD", "M", p["rc"]), _rppd("R1", "M", "QN", p["rl"]), _rppd("R2", "M", "QP", p["rl"]),
+             _tail("T2", "T2", p["tail2"]), _n("K1", "X", "QP", "T2", 0.55, p["pair2"]),
+             _n("K2", "O", "QN", "T2", 0.55, p["pair2"]),
+             _p("P1", "X", "X", "VDD", round(p["wp"], 2), 2), _p("P2", "O", "X", "VDD", round(p["wp"], 2), 2)]
+            + _inv("I1", "O", "O1", round(p["i1n"], 2), round(p["i1p"], 2), 2) + _inv("I2", "O1", "Z", *OUT))
+
+
+def _cda(p, a, b):
+    """A complementary self-biased differential amplifier on inputs a (to B's side) and b (to O's side): NMOS
+    pair A1/A2 on tail TA, PMOS pair B1/B2 on tail TB, both tails' gates on the B node."""
+    return [_n("A1", "B", a, "TN", round(p["wan"], 2), 2), _n("A2", "O", b, "TN", round(p["wan"], 2), 2),
+            _p("B1", "B", a, "TP", round(p["wap"], 2), 2), _p("B2", "O", b, "TP", round(p["wap"], 2), 2),
+            _n("TA", "TN", "B", "VSS", round(p["wtn"], 2), 2), _p("TB", "TP", "B", "VDD", round(p["wtp"], 2), 2)]
+
+
+def cand_rcda(p):
+    """E: the resistor-loaded CML gain stage of A (loads under the shared resistor RC, outputs QP/QN a fixed
+    I x RC below VDD) drives the complementary self-biased amplifier of B directly: the gain stage both shifts
+    and amplifies, so the amplifier sees a large swing; then two inverters."""
+    return ([_tail("T1", "T", p["tail"]), _n("M1", "QN", "AP", "T", 0.55, p["pair"]),
+             _n("M2", "QP", "AN", "T", 0.55, p["pair"]),
+             _rppd("RC", "VDD", "M", p["rc"]), _rppd("R1", "M", "QN", p["rl"]), _rppd("R2", "M", "QP", p["rl"])]
+            + _cda(p, "QP", "QN")
+            + _inv("I1", "O", "O1", round(p["i1n"], 2), round(p["i1p"], 2), 2) + _inv("I2", "O1", "Z", *OUT))
+
+
+def cand_shift(p):
+    """B: NMOS source followers shift each input down by their VGS, which follows no supply; a complementary
+    self-biased differential amplifier (NMOS and PMOS pairs on the shifted inputs, both tails biased from its own
+    B node) converts around mid-rail; then two inverters."""
+    return ([_n("F1", "VDD", "AP", "SP", round(p["wf"], 2), 2), _n("F2", "VDD", "AN", "SN", round(p["wf"], 2), 2),
+             _tail("S1", "SP", p["sink"]), _tail("S2", "SN", p["sink"])] + _cda(p, "SP", "SN")
+            + _inv("I1", "O", "O1", round(p["i1n"], 2), round(p["i1p"], 2), 2) + _inv("I2", "O1", "Z", *OUT))
+
+
+def cand_ota(p):
+    """D: NMOS source followers shift each input down by their VGS (no supply in it); a PMOS pair takes the
+    shifted inputs, its tail PT mirrored from a PMOS diode PB that an NMOS on VBN feeds. Its tail keeps
+    VGS(follower) + S/2 - VSG(pair) of headroom, which the NMOS and PMOS thresholds set, not VDD. The pair's NMOS
+    mirror load (diode N1 on the SP side, N2 on O) gives one rail-to-rail node O; then two inverters."""
+    return ([_n("F1", "VDD", "AP", "SP", round(p["wf"], 2), 2), _n("F2", "VDD", "AN", "SN", round(p["wf"], 2), 2),
+             _tail("S1", "SP", p["sink"]), _tail("S2", "SN", p["sink"]),
+             _tail("BN", "VBP", p["bias"]), _p("PB", "VBP", "VBP", "VDD", 1.0, 2),
+             _p("PT", "TP", "VBP", "VDD", 1.0, 2 * p["tail"]),
+             _p("Q1", "W", "SP", "TP", round(p["wq"], 2), p["pair"]), _p("Q2", "O", "SN", "TP", round(p["wq"], 2), p["pair"]),
+             _n("N1", "W", "W", "VSS", round(p["wn"], 2), 2), _n("N2", "O", "W", "VSS", round(p["wn"], 2), 2)]
+            + _inv("I1", "O", "O1", round(p["i1n"], 2), round(p["i1p"], 2), 2) + _inv("I2", "O1", "Z", *OUT))
+
+
+def cand_fd(p):
+    """C: today's fully differential core (PMOS diode loads X/Y, each mirrored to a pull-up of one output and, via
+    an NMOS mirror, the pull-down of the other: O and OB in antiphase), cross-coupled PMOS across X/Y and a
+    cross-coupled inverter latch (L1/L2) on O1/O1B restoring both halves; Z from O1 through the output stage."""
+    g, gn, xc = p["group"], p["group_n"], p["xc"]
+    dv = [_tail("T1", "T", p["tail"]), _n("M1", "X", "AP", "T", 0.55, p["pair"]),
+          _n("M2", "Y", "AN", "T", 0.55, p["pair"]),
+          _p("P1", "X", "X", "VDD", 1.0, g), _p("P3", "O", "X", "VDD", 1.0, g), _p("P6", "WB", "X", "VDD", 1.0, g),
+          _p("P2", "Y", "Y", "VDD", 1.0, g), _p("P4", "W", "Y", "VDD", 1.0, g), _p("P5", "OB", "Y", "VDD", 1.0, g),
+          _n("N1", "W", "W", "VSS", 0.9, gn), _n("N2", "O", "W", "VSS", 0.9, gn),
+          _n("N3", "WB", "WB", "VSS", 0.9, gn), _n("N4", "OB", "WB", "VSS", 0.9, gn)]
+    if xc:
+        dv += [_p("C1", "X", "Y", "VDD", 1.0, xc), _p("C2", "Y", "X", "VDD", 1.0, xc)]
+    dv += _inv("I1", "O", "O1", round(p["i1n"], 2), round(p["i1p"], 2), 2)
+    dv += _inv("J1", "OB", "O1B", round(p["i1n"], 2), round(p["i1p"], 2), 2)
+    if p["latch"] > 0:
+        dv += _inv("L1", "O1", "O1B", 0.3, round(p["latch"], 2), 1) + _inv("L2", "O1B", "O1", 0.3, round(p["latch"], 2), 1)
+    return dv + _inv("I2", "O1", "Z", *OUT)
+
+
+# name: (generator, node roles, {size: (lo, hi, integer?)}, hand-picked base)
+CANDIDATES = {
+    "rcml_ota": (cand_rcml, {"T": "tail", "M": "tail", "QN": "drain", "QP": "drain", "T2": "tail", "X": "drain",
+                             "O": "out", "O1": "inv", "Z": "z"},
+                 {"tail": (6, 16, True), "pair": (4, 20, True), "rl": (2.0, 9.0, False), "rc": (0.5, 4.0, False),
+                  "tail2": (4, 14, True), "pair2": (2, 10, True), "wp": (0.5, 2.0, False), "i1n": (0.3, 1.0, False),
+                  "i1p": (0.5, 1.6, False)},
+                 {"tail": 10, "pair": 8, "rl": 4.0, "rc": 2.0, "tail2": 8, "pair2": 6, "wp": 1.0, "i1n": 0.5,
+                  "i1p": 0.9}),
+    "shift_cda": (cand_shift, {"SP": "drain", "SN": "drain", "TN": "tail", "TP": "tail", "B": "gate", "O": "out",
+                               "O1": "inv", "Z": "z"},
+                  {"wf": (0.5, 3.0, False), "sink": (2, 8, True), "wan": (0.3, 2.0, False), "wap": (0.5, 3.0, False),
+                   "wtn": (0.5, 4.0, False), "wtp": (1.0, 6.0, False), "i1n": (0.3, 1.0, False), "i1p": (0.5, 1.6, False)},
+                  {"wf": 1.5, "sink": 3, "wan": 0.8, "wap": 1.6, "wtn": 2.0, "wtp": 4.0, "i1n": 0.5, "i1p": 0.9}),
+    "shift_ota": (cand_ota, {"SP": "drain", "SN": "drain", "TP": "tail", "VBP": "gate", "W": "gate", "O": "out",
+                             "O1": "inv", "Z": "z"},
+                  {"wf": (0.5, 3.0, False), "sink": (2, 8, True), "bias": (1, 3, True), "tail": (2, 8, True),
+                   "wq": (0.5, 2.0, False), "pair": (2, 8, True), "wn": (0.3, 1.5, False), "i1n": (0.3, 1.0, False),
+                   "i1p": (0.5, 1.6, False)},
+                  {"wf": 1.5, "sink": 3, "bias": 2, "tail": 4, "wq": 1.0, "pair": 4, "wn": 0.6, "i1n": 0.5, "i1p": 0.9}),
+    "rcml_cda": (cand_rcda, {"T": "tail", "M": "tail", "QN": "drain", "QP": "drain", "TN": "tail", "TP": "tail",
+                             "B": "gate", "O": "out", "O1": "inv", "Z": "z"},
+                 {"tail": (6, 16, True), "pair": (6, 20, True), "rl": (2.0, 9.0, False), "rc": (0.5, 4.0, False),
+                  "wan": (0.3, 2.0, False), "wap": (0.5, 3.0, False), "wtn": (0.5, 4.0, False), "wtp": (1.0, 6.0, False),
+                  "i1n": (0.3, 1.0, False), "i1p": (0.5, 1.6, False)},
+                 {"tail": 10, "pair": 14, "rl": 5.0, "rc": 1.5, "wan": 0.6, "wap": 1.6, "wtn": 1.5, "wtp": 4.0,
+                  "i1n": 0.5, "i1p": 0.9}),
+    "fd_latch": (cand_fd, {"T": "tail", "X": "drain", "Y": "drain", "W": "gate", "WB": "gate", "O": "out",
+                           "OB": "out", "O1": "inv", "O1B": "inv", "Z": "z"},
+                 {"tail": (14, 30, True), "pair": (6, 14, True), "group": (2, 6, True), "group_n": (2, 6, True),
+                  "xc": (0, 2, True), "i1n": (0.3, 1.0, False), "i1p": (0.5, 1.6, False), "latch": (0.0, 0.9, False)},
+                 {"tail": 22, "pair": 10, "group": 4, "group_n": 4, "xc": 1, "i1n": 0.4, "i1p": 0.7, "latch": 0.45}),
+}
+# today's core as the reference row: uxel_cml2c_2's sizes in the same generator
+REFERENCE = ("fd_latch", {"tail": 22, "pair": 10, "group": 4, "group_n": 4, "xc": 1, "i1n": 0.4, "i1p": 0.7,
+                          "latch": 0.45})
+
+
+def netlist(cand, p, scale, rcaps):
+    """The candidate's .subckt (named after it) with a lumped capacitor on each internal node."""
+    gen, roles, _, _ = CANDIDATES[cand]
+    out = [f"* {cand} {json.dumps(p, sort_keys=True)}, caps x{scale:g}",
+           f".subckt {cand} AP AN Z VBN VDD VSS"]
+    for nm, k, d, g, s, b, w, l, f in gen(p):
+        if k == "r":
+            out.append(f"X{nm} {d} {g} {s} rppd w={w:g}u l={l:g}u b=0 m=1")
+        else:
+            out.append(f"X{nm} {d} {g} {s} {b} sg13_lv_{k}mos w={w * f:.3f}u l={l:g}u ng={f} m=1")
+    for node, role in sorted(roles.items()):
+        out.append(f"C{node} {node} VSS {rcaps[role] * scale:.3f}f")
+    return "\n".join(out + [".ends"]) + "\n"
+
+
+# ---- area estimate -------------------------------------------------------------------------------------------
+def _raw_area(devs):
+    """Drawn area of the devices alone (um2): a MOS of f fingers (f + 1) contacted pitches of 0.47 um plus its
+    gate lengths, by its finger width plus 0.62 um of contact and gate pads; an rppd its length plus two 0.86 um
+    heads, by its width plus 0.6 um."""
+    a = 0.0
+    for nm, k, d, g, s, b, w, l, f in devs:
+        a += (l + 1.72) * (w + 0.6) if k == "r" else (f * (l + 0.47) + 0.47) * (w + 0.62)
+    return a
+
+
+def _uxel_cml2c_2_devices():
+    dv = []
+    for nm, k, d, g, s, b, w, l, f in cml2c.devices("uxel_cml2c_2"):
+        dv.append((nm, k, d, g, s, b, w, l, f))
+    return dv
+
+
+def area_factor():
+    """The layout's area over the devices' drawn area in uxel_cml2c_2 (frame, guard ring, taps, routing)."""
+    from uxel import datasheet
+    gds = tech.BUILD / "uxel_cml2c_2" / "uxel_cml2c_2.gds"
+    if not gds.exists():
+        raise SystemExit(f"FAIL {gds}: missing; run: python3 -m uxel.flow check --steps pex uxel_cml2c_2")
+    w, h = datasheet.size(gds)
+    return w * h / _raw_area(_uxel_cml2c_2_devices()), w * h
+
+
+# ---- runs ------------------------------------------------------------------------------------------------------
+def _one(args):
+    cand, label, p, scale, amp, cor_t, rcaps = args
+    d = tech.BUILD / "study" / cand / label / f"x{scale:g}_{amp}"
+    d.mkdir(parents=True, exist_ok=True)
+    net = d / f"{cand}.spice"
+    text = netlist(cand, p, scale, rcaps)
+    if not net.exists() or net.read_text() != text:
+        net.write_text(text)
+    try:
+        w, vdd = pvt.simulate(cand, cor_t, net, amp, d / pvt._tag(cor_t))
+    except Exception as e:  # report, keep going
+        return args[1:6], (False, f"simulation failed: {e}", {}), None
+    ok, why, figs = pvt.judge(w, vdd, ["z"])
+    from uxel.sim import tmean
+    m = w["t"] > len(pvt.SETTLE) * pvt.BIT
+    return args[1:6], (ok, why, figs), tmean(w["t"], w["i"], m) * 1e6
+
+
+def _random(cand, r):
+    p = {}
+    for k, (lo, hi, integer) in CANDIDATES[cand][2].items():
+        p[k] = r.randint(lo, hi) if integer else round(r.uniform(lo, hi), 2)
+    return p
+
+
+def _nudge(cand, p, r):
+    """Two of p's sizes moved by a factor of 0.75..1.33 (integers by at least one step), kept in their ranges."""
+    q = dict(p)
+    for k in r.sample(sorted(CANDIDATES[cand][2]), 2):
+        lo, hi, integer = CANDIDATES[cand][2][k]
+        v = q[k] * r.uniform(0.75, 1.33)
+        if integer:
+            v = int(round(v))
+            if v == q[k]:
+                v += r.choice((-1, 1))
+        q[k] = min(hi, max(lo, round(v, 2) if not integer else v))
+    return q
+
+
+def margin(verdict, vdd):
+    """How well one corner passes (1 at best) or how badly it fails (below 0): the least of the run levels'
+    distance to 90/10 % (in units of 10 % of VDD), the duty cycle's to 50 +/- 5 % (in units of 5 %), and
+    -1 - the share of wrong edges when edges are missed; a wrong bit counts -1."""
+    ok, why, figs = verdict
+    z = figs.get("Z", {})
+    if not z:
+        return -2.0
+    if z.get("edges_wrong"):
+        return -1.0 - z["edges_wrong"] / max(1, z["edges"])
+    m = [(z["ones_reach_v"] / vdd - 0.9) / 0.1, (0.1 - z["zeros_reach_v"] / vdd) / 0.1,
+         (5 - abs(z["duty_pct"] - 50)) / 5 if z.get("duty_pct") is not None else -1.0]
+    if z.get("bits_wrong"):
+        m.append(-1.0)
+    return min(1.0, min(m))
+
+
+def figures(cand, p, got, cur, fac):
+    """The study's figures of one sizing from its runs: {(scale, amp): passing}, tt delay/current, devices, area."""
+    devs = CANDIDATES[cand][0](p)
+    res = {"sizes": p, "devices": len(devs), "fingers": sum(d[8] for d in devs),
+           "area_um2": round(_raw_area(devs) * fac, 1), "passing": {}, "fails": {}}
+    for (scale, amp), runs in got.items():
+        res["passing"][f"x{scale:g}_{amp}"] = sum(v[0] for v in runs.values())
+        res["fails"][f"x{scale:g}_{amp}"] = {pvt.corner_name(c): v[1] for c, v in runs.items() if not v[0]}
+    tt = got.get((1.5, 300), {}).get(TT)
+    res["tt_delay_ps"] = tt[2].get("Z", {}).get("worst_delay_ps") if tt else None
+    res["tt_current_ua"] = None if cur.get((1.5, 300)) is None else round(cur[(1.5, 300)], 1)
+    return res
+
+
+def evaluate(cand, label, sizes, corners, conds, rcaps, jobs):
+    todo = [(cand, label, sizes, s, a, c, rcaps) for s, a in conds for c in corners]
+    got, cur = defaultdict(dict), {}
+    with ProcessPoolExecutor(jobs) as ex:
+        for (lab, _p, s, a, c), verdict, i in ex.map(_one, todo):
+            got[(s, a)][c] = verdict
+            if c == TT:
+                cur[(s, a)] = i
+    return got, cur
+
+
+def _load():
+    return json.loads(REPORT.read_text()) if REPORT.exists() else {"candidates": {}}
+
+
+def _update(fn):
+    """Read the report, apply fn to it and write it back, under a lock: searches of several candidates may run
+    side by side."""
+    import fcntl
+    with open(REPORT.with_suffix(".lock"), "w") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        data = _load()
+        fn(data)
+        _save(data)
+
+
+def _save(data):
+    import subprocess
+    data["written_by"] = "bench/cml2c_study.py"
+    data["commit"] = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], capture_output=True,
+                                    text=True, cwd=HERE).stdout.strip()
+    REPORT.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+    REPORT.with_suffix(".md").write_text(render(data))
+
+
+def search(cand, runs, jobs):
+    """RUNS sizings of cand on the SCREEN corners at S = 150 mV, caps x1.5: the base, then two thirds of RUNS
+    drawn uniformly in the ranges, then the rest each the best so far with two sizes nudged (_nudge); all from
+    random.Random(SEED + the candidate's index). Ranked by corners passed, then the mean margin."""
+    caps, rc = extraction_caps()
+    fac, _ = area_factor()
+    idx = list(CANDIDATES).index(cand)
+    r = random.Random(SEED + idx)
+    n_rand = max(1, (2 * runs) // 3)
+    rows = []
+
+    def score(row):
+        return (row["screen_passing"], row["margin"])
+
+    def run_batch(draws):
+        conds = [(1.5, 150)]
+        todo = [(cand, f"s{len(rows) + i:02d}", p, s_, a, c, rc) for i, p in enumerate(draws) for s_, a in conds
+                for c in SCREEN]
+        got = defaultdict(dict)
+        cur = {}
+        with ProcessPoolExecutor(jobs) as ex:
+            for (lab, _p, s_, a, c), verdict, i in ex.map(_one, todo):
+                got[lab][c] = verdict
+                if c == TT:
+                    cur[lab] = i
+        for i, p in enumerate(draws):
+            lab = f"s{len(rows):02d}"
+            g = got[lab]
+            n = sum(v[0] for v in g.values())
+            mg = sum(margin(v, c[1]) for c, v in g.items()) / len(g)
+            d = g[TT][2].get("Z", {}).get("worst_delay_ps")
+            devs = CANDIDATES[cand][0](p)
+            row = {"draw": len(rows), "sizes": p, "screen_passing": n, "margin": round(mg, 3), "tt150_delay_ps": d,
+                   "tt150_current_ua": None if cur.get(lab) is None else round(cur[lab], 1),
+                   "area_um2": round(_raw_area(devs) * fac, 1),
+                   "fails": {pvt.corner_name(c): v[1][:120] for c, v in g.items() if not v[0]}}
+            rows.append(row)
+            print(f"{cand} draw {row['draw']:2d}: {n}/{len(SCREEN)} screen corners, margin {row['margin']}, tt delay "
+                  f"{d} ps, {row['tt150_current_ua']} uA, {row['area_um2']} um2  {json.dumps(p)}", flush=True)
+
+    run_batch([dict(CANDIDATES[cand][3])] + [_random(cand, r) for _ in range(n_rand - 1)])
+    while len(rows) < runs:
+        best = max(rows, key=score)
+        run_batch([_nudge(cand, best["sizes"], r)])
+    best = max(rows, key=score)
+    _update(lambda data: data.setdefault("search", {}).__setitem__(cand, {
+        "seed": SEED + idx, "runs": runs, "screen": [pvt.corner_name(c) for c in SCREEN], "rows": rows,
+        "best": best["draw"], "date": time.strftime("%Y-%m-%d")}))
+    print(f"{cand}: best draw {best['draw']}: {json.dumps(best['sizes'])}")
+    return best
+
+
+def full(cand, sizes, label, jobs):
+    caps, rc = extraction_caps()
+    fac, _ = area_factor()
+    conds = [(s, a) for s in SCALES for a in AMPS]
+    got, cur = evaluate(cand, label, sizes, cml2c.PVT45, conds, rc, jobs)
+    f = figures(cand, sizes, got, cur, fac)
+    f["date"] = time.strftime("%Y-%m-%d")
+    def put(data):
+        data.update({"caps_ff": caps, "role_caps_ff": rc, "area_factor": round(fac, 3), "criterion": pvt.criterion(),
+                     "target": TARGET})
+        data.setdefault("candidates", {}).setdefault(cand, {})[label] = f
+    _update(put)
+    print(f"{cand} {label}: " + ", ".join(f"{k} {v}/45" for k, v in f["passing"].items())
+          + f"; tt delay {f['tt_delay_ps']} ps, {f['tt_current_ua']} uA, {f['devices']} devices, {f['area_um2']} um2")
+    return f
+
+
+def render(data):
+    out = ["# CML-to-CMOS front ends before layout: the study's figures", "",
+           f"Written by `{data.get('written_by')}` (commit {data.get('commit')}) from `cml2c_study.json` beside it; "
+           "do not edit. Criterion: bench/pvt45_cml2c.py's (its docstring), 45 corners, 5 Gb/s, 20 fF. Lumped "
+           "capacitors per node role from the Magic extraction of uxel_cml2c_2, area estimate scaled by "
+           f"{data.get('area_factor')} (uxel_cml2c_2's layout area over its devices' drawn area).", ""]
+    if "role_caps_ff" in data:
+        out += ["| node role | capacitor x1 (fF) |", "|---|---|"]
+        out += [f"| {ROLE_TEXT[r]} | {v:.2f} |" for r, v in data["role_caps_ff"].items()]
+        out.append("")
+    out += ["| candidate | sizing | S=150 mV x1 | S=150 mV x1.5 | S=300 mV x1 | S=300 mV x1.5 | tt delay (ps) | "
+            "tt current (uA) | devices | area est. (um2) |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for cand, labs in data.get("candidates", {}).items():
+        for lab, f in labs.items():
+            ps = f["passing"]
+            out.append(f"| {cand} | {lab} | " + " | ".join(f"{ps.get(k, '-')}" for k in
+                                                             ("x1_150", "x1.5_150", "x1_300", "x1.5_300"))
+                       + f" | {f['tt_delay_ps']} | {f['tt_current_ua']} | {f['devices']} | {f['area_um2']} |")
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser()
+    ap.add_argument("what", choices=["caps", "search", "full", "render"])
+    ap.add_argument("cand", nargs="?")
+    ap.add_argument("--runs", type=int, default=RUNS)
+    ap.add_argument("--jobs", type=int, default=4)
+    ap.add_argument("--sizes", help="JSON sizes (default: the search's best, else the base)")
+    ap.add_argument("--label", default="best")
+    a = ap.parse_args(argv)
+    if a.what == "render":
+        REPORT.with_suffix(".md").write_text(render(_load()))
+        return 0
+    tech.kit()
+    if a.what == "caps":
+        caps, rc = extraction_caps()
+        for n, v in sorted(caps.items()):
+            print(f"{n:5s} {v:7.3f} fF")
+        for r, v in rc.items():
+            print(f"role {r:6s} {v:6.2f} fF  {ROLE_TEXT[r]}")
+        print("area factor %.3f (uxel_cml2c_2 %.1f um2)" % area_factor())
+        return 0
+    if a.cand not in CANDIDATES:
+        print(f"FAIL: unknown candidate {a.cand!r}; one of {', '.join(CANDIDATES)}")
+        return 2
+    if a.what == "search":
+        search(a.cand, a.runs, a.jobs)
+        return 0
+    if a.sizes:
+        sizes = json.loads(a.sizes)
+    else:
+        s = _load().get("search", {}).get(a.cand)
+        sizes = s["rows"][s["best"]]["sizes"] if s else CANDIDATES[a.cand][3]
+    full(a.cand, sizes, a.label, a.jobs)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

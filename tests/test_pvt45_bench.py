@@ -1,0 +1,206 @@
+"""The 45-corner bench's criterion (bench/pvt45_cml2c.py, judge): each term just past its limit fails and just inside
+passes, on both sides; one bad run among many fails the corner; the worst run level is the least peak of the ones
+and the greatest trough of the zeros, whichever order they come in; ZN is judged on the complement; a wave that is
+missing or garbled never passes. The waves are made here (piecewise linear), so the limits are exact."""
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+VDD = 1.2
+DELAY = 100e-12
+RAMP = 40e-12
+
+
+def _bench():
+    spec = importlib.util.spec_from_file_location("pvt45_cml2c", ROOT / "bench" / "pvt45_cml2c.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+B = _bench()
+
+
+def _pwl(pts, t):
+    ts, vs = zip(*pts)
+    return np.interp(t, ts, vs)
+
+
+def waves(bits=None, level=None, late=None, duty_shift=0.0, zn=False, drop_edge=None, extra_edge=False):
+    """Input difference and output for bits: the output follows each input edge after DELAY with a RAMP-long
+    ramp; level {run index: its plateau in V}; late {edge index: extra delay (s)}; duty_shift moves every
+    falling output edge of the final 1010 later by that much (s); zn inverts the output; drop_edge leaves one
+    output edge out; extra_edge adds a glitch-free surplus toggle after the last bit."""
+    bits = bits or B.BITS
+    bit, e = B.BIT, B.EDGE
+    t = np.arange(0, (len(bits) + 2) * bit, 1e-12)
+    pin = [(0.0, 1.0 if bits[0] else -1.0)]
+    out = [(0.0, VDD if bits[0] else 0.0)]
+    level = level or {}
+    run, k = 0, 0
+    tail_from = (len(bits) - len(B.TAIL)) * bit
+    for i in range(1, len(bits)):
+        if bits[i] == bits[i - 1]:
+            continue
+        t0 = i * bit
+        pin += [(t0, 1.0 if bits[i - 1] else -1.0), (t0 + e, 1.0 if bits[i] else -1.0)]
+        run += 1
+        if drop_edge == k:
+            k += 1
+            continue
+        d = DELAY + (late or {}).get(k, 0.0) + (duty_shift if (t0 >= tail_from and not bits[i]) else 0.0)
+        prev = out[-1][1]
+        new = level.get(run, VDD if bits[i] else 0.0)
+        out += [(t0 + e / 2 + d - RAMP / 2, prev), (t0 + e / 2 + d + RAMP / 2, new)]
+        k += 1
+    if extra_edge:
+        tl = len(bits) * bit + 0.5 * bit
+        v = out[-1][1]
+        out += [(tl, v), (tl + RAMP, VDD - v)]
+    z = _pwl(out, t)
+    w = {"t": t, "d": _pwl(pin, t) * 0.15, "z": VDD - z if zn else z}
+    if zn:
+        w["zn"] = w.pop("z")
+    return w
+
+
+def _runs():
+    """(index of each run of equal bits, its value) over BITS, runs counted from 1 at the first edge."""
+    out, run = [], 0
+    for i in range(1, len(B.BITS)):
+        if B.BITS[i] != B.BITS[i - 1]:
+            run += 1
+            out.append((run, B.BITS[i]))
+    return out
+
+
+def _judge(w, outs=("z",)):
+    return B.judge(w, VDD, list(outs))
+
+
+def test_a_clean_output_passes_with_its_figures():
+    ok, why, figs = _judge(waves())
+    assert ok, why
+    z = figs["Z"]
+    assert math.isclose(z["median_delay_ps"], (DELAY + B.EDGE / 2 - B.EDGE / 2) * 1e12, abs_tol=1.0), z
+    assert z["bits_wrong"] == 0 and math.isclose(z["duty_pct"], 50.0, abs_tol=0.3), z
+
+
+def _isolated(value):
+    """The index of an isolated bit (a run of one) of the given value after the settling bits."""
+    first = len(B.SETTLE)
+    run = 0
+    for i in range(1, len(B.BITS) - 1):
+        if B.BITS[i] != B.BITS[i - 1]:
+            run += 1
+            if i > first and B.BITS[i] == value and B.BITS[i + 1] != value:
+                return run
+    raise AssertionError("no isolated bit")
+
+
+@pytest.mark.parametrize("frac,ok", [(0.899, False), (0.901, True)])
+def test_a_run_of_ones_must_reach_90_percent(frac, ok):
+    r = _isolated(1)
+    got = _judge(waves(level={r: frac * VDD}))
+    assert got[0] is ok, got[1]
+    if not ok:
+        assert "a run of ones peaks at" in got[1]
+
+
+@pytest.mark.parametrize("frac,ok", [(0.101, False), (0.099, True)])
+def test_a_run_of_zeros_must_reach_10_percent(frac, ok):
+    r = _isolated(0)
+    got = _judge(waves(level={r: frac * VDD}))
+    assert got[0] is ok, got[1]
+    if not ok:
+        assert "a run of zeros bottoms at" in got[1]
+
+
+def test_one_bad_run_among_many_fails_and_the_worst_is_reported():
+    """Two short runs of ones, one at 95 % and one at 85 %, in both orders: the figure is the 85 % one."""
+    ones = [r for r, v in _runs() if v == 1][5:7]
+    for a, b in ((0.95, 0.85), (0.85, 0.95)):
+        ok, why, figs = _judge(waves(level={ones[0]: a * VDD, ones[1]: b * VDD}))
+        assert not ok and math.isclose(figs["Z"]["ones_reach_v"], 0.85 * VDD, abs_tol=1e-3), figs
+
+
+def test_worst_levels_in_both_orders():
+    assert B.worst([1.10, 1.00], "ones") == 1.00 and B.worst([1.00, 1.10], "ones") == 1.00
+    assert B.worst([0.05, 0.15], "zeros") == 0.15 and B.worst([0.15, 0.05], "zeros") == 0.15
+    assert B.worst([], "ones") is None
+
+
+def test_settling_bits_are_not_judged_for_level():
+    """A low first run (inside the settling bits) does not fail the corner; the same level after them does."""
+    assert _judge(waves(level={1: 0.7 * VDD}))[0]
+    assert not _judge(waves(level={_isolated(1): 0.7 * VDD}))[0]
+
+
+@pytest.mark.parametrize("shift_ps,ok", [(19.8, True), (20.2, False), (-19.8, True), (-20.2, False)])
+def test_duty_cycle_on_both_sides(shift_ps, ok):
+    """Falling edges of the final 1010 moved by shift: duty = 50 + shift / 400 ps x 100 %, so the limit (5 %) lies
+    at 20.0 ps; the output is piecewise linear, so its crossings are exact."""
+    got = _judge(waves(duty_shift=shift_ps * 1e-12))
+    assert got[0] is ok, got[1]
+    d = got[2]["Z"]["duty_pct"]
+    assert math.isclose(d, 50 + shift_ps / 4, abs_tol=0.051), d  # the report rounds to 0.1 %
+    if not ok:
+        assert "duty" in got[1]
+
+
+def test_a_bit_decoded_wrong_fails():
+    """One edge 0.6 bit late: every edge is still followed, but that bit sampled at centre + median delay is
+    wrong."""
+    got = _judge(waves(late={30: 0.6 * B.BIT}))
+    assert not got[0] and "bits decoded wrong" in got[1], got[1]
+    assert _judge(waves(late={30: 0.2 * B.BIT}))[0]
+
+
+def test_missing_and_surplus_edges_fail():
+    for w in (waves(drop_edge=40), waves(extra_edge=True)):
+        got = _judge(w)
+        assert not got[0] and "edges missed or wrong" in got[1], got[1]
+
+
+def test_zn_is_judged_on_the_complement():
+    assert _judge(waves(zn=True), outs=("zn",))[0]
+    w = waves()
+    w["zn"] = w["z"]
+    got = _judge(w, outs=("zn",))
+    assert not got[0] and "ZN:" in got[1]
+
+
+@pytest.mark.parametrize("garble", ["empty", "flat", "nan", "short"])
+def test_a_missing_or_garbled_wave_never_passes(garble):
+    w = waves()
+    if garble == "empty":
+        w = {k: v[:0] for k, v in w.items()}
+    elif garble == "flat":
+        w["z"] = np.zeros_like(w["z"])
+    elif garble == "nan":
+        w["z"] = np.full_like(w["z"], np.nan)
+    else:
+        keep = w["t"] < 0.5 * w["t"][-1]
+        w = {k: v[keep] for k, v in w.items()}
+    ok, why, _ = _judge(w)
+    assert not ok and why
+
+
+def test_the_resistor_corner_follows_the_nmos_letter():
+    assert [B.corner((m, 1.2, 25))["res"] for m in ("tt", "ss", "ff", "sf", "fs")] == \
+        ["res_typ", "res_wcs", "res_bcs", "res_wcs", "res_bcs"]
+
+
+def test_a_netlist_without_the_cell_stops_with_one_line(tmp_path, capsys):
+    bad = tmp_path / "x.spice"
+    bad.write_text(".subckt other A Z\n.ends\n")
+    assert B.main(["uxel_cml2c_2", "--netlist", str(bad)]) == 2
+    out = capsys.readouterr().out.strip().splitlines()
+    assert len(out) == 1 and out[0].startswith("FAIL ") and str(bad) in out[0] and "no .subckt uxel_cml2c_2" in out[0]
+    assert B.main(["uxel_cml2c_2", "--netlist", str(tmp_path / "missing.spice")]) == 2
+    out = capsys.readouterr().out.strip().splitlines()
+    assert len(out) == 1 and "missing.spice" in out[0] and "no such netlist" in out[0]
