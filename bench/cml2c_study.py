@@ -377,17 +377,24 @@ def margin(verdict, vdd):
     return min(1.0, min(m))
 
 
+def key(scale, amp):
+    return f"x{scale:g}_{amp}"
+
+
 def figures(cand, p, got, cur, fac):
-    """The study's figures of one sizing from its runs: {(scale, amp): passing}, tt delay/current, devices, area."""
+    """The study's figures of one sizing from its runs: per condition (caps scale, S) the corners passed, the
+    failures, the tt delay (worst edge, tt 1.20 V 25 C) and the tt supply current; devices and area estimate."""
     devs = CANDIDATES[cand][0](p)
     res = {"sizes": p, "devices": len(devs), "fingers": sum(d[8] for d in devs),
-           "area_um2": round(_raw_area(devs) * fac, 1), "passing": {}, "fails": {}}
+           "area_um2": round(_raw_area(devs) * fac, 1), "passing": {}, "fails": {}, "tt": {}}
     for (scale, amp), runs in got.items():
-        res["passing"][f"x{scale:g}_{amp}"] = sum(v[0] for v in runs.values())
-        res["fails"][f"x{scale:g}_{amp}"] = {pvt.corner_name(c): v[1] for c, v in runs.items() if not v[0]}
-    tt = got.get((1.5, 300), {}).get(TT)
-    res["tt_delay_ps"] = tt[2].get("Z", {}).get("worst_delay_ps") if tt else None
-    res["tt_current_ua"] = None if cur.get((1.5, 300)) is None else round(cur[(1.5, 300)], 1)
+        k = key(scale, amp)
+        res["passing"][k] = sum(v[0] for v in runs.values())
+        res["fails"][k] = {pvt.corner_name(c): v[1] for c, v in runs.items() if not v[0]}
+        tt = runs.get(TT)
+        i = cur.get((scale, amp))
+        res["tt"][k] = {"delay_ps": tt[2].get("Z", {}).get("worst_delay_ps") if tt else None,
+                        "current_ua": None if i is None else round(i, 1)}
     return res
 
 
@@ -490,8 +497,10 @@ def full(cand, sizes, label, jobs):
                      "target": TARGET})
         data.setdefault("candidates", {}).setdefault(cand, {})[label] = f
     _update(put)
+    tt = f["tt"][key(1.5, 300)]
     print(f"{cand} {label}: " + ", ".join(f"{k} {v}/45" for k, v in f["passing"].items())
-          + f"; tt delay {f['tt_delay_ps']} ps, {f['tt_current_ua']} uA, {f['devices']} devices, {f['area_um2']} um2")
+          + f"; tt delay {tt['delay_ps']} ps, {tt['current_ua']} uA (x1.5, 300 mV), {f['devices']} devices, "
+          f"{f['area_um2']} um2")
     return f
 
 

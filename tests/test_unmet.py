@@ -297,7 +297,61 @@ def test_malformed_cost_report(root):
     assert "cost.json" in str(e.value) and "not a cost report" in str(e.value), str(e.value)
 
 
+def _study(root, passing=45, delay=130.0, current=400.0, area=200.0, other=None):
+    """A study report whose winner (b's 'best') has the given figures; a losing candidate a beside it has the
+    opposite extremes, so a row that read the wrong candidate would flip."""
+    def fig(p, d, i, a):
+        return {"date": "2026-12-17", "area_um2": a, "passing": {"x1.5_150": p, "x1_150": 0},
+                "tt": {"x1.5_300": {"delay_ps": d, "current_ua": i}, "x1_300": {"delay_ps": 1.0, "current_ua": 1.0}}}
+    data = {"winner": {"candidate": "b", "label": "best"},
+            "candidates": {"a": {"best": other or fig(0, 999.0, 999.0, 999.0)},
+                           "b": {"best": fig(passing, delay, current, area)}}}
+    (root / "docs" / "cml2c_study.json").write_text(json.dumps(data))
+
+
+@pytest.mark.parametrize("rid,key,inside,past", [("fe_corners", "passing", 45, 44), ("fe_delay", "delay", 130.0, 130.1),
+                                                 ("fe_current", "current", 400.0, 400.1),
+                                                 ("fe_area", "area", 200.0, 200.1)])
+def test_study_rows_both_sides(root, rid, key, inside, past):
+    _study(root, **{key: inside})
+    assert _row(root, rid).met, _row(root, rid).line()
+    _study(root, **{key: past})
+    r = _row(root, rid)
+    assert not r.met and f"measured {past}" in r.line() and "b best" in r.where, r.line()
+
+
+def test_study_reads_the_winner_not_the_best_figure(root):
+    """The losing candidate meets everything; the winner misses everything: every row is unmet."""
+    good = {"date": "d", "area_um2": 1.0, "passing": {"x1.5_150": 45}, "tt": {"x1.5_300": {"delay_ps": 1.0,
+                                                                                           "current_ua": 1.0}}}
+    _study(root, passing=44, delay=130.1, current=400.1, area=200.1, other=good)
+    assert not any(_row(root, rid).met for rid in ("fe_corners", "fe_delay", "fe_current", "fe_area"))
+
+
+def test_study_missing_report_or_condition_is_not_measured(root):
+    r = _row(root, "fe_corners")
+    assert not r.met and r.measured == unmet.NOT_MEASURED and "no docs/cml2c_study.json" in r.where, r
+    _study(root)
+    d = json.loads((root / "docs" / "cml2c_study.json").read_text())
+    del d["candidates"]["b"]["best"]["passing"]["x1.5_150"]
+    del d["candidates"]["b"]["best"]["tt"]["x1.5_300"]
+    (root / "docs" / "cml2c_study.json").write_text(json.dumps(d))
+    for rid in ("fe_corners", "fe_delay", "fe_current"):
+        r = _row(root, rid)
+        assert not r.met and r.measured == unmet.NOT_MEASURED and "not run there" in r.where, r
+
+
+@pytest.mark.parametrize("text", ['{"candidates": {}}', "not json", '{"winner": {"candidate": "z", "label": "q"}, '
+                                                                     '"candidates": {}}'])
+def test_malformed_study_report(root, text):
+    (root / "docs" / "cml2c_study.json").write_text(text)
+    with pytest.raises(FlowError) as e:
+        unmet.rows(root)
+    assert "cml2c_study.json" in str(e.value) and "not a study report" in str(e.value), str(e.value)
+
+
 def test_everything_met_leaves_an_empty_list(root):
+    _study(root)
     _cost(root)
     _pvt45(root)
     _block(root)
@@ -318,6 +372,10 @@ def test_everything_met_leaves_an_empty_list(root):
 
 @pytest.mark.parametrize("text,cause", [
     ("[[target]\nid = 1\n", "malformed TOML"),
+    ('[[target]]\nid = "a"\nkind = "study"\nwhat = "w"\nreport = "r"\nof = "best"\nmax = 1\n',
+     "'of' must be one of passing"),
+    ('[[target]]\nid = "a"\nkind = "study"\nwhat = "w"\nreport = "r"\nof = "passing"\nmin = 1\ncaps = 1.5\n',
+     "needs the numbers 'caps' and 'input_mv'"),
     ("x = 1\n", "no [[target]] rows"),
     ('[[target]]\nid = "a"\nkind = "nokit"\nwhat = "w"\n', "'kind' must be one of"),
     ('[[target]]\nid = "a"\nkind = "part"\nwhat = "w"\n', "needs cell, report"),

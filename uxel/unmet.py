@@ -10,7 +10,7 @@ Targets come from three kinds of spec file, and nowhere else:
     checks judge);
   * block/constraints.toml: the block's clock and its setup and hold slack at every corner it times.
 Figures come from build/ (build/<cell>/status.json, build/block/result.json) and from the committed reports
-that scripts write (docs/pvt45.json, docs/offset.md, docs/cost.json). A target with no measurement is unmet, never
+that scripts write (docs/pvt45.json, docs/offset.md, docs/cost.json, docs/cml2c_study.json). A target with no measurement is unmet, never
 met: in a clone with no build/ every figure that needs build/ is listed as not measured.
 """
 import argparse
@@ -139,6 +139,48 @@ def _pvt45(root, t, path):
     return rows
 
 
+STUDY_OF = ("passing", "delay_ps", "current_ua", "area_um2")
+
+
+def _study(root, t, path):
+    """The front-end study's committed report (bench/cml2c_study.py, docs/cml2c_study.json): a figure of the
+    sizing it names as its winner, before layout. `passing`, `delay_ps` (worst edge, tt 1.20 V 25 C) and
+    `current_ua` (tt, 5 Gb/s) are read at the target's `caps` (lumped-capacitor scale) and `input_mv` (S);
+    `area_um2` is the estimate."""
+    lo, hi, digits, unit = _bound(path, t, t["id"])
+    if t["of"] not in STUDY_OF:
+        raise FlowError(t["id"], path, f"'of' must be one of {', '.join(STUDY_OF)}, got {t['of']!r}")
+    cond = None
+    if t["of"] != "area_um2":
+        if not all(isinstance(t.get(k), (int, float)) and not isinstance(t.get(k), bool) for k in ("caps", "input_mv")):
+            raise FlowError(t["id"], path, f"'of = {t['of']}' needs the numbers 'caps' and 'input_mv' it is read at")
+        cond = f"x{t['caps']:g}_{t['input_mv']:g}"
+    rep = root / t["report"]
+    value, where = None, t["report"]
+    if not rep.exists():
+        where = f"no {t['report']}"
+    else:
+        try:
+            data = json.loads(rep.read_text())
+            win = data["winner"]
+            f = data["candidates"][win["candidate"]][win["label"]]
+        except (ValueError, KeyError, TypeError) as e:
+            raise FlowError(t["id"], rep, f"not a study report with a winner ({type(e).__name__}: {e})") from None
+        where = f"{t['report']}, {win['candidate']} {win['label']}, {f.get('date')}"
+        if cond is None:
+            value = f.get("area_um2")
+        elif t["of"] == "passing":
+            value = f.get("passing", {}).get(cond)
+        else:
+            value = f.get("tt", {}).get(cond, {}).get(t["of"])
+        if cond is not None:
+            where += f", caps {cond.split('_')[0]}, S = {t['input_mv']:g} mV"
+            if value is None:
+                where += " (not run there)"
+    met, target, measured = compare(value, lo, hi, digits, unit)
+    return [Row(t["id"], t["what"], target, measured, where, met)]
+
+
 COST_OF = ("cpu_per_cell_s", "wall_s")
 
 
@@ -168,7 +210,8 @@ def _cost(root, t, path):
 
 
 KINDS = {"part": (("cell", "report"), _part), "offset": (("report", "stage"), _offset),
-         "pvt45": (("report", "cells", "of"), _pvt45), "cost": (("report", "of"), _cost)}
+         "pvt45": (("report", "cells", "of"), _pvt45), "cost": (("report", "of"), _cost),
+         "study": (("report", "of"), _study)}
 
 
 def library_rows(root):
@@ -190,7 +233,7 @@ def library_rows(root):
         missing = [k for k in ("what",) + need if k not in t]
         if missing:
             raise FlowError(tid, path, f"a '{kind}' target needs {', '.join(missing)}")
-        rows += fn(root, t, path) if kind in ("pvt45", "cost") else fn(root, t)
+        rows += fn(root, t, path) if kind in ("pvt45", "cost", "study") else fn(root, t)
     return rows
 
 

@@ -59,3 +59,48 @@ of = "wall_s"
 cores = 2
 max = 1800
 unit = "s"
+
+[[target]]
+id = "fe_corners"
+kind = "study"
+what = "the study's winner: corners passing at S = 150 mV, caps x1.5"
+report = "docs/cml2c_study.json"
+of = "passing"
+caps = 1.5
+input_mv = 150
+min = 45
+unit = "corners"
+
+[[target]]
+id = "fe_delay"
+kind = "study"
+what = "the study's winner: tt delay at S = 300 mV, caps x1.5"
+report = "docs/cml2c_study.json"
+of = "delay_ps"
+caps = 1.5
+input_mv = 300
+max = 130
+digits = 1
+unit = "ps"
+
+[[target]]
+id = "fe_current"
+kind = "study"
+what = "the study's winner: tt current at S = 300 mV, caps x1.5"
+report = "docs/cml2c_study.json"
+of = "current_ua"
+caps = 1.5
+input_mv = 300
+max = 400
+digits = 1
+unit = "uA"
+
+[[target]]
+id = "fe_area"
+kind = "study"
+what = "the study's winner: area estimate"
+report = "docs/cml2c_study.json"
+of = "area_um2"
+max = 200
+digits = 1
+unit = "um2"
