@@ -50,8 +50,6 @@ AMPS = (150, 300)
 SCREEN = [("ss", 1.08, -40), ("ss", 1.08, 125), ("sf", 1.08, -40), ("fs", 1.08, 125), ("fs", 1.08, -40),
           ("sf", 1.32, 125), ("ff", 1.32, 125), ("tt", 1.20, 25)]
 TT = ("tt", 1.20, 25)
-# the targets for the winner, before layout, at caps x1.5 (issue 17; targets.toml states them for the unmet list)
-TARGET = {"passing_150": 45, "tt_delay_ps": 130.0, "tt_current_ua": 400.0, "area_um2": 200.0}
 # the output stage of every candidate: one inverter sized like sg13g2_buf_2's output stage (as uxel_cml2c_2)
 OUT = (0.37, 0.56, 4)
 UNIT_UA = 50.0 * 0.55 / 1.8   # one 0.55/0.5 um tail finger on VBN (the bench's 50 uA into 1.8/0.5 um)
@@ -219,6 +217,37 @@ def cand_ota(p):
             + _inv("I1", "O", "O1", round(p["i1n"], 2), round(p["i1p"], 2), 2) + _inv("I2", "O1", "Z", *OUT))
 
 
+def cand_tia(p):
+    """F: NMOS source followers shift the inputs down by their VGS; a PMOS pair (tail PT mirrored from PB, fed by
+    BN on VBN) steers its tail current into the inputs of two shunt-feedback inverters (G1/G2, each with an rppd
+    RF from output to input), whose inputs sit at the inverter's own switching point; sinks K1/K2 (VBN) take half
+    the tail from each input, so each output swings I x RF / 2 either side of that point; the next inverter, of
+    the same kind, switches at that same point at every corner. Then two inverters from E1."""
+    half = max(1, int(p["tail"] * p["split"]))
+    return ([_n("F1", "VDD", "AP", "SP", round(p["wf"], 2), 2), _n("F2", "VDD", "AN", "SN", round(p["wf"], 2), 2),
+             _tail("S1", "SP", p["sink"]), _tail("S2", "SN", p["sink"]),
+             _tail("BN", "VBP", 2), _p("PB", "VBP", "VBP", "VDD", 1.0, 2),
+             _p("PT", "TP", "VBP", "VDD", 1.0, p["tail"]),
+             _p("Q1", "D1", "SP", "TP", round(p["wq"], 2), p["pair"]), _p("Q2", "D2", "SN", "TP", round(p["wq"], 2), p["pair"]),
+             _tail("K1", "D1", half), _tail("K2", "D2", half),
+             _rppd("RF1", "E1", "D1", p["rf"]), _rppd("RF2", "E2", "D2", p["rf"])]
+            + _inv("G1", "D1", "E1", round(p["gn"], 2), round(p["gp"], 2), 2)
+            + _inv("G2", "D2", "E2", round(p["gn"], 2), round(p["gp"], 2), 2)
+            + _inv("I1", "E1", "O1", round(p["i1n"], 2), round(p["i1p"], 2), 2) + _inv("I2", "O1", "Z", *OUT))
+
+
+def cand_rfd(p):
+    """A2: the resistor-loaded CML gain stage of A (outputs QP/QN a fixed I x RC below VDD), then C's fully
+    differential core on QP/QN: its pair, biased for that lower common mode, keeps its headroom at 1.08 V, and it
+    sees the gain stage's larger swing; latch and inverters as C."""
+    dv = [_tail("T0", "T0", p["tail0"]), _n("M3", "QN", "AP", "T0", 0.55, p["pair0"]),
+          _n("M4", "QP", "AN", "T0", 0.55, p["pair0"]),
+          _rppd("RC", "VDD", "M", p["rc"]), _rppd("R1", "M", "QN", p["rl"]), _rppd("R2", "M", "QP", p["rl"])]
+    core = [d for d in cand_fd(p)]
+    ren = {"AP": "QP", "AN": "QN"}
+    return dv + [(nm, k, d, ren.get(g, g), s_, b, w, l, f) for nm, k, d, g, s_, b, w, l, f in core]
+
+
 def cand_fd(p):
     """C: today's fully differential core (PMOS diode loads X/Y, each mirrored to a pull-up of one output and, via
     an NMOS mirror, the pull-down of the other: O and OB in antiphase), cross-coupled PMOS across X/Y and a
@@ -266,6 +295,21 @@ CANDIDATES = {
                   "i1n": (0.3, 1.0, False), "i1p": (0.5, 1.6, False)},
                  {"tail": 10, "pair": 14, "rl": 5.0, "rc": 1.5, "wan": 0.6, "wap": 1.6, "wtn": 1.5, "wtp": 4.0,
                   "i1n": 0.5, "i1p": 0.9}),
+    "shift_tia": (cand_tia, {"SP": "drain", "SN": "drain", "TP": "tail", "VBP": "gate", "D1": "drain", "D2": "drain",
+                             "E1": "out", "E2": "out", "O1": "inv", "Z": "z"},
+                  {"wf": (0.5, 3.0, False), "sink": (2, 8, True), "tail": (2, 12, True), "split": (0.3, 0.7, False),
+                   "wq": (0.5, 2.0, False), "pair": (2, 10, True), "rf": (1.0, 12.0, False), "gn": (0.3, 1.2, False),
+                   "gp": (0.5, 2.0, False), "i1n": (0.3, 1.0, False), "i1p": (0.5, 1.6, False)},
+                  {"wf": 1.5, "sink": 4, "tail": 6, "split": 0.5, "wq": 1.0, "pair": 6, "rf": 6.0, "gn": 0.5,
+                   "gp": 0.9, "i1n": 0.5, "i1p": 0.9}),
+    "rcml_fd": (cand_rfd, {"T0": "tail", "M": "tail", "QN": "drain", "QP": "drain", "T": "tail", "X": "drain",
+                           "Y": "drain", "W": "gate", "WB": "gate", "O": "out", "OB": "out", "O1": "inv", "O1B": "inv",
+                           "Z": "z"},
+                {"tail0": (6, 16, True), "pair0": (6, 20, True), "rl": (2.0, 9.0, False), "rc": (0.5, 3.0, False),
+                 "tail": (6, 22, True), "pair": (4, 12, True), "group": (2, 5, True), "group_n": (2, 5, True),
+                 "xc": (0, 1, True), "i1n": (0.3, 1.0, False), "i1p": (0.5, 1.6, False), "latch": (0.0, 0.9, False)},
+                {"tail0": 10, "pair0": 14, "rl": 5.0, "rc": 1.2, "tail": 12, "pair": 8, "group": 3, "group_n": 3,
+                 "xc": 1, "i1n": 0.4, "i1p": 0.7, "latch": 0.45}),
     "fd_latch": (cand_fd, {"T": "tail", "X": "drain", "Y": "drain", "W": "gate", "WB": "gate", "O": "out",
                            "OB": "out", "O1": "inv", "O1B": "inv", "Z": "z"},
                  {"tail": (14, 30, True), "pair": (6, 14, True), "group": (2, 6, True), "group_n": (2, 6, True),
@@ -290,6 +334,69 @@ def netlist(cand, p, scale, rcaps):
     for node, role in sorted(roles.items()):
         out.append(f"C{node} {node} VSS {rcaps[role] * scale:.3f}f")
     return "\n".join(out + [".ends"]) + "\n"
+
+
+# ---- the winner's xschem schematic ------------------------------------------------------------------------
+FRONTEND = HERE / "cml2c_frontend"
+_SYM = {"n": "sg13g2_pr/sg13_lv_nmos.sym", "p": "sg13g2_pr/sg13_lv_pmos.sym", "r": "sg13g2_pr/rppd.sym"}
+_PINXY = {"n": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
+          "p": {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)}, "r": {"P": (0, -30), "M": (0, 30)}}
+PORTS = [("ipin", "AP"), ("ipin", "AN"), ("opin", "Z"), ("ipin", "VBN"), ("iopin", "VDD"), ("iopin", "VSS")]
+
+
+def schematic_text(cand, p):
+    """xschem 3.4 schematic of the candidate at sizes p: the kit's symbols, nets joined by lab_pin labels."""
+    out = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+    k = 0
+    for i, (nm, kind, d, g, s_, b, w, l, f) in enumerate(CANDIDATES[cand][0](p)):
+        x, y = 200 * (i % 6), 200 * (i // 6)
+        if kind == "r":
+            attr = (f"name={nm} w={w:g}e-6 l={l:g}e-6 model=rppd body={s_} spiceprefix=X b=0 m=1 "
+                    f"value={tech.rppd_r(w, l):.1f}")
+            nets = {"P": d, "M": g}
+        else:
+            attr = f"name={nm} l={l:g}u w={w * f:.3f}u ng={f} m=1 model=sg13_lv_{kind}mos spiceprefix=X"
+            nets = {"D": d, "G": g, "S": s_, "B": b}
+        out.append(f"C {{{_SYM[kind]}}} {x} {y} 0 0 {{{attr}}}")
+        for pin, net in nets.items():
+            dx, dy = _PINXY[kind][pin]
+            k += 1
+            out.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 0 {{name=l{k} sig_type=std_logic lab={net}}}")
+    for j, (sym, net) in enumerate(PORTS):
+        out.append(f"C {{{sym}.sym}} -400 {60 * j} 0 0 {{name=p{j + 1} lab={net}}}")
+    return "\n".join(out) + "\n"
+
+
+def rank(f):
+    """The winner's rule, best first: corners at S = 150 mV caps x1.5, then at 300 mV x1.5, then at 150 mV x1,
+    then the lower tt delay (S = 300 mV, x1.5), then the lower tt current."""
+    ps, tt = f["passing"], f["tt"].get(key(1.5, 300), {})
+    return (ps.get(key(1.5, 150), -1), ps.get(key(1.5, 300), -1), ps.get(key(1, 150), -1),
+            -(tt.get("delay_ps") or 1e9), -(tt.get("current_ua") or 1e9))
+
+
+def pick_winner(cands):
+    """(candidate, label) of the best fully run sizing by rank(); every condition must have been run."""
+    full_ = [(rank(f), c, lab) for c, labs in cands.items() for lab, f in labs.items()
+             if all(key(s_, a) in f["passing"] for s_ in SCALES for a in AMPS)]
+    if not full_:
+        return None
+    r, c, lab = max(full_)
+    return {"candidate": c, "label": lab}
+
+
+def write_frontend(data):
+    """bench/cml2c_frontend/<winner>.sch, and its xschem netlist beside it (<winner>.spice)."""
+    from uxel import schematic
+    w = data["winner"]
+    f = data["candidates"][w["candidate"]][w["label"]]
+    FRONTEND.mkdir(exist_ok=True)
+    sch = FRONTEND / f"{w['candidate']}.sch"
+    sch.write_text(schematic_text(w["candidate"], f["sizes"]))
+    net = schematic.netlist(w["candidate"], sch, tech.BUILD / "study" / "frontend")
+    text = net.read_text().replace(str(sch.resolve()), f"bench/cml2c_frontend/{sch.name}")
+    (FRONTEND / net.name).write_text(text)
+    return sch, FRONTEND / net.name
 
 
 # ---- area estimate -------------------------------------------------------------------------------------------
@@ -424,13 +531,18 @@ def _update(fn):
         _save(data)
 
 
-def _save(data):
+def _commit():
     import subprocess
+    return subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], capture_output=True, text=True,
+                          cwd=HERE).stdout.strip()
+
+
+def _save(data):
     data["written_by"] = "bench/cml2c_study.py"
-    data["commit"] = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], capture_output=True,
-                                    text=True, cwd=HERE).stdout.strip()
+    data["winner"] = pick_winner(data.get("candidates", {}))
+    data["commit"] = _commit()
     REPORT.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
-    REPORT.with_suffix(".md").write_text(render(data))
+    write_page(data)
 
 
 def search(cand, runs, jobs):
@@ -492,9 +604,11 @@ def full(cand, sizes, label, jobs):
     got, cur = evaluate(cand, label, sizes, cml2c.PVT45, conds, rc, jobs)
     f = figures(cand, sizes, got, cur, fac)
     f["date"] = time.strftime("%Y-%m-%d")
+    f["commit"] = _commit()
+    f["command"] = f"python3 bench/cml2c_study.py full {cand} --label {label} --sizes '{json.dumps(sizes, sort_keys=True)}'"
+
     def put(data):
-        data.update({"caps_ff": caps, "role_caps_ff": rc, "area_factor": round(fac, 3), "criterion": pvt.criterion(),
-                     "target": TARGET})
+        data.update({"caps_ff": caps, "role_caps_ff": rc, "area_factor": round(fac, 3), "criterion": pvt.criterion()})
         data.setdefault("candidates", {}).setdefault(cand, {})[label] = f
     _update(put)
     tt = f["tt"][key(1.5, 300)]
@@ -504,25 +618,90 @@ def full(cand, sizes, label, jobs):
     return f
 
 
+TITLES = {
+    "fd_latch": "C: today's fully differential core (PMOS diode loads, three mirrors a side, cross-coupled PMOS), "
+                "latch on O1/O1B",
+    "rcml_fd": "A: CML gain stage (rppd loads under a shared resistor RC: a fixed I x RC shift), then C's core",
+    "rcml_ota": "A': CML gain stage with the RC shift, then an NMOS pair with a PMOS mirror load",
+    "rcml_cda": "E: CML gain stage with the RC shift, then a complementary self-biased amplifier",
+    "shift_cda": "B: NMOS source-follower shift (VGS), then a complementary self-biased amplifier",
+    "shift_ota": "D: NMOS source-follower shift, then a PMOS pair (tail mirrored from VBN) with an NMOS mirror load",
+    "shift_tia": "F: NMOS source-follower shift, PMOS pair steering into two shunt-feedback inverters",
+}
+BEGIN, END = "<!-- cml2c_study: begin -->", "<!-- cml2c_study: end -->"
+SIZING = tech.ROOT / "docs" / "cml2c_sizing.md"
+
+
+def targets(root=tech.ROOT):
+    """The winner's targets, from targets.toml's 'study' rows: {of: (min, max, caps, input_mv)}."""
+    import tomllib
+    rows = tomllib.loads((root / "targets.toml").read_text())["target"]
+    return {t["of"]: (t.get("min"), t.get("max"), t.get("caps"), t.get("input_mv")) for t in rows
+            if t.get("kind") == "study"}
+
+
 def render(data):
-    out = ["# CML-to-CMOS front ends before layout: the study's figures", "",
-           f"Written by `{data.get('written_by')}` (commit {data.get('commit')}) from `cml2c_study.json` beside it; "
-           "do not edit. Criterion: bench/pvt45_cml2c.py's (its docstring), 45 corners, 5 Gb/s, 20 fF. Lumped "
-           "capacitors per node role from the Magic extraction of uxel_cml2c_2, area estimate scaled by "
-           f"{data.get('area_factor')} (uxel_cml2c_2's layout area over its devices' drawn area).", ""]
-    if "role_caps_ff" in data:
-        out += ["| node role | capacitor x1 (fF) |", "|---|---|"]
-        out += [f"| {ROLE_TEXT[r]} | {v:.2f} |" for r, v in data["role_caps_ff"].items()]
-        out.append("")
-    out += ["| candidate | sizing | S=150 mV x1 | S=150 mV x1.5 | S=300 mV x1 | S=300 mV x1.5 | tt delay (ps) | "
-            "tt current (uA) | devices | area est. (um2) |", "|---|---|---|---|---|---|---|---|---|---|"]
+    """The study's block of docs/cml2c_sizing.md, from the JSON report alone."""
+    out = [BEGIN, "",
+           f"Written by `bench/cml2c_study.py` from `docs/cml2c_study.json` (commit {data.get('commit')}); do not edit "
+           "between the markers. Each candidate is a schematic netlist of the kit's devices plus one lumped "
+           "capacitor on every internal node, judged by `bench/pvt45_cml2c.py`'s criterion (its docstring: 45 "
+           "corners, 5 Gb/s, 20 fF, every run to 90/10 % of VDD, every bit decoded, duty 50 +/- 5 % on a final 1010, "
+           "50 ps input edges, resistor corner by the NMOS letter). Output stage of every candidate: one inverter of "
+           "sg13g2_buf_2's output size (4 x 0.37/0.56 um).", "",
+           "Node capacitors (x1), from the Magic extraction of uxel_cml2c_2 (every capacitor touching the net, summed; "
+           "of two symmetric nets the larger); a candidate's node takes the value of its role:", "",
+           "| role | nets in uxel_cml2c_2 | x1 (fF) |", "|---|---|---|"]
+    for r, v in data.get("role_caps_ff", {}).items():
+        out.append(f"| {ROLE_TEXT[r].split(' (')[0]} | {', '.join(ROLES[r])} | {v:.2f} |")
+    out += ["", f"Area estimate: the devices' drawn area (contacted pitch, pads, rppd heads) times {data.get('area_factor')}, "
+            "uxel_cml2c_2's layout area over its own devices' drawn area.", "",
+            "Searches (S = 150 mV, caps x1.5, on the screen corners " + ", ".join(
+                next(iter(data.get("search", {}).values()), {}).get("screen", [])) + "):", "",
+            "| candidate | seed | runs | best draw | screen corners passed | its tt delay at 150 mV (ps) |", "|---|---|---|---|---|---|"]
+    for c, sr in data.get("search", {}).items():
+        b = sr["rows"][sr["best"]]
+        out.append(f"| {c} | {sr['seed']} | {sr['runs']} | {sr['best']} | {b['screen_passing']} of {len(sr['screen'])} "
+                   f"| {b['tt150_delay_ps'] if b['tt150_delay_ps'] is not None else 'edges missed'} |")
+    out += ["", "Full criterion, 45 corners each (corners passed); tt delay (worst edge, tt 1.20 V 25 C) and supply current "
+            "(tt, 5 Gb/s, the cell's own VDD) at S = 300 mV, caps x1.5:", "",
+            "| candidate | sizing | S=150 mV x1 | S=150 mV x1.5 | S=300 mV x1 | S=300 mV x1.5 | tt delay (ps) | "
+            "tt current (uA) | devices | area est. (um2) | run |", "|---|---|---|---|---|---|---|---|---|---|---|"]
     for cand, labs in data.get("candidates", {}).items():
         for lab, f in labs.items():
             ps = f["passing"]
-            out.append(f"| {cand} | {lab} | " + " | ".join(f"{ps.get(k, '-')}" for k in
-                                                             ("x1_150", "x1.5_150", "x1_300", "x1.5_300"))
-                       + f" | {f['tt_delay_ps']} | {f['tt_current_ua']} | {f['devices']} | {f['area_um2']} |")
+            tt = f["tt"].get(key(1.5, 300), {})
+            out.append(f"| {TITLES.get(cand, cand)} | {lab} | " + " | ".join(
+                str(ps.get(k, "-")) for k in (key(1, 150), key(1.5, 150), key(1, 300), key(1.5, 300)))
+                + f" | {tt.get('delay_ps')} | {tt.get('current_ua')} | {f['devices']} | {f['area_um2']} | "
+                f"{f.get('commit')} {f.get('date')} |")
+    w = data.get("winner")
+    if w:
+        f = data["candidates"][w["candidate"]][w["label"]]
+        out += ["", f"Winner by the rule of `rank()` (corners at S = 150 mV x1.5, then at 300 mV x1.5, then at 150 mV x1, "
+                f"then the tt delay): **{w['candidate']} {w['label']}**, sizes `{json.dumps(f['sizes'], sort_keys=True)}`; "
+                f"its schematic is bench/cml2c_frontend/{w['candidate']}.sch."]
+    out += ["", END]
     return "\n".join(out) + "\n"
+
+
+def write_page(data, path=SIZING):
+    """Replace the block between BEGIN and END in docs/cml2c_sizing.md (appended if absent) by render(data)."""
+    text = path.read_text()
+    block = render(data)
+    if BEGIN in text and END in text:
+        a, b = text.index(BEGIN), text.index(END) + len(END) + 1
+        text = text[:a] + block + text[b:]
+    else:
+        text = text.rstrip("\n") + "\n\n" + block
+    path.write_text(text)
+
+
+def page_block(path=SIZING):
+    text = path.read_text()
+    if BEGIN not in text or END not in text:
+        return None
+    return text[text.index(BEGIN):text.index(END) + len(END) + 1]
 
 
 def main(argv=None):
@@ -535,7 +714,7 @@ def main(argv=None):
     ap.add_argument("--label", default="best")
     a = ap.parse_args(argv)
     if a.what == "render":
-        REPORT.with_suffix(".md").write_text(render(_load()))
+        write_page(_load())
         return 0
     tech.kit()
     if a.what == "caps":

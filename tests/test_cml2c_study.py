@@ -1,0 +1,147 @@
+"""The front-end study (bench/cml2c_study.py): the extraction's capacitors land on the right schematic nets; its
+reference row is today's uxel_cml2c_2; the winner is picked by its stated rule whichever order the candidates come
+in; the committed page block is the JSON's rendering; the winner's committed xschem schematic netlists to exactly
+the devices the study simulated."""
+import importlib.util
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE = Path(__file__).parent / "cases" / "study"
+
+
+def _study():
+    spec = importlib.util.spec_from_file_location("cml2c_study", ROOT / "bench" / "cml2c_study.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+S = _study()
+
+
+def test_node_caps_sum_every_capacitor_on_the_matched_net():
+    caps = S.node_caps(CASE / "pex.spice", CASE / "sch.spice")
+    assert caps == {"X": 1.75, "Z": 2.5, "Y": 0.3, "A": 0.0, "VDD": 0.3, "VSS": 3.25}, caps
+
+
+def test_node_caps_refuses_nets_it_cannot_tell_apart(tmp_path):
+    sch = tmp_path / "sch.spice"
+    sch.write_text(".subckt two A VSS\nMN1 X A VSS VSS sg13_lv_nmos w=1u l=0.13u\n"
+                   "MN2 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n")
+    pex = tmp_path / "pex.spice"
+    pex.write_text(".subckt two A VSS\nX0 a_1# A VSS VSS sg13_lv_nmos w=1u l=0.13u\n"
+                   "X1 a_2# A VSS VSS sg13_lv_nmos w=1u l=0.13u\nC0 a_1# VSS 1f\n.ends\n")
+    with pytest.raises(ValueError) as e:
+        S.node_caps(pex, sch)
+    assert str(pex) in str(e.value) and "not one net" in str(e.value)
+
+
+@pytest.mark.parametrize("bad,cause", [("C9 Z VSS 2.0p\n", "unexpected units"), ("", "no .subckt line")])
+def test_a_garbled_extraction_stops_with_its_name(tmp_path, bad, cause):
+    pex = tmp_path / "pex.spice"
+    text = (CASE / "pex.spice").read_text()
+    pex.write_text(text.replace(".ends", bad + ".ends") if bad else text.replace(".subckt", "*"))
+    with pytest.raises(ValueError) as e:
+        S.node_caps(pex, CASE / "sch.spice")
+    assert str(pex) in str(e.value) and cause in str(e.value)
+
+
+def test_the_reference_row_is_uxel_cml2c_2():
+    """fd_latch at REFERENCE's sizes is today's uxel_cml2c_2, device by device."""
+    from uxel import cml2c
+    cand, sizes = S.REFERENCE
+    mine = sorted((nm, k, d, g, s, b, round(w * f, 3), l, f) for nm, k, d, g, s, b, w, l, f in S.CANDIDATES[cand][0](sizes))
+    cell = sorted((nm, k, d, g, s, b, round(w * f, 3), l, f)
+                  for nm, k, d, g, s, b, w, l, f in cml2c.devices("uxel_cml2c_2"))
+    assert mine == cell
+
+
+def _fig(p150, p300=0, p150x1=0, delay=200.0, full=True):
+    f = {"passing": {"x1.5_150": p150, "x1.5_300": p300, "x1_150": p150x1}, "tt": {"x1.5_300": {"delay_ps": delay,
+                                                                                                "current_ua": 300.0}}}
+    if full:
+        f["passing"]["x1_300"] = 0
+    return f
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_the_winner_rule_in_both_orders(order):
+    figs = {"a": {"best": _fig(40, 45)}, "b": {"best": _fig(41, 10)}}
+    assert S.pick_winner({c: figs[c] for c in order}) == {"candidate": "b", "label": "best"}
+    # equal corners: the lower tt delay wins, whichever comes first
+    figs = {"a": {"best": _fig(41, 10, delay=150.0)}, "b": {"best": _fig(41, 10, delay=149.9)}}
+    assert S.pick_winner({c: figs[c] for c in order}) == {"candidate": "b", "label": "best"}
+
+
+def test_a_sizing_not_run_at_every_condition_cannot_win():
+    cands = {"a": {"best": _fig(45, 45, full=False)}, "b": {"best": _fig(1)}}
+    assert S.pick_winner(cands) == {"candidate": "b", "label": "best"}
+    assert S.pick_winner({"a": {"best": _fig(45, full=False)}}) is None
+
+
+def test_the_targets_come_from_targets_toml():
+    t = S.targets()
+    assert t["passing"] == (45, None, 1.5, 150) and t["delay_ps"] == (None, 130, 1.5, 300)
+    assert t["current_ua"][1] == 400 and t["area_um2"][1] == 200
+
+
+def _report():
+    p = ROOT / "docs" / "cml2c_study.json"
+    assert p.exists(), f"{p} missing: run bench/cml2c_study.py"
+    return json.loads(p.read_text())
+
+
+def test_the_page_block_is_the_reports_rendering():
+    data = _report()
+    block = S.page_block()
+    assert block is not None, "docs/cml2c_sizing.md has no study block"
+    assert block == S.render(data), "docs/cml2c_sizing.md's study block is not bench/cml2c_study.py's rendering"
+
+
+def test_a_damaged_page_block_is_caught(tmp_path):
+    data = _report()
+    page = tmp_path / "p.md"
+    page.write_text((ROOT / "docs" / "cml2c_sizing.md").read_text())
+    block = S.page_block(page)
+    n = next(iter(data["candidates"].values()))
+    k = next(iter(n.values()))["passing"]["x1.5_150"]
+    page.write_text(page.read_text().replace(f"| {k} |", f"| {k + 1} |", 1))
+    assert S.page_block(page) != S.render(data) and S.page_block(page) != block
+
+
+def _devices(text):
+    """(name, model, nets, w, l, ng) of every device line, whatever the netlist's form."""
+    out = []
+    for ln in re.sub(r"\n\+", " ", text).splitlines():
+        f = ln.split()
+        if not f or f[0][0] not in "XMRxmr" or f[0].startswith("*"):
+            continue
+        kv = dict(x.split("=", 1) for x in f if "=" in x and not x.startswith("$"))
+        model = next((x for x in f if x.startswith("sg13_lv_") or x in ("rppd", "$[rppd]")), None)
+        if model is None:
+            continue
+        model = model.strip("$[]")
+        nets = tuple(f[1:3] if model == "rppd" else f[1:5])
+        num = lambda v: round(float(v.rstrip("u").replace("e-6", "")), 3)  # noqa: E731
+        out.append((f[0][1:].lstrip("XRM") if f[0][0] in "MR" else f[0][1:], model, nets, num(kv["w"]), num(kv["l"]),
+                    kv.get("ng", "1")))
+    return sorted(out)
+
+
+def test_the_winners_schematic_is_what_the_study_simulated():
+    data = _report()
+    w = data["winner"]
+    f = data["candidates"][w["candidate"]][w["label"]]
+    sch = ROOT / "bench" / "cml2c_frontend" / f"{w['candidate']}.sch"
+    net = ROOT / "bench" / "cml2c_frontend" / f"{w['candidate']}.spice"
+    assert sch.exists() and net.exists(), "the winner's schematic and netlist are not committed"
+    assert sch.read_text() == S.schematic_text(w["candidate"], f["sizes"])
+    from uxel import schematic
+    fresh = schematic.netlist(w["candidate"], sch, Path(S.tech.BUILD) / "test_study")
+    simulated = S.netlist(w["candidate"], f["sizes"], 1.0, {r: 0.0 for r in S.ROLES})
+    assert _devices(fresh.read_text()) == _devices(simulated)
+    assert _devices(net.read_text()) == _devices(simulated)
