@@ -524,7 +524,8 @@ def _update(fn):
     """Read the report, apply fn to it and write it back, under a lock: searches of several candidates may run
     side by side."""
     import fcntl
-    with open(REPORT.with_suffix(".lock"), "w") as lk:
+    (tech.BUILD / "study").mkdir(parents=True, exist_ok=True)
+    with open(tech.BUILD / "study" / "report.lock", "w") as lk:
         fcntl.flock(lk, fcntl.LOCK_EX)
         data = _load()
         fn(data)
@@ -540,6 +541,7 @@ def _commit():
 def _save(data):
     data["written_by"] = "bench/cml2c_study.py"
     data["winner"] = pick_winner(data.get("candidates", {}))
+    data["roles"] = {c: CANDIDATES[c][1] for c in data.get("candidates", {})}
     data["commit"] = _commit()
     REPORT.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
     write_page(data)

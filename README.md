@@ -17,9 +17,10 @@ make test     # rebuilds every cell from source and runs every check and damaged
 Every figure Uxel promises lives in a spec file: `cells/<cell>/spec.toml` (each cell's promises),
 `block/constraints.toml` (the block's clock and its setup and hold slack at every timed corner) and
 `targets.toml` (the library's targets and the parts of the brief not built yet: the HBT ECL blocks, the
-receiver's offset on a converter's input pair, the converters' 45-corner sweep). `make unmet`
+receiver's offset on a converter's input pair, the converters' 45-corner sweep, the front-end study's winner before
+layout). `make unmet`
 (`python3 -m uxel.unmet`) sets each against its latest measured figure, from `build/` and from the committed
-reports that scripts write (`docs/pvt45.json`, `docs/offset.md`), and prints one line per miss:
+reports that scripts write (`docs/pvt45.json`, `docs/cml2c_study.json`, `docs/offset.md`), and prints one line per miss:
 
 ```
 UNMET <id>: <what> - target <value>, measured <value | not built | not measured> (<where measured>)
@@ -85,12 +86,21 @@ Each cell's results are in `build/<cell>/status.json`; a failing check prints on
 
 ## Benches (scripts, not CI)
 
-- `bench/pvt45_cml2c.py [CELL ...] [--report docs/pvt45.json]`: the CML-to-CMOS converters at 45 corners
-  (tt/ss/ff/sf/fs x 1.08/1.2/1.32 V x -40/25/125 C), 5 Gb/s, 300 mV, 20 fF, 1010 then one whole PRBS-7 period
-  (so Z and ZN, which sees the complement, meet the same runs). It prints pass/fail per corner, and
-  judges the kit buffers named as cells the same way. `--report` writes the figures to `docs/pvt45.json`
-  (read by `make unmet`) and renders `docs/pvt45.md` from them; neither is edited by hand, and a test checks
-  the page equal to the JSON's rendering. The sizing and topology study behind it is in `docs/cml2c_sizing.md`.
+- `bench/pvt45_cml2c.py [CELL ...] [--input-mv S] [--netlist FILE] [--report docs/pvt45.json]`: the CML-to-CMOS
+  converters at 45 corners (tt/ss/ff/sf/fs x 1.08/1.2/1.32 V x -40/25/125 C, the resistor corner following the NMOS
+  letter), 5 Gb/s, 20 fF, each input pin between VDD - S and VDD (S = 300 mV unless given) with 50 ps edges: 8 settling
+  bits, one whole PRBS-7 period, 32 bits of 1010. A corner passes when every edge is followed, every bit is decoded
+  right, every run of equal bits reaches 90 % of VDD (ones) or 10 % (zeros), and the final 1010's duty cycle is
+  50 +/- 5 %. It runs on each cell's extraction, or with `--netlist` on any netlist holding the cell's subckt (a
+  schematic before layout). It judges the kit buffers named as cells the same way. `--report` writes the figures to
+  `docs/pvt45.json` (read by `make unmet`) and renders `docs/pvt45.md` from them; neither is edited by hand, and a
+  test checks the page equal to the JSON's rendering. `tests/test_pvt45_bench.py` puts each term of the criterion
+  just past and just inside its limit on waves it draws itself.
+- `bench/cml2c_study.py caps|search CAND|full CAND|render`: the converters' front ends studied before layout on
+  schematic netlists, with a lumped capacitor on every node taken from the Magic extraction of uxel_cml2c_2 (x1 and
+  x1.5), judged by the same criterion at S = 150 and 300 mV; a seeded search of fixed count per candidate; the
+  figures in `docs/cml2c_study.json`, the table rendered into `docs/cml2c_sizing.md`, the winner's xschem schematic
+  and netlist in `bench/cml2c_frontend/`. `make unmet` reads the winner's figures against `targets.toml`.
 - `make bench` (`bench/cost.py`, in a clean clone): the whole test suite on 2 cores (`taskset -c 0,1`), then
   `docs/cost.json` and `docs/cost.md`: CPU and wall seconds per cell per step, per block step and per test
   stage, a run before and after the last cuts, ending `CI average: N CPU-s a cell`. `make unmet` reads the
