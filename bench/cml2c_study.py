@@ -551,6 +551,7 @@ def search(cand, runs, jobs):
     """RUNS sizings of cand on the SCREEN corners at S = 150 mV, caps x1.5: the base, then two thirds of RUNS
     drawn uniformly in the ranges, then the rest each the best so far with two sizes nudged (_nudge); all from
     random.Random(SEED + the candidate's index). Ranked by corners passed, then the mean margin."""
+    head = _commit()
     caps, rc = extraction_caps()
     fac, _ = area_factor()
     idx = list(CANDIDATES).index(cand)
@@ -594,19 +595,21 @@ def search(cand, runs, jobs):
     best = max(rows, key=score)
     _update(lambda data: data.setdefault("search", {}).__setitem__(cand, {
         "seed": SEED + idx, "runs": runs, "screen": [pvt.corner_name(c) for c in SCREEN], "rows": rows,
-        "best": best["draw"], "date": time.strftime("%Y-%m-%d")}))
+        "best": best["draw"], "date": time.strftime("%Y-%m-%d"), "commit": head,
+        "command": f"python3 bench/cml2c_study.py search {cand} --runs {runs}"}))
     print(f"{cand}: best draw {best['draw']}: {json.dumps(best['sizes'])}")
     return best
 
 
 def full(cand, sizes, label, jobs):
+    head = _commit()
     caps, rc = extraction_caps()
     fac, _ = area_factor()
     conds = [(s, a) for s in SCALES for a in AMPS]
     got, cur = evaluate(cand, label, sizes, cml2c.PVT45, conds, rc, jobs)
     f = figures(cand, sizes, got, cur, fac)
     f["date"] = time.strftime("%Y-%m-%d")
-    f["commit"] = _commit()
+    f["commit"] = head
     f["command"] = f"python3 bench/cml2c_study.py full {cand} --label {label} --sizes '{json.dumps(sizes, sort_keys=True)}'"
 
     def put(data):
@@ -706,9 +709,40 @@ def page_block(path=SIZING):
     return text[text.index(BEGIN):text.index(END) + len(END) + 1]
 
 
+VTH_CORNERS = [("ss", -40), ("ss", 125), ("sf", -40), ("fs", -40), ("tt", 25), ("sf", 125), ("fs", 125), ("ff", -40),
+               ("ff", 125)]
+
+
+def vth_table():
+    """|VGS| at which a 1/0.13 um sg13_lv_nmos / _pmos carries 10 and 50 uA (|VDS| = 0.6 V), per MOS corner and
+    temperature: the headroom arithmetic of docs/cml2c_sizing.md. Rows of (corner, temp, n10, n50, p10, p50) in V."""
+    import subprocess
+    from uxel import sim
+    d = tech.BUILD / "study" / "vth"
+    d.mkdir(parents=True, exist_ok=True)
+    sim.spiceinit(d)
+    k = tech.kit_tech() / "ngspice" / "models"
+    rows = []
+    for m, t in VTH_CORNERS:
+        deck = [f"* vgs at 10 and 50 uA, {m} {t} C", f".lib {k / 'cornerMOSlv.lib'} mos_{m}", f".temp {t}",
+                "VD d 0 0.6", "VG g 0 0", "XN d g 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
+                "VDP dp 0 -0.6", "VGP gp 0 0", "XP dp gp 0 0 sg13_lv_pmos w=1u l=0.13u ng=1 m=1", ".control",
+                "dc VG 0 1.3 0.001", "let idn = -i(VD)", "meas dc n10 when idn=10u", "meas dc n50 when idn=50u",
+                "dc VGP 0 -1.3 -0.001", "let idp = i(VDP)", "meas dc p10 when idp=10u", "meas dc p50 when idp=50u",
+                "quit", ".endc", ".end"]
+        (d / "vth.cir").write_text("\n".join(deck) + "\n")
+        r = subprocess.run([str(tech.tool("ngspice")), "-b", "vth.cir"], cwd=d, capture_output=True, text=True,
+                           timeout=120, env=tech.kit_env())
+        got = dict(re.findall(r"^(n10|n50|p10|p50)\s*=\s*(\S+)", r.stdout, re.M))
+        if len(got) != 4:
+            raise SystemExit(f"FAIL {d / 'vth.cir'}: ngspice measured {sorted(got)} of n10 n50 p10 p50")
+        rows.append((m, t) + tuple(abs(float(got[x])) for x in ("n10", "n50", "p10", "p50")))
+    return rows
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser()
-    ap.add_argument("what", choices=["caps", "search", "full", "render"])
+    ap.add_argument("what", choices=["caps", "vth", "search", "full", "render"])
     ap.add_argument("cand", nargs="?")
     ap.add_argument("--runs", type=int, default=RUNS)
     ap.add_argument("--jobs", type=int, default=4)
@@ -719,6 +753,11 @@ def main(argv=None):
         write_page(_load())
         return 0
     tech.kit()
+    if a.what == "vth":
+        print("corner temp  NMOS VGS at 10 / 50 uA/um   PMOS VSG at 10 / 50 uA/um  (V, |VDS| 0.6 V, L 0.13 um)")
+        for m, t, n10, n50, p10, p50 in vth_table():
+            print(f"{m:6s} {t:4d}  {n10:.3f} / {n50:.3f}              {p10:.3f} / {p50:.3f}")
+        return 0
     if a.what == "caps":
         caps, rc = extraction_caps()
         for n, v in sorted(caps.items()):

@@ -203,13 +203,17 @@ def criterion():
             "res_of_mos": RES_OF}
 
 
-def results(cells, got, amp_mv=AMP_MV, netlist=None):
-    """The run as the JSON report holds it: the bench's conditions, then per cell the count and per corner the
-    verdict, its reasons and the figures of each output."""
+def commit():
+    """The checkout's commit (with -dirty when it has changes), read when a run starts."""
     import subprocess
-    import time
-    head = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], capture_output=True, text=True,
+    return subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], capture_output=True, text=True,
                           cwd=Path(__file__).resolve().parent).stdout.strip()
+
+
+def results(cells, got, amp_mv=AMP_MV, netlist=None, head=None):
+    """The run as the JSON report holds it: the bench's conditions, then per cell the count and per corner the
+    verdict, its reasons and the figures of each output. head: the commit the run started on."""
+    import time
     n = len(cml2c.PVT45)
     return {"written_by": "bench/pvt45_cml2c.py --report", "date": time.strftime("%Y-%m-%d"), "commit": head,
             "rate_gbps": round(1e-9 / BIT, 3), "input_mv": amp_mv, "load_ff": LOAD_FF,
@@ -302,9 +306,10 @@ def main(argv=None):
         except tech.FlowError as e:
             print(f"FAIL {e}")
             return 2
+    head = commit()
     got = run(a.cells, a.input_mv, a.netlist, a.jobs)
     if a.report:
-        for f in write_report(a.report, results(a.cells, got, a.input_mv, a.netlist)):
+        for f in write_report(a.report, results(a.cells, got, a.input_mv, a.netlist, head)):
             print(f"wrote {f}")
     n = len(cml2c.PVT45)
     print(f"5 Gb/s, {a.input_mv} mV, {LOAD_FF} fF:")
