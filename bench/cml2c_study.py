@@ -160,6 +160,19 @@ def _rppd(nm, a, b, l):
     return (nm, "r", a, b, "VSS", "VSS", 0.5, round(l, 2), 1)
 
 
+def cand_rpmos(p):
+    """A: a resistor-loaded CML gain stage (the library's pair and rppd loads, straight from VDD) whose outputs
+    QP/QN swing between VDD - I x R and VDD; a PMOS stage with its sources at VDD is biased by that lower level:
+    P2 (gate QN) pulls O up, P1 (gate QP) feeds the NMOS diode N1 whose mirror N2 (k times N1) pulls O down. No
+    device stack but the first pair's carries both a VGS and a VSG. Then two inverters."""
+    return ([_tail("T1", "T", p["tail"]), _n("M1", "QN", "AP", "T", 0.55, p["pair"]),
+             _n("M2", "QP", "AN", "T", 0.55, p["pair"]),
+             _rppd("R1", "VDD", "QN", p["rl"]), _rppd("R2", "VDD", "QP", p["rl"]),
+             _p("P1", "W", "QP", "VDD", 1.0, p["pf"]), _p("P2", "O", "QN", "VDD", 1.0, p["pf"]),
+             _n("N1", "W", "W", "VSS", round(p["wn"], 2), 2), _n("N2", "O", "W", "VSS", round(p["wn"] * p["k"], 2), 2)]
+            + _inv("I1", "O", "O1", round(p["i1n"], 2), round(p["i1p"], 2), 2) + _inv("I2", "O1", "Z", *OUT))
+
+
 def cand_rcml(p):
     """A: a resistor-loaded CML gain stage (the library's pair and rppd loads) whose loads hang from a node M one
     shared resistor RC below VDD: its outputs QP/QN swing between M - I x R and M, M = VDD - I x RC with I the tail
@@ -270,6 +283,11 @@ def cand_fd(p):
 
 # name: (generator, node roles, {size: (lo, hi, integer?)}, hand-picked base)
 CANDIDATES = {
+    "rcml_pmos": (cand_rpmos, {"T": "tail", "QN": "drain", "QP": "drain", "W": "gate", "O": "out", "O1": "inv",
+                               "Z": "z"},
+                  {"tail": (6, 14, True), "pair": (8, 20, True), "rl": (4.0, 10.0, False), "pf": (2, 12, True),
+                   "wn": (0.3, 1.5, False), "k": (1.0, 2.5, False), "i1n": (0.3, 1.0, False), "i1p": (0.5, 1.6, False)},
+                  {"tail": 8, "pair": 16, "rl": 8.0, "pf": 8, "wn": 0.6, "k": 1.5, "i1n": 0.5, "i1p": 0.9}),
     "rcml_ota": (cand_rcml, {"T": "tail", "M": "tail", "QN": "drain", "QP": "drain", "T2": "tail", "X": "drain",
                              "O": "out", "O1": "inv", "Z": "z"},
                  {"tail": (6, 16, True), "pair": (4, 20, True), "rl": (2.0, 9.0, False), "rc": (0.5, 4.0, False),
@@ -624,6 +642,7 @@ def full(cand, sizes, label, jobs):
 
 
 TITLES = {
+    "rcml_pmos": "A: CML gain stage (rppd loads from VDD), then PMOS common-source devices at VDD with an NMOS mirror",
     "fd_latch": "C: today's fully differential core (PMOS diode loads, three mirrors a side, cross-coupled PMOS), "
                 "latch on O1/O1B",
     "rcml_fd": "A: CML gain stage (rppd loads under a shared resistor RC: a fixed I x RC shift), then C's core",
