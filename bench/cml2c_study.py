@@ -761,15 +761,24 @@ def vth_table():
 
 def main(argv=None):
     ap = argparse.ArgumentParser()
-    ap.add_argument("what", choices=["caps", "vth", "search", "full", "render"])
-    ap.add_argument("cand", nargs="?")
+    ap.add_argument("what", choices=["caps", "vth", "search", "full", "render", "winner"])
+    ap.add_argument("cand", nargs="?", help="one of " + ", ".join(CANDIDATES))
     ap.add_argument("--runs", type=int, default=RUNS)
     ap.add_argument("--jobs", type=int, default=4)
     ap.add_argument("--sizes", help="JSON sizes (default: the search's best, else the base)")
     ap.add_argument("--label", default="best")
     a = ap.parse_args(argv)
     if a.what == "render":
-        write_page(_load())
+        _update(lambda data: None)
+        return 0
+    if a.what == "winner":
+        tech.kit()
+        data = _load()
+        if not data.get("winner"):
+            print(f"FAIL {REPORT}: no sizing has run at every condition yet (bench/cml2c_study.py full CAND)")
+            return 2
+        for p in write_frontend(data):
+            print(f"wrote {p}")
         return 0
     tech.kit()
     if a.what == "vth":

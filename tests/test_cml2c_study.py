@@ -127,8 +127,7 @@ def _devices(text):
         model = model.strip("$[]")
         nets = tuple(f[1:3] if model == "rppd" else f[1:5])
         num = lambda v: round(float(v.rstrip("u").replace("e-6", "")), 3)  # noqa: E731
-        out.append((f[0][1:].lstrip("XRM") if f[0][0] in "MR" else f[0][1:], model, nets, num(kv["w"]), num(kv["l"]),
-                    kv.get("ng", "1")))
+        out.append((f[0][1:], model, nets, num(kv["w"]), num(kv["l"]), kv.get("ng", "1")))
     return sorted(out)
 
 
@@ -161,8 +160,8 @@ def _prbs7():
 
 def _crossings(t, v, level):
     import numpy as np
-    s = np.sign(v - level)
-    idx = np.nonzero(s[1:] * s[:-1] < 0)[0]
+    s = np.where(v >= level, 1, -1)
+    idx = np.nonzero(s[1:] != s[:-1])[0]
     return [t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]) for i in idx]
 
 
