@@ -664,6 +664,21 @@ def targets(root=tech.ROOT):
             if t.get("kind") == "study"}
 
 
+def screen_check(data):
+    """{candidate: (search's failing screen corners, full run's failing screen corners)} for each candidate whose
+    search best was also run in full as 'best': the full run, made separately, must fail exactly the screen corners
+    (S = 150 mV, caps x1.5) that the search's run of the same sizing failed."""
+    out = {}
+    for cand, sr in data.get("search", {}).items():
+        f = data.get("candidates", {}).get(cand, {}).get("best")
+        if not f:
+            continue
+        row = sr["rows"][sr["best"]]
+        full_fails = set(f["fails"][key(1.5, 150)]) & set(sr["screen"])
+        out[cand] = (sorted(row["fails"]), sorted(full_fails), row["sizes"] == f["sizes"])
+    return out
+
+
 def render(data):
     """The study's block of docs/cml2c_sizing.md, from the JSON report alone."""
     out = [BEGIN, "",
@@ -687,7 +702,9 @@ def render(data):
         b = sr["rows"][sr["best"]]
         out.append(f"| {c} | {sr['seed']} | {sr['runs']} | {sr['best']} | {b['screen_passing']} of {len(sr['screen'])} "
                    f"| {b['tt150_delay_ps'] if b['tt150_delay_ps'] is not None else 'edges missed'} |")
-    out += ["", "Full criterion, 45 corners each (corners passed); tt delay (worst edge, tt 1.20 V 25 C) and supply current "
+    out += ["", "The full run of each search's best sizing (label best), made separately, fails exactly the screen corners "
+            "that its search run failed (tests/test_cml2c_study.py compares them).", "",
+            "Full criterion, 45 corners each (corners passed); tt delay (worst edge, tt 1.20 V 25 C) and supply current "
             "(tt, 5 Gb/s, the cell's own VDD) at S = 300 mV, caps x1.5:", "",
             "| candidate | sizing | S=150 mV x1 | S=150 mV x1.5 | S=300 mV x1 | S=300 mV x1.5 | tt delay (ps) | "
             "tt current (uA) | devices | area est. (um2) | run |", "|---|---|---|---|---|---|---|---|---|---|---|"]

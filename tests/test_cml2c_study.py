@@ -225,3 +225,28 @@ def test_the_winners_tt_delay_and_current_by_an_independent_deck(tmp_path):
     current = trap(isup[m], t[m]) / (t[m][-1] - t[m][0]) * 1e6
     assert abs(worst - want["delay_ps"]) <= 0.03 * want["delay_ps"], (worst, want)
     assert abs(current - want["current_ua"]) <= 0.03 * want["current_ua"], (current, want)
+
+
+def test_every_searched_candidate_was_run_in_full_and_repeats_its_search():
+    """Each candidate's search best went through the full criterion (label 'best'), at least three different
+    candidates did, and the full run, made separately, fails exactly the screen corners its search run failed."""
+    data = _report()
+    check = S.screen_check(data)
+    assert set(check) == set(data["search"]), set(data["search"]) - set(check)
+    assert len(check) >= 3
+    for cand, (searched, full, same_sizes) in check.items():
+        assert same_sizes and searched == full, (cand, searched, full)
+
+
+def test_screen_check_sees_a_full_run_that_disagrees():
+    data = json.loads(json.dumps(_report()))
+    cand = next(iter(data["search"]))
+    sr = data["search"][cand]
+    corner = sr["screen"][0]
+    fails = data["candidates"][cand]["best"]["fails"]["x1.5_150"]
+    if corner in fails:
+        del fails[corner]
+    else:
+        fails[corner] = "planted"
+    searched, full, _ = S.screen_check(data)[cand]
+    assert searched != full
