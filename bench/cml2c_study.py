@@ -693,6 +693,14 @@ def render(data):
            "| role | nets in uxel_cml2c_2 | x1 (fF) |", "|---|---|---|"]
     for r, v in data.get("role_caps_ff", {}).items():
         out.append(f"| {ROLE_TEXT[r].split(' (')[0]} | {', '.join(ROLES[r])} | {v:.2f} |")
+    if "vth" in data:
+        v = data["vth"]
+        out += ["", f"Headroom arithmetic: |VGS| of a 1/0.13 um device at 10 and 50 uA (|VDS| 0.6 V), from `{v['command']}` "
+                f"(commit {v['commit']}, {v['date']}):", "",
+                "| MOS corner | temp (C) | NMOS VGS 10 / 50 uA (V) | PMOS VSG 10 / 50 uA (V) | NMOS VGS + PMOS VSG at 10 uA (V) |",
+                "|---|---|---|---|---|"]
+        for m, t, n10, n50, p10, p50 in v["rows"]:
+            out.append(f"| {m} | {t} | {n10:.3f} / {n50:.3f} | {p10:.3f} / {p50:.3f} | {n10 + p10:.3f} |")
     out += ["", f"Area estimate: the devices' drawn area (contacted pitch, pads, rppd heads) times {data.get('area_factor')}, "
             "uxel_cml2c_2's layout area over its own devices' drawn area.", "",
             "Searches (S = 150 mV, caps x1.5, on the screen corners " + ", ".join(
@@ -799,9 +807,15 @@ def main(argv=None):
         return 0
     tech.kit()
     if a.what == "vth":
+        head = _commit()
+        rows = vth_table()
         print("corner temp  NMOS VGS at 10 / 50 uA/um   PMOS VSG at 10 / 50 uA/um  (V, |VDS| 0.6 V, L 0.13 um)")
-        for m, t, n10, n50, p10, p50 in vth_table():
+        for m, t, n10, n50, p10, p50 in rows:
             print(f"{m:6s} {t:4d}  {n10:.3f} / {n50:.3f}              {p10:.3f} / {p50:.3f}")
+        _update(lambda data: data.__setitem__("vth", {"commit": head, "date": time.strftime("%Y-%m-%d"),
+                                                      "command": "python3 bench/cml2c_study.py vth",
+                                                      "rows": [list(r[:2]) + [round(v, 3) for v in r[2:]]
+                                                               for r in rows]}))
         return 0
     if a.what == "caps":
         caps, rc = extraction_caps()
