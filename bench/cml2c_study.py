@@ -551,9 +551,7 @@ def _update(fn):
 
 
 def _commit():
-    import subprocess
-    return subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], capture_output=True, text=True,
-                          cwd=HERE).stdout.strip()
+    return pvt.commit()
 
 
 def _save(data):

@@ -204,10 +204,16 @@ def criterion():
 
 
 def commit():
-    """The checkout's commit (with -dirty when it has changes), read when a run starts."""
+    """The checkout's commit, read when a run starts, with -dirty when a file that the run reads has changes: any
+    tracked or new file but the reports that the benches write (docs/, bench/cml2c_frontend/)."""
     import subprocess
-    return subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], capture_output=True, text=True,
-                          cwd=Path(__file__).resolve().parent).stdout.strip()
+    here = Path(__file__).resolve().parent
+    head = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], capture_output=True, text=True, cwd=here).stdout.strip()
+    if not head:
+        raise SystemExit(f"FAIL {here}: not a git checkout (a report names the commit it ran on)")
+    changed = subprocess.run(["git", "status", "--porcelain", "--", ":/", ":!/docs", ":!/bench/cml2c_frontend"],
+                             capture_output=True, text=True, cwd=here).stdout.strip()
+    return head + ("-dirty" if changed else "")
 
 
 def results(cells, got, amp_mv=AMP_MV, netlist=None, head=None):
