@@ -2,22 +2,20 @@
 reference row is today's uxel_cml2c_2; the winner is picked by its stated rule whichever order the candidates come
 in; the committed page block is the JSON's rendering; the winner's committed xschem schematic netlists to exactly
 the devices the study simulated."""
-import importlib.util
 import json
 import re
 from pathlib import Path
 
 import pytest
 
+import benches
+
 ROOT = Path(__file__).resolve().parent.parent
 CASE = Path(__file__).parent / "cases" / "study"
 
 
 def _study():
-    spec = importlib.util.spec_from_file_location("cml2c_study", ROOT / "bench" / "cml2c_study.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+    return benches.load("cml2c_study")
 
 
 S = _study()

@@ -2,12 +2,13 @@
 passes, on both sides; one bad run among many fails the corner; the worst run level is the least peak of the ones
 and the greatest trough of the zeros, whichever order they come in; ZN is judged on the complement; a wave that is
 missing or garbled never passes. The waves are made here (piecewise linear), so the limits are exact."""
-import importlib.util
 import math
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+import benches
 
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.2
@@ -16,10 +17,7 @@ RAMP = 40e-12
 
 
 def _bench():
-    spec = importlib.util.spec_from_file_location("pvt45_cml2c", ROOT / "bench" / "pvt45_cml2c.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+    return benches.load("pvt45_cml2c")
 
 
 B = _bench()
@@ -102,22 +100,13 @@ def _isolated(value):
     raise AssertionError("no isolated bit")
 
 
-@pytest.mark.parametrize("frac,ok", [(0.899, False), (0.901, True)])
-def test_a_run_of_ones_must_reach_90_percent(frac, ok):
-    r = _isolated(1)
-    got = _judge(waves(level={r: frac * VDD}))
+@pytest.mark.parametrize("bit,frac,ok", [(1, 0.899, False), (1, 0.901, True), (0, 0.101, False), (0, 0.099, True)])
+def test_every_run_must_reach_90_or_10_percent(bit, frac, ok):
+    """An isolated one must peak at 90 % of VDD, an isolated zero bottom at 10 %."""
+    got = _judge(waves(level={_isolated(bit): frac * VDD}))
     assert got[0] is ok, got[1]
     if not ok:
-        assert "a run of ones peaks at" in got[1]
-
-
-@pytest.mark.parametrize("frac,ok", [(0.101, False), (0.099, True)])
-def test_a_run_of_zeros_must_reach_10_percent(frac, ok):
-    r = _isolated(0)
-    got = _judge(waves(level={r: frac * VDD}))
-    assert got[0] is ok, got[1]
-    if not ok:
-        assert "a run of zeros bottoms at" in got[1]
+        assert ("a run of ones peaks at" if bit else "a run of zeros bottoms at") in got[1]
 
 
 def test_one_bad_run_among_many_fails_and_the_worst_is_reported():

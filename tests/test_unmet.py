@@ -1,7 +1,6 @@
 """The unmet list (uxel/unmet.py, `make unmet`, `make release`): it holds the brief's rows with their numbers,
 lists a figure with no measurement as not measured, and puts each kind of target on the right side of its
 limit: just met leaves the list, just missed by one unit of its last digit joins it."""
-import importlib.util
 import json
 import shutil
 import subprocess
@@ -9,6 +8,7 @@ import sys
 from pathlib import Path
 
 import pytest
+import benches
 from pages import page_diff
 
 from uxel import unmet
@@ -20,10 +20,7 @@ CONVERTERS = ["uxel_cml2c_1", "uxel_cml2c_2", "uxel_cml2c_4", "uxel_cml2c_cmp_1"
 
 
 def _bench():
-    spec = importlib.util.spec_from_file_location("pvt45_cml2c", ROOT / "bench" / "pvt45_cml2c.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+    return benches.load("pvt45_cml2c")
 
 
 # ---- the real list --------------------------------------------------------------------------------------

@@ -139,6 +139,15 @@ def _pvt45(root, t, path):
     return rows
 
 
+def _report(tid, rep, what, pick):
+    """(the JSON report at rep, pick(it)); one FlowError naming the file when it is not JSON or lacks what pick reads."""
+    try:
+        data = json.loads(rep.read_text())
+        return data, pick(data)
+    except (ValueError, KeyError, TypeError) as e:
+        raise FlowError(tid, rep, f"not {what} ({type(e).__name__}: {e})") from None
+
+
 STUDY_OF = ("passing", "delay_ps", "current_ua", "area_um2")
 
 
@@ -160,12 +169,8 @@ def _study(root, t, path):
     if not rep.exists():
         where = f"no {t['report']}"
     else:
-        try:
-            data = json.loads(rep.read_text())
-            win = data["winner"]
-            f = data["candidates"][win["candidate"]][win["label"]]
-        except (ValueError, KeyError, TypeError) as e:
-            raise FlowError(t["id"], rep, f"not a study report with a winner ({type(e).__name__}: {e})") from None
+        _, (win, f) = _report(t["id"], rep, "a study report with a winner", lambda d: (
+            d["winner"], d["candidates"][d["winner"]["candidate"]][d["winner"]["label"]]))
         where = f"{t['report']}, {win['candidate']} {win['label']}, {f.get('date')}"
         if cond is None:
             value = f.get("area_um2")
@@ -195,11 +200,7 @@ def _cost(root, t, path):
     if not rep.exists():
         where = f"no {t['report']}"
     else:
-        try:
-            data = json.loads(rep.read_text())
-            run = data["runs"][data["latest"]]
-        except (ValueError, KeyError, TypeError) as e:
-            raise FlowError(t["id"], rep, f"not a cost report ({type(e).__name__}: {e})") from None
+        data, run = _report(t["id"], rep, "a cost report", lambda d: d["runs"][d["latest"]])
         where = f"{t['report']}, run '{data['latest']}' of {run.get('commit')} on {run.get('cores')} cores"
         if "cores" in t and run.get("cores") != t["cores"]:
             where += f", not the target's {t['cores']}"
