@@ -14,7 +14,7 @@ capacitance of the node with the same role in today's Magic extraction of uxel_c
 that touches the net, to ground or to another net, summed; of two symmetric nets the larger), at x1 and x1.5.
 
 `search` draws RUNS sizings (the first is the candidate's hand-picked base, the rest uniform in each size's range,
-from a random.Random seeded with SEED + the candidate's index), runs each on the SCREEN corners at S = 150 mV and
+from a random.Random seeded with the candidate's SEEDS entry), runs each on the SCREEN corners at S = 150 mV and
 caps x1.5, and keeps the best by (corners passed, then the fewest over-target figures, then the tt delay). `full`
 runs one sizing at all 45 corners at S = 150 and 300 mV, caps x1 and x1.5, and records corners passed, the tt delay
 (worst of all edges, tt 1.20 V 25 C), the supply current at 5 Gb/s (tt, the cell's own VDD source averaged over the
@@ -40,7 +40,9 @@ import pvt45_cml2c as pvt  # noqa: E402
 
 from uxel import cml2c, tech  # noqa: E402
 
-SEED = 17
+# each candidate's search seed, as its search ran (docs/cml2c_study.json records it beside the rows)
+SEEDS = {"rcml_pmos": 17, "rcml_ota": 17, "shift_cda": 18, "shift_ota": 19, "fd_latch": 20, "rcml_cda": 20,
+         "shift_tia": 21, "rcml_fd": 22}
 REPORT = tech.ROOT / "docs" / "cml2c_study.json"
 RUNS = 24
 SCALES = (1.0, 1.5)
@@ -566,12 +568,11 @@ def _save(data):
 def search(cand, runs, jobs):
     """RUNS sizings of cand on the SCREEN corners at S = 150 mV, caps x1.5: the base, then two thirds of RUNS
     drawn uniformly in the ranges, then the rest each the best so far with two sizes nudged (_nudge); all from
-    random.Random(SEED + the candidate's index). Ranked by corners passed, then the mean margin."""
+    random.Random(SEEDS[cand]). Ranked by corners passed, then the mean margin."""
     head = _commit()
     caps, rc = extraction_caps()
     fac, _ = area_factor()
-    idx = list(CANDIDATES).index(cand)
-    r = random.Random(SEED + idx)
+    r = random.Random(SEEDS[cand])
     n_rand = max(1, (2 * runs) // 3)
     rows = []
 
@@ -610,7 +611,7 @@ def search(cand, runs, jobs):
         run_batch([_nudge(cand, best["sizes"], r)])
     best = max(rows, key=score)
     _update(lambda data: data.setdefault("search", {}).__setitem__(cand, {
-        "seed": SEED + idx, "runs": runs, "screen": [pvt.corner_name(c) for c in SCREEN], "rows": rows,
+        "seed": SEEDS[cand], "runs": runs, "screen": [pvt.corner_name(c) for c in SCREEN], "rows": rows,
         "best": best["draw"], "date": time.strftime("%Y-%m-%d"), "commit": head,
         "command": f"python3 bench/cml2c_study.py search {cand} --runs {runs}"}))
     print(f"{cand}: best draw {best['draw']}: {json.dumps(best['sizes'])}")
@@ -643,7 +644,7 @@ TITLES = {
     "rcml_pmos": "A: CML gain stage (rppd loads from VDD), then PMOS common-source devices at VDD with an NMOS mirror",
     "fd_latch": "C: today's fully differential core (PMOS diode loads, three mirrors a side, cross-coupled PMOS), "
                 "latch on O1/O1B",
-    "rcml_fd": "A: CML gain stage (rppd loads under a shared resistor RC: a fixed I x RC shift), then C's core",
+    "rcml_fd": "A2: CML gain stage (rppd loads under a shared resistor RC: a fixed I x RC shift), then C's core",
     "rcml_ota": "A': CML gain stage with the RC shift, then an NMOS pair with a PMOS mirror load",
     "rcml_cda": "E: CML gain stage with the RC shift, then a complementary self-biased amplifier",
     "shift_cda": "B: NMOS source-follower shift (VGS), then a complementary self-biased amplifier",
@@ -703,11 +704,14 @@ def render(data):
             "uxel_cml2c_2's layout area over its own devices' drawn area.", "",
             "Searches (S = 150 mV, caps x1.5, on the screen corners " + ", ".join(
                 next(iter(data.get("search", {}).values()), {}).get("screen", [])) + "):", "",
-            "| candidate | seed | runs | best draw | screen corners passed | its tt delay at 150 mV (ps) |", "|---|---|---|---|---|---|"]
+            "| candidate | seed | runs | best draw | screen corners passed | its tt delay at 150 mV (ps) | run |",
+            "|---|---|---|---|---|---|---|"]
     for c, sr in data.get("search", {}).items():
         b = sr["rows"][sr["best"]]
+        run = (f"{sr['commit']} {sr['date']}" if sr.get("commit") else
+               f"{sr['date']}, commit not recorded (a working tree before c37e876)")
         out.append(f"| {c} | {sr['seed']} | {sr['runs']} | {sr['best']} | {b['screen_passing']} of {len(sr['screen'])} "
-                   f"| {b['tt150_delay_ps'] if b['tt150_delay_ps'] is not None else 'edges missed'} |")
+                   f"| {b['tt150_delay_ps'] if b['tt150_delay_ps'] is not None else 'edges missed'} | {run} |")
     out += ["", "The full run of each search's best sizing (label best), made separately, fails exactly the screen corners "
             "that its search run failed (tests/test_cml2c_study.py compares them).", "",
             "Full criterion, 45 corners each (corners passed); tt delay (worst edge, tt 1.20 V 25 C) and supply current "
