@@ -107,7 +107,8 @@ def test_a_damaged_page_block_is_caught(tmp_path):
     block = S.page_block(page)
     n = next(iter(data["candidates"].values()))
     k = next(iter(n.values()))["passing"]["x1.5_150"]
-    page.write_text(page.read_text().replace(f"| {k} |", f"| {k + 1} |", 1))
+    assert f"| {k} |" in block
+    page.write_text(page.read_text().replace(block, block.replace(f"| {k} |", f"| {k + 1} |", 1)))
     assert S.page_block(page) != S.render(data) and S.page_block(page) != block
 
 

@@ -281,3 +281,197 @@ What the runs say:
   "Z: eye 0.31..0.92 V"). The stretch held more long runs of one polarity, so the sweep judged ZN harder than Z, and
   judged uxel_cml2c_1/_2/_4 (Z only) on the easier polarity. `bench/pvt45_cml2c.py` now runs one whole PRBS-7 period
   (127 bits, every 7-bit word but 0000000) after the 1010 preamble; docs/pvt45.md is regenerated on it.
+
+## Session 7 (2026-12-17): a stricter 45-corner bench, and front ends compared before layout (issue 17)
+
+### The bench is now the issue's criterion
+
+`bench/pvt45_cml2c.py` judges every corner as the issue states it:
+- 5 Gb/s, 20 fF, each input pin between VDD - S and VDD, with 50 ps edges;
+- 8 settling bits, one whole PRBS-7 period, then 32 bits of 1010;
+- every edge followed, every bit after the settling bits decoded right at its centre plus the median delay;
+- every run of equal bits reaching 90 % of VDD (ones) or 10 % (zeros) between the output edges that start and end it;
+- the final 1010's duty cycle within 50 +/- 5 %;
+- the resistor corner following the MOS corner's NMOS letter (s: res_wcs, f: res_bcs, t: res_typ).
+
+The eye at the bit centre (25/75 % of VDD) is gone: a run that reaches only 75 % now fails. The bench runs on an
+extraction or, with `--netlist`, on any netlist holding the cell's subckt. `tests/test_pvt45_bench.py` draws its own
+waves and puts each term just past and just inside its limit: 89.9/90.1 % and 10.1/9.9 %, duty 54.95/55.05 % and
+45.05/44.95 %, a bit 0.6 bit late, a missing and a surplus edge, ZN on the complement, and empty, flat, NaN and
+truncated waves.
+
+The committed converters under it, from their Magic extractions at S = 300 mV (docs/pvt45.md, with its commit and
+command): uxel_cml2c_1 27, uxel_cml2c_2 38, uxel_cml2c_4 37 and uxel_cml2c_cmp_1 22 of 45; the kit's sg13g2_buf_1 39, buf_2 and buf_4 45, driven rail to rail with the same bits (commit 463e167, `python3 bench/pvt45_cml2c.py uxel_cml2c_1 uxel_cml2c_2 uxel_cml2c_4 uxel_cml2c_cmp_1 sg13g2_buf_1 sg13g2_buf_2 sg13g2_buf_4 --report docs/pvt45.json`, 2026-12-17). Under the old criterion the same cells passed 36, 40, 38 and 26. The corners lost are those where a run
+stops short of 90/10 % of VDD, mostly at 1.08 V and at ss 1.2 V. uxel_cml2c_1 loses the most (36 to 27): its
+output stage is sg13g2_buf_1's size, and buf_1 itself, driven rail to rail, now fails 6 corners.
+
+### Why 1.08 V at ss is hard: the headroom arithmetic
+
+The page block below gives |VGS| of one 1/0.13 um device at 10 and 50 uA, per corner (`bench/cml2c_study.py vth`). At
+ss, -40 C an NMOS needs 0.64 V and a PMOS 0.68 V at 10 uA: together 1.32 V, more than the 1.08 V supply. The input
+sits at VDD, so an NMOS pair's tail node sits one VGS below VDD (0.3-0.45 V at ss, 1.08 V). Any load that needs a
+VSG of its own (a PMOS diode, a PMOS common-source stage gated from the pair's drain) then leaves the pair's drain
+below its gate by more than a threshold, or below its own source. Every candidate below meets this wall in one form:
+- a PMOS diode load on the input pair (today's core, C) leaves the pair with VGS(n) - VSG(p) of drain-source
+  voltage. This is negative at ss -40 C and at fs.
+- a resistor load (A, A', E) can drop at most VGS(n) minus the pair's saturation voltage, about 0.5 V at ss, -40 C.
+  A PMOS gated by that node then has at most that VSG: 0.5 V, below its 10 uA point (0.68 V). The PMOS stage of A
+  conducts a few uA there.
+- a source follower (B, D, F) shifts the input by a VGS that grows at ss and shrinks at ff, the opposite of what
+  the next stage needs. After it, the input common mode runs from 0.25 V (ss, 1.08 V, -40 C) to 0.8 V (ff, 1.32 V).
+  A complementary amplifier (B) or a PMOS pair (D, F) gets a tail headroom of S/2 + VGS(n) - VSG(p). That is
+  about zero at fs.
+
+### The candidates
+
+Each is a schematic netlist of the kit's devices and a lumped capacitor on every node, at the role values from
+uxel_cml2c_2's extraction (the page block gives them), x1 and x1.5. The output stage is the same one inverter of
+sg13g2_buf_2's size in all of them. Their generators and docstrings are in `bench/cml2c_study.py`:
+- A (rcml_pmos): an rppd-loaded CML gain stage from VDD. PMOS common-source devices at VDD are gated by its outputs:
+  one pulls O up, the other feeds an NMOS diode whose mirror pulls O down.
+- A' (rcml_ota) and A2 (rcml_fd): the gain stage's loads hang under one shared resistor RC. This is an I x RC shift
+  that follows no supply. A' follows it with an NMOS pair and a PMOS mirror; A2 with today's fully differential core.
+- B (shift_cda): NMOS source followers, then a complementary self-biased (Bazes) amplifier.
+- C (fd_latch): today's fully differential core with its latch. Its reference row (today) is uxel_cml2c_2's own
+  sizes, and a test checks that this row is uxel_cml2c_2 device by device.
+- D (shift_ota): NMOS source followers, then a PMOS pair (tail mirrored from VBN) with an NMOS mirror load.
+- E (rcml_cda): the RC-shifted gain stage, then the Bazes amplifier.
+- F (shift_tia): NMOS source followers and a PMOS pair whose tail is steered into two shunt-feedback inverters.
+  Each inverter input then sits at that inverter's own switching point.
+
+Each was sized by a seeded search of 24 runs: the hand-picked base, 15 uniform draws, then 8 steps that each nudge
+two sizes of the best so far. The search ran on the eight screen corners at S = 150 mV, caps x1.5. The best of
+each then ran at all 45 corners at S = 150 and 300 mV, caps x1 and x1.5.
+
+### What the runs say
+
+Corner counts are out of 45; figures are at S = 300 mV, caps x1.5 unless stated. The runs are those in the block
+below.
+- C, today's core (the reference row):
+  - 9 corners at S = 150 mV x1.5, 19 at x1; 33 at 300 mV x1.5, 42 at x1;
+  - 262 ps and 718 uA at tt.
+  - At 300 mV x1 it fails only ss at 1.08 V. At 150 mV it misses edges at every 1.08 V corner and at tt and ss 1.2 V.
+    Its pair, with 336 uA in 10 fingers, does not steer fully on 150 mV.
+- C, the search's best (the winner):
+  - 14 corners at 150 mV x1.5, 25 at x1; 30 at 300 mV x1.5, 42 at x1;
+  - 280 ps, 746 uA and 308 um2.
+  - It has more tail (26 fingers) on a narrower pair (8), and two cross-coupled PMOS fingers. Its misses at 300 mV x1
+    are again the three ss 1.08 V corners.
+- D (source followers, then a PMOS pair with an NMOS mirror load):
+  - 4 corners at 150 mV x1.5, 13 at x1; 30 at 300 mV x1.5, 39 at x1;
+  - 230 ps, 466 uA and 202 um2: the fastest and smallest of those that work at 300 mV.
+  - At 300 mV x1 it misses ss 1.08 V, where its NMOS mirror leaves the zeros at 0.44-0.48 V, and sf 1.08 V (duty
+    59-60 %). At 150 mV the follower-shifted pair is over-driven and does not steer.
+- A' (gain stage with the RC shift, then an NMOS pair with a PMOS mirror):
+  - 6 corners at 150 mV x1.5, 15 at 300 mV; 243 ps, 416 uA.
+  - It passes only at ff and sf, 1.32 V. O's low level is the second pair's tail node, 0.3-0.6 V, not VSS. Elsewhere
+    isolated ones stop short or the duty drifts to 34-42 %.
+- A (gain stage from VDD, then PMOS common-source devices at VDD):
+  - 7 corners at 150 mV x1.5, 1 at 300 mV; 384 uA.
+  - It passes only at the fast and hot corners. Elsewhere the PMOS, gated by at most about 0.5 V, conducts too little
+    to turn the NMOS mirror on and off in a bit.
+- A2 (the gain stage, then today's core):
+  - 3 corners at 150 mV x1.5 and 14 at x1; 4 at 300 mV x1.5 and 14 at x1;
+  - 586 uA and 398 um2, with edges missed at tt.
+  - Ahead of today's core, the gain stage costs more speed on its 8-11 fF nodes than its swing gives. Its misses are
+    all missed edges: at every 1.08 V and 1.2 V corner but ff, and at every ss corner.
+- B (source followers, then a complementary self-biased amplifier): 1 corner at 150 mV x1.5, 2 at 300 mV. The shifted
+  common mode (0.25-0.8 V) keeps the amplifier off its balance point, so edges are missed.
+- E (the RC-shifted gain stage, then the same amplifier): 0 corners at any condition. The gain stage's output common
+  mode (0.7-0.8 of VDD) leaves the amplifier's PMOS half off.
+- F (source followers, a PMOS pair and shunt-feedback inverters): 0 corners at 150 mV, 1 at 300 mV. The pair's
+  ±0.13 V input steers too little current for the feedback resistors to swing the inverters' outputs.
+
+The searches themselves found little: most of the 24 runs per candidate pass 0 or 1 of the 8 screen corners.
+
+### Not reached
+
+No candidate reaches the targets before layout. The winner by the stated rule (fd_latch, the search's best sizing of
+today's core) misses all four:
+- corners at S = 150 mV, caps x1.5: 14 of 45, against 45;
+- tt delay at 300 mV: 279.5 ps, against 130 ps;
+- tt current: 746.4 uA, against 400 uA;
+- area estimate: 307.6 um2, against 200 um2.
+
+The four misses are rows of `make unmet` (frontend_corners, frontend_tt_delay, frontend_current, frontend_area),
+read from `docs/cml2c_study.json`. Its schematic and netlist are in `bench/cml2c_frontend/`, with the rationale
+beside them.
+
+Two limits shape any front end here:
+- Speed. At x1.5 a node of a mirror or a gain stage holds 8-11 fF of wiring before any gate. A 5 Gb/s bit needs a
+  time constant of about 40 ps, so such a node needs R <= about 1.6 kohm (a CML stage: 300 uA for a 0.5 V swing) or
+  about 150 uA of slew current per node.
+- Headroom. The fast fix for small inputs is a gain stage first, and the headroom above says that its output can
+  move at most about 0.5 V below VDD at ss, -40 C. Neither a PMOS nor a second NMOS pair fully switches on that
+  without a second shift.
+
+What was not tried:
+- AC coupling: a coupling capacitor with a self-biased inverter. It does not hold a DC input, which the Verilog
+  model and every library user assume.
+- A clocked sense amplifier: the cell has no clock.
+
+### The study's figures
+
+<!-- cml2c_study: begin -->
+
+Written by `bench/cml2c_study.py` from `docs/cml2c_study.json` (commit 98247bd); do not edit between the markers. Each candidate is a schematic netlist of the kit's devices plus one lumped capacitor on every internal node, judged by `bench/pvt45_cml2c.py`'s criterion (its docstring: 45 corners, 5 Gb/s, 20 fF, every run to 90/10 % of VDD, every bit decoded, duty 50 +/- 5 % on a final 1010, 50 ps input edges, resistor corner by the NMOS letter). Output stage of every candidate: one inverter of sg13g2_buf_2's output size (4 x 0.37/0.56 um).
+
+Node capacitors (x1), from the Magic extraction of uxel_cml2c_2 (every capacitor touching the net, summed; of two symmetric nets the larger); a candidate's node takes the value of its role:
+
+| role | nets in uxel_cml2c_2 | x1 (fF) |
+|---|---|---|
+| a pair's drain / diode-load node | X, Y | 5.06 |
+| an NMOS mirror's gate node | W, WB | 6.81 |
+| between two inverters | O1, O1B | 3.26 |
+| a high-impedance node driving a first inverter | O, OB | 5.43 |
+| a tail node | T | 7.55 |
+| the output pin | Z | 0.95 |
+
+Headroom arithmetic: |VGS| of a 1/0.13 um device at 10 and 50 uA (|VDS| 0.6 V), from `python3 bench/cml2c_study.py vth` (commit 98247bd, 2026-12-17):
+
+| MOS corner | temp (C) | NMOS VGS 10 / 50 uA (V) | PMOS VSG 10 / 50 uA (V) | NMOS VGS + PMOS VSG at 10 uA (V) |
+|---|---|---|---|---|
+| ss | -40 | 0.641 / 0.798 | 0.675 / 0.888 | 1.316 |
+| ss | 125 | 0.551 / 0.743 | 0.593 / 0.855 | 1.144 |
+| sf | -40 | 0.613 / 0.772 | 0.572 / 0.778 | 1.185 |
+| fs | -40 | 0.555 / 0.714 | 0.640 / 0.852 | 1.195 |
+| tt | 25 | 0.548 / 0.716 | 0.576 / 0.804 | 1.124 |
+| sf | 125 | 0.519 / 0.711 | 0.477 / 0.727 | 0.996 |
+| fs | 125 | 0.456 / 0.647 | 0.554 / 0.812 | 1.010 |
+| ff | -40 | 0.525 / 0.683 | 0.538 / 0.741 | 1.063 |
+| ff | 125 | 0.425 / 0.616 | 0.440 / 0.684 | 0.865 |
+
+Area estimate: the devices' drawn area (contacted pitch, pads, rppd heads) times 2.761, uxel_cml2c_2's layout area over its own devices' drawn area.
+
+Searches (S = 150 mV, caps x1.5, on the screen corners ss 1.08 V -40 C, ss 1.08 V 125 C, sf 1.08 V -40 C, fs 1.08 V 125 C, fs 1.08 V -40 C, sf 1.32 V 125 C, ff 1.32 V 125 C, tt 1.20 V 25 C):
+
+| candidate | seed | runs | best draw | screen corners passed | its tt delay at 150 mV (ps) | run |
+|---|---|---|---|---|---|---|
+| fd_latch | 20 | 24 | 17 | 2 of 8 | edges missed | 2026-12-17, commit not recorded (a working tree before c37e876) |
+| rcml_cda | 20 | 24 | 18 | 0 of 8 | edges missed | 2026-12-17, commit not recorded (a working tree before c37e876) |
+| rcml_fd | 22 | 24 | 20 | 1 of 8 | edges missed | 2026-12-17, commit not recorded (a working tree before c37e876) |
+| rcml_ota | 17 | 24 | 20 | 2 of 8 | edges missed | 2026-12-17, commit not recorded (a working tree before c37e876) |
+| rcml_pmos | 17 | 24 | 22 | 2 of 8 | edges missed | b60955e-dirty 2026-12-17 |
+| shift_cda | 18 | 24 | 8 | 1 of 8 | edges missed | 2026-12-17, commit not recorded (a working tree before c37e876) |
+| shift_ota | 19 | 24 | 21 | 0 of 8 | edges missed | 2026-12-17, commit not recorded (a working tree before c37e876) |
+| shift_tia | 21 | 24 | 9 | 0 of 8 | edges missed | c37e876-dirty 2026-12-17 |
+
+The full run of each search's best sizing (label best), made separately, fails exactly the screen corners that its search run failed (tests/test_cml2c_study.py compares them).
+
+Full criterion, 45 corners each (corners passed); tt delay (worst edge, tt 1.20 V 25 C) and supply current (tt, 5 Gb/s, the cell's own VDD) at S = 300 mV, caps x1.5:
+
+| candidate | sizing | S=150 mV x1 | S=150 mV x1.5 | S=300 mV x1 | S=300 mV x1.5 | tt delay (ps) | tt current (uA) | devices | area est. (um2) | run |
+|---|---|---|---|---|---|---|---|---|---|---|
+| C: today's fully differential core (PMOS diode loads, three mirrors a side, cross-coupled PMOS), latch on O1/O1B | best | 25 | 14 | 42 | 30 | 279.5 | 746.4 | 25 | 307.6 | 463e167 2026-12-17 |
+| C: today's fully differential core (PMOS diode loads, three mirrors a side, cross-coupled PMOS), latch on O1/O1B | today | 19 | 9 | 42 | 33 | 262.4 | 718.0 | 25 | 297.6 | 463e167 2026-12-17 |
+| E: CML gain stage with the RC shift, then a complementary self-biased amplifier | best | 0 | 0 | 0 | 0 | None | 212.0 | 16 | 262.9 | 463e167 2026-12-17 |
+| A2: CML gain stage (rppd loads under a shared resistor RC: a fixed I x RC shift), then C's core | best | 14 | 3 | 14 | 4 | None | 585.8 | 31 | 397.6 | 463e167 2026-12-17 |
+| A': CML gain stage with the RC shift, then an NMOS pair with a PMOS mirror load | best | 7 | 6 | 16 | 15 | 243.1 | 416.2 | 15 | 262.4 | 463e167 2026-12-17 |
+| A: CML gain stage (rppd loads from VDD), then PMOS common-source devices at VDD with an NMOS mirror | best | 7 | 7 | 0 | 1 | None | 383.8 | 13 | 255.4 | 463e167 2026-12-17 |
+| B: NMOS source-follower shift (VGS), then a complementary self-biased amplifier | best | 3 | 1 | 5 | 2 | None | 245.5 | 14 | 171.0 | 463e167 2026-12-17 |
+| D: NMOS source-follower shift, then a PMOS pair (tail mirrored from VBN) with an NMOS mirror load | best | 13 | 4 | 39 | 30 | 230.4 | 466.4 | 15 | 202.2 | 463e167 2026-12-17 |
+| F: NMOS source-follower shift, PMOS pair steering into two shunt-feedback inverters | best | 0 | 0 | 1 | 1 | None | 378.5 | 21 | 277.2 | 463e167 2026-12-17 |
+
+Winner by the rule of `rank()` (corners at S = 150 mV x1.5, then at 300 mV x1.5, then at 150 mV x1, then the tt delay): **fd_latch best**, sizes `{"group": 4, "group_n": 4, "i1n": 0.44, "i1p": 0.53, "latch": 0.64, "pair": 8, "tail": 26, "xc": 2}`; its schematic is bench/cml2c_frontend/fd_latch.sch.
+
+<!-- cml2c_study: end -->
