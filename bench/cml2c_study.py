@@ -2,10 +2,12 @@
 """Front ends for the CML-to-CMOS converters, studied on schematic netlists before layout (a script, not a CI test).
 
   PDK=ihp-sg13g2 python3 bench/cml2c_study.py caps                  the lumped capacitors, from the extraction
+  PDK=ihp-sg13g2 python3 bench/cml2c_study.py vth                   |VGS| at 10 and 50 uA/um per corner (saved)
   PDK=ihp-sg13g2 python3 bench/cml2c_study.py search CAND [--runs N] the seeded sizing search of one candidate
   PDK=ihp-sg13g2 python3 bench/cml2c_study.py full CAND [--sizes JSON] [--label L]
                                                                      the full criterion on one sizing
-  python3 bench/cml2c_study.py render                                docs/cml2c_study.md from docs/cml2c_study.json
+  PDK=ihp-sg13g2 python3 bench/cml2c_study.py winner                the winner's schematic and netlist
+  python3 bench/cml2c_study.py render                                the page block from docs/cml2c_study.json
 
 Every candidate is judged by bench/pvt45_cml2c.py's criterion (its `judge`, on its 45 corners, bits, edges and load),
 on a schematic netlist: the candidate's devices (the kit's sg13_lv_nmos/pmos and rppd, whose models compute their
@@ -13,13 +15,14 @@ own junction areas) plus one lumped capacitor to VSS on every internal node. A n
 capacitance of the node with the same role in today's Magic extraction of uxel_cml2c_2 (`caps`: every capacitor
 that touches the net, to ground or to another net, summed; of two symmetric nets the larger), at x1 and x1.5.
 
-`search` draws RUNS sizings (the first is the candidate's hand-picked base, the rest uniform in each size's range,
-from a random.Random seeded with the candidate's SEEDS entry), runs each on the SCREEN corners at S = 150 mV and
-caps x1.5, and keeps the best by (corners passed, then the fewest over-target figures, then the tt delay). `full`
-runs one sizing at all 45 corners at S = 150 and 300 mV, caps x1 and x1.5, and records corners passed, the tt delay
-(worst of all edges, tt 1.20 V 25 C), the supply current at 5 Gb/s (tt, the cell's own VDD source averaged over the
-PRBS-7 period and the 1010), the device count and the area estimate. Results go to docs/cml2c_study.json; the page
-docs/cml2c_study.md is rendered from it alone. Run folders: build/study/<candidate>/<label>/.
+`search` draws RUNS sizings (the candidate's hand-picked base, uniform draws in each size's range up to two thirds of
+RUNS, then steps that each nudge two sizes of the best so far; all from a random.Random seeded with the candidate's
+SEEDS entry), runs each on the SCREEN corners at S = 150 mV and caps x1.5, and keeps the best by corners passed,
+then by the mean margin (`margin`). `full` runs one sizing at all 45 corners at S = 150 and 300 mV, caps x1 and x1.5,
+and records corners passed, the tt delay (worst of all edges, tt 1.20 V 25 C), the supply current at 5 Gb/s (tt,
+the cell's own VDD source averaged after the settling bits), the device count and the area estimate. The winner is
+the fully run sizing that `rank` puts first. Results go to docs/cml2c_study.json; the block between the markers in
+docs/cml2c_sizing.md is rendered from it alone. Run folders: build/study/<candidate>/<label>/.
 """
 import argparse
 import json

@@ -58,6 +58,11 @@ def test_the_reference_row_is_uxel_cml2c_2():
     assert mine == cell
 
 
+def test_the_reports_today_row_ran_at_uxel_cml2c_2s_sizes():
+    cand, sizes = S.REFERENCE
+    assert _report()["candidates"][cand]["today"]["sizes"] == sizes
+
+
 def _fig(p150, p300=0, p150x1=0, delay=200.0, full=True):
     f = {"passing": {"x1.5_150": p150, "x1.5_300": p300, "x1_150": p150x1}, "tt": {"x1.5_300": {"delay_ps": delay,
                                                                                                 "current_ua": 300.0}}}
