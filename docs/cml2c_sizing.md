@@ -364,8 +364,9 @@ below.
     59-60 %). At 150 mV the follower-shifted pair is over-driven and does not steer.
 - A' (gain stage with the RC shift, then an NMOS pair with a PMOS mirror):
   - 6 corners at 150 mV x1.5, 15 at 300 mV; 243 ps, 416 uA.
-  - It passes only at ff and sf, 1.32 V. O's low level is the second pair's tail node, 0.3-0.6 V, not VSS. Elsewhere
-    isolated ones stop short or the duty drifts to 34-42 %.
+  - It passes only at ff and sf, 1.32 V. At 150 mV x1.5 it misses edges at 23 corners, isolated ones stop short at 7,
+    and the duty drifts outside 45-55 % at 9. O's low level is the second pair's tail node, not VSS (0.44 V at sf,
+    1.32 V, 125 C in the base sizing).
 - A (gain stage from VDD, then PMOS common-source devices at VDD):
   - 7 corners at 150 mV x1.5, 1 at 300 mV; 384 uA.
   - It passes only at the fast and hot corners. Elsewhere the PMOS, gated by at most about 0.5 V, conducts too little
@@ -414,7 +415,7 @@ What was not tried:
 
 <!-- cml2c_study: begin -->
 
-Written by `bench/cml2c_study.py` from `docs/cml2c_study.json` (commit 98247bd); do not edit between the markers. Each candidate is a schematic netlist of the kit's devices plus one lumped capacitor on every internal node, judged by `bench/pvt45_cml2c.py`'s criterion (its docstring: 45 corners, 5 Gb/s, 20 fF, every run to 90/10 % of VDD, every bit decoded, duty 50 +/- 5 % on a final 1010, 50 ps input edges, resistor corner by the NMOS letter). Output stage of every candidate: one inverter of sg13g2_buf_2's output size (4 x 0.37/0.56 um).
+Written by `bench/cml2c_study.py` from `docs/cml2c_study.json` (commit d4a89ec); do not edit between the markers. Each candidate is a schematic netlist of the kit's devices plus one lumped capacitor on every internal node, judged by `bench/pvt45_cml2c.py`'s criterion (its docstring: 45 corners, 5 Gb/s, 20 fF, every run to 90/10 % of VDD, every bit decoded, duty 50 +/- 5 % on a final 1010, 50 ps input edges, resistor corner by the NMOS letter). Output stage of every candidate: one inverter of sg13g2_buf_2's output size (4 x 0.37/0.56 um).
 
 Node capacitors (x1), from the Magic extraction of uxel_cml2c_2 (every capacitor touching the net, summed; of two symmetric nets the larger); a candidate's node takes the value of its role:
 
