@@ -25,7 +25,8 @@ against 1.08 V).
 
 Against the other candidates:
 - It wins on small inputs because its larger tail steers more current through a pair that is no wider. The gain
-  stages of A, A' and A2, which should have helped, cost more speed on their 8-11 fF nodes than they gave in swing.
+  stages of A' and A2, which should have helped, cost more speed on their 8-11 fF nodes than they gave in swing.
+  A's PMOS stage, gated by at most about 0.5 V, conducts too little except at the fast and hot corners.
 - It loses to D (source followers and a PMOS pair) on current and area: about 470 uA and 202 um2 against about
   750 uA and 308 um2. D also loses at ss 1.08 V at 300 mV, where its NMOS mirror does not pull O below 0.44 V.
 
