@@ -26,7 +26,6 @@ docs/cml2c_sizing.md is rendered from it alone. Run folders: build/study/<candid
 """
 import argparse
 import json
-import math
 import random
 import re
 import sys
@@ -165,17 +164,35 @@ def _rppd(nm, a, b, l):
     return (nm, "r", a, b, "VSS", "VSS", 0.5, round(l, 2), 1)
 
 
+def _gain(p, rc, tail="tail", pair="pair", t="T1", tn="T", m=("M1", "M2")):
+    """The rppd-loaded CML gain stage: pair m on tail t (node tn), loads R1/R2 from VDD, or with rc from node M that
+    one shared resistor RC puts I x RC below VDD. Outputs QN (low when AP is high) and QP."""
+    top = "M" if rc else "VDD"
+    return ([_tail(t, tn, p[tail]), _n(m[0], "QN", "AP", tn, 0.55, p[pair]), _n(m[1], "QP", "AN", tn, 0.55, p[pair])]
+            + ([_rppd("RC", "VDD", "M", p["rc"])] if rc else [])
+            + [_rppd("R1", top, "QN", p["rl"]), _rppd("R2", top, "QP", p["rl"])])
+
+
+def _followers(p):
+    """NMOS source followers F1 (AP -> SP) and F2 (AN -> SN) with their VBN sinks S1/S2."""
+    return [_n("F1", "VDD", "AP", "SP", round(p["wf"], 2), 2), _n("F2", "VDD", "AN", "SN", round(p["wf"], 2), 2),
+            _tail("S1", "SP", p["sink"]), _tail("S2", "SN", p["sink"])]
+
+
+def _out(p, a="O"):
+    """The first inverter I1 (a -> O1) and the output stage I2 (O1 -> Z)."""
+    return _inv("I1", a, "O1", round(p["i1n"], 2), round(p["i1p"], 2), 2) + _inv("I2", "O1", "Z", *OUT)
+
+
 def cand_rpmos(p):
     """A: a resistor-loaded CML gain stage (the library's pair and rppd loads, straight from VDD) whose outputs
     QP/QN swing between VDD - I x R and VDD; a PMOS stage with its sources at VDD is biased by that lower level:
     P2 (gate QN) pulls O up, P1 (gate QP) feeds the NMOS diode N1 whose mirror N2 (k times N1) pulls O down. No
     device stack but the first pair's carries both a VGS and a VSG. Then two inverters."""
-    return ([_tail("T1", "T", p["tail"]), _n("M1", "QN", "AP", "T", 0.55, p["pair"]),
-             _n("M2", "QP", "AN", "T", 0.55, p["pair"]),
-             _rppd("R1", "VDD", "QN", p["rl"]), _rppd("R2", "VDD", "QP", p["rl"]),
-             _p("P1", "W", "QP", "VDD", 1.0, p["pf"]), _p("P2", "O", "QN", "VDD", 1.0, p["pf"]),
-             _n("N1", "W", "W", "VSS", round(p["wn"], 2), 2), _n("N2", "O", "W", "VSS", round(p["wn"] * p["k"], 2), 2)]
-            + _inv("I1", "O", "O1", round(p["i1n"], 2), round(p["i1p"], 2), 2) + _inv("I2", "O1", "Z", *OUT))
+    return (_gain(p, rc=False)
+            + [_p("P1", "W", "QP", "VDD", 1.0, p["pf"]), _p("P2", "O", "QN", "VDD", 1.0, p["pf"]),
+               _n("N1", "W", "W", "VSS", round(p["wn"], 2), 2), _n("N2", "O", "W", "VSS", round(p["wn"] * p["k"], 2), 2)]
+            + _out(p))
 
 
 def cand_rcml(p):
@@ -184,13 +201,11 @@ def cand_rcml(p):
     current, a level shift that follows no supply. The second stage, an NMOS pair with a PMOS mirror load (diode P1
     on X, mirror P2 on O), is biased for that lower common mode: its tail node and its drains keep their headroom at
     1.08 V. Then two inverters."""
-    return ([_tail("T1", "T", p["tail"]), _n("M1", "QN", "AP", "T", 0.55, p["pair"]),
-             _n("M2", "QP", "AN", "T", 0.55, p["pair"]),
-             _rppd("RC", "VDD", "M", p["rc"]), _rppd("R1", "M", "QN", p["rl"]), _rppd("R2", "M", "QP", p["rl"]),
-             _tail("T2", "T2", p["tail2"]), _n("K1", "X", "QP", "T2", 0.55, p["pair2"]),
-             _n("K2", "O", "QN", "T2", 0.55, p["pair2"]),
-             _p("P1", "X", "X", "VDD", round(p["wp"], 2), 2), _p("P2", "O", "X", "VDD", round(p["wp"], 2), 2)]
-            + _inv("I1", "O", "O1", round(p["i1n"], 2), round(p["i1p"], 2), 2) + _inv("I2", "O1", "Z", *OUT))
+    return (_gain(p, rc=True)
+            + [_tail("T2", "T2", p["tail2"]), _n("K1", "X", "QP", "T2", 0.55, p["pair2"]),
+               _n("K2", "O", "QN", "T2", 0.55, p["pair2"]),
+               _p("P1", "X", "X", "VDD", round(p["wp"], 2), 2), _p("P2", "O", "X", "VDD", round(p["wp"], 2), 2)]
+            + _out(p))
 
 
 def _cda(p, a, b):
@@ -205,20 +220,14 @@ def cand_rcda(p):
     """E: the resistor-loaded CML gain stage of A (loads under the shared resistor RC, outputs QP/QN a fixed
     I x RC below VDD) drives the complementary self-biased amplifier of B directly: the gain stage both shifts
     and amplifies, so the amplifier sees a large swing; then two inverters."""
-    return ([_tail("T1", "T", p["tail"]), _n("M1", "QN", "AP", "T", 0.55, p["pair"]),
-             _n("M2", "QP", "AN", "T", 0.55, p["pair"]),
-             _rppd("RC", "VDD", "M", p["rc"]), _rppd("R1", "M", "QN", p["rl"]), _rppd("R2", "M", "QP", p["rl"])]
-            + _cda(p, "QP", "QN")
-            + _inv("I1", "O", "O1", round(p["i1n"], 2), round(p["i1p"], 2), 2) + _inv("I2", "O1", "Z", *OUT))
+    return _gain(p, rc=True) + _cda(p, "QP", "QN") + _out(p)
 
 
 def cand_shift(p):
     """B: NMOS source followers shift each input down by their VGS, which follows no supply; a complementary
     self-biased differential amplifier (NMOS and PMOS pairs on the shifted inputs, both tails biased from its own
     B node) converts around mid-rail; then two inverters."""
-    return ([_n("F1", "VDD", "AP", "SP", round(p["wf"], 2), 2), _n("F2", "VDD", "AN", "SN", round(p["wf"], 2), 2),
-             _tail("S1", "SP", p["sink"]), _tail("S2", "SN", p["sink"])] + _cda(p, "SP", "SN")
-            + _inv("I1", "O", "O1", round(p["i1n"], 2), round(p["i1p"], 2), 2) + _inv("I2", "O1", "Z", *OUT))
+    return _followers(p) + _cda(p, "SP", "SN") + _out(p)
 
 
 def cand_ota(p):
@@ -226,13 +235,12 @@ def cand_ota(p):
     shifted inputs, its tail PT mirrored from a PMOS diode PB that an NMOS on VBN feeds. Its tail keeps
     VGS(follower) + S/2 - VSG(pair) of headroom, which the NMOS and PMOS thresholds set, not VDD. The pair's NMOS
     mirror load (diode N1 on the SP side, N2 on O) gives one rail-to-rail node O; then two inverters."""
-    return ([_n("F1", "VDD", "AP", "SP", round(p["wf"], 2), 2), _n("F2", "VDD", "AN", "SN", round(p["wf"], 2), 2),
-             _tail("S1", "SP", p["sink"]), _tail("S2", "SN", p["sink"]),
-             _tail("BN", "VBP", p["bias"]), _p("PB", "VBP", "VBP", "VDD", 1.0, 2),
+    return (_followers(p)
+            + [_tail("BN", "VBP", p["bias"]), _p("PB", "VBP", "VBP", "VDD", 1.0, 2),
              _p("PT", "TP", "VBP", "VDD", 1.0, 2 * p["tail"]),
              _p("Q1", "W", "SP", "TP", round(p["wq"], 2), p["pair"]), _p("Q2", "O", "SN", "TP", round(p["wq"], 2), p["pair"]),
-             _n("N1", "W", "W", "VSS", round(p["wn"], 2), 2), _n("N2", "O", "W", "VSS", round(p["wn"], 2), 2)]
-            + _inv("I1", "O", "O1", round(p["i1n"], 2), round(p["i1p"], 2), 2) + _inv("I2", "O1", "Z", *OUT))
+               _n("N1", "W", "W", "VSS", round(p["wn"], 2), 2), _n("N2", "O", "W", "VSS", round(p["wn"], 2), 2)]
+            + _out(p))
 
 
 def cand_tia(p):
@@ -242,28 +250,24 @@ def cand_tia(p):
     the tail from each input, so each output swings I x RF / 2 either side of that point; the next inverter, of
     the same kind, switches at that same point at every corner. Then two inverters from E1."""
     half = max(1, int(p["tail"] * p["split"]))
-    return ([_n("F1", "VDD", "AP", "SP", round(p["wf"], 2), 2), _n("F2", "VDD", "AN", "SN", round(p["wf"], 2), 2),
-             _tail("S1", "SP", p["sink"]), _tail("S2", "SN", p["sink"]),
-             _tail("BN", "VBP", 2), _p("PB", "VBP", "VBP", "VDD", 1.0, 2),
+    return (_followers(p)
+            + [_tail("BN", "VBP", 2), _p("PB", "VBP", "VBP", "VDD", 1.0, 2),
              _p("PT", "TP", "VBP", "VDD", 1.0, p["tail"]),
              _p("Q1", "D1", "SP", "TP", round(p["wq"], 2), p["pair"]), _p("Q2", "D2", "SN", "TP", round(p["wq"], 2), p["pair"]),
              _tail("K1", "D1", half), _tail("K2", "D2", half),
              _rppd("RF1", "E1", "D1", p["rf"]), _rppd("RF2", "E2", "D2", p["rf"])]
             + _inv("G1", "D1", "E1", round(p["gn"], 2), round(p["gp"], 2), 2)
             + _inv("G2", "D2", "E2", round(p["gn"], 2), round(p["gp"], 2), 2)
-            + _inv("I1", "E1", "O1", round(p["i1n"], 2), round(p["i1p"], 2), 2) + _inv("I2", "O1", "Z", *OUT))
+            + _out(p, "E1"))
 
 
 def cand_rfd(p):
     """A2: the resistor-loaded CML gain stage of A (outputs QP/QN a fixed I x RC below VDD), then C's fully
     differential core on QP/QN: its pair, biased for that lower common mode, keeps its headroom at 1.08 V, and it
     sees the gain stage's larger swing; latch and inverters as C."""
-    dv = [_tail("T0", "T0", p["tail0"]), _n("M3", "QN", "AP", "T0", 0.55, p["pair0"]),
-          _n("M4", "QP", "AN", "T0", 0.55, p["pair0"]),
-          _rppd("RC", "VDD", "M", p["rc"]), _rppd("R1", "M", "QN", p["rl"]), _rppd("R2", "M", "QP", p["rl"])]
-    core = [d for d in cand_fd(p)]
     ren = {"AP": "QP", "AN": "QN"}
-    return dv + [(nm, k, d, ren.get(g, g), s_, b, w, l, f) for nm, k, d, g, s_, b, w, l, f in core]
+    return (_gain(p, rc=True, tail="tail0", pair="pair0", t="T0", tn="T0", m=("M3", "M4"))
+            + [(nm, k, d, ren.get(g, g), s_, b, w, l, f) for nm, k, d, g, s_, b, w, l, f in cand_fd(p)])
 
 
 def cand_fd(p):
@@ -433,13 +437,6 @@ def _raw_area(devs):
     return a
 
 
-def _uxel_cml2c_2_devices():
-    dv = []
-    for nm, k, d, g, s, b, w, l, f in cml2c.devices("uxel_cml2c_2"):
-        dv.append((nm, k, d, g, s, b, w, l, f))
-    return dv
-
-
 def area_factor():
     """The layout's area over the devices' drawn area in uxel_cml2c_2 (frame, guard ring, taps, routing)."""
     from uxel import datasheet
@@ -447,7 +444,7 @@ def area_factor():
     if not gds.exists():
         raise SystemExit(f"FAIL {gds}: missing; run: python3 -m uxel.flow check --steps pex uxel_cml2c_2")
     w, h = datasheet.size(gds)
-    return w * h / _raw_area(_uxel_cml2c_2_devices()), w * h
+    return w * h / _raw_area(cml2c.devices("uxel_cml2c_2")), w * h
 
 
 # ---- runs ------------------------------------------------------------------------------------------------------
@@ -528,15 +525,17 @@ def figures(cand, p, got, cur, fac):
     return res
 
 
-def evaluate(cand, label, sizes, corners, conds, rcaps, jobs):
-    todo = [(cand, label, sizes, s, a, c, rcaps) for s, a in conds for c in corners]
-    got, cur = defaultdict(dict), {}
+def evaluate(cand, sizings, corners, conds, rcaps, jobs):
+    """Every (label, sizes) of sizings at every corner and condition (caps scale, S), in one pool:
+    {label: ({(scale, S): {corner: verdict}}, {(scale, S): tt supply current in uA})}."""
+    todo = [(cand, lab, sizes, s, a, c, rcaps) for lab, sizes in sizings for s, a in conds for c in corners]
+    out = {lab: (defaultdict(dict), {}) for lab, _ in sizings}
     with ProcessPoolExecutor(jobs) as ex:
         for (lab, _p, s, a, c), verdict, i in ex.map(_one, todo):
-            got[(s, a)][c] = verdict
+            out[lab][0][(s, a)][c] = verdict
             if c == TT:
-                cur[(s, a)] = i
-    return got, cur
+                out[lab][1][(s, a)] = i
+    return out
 
 
 def _load():
@@ -583,19 +582,12 @@ def search(cand, runs, jobs):
         return (row["screen_passing"], row["margin"])
 
     def run_batch(draws):
-        conds = [(1.5, 150)]
-        todo = [(cand, f"s{len(rows) + i:02d}", p, s_, a, c, rc) for i, p in enumerate(draws) for s_, a in conds
-                for c in SCREEN]
-        got = defaultdict(dict)
-        cur = {}
-        with ProcessPoolExecutor(jobs) as ex:
-            for (lab, _p, s_, a, c), verdict, i in ex.map(_one, todo):
-                got[lab][c] = verdict
-                if c == TT:
-                    cur[lab] = i
+        res = evaluate(cand, [(f"s{len(rows) + i:02d}", p) for i, p in enumerate(draws)], SCREEN, [(1.5, 150)], rc,
+                       jobs)
         for i, p in enumerate(draws):
             lab = f"s{len(rows):02d}"
-            g = got[lab]
+            g = res[lab][0][(1.5, 150)]
+            cur = {lab: res[lab][1].get((1.5, 150))}
             n = sum(v[0] for v in g.values())
             mg = sum(margin(v, c[1]) for c, v in g.items()) / len(g)
             d = g[TT][2].get("Z", {}).get("worst_delay_ps")
@@ -626,7 +618,7 @@ def full(cand, sizes, label, jobs):
     caps, rc = extraction_caps()
     fac, _ = area_factor()
     conds = [(s, a) for s in SCALES for a in AMPS]
-    got, cur = evaluate(cand, label, sizes, cml2c.PVT45, conds, rc, jobs)
+    got, cur = evaluate(cand, [(label, sizes)], cml2c.PVT45, conds, rc, jobs)[label]
     f = figures(cand, sizes, got, cur, fac)
     f["date"] = time.strftime("%Y-%m-%d")
     f["commit"] = head
@@ -656,14 +648,6 @@ TITLES = {
 }
 BEGIN, END = "<!-- cml2c_study: begin -->", "<!-- cml2c_study: end -->"
 SIZING = tech.ROOT / "docs" / "cml2c_sizing.md"
-
-
-def targets(root=tech.ROOT):
-    """The winner's targets, from targets.toml's 'study' rows: {of: (min, max, caps, input_mv)}."""
-    import tomllib
-    rows = tomllib.loads((root / "targets.toml").read_text())["target"]
-    return {t["of"]: (t.get("min"), t.get("max"), t.get("caps"), t.get("input_mv")) for t in rows
-            if t.get("kind") == "study"}
 
 
 def screen_check(data):

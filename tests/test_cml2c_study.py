@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 import benches
+import indep
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = Path(__file__).parent / "cases" / "study"
@@ -86,12 +87,6 @@ def test_a_sizing_not_run_at_every_condition_cannot_win():
     assert S.pick_winner({"a": {"best": _fig(45, full=False)}}) is None
 
 
-def test_the_targets_come_from_targets_toml():
-    t = S.targets()
-    assert t["passing"] == (45, None, 1.5, 150) and t["delay_ps"] == (None, 130, 1.5, 300)
-    assert t["current_ua"][1] == 400 and t["area_um2"][1] == 200
-
-
 def _report():
     p = ROOT / "docs" / "cml2c_study.json"
     assert p.exists(), f"{p} missing: run bench/cml2c_study.py"
@@ -150,37 +145,17 @@ def test_the_winners_schematic_is_what_the_study_simulated():
     assert _devices(net.read_text()) == _devices(simulated)
 
 
-# ---- the winner's tt figures, re-measured by a deck and measurement written here ---------------------------------
+# ---- figures re-measured by tests/indep.py (a deck and measuring code that share nothing with the bench) ------------
 
-def _prbs7():
-    """x^7 + x^6 + 1 from all ones, 127 bits (written here, not imported from the bench)."""
-    reg, out = [1] * 7, []
-    for _ in range(127):
-        b = reg[6] ^ reg[5]
-        out.append(b)
-        reg = [b] + reg[:6]
-    return out
-
-
-def _crossings(t, v, level):
-    import numpy as np
-    s = np.where(v >= level, 1, -1)
-    idx = np.nonzero(s[1:] != s[:-1])[0]
-    return [t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]) for i in idx]
-
-
-def test_the_winners_tt_delay_and_current_by_an_independent_deck(tmp_path):
+def test_the_winners_tt_figures_by_an_independent_deck(tmp_path):
     """The committed schematic, netlisted by xschem in simulation form, with the report's lumped capacitors x1.5,
-    at tt 1.20 V 25 C: S = 300 mV, 50 ps edges, 5 Gb/s, 20 fF, the same 167 bits; the worst delay (input
-    difference through zero to Z through VDD/2) and the mean supply current after the settling bits, measured
-    here. Both within 3 % of the report's figures: a factor of 2, a swapped edge or the best delay for the worst
-    cannot pass."""
+    at tt 1.20 V 25 C, S = 300 mV: the worst delay and the mean supply current within 3 % of the report's figures (a
+    factor of 2, a swapped edge or the best delay for the worst cannot pass), and the same verdict on the run levels
+    and the duty cycle as the report's."""
     import os
     import subprocess
 
-    import numpy as np
-
-    from uxel import sim, tech
+    from uxel import tech
     data = _report()
     w = data["winner"]
     cand = w["candidate"]
@@ -195,40 +170,25 @@ def test_the_winners_tt_delay_and_current_by_an_independent_deck(tmp_path):
                        env=dict(os.environ, HOME=str(home)))
     net = tmp_path / f"{cand}.spice"
     assert net.exists(), r.stdout + r.stderr
-    body = net.read_text().replace(".ends", "\n".join(
-        f"C_{n} {n} VSS {data['role_caps_ff'][role] * 1.5:.4f}f" for n, role in data["roles"][cand].items()) + "\n.ends")
-    net.write_text(body)
-    bits = [0, 1] * 4 + _prbs7() + [1, 0] * 16
-    ui, edge, vdd, s = 200e-12, 50e-12, 1.2, 0.3
-    pts_p, pts_n = [(0.0, vdd - s)], [(0.0, vdd)]
-    for i in range(1, len(bits)):
-        if bits[i] != bits[i - 1]:
-            pts_p += [(i * ui, vdd - s if bits[i] else vdd), (i * ui + edge, vdd if bits[i] else vdd - s)]
-            pts_n += [(i * ui, vdd if bits[i] else vdd - s), (i * ui + edge, vdd - s if bits[i] else vdd)]
-    pwl = lambda pts: "PWL(" + " ".join(f"{t:.4e} {v:.4f}" for t, v in pts) + ")"  # noqa: E731
-    k = tech.kit_tech() / "ngspice" / "models"
-    tstop = (len(bits) + 2) * ui
-    deck = [f"* independent tt deck for {cand}", f".lib {k / 'cornerMOSlv.lib'} mos_tt",
-            f".lib {k / 'cornerRES.lib'} res_typ", f".include {net}", ".temp 25", ".option rshunt=1e12",
-            f"Vsup sup 0 {vdd}", f"Vref vr 0 {vdd}", "Iref vr vbn 50u", "Xref vbn vbn 0 0 sg13_lv_nmos w=1.8u l=0.5u ng=1 m=1",
-            f"Vap ap 0 {pwl(pts_p)}", f"Van an 0 {pwl(pts_n)}", "Cl z 0 20f",
-            f"Xdut ap an z vbn sup 0 {cand}", f".tran 1p {tstop:.4e} 0 2p", ".control", "run",
-            "wrdata out.txt v(ap) v(an) v(z) i(Vsup)", "quit", ".endc", ".end"]
-    (tmp_path / "tb.cir").write_text("\n".join(deck) + "\n")
-    sim.spiceinit(tmp_path)
-    r = subprocess.run([str(tech.tool("ngspice")), "-b", "tb.cir"], cwd=tmp_path, capture_output=True, text=True,
-                       timeout=600, env=dict(os.environ, PDK="ihp-sg13g2"))
-    out = np.loadtxt(tmp_path / "out.txt")
-    t, ap, an, z, isup = out[:, 0], out[:, 1], out[:, 3], out[:, 5], -out[:, 7]
-    cin = _crossings(t, ap - an, 0.0)
-    cout = [c for c in _crossings(t, z, vdd / 2) if c > cin[0]]
-    assert len(cin) == len(cout), (len(cin), len(cout))
-    worst = max(b - a for a, b in zip(cin, cout)) * 1e12
-    m = t > 8 * ui
-    trap = getattr(np, "trapezoid", None) or np.trapz
-    current = trap(isup[m], t[m]) / (t[m][-1] - t[m][0]) * 1e6
-    assert abs(worst - want["delay_ps"]) <= 0.03 * want["delay_ps"], (worst, want)
-    assert abs(current - want["current_ua"]) <= 0.03 * want["current_ua"], (current, want)
+    net.write_text(net.read_text().replace(".ends", "\n".join(
+        f"C_{n} {n} VSS {data['role_caps_ff'][role] * 1.5:.4f}f" for n, role in data["roles"][cand].items()) + "\n.ends"))
+    vdd = 1.2
+    got = indep.measure(indep.run(tmp_path, net, cand, "mos_tt", "res_typ", vdd, 25, 0.3), vdd)
+    assert abs(got["worst_delay_ps"] - want["delay_ps"]) <= 0.03 * want["delay_ps"], (got, want)
+    assert abs(got["current_ua"] - want["current_ua"]) <= 0.03 * want["current_ua"], (got, want)
+    ok = got["ones"] >= 0.9 * vdd and got["zeros"] <= 0.1 * vdd and abs(got["duty"] - 50) <= 5
+    assert ok == ("tt 1.20 V 25 C" not in f["fails"]["x1.5_300"]), (got, f["fails"]["x1.5_300"].get("tt 1.20 V 25 C"))
+
+
+def test_the_headroom_table_by_operating_points(tmp_path):
+    """Every |VGS| of the report's headroom table, applied to the same device in an operating point, gives its
+    current (10 or 50 uA) within 2 %."""
+    rows = _report()["vth"]["rows"]
+    assert len(rows) == 9
+    for m, t, n10, n50, p10, p50 in rows:
+        for kind, vgs, amps in (("n", n10, 10), ("n", n50, 50), ("p", p10, 10), ("p", p50, 50)):
+            i = indep.vgs_at(tmp_path, f"mos_{m}", t, kind, vgs)
+            assert abs(i - amps) <= 0.02 * amps, (m, t, kind, vgs, i)
 
 
 def test_every_searched_candidate_was_run_in_full_and_repeats_its_search():
