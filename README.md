@@ -16,8 +16,8 @@ make test     # rebuilds every cell from source and runs every check and damaged
 
 Every figure Uxel promises lives in a spec file: `cells/<cell>/spec.toml` (each cell's promises),
 `block/constraints.toml` (the block's clock and its setup and hold slack at every timed corner) and
-`targets.toml` (the library's targets and the parts of the brief not built yet: the HBT ECL blocks, the
-receiver's offset on a converter's input pair, the converters' 45-corner sweep, the front-end study's winner before
+`targets.toml` (the library's targets and the cells and reports it promises but has not built yet: the HBT ECL
+blocks, the receiver's offset on a converter's input pair, the converters' 45-corner sweep, the front-end study's winner before
 layout). `make unmet`
 (`python3 -m uxel.unmet`) sets each against its latest measured figure, from `build/` and from the committed
 reports that scripts write (`docs/pvt45.json`, `docs/cml2c_study.json`, `docs/offset.md`), and prints one line per miss:

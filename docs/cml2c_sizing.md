@@ -1,4 +1,4 @@
-# uxel_cml2c: sizing study against the 45-corner sweep (issue 4)
+# uxel_cml2c: sizing study against the 45-corner sweep
 
 Run of 2026-12-16 with `bench/pvt45_cml2c.py`'s criterion (5 Gb/s, 300 mV peak differential, 20 fF, every edge
 right, eye within 25/75 % of VDD, duty 50 +/- 5 %) on Magic extractions of uxel_cml2c_1 drawn by
@@ -100,7 +100,7 @@ What these runs show:
   layout, at caps x1.5: 235 ps at tt (duty 50.1 %), 316 ps and 52.3 % duty at the flow's ss corner.
 - Its cost: twice the mirrors, two cross-coupled PMOS, two more inverters, a 22-finger tail instead of 14, and
   a new layout. In the layout, X/Y and O/OB each have to cross between the two halves of the cell. It still fails ss at
-  1.08 V. Because it did not reach 45 before layout, it was not drawn this session.
+  1.08 V. Because it did not reach 45 before layout, it was not drawn.
 
 ### uxel_cml2c_2 joins the library; uxel_cml2c_cmp_1 stays out
 
@@ -232,7 +232,7 @@ inverter row), so the O1B jumper is short. DRC and LVS are clean, but it passes 
 upstream: at ss, 1.2 V, 25 C, ZN's delay ranges over 249-333 ps across the PRBS pattern and Z's over
 273-319 ps. ZN follows OB, which reaches J1 over about 20 um of Metal3 and Metal2, while O is local to
 I1. A complementary-output cell needs the OB half's first inverter next to the OB mirror, on the B side
-of the cell. Not drawn in this session.
+of the cell. It has not been drawn.
 
 Also before layout (cmp_1, caps x1.5): the top-row output mirror's ratio must stay 1:1. With 4 diode
 fingers and 6 output fingers every corner fails on duty cycle (26-44 %); with 2 output fingers every
@@ -282,7 +282,7 @@ What the runs say:
   judged uxel_cml2c_1/_2/_4 (Z only) on the easier polarity. `bench/pvt45_cml2c.py` now runs one whole PRBS-7 period
   (127 bits, every 7-bit word but 0000000) after the 1010 preamble; docs/pvt45.md is regenerated on it.
 
-## Session 7 (2026-12-17): a stricter 45-corner bench, and front ends compared before layout (issue 17)
+## Session 7 (2026-12-17): a stricter 45-corner bench, and front ends compared before layout
 
 ### The bench is now the issue's criterion
 
@@ -298,7 +298,10 @@ The eye at the bit centre (25/75 % of VDD) is gone: a run that reaches only 75 %
 extraction or, with `--netlist`, on any netlist holding the cell's subckt. `tests/test_pvt45_bench.py` draws its own
 waves and puts each term just past and just inside its limit: 89.9/90.1 % and 10.1/9.9 %, duty 54.95/55.05 % and
 45.05/44.95 %, a bit 0.6 bit late, a missing and a surplus edge, ZN on the complement, and empty, flat, NaN and
-truncated waves.
+truncated waves. A deck and measuring code of the tests' own (tests/indep.py, sharing nothing with the bench)
+re-measure uxel_cml2c_2's extraction at one corner the report passes (tt 1.20 V 25 C) and one it fails (tt 1.08 V
+-40 C): worst delay, run levels, duty cycle and verdict. They also re-measure the study winner's tt delay, current
+and verdict, and check each current of the headroom table below by an operating point.
 
 The committed converters under it, from their Magic extractions at S = 300 mV (docs/pvt45.md, with its commit and
 command): uxel_cml2c_1 27, uxel_cml2c_2 38, uxel_cml2c_4 37 and uxel_cml2c_cmp_1 22 of 45; the kit's sg13g2_buf_1 39, buf_2 and buf_4 45, driven rail to rail with the same bits (commit 463e167, `python3 bench/pvt45_cml2c.py uxel_cml2c_1 uxel_cml2c_2 uxel_cml2c_4 uxel_cml2c_cmp_1 sg13g2_buf_1 sg13g2_buf_2 sg13g2_buf_4 --report docs/pvt45.json`, 2026-12-17). Under the old criterion the same cells passed 36, 40, 38 and 26. The corners lost are those where a run

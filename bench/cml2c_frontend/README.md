@@ -2,7 +2,8 @@
 
 `fd_latch.sch` is the xschem schematic that `python3 bench/cml2c_study.py winner` writes for the winner of the
 front-end study. `fd_latch.spice` is its xschem netlist (LVS form). The study and its table are in
-`docs/cml2c_sizing.md`, Session 7. `tests/test_cml2c_study.py` checks two things. The schematic netlists to exactly
+"uxel_cml2c: sizing study against the 45-corner sweep", section "Session 7 (2026-12-17): a stricter 45-corner bench,
+and front ends compared before layout". `tests/test_cml2c_study.py` checks two things. The schematic netlists to exactly
 the devices that the study simulated. A deck and crossing code written in the test re-measure the winner's tt delay
 and current within 3 %.
 
@@ -30,5 +31,5 @@ Against the other candidates:
 - It loses to D (source followers and a PMOS pair) on current and area: about 470 uA and 202 um2 against about
   750 uA and 308 um2. D also loses at ss 1.08 V at 300 mV, where its NMOS mirror does not pull O below 0.44 V.
 
-What it would take is in docs/cml2c_sizing.md, Session 7, "Not reached": a stage that moves the input's common
+What it would take is in the same study, section "Session 7", subsection "Not reached": a stage that moves the input's common
 mode by an amount that grows with VDD and with device speed, which no candidate here does.
