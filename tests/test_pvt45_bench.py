@@ -2,6 +2,7 @@
 passes, on both sides; one bad run among many fails the corner; the worst run level is the least peak of the ones
 and the greatest trough of the zeros, whichever order they come in; ZN is judged on the complement; a wave that is
 missing or garbled never passes. The waves are made here (piecewise linear), so the limits are exact."""
+import json
 import math
 from pathlib import Path
 
@@ -9,6 +10,7 @@ import numpy as np
 import pytest
 
 import benches
+import indep
 
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.2
@@ -193,3 +195,23 @@ def test_a_netlist_without_the_cell_stops_with_one_line(tmp_path, capsys):
     assert B.main(["uxel_cml2c_2", "--netlist", str(tmp_path / "missing.spice")]) == 2
     out = capsys.readouterr().out.strip().splitlines()
     assert len(out) == 1 and "missing.spice" in out[0] and "no such netlist" in out[0]
+
+
+@pytest.mark.parametrize("corner", [("tt", 1.20, 25), ("tt", 1.08, -40)])
+def test_the_committed_report_by_an_independent_deck(results, tmp_path, corner):
+    """uxel_cml2c_2's extraction, as the flow builds it here, at a corner the committed report passes and one it
+    fails: tests/indep.py's deck and measurements give the report's worst delay within 3 %, its run levels within
+    10 mV, its duty cycle within 0.5 points and its verdict."""
+    from uxel import tech
+    cell = "uxel_cml2c_2"
+    m, vdd, t = corner
+    data = json.loads((ROOT / "docs" / "pvt45.json").read_text())
+    run = next(r for r in data["cells"][cell]["runs"] if r["corner"] == B.corner_name(corner))
+    want = run["outputs"]["Z"]
+    pex = tech.BUILD / cell / "pex" / f"{cell}.pex.spice"
+    got = indep.measure(indep.run(tmp_path, pex, cell, f"mos_{m}", "res_typ", vdd, t, data["input_mv"] / 1000), vdd)
+    assert abs(got["worst_delay_ps"] - want["worst_delay_ps"]) <= 0.03 * want["worst_delay_ps"], (got, want)
+    assert abs(got["ones"] - want["ones_reach_v"]) <= 0.01 and abs(got["zeros"] - want["zeros_reach_v"]) <= 0.01, (got, want)
+    assert abs(got["duty"] - want["duty_pct"]) <= 0.5, (got, want)
+    ok = got["ones"] >= 0.9 * vdd and got["zeros"] <= 0.1 * vdd and abs(got["duty"] - 50) <= 5
+    assert ok == run["ok"], (got, run)
