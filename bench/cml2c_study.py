@@ -711,7 +711,8 @@ def render(data):
             tt = f["tt"].get(key(1.5, 300), {})
             out.append(f"| {TITLES.get(cand, cand)} | {lab} | " + " | ".join(
                 str(ps.get(k, "-")) for k in (key(1, 150), key(1.5, 150), key(1, 300), key(1.5, 300)))
-                + f" | {tt.get('delay_ps')} | {tt.get('current_ua')} | {f['devices']} | {f['area_um2']} | "
+                + f" | {'edges missed' if tt.get('delay_ps') is None else tt['delay_ps']} | {tt.get('current_ua')} | "
+                f"{f['devices']} | {f['area_um2']} | "
                 f"{f.get('commit')} {f.get('date')} |")
     w = data.get("winner")
     if w:
