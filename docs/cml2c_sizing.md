@@ -418,7 +418,7 @@ What was not tried:
 
 <!-- cml2c_study: begin -->
 
-Written by `bench/cml2c_study.py` from `docs/cml2c_study.json` (commit d4a89ec); do not edit between the markers. Each candidate is a schematic netlist of the kit's devices plus one lumped capacitor on every internal node, judged by `bench/pvt45_cml2c.py`'s criterion (its docstring: 45 corners, 5 Gb/s, 20 fF, every run to 90/10 % of VDD, every bit decoded, duty 50 +/- 5 % on a final 1010, 50 ps input edges, resistor corner by the NMOS letter). Output stage of every candidate: one inverter of sg13g2_buf_2's output size (4 x 0.37/0.56 um).
+Written by `bench/cml2c_study.py` from `docs/cml2c_study.json` (commit 37ccd12); do not edit between the markers. Each candidate is a schematic netlist of the kit's devices plus one lumped capacitor on every internal node, judged by `bench/pvt45_cml2c.py`'s criterion (its docstring: 45 corners, 5 Gb/s, 20 fF, every run to 90/10 % of VDD, every bit decoded, duty 50 +/- 5 % on a final 1010, 50 ps input edges, resistor corner by the NMOS letter). Output stage of every candidate: one inverter of sg13g2_buf_2's output size (4 x 0.37/0.56 um).
 
 Node capacitors (x1), from the Magic extraction of uxel_cml2c_2 (every capacitor touching the net, summed; of two symmetric nets the larger); a candidate's node takes the value of its role:
 
@@ -468,13 +468,13 @@ Full criterion, 45 corners each (corners passed); tt delay (worst edge, tt 1.20 
 |---|---|---|---|---|---|---|---|---|---|---|
 | C: today's fully differential core (PMOS diode loads, three mirrors a side, cross-coupled PMOS), latch on O1/O1B | best | 25 | 14 | 42 | 30 | 279.5 | 746.4 | 25 | 307.6 | 463e167 2026-12-17 |
 | C: today's fully differential core (PMOS diode loads, three mirrors a side, cross-coupled PMOS), latch on O1/O1B | today | 19 | 9 | 42 | 33 | 262.4 | 718.0 | 25 | 297.6 | 463e167 2026-12-17 |
-| E: CML gain stage with the RC shift, then a complementary self-biased amplifier | best | 0 | 0 | 0 | 0 | None | 212.0 | 16 | 262.9 | 463e167 2026-12-17 |
-| A2: CML gain stage (rppd loads under a shared resistor RC: a fixed I x RC shift), then C's core | best | 14 | 3 | 14 | 4 | None | 585.8 | 31 | 397.6 | 463e167 2026-12-17 |
+| E: CML gain stage with the RC shift, then a complementary self-biased amplifier | best | 0 | 0 | 0 | 0 | edges missed | 212.0 | 16 | 262.9 | 463e167 2026-12-17 |
+| A2: CML gain stage (rppd loads under a shared resistor RC: a fixed I x RC shift), then C's core | best | 14 | 3 | 14 | 4 | edges missed | 585.8 | 31 | 397.6 | 463e167 2026-12-17 |
 | A': CML gain stage with the RC shift, then an NMOS pair with a PMOS mirror load | best | 7 | 6 | 16 | 15 | 243.1 | 416.2 | 15 | 262.4 | 463e167 2026-12-17 |
-| A: CML gain stage (rppd loads from VDD), then PMOS common-source devices at VDD with an NMOS mirror | best | 7 | 7 | 0 | 1 | None | 383.8 | 13 | 255.4 | 463e167 2026-12-17 |
-| B: NMOS source-follower shift (VGS), then a complementary self-biased amplifier | best | 3 | 1 | 5 | 2 | None | 245.5 | 14 | 171.0 | 463e167 2026-12-17 |
+| A: CML gain stage (rppd loads from VDD), then PMOS common-source devices at VDD with an NMOS mirror | best | 7 | 7 | 0 | 1 | edges missed | 383.8 | 13 | 255.4 | 463e167 2026-12-17 |
+| B: NMOS source-follower shift (VGS), then a complementary self-biased amplifier | best | 3 | 1 | 5 | 2 | edges missed | 245.5 | 14 | 171.0 | 463e167 2026-12-17 |
 | D: NMOS source-follower shift, then a PMOS pair (tail mirrored from VBN) with an NMOS mirror load | best | 13 | 4 | 39 | 30 | 230.4 | 466.4 | 15 | 202.2 | 463e167 2026-12-17 |
-| F: NMOS source-follower shift, PMOS pair steering into two shunt-feedback inverters | best | 0 | 0 | 1 | 1 | None | 378.5 | 21 | 277.2 | 463e167 2026-12-17 |
+| F: NMOS source-follower shift, PMOS pair steering into two shunt-feedback inverters | best | 0 | 0 | 1 | 1 | edges missed | 378.5 | 21 | 277.2 | 463e167 2026-12-17 |
 
 Winner by the rule of `rank()` (corners at S = 150 mV x1.5, then at 300 mV x1.5, then at 150 mV x1, then the tt delay): **fd_latch best**, sizes `{"group": 4, "group_n": 4, "i1n": 0.44, "i1p": 0.53, "latch": 0.64, "pair": 8, "tail": 26, "xc": 2}`; its schematic is bench/cml2c_frontend/fd_latch.sch.
 
