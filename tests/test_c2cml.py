@@ -1,4 +1,4 @@
-"""CMOS-to-CML converters (issue 3): every check of the five cells from source, and damaged copies built
+"""CMOS-to-CML converters: every check of the five cells from source, and damaged copies built
 here from the real cells in a scratch folder, each caught with its specific failure:
   * ZP/ZN swapped in layout and schematic (a consistent swap LVS accepts): the ngspice-versus-Verilog
     check fails on every sampled bit (the output polarity is checked, ZP follows A);

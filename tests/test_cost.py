@@ -1,4 +1,4 @@
-"""What CI costs (issue 16): the meters that count each tool's CPU, and the cost bench's committed report
+"""What CI costs: the meters that count each tool's CPU, and the cost bench's committed report
 (bench/cost.py writes docs/cost.json and renders docs/cost.md from it; no test times itself)."""
 import importlib.util
 import json

@@ -1,4 +1,4 @@
-"""The damaged-copy suite (issue 8): each damaged copy is built here from a real, clean cell in a scratch folder,
+"""The damaged-copy suite: each damaged copy is built here from a real, clean cell in a scratch folder,
 and the matching check must fail with its specific failure (a crash is not a catch: every entry asserts the
 check's own failure message). tests/conftest.py prints the table (damage | check | caught) at the end of the run;
 an entry whose test never reached its verdict is printed as not caught.

@@ -1,4 +1,4 @@
-"""The unmet list (uxel/unmet.py, `make unmet`, `make release`): it holds the brief's rows with their numbers,
+"""The unmet list (uxel/unmet.py, `make unmet`, `make release`): it holds targets.toml's rows with their numbers,
 lists a figure with no measurement as not measured, and puts each kind of target on the right side of its
 limit: just met leaves the list, just missed by one unit of its last digit joins it."""
 import json

@@ -1,4 +1,4 @@
-"""CMOS-to-CML converters (issue 3): layout generators (used by cells/uxel_c2cml_*/layout.py under klayout)
+"""CMOS-to-CML converters: layout generators (used by cells/uxel_c2cml_*/layout.py under klayout)
 and the family checks named in their spec.toml [checks] extra (run by the flow in plain Python).
 
 Circuit (merged current switch, MCSL gate of the multiplexer paper, figure 5a): the CMOS input drives the

@@ -47,9 +47,10 @@ CELLS = {
                          "out": (0.37, 0.56, 2), "drive": "sg13g2_buf_1"},
 }
 # The first inverters (I1, J1) drive the output stage; _4's larger output stage needs 3 x 0.34/0.8 um (with
-# 2 x 0.4/0.7 um its duty cycle at ss and fs, 1.08 V, was 55-60 % before layout). See docs/cml2c_sizing.md.
+# 2 x 0.4/0.7 um its duty cycle at ss and fs, 1.08 V, was 55-60 % before layout). See
+# "uxel_cml2c: sizing study against the 45-corner sweep".
 # uxel_cml2c_cmp_1: no latch ("latch": None), each half's inverters next to its own mirror output; see
-# _cmp_inverters and docs/cml2c_sizing.md, session 6.
+# _cmp_inverters and "uxel_cml2c: sizing study against the 45-corner sweep", section "Session 6".
 
 
 FD_CORE = {"tail": 22, "pair": 10, "group": 4, "xc": 1, "group_n": 4}
@@ -580,7 +581,8 @@ def _cmp_inverters(L, c, xr, buses, d_b):
     """uxel_cml2c_cmp_1's inverters: each half's own pair next to its mirror output, so that O and OB reach their
     first inverters over equally short routes: A's (I1 O -> O1, I2 O1 -> Z) over the tail, left of A; B's
     (J1 OB -> O1B, J2 O1B -> ZN) right of B, drawn as A's and mirrored. No latch joins O1 and O1B: closed
-    across the cell it cost 8 of the 45 sweep corners (docs/cml2c_sizing.md, session 6)."""
+    across the cell it cost 8 of the 45 sweep corners ("uxel_cml2c: sizing study against the 45-corner sweep",
+    section "Session 6")."""
     from uxel.frame import db, nm
     pa = _inv_group(L, c, xr, "Z")
     L.box("Metal1", pa - 0.08, Y_L1[0], pa + 0.08, Y_GAPBAR[1])               # O up to I1's pad

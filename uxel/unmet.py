@@ -4,7 +4,7 @@
   python3 -m uxel.unmet --release    (make release)  the same, exit 1 while the list holds a row
 
 Targets come from three kinds of spec file, and nowhere else:
-  * targets.toml: the library's targets and the parts of the brief not built yet (the HBT ECL blocks, the
+  * targets.toml: the library's targets and the cells and reports it promises but has not built yet (the HBT ECL blocks, the
     receiver's offset, the converters' 45-corner sweep);
   * cells/<cell>/spec.toml: each cell's promises (delay and swing at tt and ss, and the limits its family
     checks judge);
@@ -77,7 +77,7 @@ def _rel(root, p):
 # ---- targets.toml -------------------------------------------------------------------------------------
 
 def _part(root, t):
-    """A part of the brief: built when cells/<cell>/spec.toml exists, measured when its report exists."""
+    """A promised cell or report: built when cells/<cell>/spec.toml exists, measured when its report exists."""
     if not (root / "cells" / t["cell"] / "spec.toml").exists():
         return [Row(t["id"], t["what"], "built and measured", NOT_BUILT, f"no cells/{t['cell']}/spec.toml", False)]
     rep = root / t["report"]

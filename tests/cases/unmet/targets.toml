@@ -2,7 +2,7 @@
 [[target]]
 id = "part"
 kind = "part"
-what = "uxel_part, a part of the brief"
+what = "uxel_part, a promised cell not built yet"
 cell = "uxel_part"
 report = "docs/part.md"
 
