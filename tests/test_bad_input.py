@@ -33,17 +33,17 @@ def test_missing_kit(monkeypatch):
 
 
 def test_pdk_names_another_kit(monkeypatch):
-    monkeypatch.setenv("PDK", "sky130A")
+    monkeypatch.setenv("PDK", "nokit")
     with pytest.raises(FlowError) as e:
         tech.kit()
-    assert "sky130A" in str(e.value)
+    assert "nokit" in str(e.value)
 
 
 def test_flow_cli_reports_other_kit():
-    env = dict(__import__("os").environ, PDK="sky130A")
+    env = dict(__import__("os").environ, PDK="nokit")
     r = subprocess.run([sys.executable, "-m", "uxel.flow", "build", "uxel_fill_1"], cwd=ROOT, env=env,
                        capture_output=True, text=True)
-    assert r.returncode == 2 and "sky130A" in r.stdout
+    assert r.returncode == 2 and "nokit" in r.stdout
 
 
 def test_schematic_that_does_not_netlist(tmp_path):

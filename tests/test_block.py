@@ -91,8 +91,8 @@ def test_damaged_bias_on_rail_rejected_by_block_lvs(damaged_lef, tmp_path):
     """Forced past the LEF check (a small block of the damaged cell, its driver and its bias): the router
     connects VBN at the false place, and the block LVS must not match."""
     built, _ = block.built_cells()
-    if not all(c in built for c in SMALL):
-        pytest.skip(f"needs {SMALL} built")
+    missing = [c for c in SMALL if c not in built]
+    assert not missing, f"the small block needs {', '.join(missing)} built (build/<cell>/ with a clean status)"
     exclude = [c for c in built if c not in SMALL]
     try:
         r = block.run_flow(out=tmp_path / "b", lef_override=damaged_lef, check_lef=False, steps=("lvs",),

@@ -27,9 +27,11 @@ def real(family, tmp_path_factory):
     return tmp_path_factory.mktemp("cml2c"), tech.BUILD / CELL / f"{CELL}.gds", spec.load(CELL)
 
 
-@pytest.mark.parametrize("cell", [c for c in cml2c.CELLS if (tech.CELLS / c).is_dir()])
+@pytest.mark.parametrize("cell", list(cml2c.CELLS))
 def test_schematic_and_model_are_generated(cell):
-    """Each converter's schematic and Verilog model are the generator's (sizes live in uxel.cml2c only)."""
+    """Each converter's schematic and Verilog model are the generator's (sizes live in uxel.cml2c only); a
+    converter of uxel.cml2c with no cell folder fails here."""
+    assert (tech.CELLS / cell).is_dir(), f"{cell} is a converter of uxel.cml2c.CELLS but cells/{cell}/ is missing"
     assert (tech.CELLS / cell / f"{cell}.sch").read_text() == cml2c.schematic_text(cell), \
         f"{cell}.sch differs from uxel.cml2c.devices(): rewrite it with uxel.cml2c.write_schematic"
     assert (tech.CELLS / cell / f"{cell}.v").read_text() == cml2c.verilog_text(cell)
@@ -92,7 +94,6 @@ def _geometry():
 
 # ---- the damaged copies: built and checked side by side (gdsedit.start), each asserted in its own test ------
 CMP = "uxel_cml2c_cmp_1"
-HAS_CMP = (tech.CELLS / CMP).is_dir()
 
 
 def _offset(d, gds):
@@ -162,8 +163,7 @@ def damaged(family, real):
     d, gds, _ = real
     jobs = {"offset": lambda: _offset(d, gds), "weak": lambda: _weak(d, gds),
             "pulldown": lambda: _pulldown(d, gds), "dead": lambda: _dead(d, gds)}
-    if HAS_CMP and all(family[CMP][k]["ok"] for k in ("lvs", "pex")):
-        jobs["weak_zn"] = lambda: _weak_zn(d)
+    jobs["weak_zn"] = lambda: _weak_zn(d)
     return gdsedit.start(jobs)
 
 
@@ -201,7 +201,6 @@ def test_kit_compare_catches_dead_output(family, real, damaged):
     assert "missed or inverted an edge" in r["why"]
 
 
-@pytest.mark.skipif(not HAS_CMP, reason=f"{CMP} is not in cells/")
 def test_skew_catches_weak_zn_output(family, damaged):
     st = family[CMP]
     for step in ("lvs", "pex", "x_dcd_power"):
