@@ -119,6 +119,18 @@ def _pvt45(root, passing=45, delay=150.0, **over):
     (root / "docs" / "pvt45.json").write_text(json.dumps(d))
 
 
+@pytest.mark.parametrize("text", ["not json", "[]", '{"corners": 45, "cells": {"uxel_cml2c_1": {"runs": []}}}',
+                                  '{"corners": 45, "cells": {"uxel_cml2c_1": {"passing": 45, "runs": [{"corner": "x"}]}}}',
+                                  '{"cells": {"uxel_cml2c_1": {"passing": 45, "runs": []}}}'])
+def test_malformed_pvt45_report(root, text):
+    """A garbled 45-corner report (not JSON, not an object, a cell without its count, a run without its outputs,
+    no corner count) stops the list with the file's name, instead of a crash or a silent row."""
+    (root / "docs" / "pvt45.json").write_text(text)
+    with pytest.raises(FlowError) as e:
+        unmet.rows(root)
+    assert "pvt45.json" in str(e.value) and "not a 45-corner report" in str(e.value), str(e.value)
+
+
 def _status(root, cell, **steps):
     p = root / "build" / cell / "status.json"
     p.parent.mkdir(parents=True, exist_ok=True)

@@ -4,14 +4,15 @@
   python3 -m uxel.unmet --release    (make release)  the same, exit 1 while the list holds a row
 
 Targets come from three kinds of spec file, and nowhere else:
-  * targets.toml: the library's targets and the cells and reports it promises but has not built yet (the HBT ECL blocks, the
-    receiver's offset, the converters' 45-corner sweep);
+  * targets.toml: the library's targets and the cells and reports it promises but has not built yet (the HBT
+    ECL blocks, the receiver's offset, the converters' 45-corner sweep, the converters' front-end study);
   * cells/<cell>/spec.toml: each cell's promises (delay and swing at tt and ss, and the limits its family
     checks judge);
   * block/constraints.toml: the block's clock and its setup and hold slack at every corner it times.
 Figures come from build/ (build/<cell>/status.json, build/block/result.json) and from the committed reports
-that scripts write (docs/pvt45.json, docs/offset.md, docs/cost.json, docs/cml2c_study.json). A target with no measurement is unmet, never
-met: in a clone with no build/ every figure that needs build/ is listed as not measured.
+that scripts write (docs/pvt45.json, docs/offset.md, docs/cost.json, docs/cml2c_study.json). A target with no
+measurement is unmet, never met: in a clone with no build/ every figure that needs build/ is listed as not
+measured.
 """
 import argparse
 import json
@@ -105,7 +106,11 @@ def _pvt45(root, t, path):
     rep = root / t["report"]
     lo, hi, digits, unit = _bound(path, t, t["id"])
     rows = []
-    data = json.loads(rep.read_text()) if rep.exists() else None
+    data = None
+    if rep.exists():
+        data, _ = _report(t["id"], rep, "a 45-corner report", lambda d: [
+            (d["corners"], v["passing"], [(r["corner"], list(r["outputs"].values())) for r in v["runs"]])
+            for v in d["cells"].values()])
     cond = {k: t[k] for k in ("input_mv", "rate_gbps", "load_ff") if k in t}
     if t["of"] not in ("passing", "worst_delay_ps"):
         raise FlowError(t["id"], path, f"'of' must be 'passing' or 'worst_delay_ps', got {t['of']!r}")
@@ -144,7 +149,7 @@ def _report(tid, rep, what, pick):
     try:
         data = json.loads(rep.read_text())
         return data, pick(data)
-    except (ValueError, KeyError, TypeError) as e:
+    except (ValueError, KeyError, TypeError, AttributeError) as e:
         raise FlowError(tid, rep, f"not {what} ({type(e).__name__}: {e})") from None
 
 
