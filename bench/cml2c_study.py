@@ -196,7 +196,7 @@ def cand_rpmos(p):
 
 
 def cand_rcml(p):
-    """A: a resistor-loaded CML gain stage (the library's pair and rppd loads) whose loads hang from a node M one
+    """A': a resistor-loaded CML gain stage (the library's pair and rppd loads) whose loads hang from a node M one
     shared resistor RC below VDD: its outputs QP/QN swing between M - I x R and M, M = VDD - I x RC with I the tail
     current, a level shift that follows no supply. The second stage, an NMOS pair with a PMOS mirror load (diode P1
     on X, mirror P2 on O), is biased for that lower common mode: its tail node and its drains keep their headroom at
@@ -290,6 +290,10 @@ def cand_fd(p):
     return dv + _inv("I2", "O1", "Z", *OUT)
 
 
+# today's core as the reference row: uxel_cml2c_2's sizes (uxel.cml2c) in fd_latch's terms; also fd_latch's base
+_C2 = cml2c.CELLS["uxel_cml2c_2"]
+REFERENCE = ("fd_latch", {**cml2c.FD_CORE, "i1n": _C2["inv1"][0], "i1p": _C2["inv1"][1], "latch": _C2["latch"][1]})
+
 # name: (generator, node roles, {size: (lo, hi, integer?)}, hand-picked base)
 CANDIDATES = {
     "rcml_pmos": (cand_rpmos, {"T": "tail", "QN": "drain", "QP": "drain", "W": "gate", "O": "out", "O1": "inv",
@@ -341,11 +345,8 @@ CANDIDATES = {
                            "OB": "out", "O1": "inv", "O1B": "inv", "Z": "z"},
                  {"tail": (14, 30, True), "pair": (6, 14, True), "group": (2, 6, True), "group_n": (2, 6, True),
                   "xc": (0, 2, True), "i1n": (0.3, 1.0, False), "i1p": (0.5, 1.6, False), "latch": (0.0, 0.9, False)},
-                 {"tail": 22, "pair": 10, "group": 4, "group_n": 4, "xc": 1, "i1n": 0.4, "i1p": 0.7, "latch": 0.45}),
+                 REFERENCE[1]),
 }
-# today's core as the reference row: uxel_cml2c_2's sizes in the same generator
-REFERENCE = ("fd_latch", {"tail": 22, "pair": 10, "group": 4, "group_n": 4, "xc": 1, "i1n": 0.4, "i1p": 0.7,
-                          "latch": 0.45})
 
 
 def netlist(cand, p, scale, rcaps):
@@ -554,15 +555,11 @@ def _update(fn):
         _save(data)
 
 
-def _commit():
-    return pvt.commit()
-
-
 def _save(data):
     data["written_by"] = "bench/cml2c_study.py"
     data["winner"] = pick_winner(data.get("candidates", {}))
     data["roles"] = {c: CANDIDATES[c][1] for c in data.get("candidates", {})}
-    data["commit"] = _commit()
+    data["commit"] = pvt.commit()
     REPORT.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
     write_page(data)
 
@@ -571,7 +568,7 @@ def search(cand, runs, jobs):
     """RUNS sizings of cand on the SCREEN corners at S = 150 mV, caps x1.5: the base, then two thirds of RUNS
     drawn uniformly in the ranges, then the rest each the best so far with two sizes nudged (_nudge); all from
     random.Random(SEEDS[cand]). Ranked by corners passed, then the mean margin."""
-    head = _commit()
+    head = pvt.commit()
     caps, rc = extraction_caps()
     fac, _ = area_factor()
     r = random.Random(SEEDS[cand])
@@ -587,13 +584,13 @@ def search(cand, runs, jobs):
         for i, p in enumerate(draws):
             lab = f"s{len(rows):02d}"
             g = res[lab][0][(1.5, 150)]
-            cur = {lab: res[lab][1].get((1.5, 150))}
+            i_ua = res[lab][1].get((1.5, 150))
             n = sum(v[0] for v in g.values())
             mg = sum(margin(v, c[1]) for c, v in g.items()) / len(g)
             d = g[TT][2].get("Z", {}).get("worst_delay_ps")
             devs = CANDIDATES[cand][0](p)
             row = {"draw": len(rows), "sizes": p, "screen_passing": n, "margin": round(mg, 3), "tt150_delay_ps": d,
-                   "tt150_current_ua": None if cur.get(lab) is None else round(cur[lab], 1),
+                   "tt150_current_ua": None if i_ua is None else round(i_ua, 1),
                    "area_um2": round(_raw_area(devs) * fac, 1),
                    "fails": {pvt.corner_name(c): v[1][:120] for c, v in g.items() if not v[0]}}
             rows.append(row)
@@ -614,7 +611,7 @@ def search(cand, runs, jobs):
 
 
 def full(cand, sizes, label, jobs):
-    head = _commit()
+    head = pvt.commit()
     caps, rc = extraction_caps()
     fac, _ = area_factor()
     conds = [(s, a) for s in SCALES for a in AMPS]
@@ -797,7 +794,7 @@ def main(argv=None):
         return 0
     tech.kit()
     if a.what == "vth":
-        head = _commit()
+        head = pvt.commit()
         rows = vth_table()
         print("corner temp  NMOS VGS at 10 / 50 uA/um   PMOS VSG at 10 / 50 uA/um  (V, |VDS| 0.6 V, L 0.13 um)")
         for m, t, n10, n50, p10, p50 in rows:

@@ -58,8 +58,7 @@ TSTOP = (len(BITS) + 2) * BIT
 
 def corner(cor_t):
     """The bench's corner: MOS corner, VDD and temperature, the resistor corner following the NMOS letter."""
-    m, v, t = cor_t
-    return {"mos": f"mos_{m}", "res": RES_OF[m[0]], "vdd": v, "temp": t, "name": f"{m}/{v:.2f}V/{t}C"}
+    return dict(cml2c.corner(cor_t), res=RES_OF[cor_t[0][0]])
 
 
 def _tag(cor_t):

@@ -630,9 +630,9 @@ def _pwl(bits, lo, hi, bit, t0=0.0, edge=EDGE):
 def run_copies(cell, pex, cor, copies, tstop, run_dir, step=1e-12, tmax=None):
     """One ngspice run with one copy of the extracted cell per entry of copies: dicts with tag, amp_mv,
     bits, bit (s), cload_ff and optionally edge (s, the input's 0-100 % edge; EDGE if absent). pex is the
-    extraction or any netlist holding .subckt cell. Each copy has its own supply source. step is the transient's step (and its
-    largest step, unless tmax gives another). Returns {tag: {'t', 'z', 'zn', 'i', 'd' (input difference)}}
-    and the corner's VDD."""
+    extraction or any netlist holding .subckt cell. Each copy has its own supply source. step is the
+    transient's step (and its largest step, unless tmax gives another). Returns {tag: {'t', 'z', 'zn', 'i', 'd'
+    (input difference)}} and the corner's VDD."""
     import numpy as np
     from uxel import sim
     from uxel.pex import merged
@@ -958,8 +958,8 @@ def dcd_power(c, corners=("tt", "ss")):
 
 # ---- 4. the kit comparison ---------------------------------------------------------------------------------
 def kit_waves(kit_cell, cor, load_ff, run_dir, bits=SWEEP_BITS, bit=SWEEP_BIT, tstop=None, edge=EDGE):
-    """A kit buffer (A driven rail to rail by bits, 30 ps edges unless edge says otherwise) into load_ff: waves {'t', 'd' (input minus
-    VDD/2), 'z'} as edges() reads them."""
+    """A kit buffer (A driven rail to rail by bits, 30 ps edges unless edge says otherwise) into load_ff: waves
+    {'t', 'd' (input minus VDD/2), 'z'} as edges() reads them."""
     import numpy as np
     from uxel import sim
     from uxel.proc import run
