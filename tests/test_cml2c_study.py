@@ -81,6 +81,28 @@ def test_the_winner_rule_in_both_orders(order):
     assert S.pick_winner({c: figs[c] for c in order}) == {"candidate": "b", "label": "best"}
 
 
+def _ranked(p150=40, p300=30, p150x1=20, delay=200.0, current=300.0):
+    f = _fig(p150, p300, p150x1, delay)
+    f["tt"]["x1.5_300"]["current_ua"] = current
+    return {"best": f}
+
+
+@pytest.mark.parametrize("term,worse,better", [("p150", 40, 41), ("p300", 30, 31), ("p150x1", 20, 21),
+                                               ("delay", 200.0, 199.9), ("current", 300.0, 299.9)])
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_each_term_of_the_winner_rule_decides_in_both_orders(term, worse, better, order):
+    """Equal in every earlier term, b is better by the least step in one: b wins whichever comes first, and a
+    later term does not outweigh it (a is better in every later one)."""
+    terms = ["p150", "p300", "p150x1", "delay", "current"]
+    later = terms[terms.index(term) + 1:]
+    kick = {"p150": 5, "p300": 5, "p150x1": 5, "delay": -50.0, "current": -50.0}
+    base = {"p150": 40, "p300": 30, "p150x1": 20, "delay": 200.0, "current": 300.0}
+    a = dict(base, **{term: worse}, **{k: base[k] + kick[k] for k in later})
+    b = dict(base, **{term: better})
+    figs = {"a": _ranked(**a), "b": _ranked(**b)}
+    assert S.pick_winner({c: figs[c] for c in order}) == {"candidate": "b", "label": "best"}
+
+
 def test_a_sizing_not_run_at_every_condition_cannot_win():
     cands = {"a": {"best": _fig(45, 45, full=False)}, "b": {"best": _fig(1)}}
     assert S.pick_winner(cands) == {"candidate": "b", "label": "best"}
