@@ -29,6 +29,13 @@ def _cpu():
     return flow.process_cpu()
 
 
+def pytest_configure(config):
+    """CI runs every cell: a narrowed run (UXEL_CELLS) is refused there, before any test starts."""
+    if os.environ.get("UXEL_CELLS", "").strip() and os.environ.get("CI", "").strip():
+        raise pytest.UsageError(f"UXEL_CELLS={os.environ['UXEL_CELLS']!r} narrows the suite to some cells; "
+                                "CI runs every cell: unset UXEL_CELLS")
+
+
 @pytest.fixture(scope="session")
 def results():
     """Rebuild every cell from source and run every check, cells in parallel on all cores. (A session
@@ -83,6 +90,10 @@ def _write_costs(stages):
 
 def pytest_terminal_summary(terminalreporter):
     w = terminalreporter
+    if os.environ.get("UXEL_CELLS", "").strip():
+        w.section("NARROWED RUN")
+        w.line(f"UXEL_CELLS={os.environ['UXEL_CELLS']!r}: only these cells were built and checked; this run "
+               "does not stand for the library", red=True, bold=True)
     if STAGES:
         w.section("time per stage: wall and CPU seconds (set-up of fixtures included)")
         w.line(f"{'wall':>8s} {'CPU':>8s}  stage")

@@ -67,3 +67,36 @@ def test_missing_tool(monkeypatch):
     with pytest.raises(FlowError) as e:
         tech.tool("xschem")
     assert "xschem" in str(e.value)
+
+
+def test_uxel_cells_narrowing_is_said(monkeypatch, capsys):
+    monkeypatch.setattr(tech, "_NARROWED", [])
+    monkeypatch.setenv("UXEL_CELLS", "uxel_fill_1 uxel_cmlbuf_1")
+    assert tech.cell_names() == ["uxel_cmlbuf_1", "uxel_fill_1"]
+    err = capsys.readouterr().err
+    assert "UXEL_CELLS narrows this run to 2 of" in err and "uxel_cml2c_1" in err, err
+    monkeypatch.delenv("UXEL_CELLS")
+    assert len(tech.cell_names()) > 2 and capsys.readouterr().err == ""
+
+
+def test_uxel_cells_unknown_name_stops(monkeypatch):
+    monkeypatch.setenv("UXEL_CELLS", "uxel_fill_1 uxel_nosuch_1")
+    with pytest.raises(FlowError) as e:
+        tech.cell_names()
+    assert "uxel_nosuch_1" in str(e.value) and "not in cells/" in str(e.value)
+
+
+@pytest.mark.parametrize("narrow, ci, refused", [("uxel_fill_1", "true", True), ("", "true", False),
+                                                  ("uxel_fill_1", "", False)])
+def test_ci_refuses_a_narrowed_suite(narrow, ci, refused):
+    """pytest under CI with UXEL_CELLS set stops before any test; without either, the same call runs."""
+    env = dict(__import__("os").environ, UXEL_CELLS=narrow, CI=ci)
+    r = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+                        "tests/test_bad_input.py::test_malformed_spec"], cwd=ROOT, env=env,
+                       capture_output=True, text=True)
+    out = r.stdout + r.stderr
+    if refused:
+        assert r.returncode != 0 and "CI runs every cell" in out and "1 passed" not in out, out
+    else:
+        assert r.returncode == 0 and "1 passed" in out, out
+        assert ("NARROWED RUN" in out) == bool(narrow), out

@@ -4,6 +4,7 @@ Everything here is plain Python (no klayout import) so that every step can use i
 Lengths are in micrometres unless a name ends in _nm.
 """
 import os
+import sys
 import shutil
 from pathlib import Path
 
@@ -125,8 +126,23 @@ def stdcell_gds():
     return kit() / "libs.ref" / "sg13g2_stdcell" / "gds" / "sg13g2_stdcell.gds"
 
 
+_NARROWED = []     # the UXEL_CELLS value already announced on stderr (said once per process)
+
+
 def cell_names():
-    """Every cell (a folder under cells/ with a layout.py); UXEL_CELLS="a b" narrows it for a quick run."""
+    """Every cell (a folder under cells/ with a layout.py). UXEL_CELLS="a b" narrows it for a quick run on
+    one's own machine: every narrowed call says so on stderr (once per process), a name that is not a cell
+    stops the run, and the test suite refuses it under CI (tests/conftest.py)."""
     names = sorted(p.name for p in CELLS.iterdir() if (p / "layout.py").exists())
     only = os.environ.get("UXEL_CELLS", "").split()
-    return [n for n in names if n in only] if only else names
+    if not only:
+        return names
+    unknown = [n for n in only if n not in names]
+    if unknown:
+        raise FlowError(unknown[0], CELLS / unknown[0], "UXEL_CELLS names a cell that is not in cells/")
+    if _NARROWED != only:
+        _NARROWED[:] = only
+        left = [n for n in names if n not in only]
+        print(f"uxel: WARNING: UXEL_CELLS narrows this run to {len(only)} of {len(names)} cells; "
+              f"not checked: {' '.join(left) or 'none'}", file=sys.stderr, flush=True)
+    return [n for n in names if n in only]
