@@ -1,5 +1,7 @@
 # uxel_demo place and route (OpenROAD). Run by uxel/block.py, which writes $BLOCK_CONFIG (paths, boxes, nets).
 # Lines starting with "UXEL " are read back by uxel/block.py.
+# The thread count and the routers' seeds ($threads, $seed) are uxel/block.py's constants THREADS and SEED, never
+# the machine's core count: two runs on any machine give the same block.
 source $::env(BLOCK_CONFIG)
 set_thread_count $threads
 
@@ -64,11 +66,13 @@ foreach inst [$block getInsts] {
   if {[string match uxel_* [$m getName]]} { puts "UXEL orient [$inst getName] [$inst getOrient]" }
 }
 
-# ---- routing, timed
+# ---- routing (route_s: wall seconds, for the cost record only; nothing is judged by it). Seeds stated: the
+# global router perturbs no capacity (0 %) and the detailed router swaps no nets in its order (-or_k 0)
 set t0 [clock milliseconds]
 set_global_routing_layer_adjustment Metal2-Metal5 0.05
+set_global_routing_random -seed $seed -capacities_perturbation_percentage 0
 global_route -allow_congestion -verbose
-detailed_route -output_drc $out/drt.rpt -output_maze $out/maze.log -verbose 1
+detailed_route -output_drc $out/drt.rpt -output_maze $out/maze.log -verbose 1 -or_seed $seed -or_k 0
 set t1 [clock milliseconds]
 puts "UXEL route_s [format %.1f [expr {($t1 - $t0) / 1000.0}]]"
 puts "UXEL drt_violations [detailed_route_num_drvs]"

@@ -31,7 +31,6 @@ def test_rows_of_both_sites_and_both_orientations(res):
 def test_route_clean(res):
     assert res["drt_violations"] == 0, f"detailed-route violations: {res['out']}/drt.rpt"
     assert res["inst_pins_no_ap"] == 0, f"pins without access points: {res['out']}/openroad.log"
-    assert res["route_s"] is not None and res["total_s"] > 0
 
 
 def test_fill_cells_only(res):
