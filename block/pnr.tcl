@@ -1,5 +1,5 @@
 # uxel_demo place and route (OpenROAD). Run by uxel/block.py, which writes $BLOCK_CONFIG (paths, boxes, nets).
-# Lines starting with "UXEL " are read back by uxel/block.py.
+# Lines starting with "UXEL " are read back by uxel/block.py: each key once, each check under its own label.
 # The thread count and the routers' seeds ($threads, $seed) are uxel/block.py's constants THREADS and SEED, never
 # the machine's core count: two runs on any machine give the same block.
 source $::env(BLOCK_CONFIG)
@@ -47,11 +47,20 @@ foreach n $protect { set_dont_touch [get_nets $n] }
 
 source [file join [file dirname [info script]] rc.tcl]
 
+# check_placement under its own label: "UXEL <label> ok", or "UXEL <label> failed: <message>" on one line
+proc uxel_check_placement {label} {
+  if {[catch {check_placement -verbose} msg]} {
+    puts "UXEL $label failed: [string map [list "\n" " "] $msg]"
+  } else {
+    puts "UXEL $label ok"
+  }
+}
+
 # ---- placement
 set_routing_layers -signal Metal2-Metal5 -clock Metal2-Metal5
 global_placement -density 0.6
 detailed_placement
-if {[catch {check_placement -verbose} msg]} { puts "UXEL check_placement failed: $msg" } else { puts "UXEL check_placement ok" }
+uxel_check_placement check_placement_dp
 
 # ---- clock tree (kit buffers; the CML nets are dont_touch)
 set_propagated_clock [all_clocks]
@@ -59,7 +68,7 @@ clock_tree_synthesis -root_buf sg13g2_buf_4 -buf_list {sg13g2_buf_4} -sink_clust
 global_connect
 set_propagated_clock [all_clocks]
 detailed_placement
-if {[catch {check_placement -verbose} msg]} { puts "UXEL check_placement failed: $msg" } else { puts "UXEL check_placement ok" }
+uxel_check_placement check_placement_cts
 
 foreach inst [$block getInsts] {
   set m [$inst getMaster]
@@ -111,7 +120,9 @@ foreach inst [$block getInsts] {
   if {![dict exists $before [$inst getName]]} { dict incr nfill [[$inst getMaster] getName] }
 }
 dict for {m n} $nfill { puts "UXEL fill $m $n" }
-if {[catch {check_placement -verbose} msg]} { puts "UXEL check_placement_fill failed: $msg" } else { puts "UXEL check_placement_fill ok" }
+# the count of new instances, apart from the per-master lines: uxel/block.py checks that they agree
+puts "UXEL fill_total [expr {[llength [$block getInsts]] - [dict size $before]}]"
+uxel_check_placement check_placement_fill
 
 # ---- outputs
 write_def $out/$design.def

@@ -24,8 +24,8 @@ def test_every_built_cell_is_in_the_block(res):
 
 
 def test_rows_of_both_sites_and_both_orientations(res):
-    assert res["rows"].get("CoreSite", 0) > 0 and res["rows"].get("UxelDoubleSite", 0) > 0, res["rows"]
-    assert res["placement_ok"] and res["placement_after_fill_ok"]
+    assert res["rows"]["CoreSite"] > 0 and res["rows"]["UxelDoubleSite"] > 0, res["rows"]
+    assert res["placement"] == {k: "ok" for k in block.PLACEMENT_CHECKS}, res["placement"]
 
 
 def test_route_clean(res):

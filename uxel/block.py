@@ -12,14 +12,18 @@ Steps, all results under build/block/:
      cell's VBN output (round robin over the bias cells);
   4. OpenROAD (block/pnr.tcl, THREADS threads and router seed SEED on every machine): floorplan with CoreSite +
      UxelDoubleSite rows, power grid, placement, CTS, global and detailed routing on Metal2..Metal5, fill with
-     fill cells only; DEF, CDL, SPEF;
+     fill cells only; check_placement after each placement, each under its own label; DEF, CDL, SPEF;
   5. merged GDS (build/block/uxel_demo.gds, top cell uxel_demo) from the DEF, the kit GDS and the Uxel GDS;
   6. kit DRC (run_drc.py --no_density) and kit LVS (deep) against build/block/uxel_demo.cdl;
   7. OpenSTA at tt and ss (block/sta.tcl) with the kit and Uxel Liberty and the extracted SPEF;
-  8. docs/block.md (and build/block/uxel_demo.png).
+  8. the verdict: every check above ran and passed (res["why"] lists each one that failed or did not run);
+     docs/block.md (and build/block/uxel_demo.png).
+Every figure the verdict or the page uses is read from its tool's output (a "UXEL <key> <value>" line, once),
+or the flow stops with a FlowError naming the file and the key. Wall seconds go to result.json only.
 """
 import argparse
 import json
+import math
 import re
 import shutil
 import sys
@@ -65,6 +69,12 @@ LIBS = {"tt": "typ_1p20V_25C", "ss": "slow_1p08V_125C"}
 # is the same on every machine (CI has 2 cores)
 THREADS = 2
 SEED = 1
+# block/pnr.tcl's check_placement runs, each under its own label
+PLACEMENT_CHECKS = {"check_placement_dp": "after detailed placement",
+                    "check_placement_cts": "after clock-tree synthesis and its detailed placement",
+                    "check_placement_fill": "after fill"}
+SITES = ("CoreSite", "UxelDoubleSite")
+ORIENTS = {"R0", "R90", "R180", "R270", "MX", "MY", "MXR90", "MYR90"}
 
 
 def kit_ref():
@@ -410,26 +420,101 @@ def write_sdc(out, desc):
     (out / f"{NAME}.sdc").write_text("\n".join(lines) + "\n")
 
 
-def parse_pnr_log(log):
-    text = Path(log).read_text(errors="replace")
+def uxel_lines(text, key):
+    """The values of every line 'UXEL <key> <value>' of a log (the value may be empty)."""
+    return [v.strip() for v in re.findall(rf"^UXEL {re.escape(key)}(?:[ \t]+(.*?))?[ \t\r]*$", text, re.M)]
+
+
+def count(s):
+    """A count: a whole number, not negative."""
+    n = int(s)
+    if n < 0:
+        raise ValueError(s)
+    return n
+
+
+def uxel_value(text, log, key, cast=float):
+    """The value of the one line 'UXEL <key> <value>' of log, cast; FlowError when the line is missing, there is
+    more than one, or its value does not read (a number must be finite)."""
+    vals = uxel_lines(text, key)
+    if not vals:
+        raise FlowError(NAME, log, f"no 'UXEL {key}' line")
+    if len(vals) > 1:
+        raise FlowError(NAME, log, f"{len(vals)} 'UXEL {key}' lines, expected one: {vals}")
+    try:
+        v = cast(vals[0])
+    except ValueError:
+        raise FlowError(NAME, log, f"UXEL {key}: cannot read {vals[0]!r}") from None
+    if isinstance(v, float) and not math.isfinite(v):
+        raise FlowError(NAME, log, f"UXEL {key}: {vals[0]!r} is not a finite number")
+    return v
+
+
+def uxel_pairs(text, log, key, cast):
+    """{name: cast(value)} from the lines 'UXEL <key> <name> <value>'; FlowError on a line that does not read or
+    a name given twice."""
     res = {}
+    for v in uxel_lines(text, key):
+        f = v.split()
+        try:
+            if len(f) != 2:
+                raise ValueError(v)
+            name, val = f[0], cast(f[1])
+        except ValueError:
+            raise FlowError(NAME, log, f"UXEL {key}: cannot read {v!r}") from None
+        if name in res:
+            raise FlowError(NAME, log, f"UXEL {key}: {name} given twice")
+        res[name] = val
+    return res
 
-    def last(pat, cast=float):
-        m = re.findall(pat, text)
-        return cast(m[-1]) if m else None
 
-    res["route_s"] = last(r"UXEL route_s ([0-9.]+)")
-    res["drt_violations"] = last(r"UXEL drt_violations (\d+)", int)
-    res["pins_no_ap"] = last(r"#stdCellPinNoAp\s*=?\s*(\d+)", int)
-    res["inst_pins_no_ap"] = last(r"UXEL pins_without_access (\d+)", int)
-    res["util_pct"] = last(r"UXEL util ([0-9.]+)")
-    res["std_area"] = last(r"UXEL std_area ([0-9.]+)")
-    res["core_area"] = last(r"UXEL core_area ([0-9.]+)")
-    res["placement_ok"] = "UXEL check_placement ok" in text
-    res["placement_after_fill_ok"] = "UXEL check_placement_fill ok" in text
-    res["fills"] = dict((m, int(n)) for m, n in re.findall(r"UXEL fill (\S+) (\d+)", text))
-    res["orients"] = dict((m, o) for m, o in re.findall(r"UXEL orient (\S+) (\S+)", text))
-    res["rows"] = dict((s, int(n)) for s, n in re.findall(r"UXEL rows (\S+) (\d+)", text))
+def orient(s):
+    if s not in ORIENTS:
+        raise ValueError(s)
+    return s
+
+
+def parse_pnr_log(log, uxel_insts):
+    """Every figure block/pnr.tcl prints, each found and read, or FlowError naming the log and the key.
+    uxel_insts: the Uxel instances of the netlist, each of which must have its orientation line."""
+    log = Path(log)
+    if not log.exists():
+        raise FlowError(NAME, log, "no OpenROAD log")
+    text = log.read_text(errors="replace")
+    res = {"route_s": uxel_value(text, log, "route_s"),
+           "drt_violations": uxel_value(text, log, "drt_violations", count),
+           "inst_pins_no_ap": uxel_value(text, log, "pins_without_access", count),
+           "no_access": uxel_lines(text, "no_access"),
+           "util_pct": uxel_value(text, log, "util"),
+           "std_area": uxel_value(text, log, "std_area"),
+           "core_area": uxel_value(text, log, "core_area")}
+    placement = {}
+    for label in PLACEMENT_CHECKS:
+        v = uxel_value(text, log, label, str)
+        if v != "ok" and not re.match(r"failed\b", v):
+            raise FlowError(NAME, log, f"UXEL {label}: neither ok nor failed: {v!r}")
+        placement[label] = v
+    res["placement"] = placement
+    rows = uxel_pairs(text, log, "rows", count)
+    for s in SITES:
+        if s not in rows:
+            raise FlowError(NAME, log, f"no 'UXEL rows {s}' line")
+        if rows[s] == 0:
+            raise FlowError(NAME, log, f"UXEL rows {s}: no row of that site")
+    res["rows"] = rows
+    fills = uxel_pairs(text, log, "fill", count)
+    total = uxel_value(text, log, "fill_total", count)
+    if sum(fills.values()) != total:
+        raise FlowError(NAME, log, f"UXEL fill lines count {sum(fills.values())} fill cells, UXEL fill_total {total}")
+    res["fills"] = fills
+    orients = uxel_pairs(text, log, "orient", orient)
+    missing = [i for i in uxel_insts if i not in orients]
+    extra = sorted(set(orients) - set(uxel_insts))
+    if missing or extra:
+        raise FlowError(NAME, log, "UXEL orient lines do not match the Uxel instances: "
+                        + (f"missing {missing[:5]}" if missing else "") + (" " if missing and extra else "")
+                        + (f"unknown {extra[:5]}" if extra else ""))
+    res["orients"] = orients
     return res
 
 
@@ -482,26 +567,71 @@ def write_cdl(out, cells, top_cdl, cdl_out):
 
 
 def bias_route_layers(def_path, nets):
-    """{net: set of routing layers used} from the DEF's NETS section (vias not counted)."""
-    text = Path(def_path).read_text()
+    """{net: set of routing layers used} from the DEF's NETS section (a via counts on the layer it starts from),
+    for every net of nets (an empty set: the net has no wire); FlowError when the DEF or its NETS section is
+    missing or a net is not in it."""
+    def_path = Path(def_path)
+    if not def_path.exists():
+        raise FlowError(NAME, def_path, "no DEF")
+    text = def_path.read_text()
     m = re.search(r"\nNETS \d+ ;(.*?)END NETS", text, re.S)
+    if not m:
+        raise FlowError(NAME, def_path, "DEF has no NETS section")
     res = {}
-    for blk in m.group(1).split(";\n") if m else []:
+    for blk in m.group(1).split(";\n"):
         h = re.match(r"\s*-\s+(\S+)", blk)
         if not h:
             continue
         name = h.group(1).replace("\\", "")
         if name in nets:
             res[name] = set(re.findall(r"(?:ROUTED|NEW)\s+(\w+)", blk))
+    missing = sorted(set(nets) - set(res))
+    if missing:
+        raise FlowError(NAME, def_path, f"bias nets not in the DEF's NETS section: {missing}")
     return res
 
 
 # ---- timing ------------------------------------------------------------------------------------
 
 def lib_cells(path):
-    if not Path(path).exists():
-        return set()
-    return set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", Path(path).read_text(), re.M))
+    """The cells of a Uxel Liberty file; FlowError when the file is missing or has no cell (lib/ is part of the
+    library: the block is never timed without it)."""
+    path = Path(path)
+    if not path.exists():
+        raise FlowError(NAME, path, "no Uxel Liberty file (make lib)")
+    cells = set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", path.read_text(), re.M))
+    if not cells:
+        raise FlowError(NAME, path, "no cell in the Uxel Liberty file")
+    return cells
+
+
+def parse_sta_log(log, cml_nets, cml_rpt):
+    """The figures block/sta.tcl prints (setup and hold WNS, TNS, the worst slack through the CML nets) and the
+    worst CML path's start and end (from cml_rpt); FlowError naming the file and the key that is missing or does
+    not read, when the netlist lacks some of cml_nets, or when no timed path runs through them."""
+    log, cml_rpt = Path(log), Path(cml_rpt)
+    if not log.exists():
+        raise FlowError(NAME, log, "no OpenSTA log")
+    text = log.read_text(errors="replace")
+    r = {"setup_ns": uxel_value(text, log, "wns_setup"), "hold_ns": uxel_value(text, log, "wns_hold"),
+         "tns_ns": uxel_value(text, log, "tns")}
+    found = uxel_value(text, log, "cml_nets", count)
+    if found != len(cml_nets):
+        raise FlowError(NAME, log, f"UXEL cml_nets: {found} of the {len(cml_nets)} CML nets are in the netlist")
+    if not cml_nets:
+        r["cml_slack_ns"], r["cml_path"] = None, ""
+        return r
+    if uxel_value(text, log, "cml_slack", str) == "none":
+        raise FlowError(NAME, log, "UXEL cml_slack none: no timed path runs through the CML nets")
+    r["cml_slack_ns"] = uxel_value(text, log, "cml_slack")
+    if not cml_rpt.exists():
+        raise FlowError(NAME, cml_rpt, "no report of the worst path through the CML nets")
+    rpt = cml_rpt.read_text(errors="replace")
+    sp, ep = re.search(r"Startpoint: (\S+)", rpt), re.search(r"Endpoint: (\S+)", rpt)
+    if not sp or not ep:
+        raise FlowError(NAME, cml_rpt, "no Startpoint or Endpoint in the CML path report")
+    r["cml_path"] = f"{sp.group(1)} -> {ep.group(1)}"
+    return r
 
 
 def run_sta(out, corner, cells, threads_env, cml_nets=()):
@@ -517,7 +647,7 @@ def run_sta(out, corner, cells, threads_env, cml_nets=()):
         stubs.append(f"module {c} ({', '.join(ports)});\n" +
                      "".join(f"  {d_ or 'inout'} {p};\n" for p, d_ in ports.items()) + "endmodule\n")
     (d / "stubs.v").write_text("".join(stubs))
-    cfg = [f"set kit_lib {kit_lib}", f"set uxel_lib {{{ulib if have else ''}}}",
+    cfg = [f"set kit_lib {kit_lib}", f"set uxel_lib {{{ulib}}}",
            f"set stubs {d / 'stubs.v'}", f"set verilog {out / (NAME + '_final.v')}",
            f"set sdc {out / (NAME + '.sdc')}", f"set spef {out / (NAME + '.spef')}", f"set design {NAME}",
            f"set rpt {d / 'timing.rpt'}", f"set cml_rpt {d / 'cml_path.rpt'}",
@@ -525,37 +655,32 @@ def run_sta(out, corner, cells, threads_env, cml_nets=()):
     (d / "config.tcl").write_text("\n".join(cfg) + "\n")
     run(NAME, [tech.tool("sta"), "-no_init", "-no_splash", "-exit", BLOCK_SRC / "sta.tcl"], d, d / "sta.log",
         timeout=600, env=dict(threads_env, BLOCK_STA_CONFIG=str(d / "config.tcl")), what=f"OpenSTA {corner}")
-    text = (d / "sta.log").read_text(errors="replace")
-
-    def val(key):
-        m = re.findall(rf"UXEL {key} (\S+)", text)
-        try:
-            return float(m[-1]) if m else None
-        except ValueError:
-            return None
-    rpt = (d / "cml_path.rpt").read_text(errors="replace") if (d / "cml_path.rpt").exists() else ""
-    sp, ep = re.search(r"Startpoint: (\S+)", rpt), re.search(r"Endpoint: (\S+)", rpt)
-    path = [f"{sp.group(1)} -> {ep.group(1)}"] if sp and ep else []
-    return {"setup_ns": val("wns_setup"), "hold_ns": val("wns_hold"), "tns_ns": val("tns"),
-            "no_liberty": missing, "uxel_lib": str(ulib) if have else None, "report": str(d / "timing.rpt"),
-            "cml_path": path[-1] if path else "", "cml_slack_ns": val("cml_slack")}
+    r = parse_sta_log(d / "sta.log", list(cml_nets), d / "cml_path.rpt")
+    r.update({"no_liberty": missing, "uxel_lib": str(ulib), "report": str(d / "timing.rpt")})
+    return r
 
 
 # ---- picture ------------------------------------------------------------------------------------
 
 def png(gds, out_png):
+    """The routed block in the kit's layer colours; FlowError when KLayout's view module or the kit's layer
+    properties are missing or no picture is written (the page says the picture is there)."""
     try:
         import klayout.lay as lay
-    except ImportError:
-        return None
+    except ImportError as e:
+        raise FlowError(NAME, out_png, f"no picture: klayout.lay does not import ({e})") from None
+    lyp = tech.kit_tech() / "klayout" / "tech" / "sg13g2.lyp"
+    if not lyp.exists():
+        raise FlowError(NAME, lyp, "no kit layer properties for the picture")
+    Path(out_png).unlink(missing_ok=True)
     lv = lay.LayoutView()
     lv.load_layout(str(gds), 0)
-    lyp = tech.kit_tech() / "klayout" / "tech" / "sg13g2.lyp"
-    if lyp.exists():
-        lv.load_layer_props(str(lyp))
+    lv.load_layer_props(str(lyp))
     lv.max_hier()
     lv.zoom_fit()
     lv.save_image(str(out_png), 1400, 1400)
+    if not Path(out_png).exists():
+        raise FlowError(NAME, out_png, "KLayout wrote no picture")
     return out_png
 
 
@@ -595,9 +720,8 @@ def run_flow(out=OUT, lef_override=None, steps=("drc", "lvs", "sta"), report=Tru
         say(f"block: note: {n}")
     die, core, cell_area = floorplan(lef_path, desc)
     res["die"], res["core"] = die, core
-    libs_tt = [kit_ref() / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"]
-    if lib_path("tt").exists():
-        libs_tt.append(lib_path("tt"))
+    lib_cells(lib_path("tt"))           # the Uxel Liberty is there (FlowError if not)
+    libs_tt = [kit_ref() / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib", lib_path("tt")]
     write_config(out, cells, desc, lef_path, libs_tt, die, core)
     write_sdc(out, desc)
     # 4. OpenROAD
@@ -615,7 +739,7 @@ def run_flow(out=OUT, lef_override=None, steps=("drc", "lvs", "sta"), report=Tru
     metered("openroad", run, NAME, [tech.tool("openroad"), "-no_init", "-no_splash", "-exit", BLOCK_SRC / "pnr.tcl"],
             out, out / "openroad.log", timeout=3600, env=env, what="openroad")
     res["pnr_s"] = round(time.time() - t0, 1)
-    res.update(parse_pnr_log(out / "openroad.log"))
+    res.update(parse_pnr_log(out / "openroad.log", [i for v in desc["uxel_instances"].values() for i in v]))
     say(f"block: route time {res['route_s']} s, place-and-route {res['pnr_s']} s, "
         f"{res['drt_violations']} detailed-route violations, {res['inst_pins_no_ap']} pins without access points")
     res["bias_layers"] = {k: sorted(v) for k, v in
@@ -647,22 +771,68 @@ def run_flow(out=OUT, lef_override=None, steps=("drc", "lvs", "sta"), report=Tru
     if "lvs" in res:
         res["lvs_ok"] = res["lvs"]["ok"]
     res["total_s"] = round(time.time() - t_start, 1)
-    bias_ok = all(lay and all(x not in ("Metal1",) for x in lay) for lay in res["bias_layers"].values()) \
-        and len(res["bias_layers"]) == len(desc["bias_nets"])
-    res["bias_on_metal2_up"] = bias_ok
-    res["ok"] = (res["drt_violations"] == 0 and res["inst_pins_no_ap"] == 0 and res["placement_ok"]
-                 and res["placement_after_fill_ok"] and bias_ok
-                 and res.get("drc_errors", 0) == 0 and res.get("lvs_ok", True))
+    res["bias_on_metal2_up"] = bias_on_metal2_up(res)
+    res["why"] = verdict(res)
+    res["ok"] = not res["why"]
+    for w in res["why"]:
+        say(f"block: FAIL: {w}")
     if report:
         res["png"] = str(png(gds, out / f"{NAME}.png") or "")
-        write_report(res, REPORT if out.resolve() == OUT.resolve() else out / "block.md")
+        write_report(res, page_path(out))
     (out / "result.json").write_text(json.dumps(res, indent=1, default=str))
     say(f"block: total flow time {res['total_s']} s (route {res['route_s']} s)")
     return res
 
 
+def bias_on_metal2_up(res):
+    """Every bias net routed, on Metal2 and above only (never Metal1)."""
+    lay = res["bias_layers"]
+    return all(lay[n] and "Metal1" not in lay[n] for n in res["netlist"]["bias_nets"])
+
+
+def verdict(res):
+    """Why the block fails, one reason a line; empty only when every check ran and passed. A check that did not
+    run is a reason too."""
+    why = []
+    if res["lef_problems"]:
+        why.append(f"LEF check: {len(res['lef_problems'])} problems (flow forced past it): {res['lef_problems'][0]}")
+    for label, when in PLACEMENT_CHECKS.items():
+        if res["placement"][label] != "ok":
+            why.append(f"check_placement {when}: {res['placement'][label]}")
+    if res["drt_violations"]:
+        why.append(f"detailed route: {res['drt_violations']} violations ({res['out']}/drt.rpt)")
+    if res["inst_pins_no_ap"]:
+        why.append(f"{res['inst_pins_no_ap']} pins without access points: {', '.join(res['no_access'][:5])}")
+    other = [m for m in res["fills"] if m not in KIT_FILLS and not m.startswith("uxel_fill_")]
+    if other:
+        why.append(f"fill with cells that are not fill cells: {other}")
+    for n in res["netlist"]["bias_nets"]:
+        lay = res["bias_layers"][n]
+        if not lay:
+            why.append(f"bias net {n}: no wire in the DEF")
+        elif "Metal1" in lay:
+            why.append(f"bias net {n} routed on Metal1 ({', '.join(sorted(lay))})")
+    if "drc_errors" not in res:
+        why.append("kit DRC not run")
+    elif res["drc_errors"]:
+        why.append(f"kit DRC: {res['drc_errors']} errors {res['drc']} ({res['out']}/drc)")
+    if "lvs_ok" not in res:
+        why.append("kit LVS not run")
+    elif not res["lvs_ok"]:
+        why.append(f"kit LVS: no match ({res['lvs']['log']})")
+    for corner in CORNERS:
+        if f"sta_{corner}" not in res:
+            why.append(f"OpenSTA at {corner} not run")
+    return why
+
+
+def page_path(out):
+    """docs/block.md for the run in build/block, else block.md in the run's own folder."""
+    return REPORT if Path(out).resolve() == OUT.resolve() else Path(out) / "block.md"
+
+
 def fmt(v, nd=3):
-    return "n/a" if v is None else f"{v:.{nd}f}"
+    return f"{v:.{nd}f}"
 
 
 def write_report(res, path=REPORT):
@@ -686,13 +856,14 @@ def write_report(res, path=REPORT):
         L.append(f"- Note: {n}")
     L += ["", "## Physical", "",
           f"- Die {die[2]:.2f} x {die[3]:.2f} um, core {core[2] - core[0]:.2f} x {core[3] - core[1]:.2f} um "
-          f"({res.get('core_area') or 0:.1f} um2); cell area {res.get('std_area') or 0:.1f} um2, "
-          f"utilisation {res.get('util_pct') or 0:.1f} % before fill",
+          f"({res['core_area']:.1f} um2); cell area {res['std_area']:.1f} um2, "
+          f"utilisation {res['util_pct']:.1f} % before fill",
           f"- Rows: " + ", ".join(f"{s} {n}" for s, n in res["rows"].items()),
           "- Uxel cell orientations used: " + ", ".join(sorted(set(res["orients"].values()))),
-          f"- Fill (fill cells only, no decaps): " + ", ".join(f"{m} x{k}" for m, k in sorted(res["fills"].items())),
-          f"- check_placement: {'clean' if res['placement_ok'] else 'FAILED'} after detailed placement, "
-          f"{'clean' if res['placement_after_fill_ok'] else 'FAILED'} after fill",
+          f"- Fill (fill cells only, no decaps): "
+          + (", ".join(f"{m} x{k}" for m, k in sorted(res["fills"].items())) or "none"),
+          "- check_placement: " + ", ".join(f"{'clean' if res['placement'][k] == 'ok' else 'FAILED'} {when}"
+                                            for k, when in PLACEMENT_CHECKS.items()),
           f"- Detailed route: {res['drt_violations']} violations; pins without access points: {res['inst_pins_no_ap']}",
           f"- Kit DRC (run_drc.py --no_density) on the merged GDS: "
           + (f"{res['drc_errors']} errors" if "drc_errors" in res else "not run")
@@ -700,7 +871,9 @@ def write_report(res, path=REPORT):
           f"- Kit LVS (deep) against build/block/uxel_demo.cdl: "
           + ("match" if res.get("lvs_ok") else "MISMATCH" if "lvs" in res else "not run"),
           f"- OpenROAD: {THREADS} threads and router seed {SEED} on every machine (THREADS and SEED in uxel/block.py), "
-          "so that every run gives these numbers", "",
+          "so that every run gives these numbers",
+          "- Verdict: " + ("pass: every check above ran and passed" if res["ok"] else
+                           "FAIL: " + "; ".join(res["why"])), "",
           "## Timing (OpenSTA, SPEF from OpenROAD's extraction, clock "
           f"{CLOCK_NS} ns, propagated after CTS, port delays {IO_DELAY_NS} ns)", "",
           "| corner | kit lib | Uxel lib | setup WNS (ns) | hold WNS (ns) | TNS (ns) | worst slack through CML nets (ns) |",
@@ -708,9 +881,11 @@ def write_report(res, path=REPORT):
     for corner in CORNERS:
         s = res.get(f"sta_{corner}")
         if not s:
+            L.append(f"| {corner} | sg13g2_stdcell_{LIBS[corner]} | not run | | | | |")
             continue
-        L.append(f"| {corner} | sg13g2_stdcell_{LIBS[corner]} | {Path(s['uxel_lib']).name if s['uxel_lib'] else 'none'}"
-                 f" | {fmt(s['setup_ns'])} | {fmt(s['hold_ns'])} | {fmt(s['tns_ns'])} | {fmt(s['cml_slack_ns'])} |")
+        L.append(f"| {corner} | sg13g2_stdcell_{LIBS[corner]} | {Path(s['uxel_lib']).name}"
+                 f" | {fmt(s['setup_ns'])} | {fmt(s['hold_ns'])} | {fmt(s['tns_ns'])} | "
+                 f"{fmt(s['cml_slack_ns']) if s['cml_slack_ns'] is not None else 'no CML nets'} |")
     for corner in CORNERS:
         s = res.get(f"sta_{corner}")
         if s and s["no_liberty"]:
@@ -718,7 +893,7 @@ def write_report(res, path=REPORT):
                      "(paths through them are not timed).")
         if s and s["cml_path"]:
             L.append(f"\n{corner}: worst path through the CML nets {s['cml_path']} (build/block/sta_{corner}/cml_path.rpt)")
-        if s and s["setup_ns"] is not None and s["setup_ns"] < 0:
+        if s and s["setup_ns"] < 0:
             L.append(f"\n{corner}: setup VIOLATED by {fmt(-s['setup_ns'])} ns at {CLOCK_NS} ns: a launch flop, its "
                      "driver, the CML chain and a CML->CMOS converter do not fit in one cycle at this corner "
                      "(the path report lists each stage).")
@@ -739,11 +914,11 @@ def main(argv=None):
     except FlowError as e:
         print(f"block: FAIL {e}")
         return 1
-    late = [c for c in CORNERS if (res[f"sta_{c}"]["setup_ns"] or 0) < 0]
-    print(f"block: {'PASS' if res['ok'] else 'FAIL'} (route, DRC, LVS): DRC {res.get('drc_errors')} errors, LVS "
-          f"{'match' if res.get('lvs_ok') else 'mismatch'}, setup WNS tt {fmt(res['sta_tt']['setup_ns'])} ns "
-          f"ss {fmt(res['sta_ss']['setup_ns'])} ns at {CLOCK_NS} ns"
-          + (f" (setup VIOLATED at {', '.join(late)})" if late else "") + f"; report {REPORT}")
+    late = [c for c in CORNERS if res[f"sta_{c}"]["setup_ns"] < 0]
+    print(f"block: {'PASS' if res['ok'] else 'FAIL: ' + '; '.join(res['why'])} (placement, route, fill, bias, DRC, "
+          f"LVS, STA): DRC {res['drc_errors']} errors, LVS {'match' if res['lvs_ok'] else 'mismatch'}, setup WNS "
+          + ", ".join(f"{c} {fmt(res[f'sta_{c}']['setup_ns'])} ns" for c in CORNERS) + f" at {CLOCK_NS} ns"
+          + (f" (setup VIOLATED at {', '.join(late)})" if late else "") + f"; report {page_path(a.out)}")
     return 0 if res["ok"] else 1
 
 

@@ -1,0 +1,348 @@
+"""The block flow's readers and its verdict (uxel/block.py) on small committed logs, no OpenROAD run: every
+figure the verdict or the page uses is found and read, or the flow stops naming the file and the key; each
+check_placement run has its own label; a check that did not run fails the verdict with its reason. Each damaged
+copy is made here from the committed case, beside the unchanged case that passes."""
+import copy
+import sys
+from pathlib import Path
+
+import pytest
+
+from uxel import block
+from uxel.tech import FlowError
+
+CASE = Path(__file__).parent / "cases" / "block"
+# the Uxel instances of the committed log (one UXEL orient line each)
+INSTS = ["u_bias_tail", "u_c2cml_1", "u_cmlbuf_1", "u_cml2c_1", "u_fill_1"]
+CML_NETS = ["cml0_p", "cml0_n", "cml1_p", "cml1_n"]
+
+
+def _log(tmp_path, edit=None, name="openroad.log"):
+    """A copy of the committed OpenROAD log, edited by edit(text) -> text."""
+    text = (CASE / "openroad.log").read_text()
+    if edit:
+        new = edit(text)
+        assert new != text, "the edit changed nothing"
+        text = new
+    p = tmp_path / name
+    p.write_text(text)
+    return p
+
+
+def _sub(old, new, count=1):
+    def edit(text):
+        assert text.count(old) == count, (old, text.count(old))
+        return text.replace(old, new)
+    return edit
+
+
+def _raises(log, *words):
+    with pytest.raises(FlowError) as e:
+        block.parse_pnr_log(log, INSTS)
+    msg = str(e.value)
+    assert str(log) in msg and all(w in msg for w in words), msg
+    return msg
+
+
+def _res(tmp_path):
+    """A whole result as run_flow builds it, from the committed log, with DRC, LVS and STA run and clean."""
+    res = {"out": str(tmp_path), "lef_problems": [], "netlist": {"bias_nets": ["vbn_bias_tail"]},
+           "bias_layers": {"vbn_bias_tail": ["Metal2", "Metal3", "Metal4"]},
+           "drc": {}, "drc_errors": 0, "lvs": {"ok": True, "log": str(tmp_path / "lvs.log")}, "lvs_ok": True}
+    res.update(block.parse_pnr_log(_log(tmp_path), INSTS))
+    for corner in block.CORNERS:
+        res[f"sta_{corner}"] = {"setup_ns": 0.097, "hold_ns": 0.2, "tns_ns": 0.0, "cml_slack_ns": 0.097}
+    return res
+
+
+# ---- the OpenROAD log --------------------------------------------------------------------------------------
+
+def test_committed_log_reads_and_its_verdict_holds(tmp_path):
+    r = block.parse_pnr_log(_log(tmp_path), INSTS)
+    assert r["placement"] == {k: "ok" for k in block.PLACEMENT_CHECKS}, r["placement"]
+    assert (r["drt_violations"], r["inst_pins_no_ap"], r["util_pct"]) == (0, 0, 45.9), r
+    assert r["rows"] == {"CoreSite": 26, "UxelDoubleSite": 13}, r["rows"]
+    assert sum(r["fills"].values()) == 472 and r["orients"]["u_bias_tail"] == "MX", r
+    assert block.verdict(_res(tmp_path)) == []
+
+
+def test_placement_failed_after_cts_fails_the_verdict(tmp_path):
+    """The check after clock-tree synthesis failed while the one before it passed: the first "ok" no longer
+    hides it."""
+    res = _res(tmp_path)
+    res.update(block.parse_pnr_log(_log(tmp_path, _sub(
+        "UXEL check_placement_cts ok", "UXEL check_placement_cts failed: [ERROR DPL-0033] detailed placement "
+        "checks failed.")), INSTS))
+    assert res["placement"]["check_placement_dp"] == "ok"
+    why = block.verdict(res)
+    assert why == ["check_placement after clock-tree synthesis and its detailed placement: failed: "
+                   "[ERROR DPL-0033] detailed placement checks failed."], why
+
+
+@pytest.mark.parametrize("label", list(block.PLACEMENT_CHECKS))
+def test_each_placement_label_failed_fails_the_verdict(tmp_path, label):
+    res = _res(tmp_path)
+    res.update(block.parse_pnr_log(_log(tmp_path, _sub(f"UXEL {label} ok", f"UXEL {label} failed: overlap")),
+                                   INSTS))
+    why = block.verdict(res)
+    assert len(why) == 1 and why[0].startswith(f"check_placement {block.PLACEMENT_CHECKS[label]}: failed"), why
+
+
+def test_placement_label_missing_is_an_error(tmp_path):
+    """The CTS check printed under the old shared label: it counts for no label, so the CTS label is missing."""
+    _raises(_log(tmp_path, _sub("UXEL check_placement_cts ok", "UXEL check_placement ok")),
+            "no 'UXEL check_placement_cts' line")
+
+
+def test_placement_label_twice_is_an_error(tmp_path):
+    twice = "UXEL check_placement_dp ok\nUXEL check_placement_dp ok"
+    _raises(_log(tmp_path, _sub("UXEL check_placement_dp ok", twice)), "2 'UXEL check_placement_dp' lines")
+
+
+def test_placement_label_neither_ok_nor_failed_is_an_error(tmp_path):
+    _raises(_log(tmp_path, _sub("UXEL check_placement_fill ok", "UXEL check_placement_fill skipped")),
+            "UXEL check_placement_fill: neither ok nor failed")
+
+
+def test_drt_violations_garbled_is_an_error(tmp_path):
+    _raises(_log(tmp_path, _sub("UXEL drt_violations 0", "UXEL drt_violations 0x")),
+            "UXEL drt_violations: cannot read '0x'")
+
+
+def test_drt_violations_without_value_is_an_error(tmp_path):
+    _raises(_log(tmp_path, _sub("UXEL drt_violations 0", "UXEL drt_violations")), "UXEL drt_violations: cannot read ''")
+
+
+def test_drt_violations_nonzero_fails_the_verdict(tmp_path):
+    res = _res(tmp_path)
+    res.update(block.parse_pnr_log(_log(tmp_path, _sub("UXEL drt_violations 0", "UXEL drt_violations 1")), INSTS))
+    assert block.verdict(res) == [f"detailed route: 1 violations ({tmp_path}/drt.rpt)"]
+
+
+def test_pins_without_access_fail_the_verdict(tmp_path):
+    res = _res(tmp_path)
+    res.update(block.parse_pnr_log(_log(tmp_path, _sub(
+        "UXEL pins_without_access 0", "UXEL no_access u_cmlbuf_1/VBN\nUXEL pins_without_access 1")), INSTS))
+    assert block.verdict(res) == ["1 pins without access points: u_cmlbuf_1/VBN"]
+
+
+@pytest.mark.parametrize("key", ["route_s", "drt_violations", "pins_without_access", "std_area", "core_area", "util",
+                                 "fill_total"])
+def test_every_figure_missing_is_an_error(tmp_path, key):
+    def drop(text):
+        return "\n".join(ln for ln in text.splitlines() if not ln.startswith(f"UXEL {key} ")) + "\n"
+    _raises(_log(tmp_path, drop), f"no 'UXEL {key}' line")
+
+
+def test_util_not_a_number_is_an_error(tmp_path):
+    _raises(_log(tmp_path, _sub("UXEL util 45.90", "UXEL util nan")), "UXEL util: 'nan' is not a finite number")
+
+
+def test_rows_of_the_double_site_missing_is_an_error(tmp_path):
+    _raises(_log(tmp_path, _sub("UXEL rows UxelDoubleSite 13\n", "")), "no 'UXEL rows UxelDoubleSite' line")
+
+
+def test_fill_lines_against_fill_total(tmp_path):
+    _raises(_log(tmp_path, _sub("UXEL fill sg13g2_fill_1 56\n", "")),
+            "UXEL fill lines count 416 fill cells, UXEL fill_total 472")
+
+
+def test_fill_master_twice_is_an_error(tmp_path):
+    twice = "UXEL fill sg13g2_fill_1 28\nUXEL fill sg13g2_fill_1 28\n"
+    _raises(_log(tmp_path, _sub("UXEL fill sg13g2_fill_1 56\n", twice)), "UXEL fill: sg13g2_fill_1 given twice")
+
+
+def test_fill_with_a_decap_fails_the_verdict(tmp_path):
+    res = _res(tmp_path)
+    res.update(block.parse_pnr_log(_log(tmp_path, _sub("UXEL fill sg13g2_fill_1 56", "UXEL fill sg13g2_decap_4 56")),
+                                   INSTS))
+    assert block.verdict(res) == ["fill with cells that are not fill cells: ['sg13g2_decap_4']"]
+
+
+def test_orientation_of_an_instance_missing_is_an_error(tmp_path):
+    _raises(_log(tmp_path, _sub("UXEL orient u_cmlbuf_1 MX\n", "")), "missing ['u_cmlbuf_1']")
+
+
+def test_orientation_unknown_is_an_error(tmp_path):
+    _raises(_log(tmp_path, _sub("UXEL orient u_cmlbuf_1 MX", "UXEL orient u_cmlbuf_1 flipped")),
+            "UXEL orient: cannot read 'u_cmlbuf_1 flipped'")
+
+
+def test_no_log_is_an_error(tmp_path):
+    _raises(tmp_path / "openroad.log", "no OpenROAD log")
+
+
+# ---- the verdict: every check ran and passed ---------------------------------------------------------------
+
+@pytest.mark.parametrize("drop,reason", [
+    (("drc", "drc_errors"), "kit DRC not run"),
+    (("lvs", "lvs_ok"), "kit LVS not run"),
+    (("sta_tt",), "OpenSTA at tt not run"),
+    (("sta_ss",), "OpenSTA at ss not run")])
+def test_a_check_not_run_fails_the_verdict(tmp_path, drop, reason):
+    res = _res(tmp_path)
+    for k in drop:
+        del res[k]
+    assert block.verdict(res) == [reason]
+
+
+def test_drc_errors_and_lvs_mismatch_fail_the_verdict(tmp_path):
+    res = _res(tmp_path)
+    res.update({"drc": {"M1.b": 2}, "drc_errors": 2, "lvs": {"ok": False, "log": "lvs.log"}, "lvs_ok": False})
+    assert block.verdict(res) == [f"kit DRC: 2 errors {{'M1.b': 2}} ({tmp_path}/drc)", "kit LVS: no match (lvs.log)"]
+
+
+def test_lef_problems_forced_past_fail_the_verdict(tmp_path):
+    res = _res(tmp_path)
+    res["lef_problems"] = ["uxel_cmlbuf_1: VBN on the VDD rail"]
+    assert block.verdict(res) == ["LEF check: 1 problems (flow forced past it): uxel_cmlbuf_1: VBN on the VDD rail"]
+
+
+@pytest.mark.parametrize("layers,reason", [
+    ([], "bias net vbn_bias_tail: no wire in the DEF"),
+    (["Metal1", "Metal2"], "bias net vbn_bias_tail routed on Metal1 (Metal1, Metal2)")])
+def test_bias_net_off_metal2_up_fails_the_verdict(tmp_path, layers, reason):
+    res = _res(tmp_path)
+    res["bias_layers"] = {"vbn_bias_tail": layers}
+    assert not block.bias_on_metal2_up(res)
+    assert block.verdict(res) == [reason]
+
+
+def test_page_says_the_verdict_and_what_did_not_run(tmp_path):
+    """The page of a result without DRC and ss timing: both said not run, the verdict FAIL with its reasons;
+    the whole result's page says pass."""
+    good = _res(tmp_path)
+    good.update({"skipped": [], "die": [0, 0, 120.48, 113.4], "core": [9.6, 7.56, 110.88, 105.84],
+                 "bias_on_metal2_up": True})
+    good["netlist"].update({"uxel_instances": {"uxel_cmlbuf_1": ["u_cmlbuf_1"]}, "instances": {"uxel_cmlbuf_1": 1},
+                            "n_launch": 1, "n_capture": 1, "bias": {"vbn_bias_tail": ["u_cmlbuf_1/VBN"]}, "notes": []})
+    for s in (good["sta_tt"], good["sta_ss"]):
+        s.update({"uxel_lib": "lib/uxel.lib", "no_liberty": [], "cml_path": "u_launch0 -> u_capture0"})
+    good["why"] = block.verdict(good)
+    good["ok"] = not good["why"]
+    bad = copy.deepcopy(good)
+    del bad["drc"], bad["drc_errors"], bad["sta_ss"]
+    bad["why"] = block.verdict(bad)
+    bad["ok"] = not bad["why"]
+    block.write_report(good, tmp_path / "good.md")
+    block.write_report(bad, tmp_path / "bad.md")
+    g, b = (tmp_path / "good.md").read_text(), (tmp_path / "bad.md").read_text()
+    assert "- Verdict: pass: every check above ran and passed\n" in g, g
+    assert "- Verdict: FAIL: kit DRC not run; OpenSTA at ss not run\n" in b, b
+    assert "on the merged GDS: not run\n" in b and "| ss | sg13g2_stdcell_slow_1p08V_125C | not run |" in b, b
+    assert "- check_placement: clean after detailed placement, clean after clock-tree synthesis" in g, g
+
+
+# ---- the OpenSTA log ---------------------------------------------------------------------------------------
+
+def _sta(tmp_path, edit=None):
+    text = (CASE / "sta.log").read_text()
+    if edit:
+        new = edit(text)
+        assert new != text, "the edit changed nothing"
+        text = new
+    (tmp_path / "sta.log").write_text(text)
+    return tmp_path / "sta.log"
+
+
+def _sta_raises(log, *words, rpt=CASE / "cml_path.rpt"):
+    with pytest.raises(FlowError) as e:
+        block.parse_sta_log(log, CML_NETS, rpt)
+    msg = str(e.value)
+    assert all(w in msg for w in words), msg
+    return msg
+
+
+def test_committed_sta_log_reads(tmp_path):
+    r = block.parse_sta_log(_sta(tmp_path), CML_NETS, CASE / "cml_path.rpt")
+    assert r == {"setup_ns": 0.0972, "hold_ns": 0.2027, "tns_ns": 0.0, "cml_slack_ns": 0.0972,
+                 "cml_path": "u_launch5 -> u_capture1"}, r
+
+
+@pytest.mark.parametrize("key", ["wns_setup", "wns_hold", "tns", "cml_nets", "cml_slack"])
+def test_sta_figure_missing_is_an_error(tmp_path, key):
+    def drop(text):
+        return "\n".join(ln for ln in text.splitlines() if not ln.startswith(f"UXEL {key} ")) + "\n"
+    log = _sta(tmp_path, drop)
+    _sta_raises(log, str(log), f"no 'UXEL {key}' line")
+
+
+def test_sta_setup_garbled_is_an_error(tmp_path):
+    log = _sta(tmp_path, _sub("UXEL wns_setup 0.0972", "UXEL wns_setup INF"))
+    _sta_raises(log, str(log), "UXEL wns_setup: 'INF' is not a finite number")
+
+
+def test_sta_setup_twice_is_an_error(tmp_path):
+    log = _sta(tmp_path, _sub("UXEL wns_setup 0.0972", "UXEL wns_setup 0.0972\nUXEL wns_setup -0.3"))
+    _sta_raises(log, str(log), "2 'UXEL wns_setup' lines")
+
+
+def test_sta_no_path_through_the_cml_nets_is_an_error(tmp_path):
+    log = _sta(tmp_path, _sub("UXEL cml_slack 0.0972", "UXEL cml_slack none"))
+    _sta_raises(log, str(log), "no timed path runs through the CML nets")
+
+
+def test_sta_cml_nets_not_all_in_the_netlist_is_an_error(tmp_path):
+    log = _sta(tmp_path, _sub("UXEL cml_nets 4", "UXEL cml_nets 3"))
+    _sta_raises(log, str(log), "3 of the 4 CML nets are in the netlist")
+
+
+def test_sta_cml_path_report_missing_or_empty_is_an_error(tmp_path):
+    log = _sta(tmp_path)
+    _sta_raises(log, str(tmp_path / "none.rpt"), "no report of the worst path", rpt=tmp_path / "none.rpt")
+    (tmp_path / "empty.rpt").write_text("No paths found.\n")
+    _sta_raises(log, str(tmp_path / "empty.rpt"), "no Startpoint or Endpoint", rpt=tmp_path / "empty.rpt")
+
+
+def test_no_sta_log_is_an_error(tmp_path):
+    _sta_raises(tmp_path / "sta.log", str(tmp_path / "sta.log"), "no OpenSTA log")
+
+
+# ---- the DEF's bias routing, the Liberty, the picture -----------------------------------------------------
+
+def test_bias_layers_from_the_committed_def():
+    assert block.bias_route_layers(CASE / "uxel_demo.def", {"vbn_bias_tail"}) == {
+        "vbn_bias_tail": {"Metal2", "Metal3", "Metal4"}}
+
+
+def test_def_without_nets_section_is_an_error(tmp_path):
+    text = (CASE / "uxel_demo.def").read_text()
+    a, b = text.index("NETS 3 ;"), text.index("END NETS\n") + len("END NETS\n")
+    (tmp_path / "x.def").write_text(text[:a] + text[b:])
+    with pytest.raises(FlowError, match="DEF has no NETS section"):
+        block.bias_route_layers(tmp_path / "x.def", {"vbn_bias_tail"})
+
+
+def test_bias_net_not_in_the_def_is_an_error():
+    with pytest.raises(FlowError, match=r"bias nets not in the DEF's NETS section: \['vbn_bias_replica'\]"):
+        block.bias_route_layers(CASE / "uxel_demo.def", {"vbn_bias_tail", "vbn_bias_replica"})
+
+
+def test_liberty_missing_or_empty_is_an_error(tmp_path):
+    assert {"uxel_cmlbuf_1", "uxel_bias_tail"} <= block.lib_cells(block.lib_path("tt"))
+    with pytest.raises(FlowError, match="no Uxel Liberty file"):
+        block.lib_cells(tmp_path / "uxel_typ_1p20V_25C.lib")
+    (tmp_path / "empty.lib").write_text("library (uxel) {\n}\n")
+    with pytest.raises(FlowError, match="no cell in the Uxel Liberty file"):
+        block.lib_cells(tmp_path / "empty.lib")
+
+
+def _small_gds(tmp_path):
+    import klayout.db as db
+    ly = db.Layout()
+    top = ly.create_cell(block.NAME)
+    top.shapes(ly.layer(8, 0)).insert(db.Box(0, 0, 2000, 1000))
+    ly.write(str(tmp_path / "small.gds"))
+    return tmp_path / "small.gds"
+
+
+def test_picture_written(tmp_path):
+    out = block.png(_small_gds(tmp_path), tmp_path / "small.png")
+    assert out.exists() and out.stat().st_size > 0
+
+
+def test_picture_without_klayout_view_is_an_error(tmp_path, monkeypatch):
+    gds = _small_gds(tmp_path)
+    monkeypatch.setitem(sys.modules, "klayout.lay", None)
+    with pytest.raises(FlowError, match="no picture: klayout.lay does not import"):
+        block.png(gds, tmp_path / "small.png")
