@@ -1,9 +1,11 @@
 """The demonstration block uxel_demo (uxel/block.py): OpenROAD places and routes every built Uxel cell in
 ordinary rows; the merged GDS passes the kit DRC and LVS; timing is reported at tt and ss; a bias pin moved
-onto a rail is rejected by the LEF check and, when the flow is forced past it, by the block's LVS."""
+onto a rail is rejected by the LEF check and, when the flow is forced past it, by the block's LVS; the
+committed docs/block.md is this run's page, line by line."""
 import re
 
 import pytest
+from pages import page_diff
 
 from uxel import block, lef, tech
 from uxel.tech import FlowError
@@ -40,9 +42,9 @@ def test_fill_cells_only(res):
 
 def test_bias_nets_driven_and_on_metal2_up(res):
     d = res["netlist"]
-    built, _ = block.built_cells()
-    if any(c in built for c in ("uxel_bias_tail", "uxel_bias_replica")):
-        assert all(n.startswith("vbn_") for n in d["bias_nets"]), d["bias_nets"]
+    bias_cells = ("uxel_bias_replica", "uxel_bias_tail")
+    assert all(c in d["uxel_instances"] for c in bias_cells), f"bias cells not in the block: {res['cells']}"
+    assert d["bias_nets"] == ["vbn_bias_replica", "vbn_bias_tail"], d["bias_nets"]
     n_vbn = sum(len(v) for v in d["bias"].values())
     assert n_vbn > 0
     assert res["bias_on_metal2_up"], res["bias_layers"]
@@ -59,9 +61,25 @@ def test_lvs_match(res):
 def test_timing_tt_and_ss(res):
     for corner in ("tt", "ss"):
         s = res[f"sta_{corner}"]
-        assert s["setup_ns"] is not None and s["hold_ns"] is not None, s
-        if block.lib_path(corner).exists():
-            assert s["uxel_lib"], f"{corner}: Uxel Liberty exists but was not read"
+        assert block.lib_path(corner).exists(), f"no {block.lib_path(corner)}"
+        assert s["uxel_lib"] == str(block.lib_path(corner)), f"{corner}: timed with {s['uxel_lib']}"
+        assert not s["no_liberty"], f"{corner}: cells timed as black boxes (no Liberty): {s['no_liberty']}"
+        assert isinstance(s["setup_ns"], float) and isinstance(s["hold_ns"], float), s
+        assert s["cml_path"], f"{corner}: no path through the CML nets ({s['report']})"
+
+
+def test_verdict_holds(res):
+    """Every check ran (DRC, LVS, STA at every corner) and passed."""
+    assert res["ok"] and res["why"] == [], res["why"]
+
+
+def test_page_is_this_run(res, tmp_path):
+    """docs/block.md (written by `make block`) is the page of the suite's own run, line by line: two runs, on any
+    machine, give the same numbers."""
+    fresh = tmp_path / "block.md"
+    block.write_report(res, fresh)
+    diff = page_diff("docs/block.md", block.REPORT.read_text(), fresh.read_text(), f"{res['out']}/result.json")
+    assert diff is None, diff
 
 
 # ---- damaged copy: the bias pin of uxel_cmlbuf_1 moved onto the VDD rail ----------------------------------
@@ -96,8 +114,7 @@ def test_damaged_bias_on_rail_rejected_by_block_lvs(damaged_lef, tmp_path):
     try:
         r = block.run_flow(out=tmp_path / "b", lef_override=damaged_lef, check_lef=False, steps=("lvs",),
                            report=False, quiet=True, exclude=exclude)
-    except FlowError as e:      # the router could not reach the false pin: also a rejection, but say which
-        assert "pin access" in str(e) or "DRT-0073" in str(e), str(e)
-        return
+    except FlowError as e:
+        pytest.fail(f"the small block with the damaged LEF did not reach its LVS: {e}")
     assert r["lef_problems"], "the damaged LEF passed the LEF check"
     assert not r["lvs_ok"], f"block LVS matched with VBN of uxel_cmlbuf_1 on the rail: {r['lvs']['log']}"
