@@ -46,7 +46,7 @@ def _raises(log, *words):
 
 def _res(tmp_path):
     """A whole result as run_flow builds it, from the committed log, with DRC, LVS and STA run and clean."""
-    res = {"out": str(tmp_path), "lef_problems": [], "netlist": {"bias_nets": ["vbn_bias_tail"]},
+    res = {"out": str(tmp_path), "skipped": [], "lef_problems": [], "netlist": {"bias_nets": ["vbn_bias_tail"]},
            "bias_layers": {"vbn_bias_tail": ["Metal2", "Metal3", "Metal4"]},
            "drc": {}, "drc_errors": 0, "lvs": {"ok": True, "log": str(tmp_path / "lvs.log")}, "lvs_ok": True}
     res.update(block.parse_pnr_log(_log(tmp_path), INSTS))
@@ -190,6 +190,15 @@ def test_drc_errors_and_lvs_mismatch_fail_the_verdict(tmp_path):
     res = _res(tmp_path)
     res.update({"drc": {"M1.b": 2}, "drc_errors": 2, "lvs": {"ok": False, "log": "lvs.log"}, "lvs_ok": False})
     assert block.verdict(res) == [f"kit DRC: 2 errors {{'M1.b': 2}} ({tmp_path}/drc)", "kit LVS: no match (lvs.log)"]
+
+
+@pytest.mark.parametrize("note", ["uxel_cml2c_2: not built (no uxel_cml2c_2.gds or uxel_cml2c_2.spice), skipped",
+                                  "uxel_cmlbuf_4: left out on request (--exclude)"])
+def test_a_cell_left_out_of_the_block_fails_the_verdict(tmp_path, note):
+    """The block stands for the library: a cell of it not built, or left out, is a reason like any other."""
+    res = _res(tmp_path)
+    res["skipped"] = [note]
+    assert block.verdict(res) == [f"1 cells of the library or of the block's list not in the block: {note}"]
 
 
 def test_lef_problems_forced_past_fail_the_verdict(tmp_path):

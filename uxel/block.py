@@ -794,6 +794,9 @@ def verdict(res):
     """Why the block fails, one reason a line; empty only when every check ran and passed. A check that did not
     run is a reason too."""
     why = []
+    if res["skipped"]:
+        why.append(f"{len(res['skipped'])} cells of the library or of the block's list not in the block: "
+                   + "; ".join(res["skipped"]))
     if res["lef_problems"]:
         why.append(f"LEF check: {len(res['lef_problems'])} problems (flow forced past it): {res['lef_problems'][0]}")
     for label, when in PLACEMENT_CHECKS.items():
