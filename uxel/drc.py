@@ -11,29 +11,63 @@ from uxel.proc import run
 from uxel.tech import FlowError
 
 
-def count(lyrdb):
-    """{rule: violations} from a run's *_full.lyrdb."""
+def _load(lyrdb, cell="drc"):
+    """The report database at lyrdb; FlowError naming it when it cannot be read."""
     r = rdb.ReportDatabase("")
-    r.load(str(lyrdb))
+    try:
+        r.load(str(lyrdb))
+    except Exception as e:      # KLayout raises RuntimeError on a truncated or garbled database
+        raise FlowError(cell, lyrdb, f"DRC report unreadable: {str(e).splitlines()[0][:200]}") from None
+    return r
+
+
+def count(lyrdb, cell="drc"):
+    """{rule: violations} from a run's *_full.lyrdb."""
+    r = _load(lyrdb, cell)
     return {c.name(): c.num_items() for c in r.each_category() if c.num_items()}
+
+
+PASSED = "KLayout DRC Check Passed"
+FAILED = "Violations were detected"
+
+
+def verdict(cell, log, rc, lyrdb):
+    """{rule: count} of the report, once the run's own verdict agrees with it: run_drc.py ends its log with
+    PASSED (exit 0) when its report holds no marker and FAILED (exit 1) when it holds some. A log without
+    exactly one of the two, or one that disagrees with the exit code or the report, raises FlowError."""
+    log = Path(log)
+    text = log.read_text(errors="replace") if log.exists() else ""
+    said = [v for v in (PASSED, FAILED) if v in text]
+    if len(said) != 1:
+        raise FlowError(cell, log, f"no DRC verdict in the log (neither '{PASSED}' nor '{FAILED}'), exit {rc}"
+                        if not said else f"the log says both '{PASSED}' and '{FAILED}'")
+    v = count(lyrdb, cell)
+    n = sum(v.values())
+    clean = said[0] == PASSED
+    if clean != (n == 0) or rc != (0 if clean else 1):
+        raise FlowError(cell, log, f"DRC verdict '{said[0]}' (exit {rc}) disagrees with {n} markers in {lyrdb}")
+    return v
 
 
 def run_drc(cell, gds, top, run_dir, report=False, threads=1):
     """Run the kit DRC; returns {rule: count} (empty = clean), or with report=True the path of its *_full.lyrdb.
-    Raises FlowError if DRC did not run. threads: KLayout threads of the run (the kit's --density_thr, which
-    run_drc.py hands to every deck; its default is every core, and with 8 threads the deep-mode deck crashed
-    now and then with signal 11 and no report). Cells are checked in parallel, so one thread each."""
+    Raises FlowError if DRC did not run, or if its own verdict (drc.log) is missing or disagrees with the
+    report (verdict). threads: KLayout threads of the run (the kit's --density_thr, which run_drc.py hands to
+    every deck; its default is every core, and with 8 threads the deep-mode deck crashed now and then with
+    signal 11 and no report). Cells are checked in parallel, so one thread each."""
     run_dir = Path(run_dir)
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
     drc = tech.kit_tech() / "klayout" / "tech" / "drc" / "run_drc.py"
-    run(cell, [tech.kit_python(), drc, f"--path={Path(gds).resolve()}", f"--topcell={top}", "--no_density",
-               f"--run_dir={run_dir.resolve()}", f"--density_thr={threads}"], run_dir, run_dir / "drc.log", timeout=900,
-        check=False)
+    # run_drc.py exits 1 on violations too: its verdict is read from the log below
+    rc = run(cell, [tech.kit_python(), drc, f"--path={Path(gds).resolve()}", f"--topcell={top}", "--no_density",
+                    f"--run_dir={run_dir.resolve()}", f"--density_thr={threads}"], run_dir, run_dir / "drc.log",
+             timeout=900, check=False)
     dbs = sorted(run_dir.glob("*_full.lyrdb"))
     if not dbs:
-        raise FlowError(cell, run_dir / "drc.log", "DRC produced no report")
-    return dbs[0] if report else count(dbs[0])
+        raise FlowError(cell, run_dir / "drc.log", f"DRC produced no report (exit {rc})")
+    v = verdict(cell, run_dir / "drc.log", rc, dbs[0])
+    return dbs[0] if report else v
 
 
 LONE_GAP = 20.0     # um between the abutment array and the copy of the cell placed alone in the same layout
@@ -158,8 +192,7 @@ def split_batch(lyrdb, top, where):
     marker of an array's own top cell, or of the batch's top cell inside an array's box, counts for the cell
     alone when it touches the lone copy, for the array otherwise. A marker that no array owns is returned
     under the key None (the batch is then not clean)."""
-    r = rdb.ReportDatabase("")
-    r.load(str(lyrdb))
+    r = _load(lyrdb)
     cells = {c.rdb_id(): c.name() for c in r.each_cell()}
     res = {n: ({}, {}) for n in where}
     owner_of = {}
