@@ -77,3 +77,39 @@ def test_drc_garbled_report_fails_naming_it(tmp_path, damage):
     with pytest.raises(FlowError) as e:
         drc.count(bad)
     assert "DRC report unreadable" in e.value.cause and e.value.path == str(bad)
+
+
+# ---- kit LVS: a log without the deck's verdict is no verdict ---------------------------------------------------
+LVS_MATCH = (CASES / "lvs_match.log").read_text()
+SUBCKT = ".SUBCKT uxel_x VSS ZP AP VDD\nM$1 VSS AP ZP VSS sg13_lv_nmos L=0.13u W=1u\n.ENDS uxel_x\n"
+
+
+def _run_lvs(tmp_path, monkeypatch, log_text):
+    """lvs.run_lvs with the kit's run_lvs.py replaced by one that leaves log_text in its log and an extracted
+    netlist with the schematic's pins."""
+    from uxel import lvs
+
+    def fake_run(cell, cmd, cwd, log, timeout=600, env=None, check=True, what=None):
+        (Path(cwd) / "x.log").write_text(log_text)
+        (Path(cwd) / "x_extracted.cir").write_text(SUBCKT)
+        return 0
+    monkeypatch.setattr(lvs, "run", fake_run)
+    net = tmp_path / "x.spice"
+    net.write_text(SUBCKT)
+    return lvs.run_lvs("uxel_x", tmp_path / "x.gds", net, tmp_path / "lvs")
+
+
+def test_lvs_match_passes_and_mismatch_fails(tmp_path, monkeypatch):
+    assert _run_lvs(tmp_path, monkeypatch, LVS_MATCH)["ok"]
+    bad = LVS_MATCH.replace("INFO : Congratulations! Netlists match.", "ERROR : Netlists don't match")
+    r = _run_lvs(tmp_path, monkeypatch, bad)
+    assert not r["ok"] and not r["match"]
+
+
+@pytest.mark.parametrize("damage", ["cut", "empty"])
+def test_lvs_log_without_a_verdict_fails_naming_it(tmp_path, monkeypatch, damage):
+    """A log cut before the comparison's message: not a mismatch to report, no verdict at all."""
+    text = LVS_MATCH.split("Congratulations")[0] if damage == "cut" else ""
+    with pytest.raises(FlowError) as e:
+        _run_lvs(tmp_path, monkeypatch, text)
+    assert "no LVS verdict in the log" in e.value.cause and e.value.path.endswith("x.log"), str(e.value)

@@ -1,7 +1,8 @@
 """Step: the kit's KLayout LVS (deep mode) of a cell's GDS against its xschem netlist.
 
 Pass = the deck's match message AND the same pin names in layout and schematic (the exit code of
-run_lvs.py is 0 even on a mismatch)."""
+run_lvs.py is 0 even on a mismatch). A log that holds neither the match nor the mismatch message is no
+verdict: FlowError."""
 import re
 import shutil
 from pathlib import Path
@@ -12,6 +13,7 @@ from uxel.schematic import subckt_pins
 from uxel.tech import FlowError
 
 MATCH = "Congratulations! Netlists match"
+MISMATCH = "Netlists don't match"
 
 
 def run_lvs(cell, gds, netlist, run_dir, top=None):
@@ -28,7 +30,12 @@ def run_lvs(cell, gds, netlist, run_dir, top=None):
     ext = run_dir / f"{Path(gds).stem}_extracted.cir"
     if not log.exists() or not ext.exists():
         raise FlowError(cell, run_dir / "lvs.log", "LVS did not run to the comparison")
-    match = MATCH in log.read_text(errors="replace")
+    text = log.read_text(errors="replace")
+    said = [m for m in (MATCH, MISMATCH) if m in text]
+    if len(said) != 1:
+        raise FlowError(cell, log, f"no LVS verdict in the log (neither '{MATCH}' nor '{MISMATCH}')" if not said
+                        else f"the log says both '{MATCH}' and '{MISMATCH}'")
+    match = said[0] == MATCH
     lay = set(subckt_pins(ext, top))
     sch = set(subckt_pins(Path(netlist), top))
     return {"match": match, "pins_equal": lay == sch, "layout_pins": sorted(lay),
