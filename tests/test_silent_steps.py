@@ -113,3 +113,173 @@ def test_lvs_log_without_a_verdict_fails_naming_it(tmp_path, monkeypatch, damage
     with pytest.raises(FlowError) as e:
         _run_lvs(tmp_path, monkeypatch, text)
     assert "no LVS verdict in the log" in e.value.cause and e.value.path.endswith("x.log"), str(e.value)
+
+
+# ---- ngspice: an aborted analysis or a failed command exits 0; the log says so ------------------------------------
+def _ngspice(tmp_path, text):
+    """Run the deck text in tmp_path as the flow runs ngspice (exit code judged); returns the log."""
+    from uxel import proc, tech
+    (tmp_path / "deck.cir").write_text(text)
+    proc.run("uxel_x", [tech.tool("ngspice"), "-b", "deck.cir"], tmp_path, tmp_path / "ngspice.log", timeout=120,
+             what="ngspice")
+    return tmp_path / "ngspice.log"
+
+
+TRAN_OK = (CASES / "tran_ok.cir").read_text()
+ABORTS = TRAN_OK.replace("R1 a z 1k\nC1 z 0 0.1p\n", "D1 a z dmod\nD2 z 0 dmod\n.model dmod d is=1e-30 n=0.01 rs=0\n"
+                         "R1 z 0 1e9\n.option itl4=2 reltol=1e-9\n")
+LET_FAILS = TRAN_OK.replace("quit\n", "let late = v(nonode)\nquit\n")
+
+
+def test_ngspice_log_of_a_whole_run_passes(tmp_path):
+    from uxel import sim
+    sim.ngspice_failed("uxel_x", _ngspice(tmp_path, TRAN_OK))
+    assert sim.read_wave(tmp_path / "wave.txt", until=8e-9, cell="uxel_x")["time"][-1] == pytest.approx(8e-9)
+
+
+@pytest.mark.parametrize("deck,cause", [(ABORTS, "TRAN:  Timestep too small"), (LET_FAILS, 'Error: RHS "v(nonode)"')])
+def test_ngspice_failure_with_exit_0_is_seen_in_its_log(tmp_path, deck, cause):
+    """ngspice exits 0 after both (the aborted run even writes the samples it had): the log is read."""
+    from uxel import sim
+    assert ABORTS != TRAN_OK and LET_FAILS != TRAN_OK, "the planted faults must be in the decks"
+    log = _ngspice(tmp_path, deck)
+    with pytest.raises(FlowError) as e:
+        sim.ngspice_failed("uxel_x", log)
+    assert cause in e.value.cause and e.value.path == str(log), str(e.value)
+
+
+# ---- waveforms: a wave that is cut, garbled or empty is not read as a result -------------------------------------
+WAVE = (CASES / "wave_ok.txt").read_text()
+
+
+def _wave_copy(tmp_path, damage):
+    lines = WAVE.splitlines(keepends=True)
+    text = {"intact": WAVE, "cut": "".join(lines[:60]),
+            "garbled": "".join(lines[:30] + ["1e-9 0.5 oops\n"] + lines[31:]),
+            "nan": "".join(lines[:30] + [" 3.0e-09  nan  0.0\n"] + lines[31:]), "header only": lines[0],
+            "empty": ""}[damage]
+    p = tmp_path / "wave.txt"
+    p.write_text(text)
+    return p
+
+
+def test_intact_wave_is_read_to_its_end(tmp_path):
+    from uxel import sim
+    w = sim.read_wave(_wave_copy(tmp_path, "intact"), until=8e-9, cell="uxel_x")
+    assert set(w) == {"time", "v(z)", "i(v1)"} and len(w["time"]) == 135
+
+
+@pytest.mark.parametrize("damage,cause", [("cut", "waveform ends at"), ("garbled", "waveform unreadable"),
+                                          ("nan", "not a number"), ("header only", "0 samples"),
+                                          ("empty", "samples")])
+def test_damaged_wave_fails_naming_it(tmp_path, damage, cause):
+    from uxel import sim
+    p = _wave_copy(tmp_path, damage)
+    with pytest.raises(FlowError) as e:
+        sim.read_wave(p, until=8e-9, cell="uxel_x")
+    assert cause in e.value.cause and e.value.path == str(p), str(e.value)
+
+
+def test_missing_wave_fails_naming_it(tmp_path):
+    from uxel import sim
+    with pytest.raises(FlowError) as e:
+        sim.read_wave(tmp_path / "wave.txt", until=8e-9, cell="uxel_x")
+    assert "waveform unreadable" in e.value.cause
+
+
+def test_logic_bench_reads_its_wave_to_the_end(tmp_path, monkeypatch):
+    """sim.simulate on a run that stopped early (an aborted transient writes what it had): it names the wave,
+    instead of digitising the last value held to the end."""
+    from uxel import sim
+    seq = [(0,), (1,), (0,), (1,)]
+    monkeypatch.setattr(sim, "deck", lambda *a, **k: ("* deck\n", seq))
+    monkeypatch.setattr(sim, "spiceinit", lambda d: None)
+
+    def fake_run(cell, cmd, cwd, log, timeout=600, env=None, check=True, what=None):
+        Path(log).write_text("ngspice-45 done\n")
+        (Path(cwd) / "wave.txt").write_text(_bench_wave_text(seq, cut_at=2.5e-9))
+        return 0
+    monkeypatch.setattr(sim, "run", fake_run)
+    with pytest.raises(FlowError) as e:
+        sim.simulate("uxel_x", BUF, "x.pex.spice", "tt", tmp_path)
+    assert "waveform ends at 2.5 ns, the run was to reach 4 ns" in e.value.cause, str(e.value)
+
+
+# ---- the logic bench: an output edge that is not found is not left out of the delays -----------------------------
+BUF = {"pins": {"cml_in": ["A"], "cml_out": ["Z"], "cmos_in": [], "cmos_out": []}, "swing": {"min_diff_mv": 200},
+       "delay": {"max_ps": 50}}
+
+
+def _bench_wave(seq, delay=20e-12, hole=None, cut_at=None):
+    """A buffer's waves (Z follows A after delay, 300 mV each side, 20 ps ramps) at 1 ps; hole: a vector whose
+    bit after its input edge has no sample; cut_at: the last time written."""
+    import numpy as np
+    from uxel import sim
+    t = np.arange(0, len(seq) * sim.BIT + 0.5e-12, 1e-12)
+    b = np.zeros_like(t)
+    for i, v in enumerate(seq):
+        t_out = (i * sim.BIT + sim.EDGE / 2 + delay) if i else -1.0
+        f = np.clip((t - t_out) / 20e-12 + 0.5, 0, 1)      # 0 before the ramp, 1 after it
+        b = f * v[0] + (1 - f) * b
+    keep = np.ones_like(t, dtype=bool)
+    if hole is not None:
+        t_in = hole * sim.BIT + sim.EDGE / 2
+        keep &= ~((t > t_in) & (t < t_in + sim.BIT))
+    if cut_at is not None:
+        keep &= t <= cut_at + 1e-15
+    t, b = t[keep], b[keep]
+    return {"time": t, "v(zp)": 1.2 - 0.3 * (1 - b), "v(zn)": 1.2 - 0.3 * b, "i(vdut)": -1e-4 + 0 * t}
+
+
+def _bench_wave_text(seq, **kw):
+    w = _bench_wave(seq, **kw)
+    names = list(w)
+    return " ".join(names) + "\n" + "".join(" ".join(f"{w[n][k]:.7e}" for n in names) + "\n"
+                                            for k in range(len(w["time"])))
+
+
+SEQ = [(0,), (1,), (0,), (1,), (0,), (1,)]
+
+
+def _check(tmp_path, monkeypatch, w, seq=SEQ):
+    """sim.check on the waves w (the simulation and the Verilog model replaced: Z = A)."""
+    from uxel import sim
+    monkeypatch.setattr(sim, "simulate", lambda cell, spec, pex, corner, run_dir, load_pex=None:
+                        sim.measure(cell, spec, corner, w, seq))
+    monkeypatch.setattr(sim, "verilog_outputs", lambda cell, spec, model, s, run_dir:
+                        {"Z": "".join(str(v[0]) for v in s)})
+    return sim.check("uxel_x", BUF, "x.pex.spice", "tt", tmp_path, model=tmp_path / "x.v")
+
+
+def test_logic_bench_with_every_edge_found_passes(tmp_path, monkeypatch):
+    r = _check(tmp_path, monkeypatch, _bench_wave(SEQ))
+    assert r["ok"], r["fails"]
+    assert r["missed_edges"] == [] and r["max_delay_ps"] == pytest.approx(20, abs=0.5)
+
+
+def test_logic_bench_with_a_missed_edge_fails_and_has_no_delay(tmp_path, monkeypatch):
+    """No sample in the bit after vector 3's input edge: the output still reads as toggled (the samples either
+    side), but no crossing is found. Left out of the delays, the other edges' 20 ps passed the 50 ps promise."""
+    r = _check(tmp_path, monkeypatch, _bench_wave(SEQ, hole=3))
+    assert r["outputs"]["Z"] == "010101", "the damage must leave the logic right"
+    assert not r["ok"] and r["missed_edges"] == ["Z at vector 3"] and r["max_delay_ps"] is None
+    assert "1 output edges with no crossing in the bit after an input edge (first: Z at vector 3)" in r["fails"][0]
+
+
+def test_an_output_toggle_without_an_input_edge_is_a_missed_edge():
+    from uxel import sim
+    seq = [(0,), (1,), (1,), (0,)]
+    w = _bench_wave([(0,), (1,), (0,), (0,)])       # Z falls at vector 2 with A held
+    r = sim.measure("uxel_x", BUF, "tt", w, seq)
+    assert r["missed_edges"] == ["Z at vector 2"] and r["max_delay_ps"] is None
+
+
+def test_verilog_model_that_prints_too_few_vectors_fails(tmp_path, monkeypatch):
+    from uxel import sim
+    seq = [(0,), (1,), (0,)]
+    monkeypatch.setattr(sim, "run_verilog", lambda tb, models, run_dir, cell="tb": ["V 0", "V 1", "V 0"])
+    assert sim.verilog_outputs("uxel_x", BUF, tmp_path / "x.v", seq, tmp_path) == {"Z": "010"}
+    monkeypatch.setattr(sim, "run_verilog", lambda tb, models, run_dir, cell="tb": ["V 0", "V 1"])
+    with pytest.raises(FlowError) as e:
+        sim.verilog_outputs("uxel_x", BUF, tmp_path / "x.v", seq, tmp_path)
+    assert "the model printed 2 of 3 vectors" in e.value.cause

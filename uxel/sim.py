@@ -15,6 +15,7 @@ import itertools
 import json
 import random
 import re
+import warnings
 from pathlib import Path
 
 import numpy as np
@@ -147,11 +148,42 @@ def tmean(t, y, m):
 _trapz = getattr(np, "trapezoid", None) or getattr(np, "trapz")
 
 
-def read_wave(path):
-    with open(path) as fh:
-        head = fh.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    return {h.lower(): data[:, i] for i, h in enumerate(head)}
+NGSPICE_FAILED = re.compile(r"^(?:Error|ERROR)\b.*$|^.*simulation\(s\) aborted.*$|^.*Timestep too small.*$", re.M)
+
+
+def ngspice_failed(cell, log):
+    """FlowError naming the log when ngspice says that a command or an analysis failed. ngspice -b exits 0
+    after an aborted analysis (and writes the samples it had) and after a failed `let` (the vector keeps its
+    last value): its exit code alone does not tell."""
+    log = Path(log)
+    m = NGSPICE_FAILED.search(log.read_text(errors="replace")) if log.exists() else None
+    if m:
+        raise FlowError(cell, log, f"ngspice: {m.group(0).strip()[:200]}")
+
+
+def read_wave(path, until=None, cell="-"):
+    """{vector name: samples} of an ngspice wrdata file written with wr_singlescale and wr_vecnames. until: the
+    time (s) the run was to reach. A file that is garbled, holds fewer than two samples, a value that is not a
+    number, or ends before until raises FlowError naming it."""
+    path = Path(path)
+    try:
+        with open(path) as fh:
+            head = fh.readline().split()
+        with warnings.catch_warnings():     # an empty file is judged below, not warned about
+            warnings.simplefilter("ignore")
+            data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as e:
+        raise FlowError(cell, path, f"waveform unreadable: {str(e)[:200]}") from None
+    if not head or head[0].lower() != "time" or data.shape[0] < 2 or data.shape[1] != len(head):
+        raise FlowError(cell, path, f"waveform holds {data.shape[0]} samples of {data.shape[1] if data.size else 0} "
+                        f"columns under the names {head[:8]}")
+    if not np.isfinite(data).all():
+        raise FlowError(cell, path, "waveform holds a value that is not a number")
+    w = {h.lower(): data[:, i] for i, h in enumerate(head)}
+    if until is not None and w["time"][-1] < until * (1 - 1e-9):
+        raise FlowError(cell, path, f"waveform ends at {w['time'][-1] * 1e9:.4g} ns, the run was to reach "
+                        f"{until * 1e9:.4g} ns")
+    return w
 
 
 def simulate(cell, spec, pex, corner, run_dir, load_pex=None):
@@ -163,13 +195,29 @@ def simulate(cell, spec, pex, corner, run_dir, load_pex=None):
     (run_dir / "wave.txt").unlink(missing_ok=True)
     run(cell, [tech.tool("ngspice"), "-b", "bench.cir"], run_dir, run_dir / "ngspice.log", timeout=600,
         what="ngspice")
+    ngspice_failed(cell, run_dir / "ngspice.log")
     if not (run_dir / "wave.txt").exists():
         raise FlowError(cell, run_dir / "ngspice.log", "ngspice wrote no waveform")
-    w = read_wave(run_dir / "wave.txt")
+    w = read_wave(run_dir / "wave.txt", until=len(seq) * BIT, cell=cell)
     return measure(cell, spec, corner, w, seq)
 
 
+def _cross(t, sig, t_in):
+    """The first zero crossing of sig within one bit after t_in (linearly interpolated), or None."""
+    m = (t > t_in) & (t < t_in + BIT)
+    tt_, ss_ = t[m], sig[m]
+    cross = np.nonzero(np.diff(np.sign(ss_)) != 0)[0]
+    if not len(cross):
+        return None
+    a = cross[0]
+    return tt_[a] - ss_[a] * (tt_[a + 1] - tt_[a]) / (ss_[a + 1] - ss_[a])
+
+
 def measure(cell, spec, corner, w, seq):
+    """Outputs digitised, least swing, delays and supply current from one run's waves. Every output that
+    changes between two samples must cross within the bit after an input edge: one that does not (no input
+    changed, or no crossing found) is a missed edge, listed in missed_edges, and the run then has no delay
+    figures (None): a delay measured on the edges that were found is not the cell's worst."""
     vdd = tech.CORNERS[corner]["vdd"]
     t = w["time"]
     p = spec["pins"]
@@ -186,6 +234,10 @@ def measure(cell, spec, corner, w, seq):
         v = np.interp(ts, t, w[f"v({x.lower()})"])
         res["outputs"][x] = "".join("1" if u > vdd / 2 else "0" for u in v)
     res["min_swing_mv"] = round(float(min(swings)) * 1000, 1) if swings else None
+
+    def sig(x):
+        return (w[f"v({x.lower()}p)"] - w[f"v({x.lower()}n)"]) if x in p["cml_out"] else w[f"v({x.lower()})"] - vdd / 2
+
     # delay: input zero crossing (mid-edge) to the output's differential zero crossing / VDD/2 crossing
     delays = []
     for j, _ in enumerate(logical_in):
@@ -194,17 +246,19 @@ def measure(cell, spec, corner, w, seq):
                 continue
             t_in = i * BIT + EDGE / 2
             for x in p["cml_out"] + p["cmos_out"]:
-                sig = (w[f"v({x.lower()}p)"] - w[f"v({x.lower()}n)"]) if x in p["cml_out"] \
-                    else w[f"v({x.lower()})"] - vdd / 2
-                m = (t > t_in) & (t < t_in + BIT)
-                tt_, ss_ = t[m], sig[m]
-                cross = np.nonzero(np.diff(np.sign(ss_)) != 0)[0]
-                if len(cross):
-                    a = cross[0]
-                    tc = tt_[a] - ss_[a] * (tt_[a + 1] - tt_[a]) / (ss_[a + 1] - ss_[a])
+                tc = _cross(t, sig(x), t_in)
+                if tc is not None:
                     delays.append(tc - t_in)
-    res["max_delay_ps"] = round(float(max(delays)) * 1e12, 2) if delays else None
-    res["mean_delay_ps"] = round(float(np.mean(delays)) * 1e12, 2) if delays else None
+    missed = []
+    for x in p["cml_out"] + p["cmos_out"]:
+        bits = res["outputs"][x]
+        for i in range(1, len(seq)):
+            if bits[i] != bits[i - 1] and (tuple(seq[i]) == tuple(seq[i - 1])
+                                           or _cross(t, sig(x), i * BIT + EDGE / 2) is None):
+                missed.append(f"{x} at vector {i}")
+    res["missed_edges"] = missed
+    res["max_delay_ps"] = round(float(max(delays)) * 1e12, 2) if delays and not missed else None
+    res["mean_delay_ps"] = round(float(np.mean(delays)) * 1e12, 2) if delays and not missed else None
     i = -w["i(vdut)"]
     res["supply_ua"] = round(tmean(t, i, t > BIT) * 1e6, 1)
     return res
@@ -261,6 +315,9 @@ endmodule
         raise FlowError(cell, model, "model drives a CML output pair non-complementary")
     vals = [ln.split()[1:] for ln in lines if ln.startswith("V ")]
     names = p["cml_out"] + p["cmos_out"]
+    if len(vals) != len(seq) or any(len(v) != len(names) for v in vals):
+        raise FlowError(cell, Path(run_dir) / "vvp.log", f"the model printed {len(vals)} of {len(seq)} vectors "
+                        f"(each with {len(names)} outputs)")
     return {x: "".join(v[i] for v in vals) for i, x in enumerate(names)}
 
 
@@ -277,8 +334,11 @@ def check(cell, spec, pex, corner, run_dir, load_pex=None, model=None):
     sw = spec.get("swing", {}).get("min_diff_mv")
     if sw and spec["pins"]["cml_out"] and (r["min_swing_mv"] is None or r["min_swing_mv"] < sw):
         fails.append(f"differential swing {r['min_swing_mv']} mV < {sw} mV")
+    if r["missed_edges"]:
+        fails.append(f"{len(r['missed_edges'])} output edges with no crossing in the bit after an input edge "
+                     f"(first: {r['missed_edges'][0]}): no delay measured")
     dl = spec.get("delay", {}).get("max_ps")
-    if dl and (r["max_delay_ps"] is None or r["max_delay_ps"] > dl):
+    if dl and not r["missed_edges"] and (r["max_delay_ps"] is None or r["max_delay_ps"] > dl):
         fails.append(f"delay {r['max_delay_ps']} ps > {dl} ps")
     r["fails"] = fails
     r["ok"] = not fails

@@ -5,3 +5,6 @@ emptied) and check that the step fails and says what it did not see.
 drc_passed.log       the closing lines of the kit DRC's log on a clean batch (build/drc_batch/drc/drc.log)
 drc_violations.log   the same for a run with one violation (the kit's run_drc.py messages)
 lvs_match.log        the closing lines of the kit LVS's log on uxel_cmlbuf_1 (build/uxel_cmlbuf_1/lvs/)
+tran_ok.cir          a small ngspice transient (RC on a pulse) that runs to its end; the tests edit copies of
+                     it into one whose transient aborts and one whose `let` fails (ngspice exits 0 after both)
+wave_ok.txt          what tran_ok.cir writes (wrdata, wr_singlescale, wr_vecnames): 135 samples to 8 ns
