@@ -283,3 +283,111 @@ def test_verilog_model_that_prints_too_few_vectors_fails(tmp_path, monkeypatch):
     with pytest.raises(FlowError) as e:
         sim.verilog_outputs("uxel_x", BUF, tmp_path / "x.v", seq, tmp_path)
     assert "the model printed 2 of 3 vectors" in e.value.cause
+
+
+# ---- bias and steering cells: every temperature's row, whole waves, every selection time --------------------------
+DC_LOG = (CASES / "bias_replica_dc_tt.log").read_text()
+
+
+def _log_copy(tmp_path, text):
+    p = tmp_path / "dc_tt.log"
+    p.write_text(text)
+    return p
+
+
+def test_temperature_rows_of_a_whole_run_are_read(tmp_path):
+    from uxel import bias
+    rows = bias._rows("uxel_bias_replica", _log_copy(tmp_path, DC_LOG), width=7, temps=True)
+    assert [r[0] for r in rows] == list(bias.TEMPS)
+
+
+@pytest.mark.parametrize("damage,cause", [
+    # one temperature's line lost: the replica check judged the four it got, the decoder's zip() dropped it
+    ("row lost", "printed 4 of 5 ROW lines"),
+    # op failed at 85 C: ngspice echoes the 25 C values again and exits 0
+    ("op aborted", "ngspice: op simulation(s) aborted"),
+    ("value not expanded", "a ROW line that is not numbers"),
+    ("value lost", "a ROW line with 6 of 7 numbers"),
+    ("temperature twice", "rows for [-40.0, 0.0, 25.0, 25.0, 125.0] C"),
+])
+def test_damaged_temperature_rows_fail_naming_the_log(tmp_path, damage, cause):
+    from uxel import bias
+    row85 = next(ln for ln in DC_LOG.splitlines() if ln.startswith("ROW 85 "))
+    row25 = next(ln for ln in DC_LOG.splitlines() if ln.startswith("ROW 25 "))
+    text = {"row lost": DC_LOG.replace(row85 + "\n", ""),
+            "op aborted": DC_LOG.replace(row85, "doAnalyses: iteration limit reached\nop simulation(s) aborted\n"
+                                         + row25.replace("ROW 25", "ROW 85")),
+            "value not expanded": DC_LOG.replace(row85, row85.rsplit(" ", 1)[0] + " $&q5"),
+            "value lost": DC_LOG.replace(row85, row85.rsplit(" ", 1)[0]),
+            "temperature twice": DC_LOG.replace(row85, row25)}[damage]
+    assert text != DC_LOG
+    p = _log_copy(tmp_path, text)
+    with pytest.raises(FlowError) as e:
+        bias._rows("uxel_bias_replica", p, width=7, temps=True)
+    assert cause in e.value.cause and e.value.path == str(p), str(e.value)
+
+
+STARTUP = (CASES / "bias_startup_tt.txt").read_text()
+VF = 0.593245          # the run's final VBN (its ROW line)
+
+
+def test_startup_settling_of_a_whole_wave(tmp_path):
+    from uxel import bias
+    p = tmp_path / "startup.txt"
+    p.write_text(STARTUP)
+    assert 5 < bias.settle_ns("uxel_bias_replica", p, VF, 400) < 20
+
+
+@pytest.mark.parametrize("damage,cause", [
+    # cut at 8 ns, still ramping: every sample is off, and the last one's time read as settled by 8 ns
+    ("cut", "waveform ends at"),
+    ("empty", "0 samples"),
+    ("garbled", "is not 2 numbers"),
+    ("missing", "ngspice wrote no waveform"),
+])
+def test_damaged_startup_wave_fails_naming_it(tmp_path, damage, cause):
+    from uxel import bias
+    lines = STARTUP.splitlines(keepends=True)
+    p = tmp_path / "startup.txt"
+    if damage != "missing":
+        p.write_text({"cut": "".join(lines[:3]), "empty": "",
+                      "garbled": "".join(lines[:50] + [" 2.0e-07  ******\n"] + lines[51:])}[damage])
+    with pytest.raises(FlowError) as e:
+        bias.settle_ns("uxel_bias_replica", p, VF, 400)
+    assert cause in e.value.cause and e.value.path == str(p), str(e.value)
+
+
+def _steer_cols(seq, bit, edge, hole=None):
+    """A decoder's currents (the selected output rising to 93 uA in 100 ps after the input edge, the others
+    off; all off while parked) at 5 ps; hole: a vector whose bit has no sample after its input edge."""
+    import numpy as np
+    t = np.arange(0, len(seq) * bit + 1e-15, 5e-12)
+    cur = np.zeros((4, len(t)))
+    for i, v in enumerate(seq):
+        t0 = i * bit + edge / 2
+        m = (t >= i * bit) & (t < (i + 1) * bit)
+        if v[2]:
+            k = 2 * v[1] + v[0]
+            cur[k, m] = 93e-6 * np.clip((t[m] - t0) / 100e-12, 0, 1) if i else 93e-6
+    keep = np.ones_like(t, dtype=bool)
+    if hole is not None:
+        keep &= ~((t > hole * bit + edge / 2) & (t < (hole + 0.95) * bit))
+    return [list(t[keep])] + [list(c[keep]) for c in cur] + [[0.5] * int(keep.sum()), [1e-4] * int(keep.sum())]
+
+
+def test_steering_selection_times_found_for_every_vector():
+    from uxel import bias, sim
+    seq = sim.vectors(3)
+    words, sel, leak, delays, parked, missed = bias.steer_measure(seq, _steer_cols(seq, 2e-9, 50e-12), 2e-9, 50e-12)
+    assert missed == [] and delays and max(delays) == pytest.approx(50, abs=5)
+
+
+def test_steering_selection_time_not_found_is_reported():
+    """No sample in the bit after vector 5's edge: its time to half current is not found. Left out, the other
+    vectors' 50 ps were the worst and the selection limit passed."""
+    from uxel import bias, sim
+    seq = sim.vectors(3)
+    i = next(i for i in range(1, len(seq)) if seq[i][2] and seq[i] != seq[i - 1])
+    words, sel, leak, delays, parked, missed = bias.steer_measure(seq, _steer_cols(seq, 2e-9, 50e-12, hole=i),
+                                                                  2e-9, 50e-12)
+    assert missed == [i]

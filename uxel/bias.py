@@ -367,8 +367,12 @@ def _spiceinit(run_dir):
     sim.spiceinit(run_dir)
 
 
-def _ngspice(cell, run_dir, name, text, tag="ROW"):
-    """Run a deck; returns the lines it echoed that start with `tag`, as lists of floats."""
+def _ngspice(cell, run_dir, name, text, tag="ROW", width=None, n=None, temps=False):
+    """Run a deck; returns the lines it echoed that start with `tag`, as lists of floats. width: the numbers
+    each line holds; n: the lines there are; temps: one line per temperature of TEMPS, in order, led by it
+    (a _temp_loop deck). ngspice's own failures (uxel.sim.ngspice_failed: a failed op or let leaves the last
+    values in place, and ngspice still exits 0), a line that is not numbers, or a count that differs raise
+    FlowError naming the log."""
     from uxel.proc import run
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -376,12 +380,31 @@ def _ngspice(cell, run_dir, name, text, tag="ROW"):
     (run_dir / f"{name}.cir").write_text(text)
     log = run_dir / f"{name}.log"
     run(cell, [tech.tool("ngspice"), "-b", f"{name}.cir"], run_dir, log, timeout=300, what="ngspice")
+    return _rows(cell, log, tag, width, n, temps)
+
+
+def _rows(cell, log, tag="ROW", width=None, n=None, temps=False):
+    """The result lines of an ngspice log (see _ngspice), judged."""
+    from uxel.sim import ngspice_failed
+    ngspice_failed(cell, log)
+    n = len(TEMPS) if temps else n
     rows = []
-    for ln in log.read_text(errors="replace").splitlines():
-        if ln.startswith(tag + " "):
-            rows.append([float(x) for x in ln.split()[1:]])
+    for ln in Path(log).read_text(errors="replace").splitlines():
+        if ln.split()[:1] != [tag]:
+            continue
+        try:
+            vals = [float(x) for x in ln.split()[1:]]
+        except ValueError:
+            raise tech.FlowError(cell, log, f"a {tag} line that is not numbers: {ln.strip()[:120]}") from None
+        if width is not None and len(vals) != width:
+            raise tech.FlowError(cell, log, f"a {tag} line with {len(vals)} of {width} numbers: {ln.strip()[:120]}")
+        rows.append(vals)
     if not rows:
         raise tech.FlowError(cell, log, "ngspice printed no results")
+    if n is not None and len(rows) != n:
+        raise tech.FlowError(cell, log, f"ngspice printed {len(rows)} of {n} {tag} lines")
+    if temps and [r[0] for r in rows] != [float(t) for t in TEMPS]:
+        raise tech.FlowError(cell, log, f"rows for {[r[0] for r in rows]} C, the deck runs {list(TEMPS)} C")
     return rows
 
 
@@ -429,9 +452,7 @@ def _mc(cell, run_dir, name, header, copy, expr, n=MC_N, seed=MC_SEED):
     lines += [".control", "option numdgt=7", "op"]
     lines += [f"let q{k} = {expr(k)}" for k in range(n)] + [f"echo MC $&q{k}" for k in range(n)]
     lines += [".endc", ".end"]
-    rows = _ngspice(cell, run_dir, name, "\n".join(lines) + "\n", tag="MC")
-    if len(rows) != n:
-        raise tech.FlowError(cell, Path(run_dir) / f"{name}.log", f"Monte Carlo gave {len(rows)} of {n} samples")
+    rows = _ngspice(cell, run_dir, name, "\n".join(lines) + "\n", tag="MC", width=1, n=n)
     return [r[0] for r in rows]
 
 
@@ -497,7 +518,8 @@ def check_bias_tail(c):
     for corner in tech.CORNERS:
         for deg in (True, False):
             deck = _tail_bench(c, corner, fan, text, nodes, degenerate=deg)
-            rows = _ngspice(c.name, c.dir / "dc", f"dc_{corner}{'' if deg else '_nodeg'}", "\n".join(deck) + "\n")
+            rows = _ngspice(c.name, c.dir / "dc", f"dc_{corner}{'' if deg else '_nodeg'}", "\n".join(deck) + "\n",
+                            width=11, temps=True)
             for r in rows:
                 t, vbn, vbnr, it, itr, sw, swr, isup, d1, d2, viref = r
                 i_out = isup - IREF_UA
@@ -743,7 +765,8 @@ def check_bias_replica(c):
         deck = _replica_deck(c, corner, fan, probe, pins, extra=extra)
         exprs = ["v(vbn)", f"({vdd}-v({pm['REP']}))*1e3", f"({vdd}-v({pm['TGT']}))*1e3", "(v(zp0)-v(zn0))*1e3",
                  "-i(VB)*1e6", "-i(VDUT)*1e6"]
-        for r in _ngspice(c.name, c.dir / "dc", f"dc_{corner}", "\n".join(deck + _temp_loop(exprs)) + "\n"):
+        for r in _ngspice(c.name, c.dir / "dc", f"dc_{corner}", "\n".join(deck + _temp_loop(exprs)) + "\n", width=7,
+                          temps=True):
             t, vbn, srep, stgt, sw, itail, isup = r
             target = SWING_FRACTION * vdd * 1e3
             err = (abs(sw) / target - 1) * 100
@@ -763,16 +786,11 @@ def check_bias_replica(c):
         deck = _replica_deck(c, corner, fan, probe, pins, tran=True, extra=extra)
         tstop = 2 * st["settle_ns"]
         ctrl = [".control", "option numdgt=7", f"tran 0.1n {tstop}n", f"meas tran vf find v(vbn) at={tstop}n",
-                f"meas tran vmax max v(vbn) from=10n to={tstop}n",
-                "let lo = vf*0.99", "let hi = vf*1.01",
-                f"meas tran tlast when v(vbn)=hi cross=LAST", "echo ROW $&vf $&vmax",
+                f"meas tran vmax max v(vbn) from=10n to={tstop}n", "echo ROW $&vf $&vmax",
                 "wrdata startup.txt v(vbn)", ".endc", ".end"]
         run_dir = c.dir / "dc" / f"startup_{corner}"
-        r = _ngspice(c.name, run_dir, "startup", "\n".join(deck + [".temp 25"] + ctrl) + "\n")[0]
-        vf, vmax = r
-        t, v = _read_wave(run_dir / "startup.txt")
-        bad = [ti for ti, vi in zip(t, v) if abs(vi - vf) > 0.01 * vf]
-        settle = (max(bad) if bad else 0.0) * 1e9
+        vf, vmax = _ngspice(c.name, run_dir, "startup", "\n".join(deck + [".temp 25"] + ctrl) + "\n", width=2, n=1)[0]
+        settle = settle_ns(c.name, run_dir / "startup.txt", vf, tstop)
         sus.append([corner, _fmt(vf * 1e3), _fmt((vmax - vf) / vf * 100, 2), _fmt(settle, 0)])
         if settle > st["settle_ns"]:
             fails.append(f"VBN settles in {settle:.0f} ns > {st['settle_ns']} ns at {corner}")
@@ -801,16 +819,12 @@ def check_bias_replica(c):
     return res
 
 
-def _read_wave(path):
-    t, v = [], []
-    for ln in Path(path).read_text().splitlines():
-        f = ln.split()
-        try:
-            t.append(float(f[0]))
-            v.append(float(f[1]))
-        except (ValueError, IndexError):
-            continue
-    return t, v
+def settle_ns(cell, path, vf, until_ns):
+    """The last time (ns) at which the start-up wave at path (time, v(vbn)) is more than 1 % from vf. The wave
+    must be whole (_read_cols): a wave that was not read is not a settled one."""
+    t, v = _read_cols(path, 2, cell=cell, until=until_ns * 1e-9)
+    bad = [ti for ti, vi in zip(t, v) if abs(vi - vf) > 0.01 * vf]
+    return (max(bad) if bad else 0.0) * 1e9
 
 
 # ---- uxel_isteer4 layout ------------------------------------------------------------------------------
@@ -1057,28 +1071,12 @@ def check_isteer4(c):
                  f"let vc = v({cpm['C']})", "let isup = -i(VDUT)", "set wr_singlescale",
                  "wrdata wave.txt a0 a1 a2 a3 vc isup", "echo ROW 1", ".endc", ".end"]
         d = run / f"tran_{corner}"
-        _ngspice(c.name, d, "tran", "\n".join(deck) + "\n")
-        cols = _read_cols(d / "wave.txt", 7)
-        t = cols[0]
-        words, sel, leak, delays, parked = {f"I{k}": "" for k in range(4)}, [], [], [], []
-        for i, v in enumerate(seq):
-            ts = (i + 0.9) * bit
-            cur = [_interp(ts, t, cols[1 + k]) for k in range(4)]
-            tot = _interp(ts, t, cols[6]) * 1e6
-            for k in range(4):
-                words[f"I{k}"] += "1" if cur[k] > 40e-6 else "0"
-            if v[2]:
-                k = 2 * v[1] + v[0]
-                sel.append(cur[k] * 1e6)
-                leak.append(max(cur[j] for j in range(4) if j != k) * 1e6)
-                if i > 0 and tuple(seq[i - 1]) != tuple(v):   # time to 50 % of the final current
-                    t0 = i * bit + edge / 2
-                    half = 0.5 * cur[k]
-                    tk = [tt for tt, y in zip(t, cols[1 + k]) if t0 <= tt <= ts and y >= half]
-                    if tk:
-                        delays.append((tk[0] - t0) * 1e12)
-            else:
-                parked.append((max(cur) * 1e6, tot))
+        _ngspice(c.name, d, "tran", "\n".join(deck) + "\n", width=1, n=1)
+        cols = _read_cols(d / "wave.txt", 7, cell=c.name, until=tstop)
+        words, sel, leak, delays, parked, missed = steer_measure(seq, cols, bit, edge)
+        if missed:
+            fails.append(f"{corner}: no selection time for {len(missed)} vectors (first: vector {missed[0]}): the "
+                         f"selected output never reached half its current in the bit")
         model = tech.CELLS / c.name / f"{c.name}.v"
         ver = sim.verilog_outputs(c.name, c.spec, model, seq, d / "verilog")
         ok = ver == words
@@ -1087,12 +1085,15 @@ def check_isteer4(c):
             bad = [k for k in words if words[k] != ver[k]]
             fails.append(f"{corner}: outputs {bad} differ from the Verilog model")
         trows.append([corner, "match" if ok else "MISMATCH", _fmt(min(sel)), _fmt(max(sel)),
-                      _fmt(max(leak), 3), _fmt(max(p[0] for p in parked), 3), _fmt(max(delays), 0)])
+                      _fmt(max(leak), 3), _fmt(max(p[0] for p in parked), 3),
+                      _fmt(max(delays), 0) if delays and not missed else "-"])
         if max(leak) > lim["leak_max_ua"]:
             fails.append(f"{corner}: unselected output carries {max(leak):.2f} uA > {lim['leak_max_ua']}")
         if max(p[0] for p in parked) > lim["leak_max_ua"]:
             fails.append(f"{corner}: an output carries {max(p[0] for p in parked):.2f} uA while parked")
-        if max(delays) > lim["select_max_ps"]:
+        if not delays:
+            fails.append(f"{corner}: no selection time measured")
+        elif max(delays) > lim["select_max_ps"]:
             fails.append(f"{corner}: selection takes {max(delays):.0f} ps > {lim['select_max_ps']}")
     # DC over temperature: I3 selected, then parked; the same pair on a direct tail unit for comparison
     dtab = []
@@ -1103,10 +1104,11 @@ def check_isteer4(c):
             deck = _steer_bench(c, corner, probe, pins, ins, extra=cextra)
             exprs = ["i(VI3)*1e6", "max(max(i(VI0),i(VI1)),i(VI2))*1e6", "-i(VDUT)*1e6", f"v({cpm['C']})",
                      "(v(zp)-v(zn))*1e3", "v(t3)"]
-            res[state] = _ngspice(c.name, run, f"dc_{corner}_{state}", "\n".join(deck + _temp_loop(exprs)) + "\n")
+            res[state] = _ngspice(c.name, run, f"dc_{corner}_{state}", "\n".join(deck + _temp_loop(exprs)) + "\n",
+                                  width=7, temps=True)
         deck = _steer_bench(c, corner, probe, pins, {}, direct=True)
         res["direct"] = _ngspice(c.name, run, f"dc_{corner}_direct", "\n".join(
-            deck + _temp_loop(["i(VI3)*1e6", "(v(zp)-v(zn))*1e3"])) + "\n")
+            deck + _temp_loop(["i(VI3)*1e6", "(v(zp)-v(zn))*1e3"])) + "\n", width=3, temps=True)
         for on, off, dr in zip(res["on"], res["off"], res["direct"]):
             tc, i3, lk, isup, vc, sw, vt3 = on
             loss = (1 - i3 / dr[1]) * 100
@@ -1149,17 +1151,61 @@ def check_isteer4(c):
     return res_
 
 
-def _read_cols(path, n):
-    """Columns of an ngspice `wrdata` file written with wr_singlescale (time, then the vectors)."""
+def steer_measure(seq, cols, bit, edge):
+    """The decoder's transient run read at 90 % of each bit: (output words, selected currents, worst unselected
+    currents, selection times (ps), (worst output, supply) while parked, vectors whose selection time was not
+    found). cols: time, I0..I3 currents, node C, supply (_read_cols). An output is 1 above 40 uA; the selection
+    time runs from the input edge's middle to the selected output's first sample at half its final current."""
+    t = cols[0]
+    words, sel, leak, delays, parked, missed = {f"I{k}": "" for k in range(4)}, [], [], [], [], []
+    for i, v in enumerate(seq):
+        ts = (i + 0.9) * bit
+        cur = [_interp(ts, t, cols[1 + k]) for k in range(4)]
+        tot = _interp(ts, t, cols[6]) * 1e6
+        for k in range(4):
+            words[f"I{k}"] += "1" if cur[k] > 40e-6 else "0"
+        if v[2]:
+            k = 2 * v[1] + v[0]
+            sel.append(cur[k] * 1e6)
+            leak.append(max(cur[j] for j in range(4) if j != k) * 1e6)
+            if i > 0 and tuple(seq[i - 1]) != tuple(v):   # time to 50 % of the final current
+                t0 = i * bit + edge / 2
+                half = 0.5 * cur[k]
+                tk = [tt for tt, y in zip(t, cols[1 + k]) if t0 <= tt <= ts and y >= half]
+                if tk:
+                    delays.append((tk[0] - t0) * 1e12)
+                else:
+                    missed.append(i)
+        else:
+            parked.append((max(cur) * 1e6, tot))
+    return words, sel, leak, delays, parked, missed
+
+
+def _read_cols(path, n, cell="-", until=None):
+    """Columns of an ngspice `wrdata` file written with wr_singlescale (time, then the vectors). Every line
+    must hold n numbers, the file at least two samples, and its time must reach until (s): a garbled, cut or
+    missing file raises FlowError naming it."""
+    import math
+    path = Path(path)
+    if not path.exists():
+        raise tech.FlowError(cell, path, "ngspice wrote no waveform")
     cols = [[] for _ in range(n)]
-    for ln in Path(path).read_text().splitlines():
+    for k, ln in enumerate(path.read_text().splitlines(), 1):
+        if not ln.strip():
+            continue
         try:
             vals = [float(x) for x in ln.split()]
         except ValueError:
-            continue
-        if len(vals) >= n:
-            for i in range(n):
-                cols[i].append(vals[i])
+            vals = []
+        if len(vals) != n or not all(math.isfinite(x) for x in vals):
+            raise tech.FlowError(cell, path, f"line {k} is not {n} numbers: {ln.strip()[:80]}")
+        for i in range(n):
+            cols[i].append(vals[i])
+    if len(cols[0]) < 2:
+        raise tech.FlowError(cell, path, f"{len(cols[0])} samples")
+    if until is not None and cols[0][-1] < until * (1 - 1e-9):
+        raise tech.FlowError(cell, path, f"waveform ends at {cols[0][-1] * 1e9:.4g} ns, the run was to reach "
+                             f"{until * 1e9:.4g} ns")
     return cols
 
 
@@ -1243,7 +1289,7 @@ def offset_analysis(cell, run_dir, pex):
                                                     "ZP": "zp", "ZN": "zn"}),
                     ".control", "option numdgt=7", "op", "let a = (v(zp)-v(zn))", "let it = -i(VDUT)",
                     "echo ROW $&a $&it", ".endc", ".end"]
-    a, it = _ngspice(cell, run_dir, "offset_nominal", "\n".join(lines) + "\n")[0]
+    a, it = _ngspice(cell, run_dir, "offset_nominal", "\n".join(lines) + "\n", width=2, n=1)[0]
     gain = a / dv
     r = rppd_r(RPPD_W, CMLBUF_LOAD_L)
     gm = gain / r                   # per side (differential gain = gm R)

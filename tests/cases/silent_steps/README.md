@@ -8,3 +8,7 @@ lvs_match.log        the closing lines of the kit LVS's log on uxel_cmlbuf_1 (bu
 tran_ok.cir          a small ngspice transient (RC on a pulse) that runs to its end; the tests edit copies of
                      it into one whose transient aborts and one whose `let` fails (ngspice exits 0 after both)
 wave_ok.txt          what tran_ok.cir writes (wrdata, wr_singlescale, wr_vecnames): 135 samples to 8 ns
+bias_replica_dc_tt.log  ngspice's log of uxel_bias_replica's DC run over temperature at tt (one ROW line per
+                        temperature, -40..125 C)
+bias_startup_tt.txt     uxel_bias_replica's start-up wave at tt (time, v(vbn); every 40th sample of the run's
+                        startup.txt, and its last), to 400 ns
