@@ -391,3 +391,68 @@ def test_steering_selection_time_not_found_is_reported():
     words, sel, leak, delays, parked, missed = bias.steer_measure(seq, _steer_cols(seq, 2e-9, 50e-12, hole=i),
                                                                   2e-9, 50e-12)
     assert missed == [i]
+
+
+# ---- the enable converter: every role's operating point, a limit for the times, a settled time seen --------------
+EN_PEX = CASES / "c2cml_en.pex.spice"
+
+
+def test_enable_roles_of_a_whole_extraction_pass():
+    from uxel import c2cml
+    devs = c2cml.pex_devices(EN_PEX, "uxel_c2cml_en_2")
+    assert c2cml.role_fails(sorted({c2cml.role(d) for d in devs})) == []
+
+
+def test_enable_roles_missing_a_pair_fail(tmp_path):
+    """The pair's lines lost: the disabled state summed no pair current (0.0, 'none to the loads')."""
+    from uxel import c2cml
+    bad = tmp_path / "x.pex.spice"
+    bad.write_text("".join(ln for ln in EN_PEX.read_text().splitlines(keepends=True)
+                           if not ln.startswith(("X3 ", "X4 "))))
+    fails = c2cml.role_fails(sorted({c2cml.role(d) for d in c2cml.pex_devices(bad, "uxel_c2cml_en_2")}))
+    assert len(fails) == 1 and "no ['pair A (ZN side)', 'pair AB (ZP side)']" in fails[0], fails
+
+
+def _reg(drop=()):
+    """Operating points as check_enable sums them: disabled, the tail's 200 uA in the dummy, pA in the pair."""
+    reg = {}
+    for corner in ("tt", "ss"):
+        for a in (1, 0):
+            reg[("tail", corner, 1, a)] = {"ids": 2e-4}
+            reg[("dummy", corner, 0, a)] = {"ids": 2e-4}
+            reg[("pair A (ZN side)", corner, 0, a)] = {"ids": 1e-12}
+            reg[("pair AB (ZP side)", corner, 0, a)] = {"ids": 1e-12}
+    return {k: v for k, v in reg.items() if k[0] not in drop}
+
+
+def test_enable_disabled_state_from_every_operating_point_passes():
+    from uxel import c2cml
+    assert c2cml.disabled_fails(_reg(), ("tt", "ss")) == []
+
+
+def test_enable_disabled_state_without_the_pairs_operating_points_fails():
+    from uxel import c2cml
+    fails = c2cml.disabled_fails(_reg(drop=("pair A (ZN side)", "pair AB (ZP side)")), ("tt", "ss"))
+    assert len(fails) == 4 and fails[0] == "tt A=1: no operating point for pair A (EN=0), pair AB (EN=0)", fails
+
+
+def test_enable_check_without_its_time_limit_stops(tmp_path):
+    """No [enable] max_ps: the enable and disable times were judged against nothing."""
+    from types import SimpleNamespace
+
+    from uxel import c2cml
+    c = SimpleNamespace(name="uxel_c2cml_en_2", dir=tmp_path, pex=EN_PEX, spec={"path": tmp_path / "spec.toml"})
+    with pytest.raises(FlowError) as e:
+        c2cml.check_enable(c)
+    assert "[enable] max_ps must be a positive number, got None" in e.value.cause
+
+
+def test_settle_time_of_a_wave_that_ends_before_the_edge_is_unknown():
+    import numpy as np
+
+    from uxel import c2cml
+    t = np.arange(0, 3e-9, 1e-12)
+    y = np.where(t < 1e-9, 0.0, 1 - np.exp(-(t - 1e-9) / 50e-12))
+    assert c2cml.settle_time(t, y, 1e-9, 1.0, 1.0) == pytest.approx(115e-12, abs=2e-12)
+    cut = t < 0.9e-9          # the wave cut before the edge: no sample to tell, and not 0 ps
+    assert c2cml.settle_time(t[cut], y[cut], 1e-9, 1.0, 1.0) is None

@@ -435,6 +435,7 @@ def _ngspice(cell, text, run_dir, name):
     (run_dir / f"{name}.cir").write_text(text)
     run(cell, [tech.tool("ngspice"), "-b", f"{name}.cir"], run_dir, run_dir / f"{name}.log", timeout=600,
         what="ngspice")
+    sim.ngspice_failed(cell, run_dir / f"{name}.log")
     return (run_dir / f"{name}.log").read_text(errors="replace")
 
 
@@ -462,11 +463,14 @@ def op_regions(c, corner, en, a, run_dir, devs):
 
 
 def settle_time(t, y, t0, final, span):
-    """Time after t0 at which y enters (and stays in) final +/- 0.1 * span; None if it never does."""
+    """Time after t0 at which y enters (and stays in) final +/- 0.1 * span; None if it never does, or if there
+    is no sample after t0 to tell (a wave that ends before t0 has not settled)."""
     import numpy as np
     band = 0.1 * abs(span)
     m = t >= t0
     tt, yy = t[m], y[m]
+    if len(tt) == 0:
+        return None
     out = np.nonzero(np.abs(yy - final) > band)[0]
     if len(out) == 0:
         return 0.0
@@ -494,7 +498,7 @@ def enable_times(c, corner, a, run_dir, devs):
     _ngspice(c.name, text, run_dir, "tran")
     if not (run_dir / "wave.txt").exists():
         raise tech.FlowError(c.name, run_dir / "tran.log", "ngspice wrote no waveform")
-    w = sim.read_wave(run_dir / "wave.txt")
+    w = sim.read_wave(run_dir / "wave.txt", until=t_end, cell=c.name)
     t = w["time"]
     vd = w["v(zp)"] - w["v(zn)"]
     i_dm = sum((w[opvar(d, "ids").lower()] for d in dm), np.zeros_like(t))
@@ -538,6 +542,42 @@ def intended(role_name, en, a):
     }.get(role_name, "?")
 
 
+ROLES = ("tail", "dummy", "enable switch", "pair A (ZN side)", "pair AB (ZP side)")
+
+
+def role_fails(roles):
+    """What is wrong with the roles found in an enable converter's extraction: a device of no known role, or
+    a role of ROLES that no device has (its currents would read as zero)."""
+    fails = []
+    unknown = [r for r in roles if r.startswith("unknown")]
+    missing = [r for r in ROLES if r not in roles]
+    if unknown or missing:
+        fails.append(f"device roles not recognised: {roles}" + (f", no {missing}" if missing else ""))
+    return fails
+
+
+def disabled_fails(reg, corners):
+    """The disabled state from the operating points (reg: {(role, corner, EN, A): {"ids": summed current}}):
+    no current through the pair (so none in the loads), the tail current in the dummy. A role whose operating
+    point is missing fails: its current is not zero, it is unknown."""
+    fails = []
+    for corner in corners:
+        for a in (1, 0):
+            keys = {"pair A": ("pair A (ZN side)", corner, 0, a), "pair AB": ("pair AB (ZP side)", corner, 0, a),
+                    "dummy": ("dummy", corner, 0, a), "tail": ("tail", corner, 1, a)}
+            lost = [f"{k} (EN={v[2]})" for k, v in keys.items() if v not in reg]
+            if lost:
+                fails.append(f"{corner} A={a}: no operating point for {', '.join(lost)}")
+                continue
+            i_ld = reg[keys["pair A"]]["ids"] + reg[keys["pair AB"]]["ids"]
+            i_dm, i_on = reg[keys["dummy"]]["ids"], reg[keys["tail"]]["ids"]
+            if abs(i_ld) > 0.01 * abs(i_on):
+                fails.append(f"{corner} EN=0 A={a}: {i_ld * 1e6:.2f} uA still flows to the loads")
+            if abs(i_dm) < 0.9 * abs(i_on):
+                fails.append(f"{corner} EN=0 A={a}: the dummy carries {i_dm * 1e6:.2f} uA, not the tail current")
+    return fails
+
+
 def check_enable(c):
     """Family check of uxel_c2cml_en_*: disabled state (both outputs high, the tail current in the dummy
     branch, none in the loads), enable and disable times at tt and ss, and every device's operating region
@@ -545,11 +585,11 @@ def check_enable(c):
     run_dir = Path(c.dir) / "enable"
     devs = pex_devices(c.pex, c.name)
     roles = sorted({role(d) for d in devs})
-    fails, report = [], {"op": {}, "times": {}}
-    if any(r.startswith("unknown") for r in roles) or "dummy" not in roles or "enable switch" not in roles:
-        fails.append(f"device roles not recognised: {roles}")
+    fails, report = role_fails(roles), {"op": {}, "times": {}}
     rows_t, reg = [], {}
     lim = c.spec.get("enable", {}).get("max_ps")
+    if not isinstance(lim, (int, float)) or lim <= 0:
+        raise tech.FlowError(c.name, c.spec["path"], f"[enable] max_ps must be a positive number, got {lim!r}")
     for corner in tech.CORNERS:
         vdd = tech.CORNERS[corner]["vdd"]
         for en in (1, 0):
@@ -580,23 +620,13 @@ def check_enable(c):
             for what in ("disable", "enable"):
                 for k in ("output_ps", "tail_ps"):
                     v = t[what][k]
-                    if v is None or (lim and v > lim):
+                    if v is None or v > lim:
                         fails.append(f"{corner} A={a}: {what} time ({k}) {v} ps > {lim} ps")
             rows_t.append([corner, a, t["disable"]["output_ps"], t["disable"]["tail_ps"],
                            t["enable"]["output_ps"], t["enable"]["tail_ps"],
                            f"{t['disabled_zp']:.3f} / {t['disabled_zn']:.3f}",
                            f"{t['disable']['branch_ua']} / {t['enable']['branch_ua']}"])
-    # disabled: no current through the pair (so none in the loads); the tail current in the dummy
-    for corner in tech.CORNERS:
-        for a in (1, 0):
-            i_ld = sum(reg.get((p, corner, 0, a), {}).get("ids", 0.0)
-                       for p in ("pair A (ZN side)", "pair AB (ZP side)"))
-            i_dm = reg.get(("dummy", corner, 0, a), {}).get("ids", 0.0)
-            i_on = reg.get(("tail", corner, 1, a), {}).get("ids", 0.0)
-            if abs(i_ld) > 0.01 * abs(i_on):
-                fails.append(f"{corner} EN=0 A={a}: {i_ld * 1e6:.2f} uA still flows to the loads")
-            if abs(i_dm) < 0.9 * abs(i_on):
-                fails.append(f"{corner} EN=0 A={a}: the dummy carries {i_dm * 1e6:.2f} uA, not the tail current")
+    fails += disabled_fails(reg, tech.CORNERS)
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / "report.json").write_text(json.dumps(report, indent=1))
     # region table (A = 1; A = 0 mirrors the pair and the A inverter)
