@@ -456,3 +456,27 @@ def test_settle_time_of_a_wave_that_ends_before_the_edge_is_unknown():
     assert c2cml.settle_time(t, y, 1e-9, 1.0, 1.0) == pytest.approx(115e-12, abs=2e-12)
     cut = t < 0.9e-9          # the wave cut before the edge: no sample to tell, and not 0 ps
     assert c2cml.settle_time(t[cut], y[cut], 1e-9, 1.0, 1.0) is None
+
+
+# ---- the 4:1 selector: its wave read to the run's end ---------------------------------------------------------------
+def test_selector_bench_reads_its_wave_to_the_end(tmp_path, monkeypatch):
+    """Cut in the last vector, the old read held the last value to the end: the word could still match."""
+    from types import SimpleNamespace
+
+    from uxel import cmlsel, proc, sim
+    seq = cmlsel.vectors()
+    tstop = len(seq) * cmlsel.BIT
+    monkeypatch.setattr(cmlsel, "deck", lambda *a, **k: "* deck\n")
+    monkeypatch.setattr(sim, "spiceinit", lambda d: None)
+
+    def fake_run(cell, cmd, cwd, log, timeout=600, env=None, check=True, what=None):
+        Path(log).write_text("ngspice-45 done\n")
+        t = [k * 10e-12 for k in range(int(round((tstop - cmlsel.BIT / 2) / 10e-12)))]
+        (Path(cwd) / "wave.txt").write_text("time v(zp) v(zn) v(s0) v(s1) i(vsel)\n" + "".join(
+            f"{x:.6e} 1.2 0.9 0 0 -1e-4\n" for x in t))
+        return 0
+    monkeypatch.setattr(proc, "run", fake_run)
+    c = SimpleNamespace(name="uxel_cmlpair_1", dir=tmp_path)
+    with pytest.raises(FlowError) as e:
+        cmlsel.simulate(c, "tt", {}, seq, {"min_diff_mv": 200}, tmp_path / "tran_tt")
+    assert f"the run was to reach {tstop * 1e9:.4g} ns" in e.value.cause, str(e.value)
