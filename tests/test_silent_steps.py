@@ -480,3 +480,77 @@ def test_selector_bench_reads_its_wave_to_the_end(tmp_path, monkeypatch):
     with pytest.raises(FlowError) as e:
         cmlsel.simulate(c, "tt", {}, seq, {"min_diff_mv": 200}, tmp_path / "tran_tt")
     assert f"the run was to reach {tstop * 1e9:.4g} ns" in e.value.cause, str(e.value)
+
+
+# ---- the LEF: its check sees every cell, and its antenna areas are read, not taken as zero -------------------------
+def _lef():
+    from uxel import lef
+    return lef.LEF.read_text()
+
+
+def _macro(text, cell):
+    import re
+    return re.search(rf"MACRO {cell}\n.*?END {cell}\n", text, re.S).group(0)
+
+
+def test_committed_lef_passes_its_own_check():
+    from uxel import lef
+    assert lef.check_lef(lef.LEF, layout=False) == []
+
+
+@pytest.mark.parametrize("damage,problem", [
+    ("empty", "no MACRO read"),
+    ("cell lost", "uxel_cmlbuf_1: not in"),
+    ("bias pin without RECT", "uxel_cmlbuf_1: bias pin VBN has no RECT"),
+    ("no SIZE", "uxel_cmlbuf_1: no SIZE in"),
+])
+def test_damaged_lef_is_a_problem_not_an_empty_list(tmp_path, damage, problem):
+    """Each was a clean check before: the check ran over the macros it read (none, or all but the lost one),
+    over a bias pin's rectangles (none) and took no SIZE as a crash at best."""
+    import re
+
+    from uxel import lef
+    text = _lef()
+    m = _macro(text, "uxel_cmlbuf_1")
+    vbn = re.search(r"  PIN VBN\n.*?  END VBN\n", m, re.S).group(0)
+    bad = {"empty": "", "cell lost": text.replace(m, ""),
+           "bias pin without RECT": text.replace(m, m.replace(vbn, re.sub(r"\s*RECT [^;]*;", "", vbn))),
+           "no SIZE": text.replace(m, re.sub(r"  SIZE [^;]*;\n", "", m))}[damage]
+    assert bad != text
+    p = tmp_path / "uxel.lef"
+    p.write_text(bad)
+    probs = lef.check_lef(p, layout=False)
+    assert any(problem in x for x in probs), probs
+
+
+def test_antenna_areas_need_every_size_of_a_device(tmp_path):
+    from uxel import lef
+    ant = lef.antenna(EN_PEX, "uxel_c2cml_en_2")
+    assert ant["VBN"][0] == pytest.approx(1.8 * 0.5) and ant["A"][0] == pytest.approx(1.8 * 0.13 + (0.92 + 1.14) * 0.13)
+    bad = tmp_path / "x.pex.spice"
+    line = "X0 T VBN VSS VSS sg13_lv_nmos "
+    bad.write_text(EN_PEX.read_text().replace(line + "ad=0.5p ", line))
+    with pytest.raises(FlowError) as e:
+        lef.antenna(bad, "uxel_c2cml_en_2")
+    assert "no ad= in the device line 'X0 T VBN" in e.value.cause and e.value.path == str(bad)
+
+
+def test_lef_macro_without_its_extraction_stops(tmp_path, monkeypatch):
+    """No build/<cell>/pex: the macro was written without antenna areas, as if the cell had no gate."""
+    import klayout.db as db
+
+    from uxel import lef, tech
+    cell = "uxel_cmlbuf_1"
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(cell)
+    top.shapes(ly.layer(*tech.L["prBoundary"])).insert(db.Box(0, 0, 4800, 7560))
+    (tmp_path / cell).mkdir()
+    ly.write(str(tmp_path / cell / f"{cell}.gds"))
+    monkeypatch.setattr(tech, "BUILD", tmp_path)
+    with pytest.raises(FlowError) as e:
+        lef.macro(cell)
+    assert "no extraction, so no antenna areas" in e.value.cause and e.value.path.endswith(f"{cell}.pex.spice")
+    (tmp_path / cell / "pex").mkdir()
+    shutil.copy(EN_PEX, tmp_path / cell / "pex" / f"{cell}.pex.spice")
+    assert "SIZE 4.8 BY 7.56" in lef.macro(cell)

@@ -84,17 +84,19 @@ def obstructions(gds, pins):
 
 
 def antenna(pex, cell):
-    """{net: (gate_area, diff_area)} um2 from the Magic extraction (X lines with w, l, ad, as)."""
-    if pex is None or not Path(pex).exists():
-        return {}
+    """{net: (gate_area, diff_area)} um2 from the Magic extraction (X lines with w, l, ad, as). A MOS line
+    without one of them raises FlowError naming the file: a size that is not read is not zero."""
     text = re.sub(r"\n\+", " ", Path(pex).read_text())
     res = {}
 
-    def num(params, k):
-        m = re.search(rf"\b{k}=([0-9.eE+-]+)([munpf]?)", params)
+    def num(params, k, ln):
+        m = re.search(rf"\b{k}=([0-9.eE+-]+)([munpf]?)(?=\s|$)", params)
         if not m:
-            return 0.0
-        return float(m.group(1)) * {"": 1, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}[m.group(2)]
+            raise FlowError(cell, pex, f"no {k}= in the device line '{ln.strip()[:120]}'")
+        try:
+            return float(m.group(1)) * {"": 1, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}[m.group(2)]
+        except ValueError:
+            raise FlowError(cell, pex, f"{k}={m.group(1)} is not a number in '{ln.strip()[:120]}'") from None
 
     for ln in text.splitlines():
         t = ln.split()
@@ -102,8 +104,8 @@ def antenna(pex, cell):
             continue
         d, g, s = t[1], t[2], t[3]
         params = " ".join(t[6:])
-        w, l = num(params, "w") * 1e6, num(params, "l") * 1e6
-        ad, as_ = num(params, "ad") * 1e12, num(params, "as") * 1e12
+        w, l = num(params, "w", ln) * 1e6, num(params, "l", ln) * 1e6
+        ad, as_ = num(params, "ad", ln) * 1e12, num(params, "as", ln) * 1e12
         res.setdefault(g, [0.0, 0.0])[0] += w * l
         res.setdefault(d, [0.0, 0.0])[1] += ad
         res.setdefault(s, [0.0, 0.0])[1] += as_
@@ -117,7 +119,11 @@ def macro(cell):
         raise FlowError(cell, gds, "no layout built (run make first)")
     W, H = boundary(gds)
     pins = pins_from_layout(gds)
-    ant = antenna(tech.BUILD / cell / "pex" / f"{cell}.pex.spice", cell)
+    # antenna areas from the flow's extraction; a fill cell has no device and is not extracted
+    pex = tech.BUILD / cell / "pex" / f"{cell}.pex.spice"
+    if s["kind"] != "fill" and not pex.exists():
+        raise FlowError(cell, pex, "no extraction, so no antenna areas (run the flow's pex step first)")
+    ant = antenna(pex, cell) if s["kind"] != "fill" else {}
     ins, outs = specmod.ports(s)
     bias = s["pins"].get("bias")
     bias_out = s["pins"].get("bias_out", False)
@@ -215,14 +221,21 @@ def parse(path):
 
 
 def check_lef(path=LEF, cells=None, layout=True):
-    """Problems found (empty = clean): rail polarity, bias track, and LEF pins against the layout."""
+    """Problems found (empty = clean): rail polarity, bias track, and LEF pins against the layout. cells: the
+    macros to check; by default every cell of the library and every macro of the file, so that a LEF that
+    lost a cell, or holds none, is a problem and not an empty list."""
     probs = []
     macros = parse(path)
+    if not macros:
+        return [f"{path}: no MACRO read"]
     H = tech.CELL_H
-    for cell in cells or sorted(macros):
+    for cell in cells or sorted(set(tech.cell_names()) | set(macros)):
         m = macros.get(cell)
         if m is None:
             probs.append(f"{cell}: not in {path}")
+            continue
+        if m["size"] is None:
+            probs.append(f"{cell}: no SIZE in {path}")
             continue
         W, _ = m["size"]
         rails = {0.0: "VSS", tech.ROW_H: "VDD", H: "VSS"}
@@ -237,6 +250,8 @@ def check_lef(path=LEF, cells=None, layout=True):
             p = m["pins"].get(bias)
             if not p:
                 probs.append(f"{cell}: bias pin {bias} missing")
+            elif not p["rects"]:
+                probs.append(f"{cell}: bias pin {bias} has no RECT")
             else:
                 for lay, (x1, y1, x2, y2) in p["rects"]:
                     if lay != "Metal2" or abs((x1 + x2) / 2 - tech.BIAS_TRACK_X) > 1e-6:
