@@ -2,6 +2,7 @@
 what it did not see. Each test builds a damaged copy of a small input (tests/cases/silent_steps/: a log's
 closing lines, a few waveform samples) or plants a fault with monkeypatch, sees the step fail with its own
 message, and sees the intact input pass. Fast: no cell is built and no sign-off is run."""
+import copy
 import shutil
 from pathlib import Path
 
@@ -554,3 +555,74 @@ def test_lef_macro_without_its_extraction_stops(tmp_path, monkeypatch):
     (tmp_path / cell / "pex").mkdir()
     shutil.copy(EN_PEX, tmp_path / cell / "pex" / f"{cell}.pex.spice")
     assert "SIZE 4.8 BY 7.56" in lef.macro(cell)
+
+
+# ---- the library overview: a figure a passed check did not leave is not a '-' --------------------------------------
+KIT_LIB = CASES / "kit_small.lib"
+
+
+def test_kit_figures_read_from_the_liberty():
+    from uxel import overview
+    got = overview.kit_facts({"sg13g2_buf_1", "sg13g2_fill_1"}, KIT_LIB)
+    assert got == {"sg13g2_buf_1": (7.2576, pytest.approx(52.7)), "sg13g2_fill_1": (1.8144, None)}
+
+
+@pytest.mark.parametrize("damage,cause", [
+    ("name not in the Liberty", "kit cells ['sg13g2_buf_9'] not in the Liberty"),
+    ("tables lost", "an output pin but no cell_rise/cell_fall table read"),
+])
+def test_kit_figure_not_read_stops_the_overview(tmp_path, damage, cause):
+    """Both were a '-' in the kit columns of docs/README.md."""
+    import re
+
+    from uxel import overview
+    lib, names = KIT_LIB, {"sg13g2_buf_1", "sg13g2_fill_1"}
+    if damage == "name not in the Liberty":
+        names = names | {"sg13g2_buf_9"}
+    else:
+        lib = tmp_path / "cut.lib"
+        lib.write_text(re.sub(r"cell_(rise|fall) \(.*?\n        \}\n", "", KIT_LIB.read_text(), flags=re.S))
+        assert "cell_rise" not in lib.read_text()
+    with pytest.raises(FlowError) as e:
+        overview.kit_facts(names, lib)
+    assert cause in e.value.cause and e.value.path == str(lib), str(e.value)
+
+
+def _status(**drop):
+    """uxel_cmlbuf_1's status as the flow leaves it, less the steps or figures named in drop."""
+    sim_ = {"ok": True, "detail": {"supply_ua": 101.2, "max_delay_ps": 21.5, "min_swing_mv": 321.0}}
+    st = {k: {"ok": True} for k in ("spec", "netlist", "layout", "drc", "abut", "lvs", "pex")}
+    st.update(sim_tt=copy.deepcopy(sim_), sim_ss=copy.deepcopy(sim_))
+    for step, key in drop.items():
+        if key is None:
+            del st[step]
+        else:
+            del st[step]["detail"][key]
+    return st
+
+
+def test_overview_row_of_a_whole_status(tmp_path, monkeypatch):
+    from uxel import overview, spec, tech
+    monkeypatch.setattr(tech, "BUILD", tmp_path)
+    r = overview.row("uxel_cmlbuf_1", spec.load("uxel_cmlbuf_1"), _status(), tmp_path / "status.json", {})
+    assert r[3:7] == ["101.2", "21.5", "21.5", "321.0"] and r[8] == "DRC ok, abut ok, LVS ok, tt ok, ss ok"
+
+
+def test_overview_row_of_a_passed_check_without_its_figure_stops(tmp_path, monkeypatch):
+    from uxel import overview, spec, tech
+    monkeypatch.setattr(tech, "BUILD", tmp_path)
+    with pytest.raises(FlowError) as e:
+        overview.row("uxel_cmlbuf_1", spec.load("uxel_cmlbuf_1"), _status(sim_ss="max_delay_ps"),
+                     tmp_path / "status.json", {})
+    assert e.value.cause == "sim_ss passed without its max_delay_ps"
+
+
+def test_overview_row_names_a_check_that_did_not_run(tmp_path, monkeypatch):
+    """A status without the LVS step: its row listed the checks it held, and the LVS was just not there."""
+    from uxel import overview, spec, tech
+    monkeypatch.setattr(tech, "BUILD", tmp_path)
+    r = overview.row("uxel_cmlbuf_1", spec.load("uxel_cmlbuf_1"), _status(lvs=None), tmp_path / "status.json", {})
+    assert r[8] == "DRC ok, abut ok, LVS not run, tt ok, ss ok"
+    s = spec.load("uxel_c2cml_en_2")           # a cell with a family check, its step not in the status
+    r = overview.row("uxel_c2cml_en_2", s, _status(), tmp_path / "status.json", {})
+    assert r[8].endswith("family not run")

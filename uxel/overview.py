@@ -9,6 +9,7 @@ import sys
 from liberty.parser import parse_liberty
 
 from uxel import datasheet, spec as specmod, tech
+from uxel.tech import FlowError
 
 OUT = tech.ROOT / "docs" / "README.md"
 # Uxel cell -> the kit cell a user would otherwise reach for
@@ -19,8 +20,11 @@ KIT_MATCH = {"uxel_cml2c_1": "sg13g2_buf_1", "uxel_cml2c_2": "sg13g2_buf_2", "ux
 KIT_LOAD_PF = 0.01   # kit delay read from the kit's typical Liberty at 10 fF and its smallest input slew
 
 
-def kit_facts(names):
-    lib = tech.kit() / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+def kit_facts(names, lib=None):
+    """{kit cell: (area, delay ps)} from the kit's typical Liberty (lib). A name that the Liberty does not hold,
+    or a cell with an output pin but no cell_rise/cell_fall table, raises FlowError naming the file: a figure
+    not read is not a '-' on the page. A cell without an output (a filler) has no delay (None)."""
+    lib = lib or tech.kit() / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
     library = parse_liberty(lib.read_text())
     out = {}
     for cell in library.get_groups("cell"):
@@ -28,8 +32,9 @@ def kit_facts(names):
         if name not in names:
             continue
         area = float(cell["area"])
-        delay = None
+        delay, drives = None, False
         for pin in cell.get_groups("pin"):
+            drives = drives or str(pin["direction"]).strip('"') == "output"
             for t in pin.get_groups("timing"):
                 vals = []
                 for kind in ("cell_rise", "cell_fall"):
@@ -40,7 +45,12 @@ def kit_facts(names):
                         vals.append(float(rows[0][j]))
                 if vals:
                     delay = max(delay or 0.0, max(vals) * 1000)
+        if drives and delay is None:
+            raise FlowError(name, lib, "an output pin but no cell_rise/cell_fall table read")
         out[name] = (area, delay)
+    missing = sorted(set(names) - set(out))
+    if missing:
+        raise FlowError(missing[0], lib, f"kit cells {missing} not in the Liberty")
     return out
 
 
@@ -48,36 +58,61 @@ def _fmt(v, nd=1):
     return "-" if v is None else (f"{v:.{nd}f}" if isinstance(v, float) else str(v))
 
 
-def rows():
-    names = tech.cell_names()
-    kit = kit_facts(set(KIT_MATCH.values()))
-    out = []
-    for c in names:
-        s = specmod.load(c)
-        stp = tech.BUILD / c / "status.json"
-        st = json.loads(stp.read_text()) if stp.exists() else {}
-        gds = tech.BUILD / c / f"{c}.gds"
-        w, h = datasheet.size(gds) if gds.exists() else (None, None)
-        tt = st.get("sim_tt", {}).get("detail") or {}
-        ss = st.get("sim_ss", {}).get("detail") or {}
-        min_in = None
-        for k, v in st.items():
-            if k.startswith("x_") and isinstance(v.get("detail"), dict) and "min_input_swing_mv" in v["detail"]:
-                min_in = v["detail"]["min_input_swing_mv"]
-        checks = []
+def _figure(c, stp, st, step, key):
+    """The figure key of step's record in a cell's status; FlowError when the step passed without it."""
+    rec = st.get(step)
+    d = (rec or {}).get("detail")
+    v = d.get(key) if isinstance(d, dict) else None
+    if v is None and rec is not None and rec.get("ok"):
+        raise FlowError(c, stp, f"{step} passed without its {key}")
+    return v
+
+
+def row(c, s, st, stp, kit):
+    """One cell's row from its spec s and status st (read from stp; {} when the cell was not built). A check
+    the cell's kind runs but the status does not hold reads 'not run'; a figure that a passed check should
+    have measured and did not raises FlowError (a '-' is for a check that did not pass or does not apply)."""
+    gds = tech.BUILD / c / f"{c}.gds"
+    w, h = datasheet.size(gds) if gds.exists() else (None, None)
+    cml = s["kind"] == "cml"
+    tt = {k: _figure(c, stp, st, "sim_tt", k) for k in ("supply_ua", "max_delay_ps")} if cml else {}
+    ss = {"max_delay_ps": _figure(c, stp, st, "sim_ss", "max_delay_ps")} if cml else {}
+    if cml and s["pins"]["cml_out"]:
+        tt["min_swing_mv"] = _figure(c, stp, st, "sim_tt", "min_swing_mv")
+    min_in = None
+    for k, v in st.items():
+        if k.startswith("x_") and isinstance(v.get("detail"), dict) and "min_input_swing_mv" in v["detail"]:
+            min_in = _figure(c, stp, st, k, "min_input_swing_mv")
+    checks = []
+    if st:
+        wanted = ["drc", "abut", "lvs"] + (["sim_tt", "sim_ss"] if cml else [])
         for k, label in (("drc", "DRC"), ("abut", "abut"), ("lvs", "LVS"), ("sim_tt", "tt"), ("sim_ss", "ss")):
             if k in st:
                 checks.append(f"{label} {'ok' if st[k].get('ok') else 'FAIL'}")
-        extra = [st[k].get("ok") for k in st if k.startswith("x_")] + \
-            [rec.get("ok") for _, _, rec in datasheet.borrowed(s, strict=False)]
-        if extra:
-            checks.append(f"family {'ok' if all(extra) else 'FAIL'}")
-        km = KIT_MATCH.get(c)
-        ka, kd = kit.get(km, (None, None)) if km else (None, None)
-        out.append([c, _fmt(w * h if w else None), _fmt(s.get("tail", {}).get("current_ua")),
-                    _fmt(tt.get("supply_ua")), _fmt(tt.get("max_delay_ps")), _fmt(ss.get("max_delay_ps")),
-                    _fmt(tt.get("min_swing_mv")), _fmt(min_in), ", ".join(checks) or "not built",
-                    km or "-", _fmt(ka, 2), _fmt(kd)])
+            elif k in wanted:
+                checks.append(f"{label} not run")
+    own = ["x_" + e.split(":")[1] for e in specmod.extra_checks(s)]
+    lent = datasheet.borrowed(s, strict=False)
+    extra = [st[k].get("ok") for k in st if k.startswith("x_")] + [rec.get("ok") for _, _, rec in lent]
+    if st and (any(k not in st for k in own) or len(lent) != len(s.get("datasheet", {}).get("from", []))):
+        checks.append("family not run")
+    elif extra:
+        checks.append(f"family {'ok' if all(extra) else 'FAIL'}")
+    km = KIT_MATCH.get(c)
+    ka, kd = kit[km] if km else (None, None)
+    return [c, _fmt(w * h if w else None), _fmt(s.get("tail", {}).get("current_ua")),
+            _fmt(tt.get("supply_ua")), _fmt(tt.get("max_delay_ps")), _fmt(ss.get("max_delay_ps")),
+            _fmt(tt.get("min_swing_mv")), _fmt(min_in), ", ".join(checks) or "not built",
+            km or "-", _fmt(ka, 2), _fmt(kd)]
+
+
+def rows():
+    kit = kit_facts(set(KIT_MATCH.values()))
+    out = []
+    for c in tech.cell_names():
+        stp = tech.BUILD / c / "status.json"
+        st = json.loads(stp.read_text()) if stp.exists() else {}
+        out.append(row(c, specmod.load(c), st, stp, kit))
     return out
 
 

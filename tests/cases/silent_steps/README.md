@@ -13,3 +13,4 @@ bias_replica_dc_tt.log  ngspice's log of uxel_bias_replica's DC run over tempera
 bias_startup_tt.txt     uxel_bias_replica's start-up wave at tt (time, v(vbn); every 40th sample of the run's
                         startup.txt, and its last), to 400 ns
 c2cml_en.pex.spice   an enable converter's devices, one a role, written as Magic writes uxel_c2cml_en_2
+kit_small.lib        two cells in the kit Liberty's form: sg13g2_buf_1 with its delay tables, sg13g2_fill_1
