@@ -626,3 +626,44 @@ def test_overview_row_names_a_check_that_did_not_run(tmp_path, monkeypatch):
     s = spec.load("uxel_c2cml_en_2")           # a cell with a family check, its step not in the status
     r = overview.row("uxel_c2cml_en_2", s, _status(), tmp_path / "status.json", {})
     assert r[8].endswith("family not run")
+
+
+# ---- kit-cell XOR: a layout the scan cannot place its window in is not a clean one -------------------------------
+def _holds_inv(path, boundary=True):
+    """A 10-site cell holding a copy of the kit's sg13g2_inv_1 two sites in, bottom row; with its prBoundary, or
+    flattened with every prBoundary shape (the copy's too) removed."""
+    import klayout.db as db
+
+    from uxel import tech
+    kit = db.Layout()
+    kit.read(str(tech.stdcell_gds()))
+    ly = db.Layout()
+    ly.dbu = kit.dbu
+    top = ly.create_cell("uxel_x")
+    inv = ly.create_cell("inv")
+    inv.copy_tree(kit.cell("sg13g2_inv_1"))
+    top.insert(db.CellInstArray(inv.cell_index(), db.Trans(960, 0)))
+    if boundary:
+        top.shapes(ly.layer(*tech.L["prBoundary"])).insert(db.Box(0, 0, 4800, 7560))
+    else:
+        top.flatten(-1, True)
+        top.shapes(ly.layer(*tech.L["prBoundary"])).clear()
+    ly.write(str(path))
+    return path
+
+
+def test_xor_finds_a_kit_cell_in_a_cell_with_its_boundary(tmp_path):
+    from uxel import xor
+    assert ("sg13g2_inv_1", "bottom", 0.96, "R0") in xor.scan(_holds_inv(tmp_path / "x.gds"))
+
+
+def test_xor_without_a_boundary_stops(tmp_path):
+    """The same cell without prBoundary: no site offset to try, so no kit cell found, and the cell read clean."""
+    from uxel import xor
+    p = _holds_inv(tmp_path / "x.gds", boundary=False)
+    with pytest.raises(FlowError) as e:
+        xor.scan(p)
+    assert "no prBoundary" in e.value.cause and e.value.path == str(p)
+    with pytest.raises(FlowError) as e:
+        xor.scan(_holds_inv(tmp_path / "y.gds"), kits=[])
+    assert e.value.cause == "no kit cell to compare with"

@@ -13,6 +13,7 @@ from pathlib import Path
 import klayout.db as db
 
 from uxel import tech
+from uxel.tech import FlowError
 
 LAYERS = ("Activ", "GatPoly", "Metal1")
 
@@ -34,8 +35,8 @@ def kit_cells():
         if not c.name.startswith("sg13g2_") or not c.is_top():
             continue
         b = _bbox(c, ly)
-        if b.empty():
-            continue
+        if b.empty():       # a kit cell left out would never be compared
+            raise FlowError(c.name, tech.stdcell_gds(), "kit cell without a prBoundary: cannot place it")
         regs = _regions(c, ly)
         win = db.Region(db.Box(0, 0, b.width(), b.height()))
         variants = {}
@@ -43,6 +44,8 @@ def kit_cells():
                           ("MY", db.Trans(db.Trans.M90, db.Vector(b.right, -b.bottom)))):
             variants[orient] = {n: (r.transformed(t) & win) for n, r in regs.items()}
         out.append((c.name, b.width(), b.height(), variants))
+    if not out:
+        raise FlowError("xor", tech.stdcell_gds(), "no sg13g2_ top cell with a prBoundary read: nothing to compare")
     return out
 
 
@@ -51,9 +54,16 @@ def scan(gds, kits=None):
     ly = db.Layout()
     ly.read(str(gds))
     top = ly.top_cell()
+    if top is None:
+        raise FlowError(Path(gds).stem, gds, "no cell in the layout")
     b = _bbox(top, ly)
+    if b.empty():
+        # no boundary, no site offsets: the scan would compare nothing and find nothing
+        raise FlowError(top.name, gds, "no prBoundary: the kit-cell scan has no window to place")
     regs = _regions(top, ly)
     kits = kits if kits is not None else kit_cells()
+    if not kits:
+        raise FlowError(top.name, gds, "no kit cell to compare with")
     H = b.height()
     hits = []
     # the two rows as the kit sees them: bottom row as drawn, top row flipped back to R0 (VSS at y = 0)
