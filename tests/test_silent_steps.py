@@ -667,3 +667,22 @@ def test_xor_without_a_boundary_stops(tmp_path):
     with pytest.raises(FlowError) as e:
         xor.scan(_holds_inv(tmp_path / "y.gds"), kits=[])
     assert e.value.cause == "no kit cell to compare with"
+
+
+# ---- Magic extraction: an empty subckt is no extraction ---------------------------------------------------------------
+@pytest.mark.parametrize("damage,cause", [
+    # what Magic writes for a layout whose devices it does not recognise (it exits 0): pins and capacitors only
+    ("no device", "the extraction of uxel_c2cml_en_2 holds no device"),
+    ("other cell", "no .subckt uxel_c2cml_en_2 ... .ends"),
+])
+def test_extraction_without_the_cells_devices_stops(tmp_path, damage, cause):
+    from uxel import pex
+    pex.check_extracted("uxel_c2cml_en_2", EN_PEX)
+    text = EN_PEX.read_text()
+    bad = tmp_path / "x.pex.spice"
+    bad.write_text("".join(ln if not ln.startswith("X") else f"C{ln[1:].split()[0]} {ln.split()[1]} VSS 0.1f\n"
+                           for ln in text.splitlines(keepends=True))
+                   if damage == "no device" else text.replace("uxel_c2cml_en_2", "uxel_other"))
+    with pytest.raises(FlowError) as e:
+        pex.check_extracted("uxel_c2cml_en_2", bad)
+    assert cause in e.value.cause and e.value.path == str(bad)

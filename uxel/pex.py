@@ -32,8 +32,22 @@ def extract(cell, gds, out_dir):
         out_dir, out_dir / "magic.log", timeout=300, what="magic")
     if not out.exists() or ".subckt" not in out.read_text():
         raise FlowError(cell, out_dir / "magic.log", "Magic wrote no extracted netlist")
+    check_extracted(cell, out)
     out.write_text(canonical(out.read_text()))
     return out
+
+
+def check_extracted(cell, path):
+    """The extraction at path holds .subckt cell with at least one device line; FlowError naming it otherwise
+    (for a layout whose devices it does not recognise, Magic writes the subckt with its pins and wiring
+    capacitors alone, and exits 0)."""
+    import re
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\b.*?^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise FlowError(cell, path, f"no .subckt {cell} ... .ends in the extraction")
+    if not re.search(r"^[Xx]\S*\s", m.group(0), re.M):
+        raise FlowError(cell, path, f"the extraction of {cell} holds no device")
 
 
 def canonical(text):
