@@ -58,8 +58,19 @@ def run(tmp, netlist, cell, mos, res, vdd, temp, s_volt, load_ff=20):
     sim.spiceinit(tmp)
     r = subprocess.run([str(tech.tool("ngspice")), "-b", "tb.cir"], cwd=tmp, capture_output=True, text=True,
                        timeout=900, env=dict(os.environ, PDK="ihp-sg13g2"))
-    assert (tmp / "out.txt").exists(), r.stdout[-2000:] + r.stderr[-2000:]
-    out = np.loadtxt(tmp / "out.txt")
+    said = r.stdout + r.stderr
+    # ngspice exits 0 after an aborted transient, writing the samples it had: its exit code is not enough
+    assert r.returncode == 0 and not re.search(r"^(Error|ERROR)\b|simulation\(s\) aborted", said, re.M), \
+        f"ngspice (exit {r.returncode}): {said[-2000:]}"
+    assert (tmp / "out.txt").exists(), said[-2000:]
+    return read_out(tmp / "out.txt", (len(BITS) + 2) * UI)
+
+
+def read_out(path, tstop):
+    """The columns of run()'s wrdata file: every line 8 numbers, time reaching tstop."""
+    out = np.loadtxt(path, ndmin=2)
+    assert out.shape[0] >= 2 and out.shape[1] == 8 and np.isfinite(out).all(), f"{path}: {out.shape} garbled"
+    assert out[-1, 0] >= tstop * (1 - 1e-9), f"{path}: ends at {out[-1, 0]:.4g} s, the run was to reach {tstop:.4g} s"
     return {"t": out[:, 0], "d": out[:, 1] - out[:, 3], "z": out[:, 5], "i": -out[:, 7]}
 
 
@@ -68,6 +79,7 @@ def measure(w, vdd):
     greatest trough of the runs of zeros after the settling bits (V), and the final 1010's duty cycle (%)."""
     t, z = w["t"], w["z"]
     cin = crossings(t, w["d"], 0.0)
+    assert cin, "the input never crosses"
     cout = [c for c in crossings(t, z, vdd / 2) if c[0] > cin[0][0]]
     assert len(cin) == len(cout) and all(a[1] == b[1] for a, b in zip(cin, cout)), (len(cin), len(cout))
     worst = max(b[0] - a[0] for a, b in zip(cin, cout)) * 1e12
@@ -85,6 +97,10 @@ def measure(w, vdd):
     tail = [c for c in cout if c[0] > t0]
     ups = [c[0] for c in tail if c[1] > 0]
     downs = [c[0] for c in tail if c[1] < 0]
+    # every figure is measured or the measurement fails: a duty cycle of no edges is no number to compare
+    assert peaks and troughs, f"runs after the settling bits: {len(peaks)} of ones, {len(troughs)} of zeros"
+    assert len(ups) >= 2 and all(any(d > u for d in downs) for u in ups[:-1]), \
+        f"the final 1010 gives {len(ups)} rising and {len(downs)} falling output edges"
     highs = [min(d for d in downs if d > u) - u for u in ups[:-1]]
     duty = 100.0 * np.mean(highs) / np.mean(np.diff(ups))
     return {"worst_delay_ps": worst, "current_ua": current, "ones": min(peaks), "zeros": max(troughs), "duty": duty}
@@ -101,6 +117,9 @@ def vgs_at(tmp, mos, temp, kind, vgs):
     sim.spiceinit(tmp)
     r = subprocess.run([str(tech.tool("ngspice")), "-b", "op.cir"], cwd=tmp, capture_output=True, text=True,
                        timeout=120, env=dict(os.environ, PDK="ihp-sg13g2"))
+    said = r.stdout + r.stderr
+    assert r.returncode == 0 and not re.search(r"^(Error|ERROR)\b|simulation\(s\) aborted", said, re.M), \
+        f"ngspice (exit {r.returncode}): {said[-1000:]}"
     m = re.search(r"i\(vd\)\s*=\s*(\S+)", r.stdout, re.I)
     assert m, r.stdout[-1000:]
     return abs(float(m.group(1))) * 1e6

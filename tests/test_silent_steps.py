@@ -686,3 +686,53 @@ def test_extraction_without_the_cells_devices_stops(tmp_path, damage, cause):
     with pytest.raises(FlowError) as e:
         pex.check_extracted("uxel_c2cml_en_2", bad)
     assert cause in e.value.cause and e.value.path == str(bad)
+
+
+# ---- tests/indep.py, the tests' own deck: a run cut short is not measured ----------------------------------------------
+def _indep_wave(cut_at=None):
+    """indep's bits driven (AP - AN, 50 ps edges) and an output Z that follows 30 ps later rail to rail, at 1 ps;
+    cut_at: the last time kept."""
+    import numpy as np
+
+    import indep
+    t = np.arange(0, (len(indep.BITS) + 2) * indep.UI + 0.5e-12, 1e-12)
+    d, z = np.full_like(t, -0.3), np.zeros_like(t)
+    for i in range(1, len(indep.BITS)):
+        if indep.BITS[i] != indep.BITS[i - 1]:
+            s = 1 if indep.BITS[i] else -1
+            d = np.where(t >= i * indep.UI, np.clip((t - i * indep.UI) / indep.EDGE, 0, 1) * 0.6 * s - 0.3 * s, d)
+            z = np.where(t >= i * indep.UI + 45e-12, np.clip((t - i * indep.UI - 45e-12) / 20e-12, 0, 1) * 1.2
+                         if s > 0 else 1.2 - np.clip((t - i * indep.UI - 45e-12) / 20e-12, 0, 1) * 1.2, z)
+    keep = t <= cut_at if cut_at is not None else np.ones_like(t, dtype=bool)
+    return {"t": t[keep], "d": d[keep], "z": z[keep], "i": np.full(int(keep.sum()), 3e-4)}
+
+
+def test_indep_measures_a_whole_run():
+    import indep
+    got = indep.measure(_indep_wave(), 1.2)
+    assert got["worst_delay_ps"] == pytest.approx(30, abs=1) and got["duty"] == pytest.approx(50, abs=0.5)
+
+
+def test_indep_run_cut_before_its_final_1010_is_not_measured():
+    """Cut after the PRBS: delay, current and run levels still read, and the duty cycle of no edge was nan,
+    which a comparison with a failing verdict took for agreement."""
+    import indep
+    cut = (len(indep.BITS) - indep.TAIL) * indep.UI
+    with pytest.raises(AssertionError) as e:
+        indep.measure(_indep_wave(cut_at=cut), 1.2)
+    assert "the final 1010 gives 0 rising" in str(e.value)
+
+
+def test_indep_reads_its_wave_to_the_end(tmp_path):
+    import numpy as np
+
+    import indep
+    w = _indep_wave()
+    tstop = w["t"][-1]
+    cols = np.column_stack([w["t"], w["d"], w["t"], 0 * w["t"], w["t"], w["z"], w["t"], -w["i"]])
+    np.savetxt(tmp_path / "out.txt", cols[::10])
+    assert indep.read_out(tmp_path / "out.txt", tstop)["z"][-1] == w["z"][-1]
+    np.savetxt(tmp_path / "out.txt", cols[: len(cols) // 2: 10])
+    with pytest.raises(AssertionError) as e:
+        indep.read_out(tmp_path / "out.txt", tstop)
+    assert "the run was to reach" in str(e.value)
