@@ -498,7 +498,9 @@ def margin(verdict, vdd):
         return -2.0
     if z.get("edges_wrong"):
         return -1.0 - z["edges_wrong"] / max(1, z["edges"])
-    m = [(z["ones_reach_v"] / vdd - 0.9) / 0.1, (0.1 - z["zeros_reach_v"] / vdd) / 0.1,
+    # a level or duty that was not measured counts as a failure (-1), not as a margin
+    m = [(z["ones_reach_v"] / vdd - 0.9) / 0.1 if z.get("ones_reach_v") is not None else -1.0,
+         (0.1 - z["zeros_reach_v"] / vdd) / 0.1 if z.get("zeros_reach_v") is not None else -1.0,
          (5 - abs(z["duty_pct"] - 50)) / 5 if z.get("duty_pct") is not None else -1.0]
     if z.get("bits_wrong"):
         m.append(-1.0)

@@ -49,7 +49,12 @@ def collect(build, wall, cpus, label, commit):
     for st_path in sorted(build.glob("*/status.json")):
         cell = st_path.parent.name
         st = json.loads(st_path.read_text())
-        cells[cell] = {"steps": {k: [v.get("seconds", 0.0), v.get("cpu")] for k, v in st.items()}}
+        # a step without its meter would read as 0 CPU-s in every sum: the record is refused instead
+        blind = [k for k, v in st.items() if not isinstance(v.get("cpu"), (int, float))
+                 or not isinstance(v.get("seconds"), (int, float))]
+        if blind:
+            raise SystemExit(f"FAIL {st_path}: steps {blind} have no cpu or seconds (not a metered run)")
+        cells[cell] = {"steps": {k: [v["seconds"], v["cpu"]] for k, v in st.items()}}
     char = _load(build / "char" / "cost.json") or {}
     for cell, per in (char.get("cpu") or {}).items():
         cells.setdefault(cell, {"steps": {}})["char"] = {c: round(v, 2) for c, v in per.items()}
@@ -203,6 +208,10 @@ def main(argv=None):
             raise SystemExit("FAIL --collect needs --wall (the run's wall seconds)")
         run = collect(a.collect, a.wall, a.cpus, a.label, a.commit or "unknown")
     else:
+        if os.environ.get("UXEL_CELLS", "").strip():
+            print(f"FAIL UXEL_CELLS={os.environ['UXEL_CELLS']!r} narrows the suite; the cost of a narrowed run is "
+                  "not the library's: unset it")
+            return 1
         cmd = [sys.executable, "-m", "pytest", "-q", "tests"]
         if a.cpus:
             cmd = ["taskset", "-c", a.cpus] + cmd
@@ -215,6 +224,11 @@ def main(argv=None):
             print(f"FAIL the suite failed (exit {rc}); its cost is not recorded")
             return 1
         run = collect(ROOT / "build", wall, a.cpus, a.label, describe())
+        from uxel import tech
+        if run["cells_n"] != len(tech.cell_names()):
+            print(f"FAIL {ROOT / 'build'}: status of {run['cells_n']} of {len(tech.cell_names())} cells; its cost "
+                  "is not recorded")
+            return 1
     data = _load(REPORT) or {"runs": {}}
     data["runs"][run["label"]] = run
     data["latest"] = run["label"]

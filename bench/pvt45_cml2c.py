@@ -116,6 +116,8 @@ def judge(w, vdd, outs, bits=BITS, bit=BIT, first=len(SETTLE), tail=len(TAIL), e
     """The pass criterion on one run's waves: (ok, message, figures per output)."""
     import numpy as np
     why, worst_d, figs = [], {}, {}
+    if not outs:
+        why.append("no output to judge")
     for o in outs:
         e = cml2c.edges(w, vdd, o)
         bad = sum(1 for x in e if x is None)

@@ -116,7 +116,7 @@ def test_lvs_log_without_a_verdict_fails_naming_it(tmp_path, monkeypatch, damage
     assert "no LVS verdict in the log" in e.value.cause and e.value.path.endswith("x.log"), str(e.value)
 
 
-# ---- ngspice: an aborted analysis or a failed command exits 0; the log says so ------------------------------------
+# ---- ngspice: an aborted analysis or a failed command exits 0; the log says so -----------------------------------
 def _ngspice(tmp_path, text):
     """Run the deck text in tmp_path as the flow runs ngspice (exit code judged); returns the log."""
     from uxel import proc, tech
@@ -286,7 +286,7 @@ def test_verilog_model_that_prints_too_few_vectors_fails(tmp_path, monkeypatch):
     assert "the model printed 2 of 3 vectors" in e.value.cause
 
 
-# ---- bias and steering cells: every temperature's row, whole waves, every selection time --------------------------
+# ---- bias and steering cells: every temperature's row, whole waves, every selection time -------------------------
 DC_LOG = (CASES / "bias_replica_dc_tt.log").read_text()
 
 
@@ -459,7 +459,7 @@ def test_settle_time_of_a_wave_that_ends_before_the_edge_is_unknown():
     assert c2cml.settle_time(t[cut], y[cut], 1e-9, 1.0, 1.0) is None
 
 
-# ---- the 4:1 selector: its wave read to the run's end ---------------------------------------------------------------
+# ---- the 4:1 selector: its wave read to the run's end ------------------------------------------------------------
 def test_selector_bench_reads_its_wave_to_the_end(tmp_path, monkeypatch):
     """Cut in the last vector, the old read held the last value to the end: the word could still match."""
     from types import SimpleNamespace
@@ -483,7 +483,7 @@ def test_selector_bench_reads_its_wave_to_the_end(tmp_path, monkeypatch):
     assert f"the run was to reach {tstop * 1e9:.4g} ns" in e.value.cause, str(e.value)
 
 
-# ---- the LEF: its check sees every cell, and its antenna areas are read, not taken as zero -------------------------
+# ---- the LEF: its check sees every cell, and its antenna areas are read, not taken as zero -----------------------
 def _lef():
     from uxel import lef
     return lef.LEF.read_text()
@@ -557,7 +557,7 @@ def test_lef_macro_without_its_extraction_stops(tmp_path, monkeypatch):
     assert "SIZE 4.8 BY 7.56" in lef.macro(cell)
 
 
-# ---- the library overview: a figure a passed check did not leave is not a '-' --------------------------------------
+# ---- the library overview: a figure a passed check did not leave is not a '-' ------------------------------------
 KIT_LIB = CASES / "kit_small.lib"
 
 
@@ -669,7 +669,7 @@ def test_xor_without_a_boundary_stops(tmp_path):
     assert e.value.cause == "no kit cell to compare with"
 
 
-# ---- Magic extraction: an empty subckt is no extraction ---------------------------------------------------------------
+# ---- Magic extraction: an empty subckt is no extraction ----------------------------------------------------------
 @pytest.mark.parametrize("damage,cause", [
     # what Magic writes for a layout whose devices it does not recognise (it exits 0): pins and capacitors only
     ("no device", "the extraction of uxel_c2cml_en_2 holds no device"),
@@ -688,7 +688,7 @@ def test_extraction_without_the_cells_devices_stops(tmp_path, damage, cause):
     assert cause in e.value.cause and e.value.path == str(bad)
 
 
-# ---- tests/indep.py, the tests' own deck: a run cut short is not measured ----------------------------------------------
+# ---- tests/indep.py, the tests' own deck: a run cut short is not measured ----------------------------------------
 def _indep_wave(cut_at=None):
     """indep's bits driven (AP - AN, 50 ps edges) and an output Z that follows 30 ps later rail to rail, at 1 ps;
     cut_at: the last time kept."""
@@ -736,3 +736,59 @@ def test_indep_reads_its_wave_to_the_end(tmp_path):
     with pytest.raises(AssertionError) as e:
         indep.read_out(tmp_path / "out.txt", tstop)
     assert "the run was to reach" in str(e.value)
+
+
+# ---- the benches: nothing judged is no pass; a cost run is whole and metered -------------------------------------
+def test_pvt45_judge_with_no_output_is_no_pass():
+    """A corner judged on no output read as passing: every check ran over an empty list."""
+    import benches
+    B = benches.load("pvt45_cml2c")
+    ok, why, figs = B.judge({"t": [0.0, 1e-9]}, 1.2, [])
+    assert not ok and why == "no output to judge"
+
+
+def test_study_margin_of_an_unmeasured_level_is_a_failure():
+    import benches
+    S = benches.load("cml2c_study")
+    z = {"edges": 160, "edges_wrong": 0, "ones_reach_v": 1.15, "zeros_reach_v": 0.05, "duty_pct": 50.0}
+    assert S.margin((True, "", {"Z": z}), 1.2) == pytest.approx(7 / 12)
+    assert S.margin((False, "a run of ones peaks at None V", {"Z": dict(z, ones_reach_v=None)}), 1.2) == -1.0
+
+
+def _cost_build(tmp_path, cpu=1.5):
+    import json
+    (tmp_path / "cost").mkdir()
+    (tmp_path / "cost" / "tests.json").write_text(json.dumps({"stages": {}, "tests": {}, "cpu_total": 10.0}))
+    (tmp_path / "uxel_cmlbuf_1").mkdir()
+    step = {"ok": True, "seconds": 2.0, "cpu": cpu}
+    if cpu is None:
+        del step["cpu"]
+    (tmp_path / "uxel_cmlbuf_1" / "status.json").write_text(json.dumps({"lvs": step}))
+    return tmp_path
+
+
+def test_cost_collects_a_metered_run(tmp_path):
+    import benches
+    run = benches.load("cost").collect(_cost_build(tmp_path), 60.0, "0,1", "x", "abc")
+    assert run["cells"]["uxel_cmlbuf_1"]["steps"]["lvs"] == [2.0, 1.5]
+
+
+def test_cost_refuses_a_step_without_its_meter(tmp_path):
+    """The step read as 0 CPU-s in the page's sums, and as '-' in its cell."""
+    import benches
+    with pytest.raises(SystemExit) as e:
+        benches.load("cost").collect(_cost_build(tmp_path, cpu=None), 60.0, "0,1", "x", "abc")
+    assert str(e.value).startswith("FAIL ") and "steps ['lvs'] have no cpu or seconds" in str(e.value)
+
+
+def test_cost_refuses_a_narrowed_suite(monkeypatch, capsys):
+    """UXEL_CELLS narrows the suite it runs: its cost was recorded as the library's."""
+    import benches
+    b = benches.load("cost")
+
+    def never(*a, **k):
+        raise AssertionError("the suite must not start")
+    monkeypatch.setattr(b.subprocess, "run", never)
+    monkeypatch.setenv("UXEL_CELLS", "uxel_cmlbuf_1")
+    assert b.main(["--cpus", ""]) == 1
+    assert "FAIL UXEL_CELLS='uxel_cmlbuf_1' narrows the suite" in capsys.readouterr().out
