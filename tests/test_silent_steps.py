@@ -504,6 +504,9 @@ def test_committed_lef_passes_its_own_check():
     ("cell lost", "uxel_cmlbuf_1: not in"),
     ("bias pin without RECT", "uxel_cmlbuf_1: bias pin VBN has no RECT"),
     ("no SIZE", "uxel_cmlbuf_1: no SIZE in"),
+    # a pin of the spec lost from the LEF; had its label slipped off the pin shape too, the layout comparison
+    # saw two equal sets and nothing told
+    ("spec pin lost", "uxel_cmlbuf_1: pin AN of its spec missing from LEF"),
 ])
 def test_damaged_lef_is_a_problem_not_an_empty_list(tmp_path, damage, problem):
     """Each was a clean check before: the check ran over the macros it read (none, or all but the lost one),
@@ -516,7 +519,8 @@ def test_damaged_lef_is_a_problem_not_an_empty_list(tmp_path, damage, problem):
     vbn = re.search(r"  PIN VBN\n.*?  END VBN\n", m, re.S).group(0)
     bad = {"empty": "", "cell lost": text.replace(m, ""),
            "bias pin without RECT": text.replace(m, m.replace(vbn, re.sub(r"\s*RECT [^;]*;", "", vbn))),
-           "no SIZE": text.replace(m, re.sub(r"  SIZE [^;]*;\n", "", m))}[damage]
+           "no SIZE": text.replace(m, re.sub(r"  SIZE [^;]*;\n", "", m)),
+           "spec pin lost": text.replace(m, re.sub(r"  PIN AN\n.*?  END AN\n", "", m, flags=re.S))}[damage]
     assert bad != text
     p = tmp_path / "uxel.lef"
     p.write_text(bad)

@@ -8,7 +8,8 @@ Written from build/<cell>/<cell>.gds with klayout.db:
     SIGNAL otherwise; ANTENNAGATEAREA / ANTENNADIFFAREA summed over the devices of the Magic extraction
     of the same layout; OBS = all other metal (Metal1 to TopMetal1).
 Checks (check_lef): outer rails VSS and centre rail VDD, the bias pin on the fixed Metal2 track and never over
-a rail, and every LEF pin rectangle equal to a pin shape of the same name in the layout.
+a rail, every pin of the spec present, and every LEF pin rectangle equal to a pin shape of the same name in the
+layout.
 """
 import re
 import sys
@@ -246,6 +247,11 @@ def check_lef(path=LEF, cells=None, layout=True):
                 probs.append(f"{cell}: rail at y={y:g} is {owners or 'missing'}, must be {want}")
         s = specmod.load(cell)
         bias = s["pins"].get("bias")
+        ins, outs = specmod.ports(s)
+        # a pin the spec names must be in the LEF: the layout comparison below sees only the pins both hold
+        for net in ins + outs + ([bias] if bias else []) + ["VDD", "VSS"]:
+            if net not in m["pins"]:
+                probs.append(f"{cell}: pin {net} of its spec missing from LEF")
         if bias:
             p = m["pins"].get(bias)
             if not p:
