@@ -796,3 +796,20 @@ def test_cost_refuses_a_narrowed_suite(monkeypatch, capsys):
     monkeypatch.setenv("UXEL_CELLS", "uxel_cmlbuf_1")
     assert b.main(["--cpus", ""]) == 1
     assert "FAIL UXEL_CELLS='uxel_cmlbuf_1' narrows the suite" in capsys.readouterr().out
+
+
+def test_kit_table_names_a_converter_whose_comparison_did_not_run(tmp_path, monkeypatch):
+    """Without its kit_row.json a converter was left out of the table (with none, the table was not there)."""
+    import json
+
+    from uxel import overview, tech
+    monkeypatch.setattr(tech, "BUILD", tmp_path)
+    monkeypatch.setattr(tech, "cell_names", lambda: ["uxel_cml2c_1", "uxel_cml2c_2", "uxel_cmlbuf_1"])
+    (tmp_path / "uxel_cml2c_2" / "family").mkdir(parents=True)
+    (tmp_path / "uxel_cml2c_2" / "family" / "kit_row.json").write_text(json.dumps(
+        {"cell": "uxel_cml2c_2", "area": 297.6, "delay": 253.0, "kit": "sg13g2_buf_2", "kit_area": 9.07,
+         "kit_delay": 85.0}))
+    text = overview.kit_buffers()
+    assert "| uxel_cml2c_2 | 297.6 | 253 | sg13g2_buf_2 | 9.1 | 85 |" in text
+    assert f"| uxel_cml2c_1 | - | not measured: no {tmp_path / 'uxel_cml2c_1' / 'family' / 'kit_row.json'} |" in text
+    assert "uxel_cmlbuf_1" not in text, "a cell without the comparison has no row"

@@ -122,16 +122,20 @@ HEAD = ["cell", "area um2", "tail uA", "supply uA (tt)", "delay ps (tt)", "delay
 
 def kit_buffers():
     """The CML->CMOS converters beside the kit buffers at one load, from each converter's kit comparison run."""
-    found = []
+    fmt = lambda v: "missed edge" if v is None else f"{v:.0f}"  # noqa: E731
+    rows = []
     for c in tech.cell_names():
         f = tech.BUILD / c / "family" / "kit_row.json"
         if f.exists():
-            found.append(json.loads(f.read_text()))
-    if not found:
+            r = json.loads(f.read_text())
+            rows.append([r["cell"], f"{r['area']:.1f}", fmt(r["delay"]), r["kit"], f"{r['kit_area']:.1f}",
+                         fmt(r["kit_delay"])])
+        elif any(e.endswith(":kit_compare") for e in specmod.extra_checks(specmod.load(c))):
+            # its comparison did not run (or stopped): said in its row, not left out of the table
+            rows.append([c, "-", f"not measured: no {f.relative_to(tech.ROOT) if f.is_relative_to(tech.ROOT) else f}",
+                         "-", "-", "-"])
+    if not rows:
         return ""
-    fmt = lambda v: "missed edge" if v is None else f"{v:.0f}"  # noqa: E731
-    rows = [[r["cell"], f"{r['area']:.1f}", fmt(r["delay"]), r["kit"], f"{r['kit_area']:.1f}", fmt(r["kit_delay"])]
-            for r in found]
     return ("\n## CML->CMOS converters beside the kit's buffers (20 fF, tt)\n\nSame load and corner for both: Uxel "
             "extracted (Magic, C) with a 300 mV CML input; kit from its spice netlist (no layout parasitics) with "
             "a rail-to-rail input; 30 ps input edges, worst of four edges (the converters' kit comparison check).\n\n"
