@@ -212,9 +212,11 @@ def commit():
     head = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], capture_output=True, text=True, cwd=here).stdout.strip()
     if not head:
         raise SystemExit(f"FAIL {here}: not a git checkout (a report names the commit it ran on)")
-    changed = subprocess.run(["git", "status", "--porcelain", "--", ":/", ":!/docs", ":!/bench/cml2c_frontend"],
-                             capture_output=True, text=True, cwd=here).stdout.strip()
-    return head + ("-dirty" if changed else "")
+    st = subprocess.run(["git", "status", "--porcelain", "--", ":/", ":!/docs", ":!/bench/cml2c_frontend"],
+                        capture_output=True, text=True, cwd=here)
+    if st.returncode != 0:      # no answer is not a clean tree
+        raise SystemExit(f"FAIL {here}: git status failed (exit {st.returncode}): {st.stderr.strip()[:200]}")
+    return head + ("-dirty" if st.stdout.strip() else "")
 
 
 def results(cells, got, amp_mv=AMP_MV, netlist=None, head=None):

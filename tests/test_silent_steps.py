@@ -813,3 +813,22 @@ def test_kit_table_names_a_converter_whose_comparison_did_not_run(tmp_path, monk
     assert "| uxel_cml2c_2 | 297.6 | 253 | sg13g2_buf_2 | 9.1 | 85 |" in text
     assert f"| uxel_cml2c_1 | - | not measured: no {tmp_path / 'uxel_cml2c_1' / 'family' / 'kit_row.json'} |" in text
     assert "uxel_cmlbuf_1" not in text, "a cell without the comparison has no row"
+
+
+def test_pvt45_commit_of_a_tree_git_cannot_read_is_no_clean_one(monkeypatch):
+    """git status failing printed nothing, and nothing read as a tree without changes."""
+    import subprocess
+
+    import benches
+    B = benches.load("pvt45_cml2c")
+    assert B.commit()[:7]
+    real = subprocess.run
+
+    def status_fails(cmd, **kw):
+        if cmd[:2] == ["git", "status"]:
+            return subprocess.CompletedProcess(cmd, 128, "", "fatal: bad pathspec")
+        return real(cmd, **kw)
+    monkeypatch.setattr(subprocess, "run", status_fails)
+    with pytest.raises(SystemExit) as e:
+        B.commit()
+    assert "git status failed (exit 128): fatal: bad pathspec" in str(e.value)
