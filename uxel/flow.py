@@ -23,6 +23,18 @@ from uxel.tech import FlowError
 STEPS = ["spec", "netlist", "layout", "drc", "abut", "lvs", "pex", "sim_tt", "sim_ss"]
 
 
+def verdict(cell, step, detail):
+    """A step's result as pass or fail: a dict carries its own verdict in "ok", a non-empty string names the
+    file the step wrote; anything else (a dict without "ok", None) is a step that said nothing and fails."""
+    if isinstance(detail, dict):
+        if "ok" not in detail or detail["ok"] not in (True, False):
+            raise FlowError(cell, tech.BUILD / cell, f"step {step} returned no verdict (ok = {detail.get('ok')!r})")
+        return bool(detail["ok"])
+    if isinstance(detail, str) and detail:
+        return True
+    raise FlowError(cell, tech.BUILD / cell, f"step {step} returned {detail!r}, neither a verdict nor a file")
+
+
 class Cell:
     def __init__(self, name):
         self.name = name
@@ -49,7 +61,7 @@ class Cell:
         try:
             with m:
                 detail = fn()
-            ok = detail.get("ok", True) if isinstance(detail, dict) else True
+            ok = verdict(self.name, name, detail)
             rec = {"ok": ok, "detail": detail}
             if not ok:
                 rec["error"] = f"{self.name}: " + detail.get("why", "check failed")
@@ -129,7 +141,7 @@ def build_cell(name):
 
     def _spec():
         c.spec = spec.load(name)
-        return {"kind": c.spec["kind"]}
+        return {"ok": True, "kind": c.spec["kind"]}
 
     ok = c.step("spec", _spec)
     ok = c.step("netlist", lambda: str(schematic.netlist(name))) and ok
@@ -395,13 +407,18 @@ def main(argv=None):
     else:
         res = check_all(names, steps)
     wall = time.time() - t0
+    for n in names:
+        if n not in res:
+            res[n] = {"flow": {"ok": False, "error": f"{n}: the flow returned no result for this cell"}}
     if a.what != "build" and set(steps) == set(CHECKS):
         from uxel import datasheet
         for n in names:
             try:
                 datasheet.render(n)
-            except Exception as e:
-                print(f"FAIL {n}: datasheet: {type(e).__name__}: {e}")
+            except Exception as e:      # a datasheet that does not render fails its cell
+                err = f"{n}: datasheet: {type(e).__name__}: {e}"
+                print(f"FAIL {err}", flush=True)
+                res[n]["datasheet"] = {"ok": False, "error": err}
     if a.what == "bench":
         print_bench(res, wall)
     failed = [n for n, st in res.items() if any(not s.get("ok") for s in st.values())]
