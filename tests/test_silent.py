@@ -66,3 +66,40 @@ def test_step_with_a_verdict():
     assert c.step("file", lambda: str(tech.BUILD / "uxel_fill_1" / "uxel_fill_1.gds"))
     assert not c.step("fail", lambda: {"ok": False, "why": "measured too slow"})
     assert c.status["fail"]["error"] == "uxel_fill_1: measured too slow"
+
+
+# ---- datasheet: a check not run has its row --------------------------------------------------------------------
+
+def _built_copy(tmp_path, cell, edit=None):
+    """build/<cell>/ (status.json, layout) copied into tmp_path/build, status.json edited by edit(st)."""
+    d = tmp_path / "build" / cell
+    d.mkdir(parents=True)
+    shutil.copy(tech.BUILD / cell / f"{cell}.gds", d)
+    st = json.loads((tech.BUILD / cell / "status.json").read_text())
+    if edit:
+        edit(st)
+    (d / "status.json").write_text(json.dumps(st))
+    return tmp_path / "build"
+
+
+def test_datasheet_names_checks_not_run(monkeypatch, tmp_path):
+    """Damaged copy: the tt simulation missing from status.json and the extraction failed; the datasheet has a
+    'not run' row for the simulation (table and sign-off) and a FAIL row for the extraction."""
+    cell = "uxel_cmlbuf_1"
+
+    def edit(st):
+        del st["sim_tt"]
+        st["pex"] = {"ok": False, "error": f"{cell}: planted extraction failure"}
+    monkeypatch.setattr(tech, "BUILD", _built_copy(tmp_path, cell, edit))
+    text = datasheet.render(cell, tmp_path / "docs").read_text()
+    assert "| tt | not run |" in text
+    assert "| extracted ngspice vs Verilog, tt | not run |" in text
+    assert "| pex | FAIL |" in text
+
+
+def test_datasheet_of_a_complete_status(monkeypatch, tmp_path):
+    cell = "uxel_cmlbuf_1"
+    monkeypatch.setattr(tech, "BUILD", _built_copy(tmp_path, cell))
+    text = datasheet.render(cell, tmp_path / "docs").read_text()
+    assert "not run" not in text and "FAIL" not in text
+    assert "| extracted ngspice vs Verilog, tt | clean |" in text

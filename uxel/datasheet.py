@@ -117,6 +117,8 @@ def render(cell, out_dir=None):
         if isinstance(r, dict):
             corners.append([c, r.get("min_swing_mv", "-") or "-", r.get("max_delay_ps"),
                             r.get("mean_delay_ps"), r.get("supply_ua"), "match" if r.get("logic_ok") else "MISMATCH"])
+        elif s["kind"] == "cml":
+            corners.append([c, "not run", "-", "-", "-", "-"])
     sections = [v["detail"]["datasheet"] for k, v in st.items()
                 if k.startswith("x_") and isinstance(v.get("detail"), dict) and "datasheet" in v["detail"]]
     lent = borrowed(s)
@@ -130,8 +132,14 @@ def render(cell, out_dir=None):
             sections.append(sec)
     names = {"drc": "kit DRC (alone)", "abut": "kit DRC (abutment array)", "lvs": "kit LVS (deep) vs xschem",
              "sim_tt": "extracted ngspice vs Verilog, tt", "sim_ss": "extracted ngspice vs Verilog, ss"}
-    checks = [(names.get(k, k), "clean" if v.get("ok") else "FAIL") for k, v in sorted(st.items())
-              if k in names or k.startswith("x_")]
+    # every check the flow runs on this kind of cell has a row (a missing one says so), and so has any other
+    # step that failed (spec, netlist, layout, extraction)
+    from uxel.flow import extra_step_name
+    want = {"drc", "abut", "lvs"} | ({f"sim_{c}" for c in tech.CORNERS} if s["kind"] == "cml" else set()) \
+        | {extra_step_name(e) for e in specmod.extra_checks(s)}
+    rows = want | {k for k in st if k in names or k.startswith("x_")} | {k for k, v in st.items() if not v.get("ok")}
+    checks = [(names.get(k, k), "not run" if k not in st else "clean" if st[k].get("ok") else "FAIL")
+              for k in sorted(rows)]
     checks += [(f"{step} (run by {src})", "clean" if rec.get("ok") else "FAIL") for src, step, rec in lent]
     text = jinja2.Template(TEMPLATE, trim_blocks=True, lstrip_blocks=True).render(
         name=cell, function=s.get("function", cell), table=table, facts=facts, liberty=liberty_text(cell), corners=corners, cols=cols, bench=BENCH, sections=sections, checks=checks)
