@@ -108,6 +108,19 @@ def test_resimulated_arc_within_10_percent(cell):
     assert v["slew_ns"] not in list(i1) and v["load_pf"] not in list(i2), "the point must be off the grid"
 
 
+def test_timed_cells_are_the_cml_cells():
+    """verify re-simulates the CML cells and refuses the others: no other cell may carry an arc in lib/, and
+    every CML cell is in every library with arcs."""
+    assert TIMED, "no CML cell: nothing is re-simulated"
+    timed, untimed = char.timed_cells()
+    assert timed == TIMED and set(untimed) == set(CELLS) - set(TIMED)
+    for lib in LIBS:
+        groups = char.timing_groups(lib)
+        assert all(groups.get(c) for c in TIMED), f"{lib.name}: CML cells without arcs: " \
+            f"{[c for c in TIMED if not groups.get(c)]}"
+
+
 def test_datasheet_text_states_thresholds():
-    t = char.datasheet_text(TIMED[0] if TIMED else None)
+    assert TIMED, "no CML cell to state the thresholds for"
+    t = char.datasheet_text(TIMED[0])
     assert "zero crossing" in t and "20/80" in t

@@ -103,3 +103,106 @@ def test_datasheet_of_a_complete_status(monkeypatch, tmp_path):
     text = datasheet.render(cell, tmp_path / "docs").read_text()
     assert "not run" not in text and "FAIL" not in text
     assert "| extracted ngspice vs Verilog, tt | clean |" in text
+
+
+# ---- char: verify refuses a cell without arcs, and no such cell has arcs in lib/ -----------------------------
+
+def _lib_copy(tmp_path, edit=None):
+    """The three committed .lib files copied into tmp_path/lib, the typical one edited by edit(text)."""
+    d = tmp_path / "lib"
+    d.mkdir()
+    for corner in char.CORNERS:
+        shutil.copy(char.LIB_DIR / f"{char.LIBS[corner]}.lib", d)
+    if edit:
+        f = d / f"{char.LIBS['tt']}.lib"
+        f.write_text(edit(f.read_text()))
+    return d
+
+
+def _edit_block(cell, fn):
+    """An edit of a .lib text: the cell's block (from its comment line) replaced by fn(block); None drops it."""
+    def edit(text):
+        head, blocks = char._blocks(text)
+        assert head + "".join(blocks.values()) == text and cell in blocks, f"{cell}: block not found"
+        new = fn(blocks[cell])
+        assert new != blocks[cell], f"{cell}: the edit changed nothing"
+        blocks[cell] = new or ""
+        return head + "".join(blocks.values())
+    return edit
+
+
+def _without_cell(cell):
+    return _edit_block(cell, lambda b: None)
+
+
+@pytest.mark.parametrize("cell", ["uxel_fill_1", "uxel_isteer4"])
+def test_verify_refuses_a_cell_without_arcs(cell):
+    kind = spec.load(cell)["kind"]
+    with pytest.raises(FlowError, match=re.escape(f"{cell}: {tech.CELLS / cell / 'spec.toml'}: a {kind} cell has "
+                                                  "no timing arcs")):
+        char.verify(cell)
+
+
+def test_verify_takes_a_cml_cell(monkeypatch):
+    """Just inside: a CML cell passes the refusal and goes on to its re-simulation (stopped at its plan)."""
+    class Planned(Exception):
+        pass
+
+    def make_plan(cell, **kw):
+        raise Planned(cell)
+    monkeypatch.setattr(char, "make_plan", make_plan)
+    with pytest.raises(Planned):
+        char.verify("uxel_cmlbuf_1")
+
+
+def test_no_cell_but_the_cml_ones_has_arcs_in_lib():
+    """Every cell of lib/*.lib is a cell of cells/; those whose spec kind is not cml have no timing() group (so
+    verify's refusal loses no arc), and every CML cell has arcs."""
+    libs = sorted(char.LIB_DIR.glob("*.lib"))
+    assert [f.name for f in libs] == sorted(f"{n}.lib" for n in char.LIBS.values()), libs
+    for lib in libs:
+        groups = char.timing_groups(lib)
+        assert set(groups) == set(tech.cell_names()), f"{lib.name}: cells {sorted(groups)}"
+        kinds = {c: spec.load(c)["kind"] for c in groups}
+        assert not [c for c, n in groups.items() if n and kinds[c] != "cml"], f"{lib.name}: {groups}"
+        assert all(groups[c] for c in groups if kinds[c] == "cml"), f"{lib.name}: {groups}"
+
+
+def test_timed_cells_fails_on_a_fill_cell_with_arcs(monkeypatch, tmp_path):
+    """Damaged copy: uxel_fill_1's block in the typical library replaced by uxel_cmlbuf_1's, renamed."""
+    def edit(text):
+        cmlbuf = char._blocks(text)[1]["uxel_cmlbuf_1"]
+        return _edit_block("uxel_fill_1", lambda b: cmlbuf.replace("uxel_cmlbuf_1", "uxel_fill_1"))(text)
+    d = _lib_copy(tmp_path, edit)
+    monkeypatch.setattr(char, "LIB_DIR", d)
+    with pytest.raises(FlowError, match=re.escape(f"uxel_fill_1: {d / char.LIBS['tt']}.lib: timing arcs in a "
+                                                  "fill cell")):
+        char.timed_cells()
+
+
+def test_timed_cells_of_lib():
+    timed, untimed = char.timed_cells()
+    assert timed == [c for c in tech.cell_names() if spec.load(c)["kind"] == "cml"] and timed
+    assert untimed and all(spec.load(c)["kind"] in ("fill", "analog") for c in untimed)
+
+
+def test_verify_command_lists_cells_without_arcs(monkeypatch, capsys):
+    """char --verify: the CML cells re-simulated (verify stubbed here), the others named as without arcs."""
+    seen = []
+
+    def verify(cell, corner="tt", lib=None, plan=None):
+        seen.append(cell)
+        return {"ok": True, "why": f"{cell}: stub"}
+    monkeypatch.setattr(char, "verify", verify)
+    assert char.main(["--verify"]) == 0
+    out = capsys.readouterr().out
+    timed, untimed = char.timed_cells()
+    assert seen == timed
+    assert f"no arcs, not re-simulated ({len(untimed)} cells, none has a timing arc in lib/): " \
+           + " ".join(untimed) in out, out
+
+
+def test_verify_command_fails_a_named_cell_without_arcs(capsys):
+    assert char.main(["--verify", "uxel_fill_1"]) == 1
+    out = capsys.readouterr().out
+    assert "FAIL uxel_fill_1: " in out and "a fill cell has no timing arcs" in out, out

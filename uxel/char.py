@@ -2,7 +2,8 @@
 
   python3 -m uxel.char [CELL ...] [--jobs N]   characterise, write lib/uxel_{typ,slow,fast}_*.lib
   python3 -m uxel.char --check                 regenerate into build/char/check/ and compare with lib/
-  python3 -m uxel.char --verify [CELL ...]     re-simulate one arc per cell off the table grid (10 %)
+  python3 -m uxel.char --verify [CELL ...]     re-simulate one arc per CML cell (default: every one) off the
+                                               table grid (10 %); a cell without arcs named here fails
 
 How a cell is characterised (all of it stated in each .lib header, see NOTES):
   * the extracted netlist build/<cell>/pex/<cell>.pex.spice (Magic, C); it is rebuilt (schematic, layout,
@@ -862,6 +863,9 @@ def run(cells=None, jobs=None, out_dir=None):
         if plan["kind"] != "cml":
             continue
         sens = sensitising(plan)
+        if not sens:
+            failed[n] = f"{n}: {plan['pex']}: a CML cell none of whose inputs moves an output (Verilog model): no arcs"
+            continue
         for corner in CORNERS:
             for inp, states in sens.items():
                 for st in states:
@@ -937,6 +941,7 @@ def compare_libs(a_dir, b_dir):
         ta, tb = fa.read_text(), fb.read_text()
         if ta == tb:
             continue
+        before = len(diffs)
         (ha, ba), (hb, bb) = _blocks(ta), _blocks(tb)
         if ha != hb:
             diffs.append(f"{fa.name}: header differs")
@@ -951,7 +956,7 @@ def compare_libs(a_dir, b_dir):
                 line = ta.splitlines().index(la[0]) + k + 1
                 diffs.append(f"{fa.name}: {n}: line {line} differs: "
                              f"{la[k].strip() if k < len(la) else '<end>'!r} vs {lb[k].strip() if k < len(lb) else '<end>'!r}")
-        if not diffs:
+        if len(diffs) == before:
             diffs.append(f"{fa.name}: differs (layout of the file)")
     return {"ok": not diffs, "diffs": diffs,
             "why": "Liberty equals regenerated" if not diffs else
@@ -981,11 +986,41 @@ def read_lib_table(lib, cell, out_pin, related=None, kind="cell_rise"):
     for tg in pg.get_groups("timing"):
         rp = str(tg["related_pin"]).strip('"')
         if related is None or rp == related:
-            t = tg.get_group(kind)
+            ts = tg.get_groups(kind)
+            if len(ts) != 1:
+                raise FlowError(cell, lib, f"{len(ts)} {kind} tables in the arc {rp} -> {out_pin}")
+            t = ts[0]
             i1 = np.array([float(x) for x in str(t["index_1"][0]).strip('"').split(",")])
             i2 = np.array([float(x) for x in str(t["index_2"][0]).strip('"').split(",")])
             return i1, i2, np.array(t.get_array("values"), dtype=float), rp
     raise FlowError(cell, lib, f"no timing arc to {out_pin}" + (f" from {related}" if related else ""))
+
+
+def timing_groups(lib):
+    """{cell: number of timing() groups over its pins} of a .lib, with liberty-parser."""
+    from liberty.parser import parse_liberty
+    L = parse_liberty(Path(lib).read_text())
+    return {str(cg.args[0]).strip('"'): sum(len(pg.get_groups("timing")) for pg in cg.get_groups("pin"))
+            for cg in L.get_groups("cell")}
+
+
+def timed_cells(names=None):
+    """(timed, untimed): the CML cells among names (default: every cell), which verify re-simulates, and the
+    others, which have no arcs. Raises FlowError when a Liberty file of lib/ is missing or gives an untimed
+    cell a timing arc (verify would never see it)."""
+    names = list(names or tech.cell_names())
+    kinds = {n: specmod.load(n)["kind"] for n in names}
+    untimed = [n for n in names if kinds[n] != "cml"]
+    for corner in CORNERS:
+        lib = LIB_DIR / f"{LIBS[corner]}.lib"
+        if not lib.exists():
+            raise FlowError("-", lib, "Liberty file missing (python3 -m uxel.char)")
+        groups = timing_groups(lib)
+        arcs = [n for n in untimed if groups.get(n)]
+        if arcs:
+            raise FlowError(arcs[0], lib, f"timing arcs in a {kinds[arcs[0]]} cell, which verify cannot "
+                            f"re-simulate (cells with arcs and no CML kind: {', '.join(arcs)})")
+    return [n for n in names if kinds[n] == "cml"], untimed
 
 
 def interp2(i1, i2, v, x, y):
@@ -1002,13 +1037,19 @@ def verify(cell, corner="tt", lib=None, plan=None):
     """Re-simulate one arc of a cell in ngspice after extraction, at a slew and load between index points
     (geometric means of index 2-3 and 3-4), and compare with the Liberty table interpolated there. It
     simulates the extraction finger by finger (the tables come from merged fingers).
-    Returns {"ok", "why", "sim_ps", "lib_ps", ...}; ok when within 10 %."""
+    Returns {"ok", "why", "sim_ps", "lib_ps", ...}; ok when within 10 %. Only a CML cell has arcs to
+    re-simulate: any other cell (fill, analog) is refused with a FlowError, as is a cell none of whose inputs
+    moves an output (timed_cells and the tests make sure that no such cell has a timing arc in lib/)."""
     lib = Path(lib or LIB_DIR / f"{LIBS[corner]}.lib")
+    kind = plan["kind"] if plan else specmod.load(cell)["kind"]
+    if kind != "cml":
+        raise FlowError(cell, tech.CELLS / cell / "spec.toml",
+                        f"a {kind} cell has no timing arcs: nothing to re-simulate against {lib.name}")
     plan = plan or make_plan(cell, merge=False)
-    if plan["kind"] != "cml":
-        return {"ok": True, "why": f"{cell}: {plan['kind']} cell, no arcs", "skipped": True}
     sens = sensitising(plan)
-    inp = next(n for n in plan["logical"] if n in sens)
+    inp = next((n for n in plan["logical"] if n in sens), None)
+    if inp is None:
+        raise FlowError(cell, tech.CELLS / cell / f"{cell}.v", "no input moves an output (Verilog model): no arc")
     tt = _truth(plan)
     i = plan["logical"].index(inp)
 
@@ -1069,7 +1110,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog="uxel.char")
     ap.add_argument("cells", nargs="*")
     ap.add_argument("--check", action="store_true", help="regenerate into build/char/check and compare with lib/")
-    ap.add_argument("--verify", action="store_true", help="re-simulate one arc per cell against lib/ (10 %%)")
+    ap.add_argument("--verify", action="store_true", help="re-simulate one arc per CML cell against lib/ (10 %%)")
     ap.add_argument("--jobs", type=int, default=None)
     ap.add_argument("--out", default=None, help="output folder for the .lib files (default lib/)")
     a = ap.parse_args(argv)
@@ -1083,14 +1124,25 @@ def main(argv=None):
         print(("ok   " if c["ok"] else "FAIL ") + c["why"] + "".join(f"\nFAIL {e}" for e in c["failed"].values()))
         return 0 if c["ok"] else 1
     if a.verify:
+        if a.cells:
+            names = a.cells          # a cell named here that has no arcs fails (verify refuses it)
+        else:
+            try:
+                names, untimed = timed_cells()
+            except FlowError as e:
+                print(f"FAIL {e}")
+                return 1
+            print(f"no arcs, not re-simulated ({len(untimed)} cells, none has a timing arc in lib/): "
+                  + " ".join(untimed))
         bad = 0
-        for n in a.cells or tech.cell_names():
+        for n in names:
             try:
                 v = verify(n)
             except FlowError as e:
                 v = {"ok": False, "why": str(e)}
             bad += not v["ok"]
             print(("ok   " if v["ok"] else "FAIL ") + v["why"])
+        print(f"verify: {len(names) - bad} of {len(names)} cells within {TOL * 100:.0f} %")
         return 1 if bad else 0
     r = run(a.cells or None, jobs=a.jobs, out_dir=a.out)
     print_bench(r)
