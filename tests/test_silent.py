@@ -206,3 +206,162 @@ def test_verify_command_fails_a_named_cell_without_arcs(capsys):
     assert char.main(["--verify", "uxel_fill_1"]) == 1
     out = capsys.readouterr().out
     assert "FAIL uxel_fill_1: " in out and "a fill cell has no timing arcs" in out, out
+
+
+# ---- cml2c: the amplitude sweep's reference comes from lib/ or the check fails --------------------------------
+
+def test_lib_delay_fails_on_a_library_without_the_cell(monkeypatch, tmp_path):
+    d = _lib_copy(tmp_path, _without_cell(CONV))
+    monkeypatch.setattr(char, "LIB_DIR", d)
+    lib = d / f"{char.LIBS['tt']}.lib"
+    with pytest.raises(FlowError, match=re.escape(f"{CONV}: {lib}: cell not in the library")):
+        cml2c._lib_delay(CONV, "tt", 20)
+
+
+def test_lib_delay_fails_on_an_arc_without_its_table(monkeypatch, tmp_path):
+    """Damaged copy: the cell_fall table of the arc AP -> Z taken out of the cell."""
+    drop = _edit_block(CONV, lambda b: re.sub(r"        cell_fall \(delay_cml_cmos\) \{\n.*?\n        \}\n", "", b,
+                                              count=1, flags=re.S))
+    d = _lib_copy(tmp_path, drop)
+    monkeypatch.setattr(char, "LIB_DIR", d)
+    with pytest.raises(FlowError, match=re.escape(f"{CONV}: {d / char.LIBS['tt']}.lib: 0 cell_fall tables "
+                                                  "in the arc AP -> Z")):
+        cml2c._lib_delay(CONV, "tt", 20)
+
+
+def test_lib_delay_fails_without_the_library(monkeypatch, tmp_path):
+    d = _lib_copy(tmp_path)
+    lib = d / f"{char.LIBS['ss']}.lib"
+    lib.unlink()
+    monkeypatch.setattr(char, "LIB_DIR", d)
+    assert cml2c._lib_delay(CONV, "tt", 20) > 0
+    with pytest.raises(FlowError, match=re.escape(f"{CONV}: {lib}: Liberty file missing")):
+        cml2c._lib_delay(CONV, "ss", 20)
+
+
+def test_lib_delay_of_a_full_copy(monkeypatch, tmp_path):
+    ref = {cn: cml2c._lib_delay(CONV, cn, 20) for cn in ("tt", "ss")}
+    monkeypatch.setattr(char, "LIB_DIR", _lib_copy(tmp_path))
+    got = {cn: cml2c._lib_delay(CONV, cn, 20) for cn in ("tt", "ss")}
+    assert got == ref and 100 < ref["tt"] < ref["ss"] < 1000, ref
+
+
+def test_amplitude_sweep_step_fails_naming_the_library(monkeypatch, tmp_path):
+    """Through the flow's step, as the cell's check runs: no simulation starts without the reference."""
+    d = _lib_copy(tmp_path, _without_cell(CONV))
+    monkeypatch.setattr(char, "LIB_DIR", d)
+
+    def no_sim(*a, **k):
+        raise AssertionError("the sweep simulated without its reference delay")
+    monkeypatch.setattr(cml2c, "run_copies", no_sim)
+    c = flow.Cell(CONV)
+    c.spec = spec.load(CONV)
+    assert not c.step("x_amplitude_sweep", lambda: cml2c.amplitude_sweep(c))
+    err = c.status["x_amplitude_sweep"]["error"]
+    assert f"{CONV}: {d / char.LIBS['tt']}.lib: cell not in the library" in err, err
+
+
+# ---- cml2c: promises read, every edge judged (synthetic waves instead of ngspice) --------------------------
+
+def _fake_cell(cell, tmp_path, drop=()):
+    """A Cell-like object for a family check, its spec a copy without the (section, key) of drop."""
+    s = copy.deepcopy(spec.load(cell))
+    for section, key in drop:
+        del s[section][key]
+    return types.SimpleNamespace(name=cell, dir=tmp_path / cell, gds=None, pex=None, spec=s)
+
+
+@pytest.mark.parametrize("check,section,key", [("amplitude_sweep", "swing", "min_input_mv"),
+                                               ("load_table", "delay", "max_ps"),
+                                               ("dcd_power", "dcd", "max_pct")])
+def test_family_check_without_its_promise_fails(check, section, key, tmp_path, monkeypatch):
+    monkeypatch.setattr(cml2c, "run_copies", _fake_runs())
+    c = _fake_cell(CONV, tmp_path, [(section, key)])
+    with pytest.raises(FlowError, match=re.escape(f"{CONV}: {tech.CELLS / CONV / 'spec.toml'}: [{section}] {key} "
+                                                  "missing")):
+        getattr(cml2c, check)(c)
+
+
+def test_skew_check_without_its_promise_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(cml2c, "run_copies", _fake_runs())
+    with pytest.raises(FlowError, match=re.escape("[skew] max_ps missing")):
+        cml2c.dcd_power(_fake_cell(CMP, tmp_path, [("skew", "max_ps")]))
+
+
+def test_load_table_bench_load_off_the_table_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(cml2c, "run_copies", _fake_runs())
+    c = _fake_cell(CONV, tmp_path)
+    c.spec["bench"]["cload_ff"] = 15
+    with pytest.raises(FlowError, match=re.escape("[bench] cload_ff = 15 fF is not among the load table's loads")):
+        cml2c.load_table(c)
+
+
+def _ramps(t, level0, starts, lo, hi, ramp):
+    """A wave from lo/hi level0 that toggles at each start time with a linear ramp of the given length."""
+    y = np.full_like(t, hi if level0 else lo)
+    lvl = level0
+    for ts in starts:
+        lvl = 1 - lvl
+        a, b = (lo, hi) if lvl else (hi, lo)
+        y = np.where(t >= ts, a + (b - a) * np.clip((t - ts) / ramp, 0, 1), y)
+    return y
+
+
+def _fake_runs(delay=200e-12, skew=5e-12, damage=None):
+    """cml2c.run_copies replaced by ideal waves: each output follows the input after delay (40 ps ramps), ZN is
+    Z's complement skew later, the supply draws 300 uA. damage(tag, corner name, {'z': starts, 'zn': starts})
+    edits the output edge start times of a copy."""
+    def run_copies(cell, pex, cor, copies, tstop, run_dir, step=1e-12, tmax=None):
+        vdd = cor["vdd"]
+        t = np.arange(0.0, tstop + 0.5e-12, 1e-12)
+        res = {}
+        for c in copies:
+            bits, bit, amp = c["bits"], c["bit"], c["amp_mv"] / 1000.0
+            ins = [i * bit for i in range(1, len(bits)) if bits[i] != bits[i - 1]]
+            out = {"z": [x + delay for x in ins], "zn": [x + delay + skew for x in ins]}
+            if damage:
+                damage(c["tag"], cor["name"], out)
+            res[c["tag"]] = {"t": t, "d": _ramps(t, bits[0], ins, -amp, amp, cml2c.EDGE),
+                             "z": _ramps(t, bits[0], out["z"], 0.0, vdd, 40e-12),
+                             "zn": _ramps(t, 1 - bits[0], out["zn"], 0.0, vdd, 40e-12),
+                             "i": np.full_like(t, 300e-6)}
+        return res, vdd
+    return run_copies
+
+
+def test_load_table_fails_on_an_edge_missed_off_the_bench_load(tmp_path, monkeypatch):
+    """Damaged waves: Z misses its last edge at 50 fF, ss (the bench load is 20 fF)."""
+    def damage(tag, cn, out):
+        if tag == "l50" and cn == "ss":
+            out["z"].pop()
+    monkeypatch.setattr(cml2c, "run_copies", _fake_runs(damage=damage))
+    r = cml2c.load_table(_fake_cell(CONV, tmp_path))
+    assert not r["ok"] and "ss Z: an edge missed at 50 fF" in r["why"], r["why"]
+
+
+def test_load_table_of_clean_waves(tmp_path, monkeypatch):
+    monkeypatch.setattr(cml2c, "run_copies", _fake_runs())
+    r = cml2c.load_table(_fake_cell(CONV, tmp_path))
+    assert r["ok"] and r["why"] == "load table: measured", r["why"]
+    assert all(200 < v < 220 for v in r["delay_ps"].values()), r["delay_ps"]
+
+
+def test_skew_check_fails_on_edges_without_a_partner(tmp_path, monkeypatch):
+    """Damaged waves: one high pulse of ZN at 5 Gb/s, tt, comes 150 ps late (its width and the duty cycle
+    unchanged); its edges and Z's no longer pair within 100 ps, which the skew once left out."""
+    def damage(tag, cn, out):
+        if tag == "r50" and cn == "tt":
+            out["zn"][3] += 150e-12       # ZN rises (4th edge) and falls (5th) 150 ps late
+            out["zn"][4] += 150e-12
+    monkeypatch.setattr(cml2c, "run_copies", _fake_runs(damage=damage))
+    r = cml2c.dcd_power(_fake_cell(CMP, tmp_path))
+    assert not r["ok"], r["why"]
+    assert "tt: 4 edges of Z/ZN without an opposite edge of the other within 100 ps" in r["why"], r["why"]
+    assert "duty cycle" not in r["why"] and r["numbers"]["tt"]["skew_ps"] == pytest.approx(5, abs=0.5)
+
+
+def test_skew_check_of_clean_waves(tmp_path, monkeypatch):
+    monkeypatch.setattr(cml2c, "run_copies", _fake_runs())
+    r = cml2c.dcd_power(_fake_cell(CMP, tmp_path))
+    assert r["ok"] and r["why"] == "DCD/power: measured", r["why"]
+    assert r["numbers"]["tt"]["skew_ps"] == pytest.approx(5, abs=0.5)

@@ -27,6 +27,7 @@ import time
 from pathlib import Path
 
 from uxel import proc, tech
+from uxel.tech import FlowError
 
 # ---------------------------------------------------------------------------------------------------
 # sizes (um).  One finger width per row; finger counts per device.
@@ -743,29 +744,43 @@ SWEEP_BIT = 0.5e-9
 
 
 def _lib_delay(cell, cn, load_ff):
-    """The cell's Liberty delay AP -> Z (ps) at the bench's input slew and load_ff, or None if not there."""
+    """The cell's Liberty delay AP -> Z (ps) at the bench's input slew and load_ff: the worse of cell_rise and
+    cell_fall of lib/ (char.LIB_DIR) at corner cn. lib/ is committed and holds every converter, so a missing
+    file, cell, arc or table raises FlowError naming the file and the cell."""
     from uxel import char
-    from uxel.tech import FlowError
     lib = char.LIB_DIR / f"{char.LIBS[cn]}.lib"
     if not lib.exists():
-        return None
-    try:
-        vals = []
-        for kind in ("cell_rise", "cell_fall"):
+        raise FlowError(cell, lib, "Liberty file missing: the amplitude sweep has no reference delay")
+    vals = []
+    for kind in ("cell_rise", "cell_fall"):
+        try:
             i1, i2, v, _rp = char.read_lib_table(lib, cell, "Z", "AP", kind)
-            vals.append(char.interp2(i1, i2, v, 0.6 * EDGE * 1e9, load_ff / 1000.0))
-    except FlowError:
-        return None
+        except FlowError as e:
+            raise FlowError(cell, lib, f"{e.cause}: the amplitude sweep has no reference delay") from e
+        vals.append(char.interp2(i1, i2, v, 0.6 * EDGE * 1e9, load_ff / 1000.0))
     return max(vals) * 1000.0
+
+
+def _promise(c, section, key):
+    """A number the spec promises ([section] key of spec.toml); a check without its promise fails."""
+    v = c.spec.get(section, {}).get(key)
+    if v is None:
+        raise FlowError(c.name, tech.CELLS / c.name / "spec.toml",
+                        f"[{section}] {key} missing: nothing to check against")
+    return v
 
 
 def amplitude_sweep(c, corners=("tt", "ss"), amps=AMPS_MV):
     """Delay against input differential amplitude at tt and ss, after extraction; the minimum swing is the
     smallest amplitude from which upward every edge is correct and the worst delay stays within 10 % of
-    the cell's Liberty table (lib/, AP -> Z, worse of cell_rise/cell_fall at the bench's input slew and load);
-    a cell not yet in the Liberty files is held to its simulated delay at the nominal 300 mV input instead."""
+    the cell's Liberty table (lib/, AP -> Z, worse of cell_rise/cell_fall at the bench's input slew and load),
+    and must not exceed [swing] min_input_mv. The reference delays and the promise are read before any
+    simulation: a Liberty file, cell or arc that is missing, or a spec without the promise, fails the check
+    (FlowError naming the file and the cell)."""
     load = c.spec.get("bench", {}).get("cload_ff", 20)
-    rows, mins, fails, ref_src = {}, {}, [], {}
+    promise = _promise(c, "swing", "min_input_mv")
+    refs = {cn: _lib_delay(c.name, cn, load) for cn in corners}
+    rows, mins, fails = {}, {}, []
     copies = [{"tag": f"a{a}", "amp_mv": a, "bits": SWEEP_BITS, "bit": SWEEP_BIT, "cload_ff": load} for a in amps]
     sims = _per_corner(lambda cn: run_copies(c.name, c.pex, corner(cn), copies, len(SWEEP_BITS) * SWEEP_BIT,
                                              _status_dir(c, f"sweep_{cn}"), step=2e-12, tmax=FAST_TMAX), corners)
@@ -775,23 +790,19 @@ def amplitude_sweep(c, corners=("tt", "ss"), amps=AMPS_MV):
         for a in amps:
             e = edges(res[f"a{a}"], vdd)
             dl[a] = None if (not e or any(x is None for x in e)) else max(x[1] - x[0] for x in e) * 1e12
-        ref, ref_src[cn] = _lib_delay(c.name, cn, load), "Liberty"
-        if ref is None:
-            ref, ref_src[cn] = dl.get(NOMINAL_MV), f"simulated at {NOMINAL_MV} mV (cell not in the Liberty files)"
+        ref = refs[cn]
         ms = None
-        if ref is not None:
-            for a in sorted(amps, reverse=True):
-                if dl[a] is not None and dl[a] <= 1.10 * ref:
-                    ms = a
-                else:
-                    break
+        for a in sorted(amps, reverse=True):
+            if dl[a] is not None and dl[a] <= 1.10 * ref:
+                ms = a
+            else:
+                break
         mins[cn] = ms
         rows[cn] = (dl, ref)
-    promise = c.spec.get("swing", {}).get("min_input_mv")
     for cn in corners:
         if mins[cn] is None:
             fails.append(f"{cn}: no amplitude meets the 10 % delay window (reference {rows[cn][1]})")
-        elif promise is not None and mins[cn] > promise:
+        elif mins[cn] > promise:
             fails.append(f"{cn}: minimum swing {mins[cn]} mV > promised {promise} mV")
     table = []
     for a in amps:
@@ -799,7 +810,7 @@ def amplitude_sweep(c, corners=("tt", "ss"), amps=AMPS_MV):
         for cn in corners:
             dl, ref = rows[cn]
             d = dl[a]
-            r.append("wrong/missed edge" if d is None else f"{d:.0f}" + ("" if ref and d <= 1.1 * ref else " (>+10 %)"))
+            r.append("wrong/missed edge" if d is None else f"{d:.0f}" + ("" if d <= 1.1 * ref else " (>+10 %)"))
         table.append(r)
     worst = None if any(mins[cn] is None for cn in corners) else max(mins[cn] for cn in corners)
     out = {"ok": not fails, "min_swing_mv": mins, "min_input_swing_mv": worst,   # the overview's column
@@ -812,7 +823,7 @@ def amplitude_sweep(c, corners=("tt", "ss"), amps=AMPS_MV):
                "rows": table,
                "notes": [f"Minimum input swing: {', '.join(f'{mins[cn]} mV at {cn}' for cn in corners)} "
                          f"(promised {promise} mV). Reference delay: "
-                         + ", ".join(f"{cn} {rows[cn][1]:.0f} ps ({ref_src[cn]})" for cn in corners if rows[cn][1])
+                         + ", ".join(f"{cn} {rows[cn][1]:.0f} ps (Liberty)" for cn in corners)
                          + f" at {load} fF and the bench's input slew ({0.6 * EDGE * 1e12:.0f} ps 20-80 %); a swing "
                          "passes when every edge is correct and the worst delay is within 10 % of the reference, "
                          "for it and every larger swing.",
@@ -823,9 +834,14 @@ def amplitude_sweep(c, corners=("tt", "ss"), amps=AMPS_MV):
 
 # ---- 2. delay and transition against load ---------------------------------------------------------------
 def load_table(c, corners=("tt", "ss"), loads=LOADS_FF):
-    """Delay (rise/fall) and 20-80 % output transition against the output load at tt and ss."""
-    promise = c.spec.get("delay", {}).get("max_ps")
+    """Delay (rise/fall) and 20-80 % output transition against the output load at tt and ss. Every edge at
+    every load must be there, with its transition; the worst delay at the bench load must not exceed
+    [delay] max_ps (a spec without it, or a bench load not among the loads, fails the check)."""
+    promise = _promise(c, "delay", "max_ps")
     bench_load = c.spec.get("bench", {}).get("cload_ff", 20)
+    if bench_load not in loads:
+        raise FlowError(c.name, tech.CELLS / c.name / "spec.toml", f"[bench] cload_ff = {bench_load} fF is not "
+                        f"among the load table's loads {list(loads)}: the delay promise would not be compared")
     table, fails, got = [], [], {}
     outs = [o.lower() for o in outputs(c.name)]
     copies = [{"tag": f"l{l}", "amp_mv": NOMINAL_MV, "bits": SWEEP_BITS, "bit": SWEEP_BIT, "cload_ff": l} for l in loads]
@@ -838,21 +854,22 @@ def load_table(c, corners=("tt", "ss"), loads=LOADS_FF):
                 e = edges(res[f"l{l}"], vdd, o)
                 if not e or any(x is None for x in e):
                     table.append([cn, o.upper(), l, "missed edge", "", "", ""])
-                    if l == bench_load:
-                        fails.append(f"{cn} {o.upper()}: an edge missed at {l} fF")
+                    fails.append(f"{cn} {o.upper()}: an edge missed at {l} fF")
                     continue
                 w = res[f"l{l}"]
                 want = 1 if o == "z" else -1          # input direction that makes this output rise
                 rise = [x[1] - x[0] for x in e if x[2] == want]
                 fall = [x[1] - x[0] for x in e if x[2] != want]
                 tr = [transition(w, vdd, x[1] - SWEEP_BIT / 2, x[1] + SWEEP_BIT / 2, o) for x in e]
+                if any(v is None for v in tr):
+                    fails.append(f"{cn} {o.upper()}: no 20-80 % transition found for an edge at {l} fF")
                 trr = [v for v, x in zip(tr, e) if x[2] == want and v]
                 trf = [v for v, x in zip(tr, e) if x[2] != want and v]
                 dmax = max(rise + fall) * 1e12
                 got[(cn, o, l)] = dmax
                 table.append([cn, o.upper(), l, f"{max(rise) * 1e12:.0f}", f"{max(fall) * 1e12:.0f}",
                               f"{max(trr) * 1e12:.0f}" if trr else "-", f"{max(trf) * 1e12:.0f}" if trf else "-"])
-                if l == bench_load and promise and dmax > promise:
+                if l == bench_load and dmax > promise:
                     fails.append(f"{cn} {o.upper()}: delay {dmax:.0f} ps at {l} fF > {promise} ps")
     return {"ok": not fails, "delay_ps": {f"{k[0]}/{k[1]}/{k[2]}fF": v for k, v in got.items()},
             "why": (f"load table: {'; '.join(fails)}, report {_status_dir(c, 'load_tt').parent}" if fails
@@ -888,11 +905,13 @@ FAST_TMAX = 5e-12
 
 def dcd_power(c, corners=("tt", "ss")):
     """Duty cycle of Z (and ZN) for a 1010 input at 5 Gb/s into the bench load, the Z/ZN crossing skew of the
-    complementary cell, and the supply current: static (input held low / high) and at 1, 2.5, 5 Gb/s."""
+    complementary cell, and the supply current: static (input held low / high) and at 1, 2.5, 5 Gb/s. The duty
+    cycle must stay within 50 +/- [dcd] max_pct % and the skew within [skew] max_ps, every edge of Z and ZN
+    paired with one of the other; a spec without these promises fails the check."""
     load = c.spec.get("bench", {}).get("cload_ff", 20)
-    max_dcd = c.spec.get("dcd", {}).get("max_pct")
-    max_skew = c.spec.get("skew", {}).get("max_ps")
     outs = [o.lower() for o in outputs(c.name)]
+    max_dcd = _promise(c, "dcd", "max_pct")
+    max_skew = _promise(c, "skew", "max_ps") if "zn" in outs else None
     rows, fails, num = [], [], {}
     copies = [{"tag": "s0", "amp_mv": NOMINAL_MV, "bits": [0, 0], "bit": 1e-9, "cload_ff": load},
               {"tag": "s1", "amp_mv": NOMINAL_MV, "bits": [1, 1], "bit": 1e-9, "cload_ff": load}]
@@ -929,17 +948,26 @@ def dcd_power(c, corners=("tt", "ss")):
                 if nb:
                     sk.append((nb[0] - tz) * 1e12)
             skew = max(sk, key=abs) if sk else None
+            # an edge of one output with no edge of the other within 100 ps is a skew beyond what pairs up
+            # (edges within 100 ps of the window's ends may have their partner outside it)
+            t_end = float(w5["t"][-1])
+            alone = [(name, t) for name, mine, other in (("Z", cz, czn), ("ZN", czn, cz)) for t, d in mine
+                     if 0.5e-9 < t < t_end - 0.1e-9
+                     and not any(d2 == -d and abs(t2 - t) < 0.1e-9 for t2, d2 in other)]
+            if alone:
+                fails.append(f"{cn}: {len(alone)} edges of Z/ZN without an opposite edge of the other within 100 ps "
+                             f"(first: {alone[0][0]} at {alone[0][1] * 1e9:.3f} ns)")
         num[cn] = {"static_ua": st, "rate_ua": cur, "duty_pct": duty, "skew_ps": skew}
         for o in outs:
             d = duty[o]
             ui = 1e12 / (RATES_GBPS[-1] * 1e9)
             rows.append([cn, f"duty cycle of {o.upper()} at {RATES_GBPS[-1]:g} Gb/s (1010), {load} fF",
                          "no clean toggle" if d is None else f"{d:.1f} % (DCD {abs(d - 50) / 100 * 2 * ui:.1f} ps)"])
-            if d is None or (max_dcd is not None and abs(d - 50) > max_dcd):
+            if d is None or abs(d - 50) > max_dcd:
                 fails.append(f"{cn}: duty cycle of {o.upper()} {d if d is None else round(d, 1)} % outside 50 +/- {max_dcd} %")
         if "zn" in outs:
             rows.append([cn, "Z/ZN crossing skew (ZN minus Z at VDD/2, worst edge)", "-" if skew is None else f"{skew:.1f} ps"])
-            if skew is None or (max_skew is not None and abs(skew) > max_skew):
+            if skew is None or abs(skew) > max_skew:
                 fails.append(f"{cn}: Z/ZN skew {skew} ps > {max_skew} ps")
         rows.append([cn, "supply current, input held low / high", f"{st[0]:.0f} / {st[1]:.0f} uA"])
         for r in RATES_GBPS:
