@@ -25,11 +25,16 @@ def test_lef_check_clean(fresh):
 
 
 def test_pin_access_two_points_per_signal_pin(fresh, tmp_path):
+    """Every signal pin of the LEF of every cell but the fills, at R0 and MX, has its count of access points
+    (a pin the log does not count fails in pinaccess.access_counts; here the whole key set is compared)."""
     res = pinaccess.run_check(lef=fresh, run_dir=tmp_path)
+    macros = lef.parse(fresh)
     cells = [c for c in tech.cell_names() if spec.load(c)["kind"] != "fill"]
-    for c in cells:
-        for o in ("R0", "MX"):
-            assert any(k[0] == c and k[1] == o for k in res), f"{c} {o}: no pins analysed"
+    want = {(c, o, p) for c in cells for o in ("R0", "MX")
+            for p, d in macros[c]["pins"].items() if d["use"] not in ("POWER", "GROUND")}
+    assert all(any(k[0] == c for k in want) for c in cells), "a cell without signal pins in the LEF"
+    assert set(res) == want, (f"pins analysed but not signal pins of the LEF: {sorted(set(res) - want)[:5]}; "
+                              f"signal pins not analysed: {sorted(want - set(res))[:5]}")
     low = {k: n for k, n in res.items() if n < pinaccess.MIN_POINTS}
     assert not low, f"signal pins with fewer than {pinaccess.MIN_POINTS} Metal2 access points: {low}"
 

@@ -365,3 +365,86 @@ def test_skew_check_of_clean_waves(tmp_path, monkeypatch):
     r = cml2c.dcd_power(_fake_cell(CMP, tmp_path))
     assert r["ok"] and r["why"] == "DCD/power: measured", r["why"]
     assert r["numbers"]["tt"]["skew_ps"] == pytest.approx(5, abs=0.5)
+
+
+# ---- pin access: every count of the log read, or the pin named ------------------------------------------------
+
+PA_LOG = CASES / "pinaccess" / "openroad.log"
+PA_PINS = ["AN", "AP", "VBN", "ZN", "ZP"]
+PA_WANT = {(o, p) for o in ("R0", "MX") for p in PA_PINS}
+PA_COUNTS = {"AN": 3, "AP": 10, "VBN": 3, "ZN": 5, "ZP": 3}
+
+
+def _pa(text):
+    return pinaccess.access_counts(text, PA_WANT, PA_LOG, "uxel_cmlbuf_1")
+
+
+def _block(text, orient, pin):
+    """(start, end) of the PIN block of orient/pin in the log text."""
+    a = text.index(f"PIN u_{orient} {orient} {pin}\n")
+    b = text.find("\nPIN ", a)
+    return a, len(text) if b < 0 else b + 1
+
+
+def test_pin_access_log_read_in_full():
+    assert _pa(PA_LOG.read_text()) == {(o, p): n for o in ("R0", "MX") for p, n in PA_COUNTS.items()}
+
+
+def test_pin_access_log_without_a_count():
+    text = PA_LOG.read_text()
+    a, b = _block(text, "R0", "VBN")
+    bad = text[:a] + re.sub(r"#stdCellValidViaAp .*\n", "", text[a:b]) + text[b:]
+    with pytest.raises(FlowError, match=re.escape(f"uxel_cmlbuf_1: {PA_LOG}: R0 VBN: no #stdCellValidViaAp count "
+                                                  "after its PIN line")):
+        _pa(bad)
+
+
+def test_pin_access_log_cut_after_the_last_pin_line():
+    """Damaged copy: the log ends two lines after the last PIN line (as when OpenROAD dies there)."""
+    text = PA_LOG.read_text()
+    a, _ = _block(text, "R0", "ZP")
+    bad = "".join(text[a:].splitlines(keepends=True)[:3])
+    bad = text[:a] + bad
+    with pytest.raises(FlowError, match=re.escape("R0 ZP: no #stdCellValidViaAp count after its PIN line (end")):
+        _pa(bad)
+
+
+def test_pin_access_log_with_a_garbled_count():
+    text = PA_LOG.read_text()
+    a, b = _block(text, "MX", "AP")
+    bad = text[:a] + text[a:b].replace("#stdCellValidViaAp     = 10", "#stdCellValidViaAp     = 1O") + text[b:]
+    assert bad != text
+    with pytest.raises(FlowError, match=r"line \d+: cannot read '#stdCellValidViaAp     = 1O'"):
+        _pa(bad)
+
+
+def test_pin_access_log_without_a_pin():
+    text = PA_LOG.read_text()
+    a, b = _block(text, "MX", "ZN")
+    with pytest.raises(FlowError, match=re.escape(f"{PA_LOG}: no PIN line for MX ZN")):
+        _pa(text[:a] + text[b:])
+
+
+def test_pin_access_log_with_more_than_one_pin_analysed():
+    text = PA_LOG.read_text()
+    a, b = _block(text, "MX", "AN")
+    bad = text[:a] + text[a:b].replace("#stdCellPinCnt         = 1", "#stdCellPinCnt         = 2") + text[b:]
+    assert bad != text
+    with pytest.raises(FlowError, match="MX AN: pin_access analysed 2 pins, not that pin alone"):
+        _pa(bad)
+
+
+def test_pin_access_log_without_a_pin_count():
+    text = PA_LOG.read_text()
+    a, b = _block(text, "R0", "AN")
+    bad = text[:a] + re.sub(r"#stdCellPinCnt .*\n", "", text[a:b]) + text[b:]
+    with pytest.raises(FlowError, match=re.escape("R0 AN: no #stdCellPinCnt after its count (next PIN at line")):
+        _pa(bad)
+
+
+def test_pin_access_log_with_an_error_or_a_stranger():
+    text = PA_LOG.read_text()
+    with pytest.raises(FlowError, match=r"line \d+: \[ERROR DRT-0000\] planted"):
+        _pa(text + "[ERROR DRT-0000] planted\n")
+    with pytest.raises(FlowError, match="R0 QQ is not one of the signal pins AN AP VBN ZN ZP"):
+        _pa(text.replace("PIN u_R0 R0 ZP", "PIN u_R0 R0 QQ"))

@@ -1,6 +1,6 @@
 """Check: OpenROAD's pin access analysis on the kit's tech LEF tracks counts the on-grid Metal2 access
 points of every signal pin of every cell, placed at R0 and at MX; each must offer at least two."""
-import os
+import re
 import sys
 from pathlib import Path
 
@@ -8,6 +8,7 @@ from uxel import lef as leflib
 from uxel import spec as specmod
 from uxel import proc, tech
 from uxel.proc import run
+from uxel.tech import FlowError
 
 MIN_POINTS = 2
 
@@ -64,14 +65,69 @@ def _one(cell, W, sig, lef, run_dir):
         dw=cw + mx, dh=ch + my, mx=mx, my=my, cw=cw, ch=ch, place="\n".join(place)))
     run(cell, [tech.tool("openroad"), "-no_init", "-exit", "pa.tcl"], run_dir, run_dir / "openroad.log",
         timeout=900, what="openroad pin access")
-    counts, cur = {}, None
-    for ln in (run_dir / "openroad.log").read_text().splitlines():
+    log = run_dir / "openroad.log"
+    expected = {(o, p) for o in ("R0", "MX") for p in sig}
+    return {(cell,) + k: n for k, n in access_counts(log.read_text(errors="replace"), expected, log, cell).items()}
+
+
+COUNT = "#stdCellValidViaAp"
+
+
+def access_counts(text, expected, log, cell):
+    """{(orient, pin): valid via access points} from the text of a pin access log (pa.tcl: a line "PIN <inst>
+    <orient> <pin>", then pin_access's statistics for that one pin). Every (orient, pin) of expected must have
+    exactly one count, followed by #stdCellPinCnt = 1 (pin_access saw that pin alone); a pin not seen, a count
+    or pin count missing or outside a PIN block, an error line, or a PIN, count or pin count line that does
+    not read raises FlowError naming the log and the pin or the line."""
+    counts, cur, last = {}, None, None
+    for i, ln in enumerate(text.splitlines(), 1):
         t = ln.split()
+        if ln.startswith("[ERROR"):
+            raise FlowError(cell, log, f"line {i}: {ln.strip()}")
         if t[:1] == ["PIN"]:
-            cur = (cell, t[2], t[3])
-        elif cur and ln.startswith("#stdCellValidViaAp"):
-            counts[cur] = int(t[-1])
-            cur = None
+            if len(t) != 4:
+                raise FlowError(cell, log, f"line {i}: cannot read {ln.strip()!r}")
+            key = (t[2], t[3])
+            if key not in expected:
+                raise FlowError(cell, log, f"line {i}: {key[0]} {key[1]} is not one of the signal pins "
+                                f"{' '.join(sorted({p for _, p in expected}))}")
+            if cur is not None:
+                raise FlowError(cell, log, f"{cur[0]} {cur[1]}: no {COUNT} count after its PIN line "
+                                f"(next PIN at line {i})")
+            if last is not None:
+                raise FlowError(cell, log, f"{last[0]} {last[1]}: no #stdCellPinCnt after its count "
+                                f"(next PIN at line {i})")
+            if key in counts:
+                raise FlowError(cell, log, f"line {i}: {key[0]} {key[1]} analysed twice")
+            cur, last = key, None
+        elif ln.startswith(COUNT):
+            m = re.fullmatch(COUNT + r"\s*=\s*(\d+)\s*", ln)
+            if not m:
+                raise FlowError(cell, log, f"line {i}: cannot read {ln.strip()!r}")
+            if cur is None:
+                raise FlowError(cell, log, f"line {i}: a {COUNT} count outside a PIN block")
+            counts[cur] = int(m.group(1))
+            cur, last = None, cur
+        elif ln.startswith("#stdCellPinCnt"):
+            m = re.fullmatch(r"#stdCellPinCnt\s*=\s*(\d+)\s*", ln)
+            if not m:
+                raise FlowError(cell, log, f"line {i}: cannot read {ln.strip()!r}")
+            if cur is not None:
+                raise FlowError(cell, log, f"{cur[0]} {cur[1]}: no {COUNT} count after its PIN line "
+                                f"(#stdCellPinCnt at line {i})")
+            if last is None:
+                raise FlowError(cell, log, f"line {i}: #stdCellPinCnt outside a PIN block")
+            if int(m.group(1)) != 1:
+                raise FlowError(cell, log, f"line {i}: {last[0]} {last[1]}: pin_access analysed {m.group(1)} pins, "
+                                "not that pin alone")
+            last = None
+    if cur is not None:
+        raise FlowError(cell, log, f"{cur[0]} {cur[1]}: no {COUNT} count after its PIN line (end of the log)")
+    if last is not None:
+        raise FlowError(cell, log, f"{last[0]} {last[1]}: no #stdCellPinCnt after its count (end of the log)")
+    missing = sorted(expected - set(counts))
+    if missing:
+        raise FlowError(cell, log, f"no PIN line for {', '.join(f'{o} {p}' for o, p in missing)}")
     return counts
 
 
