@@ -22,15 +22,32 @@ CMP = "uxel_cml2c_cmp_1"
 
 # ---- flow: a datasheet that does not render fails its cell ---------------------------------------------------
 
-def _stub_checks(monkeypatch):
-    """flow.check_all replaced by the statuses the built cells left in build/ (no tool runs)."""
+def _built(tmp_path, cell, edit=None):
+    """A build folder in tmp_path holding the cell's layout (from build/) and a clean status.json written for
+    the test (tests/cases/silent/status/<cell>.json), edited by edit(st). Returns the build folder."""
+    d = tmp_path / "build" / cell
+    d.mkdir(parents=True)
+    gds = tech.BUILD / cell / f"{cell}.gds"
+    assert gds.exists(), f"{gds}: build the cells first (python -m uxel.flow build)"
+    shutil.copy(gds, d)
+    st = json.loads((CASES / "status" / f"{cell}.json").read_text())
+    if edit:
+        edit(st)
+    (d / "status.json").write_text(json.dumps(st))
+    return tmp_path / "build"
+
+
+def _stub_checks(monkeypatch, tmp_path, cell):
+    """flow.check_all replaced by the test's clean status of the cell (no tool runs)."""
+    monkeypatch.setattr(tech, "BUILD", _built(tmp_path, cell))
+
     def check_all(names, steps=flow.CHECKS, quiet=False):
         return {n: json.loads((tech.BUILD / n / "status.json").read_text()) for n in names}
     monkeypatch.setattr(flow, "check_all", check_all)
 
 
-def test_flow_fails_a_cell_whose_datasheet_does_not_render(monkeypatch, capsys):
-    _stub_checks(monkeypatch)
+def test_flow_fails_a_cell_whose_datasheet_does_not_render(monkeypatch, capsys, tmp_path):
+    _stub_checks(monkeypatch, tmp_path, "uxel_fill_1")
 
     def broken(cell, out_dir=None):
         raise RuntimeError("planted: no datasheet")
@@ -43,44 +60,34 @@ def test_flow_fails_a_cell_whose_datasheet_does_not_render(monkeypatch, capsys):
 
 
 def test_flow_passes_a_cell_whose_datasheet_renders(monkeypatch, capsys, tmp_path):
-    _stub_checks(monkeypatch)
-    monkeypatch.setattr(datasheet, "DOCS", tmp_path)
+    _stub_checks(monkeypatch, tmp_path, "uxel_fill_1")
+    monkeypatch.setattr(datasheet, "DOCS", tmp_path / "docs")
     rc = flow.main(["check", "uxel_fill_1"])
     out = capsys.readouterr().out
     assert rc == 0, out
-    assert "1 of 1 cells clean" in out and (tmp_path / "uxel_fill_1.md").exists()
+    assert "1 of 1 cells clean" in out and (tmp_path / "docs" / "uxel_fill_1.md").exists()
 
 
 def test_step_without_a_verdict_fails():
-    """A step whose result carries no verdict (a dict without ok, ok None, nothing at all) fails."""
+    """A step whose result carries no verdict (a dict without ok, ok None, nothing at all) or names a file that
+    does not exist fails."""
     c = flow.Cell("uxel_fill_1")
     for name, result in (("no_ok", {"why": "measured"}), ("ok_none", {"ok": None}), ("nothing", None),
-                         ("empty", "")):
+                         ("empty", ""), ("no_file", "/nonexistent/uxel_fill_1.gds")):
         assert not c.step(name, lambda r=result: r), name
         assert "returned" in c.status[name]["error"] and f"step {name}" in c.status[name]["error"]
 
 
-def test_step_with_a_verdict():
+def test_step_with_a_verdict(tmp_path):
     c = flow.Cell("uxel_fill_1")
+    (tmp_path / "written.spice").write_text("* a file the step wrote\n")
     assert c.step("pass", lambda: {"ok": True, "why": "fine"})
-    assert c.step("file", lambda: str(tech.BUILD / "uxel_fill_1" / "uxel_fill_1.gds"))
+    assert c.step("file", lambda: str(tmp_path / "written.spice"))
     assert not c.step("fail", lambda: {"ok": False, "why": "measured too slow"})
     assert c.status["fail"]["error"] == "uxel_fill_1: measured too slow"
 
 
 # ---- datasheet: a check not run has its row --------------------------------------------------------------------
-
-def _built_copy(tmp_path, cell, edit=None):
-    """build/<cell>/ (status.json, layout) copied into tmp_path/build, status.json edited by edit(st)."""
-    d = tmp_path / "build" / cell
-    d.mkdir(parents=True)
-    shutil.copy(tech.BUILD / cell / f"{cell}.gds", d)
-    st = json.loads((tech.BUILD / cell / "status.json").read_text())
-    if edit:
-        edit(st)
-    (d / "status.json").write_text(json.dumps(st))
-    return tmp_path / "build"
-
 
 def test_datasheet_names_checks_not_run(monkeypatch, tmp_path):
     """Damaged copy: the tt simulation missing from status.json and the extraction failed; the datasheet has a
@@ -90,7 +97,7 @@ def test_datasheet_names_checks_not_run(monkeypatch, tmp_path):
     def edit(st):
         del st["sim_tt"]
         st["pex"] = {"ok": False, "error": f"{cell}: planted extraction failure"}
-    monkeypatch.setattr(tech, "BUILD", _built_copy(tmp_path, cell, edit))
+    monkeypatch.setattr(tech, "BUILD", _built(tmp_path, cell, edit))
     text = datasheet.render(cell, tmp_path / "docs").read_text()
     assert "| tt | not run |" in text
     assert "| extracted ngspice vs Verilog, tt | not run |" in text
@@ -99,7 +106,7 @@ def test_datasheet_names_checks_not_run(monkeypatch, tmp_path):
 
 def test_datasheet_of_a_complete_status(monkeypatch, tmp_path):
     cell = "uxel_cmlbuf_1"
-    monkeypatch.setattr(tech, "BUILD", _built_copy(tmp_path, cell))
+    monkeypatch.setattr(tech, "BUILD", _built(tmp_path, cell))
     text = datasheet.render(cell, tmp_path / "docs").read_text()
     assert "not run" not in text and "FAIL" not in text
     assert "| extracted ngspice vs Verilog, tt | clean |" in text

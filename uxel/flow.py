@@ -16,6 +16,7 @@ import sys
 import time
 import traceback
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, ThreadPoolExecutor, wait
+from pathlib import Path
 
 from uxel import drc, layout, lvs, pex, proc, schematic, sim, spec, tech
 from uxel.tech import FlowError
@@ -24,13 +25,16 @@ STEPS = ["spec", "netlist", "layout", "drc", "abut", "lvs", "pex", "sim_tt", "si
 
 
 def verdict(cell, step, detail):
-    """A step's result as pass or fail: a dict carries its own verdict in "ok", a non-empty string names the
-    file the step wrote; anything else (a dict without "ok", None) is a step that said nothing and fails."""
+    """A step's result as pass or fail: a dict carries its own verdict in "ok", a string names the file the
+    step wrote (and passes when that file exists); anything else (a dict without "ok", None) is a step that
+    said nothing and fails."""
     if isinstance(detail, dict):
         if "ok" not in detail or detail["ok"] not in (True, False):
             raise FlowError(cell, tech.BUILD / cell, f"step {step} returned no verdict (ok = {detail.get('ok')!r})")
         return bool(detail["ok"])
     if isinstance(detail, str) and detail:
+        if not Path(detail).is_file():
+            raise FlowError(cell, detail, f"step {step} returned this file, which does not exist")
         return True
     raise FlowError(cell, tech.BUILD / cell, f"step {step} returned {detail!r}, neither a verdict nor a file")
 
