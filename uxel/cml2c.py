@@ -845,7 +845,9 @@ def load_table(c, corners=("tt", "ss"), loads=LOADS_FF):
     table, fails, got = [], [], {}
     outs = [o.lower() for o in outputs(c.name)]
     copies = [{"tag": f"l{l}", "amp_mv": NOMINAL_MV, "bits": SWEEP_BITS, "bit": SWEEP_BIT, "cload_ff": l} for l in loads]
-    sims = _per_corner(lambda cn: run_copies(c.name, c.pex, corner(cn), copies, len(SWEEP_BITS) * SWEEP_BIT,
+    # one bit more than the pattern: the last edge's transition at the largest load (at ss it ends some
+    # 0.2 ns after its VDD/2 crossing) is measured too, not cut off by the end of the run
+    sims = _per_corner(lambda cn: run_copies(c.name, c.pex, corner(cn), copies, (len(SWEEP_BITS) + 1) * SWEEP_BIT,
                                              _status_dir(c, f"load_{cn}"), step=2e-12), corners)
     for cn in corners:
         res, vdd = sims[cn]
