@@ -1038,8 +1038,8 @@ def verify(cell, corner="tt", lib=None, plan=None):
     (geometric means of index 2-3 and 3-4), and compare with the Liberty table interpolated there. It
     simulates the extraction finger by finger (the tables come from merged fingers).
     Returns {"ok", "why", "sim_ps", "lib_ps", ...}; ok when within 10 %. Only a CML cell has arcs to
-    re-simulate: any other cell (fill, analog) is refused with a FlowError, as is a cell none of whose inputs
-    moves an output (timed_cells and the tests make sure that no such cell has a timing arc in lib/)."""
+    re-simulate: any other cell (fill, analog) is refused with a FlowError (timed_cells and the tests make sure
+    that no such cell has a timing arc in lib/), and so is a CML cell none of whose inputs moves an output."""
     lib = Path(lib or LIB_DIR / f"{LIBS[corner]}.lib")
     kind = plan["kind"] if plan else specmod.load(cell)["kind"]
     if kind != "cml":
