@@ -1,0 +1,457 @@
+"""Nothing passes silently: each check that once counted a missing or unread result as a pass, given that
+damaged case (a test-side monkeypatch or an edited copy, never a flag of the product), must fail with its own
+message; beside it, the case just inside passes. Fast: no simulation runs (the family checks read synthetic
+waves), the pin access log is a committed copy (tests/cases/silent/pinaccess/openroad.log, uxel_cmlbuf_1)."""
+import copy
+import json
+import re
+import shutil
+import types
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from uxel import char, cml2c, datasheet, flow, pinaccess, spec, tech
+from uxel.tech import FlowError
+
+CASES = Path(__file__).resolve().parent / "cases" / "silent"
+CONV = "uxel_cml2c_1"
+CMP = "uxel_cml2c_cmp_1"
+
+
+# ---- flow: a datasheet that does not render fails its cell ---------------------------------------------------
+
+def _built(tmp_path, cell, edit=None):
+    """A build folder in tmp_path holding the cell's layout (from build/) and a clean status.json written for
+    the test (tests/cases/silent/status/<cell>.json), edited by edit(st). Returns the build folder."""
+    d = tmp_path / "build" / cell
+    d.mkdir(parents=True)
+    gds = tech.BUILD / cell / f"{cell}.gds"
+    assert gds.exists(), f"{gds}: build the cells first (python -m uxel.flow build)"
+    shutil.copy(gds, d)
+    st = json.loads((CASES / "status" / f"{cell}.json").read_text())
+    if edit:
+        edit(st)
+    (d / "status.json").write_text(json.dumps(st))
+    return tmp_path / "build"
+
+
+def _stub_checks(monkeypatch, tmp_path, cell):
+    """flow.check_all replaced by the test's clean status of the cell (no tool runs)."""
+    monkeypatch.setattr(tech, "BUILD", _built(tmp_path, cell))
+
+    def check_all(names, steps=flow.CHECKS, quiet=False):
+        return {n: json.loads((tech.BUILD / n / "status.json").read_text()) for n in names}
+    monkeypatch.setattr(flow, "check_all", check_all)
+
+
+def test_flow_fails_a_cell_whose_datasheet_does_not_render(monkeypatch, capsys, tmp_path):
+    _stub_checks(monkeypatch, tmp_path, "uxel_fill_1")
+
+    def broken(cell, out_dir=None):
+        raise RuntimeError("planted: no datasheet")
+    monkeypatch.setattr(datasheet, "render", broken)
+    rc = flow.main(["check", "uxel_fill_1"])
+    out = capsys.readouterr().out
+    assert rc == 1, out
+    assert "FAIL uxel_fill_1: datasheet: RuntimeError: planted: no datasheet" in out
+    assert "0 of 1 cells clean" in out and "failing: uxel_fill_1" in out, out
+
+
+def test_flow_passes_a_cell_whose_datasheet_renders(monkeypatch, capsys, tmp_path):
+    _stub_checks(monkeypatch, tmp_path, "uxel_fill_1")
+    monkeypatch.setattr(datasheet, "DOCS", tmp_path / "docs")
+    rc = flow.main(["check", "uxel_fill_1"])
+    out = capsys.readouterr().out
+    assert rc == 0, out
+    assert "1 of 1 cells clean" in out and (tmp_path / "docs" / "uxel_fill_1.md").exists()
+
+
+def test_step_without_a_verdict_fails():
+    """A step whose result carries no verdict (a dict without ok, ok None, nothing at all) or names a file that
+    does not exist fails."""
+    c = flow.Cell("uxel_fill_1")
+    for name, result in (("no_ok", {"why": "measured"}), ("ok_none", {"ok": None}), ("nothing", None),
+                         ("empty", ""), ("no_file", "/nonexistent/uxel_fill_1.gds")):
+        assert not c.step(name, lambda r=result: r), name
+        assert "returned" in c.status[name]["error"] and f"step {name}" in c.status[name]["error"]
+
+
+def test_step_with_a_verdict(tmp_path):
+    c = flow.Cell("uxel_fill_1")
+    (tmp_path / "written.spice").write_text("* a file the step wrote\n")
+    assert c.step("pass", lambda: {"ok": True, "why": "fine"})
+    assert c.step("file", lambda: str(tmp_path / "written.spice"))
+    assert not c.step("fail", lambda: {"ok": False, "why": "measured too slow"})
+    assert c.status["fail"]["error"] == "uxel_fill_1: measured too slow"
+
+
+# ---- datasheet: a check not run has its row --------------------------------------------------------------------
+
+def test_datasheet_names_checks_not_run(monkeypatch, tmp_path):
+    """Damaged copy: the tt simulation missing from status.json and the extraction failed; the datasheet has a
+    'not run' row for the simulation (table and sign-off) and a FAIL row for the extraction."""
+    cell = "uxel_cmlbuf_1"
+
+    def edit(st):
+        del st["sim_tt"]
+        st["pex"] = {"ok": False, "error": f"{cell}: planted extraction failure"}
+    monkeypatch.setattr(tech, "BUILD", _built(tmp_path, cell, edit))
+    text = datasheet.render(cell, tmp_path / "docs").read_text()
+    assert "| tt | not run |" in text
+    assert "| extracted ngspice vs Verilog, tt | not run |" in text
+    assert "| pex | FAIL |" in text
+
+
+def test_datasheet_of_a_complete_status(monkeypatch, tmp_path):
+    cell = "uxel_cmlbuf_1"
+    monkeypatch.setattr(tech, "BUILD", _built(tmp_path, cell))
+    text = datasheet.render(cell, tmp_path / "docs").read_text()
+    assert "not run" not in text and "FAIL" not in text
+    assert "| extracted ngspice vs Verilog, tt | clean |" in text
+
+
+# ---- char: verify refuses a cell without arcs, and no such cell has arcs in lib/ -----------------------------
+
+def _lib_copy(tmp_path, edit=None):
+    """The three committed .lib files copied into tmp_path/lib, the typical one edited by edit(text)."""
+    d = tmp_path / "lib"
+    d.mkdir()
+    for corner in char.CORNERS:
+        shutil.copy(char.LIB_DIR / f"{char.LIBS[corner]}.lib", d)
+    if edit:
+        f = d / f"{char.LIBS['tt']}.lib"
+        f.write_text(edit(f.read_text()))
+    return d
+
+
+def _edit_block(cell, fn):
+    """An edit of a .lib text: the cell's block (from its comment line) replaced by fn(block); None drops it."""
+    def edit(text):
+        head, blocks = char._blocks(text)
+        assert head + "".join(blocks.values()) == text and cell in blocks, f"{cell}: block not found"
+        new = fn(blocks[cell])
+        assert new != blocks[cell], f"{cell}: the edit changed nothing"
+        blocks[cell] = new or ""
+        return head + "".join(blocks.values())
+    return edit
+
+
+def _without_cell(cell):
+    return _edit_block(cell, lambda b: None)
+
+
+@pytest.mark.parametrize("cell", ["uxel_fill_1", "uxel_isteer4"])
+def test_verify_refuses_a_cell_without_arcs(cell):
+    kind = spec.load(cell)["kind"]
+    with pytest.raises(FlowError, match=re.escape(f"{cell}: {tech.CELLS / cell / 'spec.toml'}: a {kind} cell has "
+                                                  "no timing arcs")):
+        char.verify(cell)
+
+
+def test_verify_takes_a_cml_cell(monkeypatch):
+    """Just inside: a CML cell passes the refusal and goes on to its re-simulation (stopped at its plan)."""
+    class Planned(Exception):
+        pass
+
+    def make_plan(cell, **kw):
+        raise Planned(cell)
+    monkeypatch.setattr(char, "make_plan", make_plan)
+    with pytest.raises(Planned):
+        char.verify("uxel_cmlbuf_1")
+
+
+def test_no_cell_but_the_cml_ones_has_arcs_in_lib():
+    """Every cell of lib/*.lib is a cell of cells/; those whose spec kind is not cml have no timing() group (so
+    verify's refusal loses no arc), and every CML cell has arcs."""
+    libs = sorted(char.LIB_DIR.glob("*.lib"))
+    assert [f.name for f in libs] == sorted(f"{n}.lib" for n in char.LIBS.values()), libs
+    for lib in libs:
+        groups = char.timing_groups(lib)
+        assert set(groups) == set(tech.cell_names()), f"{lib.name}: cells {sorted(groups)}"
+        kinds = {c: spec.load(c)["kind"] for c in groups}
+        assert not [c for c, n in groups.items() if n and kinds[c] != "cml"], f"{lib.name}: {groups}"
+        assert all(groups[c] for c in groups if kinds[c] == "cml"), f"{lib.name}: {groups}"
+
+
+def test_timed_cells_fails_on_a_fill_cell_with_arcs(monkeypatch, tmp_path):
+    """Damaged copy: uxel_fill_1's block in the typical library replaced by uxel_cmlbuf_1's, renamed."""
+    def edit(text):
+        cmlbuf = char._blocks(text)[1]["uxel_cmlbuf_1"]
+        return _edit_block("uxel_fill_1", lambda b: cmlbuf.replace("uxel_cmlbuf_1", "uxel_fill_1"))(text)
+    d = _lib_copy(tmp_path, edit)
+    monkeypatch.setattr(char, "LIB_DIR", d)
+    with pytest.raises(FlowError, match=re.escape(f"uxel_fill_1: {d / char.LIBS['tt']}.lib: timing arcs in a "
+                                                  "fill cell")):
+        char.timed_cells()
+
+
+def test_timed_cells_of_lib():
+    timed, untimed = char.timed_cells()
+    assert timed == [c for c in tech.cell_names() if spec.load(c)["kind"] == "cml"] and timed
+    assert untimed and all(spec.load(c)["kind"] in ("fill", "analog") for c in untimed)
+
+
+def test_verify_command_lists_cells_without_arcs(monkeypatch, capsys):
+    """char --verify: the CML cells re-simulated (verify stubbed here), the others named as without arcs."""
+    seen = []
+
+    def verify(cell, corner="tt", lib=None, plan=None):
+        seen.append(cell)
+        return {"ok": True, "why": f"{cell}: stub"}
+    monkeypatch.setattr(char, "verify", verify)
+    assert char.main(["--verify"]) == 0
+    out = capsys.readouterr().out
+    timed, untimed = char.timed_cells()
+    assert seen == timed
+    assert f"no arcs, not re-simulated ({len(untimed)} cells, none has a timing arc in lib/): " \
+           + " ".join(untimed) in out, out
+
+
+def test_verify_command_fails_a_named_cell_without_arcs(capsys):
+    assert char.main(["--verify", "uxel_fill_1"]) == 1
+    out = capsys.readouterr().out
+    assert "FAIL uxel_fill_1: " in out and "a fill cell has no timing arcs" in out, out
+
+
+# ---- cml2c: the amplitude sweep's reference comes from lib/ or the check fails --------------------------------
+
+def test_lib_delay_fails_on_a_library_without_the_cell(monkeypatch, tmp_path):
+    d = _lib_copy(tmp_path, _without_cell(CONV))
+    monkeypatch.setattr(char, "LIB_DIR", d)
+    lib = d / f"{char.LIBS['tt']}.lib"
+    with pytest.raises(FlowError, match=re.escape(f"{CONV}: {lib}: cell not in the library")):
+        cml2c._lib_delay(CONV, "tt", 20)
+
+
+def test_lib_delay_fails_on_an_arc_without_its_table(monkeypatch, tmp_path):
+    """Damaged copy: the cell_fall table of the arc AP -> Z taken out of the cell."""
+    drop = _edit_block(CONV, lambda b: re.sub(r"        cell_fall \(delay_cml_cmos\) \{\n.*?\n        \}\n", "", b,
+                                              count=1, flags=re.S))
+    d = _lib_copy(tmp_path, drop)
+    monkeypatch.setattr(char, "LIB_DIR", d)
+    with pytest.raises(FlowError, match=re.escape(f"{CONV}: {d / char.LIBS['tt']}.lib: 0 cell_fall tables "
+                                                  "in the arc AP -> Z")):
+        cml2c._lib_delay(CONV, "tt", 20)
+
+
+def test_lib_delay_fails_without_the_library(monkeypatch, tmp_path):
+    d = _lib_copy(tmp_path)
+    lib = d / f"{char.LIBS['ss']}.lib"
+    lib.unlink()
+    monkeypatch.setattr(char, "LIB_DIR", d)
+    assert cml2c._lib_delay(CONV, "tt", 20) > 0
+    with pytest.raises(FlowError, match=re.escape(f"{CONV}: {lib}: Liberty file missing")):
+        cml2c._lib_delay(CONV, "ss", 20)
+
+
+def test_lib_delay_of_a_full_copy(monkeypatch, tmp_path):
+    ref = {cn: cml2c._lib_delay(CONV, cn, 20) for cn in ("tt", "ss")}
+    monkeypatch.setattr(char, "LIB_DIR", _lib_copy(tmp_path))
+    got = {cn: cml2c._lib_delay(CONV, cn, 20) for cn in ("tt", "ss")}
+    assert got == ref and 100 < ref["tt"] < ref["ss"] < 1000, ref
+
+
+def test_amplitude_sweep_step_fails_naming_the_library(monkeypatch, tmp_path):
+    """Through the flow's step, as the cell's check runs: no simulation starts without the reference."""
+    d = _lib_copy(tmp_path, _without_cell(CONV))
+    monkeypatch.setattr(char, "LIB_DIR", d)
+
+    def no_sim(*a, **k):
+        raise AssertionError("the sweep simulated without its reference delay")
+    monkeypatch.setattr(cml2c, "run_copies", no_sim)
+    c = flow.Cell(CONV)
+    c.spec = spec.load(CONV)
+    assert not c.step("x_amplitude_sweep", lambda: cml2c.amplitude_sweep(c))
+    err = c.status["x_amplitude_sweep"]["error"]
+    assert f"{CONV}: {d / char.LIBS['tt']}.lib: cell not in the library" in err, err
+
+
+# ---- cml2c: promises read, every edge judged (synthetic waves instead of ngspice) --------------------------
+
+def _fake_cell(cell, tmp_path, drop=()):
+    """A Cell-like object for a family check, its spec a copy without the (section, key) of drop."""
+    s = copy.deepcopy(spec.load(cell))
+    for section, key in drop:
+        del s[section][key]
+    return types.SimpleNamespace(name=cell, dir=tmp_path / cell, gds=None, pex=None, spec=s)
+
+
+@pytest.mark.parametrize("check,section,key", [("amplitude_sweep", "swing", "min_input_mv"),
+                                               ("load_table", "delay", "max_ps"),
+                                               ("dcd_power", "dcd", "max_pct")])
+def test_family_check_without_its_promise_fails(check, section, key, tmp_path, monkeypatch):
+    monkeypatch.setattr(cml2c, "run_copies", _fake_runs())
+    c = _fake_cell(CONV, tmp_path, [(section, key)])
+    with pytest.raises(FlowError, match=re.escape(f"{CONV}: {tech.CELLS / CONV / 'spec.toml'}: [{section}] {key} "
+                                                  "missing")):
+        getattr(cml2c, check)(c)
+
+
+def test_skew_check_without_its_promise_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(cml2c, "run_copies", _fake_runs())
+    with pytest.raises(FlowError, match=re.escape("[skew] max_ps missing")):
+        cml2c.dcd_power(_fake_cell(CMP, tmp_path, [("skew", "max_ps")]))
+
+
+def test_load_table_bench_load_off_the_table_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(cml2c, "run_copies", _fake_runs())
+    c = _fake_cell(CONV, tmp_path)
+    c.spec["bench"]["cload_ff"] = 15
+    with pytest.raises(FlowError, match=re.escape("[bench] cload_ff = 15 fF is not among the load table's loads")):
+        cml2c.load_table(c)
+
+
+def _ramps(t, level0, starts, lo, hi, ramp):
+    """A wave from lo/hi level0 that toggles at each start time with a linear ramp of the given length."""
+    y = np.full_like(t, hi if level0 else lo)
+    lvl = level0
+    for ts in starts:
+        lvl = 1 - lvl
+        a, b = (lo, hi) if lvl else (hi, lo)
+        y = np.where(t >= ts, a + (b - a) * np.clip((t - ts) / ramp, 0, 1), y)
+    return y
+
+
+def _fake_runs(delay=200e-12, skew=5e-12, damage=None):
+    """cml2c.run_copies replaced by ideal waves: each output follows the input after delay (40 ps ramps), ZN is
+    Z's complement skew later, the supply draws 300 uA. damage(tag, corner name, {'z': starts, 'zn': starts})
+    edits the output edge start times of a copy."""
+    def run_copies(cell, pex, cor, copies, tstop, run_dir, step=1e-12, tmax=None):
+        vdd = cor["vdd"]
+        t = np.arange(0.0, tstop + 0.5e-12, 1e-12)
+        res = {}
+        for c in copies:
+            bits, bit, amp = c["bits"], c["bit"], c["amp_mv"] / 1000.0
+            ins = [i * bit for i in range(1, len(bits)) if bits[i] != bits[i - 1]]
+            out = {"z": [x + delay for x in ins], "zn": [x + delay + skew for x in ins]}
+            if damage:
+                damage(c["tag"], cor["name"], out)
+            res[c["tag"]] = {"t": t, "d": _ramps(t, bits[0], ins, -amp, amp, cml2c.EDGE),
+                             "z": _ramps(t, bits[0], out["z"], 0.0, vdd, 40e-12),
+                             "zn": _ramps(t, 1 - bits[0], out["zn"], 0.0, vdd, 40e-12),
+                             "i": np.full_like(t, 300e-6)}
+        return res, vdd
+    return run_copies
+
+
+def test_load_table_fails_on_an_edge_missed_off_the_bench_load(tmp_path, monkeypatch):
+    """Damaged waves: Z misses its last edge at 50 fF, ss (the bench load is 20 fF)."""
+    def damage(tag, cn, out):
+        if tag == "l50" and cn == "ss":
+            out["z"].pop()
+    monkeypatch.setattr(cml2c, "run_copies", _fake_runs(damage=damage))
+    r = cml2c.load_table(_fake_cell(CONV, tmp_path))
+    assert not r["ok"] and "ss Z: an edge missed at 50 fF" in r["why"], r["why"]
+
+
+def test_load_table_of_clean_waves(tmp_path, monkeypatch):
+    monkeypatch.setattr(cml2c, "run_copies", _fake_runs())
+    r = cml2c.load_table(_fake_cell(CONV, tmp_path))
+    assert r["ok"] and r["why"] == "load table: measured", r["why"]
+    assert all(200 < v < 220 for v in r["delay_ps"].values()), r["delay_ps"]
+
+
+def test_skew_check_fails_on_edges_without_a_partner(tmp_path, monkeypatch):
+    """Damaged waves: one high pulse of ZN at 5 Gb/s, tt, comes 150 ps late (its width and the duty cycle
+    unchanged); its edges and Z's no longer pair within 100 ps, which the skew once left out."""
+    def damage(tag, cn, out):
+        if tag == "r50" and cn == "tt":
+            out["zn"][3] += 150e-12       # ZN rises (4th edge) and falls (5th) 150 ps late
+            out["zn"][4] += 150e-12
+    monkeypatch.setattr(cml2c, "run_copies", _fake_runs(damage=damage))
+    r = cml2c.dcd_power(_fake_cell(CMP, tmp_path))
+    assert not r["ok"], r["why"]
+    assert "tt: 4 edges of Z/ZN without an opposite edge of the other within 100 ps" in r["why"], r["why"]
+    assert "duty cycle" not in r["why"] and r["numbers"]["tt"]["skew_ps"] == pytest.approx(5, abs=0.5)
+
+
+def test_skew_check_of_clean_waves(tmp_path, monkeypatch):
+    monkeypatch.setattr(cml2c, "run_copies", _fake_runs())
+    r = cml2c.dcd_power(_fake_cell(CMP, tmp_path))
+    assert r["ok"] and r["why"] == "DCD/power: measured", r["why"]
+    assert r["numbers"]["tt"]["skew_ps"] == pytest.approx(5, abs=0.5)
+
+
+# ---- pin access: every count of the log read, or the pin named ------------------------------------------------
+
+PA_LOG = CASES / "pinaccess" / "openroad.log"
+PA_PINS = ["AN", "AP", "VBN", "ZN", "ZP"]
+PA_WANT = {(o, p) for o in ("R0", "MX") for p in PA_PINS}
+PA_COUNTS = {"AN": 3, "AP": 10, "VBN": 3, "ZN": 5, "ZP": 3}
+
+
+def _pa(text):
+    return pinaccess.access_counts(text, PA_WANT, PA_LOG, "uxel_cmlbuf_1")
+
+
+def _block(text, orient, pin):
+    """(start, end) of the PIN block of orient/pin in the log text."""
+    a = text.index(f"PIN u_{orient} {orient} {pin}\n")
+    b = text.find("\nPIN ", a)
+    return a, len(text) if b < 0 else b + 1
+
+
+def test_pin_access_log_read_in_full():
+    assert _pa(PA_LOG.read_text()) == {(o, p): n for o in ("R0", "MX") for p, n in PA_COUNTS.items()}
+
+
+def test_pin_access_log_without_a_count():
+    text = PA_LOG.read_text()
+    a, b = _block(text, "R0", "VBN")
+    bad = text[:a] + re.sub(r"#stdCellValidViaAp .*\n", "", text[a:b]) + text[b:]
+    with pytest.raises(FlowError, match=re.escape(f"uxel_cmlbuf_1: {PA_LOG}: R0 VBN: no #stdCellValidViaAp count "
+                                                  "after its PIN line")):
+        _pa(bad)
+
+
+def test_pin_access_log_cut_after_the_last_pin_line():
+    """Damaged copy: the log ends two lines after the last PIN line (as when OpenROAD dies there)."""
+    text = PA_LOG.read_text()
+    a, _ = _block(text, "R0", "ZP")
+    bad = "".join(text[a:].splitlines(keepends=True)[:3])
+    bad = text[:a] + bad
+    with pytest.raises(FlowError, match=re.escape("R0 ZP: no #stdCellValidViaAp count after its PIN line (end")):
+        _pa(bad)
+
+
+def test_pin_access_log_with_a_garbled_count():
+    text = PA_LOG.read_text()
+    a, b = _block(text, "MX", "AP")
+    bad = text[:a] + text[a:b].replace("#stdCellValidViaAp     = 10", "#stdCellValidViaAp     = 1O") + text[b:]
+    assert bad != text
+    with pytest.raises(FlowError, match=r"line \d+: cannot read '#stdCellValidViaAp     = 1O'"):
+        _pa(bad)
+
+
+def test_pin_access_log_without_a_pin():
+    text = PA_LOG.read_text()
+    a, b = _block(text, "MX", "ZN")
+    with pytest.raises(FlowError, match=re.escape(f"{PA_LOG}: no PIN line for MX ZN")):
+        _pa(text[:a] + text[b:])
+
+
+def test_pin_access_log_with_more_than_one_pin_analysed():
+    text = PA_LOG.read_text()
+    a, b = _block(text, "MX", "AN")
+    bad = text[:a] + text[a:b].replace("#stdCellPinCnt         = 1", "#stdCellPinCnt         = 2") + text[b:]
+    assert bad != text
+    with pytest.raises(FlowError, match="MX AN: pin_access analysed 2 pins, not that pin alone"):
+        _pa(bad)
+
+
+def test_pin_access_log_without_a_pin_count():
+    text = PA_LOG.read_text()
+    a, b = _block(text, "R0", "AN")
+    bad = text[:a] + re.sub(r"#stdCellPinCnt .*\n", "", text[a:b]) + text[b:]
+    with pytest.raises(FlowError, match=re.escape("R0 AN: no #stdCellPinCnt after its count (next PIN at line")):
+        _pa(bad)
+
+
+def test_pin_access_log_with_an_error_or_a_stranger():
+    text = PA_LOG.read_text()
+    with pytest.raises(FlowError, match=r"line \d+: \[ERROR DRT-0000\] planted"):
+        _pa(text + "[ERROR DRT-0000] planted\n")
+    with pytest.raises(FlowError, match="R0 QQ is not one of the signal pins AN AP VBN ZN ZP"):
+        _pa(text.replace("PIN u_R0 R0 ZP", "PIN u_R0 R0 QQ"))
