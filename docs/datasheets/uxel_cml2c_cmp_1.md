@@ -60,7 +60,7 @@ Bench: common mode as the flow's bench (high = VDD, low = VDD - swing), 30 ps in
 | ss | Z | 20 | 329 | 327 | 138 | 118 |
 | ss | ZN | 20 | 330 | 330 | 138 | 118 |
 | ss | Z | 50 | 458 | 395 | 319 | 275 |
-| ss | ZN | 50 | 435 | 446 | 320 | 274 |
+| ss | ZN | 50 | 435 | 446 | 321 | 274 |
 
 Delay: input zero crossing to the output at VDD/2; rise/fall name the output edge. Promised delay at 20 fF: <= 400 ps at tt and ss.
 
