@@ -4,6 +4,7 @@ scratch folder; each must be caught with its specific failure). The offset Monte
 
 import klayout.db as db
 import pytest
+from pages import page_diff
 
 from uxel import bias, lvs, schematic, tech
 
@@ -153,6 +154,9 @@ def test_offset_monte_carlo(tmp_path):
     predicted systematic offset, sample by sample."""
     o = bias.offset_report(tmp_path, n=bias.MC_N)
     assert o["n"] >= 200
+    msg = page_diff("docs/offset.md", (tech.ROOT / "docs" / "offset.md").read_text(), bias.offset_markdown(o),
+                    "this run's offset report")
+    assert msg is None, msg
     a, m = o["analytic_mV"], o["mc_mV"]
     for k in ("all", "mos", "res"):
         assert a[k] > 0 and m[k]["sigma"] > 0
