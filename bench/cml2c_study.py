@@ -766,6 +766,15 @@ def vth_table():
         (d / "vth.cir").write_text("\n".join(deck) + "\n")
         r = subprocess.run([str(tech.tool("ngspice")), "-b", "vth.cir"], cwd=d, capture_output=True, text=True,
                            timeout=120, env=tech.kit_env())
+        # ngspice exits 0 after an aborted sweep or a failed command: its log is judged too
+        log = d / "vth.log"
+        log.write_text(r.stdout + r.stderr)
+        if r.returncode:
+            raise SystemExit(f"FAIL {log}: ngspice exit {r.returncode}")
+        try:
+            sim.ngspice_failed("vth", log)
+        except tech.FlowError as e:
+            raise SystemExit(f"FAIL {log}: {e.cause}") from None
         got = dict(re.findall(r"^(n10|n50|p10|p50)\s*=\s*(\S+)", r.stdout, re.M))
         if len(got) != 4:
             raise SystemExit(f"FAIL {d / 'vth.cir'}: ngspice measured {sorted(got)} of n10 n50 p10 p50")

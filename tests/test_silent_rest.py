@@ -1,0 +1,188 @@
+"""Nothing passes silently, the rest: the converters' family runs and the 45-corner and sizing benches that
+share them, the Liberty characterisation's runs, and the library overview and datasheets. Each test builds a
+damaged case (an ngspice run that aborts, a wave or raw file cut short, a status without a check or a
+figure) from a small input in tests/cases/silent_rest/ or with monkeypatch, sees the step fail with its own
+message, and sees the intact case pass. Fast: the ngspice runs are a few nodes each, no cell is built."""
+from pathlib import Path
+
+import pytest
+
+from uxel.tech import FlowError
+
+CASES = Path(__file__).resolve().parent / "cases" / "silent_rest"
+FOLLOWER = (CASES / "follower.spice").read_text()
+# the same cell with a pulse into two diodes of n = 0.01 beside it: the transient aborts at 1 ns ("Timestep too
+# small"); ngspice exits 0 and writes the samples it had
+DIODES = ("VP d VSS PULSE(0 1 1n 10p 10p 2n 4n)\nD1 d e dmod\nD2 e VSS dmod\nR4 e VSS 1e9\n"
+          ".model dmod d is=1e-30 n=0.01 rs=0\n")
+ABORTS = FOLLOWER.replace(".ends\n", DIODES + ".ends\n.option itl4=2 reltol=1e-9\n")
+# the closing lines of ngspice's log of that run
+ABORTED_LOG = ("doAnalyses: TRAN:  Timestep too small; time = 1.00334e-09, timestep = 2.5e-24: trouble with "
+               "xk:dmod-instance d.xk.d1\nrun simulation(s) aborted\n")
+COPIES = [{"tag": "k", "amp_mv": 300, "bits": [0, 1, 0, 1], "bit": 0.5e-9, "cload_ff": 5}]
+
+
+def _netlist(tmp_path, text=FOLLOWER):
+    p = tmp_path / "uxel_x.spice"
+    p.write_text(text)
+    return p
+
+
+def _damaging_run(monkeypatch, damage):
+    """uxel.proc.run (every flow tool run) as it is, then damage(run folder, log) on what the tool left."""
+    from uxel import proc
+    real = proc.run
+
+    def run(cell, cmd, cwd, log, **kw):
+        rc = real(cell, cmd, cwd, log, **kw)
+        damage(Path(cwd), Path(log))
+        return rc
+    monkeypatch.setattr(proc, "run", run)
+
+
+def _cut(d, log):
+    """The wave less its last sample (the run stopped one step short of its end), under a log that says
+    nothing: the least cut there is."""
+    lines = (d / "wave.txt").read_text().splitlines(keepends=True)
+    (d / "wave.txt").write_text("".join(lines[:-1]))
+
+
+def _vector_lost(d, log):
+    lines = (d / "wave.txt").read_text().splitlines()
+    (d / "wave.txt").write_text("".join(" ".join(ln.split()[:-1]) + "\n" for ln in lines))
+
+
+def _no_wave(d, log):
+    (d / "wave.txt").unlink()
+
+
+def _aborted(d, log):
+    log.write_text(log.read_text() + ABORTED_LOG)
+
+
+WAVE_DAMAGE = [(_cut, "waveform ends at", "wave.txt"), (_vector_lost, "waveform lacks ['i(Vks)']", "wave.txt"),
+               (_no_wave, "ngspice wrote no waveform", "ngspice.log"),
+               (_aborted, "ngspice: doAnalyses: TRAN:  Timestep too small", "ngspice.log")]
+
+
+# ---- cml2c.run_copies: the family checks' one ngspice run ----------------------------------------------------
+def test_run_copies_reads_a_whole_run(tmp_path):
+    from uxel import cml2c
+    res, vdd = cml2c.run_copies("uxel_x", _netlist(tmp_path), cml2c.corner("tt"), COPIES, 2e-9, tmp_path / "run",
+                                step=2e-12)
+    w = res["k"]
+    assert w["t"][-1] == pytest.approx(2e-9) and w["i"].mean() == pytest.approx(100e-6, rel=0.01)
+    e = cml2c.edges(w, vdd)
+    assert len(e) == 3 and None not in e
+
+
+def test_run_copies_of_an_aborted_transient_fails_naming_the_log(tmp_path):
+    """ngspice exits 0 and leaves the wave to 1 ns: its first edge was read, the rest held its last value."""
+    from uxel import cml2c, sim
+    assert ABORTS != FOLLOWER
+    with pytest.raises(FlowError) as e:
+        cml2c.run_copies("uxel_x", _netlist(tmp_path, ABORTS), cml2c.corner("tt"), COPIES, 2e-9, tmp_path / "run",
+                         step=2e-12)
+    assert "Timestep too small" in e.value.cause and e.value.path == str(tmp_path / "run" / "ngspice.log"), str(e.value)
+    cut = sim.read_wave(tmp_path / "run" / "wave.txt")["time"][-1]
+    assert 0.9e-9 < cut < 1.1e-9, "the damage: a partial wave the run left"
+
+
+@pytest.mark.parametrize("damage,cause,names", WAVE_DAMAGE, ids=[d[0].__name__ for d in WAVE_DAMAGE])
+def test_run_copies_without_its_whole_wave_fails(tmp_path, monkeypatch, damage, cause, names):
+    from uxel import cml2c
+    _damaging_run(monkeypatch, damage)
+    with pytest.raises(FlowError) as e:
+        cml2c.run_copies("uxel_x", _netlist(tmp_path), cml2c.corner("tt"), COPIES, 2e-9, tmp_path / "run",
+                         step=2e-12)
+    assert cause in e.value.cause and e.value.path == str(tmp_path / "run" / names), str(e.value)
+
+
+# ---- cml2c.kit_waves: the kit buffer's run -------------------------------------------------------------------
+def test_kit_waves_reads_a_whole_run(tmp_path):
+    from uxel import cml2c
+    w = cml2c.kit_waves("sg13g2_buf_1", cml2c.corner("tt"), 20, tmp_path / "kit")
+    assert w["t"][-1] == pytest.approx(len(cml2c.SWEEP_BITS) * cml2c.SWEEP_BIT)
+    e = cml2c.edges(w, 1.2)
+    assert len(e) == 4 and None not in e
+
+
+@pytest.mark.parametrize("damage,cause,names", [WAVE_DAMAGE[0], WAVE_DAMAGE[3]], ids=["cut", "aborted"])
+def test_kit_waves_without_its_whole_wave_fails(tmp_path, monkeypatch, damage, cause, names):
+    """The kit comparison read its buffer's cut wave: the edges after the cut were 'missed', in the 45-corner
+    bench the kit reference failed for the wrong reason."""
+    from uxel import cml2c
+    _damaging_run(monkeypatch, damage)
+    with pytest.raises(FlowError) as e:
+        cml2c.kit_waves("sg13g2_buf_1", cml2c.corner("tt"), 20, tmp_path / "kit")
+    assert cause in e.value.cause and e.value.path == str(tmp_path / "kit" / names), str(e.value)
+    assert e.value.cell == "sg13g2_buf_1"
+
+
+# ---- the benches that share those runs: a cut wave is a failed corner, with its cause ------------------------
+def test_pvt45_corner_of_a_whole_run_passes_and_a_cut_one_fails(tmp_path, monkeypatch):
+    import benches
+    B = benches.load("pvt45_cml2c")
+    net = _netlist(tmp_path)
+    cor = ("tt", 1.20, 25)
+    _, _, ok, why, figs = B.one(("uxel_x", cor, str(net), 300, ["z"]))
+    assert ok, why
+    assert figs["Z"]["edges"] == 102 and figs["Z"]["bits_wrong"] == 0
+    _damaging_run(monkeypatch, _cut)
+    _, _, ok, why, figs = B.one(("uxel_x", cor, str(net), 300, ["z"]))
+    assert not ok and why.startswith("simulation failed: uxel_x: ") and "waveform ends at" in why, why
+    assert figs == {}
+
+
+def test_pvt45_kit_reference_of_an_aborted_run_fails(tmp_path, monkeypatch):
+    import benches
+
+    from uxel import tech
+    B = benches.load("pvt45_cml2c")
+    monkeypatch.setattr(tech, "BUILD", tmp_path)
+    cor = ("tt", 1.20, 25)
+    _, _, ok, why, _ = B.one_kit(("sg13g2_buf_1", cor, None, 300, ["z"]))
+    assert ok, why
+    _damaging_run(monkeypatch, _aborted)
+    _, _, ok, why, _ = B.one_kit(("sg13g2_buf_1", cor, None, 300, ["z"]))
+    assert not ok and "simulation failed" in why and "Timestep too small" in why, why
+
+
+def test_study_run_of_a_cut_wave_fails(tmp_path, monkeypatch):
+    """The sizing study simulates its candidates through the 45-corner bench's run: the same judgement."""
+    import benches
+
+    from uxel import tech
+    S = benches.load("cml2c_study")
+    monkeypatch.setattr(tech, "BUILD", tmp_path)
+    monkeypatch.setattr(S, "netlist", lambda cand, p, scale, rcaps: FOLLOWER)
+    args = ("uxel_x", "x", {}, 1.0, 300, ("tt", 1.20, 25), {})
+    _, (ok, why, _), cur = S._one(args)
+    assert ok and cur == pytest.approx(100, rel=0.01), why
+    _damaging_run(monkeypatch, _cut)
+    _, (ok, why, _), cur = S._one(args)
+    assert not ok and "waveform ends at" in why and cur is None, why
+
+
+def test_study_headroom_run_whose_sweep_aborted_fails(tmp_path, monkeypatch):
+    """vth_table read the measurements ngspice printed and never its log: a sweep that aborted after its
+    measurements (exit 0) gave a table."""
+    import subprocess
+
+    import benches
+
+    from uxel import tech
+    S = benches.load("cml2c_study")
+    monkeypatch.setattr(tech, "BUILD", tmp_path)
+    monkeypatch.setattr(S, "VTH_CORNERS", [("tt", 25)])
+    rows = S.vth_table()
+    assert len(rows) == 1 and 0.5 < rows[0][2] < 0.6
+    real = subprocess.run
+
+    def aborts(cmd, **kw):
+        r = real(cmd, **kw)
+        return subprocess.CompletedProcess(r.args, r.returncode, r.stdout + "dc simulation(s) aborted\n", r.stderr)
+    monkeypatch.setattr(subprocess, "run", aborts)
+    with pytest.raises(SystemExit) as e:
+        S.vth_table()
+    assert str(e.value) == f"FAIL {tmp_path / 'study' / 'vth' / 'vth.log'}: ngspice: dc simulation(s) aborted"
