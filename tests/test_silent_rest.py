@@ -3,8 +3,10 @@ share them, the Liberty characterisation's runs, and the library overview and da
 damaged case (an ngspice run that aborts, a wave or raw file cut short, a status without a check or a
 figure) from a small input in tests/cases/silent_rest/ or with monkeypatch, sees the step fail with its own
 message, and sees the intact case pass. Fast: the ngspice runs are a few nodes each, no cell is built."""
+import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from uxel.tech import FlowError
@@ -186,3 +188,82 @@ def test_study_headroom_run_whose_sweep_aborted_fails(tmp_path, monkeypatch):
     with pytest.raises(SystemExit) as e:
         S.vth_table()
     assert str(e.value) == f"FAIL {tmp_path / 'study' / 'vth' / 'vth.log'}: ngspice: dc simulation(s) aborted"
+
+
+# ---- char: the characterisation's runs and their raw files -----------------------------------------------------
+CHAR_DECK = (CASES / "char_deck.cir").read_text()
+# the RC replaced by two diodes of n = 0.01: the transient aborts at the pulse's edge (1 ns)
+CHAR_ABORTS = CHAR_DECK.replace("R1 a z 1k\nC1 z 0 0.1p\n", "D1 a z dmod\nD2 z 0 dmod\n"
+                                ".model dmod d is=1e-30 n=0.01 rs=0\nR1 z 0 1e9\n.option itl4=2 reltol=1e-9\n")
+
+
+def test_char_run_reads_whole_raw_files(tmp_path):
+    from uxel import char
+    op, arc = char.ngspice("uxel_x", CHAR_DECK, tmp_path / "run", ["op.raw", "arc.raw"])
+    assert len(op["v(z)"]) == 1 and arc["time"][-1] == pytest.approx(8e-9) and set(arc) == {"time", "v(z)", "i(v1)"}
+
+
+def test_char_run_of_an_aborted_transient_fails_naming_the_log(tmp_path):
+    """ngspice exits 0 and writes arc.raw to 1 ns: the characterisation measured the edges it held."""
+    from uxel import char
+    assert CHAR_ABORTS != CHAR_DECK
+    with pytest.raises(FlowError) as e:
+        char.ngspice("uxel_x", CHAR_ABORTS, tmp_path / "run", ["op.raw", "arc.raw"])
+    assert "Timestep too small" in e.value.cause and e.value.path == str(tmp_path / "run" / "ngspice.log"), str(e.value)
+    cut = char.read_raw(tmp_path / "run" / "arc.raw")["time"][-1]
+    assert 0.9e-9 < cut < 1.1e-9, "the damage: a partial raw file the run left"
+
+
+def _raw_points(path, drop):
+    """The raw file at path rewritten less its last drop points: what a run stopped short writes."""
+    data = path.read_bytes()
+    i = data.index(b"Binary:\n")
+    head = data[:i].decode()
+    nv = int(head.split("No. Variables:")[1].split()[0])
+    npt = int(head.split("No. Points:")[1].split()[0])
+    keep = npt - drop
+    head = head.replace(f"No. Points: {npt}", f"No. Points: {keep}")
+    path.write_bytes(head.encode() + data[i: i + 8 + 8 * nv * keep])
+
+
+RAW_DAMAGE = {
+    "one point short": (lambda d: _raw_points(d / "arc.raw", 1), "ns, the run was to reach 8 ns", "arc.raw"),
+    "cut mid-data": (lambda d: (d / "arc.raw").write_bytes((d / "arc.raw").read_bytes()[:-100]),
+                     "bytes of data", "arc.raw"),
+    "other plot": (lambda d: shutil.copy(d / "op.raw", d / "arc.raw"), "the plot 'Operating Point', not the tran's",
+                   "arc.raw"),
+    "no header": (lambda d: (d / "arc.raw").write_bytes(b"garbage"), "raw file unreadable", "arc.raw"),
+    "not a number": (lambda d: (d / "arc.raw").write_bytes((d / "arc.raw").read_bytes()[:-8]
+                                                          + np.array([np.nan]).astype("<f8").tobytes()),
+                     "not a number", "arc.raw"),
+    "aborted log": (lambda d: (d / "ngspice.log").write_text((d / "ngspice.log").read_text() + ABORTED_LOG),
+                    "Timestep too small", "ngspice.log"),
+}
+
+
+@pytest.mark.parametrize("damage", RAW_DAMAGE)
+def test_char_raw_file_without_the_whole_run_fails_naming_it(tmp_path, monkeypatch, damage):
+    from uxel import char
+    fn, cause, name = RAW_DAMAGE[damage]
+    real = char.run_tool
+
+    def run(cell, cmd, cwd, log, **kw):
+        rc = real(cell, cmd, cwd, log, **kw)
+        fn(Path(cwd))
+        return rc
+    monkeypatch.setattr(char, "run_tool", run)
+    with pytest.raises(FlowError) as e:
+        char.ngspice("uxel_x", CHAR_DECK, tmp_path / "run", ["op.raw", "arc.raw"])
+    assert cause in e.value.cause and e.value.path == str(tmp_path / "run" / name), str(e.value)
+
+
+def test_char_raw_file_the_deck_does_not_write_fails(tmp_path):
+    from uxel import char
+    with pytest.raises(FlowError) as e:
+        char.ngspice("uxel_x", CHAR_DECK, tmp_path / "run", ["bias.raw"])
+    assert e.value.cause == "the deck writes no bias.raw" and e.value.path.endswith("deck.cir")
+
+
+def test_char_reads_the_stop_time_of_each_raw_from_its_deck():
+    from uxel import char
+    assert char.analyses(CHAR_DECK) == {"op.raw": ("op", None), "arc.raw": ("tran", 8e-9)}

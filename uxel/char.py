@@ -55,7 +55,7 @@ from uxel.proc import run as run_tool
 from uxel.pex import canonical as canonical_pex
 from uxel.pex import merge_parallel
 from uxel.schematic import subckt_pins
-from uxel.sim import run_verilog
+from uxel.sim import ngspice_failed, run_verilog
 from uxel.tech import FlowError
 
 # ---- corners (kit names) and library files -------------------------------------------------------------
@@ -324,6 +324,9 @@ def spiceinit(run_dir):
 
 
 def ngspice(cell, text, run_dir, raws):
+    """Run the deck text in a fresh run_dir; returns the raw files raws, read. ngspice exits 0 after an aborted
+    analysis (and writes what it had) or a failed command: a log that says so raises FlowError naming it, and
+    each raw file must hold the analysis that wrote it, a transient to its stop time (read_raw)."""
     run_dir = Path(run_dir)
     if run_dir.exists():
         shutil.rmtree(run_dir)
@@ -334,25 +337,67 @@ def ngspice(cell, text, run_dir, raws):
     env["OMP_NUM_THREADS"] = "1"
     run_tool(cell, [tech.tool("ngspice"), "-b", "deck.cir"], run_dir, run_dir / "ngspice.log", timeout=1800,
              env=env, what="ngspice")
+    ngspice_failed(cell, run_dir / "ngspice.log")
+    written = analyses(text)
     out = []
     for r in raws:
+        if r not in written:
+            raise FlowError(cell, run_dir / "deck.cir", f"the deck writes no {r}")
         if not (run_dir / r).exists():
             raise FlowError(cell, run_dir / "ngspice.log", f"ngspice wrote no {r}")
-        out.append(read_raw(run_dir / r))
+        out.append(read_raw(run_dir / r, *written[r], cell=cell))
     return out
 
 
-def read_raw(path):
-    """ngspice binary raw file (real data) -> {vector name: array}."""
-    data = Path(path).read_bytes()
-    i = data.index(b"Binary:\n")
-    head = data[:i].decode(errors="replace").splitlines()
-    nv = int(next(h for h in head if h.startswith("No. Variables")).split(":")[1])
-    npt = int(next(h for h in head if h.startswith("No. Points")).split(":")[1])
-    vi = next(j for j, h in enumerate(head) if h.startswith("Variables:"))
-    names = [head[vi + 1 + j].split()[1].lower() for j in range(nv)]
+ANALYSIS = {"op": "Operating Point", "tran": "Transient Analysis"}
+
+
+def analyses(text):
+    """{raw file: (analysis, stop time in s or None)} of a deck's control block: each `write` after the `op` or
+    `tran step stop` that made its plot."""
+    got, last = {}, None
+    for ln in text.splitlines():
+        w = ln.split()
+        if w and w[0] in ANALYSIS:
+            last = (w[0], float(w[2]) if w[0] == "tran" else None)
+        elif w[:1] == ["write"] and len(w) > 1 and last:
+            got[w[1]] = last
+    return got
+
+
+def read_raw(path, analysis=None, until=None, cell="-"):
+    """ngspice binary raw file (real data) -> {vector name: array}. analysis ('op' or 'tran'): the analysis the
+    file must hold, whose plot it must name; until: the time (s) a transient was to reach. A file that is
+    garbled, cut, holds a value that is not a number, another analysis's plot, or a transient that ends
+    before until raises FlowError naming it."""
+    path = Path(path)
+    data = path.read_bytes()
+    i = data.find(b"Binary:\n")
+    head = data[:max(i, 0)].decode(errors="replace").splitlines()
+    field = {h.split(":", 1)[0]: h.split(":", 1)[1].strip() for h in head if ":" in h}
+    try:
+        nv, npt = int(field["No. Variables"]), int(field["No. Points"])
+        vi = head.index("Variables:")
+        names = [head[vi + 1 + j].split()[1].lower() for j in range(nv)]
+    except (KeyError, ValueError, IndexError):
+        raise FlowError(cell, path, "raw file unreadable: no header with its variables and points") from None
+    if field.get("Flags") != "real" or len(data) != i + 8 + 8 * nv * npt or npt < 1:
+        raise FlowError(cell, path, f"raw file holds {len(data) - i - 8} bytes of data ({field.get('Flags')}), "
+                        f"not {npt} points of {nv} real variables")
     arr = np.frombuffer(data[i + 8:], dtype="<f8", count=nv * npt).reshape(npt, nv)
-    return {n: arr[:, j].copy() for j, n in enumerate(names)}
+    if not np.isfinite(arr).all():
+        raise FlowError(cell, path, "raw file holds a value that is not a number")
+    w = {n: arr[:, j].copy() for j, n in enumerate(names)}
+    if analysis is not None and field.get("Plotname") != ANALYSIS[analysis]:
+        raise FlowError(cell, path, f"raw file holds the plot '{field.get('Plotname')}', not the {analysis}'s")
+    if analysis == "op" and npt != 1:
+        raise FlowError(cell, path, f"an operating point of {npt} points")
+    if analysis == "tran" and (names[0] != "time" or npt < 2):
+        raise FlowError(cell, path, f"a transient of {npt} points over {names[0]}")
+    if until is not None and w["time"][-1] < until * (1 - 1e-9):
+        raise FlowError(cell, path, f"raw file ends at {w['time'][-1] * 1e9:.4g} ns, the run was to reach "
+                        f"{until * 1e9:.4g} ns")
+    return w
 
 
 def _cross(t, y, level, t_from, t_to):
