@@ -3,6 +3,8 @@ share them, the Liberty characterisation's runs, and the library overview and da
 damaged case (an ngspice run that aborts, a wave or raw file cut short, a status without a check or a
 figure) from a small input in tests/cases/silent_rest/ or with monkeypatch, sees the step fail with its own
 message, and sees the intact case pass. Fast: the ngspice runs are a few nodes each, no cell is built."""
+import copy
+import json
 import shutil
 from pathlib import Path
 
@@ -267,3 +269,78 @@ def test_char_raw_file_the_deck_does_not_write_fails(tmp_path):
 def test_char_reads_the_stop_time_of_each_raw_from_its_deck():
     from uxel import char
     assert char.analyses(CHAR_DECK) == {"op.raw": ("op", None), "arc.raw": ("tran", 8e-9)}
+
+
+# ---- the library overview: a check or a figure not there is said, never left out --------------------------------
+def _status(**drop):
+    """uxel_cml2c_1's status as the flow leaves it (the four family checks passed), less the steps or figures
+    named in drop ({step: None} drops the step, {step: key} its figure key); ok={step: False} fails a step."""
+    sim_ = {"ok": True, "detail": {"supply_ua": 566.3, "max_delay_ps": 266.0, "mean_delay_ps": 265.43,
+                                   "min_swing_mv": None, "logic_ok": True}}
+    st = {k: {"ok": True} for k in ("spec", "netlist", "layout", "drc", "abut", "lvs", "pex")}
+    st.update(sim_tt=copy.deepcopy(sim_), sim_ss=copy.deepcopy(sim_))
+    for k in ("amplitude_sweep", "load_table", "dcd_power", "kit_compare"):
+        st[f"x_{k}"] = {"ok": True, "detail": {"datasheet": {"title": k, "header": ["a"], "rows": [["1"]]}}}
+    st["x_amplitude_sweep"]["detail"]["min_input_swing_mv"] = 250
+    for step, key in drop.items():
+        if key is None:
+            del st[step]
+        elif key is False:
+            st[step] = {"ok": False, "error": f"uxel_cml2c_1: {step} stopped"}
+        else:
+            del st[step]["detail"][key]
+    return st
+
+
+def _row(tmp_path, monkeypatch, st, cell="uxel_cml2c_1"):
+    from uxel import overview, spec, tech
+    monkeypatch.setattr(tech, "BUILD", tmp_path)
+    return overview.row(cell, spec.load(cell), st, tmp_path / "status.json", {"sg13g2_buf_1": (7.2576, 52.7)})
+
+
+def test_overview_row_of_a_converters_whole_status(tmp_path, monkeypatch):
+    r = _row(tmp_path, monkeypatch, _status())
+    assert r[7] == "250" and r[8] == "DRC ok, abut ok, LVS ok, tt ok, ss ok, family ok"
+
+
+@pytest.mark.parametrize("drop,checks", [
+    # a family check missing beside one that failed: the row said only 'family not run', the failure was hidden
+    ({"x_kit_compare": None, "x_load_table": False}, "tt ok, ss ok, family FAIL, family not run"),
+    ({"x_load_table": False}, "tt ok, ss ok, family FAIL"),
+    ({"x_kit_compare": None}, "tt ok, ss ok, family not run"),
+    # the extraction failed: the row said 'tt not run, ss not run', not why
+    ({"pex": False, "sim_tt": None, "sim_ss": None, "x_amplitude_sweep": None, "x_load_table": None,
+      "x_dcd_power": None, "x_kit_compare": None}, "tt not run, ss not run, extraction FAIL, family not run"),
+])
+def test_overview_row_says_each_check_that_failed_or_did_not_run(tmp_path, monkeypatch, drop, checks):
+    r = _row(tmp_path, monkeypatch, _status(**drop))
+    assert r[8] == "DRC ok, abut ok, LVS ok, " + checks
+
+
+def test_overview_min_input_swing_of_a_passed_sweep_without_it_stops(tmp_path, monkeypatch):
+    """The column read any family check holding the figure: a sweep that passed without it was a '-'."""
+    with pytest.raises(FlowError) as e:
+        _row(tmp_path, monkeypatch, _status(x_amplitude_sweep="min_input_swing_mv"))
+    assert e.value.cause == "x_amplitude_sweep passed without its min_input_swing_mv"
+    assert _row(tmp_path, monkeypatch, _status(x_amplitude_sweep=False))[7] == "-", "a failed sweep has no figure"
+
+
+def _lender(tmp_path, rec):
+    """build/uxel_cmlpair_1/status.json holding the selector check rec (None: not holding it)."""
+    d = tmp_path / "uxel_cmlpair_1"
+    d.mkdir(exist_ok=True)
+    (d / "status.json").write_text(json.dumps({} if rec is None else {"x_check_selector": rec}))
+
+
+def test_overview_names_a_borrowed_check_that_did_not_run(tmp_path, monkeypatch):
+    """uxel_cmlload_1 shows uxel_cmlpair_1's selector check: borrowed(strict=False) left a missing result out."""
+    from uxel import datasheet, spec
+    st = {k: {"ok": True} for k in ("spec", "netlist", "layout", "drc", "abut", "lvs")}
+    _lender(tmp_path, {"ok": True})
+    assert _row(tmp_path, monkeypatch, st, "uxel_cmlload_1")[8] == "DRC ok, abut ok, LVS ok, family ok"
+    _lender(tmp_path, {"ok": False})
+    assert _row(tmp_path, monkeypatch, st, "uxel_cmlload_1")[8] == "DRC ok, abut ok, LVS ok, family FAIL"
+    _lender(tmp_path, None)
+    assert _row(tmp_path, monkeypatch, st, "uxel_cmlload_1")[8] == "DRC ok, abut ok, LVS ok, family not run"
+    assert datasheet.borrowed(spec.load("uxel_cmlload_1"), strict=False) == [
+        ("uxel_cmlpair_1", "x_check_selector", None)]

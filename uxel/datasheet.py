@@ -75,18 +75,16 @@ def liberty_text(cell):
 
 def borrowed(s, strict=True):
     """[datasheet] from = ["cell:step", ...]: another cell's family check whose result this cell's datasheet
-    shows too (the check runs once, in that cell's flow run). Returns [(cell, step, status record)]; a missing
-    result is an error (strict) or left out."""
+    shows too (the check runs once, in that cell's flow run). Returns [(cell, step, status record)], one per
+    entry; a missing result is an error (strict) or a record of None (a check not run)."""
     out = []
     for entry in s.get("datasheet", {}).get("from", []):
         src, step = entry.split(":")
         stp = tech.BUILD / src / "status.json"
         rec = json.loads(stp.read_text()).get(step) if stp.exists() else None
-        if rec is None:
-            if strict:
-                raise tech.FlowError(s["path"].parent.name, stp,
-                                     f"[datasheet] from: no {step} result of {src} (check {src} too)")
-            continue
+        if rec is None and strict:
+            raise tech.FlowError(s["path"].parent.name, stp,
+                                 f"[datasheet] from: no {step} result of {src} (check {src} too)")
         out.append((src, step, rec))
     return out
 

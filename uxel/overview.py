@@ -54,6 +54,11 @@ def kit_facts(names, lib=None):
     return out
 
 
+MIN_INPUT_STEP = "x_amplitude_sweep"     # the family check whose figure is the min input swing column
+CHECKS = {"drc": "DRC", "abut": "abut", "lvs": "LVS", "sim_tt": "tt", "sim_ss": "ss"}   # the column's labels
+BUILD_STEPS = {"spec": "spec", "netlist": "netlist", "layout": "layout", "pex": "extraction"}
+
+
 def _fmt(v, nd=1):
     return "-" if v is None else (f"{v:.{nd}f}" if isinstance(v, float) else str(v))
 
@@ -70,8 +75,10 @@ def _figure(c, stp, st, step, key):
 
 def row(c, s, st, stp, kit):
     """One cell's row from its spec s and status st (read from stp; {} when the cell was not built). A check
-    the cell's kind runs but the status does not hold reads 'not run'; a figure that a passed check should
-    have measured and did not raises FlowError (a '-' is for a check that did not pass or does not apply)."""
+    the cell's kind runs but the status does not hold reads 'not run' (a family check too, the cell's own or
+    one borrowed from another cell: 'family not run', beside 'family FAIL' if another failed), and a step
+    before the checks that failed reads FAIL; a figure that a passed check should have measured and did not
+    raises FlowError (a '-' is for a check that did not pass or does not apply)."""
     gds = tech.BUILD / c / f"{c}.gds"
     w, h = datasheet.size(gds) if gds.exists() else (None, None)
     cml = s["kind"] == "cml"
@@ -79,25 +86,31 @@ def row(c, s, st, stp, kit):
     ss = {"max_delay_ps": _figure(c, stp, st, "sim_ss", "max_delay_ps")} if cml else {}
     if cml and s["pins"]["cml_out"]:
         tt["min_swing_mv"] = _figure(c, stp, st, "sim_tt", "min_swing_mv")
-    min_in = None
-    for k, v in st.items():
-        if k.startswith("x_") and isinstance(v.get("detail"), dict) and "min_input_swing_mv" in v["detail"]:
-            min_in = _figure(c, stp, st, k, "min_input_swing_mv")
+    own = ["x_" + e.split(":")[1] for e in specmod.extra_checks(s)]
+    # the minimum input swing is the amplitude sweep's figure: a sweep that passed without it stops the page
+    min_in = _figure(c, stp, st, MIN_INPUT_STEP, "min_input_swing_mv") if MIN_INPUT_STEP in own else None
     checks = []
     if st:
         wanted = ["drc", "abut", "lvs"] + (["sim_tt", "sim_ss"] if cml else [])
-        for k, label in (("drc", "DRC"), ("abut", "abut"), ("lvs", "LVS"), ("sim_tt", "tt"), ("sim_ss", "ss")):
+        for k, label in CHECKS.items():
             if k in st:
                 checks.append(f"{label} {'ok' if st[k].get('ok') else 'FAIL'}")
             elif k in wanted:
                 checks.append(f"{label} not run")
-    own = ["x_" + e.split(":")[1] for e in specmod.extra_checks(s)]
+        # any other step that failed (spec, netlist, layout, extraction): the checks after it did not run
+        checks += [f"{BUILD_STEPS.get(k, k)} FAIL" for k, v in st.items()
+                   if k not in CHECKS and not k.startswith("x_") and not v.get("ok")]
     lent = datasheet.borrowed(s, strict=False)
-    extra = [st[k].get("ok") for k in st if k.startswith("x_")] + [rec.get("ok") for _, _, rec in lent]
-    if st and (any(k not in st for k in own) or len(lent) != len(s.get("datasheet", {}).get("from", []))):
-        checks.append("family not run")
-    elif extra:
-        checks.append(f"family {'ok' if all(extra) else 'FAIL'}")
+    # a family check of the cell's own, or one borrowed from another cell, that the status does not hold is
+    # 'not run'; a failed one is not hidden by it
+    ran = [st[k].get("ok") for k in st if k.startswith("x_")] + [rec.get("ok") for _, _, rec in lent if rec]
+    if st:
+        if not all(ran):
+            checks.append("family FAIL")
+        if any(k not in st for k in own) or any(rec is None for _, _, rec in lent):
+            checks.append("family not run")
+        elif ran and all(ran):
+            checks.append("family ok")
     km = KIT_MATCH.get(c)
     ka, kd = kit[km] if km else (None, None)
     return [c, _fmt(w * h if w else None), _fmt(s.get("tail", {}).get("current_ua")),
