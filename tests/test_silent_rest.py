@@ -344,3 +344,65 @@ def test_overview_names_a_borrowed_check_that_did_not_run(tmp_path, monkeypatch)
     assert _row(tmp_path, monkeypatch, st, "uxel_cmlload_1")[8] == "DRC ok, abut ok, LVS ok, family not run"
     assert datasheet.borrowed(spec.load("uxel_cmlload_1"), strict=False) == [
         ("uxel_cmlpair_1", "x_check_selector", None)]
+
+
+# ---- datasheets: a corner row's figure or a family check's section not there is said, never left out -----------
+def _corner(st, corner="tt", cell="uxel_cml2c_1"):
+    from uxel import datasheet, spec
+    return datasheet.corner_row(cell, spec.load(cell), st, corner)
+
+
+def test_datasheet_corner_row_of_a_whole_status(tmp_path, monkeypatch):
+    """The swing does not apply to a converter with a CMOS output: '-', as before."""
+    from uxel import tech
+    monkeypatch.setattr(tech, "BUILD", tmp_path)
+    assert _corner(_status()) == ["tt", "-", 266.0, 265.43, 566.3, "match"]
+
+
+@pytest.mark.parametrize("key", ["max_delay_ps", "mean_delay_ps", "supply_ua", "logic_ok"])
+def test_datasheet_corner_row_of_a_passed_run_without_its_figure_stops(tmp_path, monkeypatch, key):
+    """The row showed 'None' (a delay) or 'MISMATCH' (the logic) for a figure the passed run did not leave."""
+    from uxel import tech
+    monkeypatch.setattr(tech, "BUILD", tmp_path)
+    with pytest.raises(FlowError) as e:
+        _corner(_status(sim_tt=key))
+    assert e.value.cause == f"sim_tt passed without its {key}" and e.value.path.endswith("status.json")
+
+
+def test_datasheet_swing_of_a_cml_output_cell_is_not_a_dash(tmp_path, monkeypatch):
+    """uxel_cmlbuf_1 has a CML output: a passed run without its swing showed '-', as if it did not apply."""
+    from uxel import tech
+    monkeypatch.setattr(tech, "BUILD", tmp_path)
+    st = _status()
+    st["sim_tt"]["detail"]["min_swing_mv"] = 290.9
+    assert _corner(st, cell="uxel_cmlbuf_1")[1] == 290.9
+    st["sim_tt"]["detail"]["min_swing_mv"] = None
+    with pytest.raises(FlowError) as e:
+        _corner(st, cell="uxel_cmlbuf_1")
+    assert e.value.cause == "sim_tt passed without its min_swing_mv"
+
+
+def test_datasheet_corner_row_of_a_failed_or_missing_run_says_so(tmp_path, monkeypatch):
+    """A run that failed with missed edges has no delay: the row showed 'None'; one that stopped with an error
+    (no figures) read 'not run'."""
+    from uxel import tech
+    monkeypatch.setattr(tech, "BUILD", tmp_path)
+    st = _status()
+    st["sim_tt"]["ok"] = False
+    st["sim_tt"]["detail"].update(max_delay_ps=None, mean_delay_ps=None)
+    assert _corner(st) == ["tt", "-", "not measured", "not measured", 566.3, "match"]
+    assert _corner(_status(sim_tt=False)) == ["tt", "-", "not measured", "not measured", "not measured",
+                                              "not compared"]
+    assert _corner(_status(sim_tt=None)) == ["tt", "not run", "-", "-", "-", "-"]
+
+
+def test_datasheet_family_check_passed_without_its_section_stops(tmp_path, monkeypatch):
+    """The section was left out of the datasheet and its sign-off row read 'clean'."""
+    from uxel import datasheet, tech
+    monkeypatch.setattr(tech, "BUILD", tmp_path)
+    st = _status()
+    assert datasheet.section("uxel_cml2c_1", "x_load_table", st["x_load_table"])["title"] == "load_table"
+    assert datasheet.section("uxel_cml2c_1", "x_load_table", {"ok": False, "error": "x"}) is None
+    with pytest.raises(FlowError) as e:
+        datasheet.section("uxel_cml2c_1", "x_load_table", _status(x_load_table="datasheet")["x_load_table"])
+    assert e.value.cause == "x_load_table passed without its datasheet section"

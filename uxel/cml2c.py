@@ -884,7 +884,8 @@ def load_table(c, corners=("tt", "ss"), loads=LOADS_FF):
                 dmax = max(rise + fall) * 1e12
                 got[(cn, o, l)] = dmax
                 table.append([cn, o.upper(), l, f"{max(rise) * 1e12:.0f}", f"{max(fall) * 1e12:.0f}",
-                              f"{max(trr) * 1e12:.0f}" if trr else "-", f"{max(trf) * 1e12:.0f}" if trf else "-"])
+                              f"{max(trr) * 1e12:.0f}" if trr else "not measured",
+                              f"{max(trf) * 1e12:.0f}" if trf else "not measured"])
                 if l == bench_load and dmax > promise:
                     fails.append(f"{cn} {o.upper()}: delay {dmax:.0f} ps at {l} fF > {promise} ps")
     return {"ok": not fails, "delay_ps": {f"{k[0]}/{k[1]}/{k[2]}fF": v for k, v in got.items()},
@@ -982,7 +983,8 @@ def dcd_power(c, corners=("tt", "ss")):
             if d is None or abs(d - 50) > max_dcd:
                 fails.append(f"{cn}: duty cycle of {o.upper()} {d if d is None else round(d, 1)} % outside 50 +/- {max_dcd} %")
         if "zn" in outs:
-            rows.append([cn, "Z/ZN crossing skew (ZN minus Z at VDD/2, worst edge)", "-" if skew is None else f"{skew:.1f} ps"])
+            rows.append([cn, "Z/ZN crossing skew (ZN minus Z at VDD/2, worst edge)",
+                         "not measured" if skew is None else f"{skew:.1f} ps"])
             if skew is None or abs(skew) > max_skew:
                 fails.append(f"{cn}: Z/ZN skew {skew} ps > {max_skew} ps")
         rows.append([cn, "supply current, input held low / high", f"{st[0]:.0f} / {st[1]:.0f} uA"])

@@ -89,6 +89,47 @@ def borrowed(s, strict=True):
     return out
 
 
+SIM_COLS = [("min_swing_mv", "min diff swing (mV)"), ("max_delay_ps", "max delay (ps)"),
+            ("mean_delay_ps", "mean delay (ps)"), ("supply_ua", "supply current (uA)")]
+
+
+def corner_row(cell, s, st, corner):
+    """A corner's row of the measured table from the status st of a CML cell: 'not run' when the status does not
+    hold the simulation, 'not measured' for a figure of a simulation that failed without it. A figure that a
+    passed simulation should have measured and did not raises FlowError; '-' is for a figure that does not
+    apply (the differential swing of a cell without a CML output)."""
+    step = f"sim_{corner}"
+    rec = st.get(step)
+    if rec is None:
+        return [corner, "not run", "-", "-", "-", "-"]
+    r = rec.get("detail") if isinstance(rec.get("detail"), dict) else {}
+    row = [corner]
+    for key, _ in SIM_COLS:
+        if key == "min_swing_mv" and not s["pins"]["cml_out"]:
+            row.append("-")
+            continue
+        v = r.get(key)
+        if v is None and rec.get("ok"):
+            raise tech.FlowError(cell, tech.BUILD / cell / "status.json", f"{step} passed without its {key}")
+        row.append("not measured" if v is None else v)
+    logic = r.get("logic_ok")
+    if logic is None and rec.get("ok"):
+        raise tech.FlowError(cell, tech.BUILD / cell / "status.json", f"{step} passed without its logic_ok")
+    row.append("not compared" if logic is None else "match" if logic else "MISMATCH")
+    return row
+
+
+def section(cell, step, rec):
+    """The datasheet section a family check's record holds; None for a check that did not pass without one
+    (its sign-off row says so), FlowError for a check that passed without one."""
+    d = rec.get("detail")
+    if isinstance(d, dict) and "datasheet" in d:
+        return d["datasheet"]
+    if rec.get("ok"):
+        raise tech.FlowError(cell, tech.BUILD / cell / "status.json", f"{step} passed without its datasheet section")
+    return None
+
+
 def render(cell, out_dir=None):
     s = specmod.load(cell)
     st = json.loads((tech.BUILD / cell / "status.json").read_text())
@@ -108,22 +149,18 @@ def render(cell, out_dir=None):
         b = s.get("bench", {})
         if b.get("load", "self") != "self" or s["pins"]["cml_out"]:
             facts.append(("bench load", b.get("load", "self").replace("self", "a copy of itself")))
-    corners, cols = [], ["min diff swing (mV)", "max delay (ps)", "mean delay (ps)", "supply current (uA)",
-                         "logic vs Verilog"]
-    for c in tech.CORNERS:
-        r = st.get(f"sim_{c}", {}).get("detail")
-        if isinstance(r, dict):
-            corners.append([c, r.get("min_swing_mv", "-") or "-", r.get("max_delay_ps"),
-                            r.get("mean_delay_ps"), r.get("supply_ua"), "match" if r.get("logic_ok") else "MISMATCH"])
-        elif s["kind"] == "cml":
-            corners.append([c, "not run", "-", "-", "-", "-"])
-    sections = [v["detail"]["datasheet"] for k, v in st.items()
-                if k.startswith("x_") and isinstance(v.get("detail"), dict) and "datasheet" in v["detail"]]
+    cols = [h for _, h in SIM_COLS] + ["logic vs Verilog"]
+    corners = [corner_row(cell, s, st, c) for c in tech.CORNERS] if s["kind"] == "cml" else []
+    sections = []
+    for k, v in st.items():
+        sec = section(cell, k, v) if k.startswith("x_") else None
+        if sec:
+            sections.append(sec)
     lent = borrowed(s)
     for src, step, rec in lent:
-        d = rec.get("detail")
-        if isinstance(d, dict) and "datasheet" in d:
-            sec = dict(d["datasheet"])
+        d = section(src, step, rec)
+        if d:
+            sec = dict(d)
             sec["notes"] = list(sec.get("notes", [])) + [
                 f"\nThis check runs once, as {src}'s family check ({step}); its result is shown here and in "
                 f"{src}.md."]
