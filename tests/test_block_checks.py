@@ -88,29 +88,34 @@ def test_each_placement_label_failed_fails_the_verdict(tmp_path, label):
     assert len(why) == 1 and why[0].startswith(f"check_placement {block.PLACEMENT_CHECKS[label]}: failed"), why
 
 
-def test_placement_label_missing_is_an_error(tmp_path):
-    """The CTS check printed under the old shared label: it counts for no label, so the CTS label is missing."""
-    _raises(_log(tmp_path, _sub("UXEL check_placement_cts ok", "UXEL check_placement ok")),
-            "no 'UXEL check_placement_cts' line")
+# each edit of the committed log that the reader must refuse, and the words of its refusal
+BAD_LOGS = {
+    # the CTS check printed under the old shared label: it counts for no label, so the CTS label is missing
+    "placement label missing": ("UXEL check_placement_cts ok", "UXEL check_placement ok",
+                                "no 'UXEL check_placement_cts' line"),
+    "placement label twice": ("UXEL check_placement_dp ok", "UXEL check_placement_dp ok\nUXEL check_placement_dp ok",
+                              "2 'UXEL check_placement_dp' lines"),
+    "placement neither ok nor failed": ("UXEL check_placement_fill ok", "UXEL check_placement_fill skipped",
+                                        "UXEL check_placement_fill: neither ok nor failed"),
+    "drt_violations garbled": ("UXEL drt_violations 0", "UXEL drt_violations 0x", "UXEL drt_violations: cannot read '0x'"),
+    "drt_violations without value": ("UXEL drt_violations 0", "UXEL drt_violations",
+                                     "UXEL drt_violations: cannot read ''"),
+    "util not a number": ("UXEL util 45.90", "UXEL util nan", "UXEL util: 'nan' is not a finite number"),
+    "double-site rows missing": ("UXEL rows UxelDoubleSite 13\n", "", "no 'UXEL rows UxelDoubleSite' line"),
+    "fill lines against fill_total": ("UXEL fill sg13g2_fill_1 56\n", "",
+                                      "UXEL fill lines count 416 fill cells, UXEL fill_total 472"),
+    "fill master twice": ("UXEL fill sg13g2_fill_1 56\n", "UXEL fill sg13g2_fill_1 28\nUXEL fill sg13g2_fill_1 28\n",
+                          "UXEL fill: sg13g2_fill_1 given twice"),
+    "orientation of an instance missing": ("UXEL orient u_cmlbuf_1 MX\n", "", "missing ['u_cmlbuf_1']"),
+    "orientation unknown": ("UXEL orient u_cmlbuf_1 MX", "UXEL orient u_cmlbuf_1 flipped",
+                            "UXEL orient: cannot read 'u_cmlbuf_1 flipped'"),
+}
 
 
-def test_placement_label_twice_is_an_error(tmp_path):
-    twice = "UXEL check_placement_dp ok\nUXEL check_placement_dp ok"
-    _raises(_log(tmp_path, _sub("UXEL check_placement_dp ok", twice)), "2 'UXEL check_placement_dp' lines")
-
-
-def test_placement_label_neither_ok_nor_failed_is_an_error(tmp_path):
-    _raises(_log(tmp_path, _sub("UXEL check_placement_fill ok", "UXEL check_placement_fill skipped")),
-            "UXEL check_placement_fill: neither ok nor failed")
-
-
-def test_drt_violations_garbled_is_an_error(tmp_path):
-    _raises(_log(tmp_path, _sub("UXEL drt_violations 0", "UXEL drt_violations 0x")),
-            "UXEL drt_violations: cannot read '0x'")
-
-
-def test_drt_violations_without_value_is_an_error(tmp_path):
-    _raises(_log(tmp_path, _sub("UXEL drt_violations 0", "UXEL drt_violations")), "UXEL drt_violations: cannot read ''")
+@pytest.mark.parametrize("case", BAD_LOGS)
+def test_a_garbled_log_is_an_error(tmp_path, case):
+    old, new, words = BAD_LOGS[case]
+    _raises(_log(tmp_path, _sub(old, new)), words)
 
 
 def test_drt_violations_nonzero_fails_the_verdict(tmp_path):
@@ -134,38 +139,11 @@ def test_every_figure_missing_is_an_error(tmp_path, key):
     _raises(_log(tmp_path, drop), f"no 'UXEL {key}' line")
 
 
-def test_util_not_a_number_is_an_error(tmp_path):
-    _raises(_log(tmp_path, _sub("UXEL util 45.90", "UXEL util nan")), "UXEL util: 'nan' is not a finite number")
-
-
-def test_rows_of_the_double_site_missing_is_an_error(tmp_path):
-    _raises(_log(tmp_path, _sub("UXEL rows UxelDoubleSite 13\n", "")), "no 'UXEL rows UxelDoubleSite' line")
-
-
-def test_fill_lines_against_fill_total(tmp_path):
-    _raises(_log(tmp_path, _sub("UXEL fill sg13g2_fill_1 56\n", "")),
-            "UXEL fill lines count 416 fill cells, UXEL fill_total 472")
-
-
-def test_fill_master_twice_is_an_error(tmp_path):
-    twice = "UXEL fill sg13g2_fill_1 28\nUXEL fill sg13g2_fill_1 28\n"
-    _raises(_log(tmp_path, _sub("UXEL fill sg13g2_fill_1 56\n", twice)), "UXEL fill: sg13g2_fill_1 given twice")
-
-
 def test_fill_with_a_decap_fails_the_verdict(tmp_path):
     res = _res(tmp_path)
     res.update(block.parse_pnr_log(_log(tmp_path, _sub("UXEL fill sg13g2_fill_1 56", "UXEL fill sg13g2_decap_4 56")),
                                    INSTS))
     assert block.verdict(res) == ["fill with cells that are not fill cells: ['sg13g2_decap_4']"]
-
-
-def test_orientation_of_an_instance_missing_is_an_error(tmp_path):
-    _raises(_log(tmp_path, _sub("UXEL orient u_cmlbuf_1 MX\n", "")), "missing ['u_cmlbuf_1']")
-
-
-def test_orientation_unknown_is_an_error(tmp_path):
-    _raises(_log(tmp_path, _sub("UXEL orient u_cmlbuf_1 MX", "UXEL orient u_cmlbuf_1 flipped")),
-            "UXEL orient: cannot read 'u_cmlbuf_1 flipped'")
 
 
 def test_no_log_is_an_error(tmp_path):
@@ -276,24 +254,22 @@ def test_sta_figure_missing_is_an_error(tmp_path, key):
     _sta_raises(log, str(log), f"no 'UXEL {key}' line")
 
 
-def test_sta_setup_garbled_is_an_error(tmp_path):
-    log = _sta(tmp_path, _sub("UXEL wns_setup 0.0972", "UXEL wns_setup INF"))
-    _sta_raises(log, str(log), "UXEL wns_setup: 'INF' is not a finite number")
+# each edit of the committed OpenSTA log that the reader must refuse, and the words of its refusal
+BAD_STA = {
+    "setup not a number": ("UXEL wns_setup 0.0972", "UXEL wns_setup INF",
+                           "UXEL wns_setup: 'INF' is not a finite number"),
+    "setup twice": ("UXEL wns_setup 0.0972", "UXEL wns_setup 0.0972\nUXEL wns_setup -0.3", "2 'UXEL wns_setup' lines"),
+    "no path through the CML nets": ("UXEL cml_slack 0.0972", "UXEL cml_slack none",
+                                     "no timed path runs through the CML nets"),
+    "CML nets not all in the netlist": ("UXEL cml_nets 4", "UXEL cml_nets 3", "3 of the 4 CML nets are in the netlist"),
+}
 
 
-def test_sta_setup_twice_is_an_error(tmp_path):
-    log = _sta(tmp_path, _sub("UXEL wns_setup 0.0972", "UXEL wns_setup 0.0972\nUXEL wns_setup -0.3"))
-    _sta_raises(log, str(log), "2 'UXEL wns_setup' lines")
-
-
-def test_sta_no_path_through_the_cml_nets_is_an_error(tmp_path):
-    log = _sta(tmp_path, _sub("UXEL cml_slack 0.0972", "UXEL cml_slack none"))
-    _sta_raises(log, str(log), "no timed path runs through the CML nets")
-
-
-def test_sta_cml_nets_not_all_in_the_netlist_is_an_error(tmp_path):
-    log = _sta(tmp_path, _sub("UXEL cml_nets 4", "UXEL cml_nets 3"))
-    _sta_raises(log, str(log), "3 of the 4 CML nets are in the netlist")
+@pytest.mark.parametrize("case", BAD_STA)
+def test_a_garbled_sta_log_is_an_error(tmp_path, case):
+    old, new, words = BAD_STA[case]
+    log = _sta(tmp_path, _sub(old, new))
+    _sta_raises(log, str(log), words)
 
 
 def test_sta_cml_path_report_missing_or_empty_is_an_error(tmp_path):
