@@ -1,25 +1,90 @@
-"""The block flow's readers and its verdict (uxel/block.py) on small committed logs, no OpenROAD run: every
+"""The block flow's readers and its verdict (uxel/block.py) on small logs written here, no OpenROAD run: every
 figure the verdict or the page uses is found and read, or the flow stops naming the file and the key; each
-check_placement run has its own label; a check that did not run fails the verdict with its reason. Each damaged
-copy is made here from the committed case, beside the unchanged case that passes."""
+check_placement run has its own label; a check that did not run fails the verdict with its reason. The logs
+hold the lines block/pnr.tcl and block/sta.tcl print (UXEL lines, with a few of the tools' own lines between
+them), written from the stated values below; each damaged copy is an edit of them, beside the unchanged case
+that passes."""
 import copy
 import sys
-from pathlib import Path
 
 import pytest
 
 from uxel import block
 from uxel.tech import FlowError
 
-CASE = Path(__file__).parent / "cases" / "block"
-# the Uxel instances of the committed log (one UXEL orient line each)
-INSTS = ["u_bias_tail", "u_c2cml_1", "u_cmlbuf_1", "u_cml2c_1", "u_fill_1"]
+# the Uxel instances of the log (one UXEL orient line each) and their orientations
+ORIENTS = {"u_bias_tail": "MX", "u_c2cml_1": "R0", "u_cmlbuf_1": "MX", "u_cml2c_1": "MX", "u_fill_1": "MX"}
+INSTS = list(ORIENTS)
 CML_NETS = ["cml0_p", "cml0_n", "cml1_p", "cml1_n"]
+ROWS = {"CoreSite": 26, "UxelDoubleSite": 13}
+FILLS = {"sg13g2_fill_8": 335, "sg13g2_fill_1": 56, "sg13g2_fill_2": 46, "sg13g2_fill_4": 35}
+ROUTE = {"route_s": "93.4", "drt_violations": "0", "pins_without_access": "0", "std_area": "4568.66",
+         "core_area": "9953.80", "util": "45.90"}
+STA = {"wns_setup": "0.0972", "wns_hold": "0.2027", "tns": "0.0000", "cml_nets": "4", "cml_slack": "0.0972"}
+
+
+def pnr_log():
+    """What block/pnr.tcl prints, in its order, for the values above."""
+    L = ["[INFO ORD-0030] Using 2 thread(s)."]
+    L += [f"UXEL rows {s} {n}" for s, n in ROWS.items()]
+    L += ["[INFO PPL-0002] Number of I/O             21", "legalized HPWL           2541.3 u",
+          "UXEL check_placement_dp ok", "[INFO CTS-0050] Root buffer is sg13g2_buf_4.", "UXEL check_placement_cts ok"]
+    L += [f"UXEL orient {i} {o}" for i, o in ORIENTS.items()]
+    L += ["[INFO DRT-0199]   Number of violations = 5.", "[INFO DRT-0199]   Number of violations = 0."]
+    L += [f"UXEL {k} {v}" for k, v in ROUTE.items()]
+    L += [f"[INFO DPL-0001] Placed {sum(FILLS.values())} filler instances."]
+    L += [f"UXEL fill {m} {n}" for m, n in FILLS.items()]
+    L += [f"UXEL fill_total {sum(FILLS.values())}", "UXEL check_placement_fill ok"]
+    return "\n".join(L) + "\n"
+
+
+def sta_log():
+    """What block/sta.tcl prints for the values above."""
+    return "Startpoint: u_launch5 (rising edge-triggered flip-flop clocked by clk)\n" + "".join(
+        f"UXEL {k} {v}\n" for k, v in STA.items())
+
+
+def cml_path_rpt(tmp_path):
+    """OpenSTA's report of the worst path through the CML nets, its head and one line."""
+    p = tmp_path / "cml_path.rpt"
+    p.write_text("Startpoint: u_launch5 (rising edge-triggered flip-flop clocked by clk)\n"
+                 "Endpoint: u_capture1 (rising edge-triggered flip-flop clocked by clk)\nPath Type: max\n\n"
+                 "            0.082    0.000    0.631 v u_cmlbuf_1/AN (uxel_cmlbuf_1)\n")
+    return p
+
+
+def block_def(tmp_path):
+    """A DEF in OpenROAD's form with the net sections the bias reader reads: one special net, three nets (the
+    bias net on Metal2 to Metal4, with a via on Metal1 only in another net)."""
+    p = tmp_path / "uxel_demo.def"
+    p.write_text("""VERSION 5.8 ;
+DESIGN uxel_demo ;
+UNITS DISTANCE MICRONS 1000 ;
+SPECIALNETS 1 ;
+    - VDD ( * VDD ) + USE POWER
+      + ROUTED Metal1 440 + SHAPE FOLLOWPIN ( 9600 11340 ) ( 110880 11340 ) ;
+END SPECIALNETS
+NETS 3 ;
+    - bias_tail_IREF ( PIN bias_tail_IREF ) ( u_bias_tail IREF ) + USE SIGNAL
+      + ROUTED Metal2 ( 35520 420 0 ) ( * 7560 )
+      NEW Metal1 ( 36960 32340 ) Via1_XY ;
+    - cml0_p ( u_c2cml_1 ZP ) ( u_cmlbuf_1 AP ) + USE SIGNAL
+      + ROUTED Metal2 ( 50400 50820 0 ) ( 50880 * )
+      NEW Metal3 ( 50880 50820 ) ( 58560 * ) ;
+    - vbn_bias_tail ( u_cmlbuf_1 VBN ) ( u_c2cml_1 VBN ) ( u_cml2c_1 VBN )
+      ( u_bias_tail VBN ) + USE SIGNAL
+      + ROUTED Metal3 ( 45120 69300 ) ( 50400 * )
+      NEW Metal2 ( 58560 69300 ) ( * 80640 0 )
+      NEW Metal4 ( 91680 24780 ) ( * 35700 ) ;
+END NETS
+END DESIGN
+""")
+    return p
 
 
 def _log(tmp_path, edit=None, name="openroad.log"):
-    """A copy of the committed OpenROAD log, edited by edit(text) -> text."""
-    text = (CASE / "openroad.log").read_text()
+    """The OpenROAD log of pnr_log(), edited by edit(text) -> text."""
+    text = pnr_log()
     if edit:
         new = edit(text)
         assert new != text, "the edit changed nothing"
@@ -45,7 +110,7 @@ def _raises(log, *words):
 
 
 def _res(tmp_path):
-    """A whole result as run_flow builds it, from the committed log, with DRC, LVS and STA run and clean."""
+    """A whole result as run_flow builds it, from the log, with DRC, LVS and STA run and clean."""
     res = {"out": str(tmp_path), "skipped": [], "lef_problems": [], "netlist": {"bias_nets": ["vbn_bias_tail"]},
            "bias_layers": {"vbn_bias_tail": ["Metal2", "Metal3", "Metal4"]},
            "drc": {}, "drc_errors": 0, "lvs": {"ok": True, "log": str(tmp_path / "lvs.log")}, "lvs_ok": True}
@@ -57,7 +122,7 @@ def _res(tmp_path):
 
 # ---- the OpenROAD log --------------------------------------------------------------------------------------
 
-def test_committed_log_reads_and_its_verdict_holds(tmp_path):
+def test_the_log_reads_and_its_verdict_holds(tmp_path):
     r = block.parse_pnr_log(_log(tmp_path), INSTS)
     assert r["placement"] == {k: "ok" for k in block.PLACEMENT_CHECKS}, r["placement"]
     assert (r["drt_violations"], r["inst_pins_no_ap"], r["util_pct"]) == (0, 0, 45.9), r
@@ -88,7 +153,7 @@ def test_each_placement_label_failed_fails_the_verdict(tmp_path, label):
     assert len(why) == 1 and why[0].startswith(f"check_placement {block.PLACEMENT_CHECKS[label]}: failed"), why
 
 
-# each edit of the committed log that the reader must refuse, and the words of its refusal
+# each edit of the log that the reader must refuse, and the words of its refusal
 BAD_LOGS = {
     # the CTS check printed under the old shared label: it counts for no label, so the CTS label is missing
     "placement label missing": ("UXEL check_placement_cts ok", "UXEL check_placement ok",
@@ -223,7 +288,7 @@ def test_page_says_the_verdict_and_what_did_not_run(tmp_path):
 # ---- the OpenSTA log ---------------------------------------------------------------------------------------
 
 def _sta(tmp_path, edit=None):
-    text = (CASE / "sta.log").read_text()
+    text = sta_log()
     if edit:
         new = edit(text)
         assert new != text, "the edit changed nothing"
@@ -232,16 +297,16 @@ def _sta(tmp_path, edit=None):
     return tmp_path / "sta.log"
 
 
-def _sta_raises(log, *words, rpt=CASE / "cml_path.rpt"):
+def _sta_raises(log, *words, rpt=None):
     with pytest.raises(FlowError) as e:
-        block.parse_sta_log(log, CML_NETS, rpt)
+        block.parse_sta_log(log, CML_NETS, rpt or cml_path_rpt(log.parent))
     msg = str(e.value)
     assert all(w in msg for w in words), msg
     return msg
 
 
-def test_committed_sta_log_reads(tmp_path):
-    r = block.parse_sta_log(_sta(tmp_path), CML_NETS, CASE / "cml_path.rpt")
+def test_the_sta_log_reads(tmp_path):
+    r = block.parse_sta_log(_sta(tmp_path), CML_NETS, cml_path_rpt(tmp_path))
     assert r == {"setup_ns": 0.0972, "hold_ns": 0.2027, "tns_ns": 0.0, "cml_slack_ns": 0.0972,
                  "cml_path": "u_launch5 -> u_capture1"}, r
 
@@ -254,7 +319,7 @@ def test_sta_figure_missing_is_an_error(tmp_path, key):
     _sta_raises(log, str(log), f"no 'UXEL {key}' line")
 
 
-# each edit of the committed OpenSTA log that the reader must refuse, and the words of its refusal
+# each edit of the OpenSTA log that the reader must refuse, and the words of its refusal
 BAD_STA = {
     "setup not a number": ("UXEL wns_setup 0.0972", "UXEL wns_setup INF",
                            "UXEL wns_setup: 'INF' is not a finite number"),
@@ -285,22 +350,22 @@ def test_no_sta_log_is_an_error(tmp_path):
 
 # ---- the DEF's bias routing, the Liberty, the picture -----------------------------------------------------
 
-def test_bias_layers_from_the_committed_def():
-    assert block.bias_route_layers(CASE / "uxel_demo.def", {"vbn_bias_tail"}) == {
+def test_bias_layers_from_the_def(tmp_path):
+    assert block.bias_route_layers(block_def(tmp_path), {"vbn_bias_tail"}) == {
         "vbn_bias_tail": {"Metal2", "Metal3", "Metal4"}}
 
 
 def test_def_without_nets_section_is_an_error(tmp_path):
-    text = (CASE / "uxel_demo.def").read_text()
+    text = block_def(tmp_path).read_text()
     a, b = text.index("NETS 3 ;"), text.index("END NETS\n") + len("END NETS\n")
     (tmp_path / "x.def").write_text(text[:a] + text[b:])
     with pytest.raises(FlowError, match="DEF has no NETS section"):
         block.bias_route_layers(tmp_path / "x.def", {"vbn_bias_tail"})
 
 
-def test_bias_net_not_in_the_def_is_an_error():
+def test_bias_net_not_in_the_def_is_an_error(tmp_path):
     with pytest.raises(FlowError, match=r"bias nets not in the DEF's NETS section: \['vbn_bias_replica'\]"):
-        block.bias_route_layers(CASE / "uxel_demo.def", {"vbn_bias_tail", "vbn_bias_replica"})
+        block.bias_route_layers(block_def(tmp_path), {"vbn_bias_tail", "vbn_bias_replica"})
 
 
 def test_liberty_missing_or_empty_is_an_error(tmp_path):
