@@ -43,7 +43,8 @@ BLOCK_SRC = tech.ROOT / "block"
 OUT = tech.BUILD / "block"
 REPORT = tech.ROOT / "docs" / "block.md"
 
-# the cells the block is meant to show (the lead's list); any cell of cells/ that is built joins too
+# the cells the block must hold: the library's 21 cells; a cell of cells/ that is not in this list joins too, and
+# any of these left out (not built, not in cells/, excluded) fails the block's verdict
 EXPECTED = ["uxel_c2cml_1", "uxel_c2cml_2", "uxel_c2cml_4", "uxel_c2cml_mux2_2", "uxel_c2cml_en_2",
             "uxel_cmlbuf_1", "uxel_cmlbuf_2", "uxel_cmlbuf_4",
             "uxel_cml2c_1", "uxel_cml2c_2", "uxel_cml2c_4", "uxel_cml2c_cmp_1",
