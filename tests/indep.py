@@ -35,6 +35,21 @@ def _pwl(pts):
     return "PWL(" + " ".join(f"{t:.4e} {v:.4f}" for t, v in pts) + ")"
 
 
+
+def _ngspice(tmp, name, deck, timeout):
+    """Write deck (lines) to tmp/name and run ngspice on it (one thread, sim.spiceinit); returns what it printed.
+    ngspice exits 0 after an aborted analysis, keeping what it had: its log is judged too. The timeout is a hang
+    guard: subprocess raises naming the command."""
+    (tmp / name).write_text("\n".join(deck) + "\n")
+    sim.spiceinit(tmp)
+    r = subprocess.run([str(tech.tool("ngspice")), "-b", name], cwd=tmp, capture_output=True, text=True,
+                       timeout=timeout, env=dict(os.environ, PDK="ihp-sg13g2"))
+    said = r.stdout + r.stderr
+    assert r.returncode == 0 and not re.search(r"^(Error|ERROR)\b|simulation\(s\) aborted", said, re.M), \
+        f"ngspice (exit {r.returncode}) on {tmp / name}: {said[-2000:]}"
+    return said
+
+
 def run(tmp, netlist, cell, mos, res, vdd, temp, s_volt, load_ff=20):
     """The cell of netlist (any netlist with .subckt cell; ports joined by name) driven by BITS, each input pin
     between vdd - s_volt and vdd: {'t', 'd' (AP - AN), 'z', 'i' (the cell's own supply current)}."""
@@ -54,14 +69,7 @@ def run(tmp, netlist, cell, mos, res, vdd, temp, s_volt, load_ff=20):
             f"Van an 0 {_pwl(pts_n)}", f"Cl z 0 {load_ff}f", f"Xdut {' '.join(nodes[p.upper()] for p in ports)} {cell}",
             f".tran 1p {(len(BITS) + 2) * UI:.4e} 0 2p", ".control", "run", "wrdata out.txt v(ap) v(an) v(z) i(Vsup)",
             "quit", ".endc", ".end"]
-    (tmp / "tb.cir").write_text("\n".join(deck) + "\n")
-    sim.spiceinit(tmp)
-    r = subprocess.run([str(tech.tool("ngspice")), "-b", "tb.cir"], cwd=tmp, capture_output=True, text=True,
-                       timeout=900, env=dict(os.environ, PDK="ihp-sg13g2"))
-    said = r.stdout + r.stderr
-    # ngspice exits 0 after an aborted transient, writing the samples it had: its exit code is not enough
-    assert r.returncode == 0 and not re.search(r"^(Error|ERROR)\b|simulation\(s\) aborted", said, re.M), \
-        f"ngspice (exit {r.returncode}): {said[-2000:]}"
+    said = _ngspice(tmp, "tb.cir", deck, timeout=900)
     assert (tmp / "out.txt").exists(), said[-2000:]
     return read_out(tmp / "out.txt", (len(BITS) + 2) * UI)
 
@@ -113,13 +121,7 @@ def vgs_at(tmp, mos, temp, kind, vgs):
     deck = [f"* op of one {kind}mos", f".lib {k / 'cornerMOSlv.lib'} {mos}", f".temp {temp}", f"VD d 0 {0.6 * sgn}",
             f"VG g 0 {vgs * sgn:.4f}", f"X1 d g 0 0 sg13_lv_{kind}mos w=1u l=0.13u ng=1 m=1", ".control", "op",
             "print i(VD)", "quit", ".endc", ".end"]
-    (tmp / "op.cir").write_text("\n".join(deck) + "\n")
-    sim.spiceinit(tmp)
-    r = subprocess.run([str(tech.tool("ngspice")), "-b", "op.cir"], cwd=tmp, capture_output=True, text=True,
-                       timeout=120, env=dict(os.environ, PDK="ihp-sg13g2"))
-    said = r.stdout + r.stderr
-    assert r.returncode == 0 and not re.search(r"^(Error|ERROR)\b|simulation\(s\) aborted", said, re.M), \
-        f"ngspice (exit {r.returncode}): {said[-1000:]}"
-    m = re.search(r"i\(vd\)\s*=\s*(\S+)", r.stdout, re.I)
-    assert m, r.stdout[-1000:]
+    said = _ngspice(tmp, "op.cir", deck, timeout=120)
+    m = re.search(r"i\(vd\)\s*=\s*(\S+)", said, re.I)
+    assert m, said[-1000:]
     return abs(float(m.group(1))) * 1e6
