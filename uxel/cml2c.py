@@ -634,7 +634,7 @@ def run_copies(cell, pex, cor, copies, tstop, run_dir, step=1e-12, tmax=None):
     extraction or any netlist holding .subckt cell. Each copy has its own supply source. step is the
     transient's step (and its largest step, unless tmax gives another). Returns {tag: {'t', 'z', 'zn', 'i', 'd'
     (input difference)}} and the corner's VDD. A run that ngspice's log says failed, or whose wave does not
-    reach tstop, raises FlowError (read_run)."""
+    reach tstop, raises FlowError (sim.read_run)."""
     from uxel import sim
     from uxel.pex import merged
     from uxel.proc import run
@@ -670,7 +670,7 @@ def run_copies(cell, pex, cor, copies, tstop, run_dir, step=1e-12, tmax=None):
     (run_dir / "wave.txt").unlink(missing_ok=True)
     run(cell, [tech.tool("ngspice"), "-b", "deck.cir"], run_dir, run_dir / "ngspice.log", timeout=600,
         what="ngspice")
-    col = read_run(cell, run_dir, float(f"{tstop:.6g}"), probes)
+    col = sim.read_run(cell, run_dir, float(f"{tstop:.6g}"), probes)
     res = {}
     for c in copies:
         t = c["tag"].lower()
@@ -679,23 +679,6 @@ def run_copies(cell, pex, cor, copies, tstop, run_dir, step=1e-12, tmax=None):
             r[o.lower()] = col[f"v({o.lower()}_{t})"]
         res[c["tag"]] = r
     return res, vdd
-
-
-def read_run(cell, run_dir, tstop, vectors):
-    """{vector name: samples} of run_dir/wave.txt after an ngspice run in run_dir that was to reach tstop (s, the
-    deck's stop time as written there) and write vectors. ngspice exits 0 after an aborted transient and writes
-    the samples it had: a log that says a command or an analysis failed, no wave, or a wave that is garbled,
-    ends before tstop or lacks one of vectors raises FlowError naming the log or the wave."""
-    from uxel import sim
-    run_dir = Path(run_dir)
-    sim.ngspice_failed(cell, run_dir / "ngspice.log")
-    if not (run_dir / "wave.txt").exists():
-        raise FlowError(cell, run_dir / "ngspice.log", "ngspice wrote no waveform")
-    w = sim.read_wave(run_dir / "wave.txt", until=tstop, cell=cell)
-    lost = [v for v in vectors if v.lower() not in w]
-    if lost:
-        raise FlowError(cell, run_dir / "wave.txt", f"waveform lacks {lost[:4]}")
-    return w
 
 
 def _per_corner(fn, corners):
@@ -1005,7 +988,7 @@ def dcd_power(c, corners=("tt", "ss")):
 # ---- 4. the kit comparison ---------------------------------------------------------------------------------
 def kit_waves(kit_cell, cor, load_ff, run_dir, bits=SWEEP_BITS, bit=SWEEP_BIT, tstop=None, edge=EDGE):
     """A kit buffer (A driven rail to rail by bits, 30 ps edges unless edge says otherwise) into load_ff: waves
-    {'t', 'd' (input minus VDD/2), 'z'} as edges() reads them, judged as run_copies' (read_run)."""
+    {'t', 'd' (input minus VDD/2), 'z'} as edges() reads them, judged as run_copies' (sim.read_run)."""
     from uxel import sim
     from uxel.proc import run
     run_dir = Path(run_dir)
@@ -1023,7 +1006,7 @@ def kit_waves(kit_cell, cor, load_ff, run_dir, bits=SWEEP_BITS, bit=SWEEP_BIT, t
     (run_dir / "deck.cir").write_text("\n".join(deck) + "\n")
     (run_dir / "wave.txt").unlink(missing_ok=True)
     run(kit_cell, [tech.tool("ngspice"), "-b", "deck.cir"], run_dir, run_dir / "ngspice.log", timeout=300, what="ngspice")
-    w = read_run(kit_cell, run_dir, float(f"{stop:.6g}"), ["v(a)", "v(x)"])
+    w = sim.read_run(kit_cell, run_dir, float(f"{stop:.6g}"), ["v(a)", "v(x)"])
     return {"t": w["time"], "d": w["v(a)"] - vdd / 2, "z": w["v(x)"]}
 
 

@@ -284,7 +284,7 @@ def simulate(c, corner, px, seq, lim, run_dir):
     """One corner: digitised output word, swing, data and select delays, supply."""
     import numpy as np
     from uxel.proc import run
-    from uxel.sim import ngspice_failed, read_wave, spiceinit, tmean
+    from uxel.sim import read_run, spiceinit, tmean
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     spiceinit(run_dir)
@@ -293,10 +293,7 @@ def simulate(c, corner, px, seq, lim, run_dir):
     (run_dir / "wave.txt").unlink(missing_ok=True)
     run(c.name, [tech.tool("ngspice"), "-b", "bench.cir"], run_dir, run_dir / "ngspice.log", timeout=900,
         what="ngspice")
-    ngspice_failed(c.name, run_dir / "ngspice.log")
-    if not (run_dir / "wave.txt").exists():
-        raise tech.FlowError(c.name, run_dir / "ngspice.log", "ngspice wrote no waveform")
-    w = read_wave(run_dir / "wave.txt", until=len(seq) * BIT, cell=c.name)
+    w = read_run(c.name, run_dir, len(seq) * BIT)
     t = w["time"]
     diff = w["v(zp)"] - w["v(zn)"]
     ts = [(i + SAMPLE) * BIT for i in range(len(seq))]

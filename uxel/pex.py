@@ -2,6 +2,7 @@
 
 Magic 8.3.629 is older than 8.3.679 and overestimates sidewall capacitance: extracted delays lean slow."""
 import os
+import re
 import threading
 from pathlib import Path
 
@@ -41,7 +42,6 @@ def check_extracted(cell, path):
     """The extraction at path holds .subckt cell with at least one device line; FlowError naming it otherwise
     (for a layout whose devices it does not recognise, Magic writes the subckt with its pins and wiring
     capacitors alone, and exits 0)."""
-    import re
     text = re.sub(r"\n\+", " ", Path(path).read_text())
     m = re.search(rf"^\.subckt\s+{re.escape(cell)}\b.*?^\.ends", text, re.M | re.S | re.I)
     if not m:

@@ -186,6 +186,22 @@ def read_wave(path, until=None, cell="-"):
     return w
 
 
+
+def read_run(cell, run_dir, until, vectors=()):
+    """{vector name: samples} of run_dir/wave.txt after an ngspice run in run_dir (log ngspice.log) that was to
+    reach until (s) and write vectors. ngspice exits 0 after an aborted transient and writes the samples it had:
+    a log that says a command or an analysis failed (ngspice_failed), no wave, or a wave that is garbled, ends
+    before until or lacks one of vectors raises FlowError naming the log or the wave."""
+    run_dir = Path(run_dir)
+    ngspice_failed(cell, run_dir / "ngspice.log")
+    if not (run_dir / "wave.txt").exists():
+        raise FlowError(cell, run_dir / "ngspice.log", "ngspice wrote no waveform")
+    w = read_wave(run_dir / "wave.txt", until=until, cell=cell)
+    lost = [v for v in vectors if v.lower() not in w]
+    if lost:
+        raise FlowError(cell, run_dir / "wave.txt", f"waveform lacks {lost[:4]}")
+    return w
+
 def simulate(cell, spec, pex, corner, run_dir, load_pex=None):
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -195,10 +211,7 @@ def simulate(cell, spec, pex, corner, run_dir, load_pex=None):
     (run_dir / "wave.txt").unlink(missing_ok=True)
     run(cell, [tech.tool("ngspice"), "-b", "bench.cir"], run_dir, run_dir / "ngspice.log", timeout=600,
         what="ngspice")
-    ngspice_failed(cell, run_dir / "ngspice.log")
-    if not (run_dir / "wave.txt").exists():
-        raise FlowError(cell, run_dir / "ngspice.log", "ngspice wrote no waveform")
-    w = read_wave(run_dir / "wave.txt", until=len(seq) * BIT, cell=cell)
+    w = read_run(cell, run_dir, len(seq) * BIT)
     return measure(cell, spec, corner, w, seq)
 
 
