@@ -1,7 +1,7 @@
 """Nothing passes silently: each check that once counted a missing or unread result as a pass, given that
 damaged case (a test-side monkeypatch or an edited copy, never a flag of the product), must fail with its own
 message; beside it, the case just inside passes. Fast: no simulation runs (the family checks read synthetic
-waves), the pin access log is a committed copy (tests/cases/silent/pinaccess/openroad.log, uxel_cmlbuf_1)."""
+waves), and no tool: the pin access log of uxel_cmlbuf_1 is written by the test from stated counts (_pa_log)."""
 import copy
 import json
 import re
@@ -376,10 +376,35 @@ def test_skew_check_of_clean_waves(tmp_path, monkeypatch):
 
 # ---- pin access: every count of the log read, or the pin named ------------------------------------------------
 
-PA_LOG = CASES / "pinaccess" / "openroad.log"
-PA_PINS = ["AN", "AP", "VBN", "ZN", "ZP"]
+# where the flow's run writes the log: access_counts reads the text _pa_log builds, and names this path
+PA_LOG = tech.BUILD / "pinaccess" / "uxel_cmlbuf_1" / "openroad.log"
+PA_PINS = ["AN", "AP", "VBN", "ZN", "ZP"]           # uxel_cmlbuf_1's signal pins in lib/uxel.lef
 PA_WANT = {(o, p) for o in ("R0", "MX") for p in PA_PINS}
 PA_COUNTS = {"AN": 3, "AP": 10, "VBN": 3, "ZN": 5, "ZP": 3}
+
+
+def _stat(name, value):
+    """A statistics line of pin_access -verbose 1: the name padded to 23 characters, then '= value'."""
+    return f"{name:<23}= {value}\n"
+
+
+def _pa_log(rows=None):
+    """The log pa.tcl leaves (uxel.pinaccess), from rows (orient, pin, valid via access points), by default
+    uxel_cmlbuf_1 at MX then R0 (the order OpenROAD lists the instances), its pins in order, PA_COUNTS: each
+    pin's line 'PIN u_<orient> <orient> <pin>' and pin_access's statistics for it, among lines access_counts
+    passes over (OpenROAD's banner and INFO lines, the other statistics)."""
+    rows = rows or [(o, p, PA_COUNTS[p]) for o in ("MX", "R0") for p in PA_PINS]
+    text = ("OpenROAD 26Q2 \n[INFO ODB-0227] LEF file: sg13g2_tech.lef, created 10 layers, 149 vias\n"
+            "[INFO IFP-0001] Added 4 rows of 51 site CoreSite.\n")
+    for orient, pin, n in rows:
+        stats = [("#scanned instances", 2), ("#unique  instances", 2), ("#stdCellGenAp", 2 * n),
+                 ("#stdCellValidPlanarAp", 0), (pinaccess.COUNT, n), ("#stdCellPinNoAp", 0), ("#stdCellPinCnt", 1),
+                 ("#instTermValidViaApCnt", 0), ("#macroGenAp", 0), ("#macroValidPlanarAp", 0),
+                 ("#macroValidViaAp", 0), ("#macroNoAp", 0)]
+        text += (f"PIN u_{orient} {orient} {pin}\n[INFO DRT-0165] Start pin access.\n"
+                 "[INFO DRT-0078]   Complete 14 pins.\n" + "".join(_stat(k, v) for k, v in stats)
+                 + "[INFO DRT-0166] Complete pin access.\n")
+    return text
 
 
 def _pa(text):
@@ -394,11 +419,11 @@ def _block(text, orient, pin):
 
 
 def test_pin_access_log_read_in_full():
-    assert _pa(PA_LOG.read_text()) == {(o, p): n for o in ("R0", "MX") for p, n in PA_COUNTS.items()}
+    assert _pa(_pa_log()) == {(o, p): n for o in ("R0", "MX") for p, n in PA_COUNTS.items()}
 
 
 def test_pin_access_log_without_a_count():
-    text = PA_LOG.read_text()
+    text = _pa_log()
     a, b = _block(text, "R0", "VBN")
     bad = text[:a] + re.sub(r"#stdCellValidViaAp .*\n", "", text[a:b]) + text[b:]
     with pytest.raises(FlowError, match=re.escape(f"uxel_cmlbuf_1: {PA_LOG}: R0 VBN: no #stdCellValidViaAp count "
@@ -408,7 +433,7 @@ def test_pin_access_log_without_a_count():
 
 def test_pin_access_log_cut_after_the_last_pin_line():
     """Damaged copy: the log ends two lines after the last PIN line (as when OpenROAD dies there)."""
-    text = PA_LOG.read_text()
+    text = _pa_log()
     a, _ = _block(text, "R0", "ZP")
     bad = "".join(text[a:].splitlines(keepends=True)[:3])
     bad = text[:a] + bad
@@ -417,7 +442,7 @@ def test_pin_access_log_cut_after_the_last_pin_line():
 
 
 def test_pin_access_log_with_a_garbled_count():
-    text = PA_LOG.read_text()
+    text = _pa_log()
     a, b = _block(text, "MX", "AP")
     bad = text[:a] + text[a:b].replace("#stdCellValidViaAp     = 10", "#stdCellValidViaAp     = 1O") + text[b:]
     assert bad != text
@@ -426,14 +451,14 @@ def test_pin_access_log_with_a_garbled_count():
 
 
 def test_pin_access_log_without_a_pin():
-    text = PA_LOG.read_text()
+    text = _pa_log()
     a, b = _block(text, "MX", "ZN")
     with pytest.raises(FlowError, match=re.escape(f"{PA_LOG}: no PIN line for MX ZN")):
         _pa(text[:a] + text[b:])
 
 
 def test_pin_access_log_with_more_than_one_pin_analysed():
-    text = PA_LOG.read_text()
+    text = _pa_log()
     a, b = _block(text, "MX", "AN")
     bad = text[:a] + text[a:b].replace("#stdCellPinCnt         = 1", "#stdCellPinCnt         = 2") + text[b:]
     assert bad != text
@@ -442,7 +467,7 @@ def test_pin_access_log_with_more_than_one_pin_analysed():
 
 
 def test_pin_access_log_without_a_pin_count():
-    text = PA_LOG.read_text()
+    text = _pa_log()
     a, b = _block(text, "R0", "AN")
     bad = text[:a] + re.sub(r"#stdCellPinCnt .*\n", "", text[a:b]) + text[b:]
     with pytest.raises(FlowError, match=re.escape("R0 AN: no #stdCellPinCnt after its count (next PIN at line")):
@@ -450,7 +475,7 @@ def test_pin_access_log_without_a_pin_count():
 
 
 def test_pin_access_log_with_an_error_or_a_stranger():
-    text = PA_LOG.read_text()
+    text = _pa_log()
     with pytest.raises(FlowError, match=r"line \d+: \[ERROR DRT-0000\] planted"):
         _pa(text + "[ERROR DRT-0000] planted\n")
     with pytest.raises(FlowError, match="R0 QQ is not one of the signal pins AN AP VBN ZN ZP"):

@@ -1,7 +1,8 @@
 """Nothing passes silently: every step that reads a tool's result must see it and judge it, or fail and say
-what it did not see. Each test builds a damaged copy of a small input (tests/cases/silent_steps/: a log's
-closing lines, a few waveform samples) or plants a fault with monkeypatch, sees the step fail with its own
-message, and sees the intact input pass. Fast: no cell is built and no sign-off is run."""
+what it did not see. Each test builds its input at test time (a log's closing lines written from stated values
+by a builder below, a waveform written by a tiny ngspice run or computed here; tests/cases/silent_steps/ holds
+only hand-written inputs), damages a copy of it or plants a fault with monkeypatch, sees the step fail with its
+own message, and sees the intact input pass. Fast: no cell is built and no sign-off is run."""
 import copy
 import shutil
 from pathlib import Path
@@ -9,7 +10,7 @@ from pathlib import Path
 import klayout.rdb as rdb
 import pytest
 
-from uxel import drc
+from uxel import drc, lvs
 from uxel.tech import FlowError
 
 CASES = Path(__file__).resolve().parent / "cases" / "silent_steps"
@@ -42,8 +43,30 @@ def _run_drc(tmp_path, monkeypatch, log_text, markers, rc):
     return drc.run_drc("uxel_x", tmp_path / "x.gds", "x", tmp_path / "drc")
 
 
-PASSED = (CASES / "drc_passed.log").read_text()
-FAILED = (CASES / "drc_violations.log").read_text()
+def _drc_log(violations):
+    """The closing lines of the kit's run_drc.py log for a run with violations {rule: count}: its rule counts,
+    the line 'Completed running ...', its verdict between two rules (drc.PASSED when there is no violation,
+    drc.FAILED otherwise: the sentences drc.verdict looks for) and its run time."""
+    def at(level, text):
+        return f"17-Dec-2026 12:48:59 | {level:<7} | {text}"
+    n = sum(violations.values())
+    level = "ERROR" if n else "INFO"
+    verdict = (f"❌ --- KLayout DRC Check Failed: {drc.FAILED} in the layout. --- ❌" if n else
+               f"✅ --- {drc.PASSED}: No DRC violations detected in the layout. --- ✅")
+    lines = [f"Rule {rule}: {k} error(s)" for rule, k in {"LBE.f": 0, **violations}.items()]
+    lines += [f"Number of DRC errors for maximum rule set: {n}",
+              "2026-12-17 12:48:58 +0000: Memory Usage (424416K) : KLayout DRC run for maximum ruleSet completed "
+              "in 106.44 seconds",
+              at("INFO", "Completed running Sg13g2_maximal checks."),
+              at(level, "=" * 80), at(level, verdict), at(level, "=" * 80)]
+    if n:
+        lines.append(at("ERROR", f"Violated rules are : {set(violations)}"))
+    lines.append(at("INFO", "Total DRC Run time: 138.14 seconds (including execution, analysis, and reporting)"))
+    return "\n".join(lines) + "\n"
+
+
+PASSED = _drc_log({})
+FAILED = _drc_log({"M1.b": 1})
 
 
 def test_drc_clean_verdict_with_a_clean_report_passes(tmp_path, monkeypatch):
@@ -81,15 +104,23 @@ def test_drc_garbled_report_fails_naming_it(tmp_path, damage):
 
 
 # ---- kit LVS: a log without the deck's verdict is no verdict ---------------------------------------------------
-LVS_MATCH = (CASES / "lvs_match.log").read_text()
+def _lvs_log(verdict):
+    """The closing lines of the kit's run_lvs.py log: the comparison's start, its verdict line 'INFO : <verdict>.'
+    between two rules and its run time (the run_lvs.py lines around the sentence lvs.run_lvs looks for)."""
+    stamp = "2026-12-17 12:48:42 +0000: Memory Usage (407192K) : "
+    return "".join(stamp + ln + "\n" for ln in (
+        "Starting SG13G2 LVS Comparison in strict port mode.",
+        "flag_missing_ports enabled: missing/mislabeled top-level ports are treated as errors.",
+        "=" * 42, f"INFO : {verdict}.", "=" * 42, "LVS Total Run time 1.693005 seconds"))
+
+
+LVS_MATCH = _lvs_log(lvs.MATCH)
 SUBCKT = ".SUBCKT uxel_x VSS ZP AP VDD\nM$1 VSS AP ZP VSS sg13_lv_nmos L=0.13u W=1u\n.ENDS uxel_x\n"
 
 
 def _run_lvs(tmp_path, monkeypatch, log_text):
     """lvs.run_lvs with the kit's run_lvs.py replaced by one that leaves log_text in its log and an extracted
     netlist with the schematic's pins."""
-    from uxel import lvs
-
     def fake_run(cell, cmd, cwd, log, timeout=600, env=None, check=True, what=None):
         (Path(cwd) / "x.log").write_text(log_text)
         (Path(cwd) / "x_extracted.cir").write_text(SUBCKT)
@@ -102,7 +133,7 @@ def _run_lvs(tmp_path, monkeypatch, log_text):
 
 def test_lvs_match_passes_and_mismatch_fails(tmp_path, monkeypatch):
     assert _run_lvs(tmp_path, monkeypatch, LVS_MATCH)["ok"]
-    bad = LVS_MATCH.replace("INFO : Congratulations! Netlists match.", "ERROR : Netlists don't match")
+    bad = LVS_MATCH.replace(f"INFO : {lvs.MATCH}.", f"ERROR : {lvs.MISMATCH}")
     r = _run_lvs(tmp_path, monkeypatch, bad)
     assert not r["ok"] and not r["match"]
 
@@ -150,12 +181,19 @@ def test_ngspice_failure_with_exit_0_is_seen_in_its_log(tmp_path, deck, cause):
 
 
 # ---- waveforms: a wave that is cut, garbled or empty is not read as a result -------------------------------------
-WAVE = (CASES / "wave_ok.txt").read_text()
+@pytest.fixture(scope="module")
+def wave_ok(tmp_path_factory):
+    """What tran_ok.cir writes (wrdata, wr_singlescale, wr_vecnames: time, v(z), i(V1), 135 samples to 8 ns), from
+    one ngspice run of it per module, its log judged."""
+    from uxel import sim
+    d = tmp_path_factory.mktemp("tran_ok")
+    sim.ngspice_failed("uxel_x", _ngspice(d, TRAN_OK))
+    return (d / "wave.txt").read_text()
 
 
-def _wave_copy(tmp_path, damage):
-    lines = WAVE.splitlines(keepends=True)
-    text = {"intact": WAVE, "cut": "".join(lines[:60]),
+def _wave_copy(tmp_path, wave, damage):
+    lines = wave.splitlines(keepends=True)
+    text = {"intact": wave, "cut": "".join(lines[:60]),
             "garbled": "".join(lines[:30] + ["1e-9 0.5 oops\n"] + lines[31:]),
             "nan": "".join(lines[:30] + [" 3.0e-09  nan  0.0\n"] + lines[31:]), "header only": lines[0],
             "empty": ""}[damage]
@@ -164,18 +202,18 @@ def _wave_copy(tmp_path, damage):
     return p
 
 
-def test_intact_wave_is_read_to_its_end(tmp_path):
+def test_intact_wave_is_read_to_its_end(tmp_path, wave_ok):
     from uxel import sim
-    w = sim.read_wave(_wave_copy(tmp_path, "intact"), until=8e-9, cell="uxel_x")
+    w = sim.read_wave(_wave_copy(tmp_path, wave_ok, "intact"), until=8e-9, cell="uxel_x")
     assert set(w) == {"time", "v(z)", "i(v1)"} and len(w["time"]) == 135
 
 
 @pytest.mark.parametrize("damage,cause", [("cut", "waveform ends at"), ("garbled", "waveform unreadable"),
                                           ("nan", "not a number"), ("header only", "0 samples"),
                                           ("empty", "samples")])
-def test_damaged_wave_fails_naming_it(tmp_path, damage, cause):
+def test_damaged_wave_fails_naming_it(tmp_path, wave_ok, damage, cause):
     from uxel import sim
-    p = _wave_copy(tmp_path, damage)
+    p = _wave_copy(tmp_path, wave_ok, damage)
     with pytest.raises(FlowError) as e:
         sim.read_wave(p, until=8e-9, cell="uxel_x")
     assert cause in e.value.cause and e.value.path == str(p), str(e.value)
@@ -287,7 +325,29 @@ def test_verilog_model_that_prints_too_few_vectors_fails(tmp_path, monkeypatch):
 
 
 # ---- bias and steering cells: every temperature's row, whole waves, every selection time -------------------------
-DC_LOG = (CASES / "bias_replica_dc_tt.log").read_text()
+# uxel_bias_replica's DC run at tt, a row per temperature as its _temp_loop deck echoes it: temperature (C),
+# v(vbn) (V), the replica's and the target's swings (mV), the output swing (mV), tail and supply currents (uA)
+DC_ROWS = [(-40, 0.59223, 365.106, 359.692, 365.077, 103.321, 91.5566),
+           (0, 0.592151, 365.75, 359.692, 365.667, 103.131, 94.9386),
+           (25, 0.593245, 366.28, 359.692, 366.127, 102.984, 97.1706),
+           (85, 0.598338, 368.196, 359.692, 367.629, 102.618, 102.953),
+           (125, 0.603121, 370.215, 359.692, 368.995, 102.431, 107.179)]
+
+
+def _dc_log(rows):
+    """ngspice's log of a _temp_loop deck (bias._rows reads it): for each row, the notes of an op at its
+    temperature (lines the reader passes over) and its line 'ROW <temperature> <values>'."""
+    lines = ["Note: No compatibility mode selected!", "", "Circuit: * uxel_bias_replica dc at tt", ""]
+    for t, *vals in rows:
+        lines += [f"Doing analysis at TEMP = {t:f} and TNOM = 27.000000", "",
+                  "Using SPARSE 1.3 as Direct Linear Solver", "Note: Starting dynamic gmin stepping",
+                  "Note: Dynamic gmin stepping completed", "", "No. of Data Rows : 1",
+                  " ".join(["ROW", str(t)] + [str(v) for v in vals])]
+    lines.append("Note: Simulation executed from .control section ")
+    return "\n".join(lines) + "\n"
+
+
+DC_LOG = _dc_log(DC_ROWS)
 
 
 def _log_copy(tmp_path, text):
@@ -328,8 +388,19 @@ def test_damaged_temperature_rows_fail_naming_the_log(tmp_path, damage, cause):
     assert cause in e.value.cause and e.value.path == str(p), str(e.value)
 
 
-STARTUP = (CASES / "bias_startup_tt.txt").read_text()
-VF = 0.593245          # the run's final VBN (its ROW line)
+VF = 0.593245          # the run's final VBN (its 25 C ROW line)
+
+
+def _startup_wave(vf=VF, t0=2e-9, tau=2e-9, step=4e-9, until=400e-9):
+    """A start-up wave as the bench writes it (wrdata with wr_singlescale: time, v(vbn)): VBN at 0 V until t0,
+    then settling to vf with time constant tau, a sample every step to until. Within 1 % of vf from
+    t0 + tau ln 100 = 11.2 ns: its last sample off by more is the one at 8 ns (VBN 5 % short)."""
+    import math
+    return "".join(f" {t:.7e}  {vf * (1 - math.exp(-(t - t0) / tau)) if t > t0 else 0.0:.7e} \n"
+                   for t in (k * step for k in range(round(until / step) + 1)))
+
+
+STARTUP = _startup_wave()
 
 
 def test_startup_settling_of_a_whole_wave(tmp_path):
@@ -395,7 +466,7 @@ def test_steering_selection_time_not_found_is_reported():
 
 
 # ---- the enable converter: every role's operating point, a limit for the times, a settled time seen --------------
-EN_PEX = CASES / "c2cml_en.pex.spice"
+EN_PEX = CASES / "c2cml_en.spice"
 
 
 def test_enable_roles_of_a_whole_extraction_pass():
