@@ -169,9 +169,8 @@ def render(cell, out_dir=None):
              "sim_tt": "extracted ngspice vs Verilog, tt", "sim_ss": "extracted ngspice vs Verilog, ss"}
     # every check the flow runs on this kind of cell has a row (a missing one says so), and so has any other
     # step that failed (spec, netlist, layout, extraction)
-    from uxel.flow import extra_step_name
-    want = {"drc", "abut", "lvs"} | ({f"sim_{c}" for c in tech.CORNERS} if s["kind"] == "cml" else set()) \
-        | {extra_step_name(e) for e in specmod.extra_checks(s)}
+    from uxel.flow import checks_of
+    want = set(checks_of(s))
     rows = want | {k for k in st if k in names or k.startswith("x_")} | {k for k, v in st.items() if not v.get("ok")}
     checks = [(names.get(k, k), "not run" if k not in st else "clean" if st[k].get("ok") else "FAIL")
               for k in sorted(rows)]

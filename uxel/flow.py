@@ -131,6 +131,16 @@ def extra_step_name(entry):
     return "x_" + entry.split(":")[1]
 
 
+def checks_of(s):
+    """The check steps a whole flow run gives a cell of spec s (check_cell): DRC alone and abutted, LVS, and for
+    a cell that is not a fill the tt and ss simulation of a CML cell and the family checks of [checks] extra.
+    The datasheet and the overview say 'not run' for any of them that a status lacks."""
+    if s["kind"] == "fill":
+        return ["drc", "abut", "lvs"]
+    return (["drc", "abut", "lvs"] + ([f"sim_{c}" for c in tech.CORNERS] if s["kind"] == "cml" else [])
+            + [extra_step_name(e) for e in spec.extra_checks(s)])
+
+
 def _extra(c, entry):
     """A family check named in spec.toml [checks] extra: fn(cell) -> dict(ok=..., why=..., numbers...)."""
     mod, fn = entry.split(":")

@@ -86,16 +86,17 @@ def row(c, s, st, stp, kit):
     ss = {"max_delay_ps": _figure(c, stp, st, "sim_ss", "max_delay_ps")} if cml else {}
     if cml and s["pins"]["cml_out"]:
         tt["min_swing_mv"] = _figure(c, stp, st, "sim_tt", "min_swing_mv")
-    own = ["x_" + e.split(":")[1] for e in specmod.extra_checks(s)]
+    from uxel.flow import checks_of
+    expected = checks_of(s)
+    own = [k for k in expected if k.startswith("x_")]
     # the minimum input swing is the amplitude sweep's figure: a sweep that passed without it stops the page
     min_in = _figure(c, stp, st, MIN_INPUT_STEP, "min_input_swing_mv") if MIN_INPUT_STEP in own else None
     checks = []
     if st:
-        wanted = ["drc", "abut", "lvs"] + (["sim_tt", "sim_ss"] if cml else [])
         for k, label in CHECKS.items():
             if k in st:
                 checks.append(f"{label} {'ok' if st[k].get('ok') else 'FAIL'}")
-            elif k in wanted:
+            elif k in expected:
                 checks.append(f"{label} not run")
         # any other step that failed (spec, netlist, layout, extraction): the checks after it did not run
         checks += [f"{BUILD_STEPS.get(k, k)} FAIL" for k, v in st.items()
