@@ -367,6 +367,30 @@ def test_skew_check_fails_on_edges_without_a_partner(tmp_path, monkeypatch):
     assert "duty cycle" not in r["why"] and r["numbers"]["tt"]["skew_ps"] == pytest.approx(5, abs=0.5)
 
 
+def _one_zn_pulse_late(tmp_path, monkeypatch, late_ps):
+    """dcd_power on waves whose one ZN pulse at 5 Gb/s, tt, comes late_ps late (Z/ZN base skew 5 ps)."""
+    def damage(tag, cn, out):
+        if tag == "r50" and cn == "tt":
+            out["zn"][3] += late_ps * 1e-12
+            out["zn"][4] += late_ps * 1e-12
+    monkeypatch.setattr(cml2c, "run_copies", _fake_runs(damage=damage))
+    return cml2c.dcd_power(_fake_cell(CMP, tmp_path))
+
+
+def test_skew_pairing_window_just_inside(tmp_path, monkeypatch):
+    """The pairing window is 100 ps: edges 99 ps apart pair, and the skew check fails them on its promise."""
+    r = _one_zn_pulse_late(tmp_path, monkeypatch, 94)
+    assert not r["ok"] and "without an opposite edge" not in r["why"] and "tt: Z/ZN skew" in r["why"], r["why"]
+    assert r["numbers"]["tt"]["skew_ps"] == pytest.approx(99, abs=0.5), r["numbers"]["tt"]
+
+
+def test_skew_pairing_window_just_past(tmp_path, monkeypatch):
+    """Edges 101 ps apart have no partner within the 100 ps window."""
+    r = _one_zn_pulse_late(tmp_path, monkeypatch, 96)
+    assert not r["ok"] and "tt: 4 edges of Z/ZN without an opposite edge of the other within 100 ps" in r["why"], \
+        r["why"]
+
+
 def test_skew_check_of_clean_waves(tmp_path, monkeypatch):
     monkeypatch.setattr(cml2c, "run_copies", _fake_runs())
     r = cml2c.dcd_power(_fake_cell(CMP, tmp_path))
