@@ -353,20 +353,6 @@ def test_load_table_of_clean_waves(tmp_path, monkeypatch):
     assert all(200 < v < 220 for v in r["delay_ps"].values()), r["delay_ps"]
 
 
-def test_skew_check_fails_on_edges_without_a_partner(tmp_path, monkeypatch):
-    """Damaged waves: one high pulse of ZN at 5 Gb/s, tt, comes 150 ps late (its width and the duty cycle
-    unchanged); its edges and Z's no longer pair within 100 ps, which the skew once left out."""
-    def damage(tag, cn, out):
-        if tag == "r50" and cn == "tt":
-            out["zn"][3] += 150e-12       # ZN rises (4th edge) and falls (5th) 150 ps late
-            out["zn"][4] += 150e-12
-    monkeypatch.setattr(cml2c, "run_copies", _fake_runs(damage=damage))
-    r = cml2c.dcd_power(_fake_cell(CMP, tmp_path))
-    assert not r["ok"], r["why"]
-    assert "tt: 4 edges of Z/ZN without an opposite edge of the other within 100 ps" in r["why"], r["why"]
-    assert "duty cycle" not in r["why"] and r["numbers"]["tt"]["skew_ps"] == pytest.approx(5, abs=0.5)
-
-
 def _one_zn_pulse_late(tmp_path, monkeypatch, late_ps):
     """dcd_power on waves whose one ZN pulse at 5 Gb/s, tt, comes late_ps late (Z/ZN base skew 5 ps)."""
     def damage(tag, cn, out):
@@ -375,6 +361,15 @@ def _one_zn_pulse_late(tmp_path, monkeypatch, late_ps):
             out["zn"][4] += late_ps * 1e-12
     monkeypatch.setattr(cml2c, "run_copies", _fake_runs(damage=damage))
     return cml2c.dcd_power(_fake_cell(CMP, tmp_path))
+
+
+def test_skew_check_fails_on_edges_without_a_partner(tmp_path, monkeypatch):
+    """Damaged waves: one high pulse of ZN at 5 Gb/s, tt, comes 150 ps late (its width and the duty cycle
+    unchanged); its edges and Z's no longer pair within 100 ps, which the skew once left out."""
+    r = _one_zn_pulse_late(tmp_path, monkeypatch, 150)
+    assert not r["ok"], r["why"]
+    assert "tt: 4 edges of Z/ZN without an opposite edge of the other within 100 ps" in r["why"], r["why"]
+    assert "duty cycle" not in r["why"] and r["numbers"]["tt"]["skew_ps"] == pytest.approx(5, abs=0.5)
 
 
 def test_skew_pairing_window_just_inside(tmp_path, monkeypatch):
