@@ -31,6 +31,8 @@ def test_the_real_list_holds_the_brief_with_its_numbers(tmp_path):
     rows = {r.id: r for r in unmet.unmet(ROOT, build=tmp_path / "build")}
     for part in ("c2ecl", "ecl2c", "ecl_release_table"):
         assert rows[part].measured == unmet.NOT_BUILT, rows[part]
+    for gap in ("fault_patches", "lvs_port_order", "block_limits"):
+        assert not rows[gap].met and rows[gap].measured == "not run", rows[gap]
     assert rows["offset_receiver"].measured == "the input pair of uxel_cmlbuf_1", rows["offset_receiver"]
     data = json.loads((ROOT / "docs" / "pvt45.json").read_text())
     for c in CONVERTERS:
@@ -264,6 +266,15 @@ def test_offset_stage(root):
     assert _row(root, "offset").measured == unmet.NOT_MEASURED
 
 
+def test_check_open_until_its_test_exists(root):
+    r = _row(root, "check")
+    assert not r.met and r.measured == "not run" and r.where == "no tests/test_owed.py", r
+    (root / "tests").mkdir(exist_ok=True)
+    (root / "tests" / "test_owed.py").write_text("def test_owed():\n    pass\n")
+    r = _row(root, "check")
+    assert r.met and r.measured == "run by tests/test_owed.py", r
+
+
 def test_part_not_built_then_not_measured_then_met(root):
     r = _row(root, "part")
     assert not r.met and r.measured == unmet.NOT_BUILT
@@ -368,6 +379,8 @@ def test_everything_met_leaves_an_empty_list(root):
     (root / "cells" / "uxel_part").mkdir()
     (root / "cells" / "uxel_part" / "spec.toml").write_text('kind = "analog"\n')
     (root / "docs" / "part.md").write_text("# table\n")
+    (root / "tests").mkdir(exist_ok=True)
+    (root / "tests" / "test_owed.py").write_text("def test_owed():\n    pass\n")
     _status(root, "uxel_cmlbuf_1", sim_tt=_sim(50.0, 300.0), sim_ss=_sim(55.0, 280.0))
     steps = {f"x_{n}": {"ok": True} for n in ("amplitude_sweep", "load_table", "dcd_power", "kit_compare")}
     _status(root, "uxel_cml2c_cmp_1", sim_tt=_sim(300.0, None), sim_ss=_sim(350.0, None), **steps)
@@ -388,6 +401,7 @@ def test_everything_met_leaves_an_empty_list(root):
     ("x = 1\n", "no [[target]] rows"),
     ('[[target]]\nid = "a"\nkind = "nokit"\nwhat = "w"\n', "'kind' must be one of"),
     ('[[target]]\nid = "a"\nkind = "part"\nwhat = "w"\n', "needs cell, report"),
+    ('[[target]]\nid = "a"\nkind = "check"\nwhat = "w"\n', "a 'check' target needs by"),
     ('[[target]]\nid = "a"\nkind = "pvt45"\nwhat = "w"\nreport = "r"\ncells = []\nof = "passing"\n',
      "needs 'min' or 'max'"),
     ('[[target]]\nid = "a"\nkind = "pvt45"\nwhat = "w"\nreport = "r"\ncells = ["c"]\nof = "best"\nmax = 1\n',

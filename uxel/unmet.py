@@ -5,7 +5,8 @@
 
 Targets come from three kinds of spec file, and nowhere else:
   * targets.toml: the library's targets and the cells and reports it promises but has not built yet (the HBT
-    ECL blocks, the receiver's offset, the converters' 45-corner sweep, the converters' front-end study);
+    ECL blocks, the receiver's offset, the converters' 45-corner sweep, the converters' front-end study), and
+    the checks it owes and does not run yet;
   * cells/<cell>/spec.toml: each cell's promises (delay and swing at tt and ss, and the limits its family
     checks judge);
   * block/constraints.toml: the block's clock and its setup and hold slack at every corner it times.
@@ -85,6 +86,14 @@ def _part(root, t):
     ok = rep.exists()
     return [Row(t["id"], t["what"], "built and measured", "built, report present" if ok else NOT_MEASURED,
                 t["report"] if ok else f"no {t['report']}", ok)]
+
+
+def _check(root, t):
+    """A check the library owes and does not run yet (a gap found while building another): open until `by`, the
+    test file or folder that runs it, exists."""
+    ok = (root / t["by"]).exists()
+    return [Row(t["id"], t["what"], "run by a test", f"run by {t['by']}" if ok else "not run",
+                t["by"] if ok else f"no {t['by']}", ok)]
 
 
 def _offset(root, t):
@@ -215,7 +224,7 @@ def _cost(root, t, path):
     return [Row(t["id"], t["what"], target, measured, where, met)]
 
 
-KINDS = {"part": (("cell", "report"), _part), "offset": (("report", "stage"), _offset),
+KINDS = {"part": (("cell", "report"), _part), "check": (("by",), _check), "offset": (("report", "stage"), _offset),
          "pvt45": (("report", "cells", "of"), _pvt45), "cost": (("report", "of"), _cost),
          "study": (("report", "of"), _study)}
 

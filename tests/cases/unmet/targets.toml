@@ -7,6 +7,12 @@ cell = "uxel_part"
 report = "docs/part.md"
 
 [[target]]
+id = "check"
+kind = "check"
+what = "a check the library owes"
+by = "tests/test_owed.py"
+
+[[target]]
 id = "offset"
 kind = "offset"
 what = "the receiver's offset on a converter's input pair"
