@@ -1182,31 +1182,10 @@ def steer_measure(seq, cols, bit, edge):
 
 
 def _read_cols(path, n, cell="-", until=None):
-    """Columns of an ngspice `wrdata` file written with wr_singlescale (time, then the vectors). Every line
-    must hold n numbers, the file at least two samples, and its time must reach until (s): a garbled, cut or
-    missing file raises FlowError naming it."""
-    import math
-    path = Path(path)
-    if not path.exists():
-        raise tech.FlowError(cell, path, "ngspice wrote no waveform")
-    cols = [[] for _ in range(n)]
-    for k, ln in enumerate(path.read_text().splitlines(), 1):
-        if not ln.strip():
-            continue
-        try:
-            vals = [float(x) for x in ln.split()]
-        except ValueError:
-            vals = []
-        if len(vals) != n or not all(math.isfinite(x) for x in vals):
-            raise tech.FlowError(cell, path, f"line {k} is not {n} numbers: {ln.strip()[:80]}")
-        for i in range(n):
-            cols[i].append(vals[i])
-    if len(cols[0]) < 2:
-        raise tech.FlowError(cell, path, f"{len(cols[0])} samples")
-    if until is not None and cols[0][-1] < until * (1 - 1e-9):
-        raise tech.FlowError(cell, path, f"waveform ends at {cols[0][-1] * 1e9:.4g} ns, the run was to reach "
-                             f"{until * 1e9:.4g} ns")
-    return cols
+    """Columns (lists) of an ngspice `wrdata` file written with wr_singlescale (time, then the vectors), read
+    and judged by uxel.sim.read_columns (a missing, garbled, cut or empty wave raises FlowError naming it)."""
+    from uxel.sim import read_columns
+    return read_columns(path, n, until, cell).T.tolist()
 
 
 def _interp(x, xs, ys):

@@ -161,30 +161,49 @@ def ngspice_failed(cell, log):
         raise FlowError(cell, log, f"ngspice: {m.group(0).strip()[:200]}")
 
 
-def read_wave(path, until=None, cell="-"):
-    """{vector name: samples} of an ngspice wrdata file written with wr_singlescale and wr_vecnames. until: the
-    time (s) the run was to reach. A file that is garbled, holds fewer than two samples, a value that is not a
-    number, or ends before until raises FlowError naming it."""
+def read_columns(path, n, until=None, cell="-", skip=0):
+    """The samples (rows: time, then the vectors) of an ngspice wrdata file written with wr_singlescale, after
+    skip header lines. Every line must hold n finite numbers, the file at least two samples, and its time must
+    reach until (s): a missing, garbled, cut or empty wave raises FlowError naming it."""
     path = Path(path)
+    if not path.exists():
+        raise FlowError(cell, path, "waveform unreadable: ngspice wrote no waveform")
     try:
-        with open(path) as fh:
-            head = fh.readline().split()
         with warnings.catch_warnings():     # an empty file is judged below, not warned about
             warnings.simplefilter("ignore")
-            data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as e:
-        raise FlowError(cell, path, f"waveform unreadable: {str(e)[:200]}") from None
-    if not head or head[0].lower() != "time" or data.shape[0] < 2 or data.shape[1] != len(head):
-        raise FlowError(cell, path, f"waveform holds {data.shape[0]} samples of {data.shape[1] if data.size else 0} "
-                        f"columns under the names {head[:8]}")
+            data = np.loadtxt(path, skiprows=skip, ndmin=2)
+    except ValueError:
+        data = None
+    if data is None or (data.size and data.shape[1] != n):
+        for k, ln in enumerate(path.read_text(errors="replace").splitlines()[skip:], skip + 1):
+            try:
+                ok = len([float(x) for x in ln.split()]) == n
+            except ValueError:
+                ok = False
+            if ln.strip() and not ok:
+                raise FlowError(cell, path, f"waveform unreadable: line {k} is not {n} numbers: {ln.strip()[:80]}")
+        raise FlowError(cell, path, f"waveform unreadable: not {n} numbers a line")
+    if data.shape[0] < 2:
+        raise FlowError(cell, path, f"waveform holds {data.shape[0] if data.size else 0} samples")
     if not np.isfinite(data).all():
         raise FlowError(cell, path, "waveform holds a value that is not a number")
-    w = {h.lower(): data[:, i] for i, h in enumerate(head)}
-    if until is not None and w["time"][-1] < until * (1 - 1e-9):
-        raise FlowError(cell, path, f"waveform ends at {w['time'][-1] * 1e9:.4g} ns, the run was to reach "
+    if until is not None and data[-1, 0] < until * (1 - 1e-9):
+        raise FlowError(cell, path, f"waveform ends at {data[-1, 0] * 1e9:.4g} ns, the run was to reach "
                         f"{until * 1e9:.4g} ns")
-    return w
+    return data
 
+
+def read_wave(path, until=None, cell="-"):
+    """{vector name: samples} of an ngspice wrdata file written with wr_singlescale and wr_vecnames (its first
+    line names the vectors, time first), read and judged by read_columns."""
+    path = Path(path)
+    head = path.read_text(errors="replace").split("\n", 1)[0].split() if path.exists() else ["time"]
+    if not head:
+        raise FlowError(cell, path, "waveform holds 0 samples and no line of vector names")
+    if head[0].lower() != "time":
+        raise FlowError(cell, path, f"waveform's first line names {head[:8]}, not time first")
+    data = read_columns(path, len(head), until, cell, skip=1)
+    return {h.lower(): data[:, i] for i, h in enumerate(head)}
 
 
 def read_run(cell, run_dir, until, vectors=()):
