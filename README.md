@@ -10,7 +10,9 @@ make          # installs the Python packages it lacks, builds every cell and vie
 make test     # rebuilds every cell from source and runs every check and damaged copy (pytest)
 ```
 
-`.ci/run` runs `make test`. Everything built goes to `build/` (ignored by git).
+`.ci/run` runs `make test`. Everything built goes to `build/` (ignored by git). `UXEL_CELLS="a b"` narrows
+a run on your own machine to some cells: it says so on stderr and in the test summary, a name that is not a
+cell stops it, and under CI (`CI` set) the suite refuses to start with it.
 
 ## What is not met yet: `make unmet`
 
@@ -76,6 +78,13 @@ Each cell's results are in `build/<cell>/status.json`; a failing check prints on
   reads other cells' extractions starts once those cells are done, and reads their `build/` extractions (rebuilt
   in its own folder only if not up to date). The 4:1 selector check runs once, as uxel_cmlpair_1's;
   uxel_cmlload_1's datasheet shows its result (`[datasheet] from`).
+- Nothing passes silently: every check reads its tool's own verdict and figures (DRC's verdict line against
+  its report, LVS's match or mismatch line, ngspice's log, a wave read to the run's end, OpenROAD's and
+  OpenSTA's `UXEL` lines once each) or fails naming the file and what it did not see; a check that did not
+  run fails the cell, the datasheet says `not run`. OpenROAD runs on 2 threads with the routers' seeds
+  stated, so the block is the same on every machine; docs/block.md and docs/offset.md are checked equal to
+  the suite's own run. The checks the library owes and does not run yet are rows of `make unmet` (kind
+  `check` in `targets.toml`).
 - Damaged copies: `tests/test_damage_suite.py` builds one from a real cell for every check in a scratch folder
   and asserts the check's own failure message (a crash is not a catch): Metal1 spacing cut (DRC), the only
   contact of a node removed (LVS), two inputs of an asymmetric cell swapped (LVS), an inner node cut (LVS), a
