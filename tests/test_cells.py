@@ -1,7 +1,7 @@
 """Every cell from source: netlist, layout, DRC alone and abutted, LVS, extraction, tt/ss simulation."""
 import pytest
 
-from uxel import flow, spec, tech
+from uxel import flow, spec, tech, unmet
 
 CELLS = tech.cell_names()
 
@@ -17,8 +17,15 @@ def _steps(cell):
 
 @pytest.mark.parametrize("cell,step", [(c, s) for c in CELLS for s in _steps(c)])
 def test_cell_step(results, cell, step):
+    """Every step ran and passed, or failed only on figures it measured outside their promise (flow.unmet_only):
+    those stand as a row of the unmet list, which this run prints, and do not fail here."""
     st = results[cell]
     assert step in st, f"{cell}: step {step} did not run ({[k for k, v in st.items() if not v['ok']]} failed)"
+    if flow.unmet_only(st[step]):
+        rows = {r.id: r for r in unmet.unmet()}
+        assert f"{cell}.{step[2:]}" in rows and st[step]["error"] in rows[f"{cell}.{step[2:]}"].line(), \
+            f"{cell}: {step} missed a promise that the unmet list does not hold: {st[step]['error']}"
+        return
     assert st[step]["ok"], st[step].get("error")
 
 

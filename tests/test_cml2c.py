@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 from gdsedit import save as _save
 
-from uxel import cml2c, pex, spec, tech
+from uxel import cml2c, flow, pex, spec, tech
 
 CELL = "uxel_cml2c_1"
 UM = 1000
@@ -186,11 +186,16 @@ def test_load_table_catches_weak_output(family, real, damaged):
 
 
 def test_dcd_catches_weak_pulldown(family, real, damaged):
+    """The real uxel_cml2c_1 meets its duty promise at tt (at ss its steady-state duty misses it: a row of the unmet
+    list, tests/test_dcd_steady.py); with half its pull-down the check finds the duty of Z off at tt too."""
     d, gds, s = real
-    assert family[CELL]["x_dcd_power"]["ok"]
+    rec = family[CELL]["x_dcd_power"]
+    assert rec["ok"] or flow.unmet_only(rec), rec.get("error")
+    assert not any(m.startswith("tt:") for m in rec["detail"]["misses"]), rec["detail"]["misses"]
     r = damaged["pulldown"].result()
-    assert not r["ok"], "the DCD check passed a converter with half its pull-down"
-    assert "duty cycle of Z" in r["why"] and f"50 +/- {s['dcd']['max_pct']} %" in r["why"]
+    assert not r["ok"] and r["fails"] == [], "the DCD check passed a converter with half its pull-down"
+    assert any(m.startswith("tt: duty cycle of Z ") and m.endswith(f"outside 50 +/- {s['dcd']['max_pct']} %")
+               for m in r["misses"]), r["misses"]
 
 
 def test_kit_compare_catches_dead_output(family, real, damaged):

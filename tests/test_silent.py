@@ -68,6 +68,32 @@ def test_flow_passes_a_cell_whose_datasheet_renders(monkeypatch, capsys, tmp_pat
     assert "1 of 1 cells clean" in out and (tmp_path / "docs" / "uxel_fill_1.md").exists()
 
 
+@pytest.mark.parametrize("detail,rc", [
+    ({"fails": [], "misses": ["ss: duty cycle of Z 63.9 % outside 50 +/- 8 %"]}, 0),
+    ({"fails": ["ss: duty cycle of Z still settling from 4 ns to 8 ns"], "misses": []}, 1),
+    ({"fails": ["ss: duty cycle of ZN still settling from 4 ns to 8 ns"],
+      "misses": ["ss: duty cycle of Z 63.9 % outside 50 +/- 8 %"]}, 1),
+    ({"misses": ["ss: duty cycle of Z 63.9 % outside 50 +/- 8 %"]}, 1)])
+def test_flow_run_with_a_promise_not_met(monkeypatch, capsys, tmp_path, detail, rc):
+    """A family check that decided and found a figure outside its promise (misses, with fails there and empty) is a
+    row of the unmet list: the run says so and exits 0. One that could not decide (any fails), or that does not
+    say it decided (no fails key), fails the run."""
+    monkeypatch.setattr(tech, "BUILD", tmp_path / "build")
+    c = flow.Cell(CONV)
+    bad = detail.get("fails", []) + detail["misses"]
+    assert not c.step("x_dcd_power", lambda: {"ok": False, **detail, "why": "DCD/power: " + "; ".join(bad)})
+    assert flow.unmet_only(c.status["x_dcd_power"]) == (rc == 0)
+    monkeypatch.setattr(flow, "check_all", lambda names, steps=flow.CHECKS, quiet=False: {CONV: c.status})
+    monkeypatch.setattr(datasheet, "render", lambda cell, out_dir=None: None)
+    assert flow.main(["check", CONV]) == rc
+    out = capsys.readouterr().out
+    assert "0 of 1 cells clean" in out, out
+    if rc == 0:
+        assert f"promises not met (make unmet): {CONV}" in out and "failing" not in out, out
+    else:
+        assert f"failing: {CONV}" in out and "promises not met" not in out, out
+
+
 def test_step_without_a_verdict_fails():
     """A step whose result carries no verdict (a dict without ok, ok None, nothing at all) or names a file that
     does not exist fails."""
@@ -314,10 +340,11 @@ def _ramps(t, level0, starts, lo, hi, ramp):
     return y
 
 
-def _fake_runs(delay=200e-12, skew=5e-12, damage=None):
+def _fake_runs(delay=200e-12, skew=5e-12, damage=None, current=None):
     """cml2c.run_copies replaced by ideal waves: each output follows the input after delay (40 ps ramps), ZN is
     Z's complement skew later, the supply draws 300 uA. damage(tag, corner name, {'z': starts, 'zn': starts})
-    edits the output edge start times of a copy."""
+    edits the output edge start times of a copy; current(tag, corner name, t) gives a copy's supply current
+    instead."""
     def run_copies(cell, pex, cor, copies, tstop, run_dir, step=1e-12, tmax=None):
         vdd = cor["vdd"]
         t = np.arange(0.0, tstop + 0.5e-12, 1e-12)
@@ -331,7 +358,7 @@ def _fake_runs(delay=200e-12, skew=5e-12, damage=None):
             res[c["tag"]] = {"t": t, "d": _ramps(t, bits[0], ins, -amp, amp, cml2c.EDGE),
                              "z": _ramps(t, bits[0], out["z"], 0.0, vdd, 40e-12),
                              "zn": _ramps(t, 1 - bits[0], out["zn"], 0.0, vdd, 40e-12),
-                             "i": np.full_like(t, 300e-6)}
+                             "i": np.full_like(t, 300e-6) if current is None else current(c["tag"], cor["name"], t)}
         return res, vdd
     return run_copies
 
@@ -391,6 +418,120 @@ def test_skew_check_of_clean_waves(tmp_path, monkeypatch):
     r = cml2c.dcd_power(_fake_cell(CMP, tmp_path))
     assert r["ok"] and r["why"] == "DCD/power: measured", r["why"]
     assert r["numbers"]["tt"]["skew_ps"] == pytest.approx(5, abs=0.5)
+
+
+# ---- dcd_power: every figure read in periodic steady state, and a figure not met told from one not read ----------
+# The run is cml2c.DCD_BITS bits at 5 Gb/s; its figures are read from its second half (T_READ on). In the ideal
+# waves Z rises 200 ps after each input edge: the rising VDD/2 crossings lie 20 ps after the edges' starts.
+T_READ = cml2c.DCD_BITS * 200e-12 / 2
+UI = 200e-12
+
+
+def _shift_falls(tag_, cn_, out_name, after, by):
+    """damage(): the falling edges of out_name in copy tag_ at corner cn_ that start after `after` come `by` later
+    (Z's falling edges are its odd ones, ZN's its even ones: ZN sees the complement)."""
+    def damage(tag, cn, out):
+        if tag == tag_ and cn == cn_:
+            first = 1 if out_name == "z" else 0
+            out[out_name] = [x + by if (k % 2 == first and x > after) else x for k, x in enumerate(out[out_name])]
+    return damage
+
+
+def _dcd(tmp_path, monkeypatch, cell=CONV, **kw):
+    monkeypatch.setattr(cml2c, "run_copies", _fake_runs(**kw))
+    return cml2c.dcd_power(_fake_cell(cell, tmp_path))
+
+
+def test_dcd_of_clean_waves_reads_the_second_half(tmp_path, monkeypatch):
+    """Every pulse before the read window 50 ps longer (a start-up transient): the figures are the second half's."""
+    r = _dcd(tmp_path, monkeypatch, damage=lambda tag, cn, out: out.update(
+        z=[x + 50e-12 if k % 2 == 1 and x < T_READ - UI else x for k, x in enumerate(out["z"])]))
+    assert r["ok"] and r["fails"] == [] and r["misses"] == [], r["why"]
+    for cn in ("tt", "ss"):
+        n = r["numbers"][cn]
+        assert n["duty_pct"]["z"] == pytest.approx(50.0, abs=0.01), n
+        assert all(v == pytest.approx(300.0, abs=0.01) for v in [*n["static_ua"], *n["rate_ua"].values()]), n
+
+
+@pytest.mark.parametrize("by_ps,settled", [(2.04, False), (1.96, True), (-2.04, False), (-1.96, True)])
+def test_dcd_duty_still_settling_in_the_window(tmp_path, monkeypatch, by_ps, settled):
+    """From the window's middle on, Z's pulses at ss are by_ps longer (a high time still growing) or shorter
+    (still shrinking): the periods' duty cycles spread by |by_ps| / 400 ps, 0.51 points past the settling
+    tolerance of 0.5 points, 0.49 inside it. A window still settling is no figure: the check fails as undecided
+    (fails, not misses), tt untouched."""
+    r = _dcd(tmp_path, monkeypatch, damage=_shift_falls("r50", "ss", "z", 1.5 * T_READ, by_ps * 1e-12))
+    assert cml2c.SETTLE_DUTY_PCT == 0.5
+    if settled:
+        assert r["ok"], r["why"]
+        # 4 of the window's 9 periods are after the step
+        assert r["numbers"]["ss"]["duty_pct"]["z"] == pytest.approx(50 + by_ps / 4 * 4 / 9, abs=0.01)
+    else:
+        assert not r["ok"] and r["misses"] == [] and len(r["fails"]) == 1, r["why"]
+        assert r["fails"][0].startswith("ss: duty cycle of Z still settling from 4 ns to 8 ns (its periods spread "
+                                        f"{abs(by_ps) / 4:.2f} points > 0.5 points)"), r["fails"]
+        assert r["numbers"]["ss"]["duty_pct"]["z"] is None and r["numbers"]["tt"]["duty_pct"]["z"] == \
+            pytest.approx(50.0, abs=0.01)
+        assert not flow.missed_only(r)
+
+
+def test_dcd_one_output_of_two_still_settling(tmp_path, monkeypatch):
+    """uxel_cml2c_cmp_1: ZN at tt still settling (0.51 points), Z settled: the check names ZN at tt alone."""
+    r = _dcd(tmp_path, monkeypatch, cell=CMP, damage=_shift_falls("r50", "tt", "zn", 1.5 * T_READ, 2.04e-12))
+    assert not r["ok"] and r["misses"] == [], r["why"]
+    assert [f.split(" (")[0] for f in r["fails"]] == ["tt: duty cycle of ZN still settling from 4 ns to 8 ns"], r["fails"]
+
+
+def _step_current(tag_, cn_, rel):
+    """current(): copy tag_ at corner cn_ draws 300 uA, and from the window's middle on 300 x (1 + e) uA, e such
+    that the spread of its periods' means over their mean, e / (1 + e / 2), is rel (each rate's window holds as
+    many whole periods before the step as after it, one period of 2.5 Gb/s straddling it)."""
+    e = rel / (1 - rel / 2)
+
+    def current(tag, cn, t):
+        i = np.full_like(t, 300e-6)
+        if tag == tag_ and cn == cn_:
+            i = np.where(t > 1.5 * T_READ, 300e-6 * (1 + e), i)
+        return i
+    return current
+
+
+@pytest.mark.parametrize("tag,what", [("r25", "supply current at 2.5 Gb/s"), ("r10", "supply current at 1 Gb/s"),
+                                      ("s0", "supply current with the input held low")])
+@pytest.mark.parametrize("rel", [0.0051, -0.0051, 0.0049, -0.0049])
+def test_dcd_current_still_settling_in_the_window(tmp_path, monkeypatch, tag, what, rel):
+    """One supply current at ss still rising (or falling) through the window by 0.51 % of its mean: that current
+    is not read and the check fails undecided; by 0.49 % it is read, the other currents and corners untouched."""
+    r = _dcd(tmp_path, monkeypatch, current=_step_current(tag, "ss", rel))
+    assert cml2c.SETTLE_CURRENT_PCT == 0.5
+    if abs(rel) < 0.005:
+        assert r["ok"], r["why"]
+        return
+    assert not r["ok"] and r["misses"] == [], r["why"]
+    assert [f.split(" (")[0] for f in r["fails"]] == [f"ss: {what} still settling from 4 ns to 8 ns"], r["fails"]
+    assert f"spread {abs(rel) * 100:.2f} % > 0.5 %" in r["fails"][0], r["fails"]
+    n = r["numbers"]["ss"]
+    read = {"s0": n["static_ua"][0], "r25": n["rate_ua"][2.5], "r10": n["rate_ua"][1.0]}
+    assert read.pop(tag) is None and all(v == pytest.approx(300.0, abs=0.01) for v in read.values()), n
+
+
+@pytest.mark.parametrize("cell,out,cn,by_ps,ok", [(CONV, "z", "ss", 32.4, False), (CONV, "z", "ss", 31.6, True),
+                                                  (CONV, "z", "tt", -32.4, False), (CONV, "z", "tt", -31.6, True),
+                                                  (CMP, "zn", "ss", 32.4, False), (CMP, "zn", "tt", -31.6, True)])
+def test_dcd_duty_promise_on_both_sides(tmp_path, monkeypatch, cell, out, cn, by_ps, ok):
+    """Every pulse of one output at one corner by_ps longer or shorter: a duty cycle of 58.1 % or 41.9 % misses the
+    promise of 50 +/- 8 % (cells/<cell>/spec.toml [dcd] max_pct), 57.9 % and 42.1 % meet it; the other output and
+    corner keep 50 %. A miss is a figure measured and not met: misses, not fails (flow.missed_only). ZN's base skew
+    is set against the shift, so that the shifted edges stay within the skew promise (30 ps)."""
+    assert spec.load(cell)["dcd"]["max_pct"] == 8
+    r = _dcd(tmp_path, monkeypatch, cell=cell, damage=_shift_falls("r50", cn, out, 0.0, by_ps * 1e-12),
+             skew=-5e-12 if by_ps > 0 else 5e-12)
+    duty = 50 + by_ps / 4
+    assert r["numbers"][cn]["duty_pct"][out] == pytest.approx(duty, abs=0.01), r["numbers"][cn]
+    if ok:
+        assert r["ok"], r["why"]
+        return
+    assert not r["ok"] and r["fails"] == [] and flow.missed_only(r), r["why"]
+    assert r["misses"] == [f"{cn}: duty cycle of {out.upper()} {duty:.1f} % outside 50 +/- 8 %"], r["misses"]
 
 
 # ---- pin access: every count of the log read, or the pin named ------------------------------------------------

@@ -631,7 +631,8 @@ def _pwl(bits, lo, hi, bit, t0=0.0, edge=EDGE):
 def run_copies(cell, pex, cor, copies, tstop, run_dir, step=1e-12, tmax=None):
     """One ngspice run with one copy of the extracted cell per entry of copies: dicts with tag, amp_mv,
     bits, bit (s), cload_ff and optionally edge (s, the input's 0-100 % edge; EDGE if absent). pex is the
-    extraction or any netlist holding .subckt cell. Each copy has its own supply source. step is the
+    extraction or any netlist holding .subckt cell. Each copy has its own supply source and its own VBN reference
+    mirror (50 uA into a diode-connected sg13_lv_nmos 1.8/0.5 um), so that no copy disturbs another. step is the
     transient's step (and its largest step, unless tmax gives another). Returns {tag: {'t', 'z', 'zn', 'i', 'd'
     (input difference)}} and the corner's VDD. A run that ngspice's log says failed, or whose wave does not
     reach tstop, raises FlowError (sim.read_run)."""
@@ -648,17 +649,20 @@ def run_copies(cell, pex, cor, copies, tstop, run_dir, step=1e-12, tmax=None):
     outs = outputs(cell) if cell in CELLS else ["Z"]
     lines = [f"* {cell} family check at {cor['name']}", f".lib {k / 'cornerMOSlv.lib'} {cor['mos']}",
              f".lib {k / 'cornerRES.lib'} {cor['res']}", f".include {merged(pex).resolve()}",
-             f".temp {cor['temp']}", ".option rshunt=1e12", f"VDD vdd 0 {vdd}",
-             "IREF vdd vbn 50u", "XMREF vbn vbn 0 0 sg13_lv_nmos w=1.8u l=0.5u ng=1 m=1"]
+             f".temp {cor['temp']}", ".option rshunt=1e12", f"VDD vdd 0 {vdd}"]
     probes = []
     for c in copies:
         t = c["tag"]
         amp = c["amp_mv"] / 1000.0
         lines.append(f"V{t}s vdd_{t} 0 {vdd}")
+        # each copy its own reference mirror: a VBN shared by the copies carries what their tails couple onto it
+        # from one copy to the others (uxel_cml2c_4 at ss: a 5 Gb/s duty cycle 0.4 points off and its periods
+        # spread 0.38 points beside the 1 and 2.5 Gb/s copies)
+        lines += [f"IREF{t} vdd vbn_{t} 50u", f"XMREF{t} vbn_{t} vbn_{t} 0 0 sg13_lv_nmos w=1.8u l=0.5u ng=1 m=1"]
         e = c.get("edge", EDGE)
         lines.append(f"V{t}p ap_{t} 0 {_pwl(c['bits'], vdd - amp, vdd, c['bit'], edge=e)}")
         lines.append(f"V{t}n an_{t} 0 {_pwl([1 - b for b in c['bits']], vdd - amp, vdd, c['bit'], edge=e)}")
-        nodes = {"AP": f"ap_{t}", "AN": f"an_{t}", "VBN": "vbn", "VDD": f"vdd_{t}", "VSS": "0"}
+        nodes = {"AP": f"ap_{t}", "AN": f"an_{t}", "VBN": f"vbn_{t}", "VDD": f"vdd_{t}", "VSS": "0"}
         for o in outs:
             nodes[o] = f"{o.lower()}_{t}"
             lines.append(f"C{o}{t} {o.lower()}_{t} 0 {c['cload_ff']}f")
@@ -902,42 +906,120 @@ def _duty(w, vdd, out, t_from):
 # 2026-12-17) at half the CPU. The load table keeps 2 ps: a 20-80 % transition of a few tens of ps needs it.
 FAST_TMAX = 5e-12
 
+# ---- a repeating pattern read in its periodic steady state -------------------------------------------------
+# A converter driven by a repeating pattern starts from its DC operating point and takes some periods to settle
+# (at ss the high time of uxel_cml2c_2's Z at 5 Gb/s grows 123, 205, 241, 252 ps over its first periods and is
+# periodic at 256 ps from about 2.5 ns on). A figure of such a pattern is therefore read over the second half
+# of the run only, in whole periods, and only when it has settled there: each period's own figure (its duty
+# cycle; its mean supply current) within SETTLE_DUTY_PCT percentage points, or SETTLE_CURRENT_PCT % of their
+# mean, of every other period's in that half. A window still settling fails the check: it is not a figure.
+SETTLE_DUTY_PCT = 0.5
+SETTLE_CURRENT_PCT = 0.5
+# the DCD/power run: DCD_BITS bits of 1010 at the fastest rate (5 Gb/s: 8 ns); the other rates and the static
+# inputs run as long, the figures read from its second half (5 Gb/s: 10 periods, 2.5 Gb/s: 5, 1 Gb/s: 2)
+DCD_BITS = 40
+MIN_PERIODS = 2
+
+
+def steady_periods(w, vdd, out, t_from, t_to):
+    """The whole periods of a clock-pattern output between t_from and t_to, from its VDD/2 crossings: a list of
+    (start, high time, period), each period from one rising crossing to the next, its high time from that rising
+    crossing to the falling one between them. A period without exactly one falling crossing is left out."""
+    cr = [x for x in _cross(w["t"], w[out] - vdd / 2) if t_from <= x[0] <= t_to]
+    up = [t for t, d in cr if d > 0]
+    dn = [t for t, d in cr if d < 0]
+    out_ = []
+    for a, b in zip(up, up[1:]):
+        f = [d for d in dn if a < d < b]
+        if len(f) == 1:
+            out_.append((a, f[0] - a, b - a))
+    return out_
+
+
+def steady(values, tol, relative):
+    """(mean, spread, settled) of per-period figures read over a window: the spread is the largest less the
+    smallest (in % of the mean when relative), settled when it is within tol. None for fewer than MIN_PERIODS
+    periods: no figure."""
+    if len(values) < MIN_PERIODS:
+        return None
+    m = sum(values) / len(values)
+    spread = max(values) - min(values)
+    if relative:
+        spread = 100.0 * spread / abs(m) if m else float("inf")
+    return m, spread, spread <= tol
+
+
+def steady_duty(w, vdd, out, t_from, t_to):
+    """The duty cycle (%) of a clock-pattern output over the whole periods between t_from and t_to: (mean, spread
+    in percentage points, settled) as steady() gives it, None when fewer than MIN_PERIODS whole periods."""
+    return steady([100.0 * h / p for _, h, p in steady_periods(w, vdd, out, t_from, t_to)], SETTLE_DUTY_PCT, False)
+
+
+def steady_current(t, i, period, t_from, t_to):
+    """The mean of a supply current over the whole periods (of length period) from t_from to t_to: (mean, spread
+    in %, settled) as steady() gives it, each period's own mean one value."""
+    from uxel.sim import tmean
+    n = int((t_to - t_from) / period + 1e-6)
+    vals = [tmean(t, i, (t >= t_from + k * period) & (t <= t_from + (k + 1) * period)) for k in range(n)]
+    return steady(vals, SETTLE_CURRENT_PCT, True)
+
 
 def dcd_power(c, corners=("tt", "ss")):
     """Duty cycle of Z (and ZN) for a 1010 input at 5 Gb/s into the bench load, the Z/ZN crossing skew of the
-    complementary cell, and the supply current: static (input held low / high) and at 1, 2.5, 5 Gb/s. The duty
-    cycle must stay within 50 +/- [dcd] max_pct % and the skew within [skew] max_ps, every edge of Z and ZN
-    paired with one of the other; a spec without these promises fails the check."""
+    complementary cell, and the supply current: static (input held low / high) and at 1, 2.5, 5 Gb/s. Every figure
+    but the skew is read in the run's periodic steady state (steady(): the second half of a DCD_BITS-bit run, each
+    period within SETTLE_DUTY_PCT points or SETTLE_CURRENT_PCT % of the others); the skew is the worst of every
+    edge after the first two bits. The duty cycle must stay within 50 +/- [dcd] max_pct % and the skew within
+    [skew] max_ps, every edge of Z and ZN paired with one of the other; a spec without these promises fails the
+    check.
+    Two kinds of failure: `misses`, a figure measured and outside its promise (a row of the unmet list), and
+    `fails`, a figure that could not be read (no clean toggle, a window still settling, an edge without its
+    partner): the check did not decide."""
     load = c.spec.get("bench", {}).get("cload_ff", 20)
     outs = [o.lower() for o in outputs(c.name)]
     max_dcd = _promise(c, "dcd", "max_pct")
     max_skew = _promise(c, "skew", "max_ps") if "zn" in outs else None
-    rows, fails, num = [], [], {}
-    copies = [{"tag": "s0", "amp_mv": NOMINAL_MV, "bits": [0, 0], "bit": 1e-9, "cload_ff": load},
-              {"tag": "s1", "amp_mv": NOMINAL_MV, "bits": [1, 1], "bit": 1e-9, "cload_ff": load}]
-    tstop, nbits = 0, {}
+    rows, fails, misses, num = [], [], [], {}
+    fast = max(RATES_GBPS)
+    tstop = DCD_BITS / (fast * 1e9)
+    t_read = tstop / 2
+    copies = [{"tag": "s0", "amp_mv": NOMINAL_MV, "bits": [0, 0], "bit": tstop / 2, "cload_ff": load},
+              {"tag": "s1", "amp_mv": NOMINAL_MV, "bits": [1, 1], "bit": tstop / 2, "cload_ff": load}]
     for r in RATES_GBPS:
-        bit = 1e-9 / r
-        n = max(4, int(round(2.0e-9 / bit)) // 2 * 2)
-        nbits[r] = n
-        copies.append({"tag": f"r{int(r * 10)}", "amp_mv": NOMINAL_MV, "bits": [0, 1] * (n // 2), "bit": bit,
+        n = int(round(tstop * r * 1e9)) // 2 * 2
+        copies.append({"tag": f"r{int(r * 10)}", "amp_mv": NOMINAL_MV, "bits": [0, 1] * (n // 2), "bit": 1e-9 / r,
                        "cload_ff": load})
-        tstop = max(tstop, n * bit)
-    from uxel.sim import tmean
     sims = _per_corner(lambda cn: run_copies(c.name, c.pex, corner(cn), copies, tstop, _status_dir(c, f"dcd_{cn}"),
                                              step=2e-12, tmax=FAST_TMAX), corners)
+
+    def read(cn, what, got, unit):
+        """The mean of a steady() reading, or None with the reason in fails."""
+        if got is None:
+            fails.append(f"{cn}: {what}: fewer than {MIN_PERIODS} whole periods from {t_read * 1e9:g} ns to "
+                         f"{tstop * 1e9:g} ns")
+            return None
+        m, spread, ok = got
+        if not ok:
+            fails.append(f"{cn}: {what} still settling from {t_read * 1e9:g} ns to {tstop * 1e9:g} ns (its periods "
+                         f"spread {spread:.2f} {unit} > {SETTLE_DUTY_PCT if unit == 'points' else SETTLE_CURRENT_PCT} "
+                         f"{unit})")
+            return None
+        return m
+
     for cn in corners:
         res, vdd = sims[cn]
         t = res["s0"]["t"]
-        st = [tmean(t, res[s]["i"], t > 0.3e-9) * 1e6 for s in ("s0", "s1")]
+        st = [read(cn, f"supply current with the input held {'low' if s == 's0' else 'high'}",
+                   steady_current(t, res[s]["i"], tstop / 8, t_read, tstop), "%") for s in ("s0", "s1")]
+        st = [None if v is None else v * 1e6 for v in st]
         cur = {}
         for r in RATES_GBPS:
             w = res[f"r{int(r * 10)}"]
-            bit = 1e-9 / r
-            m = (w["t"] > 2 * bit) & (w["t"] <= nbits[r] * bit)   # whole periods of the pattern
-            cur[r] = tmean(w["t"], w["i"], m) * 1e6
-        w5 = res[f"r{int(RATES_GBPS[-1] * 10)}"]
-        duty = {o: _duty(w5, vdd, o, 2 * 1e-9 / RATES_GBPS[-1]) for o in outs}
+            v = read(cn, f"supply current at {r:g} Gb/s", steady_current(w["t"], w["i"], 2e-9 / r, t_read, tstop), "%")
+            cur[r] = None if v is None else v * 1e6
+        w5 = res[f"r{int(fast * 10)}"]
+        duty = {o: read(cn, f"duty cycle of {o.upper()}", steady_duty(w5, vdd, o, t_read, tstop), "points")
+                for o in outs}
         skew = None
         if "zn" in outs:
             cz = [x for x in _cross(w5["t"], w5["z"] - vdd / 2) if x[0] > 0.4e-9]
@@ -958,29 +1040,39 @@ def dcd_power(c, corners=("tt", "ss")):
                 fails.append(f"{cn}: {len(alone)} edges of Z/ZN without an opposite edge of the other within 100 ps "
                              f"(first: {alone[0][0]} at {alone[0][1] * 1e9:.3f} ns)")
         num[cn] = {"static_ua": st, "rate_ua": cur, "duty_pct": duty, "skew_ps": skew}
+        ui = 1e12 / (fast * 1e9)
         for o in outs:
             d = duty[o]
-            ui = 1e12 / (RATES_GBPS[-1] * 1e9)
-            rows.append([cn, f"duty cycle of {o.upper()} at {RATES_GBPS[-1]:g} Gb/s (1010), {load} fF",
-                         "no clean toggle" if d is None else f"{d:.1f} % (DCD {abs(d - 50) / 100 * 2 * ui:.1f} ps)"])
-            if d is None or abs(d - 50) > max_dcd:
-                fails.append(f"{cn}: duty cycle of {o.upper()} {d if d is None else round(d, 1)} % outside 50 +/- {max_dcd} %")
+            rows.append([cn, f"duty cycle of {o.upper()} at {fast:g} Gb/s (1010), {load} fF",
+                         "not read (see the check's failure)" if d is None
+                         else f"{d:.1f} % (DCD {abs(d - 50) / 100 * 2 * ui:.1f} ps)"])
+            if d is not None and abs(d - 50) > max_dcd:
+                misses.append(f"{cn}: duty cycle of {o.upper()} {d:.1f} % outside 50 +/- {max_dcd} %")
         if "zn" in outs:
             rows.append([cn, "Z/ZN crossing skew (ZN minus Z at VDD/2, worst edge)",
                          "not measured" if skew is None else f"{skew:.1f} ps"])
-            if skew is None or abs(skew) > max_skew:
-                fails.append(f"{cn}: Z/ZN skew {skew} ps > {max_skew} ps")
-        rows.append([cn, "supply current, input held low / high", f"{st[0]:.0f} / {st[1]:.0f} uA"])
+            if skew is None:
+                fails.append(f"{cn}: Z/ZN skew not measured (no edge of Z paired with one of ZN)")
+            elif abs(skew) > max_skew:
+                misses.append(f"{cn}: Z/ZN skew {skew:.1f} ps > {max_skew} ps")
+        fmt = lambda v: "not read" if v is None else f"{v:.0f}"  # noqa: E731
+        rows.append([cn, "supply current, input held low / high", f"{fmt(st[0])} / {fmt(st[1])} uA"])
         for r in RATES_GBPS:
-            rows.append([cn, f"supply current at {r:g} Gb/s (1010), {load} fF", f"{cur[r]:.0f} uA"])
-    return {"ok": not fails, **{"numbers": num},
-            "why": (f"DCD/power: {'; '.join(fails)}, report {_status_dir(c, 'dcd_tt').parent}" if fails
+            rows.append([cn, f"supply current at {r:g} Gb/s (1010), {load} fF", f"{fmt(cur[r])} uA"])
+    bad = fails + misses
+    return {"ok": not bad, "fails": fails, "misses": misses, "numbers": num,
+            "why": (f"DCD/power: {'; '.join(bad)}, report {_status_dir(c, 'dcd_tt').parent}" if bad
                     else "DCD/power: measured"),
             "datasheet": {"title": "Duty-cycle distortion and supply current (after extraction, 300 mV input)",
                           "header": ["corner", "quantity", "value"], "rows": rows,
                           "notes": [f"Duty cycle: high time over period of the output for a 1010 input; DCD = |duty - 50 %| "
                                     f"x period (half the high/low time difference). Promised: within 50 +/- {max_dcd} % at tt and ss"
-                                    + (f"; Z/ZN skew within {max_skew} ps." if "zn" in outs else "."),
+                                    + (f"; Z/ZN skew within {max_skew} ps (worst edge after the first two bits)." if "zn" in outs else "."),
+                                    f"Every figure but the skew is read in periodic steady state: the run is {DCD_BITS} bits "
+                                    f"at {fast:g} Gb/s ({tstop * 1e9:g} ns; the other rates and the held inputs as long), "
+                                    f"each figure the mean over the whole periods of its second half, and only when each "
+                                    f"period's own figure lies within {SETTLE_DUTY_PCT} points (duty cycle) or "
+                                    f"{SETTLE_CURRENT_PCT} % (current) of the others'.",
                                     "Supply current: the cell's own VDD source, averaged over whole periods; the VBN "
                                     "reference (50 uA) is the bench's, not the cell's."]}}
 

@@ -172,9 +172,14 @@ def render(cell, out_dir=None):
     from uxel.flow import checks_of
     want = set(checks_of(s))
     rows = want | {k for k in st if k in names or k.startswith("x_")} | {k for k, v in st.items() if not v.get("ok")}
-    checks = [(names.get(k, k), "not run" if k not in st else "clean" if st[k].get("ok") else "FAIL")
-              for k in sorted(rows)]
-    checks += [(f"{step} (run by {src})", "clean" if rec.get("ok") else "FAIL") for src, step, rec in lent]
+    from uxel.flow import unmet_only
+
+    def verdict(rec):
+        """clean, FAIL, or FAIL on a promise measured and not met (a row of `make unmet`)"""
+        return ("clean" if rec.get("ok") else "FAIL: a promise not met, listed by make unmet" if unmet_only(rec)
+                else "FAIL")
+    checks = [(names.get(k, k), "not run" if k not in st else verdict(st[k])) for k in sorted(rows)]
+    checks += [(f"{step} (run by {src})", verdict(rec)) for src, step, rec in lent]
     text = jinja2.Template(TEMPLATE, trim_blocks=True, lstrip_blocks=True).render(
         name=cell, function=s.get("function", cell), table=table, facts=facts, liberty=liberty_text(cell), corners=corners, cols=cols, bench=BENCH, sections=sections, checks=checks)
     out_dir = Path(out_dir or DOCS)

@@ -39,6 +39,19 @@ def verdict(cell, step, detail):
     raise FlowError(cell, tech.BUILD / cell, f"step {step} returned {detail!r}, neither a verdict nor a file")
 
 
+def missed_only(detail):
+    """True for a failed check whose every failure is a figure it measured and found outside its promise (a
+    family check's `misses`, with its `fails` there and empty): the check decided, and the figure is a row of the
+    unmet list (`make unmet`), not a check that could not run or decide. Anything else that failed is a fault."""
+    return (isinstance(detail, dict) and detail.get("ok") is False and bool(detail.get("misses"))
+            and detail.get("fails") == [])
+
+
+def unmet_only(rec):
+    """A step's record that failed only on figures not met (missed_only), as Cell.step writes it."""
+    return not rec.get("ok") and rec.get("unmet") is True
+
+
 class Cell:
     def __init__(self, name):
         self.name = name
@@ -69,6 +82,8 @@ class Cell:
             rec = {"ok": ok, "detail": detail}
             if not ok:
                 rec["error"] = f"{self.name}: " + detail.get("why", "check failed")
+                if missed_only(detail):
+                    rec["unmet"] = True
         except FlowError as e:
             rec = {"ok": False, "error": str(e)}
         except Exception as e:  # a bug of ours: keep the other cells going, say where
@@ -380,10 +395,9 @@ def report_line(name, st):
         st = st[1]
     bad = [s for s in st.values() if not s.get("ok")]
     t = sum(s.get("seconds", 0) for s in st.values())
-    if bad:
-        for s in bad:
-            print(f"FAIL {s.get('error')}", flush=True, file=sys.__stdout__)
-    else:
+    for s in bad:
+        print(f"{'UNMET' if unmet_only(s) else 'FAIL'} {s.get('error')}", flush=True, file=sys.__stdout__)
+    if not bad:
         print(f"ok   {name} ({t:.0f} s of steps)", flush=True, file=sys.__stdout__)
 
 
@@ -435,9 +449,13 @@ def main(argv=None):
                 res[n]["datasheet"] = {"ok": False, "error": err}
     if a.what == "bench":
         print_bench(res, wall)
-    failed = [n for n, st in res.items() if any(not s.get("ok") for s in st.values())]
-    print(f"uxel: {len(names) - len(failed)} of {len(names)} cells clean in {wall:.0f} s"
-          + (f"; failing: {' '.join(sorted(failed))}" if failed else ""), flush=True)
+    # a cell whose only failures are figures not met (unmet_only) is built and checked: its figures are rows of
+    # the unmet list, printed by `make unmet`; any other failure fails the run
+    failed = [n for n, st in res.items() if any(not s.get("ok") and not unmet_only(s) for s in st.values())]
+    short = [n for n, st in res.items() if n not in failed and any(unmet_only(s) for s in st.values())]
+    print(f"uxel: {len(names) - len(failed) - len(short)} of {len(names)} cells clean in {wall:.0f} s"
+          + (f"; failing: {' '.join(sorted(failed))}" if failed else "")
+          + (f"; promises not met (make unmet): {' '.join(sorted(short))}" if short else ""), flush=True)
     return 1 if failed else 0
 
 

@@ -24,14 +24,14 @@ Bench: VBN from an ideal 50 uA reference mirror (sg13_lv_nmos 1.8/0.5 um diode);
 |---|---|---|
 | 50 | wrong/missed edge | wrong/missed edge |
 | 75 | 457 (>+10 %) | wrong/missed edge |
-| 100 | 396 (>+10 %) | wrong/missed edge |
+| 100 | 395 (>+10 %) | wrong/missed edge |
 | 150 | 325 (>+10 %) | 470 (>+10 %) |
-| 200 | 288 | 408 (>+10 %) |
-| 250 | 271 | 377 |
+| 200 | 289 | 408 (>+10 %) |
+| 250 | 272 | 377 |
 | 300 | 266 | 365 |
-| 400 | 280 | 381 |
-| 600 | 285 | 389 |
-| 800 | 285 | 391 |
+| 400 | 279 | 379 |
+| 600 | 283 | 387 |
+| 800 | 284 | 389 |
 
 Minimum input swing: 200 mV at tt, 250 mV at ss (promised 250 mV). Reference delay: tt 266 ps (Liberty), ss 365 ps (Liberty) at 20 fF and the bench's input slew (18 ps 20-80 %); a swing passes when every edge is correct and the worst delay is within 10 % of the reference, for it and every larger swing.
 
@@ -42,15 +42,15 @@ Bench: common mode as the flow's bench (high = VDD, low = VDD - swing), 30 ps in
 | corner | output | load (fF) | delay rise (ps) | delay fall (ps) | transition rise 20-80 % (ps) | transition fall 20-80 % (ps) |
 |---|---|---|---|---|---|---|
 | tt | Z | 2 | 214 | 219 | 21 | 18 |
-| tt | Z | 5 | 223 | 227 | 31 | 26 |
+| tt | Z | 5 | 224 | 227 | 31 | 26 |
 | tt | Z | 10 | 238 | 240 | 49 | 41 |
-| tt | Z | 20 | 266 | 263 | 88 | 70 |
+| tt | Z | 20 | 266 | 264 | 88 | 70 |
 | tt | Z | 50 | 348 | 327 | 205 | 163 |
-| ss | Z | 2 | 283 | 290 | 33 | 28 |
-| ss | Z | 5 | 298 | 304 | 48 | 43 |
+| ss | Z | 2 | 284 | 290 | 33 | 28 |
+| ss | Z | 5 | 299 | 304 | 48 | 43 |
 | ss | Z | 10 | 321 | 325 | 77 | 67 |
 | ss | Z | 20 | 365 | 364 | 137 | 118 |
-| ss | Z | 50 | 494 | 430 | 318 | 396 |
+| ss | Z | 50 | 495 | 431 | 318 | 396 |
 
 Delay: input zero crossing to the output at VDD/2; rise/fall name the output edge. Promised delay at 20 fF: <= 400 ps at tt and ss.
 
@@ -58,18 +58,20 @@ Delay: input zero crossing to the output at VDD/2; rise/fall name the output edg
 
 | corner | quantity | value |
 |---|---|---|
-| tt | duty cycle of Z at 5 Gb/s (1010), 20 fF | 47.8 % (DCD 8.8 ps) |
+| tt | duty cycle of Z at 5 Gb/s (1010), 20 fF | 48.4 % (DCD 6.2 ps) |
 | tt | supply current, input held low / high | 512 / 512 uA |
-| tt | supply current at 1 Gb/s (1010), 20 fF | 579 uA |
-| tt | supply current at 2.5 Gb/s (1010), 20 fF | 680 uA |
-| tt | supply current at 5 Gb/s (1010), 20 fF | 819 uA |
-| ss | duty cycle of Z at 5 Gb/s (1010), 20 fF | 48.2 % (DCD 7.0 ps) |
+| tt | supply current at 1 Gb/s (1010), 20 fF | 580 uA |
+| tt | supply current at 2.5 Gb/s (1010), 20 fF | 678 uA |
+| tt | supply current at 5 Gb/s (1010), 20 fF | 816 uA |
+| ss | duty cycle of Z at 5 Gb/s (1010), 20 fF | 63.4 % (DCD 53.5 ps) |
 | ss | supply current, input held low / high | 418 / 418 uA |
-| ss | supply current at 1 Gb/s (1010), 20 fF | 477 uA |
-| ss | supply current at 2.5 Gb/s (1010), 20 fF | 566 uA |
-| ss | supply current at 5 Gb/s (1010), 20 fF | 656 uA |
+| ss | supply current at 1 Gb/s (1010), 20 fF | 478 uA |
+| ss | supply current at 2.5 Gb/s (1010), 20 fF | 565 uA |
+| ss | supply current at 5 Gb/s (1010), 20 fF | 651 uA |
 
 Duty cycle: high time over period of the output for a 1010 input; DCD = |duty - 50 %| x period (half the high/low time difference). Promised: within 50 +/- 8 % at tt and ss.
+
+Every figure but the skew is read in periodic steady state: the run is 40 bits at 5 Gb/s (8 ns; the other rates and the held inputs as long), each figure the mean over the whole periods of its second half, and only when each period's own figure lies within 0.5 points (duty cycle) or 0.5 % (current) of the others'.
 
 Supply current: the cell's own VDD source, averaged over whole periods; the VBN reference (50 uA) is the bench's, not the cell's.
 
@@ -95,6 +97,6 @@ Liberty (lib/uxel_typ_1p20V_25C.lib, uxel_slow_1p08V_125C.lib, uxel_fast_1p32V_m
 | extracted ngspice vs Verilog, ss | clean |
 | extracted ngspice vs Verilog, tt | clean |
 | x_amplitude_sweep | clean |
-| x_dcd_power | clean |
+| x_dcd_power | FAIL: a promise not met, listed by make unmet |
 | x_kit_compare | clean |
 | x_load_table | clean |

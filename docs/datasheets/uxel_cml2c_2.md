@@ -24,14 +24,14 @@ Bench: VBN from an ideal 50 uA reference mirror (sg13_lv_nmos 1.8/0.5 um diode);
 |---|---|---|
 | 50 | wrong/missed edge | wrong/missed edge |
 | 75 | 457 (>+10 %) | wrong/missed edge |
-| 100 | 392 (>+10 %) | wrong/missed edge |
+| 100 | 391 (>+10 %) | wrong/missed edge |
 | 150 | 316 (>+10 %) | 456 (>+10 %) |
 | 200 | 276 | 388 (>+10 %) |
-| 250 | 257 | 355 |
+| 250 | 257 | 356 |
 | 300 | 251 | 342 |
-| 400 | 263 | 353 |
-| 600 | 268 | 362 |
-| 800 | 268 | 364 |
+| 400 | 262 | 352 |
+| 600 | 266 | 360 |
+| 800 | 267 | 362 |
 
 Minimum input swing: 200 mV at tt, 250 mV at ss (promised 250 mV). Reference delay: tt 252 ps (Liberty), ss 342 ps (Liberty) at 20 fF and the bench's input slew (18 ps 20-80 %); a swing passes when every edge is correct and the worst delay is within 10 % of the reference, for it and every larger swing.
 
@@ -42,12 +42,12 @@ Bench: common mode as the flow's bench (high = VDD, low = VDD - swing), 30 ps in
 | corner | output | load (fF) | delay rise (ps) | delay fall (ps) | transition rise 20-80 % (ps) | transition fall 20-80 % (ps) |
 |---|---|---|---|---|---|---|
 | tt | Z | 2 | 220 | 225 | 20 | 17 |
-| tt | Z | 5 | 225 | 230 | 25 | 22 |
+| tt | Z | 5 | 226 | 230 | 25 | 22 |
 | tt | Z | 10 | 234 | 238 | 33 | 29 |
-| tt | Z | 20 | 248 | 251 | 51 | 43 |
-| tt | Z | 50 | 290 | 286 | 108 | 88 |
+| tt | Z | 20 | 249 | 251 | 51 | 43 |
+| tt | Z | 50 | 291 | 287 | 108 | 88 |
 | ss | Z | 2 | 293 | 299 | 31 | 28 |
-| ss | Z | 5 | 302 | 307 | 38 | 35 |
+| ss | Z | 5 | 302 | 308 | 38 | 35 |
 | ss | Z | 10 | 315 | 320 | 51 | 47 |
 | ss | Z | 20 | 338 | 342 | 79 | 71 |
 | ss | Z | 50 | 404 | 400 | 169 | 147 |
@@ -58,18 +58,20 @@ Delay: input zero crossing to the output at VDD/2; rise/fall name the output edg
 
 | corner | quantity | value |
 |---|---|---|
-| tt | duty cycle of Z at 5 Gb/s (1010), 20 fF | 49.9 % (DCD 0.2 ps) |
+| tt | duty cycle of Z at 5 Gb/s (1010), 20 fF | 50.4 % (DCD 1.7 ps) |
 | tt | supply current, input held low / high | 512 / 512 uA |
-| tt | supply current at 1 Gb/s (1010), 20 fF | 583 uA |
-| tt | supply current at 2.5 Gb/s (1010), 20 fF | 690 uA |
-| tt | supply current at 5 Gb/s (1010), 20 fF | 843 uA |
-| ss | duty cycle of Z at 5 Gb/s (1010), 20 fF | 53.3 % (DCD 13.3 ps) |
+| tt | supply current at 1 Gb/s (1010), 20 fF | 584 uA |
+| tt | supply current at 2.5 Gb/s (1010), 20 fF | 689 uA |
+| tt | supply current at 5 Gb/s (1010), 20 fF | 841 uA |
+| ss | duty cycle of Z at 5 Gb/s (1010), 20 fF | 63.9 % (DCD 55.6 ps) |
 | ss | supply current, input held low / high | 418 / 418 uA |
 | ss | supply current at 1 Gb/s (1010), 20 fF | 481 uA |
-| ss | supply current at 2.5 Gb/s (1010), 20 fF | 576 uA |
-| ss | supply current at 5 Gb/s (1010), 20 fF | 676 uA |
+| ss | supply current at 2.5 Gb/s (1010), 20 fF | 574 uA |
+| ss | supply current at 5 Gb/s (1010), 20 fF | 671 uA |
 
 Duty cycle: high time over period of the output for a 1010 input; DCD = |duty - 50 %| x period (half the high/low time difference). Promised: within 50 +/- 8 % at tt and ss.
+
+Every figure but the skew is read in periodic steady state: the run is 40 bits at 5 Gb/s (8 ns; the other rates and the held inputs as long), each figure the mean over the whole periods of its second half, and only when each period's own figure lies within 0.5 points (duty cycle) or 0.5 % (current) of the others'.
 
 Supply current: the cell's own VDD source, averaged over whole periods; the VBN reference (50 uA) is the bench's, not the cell's.
 
@@ -95,6 +97,6 @@ Liberty (lib/uxel_typ_1p20V_25C.lib, uxel_slow_1p08V_125C.lib, uxel_fast_1p32V_m
 | extracted ngspice vs Verilog, ss | clean |
 | extracted ngspice vs Verilog, tt | clean |
 | x_amplitude_sweep | clean |
-| x_dcd_power | clean |
+| x_dcd_power | FAIL: a promise not met, listed by make unmet |
 | x_kit_compare | clean |
 | x_load_table | clean |

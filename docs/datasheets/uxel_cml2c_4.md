@@ -23,15 +23,15 @@ Bench: VBN from an ideal 50 uA reference mirror (sg13_lv_nmos 1.8/0.5 um diode);
 | input (mV peak differential) | worst delay tt (ps) | worst delay ss (ps) |
 |---|---|---|
 | 50 | wrong/missed edge | wrong/missed edge |
-| 75 | 464 (>+10 %) | 747 (>+10 %) |
+| 75 | 464 (>+10 %) | 746 (>+10 %) |
 | 100 | 399 (>+10 %) | wrong/missed edge |
-| 150 | 321 (>+10 %) | 456 (>+10 %) |
+| 150 | 322 (>+10 %) | 456 (>+10 %) |
 | 200 | 281 (>+10 %) | 388 (>+10 %) |
-| 250 | 260 | 357 |
+| 250 | 261 | 357 |
 | 300 | 253 | 343 |
-| 400 | 266 | 356 |
-| 600 | 270 | 363 |
-| 800 | 271 | 365 |
+| 400 | 264 | 354 |
+| 600 | 268 | 361 |
+| 800 | 269 | 363 |
 
 Minimum input swing: 250 mV at tt, 250 mV at ss (promised 250 mV). Reference delay: tt 253 ps (Liberty), ss 343 ps (Liberty) at 20 fF and the bench's input slew (18 ps 20-80 %); a swing passes when every edge is correct and the worst delay is within 10 % of the reference, for it and every larger swing.
 
@@ -42,15 +42,15 @@ Bench: common mode as the flow's bench (high = VDD, low = VDD - swing), 30 ps in
 | corner | output | load (fF) | delay rise (ps) | delay fall (ps) | transition rise 20-80 % (ps) | transition fall 20-80 % (ps) |
 |---|---|---|---|---|---|---|
 | tt | Z | 2 | 235 | 232 | 21 | 18 |
-| tt | Z | 5 | 239 | 235 | 23 | 20 |
+| tt | Z | 5 | 239 | 236 | 23 | 20 |
 | tt | Z | 10 | 244 | 240 | 28 | 23 |
 | tt | Z | 20 | 253 | 248 | 36 | 31 |
 | tt | Z | 50 | 276 | 268 | 63 | 52 |
 | ss | Z | 2 | 315 | 307 | 33 | 27 |
-| ss | Z | 5 | 321 | 312 | 37 | 31 |
+| ss | Z | 5 | 321 | 313 | 37 | 31 |
 | ss | Z | 10 | 329 | 320 | 43 | 37 |
 | ss | Z | 20 | 343 | 333 | 56 | 49 |
-| ss | Z | 50 | 379 | 365 | 98 | 86 |
+| ss | Z | 50 | 379 | 366 | 98 | 86 |
 
 Delay: input zero crossing to the output at VDD/2; rise/fall name the output edge. Promised delay at 20 fF: <= 400 ps at tt and ss.
 
@@ -58,18 +58,20 @@ Delay: input zero crossing to the output at VDD/2; rise/fall name the output edg
 
 | corner | quantity | value |
 |---|---|---|
-| tt | duty cycle of Z at 5 Gb/s (1010), 20 fF | 47.7 % (DCD 9.1 ps) |
+| tt | duty cycle of Z at 5 Gb/s (1010), 20 fF | 48.4 % (DCD 6.3 ps) |
 | tt | supply current, input held low / high | 512 / 512 uA |
-| tt | supply current at 1 Gb/s (1010), 20 fF | 596 uA |
-| tt | supply current at 2.5 Gb/s (1010), 20 fF | 723 uA |
-| tt | supply current at 5 Gb/s (1010), 20 fF | 903 uA |
-| ss | duty cycle of Z at 5 Gb/s (1010), 20 fF | 48.3 % (DCD 7.0 ps) |
+| tt | supply current at 1 Gb/s (1010), 20 fF | 597 uA |
+| tt | supply current at 2.5 Gb/s (1010), 20 fF | 721 uA |
+| tt | supply current at 5 Gb/s (1010), 20 fF | 900 uA |
+| ss | duty cycle of Z at 5 Gb/s (1010), 20 fF | 57.3 % (DCD 29.1 ps) |
 | ss | supply current, input held low / high | 418 / 418 uA |
-| ss | supply current at 1 Gb/s (1010), 20 fF | 492 uA |
-| ss | supply current at 2.5 Gb/s (1010), 20 fF | 604 uA |
-| ss | supply current at 5 Gb/s (1010), 20 fF | 703 uA |
+| ss | supply current at 1 Gb/s (1010), 20 fF | 493 uA |
+| ss | supply current at 2.5 Gb/s (1010), 20 fF | 602 uA |
+| ss | supply current at 5 Gb/s (1010), 20 fF | 712 uA |
 
 Duty cycle: high time over period of the output for a 1010 input; DCD = |duty - 50 %| x period (half the high/low time difference). Promised: within 50 +/- 8 % at tt and ss.
+
+Every figure but the skew is read in periodic steady state: the run is 40 bits at 5 Gb/s (8 ns; the other rates and the held inputs as long), each figure the mean over the whole periods of its second half, and only when each period's own figure lies within 0.5 points (duty cycle) or 0.5 % (current) of the others'.
 
 Supply current: the cell's own VDD source, averaged over whole periods; the VBN reference (50 uA) is the bench's, not the cell's.
 

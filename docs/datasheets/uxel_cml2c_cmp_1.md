@@ -23,15 +23,15 @@ Bench: VBN from an ideal 50 uA reference mirror (sg13_lv_nmos 1.8/0.5 um diode);
 | input (mV peak differential) | worst delay tt (ps) | worst delay ss (ps) |
 |---|---|---|
 | 50 | 452 (>+10 %) | wrong/missed edge |
-| 75 | 374 (>+10 %) | wrong/missed edge |
-| 100 | 331 (>+10 %) | wrong/missed edge |
-| 150 | 287 (>+10 %) | 410 (>+10 %) |
+| 75 | 373 (>+10 %) | wrong/missed edge |
+| 100 | 332 (>+10 %) | wrong/missed edge |
+| 150 | 288 (>+10 %) | 409 (>+10 %) |
 | 200 | 261 | 358 |
 | 250 | 247 | 337 |
 | 300 | 242 | 329 |
-| 400 | 252 | 339 |
-| 600 | 256 | 345 |
-| 800 | 257 | 347 |
+| 400 | 251 | 338 |
+| 600 | 254 | 343 |
+| 800 | 255 | 346 |
 
 Minimum input swing: 200 mV at tt, 200 mV at ss (promised 250 mV). Reference delay: tt 242 ps (Liberty), ss 329 ps (Liberty) at 20 fF and the bench's input slew (18 ps 20-80 %); a swing passes when every edge is correct and the worst delay is within 10 % of the reference, for it and every larger swing.
 
@@ -43,20 +43,20 @@ Bench: common mode as the flow's bench (high = VDD, low = VDD - swing), 30 ps in
 |---|---|---|---|---|---|---|
 | tt | Z | 2 | 190 | 194 | 21 | 18 |
 | tt | ZN | 2 | 191 | 197 | 21 | 18 |
-| tt | Z | 5 | 199 | 202 | 31 | 26 |
-| tt | ZN | 5 | 200 | 205 | 31 | 26 |
+| tt | Z | 5 | 200 | 202 | 31 | 26 |
+| tt | ZN | 5 | 201 | 206 | 31 | 26 |
 | tt | Z | 10 | 214 | 215 | 50 | 41 |
 | tt | ZN | 10 | 215 | 218 | 50 | 41 |
 | tt | Z | 20 | 242 | 238 | 89 | 71 |
 | tt | ZN | 20 | 243 | 241 | 89 | 71 |
-| tt | Z | 50 | 324 | 302 | 206 | 163 |
-| tt | ZN | 50 | 325 | 309 | 206 | 163 |
-| ss | Z | 2 | 247 | 253 | 32 | 28 |
+| tt | Z | 50 | 325 | 302 | 206 | 163 |
+| tt | ZN | 50 | 325 | 310 | 206 | 163 |
+| ss | Z | 2 | 247 | 254 | 32 | 28 |
 | ss | ZN | 2 | 249 | 257 | 32 | 28 |
 | ss | Z | 5 | 262 | 267 | 49 | 42 |
 | ss | ZN | 5 | 264 | 270 | 49 | 42 |
 | ss | Z | 10 | 285 | 288 | 78 | 67 |
-| ss | ZN | 10 | 286 | 291 | 78 | 67 |
+| ss | ZN | 10 | 287 | 291 | 78 | 67 |
 | ss | Z | 20 | 329 | 327 | 138 | 118 |
 | ss | ZN | 20 | 330 | 330 | 138 | 118 |
 | ss | Z | 50 | 458 | 395 | 319 | 275 |
@@ -68,22 +68,24 @@ Delay: input zero crossing to the output at VDD/2; rise/fall name the output edg
 
 | corner | quantity | value |
 |---|---|---|
-| tt | duty cycle of Z at 5 Gb/s (1010), 20 fF | 46.4 % (DCD 14.2 ps) |
-| tt | duty cycle of ZN at 5 Gb/s (1010), 20 fF | 46.9 % (DCD 12.2 ps) |
-| tt | Z/ZN crossing skew (ZN minus Z at VDD/2, worst edge) | 14.1 ps |
+| tt | duty cycle of Z at 5 Gb/s (1010), 20 fF | 46.9 % (DCD 12.4 ps) |
+| tt | duty cycle of ZN at 5 Gb/s (1010), 20 fF | 46.8 % (DCD 13.0 ps) |
+| tt | Z/ZN crossing skew (ZN minus Z at VDD/2, worst edge) | 13.9 ps |
 | tt | supply current, input held low / high | 512 / 512 uA |
-| tt | supply current at 1 Gb/s (1010), 20 fF | 586 uA |
-| tt | supply current at 2.5 Gb/s (1010), 20 fF | 698 uA |
-| tt | supply current at 5 Gb/s (1010), 20 fF | 853 uA |
-| ss | duty cycle of Z at 5 Gb/s (1010), 20 fF | 43.7 % (DCD 25.1 ps) |
-| ss | duty cycle of ZN at 5 Gb/s (1010), 20 fF | 55.3 % (DCD 21.1 ps) |
-| ss | Z/ZN crossing skew (ZN minus Z at VDD/2, worst edge) | -20.4 ps |
+| tt | supply current at 1 Gb/s (1010), 20 fF | 587 uA |
+| tt | supply current at 2.5 Gb/s (1010), 20 fF | 697 uA |
+| tt | supply current at 5 Gb/s (1010), 20 fF | 850 uA |
+| ss | duty cycle of Z at 5 Gb/s (1010), 20 fF | 49.5 % (DCD 1.9 ps) |
+| ss | duty cycle of ZN at 5 Gb/s (1010), 20 fF | 49.5 % (DCD 2.0 ps) |
+| ss | Z/ZN crossing skew (ZN minus Z at VDD/2, worst edge) | -19.8 ps |
 | ss | supply current, input held low / high | 418 / 418 uA |
-| ss | supply current at 1 Gb/s (1010), 20 fF | 484 uA |
-| ss | supply current at 2.5 Gb/s (1010), 20 fF | 583 uA |
+| ss | supply current at 1 Gb/s (1010), 20 fF | 485 uA |
+| ss | supply current at 2.5 Gb/s (1010), 20 fF | 582 uA |
 | ss | supply current at 5 Gb/s (1010), 20 fF | 676 uA |
 
-Duty cycle: high time over period of the output for a 1010 input; DCD = |duty - 50 %| x period (half the high/low time difference). Promised: within 50 +/- 8 % at tt and ss; Z/ZN skew within 30 ps.
+Duty cycle: high time over period of the output for a 1010 input; DCD = |duty - 50 %| x period (half the high/low time difference). Promised: within 50 +/- 8 % at tt and ss; Z/ZN skew within 30 ps (worst edge after the first two bits).
+
+Every figure but the skew is read in periodic steady state: the run is 40 bits at 5 Gb/s (8 ns; the other rates and the held inputs as long), each figure the mean over the whole periods of its second half, and only when each period's own figure lies within 0.5 points (duty cycle) or 0.5 % (current) of the others'.
 
 Supply current: the cell's own VDD source, averaged over whole periods; the VBN reference (50 uA) is the bench's, not the cell's.
 
