@@ -5,7 +5,8 @@
     the DCD check of the session's run of every cell;
   * the check on a run too short to settle (the real extraction of uxel_cml2c_2 at ss, 12 bits of 5 Gb/s instead
     of cml2c.DCD_BITS): its window is still settling, so it reads no duty cycle and fails undecided;
-  * each copy of a family-check deck on its own VBN reference, so that no copy disturbs another.
+  * each copy of a family-check deck on its own VBN reference, so that no copy disturbs another;
+  * the delay benches' four edges from a DC start give the delay of the settled pattern (each converter at ss).
 The settling tolerance on both sides, one item of several unsettled, and the duty promise just past and just inside
 on both sides are in tests/test_silent.py (synthetic waves)."""
 import tomllib
@@ -87,3 +88,22 @@ def test_each_copy_has_its_own_reference(tmp_path, monkeypatch):
     for v in vbn:
         assert sum(1 for ln in deck if ln.startswith("IREF") and ln.split()[2] == v) == 1, (v, deck)
         assert sum(1 for ln in deck if ln.startswith("XMREF") and ln.split()[1:3] == [v, v]) == 1, (v, deck)
+
+
+@pytest.mark.parametrize("cell", list(cml2c.CELLS))
+def test_delay_benches_read_settled_edges(results, tmp_path, cell):
+    """The amplitude sweep, load table and kit comparison read the worst of the four edges of SWEEP_BITS (0.5 ns
+    bits) from a DC start, with no settling judged: at ss and the bench load, that worst delay is the worst of the
+    fifteen edges after them within 2 ps (each output of the cell)."""
+    assert results[cell]["pex"]["ok"], results[cell]["pex"].get("error")
+    bits = cml2c.SWEEP_BITS[:-1] * 5
+    n0 = len(cml2c.SWEEP_BITS) - 1
+    cp = {"tag": "k", "amp_mv": cml2c.NOMINAL_MV, "bits": bits, "bit": cml2c.SWEEP_BIT,
+          "cload_ff": spec.load(cell)["bench"]["cload_ff"]}
+    res, vdd = cml2c.run_copies(cell, tech.BUILD / cell / "pex" / f"{cell}.pex.spice", cml2c.corner("ss"), [cp],
+                                len(bits) * cml2c.SWEEP_BIT, tmp_path / cell, step=2e-12, tmax=cml2c.FAST_TMAX)
+    for o in (x.lower() for x in cml2c.outputs(cell)):
+        e = cml2c.edges(res["k"], vdd, o)
+        assert len(e) == len(bits) - 1 and None not in e, (o, e)
+        d = [(b - a) * 1e12 for a, b, _ in e]
+        assert abs(max(d[:n0]) - max(d[n0:])) <= 2.0, (o, [round(x, 1) for x in d])

@@ -32,6 +32,12 @@ and last `unmet: N`. A figure with no measurement is unmet: in a clone with no `
 the block's slack are listed as not measured. `make test` prints the list at its end, after the damaged-copies
 table; `make release` (a tarball of the views in `build/release/`) refuses while the list holds a row.
 
+A family check that measured its figures and found one outside its promise (the DCD check of uxel_cml2c_1 and
+uxel_cml2c_2 at ss today: a steady-state duty cycle of about 63 % against 50 +/- 8 %) is such a row: the
+datasheet says `FAIL: a promise not met`, `make` and `make test` go on and pass, and the row stays until the cell
+meets it. A check that could not decide (a figure it could not read, a wave still settling, a tool that failed)
+fails the run.
+
 ## What a cell is
 
 `cells/<cell>/`: `<cell>.sch` (xschem 3.4, the source of truth), `layout.py` (klayout.db with the kit's
@@ -78,6 +84,15 @@ Each cell's results are in `build/<cell>/status.json`; a failing check prints on
   reads other cells' extractions starts once those cells are done, and reads their `build/` extractions (rebuilt
   in its own folder only if not up to date). The 4:1 selector check runs once, as uxel_cmlpair_1's;
   uxel_cmlload_1's datasheet shows its result (`[datasheet] from`).
+- A figure of a repeating pattern is read in its periodic steady state: the converters' DCD check runs 40 bits
+  of 1010 at 5 Gb/s (8 ns; its 1 and 2.5 Gb/s and held-input copies as long) and reads the duty cycle and the
+  supply currents over the whole periods of the run's second half, only when each period's figure lies within
+  0.5 points (duty) or 0.5 % (current) of the others'; otherwise the check fails as undecided. Each copy of a
+  family check's deck has its own VBN reference mirror: one shared reference carried one copy's switching into
+  the others (0.4 points on a 5 Gb/s duty cycle). The delay benches (amplitude sweep, load table, kit
+  comparison) read single edges 0.5 ns apart, worst of four; they are not judged for settling, and tests/test_dcd_steady.py
+  checks on each converter's extraction at ss that the worst of those four edges is the worst of the fifteen
+  after them within 2 ps (measured: within 1 ps).
 - Nothing passes silently: every check reads its tool's own verdict and figures (DRC's verdict line against
   its report, LVS's match or mismatch line, ngspice's log, a wave read to the run's end, OpenROAD's and
   OpenSTA's `UXEL` lines once each) or fails naming the file and what it did not see; a check that did not
