@@ -187,15 +187,15 @@ def test_load_table_catches_weak_output(family, real, damaged):
 
 def test_dcd_catches_weak_pulldown(family, real, damaged):
     """The real uxel_cml2c_1 meets its duty promise at tt (at ss its steady-state duty misses it: a row of the unmet
-    list, tests/test_dcd_steady.py); with half its pull-down the check finds the duty of Z off at tt too."""
+    list, tests/test_dcd_steady.py). With half its pull-down, Z no longer toggles at 5 Gb/s in steady state at tt:
+    no whole period to read, so the check fails undecided there (a failure of the run, not a row of the list)."""
     d, gds, s = real
     rec = family[CELL]["x_dcd_power"]
     assert rec["ok"] or flow.unmet_only(rec), rec.get("error")
     assert not any(m.startswith("tt:") for m in rec["detail"]["misses"]), rec["detail"]["misses"]
     r = damaged["pulldown"].result()
-    assert not r["ok"] and r["fails"] == [], "the DCD check passed a converter with half its pull-down"
-    assert any(m.startswith("tt: duty cycle of Z ") and m.endswith(f"outside 50 +/- {s['dcd']['max_pct']} %")
-               for m in r["misses"]), r["misses"]
+    assert not r["ok"], "the DCD check passed a converter with half its pull-down"
+    assert any(f.startswith("tt: duty cycle of Z not read") for f in r["fails"]) and not flow.missed_only(r), r["why"]
 
 
 def test_kit_compare_catches_dead_output(family, real, damaged):

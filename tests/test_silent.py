@@ -481,6 +481,33 @@ def test_dcd_one_output_of_two_still_settling(tmp_path, monkeypatch):
     assert [f.split(" (")[0] for f in r["fails"]] == ["tt: duty cycle of ZN still settling from 4 ns to 8 ns"], r["fails"]
 
 
+@pytest.mark.parametrize("keep", [1, 2])
+def test_dcd_duty_with_too_few_periods_is_not_read(tmp_path, monkeypatch, keep):
+    """Z at tt stops toggling in the read window after `keep` rising edges (keep = 1: no whole period; 2: one):
+    no duty cycle is read and the check fails undecided. With the MIN_PERIODS (2) whole periods it is read (the
+    clean waves)."""
+    def damage(tag, cn, out):
+        if tag == "r50" and cn == "tt":
+            inside = [x for x in out["z"] if x >= T_READ - UI]
+            out["z"] = [x for x in out["z"] if x < T_READ - UI] + inside[:2 * keep - 1]
+    r = _dcd(tmp_path, monkeypatch, damage=damage)
+    assert cml2c.MIN_PERIODS == 2
+    assert not r["ok"] and r["misses"] == [], r["why"]
+    assert [f.split(":")[:2] for f in r["fails"]] == [["tt", " duty cycle of Z not read"]], r["fails"]
+    assert r["numbers"]["tt"]["duty_pct"]["z"] is None
+
+
+def test_dcd_current_with_a_period_not_a_number_is_not_read(tmp_path, monkeypatch):
+    """The 5 Gb/s copy's current at ss is not a number for one period of the window: that current is not read."""
+    def current(tag, cn, t):
+        i = np.full_like(t, 300e-6)
+        return np.where((t > 1.5 * T_READ) & (t < 1.5 * T_READ + UI), np.nan, i) if (tag, cn) == ("r50", "ss") else i
+    r = _dcd(tmp_path, monkeypatch, current=current)
+    assert not r["ok"] and r["misses"] == [], r["why"]
+    assert [f.split(":")[:2] for f in r["fails"]] == [["ss", " supply current at 5 Gb/s not read"]], r["fails"]
+    assert r["numbers"]["ss"]["rate_ua"][5.0] is None
+
+
 def _step_current(tag_, cn_, rel):
     """current(): copy tag_ at corner cn_ draws 300 uA, and from the window's middle on 300 x (1 + e) uA, e such
     that the spread of its periods' means over their mean, e / (1 + e / 2), is rel (each rate's window holds as

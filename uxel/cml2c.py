@@ -939,8 +939,8 @@ def steady_periods(w, vdd, out, t_from, t_to):
 def steady(values, tol, relative):
     """(mean, spread, settled) of per-period figures read over a window: the spread is the largest less the
     smallest (in % of the mean when relative), settled when it is within tol. None for fewer than MIN_PERIODS
-    periods: no figure."""
-    if len(values) < MIN_PERIODS:
+    periods or a period whose figure is not a finite number: no figure."""
+    if len(values) < MIN_PERIODS or not all(math.isfinite(v) for v in values):
         return None
     m = sum(values) / len(values)
     spread = max(values) - min(values)
@@ -995,8 +995,8 @@ def dcd_power(c, corners=("tt", "ss")):
     def read(cn, what, got, unit):
         """The mean of a steady() reading, or None with the reason in fails."""
         if got is None:
-            fails.append(f"{cn}: {what}: fewer than {MIN_PERIODS} whole periods from {t_read * 1e9:g} ns to "
-                         f"{tstop * 1e9:g} ns")
+            fails.append(f"{cn}: {what} not read: fewer than {MIN_PERIODS} whole periods from {t_read * 1e9:g} ns "
+                         f"to {tstop * 1e9:g} ns, or a period without a figure")
             return None
         m, spread, ok = got
         if not ok:
