@@ -992,8 +992,9 @@ def dcd_power(c, corners=("tt", "ss")):
     sims = _per_corner(lambda cn: run_copies(c.name, c.pex, corner(cn), copies, tstop, _status_dir(c, f"dcd_{cn}"),
                                              step=2e-12, tmax=FAST_TMAX), corners)
 
-    def read(cn, what, got, unit):
-        """The mean of a steady() reading, or None with the reason in fails."""
+    def read(cn, what, got, unit, tol):
+        """The mean of a steady() reading (its spread in unit, settled within tol), or None with the reason in
+        fails."""
         if got is None:
             fails.append(f"{cn}: {what} not read: fewer than {MIN_PERIODS} whole periods from {t_read * 1e9:g} ns "
                          f"to {tstop * 1e9:g} ns, or a period without a figure")
@@ -1001,8 +1002,7 @@ def dcd_power(c, corners=("tt", "ss")):
         m, spread, ok = got
         if not ok:
             fails.append(f"{cn}: {what} still settling from {t_read * 1e9:g} ns to {tstop * 1e9:g} ns (its periods "
-                         f"spread {spread:.2f} {unit} > {SETTLE_DUTY_PCT if unit == 'points' else SETTLE_CURRENT_PCT} "
-                         f"{unit})")
+                         f"spread {spread:.2f} {unit} > {tol} {unit})")
             return None
         return m
 
@@ -1010,16 +1010,18 @@ def dcd_power(c, corners=("tt", "ss")):
         res, vdd = sims[cn]
         t = res["s0"]["t"]
         st = [read(cn, f"supply current with the input held {'low' if s == 's0' else 'high'}",
-                   steady_current(t, res[s]["i"], tstop / 8, t_read, tstop), "%") for s in ("s0", "s1")]
+                   steady_current(t, res[s]["i"], tstop / 8, t_read, tstop), "%", SETTLE_CURRENT_PCT)
+              for s in ("s0", "s1")]
         st = [None if v is None else v * 1e6 for v in st]
         cur = {}
         for r in RATES_GBPS:
             w = res[f"r{int(r * 10)}"]
-            v = read(cn, f"supply current at {r:g} Gb/s", steady_current(w["t"], w["i"], 2e-9 / r, t_read, tstop), "%")
+            v = read(cn, f"supply current at {r:g} Gb/s", steady_current(w["t"], w["i"], 2e-9 / r, t_read, tstop), "%",
+                     SETTLE_CURRENT_PCT)
             cur[r] = None if v is None else v * 1e6
         w5 = res[f"r{int(fast * 10)}"]
-        duty = {o: read(cn, f"duty cycle of {o.upper()}", steady_duty(w5, vdd, o, t_read, tstop), "points")
-                for o in outs}
+        duty = {o: read(cn, f"duty cycle of {o.upper()}", steady_duty(w5, vdd, o, t_read, tstop), "points",
+                        SETTLE_DUTY_PCT) for o in outs}
         skew = None
         if "zn" in outs:
             cz = [x for x in _cross(w5["t"], w5["z"] - vdd / 2) if x[0] > 0.4e-9]

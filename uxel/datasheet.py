@@ -169,10 +169,9 @@ def render(cell, out_dir=None):
              "sim_tt": "extracted ngspice vs Verilog, tt", "sim_ss": "extracted ngspice vs Verilog, ss"}
     # every check the flow runs on this kind of cell has a row (a missing one says so), and so has any other
     # step that failed (spec, netlist, layout, extraction)
-    from uxel.flow import checks_of
+    from uxel.flow import checks_of, unmet_only
     want = set(checks_of(s))
     rows = want | {k for k in st if k in names or k.startswith("x_")} | {k for k, v in st.items() if not v.get("ok")}
-    from uxel.flow import unmet_only
 
     def verdict(rec):
         """clean, FAIL, or FAIL on a promise measured and not met (a row of `make unmet`)"""
