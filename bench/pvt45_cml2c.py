@@ -15,7 +15,12 @@ A corner passes when, on every output:
     is above VDD/2 and a zero below;
   * every run of equal bits after the settling bits reaches 90 % of VDD (ones) or 10 % of VDD (zeros) between
     the output edges that start and end it;
-  * the duty cycle of the final 1010 (its first two bits left out) is within 50 +/- 5 %.
+  * the duty cycle of the final 1010, read in periodic steady state, is within 50 +/- 5 %: the mean over the whole
+    periods of the tail's second half (its last 16 bits; from half a bit before the output of its first edge to
+    half a bit after its last bit's, both at the median delay: 7 periods), read only when each period's own duty
+    lies within cml2c.SETTLE_DUTY_PCT (0.5) points of every other's there (the tail follows a PRBS, and a
+    converter takes some periods to settle from it); a tail still settling there, or with fewer than
+    cml2c.MIN_PERIODS whole periods, fails the corner.
 A kit buffer named as a cell (sg13g2_buf_1, _2, _4) is driven rail to rail by the same bits and edges and judged
 the same way: the reference for what an output stage of that size does at this load and rate.
 Prints one line per corner and a summary; exit code 1 if a corner fails.
@@ -112,8 +117,18 @@ def run_levels(w, vdd, o, e, bits=BITS, bit=BIT, first=len(SETTLE)):
     return ones, zeros
 
 
+def duty_window(d, bits=BITS, bit=BIT, tail=len(TAIL)):
+    """(t_from, t_to) of the output that the tail's duty cycle is read over: its second half (the last tail // 2
+    bits), from half a bit before the output of its first edge to half a bit after the output of its last bit's end,
+    the output taken at the median delay d. A period starts at a rising crossing, so an output edge a little off
+    the median stays in, and the edges of the tail's first half, a bit and more earlier, stay out."""
+    return (len(bits) - tail // 2 - 0.5) * bit + d, (len(bits) + 0.5) * bit + d
+
+
 def judge(w, vdd, outs, bits=BITS, bit=BIT, first=len(SETTLE), tail=len(TAIL), edge=EDGE):
-    """The pass criterion on one run's waves: (ok, message, figures per output)."""
+    """The pass criterion on one run's waves: (ok, message, figures per output). The duty cycle is read in
+    periodic steady state over duty_window() (cml2c.steady_duty): a tail still settling there, or with too few
+    whole periods, fails with its own reason and no duty."""
     import numpy as np
     why, worst_d, figs = [], {}, {}
     if not outs:
@@ -143,15 +158,25 @@ def judge(w, vdd, outs, bits=BITS, bit=BIT, first=len(SETTLE), tail=len(TAIL), e
                  sum(1 for v, b in zip(vals, want[first:]) if (v > vdd / 2) != bool(b)))
         if wrong:
             why.append(f"{o.upper()}: {wrong} of {len(ts)} bits decoded wrong")
-        t_tail = (len(bits) - tail + 2) * bit + d
-        keep = w["t"] > t_tail - bit
-        duty = cml2c._duty({"t": w["t"][keep], o: w[o][keep]}, vdd, o, t_tail)
-        if duty is None or abs(duty - 50) > DUTY_TOL:
-            why.append(f"{o.upper()}: duty {duty if duty is None else round(duty, 1)} %")
+        t0, t1 = duty_window(d, bits, bit, tail)
+        got = cml2c.steady_duty(w, vdd, o, t0, t1)
+        duty = spread = None
+        if got is None:
+            why.append(f"{o.upper()}: duty not read: fewer than {cml2c.MIN_PERIODS} whole periods from "
+                       f"{t0 * 1e9:.3f} ns to {t1 * 1e9:.3f} ns")
+        else:
+            duty, spread, settled = got
+            if not settled:          # a window still settling gives no figure
+                duty = None
+                why.append(f"{o.upper()}: duty still settling from {t0 * 1e9:.3f} ns to {t1 * 1e9:.3f} ns (its "
+                           f"periods spread {spread:.3f} points > {cml2c.SETTLE_DUTY_PCT} points)")
+            elif abs(duty - 50) > DUTY_TOL:
+                why.append(f"{o.upper()}: duty {round(duty, 1)} %")
         figs[o.upper()] = {"edges": len(e), "edges_wrong": 0, "median_delay_ps": round(d * 1e12, 1),
                            "worst_delay_ps": round(worst_d[o], 1), "ones_reach_v": None if hi is None else round(hi, 3),
                            "zeros_reach_v": None if lo is None else round(lo, 3), "bits_wrong": wrong,
-                           "duty_pct": None if duty is None else round(duty, 1)}
+                           "duty_pct": None if duty is None else round(duty, 1),
+                           "duty_spread_pts": None if spread is None else round(spread, 3)}
     ok = not why
     info = ", ".join(f"{k.upper()} delay {v:.1f} ps" for k, v in worst_d.items())
     return ok, (info if ok else "; ".join(why)), figs
@@ -200,6 +225,10 @@ def criterion():
     """The criterion as the JSON report states it."""
     return {"settle_bits": len(SETTLE), "prbs7_bits": len(PRBS), "tail_1010_bits": len(TAIL),
             "edge_ps": round(EDGE * 1e12), "run_pct": list(RUN_PCT), "duty_tol_pct": DUTY_TOL,
+            "duty_read": (f"periodic steady state: the mean over the whole periods of the tail's second half (its last "
+                          f"{len(TAIL) // 2} bits, from half a bit before to half a bit after, at the median delay), "
+                          f"each period's duty within {cml2c.SETTLE_DUTY_PCT} points of the others', at least "
+                          f"{cml2c.MIN_PERIODS} periods; else the corner fails"),
             "decode": "every bit after the settling bits, at its centre plus the median delay, against VDD/2",
             "res_of_mos": RES_OF}
 
@@ -248,8 +277,9 @@ def render(data, source="pvt45.json"):
            f"A corner passes when every edge is followed, every bit is decoded right, every run of equal bits "
            f"reaches {k['run_pct'][1]} % of VDD (ones) and {k['run_pct'][0]} % (zeros), and the final 1010's duty "
            f"cycle is 50 +/- {k['duty_tol_pct']:g} % (criterion in the script's docstring; resistor corner: "
-           + ", ".join(f"{m} -> {r}" for m, r in k["res_of_mos"].items()) + " by the NMOS letter). Kit buffers are "
-           "driven rail to rail with the same bits, as the reference for their output stage.", "",
+           + ", ".join(f"{m} -> {r}" for m, r in k["res_of_mos"].items()) + " by the NMOS letter). "
+           + (f"Duty cycle read in {k['duty_read']}. " if "duty_read" in k else "")
+           + "Kit buffers are driven rail to rail with the same bits, as the reference for their output stage.", "",
            "| cell | corners passing | Z delay at tt 1.20 V 25 C, median / worst (ps) |", "|---|---|---|"]
     for c in cells:
         tt = next(r for r in data["cells"][c]["runs"] if r["corner"] == "tt 1.20 V 25 C")

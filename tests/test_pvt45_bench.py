@@ -30,18 +30,20 @@ def _pwl(pts, t):
     return np.interp(t, ts, vs)
 
 
-def waves(bits=None, level=None, late=None, duty_shift=0.0, zn=False, drop_edge=None, extra_edge=False):
+def waves(bits=None, level=None, late=None, duty_shift=0.0, zn=False, drop_edge=None, extra_edge=False,
+          tail_fall=None):
     """Input difference and output for bits: the output follows each input edge after DELAY with a RAMP-long
     ramp; level {run index: its plateau in V}; late {edge index: extra delay (s)}; duty_shift moves every
-    falling output edge of the final 1010 later by that much (s); zn inverts the output; drop_edge leaves one
-    output edge out; extra_edge adds a glitch-free surplus toggle after the last bit."""
+    falling output edge of the final 1010 later by that much (s); tail_fall(k) moves the k-th falling output edge
+    of the final 1010 (k from 0) later by that much more (s); zn inverts the output; drop_edge leaves one output
+    edge out; extra_edge adds a glitch-free surplus toggle after the last bit."""
     bits = bits or B.BITS
     bit, e = B.BIT, B.EDGE
     t = np.arange(0, (len(bits) + 2) * bit, 1e-12)
     pin = [(0.0, 1.0 if bits[0] else -1.0)]
     out = [(0.0, VDD if bits[0] else 0.0)]
     level = level or {}
-    run, k = 0, 0
+    run, k, kf = 0, 0, 0
     tail_from = (len(bits) - len(B.TAIL)) * bit
     for i in range(1, len(bits)):
         if bits[i] == bits[i - 1]:
@@ -52,7 +54,10 @@ def waves(bits=None, level=None, late=None, duty_shift=0.0, zn=False, drop_edge=
         if drop_edge == k:
             k += 1
             continue
-        d = DELAY + (late or {}).get(k, 0.0) + (duty_shift if (t0 >= tail_from and not bits[i]) else 0.0)
+        d = DELAY + (late or {}).get(k, 0.0)
+        if t0 >= tail_from and not bits[i]:
+            d += duty_shift + (tail_fall(kf) if tail_fall else 0.0)
+            kf += 1
         prev = out[-1][1]
         new = level.get(run, VDD if bits[i] else 0.0)
         out += [(t0 + e / 2 + d - RAMP / 2, prev), (t0 + e / 2 + d + RAMP / 2, new)]
@@ -88,6 +93,7 @@ def test_a_clean_output_passes_with_its_figures():
     z = figs["Z"]
     assert math.isclose(z["median_delay_ps"], (DELAY + B.EDGE / 2 - B.EDGE / 2) * 1e12, abs_tol=1.0), z
     assert z["bits_wrong"] == 0 and math.isclose(z["duty_pct"], 50.0, abs_tol=0.3), z
+    assert math.isclose(z["duty_spread_pts"], 0.0, abs_tol=1e-3), z
 
 
 def _isolated(value):
@@ -141,6 +147,76 @@ def test_duty_cycle_on_both_sides(shift_ps, ok):
     assert math.isclose(d, 50 + shift_ps / 4, abs_tol=0.051), d  # the report rounds to 0.1 %
     if not ok:
         assert "duty" in got[1]
+
+
+# The tail (32 bits of 1010) has 16 falling output edges, k = 0..15. The duty is read over the whole periods of its
+# second half: the 7 periods from the rising edge of its 17th bit to that of its 31st, which hold falling edges
+# k = 8..14 (k = 15 ends the run, in no whole period). Each period's duty is 50 + (its falling edge's shift) / 4
+# ps x 100 %, so a spread of 2.0 ps across k = 8..14 is the 0.5-point settling tolerance.
+READ = range(8, 15)
+
+
+def _drift(amount, k0, k1, growing):
+    """tail_fall: the falling edges k0..k1 moved by a shift that runs linearly from 0 to amount (growing) or from
+    amount to 0 (shrinking), the edges before k0 and after k1 kept at its end values."""
+    def f(k):
+        x = min(max((k - k0) / (k1 - k0), 0.0), 1.0)
+        return amount * (x if growing else 1.0 - x)
+    return f
+
+
+def test_the_read_window_holds_the_tails_second_half():
+    """A shift of one falling edge moves that period's duty only when it lies in k = 8..14: 1 ps on one edge,
+    a 0.25-point spread, is seen in the read window's spread exactly there."""
+    for k in range(16):
+        got = _judge(waves(tail_fall=lambda j, k=k: 1e-12 if j == k else 0.0))
+        assert got[0], got[1]
+        assert math.isclose(got[2]["Z"]["duty_spread_pts"], 0.25 if k in READ else 0.0, abs_tol=1e-3), (k, got[2])
+
+
+@pytest.mark.parametrize("growing", [True, False], ids=["growing", "shrinking"])
+@pytest.mark.parametrize("amount_ps,ok", [(2.02, False), (1.98, True)])
+def test_a_tail_still_settling_in_the_window_fails(amount_ps, ok, growing):
+    """The falling edges moved by a shift that runs through the read window (0 -> amount or amount -> 0 over
+    k = 8..14): a spread of amount / 4 points, just past the 0.5-point settling tolerance fails with its own
+    reason and no duty figure, just inside passes with the periods' mean."""
+    got = _judge(waves(tail_fall=_drift(amount_ps * 1e-12, READ[0], READ[-1], growing)))
+    assert got[0] is ok, got[1]
+    z = got[2]["Z"]
+    assert math.isclose(z["duty_spread_pts"], amount_ps / 4, abs_tol=1e-3), z
+    if ok:
+        assert math.isclose(z["duty_pct"], 50 + amount_ps / 8, abs_tol=0.051), z
+    else:
+        assert z["duty_pct"] is None and "Z: duty still settling" in got[1], got[1]
+        assert f"spread {amount_ps / 4:.3f} points > 0.5 points" in got[1], got[1]
+
+
+@pytest.mark.parametrize("amount_ps,growing,duty", [(2.02, True, 50.505), (2.02, False, 50.0), (40.0, False, 50.0),
+                                                    (40.0, True, 60.0)])
+def test_a_drift_before_the_window_is_not_read(amount_ps, growing, duty):
+    """The drift that fails inside the read window (2.02 ps), put over k = 0..7 before it, the window's edges all
+    at its end value: the window is settled (no spread), its duty is 50 + that value / 4, and the corner passes. 40
+    ps shrinking to 0 is a start-up like the converters' at ss (a first period near 60 %): its tail reads 50.0 %;
+    40 ps growing ends at a settled 60 %, which fails on the duty itself, not as settling."""
+    got = _judge(waves(tail_fall=_drift(amount_ps * 1e-12, 0, READ[0] - 1, growing)))
+    z = got[2]["Z"]
+    assert math.isclose(z["duty_spread_pts"], 0.0, abs_tol=1e-3), z
+    assert math.isclose(z["duty_pct"], duty, abs_tol=0.051), z
+    if abs(duty - 50) <= B.DUTY_TOL:
+        assert got[0], got[1]
+    else:
+        assert not got[0] and "Z: duty 60.0 %" in got[1] and "settling" not in got[1], got[1]
+
+
+@pytest.mark.parametrize("tail,ok", [(8, False), (12, True)])
+def test_too_few_whole_periods_in_the_window_fail(tail, ok):
+    """A tail of 8 bits leaves one whole period in its second half (fewer than cml2c.MIN_PERIODS = 2): the corner
+    fails with its own reason; a tail of 12 bits leaves two, and passes."""
+    bits = B.SETTLE + B.PRBS + [1, 0] * (tail // 2)
+    got = B.judge(waves(bits=bits), VDD, ["z"], bits=bits, tail=tail)
+    assert got[0] is ok, got[1]
+    if not ok:
+        assert "Z: duty not read: fewer than 2 whole periods" in got[1] and got[2]["Z"]["duty_pct"] is None, got
 
 
 def test_a_bit_decoded_wrong_fails():
