@@ -84,7 +84,9 @@ def read_out(path, tstop):
 
 def measure(w, vdd):
     """Worst delay (ps), mean supply current after the settling bits (uA), the least peak of the runs of ones and the
-    greatest trough of the runs of zeros after the settling bits (V), and the final 1010's duty cycle (%)."""
+    greatest trough of the runs of zeros after the settling bits (V), and the final 1010's duty cycle (%) over the
+    whole periods of its second half (its last TAIL / 2 bits: the first half follows the PRBS and may still be
+    settling)."""
     t, z = w["t"], w["z"]
     cin = crossings(t, w["d"], 0.0)
     assert cin, "the input never crosses"
@@ -101,7 +103,7 @@ def measure(w, vdd):
             continue
         seg = z[(t >= a) & (t <= b)]
         (peaks if sense > 0 else troughs).append(seg.max() if sense > 0 else seg.min())
-    t0 = (len(BITS) - TAIL + 2) * UI
+    t0 = (len(BITS) - TAIL // 2) * UI
     tail = [c for c in cout if c[0] > t0]
     ups = [c[0] for c in tail if c[1] > 0]
     downs = [c[0] for c in tail if c[1] < 0]

@@ -887,20 +887,6 @@ def load_table(c, corners=("tt", "ss"), loads=LOADS_FF):
 
 
 # ---- 3. duty-cycle distortion, Z/ZN skew and supply current -----------------------------------------------
-def _duty(w, vdd, out, t_from):
-    """High time / period of a clock-pattern output after t_from, from its VDD/2 crossings."""
-    import numpy as np
-    cr = [x for x in _cross(w["t"], w[out] - vdd / 2) if x[0] > t_from]
-    up = [t for t, d in cr if d > 0]
-    dn = [t for t, d in cr if d < 0]
-    if len(up) < 2 or len(dn) < 2:
-        return None
-    per = float(np.mean(np.diff(up)))
-    hs = [min([d for d in dn if d > u], default=None) for u in up[:-1]]
-    hs = [h - u for h, u in zip(hs, up[:-1]) if h is not None]
-    return 100.0 * float(np.mean(hs)) / per if hs and per > 0 else None
-
-
 # the largest transient step of the sweep and of the DCD/power runs: they read delays, duty cycles and mean
 # currents, which agree with a 2 ps run within 0.05 % of a delay and 0.2 % of a current (uxel_cml2c_cmp_1,
 # 2026-12-17) at half the CPU. The load table keeps 2 ps: a 20-80 % transition of a few tens of ps needs it.

@@ -115,7 +115,8 @@ Each cell's results are in `build/<cell>/status.json`; a failing check prints on
   letter), 5 Gb/s, 20 fF, each input pin between VDD - S and VDD (S = 300 mV unless given) with 50 ps edges: 8 settling
   bits, one whole PRBS-7 period, 32 bits of 1010. A corner passes when every edge is followed, every bit is decoded
   right, every run of equal bits reaches 90 % of VDD (ones) or 10 % (zeros), and the final 1010's duty cycle is
-  50 +/- 5 %. It runs on each cell's extraction, or with `--netlist` on any netlist holding the cell's subckt (a
+  50 +/- 5 %, read over the whole periods of its last 16 bits once they have settled there (each period within
+  0.5 points of the others; a tail still settling fails the corner). It runs on each cell's extraction, or with `--netlist` on any netlist holding the cell's subckt (a
   schematic before layout). It judges the kit buffers named as cells the same way. `--report` writes the figures to
   `docs/pvt45.json` (read by `make unmet`) and renders `docs/pvt45.md` from them; neither is edited by hand, and a
   test checks the page equal to the JSON's rendering. `tests/test_pvt45_bench.py` puts each term of the criterion
@@ -124,7 +125,10 @@ Each cell's results are in `build/<cell>/status.json`; a failing check prints on
   schematic netlists, with a lumped capacitor on every node taken from the Magic extraction of uxel_cml2c_2 (x1 and
   x1.5), judged by the same criterion at S = 150 and 300 mV; a seeded search of fixed count per candidate; the
   figures in `docs/cml2c_study.json`, the table rendered into `docs/cml2c_sizing.md`, the winner's xschem schematic
-  and netlist in `bench/cml2c_frontend/`. `make unmet` reads the winner's figures against `targets.toml`.
+  and netlist in `bench/cml2c_frontend/`. `make unmet` reads the winner's figures against `targets.toml`. The
+  committed figures predate the steady-state duty reading: they read the final 1010's duty cycle from its third
+  bit on, start-up included (on the extractions the two readings differ by up to 0.6 points); they were not run
+  again.
 - `make bench` (`bench/cost.py`, in a clean clone): the whole test suite on 2 cores (`taskset -c 0,1`), then
   `docs/cost.json` and `docs/cost.md`: CPU and wall seconds per cell per step, per block step and per test
   stage, a run before and after the last cuts, ending `CI average: N CPU-s a cell`. `make unmet` reads the

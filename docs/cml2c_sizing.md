@@ -416,6 +416,10 @@ What was not tried:
 
 ### The study's figures
 
+These figures predate the 45-corner bench's steady-state duty reading: they read the final 1010's duty cycle from
+its third bit on, start-up included. On the converters' extractions the two readings differ by -0.5 to +0.6
+points; the study was not run again.
+
 <!-- cml2c_study: begin -->
 
 Written by `bench/cml2c_study.py` from `docs/cml2c_study.json` (commit 37ccd12); do not edit between the markers. Each candidate is a schematic netlist of the kit's devices plus one lumped capacitor on every internal node, judged by `bench/pvt45_cml2c.py`'s criterion (its docstring: 45 corners, 5 Gb/s, 20 fF, every run to 90/10 % of VDD, every bit decoded, duty 50 +/- 5 % on a final 1010, 50 ps input edges, resistor corner by the NMOS letter). Output stage of every candidate: one inverter of sg13g2_buf_2's output size (4 x 0.37/0.56 um).
