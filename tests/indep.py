@@ -50,28 +50,31 @@ def _ngspice(tmp, name, deck, timeout):
     return said
 
 
-def run(tmp, netlist, cell, mos, res, vdd, temp, s_volt, load_ff=20):
-    """The cell of netlist (any netlist with .subckt cell; ports joined by name) driven by BITS, each input pin
-    between vdd - s_volt and vdd: {'t', 'd' (AP - AN), 'z', 'i' (the cell's own supply current)}."""
+def run(tmp, netlist, cell, mos, res, vdd, temp, s_volt, load_ff=20, bits=None, bit=UI, edge=EDGE):
+    """The cell of netlist (any netlist with .subckt cell; ports joined by name) driven by bits (BITS unless given,
+    each bit long, edges of edge), each input pin between vdd - s_volt and vdd, to two bits past the last: {'t', 'd'
+    (AP - AN), 'z', 'i' (the cell's own supply current)}."""
+    bits = BITS if bits is None else bits
     text = re.sub(r"\n\+", " ", open(netlist).read())
     ports = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I).group(1).split()
     nodes = {"AP": "ap", "AN": "an", "Z": "z", "VBN": "vbn", "VDD": "sup", "VSS": "0"}
-    pts_p, pts_n = [(0.0, vdd - s_volt)], [(0.0, vdd)]
     lo, hi = vdd - s_volt, vdd
-    for i in range(1, len(BITS)):
-        if BITS[i] != BITS[i - 1]:
-            pts_p += [(i * UI, lo if BITS[i] else hi), (i * UI + EDGE, hi if BITS[i] else lo)]
-            pts_n += [(i * UI, hi if BITS[i] else lo), (i * UI + EDGE, lo if BITS[i] else hi)]
+    pts_p, pts_n = [(0.0, hi if bits[0] else lo)], [(0.0, lo if bits[0] else hi)]
+    for i in range(1, len(bits)):
+        if bits[i] != bits[i - 1]:
+            pts_p += [(i * bit, lo if bits[i] else hi), (i * bit + edge, hi if bits[i] else lo)]
+            pts_n += [(i * bit, hi if bits[i] else lo), (i * bit + edge, lo if bits[i] else hi)]
+    tstop = (len(bits) + 2) * bit
     k = tech.kit_tech() / "ngspice" / "models"
     deck = [f"* independent deck for {cell}", f".lib {k / 'cornerMOSlv.lib'} {mos}", f".lib {k / 'cornerRES.lib'} {res}",
             f".include {netlist}", f".temp {temp}", ".option rshunt=1e12", f"Vsup sup 0 {vdd}", f"Vref vr 0 {vdd}",
             "Iref vr vbn 50u", "Xref vbn vbn 0 0 sg13_lv_nmos w=1.8u l=0.5u ng=1 m=1", f"Vap ap 0 {_pwl(pts_p)}",
             f"Van an 0 {_pwl(pts_n)}", f"Cl z 0 {load_ff}f", f"Xdut {' '.join(nodes[p.upper()] for p in ports)} {cell}",
-            f".tran 1p {(len(BITS) + 2) * UI:.4e} 0 2p", ".control", "run", "wrdata out.txt v(ap) v(an) v(z) i(Vsup)",
+            f".tran 1p {tstop:.4e} 0 2p", ".control", "run", "wrdata out.txt v(ap) v(an) v(z) i(Vsup)",
             "quit", ".endc", ".end"]
     said = _ngspice(tmp, "tb.cir", deck, timeout=900)
     assert (tmp / "out.txt").exists(), said[-2000:]
-    return read_out(tmp / "out.txt", (len(BITS) + 2) * UI)
+    return read_out(tmp / "out.txt", tstop)
 
 
 def read_out(path, tstop):

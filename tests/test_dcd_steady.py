@@ -6,13 +6,16 @@
   * the check on a run too short to settle (the real extraction of uxel_cml2c_2 at ss, 12 bits of 5 Gb/s instead
     of cml2c.DCD_BITS): its window is still settling, so it reads no duty cycle and fails undecided;
   * each copy of a family-check deck on its own VBN reference, so that no copy disturbs another;
-  * the delay benches' four edges from a DC start give the delay of the settled pattern (each converter at ss).
+  * the delay benches' four edges from a DC start give the delay of the settled pattern (each converter at ss);
+  * the check's duty cycle and supply currents of uxel_cml2c_2 against tests/indep.py's own deck and measurement.
 The settling tolerance on both sides, one item of several unsettled, and the duty promise just past and just inside
 on both sides are in tests/test_silent.py (synthetic waves)."""
 import tomllib
 import types
 from pathlib import Path
 
+import indep
+import numpy as np
 import pytest
 
 from uxel import cml2c, flow, proc, spec, tech
@@ -107,3 +110,35 @@ def test_delay_benches_read_settled_edges(results, tmp_path, cell):
         assert len(e) == len(bits) - 1 and None not in e, (o, e)
         d = [(b - a) * 1e12 for a, b, _ in e]
         assert abs(max(d[:n0]) - max(d[n0:])) <= 2.0, (o, [round(x, 1) for x in d])
+
+
+@pytest.mark.parametrize("cn", ["tt", "ss"])
+def test_dcd_figures_by_an_independent_deck(results, tmp_path, cn):
+    """uxel_cml2c_2's extraction in tests/indep.py's deck (its own PWL inputs, reference mirror and crossings), one
+    rate per run, 8 ns of 1010 at 5 and 1 Gb/s with the check's 30 ps edges: the duty cycle of Z over the whole
+    periods from 4 to 8 ns within 0.3 points of the check's, the mean supply current from 4 to 8 ns within 1 %."""
+    cell = "uxel_cml2c_2"
+    d = results[cell]["x_dcd_power"].get("detail")
+    assert isinstance(d, dict) and d.get("fails") == [], results[cell]["x_dcd_power"].get("error")
+    got = d["numbers"][cn]
+    c = tech.CORNERS[cn]
+    vdd = c["vdd"]
+    pex = tech.BUILD / cell / "pex" / f"{cell}.pex.spice"
+    trap = getattr(np, "trapezoid", None) or np.trapz
+    for rate in (5.0, 1.0):
+        bit = 1e-9 / rate
+        run = tmp_path / f"r{rate:g}"
+        run.mkdir()
+        w = indep.run(run, pex, cell, c["mos"], c["res"], vdd, c["temp"], cml2c.NOMINAL_MV / 1000,
+                      bits=[0, 1] * int(round(4e-9 / bit)), bit=bit, edge=cml2c.EDGE)
+        t = w["t"]
+        m = (t >= 4e-9) & (t <= 8e-9)
+        current = trap(w["i"][m], t[m]) / (t[m][-1] - t[m][0]) * 1e6
+        assert current == pytest.approx(got["rate_ua"][rate], rel=0.01), (rate, current, got["rate_ua"])
+        if rate == 5.0:
+            cr = [x for x in indep.crossings(t, w["z"], vdd / 2) if 4e-9 <= x[0] <= 8e-9]
+            ups = [x[0] for x in cr if x[1] > 0]
+            downs = [x[0] for x in cr if x[1] < 0]
+            duty = [100 * (min(x for x in downs if x > a) - a) / (b - a) for a, b in zip(ups, ups[1:])]
+            assert len(duty) >= 8, cr
+            assert float(np.mean(duty)) == pytest.approx(got["duty_pct"]["z"], abs=0.3), (duty, got["duty_pct"])
