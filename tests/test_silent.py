@@ -481,17 +481,22 @@ def test_dcd_one_output_of_two_still_settling(tmp_path, monkeypatch):
     assert [f.split(" (")[0] for f in r["fails"]] == ["tt: duty cycle of ZN still settling from 4 ns to 8 ns"], r["fails"]
 
 
-@pytest.mark.parametrize("keep", [1, 2])
-def test_dcd_duty_with_too_few_periods_is_not_read(tmp_path, monkeypatch, keep):
-    """Z at tt stops toggling in the read window after `keep` rising edges (keep = 1: no whole period; 2: one):
-    no duty cycle is read and the check fails undecided. With the MIN_PERIODS (2) whole periods it is read (the
-    clean waves)."""
+@pytest.mark.parametrize("rises", [1, 2, 3])
+def test_dcd_duty_with_too_few_periods_is_not_read(tmp_path, monkeypatch, rises):
+    """Z at 5 Gb/s, tt, stops toggling (low) in the read window after `rises` rising edges there: rises - 1 whole
+    periods. With 0 or 1 (one short of MIN_PERIODS, 2) no duty cycle is read and the check fails undecided; with 2
+    it is read (50 %) and the check passes."""
     def damage(tag, cn, out):
         if tag == "r50" and cn == "tt":
+            # the window's first edge, at T_READ - UI, is a falling one: keep it and `rises` rise/fall pairs
             inside = [x for x in out["z"] if x >= T_READ - UI]
-            out["z"] = [x for x in out["z"] if x < T_READ - UI] + inside[:2 * keep - 1]
+            out["z"] = [x for x in out["z"] if x < T_READ - UI] + inside[:2 * rises + 1]
     r = _dcd(tmp_path, monkeypatch, damage=damage)
     assert cml2c.MIN_PERIODS == 2
+    if rises - 1 >= cml2c.MIN_PERIODS:
+        assert r["ok"], r["why"]
+        assert r["numbers"]["tt"]["duty_pct"]["z"] == pytest.approx(50.0, abs=0.01)
+        return
     assert not r["ok"] and r["misses"] == [], r["why"]
     assert [f.split(":")[:2] for f in r["fails"]] == [["tt", " duty cycle of Z not read"]], r["fails"]
     assert r["numbers"]["tt"]["duty_pct"]["z"] is None
