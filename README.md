@@ -90,9 +90,9 @@ Each cell's results are in `build/<cell>/status.json`; a failing check prints on
   0.5 points (duty) or 0.5 % (current) of the others'; otherwise the check fails as undecided. Each copy of a
   family check's deck has its own VBN reference mirror: one shared reference carried one copy's switching into
   the others (0.4 points on a 5 Gb/s duty cycle). The delay benches (amplitude sweep, load table, kit
-  comparison) read single edges 0.5 ns apart, worst of four; they are not judged for settling, and tests/test_dcd_steady.py
-  checks on each converter's extraction at ss that the worst of those four edges is the worst of the fifteen
-  after them within 2 ps (measured: within 1 ps).
+  comparison) read single edges 0.5 ns apart, worst of four; they are not judged for settling, and
+  tests/test_dcd_steady.py checks on each converter's extraction at ss that the worst of those four edges is the
+  worst of the fifteen after them within 2 ps (measured: within 1 ps).
 - Nothing passes silently: every check reads its tool's own verdict and figures (DRC's verdict line against
   its report, LVS's match or mismatch line, ngspice's log, a wave read to the run's end, OpenROAD's and
   OpenSTA's `UXEL` lines once each) or fails naming the file and what it did not see; a check that did not
@@ -116,8 +116,8 @@ Each cell's results are in `build/<cell>/status.json`; a failing check prints on
   bits, one whole PRBS-7 period, 32 bits of 1010. A corner passes when every edge is followed, every bit is decoded
   right, every run of equal bits reaches 90 % of VDD (ones) or 10 % (zeros), and the final 1010's duty cycle is
   50 +/- 5 %, read over the whole periods of its last 16 bits once they have settled there (each period within
-  0.5 points of the others; a tail still settling fails the corner). It runs on each cell's extraction, or with `--netlist` on any netlist holding the cell's subckt (a
-  schematic before layout). It judges the kit buffers named as cells the same way. `--report` writes the figures to
+  0.5 points of the others; a tail still settling fails the corner). It runs on each cell's extraction, or with
+  `--netlist` on any netlist holding the cell's subckt (a schematic before layout). It judges the kit buffers named as cells the same way. `--report` writes the figures to
   `docs/pvt45.json` (read by `make unmet`) and renders `docs/pvt45.md` from them; neither is edited by hand, and a
   test checks the page equal to the JSON's rendering. `tests/test_pvt45_bench.py` puts each term of the criterion
   just past and just inside its limit on waves it draws itself.
