@@ -155,7 +155,9 @@ def render():
         r = runs[k]
         lines += ["", f"## CPU-s per cell per step ({k}, {r['commit']})", "",
                   "Flow steps and family checks from the cells' sign-off (the suite's `results` fixture); char: "
-                  "the Liberty regeneration per corner; re-simulation: the independent check of one Liberty arc; "
+                  "the Liberty regeneration per corner; re-simulation: one Liberty arc per cell re-run between index "
+                  "points with the characterisation's own deck and measurement (an interpolation check; the entries "
+                  "are compared with a separate bench in tests/test_lib_entries.py); "
                   "other tests: the tests named after the cell.", ""]
         lines += _cell_table(r)
         if r.get("block"):

@@ -1,6 +1,9 @@
 """Liberty views: regenerated equal committed, OpenSTA reads them cleanly and lists every arc, one arc per
-cell re-simulated off the table grid within 10 %, and damaged copies that the checks must catch (the halved
-delay the re-simulation must catch is in test_damage_suite.py)."""
+cell re-simulated off the table grid within 10 % with the characterisation's own deck builder and edge
+measurement (char.verify: it checks the interpolation between index points and the merged fingers, and cannot see a
+fault in the deck or the measurement; the entries are compared with a bench that shares neither in
+test_lib_entries.py), and damaged copies that the checks must catch (the halved delay the re-simulation must catch
+is in test_damage_suite.py)."""
 import re
 import shutil
 import subprocess

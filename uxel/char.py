@@ -838,7 +838,10 @@ Characterisation: extracted netlists (Magic 8.3.629, C; it overestimates sidewal
  sg13_lv_nmos 1.8/0.5 um), whose current is not in the leakage; tables are the worst case over the
  input states that sensitise the arc. Internal energy: supply energy above the settled current,
  less C*VDD^2 on rising CMOS outputs, shared between the output pins that switch. Leakage power
- is the static supply power (for CML cells mostly the tail current)."""
+ is the static supply power (for CML cells mostly the tail current). The energy is read over each
+ edge's window (the slowest ramp of the table plus 1 ns, CML outputs, or 2 ns, CMOS outputs, longer
+ where an output had not settled); where the supply current still settles after it (at ss, by up to
+ 1.1 fJ on entries of a few fJ), the figure is that window's."""
 
 
 def datasheet_text(cell=None):
@@ -1081,7 +1084,9 @@ def interp2(i1, i2, v, x, y):
 def verify(cell, corner="tt", lib=None, plan=None):
     """Re-simulate one arc of a cell in ngspice after extraction, at a slew and load between index points
     (geometric means of index 2-3 and 3-4), and compare with the Liberty table interpolated there. It
-    simulates the extraction finger by finger (the tables come from merged fingers).
+    simulates the extraction finger by finger (the tables come from merged fingers). It builds its deck with
+    arc_deck and measures with measure_edge, as the characterisation does: it checks the interpolation and the
+    merging of fingers, not the deck or the measurement (tests/libbench.py, which shares neither, does).
     Returns {"ok", "why", "sim_ps", "lib_ps", ...}; ok when within 10 %. Only a CML cell has arcs to
     re-simulate: any other cell (fill, analog) is refused with a FlowError (timed_cells and the tests make sure
     that no such cell has a timing arc in lib/), and so is a CML cell none of whose inputs moves an output."""

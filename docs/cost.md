@@ -9,7 +9,7 @@ Written by `python3 bench/cost.py` (`make bench`) from a whole run of the test s
 
 ## CPU-s per cell per step (before, 683f7e4)
 
-Flow steps and family checks from the cells' sign-off (the suite's `results` fixture); char: the Liberty regeneration per corner; re-simulation: the independent check of one Liberty arc; other tests: the tests named after the cell.
+Flow steps and family checks from the cells' sign-off (the suite's `results` fixture); char: the Liberty regeneration per corner; re-simulation: one Liberty arc per cell re-run between index points with the characterisation's own deck and measurement (an interpolation check; the entries are compared with a separate bench in tests/test_lib_entries.py); other tests: the tests named after the cell.
 
 | cell | netlist | layout | drc | lvs | pex | sim_tt | sim_ss | family checks | char tt | char ss | char ff | re-simulation | other tests | sum |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -110,7 +110,7 @@ A stage is a test file (its tests' set-up, call and tear-down) or a fixture's se
 
 ## CPU-s per cell per step (after, 65d7e65)
 
-Flow steps and family checks from the cells' sign-off (the suite's `results` fixture); char: the Liberty regeneration per corner; re-simulation: the independent check of one Liberty arc; other tests: the tests named after the cell.
+Flow steps and family checks from the cells' sign-off (the suite's `results` fixture); char: the Liberty regeneration per corner; re-simulation: one Liberty arc per cell re-run between index points with the characterisation's own deck and measurement (an interpolation check; the entries are compared with a separate bench in tests/test_lib_entries.py); other tests: the tests named after the cell.
 
 | cell | netlist | layout | drc | lvs | pex | sim_tt | sim_ss | family checks | char tt | char ss | char ff | re-simulation | other tests | sum |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
