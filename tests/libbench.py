@@ -111,6 +111,8 @@ def read_lib(path):
         for pg in cg.get_groups("pin"):
             p = {"direction": _s(pg["direction"]), "function": _s(pg["function"]) if pg["function"] else None,
                  "timing": {}, "power": {}}
+            for k, unit in (("max_transition", head["time_unit"]), ("max_capacitance", head["cap_unit"])):
+                p[k] = float(pg[k]) * unit if pg[k] is not None else None
             for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
                 p[k] = float(pg[k]) * head["cap_unit"] if pg[k] is not None else None
             for tg in pg.get_groups("timing"):
@@ -126,6 +128,7 @@ def read_lib(path):
                                                      for t in ig.groups}
             c["pins"][_s(pg.args[0])] = p
         cells[name] = c
+    head["default_max_transition"] = float(need("default_max_transition")) * head["time_unit"]
     return {"path": path, "head": head, "cells": cells}
 
 
@@ -206,7 +209,7 @@ def _read(path, names, tstop=None):
         raise BenchError(f"{path}: garbled ({e})")
     if a.shape[0] < 1 or a.shape[1] != len(want) or not np.isfinite(a).all():
         raise BenchError(f"{path}: garbled ({a.shape})")
-    if tstop is not None and a[-1, 0] < tstop * (1 - 1e-9):
+    if tstop is not None and a[-1, 0] < tstop * (1 - 1e-7):     # wrdata prints 9 significant digits
         raise BenchError(f"{path}: ends at {a[-1, 0]:.4g} s before {tstop:.4g} s")
     return {("time" if i == 0 else w.lower()): a[:, i] for i, w in enumerate(want)}
 
@@ -332,7 +335,7 @@ def edges(lib, cell, netlist, inp, points, run, settle=None):
     cmos_out = any(partner[o] is None for o in partner)
     W = ramp + (settle or (SETTLE_CMOS if cmos_out else SETTLE_CML))
     t1, t2 = T_START, T_START + W
-    tstop = t2 + W
+    tstop = float(f"{t2 + W:.6e}")      # as the deck states it
     copies, deck = [], _head(lib, cell, netlist)
     for st in product((0, 1), repeat=len(others)):
         for pt in points:
@@ -624,6 +627,39 @@ def compare(lib, cell, fig):
             if (p, o) not in seen_arcs:
                 rows.append({"ok": False, "what": "arc", "where": f"{name} {cell} {p} -> {o}", "lib": "present",
                              "sim": f"{o} never moves when {p} toggles", "err_pct": math.inf})
+    return rows
+
+
+def limits(lib):
+    """The design limits against the tables they bound (no simulation): each input pin's max_transition is the
+    largest slew of the tables of its arcs, each output pin's max_capacitance the largest load of its tables, and
+    the library's default_max_transition the greatest max_transition of any pin. Returns rows as compare()."""
+    rows, name, h = [], lib["path"].name, lib["head"]
+    pins_max = []
+    for cell, c in lib["cells"].items():
+        slews, loads = {}, {}
+        for o, p in c["pins"].items():
+            for rel, arc in p["timing"].items():
+                for i1, i2, _ in arc["tables"].values():
+                    slews.setdefault(rel, []).append(float(i1.max()) * h["time_unit"])
+                    loads.setdefault(o, []).append(float(i2.max()) * h["cap_unit"])
+        for pin, vals in slews.items():
+            got = c["pins"][pin]["max_transition"]
+            pins_max.append(got if got is not None else -1.0)
+            rows.append({"ok": got is not None and math.isclose(got, max(vals), rel_tol=1e-6), "what": "max_transition",
+                         "where": f"{name} {cell} {pin}", "lib": f"{got}", "sim": f"{max(vals)} (its tables)",
+                         "err_pct": 0.0})
+        for pin, vals in loads.items():
+            got = c["pins"][pin]["max_capacitance"]
+            rows.append({"ok": got is not None and math.isclose(got, max(vals), rel_tol=1e-6),
+                         "what": "max_capacitance", "where": f"{name} {cell} {pin}", "lib": f"{got}",
+                         "sim": f"{max(vals)} (its tables)", "err_pct": 0.0})
+        pins_max += [p["max_transition"] for p in c["pins"].values() if p["max_transition"] is not None]
+    if not pins_max:
+        raise BenchError(f"{name}: no pin with a max_transition")
+    d = h["default_max_transition"]
+    rows.append({"ok": math.isclose(d, max(pins_max), rel_tol=1e-6), "what": "default_max_transition",
+                 "where": name, "lib": f"{d}", "sim": f"{max(pins_max)} (the greatest of the pins')", "err_pct": 0.0})
     return rows
 
 

@@ -273,6 +273,40 @@ def test_other_entries_damaged_fail(libs, figures, what):
     assert bad and {r["what"] for r in bad} == {kind}, bad
 
 
+def _reordered(lib):
+    """The same library with its cells and each cell's pins in the opposite order."""
+    d = copy.deepcopy(lib)
+    d["cells"] = {c: dict(d["cells"][c], pins=dict(reversed(list(d["cells"][c]["pins"].items()))))
+                  for c in reversed(list(d["cells"]))}
+    return d
+
+
+def test_limits_hold_the_greatest_in_both_orders(libs):
+    """max_transition, max_capacitance and default_max_transition against the tables (no simulation); the library
+    holds pins of 0.3 ns and of 0.5 ns: the default written as the least of them fails, in either order of the
+    cells and pins."""
+    for name, lib in libs.items():
+        for d in (lib, _reordered(lib)):
+            rows = lb.limits(d)
+            assert all(r["ok"] for r in rows), [lb.describe(r) for r in rows if not r["ok"]][:3]
+            assert {r["what"] for r in rows} == {"max_transition", "max_capacitance", "default_max_transition"}
+        pins = {p["max_transition"] for c in lib["cells"].values() for p in c["pins"].values() if p["max_transition"]}
+        assert len(pins) >= 2, f"{name}: pins' max_transition all {pins}: no unequal inputs"
+        for d in (copy.deepcopy(lib), _reordered(lib)):
+            d["head"]["default_max_transition"] = min(pins)
+            bad = [r for r in lb.limits(d) if not r["ok"]]
+            assert [r["what"] for r in bad] == ["default_max_transition"], bad
+        d = copy.deepcopy(lib)
+        cell = lb.timed(lib)[0]
+        pin = next(p for p, v in d["cells"][cell]["pins"].items() if v["max_transition"])
+        d["cells"][cell]["pins"][pin]["max_transition"] *= 0.5
+        assert [r["what"] for r in lb.limits(d) if not r["ok"]] == ["max_transition"]
+        d = copy.deepcopy(lib)
+        out = next(p for p, v in d["cells"][cell]["pins"].items() if v["max_capacitance"])
+        d["cells"][cell]["pins"][out]["max_capacitance"] *= 0.5
+        assert [r["what"] for r in lb.limits(d) if not r["ok"]] == ["max_capacitance"]
+
+
 # ---- each kind just past and just inside the limit, one entry among all -----------------------------------
 
 def _set_entry(libs, figures, name, kind, factor):

@@ -93,6 +93,44 @@ Each cell's results are in `build/<cell>/status.json`; a failing check prints on
   comparison) read single edges 0.5 ns apart, worst of four; they are not judged for settling, and
   tests/test_dcd_steady.py checks on each converter's extraction at ss that the worst of those four edges is the
   worst of the fifteen after them within 2 ps (measured: within 1 ps).
+- Liberty: CI regenerates `lib/*.lib` and requires it to equal the committed files byte for byte. OpenSTA must
+  read each one without a warning and list every arc. This shows only that the files are what the
+  characterisation writes. `python3 -m uxel.char --verify` (and its test) re-runs one arc per cell between index
+  points with the characterisation's own deck builder and edge measurement. It checks the interpolation and the
+  merged fingers, and cannot see a fault in either.
+  - **The separate bench.** The entries themselves are compared with `tests/libbench.py`
+    (`tests/test_lib_entries.py`), a bench that shares no code with the characterisation (uxel/char.py, its
+    deck template, uxel/pex.py). It has its own decks, bias mirror, ramps, crossings, settling test and energy
+    integral.
+    - It takes every condition from the .lib it judges: kit corner, supply, temperature, units, thresholds,
+      index points and the CML input swing in each cell's comment.
+    - It simulates the raw Magic extraction finger by finger.
+    - It finds by simulation which input states move each pin and which way.
+  - **What it compares**, for every cell with arcs in each of the three libraries, at two index points of each
+    table (slew index 1 with load index 3, slew index 3 with load index 1):
+    - cell_rise/cell_fall, rise/fall_transition and rise/fall_power, each the largest over the states that
+      move the pin;
+    - timing_sense, the set of arcs, function, leakage per state and cell_leakage_power (the mean of the
+      states);
+    - every input pin's capacitances, and the bias pin's from an AC analysis at 100 MHz;
+    - max_transition, max_capacitance and default_max_transition against the tables' ranges.
+  - **Limit:** 10 %. Measured on 2026-12-17 at commit 4a72e6d, with `libbench.measure` and `libbench.compare`
+    over the three committed libraries (what the test runs), over 1983 entries: delays within 3.4 %, transitions
+    2.5 %, energies 5.8 %, capacitances 1.6 %, leakage 1.5 %. The bench agrees with the case c-lib-entries'
+    separate bench within 0.6 %.
+  - **What does not hold: energies.** Energies are compared to within 10 % or 1.2 fJ, whichever is larger. The
+    characterisation reads an edge's energy over its own window, and at ss some cells' supply current still
+    settles after it. uxel_c2cml_4's A -> ZP fall_power at 200 ps, 3 fF is -2.73 fJ in the table and -1.59 fJ
+    over a 6 ns window (the test re-measures this). So a factor of 2 on an energy under 1.2 fJ in size (156 of
+    the 456 energies compared) is not caught. This is the row `liberty_small_energies` of `make unmet`.
+  - **Damaged copies it must fail:**
+    - rise and fall transitions swapped in every table of a library, and the same swap planted in the
+      characterisation (`tests/faults/char_transitions_swapped.patch`, applied to a copy that characterises
+      uxel_c2cml_1 at tt);
+    - a delay doubled and halved, a timing_sense inverted, and the least over states written where the worst
+      belongs (uxel_c2cml_mux2_2);
+    - a capacitance, a leakage and an energy doubled, a function inverted, an arc dropped;
+    - each kind 10.1 % off on each side in one entry of one library (9.9 % passes).
 - Nothing passes silently: every check reads its tool's own verdict and figures (DRC's verdict line against
   its report, LVS's match or mismatch line, ngspice's log, a wave read to the run's end, OpenROAD's and
   OpenSTA's `UXEL` lines once each) or fails naming the file and what it did not see; a check that did not
