@@ -12,7 +12,7 @@ fault, as a file); the same swap planted in the characterisation (tests/faults/c
 applied to a copy of uxel/, which characterises uxel_c2cml_1 at tt); a delay doubled and halved; one timing_sense
 inverted; the least over states written where the worst belongs; a pin capacitance, a leakage and an energy doubled;
 a function changed; an arc dropped. Each entry kind just past 10 % on each side fails, just inside passes, one entry
-in one library among all the others. A missing or garbled input (library, header line, extraction, data file,
+in one library among all the others; so does each figure of the case. A missing or garbled input (library, header line, extraction, data file,
 ngspice deck) fails naming it."""
 import copy
 import math
@@ -74,12 +74,20 @@ def figures(results, libs):
     return lb.measure(pairs, where=WHERE, root=out, extra=_case_points())
 
 
+_COMMITTED = {}
+
+
 def _rows(libs, figures, damaged=None):
-    """Every row of every (library, cell); damaged: {lib stem: lib dict} to use instead of the committed one."""
+    """Every row of every (library, cell); damaged: {lib stem: lib dict} to use instead of the committed one (the
+    committed libraries' rows are compared once and kept)."""
     rows = []
     for (name, cell), fig in figures.items():
-        lib = (damaged or {}).get(name, libs[name])
-        rows += lb.compare(lib, cell, fig)
+        if damaged and name in damaged:
+            rows += lb.compare(damaged[name], cell, fig)
+        else:
+            if (name, cell) not in _COMMITTED:
+                _COMMITTED[(name, cell)] = lb.compare(libs[name], cell, fig)
+            rows += _COMMITTED[(name, cell)]
     return rows
 
 
@@ -122,13 +130,36 @@ def test_case_entries_against_committed_libraries():
 
 
 def _case_fails(lib_path, entry):
+    """The kinds of the case entry whose table value at its point is more than 10 % off (lib_path: a file or a
+    read_lib dict)."""
     rel, out = _arc(entry)
-    lib = lb.read_lib(lib_path)
+    lib = lb.read_lib(lib_path) if isinstance(lib_path, (str, Path)) else lib_path
     arc = lib["cells"][entry["cell"]]["pins"][out]["timing"][rel]
     pt = (entry["slew_ns"] * 1e-9, entry["load_pf"] * 1e-12)
     return [k for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition") if f"{k}_ps" in entry and
             abs(lb._at(arc["tables"][k], pt, lib["head"]) * 1e12 * lib["head"]["time_unit"] - entry[f"{k}_ps"])
             > 0.10 * entry[f"{k}_ps"]]
+
+
+def test_case_check_at_its_limit(libs):
+    """Each figure of each case entry: its table value at the point set to 1.101 and 0.899 times the case's fails
+    that figure alone; 1.099 and 0.901 times pass."""
+    for e in _case():
+        rel, out = _arc(e)
+        name = _lib_of(e).stem
+        pt = (e["slew_ns"] * 1e-9, e["load_pf"] * 1e-12)
+        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            if f"{kind}_ps" not in e:
+                continue
+            for factor, fails in ((1.101, True), (0.899, True), (1.099, False), (0.901, False)):
+                d = copy.deepcopy(libs[name])
+                i1, i2, v = d["cells"][e["cell"]]["pins"][out]["timing"][rel]["tables"][kind]
+                v = v.copy()
+                i = int(np.nonzero(np.isclose(i1 * 1e-9, pt[0], rtol=1e-6, atol=0))[0][0])
+                j = int(np.nonzero(np.isclose(i2 * 1e-12, pt[1], rtol=1e-6, atol=0))[0][0])
+                v[i, j] = e[f"{kind}_ps"] * factor * 1e-12 / d["head"]["time_unit"]
+                d["cells"][e["cell"]]["pins"][out]["timing"][rel]["tables"][kind] = (i1, i2, v)
+                assert _case_fails(d, e) == ([kind] if fails else []), (e["cell"], kind, factor)
 
 
 def test_bench_reproduces_the_case(figures):
