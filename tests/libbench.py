@@ -66,7 +66,8 @@ def read_lib(path):
         raise BenchError(f"{path}: not readable as Liberty ({type(e).__name__}: {str(e)[:120]})")
     m = re.search(r"Corner \w+: (mos_\w+), (res_\w+), VDD ([0-9.]+) V, (-?[0-9.]+) C", text)
     if not m:
-        raise BenchError(f"{path}: the header does not name the kit corner ('Corner x: mos_.., res_.., VDD .. V, .. C')")
+        raise BenchError(f"{path}: the header does not name the kit corner "
+                         f"('Corner x: mos_.., res_.., VDD .. V, .. C')")
 
     def need(key, group=L):
         v = group[key]
