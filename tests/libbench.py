@@ -1,11 +1,11 @@
 """A Liberty bench written apart from the characterisation (uxel/char.py, its deck template and uxel/pex.py): its own
-decks, sources, bias mirror, crossings, settling test, energy integral and reading of the .lib. It shares with the
-library only paths (uxel.tech: the kit's models, ngspice, build/) and takes every condition from the .lib under
-test: the kit corner named in its header, the supply and temperature, units, thresholds, slew derating, the table
-index points and the CML input swing written in each cell's comment. What it reads of a cell is its raw Magic
-extraction (build/<cell>/pex/<cell>.pex.spice, not the characterisation's sorted and merged copy) and its pins as
-the .lib lists them; which input states sensitise an arc, which way each output moves and the cell's logic are
-found by simulation here, not taken from the Verilog model.
+decks, sources, bias mirror, settling test, energy integral and reading of the .lib; its crossings are
+tests/indep.py's. It shares with the library only paths (uxel.tech: the kit's models, ngspice, build/) and takes
+every condition from the .lib under test: the kit corner named in its header, the supply and temperature, units,
+thresholds, slew derating, the table index points and the CML input swing written in each cell's comment. What it
+reads of a cell is its raw Magic extraction (build/<cell>/pex/<cell>.pex.spice, not the characterisation's sorted
+and merged copy) and its pins as the .lib lists them; which input states sensitise an arc, which way each output
+moves and the cell's logic are found by simulation here, not taken from the Verilog model.
 
 measure(lib, cell, points) simulates; compare(lib, cell, figures) sets every entry of the cell in the .lib against
 the figures and returns the rows it checked, each with its verdict. Entry types compared: cell_rise/cell_fall,
@@ -23,6 +23,7 @@ from pathlib import Path
 
 import numpy as np
 
+from indep import crossings      # tests/indep.py: linear crossings with their sense, no library code
 from uxel import tech
 
 TOL = 0.10            # every entry within 10 % of the bench's figure (the case's limit)
@@ -35,7 +36,6 @@ IREF = 50e-6          # the bias mirror stated in the .lib header: 50 uA into a 
 T_START = 0.3e-9      # the input's first ramp starts here
 SETTLE_CML, SETTLE_CMOS = 1.5e-9, 2.5e-9   # after the ramp, before the next edge (judged: settled())
 AC_HZ = 1e8           # the bias pin's capacitance: imag(Y) / 2 pi f at 100 MHz
-HERE = Path(__file__).resolve().parent
 
 
 class BenchError(AssertionError):
@@ -265,13 +265,6 @@ def _level(lib, cell, pin, pol, bit):
 
 
 # ---- measurements -----------------------------------------------------------------------------------------
-
-def crossings(t, y, level):
-    """Every time y passes level (linear interpolation), with +1 rising / -1 falling."""
-    s = y >= level
-    idx = np.nonzero(s[1:] != s[:-1])[0]
-    return [(float(t[i] + (level - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i])), 1 if s[i + 1] else -1) for i in idx]
-
 
 def _settled(t, y, t_end, span, tol):
     m = (t >= t_end - span) & (t <= t_end)
@@ -646,7 +639,6 @@ def limits(lib):
                     loads.setdefault(o, []).append(float(i2.max()) * h["cap_unit"])
         for pin, vals in slews.items():
             got = c["pins"][pin]["max_transition"]
-            pins_max.append(got if got is not None else -1.0)
             rows.append({"ok": got is not None and math.isclose(got, max(vals), rel_tol=1e-6), "what": "max_transition",
                          "where": f"{name} {cell} {pin}", "lib": f"{got}", "sim": f"{max(vals)} (its tables)",
                          "err_pct": 0.0})

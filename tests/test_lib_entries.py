@@ -12,8 +12,8 @@ fault, as a file); the same swap planted in the characterisation (tests/faults/c
 applied to a copy of uxel/, which characterises uxel_c2cml_1 at tt); a delay doubled and halved; one timing_sense
 inverted; the least over states written where the worst belongs; a pin capacitance, a leakage and an energy doubled;
 a function changed; an arc dropped. Each entry kind just past 10 % on each side fails, just inside passes, one entry
-in one library among all the others; so does each figure of the case. A missing or garbled input (library, header line, extraction, data file,
-ngspice deck) fails naming it."""
+in one library among all the others; so does each figure of the case. A missing or garbled input (library, header
+line, extraction, data file, ngspice deck) fails naming it."""
 import copy
 import math
 import os

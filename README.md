@@ -101,7 +101,8 @@ Each cell's results are in `build/<cell>/status.json`; a failing check prints on
   - **The separate bench.** The entries themselves are compared with `tests/libbench.py`
     (`tests/test_lib_entries.py`), a bench that shares no code with the characterisation (uxel/char.py, its
     deck template, uxel/pex.py); of the library it uses only uxel/tech.py's paths (kit models, ngspice,
-    `build/`). It has its own decks, bias mirror, ramps, crossings, settling test and energy integral.
+    `build/`). It has its own decks, bias mirror, ramps, settling test and energy integral, and the crossings of
+    tests/indep.py.
     - It takes every condition from the .lib it judges: kit corner, supply, temperature, units, thresholds,
       index points and the CML input swing in each cell's comment.
     - It simulates the raw Magic extraction finger by finger.
