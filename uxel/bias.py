@@ -22,7 +22,7 @@ from uxel import tech
 # ---- design facts -----------------------------------------------------------------------------------
 TAIL_WF, TAIL_L = 1.8, 0.5          # one CML tail unit = 2 fingers of this (100 uA from the bench VBN)
 NW_Y1, NW_Y2 = 3.39, 5.81           # the frame's top-row NWell (Frame nwell="top")
-LOW_KEEPOUT = 0.60                  # lower-row N+ Activ from the left/right edges
+LOW_KEEPOUT = tech.N_KEEPOUT        # lower-row N+ Activ from the left/right edges (0.61)
 Y_N = 0.50                          # Activ bottom of lower-row NMOS
 Y_P = 4.30                          # Activ bottom of upper-row PMOS (its pSD clear of the n-tap)
 PMOS_WF = 0.9                       # PMOS finger width (gate bar above, Metal1 5.40..5.66)
@@ -634,7 +634,7 @@ def bias_replica(name, out):
     f.m1h(1.0, mt.strips[1], mp.strips[0] + 0.16, w=0.26)
     # MP gate = VDD: poly bar extended left to a contact, Metal2 up to the VDD rail
     gx = mp.gates[0]
-    xc = 2.04
+    xc = 2.05                                   # 0.18 right of MT's drain strip Metal1
     f.box("GatPoly", xc - 0.15, yr - 0.15, gx + mp.l, yr + 0.15)
     f.box("GatPoly", gx, mp.top, gx + mp.l, yr + 0.15)
     f.box("Cont", xc - 0.08, yr - 0.08, xc + 0.08, yr + 0.08)

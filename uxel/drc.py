@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import klayout.rdb as rdb
 
-from uxel import tech
+from uxel import kitedge, tech
 from uxel.proc import run
 from uxel.tech import FlowError
 
@@ -239,13 +239,150 @@ def split_batch(lyrdb, top, where):
     return res
 
 
+# ---- every cell beside the kit cells that come nearest its edges ----------------------------------------------
+ROWS_TOP = "uxel_kit_rows"
+
+
+def kit_rows_layout(cells, out, kits=None):
+    """One layout holding, for each cell of cells ({name: gds}), a row of its own (cell "kitrow_<name>") in which
+    the cell alternates with every kit neighbour (kits, default kitedge.neighbours(): for each layer and side,
+    the kit cells that come nearest to the edge or reach furthest past it). Each kit cell stands there twice,
+    R0 and mirrored (MY), so that each of its two edges meets each of the cell's two edges, and spans the
+    cell's two rows as a placer puts it (R0 below, MX above: VSS 0, VDD 3.78, VSS 7.56). The cell flipped
+    (MX) beside the same pair is this picture mirrored about y = 3.78, so it needs no row of its own. The
+    kit cells are shared by the rows; the rows are BATCH_GAP apart. Returns (top, {cell: {"row": row cell,
+    "at": (x, y) um, "box": DBox (top coordinates), "kits": [(x1, x2, kit cell, orientation)] (row
+    coordinates, um)}})."""
+    kits = list(kits) if kits is not None else kitedge.neighbours()
+    ly = kitedge.kit_layout()
+    have = kitedge.kit_cells(ly)
+    missing = [k for k in kits if k not in have]
+    if missing or not kits:
+        raise FlowError("kit rows", tech.stdcell_gds(), f"no kit cell {' '.join(missing)}" if missing
+                        else "no kit neighbour to place")
+    bl = ly.layer(*tech.L["prBoundary"])
+    top = ly.create_cell(ROWS_TOP)
+    where, y = {}, 0
+    for name, gds in cells.items():
+        before = {c.cell_index() for c in ly.each_cell()}
+        try:
+            ly.read(str(gds))
+        except Exception as e:
+            raise FlowError(name, gds, f"cannot read: {str(e).splitlines()[0]}") from None
+        c = ly.cell(name)
+        if c is None or c.cell_index() in before:
+            raise FlowError(name, gds, f"no top cell {name} of its own in {gds}")
+        bb = c.bbox_per_layer(bl)
+        if bb.empty():
+            raise FlowError(name, gds, "no prBoundary")
+        W, H = bb.width(), bb.height()
+        row = ly.create_cell(f"kitrow_{name}")
+        x, placed = 0, []
+        for kn in kits:
+            k = have[kn]
+            kb = k.bbox_per_layer(bl)
+            kw = kb.width()
+            for orient in ("R0", "MY"):
+                row.insert(db.CellInstArray(c.cell_index(), db.Trans(x, 0)))
+                x += W
+                if orient == "R0":
+                    ts = (db.Trans(x, 0), db.Trans(db.Trans.M0, db.Vector(x, H)))
+                else:
+                    ts = (db.Trans(db.Trans.M90, db.Vector(x + kw, 0)),
+                          db.Trans(db.Trans.R180, db.Vector(x + kw, H)))
+                for t in ts:
+                    row.insert(db.CellInstArray(k.cell_index(), t))
+                placed.append((x / 1000.0, (x + kw) / 1000.0, kn, orient))
+                x += kw
+        row.insert(db.CellInstArray(c.cell_index(), db.Trans(x, 0)))
+        top.insert(db.CellInstArray(row.cell_index(), db.Trans(0, y)))
+        where[name] = {"row": row.name, "at": (0.0, y / 1000.0), "kits": placed,
+                       "box": db.DBox(0, y / 1000.0, (x + W) / 1000.0, (y + H) / 1000.0)}
+        y += H + round(BATCH_GAP * 1000)
+    opt = db.SaveLayoutOptions()
+    opt.write_context_info = False
+    ly.write(str(out), opt)
+    return top.name, where
+
+
+def split_rows(lyrdb, top, where):
+    """{cell: {"<rule> beside <kit cell>": count}} from one run on kit_rows_layout's layout. A marker of a row
+    (or of the rows' top cell inside a row's box) goes to that row's cell and names the kit cell nearest to
+    it; a marker inside a Uxel cell goes to that cell ("<rule> inside"). A marker inside a kit cell, or
+    outside every row, is returned under the key None (the run is then not clean for any cell)."""
+    r = _load(lyrdb)
+    cells = {c.rdb_id(): c.name() for c in r.each_cell()}
+    res = {n: {} for n in where}
+    rows = {w["row"]: n for n, w in where.items()}
+    stray = {}
+
+    def add(d, key):
+        d[key] = d.get(key, 0) + 1
+
+    for it in r.each_item():
+        rule = r.category_by_id(it.category_id()).name()
+        cname = re.sub(r"\$VAR\d+$", "", cells.get(it.cell_id(), top))
+        boxes = _boxes(it)
+        if cname == top:
+            hit = [n for n, w in where.items() if any(w["box"].overlaps(b) or w["box"].contains(b.center())
+                                                      for b in boxes)]
+            if not hit:
+                add(stray, rule)
+                continue
+            n = hit[0]
+            dx, dy = where[n]["at"]
+            boxes = [b.moved(db.DVector(-dx, -dy)) for b in boxes]
+        elif cname in rows:
+            n = rows[cname]
+        elif cname in where:
+            add(res[cname], f"{rule} inside")
+            continue
+        else:
+            add(stray, f"{rule} in {cname}")
+            continue
+        if not boxes:
+            add(res[n], f"{rule} beside ?")
+            continue
+        cx = sum(b.center().x for b in boxes) / len(boxes)
+        near = min(where[n]["kits"], key=lambda p: max(p[0] - cx, 0.0, cx - p[1]))
+        add(res[n], f"{rule} beside {near[2]}")
+    if stray:
+        res[None] = stray
+    return res
+
+
+def run_kit_rows(cells, run_dir, kits=None):
+    """The kit DRC, once, on every cell of cells beside the kit neighbours (kit_rows_layout): returns
+    ({cell: {"<rule> beside <kit cell>": count}}, path of the report)."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    gds = run_dir / "uxel_kit_rows.gds"
+    top, where = kit_rows_layout(cells, gds, kits)
+    lyrdb = run_drc("drc kit rows", gds, top, run_dir / "drc", report=True)
+    return split_rows(lyrdb, top, where), lyrdb
+
+
 def run_batch(cells, run_dir):
-    """The kit DRC, once, on every cell of cells ({name: gds}) alone and abutted (batch_layout): returns
-    ({cell: (alone, abutted)}, path of the report). The deck's start-up and its rule set cost about the same
-    for one small cell as for twenty: one run checks them all."""
+    """The kit DRC on every cell of cells ({name: gds}) alone and abutted: one run on every cell's abutment
+    array (batch_layout) and, beside it, one run on every cell in a row with the kit cells that come nearest its
+    edges (run_kit_rows). Returns ({cell: (alone, abutted)}, the two reports): the rows' markers count as
+    abutted, named "<rule> beside <kit cell>"; a marker no cell owns (in either run) is under the key None.
+    The deck's start-up and its rule set cost about the same for one small cell as for twenty: each run checks
+    them all."""
+    from concurrent.futures import ThreadPoolExecutor
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     gds = run_dir / "uxel_drc_batch.gds"
     top, where = batch_layout(cells, gds)
-    lyrdb = run_drc("drc batch", gds, top, run_dir / "drc", report=True)
-    return split_batch(lyrdb, top, where), lyrdb
+    with ThreadPoolExecutor(2) as ex:
+        rows = ex.submit(run_kit_rows, cells, run_dir / "kit_rows")
+        lyrdb = run_drc("drc batch", gds, top, run_dir / "drc", report=True)
+        by_row, rows_db = rows.result()
+    res = split_batch(lyrdb, top, where)
+    for n, v in by_row.items():
+        if n is None:
+            a, b = res.get(None, ({}, {}))
+            res[None] = ({**a, **v}, {**b, **v})
+        else:
+            res[n] = (res[n][0], {**res[n][1], **v})
+    return res, f"{lyrdb} and {rows_db}"

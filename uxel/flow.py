@@ -310,14 +310,7 @@ def _job(name, steps):
     if name != DRC_BATCH:
         return check_cell(name, steps, built=True)
     t0, c0 = time.time(), process_cpu()
-    cells = {}
-    for n in steps:             # here: the cells to check
-        try:
-            c, ok = load_built(n)
-        except (OSError, ValueError):
-            ok = False
-        if ok:
-            cells[n] = c.gds
+    cells = dict(steps)         # here: {cell: GDS} of the built cells, read before the other checks start
     try:
         res, lyrdb = drc.run_batch(cells, DRC_DIR)
         out = {"cells": res, "report": str(lyrdb)}
@@ -352,6 +345,16 @@ def check_all(names, steps=CHECKS, quiet=False):
     if not ({"drc", "abut"} & set(steps)) or len(names) < 2:
         return run_many(check_cell, names, quiet=quiet, after=order(names), steps=steps)
     run_many(_build_only, names, quiet=True)
+    # the built cells, read here: once the checks run, each cell's job rewrites its status.json, and a read
+    # beside that write could see it half written
+    built = {}
+    for n in names:
+        try:
+            c, ok = load_built(n)
+        except (OSError, ValueError):
+            ok = False
+        if ok:
+            built[n] = str(c.gds)
     rest = tuple(s for s in steps if s not in ("drc", "abut"))
     held, batch = {}, {}
 
@@ -380,7 +383,7 @@ def check_all(names, steps=CHECKS, quiet=False):
     after = order(names)
     after[DRC_BATCH] = set()
     kw = {n: rest for n in names}
-    kw[DRC_BATCH] = tuple(names)
+    kw[DRC_BATCH] = built
     res = run_many(_job_kw, [DRC_BATCH] + list(names), quiet=quiet, after=after, report=report, steps=kw)
     res.pop(DRC_BATCH, None)
     return res

@@ -8,8 +8,11 @@ Frame facts (all cells):
   * cells with PMOS carry the kit's NWell band (1.75..5.81, 0.24 past the edges) with an n-tap under VDD
     (Frame(..., nwell=True)), or only its top-row half 3.39..5.81 (nwell="top": PMOS in the top row, the
     bottom row free for full-size NMOS pairs and guard rings);
-    NMOS-only cells carry no NWell and keep their Activ EDGE_KEEPOUT (0.48 um) from the left/right edges,
-    clear of a neighbour's NWell overhang;
+    NMOS-only cells carry no NWell; fill cells also carry the kit's pSD over the PMOS band of each row, edge to
+    edge, as the kit's fill cells do;
+  * left/right edges: outside our own NWell, P+Activ (guard rings) stays tech.EDGE_KEEPOUT (0.54 um) and N+Activ
+    tech.N_KEEPOUT (0.61 um) from the edge, clear of the furthest NWell any kit neighbour brings across (0.30
+    past its boundary) by NW.f and NW.d; a ring's pSD (0.51) is then pSD.b clear of a neighbour's pSD (0.16);
   * guard ring: a closed p+ tap ring tied to VSS around each differential pair (bottom side = rail tap);
   * VBN: Metal2 pin on the track x = 1.44 um, inside the bottom row, never over a rail.
 Coordinates here are micrometres; shapes are stored in nm (dbu 0.001).
@@ -129,11 +132,13 @@ class Frame:
             self.box("Metal1", 0, y - hw, W, y + hw)
             self.box("Metal1.pin", 0, y - hw, W, y + hw)
             self.text("Metal1.text", net, W / 2, y)
-        # p-taps under both VSS rails, as the kit's cells. A one-site cell carries none: its tap pSD alone
-        # would be under pSD.k (0.25 um2), and a wider pSD reaches a kit neighbour's N+ (pSD.d); its
-        # neighbours' taps serve it.
-        if (W + 0.14) * 0.36 < 0.25:
-            return
+        # p-taps under both VSS rails, as the kit's cells: their pSD joins a kit neighbour's, whose own tap pSD
+        # reaches 0.03 to 0.30 past its edge. A one-site cell carries one too, as the kit's sg13g2_fill_1 does:
+        # without it, two neighbours' tap pSD can stand under pSD.b (0.31) apart across it, and sg13g2_fill_1's
+        # own (0.22 um2) is left alone under pSD.k (0.25 um2). Alone, its own tap pSD (0.62 x 0.36 um) is
+        # under pSD.k in the same way: larger, it would come within pSD.d (0.18) of the N+Activ that the kit's
+        # fill cells draw from 0.16 inside their edges and 0.18 above their rail (row uxel_fill_1_alone of
+        # `make unmet`).
         for y in (0.0, H):
             self.box("Activ", 0, y - 0.15, W, y + 0.15)
             self.box("pSD", -0.07, y - 0.18, W + 0.07, y + 0.18)
@@ -235,8 +240,16 @@ class Frame:
         self.ly.write(str(path), opt)
 
 
+PSD_BANDS = ((1.76, 3.60), (tech.CELL_H - 3.60, tech.CELL_H - 1.76))   # the kit's pSD over PMOS, both rows
+
+
 def fill_cell(name, sites, out):
-    """Double-height fill: rails, both p-taps, the kit's NWell band with its n-tap under VDD."""
+    """Double-height fill: rails, both p-taps, the kit's NWell band with its n-tap under VDD, and the kit's pSD
+    over the PMOS band of both rows, 0.07 past each edge, as in the kit's fill cells. A kit neighbour's pSD
+    (up to 0.16 past its edge) then joins it; without it, a one-site fill between two such neighbours leaves
+    their pSD under pSD.b (0.31) apart."""
     f = Frame(name, sites, nwell=True)
+    for y1, y2 in PSD_BANDS:
+        f.box("pSD", -0.07, y1, f.W + 0.07, y2)
     f.write(out)
     return f

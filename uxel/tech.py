@@ -23,7 +23,18 @@ RAIL_W = 0.44            # Metal1 rail width, centred on the row edge
 M1_PITCH = 0.42          # Metal1 horizontal tracks, offset 0
 M2_PITCH = 0.48          # Metal2 vertical tracks, offset 0 (= the site grid)
 BIAS_TRACK_X = 3 * M2_PITCH   # VBN: Metal2 track at x = 1.44 um from the cell's left edge
-EDGE_KEEPOUT = 0.48      # no Activ of ours within this of a cell's left/right edge (kit NWell overhang 0.24 + NW.f)
+# What a kit neighbour brings across a cell's left/right edge (uxel/kitedge.py measures every cell of
+# sg13g2_stdcell; tests/test_kit_edges.py checks these against that measurement and the kit's rule values):
+KIT_NWELL_REACH = 0.30   # NWell past the boundary (most kit cells 0.24; sg13g2_dlhq_1, sg13g2_slgcp_1 0.30)
+KIT_PSD_REACH = 0.16     # pSD over PMOS past the boundary (sg13g2_buf_2, _buf_8, _decap_4, _slgcp_1)
+NW_F = 0.24              # the kit's NW.f: NWell space to a substrate tie in P+Activ
+NW_D = 0.31              # the kit's NW.d: NWell space to external N+Activ
+PSD_B = 0.31             # the kit's pSD.b: pSD space
+# Keep-outs from the left/right edges for shapes of ours outside our own NWell (rail taps aside):
+EDGE_KEEPOUT = round(KIT_NWELL_REACH + NW_F, 3)   # P+Activ (guard rings): 0.54
+N_KEEPOUT = round(KIT_NWELL_REACH + NW_D, 3)      # N+Activ: 0.61
+PSD_KEEPOUT = round(KIT_PSD_REACH + PSD_B, 3)     # pSD not merged with the neighbour's: 0.47 (a ring's pSD
+#                                                   is 0.03 outside its Activ, at EDGE_KEEPOUT - 0.03 = 0.51)
 
 # ---- GDS layers (layer, datatype) ------------------------------------------
 L = {
