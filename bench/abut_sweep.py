@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Every Uxel cell beside every cell of the kit's sg13g2_stdcell, in the kit's DRC: docs/abut_sweep.md.
 
-  python3 bench/abut_sweep.py [--jobs N]
+  PDK=ihp-sg13g2 python3 bench/abut_sweep.py [--jobs N]
 
 Each built cell (build/<cell>/<cell>.gds, from `make`) gets a row of its own (uxel.drc.kit_rows_layout) in which
 it alternates with all 84 kit cells, each R0 and mirrored, spanning the cell's two rows: every kit cell's two
@@ -21,7 +21,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-os.environ["PDK"] = os.environ.get("PDK") or "ihp-sg13g2"
 
 from uxel import drc, kitedge, tech  # noqa: E402
 
@@ -61,7 +60,7 @@ def main(argv=None):
     wall = round(time.time() - t0)
     bad = [n for n, r in res.items() if r.get("violations") or r.get("stray") or "error" in r]
     lines = ["# Every Uxel cell beside every kit cell (kit DRC)", "",
-             f"Run of {commit}, `python3 bench/abut_sweep.py --jobs {a.jobs}`, {date.today()}, {wall} s wall.", "",
+             f"Run of {commit}, `PDK=ihp-sg13g2 python3 bench/abut_sweep.py --jobs {a.jobs}`, {date.today()}, {wall} s wall.", "",
              f"Each of the {len(cells)} cells in a row with all {len(kits)} cells of sg13g2_stdcell, each R0 and "
              "mirrored (MY), spanning the cell's two rows (R0 below, MX above); the kit's run_drc.py, full rule "
              "set, --no_density, one run per cell (uxel/drc.py kit_rows_layout). The cell flipped (MX) beside "
