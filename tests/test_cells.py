@@ -23,7 +23,8 @@ def test_cell_step(results, cell, step):
     assert step in st, f"{cell}: step {step} did not run ({[k for k, v in st.items() if not v['ok']]} failed)"
     if flow.unmet_only(st[step]):
         rows = {r.id: r for r in unmet.unmet()}
-        assert f"{cell}.{step[2:]}" in rows and st[step]["error"] in rows[f"{cell}.{step[2:]}"].line(), \
+        rid = st[step].get("unmet_row", f"{cell}.{step[2:]}")
+        assert rid in rows and st[step]["error"] in rows[rid].line(), \
             f"{cell}: {step} missed a promise that the unmet list does not hold: {st[step]['error']}"
         return
     assert st[step]["ok"], st[step].get("error")

@@ -74,3 +74,49 @@ def test_a_failed_batch_fails_every_cell():
     steps = flow._drc_steps("uxel_a", {"error": "drc batch: run_drc.py failed (exit 1): boom", "seconds": 0,
                                        "cpu": 0, "n": 2})
     assert all(not s["ok"] and "run_drc.py failed" in s["error"] for s in steps)
+
+
+# ---- the rows beside the kit's nearest cells (drc.split_rows) and rules a cell breaks alone -------------------
+
+ROWS_TOP = "uxel_kit_rows"
+ROWS = {"uxel_a": {"row": "kitrow_uxel_a", "at": (0.0, 0.0), "box": db.DBox(0, 0, 60, 7.56),
+                   "kits": [(10.0, 12.4, "sg13g2_buf_2", "R0"), (22.4, 24.8, "sg13g2_buf_2", "MY"),
+                            (34.8, 43.0, "sg13g2_slgcp_1", "R0")]},
+        "uxel_b": {"row": "kitrow_uxel_b", "at": (0.0, 47.56), "box": db.DBox(0, 47.56, 60, 55.12),
+                   "kits": [(10.0, 12.4, "sg13g2_buf_2", "R0")]}}
+
+
+def test_row_markers_name_the_kit_cell_beside_them(tmp_path):
+    """A marker in a row names the kit cell nearest it (either side of the boundary); one in the Uxel cell is
+    'inside'; one in the rows' top cell inside a row's box is moved into that row; one in a kit cell, or in no
+    row, belongs to no cell."""
+    path = _report(tmp_path, [("kitrow_uxel_a", "NW.f", db.DBox(34.6, 2, 34.7, 3)),        # left of slgcp_1
+                              ("kitrow_uxel_a$VAR1", "pSD.b", db.DBox(12.5, 2, 12.6, 3)),  # right of buf_2
+                              ("uxel_b", "M1.b", db.DBox(1, 1, 2, 2)),
+                              (ROWS_TOP, "NW.d", db.DBox(11, 49, 11.1, 49.1)),             # uxel_b's row
+                              ("sg13g2_buf_2", "Cnt.a", db.DBox(1, 1, 1.1, 1.1)),
+                              (ROWS_TOP, "M2.a", db.DBox(10, 30, 11, 31))])                # between the rows
+    res = drc.split_rows(path, ROWS_TOP, ROWS)
+    assert res["uxel_a"] == {"NW.f beside sg13g2_slgcp_1": 1, "pSD.b beside sg13g2_buf_2": 1}, res
+    assert res["uxel_b"] == {"M1.b inside": 1, "NW.d beside sg13g2_buf_2": 1}, res
+    assert res[None] == {"Cnt.a in sg13g2_buf_2": 1, "M2.a": 1}, res
+
+
+def _fill_batch(alone, abut=None, stray=None):
+    cells = {"uxel_fill_1": (alone, abut or {})}
+    if stray:
+        cells[None] = (stray, stray)
+    return {"cells": cells, "report": "r.lyrdb", "seconds": 1.0, "cpu": 1.0, "n": 1}
+
+
+def test_rules_a_cell_breaks_alone_stand_unmet_and_nothing_else(monkeypatch):
+    """A rule that targets.toml lists as broken by the cell alone (kind drc) makes its lone-copy step a row of
+    the unmet list, not a failure; another rule beside it, a stray marker, or the same rule abutted fail."""
+    monkeypatch.setattr(flow.unmet, "drc_alone_known", lambda: {"uxel_fill_1": ("fill_alone", {"pSD.k"})})
+    alone, abut = flow._drc_steps("uxel_fill_1", _fill_batch({"pSD.k": 2}))
+    assert flow.unmet_only(alone) and alone["unmet_row"] == "fill_alone" and abut["ok"], alone
+    for batch in (_fill_batch({"pSD.k": 2, "M1.b": 1}), _fill_batch({"pSD.k": 2}, stray={"M1.b": 1})):
+        alone, _ = flow._drc_steps("uxel_fill_1", batch)
+        assert not alone["ok"] and not flow.unmet_only(alone), alone
+    _, abut = flow._drc_steps("uxel_fill_1", _fill_batch({}, {"pSD.k": 1}))
+    assert not abut["ok"] and not flow.unmet_only(abut), abut

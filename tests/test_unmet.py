@@ -438,3 +438,25 @@ def test_malformed_constraints(root, text, cause):
     with pytest.raises(FlowError) as e:
         unmet.rows(root)
     assert "constraints.toml" in str(e.value) and cause in str(e.value), str(e.value)
+
+
+def test_drc_alone_row_open_while_the_lone_copy_reports_markers(root):
+    """kind drc: not measured without the cell's status, open while its drc step (the lone copy) reports
+    markers, met once that step is clean."""
+    r = _row(root, "alone")
+    assert not r.met and r.measured == unmet.NOT_MEASURED, r
+    _status(root, "uxel_cmlbuf_1", drc={"ok": False, "error": "uxel_cmlbuf_1: DRC (cell alone): 2 violations",
+                                        "detail": {"violations": {"pSD.k": 2}}})
+    r = _row(root, "alone")
+    assert not r.met and r.measured == "pSD.k x2" and "DRC (cell alone): 2 violations" in r.where, r
+    _status(root, "uxel_cmlbuf_1", drc={"ok": True, "detail": {"violations": {}}})
+    assert _row(root, "alone").met
+    assert unmet.drc_alone_known(root) == {"uxel_cmlbuf_1": ("alone", {"pSD.k"})}
+
+
+@pytest.mark.parametrize("rules", ['"pSD.k"', "[]", "[1]"])
+def test_drc_alone_row_needs_a_list_of_rules(root, rules):
+    p = root / "targets.toml"
+    p.write_text(p.read_text().replace('rules = ["pSD.k"]', f"rules = {rules}"))
+    with pytest.raises(FlowError, match="'rules' must be a list of rule names"):
+        unmet.rows(root)

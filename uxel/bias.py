@@ -9,7 +9,8 @@ frame NWell band (1.75..5.81) leaves NMOS fingers of at most about 1 um, and a t
 fingers does not track the CML tails over corners (4 x 0.9 um fingers against 2 x 1.8 um: +4.6 % at tt,
 -3 % at ss). So these cells carry the NWell of the kit's upper (MX) row only, y 3.39..5.81 with the n-tap
 under VDD (HalfWellFrame): PMOS in the upper row, NMOS tail-unit devices in the lower row. Lower-row N+
-Activ keeps 0.55 um from the left/right edges (a kit neighbour's NWell overhangs 0.24 um, NW.d 0.31 um).
+Activ keeps tech.N_KEEPOUT (0.61 um) from the left/right edges (a kit neighbour's NWell reaches up to 0.30 um
+past its edge, NW.d 0.31 um).
 
 This module is imported inside KLayout (layout.py) and by the flow: only the standard library at the top.
 """

@@ -18,7 +18,7 @@ import traceback
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, ThreadPoolExecutor, wait
 from pathlib import Path
 
-from uxel import drc, layout, lvs, pex, proc, schematic, sim, spec, tech
+from uxel import drc, layout, lvs, pex, proc, schematic, sim, spec, tech, unmet
 from uxel.tech import FlowError
 
 STEPS = ["spec", "netlist", "layout", "drc", "abut", "lvs", "pex", "sim_tt", "sim_ss"]
@@ -117,8 +117,16 @@ def _drc_verdicts(name, batch):
 def _drc_one(c):
     """The kit DRC of one cell alone and abutted (a batch of one): the two step details."""
     res, lyrdb = drc.run_batch({c.name: c.gds}, c.dir / "abut" / "drc")
-    return [{"ok": ok, "violations": v, "why": why}
-            for ok, v, why in _drc_verdicts(c.name, {"cells": res, "report": str(lyrdb)})]
+    known = unmet.drc_alone_known().get(c.name)
+    out = []
+    for ok, v, why in _drc_verdicts(c.name, {"cells": res, "report": str(lyrdb)}):
+        d = {"ok": ok, "violations": v, "why": why}
+        # alone, rules that targets.toml lists as broken by this cell alone: a row of the unmet list (as in
+        # _drc_steps)
+        if not ok and not out and known and v and None not in res and set(v) <= known[1]:
+            d.update(misses=[why], fails=[])
+        out.append(d)
+    return out
 
 
 def _lvs(c):
@@ -329,10 +337,16 @@ def _drc_steps(name, batch):
     share = {"seconds": round(batch["seconds"] / max(1, batch["n"]), 2),
              "cpu": round(batch["cpu"] / max(1, batch["n"]), 2), "batch": batch["n"]}
     recs = []
+    known = unmet.drc_alone_known().get(name)
+    stray = batch.get("cells", {}).get(None)
     for ok, v, why in _drc_verdicts(name, batch):
         rec = {"ok": ok, "detail": {"violations": v, "report": batch.get("report")}, **share}
         if not ok:
             rec["error"] = why
+            # alone, a rule that targets.toml lists as broken by this cell alone (kind drc): a row of the
+            # unmet list while every rule reported is one of them; any other rule, or a stray marker, fails
+            if not recs and known and v and not stray and set(v) <= known[1]:
+                rec["unmet"], rec["unmet_row"] = True, known[0]
         recs.append(rec)
         share = dict(share, seconds=0.0, cpu=0.0)
     return tuple(recs)

@@ -96,6 +96,41 @@ def _check(root, t):
                 t["by"] if ok else f"no {t['by']}", ok)]
 
 
+def _rules(t, path):
+    rules = t["rules"]
+    if not isinstance(rules, list) or not rules or not all(isinstance(r, str) and r for r in rules):
+        raise FlowError(t["id"], path, f"'rules' must be a list of rule names, got {rules!r}")
+    return set(rules)
+
+
+def _drc(root, t, path, build):
+    """Kit DRC rules that a cell breaks alone (the lone copy of the flow's DRC, build/<cell>/status.json step
+    drc): open while that step reports markers, met once it is clean. The flow stands the step unmet instead of
+    failed only while every rule it reports is one of `rules` (drc_alone_known); any other rule fails it."""
+    _rules(t, path)
+    cell = t["cell"]
+    st_path = build / cell / "status.json"
+    where = _rel(root, st_path)
+    rec = json.loads(st_path.read_text()).get("drc") if st_path.exists() else None
+    if rec is None:
+        return [Row(t["id"], t["what"], "no marker alone", NOT_MEASURED,
+                    f"no {where}" if not st_path.exists() else f"no step drc in {where}", False)]
+    v = (rec.get("detail") or {}).get("violations") or {}
+    ok = bool(rec.get("ok"))
+    measured = "none" if ok else (", ".join(f"{k} x{n}" for k, n in sorted(v.items())) or "not judged")
+    return [Row(t["id"], t["what"], "no marker alone", measured, where if ok else f"drc: {rec.get('error')}", ok)]
+
+
+def drc_alone_known(root=tech.ROOT):
+    """{cell: (target id, {rule})}: the rules that targets.toml lists as broken by a cell alone (kind drc)."""
+    path = Path(root) / "targets.toml"
+    out = {}
+    for t in specmod.read_toml(path, "targets").get("target") or []:
+        if t.get("kind") == "drc" and isinstance(t.get("cell"), str) and "rules" in t:
+            out[t["cell"]] = (t.get("id"), _rules(t, path))
+    return out
+
+
 def _offset(root, t):
     """The receiver's offset: the stage the committed offset report analyses must be one of `stage`'s cells."""
     rep = root / t["report"]
@@ -226,10 +261,11 @@ def _cost(root, t, path):
 
 KINDS = {"part": (("cell", "report"), _part), "check": (("by",), _check), "offset": (("report", "stage"), _offset),
          "pvt45": (("report", "cells", "of"), _pvt45), "cost": (("report", "of"), _cost),
-         "study": (("report", "of"), _study)}
+         "study": (("report", "of"), _study), "drc": (("cell", "rules"), _drc)}
 
 
-def library_rows(root):
+def library_rows(root, build=None):
+    build = Path(build) if build is not None else root / "build"
     path = root / "targets.toml"
     d = specmod.read_toml(path, "targets")
     rows, seen = [], set()
@@ -248,7 +284,8 @@ def library_rows(root):
         missing = [k for k in ("what",) + need if k not in t]
         if missing:
             raise FlowError(tid, path, f"a '{kind}' target needs {', '.join(missing)}")
-        rows += fn(root, t, path) if kind in ("pvt45", "cost", "study") else fn(root, t)
+        rows += (fn(root, t, path, build) if kind == "drc" else
+                 fn(root, t, path) if kind in ("pvt45", "cost", "study") else fn(root, t))
     return rows
 
 
@@ -323,7 +360,7 @@ def rows(root=tech.ROOT, build=None):
     """Every target with its measurement (met or not), library first, then cells, then the block."""
     root = Path(root)
     build = Path(build) if build is not None else root / "build"
-    return library_rows(root) + cell_rows(root, build) + block_rows(root, build)
+    return library_rows(root, build) + cell_rows(root, build) + block_rows(root, build)
 
 
 def unmet(root=tech.ROOT, build=None):

@@ -110,3 +110,10 @@ of = "area_um2"
 max = 200
 digits = 1
 unit = "um2"
+
+[[target]]
+id = "alone"
+kind = "drc"
+what = "uxel_cmlbuf_1 alone: pSD.k"
+cell = "uxel_cmlbuf_1"
+rules = ["pSD.k"]

@@ -51,25 +51,59 @@ Each cell's results are in `build/<cell>/status.json`; a failing check prints on
 ## The frame (UxelDoubleSite, 0.48 x 7.56 um)
 
 - Two kit rows: VSS Metal1 rails (0.44 um, Metal1 + Metal1.pin) on both outer edges, VDD on the centre rail.
-- p-tap under both VSS rails across the full width, as in the kit's cells.
+- p-tap under both VSS rails across the full width, as in the kit's cells (a one-site cell too, as the kit's
+  sg13g2_fill_1: see below).
 - Wells, three variants, each checked in the abutment array:
   - full band: the kit's NWell of both rows (y 1.75..5.81, 0.24 um past the edges) with an n-tap under VDD
-    (fill cells, so kit cells on both sides stay one well; cells whose PMOS sit in both rows);
+    (fill cells, so kit cells on both sides stay one well; cells whose PMOS sit in both rows); the fill cells
+    also carry the kit's pSD over the PMOS band of both rows, edge to edge, as the kit's fill cells do;
   - top-row band: only the kit's MX-row NWell (y 3.39..5.81) with the n-tap under VDD, PMOS in the top row,
     the bottom row free for full-size NMOS, pairs and guard rings (converters with an inverter, bias cells);
     rppd loads sit wholly inside that well and their body terminal is VDD in the schematic;
-  - none: NMOS-only CML cells; their Activ stays 0.48 um from the left/right edges, clear of a
-    neighbour's NWell overhang.
+  - none: NMOS-only CML cells.
+- What a kit neighbour brings across the edge, measured on every cell of sg13g2_stdcell (`python3 -m
+  uxel.kitedge` prints it): NWell up to 0.30 um past its boundary (sg13g2_dlhq_1, sg13g2_slgcp_1; most cells
+  0.24), pSD over its PMOS up to 0.16 um (sg13g2_buf_2, _buf_8, _decap_4, _slgcp_1), its taps' pSD up to 0.30 um
+  (sg13g2_ebufn_2, sg13g2_slgcp_1). Outside its own NWell a cell keeps P+Activ (guard rings) 0.54 um from its
+  left/right edges (0.30 + NW.f 0.24) and N+Activ 0.61 um (0.30 + NW.d 0.31); a ring's pSD is then 0.51 um in,
+  pSD.b (0.31) from a neighbour's. Our own NWell (0.24) and pSD (0.07 at the taps and fill bands) reach no
+  further than the kit's do.
 - A closed p+ guard ring (VSS) around each differential pair and its tail; its bottom side is the rail tap.
 - VBN: a Metal2 pin on the track x = 1.44 um from the cell's left edge, inside the bottom row, never on a rail.
-- Checked by the kit DRC alone and in an abutment array: the cell beside itself, beside its mirror, above
-  itself (R0 and MX), and the kit's sg13g2_inv_1 beside it in both rows, below it and above it.
+- Checked by the kit DRC alone, in an abutment array (the cell beside itself, beside its mirror, above itself
+  (R0 and MX), and the kit's sg13g2_inv_1 beside it in both rows, below it and above it) and in a row with
+  the kit's cells that come nearest its edges (below).
+- Beside the kit's cells:
+  - Every `make` runs the kit DRC on each cell in a row with the kit cells that come nearest to (or reach
+    furthest past) their left or right edge on each layer, ties included: 14 cells (uxel/kitedge.py
+    `neighbours`), each R0 and mirrored, as a pair over the cell's two rows (R0 below, MX above). The cell
+    flipped (MX) beside such a pair is the same picture mirrored about its VDD rail. A marker names the kit
+    cell beside it.
+  - tests/test_kit_edges.py measures each cell a second way, with KLayout space checks written there: its
+    P+Activ, N+Activ, NFET gates and pSD against the NWell and pSD that all 84 kit cells bring across an edge
+    (NW.f, NW.d, pSD.b, pSD.d, pSD.j). Damaged copies 5 nm past each keep-out, on each side, fail both ways;
+    copies at the limit pass.
+  - tests/test_abut_kit.py builds the case c-abut-kit (five pairs, among them sg13g2_buf_2 on both sides of
+    uxel_fill_1) and requires the errors it expects (none).
+  - Every cell beside each of the 84 kit cells was run once with `bench/abut_sweep.py` (docs/abut_sweep.md
+    names the run): clean. CI does not run it (about 40 CPU-minutes).
+  - Not checked: two different kit cells in the two rows beside one Uxel cell (each row's neighbour is
+    judged, in the second measurement, against all kit cells at once); kit cells placed above or below a
+    Uxel cell other than sg13g2_inv_1.
+- **uxel_fill_1 alone breaks pSD.k**, as the kit's own sg13g2_fill_1 alone does: its tap's pSD (0.62 x 0.36 um)
+  is 0.22 um2, under 0.25. Beside any cell with a tap it joins that cell's pSD and is clean. A larger tap pSD
+  comes within pSD.d (0.18 um) of the N+Activ that the kit's fill cells draw 0.16 um inside their edges; a
+  fill without a tap leaves the taps of two kit neighbours under pSD.b apart, and sg13g2_fill_1's alone. The
+  flow reports it (`UNMET`), and `make unmet` holds it as the row `uxel_fill_1_alone` (targets.toml kind
+  `drc`, which lists the rules a cell breaks alone: any other rule still fails).
 
 ## Checks
 
 - DRC: the kit's `run_drc.py --no_density`, full rule set, one KLayout thread, zero violations (alone and
-  abutted). One run per cell: the abutment array plus a copy of the cell alone 20 um away; markers are split
-  by place (a marker inside the cell counts for both).
+  abutted). Two runs for all cells, side by side: one on every cell's abutment array plus a copy of the cell
+  alone 20 um away, one on every cell's row with the kit's nearest cells (the kit cells shared by the rows);
+  markers are split by place (a marker inside the cell counts for both; one inside a kit cell, or of no
+  cell, fails every cell).
 - LVS: the kit's KLayout deck in deep mode against the xschem netlist; pass = the match message and equal pin
   names. Fill cells have no devices, which the deck cannot compare alone: they are compared in context, with
   the kit's sg13g2_inv_1 beside them in both rows.
