@@ -7,8 +7,9 @@ Each built cell (build/<cell>/<cell>.gds, from `make`) gets a row of its own (ux
 it alternates with all 84 kit cells, each R0 and mirrored, spanning the cell's two rows: every kit cell's two
 edges meet each of the cell's two edges. One kit DRC run (run_drc.py, full rule set, --no_density) per cell,
 N cells at a time (default: every core). The flow's own check (make check) does the same with the kit cells
-that come nearest the edges on each layer (uxel/kitedge.py), which costs a tenth of this; this sweep costs
-about 40 CPU-minutes. The page names the commit, the command and the date of the run.
+that come nearest the edges on each layer (uxel/kitedge.py), which costs a tenth of this; one run of this
+sweep took 4,743 s summed over its 21 runs (docs/abut_sweep.md). The page names the commit, the command and the
+date of the run.
 """
 import argparse
 import os

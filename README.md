@@ -86,7 +86,8 @@ Each cell's results are in `build/<cell>/status.json`; a failing check prints on
   - tests/test_abut_kit.py builds the case c-abut-kit (five pairs, among them sg13g2_buf_2 on both sides of
     uxel_fill_1) and requires the errors it expects (none).
   - Every cell beside each of the 84 kit cells was run once with `bench/abut_sweep.py` (docs/abut_sweep.md
-    names the run): clean. CI does not run it (about 40 CPU-minutes).
+    names the run): clean. CI does not run it: one kit DRC run a cell, 4,743 s summed over the 21 runs of that
+    run (893 s wall on 6 workers).
   - Not checked: two different kit cells in the two rows beside one Uxel cell (each row's neighbour is
     judged, in the second measurement, against all kit cells at once); kit cells placed above or below a
     Uxel cell other than sg13g2_inv_1.
