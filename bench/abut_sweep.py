@@ -61,7 +61,8 @@ def main(argv=None):
     wall = round(time.time() - t0)
     bad = [n for n, r in res.items() if r.get("violations") or r.get("stray") or "error" in r]
     lines = ["# Every Uxel cell beside every kit cell (kit DRC)", "",
-             f"Run of {commit}, `PDK=ihp-sg13g2 python3 bench/abut_sweep.py --jobs {a.jobs}`, {date.today()}, {wall} s wall.", "",
+             f"Run of {commit}, `PDK=ihp-sg13g2 python3 bench/abut_sweep.py --jobs {a.jobs}`, {date.today()}, "
+             f"{wall} s wall.", "",
              f"Each of the {len(cells)} cells in a row with all {len(kits)} cells of sg13g2_stdcell, each R0 and "
              "mirrored (MY), spanning the cell's two rows (R0 below, MX above); the kit's run_drc.py, full rule "
              "set, --no_density, one run per cell (uxel/drc.py kit_rows_layout). The cell flipped (MX) beside "

@@ -159,7 +159,8 @@ def own_reach_inside_kits(gds, name):
     out = []
     for k in ("NWell", "pSD"):
         past = m[k] - db.Region(db.Box(bb.left, bb.bottom - 10000, bb.right, bb.top + 10000))
-        folded = past.transformed(db.Trans(db.Trans.M90, db.Vector(0, 0))) & db.Region(db.Box(0, -10000, 10000, bb.top + 10000))
+        folded = (past.transformed(db.Trans(db.Trans.M90, db.Vector(0, 0)))
+                  & db.Region(db.Box(0, -10000, 10000, bb.top + 10000)))
         folded += (past.transformed(db.Trans(db.Trans.M90, db.Vector(2 * bb.right, 0)))
                    & db.Region(db.Box(bb.right - 10000, -10000, bb.right, bb.top + 10000)))
         extra = folded - reach[k]
@@ -189,8 +190,8 @@ TAIL = "uxel_bias_tail"    # lower-row NMOS at N_KEEPOUT from its left edge
 def _grow(gds, name, out, newname, grow=(), mirror=False):
     """A copy of the cell, its top cell renamed newname: for each (layer, side, at, by) of grow, the shapes of
     `layer` that reach `at` um from the `side` edge ("L" or "R") reach `by` um further towards it, over their
-    whole height there (a ring's side down into the rail tap it joins). mirror=True mirrors the copy (MY) afterwards: what was at its left edge is at its
-    right."""
+    whole height there (a ring's side down into the rail tap it joins). mirror=True mirrors the copy (MY)
+    afterwards: what was at its left edge is at its right."""
     ly, c = load(gds, name)
     c.name = newname
     bb = c.bbox_per_layer(ly.layer(*tech.L["prBoundary"]))

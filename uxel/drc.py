@@ -185,6 +185,16 @@ def _boxes(it):
     return out
 
 
+def _placed(where, boxes):
+    """(name, boxes moved into its own coordinates) of the entry of where ({name: {"box", "at"}}) whose box
+    holds a marker given in the top cell's coordinates, or (None, boxes)."""
+    hit = [n for n, w in where.items() if any(w["box"].overlaps(b) or w["box"].contains(b.center()) for b in boxes)]
+    if not hit:
+        return None, boxes
+    dx, dy = where[hit[0]]["at"]
+    return hit[0], [b.moved(db.DVector(-dx, -dy)) for b in boxes]
+
+
 def split_batch(lyrdb, top, where):
     """{cell: ({rule: count} alone, {rule: count} abutted)} from one run on batch_layout's layout: a marker
     inside a cell of an array's tree (deep mode reports it once per orientation variant, so the counts can
@@ -210,14 +220,10 @@ def split_batch(lyrdb, top, where):
         cname = cells.get(it.cell_id(), top)
         boxes = _boxes(it)
         if cname == top:      # batch coordinates: find the array, move into its coordinates
-            hit = [n for n, w in where.items() if any(w["box"].overlaps(b) or w["box"].contains(b.center())
-                                                      for b in boxes)]
-            if not hit:
+            n, boxes = _placed(where, boxes)
+            if n is None:
                 add(stray, rule)
                 continue
-            n = hit[0]
-            dx, dy = where[n]["at"]
-            boxes = [b.moved(db.DVector(-dx, -dy)) for b in boxes]
             kind = "top"
         elif re.sub(r"\$VAR\d+$", "", cname) in owner_of:      # deep mode's orientation variants
             n, kind = owner_of[re.sub(r"\$VAR\d+$", "", cname)]
@@ -324,14 +330,10 @@ def split_rows(lyrdb, top, where):
         cname = re.sub(r"\$VAR\d+$", "", cells.get(it.cell_id(), top))
         boxes = _boxes(it)
         if cname == top:
-            hit = [n for n, w in where.items() if any(w["box"].overlaps(b) or w["box"].contains(b.center())
-                                                      for b in boxes)]
-            if not hit:
+            n, boxes = _placed(where, boxes)
+            if n is None:
                 add(stray, rule)
                 continue
-            n = hit[0]
-            dx, dy = where[n]["at"]
-            boxes = [b.moved(db.DVector(-dx, -dy)) for b in boxes]
         elif cname in rows:
             n = rows[cname]
         elif cname in where:

@@ -16,7 +16,7 @@ CMOS-to-CML converter (merged current switch, MCSL): ZP follows A. A drives one 
 | corner | min diff swing (mV) | max delay (ps) | mean delay (ps) | supply current (uA) | logic vs Verilog |
 |---|---|---|---|---|---|
 | tt | 347.5 | 54.38 | 53.59 | 103.2 | match |
-| ss | 365.9 | 68.49 | 65.23 | 96.9 | match |
+| ss | 365.9 | 68.48 | 65.22 | 96.9 | match |
 
 Bench: VBN from an ideal 50 uA reference mirror (sg13_lv_nmos 1.8/0.5 um diode); CML inputs from ideal sources swinging from VDD down by the bench input amplitude, 30 ps edges; delay from the input's zero crossing to the output's differential zero crossing (CML) or VDD/2 (CMOS). tt: mos_tt, res_typ, 1.2 V, 25 C; ss: mos_ss, res_wcs, 1.08 V, 125 C.
 

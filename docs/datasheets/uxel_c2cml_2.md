@@ -15,8 +15,8 @@ CMOS-to-CML converter (merged current switch, MCSL): ZP follows A. A drives one 
 
 | corner | min diff swing (mV) | max delay (ps) | mean delay (ps) | supply current (uA) | logic vs Verilog |
 |---|---|---|---|---|---|
-| tt | 347.8 | 56.48 | 52.84 | 202.8 | match |
-| ss | 363.5 | 76.28 | 66.76 | 189.8 | match |
+| tt | 347.8 | 56.5 | 52.87 | 202.8 | match |
+| ss | 363.5 | 76.3 | 66.78 | 189.8 | match |
 
 Bench: VBN from an ideal 50 uA reference mirror (sg13_lv_nmos 1.8/0.5 um diode); CML inputs from ideal sources swinging from VDD down by the bench input amplitude, 30 ps edges; delay from the input's zero crossing to the output's differential zero crossing (CML) or VDD/2 (CMOS). tt: mos_tt, res_typ, 1.2 V, 25 C; ss: mos_ss, res_wcs, 1.08 V, 125 C.
 

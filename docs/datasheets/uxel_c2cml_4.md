@@ -15,8 +15,8 @@ CMOS-to-CML converter (merged current switch, MCSL): ZP follows A. A drives one 
 
 | corner | min diff swing (mV) | max delay (ps) | mean delay (ps) | supply current (uA) | logic vs Verilog |
 |---|---|---|---|---|---|
-| tt | 349.5 | 55.26 | 51.44 | 404.9 | match |
-| ss | 363.8 | 74.3 | 64.79 | 379.1 | match |
+| tt | 349.5 | 55.27 | 51.46 | 404.9 | match |
+| ss | 363.8 | 74.31 | 64.8 | 379.1 | match |
 
 Bench: VBN from an ideal 50 uA reference mirror (sg13_lv_nmos 1.8/0.5 um diode); CML inputs from ideal sources swinging from VDD down by the bench input amplitude, 30 ps edges; delay from the input's zero crossing to the output's differential zero crossing (CML) or VDD/2 (CMOS). tt: mos_tt, res_typ, 1.2 V, 25 C; ss: mos_ss, res_wcs, 1.08 V, 125 C.
 

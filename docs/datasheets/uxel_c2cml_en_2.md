@@ -15,8 +15,8 @@ CMOS-to-CML converter with enable: ZP follows A when EN = 1; EN = 0 steers the t
 
 | corner | min diff swing (mV) | max delay (ps) | mean delay (ps) | supply current (uA) | logic vs Verilog |
 |---|---|---|---|---|---|
-| tt | 346.0 | 66.31 | 65.98 | 207.6 | match |
-| ss | 360.4 | 81.59 | 77.63 | 194.9 | match |
+| tt | 346.0 | 66.34 | 66.01 | 207.6 | match |
+| ss | 360.4 | 81.62 | 77.67 | 194.9 | match |
 
 Bench: VBN from an ideal 50 uA reference mirror (sg13_lv_nmos 1.8/0.5 um diode); CML inputs from ideal sources swinging from VDD down by the bench input amplitude, 30 ps edges; delay from the input's zero crossing to the output's differential zero crossing (CML) or VDD/2 (CMOS). tt: mos_tt, res_typ, 1.2 V, 25 C; ss: mos_ss, res_wcs, 1.08 V, 125 C.
 
@@ -24,7 +24,7 @@ Bench: VBN from an ideal 50 uA reference mirror (sg13_lv_nmos 1.8/0.5 um diode);
 
 | corner | A | disable: output (ps) | disable: tail to dummy (ps) | enable: output (ps) | enable: tail to pair (ps) | disabled V(ZP) / V(ZN) (V) | dummy / switch current (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | 1 | 203.5 | 112.5 | 281.5 | 153.5 | 1.200 / 1.199 | 196.5 / 194.4 |
+| tt | 1 | 203.5 | 112.5 | 282.5 | 153.5 | 1.200 / 1.199 | 196.5 / 194.4 |
 | tt | 0 | 197.5 | 112.5 | 272.5 | 161.5 | 1.199 / 1.200 | 196.5 / 194.4 |
 | ss | 1 | 225.5 | 156.5 | 302.5 | 149.5 | 1.080 / 1.079 | 186.6 / 183.1 |
 | ss | 0 | 218.5 | 156.5 | 291.5 | 167.5 | 1.079 / 1.080 | 186.6 / 183.1 |

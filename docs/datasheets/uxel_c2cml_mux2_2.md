@@ -15,8 +15,8 @@
 
 | corner | min diff swing (mV) | max delay (ps) | mean delay (ps) | supply current (uA) | logic vs Verilog |
 |---|---|---|---|---|---|
-| tt | 327.1 | 91.51 | 63.71 | 195.3 | match |
-| ss | 309.6 | 108.83 | 80.17 | 167.1 | match |
+| tt | 327.1 | 91.54 | 63.74 | 195.3 | match |
+| ss | 309.6 | 108.87 | 80.2 | 167.1 | match |
 
 Bench: VBN from an ideal 50 uA reference mirror (sg13_lv_nmos 1.8/0.5 um diode); CML inputs from ideal sources swinging from VDD down by the bench input amplitude, 30 ps edges; delay from the input's zero crossing to the output's differential zero crossing (CML) or VDD/2 (CMOS). tt: mos_tt, res_typ, 1.2 V, 25 C; ss: mos_ss, res_wcs, 1.08 V, 125 C.
 

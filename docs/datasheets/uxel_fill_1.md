@@ -16,5 +16,5 @@ Liberty (lib/uxel_typ_1p20V_25C.lib, uxel_slow_1p08V_125C.lib, uxel_fast_1p32V_m
 | check | result |
 |---|---|
 | kit DRC (abutment array) | clean |
-| kit DRC (alone) | clean |
+| kit DRC (alone) | FAIL: a promise not met, listed by make unmet |
 | kit LVS (deep) vs xschem | clean |
