@@ -19,7 +19,7 @@ from uxel.tech import FlowError
 BUF = "uxel_cmlbuf_1"          # the CML buffer most damages are cut into
 MUX = "uxel_c2cml_mux2_2"      # an asymmetric cell: ZP = S ? A1 : A0
 CML2C = "uxel_cml2c_1"         # the CML-to-CMOS converter
-FILL = "uxel_fill_1"           # a clean cell beside the DRC damage in one batch
+FILL = "uxel_fill_2"           # a clean cell beside the DRC damage in one batch (uxel_fill_1 alone is not)
 
 # (key, damage, check), in table order; CAUGHT[key] is set by the entry's test once its verdict is known
 DAMAGES = [

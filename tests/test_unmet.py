@@ -381,7 +381,8 @@ def test_everything_met_leaves_an_empty_list(root):
     (root / "docs" / "part.md").write_text("# table\n")
     (root / "tests").mkdir(exist_ok=True)
     (root / "tests" / "test_owed.py").write_text("def test_owed():\n    pass\n")
-    _status(root, "uxel_cmlbuf_1", sim_tt=_sim(50.0, 300.0), sim_ss=_sim(55.0, 280.0))
+    _status(root, "uxel_cmlbuf_1", sim_tt=_sim(50.0, 300.0), sim_ss=_sim(55.0, 280.0),
+            drc={"ok": True, "detail": {"violations": {}}})
     steps = {f"x_{n}": {"ok": True} for n in ("amplitude_sweep", "load_table", "dcd_power", "kit_compare")}
     _status(root, "uxel_cml2c_cmp_1", sim_tt=_sim(300.0, None), sim_ss=_sim(350.0, None), **steps)
     assert unmet.report(root) == ["unmet: 0"]
