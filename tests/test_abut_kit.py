@@ -1,11 +1,13 @@
 """The case c-abut-kit (tests/fixtures/c-abut-kit/pairs.toml, a copy of the case): Uxel cells beside ordinary
 sg13g2_stdcell cells as a placer puts them in a row, each layout built here from the library's built cells
-and the kit's GDS, and run through the kit's run_drc.py (full rule set, --no_density), one run per layout.
-Every layout must report the errors the case expects (0)."""
-from concurrent.futures import ThreadPoolExecutor
+and the kit's GDS, and run through the kit's run_drc.py (full rule set, --no_density). The five layouts go into
+one GDS, 40 um apart, and one kit run checks them, the markers split back by layout; every layout must report
+the errors the case expects (0)."""
+import re
 from pathlib import Path
 
 import klayout.db as db
+import klayout.rdb as rdb
 import pytest
 
 from uxel import drc, kitedge, spec, tech
@@ -43,16 +45,15 @@ def read_case(path=CASE):
     return out
 
 
-def case_layout(c, gds_of, out):
-    """One case's layout: the Uxel cell at its x and orientation (origin on its boundary's lower-left corner),
-    each kit cell as a pair spanning the double row (R0 at (x, 0), MX at (x, 7.56)). gds_of(cell) is the Uxel
-    cell's GDS. Returns the top cell's name."""
-    ly = kitedge.kit_layout()
-    kits = kitedge.kit_cells(ly)
+def _case_cell(ly, kits, c, gds_of):
+    """One case's layout as a cell of ly (which holds the kit's cells): the Uxel cell at its x and orientation
+    (origin on its boundary's lower-left corner), each kit cell as a pair spanning the double row (R0 at
+    (x, 0), MX at (x, 7.56)). gds_of(cell) is the Uxel cell's GDS, read once into ly."""
     u = c["uxel"]
     if u["cell"] in kits or not u["cell"].startswith("uxel_"):
         raise FlowError(c["name"], CASE, f"{u['cell']} is not a Uxel cell")
-    ly.read(str(gds_of(u["cell"])))
+    if ly.cell(u["cell"]) is None:
+        ly.read(str(gds_of(u["cell"])))
     uc = ly.cell(u["cell"])
     if uc is None:
         raise FlowError(c["name"], gds_of(u["cell"]), f"no top cell {u['cell']}")
@@ -72,29 +73,98 @@ def case_layout(c, gds_of, out):
         x = um(c[key]["x"])
         top.insert(db.CellInstArray(k.cell_index(), db.Trans(x, 0)))
         top.insert(db.CellInstArray(k.cell_index(), db.Trans(db.Trans.M0, db.Vector(x, H))))
+    return top
+
+
+TOP = "c_abut_kit"
+
+
+def case_layouts(cases, gds_of, out):
+    """Every case's layout in one GDS, each in a cell of its own named after the case, stacked 40 um apart
+    (drc.BATCH_GAP, more than any rule reaches): one kit run checks them all. Returns {case: {"box": DBox,
+    "at": (x, y) um, "cells": the cells it places}}."""
+    ly = kitedge.kit_layout()
+    kits = kitedge.kit_cells(ly)
+    top = ly.create_cell(TOP)
+    where, y = {}, 0
+    for c in cases:
+        cc = _case_cell(ly, kits, c, gds_of)
+        bb = cc.bbox()
+        top.insert(db.CellInstArray(cc.cell_index(), db.Trans(0, y - bb.bottom)))
+        where[c["name"]] = {"at": (0.0, (y - bb.bottom) * tech.DBU), "cells": {ly.cell(i.cell_index).name
+                                                                          for i in cc.each_inst()},
+                            "box": db.DBox(bb.left * tech.DBU, y * tech.DBU, bb.right * tech.DBU,
+                                           (y + bb.height()) * tech.DBU)}
+        y += bb.height() + um(drc.BATCH_GAP)
     save(ly, out)
-    return top.name
+    return where
 
 
-def run_case(c, gds_of, d):
+def split_cases(lyrdb, where):
+    """{case: {rule: count}}: a marker of a case's cell, or of the top cell inside its box, counts for that
+    case; one inside a placed cell counts for every case that places it (as its own run would report it)."""
+    r = rdb.ReportDatabase("")
+    r.load(str(lyrdb))
+    cells = {c.rdb_id(): c.name() for c in r.each_cell()}
+    res = {n: {} for n in where}
+    for it in r.each_item():
+        rule = r.category_by_id(it.category_id()).name()
+        cname = re.sub(r"\$VAR\d+$", "", cells.get(it.cell_id(), TOP))
+        if cname == TOP:
+            boxes = [v.box() if v.is_box() else v.edge_pair().bbox() if v.is_edge_pair() else v.polygon().bbox()
+                     for v in it.each_value() if v.is_box() or v.is_edge_pair() or v.is_polygon()]
+            hit = [n for n, w in where.items() if any(w["box"].overlaps(b) for b in boxes)] or list(where)
+        elif cname in where:
+            hit = [cname]
+        else:
+            hit = [n for n, w in where.items() if cname in w["cells"]] or list(where)
+        for n in hit:
+            res[n][rule] = res[n].get(rule, 0) + 1
+    return res
+
+
+def run_cases(cases, gds_of, d):
     d.mkdir(parents=True, exist_ok=True)
-    gds = d / f"{c['name']}.gds"
-    top = case_layout(c, gds_of, gds)
-    return drc.run_drc(c["name"], gds, top, d / "drc")
+    gds = d / "c_abut_kit.gds"
+    where = case_layouts(cases, gds_of, gds)
+    return split_cases(drc.run_drc("c-abut-kit", gds, TOP, d / "drc", report=True), where)
+
+
+DAMAGED = "uxel_c2cml_2_psd"     # uxel_c2cml_2 with its guard ring's pSD grown to 0.465 um from its left edge
+
+
+def _damaged_c2cml2(out):
+    src = tech.BUILD / "uxel_c2cml_2" / "uxel_c2cml_2.gds"
+    ly = db.Layout()
+    ly.read(str(src))
+    cell = ly.cell("uxel_c2cml_2")
+    cell.name = DAMAGED
+    li = ly.layer(*tech.L["pSD"])
+    x = um(tech.EDGE_KEEPOUT - 0.03)
+    hit = db.Region(cell.begin_shapes_rec(li)).merged() & db.Region(db.Box(x, -300, x + 10, cell.bbox().top + 300))
+    assert not hit.is_empty()
+    for p in hit.each():
+        cell.shapes(li).insert(db.Box(x - um(0.045), p.bbox().bottom, x, p.bbox().top))
+    return save(ly, out)
 
 
 @pytest.fixture(scope="module")
 def ran(results, tmp_path_factory):
-    """{case name: {rule: count}} of every layout of the case, the layouts checked side by side."""
+    """{case name: (case, {rule: count})} of every layout of the case, and of the first one with the damaged
+    uxel_c2cml_2 (named "<first>_damaged"), all in one kit run."""
     root = tmp_path_factory.mktemp("abut_kit")
+    bad = _damaged_c2cml2(root / f"{DAMAGED}.gds")
 
     def gds_of(cell):
+        if cell == DAMAGED:
+            return bad
         assert results[cell]["layout"]["ok"], results[cell]["layout"].get("error")
         return tech.BUILD / cell / f"{cell}.gds"
     cases = read_case()
-    with ThreadPoolExecutor(len(cases)) as ex:
-        got = list(ex.map(lambda c: run_case(c, gds_of, root / c["name"]), cases))
-    return {c["name"]: (c, v) for c, v in zip(cases, got)}
+    first = cases[0]
+    dmg = dict(first, name=first["name"] + "_damaged", uxel=dict(first["uxel"], cell=DAMAGED))
+    got = run_cases(cases + [dmg], gds_of, root)
+    return {c["name"]: (c, got[c["name"]]) for c in cases + [dmg]}
 
 
 @pytest.mark.parametrize("name", [c["name"] for c in read_case()])
@@ -109,23 +179,13 @@ def test_the_case_holds_its_five_layouts():
                      "abut_buf2_fill1_buf2"]
 
 
-def test_a_layout_with_errors_is_seen(results, tmp_path):
+def test_a_layout_with_errors_is_seen(ran):
     """The harness reports what the deck finds: the first layout (sg13g2_buf_2 left of uxel_c2cml_2) with the
-    cell's guard-ring pSD grown to 0.465 um from its left edge, 0.305 um from sg13g2_buf_2's pSD: pSD.b."""
-    src = tech.BUILD / "uxel_c2cml_2" / "uxel_c2cml_2.gds"
-    ly = db.Layout()
-    ly.read(str(src))
-    cell = ly.cell("uxel_c2cml_2")
-    li = ly.layer(*tech.L["pSD"])
-    x = um(tech.EDGE_KEEPOUT - 0.03)
-    hit = db.Region(cell.begin_shapes_rec(li)).merged() & db.Region(db.Box(x, -300, x + 10, cell.bbox().top + 300))
-    assert not hit.is_empty()
-    for p in hit.each():
-        cell.shapes(li).insert(db.Box(x - um(0.045), p.bbox().bottom, x, p.bbox().top))
-    bad = save(ly, tmp_path / "uxel_c2cml_2.gds")
-    c = dict(read_case()[0])
-    v = run_case(c, lambda _: bad, tmp_path / "run")
+    cell's guard-ring pSD grown to 0.465 um from its left edge, 0.305 um from sg13g2_buf_2's pSD: pSD.b, in
+    that layout only."""
+    c, v = ran["abut_buf2_c2cml2_damaged"]
     assert v.get("pSD.b", 0) > 0, v
+    assert all(sum(w.values()) == 0 for n, (_, w) in ran.items() if n != c["name"]), ran
 
 
 @pytest.mark.parametrize("text,msg", [
@@ -149,8 +209,26 @@ def test_garbled_case_file_fails_naming_it(tmp_path, text, msg):
 def test_unknown_cells_fail(results, tmp_path):
     c = dict(read_case()[3])
     with pytest.raises(FlowError, match="no kit cell sg13g2_nokit_1"):
-        case_layout(dict(c, kit_pair={"cell": "sg13g2_nokit_1", "x": 0.0}),
-                    lambda cell: tech.BUILD / cell / f"{cell}.gds", tmp_path / "a.gds")
+        case_layouts([dict(c, kit_pair={"cell": "sg13g2_nokit_1", "x": 0.0})],
+                     lambda cell: tech.BUILD / cell / f"{cell}.gds", tmp_path / "a.gds")
     with pytest.raises(FlowError, match="is not a Uxel cell"):
-        case_layout(dict(c, uxel={"cell": "sg13g2_inv_1", "x": 1.44}),
-                    lambda cell: tech.BUILD / cell / f"{cell}.gds", tmp_path / "b.gds")
+        case_layouts([dict(c, uxel={"cell": "sg13g2_inv_1", "x": 1.44})],
+                     lambda cell: tech.BUILD / cell / f"{cell}.gds", tmp_path / "b.gds")
+
+
+def test_markers_split_by_case(tmp_path):
+    """A marker of a case's cell counts for it; one in the top cell for the case whose box holds it; one inside
+    a placed cell for every case that places it; one that no case owns, for all."""
+    where = {"a": {"box": db.DBox(0, 0, 20, 7.56), "at": (0, 0), "cells": {"uxel_x", "sg13g2_buf_2"}},
+             "b": {"box": db.DBox(0, 47.56, 20, 55.12), "at": (0, 47.56), "cells": {"uxel_y", "sg13g2_buf_2"}}}
+    r = rdb.ReportDatabase("t")
+    for cell, rule, box in (("a", "NW.f", db.DBox(1, 1, 2, 2)), (TOP, "pSD.b", db.DBox(1, 50, 2, 51)),
+                            ("uxel_y$VAR1", "M1.b", db.DBox(0, 0, 1, 1)),
+                            ("sg13g2_buf_2", "Cnt.a", db.DBox(0, 0, 1, 1)),
+                            (TOP, "M2.a", db.DBox(1, 30, 2, 31))):
+        it = r.create_item(r.create_cell(cell).rdb_id(), r.create_category(rule).rdb_id())
+        it.add_value(box)
+    path = tmp_path / "t.lyrdb"
+    r.save(str(path))
+    assert split_cases(path, where) == {"a": {"NW.f": 1, "Cnt.a": 1, "M2.a": 1},
+                                        "b": {"pSD.b": 1, "M1.b": 1, "Cnt.a": 1, "M2.a": 1}}

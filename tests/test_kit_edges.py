@@ -248,18 +248,29 @@ def test_second_measurement_catches_each_keepout_just_past(damaged, rules):
 
 @pytest.fixture(scope="module")
 def kit_rows_damaged(damaged, tmp_path_factory):
-    """The flow's DRC beside the kit neighbours (drc.run_kit_rows), once, on every damaged copy."""
-    res, lyrdb = drc.run_kit_rows({n: g for n, (g, _) in damaged.items()}, tmp_path_factory.mktemp("rows"))
-    return res
+    """The flow's DRC beside the kit neighbours (drc.run_kit_rows) on every copy 5 nm past a keep-out and every
+    pSD copy at its limit, in two runs side by side (the copies unchanged at the limit are the real cells,
+    which the flow's own run judges)."""
+    from concurrent.futures import ThreadPoolExecutor
+    d = tmp_path_factory.mktemp("rows")
+    todo = sorted(n for n in damaged if not n.startswith(("uxel_ok_ring", "uxel_ok_nd")))
+    halves = [{n: damaged[n][0] for n in todo[i::2]} for i in range(2)]
+    with ThreadPoolExecutor(2) as ex:
+        got = list(ex.map(lambda i: drc.run_kit_rows(halves[i], d / f"run{i}")[0], range(2)))
+    return {**got[0], **got[1]}
 
 
-def test_kit_rows_drc_catches_each_keepout_just_past(damaged, kit_rows_damaged):
+def test_kit_rows_drc_catches_each_keepout_just_past(results, damaged, kit_rows_damaged):
     """Each copy 5 nm past a keep-out fails with that rule and no other, beside the kit cell that reaches
     furthest on both sides (sg13g2_slgcp_1: NWell 0.30, pSD 0.16) while sg13g2_o21ai_1 beside it in the same
     row (NWell 0.29 past its right edge) stays clean; the copies at the limit pass."""
     res = kit_rows_damaged
     assert None not in res, res.get(None)
+    for real in (BUF, TAIL):        # at the limit: the real cells, in the flow's own run
+        assert results[real]["abut"]["ok"], results[real]["abut"].get("error")
     for name, (_, rule) in damaged.items():
+        if name in ("uxel_ok_ring", "uxel_ok_nd"):
+            continue
         v = res[name]
         if rule is None:
             assert v == {}, (name, v)
