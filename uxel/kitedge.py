@@ -14,7 +14,8 @@ from uxel import tech
 from uxel.tech import FlowError
 
 RAIL_BAND = 0.25     # um either side of a row edge: the rails (0.22) and taps (0.15, pSD 0.18), the same in every
-#                      kit cell and in the Uxel frame; every layer but NWell is measured outside these bands
+#                      kit cell and in the Uxel frame; every layer but NWell is measured outside these bands, and
+#                      pSD inside them as well ("pSD at a rail": the taps' pSD reach differs from cell to cell)
 WINDOW = 1.0         # um: a layer whose nearest shape stays further than this from the edge needs no neighbour;
 #                      more than any space rule of the deck between two layers a standard cell draws (NW.b 0.62;
 #                      NW.b1, 1.8 um, holds only between NWells at different potentials: every kit and Uxel
