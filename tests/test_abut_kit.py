@@ -111,9 +111,8 @@ def split_cases(lyrdb, where):
         rule = r.category_by_id(it.category_id()).name()
         cname = re.sub(r"\$VAR\d+$", "", cells.get(it.cell_id(), TOP))
         if cname == TOP:
-            boxes = [v.box() if v.is_box() else v.edge_pair().bbox() if v.is_edge_pair() else v.polygon().bbox()
-                     for v in it.each_value() if v.is_box() or v.is_edge_pair() or v.is_polygon()]
-            hit = [n for n, w in where.items() if any(w["box"].overlaps(b) for b in boxes)] or list(where)
+            n, _ = drc._placed(where, drc._boxes(it))
+            hit = [n] if n is not None else list(where)
         elif cname in where:
             hit = [cname]
         else:
