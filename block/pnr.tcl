@@ -7,7 +7,11 @@ set_thread_count $threads
 
 read_lef $tech_lef
 foreach l $lefs { read_lef $l }
-foreach l $libs { read_liberty $l }
+# every timed corner's kit and Uxel Liberty: placement repair and CTS see each corner's cells
+define_corners {*}$corners
+foreach corner $corners files $libs {
+  foreach l $files { read_liberty -corner $corner $l }
+}
 read_verilog $verilog
 link_design $design
 read_sdc $sdc
@@ -59,6 +63,14 @@ proc uxel_check_placement {label} {
 # ---- placement
 set_routing_layers -signal Metal2-Metal5 -clock Metal2-Metal5
 global_placement -density 0.6
+# ---- the SDC's limits (fanout, transition, capacitance) repaired with kit buffers on placement estimates:
+# never with a Uxel cell, never on the protected nets; the STA of each corner judges the routed block
+set_dont_use [get_lib_cells uxel_*]
+set ninst [llength [$block getInsts]]
+estimate_parasitics -placement
+repair_design
+puts "UXEL repair_inserted [expr {[llength [$block getInsts]] - $ninst}]"
+unset_dont_use [get_lib_cells uxel_*]
 detailed_placement
 uxel_check_placement check_placement_dp
 
@@ -128,7 +140,11 @@ uxel_check_placement check_placement_fill
 write_def $out/$design.def
 write_verilog $out/${design}_final.v
 write_cdl -include_fillers -masters $cdl_masters $out/${design}_top.cdl
+# one SPEF per timed corner, each extracted with that corner's OpenRCX ruleset (block/constraints.toml [rc])
 define_process_corner -ext_model_index 0 X
-extract_parasitics -ext_model_file $rcx_rules
-write_spef $out/$design.spef
+foreach {corner rules} $rcx {
+  extract_parasitics -ext_model_file $rules
+  write_spef $out/${design}_$corner.spef
+  puts "UXEL spef $corner $rules"
+}
 write_db $out/$design.odb

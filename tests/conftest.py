@@ -51,6 +51,22 @@ def results():
     return res
 
 
+@pytest.fixture(scope="session")
+def block_run():
+    """The demonstration block in build/block (uxel/block.py), where the unmet list reads its figures; its page
+    docs/block.md is left to `make block`. One run for tests/test_block.py and tests/test_constraints.py."""
+    from uxel import block
+    t0, c0 = time.time(), _cpu()
+    res = block.run_flow(out=block.OUT, report=False)
+    dt, dc = time.time() - t0, _cpu() - c0
+    st = STAGES["fixture block_run (session): the demonstration block"]
+    st[0] += dt
+    st[1] += dc
+    _IN_FIXTURES[0] += dt
+    _IN_FIXTURES[1] += dc
+    return res
+
+
 @pytest.hookimpl(hookwrapper=True)
 def pytest_fixture_setup(fixturedef, request):
     if fixturedef.scope == "session":      # the session's fixtures time themselves (see results)

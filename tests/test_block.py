@@ -12,9 +12,9 @@ from uxel.tech import FlowError
 
 
 @pytest.fixture(scope="module")
-def res():
-    """The block in build/block, where the unmet list reads its slack (docs/block.md is left to `make block`)."""
-    return block.run_flow(out=block.OUT, report=False)
+def res(block_run):
+    """The block in build/block (conftest's block_run), where the unmet list reads its figures."""
+    return block_run
 
 
 def test_every_built_cell_is_in_the_block(res):

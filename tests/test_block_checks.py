@@ -21,6 +21,8 @@ FILLS = {"sg13g2_fill_8": 335, "sg13g2_fill_1": 56, "sg13g2_fill_2": 46, "sg13g2
 ROUTE = {"route_s": "93.4", "drt_violations": "0", "pins_without_access": "0", "std_area": "4568.66",
          "core_area": "9953.80", "util": "45.90"}
 STA = {"wns_setup": "0.0972", "wns_hold": "0.2027", "tns": "0.0000", "cml_nets": "4", "cml_slack": "0.0972"}
+# the ruleset of each corner, as block/constraints.toml [rc] names it in the kit
+SPEF = {c: str(f) for c, f in block.constraints.rc_rules(block.CONSTRAINTS).items()}
 
 
 def pnr_log():
@@ -35,13 +37,17 @@ def pnr_log():
     L += [f"[INFO DPL-0001] Placed {sum(FILLS.values())} filler instances."]
     L += [f"UXEL fill {m} {n}" for m, n in FILLS.items()]
     L += [f"UXEL fill_total {sum(FILLS.values())}", "UXEL check_placement_fill ok"]
+    L += ["UXEL repair_inserted 2"] + [f"UXEL spef {c} {f}" for c, f in SPEF.items()]
     return "\n".join(L) + "\n"
 
 
 def sta_log():
     """What block/sta.tcl prints for the values above."""
-    return "Startpoint: u_launch5 (rising edge-triggered flip-flop clocked by clk)\n" + "".join(
-        f"UXEL {k} {v}\n" for k, v in STA.items())
+    return ("UXEL spef /b/uxel_demo_tt.spef\n" + "".join(f"UXEL violations {k} 0\n" for k in block.LIMIT_KINDS)
+            + "UXEL unannotated 2\nUXEL unannotated_driver unannotated VDD 0\n"
+            "UXEL unannotated_driver unannotated u_capture0/Q_N 0\nUXEL partially_unannotated 0\n"
+            "Startpoint: u_launch5 (rising edge-triggered flip-flop clocked by clk)\n"
+            + "".join(f"UXEL {k} {v}\n" for k, v in STA.items()))
 
 
 def cml_path_rpt(tmp_path):
@@ -115,8 +121,11 @@ def _res(tmp_path):
            "bias_layers": {"vbn_bias_tail": ["Metal2", "Metal3", "Metal4"]},
            "drc": {}, "drc_errors": 0, "lvs": {"ok": True, "log": str(tmp_path / "lvs.log")}, "lvs_ok": True}
     res.update(block.parse_pnr_log(_log(tmp_path), INSTS))
+    limits = {k: {"pin": "p", "limit": 1.0, "value": 0.5, "slack": 0.5, "violators": []} for k in block.LIMIT_KINDS}
     for corner in block.CORNERS:
-        res[f"sta_{corner}"] = {"setup_ns": 0.097, "hold_ns": 0.2, "tns_ns": 0.0, "cml_slack_ns": 0.097}
+        res[f"sta_{corner}"] = {"setup_ns": 0.097, "hold_ns": 0.2, "tns_ns": 0.0, "cml_slack_ns": 0.097,
+                                "limits": copy.deepcopy(limits), "spef": f"/b/uxel_demo_{corner}.spef",
+                                "spef_pf": 0.35, "unannotated": [("unannotated", "VDD", 0)]}
     return res
 
 
@@ -174,6 +183,8 @@ BAD_LOGS = {
     "orientation of an instance missing": ("UXEL orient u_cmlbuf_1 MX\n", "", "missing ['u_cmlbuf_1']"),
     "orientation unknown": ("UXEL orient u_cmlbuf_1 MX", "UXEL orient u_cmlbuf_1 flipped",
                             "UXEL orient: cannot read 'u_cmlbuf_1 flipped'"),
+    "ss SPEF not extracted": (f"UXEL spef ss {SPEF['ss']}\n", "", "no 'UXEL spef' line for the corners ['ss']"),
+    "tt SPEF not extracted": (f"UXEL spef tt {SPEF['tt']}\n", "", "no 'UXEL spef' line for the corners ['tt']"),
 }
 
 
@@ -197,11 +208,36 @@ def test_pins_without_access_fail_the_verdict(tmp_path):
 
 
 @pytest.mark.parametrize("key", ["route_s", "drt_violations", "pins_without_access", "std_area", "core_area", "util",
-                                 "fill_total"])
+                                 "fill_total", "repair_inserted"])
 def test_every_figure_missing_is_an_error(tmp_path, key):
     def drop(text):
         return "\n".join(ln for ln in text.splitlines() if not ln.startswith(f"UXEL {key} ")) + "\n"
     _raises(_log(tmp_path, drop), f"no 'UXEL {key}' line")
+
+
+@pytest.mark.parametrize("corner", block.CORNERS)
+def test_a_corner_extracted_with_another_ruleset_fails_the_verdict(tmp_path, corner):
+    """Each corner's SPEF from the ruleset block/constraints.toml [rc] states for it, the other corner's too."""
+    res = _res(tmp_path)
+    other = [c for c in block.CORNERS if c != corner][0]
+    res["rcx"][corner] = res["rcx"][other]
+    why = block.verdict(res)
+    assert len(why) == 1 and why[0].startswith(f"SPEF at {corner} extracted with {res['rcx'][other]}"), why
+
+
+@pytest.mark.parametrize("corner", block.CORNERS)
+@pytest.mark.parametrize("driver,loads,words", [
+    (("unannotated", "u_ldrv0/X", 3), None, "u_ldrv0/X (3 loads)"),
+    (("partially", "u_ldrv0/X", 0), None, "u_ldrv0/X (0 loads), partly annotated"),
+    (("unannotated", "u_x/Y", None), None, "u_x/Y (unknown pin)")])
+def test_a_driver_with_loads_and_no_parasitics_fails_the_verdict(tmp_path, corner, driver, loads, words):
+    """An open output or a supply port without parasitics passes; a loaded driver, one partly annotated, or one
+    OpenSTA cannot find fails at its corner, the other corner clean."""
+    res = _res(tmp_path)
+    res[f"sta_{corner}"]["unannotated"].append(driver)
+    why = block.verdict(res)
+    assert len(why) == 1 and why[0].startswith(f"OpenSTA at {corner}: 1 drivers with loads lack parasitics") \
+        and words in why[0], why
 
 
 def test_fill_with_a_decap_fails_the_verdict(tmp_path):
@@ -279,8 +315,9 @@ def test_page_says_the_verdict_and_what_did_not_run(tmp_path):
     block.write_report(good, tmp_path / "good.md")
     block.write_report(bad, tmp_path / "bad.md")
     g, b = (tmp_path / "good.md").read_text(), (tmp_path / "bad.md").read_text()
-    assert "- Verdict: pass: every check above ran and passed\n" in g, g
-    assert "- Verdict: FAIL: kit DRC not run; OpenSTA at ss not run\n" in b, b
+    assert "- Verdict: pass: every check above ran and passed; the slack and the limits below" in g, g
+    assert "- Verdict: FAIL: kit DRC not run; OpenSTA at ss not run; " in b, b
+    assert "(not met:" not in g, g
     assert "on the merged GDS: not run\n" in b and "| ss | sg13g2_stdcell_slow_1p08V_125C | not run |" in b, b
     assert "- check_placement: clean after detailed placement, clean after clock-tree synthesis" in g, g
 
@@ -306,12 +343,15 @@ def _sta_raises(log, *words, rpt=None):
 
 
 def test_the_sta_log_reads(tmp_path):
-    r = block.parse_sta_log(_sta(tmp_path), CML_NETS, cml_path_rpt(tmp_path))
+    r = block.parse_sta_log(_sta(tmp_path), CML_NETS, cml_path_rpt(tmp_path), "/b/uxel_demo_tt.spef")
     assert r == {"setup_ns": 0.0972, "hold_ns": 0.2027, "tns_ns": 0.0, "cml_slack_ns": 0.0972,
-                 "cml_path": "u_launch5 -> u_capture1"}, r
+                 "cml_path": "u_launch5 -> u_capture1", "spef": "/b/uxel_demo_tt.spef",
+                 "violations": {k: 0 for k in block.LIMIT_KINDS},
+                 "unannotated": [("unannotated", "VDD", 0), ("unannotated", "u_capture0/Q_N", 0)]}, r
 
 
-@pytest.mark.parametrize("key", ["wns_setup", "wns_hold", "tns", "cml_nets", "cml_slack"])
+@pytest.mark.parametrize("key", ["wns_setup", "wns_hold", "tns", "cml_nets", "cml_slack", "spef", "unannotated",
+                                 "partially_unannotated"])
 def test_sta_figure_missing_is_an_error(tmp_path, key):
     def drop(text):
         return "\n".join(ln for ln in text.splitlines() if not ln.startswith(f"UXEL {key} ")) + "\n"
@@ -396,3 +436,28 @@ def test_picture_without_klayout_view_is_an_error(tmp_path, monkeypatch):
     monkeypatch.setitem(sys.modules, "klayout.lay", None)
     with pytest.raises(FlowError, match="no picture: klayout.lay does not import"):
         block.png(gds, tmp_path / "small.png")
+
+
+@pytest.mark.parametrize("corner", block.CORNERS)
+def test_page_names_a_limit_violation_at_its_corner(tmp_path, corner):
+    """One pin past a limit at one corner: the checks still pass, the page's verdict line and its limits table
+    name that corner, the pin and its row of the unmet list; the other corner says 0 pins."""
+    res = _res(tmp_path)
+    res.update({"skipped": [], "die": [0, 0, 120.48, 113.4], "core": [9.6, 7.56, 110.88, 105.84],
+                "bias_on_metal2_up": True})
+    res["netlist"].update({"uxel_instances": {"uxel_cmlbuf_1": ["u_cmlbuf_1"]}, "instances": {"uxel_cmlbuf_1": 1},
+                           "n_launch": 1, "n_capture": 1, "bias": {"vbn_bias_tail": ["u_cmlbuf_1/VBN"]}, "notes": []})
+    for s in (res["sta_tt"], res["sta_ss"]):
+        s.update({"uxel_lib": "lib/uxel.lib", "no_liberty": [], "cml_path": "u_launch0 -> u_capture0"})
+    res[f"sta_{corner}"]["limits"]["max_fanout"] = {"pin": "rst_n", "limit": 8, "value": 9, "slack": -1,
+                                                    "violators": [["rst_n", 8, 9, -1]]}
+    res["why"] = block.verdict(res)
+    res["ok"] = not res["why"]
+    assert res["ok"], res["why"]
+    block.write_report(res, tmp_path / "p.md")
+    p = (tmp_path / "p.md").read_text()
+    assert f"(not met: {corner} limits VIOLATED)" in p, p
+    assert f"\n{corner}: limit VIOLATED: max fanout at 1 pins: rst_n 9 (limit 8) (row block.limits_{corner} of " in p
+    assert f"| {corner} | max fanout | rst_n | 9 | 8 | -1 | 1 |" in p, p
+    other = [c for c in block.CORNERS if c != corner][0]
+    assert f"| {other} | max fanout | p | 0.5 | 1 | 0.5 | 0 |" in p and f"{other}: limit VIOLATED" not in p, p

@@ -5,6 +5,7 @@ import json
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -31,7 +32,7 @@ def test_the_real_list_holds_the_brief_with_its_numbers(tmp_path):
     rows = {r.id: r for r in unmet.unmet(ROOT, build=tmp_path / "build")}
     for part in ("c2ecl", "ecl2c", "ecl_release_table"):
         assert rows[part].measured == unmet.NOT_BUILT, rows[part]
-    for gap in ("fault_patches", "lvs_port_order", "block_limits", "pages_name_their_run"):
+    for gap in ("fault_patches", "lvs_port_order", "pages_name_their_run"):
         assert not rows[gap].met and rows[gap].measured == "not run", rows[gap]
     assert rows["offset_receiver"].measured == "the input pair of uxel_cmlbuf_1", rows["offset_receiver"]
     data = json.loads((ROOT / "docs" / "pvt45.json").read_text())
@@ -39,7 +40,7 @@ def test_the_real_list_holds_the_brief_with_its_numbers(tmp_path):
         n = data["cells"][c]["passing"]
         assert n < 45 and rows[f"pvt45.{c}"].measured == f"{n} corners", rows[f"pvt45.{c}"]
     for corner in ("tt", "ss"):
-        for kind in ("setup", "hold"):
+        for kind in ("setup", "hold", "limits"):
             r = rows[f"block.{kind}_{corner}"]
             assert r.measured == unmet.NOT_MEASURED and "build/block/result.json" in r.where, r
     cell_rows = [r for r in rows.values() if r.id.startswith("uxel_")]
@@ -139,13 +140,28 @@ def _status(root, cell, **steps):
     p.write_text(json.dumps(steps))
 
 
-def _block(root, clock=1.0, **slack):
+LIMITS = tomllib.loads((ROOT / "block" / "constraints.toml").read_text())["limits"]
+
+
+def _limits(**past):
+    """The limits of one corner's STA as block.run_sta keeps them: the worst pin of each kind, and the pins past
+    the limit of the kinds in past ({kind: [(pin, limit, value)]})."""
+    d = {}
+    for kind in ("max_slew", "max_capacitance", "max_fanout"):
+        rows = [[p, lim, val, lim - val] for p, lim, val in past.get(kind, [])]
+        d[kind] = {"pin": rows[0][0] if rows else "p", "limit": 1.0, "value": 0.5,
+                   "slack": min(r[3] for r in rows) if rows else 0.5, "violators": rows}
+    return d
+
+
+def _block(root, clock=1.0, limits=None, stated=LIMITS, **slack):
     p = root / "build" / "block" / "result.json"
     p.parent.mkdir(parents=True, exist_ok=True)
-    res = {"clock_ns": clock}
+    res = {"clock_ns": clock, "constraints": dict(stated)}
     for corner in ("tt", "ss"):
         res[f"sta_{corner}"] = {"setup_ns": slack.get(f"setup_{corner}", 0.1),
-                                "hold_ns": slack.get(f"hold_{corner}", 0.1)}
+                                "hold_ns": slack.get(f"hold_{corner}", 0.1),
+                                "limits": (limits or {}).get(corner, _limits())}
     p.write_text(json.dumps(res))
 
 
@@ -199,6 +215,38 @@ def test_block_slack_both_sides(root, kind, corner):
     _block(root, **{f"{kind}_{corner}": -0.001})
     r = _row(root, rid)
     assert not r.met and "target >= 0.000 ns, measured -0.001 ns" in r.line(), r.line()
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("kind,pin,lim,val", [("max_fanout", "rst_n", 8, 9),
+                                              ("max_capacitance", "u_b/X", 0.3, 0.3001),
+                                              ("max_slew", "u_f/RESET_B", 0.5, 0.5001)])
+def test_block_limits_row_open_at_the_corner_with_a_pin_past(root, corner, kind, pin, lim, val):
+    """One pin past one limit at one corner: that corner's row is open and names it, the other corner's is met."""
+    _block(root)
+    assert _row(root, "block.limits_tt").met and _row(root, "block.limits_ss").met
+    _block(root, limits={corner: _limits(**{kind: [(pin, lim, val)]})})
+    r = _row(root, f"block.limits_{corner}")
+    assert not r.met and r.measured.startswith("1 pins: ") and f"{pin} {val:g} > {lim:g}" in r.measured, r.line()
+    other = "ss" if corner == "tt" else "tt"
+    assert _row(root, f"block.limits_{other}").met
+
+
+@pytest.mark.parametrize("key", sorted(LIMITS))
+def test_block_judged_against_other_limits_is_not_measured(root, key):
+    _block(root, stated=dict(LIMITS, **{key: LIMITS[key] * 2}))
+    r = _row(root, "block.limits_tt")
+    assert not r.met and r.measured == unmet.NOT_MEASURED and "judged other limits" in r.where, r.line()
+
+
+def test_block_without_limits_is_not_measured(root):
+    _block(root)
+    p = root / "build" / "block" / "result.json"
+    res = json.loads(p.read_text())
+    del res["sta_ss"]["limits"]
+    p.write_text(json.dumps(res))
+    r = _row(root, "block.limits_ss")
+    assert not r.met and r.measured == unmet.NOT_MEASURED and "no ss limits" in r.where, r.line()
 
 
 def test_block_timed_at_another_clock_is_not_measured(root):
@@ -426,13 +474,28 @@ def test_malformed_targets(root, text, cause):
     assert r.returncode == 2 and len(out) == 1 and out[0].startswith("unmet: FAIL ") and cause in out[0], r.stdout
 
 
+REAL = (ROOT / "block" / "constraints.toml").read_text()
+
+
+def _edit(old, new):
+    assert REAL.count(old) == 1, old
+    return REAL.replace(old, new)
+
+
 @pytest.mark.parametrize("text,cause", [
     ("[clock\n", "malformed TOML"),
-    ("[clock]\nperiod_ns = 1.0\n", "missing 'io'"),
-    ('[clock]\nperiod_ns = "1"\n[io]\ndelay_ns = 0.3\n[slack]\ncorners = ["tt"]\nsetup_min_ns = 0\n'
-     'hold_min_ns = 0\n', "period_ns must be a number"),
-    ('[clock]\nperiod_ns = 1.0\n[io]\ndelay_ns = 0.3\n[slack]\ncorners = ["nokit"]\nsetup_min_ns = 0\n'
-     'hold_min_ns = 0\n', "[slack] corners must list"),
+    ("[clock]\nperiod_ns = 1.0\n", "missing [io] delay_ns"),
+    (_edit("period_ns = 1.0", 'period_ns = "1"'), "period_ns must be a number"),
+    (_edit("period_ns = 1.0", "period_ns = 0"), "[clock] period_ns must be positive"),
+    (_edit('corners = ["tt", "ss"]', 'corners = ["nokit"]'), "[slack] corners must list"),
+    (_edit("max_fanout = 8", "max_fanout = 8.5"), "[limits] max_fanout must be a whole number"),
+    (_edit("max_transition_ns = 0.5", "max_transition_ns = -0.5"), "[limits] max_transition_ns must be positive"),
+    (_edit("max_capacitance_pf = 0.3", ""), "missing [limits] max_capacitance_pf"),
+    (_edit("late = 1.0", "late = true"), "[derate] late must be a number"),
+    (_edit('driving_cell = "sg13g2_buf_4"', 'driving_cell = "nokit_buf_4"'), "[io] driving_cell must name a kit cell"),
+    (_edit('ss = "ihp-sg13g2.max.magic.rules"', ""), "[rc] ss must name an OpenRCX ruleset"),
+    (_edit('ss = "ihp-sg13g2.max.magic.rules"', 'ss = "x.rules"\nff = "y.rules"'), "[rc] names corners that are not timed"),
+    (REAL[:REAL.index("[rc]")], "missing [rc]"),
 ])
 def test_malformed_constraints(root, text, cause):
     (root / "block" / "constraints.toml").write_text(text)

@@ -60,6 +60,7 @@ CONSTRAINTS = constraints.load()
 CLOCK_NS = CONSTRAINTS["period_ns"]
 IO_DELAY_NS = CONSTRAINTS["io_delay_ns"]    # input/output delays of the ports (min and max), against the clock
 CORNERS = CONSTRAINTS["corners"]
+LIMIT_KINDS = constraints.LIMIT_KINDS
 UTIL = 0.45
 MARGIN_X, MARGIN_Y = 9.6, 7.56  # core inset: power ring 1..5 um from the core, >= 2.6 um clear of the pins at the die edge;
 #                                 x on the Metal2 pitch, y on the double-row grid (IFP snaps the core to it)
@@ -393,7 +394,8 @@ def write_config(out, cells, desc, lef_path, libs, die, core):
 set design {NAME}
 set tech_lef {kit / 'lef' / 'sg13g2_tech.lef'}
 set lefs {tcl_list([kit / 'lef' / 'sg13g2_stdcell.lef', Path(lef_path).resolve()])}
-set libs {tcl_list(libs)}
+set corners {tcl_list(libs)}
+set libs {tcl_list(tcl_list(v) for v in libs.values())}
 set verilog {(out / f'{NAME}.v').resolve()}
 set sdc {(out / f'{NAME}.sdc').resolve()}
 set die {tcl_list(die)}
@@ -402,7 +404,7 @@ set fills {tcl_list(fills)}
 set protect {tcl_list(desc['bias_nets'] + desc['cml_nets'])}
 set analog_ports {tcl_list(desc['analog_ports'])}
 set cdl_masters {tcl_list(masters)}
-set rcx_rules {Path('/opt/orfs/flow/platforms/ihp-sg13g2/IHP_rcx_patterns.rules')}
+set rcx {tcl_list(f"{k} {v}" for k, v in constraints.rc_rules(CONSTRAINTS).items())}
 set out {out.resolve()}
 set threads {THREADS}
 set seed {SEED}
@@ -410,14 +412,20 @@ set seed {SEED}
     (out / "config.tcl").write_text(text)
 
 
-def write_sdc(out, desc):
+def write_sdc(out, desc, c=CONSTRAINTS):
+    """The block's SDC, every value from block/constraints.toml (c)."""
     ins = "{rst_n din[*]}" if desc["n_launch"] else "rst_n"
-    lines = [f"create_clock -name clk -period {CLOCK_NS} [get_ports clk]",
-             f"set_input_delay {IO_DELAY_NS} -clock clk [get_ports {ins}]",
-             f"set_driving_cell -lib_cell sg13g2_buf_4 [get_ports {ins}]"]
+    lines = [f"create_clock -name clk -period {c['period_ns']} [get_ports clk]",
+             f"set_input_delay {c['io_delay_ns']} -clock clk [get_ports {ins}]",
+             f"set_driving_cell -lib_cell {c['driving_cell']} [get_ports {ins}]"]
     if desc["n_capture"]:
-        lines += [f"set_output_delay {IO_DELAY_NS} -clock clk [get_ports {{dout[*]}}]",
-                  "set_load 0.005 [get_ports {dout[*]}]"]
+        lines += [f"set_output_delay {c['io_delay_ns']} -clock clk [get_ports {{dout[*]}}]",
+                  f"set_load {c['load_pf']} [get_ports {{dout[*]}}]"]
+    lines += [f"set_max_fanout {c['max_fanout']} [current_design]",
+              f"set_max_transition {c['max_transition_ns']} [current_design]",
+              f"set_max_capacitance {c['max_capacitance_pf']} [current_design]",
+              f"set_timing_derate -early {c['derate_early']}",
+              f"set_timing_derate -late {c['derate_late']}"]
     (out / f"{NAME}.sdc").write_text("\n".join(lines) + "\n")
 
 
@@ -516,6 +524,12 @@ def parse_pnr_log(log, uxel_insts):
                         + (f"missing {missing[:5]}" if missing else "") + (" " if missing and extra else "")
                         + (f"unknown {extra[:5]}" if extra else ""))
     res["orients"] = orients
+    res["repair_inserted"] = uxel_value(text, log, "repair_inserted", count)
+    spef = uxel_pairs(text, log, "spef", str)
+    missing = [c for c in CORNERS if c not in spef]
+    if missing:
+        raise FlowError(NAME, log, f"no 'UXEL spef' line for the corners {missing}: their SPEF was not extracted")
+    res["rcx"] = spef
     return res
 
 
@@ -606,16 +620,160 @@ def lib_cells(path):
     return cells
 
 
-def parse_sta_log(log, cml_nets, cml_rpt):
-    """The figures block/sta.tcl prints (setup and hold WNS, TNS, the worst slack through the CML nets) and the
-    worst CML path's start and end (from cml_rpt); FlowError naming the file and the key that is missing or does
-    not read, when the netlist lacks some of cml_nets, or when no timed path runs through them."""
+def spef_path(out, corner):
+    """The SPEF of one corner, extracted with that corner's ruleset (block/pnr.tcl)."""
+    return Path(out) / f"{NAME}_{corner}.spef"
+
+
+def spef_total_cap(path):
+    """The sum of the *D_NET total capacitances of a SPEF (pF, the unit of OpenRCX's SPEF); FlowError when the
+    file is missing, its unit is not 1 PF or it has no net."""
+    path = Path(path)
+    if not path.exists():
+        raise FlowError(NAME, path, "no SPEF")
+    text = path.read_text(errors="replace")
+    if not re.search(r"^\*C_UNIT 1 PF\s*$", text, re.M):
+        raise FlowError(NAME, path, "SPEF capacitance unit is not '*C_UNIT 1 PF'")
+    caps = re.findall(r"^\*D_NET \S+ (\S+)", text, re.M)
+    if not caps:
+        raise FlowError(NAME, path, "SPEF has no *D_NET")
+    try:
+        return sum(float(c) for c in caps)
+    except ValueError:
+        raise FlowError(NAME, path, "a *D_NET capacitance does not read") from None
+
+
+def _num(s):
+    v = float(s)
+    if not math.isfinite(v):
+        raise ValueError(s)
+    return v
+
+
+def _limit_sections(path, need_all):
+    """{kind: [(pin, limit, value, slack, violated)]} from a report_check_types report (-digits 4); FlowError
+    naming the file on a missing file, a line that does not read, a section twice, a section without rows, a
+    row whose slack is not its limit less its value, or MET/VIOLATED that disagrees with the slack's sign.
+    need_all: every kind of LIMIT_KINDS must have its section."""
+    path = Path(path)
+    if not path.exists():
+        raise FlowError(NAME, path, "no limits report")
+    titles = {v: k for k, v in LIMIT_KINDS.items()}
+    res, kind, state = {}, None, None
+    for i, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        s = line.strip()
+        if not s:
+            continue
+        if s in titles:
+            kind = titles[s]
+            if kind in res:
+                raise FlowError(NAME, path, f"line {i}: section '{s}' twice")
+            res[kind], state = [], "head"
+            continue
+        if kind is None:
+            raise FlowError(NAME, path, f"line {i}: {s!r} outside a section")
+        if state == "head":
+            if not s.startswith("Pin "):
+                raise FlowError(NAME, path, f"line {i}: expected the column heads of '{LIMIT_KINDS[kind]}', got {s!r}")
+            state = "rule"
+            continue
+        if state == "rule":
+            if set(s) != {"-"}:
+                raise FlowError(NAME, path, f"line {i}: expected a rule of dashes, got {s!r}")
+            state = "rows"
+            continue
+        m = re.fullmatch(r"(\S+)\s+(\S+)\s+(\S+)\s+(?:(\S+)\s+)?\((MET|VIOLATED)\)", s)
+        try:
+            if not m or (m.group(4) is None and kind != "max_fanout"):
+                raise ValueError(s)
+            pin, lim, val = m.group(1), _num(m.group(2)), _num(m.group(3))
+            # OpenSTA leaves a fanout slack of -1 blank: the limit less the fanout, both in the row
+            slack = _num(m.group(4)) if m.group(4) is not None else lim - val
+        except ValueError:
+            raise FlowError(NAME, path, f"line {i}: cannot read {s!r} in '{LIMIT_KINDS[kind]}'") from None
+        violated = m.group(5) == "VIOLATED"
+        if abs(lim - val - slack) > 2e-4 * max(1.0, abs(lim)):
+            raise FlowError(NAME, path, f"line {i}: {pin}: slack {slack} is not limit {lim} less {val}")
+        if violated != (slack < 0):
+            raise FlowError(NAME, path, f"line {i}: {pin}: slack {slack} marked {m.group(5)}")
+        res[kind].append((pin, lim, val, slack, violated))
+    empty = [LIMIT_KINDS[k] for k, rows in res.items() if not rows]
+    if empty:
+        raise FlowError(NAME, path, f"section without a pin (cut?): {', '.join(empty)}")
+    if need_all:
+        missing = [v for k, v in LIMIT_KINDS.items() if k not in res]
+        if missing:
+            raise FlowError(NAME, path, f"no section {', '.join(missing)} (cut or not written?)")
+    return res
+
+
+def parse_limits(limits_rpt, violators_rpt, counts):
+    """{kind: {pin, limit, value, slack, violators: [(pin, limit, value, slack)]}}: the worst pin of each kind of
+    LIMIT_KINDS (limits_rpt, every kind present, one row each) and every pin past a limit (violators_rpt), the
+    worst being the least slack. counts: {kind: OpenSTA's own violation count}; FlowError when a report does not
+    read, a violators' section disagrees with its count or holds a pin that is not violated, or the worst pin
+    disagrees with the violators."""
+    worst = _limit_sections(limits_rpt, True)
+    viol = _limit_sections(violators_rpt, False)
+    res = {}
+    for kind in LIMIT_KINDS:
+        if len(worst[kind]) != 1:
+            raise FlowError(NAME, limits_rpt, f"'{LIMIT_KINDS[kind]}': {len(worst[kind])} rows, expected the worst pin")
+        pin, lim, val, slack, violated = worst[kind][0]
+        rows = viol.get(kind, [])
+        if len(rows) != counts[kind]:
+            raise FlowError(NAME, violators_rpt, f"'{LIMIT_KINDS[kind]}': {len(rows)} pins listed, OpenSTA counts "
+                            f"{counts[kind]} violations")
+        if any(not r[4] for r in rows):
+            raise FlowError(NAME, violators_rpt, f"'{LIMIT_KINDS[kind]}': a pin listed as a violator is MET")
+        if violated != bool(rows):
+            raise FlowError(NAME, limits_rpt, f"'{LIMIT_KINDS[kind]}': the worst pin {pin} is "
+                            f"{'VIOLATED' if violated else 'MET'} and {len(rows)} pins are listed as violators")
+        if rows and min(r[3] for r in rows) != slack:
+            raise FlowError(NAME, limits_rpt, f"'{LIMIT_KINDS[kind]}': worst slack {slack} at {pin}, least among "
+                            f"the violators {min(r[3] for r in rows)}")
+        res[kind] = {"pin": pin, "limit": lim, "value": val, "slack": slack,
+                     "violators": [list(r[:4]) for r in rows]}
+    return res
+
+
+def parse_annotation(text, log):
+    """[(kind, driver, loads)] of the drivers that OpenSTA finds without parasitics (kind unannotated or
+    partially), from the 'UXEL unannotated' lines of log; FlowError when the counts are missing or disagree
+    with the drivers listed, or a line does not read."""
+    n_un = uxel_value(text, log, "unannotated", count)
+    n_part = uxel_value(text, log, "partially_unannotated", count)
+    drivers = []
+    for v in uxel_lines(text, "unannotated_driver"):
+        f = v.split()
+        if len(f) != 3 or f[0] not in ("unannotated", "partially") or not re.fullmatch(r"\d+|unknown", f[2]):
+            raise FlowError(NAME, log, f"UXEL unannotated_driver: cannot read {v!r}")
+        drivers.append((f[0], f[1], int(f[2]) if f[2].isdigit() else None))
+    got = (sum(d[0] == "unannotated" for d in drivers), sum(d[0] == "partially" for d in drivers))
+    if got != (n_un, n_part):
+        raise FlowError(NAME, log, f"{got[0]} unannotated and {got[1]} partially annotated drivers listed, "
+                        f"OpenSTA found {n_un} and {n_part}")
+    return drivers
+
+
+def parse_sta_log(log, cml_nets, cml_rpt, spef=None):
+    """The figures block/sta.tcl prints (setup and hold WNS, TNS, the worst slack through the CML nets, the
+    limit violations OpenSTA counts, the drivers without parasitics) and the worst CML path's start and end (from
+    cml_rpt); FlowError naming the file and the key that is missing or does not read, when the SPEF read is not
+    spef, when the netlist lacks some of cml_nets, or when no timed path runs through them."""
     log, cml_rpt = Path(log), Path(cml_rpt)
     if not log.exists():
         raise FlowError(NAME, log, "no OpenSTA log")
     text = log.read_text(errors="replace")
     r = {"setup_ns": uxel_value(text, log, "wns_setup"), "hold_ns": uxel_value(text, log, "wns_hold"),
          "tns_ns": uxel_value(text, log, "tns")}
+    r["spef"] = uxel_value(text, log, "spef", str)
+    if spef is not None and r["spef"] != str(spef):
+        raise FlowError(NAME, log, f"UXEL spef: read {r['spef']}, this corner's SPEF is {spef}")
+    r["violations"] = uxel_pairs(text, log, "violations", count)
+    if set(r["violations"]) != set(LIMIT_KINDS):
+        raise FlowError(NAME, log, f"UXEL violations: {sorted(r['violations'])}, expected {sorted(LIMIT_KINDS)}")
+    r["unannotated"] = parse_annotation(text, log)
     found = uxel_value(text, log, "cml_nets", count)
     if found != len(cml_nets):
         raise FlowError(NAME, log, f"UXEL cml_nets: {found} of the {len(cml_nets)} CML nets are in the netlist")
@@ -650,13 +808,16 @@ def run_sta(out, corner, cells, threads_env, cml_nets=()):
     (d / "stubs.v").write_text("".join(stubs))
     cfg = [f"set kit_lib {kit_lib}", f"set uxel_lib {{{ulib}}}",
            f"set stubs {d / 'stubs.v'}", f"set verilog {out / (NAME + '_final.v')}",
-           f"set sdc {out / (NAME + '.sdc')}", f"set spef {out / (NAME + '.spef')}", f"set design {NAME}",
+           f"set sdc {out / (NAME + '.sdc')}", f"set spef {spef_path(out, corner)}", f"set design {NAME}",
            f"set rpt {d / 'timing.rpt'}", f"set cml_rpt {d / 'cml_path.rpt'}",
+           f"set limits_rpt {d / 'limits.rpt'}", f"set violators_rpt {d / 'violators.rpt'}",
            f"set cml_nets {tcl_list(cml_nets)}"]
     (d / "config.tcl").write_text("\n".join(cfg) + "\n")
     run(NAME, [tech.tool("sta"), "-no_init", "-no_splash", "-exit", BLOCK_SRC / "sta.tcl"], d, d / "sta.log",
         timeout=600, env=dict(threads_env, BLOCK_STA_CONFIG=str(d / "config.tcl")), what=f"OpenSTA {corner}")
-    r = parse_sta_log(d / "sta.log", list(cml_nets), d / "cml_path.rpt")
+    r = parse_sta_log(d / "sta.log", list(cml_nets), d / "cml_path.rpt", spef_path(out, corner))
+    r["limits"] = parse_limits(d / "limits.rpt", d / "violators.rpt", r["violations"])
+    r["spef_pf"] = spef_total_cap(spef_path(out, corner))
     r.update({"no_liberty": missing, "uxel_lib": str(ulib), "report": str(d / "timing.rpt")})
     return r
 
@@ -699,7 +860,7 @@ def run_flow(out=OUT, lef_override=None, steps=("drc", "lvs", "sta"), report=Tru
     for n in notes:
         say(f"block: note: {n}")
     res = {"cells": cells, "skipped": notes, "ok": False, "out": str(out), "clock_ns": CLOCK_NS,
-           "io_delay_ns": IO_DELAY_NS}
+           "io_delay_ns": IO_DELAY_NS, "constraints": {k: v for k, v in CONSTRAINTS.items() if k != "path"}}
     # 2. LEF
     lef_path = out / "uxel.lef"
     leflib.write(cells, lef_path)
@@ -721,9 +882,10 @@ def run_flow(out=OUT, lef_override=None, steps=("drc", "lvs", "sta"), report=Tru
         say(f"block: note: {n}")
     die, core, cell_area = floorplan(lef_path, desc)
     res["die"], res["core"] = die, core
-    lib_cells(lib_path("tt"))           # the Uxel Liberty is there (FlowError if not)
-    libs_tt = [kit_ref() / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib", lib_path("tt")]
-    write_config(out, cells, desc, lef_path, libs_tt, die, core)
+    for corner in CORNERS:
+        lib_cells(lib_path(corner))     # the Uxel Liberty is there (FlowError if not)
+    libs = {corner: [kit_ref() / "lib" / f"sg13g2_stdcell_{LIBS[corner]}.lib", lib_path(corner)] for corner in CORNERS}
+    write_config(out, cells, desc, lef_path, libs, die, core)
     write_sdc(out, desc)
     # 4. OpenROAD
     env = tech.kit_env()
@@ -824,10 +986,35 @@ def verdict(res):
         why.append("kit LVS not run")
     elif not res["lvs_ok"]:
         why.append(f"kit LVS: no match ({res['lvs']['log']})")
+    rules = constraints.rc_rules(CONSTRAINTS)
     for corner in CORNERS:
-        if f"sta_{corner}" not in res:
+        if res.get("rcx", {}).get(corner) != str(rules[corner]):
+            why.append(f"SPEF at {corner} extracted with {res.get('rcx', {}).get(corner)}, block/constraints.toml "
+                       f"[rc] {corner} states {rules[corner].name}")
+        s = res.get(f"sta_{corner}")
+        if s is None:
             why.append(f"OpenSTA at {corner} not run")
+            continue
+        loaded = unannotated_loaded(s)
+        if loaded:
+            why.append(f"OpenSTA at {corner}: {len(loaded)} drivers with loads lack parasitics in "
+                       f"{Path(s['spef']).name}: {', '.join(loaded[:5])}")
     return why
+
+
+def unannotated_loaded(s):
+    """The drivers of one corner's STA (res["sta_<corner>"]) that lack parasitics while their net has loads, or
+    that are partly annotated, or whose pin OpenSTA did not find: "<driver> (<n> loads)"."""
+    return [f"{d} ({'unknown pin' if n is None else f'{n} loads'})" + (", partly annotated" if k == "partially" else "")
+            for k, d, n in s["unannotated"] if k == "partially" or n != 0]
+
+
+def limit_misses(limits):
+    """One text for each kind of limit that a pin is past (a corner's res["sta_<corner>"]["limits"]), naming the
+    pins (at most five) with their value and limit."""
+    return [f"{LIMIT_KINDS[kind]} at {len(v['violators'])} pins: "
+            + ", ".join(f"{p} {val:g} (limit {lim:g})" for p, lim, val, _s in v["violators"][:5])
+            for kind, v in limits.items() if v["violators"]]
 
 
 def page_path(out):
@@ -844,6 +1031,12 @@ def write_report(res, path=REPORT):
     uxel = {c: len(v) for c, v in d["uxel_instances"].items()}
     kit = {m: k for m, k in d["instances"].items() if not m.startswith("uxel_")}
     die, core = res["die"], res["core"]
+    misses = [f"{c} setup slack {fmt(res[f'sta_{c}']['setup_ns'])} ns" for c in CORNERS
+              if f"sta_{c}" in res and res[f"sta_{c}"]["setup_ns"] < CONSTRAINTS["setup_min_ns"]]
+    misses += [f"{c} hold slack {fmt(res[f'sta_{c}']['hold_ns'])} ns" for c in CORNERS
+               if f"sta_{c}" in res and res[f"sta_{c}"]["hold_ns"] < CONSTRAINTS["hold_min_ns"]]
+    misses += [f"{c} limits VIOLATED" for c in CORNERS
+               if f"sta_{c}" in res and limit_misses(res[f"sta_{c}"]["limits"])]
     L = ["# uxel_demo: the demonstration block", "",
          "Generated by `make block` (`python3 -m uxel.block`, uxel/block.py with block/pnr.tcl and block/sta.tcl);"
          " do not edit. Numbers are from the run that wrote this file.", "",
@@ -877,9 +1070,23 @@ def write_report(res, path=REPORT):
           f"- OpenROAD: {THREADS} threads and router seed {SEED} on every machine (THREADS and SEED in uxel/block.py), "
           "so that every run gives these numbers",
           "- Verdict: " + ("pass: every check above ran and passed" if res["ok"] else
-                           "FAIL: " + "; ".join(res["why"])), "",
-          "## Timing (OpenSTA, SPEF from OpenROAD's extraction, clock "
+                           "FAIL: " + "; ".join(res["why"]))
+          + "; the slack and the limits below are figures against block/constraints.toml, and each corner where "
+            "one is not met is a row of `make unmet`"
+          + ("" if not misses else " (not met: " + "; ".join(misses) + ")"), "",
+          "## Timing (OpenSTA, one SPEF per corner from OpenROAD's extraction, clock "
           f"{CLOCK_NS} ns, propagated after CTS, port delays {IO_DELAY_NS} ns)", "",
+          f"- Constraints (block/constraints.toml, written to build/block/{NAME}.sdc): input ports driven by "
+          f"{CONSTRAINTS['driving_cell']}, output load {CONSTRAINTS['load_pf']} pF, timing derate early "
+          f"{CONSTRAINTS['derate_early']} and late {CONSTRAINTS['derate_late']}; limits on every pin: fanout "
+          f"{CONSTRAINTS['max_fanout']}, transition {CONSTRAINTS['max_transition_ns']} ns, capacitance "
+          f"{CONSTRAINTS['max_capacitance_pf']} pF (or the pin's Liberty limit where it is tighter)",
+          f"- repair_design (after global placement, kit buffers only, the bias and CML nets untouched) inserted "
+          f"{res['repair_inserted']} instances",
+          "- SPEF of each corner: " + "; ".join(
+              f"{c}: {Path(res['rcx'][c]).name if c in res.get('rcx', {}) else 'not extracted'}"
+              + (f", {res[f'sta_{c}']['spef_pf']:.4f} pF on all nets" if f"sta_{c}" in res else "")
+              for c in CORNERS), "",
           "| corner | kit lib | Uxel lib | setup WNS (ns) | hold WNS (ns) | TNS (ns) | worst slack through CML nets (ns) |",
           "|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
@@ -890,6 +1097,18 @@ def write_report(res, path=REPORT):
         L.append(f"| {corner} | sg13g2_stdcell_{LIBS[corner]} | {Path(s['uxel_lib']).name}"
                  f" | {fmt(s['setup_ns'])} | {fmt(s['hold_ns'])} | {fmt(s['tns_ns'])} | "
                  f"{fmt(s['cml_slack_ns']) if s['cml_slack_ns'] is not None else 'no CML nets'} |")
+    L += ["", "Limits (OpenSTA report_check_types at each corner: the worst pin of each kind and the number of pins "
+          "past their limit; any such pin fails the verdict):", "",
+          "| corner | kind | worst pin | value | its limit | slack | pins past the limit |", "|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        s = res.get(f"sta_{corner}")
+        for kind, title in LIMIT_KINDS.items():
+            if not s:
+                L.append(f"| {corner} | {title} | not run | | | | |")
+                continue
+            v = s["limits"][kind]
+            L.append(f"| {corner} | {title} | {v['pin']} | {v['value']:g} | {v['limit']:g} | {v['slack']:g} | "
+                     f"{len(v['violators'])} |")
     for corner in CORNERS:
         s = res.get(f"sta_{corner}")
         if s and s["no_liberty"]:
@@ -897,6 +1116,9 @@ def write_report(res, path=REPORT):
                      "(paths through them are not timed).")
         if s and s["cml_path"]:
             L.append(f"\n{corner}: worst path through the CML nets {s['cml_path']} (build/block/sta_{corner}/cml_path.rpt)")
+        if s:
+            for m in limit_misses(s["limits"]):
+                L.append(f"\n{corner}: limit VIOLATED: {m} (row block.limits_{corner} of `make unmet`)")
         if s and s["setup_ns"] < 0:
             L.append(f"\n{corner}: setup VIOLATED by {fmt(-s['setup_ns'])} ns at {CLOCK_NS} ns: a launch flop, its "
                      "driver, the CML chain and a CML->CMOS converter do not fit in one cycle at this corner "
@@ -922,7 +1144,10 @@ def main(argv=None):
     print(f"block: {'PASS' if res['ok'] else 'FAIL: ' + '; '.join(res['why'])} (placement, route, fill, bias, DRC, "
           f"LVS, STA): DRC {res['drc_errors']} errors, LVS {'match' if res['lvs_ok'] else 'mismatch'}, setup WNS "
           + ", ".join(f"{c} {fmt(res[f'sta_{c}']['setup_ns'])} ns" for c in CORNERS) + f" at {CLOCK_NS} ns"
-          + (f" (setup VIOLATED at {', '.join(late)})" if late else "") + f"; report {page_path(a.out)}")
+          + (f" (setup VIOLATED at {', '.join(late)})" if late else "")
+          + "".join(f"; {c} limits VIOLATED: {'; '.join(limit_misses(res[f'sta_{c}']['limits']))}"
+                    for c in CORNERS if limit_misses(res[f"sta_{c}"]["limits"]))
+          + f"; report {page_path(a.out)}")
     return 0 if res["ok"] else 1
 
 

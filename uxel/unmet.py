@@ -353,7 +353,36 @@ def block_rows(root, build):
                 why = where if value is not None else f"{corner} {kind} slack unread in {where}"
             met, target, measured = compare(value, c[f"{kind}_min_ns"], None, 3, "ns")
             rows.append(Row(f"block.{kind}_{corner}", what, target, measured, why, met))
+        rows.append(_limits_row(c, res, where, corner))
     return rows
+
+
+LIMIT_KEYS = ("max_fanout", "max_transition_ns", "max_capacitance_pf")
+
+
+def _limits_row(c, res, where, corner):
+    """block.limits_<corner>: met when no pin is past a limit of [limits] (or its Liberty's tighter one) in the
+    block's STA at that corner, timed with the stated limits."""
+    what = (f"uxel_demo pins past a limit at {corner}: fanout {c['max_fanout']}, transition "
+            f"{c['max_transition_ns']} ns, capacitance {c['max_capacitance_pf']} pF, or the pin's Liberty limit")
+    s = res.get(f"sta_{corner}") if res is not None else None
+    used = (res or {}).get("constraints") or {}
+    if res is None:
+        return Row(f"block.limits_{corner}", what, "0 pins", NOT_MEASURED, f"no {where}", False)
+    if any(used.get(k) != c[k] for k in LIMIT_KEYS):
+        return Row(f"block.limits_{corner}", what, "0 pins", NOT_MEASURED,
+                   f"{where} judged other limits: {', '.join(f'{k} {used.get(k)}' for k in LIMIT_KEYS)}", False)
+    if not isinstance(s, dict) or not isinstance(s.get("limits"), dict):
+        return Row(f"block.limits_{corner}", what, "0 pins", NOT_MEASURED, f"no {corner} limits in {where}", False)
+    if set(s["limits"]) != set(constraints.LIMIT_KINDS):
+        return Row(f"block.limits_{corner}", what, "0 pins", NOT_MEASURED,
+                   f"{corner} limits in {where} lack {sorted(set(constraints.LIMIT_KINDS) - set(s['limits']))}", False)
+    bad = [(k, v) for k, v in s["limits"].items() if v["violators"]]
+    n = sum(len(v["violators"]) for _k, v in bad)
+    measured = f"{n} pins" + ("" if not bad else ": " + "; ".join(
+        f"{constraints.LIMIT_KINDS[k]} " + ", ".join(f"{p} {val:g} > {lim:g}" for p, lim, val, _s in v["violators"][:3])
+        for k, v in bad))
+    return Row(f"block.limits_{corner}", what, "0 pins", measured, where, n == 0)
 
 
 def rows(root=tech.ROOT, build=None):
