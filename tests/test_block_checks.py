@@ -441,7 +441,7 @@ def test_picture_without_klayout_view_is_an_error(tmp_path, monkeypatch):
 @pytest.mark.parametrize("corner", block.CORNERS)
 def test_page_names_a_limit_violation_at_its_corner(tmp_path, corner):
     """One pin past a limit at one corner: the checks still pass, the page's verdict line and its limits table
-    name that corner, the pin and its row of the unmet list; the other corner says 0 pins."""
+    name that corner, the pin and its row of the unmet list; the other corner has none."""
     res = _res(tmp_path)
     res.update({"skipped": [], "die": [0, 0, 120.48, 113.4], "core": [9.6, 7.56, 110.88, 105.84],
                 "bias_on_metal2_up": True})
@@ -458,6 +458,6 @@ def test_page_names_a_limit_violation_at_its_corner(tmp_path, corner):
     p = (tmp_path / "p.md").read_text()
     assert f"(not met: {corner} limits VIOLATED)" in p, p
     assert f"\n{corner}: limit VIOLATED: max fanout at 1 pins: rst_n 9 (limit 8) (row block.limits_{corner} of " in p
-    assert f"| {corner} | max fanout | rst_n | 9 | 8 | -1 | 1 |" in p, p
+    assert f"| {corner} | max fanout | loads | rst_n | 9 | 8 | -1 | 1 |" in p, p
     other = [c for c in block.CORNERS if c != corner][0]
-    assert f"| {other} | max fanout | p | 0.5 | 1 | 0.5 | 0 |" in p and f"{other}: limit VIOLATED" not in p, p
+    assert f"| {other} | max fanout | loads | p | 0.5 | 1 | 0.5 | 0 |" in p and f"{other}: limit VIOLATED" not in p, p

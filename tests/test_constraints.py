@@ -136,6 +136,7 @@ def test_each_corner_is_timed_with_its_own_ruleset_and_spef(block_run, tmp_path)
         caps[c] = _spef_caps(out / f"uxel_demo_{c}.spef")
         again = _spef_caps(tmp_path / f"{c}.spef")
         assert caps[c] and caps[c] == again, f"{c}: the block's SPEF is not its ruleset's extraction"
+        assert block_run[f"sta_{c}"]["spef_pf"] == pytest.approx(sum(again.values()), rel=1e-9), c
     assert caps["tt"].keys() == caps["ss"].keys()
     less = [n for n in caps["tt"] if caps["ss"][n] <= caps["tt"][n]]
     assert not less, f"nets with no more capacitance at ss than at tt: {less[:5]}"
@@ -373,7 +374,7 @@ def test_one_corner_past_the_other_inside(tmp_path, kit):
     c = constraints.load()
     rows = {corner: unmet._limits_row(c, res, "result.json", corner) for corner in ("tt", "ss")}
     assert not rows["tt"].met and "d0/X" in rows["tt"].measured, rows["tt"]
-    assert rows["ss"].met and rows["ss"].measured == "0 pins", rows["ss"]
+    assert rows["ss"].met and rows["ss"].measured == "0 violations", rows["ss"]
 
 
 def test_a_loaded_driver_without_parasitics_fails(tmp_path, kit):

@@ -227,7 +227,7 @@ def test_block_limits_row_open_at_the_corner_with_a_pin_past(root, corner, kind,
     assert _row(root, "block.limits_tt").met and _row(root, "block.limits_ss").met
     _block(root, limits={corner: _limits(**{kind: [(pin, lim, val)]})})
     r = _row(root, f"block.limits_{corner}")
-    assert not r.met and r.measured.startswith("1 pins: ") and f"{pin} {val:g} > {lim:g}" in r.measured, r.line()
+    assert not r.met and r.measured.startswith("1 violations at 1 pins: ") and f"{pin} {val:g} > {lim:g}" in r.measured, r.line()
     other = "ss" if corner == "tt" else "tt"
     assert _row(root, f"block.limits_{other}").met
 

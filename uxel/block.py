@@ -11,13 +11,19 @@ Steps, all results under build/block/:
      sg13g2_dfrbp_1 capture; each CML output pair drives one CML input pair; every VBN is driven by a bias
      cell's VBN output (round robin over the bias cells);
   4. OpenROAD (block/pnr.tcl, THREADS threads and router seed SEED on every machine): floorplan with CoreSite +
-     UxelDoubleSite rows, power grid, placement, CTS, global and detailed routing on Metal2..Metal5, fill with
-     fill cells only; check_placement after each placement, each under its own label; DEF, CDL, SPEF;
+     UxelDoubleSite rows, power grid, placement, repair_design (kit buffers, every timed corner's Liberty),
+     CTS, global and detailed routing on Metal2..Metal5, fill with fill cells only; check_placement after each
+     placement, each under its own label; DEF, CDL, and one SPEF per timed corner, each extracted with the
+     OpenRCX ruleset block/constraints.toml [rc] names for it;
   5. merged GDS (build/block/uxel_demo.gds, top cell uxel_demo) from the DEF, the kit GDS and the Uxel GDS;
   6. kit DRC (run_drc.py --no_density) and kit LVS (deep) against build/block/uxel_demo.cdl;
-  7. OpenSTA at tt and ss (block/sta.tcl) with the kit and Uxel Liberty and the extracted SPEF;
-  8. the verdict: every check above ran and passed (res["why"] lists each one that failed or did not run);
-     docs/block.md (and build/block/uxel_demo.png).
+  7. OpenSTA at tt and ss (block/sta.tcl) with the kit and Uxel Liberty and the corner's own SPEF, under the SDC
+     that block/constraints.toml states (clock, port delays, driving cell, load, limits, derates): slack, the
+     pins past a fanout, transition or capacitance limit (report_check_types), the drivers without parasitics;
+  8. the verdict: every check above ran and passed (res["why"] lists each one that failed or did not run; a
+     corner's SPEF from another ruleset and a loaded driver without parasitics are reasons too); the slack and
+     the limits are figures that `make unmet` sets against block/constraints.toml; docs/block.md (and
+     build/block/uxel_demo.png).
 Every figure the verdict or the page uses is read from its tool's output (a "UXEL <key> <value>" line, once),
 or the flow stops with a FlowError naming the file and the key. Wall seconds go to result.json only.
 """
@@ -61,6 +67,7 @@ CLOCK_NS = CONSTRAINTS["period_ns"]
 IO_DELAY_NS = CONSTRAINTS["io_delay_ns"]    # input/output delays of the ports (min and max), against the clock
 CORNERS = CONSTRAINTS["corners"]
 LIMIT_KINDS = constraints.LIMIT_KINDS
+LIMIT_UNITS = {"max_slew": "ns", "max_capacitance": "pF", "max_fanout": "loads"}
 UTIL = 0.45
 MARGIN_X, MARGIN_Y = 9.6, 7.56  # core inset: power ring 1..5 um from the core, >= 2.6 um clear of the pins at the die edge;
 #                                 x on the Metal2 pitch, y on the double-row grid (IFP snaps the core to it)
@@ -1098,16 +1105,18 @@ def write_report(res, path=REPORT):
                  f" | {fmt(s['setup_ns'])} | {fmt(s['hold_ns'])} | {fmt(s['tns_ns'])} | "
                  f"{fmt(s['cml_slack_ns']) if s['cml_slack_ns'] is not None else 'no CML nets'} |")
     L += ["", "Limits (OpenSTA report_check_types at each corner: the worst pin of each kind and the number of pins "
-          "past their limit; any such pin fails the verdict):", "",
-          "| corner | kind | worst pin | value | its limit | slack | pins past the limit |", "|---|---|---|---|---|---|---|"]
+          "past their limit; a corner with such a pin is a row of `make unmet`):", "",
+          "| corner | kind | unit | worst pin | value | its limit | slack | pins past the limit |",
+          "|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
         s = res.get(f"sta_{corner}")
         for kind, title in LIMIT_KINDS.items():
             if not s:
-                L.append(f"| {corner} | {title} | not run | | | | |")
+                L.append(f"| {corner} | {title} | {LIMIT_UNITS[kind]} | not run | | | | |")
                 continue
             v = s["limits"][kind]
-            L.append(f"| {corner} | {title} | {v['pin']} | {v['value']:g} | {v['limit']:g} | {v['slack']:g} | "
+            L.append(f"| {corner} | {title} | {LIMIT_UNITS[kind]} | {v['pin']} | {v['value']:g} | {v['limit']:g} | "
+                     f"{v['slack']:g} | "
                      f"{len(v['violators'])} |")
     for corner in CORNERS:
         s = res.get(f"sta_{corner}")

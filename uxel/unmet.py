@@ -368,21 +368,22 @@ def _limits_row(c, res, where, corner):
     s = res.get(f"sta_{corner}") if res is not None else None
     used = (res or {}).get("constraints") or {}
     if res is None:
-        return Row(f"block.limits_{corner}", what, "0 pins", NOT_MEASURED, f"no {where}", False)
+        return Row(f"block.limits_{corner}", what, "0 violations", NOT_MEASURED, f"no {where}", False)
     if any(used.get(k) != c[k] for k in LIMIT_KEYS):
-        return Row(f"block.limits_{corner}", what, "0 pins", NOT_MEASURED,
+        return Row(f"block.limits_{corner}", what, "0 violations", NOT_MEASURED,
                    f"{where} judged other limits: {', '.join(f'{k} {used.get(k)}' for k in LIMIT_KEYS)}", False)
     if not isinstance(s, dict) or not isinstance(s.get("limits"), dict):
-        return Row(f"block.limits_{corner}", what, "0 pins", NOT_MEASURED, f"no {corner} limits in {where}", False)
+        return Row(f"block.limits_{corner}", what, "0 violations", NOT_MEASURED, f"no {corner} limits in {where}", False)
     if set(s["limits"]) != set(constraints.LIMIT_KINDS):
-        return Row(f"block.limits_{corner}", what, "0 pins", NOT_MEASURED,
+        return Row(f"block.limits_{corner}", what, "0 violations", NOT_MEASURED,
                    f"{corner} limits in {where} lack {sorted(set(constraints.LIMIT_KINDS) - set(s['limits']))}", False)
     bad = [(k, v) for k, v in s["limits"].items() if v["violators"]]
     n = sum(len(v["violators"]) for _k, v in bad)
-    measured = f"{n} pins" + ("" if not bad else ": " + "; ".join(
+    pins = {p for _k, v in bad for p, *_r in v["violators"]}
+    measured = f"{n} violations" + ("" if not bad else f" at {len(pins)} pins: " + "; ".join(
         f"{constraints.LIMIT_KINDS[k]} " + ", ".join(f"{p} {val:g} > {lim:g}" for p, lim, val, _s in v["violators"][:3])
         for k, v in bad))
-    return Row(f"block.limits_{corner}", what, "0 pins", measured, where, n == 0)
+    return Row(f"block.limits_{corner}", what, "0 violations", measured, where, n == 0)
 
 
 def rows(root=tech.ROOT, build=None):

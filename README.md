@@ -17,7 +17,8 @@ cell stops it, and under CI (`CI` set) the suite refuses to start with it.
 ## What is not met yet: `make unmet`
 
 Every figure Uxel promises lives in a spec file: `cells/<cell>/spec.toml` (each cell's promises),
-`block/constraints.toml` (the block's clock and its setup and hold slack at every timed corner) and
+`block/constraints.toml` (the block's clock, port delays, driving cell and load, its fanout, transition and
+capacitance limits, its derates, the OpenRCX ruleset of each timed corner, and its setup and hold slack) and
 `targets.toml` (the library's targets and the cells and reports it promises but has not built yet: the HBT ECL
 blocks, the receiver's offset on a converter's input pair, the converters' 45-corner sweep, the front-end study's winner before
 layout). `make unmet`
@@ -174,6 +175,24 @@ Each cell's results are in `build/<cell>/status.json`; a failing check prints on
   stated, so the block is the same on every machine; docs/block.md and docs/offset.md are checked equal to
   the suite's own run. The checks the library owes and does not run yet are rows of `make unmet` (kind
   `check` in `targets.toml`).
+- The demonstration block (`make block`, docs/block.md): its verdict fails when placement, routing, fill, the
+  bias nets' layers, the kit DRC or LVS fail, when a corner's SPEF was not extracted with the ruleset
+  `block/constraints.toml` [rc] names, or when a driver whose net has loads lacks parasitics. Its SDC is
+  written from `block/constraints.toml` and `tests/test_constraints.py` compares it, command by command, with
+  that file; each corner is timed with its own SPEF (tt: the kit's nominal `IHP_rcx_patterns.rules`; ss: the
+  kit's max ruleset `ihp-sg13g2.max.magic.rules`, which the kit generated with open tools), and the test
+  extracts both again from the block's database. OpenROAD's `repair_design` buffers the nets past a limit after
+  global placement, with kit buffers only and never on the bias or CML nets. The setup and hold slack and the
+  limits (OpenSTA's `report_check_types` at each corner: every pin past its fanout, transition or capacitance
+  limit, read from its report and counted against OpenSTA's own count) are figures: a corner that misses one
+  is a row of `make unmet` (`block.setup_<corner>`, `block.limits_<corner>`) and is named on the page's
+  verdict line. **Not met today** (docs/block.md gives the pins and values): at both corners the bias net of
+  uxel_bias_replica, which feeds half of the block's VBN pins, is past the fanout and capacitance limits, which are digital
+  limits set on every pin of the design; at ss the reset nets that `repair_design` buffered are past the
+  transition limit, because the repair sees the placement's wire estimate at the nominal RC and the ss SPEF
+  carries more capacitance; ss setup slack is negative. `tests/test_constraints.py` also times small netlists
+  of kit cells through `block/sta.tcl`: each kind of limit just inside (passes), just past (fails), one driver
+  of three past, one corner past and the other inside, and the reports garbled or cut (fail).
 - Damaged copies: `tests/test_damage_suite.py` builds one from a real cell for every check in a scratch folder
   and asserts the check's own failure message (a crash is not a catch): Metal1 spacing cut (DRC), the only
   contact of a node removed (LVS), two inputs of an asymmetric cell swapped (LVS), an inner node cut (LVS), a
