@@ -296,16 +296,22 @@ def test_bias_net_off_metal2_up_fails_the_verdict(tmp_path, layers, reason):
     assert block.verdict(res) == [reason]
 
 
+def _page_res(tmp_path):
+    """_res with what the page needs besides: the boxes, the instances, the Liberty and the CML path."""
+    res = _res(tmp_path)
+    res.update({"skipped": [], "die": [0, 0, 120.48, 113.4], "core": [9.6, 7.56, 110.88, 105.84],
+                "bias_on_metal2_up": True})
+    res["netlist"].update({"uxel_instances": {"uxel_cmlbuf_1": ["u_cmlbuf_1"]}, "instances": {"uxel_cmlbuf_1": 1},
+                           "n_launch": 1, "n_capture": 1, "bias": {"vbn_bias_tail": ["u_cmlbuf_1/VBN"]}, "notes": []})
+    for s in (res["sta_tt"], res["sta_ss"]):
+        s.update({"uxel_lib": "lib/uxel.lib", "no_liberty": [], "cml_path": "u_launch0 -> u_capture0"})
+    return res
+
+
 def test_page_says_the_verdict_and_what_did_not_run(tmp_path):
     """The page of a result without DRC and ss timing: both said not run, the verdict FAIL with its reasons;
     the whole result's page says pass."""
-    good = _res(tmp_path)
-    good.update({"skipped": [], "die": [0, 0, 120.48, 113.4], "core": [9.6, 7.56, 110.88, 105.84],
-                 "bias_on_metal2_up": True})
-    good["netlist"].update({"uxel_instances": {"uxel_cmlbuf_1": ["u_cmlbuf_1"]}, "instances": {"uxel_cmlbuf_1": 1},
-                            "n_launch": 1, "n_capture": 1, "bias": {"vbn_bias_tail": ["u_cmlbuf_1/VBN"]}, "notes": []})
-    for s in (good["sta_tt"], good["sta_ss"]):
-        s.update({"uxel_lib": "lib/uxel.lib", "no_liberty": [], "cml_path": "u_launch0 -> u_capture0"})
+    good = _page_res(tmp_path)
     good["why"] = block.verdict(good)
     good["ok"] = not good["why"]
     bad = copy.deepcopy(good)
@@ -442,13 +448,7 @@ def test_picture_without_klayout_view_is_an_error(tmp_path, monkeypatch):
 def test_page_names_a_limit_violation_at_its_corner(tmp_path, corner):
     """One pin past a limit at one corner: the checks still pass, the page's verdict line and its limits table
     name that corner, the pin and its row of the unmet list; the other corner has none."""
-    res = _res(tmp_path)
-    res.update({"skipped": [], "die": [0, 0, 120.48, 113.4], "core": [9.6, 7.56, 110.88, 105.84],
-                "bias_on_metal2_up": True})
-    res["netlist"].update({"uxel_instances": {"uxel_cmlbuf_1": ["u_cmlbuf_1"]}, "instances": {"uxel_cmlbuf_1": 1},
-                           "n_launch": 1, "n_capture": 1, "bias": {"vbn_bias_tail": ["u_cmlbuf_1/VBN"]}, "notes": []})
-    for s in (res["sta_tt"], res["sta_ss"]):
-        s.update({"uxel_lib": "lib/uxel.lib", "no_liberty": [], "cml_path": "u_launch0 -> u_capture0"})
+    res = _page_res(tmp_path)
     res[f"sta_{corner}"]["limits"]["max_fanout"] = {"pin": "rst_n", "limit": 8, "value": 9, "slack": -1,
                                                     "violators": [["rst_n", 8, 9, -1]]}
     res["why"] = block.verdict(res)
