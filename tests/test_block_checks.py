@@ -342,7 +342,7 @@ def _sta(tmp_path, edit=None):
 
 def _sta_raises(log, *words, rpt=None):
     with pytest.raises(FlowError) as e:
-        block.parse_sta_log(log, CML_NETS, rpt or cml_path_rpt(log.parent))
+        block.parse_sta_log(log, CML_NETS, rpt or cml_path_rpt(log.parent), "/b/uxel_demo_tt.spef")
     msg = str(e.value)
     assert all(w in msg for w in words), msg
     return msg

@@ -499,15 +499,18 @@ STA_CUTS = {
 @pytest.mark.parametrize("case", sorted(STA_CUTS))
 def test_a_garbled_sta_log_is_an_error(reports, tmp_path, case):
     d, _r = _copy(reports, tmp_path)
+    spef = reports[0].parent / "uxel_demo_tt.spef"       # the SPEF the log names, in the fixture's folder
     log = d / "sta.log"
+    block.parse_sta_log(log, [], d / "cml_path.rpt", spef)
     new = STA_CUTS[case](log.read_text())
     assert new != log.read_text(), case
     log.write_text(new)
     with pytest.raises(FlowError, match="sta.log"):
-        block.parse_sta_log(log, [], d / "cml_path.rpt")
+        block.parse_sta_log(log, [], d / "cml_path.rpt", spef)
 
 
 def test_the_sta_log_read_another_corner_spef_is_an_error(reports):
     d, _r = reports
+    block.parse_sta_log(d / "sta.log", [], d / "cml_path.rpt", d.parent / "uxel_demo_tt.spef")
     with pytest.raises(FlowError, match="this corner's SPEF"):
         block.parse_sta_log(d / "sta.log", [], d / "cml_path.rpt", d.parent / "uxel_demo_ss.spef")

@@ -419,8 +419,9 @@ set seed {SEED}
     (out / "config.tcl").write_text(text)
 
 
-def write_sdc(out, desc, c=CONSTRAINTS):
-    """The block's SDC, every value from block/constraints.toml (c)."""
+def write_sdc(out, desc):
+    """The block's SDC, every value from block/constraints.toml."""
+    c = CONSTRAINTS
     ins = "{rst_n din[*]}" if desc["n_launch"] else "rst_n"
     lines = [f"create_clock -name clk -period {c['period_ns']} [get_ports clk]",
              f"set_input_delay {c['io_delay_ns']} -clock clk [get_ports {ins}]",
@@ -763,7 +764,7 @@ def parse_annotation(text, log):
     return drivers
 
 
-def parse_sta_log(log, cml_nets, cml_rpt, spef=None):
+def parse_sta_log(log, cml_nets, cml_rpt, spef):
     """The figures block/sta.tcl prints (setup and hold WNS, TNS, the worst slack through the CML nets, the
     limit violations OpenSTA counts, the drivers without parasitics) and the worst CML path's start and end (from
     cml_rpt); FlowError naming the file and the key that is missing or does not read, when the SPEF read is not
@@ -775,7 +776,7 @@ def parse_sta_log(log, cml_nets, cml_rpt, spef=None):
     r = {"setup_ns": uxel_value(text, log, "wns_setup"), "hold_ns": uxel_value(text, log, "wns_hold"),
          "tns_ns": uxel_value(text, log, "tns")}
     r["spef"] = uxel_value(text, log, "spef", str)
-    if spef is not None and r["spef"] != str(spef):
+    if r["spef"] != str(spef):
         raise FlowError(NAME, log, f"UXEL spef: read {r['spef']}, this corner's SPEF is {spef}")
     r["violations"] = uxel_pairs(text, log, "violations", count)
     if set(r["violations"]) != set(LIMIT_KINDS):
