@@ -21,6 +21,7 @@ from pathlib import Path
 import pytest
 
 from uxel import block, constraints, tech, unmet
+from uxel import lef as leflib
 from uxel.tech import FlowError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -140,6 +141,66 @@ def test_each_corner_is_timed_with_its_own_ruleset_and_spef(block_run, tmp_path)
     assert caps["tt"].keys() == caps["ss"].keys()
     less = [n for n in caps["tt"] if caps["ss"][n] <= caps["tt"][n]]
     assert not less, f"nets with no more capacitance at ss than at tt: {less[:5]}"
+
+
+def _lef_directions(path):
+    """{macro: {pin: DIRECTION}} of a LEF file (uxel.lef.parse)."""
+    return {m: {p: d["direction"] for p, d in v["pins"].items()} for m, v in leflib.parse(path).items()}
+
+
+def _net_loads(verilog, dirs):
+    """{net: (drivers, loads)} of a flat structural Verilog netlist: an instance pin is a driver when its LEF
+    direction is OUTPUT, a load when INPUT, both when INOUT; an input port drives its net, an output port loads
+    it. An instance of a macro that no LEF holds, or a pin it lacks, is an error here."""
+    text = Path(verilog).read_text()
+    ports = {}
+    for d, names in re.findall(r"^\s*(input|output|inout)\s+(?:\[(?:\d+):(?:\d+)\]\s+)?([^;]+);", text, re.M):
+        for n in names.split(","):
+            ports[n.strip()] = d
+    nets = {}
+
+    def add(net, drv, ld):
+        d, l_ = nets.setdefault(net, ([], []))
+        if drv:
+            d.append(drv)
+        if ld:
+            l_.append(ld)
+    for m in re.finditer(r"^\s*(\w+)\s+(\S+)\s*\((.*?)\);", text, re.M | re.S):
+        master, inst, body = m.groups()
+        if master in ("module", "input", "output", "inout", "wire"):
+            continue
+        assert master in dirs, f"{verilog}: {master} ({inst}) in no LEF"
+        for pin, net in re.findall(r"\.(\w+)\(([^()]*)\)", body):
+            net = net.strip()
+            if not net or pin in ("VDD", "VSS"):
+                continue
+            d = dirs[master].get(pin)
+            assert d, f"{verilog}: {master} has no LEF pin {pin}"
+            add(net, f"{inst}/{pin}" if d in ("OUTPUT", "INOUT") else None, f"{inst}/{pin}" if d != "OUTPUT" else None)
+    for net, (drv, lds) in nets.items():
+        base = net.split("[")[0]
+        if ports.get(base) in ("input", "inout"):
+            drv.append(net)
+        if ports.get(base) in ("output", "inout"):
+            lds.append(net)
+    return nets
+
+
+def test_fanout_counted_here_is_opensta_s(block_run):
+    """Every net of the routed block's netlist, its loads counted here from the LEF directions: the nets with
+    more loads than [limits] max_fanout are exactly the nets of OpenSTA's fanout violators at each corner, each
+    with that count, and OpenSTA's worst fanout is the greatest count here."""
+    out = Path(block_run["out"])
+    dirs = _lef_directions(tech.pdk_root() / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef")
+    dirs.update(_lef_directions(out / "uxel.lef"))
+    nets = _net_loads(out / "uxel_demo_final.v", dirs)
+    driven = {drv: len(lds) - (drv in lds) for drv_list, lds in nets.values() for drv in drv_list}
+    over = {d: n for d, n in driven.items() if n > LIMITS["max_fanout"]}
+    assert driven, "no driven net read"
+    for corner in SPEC["slack"]["corners"]:
+        v = block_run[f"sta_{corner}"]["limits"]["max_fanout"]
+        assert {p: int(val) for p, _lim, val, _s in v["violators"]} == over, corner
+        assert v["value"] == max(driven.values()), f"{corner}: OpenSTA's worst fanout {v}, here {max(driven.values())}"
 
 
 def test_every_driver_with_loads_is_annotated(block_run):

@@ -11,6 +11,7 @@ import subprocess
 import pytest
 
 from uxel import char, spec, tech
+from uxel import lef as leflib
 
 CELLS = tech.cell_names()
 TIMED = [c for c in CELLS if spec.load(c)["kind"] == "cml"]
@@ -127,3 +128,33 @@ def test_datasheet_text_states_thresholds():
     assert TIMED, "no CML cell to state the thresholds for"
     t = char.datasheet_text(TIMED[0])
     assert "zero crossing" in t and "20/80" in t
+
+
+def _direction_misfits(lib_text, lef):
+    """["<cell>/<pin>: Liberty <dir>, LEF <DIR>"] for every pin whose Liberty direction is not its DIRECTION in
+    lef (uxel.lef.parse; supplies left out: the Liberty carries them as pg_pin); a cell or pin missing on one side
+    is a misfit too."""
+    from liberty.parser import parse_liberty
+    out = []
+    for cg in parse_liberty(lib_text).get_groups("cell"):
+        cell = str(cg.args[0]).strip('"')
+        pins = {str(p.args[0]).strip('"'): str(p["direction"]).strip('"') for p in cg.get_groups("pin")}
+        want = {p: (d["direction"] or "").lower() for p, d in lef.get(cell, {"pins": {}})["pins"].items()
+                if p not in ("VDD", "VSS")}
+        for p in sorted(set(pins) | set(want)):
+            if pins.get(p) != want.get(p):
+                out.append(f"{cell}/{p}: Liberty {pins.get(p)}, LEF {want.get(p)}")
+    return out
+
+
+@pytest.mark.parametrize("lib", LIBS, ids=[char.LIBS[c] for c in char.CORNERS])
+def test_pin_directions_are_the_lef_directions(lib):
+    """OpenSTA counts an inout pin as a driver and a load of its net: a bias cell's VBN (LEF OUTPUT) must be an
+    output, a bias receiver's VBN (LEF INPUT) an input. A copy with uxel_bias_replica's VBN inout is caught."""
+    lef = leflib.parse(char.LIB_DIR / "uxel.lef")
+    text = lib.read_text()
+    assert _direction_misfits(text, lef) == []
+    m = re.search(r"(cell \(uxel_bias_replica\) \{.*?pin \(VBN\) \{\s*direction : )output;", text, re.S)
+    assert m, "uxel_bias_replica/VBN is not an output"
+    bad = text[:m.start()] + m.group(1) + "inout;" + text[m.end():]
+    assert _direction_misfits(bad, lef) == ["uxel_bias_replica/VBN: Liberty inout, LEF output"]

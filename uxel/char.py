@@ -146,7 +146,7 @@ def make_plan(cell, spec=None, pex=None, gds=None, model=None, area=None, merge=
     plan = {"cell": cell, "kind": spec["kind"], "function": spec.get("function", ""), "area": area,
             "pex": str(pex.resolve()), "bias": p.get("bias"), "cml_in": p["cml_in"], "cmos_in": p["cmos_in"],
             "cml_out": p["cml_out"], "cmos_out": p["cmos_out"], "ins": ins, "outs": outs,
-            "logical": p["cml_in"] + p["cmos_in"], "swing": in_swing(spec)}
+            "logical": p["cml_in"] + p["cmos_in"], "swing": in_swing(spec), "bias_out": p.get("bias_out", False)}
     if spec["kind"] in ("fill",):
         plan["ports"] = []
         return plan
@@ -746,7 +746,7 @@ def cell_model(plan, corner, results):
     for q in plan["outs"]:
         pin_dir[q] = "output"
     if plan["bias"]:
-        pin_dir[plan["bias"]] = "input" if plan["kind"] == "cml" else "inout"
+        pin_dir[plan["bias"]] = "output" if plan["bias_out"] else "input"     # as the LEF (uxel/lef.py)
     order = [q for q in plan["ports"] if q not in ("VDD", "VSS")]
     for q in order:
         pin_dir.setdefault(q, "inout")

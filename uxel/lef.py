@@ -192,7 +192,7 @@ def write(cells=None, out=LEF):
 # ---- reading and checking ---------------------------------------------------------------
 
 def parse(path):
-    """{macro: {"size": (w, h), "pins": {net: {"use": str, "rects": [(layer, (x1, y1, x2, y2))]}}}}"""
+    """{macro: {"size": (w, h), "pins": {net: {"use": str, "direction": str, "rects": [(layer, (x1, y1, x2, y2))]}}}}"""
     macros, cur, pin, layer, in_obs = {}, None, None, None, False
     for raw in Path(path).read_text().splitlines():
         t = raw.split()
@@ -205,9 +205,11 @@ def parse(path):
         elif t[0] == "SIZE":
             cur["size"] = (float(t[1]), float(t[3]))
         elif t[0] == "PIN":
-            pin = cur["pins"].setdefault(t[1], {"use": None, "rects": []})
+            pin = cur["pins"].setdefault(t[1], {"use": None, "direction": None, "rects": []})
         elif t[0] == "USE" and pin is not None:
             pin["use"] = t[1]
+        elif t[0] == "DIRECTION" and pin is not None:
+            pin["direction"] = t[1]
         elif t[0] == "LAYER":
             layer = t[1]
         elif t[0] == "RECT" and pin is not None and not in_obs:

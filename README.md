@@ -187,8 +187,8 @@ Each cell's results are in `build/<cell>/status.json`; a failing check prints on
   limit, read from its report and counted against OpenSTA's own count) are figures: a corner that misses one
   is a row of `make unmet` (`block.setup_<corner>`, `block.limits_<corner>`) and is named on the page's
   verdict line. **Not met today** (docs/block.md gives the pins and values): at both corners the bias net of
-  uxel_bias_replica, which feeds half of the block's VBN pins, is past the fanout and capacitance limits, which are digital
-  limits set on every pin of the design; at ss the reset nets that `repair_design` buffered are past the
+  uxel_bias_replica, which feeds half of the block's VBN pins, is past the capacitance limit, a digital limit
+  set on every pin of the design; at ss the reset nets that `repair_design` buffered are past the
   transition limit, because the repair sees the placement's wire estimate at the nominal RC and the ss SPEF
   carries more capacitance; ss setup slack is negative. `tests/test_constraints.py` also times small netlists
   of kit cells through `block/sta.tcl`: each kind of limit just inside (passes), just past (fails), one driver

@@ -41,24 +41,20 @@ Limits (OpenSTA report_check_types at each corner: the worst pin of each kind an
 |---|---|---|---|---|---|---|---|
 | tt | max slew | ns | u_cmlbuf_4/AN | 0.1396 | 0.3 | 0.1604 | 0 |
 | tt | max capacitance | pF | u_bias_replica/VBN | 0.4759 | 0.3 | -0.1759 | 1 |
-| tt | max fanout | loads | u_bias_replica/VBN | 9 | 8 | -1 | 1 |
+| tt | max fanout | loads | fanout1/X | 8 | 8 | 0 | 0 |
 | ss | max slew | ns | u_launch3/RESET_B | 0.5583 | 0.5 | -0.0583 | 9 |
 | ss | max capacitance | pF | u_bias_replica/VBN | 0.5135 | 0.3 | -0.2135 | 1 |
-| ss | max fanout | loads | u_bias_replica/VBN | 9 | 8 | -1 | 1 |
+| ss | max fanout | loads | fanout1/X | 8 | 8 | 0 | 0 |
 
 tt: worst path through the CML nets u_launch5 -> u_capture1 (build/block/sta_tt/cml_path.rpt)
 
 tt: limit VIOLATED: max capacitance at 1 pins: u_bias_replica/VBN 0.4759 (limit 0.3) (row block.limits_tt of `make unmet`)
-
-tt: limit VIOLATED: max fanout at 1 pins: u_bias_replica/VBN 9 (limit 8) (row block.limits_tt of `make unmet`)
 
 ss: worst path through the CML nets u_launch5 -> u_capture1 (build/block/sta_ss/cml_path.rpt)
 
 ss: limit VIOLATED: max slew at 9 pins: u_launch3/RESET_B 0.5583 (limit 0.5), u_launch4/RESET_B 0.5583 (limit 0.5), u_capture0/RESET_B 0.5583 (limit 0.5), u_launch2/RESET_B 0.5583 (limit 0.5), u_launch10/RESET_B 0.5583 (limit 0.5) (row block.limits_ss of `make unmet`)
 
 ss: limit VIOLATED: max capacitance at 1 pins: u_bias_replica/VBN 0.5135 (limit 0.3) (row block.limits_ss of `make unmet`)
-
-ss: limit VIOLATED: max fanout at 1 pins: u_bias_replica/VBN 9 (limit 8) (row block.limits_ss of `make unmet`)
 
 ss: setup VIOLATED by 0.350 ns at 1.0 ns: a launch flop, its driver, the CML chain and a CML->CMOS converter do not fit in one cycle at this corner (the path report lists each stage).
 
