@@ -547,7 +547,7 @@ def _synthetic(order):
     unequal tables and input capacitances; order swaps which state holds the larger."""
     plan = {"cell": "t", "kind": "cml", "area": 1.0, "ports": ["A", "B", "ZP", "ZN", "VBN", "VDD", "VSS"],
             "ins": ["A", "B"], "outs": ["ZP", "ZN"], "bias": "VBN", "cml_in": [], "cmos_in": ["A", "B"],
-            "cml_out": ["Z"], "cmos_out": [], "logical": ["A", "B"], "swing": 0.3,
+            "cml_out": ["Z"], "cmos_out": [], "logical": ["A", "B"], "swing": 0.3, "bias_out": False,
             "truth": [[[a, b], {"ZP": a ^ b, "ZN": 1 - (a ^ b)}] for a in (0, 1) for b in (0, 1)]}
     n1, n2 = len(char.SLEW["cmos"]), len(char.LOAD["cml"])
     res = []
