@@ -7,7 +7,7 @@ export OMP_NUM_THREADS = 1
 PY ?= python3
 CELL ?=
 
-.PHONY: all setup cell check drc lvs pex sim views lef lib pinaccess xor block overview bench test unmet release clean
+.PHONY: all setup cell check drc ring lvs pex sim views lef lib pinaccess xor block overview bench test unmet release clean
 all: setup check views unmet
 
 # committed views regenerated from the built cells
@@ -42,11 +42,13 @@ cell:
 	@test -n "$(CELL)" || { echo "make cell needs CELL=<name>"; exit 2; }
 	$(PY) -m uxel.flow build $(CELL)
 
-# every check (DRC alone and abutted, LVS, extraction, tt/ss simulation) for CELL or all cells
+# every check (DRC alone and abutted, guard-ring closure, LVS, extraction, tt/ss simulation) for CELL or all cells
 check: setup
 	$(PY) -m uxel.flow check $(CELL)
 drc: setup
 	$(PY) -m uxel.flow check --steps drc,abut $(CELL)
+ring: setup
+	$(PY) -m uxel.flow check --steps ring $(CELL)
 lvs: setup
 	$(PY) -m uxel.flow check --steps lvs $(CELL)
 pex: setup

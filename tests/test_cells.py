@@ -1,4 +1,5 @@
-"""Every cell from source: netlist, layout, DRC alone and abutted, LVS, extraction, tt/ss simulation."""
+"""Every cell from source: netlist, layout, DRC alone and abutted, guard-ring closure, LVS, extraction, tt/ss
+simulation."""
 import pytest
 
 from uxel import flow, spec, tech, unmet
@@ -12,7 +13,7 @@ def _steps(cell):
     if s["kind"] == "fill":
         return base
     sims = [f"sim_{c}" for c in tech.CORNERS] if s["kind"] == "cml" else []
-    return base + ["pex"] + sims + [flow.extra_step_name(e) for e in spec.extra_checks(s)]
+    return base + ["ring", "pex"] + sims + [flow.extra_step_name(e) for e in spec.extra_checks(s)]
 
 
 @pytest.mark.parametrize("cell,step", [(c, s) for c in CELLS for s in _steps(c)])

@@ -277,7 +277,7 @@ def _status(**drop):
     named in drop ({step: None} drops the step, {step: key} its figure key); ok={step: False} fails a step."""
     sim_ = {"ok": True, "detail": {"supply_ua": 566.3, "max_delay_ps": 266.0, "mean_delay_ps": 265.43,
                                    "min_swing_mv": None, "logic_ok": True}}
-    st = {k: {"ok": True} for k in ("spec", "netlist", "layout", "drc", "abut", "lvs", "pex")}
+    st = {k: {"ok": True} for k in ("spec", "netlist", "layout", "drc", "abut", "ring", "lvs", "pex")}
     st.update(sim_tt=copy.deepcopy(sim_), sim_ss=copy.deepcopy(sim_))
     for k in ("amplitude_sweep", "load_table", "dcd_power", "kit_compare"):
         st[f"x_{k}"] = {"ok": True, "detail": {"datasheet": {"title": k, "header": ["a"], "rows": [["1"]]}}}
@@ -300,7 +300,7 @@ def _row(tmp_path, monkeypatch, st, cell="uxel_cml2c_1"):
 
 def test_overview_row_of_a_converters_whole_status(tmp_path, monkeypatch):
     r = _row(tmp_path, monkeypatch, _status())
-    assert r[7] == "250" and r[8] == "DRC ok, abut ok, LVS ok, tt ok, ss ok, family ok"
+    assert r[7] == "250" and r[8] == "DRC ok, abut ok, ring ok, LVS ok, tt ok, ss ok, family ok"
 
 
 @pytest.mark.parametrize("drop,checks", [
@@ -314,7 +314,7 @@ def test_overview_row_of_a_converters_whole_status(tmp_path, monkeypatch):
 ])
 def test_overview_row_says_each_check_that_failed_or_did_not_run(tmp_path, monkeypatch, drop, checks):
     r = _row(tmp_path, monkeypatch, _status(**drop))
-    assert r[8] == "DRC ok, abut ok, LVS ok, " + checks
+    assert r[8] == "DRC ok, abut ok, ring ok, LVS ok, " + checks
 
 
 def test_overview_min_input_swing_of_a_passed_sweep_without_it_stops(tmp_path, monkeypatch):
@@ -335,13 +335,13 @@ def _lender(tmp_path, rec):
 def test_overview_names_a_borrowed_check_that_did_not_run(tmp_path, monkeypatch):
     """uxel_cmlload_1 shows uxel_cmlpair_1's selector check: borrowed(strict=False) left a missing result out."""
     from uxel import datasheet, spec
-    st = {k: {"ok": True} for k in ("spec", "netlist", "layout", "drc", "abut", "lvs")}
+    st = {k: {"ok": True} for k in ("spec", "netlist", "layout", "drc", "abut", "ring", "lvs")}
     _lender(tmp_path, {"ok": True})
-    assert _row(tmp_path, monkeypatch, st, "uxel_cmlload_1")[8] == "DRC ok, abut ok, LVS ok, family ok"
+    assert _row(tmp_path, monkeypatch, st, "uxel_cmlload_1")[8] == "DRC ok, abut ok, ring ok, LVS ok, family ok"
     _lender(tmp_path, {"ok": False})
-    assert _row(tmp_path, monkeypatch, st, "uxel_cmlload_1")[8] == "DRC ok, abut ok, LVS ok, family FAIL"
+    assert _row(tmp_path, monkeypatch, st, "uxel_cmlload_1")[8] == "DRC ok, abut ok, ring ok, LVS ok, family FAIL"
     _lender(tmp_path, None)
-    assert _row(tmp_path, monkeypatch, st, "uxel_cmlload_1")[8] == "DRC ok, abut ok, LVS ok, family not run"
+    assert _row(tmp_path, monkeypatch, st, "uxel_cmlload_1")[8] == "DRC ok, abut ok, ring ok, LVS ok, family not run"
     assert datasheet.borrowed(spec.load("uxel_cmlload_1"), strict=False) == [
         ("uxel_cmlpair_1", "x_check_selector", None)]
 

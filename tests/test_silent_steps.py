@@ -666,7 +666,7 @@ def test_kit_figure_not_read_stops_the_overview(tmp_path, damage, cause):
 def _status(**drop):
     """uxel_cmlbuf_1's status as the flow leaves it, less the steps or figures named in drop."""
     sim_ = {"ok": True, "detail": {"supply_ua": 101.2, "max_delay_ps": 21.5, "min_swing_mv": 321.0}}
-    st = {k: {"ok": True} for k in ("spec", "netlist", "layout", "drc", "abut", "lvs", "pex")}
+    st = {k: {"ok": True} for k in ("spec", "netlist", "layout", "drc", "abut", "ring", "lvs", "pex")}
     st.update(sim_tt=copy.deepcopy(sim_), sim_ss=copy.deepcopy(sim_))
     for step, key in drop.items():
         if key is None:
@@ -680,7 +680,7 @@ def test_overview_row_of_a_whole_status(tmp_path, monkeypatch):
     from uxel import overview, spec, tech
     monkeypatch.setattr(tech, "BUILD", tmp_path)
     r = overview.row("uxel_cmlbuf_1", spec.load("uxel_cmlbuf_1"), _status(), tmp_path / "status.json", {})
-    assert r[3:7] == ["101.2", "21.5", "21.5", "321.0"] and r[8] == "DRC ok, abut ok, LVS ok, tt ok, ss ok"
+    assert r[3:7] == ["101.2", "21.5", "21.5", "321.0"] and r[8] == "DRC ok, abut ok, ring ok, LVS ok, tt ok, ss ok"
 
 
 def test_overview_row_of_a_passed_check_without_its_figure_stops(tmp_path, monkeypatch):
@@ -697,7 +697,7 @@ def test_overview_row_names_a_check_that_did_not_run(tmp_path, monkeypatch):
     from uxel import overview, spec, tech
     monkeypatch.setattr(tech, "BUILD", tmp_path)
     r = overview.row("uxel_cmlbuf_1", spec.load("uxel_cmlbuf_1"), _status(lvs=None), tmp_path / "status.json", {})
-    assert r[8] == "DRC ok, abut ok, LVS not run, tt ok, ss ok"
+    assert r[8] == "DRC ok, abut ok, ring ok, LVS not run, tt ok, ss ok"
     s = spec.load("uxel_c2cml_en_2")           # a cell with a family check, its step not in the status
     r = overview.row("uxel_c2cml_en_2", s, _status(), tmp_path / "status.json", {})
     assert r[8].endswith("family not run")

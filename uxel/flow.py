@@ -1,7 +1,8 @@
 """Chains the steps for every cell, cells in parallel on all cores.
 
   python -m uxel.flow build [CELL ...]   schematic netlist + layout  (make cell)
-  python -m uxel.flow check [CELL ...]   build, then DRC (alone and abutted), LVS, extraction, tt/ss simulation
+  python -m uxel.flow check [CELL ...]   build, then DRC (alone and abutted), the guard rings' closure, LVS,
+                                         extraction, tt/ss simulation
   python -m uxel.flow bench              check everything and print seconds per cell per step
 
 Results go to build/<cell>/status.json; a failing cell prints one line naming the cell, the file and the
@@ -18,10 +19,10 @@ import traceback
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, ThreadPoolExecutor, wait
 from pathlib import Path
 
-from uxel import drc, layout, lvs, pex, proc, schematic, sim, spec, tech, unmet
+from uxel import drc, layout, lvs, pex, proc, ring, schematic, sim, spec, tech, unmet
 from uxel.tech import FlowError
 
-STEPS = ["spec", "netlist", "layout", "drc", "abut", "lvs", "pex", "sim_tt", "sim_ss"]
+STEPS = ["spec", "netlist", "layout", "drc", "abut", "ring", "lvs", "pex", "sim_tt", "sim_ss"]
 
 
 def verdict(cell, step, detail):
@@ -156,11 +157,12 @@ def extra_step_name(entry):
 
 def checks_of(s):
     """The check steps a whole flow run gives a cell of spec s (check_cell): DRC alone and abutted, LVS, and for
-    a cell that is not a fill the tt and ss simulation of a CML cell and the family checks of [checks] extra.
+    a cell that is not a fill the closure of its guard rings (uxel.ring), the tt and ss simulation of a CML cell
+    and the family checks of [checks] extra.
     The datasheet and the overview say 'not run' for any of them that a status lacks."""
     if s["kind"] == "fill":
         return ["drc", "abut", "lvs"]
-    return (["drc", "abut", "lvs"] + ([f"sim_{c}" for c in tech.CORNERS] if s["kind"] == "cml" else [])
+    return (["drc", "abut", "ring", "lvs"] + ([f"sim_{c}" for c in tech.CORNERS] if s["kind"] == "cml" else [])
             + [extra_step_name(e) for e in spec.extra_checks(s)])
 
 
@@ -186,7 +188,7 @@ def build_cell(name):
     return c, ok
 
 
-CHECKS = ("drc", "abut", "lvs", "pex", "sim")
+CHECKS = ("drc", "abut", "ring", "lvs", "pex", "sim")
 
 
 def load_built(name):
@@ -204,6 +206,8 @@ def check_cell(name, steps=CHECKS, built=False):
     """The checks (all by default) for one cell after building it (or, built=True, on the build that
     _build_only left); returns (name, status dict)."""
     c, ok = load_built(name) if built else build_cell(name)
+    if ok and "ring" in steps and c.spec["kind"] != "fill":
+        c.step("ring", lambda: ring.check(c))
     if ok:
         def extracted_chain():
             if "lvs" in steps:

@@ -55,7 +55,7 @@ def kit_facts(names, lib=None):
 
 
 MIN_INPUT_STEP = "x_amplitude_sweep"     # the family check whose figure is the min input swing column
-CHECKS = {"drc": "DRC", "abut": "abut", "lvs": "LVS", "sim_tt": "tt", "sim_ss": "ss"}   # the column's labels
+CHECKS = {"drc": "DRC", "abut": "abut", "ring": "ring", "lvs": "LVS", "sim_tt": "tt", "sim_ss": "ss"}   # the column's labels
 BUILD_STEPS = {"spec": "spec", "netlist": "netlist", "layout": "layout", "pex": "extraction"}
 
 

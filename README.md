@@ -45,7 +45,7 @@ fails the run.
 SG13_dev PCells, drawn on the Uxel frame), `<cell>.v` (Verilog model), `spec.toml` (what the datasheet promises).
 
 `make cell CELL=x` leaves `build/x/x.gds` (top cell `x`) and `build/x/x.spice` (xschem netlist, subckt `x`).
-`make check|drc|lvs|pex|sim [CELL=x]` runs the checks (with more than one cell, the kit DRC runs once on all of
+`make check|drc|ring|lvs|pex|sim [CELL=x]` runs the checks (with more than one cell, the kit DRC runs once on all of
 them); `python3 -m uxel.flow bench` prints CPU and wall seconds per cell per step.
 Each cell's results are in `build/<cell>/status.json`; a failing check prints one line with where its report is.
 
@@ -106,6 +106,22 @@ Each cell's results are in `build/<cell>/status.json`; a failing check prints on
   alone 20 um away, one on every cell's row with the kit's nearest cells (the kit cells shared by the rows);
   markers are split by place (a marker inside the cell counts for both; one inside a kit cell, or of no
   cell, fails every cell).
+- Guard rings (`uxel/ring.py`, step `ring` of every cell that is not a fill): which devices a ring must hold is
+  read from the circuit, the same way from the xschem netlist and from a connectivity extraction of the GDS
+  (Activ, GatPoly, Cont, Metal1..3 and the .text labels; not the kit's LVS). A steering node is a net other
+  than VDD and VSS on which two NMOS with different gates carry the current on to two different nets that are
+  not VSS, and which a third NMOS (a tail, or the switch of the level below) also reaches, or which is a port
+  (uxel_cmlpair_1's T); every NMOS on a steering node is a member: the pairs and their tail. Pass = as many
+  steering nodes and member fingers in the layout as in the schematic (ng x m), and every member's gate in a
+  hole of one polygon of p+ Activ outside NWell (Activ AND pSD, NOT NWell) that is on VSS. A side missing, or a
+  cut anywhere in the ring, leaves no hole. Members today: the pair and tail of every converter and buffer
+  (with the enable and select switches of uxel_c2cml_en_2 and uxel_c2cml_mux2_2), uxel_cmlpair_1's pair, and
+  uxel_isteer4's tail, park switch and both switch levels; the bias cells, uxel_cmlload_1 and the fills have
+  none. `tests/test_ring.py` cuts each ringed cell's ring (its top side removed; a gap of one contact pitch,
+  0.36 um, in each side and in the rail tap; a 0.01 um thread left across a gap, which is still closed and
+  passes), plants the case's fault in the frame's ring routine (`tests/faults/ring_top_side_dropped.patch`),
+  and runs a two-pair layout drawn in the test (one ring cut, one ring on a net other than VSS, a finger
+  missing).
 - LVS: the kit's KLayout deck in deep mode against the xschem netlist; pass = the match message and equal pin
   names. Fill cells have no devices, which the deck cannot compare alone: they are compared in context, with
   the kit's sg13g2_inv_1 beside them in both rows.
