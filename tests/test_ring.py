@@ -11,7 +11,7 @@
   uxel/): the frame's guard-ring routine draws no top side; the four cells it rings fail, the cells with
   rings of their own still pass.
 - A small two-pair layout drawn here: one ring cut while the other stays whole (only the cut ring's fingers
-  are named), a ring on a net other than VSS, a finger missing from the layout (no verdict), and inputs
+  are named), a gate line across one ring, a ring on a net other than VSS, a finger missing from the layout (no verdict), and inputs
   missing or garbled (no verdict, one line naming the file).
 """
 import os
@@ -260,6 +260,20 @@ def test_one_ring_cut_the_other_whole(pairs, tmp_path, k):
     assert all(x1 < float(o.split("(")[1].split(",")[0]) < x2 for o in r["open"]), r["open"]
     thread = _cut(gds, tmp_path / "thread.gds", "t_pairs", (box[0], y2 - 0.30, box[2], box[3]), keep=0.01)
     assert ring.check_layout(thread, sch, "t_pairs")["ok"]
+
+
+@pytest.mark.parametrize("k", [0, 1])
+def test_a_gate_line_across_a_ring_cuts_it(pairs, tmp_path, k):
+    """GatPoly 0.13 um wide across ring k's top side (no implant under it): that ring is open, the other whole."""
+    gds, sch, rings = pairs
+    x1, y1, x2, y2 = rings[k]
+    ly, top = gdsedit.load(gds, "t_pairs")
+    cx = (x1 + x2) / 2
+    top.shapes(ly.layer(*tech.L["GatPoly"])).insert(
+        db.Box(gdsedit.um(cx), gdsedit.um(y2 - 0.40), gdsedit.um(cx + 0.13), gdsedit.um(y2 + 0.10)))
+    r = ring.check_layout(gdsedit.save(ly, tmp_path / "poly.gds"), sch, "t_pairs")
+    assert not r["ok"] and r["enclosed"] == 3 and len(r["open"]) == 3, r
+    assert all(x1 < float(o.split("(")[1].split(",")[0]) < x2 for o in r["open"]), r["open"]
 
 
 @pytest.mark.parametrize("k", [0, 1])

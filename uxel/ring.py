@@ -13,9 +13,10 @@ The input inverters, mirrors and latches of the converters (sources on VSS), the
 (two devices on an inner node) and the bias cells have no steering node.
 
 Pass: the layout has as many steering nodes and member fingers as the schematic (ng x m), and every member
-finger (GatPoly AND Activ, outside NWell and pSD) lies in a hole of one polygon of the merged p+ Activ
-outside NWell (Activ AND pSD, NOT NWell), a polygon on the VSS net. A ring with one side missing, or cut
-anywhere (even one contact pitch), has no hole: its gates are then named as not enclosed. A cell without a
+finger (GatPoly AND Activ, outside NWell and pSD) lies in a hole of one polygon of the merged p+ diffusion
+outside NWell (Activ AND pSD, NOT NWell, NOT GatPoly: a gate line across a ring cuts it), a polygon on the VSS
+net. A ring with one side missing, or cut anywhere (even one contact pitch), has no hole: its gates are then
+named as not enclosed. A cell without a
 steering node passes with nothing to enclose, and says so.
 
 A file missing or unreadable, a finger whose source and drain cannot be told apart, or a net that cannot be
@@ -110,7 +111,7 @@ def _inner_point(poly):
 
 def layout_fingers(gds, cell):
     """Every NMOS gate finger of the layout: [(gate polygon, gate net, (sd net, sd net))] with nets as names
-    (a labelled net) or '$<id>', the labelled nets (ports), and the p+ ties outside NWell:
+    (a labelled net) or '$<id>', the labelled nets (ports), and the p+ ties outside NWell and GatPoly:
     [(polygon, net)]. The extraction joins Activ (n+ and p+ apart), GatPoly, Cont, Metal1..3 and their vias,
     and reads the labels on the .text layers."""
     import klayout.db as db
@@ -134,7 +135,7 @@ def layout_fingers(gds, cell):
     activ, poly, psd, nwell = (shapes(n) for n in ("Activ", "GatPoly", "pSD", "NWell"))
     ngate = ((poly & activ) - nwell - psd).merged()
     nsd = (activ - poly) - psd
-    ptie = ((activ & psd) - nwell).merged()
+    ptie = ((activ & psd) - nwell - poly).merged()       # p+ diffusion: GatPoly blocks the implant
 
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
     L = {n: l2n.make_layer(ly.layer(*tech.L[n]), n) for n in ("Activ", "GatPoly", "pSD", "Cont") + METALS + VIAS}
@@ -175,12 +176,7 @@ def layout_fingers(gds, cell):
                                        f"{sds.count()} n+ regions, not a source and a drain")
         nets = tuple(net_at(l_nsd, _inner_point(s), "a source/drain") for s in sds.each())
         fingers.append((g, net_at(L["GatPoly"], gp, "a gate"), nets))
-    ties = []
-    for t in ptie.each():
-        free = (db.Region(t) - poly).merged()     # a tie's point away from any GatPoly
-        if free.is_empty():
-            continue
-        ties.append((t, net_at(l_psd, _inner_point(next(free.each())), "a p+ tie")))
+    ties = [(t, net_at(l_psd, _inner_point(t), "a p+ tie")) for t in ptie.each()]
     return fingers, ports, ties
 
 

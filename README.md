@@ -113,15 +113,15 @@ Each cell's results are in `build/<cell>/status.json`; a failing check prints on
   not VSS, and which a third NMOS (a tail, or the switch of the level below) also reaches, or which is a port
   (uxel_cmlpair_1's T); every NMOS on a steering node is a member: the pairs and their tail. Pass = as many
   steering nodes and member fingers in the layout as in the schematic (ng x m), and every member's gate in a
-  hole of one polygon of p+ Activ outside NWell (Activ AND pSD, NOT NWell) that is on VSS. A side missing, or a
+  hole of one polygon of p+ diffusion outside NWell (Activ AND pSD, NOT NWell, NOT GatPoly) that is on VSS. A side missing, or a
   cut anywhere in the ring, leaves no hole. Members today: the pair and tail of every converter and buffer
   (with the enable and select switches of uxel_c2cml_en_2 and uxel_c2cml_mux2_2), uxel_cmlpair_1's pair, and
   uxel_isteer4's tail, park switch and both switch levels; the bias cells, uxel_cmlload_1 and the fills have
   none. `tests/test_ring.py` cuts each ringed cell's ring (its top side removed; a gap of one contact pitch,
   0.36 um, in each side and in the rail tap; a 0.01 um thread left across a gap, which is still closed and
   passes), plants the case's fault in the frame's ring routine (`tests/faults/ring_top_side_dropped.patch`),
-  and runs a two-pair layout drawn in the test (one ring cut, one ring on a net other than VSS, a finger
-  missing).
+  and runs a two-pair layout drawn in the test (one ring cut, a gate line across one ring, one ring on a net
+  other than VSS, a finger missing).
 - LVS: the kit's KLayout deck in deep mode against the xschem netlist; pass = the match message and equal pin
   names. Fill cells have no devices, which the deck cannot compare alone: they are compared in context, with
   the kit's sg13g2_inv_1 beside them in both rows.
