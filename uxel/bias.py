@@ -10,7 +10,8 @@ fingers does not track the CML tails over corners (4 x 0.9 um fingers against 2 
 -3 % at ss). So these cells carry the NWell of the kit's upper (MX) row only, y 3.39..5.81 with the n-tap
 under VDD (HalfWellFrame): PMOS in the upper row, NMOS tail-unit devices in the lower row. Lower-row N+
 Activ keeps tech.N_KEEPOUT (0.61 um) from the left/right edges (a kit neighbour's NWell reaches up to 0.30 um
-past its edge, NW.d 0.31 um).
+past its edge, NW.d 0.31 um). uxel_isteer4's lower-row NMOS (tail, park switch, switch tree) sit in a closed p+
+guard ring (VSS) whose bottom side is the rail tap (_isteer4_ring).
 
 This module is imported inside KLayout (layout.py) and by the flow: only the standard library at the top.
 """
@@ -875,14 +876,88 @@ def _gate_via_bar(f, d, x):
     return yc
 
 
+# uxel_isteer4's guard ring around the lower-row NMOS: bottom side = the rail tap, left/right sides RING_W wide
+# with their outer edge at tech.EDGE_KEEPOUT, top side Activ ISTEER4_RING_TOP (Gat.d 0.07 above the gate bars'
+# GatPoly at 2.78; NW.f 0.24 below the top-row NWell at 3.39), pSD 0.03 past the Activ everywhere. Lower-row
+# N+ Activ then keeps Act.b (0.21) from the ring's Activ and pSD.d (0.18) from its pSD: 1.05 um from each edge.
+# The whole content (both rows) sits one site (ISTEER4_DX) to the right of where a ringless 39-site cell had
+# it, in 41 sites: 40 would need 19.40 um (0.61..17.91 shifted to 1.05, plus 1.05 on the right).
+ISTEER4_SITES = 41
+ISTEER4_DX = tech.SITE_W            # one site: every Metal2 track and rail contact keeps its place in the content
+RING_W = 0.30
+ISTEER4_RING_TOP = (2.85, 3.15)
+RING_PAD = 0.30                     # Metal1 over a top-side contact: 0.30 x 0.30 (M1.d 0.09 um2)
+M1_SPACE = 0.18                     # M1.b
+N_TO_RING = max(0.21, 0.03 + 0.18)  # N+ Activ from the ring's Activ: Act.b, and pSD.d past its 0.03 pSD
+
+
+def _isteer4_ring(f):
+    """Closed p+ tie ring (Activ, pSD 0.03 over) around the lower row. Sides: a contact column and Metal1 from
+    the VSS rail up. Top side: the output pins and gate-bar lines leave it no Metal1 along its length, so it
+    carries a contact under a 0.30 x 0.30 Metal1 pad in every gap of the lower-row Metal1 wide enough for one
+    (M1.b to every line around it), so that no point of the tie is more than 6 um from a contact (LU.d1).
+    Returns (x1, x2, top-side contact centres)."""
+    from uxel.frame import db, nm
+    x1, x2 = tech.EDGE_KEEPOUT, f.W - tech.EDGE_KEEPOUT
+    t1, t2 = ISTEER4_RING_TOP
+    # Metal1 already drawn near the top side, projected onto x (0.18 + a 0.02 margin either side)
+    band = db.Region(db.Box(nm(x1), nm(t1 - M1_SPACE - 0.02), nm(x2), nm(t2 + M1_SPACE + 0.02)))
+    m1 = db.Region(f.top.begin_shapes_rec(f.li["Metal1"])) & band
+    blocked = sorted((b.bbox().left / 1000 - M1_SPACE - 0.02, b.bbox().right / 1000 + M1_SPACE + 0.02)
+                     for b in m1.each())
+    free, x = [], x1 + RING_W + M1_SPACE + 0.02
+    for a, b in blocked + [(x2 - RING_W - M1_SPACE - 0.02, x2)]:
+        if a - x >= RING_PAD:
+            free.append((x + a) / 2)
+        x = max(x, b)
+    pads = [round(round(c * 200) / 200, 3) for c in free]          # 5 nm grid
+    for xa in (x1, x2 - RING_W):
+        f.box("Activ", xa, -0.15, xa + RING_W, t2)
+        f.box("pSD", xa - 0.03, -0.18, xa + RING_W + 0.03, t2 + 0.03)
+        f.box("Metal1", xa, 0.0, xa + RING_W, t2)
+        f.cont_col(xa + RING_W / 2, 0.15, t2)
+    f.box("Activ", x1, t1, x2, t2)
+    f.box("pSD", x1 - 0.03, t1 - 0.03, x2 + 0.03, t2 + 0.03)
+    for c in pads:
+        f.box("Cont", c - 0.08, (t1 + t2) / 2 - 0.08, c + 0.08, (t1 + t2) / 2 + 0.08)
+        f.box("Metal1", c - RING_PAD / 2, t1, c + RING_PAD / 2, t2)
+    far = _tie_beyond_cont(f)
+    assert not far, f"guard ring: tie more than {LU_D1} um from a contact (LU.d1) at {far}"
+    return x1, x2, pads
+
+
+LU_D1 = 6.0     # LU.d1: max. extension of a substrate tie's Activ beyond a contact
+
+
+def _tie_beyond_cont(f):
+    """The parts of the cell's substrate ties (P+ Activ outside NWell) further than LU_D1 from a contact on them,
+    measured inside Activ NOT GatPoly in steps of 0.21 um, as the kit's LU.d1 measures it (the kit's deck leaves
+    closed rings out of LU.d1; this does not). Returns their boxes (um)."""
+    from uxel.frame import db, nm
+
+    def reg(layer):
+        return db.Region(f.top.begin_shapes_rec(f.li[layer])).merged()
+    act, gp = reg("Activ"), reg("GatPoly")
+    tie = (act & reg("pSD")) - reg("NWell")
+    inside, reach = act - gp, reg("Cont") & tie
+    step = 0.21
+    for _ in range(int(LU_D1 / step)):
+        reach = reach.sized(nm(step)) & inside
+    reach = reach.sized(nm(LU_D1 - int(LU_D1 / step) * step)) & inside
+    return [str(p.bbox()) for p in (tie - reach - gp).each()]
+
+
 def isteer4(name, out):
-    f = half_well_frame(name, 39)
+    f = half_well_frame(name, ISTEER4_SITES)
     for lay, ld in (("Via2", (29, 0)), ("Metal3", (30, 0))):
         if lay not in f.li:
             f.li[lay] = f.ly.layer(*ld)
     W = f.W
+    dx = ISTEER4_DX
+    n_min = tech.EDGE_KEEPOUT + RING_W + N_TO_RING        # lower-row N+ Activ inside the ring
     # ---- lower row: tail, park switch, switch tree
-    x = LOW_KEEPOUT
+    x = LOW_KEEPOUT + dx
+    assert x >= n_min - 1e-9, f"lower row starts at {x:.2f}, inside the ring's clearance ({n_min:.2f})"
     mt = f.mos("nmos", TAIL_WF, TAIL_L, 2, x, Y_N)
     mk = f.mos("nmos", TAIL_WF, 0.13, 2, mt.x + mt.width + 0.42, Y_N)
     sw = {}
@@ -890,13 +965,15 @@ def isteer4(name, out):
     for nm in ("M10", "M11", "M20", "M21", "M22", "M23"):
         sw[nm] = f.mos("nmos", TAIL_WF, 0.13, 3, xs, Y_N)
         xs = sw[nm].x + sw[nm].width + 0.42
-    assert xs - 0.42 < W - LOW_KEEPOUT, f"lower row too wide ({xs:.2f})"
-    # MT: sources to VSS, drain to C, gate bar = VBN on its track
+    assert xs - 0.42 <= W - n_min + 1e-9, f"lower row too wide ({xs - 0.42:.2f}, ring clearance {W - n_min:.2f})"
+    # MT: sources to VSS, drain to C, gate bar = VBN on its track (the bar's Metal1 reaches the via there)
     for k in mt.sources:
         f.strip_to_rail(mt, k)
-    gl = f.gate_bar(mt)
-    yg = (gl[1] + gl[3]) / 2
     xv = tech.BIAS_TRACK_X
+    gx = [g + mt.l / 2 for g in mt.gates]
+    gl = f.gate_bar(mt, extend_left=max(0.0, gx[0] - 0.15 - (xv - 0.145)),
+                    extend_right=max(0.0, xv + 0.145 - (gx[-1] + 0.15)))
+    yg = (gl[1] + gl[3]) / 2
     f.via1(xv, yg)
     f.bias_pin(1.2, yg + 0.145)
     # Metal2 lines: C, X0, X1 (vias on their strips)
@@ -926,11 +1003,11 @@ def isteer4(name, out):
         f.via1(d.strip_cx(3), y_pin)
         f.pin_m1(f"I{i}", d.x + 0.10, y_pin - 0.15, d.x + d.width - 0.10, y_pin + 0.15)
     # ---- upper row: logic. gate centres chosen so that the Metal2 drops miss each other (see notes)
-    inv_en = _logic_gate(f, 2.30 - 0.405, 1)
-    inv_s1 = _logic_gate(f, 3.60 - 0.405, 1)
-    nor_h = _logic_gate(f, 4.70 - 0.405, 2)        # G1B = NOR(S1, ENB): A = S1 (left), B = ENB
-    nor_g = _logic_gate(f, 7.24 - 0.405, 2)        # G1 = NOR(S1B, ENB)
-    inv_s0 = _logic_gate(f, 10.00 - 0.405, 1)
+    inv_en = _logic_gate(f, dx + 2.30 - 0.405, 1)
+    inv_s1 = _logic_gate(f, dx + 3.60 - 0.405, 1)
+    nor_h = _logic_gate(f, dx + 4.70 - 0.405, 2)        # G1B = NOR(S1, ENB): A = S1 (left), B = ENB
+    nor_g = _logic_gate(f, dx + 7.24 - 0.405, 2)        # G1 = NOR(S1B, ENB)
+    inv_s0 = _logic_gate(f, dx + 10.00 - 0.405, 1)
     gates = (inv_en, inv_s1, nor_h, nor_g, inv_s0)
     f.box("pSD", inv_en[0].x - 0.18, Y_P - 0.30, inv_s0[0].x + inv_s0[0].width + 0.18, Y_P + PMOS_WF + 0.30)
     ydp, ydn = Y_P + PMOS_WF - 0.20, Y_NT + 0.23          # output vias on PMOS / NMOS drain strips
@@ -1004,6 +1081,8 @@ def isteer4(name, out):
     for xd in (d_s0, xs21, xs23):
         _via2(f, xd, yb3)
     _m3h(f, yb3, d_s0, xs23)
+    # ---- guard ring around the lower row, its top-side contacts where the Metal1 above leaves room
+    _isteer4_ring(f)
     f.write(out)
     return f
 
