@@ -69,7 +69,13 @@ Each cell's results are in `build/<cell>/status.json`; a failing check prints on
   left/right edges (0.30 + NW.f 0.24) and N+Activ 0.61 um (0.30 + NW.d 0.31); a ring's pSD is then 0.51 um in,
   pSD.b (0.31) from a neighbour's. Our own NWell (0.24) and pSD (0.07 at the taps and fill bands) reach no
   further than the kit's do.
-- A closed p+ guard ring (VSS) around each differential pair and its tail; its bottom side is the rail tap.
+- A closed p+ guard ring (VSS) around each differential pair and its tail; its bottom side is the rail tap. In
+  uxel_isteer4 one ring holds its whole steering tree (tail, park switch, both switch levels); its top side runs
+  under the I0..I3 pins and carries a contact wherever the Metal1 around leaves room for one (three). Its
+  generator measures LU.d1 (no point of the tie more than 6 um from a contact on it) itself: the kit's deck
+  reported no LU.d1 marker on a copy of the cell with those three contacts removed, where the top side from
+  x = 6.77 to 12.91 um lies further than 6 um from a contact. The flow's step `ring` checks every ring's closure
+  (see Checks).
 - VBN: a Metal2 pin on the track x = 1.44 um from the cell's left edge, inside the bottom row, never on a rail.
 - Checked by the kit DRC alone, in an abutment array (the cell beside itself, beside its mirror, above itself
   (R0 and MX), and the kit's sg13g2_inv_1 beside it in both rows, below it and above it) and in a row with

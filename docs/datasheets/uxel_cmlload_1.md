@@ -11,8 +11,8 @@ CML loads: two 3.6 kohm rppd (w 0.5 um, l 6.73 um, as uxel_cmlbuf_1) from VDD to
 
 | corner | output vs Verilog | min diff swing (mV) | swing, I0 / I1 / I2 / I3 selected (mV) | max data delay (ps) | mean data delay (ps) | max select delay (ps) | mean select delay (ps) | selector supply (uA) |
 |---|---|---|---|---|---|---|---|---|
-| tt | match | 281.3 | 281 / 281 / 282 / 282 | 46.5 | 45.8 | 304.4 | 201.6 | 96.6 |
-| ss | match | 265.3 | 265 / 265 / 266 / 266 | 51.9 | 50.8 | 398.5 | 261.8 | 85.4 |
+| tt | match | 281.3 | 281 / 281 / 282 / 282 | 46.5 | 45.8 | 304.5 | 201.7 | 96.6 |
+| ss | match | 265.3 | 265 / 265 / 266 / 266 | 51.9 | 50.8 | 398.6 | 262.0 | 85.4 |
 
 Bench: every cell extracted (Magic, C; the wiring between the cells is not included). VBN of uxel_isteer4 and of the load from an ideal 50 uA reference mirror (sg13_lv_nmos 1.8/0.5 um diode); EN = VDD; S1, S0 rail to rail; the four data inputs from ideal sources swinging from VDD down by 250 mV, 30 ps edges; ZP/ZN drive the CML input of an extracted uxel_cmlbuf_1. 52 vectors of 1.5 ns: every ordered change of selection once (the newly selected input of the other sign, so the output must flip), each selected input toggled alone twice, and the unselected inputs changed while the output must hold. The output is the sign of V(ZP) - V(ZN) at 90 % of each vector, compared with the Verilog models of the three cells wired the same way. Delays from the input edge's middle to the output's last differential zero crossing. Supply: uxel_isteer4, the pairs and the loads. tt: mos_tt, res_typ, 1.2 V, 25 C; ss: mos_ss, res_wcs, 1.08 V, 125 C.
 
@@ -33,4 +33,5 @@ Liberty (lib/uxel_typ_1p20V_25C.lib, uxel_slow_1p08V_125C.lib, uxel_fast_1p32V_m
 | kit DRC (abutment array) | clean |
 | kit DRC (alone) | clean |
 | kit LVS (deep) vs xschem | clean |
+| closed p+ guard ring (VSS) around each differential pair and its tail | clean |
 | x_check_selector (run by uxel_cmlpair_1) | clean |

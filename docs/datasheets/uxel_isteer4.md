@@ -4,7 +4,7 @@
 
 |  |  |
 |---|---|
-| size | 18.72 x 7.56 um (39 sites of UxelDoubleSite), area 141.52 um2 |
+| size | 19.68 x 7.56 um (41 sites of UxelDoubleSite), area 148.78 um2 |
 | pins | S0, S1, EN, I0, I1, I2, I3, VBN, VDD, VSS |
 
 ## Steering after extraction: a 4:1 CML selector on I0..I3
@@ -31,7 +31,7 @@ Limits ([dc]): steering loss <= 8 %, unselected or parked output <= 1.0 uA, sele
 | corner | outputs vs Verilog | selected min (uA) | selected max (uA) | worst unselected (uA) | worst output while parked (uA) | selection time (ps) |
 |---|---|---|---|---|---|---|
 | tt | match | 93.2 | 93.2 | 0.555 | 0.604 | 327 |
-| ss | match | 82.3 | 82.4 | 0.649 | 0.756 | 482 |
+| ss | match | 82.3 | 82.4 | 0.649 | 0.757 | 482 |
 
 ## Timing views
 
@@ -44,4 +44,5 @@ Liberty (lib/uxel_typ_1p20V_25C.lib, uxel_slow_1p08V_125C.lib, uxel_fast_1p32V_m
 | kit DRC (abutment array) | clean |
 | kit DRC (alone) | clean |
 | kit LVS (deep) vs xschem | clean |
+| closed p+ guard ring (VSS) around each differential pair and its tail | clean |
 | x_check_isteer4 | clean |
