@@ -102,11 +102,8 @@ def schematic_pairs(spice, cell):
 # ---- the layout ------------------------------------------------------------------------------------------
 
 def _inner_point(poly):
-    """A point inside a polygon (the centre of its first trapezoid)."""
-    t = poly.decompose_trapezoids()
-    if not t:
-        raise ValueError("empty polygon")
-    return t[0].bbox().center()
+    """A point inside a (merged, so never empty) polygon: the centre of its first trapezoid."""
+    return poly.decompose_trapezoids()[0].bbox().center()
 
 
 def layout_fingers(gds, cell):
@@ -126,13 +123,8 @@ def layout_fingers(gds, cell):
     top = ly.cell(cell)
     if top is None:
         raise FlowError(cell, gds, f"no cell {cell} in the GDS")
-    flat = {}
-
-    def shapes(name):
-        if name not in flat:
-            flat[name] = db.Region(top.begin_shapes_rec(ly.layer(*tech.L[name]))).merged()
-        return flat[name]
-    activ, poly, psd, nwell = (shapes(n) for n in ("Activ", "GatPoly", "pSD", "NWell"))
+    activ, poly, psd, nwell = (db.Region(top.begin_shapes_rec(ly.layer(*tech.L[n]))).merged()
+                               for n in ("Activ", "GatPoly", "pSD", "NWell"))
     ngate = ((poly & activ) - nwell - psd).merged()
     nsd = (activ - poly) - psd
     ptie = ((activ & psd) - nwell - poly).merged()       # p+ diffusion: GatPoly blocks the implant
@@ -186,12 +178,14 @@ def _holes(t):
 
 
 def check_layout(gds, spice, cell):
-    """The verdict for one cell (dict: ok, why, nodes, fingers, enclosed, open, rings)."""
+    """The verdict for one cell: a dict with ok and why; the steering nodes and member fingers counted in the
+    schematic and the layout; the members' names; how many fingers are enclosed; the open ones (where, and
+    why); and each ring that holds a member (its outer box and its hole's box, um)."""
     import klayout.db as db
     s_nodes, s_mem = schematic_pairs(spice, cell)
     fingers, ports, ties = layout_fingers(gds, cell)
     devs, where = [], {}
-    for i, (g, gate, (a, b)) in enumerate(fingers):
+    for g, gate, (a, b) in fingers:
         key = (gate, frozenset((a, b)))
         if key not in where:
             where[key] = len(devs)
