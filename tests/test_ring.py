@@ -11,8 +11,11 @@
   uxel/): the frame's guard-ring routine draws no top side; the four cells it rings fail, the cells with
   rings of their own still pass.
 - A small two-pair layout drawn here: one ring cut while the other stays whole (only the cut ring's fingers
-  are named), a gate line across one ring, a ring on a net other than VSS, a finger missing from the layout (no verdict), and inputs
-  missing or garbled (no verdict, one line naming the file).
+  are named), a gate line across one ring, a ring on a net other than VSS, a finger missing from the layout or
+  a device from the schematic (no verdict), and inputs missing or garbled (no verdict, one line naming the
+  file).
+- LU.d1 as uxel_isteer4's generator measures it: a tie just inside and just past 6 um from its contact, one tie
+  past it among three, and the built cell with and without its ring's top-side contacts.
 """
 import os
 import shutil
@@ -292,6 +295,75 @@ def test_a_finger_missing_from_the_layout_is_no_verdict(tmp_path, drop):
     gds, _ = _pairs_gds(tmp_path / "t.gds", drop_gate=drop)
     with pytest.raises(FlowError, match="no verdict on the ring"):
         ring.check_layout(gds, tmp_path / "t.spice", "t_pairs")
+
+
+@pytest.mark.parametrize("dev", ["MT1", "M20"])
+def test_a_device_missing_from_the_schematic_is_no_verdict(pairs, tmp_path, dev):
+    """The other way round: the layout holds a member that the schematic lacks (pair 1's tail, or a pair
+    device)."""
+    gds, _, _ = pairs
+    bad = tmp_path / "less.spice"
+    bad.write_text("\n".join(ln for ln in SCH.splitlines() if not ln.startswith(dev + " ")) + "\n")
+    with pytest.raises(FlowError, match="no verdict on the ring"):
+        ring.check_layout(gds, bad, "t_pairs")
+
+
+# ---- LU.d1 as uxel_isteer4's generator measures it (bias._tie_beyond_cont) ---------------------------------
+# The kit's deck gave no LU.d1 marker on uxel_isteer4 with its ring's top-side contacts removed: the generator
+# asserts its own measure (no point of a p+ tie outside NWell further than 6 um from a contact on it, measured
+# inside Activ NOT GatPoly), which these cases hold to its limit.
+
+def _ties(ends):
+    """Ties (Activ AND pSD, 0.30 tall) each with one contact at its left end (right edge at x = 1.23) and its
+    right end at 1.23 + ends[k] um; returns a frame-like object for bias._tie_beyond_cont."""
+    import types
+    ly = db.Layout()
+    ly.dbu = tech.DBU
+    top = ly.create_cell("t_ties")
+    li = {n: ly.layer(*tech.L[n]) for n in ("Activ", "GatPoly", "pSD", "NWell", "Cont")}
+    u = gdsedit.um
+    for k, reach in enumerate(ends):
+        y = 1.0 + 1.0 * k
+        top.shapes(li["Activ"]).insert(db.Box(u(1.0), u(y), u(1.23 + reach), u(y + 0.30)))
+        top.shapes(li["pSD"]).insert(db.Box(u(0.97), u(y - 0.03), u(1.26 + reach), u(y + 0.33)))
+        top.shapes(li["Cont"]).insert(db.Box(u(1.07), u(y + 0.07), u(1.23), u(y + 0.23)))
+    return types.SimpleNamespace(ly=ly, top=top, li=li)     # ly held: the cell lives in it
+
+
+@pytest.mark.parametrize("reach,far", [(5.98, False), (6.02, True)])
+def test_lu_d1_measure_at_its_limit(reach, far):
+    from uxel import bias
+    assert bool(bias._tie_beyond_cont(_ties([reach]))) == far
+
+
+@pytest.mark.parametrize("k", [0, 1, 2])
+def test_lu_d1_measure_names_the_one_tie_past_it(k):
+    from uxel import bias
+    ends = [5.0, 5.0, 5.0]
+    ends[k] = 6.5
+    far = bias._tie_beyond_cont(_ties(ends))
+    assert len(far) == 1 and f"{1000 + 1000 * k}" in far[0], far
+
+
+def test_lu_d1_measure_on_uxel_isteer4(results):
+    """The built cell: nothing past 6 um; its ring's three top-side contacts removed: the middle of the top side
+    (x 6.77 .. 12.91 um, as measured when the ring was drawn) is."""
+    import types
+    from uxel import bias
+    cell = "uxel_isteer4"
+    assert results[cell]["layout"]["ok"]
+    ly, top = gdsedit.load(tech.BUILD / cell / f"{cell}.gds", cell)
+    f = types.SimpleNamespace(top=top, li={n: ly.layer(*tech.L[n]) for n in ("Activ", "GatPoly", "pSD", "NWell",
+                                                                             "Cont")})
+    assert bias._tie_beyond_cont(f) == []
+    li = f.li["Cont"]
+    r = db.Region(top.shapes(li))
+    top_side = db.Region(db.Box(*(gdsedit.um(v) for v in (0.9, bias.ISTEER4_RING_TOP[0], 18.8,
+                                                          bias.ISTEER4_RING_TOP[1]))))
+    assert (r & top_side).count() == 3
+    top.shapes(li).clear()
+    top.shapes(li).insert(r - top_side)
+    assert bias._tie_beyond_cont(f) == ["(6770,2850;12910,3150)"]
 
 
 # ---- inputs missing or garbled: no verdict, a line naming the file and the cause ---------------------------

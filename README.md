@@ -127,7 +127,9 @@ Each cell's results are in `build/<cell>/status.json`; a failing check prints on
   0.36 um, in each side and in the rail tap; a 0.01 um thread left across a gap, which is still closed and
   passes), plants the case's fault in the frame's ring routine (`tests/faults/ring_top_side_dropped.patch`),
   and runs a two-pair layout drawn in the test (one ring cut, a gate line across one ring, one ring on a net
-  other than VSS, a finger missing).
+  other than VSS, a finger missing from the layout or a device from the schematic). It also holds uxel_isteer4's
+  LU.d1 measure to its limit (a tie 5.98 um past its contact passes, 6.02 um fails, one such tie among three is
+  the one named, and the built cell without its ring's top-side contacts fails).
 - LVS: the kit's KLayout deck in deep mode against the xschem netlist; pass = the match message and equal pin
   names. Fill cells have no devices, which the deck cannot compare alone: they are compared in context, with
   the kit's sg13g2_inv_1 beside them in both rows.
