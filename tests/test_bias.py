@@ -134,12 +134,13 @@ def test_bias_replica_catches_lost_phase_margin(results, damaged):
 
 
 def test_isteer4_catches_swapped_selects(results, damaged):
-    """S0 and S1 swapped in layout and schematic: LVS still matches, the ngspice-versus-Verilog check
-    must see I1 and I2 exchanged."""
+    """S0 and S1 swapped in layout and schematic: the deck still matches (LVS fails it on the port order alone:
+    the schematic now lists S1 before S0), and the ngspice-versus-Verilog check must see I1 and I2 exchanged."""
     name = "uxel_isteer4"
     assert results[name]["x_check_isteer4"]["ok"]
     lv, r = damaged["swap"].result()
-    assert lv["match"] and lv["pins_equal"], "the swapped copy is meant to pass LVS (a consistent swap)"
+    assert lv["match"] and lv["pins_equal"], "the swapped copy is meant to pass the deck (a consistent swap)"
+    assert not lv["order_ok"] and not lv["ok"], lv["why"]
     assert not r["ok"]
     for corner in tech.CORNERS:
         lg = r["logic"][corner]

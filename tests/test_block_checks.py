@@ -271,6 +271,17 @@ def test_drc_errors_and_lvs_mismatch_fail_the_verdict(tmp_path):
     assert block.verdict(res) == [f"kit DRC: 2 errors {{'M1.b': 2}} ({tmp_path}/drc)", "kit LVS: no match (lvs.log)"]
 
 
+@pytest.mark.parametrize("failed,said", [("match", "no match"), ("pins_equal", "pin names differ"),
+                                         ("order_ok", "a cell's ports out of their published order")])
+def test_each_term_of_the_lvs_verdict_is_named(tmp_path, failed, said):
+    """One term of uxel/lvs.py's verdict false while the other two hold: the block's verdict names that one."""
+    res = _res(tmp_path)
+    lv = {"ok": False, "match": True, "pins_equal": True, "order_ok": True, "log": "lvs.log"}
+    lv[failed] = False
+    res.update({"lvs": lv, "lvs_ok": False})
+    assert block.verdict(res) == [f"kit LVS: {said} (lvs.log)"]
+
+
 @pytest.mark.parametrize("note", ["uxel_cml2c_2: not built (no uxel_cml2c_2.gds or uxel_cml2c_2.spice), skipped",
                                   "uxel_cmlbuf_4: left out on request (--exclude)"])
 def test_a_cell_left_out_of_the_block_fails_the_verdict(tmp_path, note):

@@ -95,11 +95,13 @@ def damaged(results, tmp_path_factory):
 
 
 def test_sim_catches_zp_zn_swap(results, damaged):
-    """ZP/ZN swapped in layout and schematic: LVS passes (consistent), the polarity check must fail."""
+    """ZP/ZN swapped in layout and schematic: the deck matches and the pin names agree (a consistent swap); LVS
+    fails it on the port order alone (the schematic now lists ZN before ZP), and the polarity check must fail."""
     cell = "uxel_c2cml_1"
     assert results[cell]["lvs"]["ok"], "the real cell must be clean first"
     r, res = damaged["swap"].result()
-    assert r["match"] and r["pins_equal"], "the swapped copy is meant to pass LVS (a consistent swap)"
+    assert r["match"] and r["pins_equal"], "the swapped copy is meant to pass the deck (a consistent swap)"
+    assert not r["order_ok"] and not r["ok"], r["why"]
     assert not res["logic_ok"], "the polarity check passed a converter whose outputs are swapped"
     assert "outputs differ from the Verilog model" in res["fails"]
     assert all(x != y for x, y in zip(res["outputs"]["Z"], res["verilog"]["Z"])), "ZP must follow NOT A"

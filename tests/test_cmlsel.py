@@ -81,10 +81,12 @@ def damaged(results, scratch):
 
 
 def test_selector_catches_swapped_pair_inputs(results, damaged):
-    """AP/AN swapped in the pair's layout labels and schematic: LVS still matches (a consistent swap), the
-    selector's output comes out inverted against the models for every selection."""
+    """AP/AN swapped in the pair's layout labels and schematic: the deck still matches (a consistent swap; LVS
+    fails it on the port order alone, AN now listed before AP), and the selector's output comes out inverted
+    against the models for every selection."""
     lv, r = damaged["pair_swap"].result()
-    assert lv["match"] and lv["pins_equal"], "the swapped copy is meant to pass LVS (a consistent swap)"
+    assert lv["match"] and lv["pins_equal"], "the swapped copy is meant to pass the deck (a consistent swap)"
+    assert not lv["order_ok"] and not lv["ok"], lv["why"]
     assert not r["ok"]
     assert "differs from the Verilog model" in r["why"], r["why"]
     for corner in tech.CORNERS:

@@ -20,6 +20,7 @@ BUF = "uxel_cmlbuf_1"          # the CML buffer most damages are cut into
 MUX = "uxel_c2cml_mux2_2"      # an asymmetric cell: ZP = S ? A1 : A0
 CML2C = "uxel_cml2c_1"         # the CML-to-CMOS converter
 FILL = "uxel_fill_2"           # a clean cell beside the DRC damage in one batch (uxel_fill_1 alone is not)
+C2CML = "uxel_c2cml_2"         # the CMOS-to-CML converter whose netlist the LVS port-order case edits
 
 # (key, damage, check), in table order; CAUGHT[key] is set by the entry's test once its verdict is known
 DAMAGES = [
@@ -27,6 +28,8 @@ DAMAGES = [
     ("only_contact", f"only contact of a node removed ({BUF})", "LVS"),
     ("inputs_swapped", f"inputs S/A0 swapped in layout ({MUX})", "LVS"),
     ("inner_node", f"inner node T cut ({BUF})", "LVS"),
+    ("ports_swapped", f"ZP/ZN swapped on the .subckt line ({C2CML})", "LVS (port order)"),
+    ("w_one_step", f"one MOS W 0.005 um wider in the netlist ({C2CML})", "LVS"),
     ("pin_moved", f"LEF pin AP moved off its shape ({BUF})", "LEF check"),
     ("delay_halved", f"Liberty cell_rise halved ({BUF}, tt)", "re-simulation"),
     ("bias_on_rail", f"bias pin VBN moved onto the VDD rail ({BUF})", "LEF check (+ block flow)"),
@@ -212,6 +215,33 @@ def test_lvs_catches_cut_inner_node(results, scratch):
     assert _mark("inner_node", _lvs_caught(r)), f"LVS did not report '{LVS_FAIL}': {r}"
 
 
+def _netlist_copy(net, out, old, new):
+    text = net.read_text()
+    bad = text.replace(old, new, 1)
+    assert bad != text, f"no '{old}' in {net}"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(bad)
+    return out
+
+
+def test_lvs_catches_ports_swapped_on_the_subckt_line(results, scratch):
+    """The netlist's .subckt line with ZP and ZN swapped and every device line unchanged: the deck alone
+    matches (it pairs top-level pins by name); the step must fail on the port order."""
+    gds, net, _ = _real(results, C2CML)
+    bad = _netlist_copy(net, scratch / "ports" / f"{C2CML}.spice", f".subckt {C2CML} A ZP ZN ", f".subckt {C2CML} A ZN ZP ")
+    r = lvs.run_lvs(C2CML, gds, bad, scratch / "lvs_ports")
+    assert _mark("ports_swapped", r["match"] and r["pins_equal"] and not r["order_ok"] and not r["ok"]), r["why"]
+
+
+def test_lvs_catches_one_device_one_grid_step_wider(results, scratch):
+    """MM1 (one NMOS of the pair) 7.2 -> 7.205 um wide in the netlist: the deck must report the mismatch."""
+    gds, net, _ = _real(results, C2CML)
+    bad = _netlist_copy(net, scratch / "w_step" / f"{C2CML}.spice", "sg13_lv_nmos w=7.2u l=0.13u",
+                        "sg13_lv_nmos w=7.205u l=0.13u")
+    r = lvs.run_lvs(C2CML, gds, bad, scratch / "lvs_w_step")
+    assert _mark("w_one_step", _lvs_caught(r) and r["order_ok"]), f"LVS did not report '{LVS_FAIL}': {r}"
+
+
 @pytest.fixture(scope="module")
 def lef_text(results, scratch):
     """The LEF of every built cell, as the block flow writes it."""
@@ -259,8 +289,9 @@ def test_resimulation_catches_halved_delay(results, scratch):
 
 
 def _sim_swap(results, scratch, cell, key):
-    """AP/AN swapped in layout labels and schematic labels: a consistent swap LVS accepts, so only the
-    ngspice-versus-Verilog check can see that the output is inverted."""
+    """AP/AN swapped in layout labels and schematic labels: a consistent swap the deck accepts (LVS fails it on
+    the port order alone: the schematic now lists AN before AP); the ngspice-versus-Verilog check must see that
+    the output is inverted."""
     gds, _, s = _real(results, cell)
     d = scratch / f"swap_{cell}"
     d.mkdir()
@@ -268,7 +299,8 @@ def _sim_swap(results, scratch, cell, key):
     sch = swap_sch_labels(tech.CELLS / cell / f"{cell}.sch", d / f"{cell}.sch", "AP", "AN")
     net = schematic.netlist(cell, sch, d)
     r = lvs.run_lvs(cell, bad, net, d / "lvs")
-    assert r["match"] and r["pins_equal"], f"the swapped copy is meant to pass LVS (a consistent swap): {r}"
+    assert r["match"] and r["pins_equal"], f"the swapped copy is meant to pass the deck (a consistent swap): {r}"
+    assert not r["order_ok"] and not r["ok"], r["why"]
     p = pex.extract(cell, bad, d / "pex")
     res = sim.check(cell, s, p, "tt", d / "sim_tt")
     out = s["pins"]["cmos_out"][0] if s["pins"].get("cmos_out") else s["pins"]["cml_out"][0]

@@ -115,20 +115,20 @@ def _lvs_log(verdict):
 
 
 LVS_MATCH = _lvs_log(lvs.MATCH)
-SUBCKT = ".SUBCKT uxel_x VSS ZP AP VDD\nM$1 VSS AP ZP VSS sg13_lv_nmos L=0.13u W=1u\n.ENDS uxel_x\n"
+SUBCKT = ".SUBCKT uxel_cmlload_1 ZP ZN VDD VSS\nM$1 VSS ZN ZP VSS sg13_lv_nmos L=0.13u W=1u\n.ENDS uxel_cmlload_1\n"
 
 
-def _run_lvs(tmp_path, monkeypatch, log_text):
-    """lvs.run_lvs with the kit's run_lvs.py replaced by one that leaves log_text in its log and an extracted
-    netlist with the schematic's pins."""
+def _run_lvs(tmp_path, monkeypatch, log_text, extracted=SUBCKT):
+    """lvs.run_lvs with the kit's run_lvs.py replaced by one that leaves log_text in its log and the extracted
+    netlist `extracted` (by default, with the schematic's pins)."""
     def fake_run(cell, cmd, cwd, log, timeout=600, env=None, check=True, what=None):
         (Path(cwd) / "x.log").write_text(log_text)
-        (Path(cwd) / "x_extracted.cir").write_text(SUBCKT)
+        (Path(cwd) / "x_extracted.cir").write_text(extracted)
         return 0
     monkeypatch.setattr(lvs, "run", fake_run)
     net = tmp_path / "x.spice"
     net.write_text(SUBCKT)
-    return lvs.run_lvs("uxel_x", tmp_path / "x.gds", net, tmp_path / "lvs")
+    return lvs.run_lvs("uxel_cmlload_1", tmp_path / "x.gds", net, tmp_path / "lvs")
 
 
 def test_lvs_match_passes_and_mismatch_fails(tmp_path, monkeypatch):
@@ -136,6 +136,14 @@ def test_lvs_match_passes_and_mismatch_fails(tmp_path, monkeypatch):
     bad = LVS_MATCH.replace(f"INFO : {lvs.MATCH}.", f"ERROR : {lvs.MISMATCH}")
     r = _run_lvs(tmp_path, monkeypatch, bad)
     assert not r["ok"] and not r["match"]
+
+
+def test_lvs_pin_names_differing_alone_fail(tmp_path, monkeypatch):
+    """The deck's match message, the schematic's ports in their published order, and one pin of the extraction
+    named otherwise: the pin names alone fail it."""
+    r = _run_lvs(tmp_path, monkeypatch, LVS_MATCH, extracted=SUBCKT.replace(" ZN ", " ZQ ", 1))
+    assert r["match"] and r["order_ok"] and not r["pins_equal"] and not r["ok"], r["why"]
+    assert "schematic ['VDD', 'VSS', 'ZN', 'ZP']" in r["why"] and "'ZQ'" in r["why"], r["why"]
 
 
 @pytest.mark.parametrize("damage", ["cut", "empty"])

@@ -32,7 +32,7 @@ def test_the_real_list_holds_the_brief_with_its_numbers(tmp_path):
     rows = {r.id: r for r in unmet.unmet(ROOT, build=tmp_path / "build")}
     for part in ("c2ecl", "ecl2c", "ecl_release_table"):
         assert rows[part].measured == unmet.NOT_BUILT, rows[part]
-    for gap in ("fault_patches", "lvs_port_order", "pages_name_their_run"):
+    for gap in ("fault_patches", "pages_name_their_run"):
         assert not rows[gap].met and rows[gap].measured == "not run", rows[gap]
     assert rows["offset_receiver"].measured == "the input pair of uxel_cmlbuf_1", rows["offset_receiver"]
     data = json.loads((ROOT / "docs" / "pvt45.json").read_text())

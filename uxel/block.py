@@ -993,7 +993,11 @@ def verdict(res):
     if "lvs_ok" not in res:
         why.append("kit LVS not run")
     elif not res["lvs_ok"]:
-        why.append(f"kit LVS: no match ({res['lvs']['log']})")
+        lv = res["lvs"]
+        causes = [t for k, t in (("match", "no match"), ("pins_equal", "pin names differ"),
+                                 ("order_ok", "a cell's ports out of their published order"))
+                  if lv.get(k) is False]
+        why.append(f"kit LVS: {', '.join(causes) or 'no match'} ({lv['log']})")
     rules = constraints.rc_rules(CONSTRAINTS)
     for corner in CORNERS:
         if res.get("rcx", {}).get(corner) != str(rules[corner]):

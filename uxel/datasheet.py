@@ -165,7 +165,8 @@ def render(cell, out_dir=None):
                 f"\nThis check runs once, as {src}'s family check ({step}); its result is shown here and in "
                 f"{src}.md."]
             sections.append(sec)
-    names = {"drc": "kit DRC (alone)", "abut": "kit DRC (abutment array)", "lvs": "kit LVS (deep) vs xschem",
+    names = {"drc": "kit DRC (alone)", "abut": "kit DRC (abutment array)",
+             "lvs": "kit LVS (deep) vs xschem; port order as published",
              "ring": "closed p+ guard ring (VSS) around each differential pair and its tail",
              "sim_tt": "extracted ngspice vs Verilog, tt", "sim_ss": "extracted ngspice vs Verilog, ss"}
     # every check the flow runs on this kind of cell has a row (a missing one says so), and so has any other

@@ -136,8 +136,6 @@ def _lvs(c):
         r = lvs.run_lvs(c.name, gds, net, c.dir / "lvs", top=top)
     else:
         r = lvs.run_lvs(c.name, c.gds, c.spice, c.dir / "lvs")
-    r["why"] = (f"LVS: {'match' if r['match'] else 'no match'}, pins layout {r['layout_pins']} "
-                f"schematic {r['schematic_pins']}, report {r['log']}")
     return r
 
 

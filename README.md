@@ -45,6 +45,10 @@ fails the run.
 SG13_dev PCells, drawn on the Uxel frame), `<cell>.v` (Verilog model), `spec.toml` (what the datasheet promises).
 
 `make cell CELL=x` leaves `build/x/x.gds` (top cell `x`) and `build/x/x.spice` (xschem netlist, subckt `x`).
+
+Port order: a cell's subckt lists the ports of its Verilog model in the module header's order, then VDD, VSS
+(as the kit's sg13g2_stdcell CDL lists its Verilog ports, then VDD VSS). xschem writes the ports in the order of
+the pin symbols in the `.sch` file; LVS fails a netlist whose order differs.
 `make check|drc|ring|lvs|pex|sim [CELL=x]` runs the checks (with more than one cell, the kit DRC runs once on all of
 them); `python3 -m uxel.flow bench` prints CPU and wall seconds per cell per step.
 Each cell's results are in `build/<cell>/status.json`; a failing check prints one line with where its report is.
@@ -130,9 +134,18 @@ Each cell's results are in `build/<cell>/status.json`; a failing check prints on
   other than VSS, a finger missing from the layout or a device from the schematic). It also holds uxel_isteer4's
   LU.d1 measure to its limit (a tie 5.98 um past its contact passes, 6.02 um fails, one such tie among three is
   the one named, and the built cell without its ring's top-side contacts fails).
-- LVS: the kit's KLayout deck in deep mode against the xschem netlist; pass = the match message and equal pin
-  names. Fill cells have no devices, which the deck cannot compare alone: they are compared in context, with
-  the kit's sg13g2_inv_1 beside them in both rows.
+- LVS: the kit's KLayout deck in deep mode against the xschem netlist; pass = the match message, equal pin
+  names, and every Uxel cell's subckt in the netlist listing its ports in the published order (above). The
+  deck pairs top-level pins by name, so alone it matches a netlist whose subckt line has two ports swapped;
+  a layout carries no port order, so the order is held to the Verilog model's. A Verilog header not read (a
+  bus, a port twice, a supply in it) or a netlist without the cell's subckt gives no verdict. The deck has no
+  tolerance on MOS W and L or rppd l: one grid step (0.005 um) either way is a mismatch. Fill cells have no
+  devices, which the deck cannot compare alone: they are compared in context, with the kit's sg13g2_inv_1
+  beside them in both rows. `tests/test_lvs.py` swaps two ports on the subckt line of every cell (only the
+  order check catches it), runs the case (uxel_c2cml_2's netlist with ZP and ZN swapped), plants the same swap
+  in a copy of uxel_c2cml_2's schematic (`tests/faults/lvs_port_swap.patch`), moves W and L of a pair NMOS
+  and l of a load rppd one grid step each way (the deck catches each), and tries every other order of every
+  cell's ports without the deck.
 - Extraction: Magic 8.3.629 with coupling capacitance (`ext2spice cthresh 0`). It is older than 8.3.679 and
   overestimates sidewall capacitance, so extracted delays lean slow.
 - Simulation: ngspice 45 on the extraction at tt (mos_tt, res_typ, 1.2 V, 25 C) and ss (mos_ss, res_wcs,
@@ -219,7 +232,8 @@ Each cell's results are in `build/<cell>/status.json`; a failing check prints on
   of three past, one corner past and the other inside, and the reports garbled or cut (fail).
 - Damaged copies: `tests/test_damage_suite.py` builds one from a real cell for every check in a scratch folder
   and asserts the check's own failure message (a crash is not a catch): Metal1 spacing cut (DRC), the only
-  contact of a node removed (LVS), two inputs of an asymmetric cell swapped (LVS), an inner node cut (LVS), a
+  contact of a node removed (LVS), two inputs of an asymmetric cell swapped (LVS), an inner node cut (LVS),
+  ZP/ZN swapped on a netlist's subckt line (LVS, port order), one device one grid step wider (LVS), a
   LEF pin moved off its shape and a bias pin moved onto a rail (LEF check), a Liberty delay halved
   (re-simulation), AP/AN swapped in a CML-to-CMOS converter (ngspice versus Verilog), a kit cell pasted in
   (kit-cell XOR). `make test` ends with the table damage / check / caught. Family checks (converters, bias,

@@ -107,7 +107,7 @@ Liberty (lib/uxel_typ_1p20V_25C.lib, uxel_slow_1p08V_125C.lib, uxel_fast_1p32V_m
 |---|---|
 | kit DRC (abutment array) | clean |
 | kit DRC (alone) | clean |
-| kit LVS (deep) vs xschem | clean |
+| kit LVS (deep) vs xschem; port order as published | clean |
 | closed p+ guard ring (VSS) around each differential pair and its tail | clean |
 | extracted ngspice vs Verilog, ss | clean |
 | extracted ngspice vs Verilog, tt | clean |

@@ -32,6 +32,6 @@ Liberty (lib/uxel_typ_1p20V_25C.lib, uxel_slow_1p08V_125C.lib, uxel_fast_1p32V_m
 |---|---|
 | kit DRC (abutment array) | clean |
 | kit DRC (alone) | clean |
-| kit LVS (deep) vs xschem | clean |
+| kit LVS (deep) vs xschem; port order as published | clean |
 | closed p+ guard ring (VSS) around each differential pair and its tail | clean |
 | x_check_selector (run by uxel_cmlpair_1) | clean |

@@ -17,4 +17,4 @@ Liberty (lib/uxel_typ_1p20V_25C.lib, uxel_slow_1p08V_125C.lib, uxel_fast_1p32V_m
 |---|---|
 | kit DRC (abutment array) | clean |
 | kit DRC (alone) | FAIL: a promise not met, listed by make unmet |
-| kit LVS (deep) vs xschem | clean |
+| kit LVS (deep) vs xschem; port order as published | clean |
