@@ -57,9 +57,8 @@ def library_subckts(netlist):
     """[(name, ports)] of every .subckt in the netlist that names a library cell (a folder in cells/; SPICE
     names are read without case), in file order, continuation lines joined."""
     lib = {n.lower(): n for n in _library()}
-    text = re.sub(r"\r?\n\+", " ", Path(netlist).read_text(errors="replace"))
-    return [(lib[m.group(1).lower()], [p for p in m.group(2).split() if "=" not in p])
-            for m in re.finditer(r"^\.subckt[ \t]+(\S+)([^\n]*)$", text, re.M | re.I) if m.group(1).lower() in lib]
+    names = re.findall(r"^\.subckt[ \t]+(\S+)", Path(netlist).read_text(errors="replace"), re.M | re.I)
+    return [(lib[n.lower()], subckt_pins(Path(netlist), n)) for n in names if n.lower() in lib]
 
 
 def port_order(cell, netlist):
