@@ -205,7 +205,7 @@ def _order(tmp_path, cell, text):
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_every_other_order_fails_and_the_published_one_passes(tmp_path, cell):
+def test_every_two_port_swap_and_other_orders_fail_the_published_one_passes(tmp_path, cell):
     text = _net(cell).read_text()
     pub = lvs.published_ports(cell)
     assert _order(tmp_path, cell, text)["ok"]

@@ -144,8 +144,8 @@ Each cell's results are in `build/<cell>/status.json`; a failing check prints on
   beside them in both rows. `tests/test_lvs.py` swaps two ports on the subckt line of every cell (only the
   order check catches it), runs the case (uxel_c2cml_2's netlist with ZP and ZN swapped), plants the same swap
   in a copy of uxel_c2cml_2's schematic (`tests/faults/lvs_port_swap.patch`), moves W and L of a pair NMOS
-  and l of a load rppd one grid step each way (the deck catches each), and tries every other order of every
-  cell's ports without the deck.
+  and l of a load rppd one grid step each way (the deck catches each), and tries without the deck every swap
+  of two of each cell's ports, a rotation of three, and a port dropped, added or repeated.
 - Extraction: Magic 8.3.629 with coupling capacitance (`ext2spice cthresh 0`). It is older than 8.3.679 and
   overestimates sidewall capacitance, so extracted delays lean slow.
 - Simulation: ngspice 45 on the extraction at tt (mos_tt, res_typ, 1.2 V, 25 C) and ss (mos_ss, res_wcs,
