@@ -19,6 +19,7 @@ times itself.
 import argparse
 import json
 import os
+import re
 import subprocess
 import sys
 import time
@@ -37,6 +38,17 @@ CORNERS = ["tt", "ss", "ff"]
 def _load(p):
     p = Path(p)
     return json.loads(p.read_text()) if p.exists() else None
+
+
+def count_cpus(cpus):
+    """The cores of a taskset -c list ("0,1", "0-3", "0-1,4"); SystemExit naming it when it is not one."""
+    n = set()
+    for part in cpus.split(","):
+        m = re.fullmatch(r"(\d+)(?:-(\d+))?", part)
+        if not m or (m.group(2) and int(m.group(2)) < int(m.group(1))):
+            raise SystemExit(f"FAIL --cpus {cpus!r}: not a taskset -c list (0,1 or 0-3)")
+        n.update(range(int(m.group(1)), int(m.group(2) or m.group(1)) + 1))
+    return len(n)
 
 
 def collect(build, wall, cpus, label, commit):
@@ -75,7 +87,7 @@ def collect(build, wall, cpus, label, commit):
     n = len([c for c in cells if (ROOT / "cells" / c).is_dir()])
     cpu = tests["cpu_total"]
     return {"label": label, "commit": commit, "date": date.today().isoformat(), "cpus": cpus,
-            "cores": len(cpus.split(",")) if cpus else os.cpu_count(), "wall_s": round(wall, 1),
+            "cores": count_cpus(cpus) if cpus else os.cpu_count(), "wall_s": round(wall, 1),
             "cpu_s": round(cpu, 1), "cells_n": n, "cpu_per_cell_s": round(cpu / n, 1) if n else None,
             "cells": cells, "block": block, "stages": tests["stages"], "damage": damage}
 
@@ -205,15 +217,21 @@ def main(argv=None):
     if a.render:
         write_page()
         return 0
+    if os.environ.get("UXEL_CELLS", "").strip():
+        print(f"FAIL UXEL_CELLS={os.environ['UXEL_CELLS']!r} narrows the suite; the cost of a narrowed run is "
+              "not the library's: unset it")
+        return 1
     if a.collect:
         if a.wall is None:
             raise SystemExit("FAIL --collect needs --wall (the run's wall seconds)")
-        run = collect(a.collect, a.wall, a.cpus, a.label, a.commit or "unknown")
-    else:
-        if os.environ.get("UXEL_CELLS", "").strip():
-            print(f"FAIL UXEL_CELLS={os.environ['UXEL_CELLS']!r} narrows the suite; the cost of a narrowed run is "
-                  "not the library's: unset it")
+        suite = _load(Path(a.collect) / "cost" / "tests.json") or {}
+        if suite.get("exitstatus") != 0:
+            print(f"FAIL {Path(a.collect) / 'cost' / 'tests.json'}: the suite's exit status is "
+                  f"{suite.get('exitstatus', 'not recorded')}, not 0; its cost is not recorded")
             return 1
+        run = collect(a.collect, a.wall, a.cpus, a.label, a.commit or "unknown")
+        build = Path(a.collect)
+    else:
         cmd = [sys.executable, "-m", "pytest", "-q", "tests"]
         if a.cpus:
             cmd = ["taskset", "-c", a.cpus] + cmd
@@ -226,11 +244,12 @@ def main(argv=None):
             print(f"FAIL the suite failed (exit {rc}); its cost is not recorded")
             return 1
         run = collect(ROOT / "build", wall, a.cpus, a.label, describe())
-        from uxel import tech
-        if run["cells_n"] != len(tech.cell_names()):
-            print(f"FAIL {ROOT / 'build'}: status of {run['cells_n']} of {len(tech.cell_names())} cells; its cost "
-                  "is not recorded")
-            return 1
+        build = ROOT / "build"
+    from uxel import tech
+    if run["cells_n"] != len(tech.cell_names()):
+        print(f"FAIL {build}: status of {run['cells_n']} of {len(tech.cell_names())} cells; its cost "
+              "is not recorded")
+        return 1
     data = _load(REPORT) or {"runs": {}}
     data["runs"][run["label"]] = run
     data["latest"] = run["label"]

@@ -38,7 +38,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from uxel import cml2c, tech  # noqa: E402
+from uxel import cml2c, tech, unmet  # noqa: E402
 from uxel.schematic import subckt_pins  # noqa: E402
 
 BIT = 200e-12
@@ -255,7 +255,7 @@ def results(cells, got, amp_mv=AMP_MV, netlist=None, head=None):
     n = len(cml2c.PVT45)
     return {"written_by": "bench/pvt45_cml2c.py --report", "date": time.strftime("%Y-%m-%d"), "commit": head,
             "rate_gbps": round(1e-9 / BIT, 3), "input_mv": amp_mv, "load_ff": LOAD_FF,
-            "source": netlist or "build/<cell>/pex/<cell>.pex.spice (Magic extraction)",
+            "source": netlist or unmet.PVT45_SOURCE,
             "criterion": criterion(), "bits": len(BITS), "corners": n,
             "cells": {c: {"kit": c in KIT, "passing": sum(got[c, t][0] for t in cml2c.PVT45),
                           "runs": [{"corner": corner_name(t), "ok": got[c, t][0],

@@ -95,16 +95,16 @@ def pytest_runtest_protocol(item, nextitem):
     TESTS[item.nodeid] = [round(dt, 2), round(dc, 2)]
 
 
-def _write_costs(stages):
-    """build/cost/tests.json: the stage table and every test's cost, read by bench/cost.py."""
+def _write_costs(stages, exitstatus):
+    """build/cost/tests.json: the stage table, every test's cost and the suite's exit status, read by bench/cost.py."""
     out = tech.BUILD / "cost"
     out.mkdir(parents=True, exist_ok=True)
     (out / "tests.json").write_text(json.dumps({
         "stages": {k: [round(v[0], 2), round(v[1], 2)] for k, v in stages.items()},
-        "tests": TESTS, "cpu_total": round(_cpu(), 2)}, indent=1))
+        "tests": TESTS, "cpu_total": round(_cpu(), 2), "exitstatus": int(exitstatus)}, indent=1))
 
 
-def pytest_terminal_summary(terminalreporter):
+def pytest_terminal_summary(terminalreporter, exitstatus):
     w = terminalreporter
     if os.environ.get("UXEL_CELLS", "").strip():
         w.section("NARROWED RUN")
@@ -117,7 +117,7 @@ def pytest_terminal_summary(terminalreporter):
             w.line(f"{dt:8.1f} {dc:8.1f}  {k}")
         w.line(f"{sum(v[0] for v in STAGES.values()):8.1f} {sum(v[1] for v in STAGES.values()):8.1f}  all stages; "
                f"this run's CPU in all {_cpu():.0f} s")
-        _write_costs(STAGES)
+        _write_costs(STAGES, exitstatus)
     mod = sys.modules.get("test_damage_suite") or sys.modules.get("tests.test_damage_suite")
     if mod is not None and any("test_damage_suite" in k for k in STAGES):
         # every damage of the suite, caught only when its test saw the check's specific failure

@@ -150,10 +150,25 @@ def test_isteer4_catches_swapped_selects(results, damaged):
 
 
 # ---- the offset report's Monte Carlo (report only; its machinery is checked here) --------------------------
+def _one_load_longer(text, l_new):
+    """The extracted netlist with the rppd from VDD to ZP drawn l_new um long (the damaged copy): exactly one such
+    line, holding one l= term."""
+    out, hits = [], 0
+    for ln in text.splitlines():
+        w = ln.split()
+        if w[1:3] == ["VDD", "ZP"] and "rppd" in ln:
+            assert sum(t.startswith("l=") for t in w) == 1, ln
+            ln = " ".join(f"l={l_new}u" if t.startswith("l=") else t for t in w)
+            hits += 1
+        out.append(ln)
+    assert hits == 1, f"{hits} load rppd lines from VDD to ZP in the extraction"
+    return "\n".join(out) + "\n"
+
+
 def test_offset_monte_carlo(tmp_path):
     """>= 200 seeded samples, reproducible; a damaged copy (one load rppd 2 % long) must show up as the
     predicted systematic offset, sample by sample."""
-    o = bias.offset_report(tmp_path, n=bias.MC_N)
+    o = bias.offset_report(tmp_path)
     assert o["n"] >= 200
     msg = page_diff("docs/offset.md", (tech.ROOT / "docs" / "offset.md").read_text(), bias.offset_markdown(o),
                     "this run's offset report")
@@ -162,14 +177,14 @@ def test_offset_monte_carlo(tmp_path):
     for k in ("all", "mos", "res"):
         assert a[k] > 0 and m[k]["sigma"] > 0
     px = tmp_path / "pex" / f"{bias.OFFSET_CELL}.pex.spice"
-    base = bias.offset_mc(bias.OFFSET_CELL, tmp_path, px, True, True, name="again")
+    base = bias.offset_mc(bias.OFFSET_CELL, tmp_path / "again", px, True, True)
     assert abs(bias._stats(base)[1] - m["all"]["sigma"]) < 1e-9, "the same seed must give the same samples"
-    zp = [ln.split()[0] for ln in px.read_text().splitlines()
-          if ln.split()[1:3] == ["VDD", "ZP"] and "rppd" in ln]
-    assert len(zp) == 1
     l0 = bias.CMLBUF_LOAD_L
     l1 = round(l0 * 1.021, 2)
-    bad = bias.offset_mc(bias.OFFSET_CELL, tmp_path, px, True, True, imbalance=(zp[0], l1), name="damaged")
+    bad_px = tmp_path / "damaged" / px.name
+    bad_px.parent.mkdir()
+    bad_px.write_text(_one_load_longer(px.read_text(), l1))
+    bad = bias.offset_mc(bias.OFFSET_CELL, tmp_path / "damaged", bad_px, True, True)
     shift = [b - g for b, g in zip(bad, base)]
     pred = o["op"]["id_over_gm_mV"] * (bias.rppd_r(0.5, l1) / bias.rppd_r(0.5, l0) - 1)
     mean, sd = bias._stats(shift)

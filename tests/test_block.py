@@ -1,6 +1,7 @@
 """The demonstration block uxel_demo (uxel/block.py): OpenROAD places and routes every built Uxel cell in
 ordinary rows; the merged GDS passes the kit DRC and LVS; timing is reported at tt and ss; a bias pin moved
-onto a rail is rejected by the LEF check and, when the flow is forced past it, by the block's LVS; the
+onto a rail is rejected by the LEF check and, when the block is placed and routed on that LEF all the same
+(the flow's place-and-route step called by itself, as no run of the flow can), by the block's LVS; the
 committed docs/block.md is this run's page, line by line."""
 import re
 
@@ -105,16 +106,20 @@ def damaged_lef(res, tmp_path_factory):
 
 
 def test_damaged_bias_on_rail_rejected_by_block_lvs(damaged_lef, tmp_path):
-    """Forced past the LEF check (a small block of the damaged cell, its driver and its bias): the router
-    connects VBN at the false place, and the block LVS must not match."""
+    """The flow's place-and-route step called by itself on the damaged LEF (a small block of the damaged cell,
+    its driver and its bias; run_flow stops at the LEF check, tests/test_damage_suite.py): the router connects
+    VBN at the false place, and the block LVS must not match."""
+    from uxel import lvs
     built, _ = block.built_cells()
     missing = [c for c in SMALL if c not in built]
     assert not missing, f"the small block needs {', '.join(missing)} built (build/<cell>/ with a clean status)"
-    exclude = [c for c in built if c not in SMALL]
+    assert lef.check_lef(damaged_lef, list(SMALL)), "the damaged LEF passed the LEF check"
+    out = tmp_path / "b"
+    out.mkdir()
     try:
-        r = block.run_flow(out=tmp_path / "b", lef_override=damaged_lef, check_lef=False, steps=("lvs",),
-                           report=False, quiet=True, exclude=exclude)
+        _, gds, cdl = block.place_route(out, sorted(SMALL), damaged_lef, lambda *a: None, {})
+        r = lvs.run_lvs(block.NAME, gds, cdl, out / "lvs")
     except FlowError as e:
         pytest.fail(f"the small block with the damaged LEF did not reach its LVS: {e}")
-    assert r["lef_problems"], "the damaged LEF passed the LEF check"
-    assert not r["lvs_ok"], f"block LVS matched with VBN of uxel_cmlbuf_1 on the rail: {r['lvs']['log']}"
+    assert not r["ok"] and r["match"] is False, \
+        f"block LVS did not report a mismatch with VBN of uxel_cmlbuf_1 on the rail: {r}"

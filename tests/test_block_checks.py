@@ -117,7 +117,7 @@ def _raises(log, *words):
 
 def _res(tmp_path):
     """A whole result as run_flow builds it, from the log, with DRC, LVS and STA run and clean."""
-    res = {"out": str(tmp_path), "skipped": [], "lef_problems": [], "netlist": {"bias_nets": ["vbn_bias_tail"]},
+    res = {"out": str(tmp_path), "skipped": [], "netlist": {"bias_nets": ["vbn_bias_tail"]},
            "bias_layers": {"vbn_bias_tail": ["Metal2", "Metal3", "Metal4"]},
            "drc": {}, "drc_errors": 0, "lvs": {"ok": True, "log": str(tmp_path / "lvs.log")}, "lvs_ok": True}
     res.update(block.parse_pnr_log(_log(tmp_path), INSTS))
@@ -125,7 +125,7 @@ def _res(tmp_path):
     for corner in block.CORNERS:
         res[f"sta_{corner}"] = {"setup_ns": 0.097, "hold_ns": 0.2, "tns_ns": 0.0, "cml_slack_ns": 0.097,
                                 "limits": copy.deepcopy(limits), "spef": f"/b/uxel_demo_{corner}.spef",
-                                "spef_pf": 0.35, "unannotated": [("unannotated", "VDD", 0)]}
+                                "spef_pf": 0.35, "unannotated": [("unannotated", "VDD", 0)], "no_liberty": []}
     return res
 
 
@@ -240,6 +240,16 @@ def test_a_driver_with_loads_and_no_parasitics_fails_the_verdict(tmp_path, corne
         and words in why[0], why
 
 
+@pytest.mark.parametrize("corner", block.CORNERS)
+def test_a_cell_timed_as_a_black_box_fails_the_verdict(tmp_path, corner):
+    """A Uxel cell missing from the corner's Liberty is timed as a black box (paths through it not timed): a reason
+    at that corner, the other corner clean."""
+    res = _res(tmp_path)
+    res[f"sta_{corner}"]["no_liberty"] = ["uxel_cmlbuf_1"]
+    assert block.verdict(res) == [f"OpenSTA at {corner}: no Uxel Liberty for uxel_cmlbuf_1: timed as black boxes "
+                                  "(paths through them not timed)"]
+
+
 def test_fill_with_a_decap_fails_the_verdict(tmp_path):
     res = _res(tmp_path)
     res.update(block.parse_pnr_log(_log(tmp_path, _sub("UXEL fill sg13g2_fill_1 56", "UXEL fill sg13g2_decap_4 56")),
@@ -289,12 +299,6 @@ def test_a_cell_left_out_of_the_block_fails_the_verdict(tmp_path, note):
     res = _res(tmp_path)
     res["skipped"] = [note]
     assert block.verdict(res) == [f"1 cells of the library or of the block's list not in the block: {note}"]
-
-
-def test_lef_problems_forced_past_fail_the_verdict(tmp_path):
-    res = _res(tmp_path)
-    res["lef_problems"] = ["uxel_cmlbuf_1: VBN on the VDD rail"]
-    assert block.verdict(res) == ["LEF check: 1 problems (flow forced past it): uxel_cmlbuf_1: VBN on the VDD rail"]
 
 
 @pytest.mark.parametrize("layers,reason", [

@@ -5,8 +5,12 @@ an entry whose test never reached its verdict is printed as not caught.
 
 Only geometry-independent edits are used on uxel_cml2c_1 (being redesigned): its AP/AN pin labels and schematic
 labels are swapped, nothing inside the cell is touched."""
+import os
 import re
 import shutil
+import subprocess
+import sys
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -32,7 +36,7 @@ DAMAGES = [
     ("w_one_step", f"one MOS W 0.005 um wider in the netlist ({C2CML})", "LVS"),
     ("pin_moved", f"LEF pin AP moved off its shape ({BUF})", "LEF check"),
     ("delay_halved", f"Liberty cell_rise halved ({BUF}, tt)", "re-simulation"),
-    ("bias_on_rail", f"bias pin VBN moved onto the VDD rail ({BUF})", "LEF check (+ block flow)"),
+    ("bias_on_rail", f"bias pin VBN moved onto the VDD rail ({BUF})", "LEF check (+ patched flow)"),
     ("ap_an_cml2c", f"AP/AN swapped, layout + schematic ({CML2C})", "ngspice vs Verilog"),
     ("ap_an_buf", f"AP/AN swapped, layout + schematic ({BUF})", "ngspice vs Verilog"),
     ("kit_pasted", f"kit sg13g2_inv_1 pasted in, both rows ({BUF})", "kit-cell XOR"),
@@ -260,19 +264,46 @@ def test_lef_check_catches_pin_moved_off_its_shape(lef_text, scratch):
     assert _mark("pin_moved", caught), probs
 
 
+LEF_PATCH = Path(__file__).parent / "faults" / "lef_bias_on_rail.patch"
+
+
+def test_the_lef_patch_says_it_is_a_test_bug():
+    head = LEF_PATCH.read_text().splitlines()[:3]
+    assert any("deliberate test bug" in ln.lower() for ln in head), head
+
+
+def _copy_block_flow(scratch):
+    """tests/faults/lef_bias_on_rail.patch applied to a scratch copy of uxel/, beside the real cells/, block/,
+    lib/ and build/; the copy's block flow run in a subprocess: (return code, output)."""
+    root = scratch / "lef_patched"
+    shutil.rmtree(root, ignore_errors=True)
+    shutil.copytree(tech.ROOT / "uxel", root / "uxel", ignore=shutil.ignore_patterns("__pycache__"))
+    r = subprocess.run(["git", "apply", "--directory=uxel", str(LEF_PATCH)], cwd=root, capture_output=True, text=True)
+    assert r.returncode == 0, f"the patch does not apply: {r.stderr}"
+    for d in ("cells", "block", "lib", "build"):
+        os.symlink(tech.ROOT / d, root / d)
+    r = subprocess.run([sys.executable, "-m", "uxel.block", "--out", str(scratch / "block_bad")], cwd=root,
+                       capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(root), PDK="ihp-sg13g2"))
+    return r.returncode, r.stdout + r.stderr
+
+
 def test_lef_check_catches_bias_pin_on_rail(lef_text, scratch):
-    """VBN moved onto the VDD rail: the LEF check reports it, and the block flow refuses the LEF."""
+    """VBN moved onto the VDD rail: the LEF check reports it (an edited copy of the LEF), and the block flow
+    refuses the LEF that a copy of the LEF writer with the planted fault writes: it stops at the LEF check,
+    naming every cell with a bias pin."""
     bad = scratch / "bias_on_rail.lef"
     bad.write_text(edit_lef_pin(lef_text, BUF, "VBN", lambda a, b, c, d: (a, tech.ROW_H - 0.3, c, tech.ROW_H + 0.3)))
     probs = lef.check_lef(bad, [BUF])
     caught = any(p.startswith(f"{BUF}: bias pin VBN") and "overlaps the rail at y=3.78" in p for p in probs)
-    try:
-        block.run_flow(out=scratch / "block_bad", lef_override=bad, report=False, quiet=True)
-        refused = ""
-    except FlowError as e:
-        refused = str(e)
-    caught = caught and "LEF check failed" in refused and f"{BUF}: bias pin VBN" in refused
-    assert _mark("bias_on_rail", caught), f"LEF check: {probs}; block flow: {refused or 'ran on'}"
+    rc, text = _copy_block_flow(scratch)
+    biased = [c for c in block.built_cells()[0] if spec.load(c)["pins"].get("bias")]
+    lines = text.splitlines()
+    named = [c for c in biased if any(ln.startswith(f"block: LEF: {c}: bias pin VBN ")
+                                      and ln.endswith("overlaps the rail at y=3.78") for ln in lines)]
+    refused = rc == 1 and "block: FAIL" in text and "LEF check failed" in text
+    assert BUF in biased
+    caught = caught and refused and named == biased and not (scratch / "block_bad" / "openroad.log").exists()
+    assert _mark("bias_on_rail", caught), f"LEF check: {probs}; copy's block flow (rc {rc}): {text[-3000:]}"
 
 
 def test_resimulation_catches_halved_delay(results, scratch):

@@ -57,14 +57,15 @@ def test_case_window_is_the_checks():
 
 
 def test_short_run_is_still_settling(results, tmp_path, monkeypatch):
-    """uxel_cml2c_2's extraction at ss, 12 bits of 5 Gb/s (2.4 ns, read from 1.2 ns): Z's high time still grows
-    there, so the check reads no duty cycle and fails undecided instead of giving a figure."""
+    """uxel_cml2c_2's extraction, 12 bits of 5 Gb/s (2.4 ns, read from 1.2 ns; the check runs tt and ss, as always):
+    at ss Z's high time still grows there, so the check reads no duty cycle and fails undecided instead of giving
+    a figure."""
     cell = "uxel_cml2c_2"
     assert results[cell]["pex"]["ok"], results[cell]["pex"].get("error")
     monkeypatch.setattr(cml2c, "DCD_BITS", 12)
     c = types.SimpleNamespace(name=cell, dir=tmp_path / cell, gds=None, spec=spec.load(cell),
                               pex=tech.BUILD / cell / "pex" / f"{cell}.pex.spice")
-    r = cml2c.dcd_power(c, corners=("ss",))
+    r = cml2c.dcd_power(c)
     assert not r["ok"] and r["misses"] == [] and not flow.missed_only(r), r["why"]
     assert any(f.startswith("ss: duty cycle of Z still settling from 1.2 ns to 2.4 ns") for f in r["fails"]), r["fails"]
     assert r["numbers"]["ss"]["duty_pct"]["z"] is None

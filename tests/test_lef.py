@@ -46,5 +46,5 @@ def test_damaged_rails_swapped(fresh, tmp_path):
         .replace("END VSS", "END VDD").replace("PIN TMP", "PIN VSS").replace("END TMP", "END VSS")
     bad = tmp_path / "swapped.lef"
     bad.write_text(text.replace(m, swapped))
-    probs = lef.check_lef(bad, ["uxel_cmlbuf_1"], layout=False)
+    probs = lef.check_lef_text(bad, ["uxel_cmlbuf_1"])
     assert any("rail at y=3.78 is ['VSS'], must be VDD" in p for p in probs), probs

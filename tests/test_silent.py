@@ -68,6 +68,25 @@ def test_flow_passes_a_cell_whose_datasheet_renders(monkeypatch, capsys, tmp_pat
     assert "1 of 1 cells clean" in out and (tmp_path / "docs" / "uxel_fill_1.md").exists()
 
 
+@pytest.mark.parametrize("steps,left", [("lvs", "drc, abut, ring, pex, sim"), ("drc,abut,ring,lvs,pex", "sim")])
+def test_flow_run_of_some_steps_says_which_did_not_run(monkeypatch, capsys, tmp_path, steps, left):
+    """`make lvs` (--steps): the summary names the steps not run and that no datasheet was rendered; a run of every
+    step says nothing of the kind."""
+    _stub_checks(monkeypatch, tmp_path, "uxel_fill_1")
+
+    def never(cell, out_dir=None):
+        raise AssertionError("a run of some steps renders no datasheet")
+    monkeypatch.setattr(datasheet, "render", never)
+    assert flow.main(["check", "--steps", steps, "uxel_fill_1"]) == 0
+    out = capsys.readouterr().out
+    assert "1 of 1 cells clean in" in out and f"in the steps run ({steps.replace(',', ', ')}); not run: {left}, " \
+        "no datasheet rendered" in out, out
+    monkeypatch.setattr(datasheet, "DOCS", tmp_path / "docs")
+    monkeypatch.setattr(datasheet, "render", lambda cell, out_dir=None: None)
+    assert flow.main(["check", "uxel_fill_1"]) == 0
+    assert "not run" not in capsys.readouterr().out
+
+
 @pytest.mark.parametrize("detail,rc", [
     ({"fails": [], "misses": ["ss: duty cycle of Z 63.9 % outside 50 +/- 8 %"]}, 0),
     ({"fails": ["ss: duty cycle of Z still settling from 4 ns to 8 ns"], "misses": []}, 1),
@@ -223,7 +242,7 @@ def test_verify_command_lists_cells_without_arcs(monkeypatch, capsys):
     """char --verify: the CML cells re-simulated (verify stubbed here), the others named as without arcs."""
     seen = []
 
-    def verify(cell, corner="tt", lib=None, plan=None):
+    def verify(cell, corner="tt", lib=None):
         seen.append(cell)
         return {"ok": True, "why": f"{cell}: stub"}
     monkeypatch.setattr(char, "verify", verify)

@@ -575,7 +575,7 @@ def _macro(text, cell):
 
 def test_committed_lef_passes_its_own_check():
     from uxel import lef
-    assert lef.check_lef(lef.LEF, layout=False) == []
+    assert lef.check_lef_text(lef.LEF) == []
 
 
 @pytest.mark.parametrize("damage,problem", [
@@ -603,7 +603,7 @@ def test_damaged_lef_is_a_problem_not_an_empty_list(tmp_path, damage, problem):
     assert bad != text
     p = tmp_path / "uxel.lef"
     p.write_text(bad)
-    probs = lef.check_lef(p, layout=False)
+    probs = lef.check_lef_text(p)
     assert any(problem in x for x in probs), probs
 
 
@@ -840,7 +840,7 @@ def test_study_margin_of_an_unmeasured_level_is_a_failure():
 
 def _cost_build(tmp_path, cpu=1.5):
     import json
-    (tmp_path / "cost").mkdir()
+    (tmp_path / "cost").mkdir(parents=True)
     (tmp_path / "cost" / "tests.json").write_text(json.dumps({"stages": {}, "tests": {}, "cpu_total": 10.0}))
     (tmp_path / "uxel_cmlbuf_1").mkdir()
     step = {"ok": True, "seconds": 2.0, "cpu": cpu}
@@ -862,6 +862,65 @@ def test_cost_refuses_a_step_without_its_meter(tmp_path):
     with pytest.raises(SystemExit) as e:
         benches.load("cost").collect(_cost_build(tmp_path, cpu=None), 60.0, "0,1", "x", "abc")
     assert str(e.value).startswith("FAIL ") and "steps ['lvs'] have no cpu or seconds" in str(e.value)
+
+
+@pytest.mark.parametrize("exitstatus", [1, None])
+def test_cost_collect_refuses_a_suite_that_failed_or_did_not_say(tmp_path, monkeypatch, capsys, exitstatus):
+    """--collect records a finished run: one whose suite failed (or whose record lacks its exit status) is refused
+    as the suite run by the bench itself is, and nothing is written."""
+    import json
+
+    import benches
+    b = benches.load("cost")
+    monkeypatch.setattr(b, "REPORT", tmp_path / "cost.json")
+    build = _cost_build(tmp_path / "build")
+    rec = json.loads((build / "cost" / "tests.json").read_text())
+    if exitstatus is not None:
+        rec["exitstatus"] = exitstatus
+    (build / "cost" / "tests.json").write_text(json.dumps(rec))
+    assert b.main(["--collect", str(build), "--wall", "60"]) == 1
+    out = capsys.readouterr().out
+    assert f"the suite's exit status is {exitstatus if exitstatus is not None else 'not recorded'}, not 0" in out, out
+    assert not (tmp_path / "cost.json").exists()
+
+
+def test_cost_collect_refuses_a_build_short_of_cells(tmp_path, monkeypatch, capsys):
+    """A collected build with the status of one cell of the library (a narrowed run) is refused, as a run of the
+    bench's own is."""
+    import json
+
+    import benches
+    from uxel import tech
+    b = benches.load("cost")
+    monkeypatch.setattr(b, "REPORT", tmp_path / "cost.json")
+    build = _cost_build(tmp_path / "build")
+    rec = json.loads((build / "cost" / "tests.json").read_text())
+    (build / "cost" / "tests.json").write_text(json.dumps(dict(rec, exitstatus=0)))
+    assert b.main(["--collect", str(build), "--wall", "60"]) == 1
+    assert f"status of 1 of {len(tech.cell_names())} cells" in capsys.readouterr().out
+    assert not (tmp_path / "cost.json").exists()
+
+
+def test_cost_collect_refuses_uxel_cells(tmp_path, monkeypatch, capsys):
+    import benches
+    b = benches.load("cost")
+    monkeypatch.setenv("UXEL_CELLS", "uxel_cmlbuf_1")
+    assert b.main(["--collect", str(_cost_build(tmp_path)), "--wall", "60"]) == 1
+    assert "FAIL UXEL_CELLS='uxel_cmlbuf_1' narrows the suite" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("cpus,n", [("0,1", 2), ("0-3", 4), ("0-1,4", 3), ("0-1,1", 2), ("7", 1)])
+def test_cost_counts_the_cores_of_a_taskset_list(cpus, n):
+    import benches
+    assert benches.load("cost").count_cpus(cpus) == n
+
+
+@pytest.mark.parametrize("cpus", ["a", "3-1", "0,", "0-", "-1"])
+def test_cost_refuses_a_list_that_is_not_one(cpus):
+    import benches
+    with pytest.raises(SystemExit) as e:
+        benches.load("cost").count_cpus(cpus)
+    assert str(e.value) == f"FAIL --cpus {cpus!r}: not a taskset -c list (0,1 or 0-3)"
 
 
 def test_cost_refuses_a_narrowed_suite(monkeypatch, capsys):

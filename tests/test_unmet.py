@@ -32,7 +32,7 @@ def test_the_real_list_holds_the_brief_with_its_numbers(tmp_path):
     rows = {r.id: r for r in unmet.unmet(ROOT, build=tmp_path / "build")}
     for part in ("c2ecl", "ecl2c", "ecl_release_table"):
         assert rows[part].measured == unmet.NOT_BUILT, rows[part]
-    for gap in ("fault_patches", "pages_name_their_run"):
+    for gap in ("pages_name_their_run",):
         assert not rows[gap].met and rows[gap].measured == "not run", rows[gap]
     assert rows["offset_receiver"].measured == "the input pair of uxel_cmlbuf_1", rows["offset_receiver"]
     data = json.loads((ROOT / "docs" / "pvt45.json").read_text())
@@ -117,7 +117,7 @@ def _pvt45(root, passing=45, delay=150.0, **over):
     runs = [{"corner": "tt 1.20 V 25 C", "ok": True, "why": "",
              "outputs": {"Z": {"worst_delay_ps": delay}, "ZN": {"worst_delay_ps": delay - 5}}}]
     d = {"date": "2026-12-17", "corners": 45, "input_mv": 300, "rate_gbps": 5.0, "load_ff": 20,
-         "cells": {"uxel_cml2c_1": {"passing": passing, "runs": runs}}}
+         "source": unmet.PVT45_SOURCE, "cells": {"uxel_cml2c_1": {"passing": passing, "runs": runs}}}
     d.update(over)
     (root / "docs" / "pvt45.json").write_text(json.dumps(d))
 
@@ -193,6 +193,19 @@ def test_pvt45_report_at_other_conditions_is_not_measured(root, field, value):
     _pvt45(root, **{field: value})
     r = _row(root, "pvt45.uxel_cml2c_1")
     assert not r.met and r.measured == unmet.NOT_MEASURED and "not the target's" in r.where
+
+
+@pytest.mark.parametrize("source", ["bench/cml2c_frontend/uxel_cml2c_1.spice", None])
+@pytest.mark.parametrize("rid", ["pvt45.uxel_cml2c_1", "tt_delay.uxel_cml2c_1"])
+def test_pvt45_report_of_another_netlist_is_not_measured(root, rid, source):
+    """A report that bench/pvt45_cml2c.py --netlist wrote (a schematic netlist, all 45 corners passing and fast), or
+    one that does not say what it simulated, measures no target; the same report on the extraction meets both."""
+    _pvt45(root)
+    assert _row(root, rid).met
+    _pvt45(root, source=source)
+    r = _row(root, rid)
+    assert not r.met and r.measured == unmet.NOT_MEASURED and f"simulated {source!r}, not the cells' extraction" \
+        in r.where, r.line()
 
 
 def test_pvt45_missing_report_or_cell_is_not_measured(root):

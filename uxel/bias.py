@@ -1287,19 +1287,10 @@ OFFSET_CELL = FANOUT_CELL
 OFFSET_CM_BELOW_VDD = 0.18      # input common mode: VDD - 0.18 V (the middle of a 0.36 V CML swing)
 
 
-def offset_deck(pex, libs, n, seed, imbalance=None):
+def offset_deck(pex, libs, n, seed):
     """n copies of the extracted CML stage, each in a loop that nulls its differential output: the
-    differential input it then needs is its input offset (AP - AN). imbalance: (instance, new l) to
-    lengthen one load resistor in every copy (the damaged copy of the tests)."""
+    differential input it then needs is its input offset (AP - AN)."""
     text = Path(pex).read_text()
-    if imbalance:
-        inst, l_new = imbalance
-        lines = []
-        for ln in text.splitlines():
-            if ln.split()[:1] == [inst]:
-                ln = " ".join(f"l={l_new}u" if w.startswith("l=") else w for w in ln.split())
-            lines.append(ln)
-        text = "\n".join(lines) + "\n"
     pins = _subckt_pins(text, OFFSET_CELL)
     vdd = tech.CORNERS["tt"]["vdd"]
     head = [f"* {OFFSET_CELL} input offset: {n} copies, seed {seed}", f".option seed={seed}",
@@ -1314,13 +1305,13 @@ def offset_deck(pex, libs, n, seed, imbalance=None):
     return head, copy
 
 
-def offset_mc(cell, run_dir, pex, mos, res, n=MC_N, seed=MC_SEED, imbalance=None, name=None):
+def offset_mc(cell, run_dir, pex, mos, res, n=MC_N, seed=MC_SEED):
     """Input offsets (mV) of n Monte Carlo copies; mos/res: True = the kit's mismatch section."""
     k = tech.kit_tech() / "ngspice" / "models"
     libs = [f".lib {k / 'cornerMOSlv.lib'} mos_tt{'_mismatch' if mos else ''}",
             f".lib {k / 'cornerRES.lib'} res_typ{'_mismatch' if res else ''}"]
-    head, copy = offset_deck(pex, libs, n, seed, imbalance)
-    name = name or f"offset_{'mos' if mos else ''}{'res' if res else ''}"
+    head, copy = offset_deck(pex, libs, n, seed)
+    name = f"offset_{'mos' if mos else ''}{'res' if res else ''}"
     return [v * 1e3 for v in _mc(cell, run_dir, name, head, copy, lambda j: f"v(vd{j})", n=n, seed=seed)]
 
 

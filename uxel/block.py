@@ -856,35 +856,20 @@ def png(gds, out_png):
 
 # ---- the flow ----------------------------------------------------------------------------------
 
-def run_flow(out=OUT, lef_override=None, steps=("drc", "lvs", "sta"), report=True, check_lef=True, quiet=False,
-             exclude=()):
-    """Run the whole block flow; returns the result dict (also in out/result.json)."""
-    t_start = time.time()
-    out = Path(out)
-    shutil.rmtree(out, ignore_errors=True)
-    out.mkdir(parents=True)
-    say = (lambda *a: None) if quiet else (lambda *a: print(*a, flush=True))
-    cells, notes = built_cells(exclude)
-    for n in notes:
-        say(f"block: note: {n}")
-    res = {"cells": cells, "skipped": notes, "ok": False, "out": str(out), "clock_ns": CLOCK_NS,
-           "io_delay_ns": IO_DELAY_NS, "constraints": {k: v for k, v in CONSTRAINTS.items() if k != "path"}}
-    # 2. LEF
-    lef_path = out / "uxel.lef"
-    leflib.write(cells, lef_path)
-    if lef_override is not None:
-        shutil.copy(lef_override, lef_path)
-    probs = leflib.check_lef(lef_path, cells)
-    res["lef_problems"] = probs
-    if probs and check_lef:
-        for p in probs:
-            say(f"block: LEF: {p}")
-        raise FlowError(NAME, lef_path, f"LEF check failed ({len(probs)} problems): {probs[0]}")
-    # 3. netlist
+def _metered(cost, key, fn, *a, **kw):
+    """fn(*a, **kw), its wall and CPU seconds (uxel.proc meters) in cost[key], for bench/cost.py."""
+    with proc.metered() as m:
+        r = fn(*a, **kw)
+    cost[key] = {"seconds": round(m.seconds, 2), "cpu": round(m.cpu, 2)}
+    return r
+
+
+def place_route(out, cells, lef_path, say, cost):
+    """Steps 3-5 on the LEF at lef_path: netlist, floorplan, OpenROAD, merged GDS and LVS netlist, all in out/.
+    Returns (result entries, GDS, CDL). It judges nothing: run_flow checks the LEF before it and the block after."""
+    res = {}
     v, desc = build_netlist(cells)
     (out / f"{NAME}.v").write_text(v)
-    if report and lef_override is None and out.resolve() == OUT.resolve():
-        (BLOCK_SRC / f"{NAME}.v").write_text(v)
     res["netlist"] = desc
     for n in desc["notes"]:
         say(f"block: note: {n}")
@@ -899,16 +884,10 @@ def run_flow(out=OUT, lef_override=None, steps=("drc", "lvs", "sta"), report=Tru
     env = tech.kit_env()
     env["BLOCK_CONFIG"] = str((out / "config.tcl").resolve())
     env["OMP_NUM_THREADS"] = str(THREADS)
-    cost = res["cost"] = {}       # wall and CPU seconds per step (uxel.proc meters), for bench/cost.py
-
-    def metered(key, fn, *a, **kw):
-        with proc.metered() as m:
-            r = fn(*a, **kw)
-        cost[key] = {"seconds": round(m.seconds, 2), "cpu": round(m.cpu, 2)}
-        return r
     t0 = time.time()
-    metered("openroad", run, NAME, [tech.tool("openroad"), "-no_init", "-no_splash", "-exit", BLOCK_SRC / "pnr.tcl"],
-            out, out / "openroad.log", timeout=3600, env=env, what="openroad")
+    _metered(cost, "openroad", run, NAME, [tech.tool("openroad"), "-no_init", "-no_splash", "-exit",
+                                           BLOCK_SRC / "pnr.tcl"], out, out / "openroad.log", timeout=3600, env=env,
+             what="openroad")
     res["pnr_s"] = round(time.time() - t0, 1)
     res.update(parse_pnr_log(out / "openroad.log", [i for v in desc["uxel_instances"].values() for i in v]))
     say(f"block: route time {res['route_s']} s, place-and-route {res['pnr_s']} s, "
@@ -918,23 +897,51 @@ def run_flow(out=OUT, lef_override=None, steps=("drc", "lvs", "sta"), report=Tru
     # 5. merged GDS and LVS netlist
     kit = kit_ref()
     lefs = [kit / "lef" / "sg13g2_tech.lef", kit / "lef" / "sg13g2_stdcell.lef", lef_path]
-    gds = metered("merge", merge_gds, out, out / f"{NAME}.def", lefs,
-                    [kit / "gds" / "sg13g2_stdcell.gds"] + [tech.BUILD / c / f"{c}.gds" for c in cells],
-                    out / f"{NAME}.gds")
+    gds = _metered(cost, "merge", merge_gds, out, out / f"{NAME}.def", lefs,
+                   [kit / "gds" / "sg13g2_stdcell.gds"] + [tech.BUILD / c / f"{c}.gds" for c in cells],
+                   out / f"{NAME}.gds")
     cdl = write_cdl(out, cells, out / f"{NAME}_top.cdl", out / f"{NAME}.cdl")
+    return res, gds, cdl
+
+
+def run_flow(out=OUT, report=True, exclude=()):
+    """Run the whole block flow, every step; returns the result dict (also in out/result.json). report: write the
+    page and the picture (and, in build/block, block/uxel_demo.v)."""
+    t_start = time.time()
+    out = Path(out)
+    shutil.rmtree(out, ignore_errors=True)
+    out.mkdir(parents=True)
+    def say(*a):
+        print(*a, flush=True)
+    cells, notes = built_cells(exclude)
+    for n in notes:
+        say(f"block: note: {n}")
+    res = {"cells": cells, "skipped": notes, "ok": False, "out": str(out), "clock_ns": CLOCK_NS,
+           "io_delay_ns": IO_DELAY_NS, "constraints": {k: v for k, v in CONSTRAINTS.items() if k != "path"}}
+    # 2. LEF: a problem stops the flow here
+    lef_path = out / "uxel.lef"
+    leflib.write(cells, lef_path)
+    probs = leflib.check_lef(lef_path, cells)
+    if probs:
+        for p in probs:
+            say(f"block: LEF: {p}")
+        raise FlowError(NAME, lef_path, f"LEF check failed ({len(probs)} problems): {probs[0]}")
+    # 3-5. netlist, OpenROAD, merged GDS and LVS netlist
+    cost = res["cost"] = {}       # wall and CPU seconds per step, for bench/cost.py
+    pr, gds, cdl = place_route(out, cells, lef_path, say, cost)
+    res.update(pr)
+    if report and out.resolve() == OUT.resolve():
+        shutil.copy(out / f"{NAME}.v", BLOCK_SRC / f"{NAME}.v")
     # 6/7. DRC, LVS, STA (in parallel)
     from uxel import drc as drcmod
     from uxel import lvs as lvsmod
     futs = {}
     with proc.threads(4) as ex:
-        if "drc" in steps:
-            futs["drc"] = ex.submit(metered, "drc", drcmod.run_drc, NAME, gds, NAME, out / "drc")
-        if "lvs" in steps:
-            futs["lvs"] = ex.submit(metered, "lvs", lvsmod.run_lvs, NAME, gds, cdl, out / "lvs")
-        if "sta" in steps:
-            for corner in CORNERS:
-                futs[f"sta_{corner}"] = ex.submit(metered, f"sta_{corner}", run_sta, out, corner, cells, tech.kit_env(),
-                                                  desc["cml_nets"])
+        futs["drc"] = ex.submit(_metered, cost, "drc", drcmod.run_drc, NAME, gds, NAME, out / "drc")
+        futs["lvs"] = ex.submit(_metered, cost, "lvs", lvsmod.run_lvs, NAME, gds, cdl, out / "lvs")
+        for corner in CORNERS:
+            futs[f"sta_{corner}"] = ex.submit(_metered, cost, f"sta_{corner}", run_sta, out, corner, cells,
+                                              tech.kit_env(), res["netlist"]["cml_nets"])
         for k, f in futs.items():
             res[k] = f.result()
     if "drc" in res:
@@ -968,8 +975,6 @@ def verdict(res):
     if res["skipped"]:
         why.append(f"{len(res['skipped'])} cells of the library or of the block's list not in the block: "
                    + "; ".join(res["skipped"]))
-    if res["lef_problems"]:
-        why.append(f"LEF check: {len(res['lef_problems'])} problems (flow forced past it): {res['lef_problems'][0]}")
     for label, when in PLACEMENT_CHECKS.items():
         if res["placement"][label] != "ok":
             why.append(f"check_placement {when}: {res['placement'][label]}")
@@ -1007,6 +1012,9 @@ def verdict(res):
         if s is None:
             why.append(f"OpenSTA at {corner} not run")
             continue
+        if s["no_liberty"]:
+            why.append(f"OpenSTA at {corner}: no Uxel Liberty for {', '.join(s['no_liberty'])}: timed as black boxes "
+                       "(paths through them not timed)")
         loaded = unannotated_loaded(s)
         if loaded:
             why.append(f"OpenSTA at {corner}: {len(loaded)} drivers with loads lack parasitics in "

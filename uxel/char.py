@@ -128,21 +128,20 @@ def truth_table(cell, spec, model, run_dir):
     return {st: {o: (int(v) if v in "01" else None) for o, v in zip(outs, r)} for st, r in zip(states, rows)}
 
 
-def make_plan(cell, spec=None, pex=None, gds=None, model=None, area=None, merge=True):
+def make_plan(cell, merge=True):
     """Everything the workers need about a cell, as plain data (picklable). merge: simulate identical
     parallel fingers as one device with m (uxel.pex.merge_parallel); False: finger by finger."""
-    spec = spec or specmod.load(cell)
+    from uxel.datasheet import size
+    spec = specmod.load(cell)
     d = tech.BUILD / cell
-    pex = Path(pex or d / "pex" / f"{cell}.pex.spice")
-    gds = Path(gds or d / f"{cell}.gds")
+    pex = d / "pex" / f"{cell}.pex.spice"
+    gds = d / f"{cell}.gds"
     p = spec["pins"]
     ins, outs = specmod.ports(spec)
-    if area is None:
-        from uxel.datasheet import size
-        if not gds.exists():
-            raise FlowError(cell, gds, "no layout (build the cell first)")
-        w, h = size(gds)
-        area = round(w * h, 4)
+    if not gds.exists():
+        raise FlowError(cell, gds, "no layout (build the cell first)")
+    w, h = size(gds)
+    area = round(w * h, 4)
     plan = {"cell": cell, "kind": spec["kind"], "function": spec.get("function", ""), "area": area,
             "pex": str(pex.resolve()), "bias": p.get("bias"), "cml_in": p["cml_in"], "cmos_in": p["cmos_in"],
             "cml_out": p["cml_out"], "cmos_out": p["cmos_out"], "ins": ins, "outs": outs,
@@ -167,7 +166,7 @@ def make_plan(cell, spec=None, pex=None, gds=None, model=None, area=None, merge=
         snap.write_text(merge_parallel(text) if merge else text)
         plan["pex"] = str(snap.resolve())
         plan["ports"] = subckt_pins(snap, cell)
-        model = Path(model or tech.CELLS / cell / f"{cell}.v")
+        model = tech.CELLS / cell / f"{cell}.v"
         tt = truth_table(cell, spec, model, WORK / cell / "verilog")
         plan["truth"] = [[list(k), v] for k, v in tt.items()]
     return plan
@@ -1081,7 +1080,7 @@ def interp2(i1, i2, v, x, y):
                  + fx * fy * v[a + 1, b + 1])
 
 
-def verify(cell, corner="tt", lib=None, plan=None):
+def verify(cell, corner="tt", lib=None):
     """Re-simulate one arc of a cell in ngspice after extraction, at a slew and load between index points
     (geometric means of index 2-3 and 3-4), and compare with the Liberty table interpolated there. It
     simulates the extraction finger by finger (the tables come from merged fingers). It builds its deck with
@@ -1091,11 +1090,11 @@ def verify(cell, corner="tt", lib=None, plan=None):
     re-simulate: any other cell (fill, analog) is refused with a FlowError (timed_cells and the tests make sure
     that no such cell has a timing arc in lib/), and so is a CML cell none of whose inputs moves an output."""
     lib = Path(lib or LIB_DIR / f"{LIBS[corner]}.lib")
-    kind = plan["kind"] if plan else specmod.load(cell)["kind"]
+    kind = specmod.load(cell)["kind"]
     if kind != "cml":
         raise FlowError(cell, tech.CELLS / cell / "spec.toml",
                         f"a {kind} cell has no timing arcs: nothing to re-simulate against {lib.name}")
-    plan = plan or make_plan(cell, merge=False)
+    plan = make_plan(cell, merge=False)
     sens = sensitising(plan)
     inp = next((n for n in plan["logical"] if n in sens), None)
     if inp is None:

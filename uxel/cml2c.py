@@ -603,6 +603,7 @@ def _cmp_inverters(L, c, xr, buses, d_b):
 # ---------------------------------------------------------------------------------------------------
 EDGE = 30e-12                       # input edges, as the flow's bench
 AMPS_MV = [50, 75, 100, 150, 200, 250, 300, 400, 600, 800]
+JUDGED = ("tt", "ss")      # the corners the amplitude sweep, the load table and the DCD/power check judge, always
 NOMINAL_MV = 300
 LOADS_FF = [2, 5, 10, 20, 50]
 RATES_GBPS = [1.0, 2.5, 5.0]
@@ -771,13 +772,14 @@ def _promise(c, section, key):
     return v
 
 
-def amplitude_sweep(c, corners=("tt", "ss"), amps=AMPS_MV):
+def amplitude_sweep(c):
     """Delay against input differential amplitude at tt and ss, after extraction; the minimum swing is the
     smallest amplitude from which upward every edge is correct and the worst delay stays within 10 % of
     the cell's Liberty table (lib/, AP -> Z, worse of cell_rise/cell_fall at the bench's input slew and load),
     and must not exceed [swing] min_input_mv. The reference delays and the promise are read before any
     simulation: a Liberty file, cell or arc that is missing, or a spec without the promise, fails the check
     (FlowError naming the file and the cell)."""
+    corners, amps = JUDGED, AMPS_MV
     load = c.spec.get("bench", {}).get("cload_ff", 20)
     promise = _promise(c, "swing", "min_input_mv")
     refs = {cn: _lib_delay(c.name, cn, load) for cn in corners}
@@ -834,10 +836,11 @@ def amplitude_sweep(c, corners=("tt", "ss"), amps=AMPS_MV):
 
 
 # ---- 2. delay and transition against load ---------------------------------------------------------------
-def load_table(c, corners=("tt", "ss"), loads=LOADS_FF):
+def load_table(c):
     """Delay (rise/fall) and 20-80 % output transition against the output load at tt and ss. Every edge at
     every load must be there, with its transition; the worst delay at the bench load must not exceed
     [delay] max_ps (a spec without it, or a bench load not among the loads, fails the check)."""
+    corners, loads = JUDGED, LOADS_FF
     promise = _promise(c, "delay", "max_ps")
     bench_load = c.spec.get("bench", {}).get("cload_ff", 20)
     if bench_load not in loads:
@@ -950,7 +953,7 @@ def steady_current(t, i, period, t_from, t_to):
     return steady(vals, SETTLE_CURRENT_PCT, True)
 
 
-def dcd_power(c, corners=("tt", "ss")):
+def dcd_power(c):
     """Duty cycle of Z (and ZN) for a 1010 input at 5 Gb/s into the bench load, the Z/ZN crossing skew of the
     complementary cell, and the supply current: static (input held low / high) and at 1, 2.5, 5 Gb/s. Every figure
     but the skew is read in the run's periodic steady state (steady(): the second half of a DCD_BITS-bit run, each
@@ -976,7 +979,7 @@ def dcd_power(c, corners=("tt", "ss")):
         copies.append({"tag": f"r{int(r * 10)}", "amp_mv": NOMINAL_MV, "bits": [0, 1] * (n // 2), "bit": 1e-9 / r,
                        "cload_ff": load})
     sims = _per_corner(lambda cn: run_copies(c.name, c.pex, corner(cn), copies, tstop, _status_dir(c, f"dcd_{cn}"),
-                                             step=2e-12, tmax=FAST_TMAX), corners)
+                                             step=2e-12, tmax=FAST_TMAX), JUDGED)
 
     def read(cn, what, got, unit, tol):
         """The mean of a steady() reading (its spread in unit, settled within tol), or None with the reason in
@@ -992,7 +995,7 @@ def dcd_power(c, corners=("tt", "ss")):
             return None
         return m
 
-    for cn in corners:
+    for cn in JUDGED:
         res, vdd = sims[cn]
         t = res["s0"]["t"]
         st = [read(cn, f"supply current with the input held {'low' if s == 's0' else 'high'}",

@@ -472,7 +472,10 @@ def main(argv=None):
     # the unmet list, printed by `make unmet`; any other failure fails the run
     failed = [n for n, st in res.items() if any(not s.get("ok") and not unmet_only(s) for s in st.values())]
     short = [n for n, st in res.items() if n not in failed and any(unmet_only(s) for s in st.values())]
+    left = [x for x in CHECKS if x not in steps] if a.what != "build" else []
     print(f"uxel: {len(names) - len(failed) - len(short)} of {len(names)} cells clean in {wall:.0f} s"
+          + (f" in the steps run ({', '.join(steps)}); not run: {', '.join(left)}, no datasheet rendered"
+             if left else "")
           + (f"; failing: {' '.join(sorted(failed))}" if failed else "")
           + (f"; promises not met (make unmet): {' '.join(sorted(short))}" if short else ""), flush=True)
     return 1 if failed else 0

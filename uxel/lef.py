@@ -223,16 +223,47 @@ def parse(path):
     return macros
 
 
-def check_lef(path=LEF, cells=None, layout=True):
-    """Problems found (empty = clean): rail polarity, bias track, and LEF pins against the layout. cells: the
-    macros to check; by default every cell of the library and every macro of the file, so that a LEF that
-    lost a cell, or holds none, is a problem and not an empty list."""
+def check_lef(path=LEF, cells=None):
+    """Problems found (empty = clean): check_lef_text's terms, and every checked macro's pins and SIZE against
+    the built layout (build/<cell>/<cell>.gds). The block flow and `make test` run this whole check."""
+    probs = check_lef_text(path, cells)
+    macros = parse(path)
+    for cell in _checked(macros, cells):
+        m = macros.get(cell)
+        if m is None or m["size"] is None:
+            continue                    # a problem of check_lef_text already
+        W, H = m["size"][0], tech.CELL_H
+        gds = tech.BUILD / cell / f"{cell}.gds"
+        lay_pins = pins_from_layout(gds)
+        for net, p in m["pins"].items():
+            want = sorted(lay_pins.get(net, []))
+            have = sorted((lay, tuple(round(v, 3) for v in r)) for lay, r in p["rects"])
+            if have != want:
+                probs.append(f"{cell}: pin {net} in LEF {have} differs from the layout's pin shapes {want}")
+        for net in lay_pins:
+            if net not in m["pins"]:
+                probs.append(f"{cell}: layout pin {net} missing from LEF")
+        if (round(W, 3), H) != boundary(gds):
+            probs.append(f"{cell}: LEF SIZE {W} x {H} differs from the layout boundary {boundary(gds)}")
+    return probs
+
+
+def _checked(macros, cells):
+    """The macros to check: cells, or by default every cell of the library and every macro of the file, so that
+    a LEF that lost a cell, or holds none, is a problem and not an empty list."""
+    return cells or sorted(set(tech.cell_names()) | set(macros))
+
+
+def check_lef_text(path=LEF, cells=None):
+    """The terms read from the LEF and the specs alone (empty = clean): every cell there with a SIZE, rail
+    polarity, the bias pin on its track and off the rails, every pin of the spec present. Not the comparison with
+    the layout: check_lef adds it."""
     probs = []
     macros = parse(path)
     if not macros:
         return [f"{path}: no MACRO read"]
     H = tech.CELL_H
-    for cell in cells or sorted(set(tech.cell_names()) | set(macros)):
+    for cell in _checked(macros, cells):
         m = macros.get(cell)
         if m is None:
             probs.append(f"{cell}: not in {path}")
@@ -268,19 +299,6 @@ def check_lef(path=LEF, cells=None, layout=True):
                     for y in rails:
                         if y1 < y + tech.RAIL_W / 2 and y2 > y - tech.RAIL_W / 2:
                             probs.append(f"{cell}: bias pin {bias} y {y1}..{y2} overlaps the rail at y={y:g}")
-        if layout:
-            gds = tech.BUILD / cell / f"{cell}.gds"
-            lay_pins = pins_from_layout(gds)
-            for net, p in m["pins"].items():
-                want = sorted(lay_pins.get(net, []))
-                have = sorted((lay, tuple(round(v, 3) for v in r)) for lay, r in p["rects"])
-                if have != want:
-                    probs.append(f"{cell}: pin {net} in LEF {have} differs from the layout's pin shapes {want}")
-            for net in lay_pins:
-                if net not in m["pins"]:
-                    probs.append(f"{cell}: layout pin {net} missing from LEF")
-            if (round(W, 3), H) != boundary(gds):
-                probs.append(f"{cell}: LEF SIZE {W} x {H} differs from the layout boundary {boundary(gds)}")
     return probs
 
 

@@ -144,6 +144,11 @@ def _offset(root, t):
     return [Row(t["id"], t["what"], want, f"the input pair of {stage}", t["report"], stage.startswith(t["stage"]))]
 
 
+# what a 45-corner report states it simulated when it ran on the cells' extraction (bench/pvt45_cml2c.py writes it;
+# a run on another netlist, --netlist, names that netlist and measures no target)
+PVT45_SOURCE = "build/<cell>/pex/<cell>.pex.spice (Magic extraction)"
+
+
 def _pvt45(root, t, path):
     """The 45-corner bench's committed report: per cell, a figure `of` it (passing corners, or the worst delay
     of any output at one corner), under the conditions the target states."""
@@ -170,6 +175,8 @@ def _pvt45(root, t, path):
             why = f"no {t['report']}"
         elif any(data.get(k) != v for k, v in cond.items()):
             why = f"{t['report']} ran at " + ", ".join(f"{k} {data.get(k)}" for k in cond) + ", not the target's"
+        elif data.get("source") != PVT45_SOURCE:
+            why = f"{t['report']} simulated {data.get('source')!r}, not the cells' extraction ({PVT45_SOURCE})"
         elif cell not in data.get("cells", {}):
             why = f"{cell} not in {t['report']}"
         elif t["of"] == "passing":
@@ -406,8 +413,8 @@ def report(root=tech.ROOT, build=None):
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m uxel.unmet")
     ap.add_argument("--release", action="store_true", help="exit 1 while the list holds a row")
-    ap.add_argument("--root", default=str(tech.ROOT), help=argparse.SUPPRESS)
-    ap.add_argument("--build", default=None, help=argparse.SUPPRESS)
+    ap.add_argument("--root", default=str(tech.ROOT), help="the tree whose targets and reports are read (this one)")
+    ap.add_argument("--build", default=None, help="the build folder read (ROOT/build)")
     a = ap.parse_args(argv)
     try:
         lines = report(Path(a.root), a.build)

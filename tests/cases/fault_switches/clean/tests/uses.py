@@ -1,0 +1,5 @@
+from uxel import m
+
+
+def test_run():
+    assert m.run("y", n=2, report=False)

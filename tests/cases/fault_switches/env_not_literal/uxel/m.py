@@ -1,0 +1,7 @@
+import os
+
+NAME = "UXEL_" + "JOBS"
+
+
+def jobs():
+    return os.environ.get(NAME, "1")

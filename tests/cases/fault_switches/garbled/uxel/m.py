@@ -1,0 +1,2 @@
+def run(out, check=True:
+    return out

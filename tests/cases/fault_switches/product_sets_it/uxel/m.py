@@ -1,0 +1,6 @@
+def run(out, check=True):
+    return out, check
+
+
+def main():
+    return run("x"), run("z", check=False)

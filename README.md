@@ -214,7 +214,8 @@ Each cell's results are in `build/<cell>/status.json`; a failing check prints on
   `check` in `targets.toml`).
 - The demonstration block (`make block`, docs/block.md): its verdict fails when placement, routing, fill, the
   bias nets' layers, the kit DRC or LVS fail, when a corner's SPEF was not extracted with the ruleset
-  `block/constraints.toml` [rc] names, or when a driver whose net has loads lacks parasitics. Its SDC is
+  `block/constraints.toml` [rc] names, when a driver whose net has loads lacks parasitics, or when a Uxel cell is
+  timed as a black box (no Liberty for it). Its SDC is
   written from `block/constraints.toml` and `tests/test_constraints.py` compares it, command by command, with
   that file; each corner is timed with its own SPEF (tt: the kit's nominal `IHP_rcx_patterns.rules`; ss: the
   kit's max ruleset `ihp-sg13g2.max.magic.rules`, which the kit generated with open tools), and the test
@@ -234,10 +235,26 @@ Each cell's results are in `build/<cell>/status.json`; a failing check prints on
   and asserts the check's own failure message (a crash is not a catch): Metal1 spacing cut (DRC), the only
   contact of a node removed (LVS), two inputs of an asymmetric cell swapped (LVS), an inner node cut (LVS),
   ZP/ZN swapped on a netlist's subckt line (LVS, port order), one device one grid step wider (LVS), a
-  LEF pin moved off its shape and a bias pin moved onto a rail (LEF check), a Liberty delay halved
+  LEF pin moved off its shape and a bias pin moved onto a rail (LEF check; the block flow stops at its LEF check
+  on the LEF that a copy of the LEF writer with every bias pin on the VDD rail writes,
+  `tests/faults/lef_bias_on_rail.patch`), a Liberty delay halved
   (re-simulation), AP/AN swapped in a CML-to-CMOS converter (ngspice versus Verilog), a kit cell pasted in
   (kit-cell XOR). `make test` ends with the table damage / check / caught. Family checks (converters, bias,
   selector) keep their own damaged copies next to them (tests/test_<family>.py).
+  `tests/test_block.py` places and routes a small block on a LEF with VBN on the rail by calling the flow's
+  place-and-route step alone (no run of the flow gets past the LEF check), and the block LVS must not match.
+- Planted faults are patches in `tests/faults/`, each applied by its test to a scratch copy, whose first lines
+  say it is a deliberate test bug; the product has no parameter, variable or option that damages a result or
+  leaves a check out (the block flow always runs its LEF check, DRC, LVS and STA; the amplitude sweep, the load
+  table and the DCD/power check always judge tt and ss; the offset Monte Carlo simulates the extraction it is given, and its test gives it an edited
+  copy with one load resistor longer). `tests/test_faults.py` holds the
+  fault list (every file in tests/faults/ is on it, each applies to a copy of its folder and its test names it)
+  and reads the source of uxel/ and bench/ with Python's ast: every parameter that a test sets and the product
+  never does, every environment variable read and every command-line option must be listed there as an input
+  with its reason, and a name that says damage or a skipped check (override, fault, imbalance, skip, no_ ...)
+  fails unless listed with its reason (one is: `read_columns(skip=)`, the header lines of a data file). What it does not see: calls are matched by function name alone, a test that monkeypatches a product
+  name (tests/test_dcd_steady.py shortens the DCD run, tests/test_silent*.py replace tool runs) is not read, and
+  a switch read through getattr or a dict is not found.
 
 ## Benches (scripts, not CI)
 
@@ -249,7 +266,8 @@ Each cell's results are in `build/<cell>/status.json`; a failing check prints on
   50 +/- 5 %, read over the whole periods of its last 16 bits once they have settled there (each period within
   0.5 points of the others; a tail still settling fails the corner). It runs on each cell's extraction, or with
   `--netlist` on any netlist holding the cell's subckt (a schematic before layout). It judges the kit buffers named as cells the same way. `--report` writes the figures to
-  `docs/pvt45.json` (read by `make unmet`) and renders `docs/pvt45.md` from them; neither is edited by hand, and a
+  `docs/pvt45.json` (read by `make unmet`, which counts it only when it simulated the cells' extraction: a
+  `--netlist` report measures no target) and renders `docs/pvt45.md` from them; neither is edited by hand, and a
   test checks the page equal to the JSON's rendering. `tests/test_pvt45_bench.py` puts each term of the criterion
   just past and just inside its limit on waves it draws itself.
 - `bench/cml2c_study.py caps|search CAND|full CAND|render`: the converters' front ends studied before layout on
@@ -265,6 +283,10 @@ Each cell's results are in `build/<cell>/status.json`; a failing check prints on
   stage, a run before and after the last cuts, ending `CI average: N CPU-s a cell`. `make unmet` reads the
   CPU per cell and the 2-core wall time against `targets.toml`; a test checks the page equal to the JSON's
   rendering. Every tool's CPU is read from the kernel's accounting of that process (`uxel/proc.py`).
+  `--collect BUILD --wall S --commit REV` records a suite run made elsewhere; it is refused, as a run of the
+  bench's own is, when the suite's recorded exit status is not 0 (or not recorded), when BUILD holds the status
+  of fewer cells than the library has, and under `UXEL_CELLS`. The wall seconds and the commit are taken as
+  given.
 
 ## Packages
 
