@@ -911,6 +911,7 @@ def run_flow(out=OUT, report=True, exclude=()):
     out = Path(out)
     shutil.rmtree(out, ignore_errors=True)
     out.mkdir(parents=True)
+
     def say(*a):
         print(*a, flush=True)
     cells, notes = built_cells(exclude)
