@@ -901,6 +901,29 @@ def test_cost_collect_refuses_a_build_short_of_cells(tmp_path, monkeypatch, caps
     assert not (tmp_path / "cost.json").exists()
 
 
+def test_cost_collect_records_a_whole_suite_that_passed(tmp_path, monkeypatch, capsys):
+    """Just inside: exit status 0 and the status of every cell of the library: recorded, with its cores counted from
+    the taskset list."""
+    import json
+    import shutil
+
+    import benches
+    from uxel import tech
+    b = benches.load("cost")
+    monkeypatch.setattr(b, "REPORT", tmp_path / "cost.json")
+    monkeypatch.setattr(b, "PAGE", tmp_path / "cost.md")
+    build = _cost_build(tmp_path / "build")
+    rec = json.loads((build / "cost" / "tests.json").read_text())
+    (build / "cost" / "tests.json").write_text(json.dumps(dict(rec, exitstatus=0)))
+    for c in tech.cell_names():
+        if c != "uxel_cmlbuf_1":
+            shutil.copytree(build / "uxel_cmlbuf_1", build / c)
+    assert b.main(["--collect", str(build), "--wall", "60", "--cpus", "0-1", "--label", "t"]) == 0, \
+        capsys.readouterr().out
+    run = json.loads((tmp_path / "cost.json").read_text())["runs"]["t"]
+    assert run["cells_n"] == len(tech.cell_names()) and run["cores"] == 2, run
+
+
 def test_cost_collect_refuses_uxel_cells(tmp_path, monkeypatch, capsys):
     import benches
     b = benches.load("cost")
