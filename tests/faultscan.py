@@ -1,5 +1,6 @@
 """The product's switches, read from its source (Python's ast; nothing is imported or run): what a test or a user can
-set that the product itself never does. tests/test_faults.py holds each finding against its stated reason.
+set that the product itself never does. tests/test_faults.py holds each finding against its stated reason. Also
+apply_to_copy, which every test that plants a fault of tests/faults/ applies it with.
 
 A tree is scanned as `root`: the product is root/uxel and root/bench, the tests root/tests. What the scan reads:
   - parameters with a default, of every function of the product, that a call in the tests sets (by name, or by
@@ -14,6 +15,8 @@ A file that does not parse, an environment variable read under a name that is no
 a Python file gives no verdict (ScanError), never an empty list."""
 import ast
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 PRODUCT = ("uxel", "bench")
@@ -160,3 +163,12 @@ def worded(root):
     found += [("environment variable", w, nm, nm) for w, nm in env_vars(root)]
     found += [("command-line option", w, o, o.lstrip("-").replace("-", "_")) for w, o in cli_options(root)]
     return [(kind, w, shown) for kind, w, shown, word in found if WORDS.search(word)]
+
+
+def apply_to_copy(patch, root, folder, dest):
+    """root/folder copied to dest/folder (no __pycache__) and the planted fault `patch` applied there with git apply
+    --directory=folder: '' when it applied, else git's first line. The product itself is never touched."""
+    shutil.copytree(Path(root) / folder, Path(dest) / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    r = subprocess.run(["git", "apply", f"--directory={folder}", str(Path(patch).resolve())], cwd=dest,
+                       capture_output=True, text=True)
+    return "" if r.returncode == 0 else (r.stderr.strip().splitlines() or [f"git apply exit {r.returncode}"])[0]

@@ -15,6 +15,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+import faultscan
 import gdsedit
 from gdsedit import save as _save, um as _um
 from uxel import block, char, drc, flow, lef, lvs, pex, schematic, sim, spec, tech, xor
@@ -277,9 +278,8 @@ def _copy_block_flow(scratch):
     lib/ and build/; the copy's block flow run in a subprocess: (return code, output)."""
     root = scratch / "lef_patched"
     shutil.rmtree(root, ignore_errors=True)
-    shutil.copytree(tech.ROOT / "uxel", root / "uxel", ignore=shutil.ignore_patterns("__pycache__"))
-    r = subprocess.run(["git", "apply", "--directory=uxel", str(LEF_PATCH)], cwd=root, capture_output=True, text=True)
-    assert r.returncode == 0, f"the patch does not apply: {r.stderr}"
+    err = faultscan.apply_to_copy(LEF_PATCH, tech.ROOT, "uxel", root)
+    assert not err, f"the patch does not apply: {err}"
     for d in ("cells", "block", "lib", "build"):
         os.symlink(tech.ROOT / d, root / d)
     r = subprocess.run([sys.executable, "-m", "uxel.block", "--out", str(scratch / "block_bad")], cwd=root,

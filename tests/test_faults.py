@@ -15,7 +15,6 @@
 What the scan does not see is said in tests/faultscan.py: calls are matched by function name only, and
 monkeypatching a product name from a test is not read."""
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -255,11 +254,9 @@ def patch_problems(faults_dir, faults, root):
             probs.append(f"{name}: {test} does not name it")
         scratch = Path(faults_dir).parent / f"apply_{name}"
         shutil.rmtree(scratch, ignore_errors=True)
-        shutil.copytree(Path(root) / folder, scratch / folder, ignore=shutil.ignore_patterns("__pycache__"))
-        r = subprocess.run(["git", "apply", f"--directory={folder}", str(patch.resolve())], cwd=scratch,
-                           capture_output=True, text=True)
-        if r.returncode != 0:
-            probs.append(f"{name}: does not apply to a copy of {folder}: {r.stderr.strip().splitlines()[:1]}")
+        err = fs.apply_to_copy(patch, root, folder, scratch)
+        if err:
+            probs.append(f"{name}: does not apply to a copy of {folder}: {err}")
         shutil.rmtree(scratch, ignore_errors=True)
     return probs
 

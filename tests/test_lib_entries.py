@@ -27,6 +27,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import faultscan
 import libbench as lb
 from uxel import char, tech
 
@@ -440,10 +441,8 @@ def test_transitions_swapped_in_the_characterisation_fail(libs, figures, tmp_pat
     """tests/faults/char_transitions_swapped.patch applied to a copy of uxel/: the copy characterises uxel_c2cml_1
     at tt from the session's extraction and writes its .lib; the bench fails its transitions, nothing else."""
     root = tmp_path / "copy"
-    shutil.copytree(tech.ROOT / "uxel", root / "uxel", ignore=shutil.ignore_patterns("__pycache__"))
-    r = subprocess.run(["git", "apply", "--directory=uxel", str(HERE / "faults" / "char_transitions_swapped.patch")],
-                       cwd=root, capture_output=True, text=True)
-    assert r.returncode == 0, f"the patch does not apply: {r.stderr}"
+    err = faultscan.apply_to_copy(HERE / "faults" / "char_transitions_swapped.patch", tech.ROOT, "uxel", root)
+    assert not err, f"the patch does not apply: {err}"
     os.symlink(tech.ROOT / "cells", root / "cells")
     (root / "build").mkdir()
     os.symlink(tech.BUILD / "uxel_c2cml_1", root / "build" / "uxel_c2cml_1")

@@ -26,13 +26,13 @@ in the module header's order, then VDD, VSS.
 import itertools
 import re
 import shutil
-import subprocess
 import types
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
+import faultscan
 from uxel import flow, lvs, schematic, spec, tech
 from uxel.tech import FlowError
 
@@ -94,11 +94,10 @@ def _write(path, text):
 
 def _patched_netlist(d):
     """uxel_c2cml_2's schematic copied, the planted fault applied, netlisted by xschem."""
-    d.mkdir(parents=True)
-    shutil.copy(tech.CELLS / DEV_CELL / f"{DEV_CELL}.sch", d)
-    r = subprocess.run(["git", "apply", str(PATCH)], cwd=d, capture_output=True, text=True)
-    assert r.returncode == 0, f"the patch does not apply: {r.stderr}"
-    return schematic.netlist(DEV_CELL, d / f"{DEV_CELL}.sch", d / "net")
+    folder = f"cells/{DEV_CELL}"
+    err = faultscan.apply_to_copy(PATCH, tech.ROOT, folder, d)
+    assert not err, f"the patch does not apply: {err}"
+    return schematic.netlist(DEV_CELL, d / folder / f"{DEV_CELL}.sch", d / "net")
 
 
 @pytest.fixture(scope="module")

@@ -18,7 +18,6 @@
   past it among three, and the built cell with and without its ring's top-side contacts.
 """
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -26,6 +25,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+import faultscan
 import gdsedit
 from uxel import ring, spec, tech
 from uxel.tech import FlowError
@@ -150,9 +150,8 @@ def test_ring_without_top_side_in_the_generator_fails(results, tmp_path):
     """The patch applied to a copy of uxel/; the copy's layouts of the frame-ringed cells fail the check (each
     names the cell), and uxel_c2cml_1 and uxel_cml2c_1, ringed by their own routines, still pass."""
     root = tmp_path / "copy"
-    shutil.copytree(tech.ROOT / "uxel", root / "uxel", ignore=shutil.ignore_patterns("__pycache__"))
-    r = subprocess.run(["git", "apply", "--directory=uxel", str(PATCH)], cwd=root, capture_output=True, text=True)
-    assert r.returncode == 0, f"the patch does not apply: {r.stderr}"
+    err = faultscan.apply_to_copy(PATCH, tech.ROOT, "uxel", root)
+    assert not err, f"the patch does not apply: {err}"
     os.symlink(tech.ROOT / "cells", root / "cells")
     cells = FRAME_RINGED + ("uxel_c2cml_1", "uxel_cml2c_1")
     script = "import sys\nfrom uxel import layout\nfor c in sys.argv[1:]:\n    layout.build(c)\n"
