@@ -47,6 +47,7 @@ TEST_ONLY = {
     "uxel/lef.py main(argv=)": "input: the command line",
     "uxel/lvs.py published_ports(verilog=)": "input: the Verilog model read (a garbled copy in the test)",
     "uxel/overview.py kit_facts(lib=)": "input: the kit Liberty read (a garbled copy in the test)",
+    "uxel/overview.py pin_caps(lib=)": "input: the Uxel typical Liberty read (a missing one in the test)",
     "uxel/pinaccess.py run_check(lef=)": "input: the LEF checked",
     "uxel/pinaccess.py run_check(run_dir=)": "output: the run folder",
     "uxel/sim.py check(model=)": "input: the Verilog model the simulation is compared with",

@@ -295,12 +295,16 @@ def _status(**drop):
 def _row(tmp_path, monkeypatch, st, cell="uxel_cml2c_1"):
     from uxel import overview, spec, tech
     monkeypatch.setattr(tech, "BUILD", tmp_path)
-    return overview.row(cell, spec.load(cell), st, tmp_path / "status.json", {"sg13g2_buf_1": (7.2576, 52.7)})
+    arc = overview.KitArc("A->X", "cell_rise", 18.6, [0.001, 0.021], [50.0, 90.0], "k.lib")
+    kit = {"sg13g2_buf_1": (7.2576, [arc])}
+    return overview.row(cell, spec.load(cell), st, tmp_path / "status.json", kit, (0.02, "20.0"))
 
 
 def test_overview_row_of_a_converters_whole_status(tmp_path, monkeypatch):
     r = _row(tmp_path, monkeypatch, _status())
-    assert r[7] == "250" and r[8] == "DRC ok, abut ok, ring ok, LVS ok, tt ok, ss ok, family ok"
+    assert r[8] == "250" and r[9] == "DRC ok, abut ok, ring ok, LVS ok, tt ok, ss ok, family ok"
+    # the kit's delay at the row's load (20 fF, between the table's 1 and 21 fF), beside the load column
+    assert r[4] == "20.0" and r[10:] == ["sg13g2_buf_1", "7.26", "88.0"]
 
 
 @pytest.mark.parametrize("drop,checks", [
@@ -314,7 +318,7 @@ def test_overview_row_of_a_converters_whole_status(tmp_path, monkeypatch):
 ])
 def test_overview_row_says_each_check_that_failed_or_did_not_run(tmp_path, monkeypatch, drop, checks):
     r = _row(tmp_path, monkeypatch, _status(**drop))
-    assert r[8] == "DRC ok, abut ok, ring ok, LVS ok, " + checks
+    assert r[9] == "DRC ok, abut ok, ring ok, LVS ok, " + checks
 
 
 def test_overview_min_input_swing_of_a_passed_sweep_without_it_stops(tmp_path, monkeypatch):
@@ -322,7 +326,7 @@ def test_overview_min_input_swing_of_a_passed_sweep_without_it_stops(tmp_path, m
     with pytest.raises(FlowError) as e:
         _row(tmp_path, monkeypatch, _status(x_amplitude_sweep="min_input_swing_mv"))
     assert e.value.cause == "x_amplitude_sweep passed without its min_input_swing_mv"
-    assert _row(tmp_path, monkeypatch, _status(x_amplitude_sweep=False))[7] == "-", "a failed sweep has no figure"
+    assert _row(tmp_path, monkeypatch, _status(x_amplitude_sweep=False))[8] == "-", "a failed sweep has no figure"
 
 
 def _lender(tmp_path, rec):
@@ -337,11 +341,11 @@ def test_overview_names_a_borrowed_check_that_did_not_run(tmp_path, monkeypatch)
     from uxel import datasheet, spec
     st = {k: {"ok": True} for k in ("spec", "netlist", "layout", "drc", "abut", "ring", "lvs")}
     _lender(tmp_path, {"ok": True})
-    assert _row(tmp_path, monkeypatch, st, "uxel_cmlload_1")[8] == "DRC ok, abut ok, ring ok, LVS ok, family ok"
+    assert _row(tmp_path, monkeypatch, st, "uxel_cmlload_1")[9] == "DRC ok, abut ok, ring ok, LVS ok, family ok"
     _lender(tmp_path, {"ok": False})
-    assert _row(tmp_path, monkeypatch, st, "uxel_cmlload_1")[8] == "DRC ok, abut ok, ring ok, LVS ok, family FAIL"
+    assert _row(tmp_path, monkeypatch, st, "uxel_cmlload_1")[9] == "DRC ok, abut ok, ring ok, LVS ok, family FAIL"
     _lender(tmp_path, None)
-    assert _row(tmp_path, monkeypatch, st, "uxel_cmlload_1")[8] == "DRC ok, abut ok, ring ok, LVS ok, family not run"
+    assert _row(tmp_path, monkeypatch, st, "uxel_cmlload_1")[9] == "DRC ok, abut ok, ring ok, LVS ok, family not run"
     assert datasheet.borrowed(spec.load("uxel_cmlload_1"), strict=False) == [
         ("uxel_cmlpair_1", "x_check_selector", None)]
 

@@ -647,7 +647,8 @@ KIT_LIB = CASES / "kit_small.lib"
 def test_kit_figures_read_from_the_liberty():
     from uxel import overview
     got = overview.kit_facts({"sg13g2_buf_1", "sg13g2_fill_1"}, KIT_LIB)
-    assert got == {"sg13g2_buf_1": (7.2576, pytest.approx(52.7)), "sg13g2_fill_1": (1.8144, None)}
+    assert got["sg13g2_buf_1"][0] == 7.2576 and got["sg13g2_fill_1"] == (1.8144, [])
+    assert overview.kit_delay("sg13g2_buf_1", got["sg13g2_buf_1"][1], 0.01) == pytest.approx(52.7)
 
 
 @pytest.mark.parametrize("damage,cause", [
@@ -688,7 +689,8 @@ def test_overview_row_of_a_whole_status(tmp_path, monkeypatch):
     from uxel import overview, spec, tech
     monkeypatch.setattr(tech, "BUILD", tmp_path)
     r = overview.row("uxel_cmlbuf_1", spec.load("uxel_cmlbuf_1"), _status(), tmp_path / "status.json", {})
-    assert r[3:7] == ["101.2", "21.5", "21.5", "321.0"] and r[8] == "DRC ok, abut ok, ring ok, LVS ok, tt ok, ss ok"
+    assert r[3:8] == ["101.2", "-", "21.5", "21.5", "321.0"]
+    assert r[9] == "DRC ok, abut ok, ring ok, LVS ok, tt ok, ss ok"
 
 
 def test_overview_row_of_a_passed_check_without_its_figure_stops(tmp_path, monkeypatch):
@@ -705,10 +707,10 @@ def test_overview_row_names_a_check_that_did_not_run(tmp_path, monkeypatch):
     from uxel import overview, spec, tech
     monkeypatch.setattr(tech, "BUILD", tmp_path)
     r = overview.row("uxel_cmlbuf_1", spec.load("uxel_cmlbuf_1"), _status(lvs=None), tmp_path / "status.json", {})
-    assert r[8] == "DRC ok, abut ok, ring ok, LVS not run, tt ok, ss ok"
+    assert r[9] == "DRC ok, abut ok, ring ok, LVS not run, tt ok, ss ok"
     s = spec.load("uxel_c2cml_en_2")           # a cell with a family check, its step not in the status
     r = overview.row("uxel_c2cml_en_2", s, _status(), tmp_path / "status.json", {})
-    assert r[8].endswith("family not run")
+    assert r[9].endswith("family not run")
 
 
 # ---- kit-cell XOR: a layout the scan cannot place its window in is not a clean one -------------------------------

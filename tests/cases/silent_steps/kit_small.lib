@@ -1,5 +1,11 @@
 /* two cells in the kit Liberty's form: a buffer (delay tables at one slew, three loads) and a filler */
 library (sg13g2_small) {
+  capacitive_load_unit (1,pf);
+  time_unit : "1ns";
+  lu_table_template (delay_template_7x7_0) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+  }
   cell ("sg13g2_buf_1") {
     area : 7.2576;
     pin ("A") {

@@ -205,6 +205,23 @@ Each cell's results are in `build/<cell>/status.json`; a failing check prints on
       belongs (uxel_c2cml_mux2_2);
     - a capacitance, a leakage and an energy doubled, a function inverted, an arc dropped;
     - each kind 10.1 % off on each side in one entry of one library (9.9 % passes).
+- The library overview's kit columns (docs/README.md): each row's kit delay is read from the kit's typical
+  Liberty at the load in the row's load column, the one the Uxel delays beside it were measured into (a CMOS
+  output's [bench] cload_ff; for a CML output pair, one input of its bench load cell, taken as that cell's AP/AN
+  capacitance in lib/uxel_typ_1p20V_25C.lib). It is interpolated linearly between the table's two loads around
+  it, at the table's smallest input slew (18.6 ps; the Uxel benches' 30 ps ramps are 18 ps between the same
+  20-80 % thresholds), the largest of cell_rise/cell_fall over the cell's arcs. The table's axes are taken from
+  its template's variables and its units from the Liberty; a load outside a table, or a table, unit or template
+  not read, stops `make` naming the file. Until this mend the column was labelled 10 fF and held the table's
+  value at its nearest load index, 1 fF (sg13g2_buf_1 52.7 ps; 76.1 ps at 10 fF). `tests/test_kit_figures.py`
+  compares every row with OpenSTA's `report_dcalc` on the same Liberty (within 0.15 ps, and away from the
+  smaller edge) and with its own ngspice run of the kit's spice netlist (no layout parasitics) at the row's
+  load: the page's figure is 1.017 to 1.102 times the run's worst edge (measured 2026-12-18), the band is 1.00
+  to 1.15, and a figure read at 1 fF, or half or twice the row's, falls outside it on every row. The run does
+  not tell the smaller edge from the worst on the rows whose edges both lie within the band (uxel_c2cml_1,
+  uxel_c2cml_2, uxel_cml2c_2: sg13g2_buf_1 at 5.2 fF, sg13g2_buf_2 at 10.4 and 20 fF); OpenSTA's comparison
+  does. The kit cell drives a capacitor where the Uxel cell drives its load cell's
+  extracted netlist.
 - Nothing passes silently: every check reads its tool's own verdict and figures (DRC's verdict line against
   its report, LVS's match or mismatch line, ngspice's log, a wave read to the run's end, OpenROAD's and
   OpenSTA's `UXEL` lines once each) or fails naming the file and what it did not see; a check that did not
