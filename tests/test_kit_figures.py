@@ -66,6 +66,11 @@ def test_kit_delay_is_the_largest_of_arcs_and_edges_in_either_order(order):
     assert overview.kit_delay("k", arcs, 0.001) == 70.0          # B's rise
     assert overview.kit_delay("k", arcs, 0.021) == 100.0         # A's fall
     assert overview.kit_delay("k", arcs, 0.011) == pytest.approx(75.0)   # B 75, A rise 70, A fall 70
+    # one arc of three whose table stops short of the load
+    short = arcs[:2] + [A("B->X", "cell_fall", 20.0, [0.001, 0.0109], [60.0, 70.0], "k.lib")]
+    with pytest.raises(FlowError) as e:
+        overview.kit_delay("k", short[::order], 0.011)
+    assert e.value.cause == "cell_fall of B->X: load 11 fF outside its table's 1..10.9 fF", e.value.cause
 
 
 @pytest.mark.parametrize("load_ff,inside", [(0.999, False), (1.001, True), (40.999, True), (41.001, False)])

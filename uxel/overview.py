@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 from typing import NamedTuple
 
+import numpy as np
 from liberty.parser import parse_liberty
 
 from uxel import datasheet, spec as specmod, tech
@@ -142,12 +143,7 @@ def kit_delay(name, arcs, load_pf):
         if not lo <= load_pf <= hi:
             raise FlowError(name, a.lib, f"{a.kind} of {a.related}: load {load_pf * 1e3:.4g} fF outside its "
                                          f"table's {lo * 1e3:.4g}..{hi * 1e3:.4g} fF")
-        if len(a.loads_pf) == 1:     # one load, and load_pf is it
-            d = a.delays_ps[0]
-        else:
-            j = min(max(i for i in range(len(a.loads_pf)) if a.loads_pf[i] <= load_pf), len(a.loads_pf) - 2)
-            f = (load_pf - a.loads_pf[j]) / (a.loads_pf[j + 1] - a.loads_pf[j])
-            d = a.delays_ps[j] + f * (a.delays_ps[j + 1] - a.delays_ps[j])
+        d = float(np.interp(load_pf, a.loads_pf, a.delays_ps))
         worst = d if worst is None else max(worst, d)
     return worst
 
