@@ -57,6 +57,16 @@ def test_kit_delay_takes_the_smallest_slew_row_and_says_it():
     assert "smallest input slew (20 ps, 20-80 %" in words and "30 ps ramps take 18 ps" in words
 
 
+@pytest.mark.parametrize("libs", [[], ["a.lib", "b.lib"]])
+def test_the_page_sentence_of_no_liberty_or_two_stops(libs):
+    """kit_words reads the slew thresholds from the one Liberty the arcs came from: none, or two, stops it."""
+    A = overview.KitArc
+    kit = {f"k{i}": (1.0, [A("A->X", "cell_rise", 20.0, [0.001, 0.021], [50.0, 90.0], x)]) for i, x in enumerate(libs)}
+    with pytest.raises(FlowError) as e:
+        overview.kit_words(kit)
+    assert e.value.cause == "the kit delays are not read from one Liberty", str(e.value)
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_kit_delay_is_the_largest_of_arcs_and_edges_in_either_order(order):
     A = overview.KitArc
