@@ -112,6 +112,10 @@ CUTS = [
 ]
 
 
+# the re-simulation's test in tests/test_liberty.py, by its name now and in the runs recorded before it was renamed
+RESIM = ("test_resimulated_arc_agrees_with_the_between_report", "test_resimulated_arc_within_10_percent")
+
+
 def _f(v, nd=0):
     return "-" if v is None else f"{v:.{nd}f}"
 
@@ -130,8 +134,8 @@ def _cell_table(run):
         row.append(sum(v or 0 for _, v in fam_cpu) if fam_cpu else None)
         row += [d.get("char", {}).get(c) for c in CORNERS]
         t = d.get("tests", {})
-        resim = t.get("test_resimulated_arc_within_10_percent", [None, None])[1]
-        other = sum(v[1] for k, v in t.items() if k != "test_resimulated_arc_within_10_percent") if t else None
+        resim = next((t[k][1] for k in RESIM if k in t), None)
+        other = sum(v[1] for k, v in t.items() if k not in RESIM) if t else None
         row += [resim, other]
         s = sum(v or 0 for v in row)
         row.append(s)

@@ -394,10 +394,14 @@ def edges(lib, cell, netlist, inp, points, run, settle=None):
                 cs = {q: [c[0] for c in crossings(t, sig, L) if te - 1e-12 <= c[0] <= end] for q, L in lvl.items()}
                 if any(not c for c in cs.values()):
                     raise BenchError(f"{run}: copy {k}: {o} does not cross its thresholds")
-                # the last crossing of each threshold: where the pin stays on its new side
-                tr = abs(cs["hi"][-1] - cs["lo"][-1])
+                # as the .lib header states it: a wave that passes a threshold more than once is read at its
+                # widest, the delay to the last crossing of the output threshold (where the pin stays on its new
+                # side), the transition from the first crossing of the threshold it meets first to the last
+                # crossing of the other
+                near, far = ("lo", "hi") if up else ("hi", "lo")
+                tr = cs[far][-1] - cs[near][0]
                 outs[o] = {"dir": d, "delay": cs["d"][-1] - t_in, "trans": tr, "mode": mode,
-                           "monotonic": all(len(c) == 1 for c in cs.values())}
+                           "crossings": max(len(c) for c in cs.values())}
             if outs:
                 if not _settled(t, isup, end, 0.1 * W, max(1e-7, 0.002 * abs(float(np.mean(isup))))):
                     raise BenchError(f"{run}: copy {k}: the supply current has not settled after the "
@@ -433,11 +437,12 @@ def _task(args):
     return edges(lib, cell, netlist, what, points, Path(run))
 
 
-def measure(libs_cells, where=((1, 3), (3, 1)), jobs=None, root=None, extra=None, build=None):
+def measure(libs_cells, where=((1, 3), (3, 1)), jobs=None, root=None, extra=None, build=None, static=True):
     """libs_cells: [(lib path, cell)]; where: table positions (i, j) simulated; extra: {(lib name, cell): [(slew s,
     load F)]} added points. Returns {(lib name, cell): {"static", "edges": {input: [...]}, "points"}}; one ngspice run
     per task, jobs at once (default UXEL_JOBS or the cores), each in its own folder under root; the extractions are
-    read from build (default build/)."""
+    read from build (default build/). static=False leaves out the static run (leakage, function, bias pin): the
+    figures then serve compare_between only."""
     root = Path(root or tech.BUILD / "libbench")
     build = str(build or tech.BUILD)
     tasks, keys = [], []
@@ -450,8 +455,9 @@ def measure(libs_cells, where=((1, 3), (3, 1)), jobs=None, root=None, extra=None
         key = (Path(lib_path).stem, cell)
         plans[key] = pts
         base = root / key[0] / cell
-        tasks.append((str(lib_path), cell, "static", pts, str(base / "static"), build))
-        keys.append((key, "static"))
+        if static:
+            tasks.append((str(lib_path), cell, "static", pts, str(base / "static"), build))
+            keys.append((key, "static"))
         for inp in pin_roles(lib["cells"][cell])[0]:
             tasks.append((str(lib_path), cell, inp, pts, str(base / f"edge_{inp}"), build))
             keys.append((key, inp))
@@ -495,6 +501,82 @@ def _at(table, pt, head):
     if len(i) != 1 or len(j) != 1:
         raise BenchError(f"point {pt} is not an index point of the table")
     return float(v[i[0], j[0]])
+
+
+def on_grid(points, table, head):
+    """The points (slew s, load F) that are index points of table; compare() judges those, compare_between() the
+    others."""
+    i1, i2, _ = table
+    return [pt for pt in points if np.isclose(i1 * head["time_unit"], pt[0], rtol=1e-6, atol=0).any()
+            and np.isclose(i2 * head["cap_unit"], pt[1], rtol=1e-6, atol=0).any()]
+
+
+def bilinear(table, pt, head):
+    """A table's value at (slew s, load F) between its index points, read as a timing tool reads it: linear in
+    each index between the two index points around the point. A point outside the table is refused."""
+    i1, i2, v = table
+    x, y = pt[0] / head["time_unit"], pt[1] / head["cap_unit"]
+    if not (i1[0] <= x <= i1[-1] and i2[0] <= y <= i2[-1]):
+        raise BenchError(f"point {pt} lies outside the table ({i1[0]}-{i1[-1]} x {i2[0]}-{i2[-1]})")
+    a = min(int(np.searchsorted(i1, x, side="right")) - 1, len(i1) - 2)
+    b = min(int(np.searchsorted(i2, y, side="right")) - 1, len(i2) - 2)
+    u = (x - i1[a]) / (i1[a + 1] - i1[a])
+    w = (y - i2[b]) / (i2[b + 1] - i2[b])
+    lo = v[a, b] + w * (v[a, b + 1] - v[a, b])
+    hi = v[a + 1, b] + w * (v[a + 1, b + 1] - v[a + 1, b])
+    return float(lo + u * (hi - lo))
+
+
+def between_limit(root):
+    """(pct, ps) from targets.toml's row liberty_between (max_pct, max_ps), read here with tomllib."""
+    import tomllib
+    path = Path(root) / "targets.toml"
+    rows = [t for t in tomllib.loads(path.read_text()).get("target", []) if t.get("id") == "liberty_between"]
+    if len(rows) != 1 or not all(isinstance(rows[0].get(k), (int, float)) for k in ("max_pct", "max_ps")):
+        raise BenchError(f"{path}: no liberty_between row with max_pct and max_ps")
+    return float(rows[0]["max_pct"]), float(rows[0]["max_ps"])
+
+
+def compare_between(lib, cell, fig, limit):
+    """The cell's delay and transition tables read bilinearly at every point of fig that is not an index point,
+    against the bench's figure there (the worst over states): a row fails when the table is further from it than
+    limit[0] % of the bench's figure and than limit[1] ps. Energies are not judged between index points. Also
+    returns a row per point where an output wave passes a threshold more than once ("crossings")."""
+    head = lib["head"]
+    c = lib["cells"].get(cell)
+    if c is None:
+        raise BenchError(f"{lib['path']}: no cell {cell}")
+    logical, partner, _ = pin_roles(c)
+    rows, name = [], lib["path"].name
+    unit = head["time_unit"]
+    for inp, es in fig["edges"].items():
+        for o in partner:
+            moving = [e for e in es if o in e["outs"]]
+            for p, _ in logical[inp] if moving else []:
+                arc = c["pins"][o]["timing"].get(p)
+                if arc is None:
+                    raise BenchError(f"{name}: {cell}: no arc {p} -> {o}, and {o} moves when {inp} toggles")
+                for d in ("rise", "fall"):
+                    sel = [e for e in moving if e["outs"][o]["dir"] == d]
+                    for kind, q in ((f"cell_{d}", "delay"), (f"{d}_transition", "trans")):
+                        if not sel:
+                            continue
+                        if kind not in arc["tables"]:
+                            raise BenchError(f"{name}: {cell}: {p} -> {o} has no {kind}, and {o} {d}s")
+                        t = arc["tables"][kind]
+                        grid = on_grid(fig["points"], t, head)
+                        for pt in [x for x in fig["points"] if x not in grid]:
+                            at = [e for e in sel if e["point"] == pt]
+                            sim_v = worst([e["outs"][o][q] for e in at]) * 1e12
+                            lib_v = bilinear(t, pt, head) * unit * 1e12
+                            err = abs(lib_v - sim_v)
+                            rows.append({"ok": not (err > limit[0] / 100 * abs(sim_v) and err > limit[1]),
+                                         "what": kind, "where": f"{name} {cell} {p} -> {o} at {pt[0] * 1e12:g} ps, "
+                                         f"{pt[1] * 1e15:g} fF (between index points)", "lib": lib_v, "sim": sim_v,
+                                         "err_pct": 100.0 * (lib_v - sim_v) / abs(sim_v),
+                                         "crossings": max(e["outs"][o]["crossings"] for e in at), "point": pt,
+                                         "cell": cell, "lib_name": name, "arc": f"{p} -> {o}"})
+    return rows
 
 
 def _row(rows, what, where, lib_v, sim_v, floor=0.0):
@@ -612,7 +694,7 @@ def compare(lib, cell, fig):
                             rows.append({"ok": False, "what": kind, "where": f"{name} {cell} {p} -> {o}",
                                          "lib": "absent", "sim": f"{o} {d}s", "err_pct": math.inf})
                             continue
-                        for pt in fig["points"]:
+                        for pt in on_grid(fig["points"], tables[kind], head):
                             vals = [e["outs"][o][q] for e in sel if e["point"] == pt]
                             _row(rows, kind, f"{name} {cell} {p} -> {o} at {pt[0] * 1e12:g} ps, {pt[1] * 1e15:g} fF",
                                  _at(tables[kind], pt, head) * unit, worst(vals), floor)

@@ -308,14 +308,19 @@ def test_lef_check_catches_bias_pin_on_rail(lef_text, scratch):
 
 def test_resimulation_catches_halved_delay(results, scratch):
     """The re-simulated arc's cell_rise table halved in a scratch copy of the typical library: the
-    re-simulation must report about 50 % error (the real table is within 10 %, checked in test_liberty.py)."""
+    re-simulation must find cell_rise about 50 % under its simulation, off the limit where lib/between.json lists
+    it within (the real table agrees with the report, checked in test_liberty.py)."""
     _real(results, BUF, ("layout", "pex"))
     lib = char.LIB_DIR / f"{char.LIBS['tt']}.lib"
     text, n = halve_cell_rise(lib.read_text(), BUF)
     bad = scratch / lib.name
     bad.write_text(text)
     v = char.verify(BUF, lib=bad)
-    caught = (not v["ok"] and v["arc"].endswith("cell_rise") and 40 < v["error_pct"] < 60 and "limit 10 %" in v["why"])
+    rows = {r["kind"]: r for r in v["rows"]}
+    cr = rows["cell_rise"]
+    caught = (not v["ok"] and cr["off"] and not cr["listed"] and 0.4 < cr["lib_ps"] / cr["sim_ps"] < 0.6
+              and not any(r["off"] != r["listed"] for k, r in rows.items() if k != "cell_rise")
+              and "cell_rise" in v["why"] and "says within" in v["why"])
     assert _mark("delay_halved", caught), v["why"]
 
 

@@ -27,6 +27,7 @@ CASES = HERE / "cases" / "fault_switches"
 
 # patch -> (the test file that applies it, the folder of the product it applies to)
 FAULTS = {
+    "char_last_crossing.patch": ("tests/test_lib_between.py", "uxel"),
     "char_transitions_swapped.patch": ("tests/test_lib_entries.py", "uxel"),
     "lef_bias_on_rail.patch": ("tests/test_damage_suite.py", "uxel"),
     "lvs_port_swap.patch": ("tests/test_lvs.py", "cells/uxel_c2cml_2"),
@@ -39,6 +40,7 @@ TEST_ONLY = {
     "uxel/block.py run_flow(report=)": "output: whether the page and picture are written (the suite writes none; "
                                        "test_block.py renders the page from the result and compares it)",
     "uxel/block.py main(argv=)": "input: the command line",
+    "uxel/char.py between_limit(root=)": "input: the tree whose targets.toml is read (a garbled copy in the test)",
     "uxel/char.py verify(lib=)": "input: the library re-simulated (the damaged copy of the damage suite)",
     "uxel/char.py main(argv=)": "input: the command line",
     "uxel/flow.py main(argv=)": "input: the command line",

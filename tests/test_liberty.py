@@ -1,8 +1,9 @@
-"""Liberty views: regenerated equal committed, OpenSTA reads them cleanly and lists every arc, one arc per
-cell re-simulated off the table grid within 10 % with the characterisation's own deck builder and edge
-measurement (char.verify: it checks the interpolation between index points and the merged fingers, and cannot see a
-fault in the deck or the measurement; the entries are compared with a bench that shares neither in
-test_lib_entries.py), and damaged copies that the checks must catch (the halved delay the re-simulation must catch
+"""Liberty views: regenerated equal committed (the three .lib files and lib/between.json, the tables read between
+their index points), OpenSTA reads them cleanly and lists every arc, one arc per cell re-simulated finger by finger
+between index points with the characterisation's own deck builder and edge measurement, agreeing with
+lib/between.json's verdicts (char.verify: it checks the merged fingers and the report, and cannot see a fault in
+the deck or the measurement; the entries are compared with a bench that shares neither in test_lib_entries.py and
+test_lib_between.py), and damaged copies that the checks must catch (the halved delay the re-simulation must catch
 is in test_damage_suite.py)."""
 import re
 import shutil
@@ -34,7 +35,7 @@ def test_regenerated_equals_committed(regenerated):
 
 def test_compare_catches_one_changed_value(regenerated, tmp_path):
     """Damaged copy: one table value of the typical library changed in a scratch copy."""
-    for f in regenerated.glob("*.lib"):
+    for f in list(regenerated.glob("*.lib")) + [regenerated / char.BETWEEN]:
         shutil.copy(f, tmp_path / f.name)
     lib = tmp_path / f"{char.LIBS['tt']}.lib"
     lines = lib.read_text().splitlines(keepends=True)
@@ -105,11 +106,37 @@ def test_opensta_check_catches_broken_lib(tmp_path):
 
 
 @pytest.mark.parametrize("cell", TIMED)
-def test_resimulated_arc_within_10_percent(cell):
+def test_resimulated_arc_agrees_with_the_between_report(cell):
+    """One arc per cell simulated finger by finger between index points: each of its four tables is within the
+    limit of targets.toml liberty_between exactly where lib/between.json (merged fingers) says so."""
     v = char.verify(cell)
     assert v["ok"], v["why"]
+    assert sorted(r["kind"] for r in v["rows"]) == sorted(k for k, _, _ in char.KINDS)
     i1, i2, _, _ = char.read_lib_table(LIBS[0], cell, v["arc"].split()[2], v["arc"].split()[0])
     assert v["slew_ns"] not in list(i1) and v["load_pf"] not in list(i2), "the point must be off the grid"
+    assert i1[1] < v["slew_ns"] < i1[2] and i2[2] < v["load_pf"] < i2[3], "the point lies in its square"
+
+
+def test_regenerated_report_equals_committed(regenerated):
+    """lib/between.json is part of what the characterisation writes: regenerated equal (compare_libs), and one line
+    changed, or the file missing, in a copy makes the comparison fail naming it."""
+    assert (regenerated / char.BETWEEN).read_text() == (char.LIB_DIR / char.BETWEEN).read_text()
+
+
+def test_compare_catches_a_changed_or_missing_report(regenerated, tmp_path):
+    for f in list(regenerated.glob("*.lib")) + [regenerated / char.BETWEEN]:
+        shutil.copy(f, tmp_path / f.name)
+    assert char.compare_libs(regenerated, tmp_path)["ok"]
+    rep = tmp_path / char.BETWEEN
+    text = rep.read_text()
+    i = text.index('"sim_ps": ')
+    j = text.index(",", i)
+    rep.write_text(text[:i] + '"sim_ps": 1' + text[j:])
+    c = char.compare_libs(regenerated, tmp_path)
+    assert not c["ok"] and f"{char.BETWEEN}: line" in c["why"], c["why"]
+    rep.unlink()
+    c = char.compare_libs(regenerated, tmp_path)
+    assert not c["ok"] and f"{char.BETWEEN}: missing" in c["why"], c["why"]
 
 
 def test_timed_cells_are_the_cml_cells():

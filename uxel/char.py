@@ -1,9 +1,11 @@
 """Step: Liberty characterisation of every cell from its extracted netlist with ngspice, at tt, ss and ff.
 
-  python3 -m uxel.char [CELL ...] [--jobs N]   characterise, write lib/uxel_{typ,slow,fast}_*.lib
+  python3 -m uxel.char [CELL ...] [--jobs N]   characterise, write lib/uxel_{typ,slow,fast}_*.lib and
+                                               lib/between.json (the tables between their index points)
   python3 -m uxel.char --check                 regenerate into build/char/check/ and compare with lib/
-  python3 -m uxel.char --verify [CELL ...]     re-simulate one arc per CML cell (default: every one) off the
-                                               table grid (10 %); a cell without arcs named here fails
+  python3 -m uxel.char --verify [CELL ...]     re-simulate one arc per CML cell (default: every one) between
+                                               index points, fingers one by one, against lib/ and
+                                               lib/between.json; a cell without arcs named here fails
 
 How a cell is characterised (all of it stated in each .lib header, see NOTES):
   * the extracted netlist build/<cell>/pex/<cell>.pex.spice (Magic, C); it is rebuilt (schematic, layout,
@@ -26,7 +28,14 @@ How a cell is characterised (all of it stated in each .lib header, see NOTES):
     converters). The re-simulation (--verify) simulates the fingers one by one;
   * CML arcs: delay from the input pair's differential zero crossing to the output pair's differential zero
     crossing, slew 20-80 % of the differential swing (settled levels); a CML output pin that switches without
-    its partner (an enable) is timed at the midpoint of its own settled swing. CMOS pins: 50 % VDD, 20-80 % VDD;
+    its partner (an enable) is timed at the midpoint of its own settled swing. CMOS pins: 50 % VDD, 20-80 % VDD.
+    A wave that passes a threshold more than once is read at its widest (the delay to the last crossing of the
+    middle level, the transition from the first crossing of the near slew threshold to the last of the far
+    one), and each such point is listed in lib/between.json;
+  * between index points: the same runs at the centre of every square of index points (geometric means),
+    every delay and transition table read there bilinearly (as a timing tool reads it) against the
+    simulation; lib/between.json lists each figure off by more than targets.toml liberty_between allows, and
+    the cell's comment in the .lib says so;
   * internal energy: supply energy of the edge above the settled supply current, less C*VDD^2 for a rising
     CMOS output, shared equally between the output pins that switch; leakage: supply power per input state
     (the reference mirror's 50 uA is outside the cell and not counted);
@@ -66,6 +75,7 @@ CORNERS = {
 }
 LIBS = {"tt": "uxel_typ_1p20V_25C", "ss": "uxel_slow_1p08V_125C", "ff": "uxel_fast_1p32V_m40C"}
 LIB_DIR = tech.ROOT / "lib"
+BETWEEN = "between.json"      # the tables read between their index points against a simulation there
 WORK = tech.BUILD / "char"
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 
@@ -81,7 +91,6 @@ T0 = 0.1e-9          # first edge starts here
 SETTLE = {"cml": 1.0e-9, "cmos": 2.0e-9}   # after the slowest ramp, for the outputs to settle (checked)
 TSTEP = "2p"         # ngspice maximum step (2 ps keeps crossings within 0.05 ps of a 1 ps run)
 BIAS_STEP = 0.02     # V, for the bias pin capacitance
-TOL = 0.10           # re-simulation versus Liberty
 
 
 def _jinja():
@@ -399,16 +408,14 @@ def read_raw(path, analysis=None, until=None, cell="-"):
     return w
 
 
-def _cross(t, y, level, t_from, t_to):
-    """First time in [t_from, t_to] where y crosses level (either direction), linear interpolation."""
+def _crossings(t, y, level, t_from, t_to):
+    """Every time in [t_from, t_to] where y passes level (either direction), linear interpolation; a sample on
+    the level counts as above it, so a wave that only touches the level from below passes it twice."""
     m = (t >= t_from) & (t <= t_to)
     tt_, yy = t[m], y[m] - level
-    idx = np.nonzero(np.sign(yy[:-1]) * np.sign(yy[1:]) <= 0)[0]
-    idx = [a for a in idx if yy[a] != yy[a + 1]]
-    if not idx:
-        return None
-    a = idx[0]
-    return float(tt_[a] - yy[a] * (tt_[a + 1] - tt_[a]) / (yy[a + 1] - yy[a]))
+    s = np.where(yy >= 0, 1, -1)
+    idx = np.nonzero(s[1:] != s[:-1])[0]
+    return [float(tt_[a] - yy[a] * (tt_[a + 1] - tt_[a]) / (yy[a + 1] - yy[a])) for a in idx]
 
 
 def _at(t, y, tx):
@@ -469,13 +476,15 @@ def measure_edge(plan, corner, w, k, inp, st, t_edge, T, rising_in, load_pf, W):
         if drift > max(0.01 * abs(swing), 0.002):
             raise NotSettled(cell, WORK / cell, f"{corner}: {o} not settled in the {W * 1e9:.2f} ns window "
                             f"(copy {k}, load {load_pf} pF)")
-        tc = _cross(t, sig, mid, t_edge, t_end)
-        t2 = _cross(t, sig, L0 + 0.2 * swing, t_edge, t_end)
-        t8 = _cross(t, sig, L0 + 0.8 * swing, t_edge, t_end)
-        if None in (tc, t2, t8):
+        cs = [_crossings(t, sig, L, t_edge, t_end) for L in (mid, L0 + 0.2 * swing, L0 + 0.8 * swing)]
+        if not all(cs):
             raise FlowError(cell, WORK / cell, f"{corner}: {o} has no threshold crossing (copy {k})")
-        res[o] = {"delay": tc - t_in, "trans": abs(t8 - t2), "dir": "rise" if swing > 0 else "fall",
-                  "mode": mode}
+        # A wave that passes a threshold more than once (it turns back on its way) is read at its widest: the
+        # delay to the last crossing of the middle level, where the pin stays on its new side, and the
+        # transition from the first crossing of the near slew threshold to the last of the far one. The
+        # number of crossings is kept, so that such a point is listed, never read silently.
+        res[o] = {"delay": cs[0][-1] - t_in, "trans": cs[2][-1] - cs[1][0], "dir": "rise" if swing > 0 else "fall",
+                  "mode": mode, "crossings": max(len(c) for c in cs)}
     # energy of the edge above the settled supply current, less the load's C*VDD^2 on a rising CMOS output
     isup = -w[f"i(vdd{k})"]
     m_end = (t >= t_end - 0.05 * W) & (t <= t_end)
@@ -502,25 +511,40 @@ def _input_charge(plan, corner, w, k, inp, t_edge, W):
     return out
 
 
-def task_arc(plan, corner, inp, state, rows):
+def centre(idx, a):
+    """The point between index points a and a + 1 of an axis: their geometric mean (the axes are spaced about
+    evenly in log)."""
+    return math.sqrt(idx[a] * idx[a + 1])
+
+
+def task_arc(plan, corner, inp, state, rows, between=False):
     """One ngspice run: input inp toggles (rise then fall) with the other inputs at state; one copy of the
-    cell per (slew, load) for the slew indices in rows and every load."""
+    cell per (slew, load) for the slew indices in rows and every load. between: the one slew between index
+    points rows[0] and rows[0] + 1 and the loads between each pair of load index points (the centres of the
+    table's squares, where between_rows judges the tables)."""
     cell = plan["cell"]
     ik = in_kind(plan, inp)
     outk = _out_axis(plan)
-    points = [(SLEW[ik][a], ld) for a in rows for ld in LOAD[outk]]
-    n2 = len(LOAD[outk])
+    if between:
+        sl, ld = SLEW[ik], LOAD[outk]
+        points = [(centre(sl, rows[0]), centre(ld, b)) for b in range(len(ld) - 1)]
+    else:
+        points = [(SLEW[ik][a], ld) for a in rows for ld in LOAD[outk]]
+    n2 = len(points) // len(rows)
     tag = f"{inp}_" + "".join(map(str, state)) if state else inp
-    run_dir = WORK / cell / corner / f"arc_{tag}_s{''.join(map(str, rows))}"
-    return _settling(lambda scale: _arc_run(plan, corner, inp, state, rows, points, n2, run_dir,
-                                            window(plan, inp, scale)))
+    run_dir = WORK / cell / corner / f"{'between' if between else 'arc'}_{tag}_s{''.join(map(str, rows))}"
+    r = _settling(lambda scale: _arc_run(plan, corner, inp, state, rows, points, n2, run_dir,
+                                         window(plan, inp, scale), caps=not between))
+    if between:
+        r["between"] = True
+    return r
 
 
-def _arc_run(plan, corner, inp, state, rows, points, n2, run_dir, W):
+def _arc_run(plan, corner, inp, state, rows, points, n2, run_dir, W, caps=True):
     cell = plan["cell"]
     text, meta = arc_deck(plan, corner, inp, [state], points, W)
     (w,) = ngspice(cell, text, run_dir, ["arc.raw"])
-    tables, caps = {}, {}
+    tables, cap = {}, {}
     for k, (si, pi) in enumerate(meta):
         sl, ld = points[pi]
         T = sl * 1e-9 / 0.6
@@ -532,17 +556,20 @@ def _arc_run(plan, corner, inp, state, rows, points, n2, run_dir, W):
                 tb = tables.setdefault(key, {"out": o, "in_dir": "rise" if rising else "fall", "dir": m["dir"],
                                              "mode": m["mode"], "rows": list(rows),
                                              "delay": np.zeros((len(rows), n2)), "trans": np.zeros((len(rows), n2)),
-                                             "energy": np.zeros((len(rows), n2))})
+                                             "energy": np.zeros((len(rows), n2)),
+                                             "crossings": np.zeros((len(rows), n2), dtype=int)})
                 tb["delay"][a, b], tb["trans"][a, b], tb["energy"][a, b] = m["delay"], m["trans"], m["energy"]
-            if rows[a] == CAP_SLEW_I and b == CAP_LOAD_I:
+                tb["crossings"][a, b] = m["crossings"]
+            if caps and rows[a] == CAP_SLEW_I and b == CAP_LOAD_I:
                 for pin, cval in _input_charge(plan, corner, w, k, inp, t_edge, W).items():
                     # an XP pin rises with the logical input, an XN pin falls
                     pin_rises = rising if not (pin.endswith("N") and inp in plan["cml_in"]) else not rising
-                    caps.setdefault(pin, {})["rise" if pin_rises else "fall"] = cval
+                    cap.setdefault(pin, {})["rise" if pin_rises else "fall"] = cval
     for tb in tables.values():
-        for q in ("delay", "trans", "energy"):
+        for q in ("delay", "trans", "energy", "crossings"):
             tb[q] = tb[q].tolist()
-    return {"input": inp, "state": list(state), "rows": list(rows), "tables": list(tables.values()), "caps": caps}
+    return {"input": inp, "state": list(state), "rows": list(rows), "points": [list(x) for x in points],
+            "tables": list(tables.values()), "caps": cap}
 
 
 def _out_axis(plan):
@@ -564,7 +591,7 @@ def merge_rows(arcs):
             t = m["tables"].setdefault((tb["out"], tb["in_dir"]), {k: tb[k] for k in ("out", "in_dir", "dir", "mode")})
             if t["dir"] != tb["dir"]:
                 raise FlowError("-", WORK, f"{tb['out']} switches both ways for one input edge")
-            for q in ("delay", "trans", "energy"):
+            for q in ("delay", "trans", "energy", "crossings"):
                 t.setdefault(q, {})
                 for a, row in zip(tb["rows"], tb[q]):
                     t[q][a] = row
@@ -574,7 +601,7 @@ def merge_rows(arcs):
         tbs = []
         for tk in sorted(m["tables"]):
             t = m["tables"][tk]
-            for q in ("delay", "trans", "energy"):
+            for q in ("delay", "trans", "energy", "crossings"):
                 t[q] = [t[q][a] for a in sorted(t[q])]
             tbs.append(t)
         res.append({"input": m["input"], "state": m["state"], "tables": tbs, "caps": m["caps"]})
@@ -610,7 +637,8 @@ def _cpu():
 def _run_task(plan, corner, what, arg):
     t0, c0 = time.time(), _cpu()
     try:
-        r = task_arc(plan, corner, arg[0], tuple(arg[1]), arg[2]) if what == "arc" else task_static(plan, corner)
+        r = task_static(plan, corner) if what == "static" else \
+            task_arc(plan, corner, arg[0], tuple(arg[1]), arg[2], between=what == "between")
         return {"ok": True, "result": r, "seconds": time.time() - t0, "cpu": _cpu() - c0}
     except FlowError as e:
         return {"ok": False, "error": str(e), "seconds": time.time() - t0, "cpu": _cpu() - c0}
@@ -760,7 +788,7 @@ def cell_model(plan, corner, results):
         return cell
     cell["note"] = (f"CML pairs at the differential zero crossing; CML input swing {plan['swing'] * 1000:.0f} mV "
                     f"differential amplitude")
-    arcs = merge_rows([r for r in results if "tables" in r])
+    arcs = merge_rows([r for r in results if "tables" in r and not r.get("between")])
     static = next(r for r in results if "leak" in r)
     # leakage per input state
     names = plan["logical"]
@@ -819,6 +847,126 @@ def cell_model(plan, corner, results):
     return cell
 
 
+# ---- the tables between their index points -------------------------------------------------------------
+
+KINDS = (("cell_rise", "delay", "rise"), ("rise_transition", "trans", "rise"), ("cell_fall", "delay", "fall"),
+         ("fall_transition", "trans", "fall"))
+BETWEEN_ID = "liberty_between"      # the targets.toml row that states the limit
+
+
+def between_limit(root=None):
+    """(pct, ps): a table read between its index points must lie within pct % or ps of a simulation there,
+    whichever is larger; from targets.toml's row liberty_between (max_pct, max_ps). FlowError naming the file
+    when the row or a number is missing."""
+    path = Path(root or tech.ROOT) / "targets.toml"
+    rows = specmod.read_toml(path, "targets").get("target") or []
+    t = next((r for r in rows if isinstance(r, dict) and r.get("id") == BETWEEN_ID), None)
+    if t is None:
+        raise FlowError("targets", path, f"no [[target]] '{BETWEEN_ID}': the limit between index points")
+    out = []
+    for k in ("max_pct", "max_ps"):
+        v = t.get(k)
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or v <= 0:
+            raise FlowError(BETWEEN_ID, path, f"'{k}' must be a positive number, got {v!r}")
+        out.append(float(v))
+    return tuple(out)
+
+
+def off_limit(table_ps, sim_ps, limit):
+    """True when a table's figure is further from the simulation's than limit (pct, ps) allows: more than
+    pct % of the simulated figure and more than ps."""
+    err = abs(table_ps - sim_ps)
+    return err > limit[0] / 100.0 * abs(sim_ps) and err > limit[1]
+
+
+def between_rows(plan, corner, results, limit):
+    """The cell's delay and transition tables at one corner (as written, 5 digits) read bilinearly at the
+    centre of every square of index points, against the simulation there (the worst over the input states
+    that sensitise the arc, as the tables are). results: the corner's task results, index runs and between
+    runs. Returns {"cell", "corner", "compared", "worst", "off": [...], "multi": [...]}: off lists every
+    figure further than limit from the simulation; multi every point, on the grid or between it, where an
+    output wave passes a threshold more than once (its figure is read at its widest)."""
+    arcs = merge_rows([r for r in results if "tables" in r and not r.get("between")])
+    mids = merge_rows([r for r in results if r.get("between")])
+    outk = _out_axis(plan)
+    ld = LOAD[outk]
+    rep = {"cell": plan["cell"], "corner": corner, "compared": 0, "worst": None, "off": [], "multi": []}
+    worst = -1.0
+    for o in plan["outs"]:
+        for name in plan["logical"]:
+            ik = in_kind(plan, name)
+            sl = SLEW[ik]
+            arc = f"{'/'.join(p for p, _ in _pins_of(plan, name))} -> {o}"
+            tbs = [tb for r in arcs if r["input"] == name for tb in r["tables"] if tb["out"] == o]
+            mbs = [tb for r in mids if r["input"] == name for tb in r["tables"] if tb["out"] == o]
+            for od in ("rise", "fall"):
+                sel = [tb for tb in tbs if tb["dir"] == od]
+                msel = [tb for tb in mbs if tb["dir"] == od]
+                if not sel and not msel:
+                    continue
+                if not sel or not msel:
+                    raise FlowError(plan["cell"], WORK / plan["cell"] / corner,
+                                    f"{arc} {od}s on the grid or between it, not both")
+                for where, group, xs, ys in (("index", sel, sl, ld),
+                                             ("between", msel, [centre(sl, a) for a in range(len(sl) - 1)],
+                                              [centre(ld, b) for b in range(len(ld) - 1)])):
+                    n = np.max(np.array([tb["crossings"] for tb in group]), axis=0)
+                    dl, tr = _worst(group, "delay"), _worst(group, "trans")
+                    for a, b in zip(*np.nonzero(n > 1)):
+                        rep["multi"].append({"arc": arc, "edge": od, "where": where, "slew_ps": round(xs[a] * 1e3, 2),
+                                             "load_ff": round(ys[b] * 1e3, 3), "crossings": int(n[a, b]),
+                                             "delay_ps": round(float(dl[a, b]) * 1e12, 2),
+                                             "trans_ps": round(float(tr[a, b]) * 1e12, 2)})
+                for kind, q, d in KINDS:
+                    if d != od:
+                        continue
+                    tab = np.array([[float(fmt(v * 1e9)) for v in row] for row in _worst(sel, q)])
+                    sim = _worst(msel, q) * 1e12
+                    for a in range(len(sl) - 1):
+                        for b in range(len(ld) - 1):
+                            x, y = centre(sl, a), centre(ld, b)
+                            t_ps = round(interp2(np.array(sl), np.array(ld), tab, x, y) * 1e3, 2)
+                            s_ps = round(float(sim[a, b]), 2)
+                            err = (t_ps - s_ps) / abs(s_ps) * 100 if s_ps else math.inf
+                            row = {"arc": arc, "kind": kind, "slew_ps": round(x * 1e3, 2), "load_ff": round(y * 1e3, 3),
+                                   "sim_ps": s_ps, "table_ps": t_ps, "err_pct": round(err, 1)}
+                            rep["compared"] += 1
+                            if abs(err) > worst:
+                                worst, rep["worst"] = abs(err), row
+                            if off_limit(t_ps, s_ps, limit):
+                                rep["off"].append(row)
+    return rep
+
+
+def between_words(rep):
+    """One line on a (cell, corner) entry of the report that does not hold, for the .lib cell comment."""
+    words = []
+    if rep["off"]:
+        w = max(rep["off"], key=lambda r: abs(r["err_pct"]))
+        kinds = sorted({r["kind"] for r in rep["off"]}, key=[k for k, _, _ in KINDS].index)
+        words.append(f"between index points {len(rep['off'])} of {rep['compared']} table figures are off the "
+                     f"limit of targets.toml {BETWEEN_ID} ({', '.join(kinds)}), the worst {w['kind']} of "
+                     f"{w['arc']} by {w['err_pct']:+.0f} % at {w['slew_ps']:g} ps, {w['load_ff']:g} fF")
+    if rep["multi"]:
+        words.append(f"at {len(rep['multi'])} points an output wave passes a threshold more than once (read at "
+                     f"its widest)")
+    return "; ".join(words) + f" (lib/{BETWEEN})"
+
+
+def between_report(reports, limit):
+    """The text of lib/between.json: the limit and one entry per (cell, corner), each figure on a line of its own."""
+    one = lambda x: json.dumps(x, separators=(", ", ": "))    # noqa: E731
+    ents = []
+    for r in sorted(reports, key=lambda r: (r["cell"], list(CORNERS).index(r["corner"]))):
+        rows = {k: "[" + ",".join(f"\n   {one(x)}" for x in r[k]) + ("\n  ]" if r[k] else "]") for k in ("off", "multi")}
+        ents.append(f'  {{"cell": {one(r["cell"])}, "corner": {one(r["corner"])}, "compared": {r["compared"]},\n'
+                    f'   "worst": {one(r["worst"])},\n  "off": {rows["off"]},\n  "multi": {rows["multi"]}}}')
+    what = ("Liberty delay and transition tables read between index points (the centre of every square of index "
+            "points, geometric means) against a simulation there")
+    lim = one({"pct": limit[0], "ps": limit[1], "from": f"targets.toml {BETWEEN_ID}"})
+    return f'{{"what": {one(what)},\n "limit": {lim},\n "cells": [\n' + ",\n".join(ents) + "\n]}\n"
+
+
 NOTES = """\
 Modelling of CML pins (OpenSTA ignores complementary_pin; thresholds are per library):
  a CML pair X is two single-ended pins XP and XN, each with its own arcs. Every arc from a CML input is
@@ -840,7 +988,12 @@ Characterisation: extracted netlists (Magic 8.3.629, C; it overestimates sidewal
  is the static supply power (for CML cells mostly the tail current). The energy is read over each
  edge's window (the slowest ramp of the table plus 1 ns, CML outputs, or 2 ns, CMOS outputs, longer
  where an output had not settled); where the supply current still settles after it (at ss, by up to
- 1.1 fJ on entries of a few fJ), the figure is that window's."""
+ 1.1 fJ on entries of a few fJ), the figure is that window's. An output wave that passes a threshold more
+ than once is read at its widest: the delay to its last crossing of the output threshold, the transition
+ from its first crossing of the slew threshold it meets first to its last crossing of the other.
+Between index points: lib/between.json reads every delay and transition table at the centre of each square
+ of index points against a simulation there (limit: targets.toml liberty_between); a cell's comment says
+ where its tables are off by more, or a wave passes a threshold more than once."""
 
 
 def datasheet_text(cell=None):
@@ -852,7 +1005,9 @@ def datasheet_text(cell=None):
          "percentages of the differential signal V(XP)-V(XN) between -S and +S, so 50 % is the differential "
          "zero crossing (a CML output pin that switches without its partner, as on an enable, is timed at the "
          "midpoint of its own swing); for a CMOS pin, of VDD. Tables are 5 x 5 (slew x load) from the extracted "
-         "netlist, worst case over the input states that sensitise each arc.")
+         "netlist, worst case over the input states that sensitise each arc; an output wave that passes a "
+         "threshold more than once is read at its widest. Read between index points, a table is judged against "
+         "a simulation at the centre of every square of index points (the section above).")
     if cell:
         try:
             sp = specmod.load(cell)
@@ -894,6 +1049,7 @@ def run(cells=None, jobs=None, out_dir=None):
     names = sorted(cells or tech.cell_names())
     jobs = jobs or jobs_default()
     out_dir = Path(out_dir or LIB_DIR)
+    limit = between_limit()
     t_start = time.time()
     failed, plans = {}, {}
     with ProcessPoolExecutor(max(1, min(jobs, len(names)))) as ex:
@@ -918,6 +1074,8 @@ def run(cells=None, jobs=None, out_dir=None):
                 for st in states:
                     for a in range(len(SLEW[in_kind(plan, inp)])):
                         tasks.append((n, corner, "arc", (inp, list(st), [a])))
+                    for a in range(len(SLEW[in_kind(plan, inp)]) - 1):
+                        tasks.append((n, corner, "between", (inp, list(st), [a])))
             tasks.append((n, corner, "static", None))
     results, seconds, cpu = {}, {}, {}
     with ProcessPoolExecutor(max(1, min(jobs, len(tasks) or 1))) as ex:
@@ -934,13 +1092,28 @@ def run(cells=None, jobs=None, out_dir=None):
                 continue
             results.setdefault((n, corner), []).append(r["result"])
     good = [n for n in names if n in plans and n not in failed]
+    reports = []
+    for n in good:
+        if plans[n]["kind"] == "cml":
+            for corner in CORNERS:
+                try:
+                    reports.append(between_rows(plans[n], corner, _ordered(results.get((n, corner), [])), limit))
+                except FlowError as e:
+                    failed[n] = str(e)
+    good = [n for n in good if n not in failed]
+    reports = [r for r in reports if r["cell"] in good]
     out_dir.mkdir(parents=True, exist_ok=True)
     libs = []
     for corner in CORNERS:
         models = [cell_model(plans[n], corner, _ordered(results.get((n, corner), []))) for n in good]
+        for m in models:
+            rep = next((r for r in reports if r["cell"] == m["name"] and r["corner"] == corner), None)
+            if rep and (rep["off"] or rep["multi"]):
+                m["note"] += "; " + between_words(rep)
         path = out_dir / f"{LIBS[corner]}.lib"
         path.write_text(render_lib(corner, models))
         libs.append(path)
+    (out_dir / BETWEEN).write_text(between_report(reports, limit))
     wall = time.time() - t_start
     WORK.mkdir(parents=True, exist_ok=True)     # the last run's cost, for bench/cost.py
     (WORK / "cost.json").write_text(json.dumps({"cpu": cpu, "seconds": seconds, "wall": round(wall, 2),
@@ -951,7 +1124,8 @@ def run(cells=None, jobs=None, out_dir=None):
 
 def _ordered(results):
     """Task results in a fixed order (inputs, states, rows), whatever order the pool finished them in."""
-    return sorted(results, key=lambda r: json.dumps([r.get("input", ""), r.get("state", []), r.get("rows", [])]))
+    return sorted(results, key=lambda r: json.dumps([r.get("input", ""), r.get("state", []), r.get("rows", []),
+                                                     r.get("between", False)]))
 
 
 def _prepare(name):
@@ -977,8 +1151,8 @@ def _blocks(text):
 
 
 def compare_libs(a_dir, b_dir):
-    """Byte-for-byte comparison of the three .lib files (a: committed, b: regenerated). A difference is named
-    by cell (missing, extra, or the first differing line). Returns {"ok", "why", "diffs": [...]}."""
+    """Byte-for-byte comparison of the three .lib files and between.json (a: committed, b: regenerated). A
+    difference is named by cell (missing, extra, or the first differing line). Returns {"ok", "why", "diffs"}."""
     diffs = []
     for corner in CORNERS:
         fa, fb = Path(a_dir) / f"{LIBS[corner]}.lib", Path(b_dir) / f"{LIBS[corner]}.lib"
@@ -1005,13 +1179,21 @@ def compare_libs(a_dir, b_dir):
                              f"{la[k].strip() if k < len(la) else '<end>'!r} vs {lb[k].strip() if k < len(lb) else '<end>'!r}")
         if len(diffs) == before:
             diffs.append(f"{fa.name}: differs (layout of the file)")
+    fa, fb = Path(a_dir) / BETWEEN, Path(b_dir) / BETWEEN
+    if not fa.exists() or not fb.exists():
+        diffs.append(f"{fa if not fa.exists() else fb}: missing")
+    elif fa.read_text() != fb.read_text():
+        la, lb = fa.read_text().splitlines(), fb.read_text().splitlines()
+        k = next((i for i, (x, y) in enumerate(zip(la, lb)) if x != y), min(len(la), len(lb)))
+        diffs.append(f"{BETWEEN}: line {k + 1} differs: {la[k].strip() if k < len(la) else '<end>'!r} vs "
+                     f"{lb[k].strip() if k < len(lb) else '<end>'!r}")
     return {"ok": not diffs, "diffs": diffs,
             "why": "Liberty equals regenerated" if not diffs else
             f"Liberty differs from regenerated ({len(diffs)} differences): " + "; ".join(diffs[:4])}
 
 
 def check(jobs=None, out_dir=None):
-    """Regenerate every .lib into build/char/check/ and compare byte for byte with lib/."""
+    """Regenerate every .lib and between.json into build/char/check/ and compare byte for byte with lib/."""
     out_dir = Path(out_dir or WORK / "check")
     r = run(jobs=jobs, out_dir=out_dir)
     c = compare_libs(LIB_DIR, out_dir)
@@ -1080,13 +1262,35 @@ def interp2(i1, i2, v, x, y):
                  + fx * fy * v[a + 1, b + 1])
 
 
+def read_between(path=None):
+    """lib/between.json (or path) read: {(cell, corner): entry}. FlowError naming the file when it is missing or
+    garbled."""
+    path = Path(path or LIB_DIR / BETWEEN)
+    if not path.exists():
+        raise FlowError("-", path, "no report of the tables between index points (python3 -m uxel.char)")
+    try:
+        d = json.loads(path.read_text())
+        out = {}
+        for r in d["cells"]:
+            for k in ("compared", "off", "multi", "worst"):
+                r[k]
+            out[(r["cell"], r["corner"])] = r
+        limit = (float(d["limit"]["pct"]), float(d["limit"]["ps"]))
+    except (ValueError, KeyError, TypeError) as e:
+        raise FlowError("-", path, f"report garbled ({type(e).__name__}: {e})") from None
+    return {"limit": limit, "cells": out}
+
+
 def verify(cell, corner="tt", lib=None):
-    """Re-simulate one arc of a cell in ngspice after extraction, at a slew and load between index points
-    (geometric means of index 2-3 and 3-4), and compare with the Liberty table interpolated there. It
-    simulates the extraction finger by finger (the tables come from merged fingers). It builds its deck with
-    arc_deck and measures with measure_edge, as the characterisation does: it checks the interpolation and the
-    merging of fingers, not the deck or the measurement (tests/libbench.py, which shares neither, does).
-    Returns {"ok", "why", "sim_ps", "lib_ps", ...}; ok when within 10 %. Only a CML cell has arcs to
+    """Re-simulate one arc of a cell in ngspice after extraction, finger by finger (the tables and lib/between.json
+    come from merged fingers), at one point between index points: the centre of the square of slew index points
+    2-3 and load index points 3-4. Its four tables (cell_rise, rise_transition, cell_fall, fall_transition) are
+    read there and judged against this simulation with the limit of targets.toml liberty_between; each verdict
+    must be the one lib/between.json gives the same point, table and corner. It builds its deck with arc_deck
+    and measures with measure_edge, as the characterisation does: it checks the interpolation, the merging of
+    fingers and the report, not the deck or the measurement (tests/libbench.py, which shares neither, does).
+    Returns {"ok", "why", "rows": [...]}: ok when every verdict agrees with the report (a figure off the limit
+    and listed there is a fault the report states, and `make unmet` lists). Only a CML cell has arcs to
     re-simulate: any other cell (fill, analog) is refused with a FlowError (timed_cells and the tests make sure
     that no such cell has a timing arc in lib/), and so is a CML cell none of whose inputs moves an output."""
     lib = Path(lib or LIB_DIR / f"{LIBS[corner]}.lib")
@@ -1094,6 +1298,13 @@ def verify(cell, corner="tt", lib=None):
     if kind != "cml":
         raise FlowError(cell, tech.CELLS / cell / "spec.toml",
                         f"a {kind} cell has no timing arcs: nothing to re-simulate against {lib.name}")
+    limit = between_limit()
+    report = read_between()
+    if report["limit"] != limit:
+        raise FlowError(cell, LIB_DIR / BETWEEN, f"judged at {report['limit']}, targets.toml states {limit}")
+    entry = report["cells"].get((cell, corner))
+    if entry is None:
+        raise FlowError(cell, LIB_DIR / BETWEEN, f"no entry for {cell} at {corner}")
     plan = make_plan(cell, merge=False)
     sens = sensitising(plan)
     inp = next((n for n in plan["logical"] if n in sens), None)
@@ -1107,9 +1318,10 @@ def verify(cell, corner="tt", lib=None):
         return a is not None and b is not None and a != b
     out = next(o for o in plan["outs"] if any(moves(o, tuple(s)) for s in sens[inp]))
     related = inp + "P" if inp in plan["cml_in"] else inp
-    i1, i2, vals, _ = read_lib_table(lib, cell, out, related, "cell_rise")
-    x, y = math.sqrt(i1[1] * i1[2]), math.sqrt(i2[2] * i2[3])
-    lib_ns = interp2(i1, i2, vals, x, y)
+    arc = f"{'/'.join(p for p, _ in _pins_of(plan, inp))} -> {out}"
+    tables = {k: read_lib_table(lib, cell, out, related, k) for k, _, _ in KINDS}
+    i1, i2 = tables["cell_rise"][0], tables["cell_rise"][1]
+    x, y = centre(i1, 1), centre(i2, 2)
     run_dir = WORK / cell / corner / "verify"
     T = x * 1e-9 / 0.6
 
@@ -1117,26 +1329,37 @@ def verify(cell, corner="tt", lib=None):
         W = window(plan, inp, scale)
         text, meta = arc_deck(plan, corner, inp, [tuple(s) for s in sens[inp]], [(x, y)], W)
         (w,) = ngspice(cell, text, run_dir, ["arc.raw"])
-        sims = []
+        got = {}
         for k, (si, _) in enumerate(meta):
             for rising, t_edge in ((True, T0), (False, T0 + W)):
                 r = measure_edge(plan, corner, w, k, inp, list(sens[inp][si]), t_edge, T, rising, y, W)
-                if out in r and r[out]["dir"] == "rise":
-                    sims.append(r[out]["delay"])
-        return sims
+                if out in r:
+                    for kd, q, d in KINDS:
+                        if r[out]["dir"] == d:
+                            got.setdefault(kd, []).append(r[out][q])
+        return got
     sims = _settling(sim)
-    if not sims:
-        raise FlowError(cell, run_dir, f"{out} never rises when {inp} toggles")
-    sim_ns = max(sims) * 1e9
-    err = abs(lib_ns - sim_ns) / abs(sim_ns)
-    ok = err <= TOL
-    res = {"ok": ok, "cell": cell, "corner": corner, "arc": f"{related} -> {out} cell_rise",
-           "slew_ns": round(x, 5), "load_pf": round(y, 6), "sim_ps": round(sim_ns * 1e3, 2),
-           "lib_ps": round(lib_ns * 1e3, 2), "error_pct": round(err * 100, 2),
-           "why": (f"{cell} {corner}: {related}->{out} cell_rise at slew {x * 1e3:.1f} ps, load {y * 1e3:.2f} fF: "
-                   f"ngspice {sim_ns * 1e3:.2f} ps, {lib.name} {lib_ns * 1e3:.2f} ps ({err * 100:.1f} %, limit "
-                   f"{TOL * 100:.0f} %), deck {run_dir / 'deck.cir'}")}
-    return res
+    listed = {(r["arc"], r["kind"], r["slew_ps"], r["load_ff"]) for r in entry["off"]}
+    pt = (round(x * 1e3, 2), round(y * 1e3, 3))
+    rows, bad = [], []
+    for kd, _, _ in KINDS:
+        if kd not in sims:
+            raise FlowError(cell, run_dir, f"{out} never gives a {kd} when {inp} toggles")
+        a1, a2, vals, _ = tables[kd]
+        s_ps = round(max(sims[kd]) * 1e12, 2)
+        t_ps = round(interp2(a1, a2, vals, x, y) * 1e3, 2)
+        off = off_limit(t_ps, s_ps, limit)
+        said = (arc, kd, *pt) in listed
+        rows.append({"kind": kd, "sim_ps": s_ps, "lib_ps": t_ps, "off": off, "listed": said})
+        if off != said:
+            bad.append(f"{kd} ngspice {s_ps:.2f} ps, {lib.name} {t_ps:.2f} ps: "
+                       f"{'off' if off else 'within'} the limit, lib/{BETWEEN} says {'off' if said else 'within'}")
+    head = (f"{cell} {corner}: {arc} at slew {x * 1e3:.1f} ps, load {y * 1e3:.2f} fF, fingers one by one "
+            f"(limit {limit[0]:g} % or {limit[1]:g} ps), deck {run_dir / 'deck.cir'}: ")
+    text = "; ".join(f"{r['kind']} {r['sim_ps']:.2f}/{r['lib_ps']:.2f} ps{' OFF, listed' if r['off'] else ''}"
+                     for r in rows)
+    return {"ok": not bad, "cell": cell, "corner": corner, "arc": f"{related} -> {out}", "slew_ns": x,
+            "load_pf": y, "rows": rows, "why": head + ("; ".join(bad) if bad else text)}
 
 
 # ---- CLI ---------------------------------------------------------------------------------------------------
@@ -1159,7 +1382,8 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog="uxel.char")
     ap.add_argument("cells", nargs="*")
     ap.add_argument("--check", action="store_true", help="regenerate into build/char/check and compare with lib/")
-    ap.add_argument("--verify", action="store_true", help="re-simulate one arc per CML cell against lib/ (10 %%)")
+    ap.add_argument("--verify", action="store_true",
+                    help="re-simulate one arc per CML cell between index points against lib/ and lib/between.json")
     ap.add_argument("--jobs", type=int, default=None)
     ap.add_argument("--out", default=None, help="output folder for the .lib files (default lib/)")
     a = ap.parse_args(argv)
@@ -1191,7 +1415,7 @@ def main(argv=None):
                 v = {"ok": False, "why": str(e)}
             bad += not v["ok"]
             print(("ok   " if v["ok"] else "FAIL ") + v["why"])
-        print(f"verify: {len(names) - bad} of {len(names)} cells within {TOL * 100:.0f} %")
+        print(f"verify: {len(names) - bad} of {len(names)} cells agree with lib/{BETWEEN}")
         return 1 if bad else 0
     r = run(a.cells or None, jobs=a.jobs, out_dir=a.out)
     print_bench(r)

@@ -130,6 +130,64 @@ def section(cell, step, rec):
     return None
 
 
+def _square(slew_ps):
+    """'30-80' for the centre 48.99 ps: the two slew index points (either axis of uxel.char) around a centre."""
+    from uxel import char
+    for axis in char.SLEW.values():
+        for a in range(len(axis) - 1):
+            if round(char.centre(axis, a) * 1e3, 2) == slew_ps:
+                return f"{axis[a] * 1e3:g}-{axis[a + 1] * 1e3:g}"
+    raise tech.FlowError("-", char.LIB_DIR / char.BETWEEN, f"{slew_ps} ps is the centre of no pair of slew index points")
+
+
+def between_section(cell, path=None):
+    """The section on the cell's Liberty tables between their index points, from lib/between.json (the
+    characterisation's report, regenerated equal in CI): per corner how many figures were compared, how many
+    are off the limit and the worst; then each table off somewhere and each place where an output wave passes a
+    threshold more than once. FlowError naming the file when it is missing or garbled."""
+    from uxel import char
+    rep = char.read_between(path)
+    ents = [rep["cells"][(cell, k)] for k in char.CORNERS if (cell, k) in rep["cells"]]
+    pct, ps = rep["limit"]
+    src = f"lib/{char.BETWEEN}"
+    notes = [f"Each delay and transition table read bilinearly (as a timing tool reads it) at the centre of every "
+             f"square of index points (geometric means), against the characterisation's simulation there; a figure "
+             f"is off when the table is further from it than {pct:g} % and {ps:g} ps (targets.toml "
+             f"{char.BETWEEN_ID}). From {src}, written by `python3 -m uxel.char`."]
+    if not ents:
+        return {"title": "Liberty tables between index points", "header": ["corner", "result"],
+                "rows": [["-", f"not characterised: no entry in {src}"]], "notes": notes}
+    rows = []
+    for e in ents:
+        w = e["worst"]
+        rows.append([e["corner"], e["compared"], len(e["off"]), len(e["multi"]),
+                     f"{w['kind']} {w['arc']} {w['err_pct']:+.1f} % at {w['slew_ps']:g} ps, {w['load_ff']:g} fF "
+                     f"(table {w['table_ps']:g}, simulation {w['sim_ps']:g} ps)"])
+    off = {}
+    for e in ents:
+        for r in e["off"]:
+            off.setdefault((e["corner"], r["arc"], r["kind"]), []).append(r)
+    for (corner, arc, kind), rs in off.items():
+        w = max(rs, key=lambda r: abs(r["err_pct"]))
+        notes.append(f"Off at {corner}: {kind} of {arc} at {len(rs)} points, in the squares between the input "
+                     f"slews {', '.join(_square(x) for x in sorted({r['slew_ps'] for r in rs}))} ps; the worst "
+                     f"{w['err_pct']:+.1f} % at {w['slew_ps']:g} ps, {w['load_ff']:g} fF (table {w['table_ps']:g} ps, "
+                     f"simulation {w['sim_ps']:g} ps).")
+    multi = {}
+    for e in ents:
+        for r in e["multi"]:
+            multi.setdefault((e["corner"], r["arc"], r["edge"]), []).append(r)
+    for (corner, arc, edge), rs in multi.items():
+        notes.append(f"At {corner} the {edge} of {arc} passes a threshold more than once (read at its widest) at "
+                     + ", ".join(f"{r['slew_ps']:g} ps / {r['load_ff']:g} fF ({r['where']}, {r['crossings']} "
+                                 f"crossings)" for r in rs) + ".")
+    if off or multi:
+        notes.append(f"These are rows of `make unmet` ({char.BETWEEN_ID}.{cell}).")
+    return {"title": "Liberty tables between index points",
+            "header": ["corner", "figures compared", "off the limit", "points with a wave through a threshold "
+                       "more than once", "worst"], "rows": rows, "notes": notes}
+
+
 def render(cell, out_dir=None):
     s = specmod.load(cell)
     st = json.loads((tech.BUILD / cell / "status.json").read_text())
@@ -156,6 +214,8 @@ def render(cell, out_dir=None):
         sec = section(cell, k, v) if k.startswith("x_") else None
         if sec:
             sections.append(sec)
+    if s["kind"] == "cml":
+        sections.append(between_section(cell))
     lent = borrowed(s)
     for src, step, rec in lent:
         d = section(src, step, rec)

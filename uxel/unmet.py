@@ -11,7 +11,8 @@ Targets come from three kinds of spec file, and nowhere else:
     checks judge);
   * block/constraints.toml: the block's clock and its setup and hold slack at every corner it times.
 Figures come from build/ (build/<cell>/status.json, build/block/result.json) and from the committed reports
-that scripts write (docs/pvt45.json, docs/offset.md, docs/cost.json, docs/cml2c_study.json). A target with no
+that scripts write (docs/pvt45.json, docs/offset.md, docs/cost.json, docs/cml2c_study.json) and from the
+characterisation's lib/between.json (regenerated equal in CI). A target with no
 measurement is unmet, never met: in a clone with no build/ every figure that needs build/ is listed as not
 measured.
 """
@@ -266,9 +267,64 @@ def _cost(root, t, path):
     return [Row(t["id"], t["what"], target, measured, where, met)]
 
 
+def _between(root, t, path):
+    """The Liberty tables between their index points (lib/between.json, written by the characterisation and
+    regenerated equal in CI): one row per CML cell, met when at no corner a delay or transition table read at
+    the centre of a square of index points is further from the simulation there than max_pct % and max_ps ps,
+    and no output wave passes a threshold more than once. A cell missing from the report, or a report judged at
+    another limit, is not measured."""
+    from uxel.char import CORNERS as LIB_CORNERS
+    lim = []
+    for k in ("max_pct", "max_ps"):
+        v = t.get(k)
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or v <= 0:
+            raise FlowError(t["id"], path, f"'{k}' must be a positive number, got {v!r}")
+        lim.append(float(v))
+    target = f"every table within {lim[0]:g} % or {lim[1]:g} ps, each wave through each threshold once"
+    rep = root / t["report"]
+    data = None
+    if rep.exists():
+        data, _ = _report(t["id"], rep, "a report of the tables between index points",
+                          lambda d: [(c["cell"], c["corner"], c["compared"], c["off"], c["multi"]) for c in d["cells"]]
+                          + [float(d["limit"]["pct"]), float(d["limit"]["ps"])])
+    rows = []
+    for sp in sorted((root / "cells").glob("*/spec.toml")):
+        cell = sp.parent.name
+        if specmod.load(cell, sp)["kind"] != "cml":
+            continue
+        what = t["what"].replace("{cell}", cell)
+        rid = f"{t['id']}.{cell}"
+        if data is None:
+            rows.append(Row(rid, what, target, NOT_MEASURED, f"no {t['report']}", False))
+            continue
+        if [float(data["limit"]["pct"]), float(data["limit"]["ps"])] != lim:
+            rows.append(Row(rid, what, target, NOT_MEASURED, f"{t['report']} is judged at {data['limit']['pct']} % "
+                            f"or {data['limit']['ps']} ps, not the target's", False))
+            continue
+        ents = [c for c in data["cells"] if c["cell"] == cell]
+        missing = [k for k in LIB_CORNERS if k not in {c["corner"] for c in ents}]
+        if missing:
+            rows.append(Row(rid, what, target, NOT_MEASURED, f"{t['report']} has no {', '.join(missing)} entry",
+                            False))
+            continue
+        off = [(c["corner"], r) for c in ents for r in c["off"]]
+        multi = sum(len(c["multi"]) for c in ents)
+        n = sum(c["compared"] for c in ents)
+        words = [f"{len(off)} of {n} figures off"]
+        if off:
+            k, w = max(off, key=lambda x: abs(x[1]["err_pct"]))
+            words[0] += (f" (worst {w['kind']} {w['arc']} {w['err_pct']:+.1f} % at {k}, {w['slew_ps']:g} ps, "
+                         f"{w['load_ff']:g} fF: table {w['table_ps']:g} ps, simulation {w['sim_ps']:g} ps)")
+        if multi:
+            words.append(f"{multi} points where a wave passes a threshold more than once")
+        rows.append(Row(rid, what, target, ", ".join(words), t["report"], not off and not multi))
+    return rows
+
+
 KINDS = {"part": (("cell", "report"), _part), "check": (("by",), _check), "offset": (("report", "stage"), _offset),
          "pvt45": (("report", "cells", "of"), _pvt45), "cost": (("report", "of"), _cost),
-         "study": (("report", "of"), _study), "drc": (("cell", "rules"), _drc)}
+         "study": (("report", "of"), _study), "drc": (("cell", "rules"), _drc),
+         "between": (("report", "max_pct", "max_ps"), _between)}
 
 
 def library_rows(root, build=None):
@@ -292,7 +348,7 @@ def library_rows(root, build=None):
         if missing:
             raise FlowError(tid, path, f"a '{kind}' target needs {', '.join(missing)}")
         rows += (fn(root, t, path, build) if kind == "drc" else
-                 fn(root, t, path) if kind in ("pvt45", "cost", "study") else fn(root, t))
+                 fn(root, t, path) if kind in ("pvt45", "cost", "study", "between") else fn(root, t))
     return rows
 
 

@@ -23,7 +23,8 @@ capacitance limits, its derates, the OpenRCX ruleset of each timed corner, and i
 blocks, the receiver's offset on a converter's input pair, the converters' 45-corner sweep, the front-end study's winner before
 layout). `make unmet`
 (`python3 -m uxel.unmet`) sets each against its latest measured figure, from `build/` and from the committed
-reports that scripts write (`docs/pvt45.json`, `docs/cml2c_study.json`, `docs/offset.md`), and prints one line per miss:
+reports that scripts write (`docs/pvt45.json`, `docs/cml2c_study.json`, `docs/offset.md`) and from the
+characterisation's `lib/between.json` (regenerated equal in CI), and prints one line per miss:
 
 ```
 UNMET <id>: <what> - target <value>, measured <value | not built | not measured> (<where measured>)
@@ -166,18 +167,49 @@ Each cell's results are in `build/<cell>/status.json`; a failing check prints on
   comparison) read single edges 0.5 ns apart, worst of four; they are not judged for settling, and
   tests/test_dcd_steady.py checks on each converter's extraction at ss that the worst of those four edges is the
   worst of the fifteen after them within 2 ps (measured: within 1 ps).
-- Liberty: CI regenerates `lib/*.lib` and requires it to equal the committed files byte for byte. OpenSTA must
-  read each one without a warning and list every arc. This shows only that the files are what the
-  characterisation writes. `python3 -m uxel.char --verify` (and its test) re-runs one arc per cell between index
-  points with the characterisation's own deck builder and edge measurement. It checks the interpolation and the
-  merged fingers, and cannot see a fault in either.
+- Liberty: CI regenerates `lib/*.lib` and `lib/between.json` and requires them to equal the committed files byte
+  for byte. OpenSTA must read each .lib without a warning and list every arc. This shows only that the files are
+  what the characterisation writes.
+  - **A wave that turns back** (it passes a threshold, comes back, and passes it again) is read at its widest:
+    the delay to its last crossing of the output threshold, the transition from its first crossing of the slew
+    threshold it meets first to its last crossing of the other. Each such point is counted and listed (below),
+    never read silently. Until this mend the characterisation read the first crossing of each threshold and the
+    separate bench the last, and neither counted them.
+  - **Between index points.** The characterisation also simulates every arc at the centre of every square of
+    index points (the geometric means of neighbouring slews and of neighbouring loads: 16 points a table), with
+    the same decks and measurement, and reads each delay and transition table there bilinearly, as a timing tool
+    does. `lib/between.json` lists every figure further from the simulation than 5 % and 2 ps (targets.toml
+    `liberty_between`, `max_pct` and `max_ps`: within 5 % or 2 ps, whichever is larger, holds) and every point,
+    on the grid or between it, where an output wave passes a threshold more than once. Each cell and corner
+    with such a figure or point says so in its .lib comment and in the datasheet's section "Liberty tables
+    between index points", and each CML cell is a row `liberty_between.<cell>` of `make unmet`. Energies are
+    not judged between index points. A point away from a square's centre is not simulated by the
+    characterisation.
+  - **What does not hold: the five cells with a CMOS input.** `python3 -m uxel.char` (2026-12-19, the tree of
+    this mend): the tables of uxel_c2cml_1, uxel_c2cml_2, uxel_c2cml_4, uxel_c2cml_en_2 and uxel_c2cml_mux2_2
+    are off between index points at every corner: 60, 46, 44, 137 and 130 figures (of 384, 384, 384, 768 and
+    1152), nearly all of them transitions (uxel_c2cml_en_2's cell_rise too), the worst +197 % (uxel_c2cml_en_2
+    A -> ZP fall_transition at ff, 49 ps, 1.7 fF: table 46.4 ps, simulation 15.6 ps). One switch gate of these
+    cells is driven by A and the other by an inverter of A; above an input slew of about 40-60 ps the output's
+    20-80 % time follows the input's, and near that slew the output turns back on its way (80 points over the
+    five cells and three corners), so its transition jumps between the index points 30 and 80 ps and bends
+    between 80 and 500 ps. A 9-point CMOS slew axis (0.01 to 0.5 ns, for these cells alone) was tried: it cut
+    the figures off from 417 of 3072 to 266 of 6144, and not the worst (199 %), for 1.9 times the copies
+    simulated; it was not kept. The cells with CML inputs (uxel_cmlbuf_*, uxel_cml2c_*) hold everywhere: the
+    converters within 1.3 %, the buffers within 6.5 % and 2 ps.
+  - **The re-simulation.** `python3 -m uxel.char --verify` (and its test) re-runs one arc per cell, its fingers
+    one by one, at the centre of the square of slew index points 2-3 and load index points 3-4, and judges its
+    four tables there at the same limit; each verdict must be the one `lib/between.json` (merged fingers) gives.
+    It uses the characterisation's own deck builder and edge measurement: it checks the merged fingers and the
+    report, and cannot see a fault in either.
   - **The separate bench.** The entries themselves are compared with `tests/libbench.py`
     (`tests/test_lib_entries.py`), a bench that shares no code with the characterisation (uxel/char.py, its
     deck template, uxel/pex.py); of the library it uses only uxel/tech.py's paths (kit models, ngspice,
     `build/`). It has its own decks, bias mirror, ramps, settling test and energy integral, and the crossings of
     tests/indep.py.
     - It takes every condition from the .lib it judges: kit corner, supply, temperature, units, thresholds,
-      index points and the CML input swing in each cell's comment.
+      index points and the CML input swing in each cell's comment; it reads a wave that turns back at its
+      widest, as the .lib header says.
     - It simulates the raw Magic extraction finger by finger.
     - It finds by simulation which input states move each pin and which way.
   - **What it compares**, for every cell with arcs in each of the three libraries, at two index points of each
@@ -197,6 +229,18 @@ Each cell's results are in `build/<cell>/status.json`; a failing check prints on
     settles after it. uxel_c2cml_4's A -> ZP fall_power at 200 ps, 3 fF is -2.73 fJ in the table and -1.59 fJ
     over a 6 ns window (the test re-measures this). So a factor of 2 on an energy under 1.2 fJ in size (156 of
     the 456 energies compared) is not caught. This is the row `liberty_small_energies` of `make unmet`.
+  - **Between index points** (`tests/test_lib_between.py`): the bench simulates each (library, cell)'s worst
+    figure of `lib/between.json`, its first point between index points with a wave that turns back, and the
+    four points of the case c-lib-between. There its figures must agree with the report's within 2 %, its own bilinear
+    reading of the committed table with the report's within 0.02 ps, and its verdict at the limit with the
+    report's; where a wave turns back it must count more than one crossing too. Each case point whose tables
+    the bench fails (three of the four) must lie in a square of index points where the report lists the same
+    table off, and its cell must be an unmet row of `make unmet`: these are such rows, and do not fail CI.
+    The limit is tested just past and just inside 5 % and 2 ps, on each side, for a delay and a transition, one
+    figure off among the others; the worst over states and the worst error in both orders. The fault planted in
+    the characterisation, `tests/faults/char_last_crossing.patch` (each threshold read at its last crossing,
+    no crossing counted), applied to a copy that characterises uxel_c2cml_2 at tt, must list no turning wave
+    and give a transition off the bench's where the report lists one.
   - **Damaged copies it must fail:**
     - rise and fall transitions swapped in every table of a library, and the same swap planted in the
       characterisation (`tests/faults/char_transitions_swapped.patch`, applied to a copy that characterises

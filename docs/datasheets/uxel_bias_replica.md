@@ -36,7 +36,7 @@ Start-up: VDD ramps from 0 in 10 ns with four extracted uxel_cmlbuf_1 tails on V
 
 ## Timing views
 
-Liberty (lib/uxel_typ_1p20V_25C.lib, uxel_slow_1p08V_125C.lib, uxel_fast_1p32V_m40C.lib; mos_tt/res_typ 1.2 V 25 C, mos_ss/res_wcs 1.08 V 125 C, mos_ff/res_bcs 1.32 V -40 C): each CML pair XP/XN is two pins with their own arcs; arcs from a CML input are given from both XP and XN (XN with the opposite sense, same tables). Thresholds 50 % (delay) and 20/80 % (slew): for a CML pin they are percentages of the differential signal V(XP)-V(XN) between -S and +S, so 50 % is the differential zero crossing (a CML output pin that switches without its partner, as on an enable, is timed at the midpoint of its own swing); for a CMOS pin, of VDD. Tables are 5 x 5 (slew x load) from the extracted netlist, worst case over the input states that sensitise each arc. uxel_bias_replica (analog) carries pins and area, no arcs.
+Liberty (lib/uxel_typ_1p20V_25C.lib, uxel_slow_1p08V_125C.lib, uxel_fast_1p32V_m40C.lib; mos_tt/res_typ 1.2 V 25 C, mos_ss/res_wcs 1.08 V 125 C, mos_ff/res_bcs 1.32 V -40 C): each CML pair XP/XN is two pins with their own arcs; arcs from a CML input are given from both XP and XN (XN with the opposite sense, same tables). Thresholds 50 % (delay) and 20/80 % (slew): for a CML pin they are percentages of the differential signal V(XP)-V(XN) between -S and +S, so 50 % is the differential zero crossing (a CML output pin that switches without its partner, as on an enable, is timed at the midpoint of its own swing); for a CMOS pin, of VDD. Tables are 5 x 5 (slew x load) from the extracted netlist, worst case over the input states that sensitise each arc; an output wave that passes a threshold more than once is read at its widest. Read between index points, a table is judged against a simulation at the centre of every square of index points (the section above). uxel_bias_replica (analog) carries pins and area, no arcs.
 
 ## Sign-off
 

@@ -20,9 +20,61 @@ CMOS-to-CML converter (merged current switch, MCSL): ZP follows A. A drives one 
 
 Bench: VBN from an ideal 50 uA reference mirror (sg13_lv_nmos 1.8/0.5 um diode); CML inputs from ideal sources swinging from VDD down by the bench input amplitude, 30 ps edges; delay from the input's zero crossing to the output's differential zero crossing (CML) or VDD/2 (CMOS). tt: mos_tt, res_typ, 1.2 V, 25 C; ss: mos_ss, res_wcs, 1.08 V, 125 C.
 
+## Liberty tables between index points
+
+| corner | figures compared | off the limit | points with a wave through a threshold more than once | worst |
+|---|---|---|---|---|
+| tt | 128 | 18 | 8 | fall_transition A -> ZP +82.5 % at 48.99 ps, 4.899 fF (table 51.37, simulation 28.15 ps) |
+| ss | 128 | 16 | 2 | fall_transition A -> ZP +58.0 % at 48.99 ps, 4.899 fF (table 68.64, simulation 43.43 ps) |
+| ff | 128 | 26 | 6 | fall_transition A -> ZP +155.1 % at 48.99 ps, 1.732 fF (table 37.57, simulation 14.73 ps) |
+
+Each delay and transition table read bilinearly (as a timing tool reads it) at the centre of every square of index points (geometric means), against the characterisation's simulation there; a figure is off when the table is further from it than 5 % and 2 ps (targets.toml liberty_between). From lib/between.json, written by `python3 -m uxel.char`.
+
+Off at tt: rise_transition of A -> ZP at 3 points, in the squares between the input slews 80-200, 200-500 ps; the worst +9.4 % at 126.49 ps, 12.649 fF (table 80.5 ps, simulation 73.59 ps).
+
+Off at tt: fall_transition of A -> ZP at 6 points, in the squares between the input slews 30-80, 80-200, 200-500 ps; the worst +82.5 % at 48.99 ps, 4.899 fF (table 51.37 ps, simulation 28.15 ps).
+
+Off at tt: rise_transition of A -> ZN at 6 points, in the squares between the input slews 30-80, 80-200, 200-500 ps; the worst +82.5 % at 48.99 ps, 4.899 fF (table 51.37 ps, simulation 28.15 ps).
+
+Off at tt: fall_transition of A -> ZN at 3 points, in the squares between the input slews 80-200, 200-500 ps; the worst +9.4 % at 126.49 ps, 12.649 fF (table 80.5 ps, simulation 73.59 ps).
+
+Off at ss: rise_transition of A -> ZP at 4 points, in the squares between the input slews 80-200, 200-500 ps; the worst +11.1 % at 126.49 ps, 4.899 fF (table 57.6 ps, simulation 51.84 ps).
+
+Off at ss: fall_transition of A -> ZP at 4 points, in the squares between the input slews 30-80, 80-200 ps; the worst +58.0 % at 48.99 ps, 4.899 fF (table 68.64 ps, simulation 43.43 ps).
+
+Off at ss: rise_transition of A -> ZN at 4 points, in the squares between the input slews 30-80, 80-200 ps; the worst +58.0 % at 48.99 ps, 4.899 fF (table 68.64 ps, simulation 43.43 ps).
+
+Off at ss: fall_transition of A -> ZN at 4 points, in the squares between the input slews 80-200, 200-500 ps; the worst +11.1 % at 126.49 ps, 4.899 fF (table 57.6 ps, simulation 51.84 ps).
+
+Off at ff: rise_transition of A -> ZP at 2 points, in the squares between the input slews 30-80, 80-200 ps; the worst +15.9 % at 48.99 ps, 1.732 fF (table 26.32 ps, simulation 22.7 ps).
+
+Off at ff: cell_fall of A -> ZP at 1 points, in the squares between the input slews 80-200 ps; the worst +5.2 % at 126.49 ps, 31.623 fF (table 92.41 ps, simulation 87.83 ps).
+
+Off at ff: fall_transition of A -> ZP at 10 points, in the squares between the input slews 30-80, 80-200, 200-500 ps; the worst +155.1 % at 48.99 ps, 1.732 fF (table 37.57 ps, simulation 14.73 ps).
+
+Off at ff: cell_rise of A -> ZN at 1 points, in the squares between the input slews 80-200 ps; the worst +5.2 % at 126.49 ps, 31.623 fF (table 92.41 ps, simulation 87.83 ps).
+
+Off at ff: rise_transition of A -> ZN at 10 points, in the squares between the input slews 30-80, 80-200, 200-500 ps; the worst +155.1 % at 48.99 ps, 1.732 fF (table 37.57 ps, simulation 14.73 ps).
+
+Off at ff: fall_transition of A -> ZN at 2 points, in the squares between the input slews 30-80, 80-200 ps; the worst +15.9 % at 48.99 ps, 1.732 fF (table 26.32 ps, simulation 22.7 ps).
+
+At tt the fall of A -> ZP passes a threshold more than once (read at its widest) at 80 ps / 1 fF (index, 3 crossings), 80 ps / 3 fF (index, 3 crossings), 80 ps / 8 fF (index, 3 crossings), 48.99 ps / 1.732 fF (between, 3 crossings).
+
+At tt the rise of A -> ZN passes a threshold more than once (read at its widest) at 80 ps / 1 fF (index, 3 crossings), 80 ps / 3 fF (index, 3 crossings), 80 ps / 8 fF (index, 3 crossings), 48.99 ps / 1.732 fF (between, 3 crossings).
+
+At ss the fall of A -> ZP passes a threshold more than once (read at its widest) at 48.99 ps / 1.732 fF (between, 3 crossings).
+
+At ss the rise of A -> ZN passes a threshold more than once (read at its widest) at 48.99 ps / 1.732 fF (between, 3 crossings).
+
+At ff the fall of A -> ZP passes a threshold more than once (read at its widest) at 80 ps / 1 fF (index, 3 crossings), 80 ps / 3 fF (index, 3 crossings), 126.49 ps / 12.649 fF (between, 3 crossings).
+
+At ff the rise of A -> ZN passes a threshold more than once (read at its widest) at 80 ps / 1 fF (index, 3 crossings), 80 ps / 3 fF (index, 3 crossings), 126.49 ps / 12.649 fF (between, 3 crossings).
+
+These are rows of `make unmet` (liberty_between.uxel_c2cml_1).
+
 ## Timing views
 
-Liberty (lib/uxel_typ_1p20V_25C.lib, uxel_slow_1p08V_125C.lib, uxel_fast_1p32V_m40C.lib; mos_tt/res_typ 1.2 V 25 C, mos_ss/res_wcs 1.08 V 125 C, mos_ff/res_bcs 1.32 V -40 C): each CML pair XP/XN is two pins with their own arcs; arcs from a CML input are given from both XP and XN (XN with the opposite sense, same tables). Thresholds 50 % (delay) and 20/80 % (slew): for a CML pin they are percentages of the differential signal V(XP)-V(XN) between -S and +S, so 50 % is the differential zero crossing (a CML output pin that switches without its partner, as on an enable, is timed at the midpoint of its own swing); for a CMOS pin, of VDD. Tables are 5 x 5 (slew x load) from the extracted netlist, worst case over the input states that sensitise each arc.
+Liberty (lib/uxel_typ_1p20V_25C.lib, uxel_slow_1p08V_125C.lib, uxel_fast_1p32V_m40C.lib; mos_tt/res_typ 1.2 V 25 C, mos_ss/res_wcs 1.08 V 125 C, mos_ff/res_bcs 1.32 V -40 C): each CML pair XP/XN is two pins with their own arcs; arcs from a CML input are given from both XP and XN (XN with the opposite sense, same tables). Thresholds 50 % (delay) and 20/80 % (slew): for a CML pin they are percentages of the differential signal V(XP)-V(XN) between -S and +S, so 50 % is the differential zero crossing (a CML output pin that switches without its partner, as on an enable, is timed at the midpoint of its own swing); for a CMOS pin, of VDD. Tables are 5 x 5 (slew x load) from the extracted netlist, worst case over the input states that sensitise each arc; an output wave that passes a threshold more than once is read at its widest. Read between index points, a table is judged against a simulation at the centre of every square of index points (the section above).
 
 ## Sign-off
 

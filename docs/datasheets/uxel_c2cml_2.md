@@ -20,9 +20,53 @@ CMOS-to-CML converter (merged current switch, MCSL): ZP follows A. A drives one 
 
 Bench: VBN from an ideal 50 uA reference mirror (sg13_lv_nmos 1.8/0.5 um diode); CML inputs from ideal sources swinging from VDD down by the bench input amplitude, 30 ps edges; delay from the input's zero crossing to the output's differential zero crossing (CML) or VDD/2 (CMOS). tt: mos_tt, res_typ, 1.2 V, 25 C; ss: mos_ss, res_wcs, 1.08 V, 125 C.
 
+## Liberty tables between index points
+
+| corner | figures compared | off the limit | points with a wave through a threshold more than once | worst |
+|---|---|---|---|---|
+| tt | 128 | 14 | 4 | fall_transition A -> ZP +61.3 % at 48.99 ps, 12.649 fF (table 58.2, simulation 36.09 ps) |
+| ss | 128 | 12 | 0 | fall_transition A -> ZP -17.3 % at 48.99 ps, 1.732 fF (table 80.42, simulation 97.24 ps) |
+| ff | 128 | 20 | 4 | fall_transition A -> ZP +83.5 % at 48.99 ps, 12.649 fF (table 47.09, simulation 25.66 ps) |
+
+Each delay and transition table read bilinearly (as a timing tool reads it) at the centre of every square of index points (geometric means), against the characterisation's simulation there; a figure is off when the table is further from it than 5 % and 2 ps (targets.toml liberty_between). From lib/between.json, written by `python3 -m uxel.char`.
+
+Off at tt: rise_transition of A -> ZP at 2 points, in the squares between the input slews 80-200 ps; the worst +7.6 % at 126.49 ps, 12.649 fF (table 49.74 ps, simulation 46.23 ps).
+
+Off at tt: fall_transition of A -> ZP at 5 points, in the squares between the input slews 30-80, 80-200 ps; the worst +61.3 % at 48.99 ps, 12.649 fF (table 58.2 ps, simulation 36.09 ps).
+
+Off at tt: rise_transition of A -> ZN at 5 points, in the squares between the input slews 30-80, 80-200 ps; the worst +61.3 % at 48.99 ps, 12.649 fF (table 58.2 ps, simulation 36.09 ps).
+
+Off at tt: fall_transition of A -> ZN at 2 points, in the squares between the input slews 80-200 ps; the worst +7.6 % at 126.49 ps, 12.649 fF (table 49.74 ps, simulation 46.23 ps).
+
+Off at ss: rise_transition of A -> ZP at 2 points, in the squares between the input slews 80-200 ps; the worst +9.1 % at 126.49 ps, 12.649 fF (table 60.02 ps, simulation 55.02 ps).
+
+Off at ss: fall_transition of A -> ZP at 4 points, in the squares between the input slews 30-80 ps; the worst -17.3 % at 48.99 ps, 1.732 fF (table 80.42 ps, simulation 97.24 ps).
+
+Off at ss: rise_transition of A -> ZN at 4 points, in the squares between the input slews 30-80 ps; the worst -17.3 % at 48.99 ps, 1.732 fF (table 80.42 ps, simulation 97.24 ps).
+
+Off at ss: fall_transition of A -> ZN at 2 points, in the squares between the input slews 80-200 ps; the worst +9.1 % at 126.49 ps, 12.649 fF (table 60.02 ps, simulation 55.02 ps).
+
+Off at ff: rise_transition of A -> ZP at 3 points, in the squares between the input slews 30-80, 80-200 ps; the worst +20.4 % at 48.99 ps, 1.732 fF (table 18.51 ps, simulation 15.38 ps).
+
+Off at ff: fall_transition of A -> ZP at 7 points, in the squares between the input slews 30-80, 80-200 ps; the worst +83.5 % at 48.99 ps, 12.649 fF (table 47.09 ps, simulation 25.66 ps).
+
+Off at ff: rise_transition of A -> ZN at 7 points, in the squares between the input slews 30-80, 80-200 ps; the worst +83.5 % at 48.99 ps, 12.649 fF (table 47.09 ps, simulation 25.66 ps).
+
+Off at ff: fall_transition of A -> ZN at 3 points, in the squares between the input slews 30-80, 80-200 ps; the worst +20.4 % at 48.99 ps, 1.732 fF (table 18.51 ps, simulation 15.38 ps).
+
+At tt the fall of A -> ZP passes a threshold more than once (read at its widest) at 48.99 ps / 1.732 fF (between, 3 crossings), 48.99 ps / 4.899 fF (between, 3 crossings).
+
+At tt the rise of A -> ZN passes a threshold more than once (read at its widest) at 48.99 ps / 1.732 fF (between, 3 crossings), 48.99 ps / 4.899 fF (between, 3 crossings).
+
+At ff the fall of A -> ZP passes a threshold more than once (read at its widest) at 48.99 ps / 1.732 fF (between, 3 crossings), 48.99 ps / 4.899 fF (between, 3 crossings).
+
+At ff the rise of A -> ZN passes a threshold more than once (read at its widest) at 48.99 ps / 1.732 fF (between, 3 crossings), 48.99 ps / 4.899 fF (between, 3 crossings).
+
+These are rows of `make unmet` (liberty_between.uxel_c2cml_2).
+
 ## Timing views
 
-Liberty (lib/uxel_typ_1p20V_25C.lib, uxel_slow_1p08V_125C.lib, uxel_fast_1p32V_m40C.lib; mos_tt/res_typ 1.2 V 25 C, mos_ss/res_wcs 1.08 V 125 C, mos_ff/res_bcs 1.32 V -40 C): each CML pair XP/XN is two pins with their own arcs; arcs from a CML input are given from both XP and XN (XN with the opposite sense, same tables). Thresholds 50 % (delay) and 20/80 % (slew): for a CML pin they are percentages of the differential signal V(XP)-V(XN) between -S and +S, so 50 % is the differential zero crossing (a CML output pin that switches without its partner, as on an enable, is timed at the midpoint of its own swing); for a CMOS pin, of VDD. Tables are 5 x 5 (slew x load) from the extracted netlist, worst case over the input states that sensitise each arc.
+Liberty (lib/uxel_typ_1p20V_25C.lib, uxel_slow_1p08V_125C.lib, uxel_fast_1p32V_m40C.lib; mos_tt/res_typ 1.2 V 25 C, mos_ss/res_wcs 1.08 V 125 C, mos_ff/res_bcs 1.32 V -40 C): each CML pair XP/XN is two pins with their own arcs; arcs from a CML input are given from both XP and XN (XN with the opposite sense, same tables). Thresholds 50 % (delay) and 20/80 % (slew): for a CML pin they are percentages of the differential signal V(XP)-V(XN) between -S and +S, so 50 % is the differential zero crossing (a CML output pin that switches without its partner, as on an enable, is timed at the midpoint of its own swing); for a CMOS pin, of VDD. Tables are 5 x 5 (slew x load) from the extracted netlist, worst case over the input states that sensitise each arc; an output wave that passes a threshold more than once is read at its widest. Read between index points, a table is judged against a simulation at the centre of every square of index points (the section above).
 
 ## Sign-off
 

@@ -48,9 +48,95 @@ Operating regions from the ngspice operating point of the extracted netlist (PSP
 | pair AB (ZP side) (6) | off | off (0.0 uA) | off (0.0 uA) | off | off (0.0 uA) | off (0.0 uA) | - |
 | tail (4) | saturation | saturation (194.4 uA) | saturation (183.1 uA) | saturation | saturation (196.6 uA) | saturation (186.6 uA) | 29 |
 
+## Liberty tables between index points
+
+| corner | figures compared | off the limit | points with a wave through a threshold more than once | worst |
+|---|---|---|---|---|
+| tt | 256 | 48 | 8 | fall_transition A -> ZP +166.7 % at 48.99 ps, 1.732 fF (table 52.65, simulation 19.74 ps) |
+| ss | 256 | 39 | 8 | fall_transition A -> ZP +110.8 % at 48.99 ps, 1.732 fF (table 65.2, simulation 30.93 ps) |
+| ff | 256 | 50 | 16 | fall_transition A -> ZP +196.9 % at 48.99 ps, 1.732 fF (table 46.41, simulation 15.63 ps) |
+
+Each delay and transition table read bilinearly (as a timing tool reads it) at the centre of every square of index points (geometric means), against the characterisation's simulation there; a figure is off when the table is further from it than 5 % and 2 ps (targets.toml liberty_between). From lib/between.json, written by `python3 -m uxel.char`.
+
+Off at tt: rise_transition of A -> ZP at 7 points, in the squares between the input slews 80-200, 200-500 ps; the worst +29.7 % at 126.49 ps, 12.649 fF (table 48.96 ps, simulation 37.76 ps).
+
+Off at tt: fall_transition of A -> ZP at 9 points, in the squares between the input slews 30-80, 80-200, 200-500 ps; the worst +166.7 % at 48.99 ps, 1.732 fF (table 52.65 ps, simulation 19.74 ps).
+
+Off at tt: cell_rise of EN -> ZP at 2 points, in the squares between the input slews 80-200 ps; the worst +11.6 % at 126.49 ps, 1.732 fF (table 64.01 ps, simulation 57.38 ps).
+
+Off at tt: rise_transition of EN -> ZP at 5 points, in the squares between the input slews 30-80, 80-200 ps; the worst +12.2 % at 48.99 ps, 1.732 fF (table 69.81 ps, simulation 62.2 ps).
+
+Off at tt: fall_transition of EN -> ZP at 1 points, in the squares between the input slews 200-500 ps; the worst +5.5 % at 316.23 ps, 31.623 fF (table 123.58 ps, simulation 117.13 ps).
+
+Off at tt: rise_transition of A -> ZN at 9 points, in the squares between the input slews 30-80, 80-200, 200-500 ps; the worst +166.7 % at 48.99 ps, 1.732 fF (table 52.65 ps, simulation 19.74 ps).
+
+Off at tt: fall_transition of A -> ZN at 7 points, in the squares between the input slews 80-200, 200-500 ps; the worst +29.7 % at 126.49 ps, 12.649 fF (table 48.96 ps, simulation 37.76 ps).
+
+Off at tt: cell_rise of EN -> ZN at 2 points, in the squares between the input slews 80-200 ps; the worst +12.2 % at 126.49 ps, 1.732 fF (table 65.2 ps, simulation 58.12 ps).
+
+Off at tt: rise_transition of EN -> ZN at 5 points, in the squares between the input slews 30-80, 80-200 ps; the worst +13.6 % at 48.99 ps, 1.732 fF (table 72.11 ps, simulation 63.47 ps).
+
+Off at tt: fall_transition of EN -> ZN at 1 points, in the squares between the input slews 200-500 ps; the worst +6.0 % at 316.23 ps, 31.623 fF (table 127.9 ps, simulation 120.63 ps).
+
+Off at ss: rise_transition of A -> ZP at 4 points, in the squares between the input slews 80-200 ps; the worst +20.2 % at 126.49 ps, 12.649 fF (table 63.84 ps, simulation 53.11 ps).
+
+Off at ss: fall_transition of A -> ZP at 4 points, in the squares between the input slews 30-80 ps; the worst +110.8 % at 48.99 ps, 1.732 fF (table 65.2 ps, simulation 30.93 ps).
+
+Off at ss: cell_rise of EN -> ZP at 5 points, in the squares between the input slews 80-200, 200-500 ps; the worst +15.4 % at 316.23 ps, 1.732 fF (table 16.53 ps, simulation 14.32 ps).
+
+Off at ss: rise_transition of EN -> ZP at 3 points, in the squares between the input slews 30-80 ps; the worst +9.2 % at 48.99 ps, 1.732 fF (table 81.15 ps, simulation 74.33 ps).
+
+Off at ss: fall_transition of EN -> ZP at 4 points, in the squares between the input slews 200-500 ps; the worst +6.5 % at 316.23 ps, 12.649 fF (table 100.93 ps, simulation 94.76 ps).
+
+Off at ss: rise_transition of A -> ZN at 4 points, in the squares between the input slews 30-80 ps; the worst +110.8 % at 48.99 ps, 1.732 fF (table 65.2 ps, simulation 30.93 ps).
+
+Off at ss: fall_transition of A -> ZN at 4 points, in the squares between the input slews 80-200 ps; the worst +20.2 % at 126.49 ps, 12.649 fF (table 63.84 ps, simulation 53.11 ps).
+
+Off at ss: cell_rise of EN -> ZN at 4 points, in the squares between the input slews 80-200, 200-500 ps; the worst +10.8 % at 126.49 ps, 1.732 fF (table 63.88 ps, simulation 57.66 ps).
+
+Off at ss: rise_transition of EN -> ZN at 3 points, in the squares between the input slews 30-80 ps; the worst +10.4 % at 48.99 ps, 1.732 fF (table 83.72 ps, simulation 75.81 ps).
+
+Off at ss: fall_transition of EN -> ZN at 4 points, in the squares between the input slews 200-500 ps; the worst +7.2 % at 316.23 ps, 12.649 fF (table 105.11 ps, simulation 98.01 ps).
+
+Off at ff: rise_transition of A -> ZP at 7 points, in the squares between the input slews 30-80, 80-200, 200-500 ps; the worst +28.2 % at 126.49 ps, 31.623 fF (table 73.98 ps, simulation 57.71 ps).
+
+Off at ff: fall_transition of A -> ZP at 9 points, in the squares between the input slews 30-80, 80-200, 200-500 ps; the worst +196.9 % at 48.99 ps, 1.732 fF (table 46.41 ps, simulation 15.63 ps).
+
+Off at ff: cell_rise of EN -> ZP at 3 points, in the squares between the input slews 80-200 ps; the worst +12.4 % at 126.49 ps, 1.732 fF (table 62.15 ps, simulation 55.28 ps).
+
+Off at ff: rise_transition of EN -> ZP at 6 points, in the squares between the input slews 30-80, 80-200 ps; the worst +14.6 % at 48.99 ps, 1.732 fF (table 64.5 ps, simulation 56.29 ps).
+
+Off at ff: fall_transition of EN -> ZP at 1 points, in the squares between the input slews 200-500 ps; the worst +5.1 % at 316.23 ps, 1.732 fF (table 56.8 ps, simulation 54.06 ps).
+
+Off at ff: rise_transition of A -> ZN at 9 points, in the squares between the input slews 30-80, 80-200, 200-500 ps; the worst +196.9 % at 48.99 ps, 1.732 fF (table 46.41 ps, simulation 15.63 ps).
+
+Off at ff: fall_transition of A -> ZN at 7 points, in the squares between the input slews 30-80, 80-200, 200-500 ps; the worst +28.2 % at 126.49 ps, 31.623 fF (table 73.98 ps, simulation 57.71 ps).
+
+Off at ff: cell_rise of EN -> ZN at 3 points, in the squares between the input slews 80-200 ps; the worst +12.2 % at 126.49 ps, 1.732 fF (table 63.26 ps, simulation 56.4 ps).
+
+Off at ff: rise_transition of EN -> ZN at 5 points, in the squares between the input slews 30-80, 80-200 ps; the worst +16.1 % at 48.99 ps, 1.732 fF (table 67.08 ps, simulation 57.79 ps).
+
+At tt the fall of A -> ZP passes a threshold more than once (read at its widest) at 80 ps / 1 fF (index, 3 crossings), 80 ps / 3 fF (index, 3 crossings), 80 ps / 8 fF (index, 3 crossings), 80 ps / 20 fF (index, 3 crossings).
+
+At tt the rise of A -> ZN passes a threshold more than once (read at its widest) at 80 ps / 1 fF (index, 3 crossings), 80 ps / 3 fF (index, 3 crossings), 80 ps / 8 fF (index, 3 crossings), 80 ps / 20 fF (index, 3 crossings).
+
+At ss the fall of A -> ZP passes a threshold more than once (read at its widest) at 80 ps / 1 fF (index, 3 crossings), 80 ps / 3 fF (index, 3 crossings), 80 ps / 8 fF (index, 3 crossings), 80 ps / 20 fF (index, 3 crossings).
+
+At ss the rise of A -> ZN passes a threshold more than once (read at its widest) at 80 ps / 1 fF (index, 3 crossings), 80 ps / 3 fF (index, 3 crossings), 80 ps / 8 fF (index, 3 crossings), 80 ps / 20 fF (index, 3 crossings).
+
+At ff the rise of A -> ZP passes a threshold more than once (read at its widest) at 316.23 ps / 1.732 fF (between, 3 crossings).
+
+At ff the fall of A -> ZP passes a threshold more than once (read at its widest) at 80 ps / 1 fF (index, 3 crossings), 80 ps / 3 fF (index, 3 crossings), 80 ps / 8 fF (index, 3 crossings), 126.49 ps / 1.732 fF (between, 3 crossings), 126.49 ps / 4.899 fF (between, 3 crossings), 126.49 ps / 12.649 fF (between, 3 crossings), 126.49 ps / 31.623 fF (between, 3 crossings).
+
+At ff the rise of A -> ZN passes a threshold more than once (read at its widest) at 80 ps / 1 fF (index, 3 crossings), 80 ps / 3 fF (index, 3 crossings), 80 ps / 8 fF (index, 3 crossings), 126.49 ps / 1.732 fF (between, 3 crossings), 126.49 ps / 4.899 fF (between, 3 crossings), 126.49 ps / 12.649 fF (between, 3 crossings), 126.49 ps / 31.623 fF (between, 3 crossings).
+
+At ff the fall of A -> ZN passes a threshold more than once (read at its widest) at 316.23 ps / 1.732 fF (between, 3 crossings).
+
+These are rows of `make unmet` (liberty_between.uxel_c2cml_en_2).
+
 ## Timing views
 
-Liberty (lib/uxel_typ_1p20V_25C.lib, uxel_slow_1p08V_125C.lib, uxel_fast_1p32V_m40C.lib; mos_tt/res_typ 1.2 V 25 C, mos_ss/res_wcs 1.08 V 125 C, mos_ff/res_bcs 1.32 V -40 C): each CML pair XP/XN is two pins with their own arcs; arcs from a CML input are given from both XP and XN (XN with the opposite sense, same tables). Thresholds 50 % (delay) and 20/80 % (slew): for a CML pin they are percentages of the differential signal V(XP)-V(XN) between -S and +S, so 50 % is the differential zero crossing (a CML output pin that switches without its partner, as on an enable, is timed at the midpoint of its own swing); for a CMOS pin, of VDD. Tables are 5 x 5 (slew x load) from the extracted netlist, worst case over the input states that sensitise each arc.
+Liberty (lib/uxel_typ_1p20V_25C.lib, uxel_slow_1p08V_125C.lib, uxel_fast_1p32V_m40C.lib; mos_tt/res_typ 1.2 V 25 C, mos_ss/res_wcs 1.08 V 125 C, mos_ff/res_bcs 1.32 V -40 C): each CML pair XP/XN is two pins with their own arcs; arcs from a CML input are given from both XP and XN (XN with the opposite sense, same tables). Thresholds 50 % (delay) and 20/80 % (slew): for a CML pin they are percentages of the differential signal V(XP)-V(XN) between -S and +S, so 50 % is the differential zero crossing (a CML output pin that switches without its partner, as on an enable, is timed at the midpoint of its own swing); for a CMOS pin, of VDD. Tables are 5 x 5 (slew x load) from the extracted netlist, worst case over the input states that sensitise each arc; an output wave that passes a threshold more than once is read at its widest. Read between index points, a table is judged against a simulation at the centre of every square of index points (the section above).
 
 ## Sign-off
 

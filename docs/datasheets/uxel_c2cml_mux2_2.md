@@ -20,9 +20,101 @@
 
 Bench: VBN from an ideal 50 uA reference mirror (sg13_lv_nmos 1.8/0.5 um diode); CML inputs from ideal sources swinging from VDD down by the bench input amplitude, 30 ps edges; delay from the input's zero crossing to the output's differential zero crossing (CML) or VDD/2 (CMOS). tt: mos_tt, res_typ, 1.2 V, 25 C; ss: mos_ss, res_wcs, 1.08 V, 125 C.
 
+## Liberty tables between index points
+
+| corner | figures compared | off the limit | points with a wave through a threshold more than once | worst |
+|---|---|---|---|---|
+| tt | 384 | 40 | 4 | fall_transition A0 -> ZP +29.4 % at 17.32 ps, 1.732 fF (table 39.25, simulation 30.34 ps) |
+| ss | 384 | 30 | 0 | rise_transition A1 -> ZP +12.8 % at 126.49 ps, 4.899 fF (table 53.76, simulation 47.65 ps) |
+| ff | 384 | 60 | 6 | fall_transition A1 -> ZP +49.6 % at 17.32 ps, 1.732 fF (table 32.26, simulation 21.57 ps) |
+
+Each delay and transition table read bilinearly (as a timing tool reads it) at the centre of every square of index points (geometric means), against the characterisation's simulation there; a figure is off when the table is further from it than 5 % and 2 ps (targets.toml liberty_between). From lib/between.json, written by `python3 -m uxel.char`.
+
+Off at tt: rise_transition of S -> ZP at 2 points, in the squares between the input slews 30-80 ps; the worst +8.6 % at 48.99 ps, 4.899 fF (table 83.88 ps, simulation 77.22 ps).
+
+Off at tt: fall_transition of S -> ZP at 2 points, in the squares between the input slews 30-80 ps; the worst +6.9 % at 48.99 ps, 4.899 fF (table 92.17 ps, simulation 86.19 ps).
+
+Off at tt: rise_transition of A0 -> ZP at 3 points, in the squares between the input slews 30-80, 80-200 ps; the worst +12.6 % at 126.49 ps, 12.649 fF (table 59.32 ps, simulation 52.69 ps).
+
+Off at tt: fall_transition of A0 -> ZP at 5 points, in the squares between the input slews 10-30, 30-80 ps; the worst +29.4 % at 17.32 ps, 1.732 fF (table 39.25 ps, simulation 30.34 ps).
+
+Off at tt: rise_transition of A1 -> ZP at 3 points, in the squares between the input slews 30-80, 80-200 ps; the worst +15.2 % at 126.49 ps, 12.649 fF (table 56.61 ps, simulation 49.12 ps).
+
+Off at tt: fall_transition of A1 -> ZP at 5 points, in the squares between the input slews 10-30, 30-80 ps; the worst +28.1 % at 17.32 ps, 1.732 fF (table 41.44 ps, simulation 32.36 ps).
+
+Off at tt: rise_transition of S -> ZN at 2 points, in the squares between the input slews 30-80 ps; the worst +6.9 % at 48.99 ps, 4.899 fF (table 92.17 ps, simulation 86.19 ps).
+
+Off at tt: fall_transition of S -> ZN at 2 points, in the squares between the input slews 30-80 ps; the worst +8.6 % at 48.99 ps, 4.899 fF (table 83.88 ps, simulation 77.22 ps).
+
+Off at tt: rise_transition of A0 -> ZN at 5 points, in the squares between the input slews 10-30, 30-80 ps; the worst +29.4 % at 17.32 ps, 1.732 fF (table 39.25 ps, simulation 30.34 ps).
+
+Off at tt: fall_transition of A0 -> ZN at 3 points, in the squares between the input slews 30-80, 80-200 ps; the worst +12.6 % at 126.49 ps, 12.649 fF (table 59.32 ps, simulation 52.69 ps).
+
+Off at tt: rise_transition of A1 -> ZN at 5 points, in the squares between the input slews 10-30, 30-80 ps; the worst +28.1 % at 17.32 ps, 1.732 fF (table 41.44 ps, simulation 32.36 ps).
+
+Off at tt: fall_transition of A1 -> ZN at 3 points, in the squares between the input slews 30-80, 80-200 ps; the worst +15.2 % at 126.49 ps, 12.649 fF (table 56.61 ps, simulation 49.12 ps).
+
+Off at ss: rise_transition of A0 -> ZP at 3 points, in the squares between the input slews 80-200 ps; the worst +10.9 % at 126.49 ps, 4.899 fF (table 55.84 ps, simulation 50.37 ps).
+
+Off at ss: fall_transition of A0 -> ZP at 5 points, in the squares between the input slews 10-30, 30-80 ps; the worst +11.1 % at 48.99 ps, 31.623 fF (table 124.96 ps, simulation 112.5 ps).
+
+Off at ss: rise_transition of A1 -> ZP at 3 points, in the squares between the input slews 80-200 ps; the worst +12.8 % at 126.49 ps, 4.899 fF (table 53.76 ps, simulation 47.65 ps).
+
+Off at ss: fall_transition of A1 -> ZP at 4 points, in the squares between the input slews 10-30, 30-80 ps; the worst +7.8 % at 17.32 ps, 12.649 fF (table 71.15 ps, simulation 66 ps).
+
+Off at ss: rise_transition of A0 -> ZN at 5 points, in the squares between the input slews 10-30, 30-80 ps; the worst +11.1 % at 48.99 ps, 31.623 fF (table 124.96 ps, simulation 112.5 ps).
+
+Off at ss: fall_transition of A0 -> ZN at 3 points, in the squares between the input slews 80-200 ps; the worst +10.9 % at 126.49 ps, 4.899 fF (table 55.84 ps, simulation 50.37 ps).
+
+Off at ss: rise_transition of A1 -> ZN at 4 points, in the squares between the input slews 10-30, 30-80 ps; the worst +7.8 % at 17.32 ps, 12.649 fF (table 71.15 ps, simulation 66 ps).
+
+Off at ss: fall_transition of A1 -> ZN at 3 points, in the squares between the input slews 80-200 ps; the worst +12.8 % at 126.49 ps, 4.899 fF (table 53.76 ps, simulation 47.65 ps).
+
+Off at ff: rise_transition of S -> ZP at 2 points, in the squares between the input slews 30-80, 80-200 ps; the worst +6.8 % at 126.49 ps, 31.623 fF (table 121.44 ps, simulation 113.7 ps).
+
+Off at ff: fall_transition of S -> ZP at 1 points, in the squares between the input slews 80-200 ps; the worst +6.5 % at 126.49 ps, 31.623 fF (table 123.13 ps, simulation 115.64 ps).
+
+Off at ff: rise_transition of A0 -> ZP at 4 points, in the squares between the input slews 30-80, 80-200 ps; the worst +19.8 % at 48.99 ps, 1.732 fF (table 28.89 ps, simulation 24.12 ps).
+
+Off at ff: fall_transition of A0 -> ZP at 8 points, in the squares between the input slews 10-30, 30-80, 200-500 ps; the worst +26.9 % at 48.99 ps, 31.623 fF (table 79.05 ps, simulation 62.31 ps).
+
+Off at ff: rise_transition of A1 -> ZP at 6 points, in the squares between the input slews 30-80, 80-200, 200-500 ps; the worst +24.4 % at 48.99 ps, 1.732 fF (table 28.2 ps, simulation 22.67 ps).
+
+Off at ff: fall_transition of A1 -> ZP at 9 points, in the squares between the input slews 10-30, 30-80, 200-500 ps; the worst +49.6 % at 17.32 ps, 1.732 fF (table 32.26 ps, simulation 21.57 ps).
+
+Off at ff: rise_transition of S -> ZN at 1 points, in the squares between the input slews 80-200 ps; the worst +6.5 % at 126.49 ps, 31.623 fF (table 123.13 ps, simulation 115.64 ps).
+
+Off at ff: fall_transition of S -> ZN at 2 points, in the squares between the input slews 30-80, 80-200 ps; the worst +6.8 % at 126.49 ps, 31.623 fF (table 121.44 ps, simulation 113.7 ps).
+
+Off at ff: rise_transition of A0 -> ZN at 8 points, in the squares between the input slews 10-30, 30-80, 200-500 ps; the worst +26.9 % at 48.99 ps, 31.623 fF (table 79.05 ps, simulation 62.31 ps).
+
+Off at ff: fall_transition of A0 -> ZN at 4 points, in the squares between the input slews 30-80, 80-200 ps; the worst +19.8 % at 48.99 ps, 1.732 fF (table 28.89 ps, simulation 24.12 ps).
+
+Off at ff: rise_transition of A1 -> ZN at 9 points, in the squares between the input slews 10-30, 30-80, 200-500 ps; the worst +49.6 % at 17.32 ps, 1.732 fF (table 32.26 ps, simulation 21.57 ps).
+
+Off at ff: fall_transition of A1 -> ZN at 6 points, in the squares between the input slews 30-80, 80-200, 200-500 ps; the worst +24.4 % at 48.99 ps, 1.732 fF (table 28.2 ps, simulation 22.67 ps).
+
+At tt the fall of A0 -> ZP passes a threshold more than once (read at its widest) at 30 ps / 3 fF (index, 3 crossings).
+
+At tt the fall of A1 -> ZP passes a threshold more than once (read at its widest) at 30 ps / 8 fF (index, 3 crossings).
+
+At tt the rise of A0 -> ZN passes a threshold more than once (read at its widest) at 30 ps / 3 fF (index, 3 crossings).
+
+At tt the rise of A1 -> ZN passes a threshold more than once (read at its widest) at 30 ps / 8 fF (index, 3 crossings).
+
+At ff the fall of A0 -> ZP passes a threshold more than once (read at its widest) at 30 ps / 1 fF (index, 3 crossings).
+
+At ff the fall of A1 -> ZP passes a threshold more than once (read at its widest) at 30 ps / 1 fF (index, 3 crossings), 30 ps / 3 fF (index, 3 crossings).
+
+At ff the rise of A0 -> ZN passes a threshold more than once (read at its widest) at 30 ps / 1 fF (index, 3 crossings).
+
+At ff the rise of A1 -> ZN passes a threshold more than once (read at its widest) at 30 ps / 1 fF (index, 3 crossings), 30 ps / 3 fF (index, 3 crossings).
+
+These are rows of `make unmet` (liberty_between.uxel_c2cml_mux2_2).
+
 ## Timing views
 
-Liberty (lib/uxel_typ_1p20V_25C.lib, uxel_slow_1p08V_125C.lib, uxel_fast_1p32V_m40C.lib; mos_tt/res_typ 1.2 V 25 C, mos_ss/res_wcs 1.08 V 125 C, mos_ff/res_bcs 1.32 V -40 C): each CML pair XP/XN is two pins with their own arcs; arcs from a CML input are given from both XP and XN (XN with the opposite sense, same tables). Thresholds 50 % (delay) and 20/80 % (slew): for a CML pin they are percentages of the differential signal V(XP)-V(XN) between -S and +S, so 50 % is the differential zero crossing (a CML output pin that switches without its partner, as on an enable, is timed at the midpoint of its own swing); for a CMOS pin, of VDD. Tables are 5 x 5 (slew x load) from the extracted netlist, worst case over the input states that sensitise each arc.
+Liberty (lib/uxel_typ_1p20V_25C.lib, uxel_slow_1p08V_125C.lib, uxel_fast_1p32V_m40C.lib; mos_tt/res_typ 1.2 V 25 C, mos_ss/res_wcs 1.08 V 125 C, mos_ff/res_bcs 1.32 V -40 C): each CML pair XP/XN is two pins with their own arcs; arcs from a CML input are given from both XP and XN (XN with the opposite sense, same tables). Thresholds 50 % (delay) and 20/80 % (slew): for a CML pin they are percentages of the differential signal V(XP)-V(XN) between -S and +S, so 50 % is the differential zero crossing (a CML output pin that switches without its partner, as on an enable, is timed at the midpoint of its own swing); for a CMOS pin, of VDD. Tables are 5 x 5 (slew x load) from the extracted netlist, worst case over the input states that sensitise each arc; an output wave that passes a threshold more than once is read at its widest. Read between index points, a table is judged against a simulation at the centre of every square of index points (the section above).
 
 ## Sign-off
 

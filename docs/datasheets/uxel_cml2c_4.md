@@ -83,9 +83,19 @@ Supply current: the cell's own VDD source, averaged over whole periods; the VBN 
 
 Uxel: extracted (Magic, C), 300 mV CML input; kit: its spice netlist (sg13g2_stdcell.spice, no layout parasitics), rail-to-rail input; both 30 ps input edges, worst of four edges. docs/README.md puts every converter's row in one table.
 
+## Liberty tables between index points
+
+| corner | figures compared | off the limit | points with a wave through a threshold more than once | worst |
+|---|---|---|---|---|
+| tt | 64 | 0 | 0 | rise_transition AP/AN -> Z +0.8 % at 212.13 ps, 59.161 fF (table 71.88, simulation 71.28 ps) |
+| ss | 64 | 0 | 0 | rise_transition AP/AN -> Z +0.8 % at 212.13 ps, 59.161 fF (table 112.19, simulation 111.33 ps) |
+| ff | 64 | 0 | 0 | rise_transition AP/AN -> Z +1.1 % at 212.13 ps, 59.161 fF (table 47.11, simulation 46.62 ps) |
+
+Each delay and transition table read bilinearly (as a timing tool reads it) at the centre of every square of index points (geometric means), against the characterisation's simulation there; a figure is off when the table is further from it than 5 % and 2 ps (targets.toml liberty_between). From lib/between.json, written by `python3 -m uxel.char`.
+
 ## Timing views
 
-Liberty (lib/uxel_typ_1p20V_25C.lib, uxel_slow_1p08V_125C.lib, uxel_fast_1p32V_m40C.lib; mos_tt/res_typ 1.2 V 25 C, mos_ss/res_wcs 1.08 V 125 C, mos_ff/res_bcs 1.32 V -40 C): each CML pair XP/XN is two pins with their own arcs; arcs from a CML input are given from both XP and XN (XN with the opposite sense, same tables). Thresholds 50 % (delay) and 20/80 % (slew): for a CML pin they are percentages of the differential signal V(XP)-V(XN) between -S and +S, so 50 % is the differential zero crossing (a CML output pin that switches without its partner, as on an enable, is timed at the midpoint of its own swing); for a CMOS pin, of VDD. Tables are 5 x 5 (slew x load) from the extracted netlist, worst case over the input states that sensitise each arc. uxel_cml2c_4 is characterised with a CML input swing S = 300 mV.
+Liberty (lib/uxel_typ_1p20V_25C.lib, uxel_slow_1p08V_125C.lib, uxel_fast_1p32V_m40C.lib; mos_tt/res_typ 1.2 V 25 C, mos_ss/res_wcs 1.08 V 125 C, mos_ff/res_bcs 1.32 V -40 C): each CML pair XP/XN is two pins with their own arcs; arcs from a CML input are given from both XP and XN (XN with the opposite sense, same tables). Thresholds 50 % (delay) and 20/80 % (slew): for a CML pin they are percentages of the differential signal V(XP)-V(XN) between -S and +S, so 50 % is the differential zero crossing (a CML output pin that switches without its partner, as on an enable, is timed at the midpoint of its own swing); for a CMOS pin, of VDD. Tables are 5 x 5 (slew x load) from the extracted netlist, worst case over the input states that sensitise each arc; an output wave that passes a threshold more than once is read at its widest. Read between index points, a table is judged against a simulation at the centre of every square of index points (the section above). uxel_cml2c_4 is characterised with a CML input swing S = 300 mV.
 
 ## Sign-off
 
