@@ -310,10 +310,11 @@ def static(lib, cell, netlist, run):
     return out
 
 
-def edges(lib, cell, netlist, inp, points, run, settle=None):
+def edges(lib, cell, netlist, inp, points, run, settle=None, energy=True):
     """Input inp ramps up then down (0-100 % time slew / (upper - lower threshold)) with every other input held at
     each of its states; one copy per (state, point); each edge's window is the ramp plus settle (default SETTLE_CML,
-    or SETTLE_CMOS with a CMOS output). Returns a list of edges: {"state": {name: bit}, "point",
+    or SETTLE_CMOS with a CMOS output); energy=False measures no energy (and does not judge the supply current
+    settled). Returns a list of edges: {"state": {name: bit}, "point",
     "in": "rise"/"fall", "outs": {pin: {"dir", "delay", "trans", "energy", "mode"}}, "charge": {pin: C}}."""
     h = lib["head"]
     vdd = h["vdd"]
@@ -402,7 +403,7 @@ def edges(lib, cell, netlist, inp, points, run, settle=None):
                 tr = cs[far][-1] - cs[near][0]
                 outs[o] = {"dir": d, "delay": cs["d"][-1] - t_in, "trans": tr, "mode": mode,
                            "crossings": max(len(c) for c in cs.values())}
-            if outs:
+            if outs and energy:
                 if not _settled(t, isup, end, 0.1 * W, max(1e-7, 0.002 * abs(float(np.mean(isup))))):
                     raise BenchError(f"{run}: copy {k}: the supply current has not settled after the "
                                      f"{'rise' if rising else 'fall'} of {inp}")
@@ -427,22 +428,26 @@ def edges(lib, cell, netlist, inp, points, run, settle=None):
 
 
 def _task(args):
-    lib_path, cell, what, points, run, build = args
+    lib_path, cell, what, points, run, build, settle, energy = args
     lib = read_lib(lib_path)
     netlist = Path(build) / cell / "pex" / f"{cell}.pex.spice"
     if not netlist.exists():
         raise BenchError(f"{netlist}: no extraction of {cell} (build the cell first)")
     if what == "static":
         return static(lib, cell, netlist, Path(run))
-    return edges(lib, cell, netlist, what, points, Path(run))
+    return edges(lib, cell, netlist, what, points, Path(run), settle, energy)
 
 
-def measure(libs_cells, where=((1, 3), (3, 1)), jobs=None, root=None, extra=None, build=None, static=True):
+def measure(libs_cells, where=((1, 3), (3, 1)), jobs=None, root=None, extra=None, build=None, static=True,
+            settle=None, energy=True):
     """libs_cells: [(lib path, cell)]; where: table positions (i, j) simulated; extra: {(lib name, cell): [(slew s,
     load F)]} added points. Returns {(lib name, cell): {"static", "edges": {input: [...]}, "points"}}; one ngspice run
     per task, jobs at once (default UXEL_JOBS or the cores), each in its own folder under root; the extractions are
     read from build (default build/). static=False leaves out the static run (leakage, function, bias pin): the
-    figures then serve compare_between only."""
+    figures then serve compare_between only. settle: each edge's window after its ramp (edges(); default SETTLE_CML
+    or SETTLE_CMOS). energy=False leaves out each edge's energy and the settling of the supply current it needs
+    (whose trapezoidal ringing, about 0.2 uA from one time point to the next, can exceed that test's 0.2 % on a
+    short window): the figures then serve compare_between only."""
     root = Path(root or tech.BUILD / "libbench")
     build = str(build or tech.BUILD)
     tasks, keys = [], []
@@ -456,10 +461,10 @@ def measure(libs_cells, where=((1, 3), (3, 1)), jobs=None, root=None, extra=None
         plans[key] = pts
         base = root / key[0] / cell
         if static:
-            tasks.append((str(lib_path), cell, "static", pts, str(base / "static"), build))
+            tasks.append((str(lib_path), cell, "static", pts, str(base / "static"), build, settle, energy))
             keys.append((key, "static"))
         for inp in pin_roles(lib["cells"][cell])[0]:
-            tasks.append((str(lib_path), cell, inp, pts, str(base / f"edge_{inp}"), build))
+            tasks.append((str(lib_path), cell, inp, pts, str(base / f"edge_{inp}"), build, settle, energy))
             keys.append((key, inp))
     jobs = jobs or int(os.environ.get("UXEL_JOBS", tech.cores()))
     out = {k: {"edges": {}, "points": plans[k]} for k in plans}

@@ -98,7 +98,7 @@ def figures(results, libs):
     out = tech.BUILD / "libbench_between"
     import shutil
     shutil.rmtree(out, ignore_errors=True)
-    return lb.measure(pairs, where=(), root=out, extra=extra, static=False)
+    return lb.measure(pairs, where=(), root=out, extra=extra, static=False, energy=False)
 
 
 def _rows(libs, figures, limit):
@@ -212,10 +212,10 @@ def test_bench_reproduces_the_case(libs, figures):
             assert abs(rows[k]["sim"] - want) <= AGREE * want, \
                 f"{p['lib']} {p['cell']} {k} at {p['slew_ns']} ns, {p['load_pf']} pF: bench {rows[k]['sim']:.2f} ps, " \
                 f"case {want} ps"
-            if "crossings_of_80_pct" in p and k.startswith("fall"):
-                assert rows[k]["crossings"] == p["crossings_of_80_pct"], rows[k]
-            elif k in ("fall_transition", "cell_fall"):
-                assert rows[k]["crossings"] == 1, (p, k, rows[k]["crossings"])
+        for k, r in rows.items():
+            # the case counts the crossings of the falling wave (the fall of ZP: cell_fall and fall_transition)
+            want = p.get("crossings_of_80_pct", 1) if k in ("cell_fall", "fall_transition") else 1
+            assert r["crossings"] == want, (p, k, r["crossings"])
 
 
 def test_case_points_judged_at_the_limit(libs, figures):

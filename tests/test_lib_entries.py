@@ -559,7 +559,8 @@ def _synthetic(order):
                     up = (ind == "rise") != bool(st[0])
                     d = "rise" if (up if o == "ZP" else not up) else "fall"
                     tbs.append({"out": o, "in_dir": ind, "dir": d, "mode": "differential", "rows": [a],
-                                "delay": [[k * 1e-10] * n2], "trans": [[k * 2e-11] * n2], "energy": [[k * 1e-14] * n2]})
+                                "delay": [[k * 1e-10] * n2], "trans": [[k * 2e-11] * n2], "energy": [[k * 1e-14] * n2],
+                                "crossings": [[1] * n2]})
             caps = {"A": {"rise": k * 1e-14, "fall": k * 1e-14}} if a == char.CAP_SLEW_I else {}
             res.append({"input": "A", "state": st, "rows": [a], "tables": tbs, "caps": caps})
     res.append({"leak": [[[a, b], 1e-4] for a in (0, 1) for b in (0, 1)], "bias_cap": 1e-14})
