@@ -19,6 +19,7 @@ measured by a separate bench) and against tests/libbench.py, a bench that shares
 import json
 import math
 import os
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -96,7 +97,6 @@ def figures(results, libs):
             pairs.append((_lib(p["lib"]), p["cell"]))
         extra.setdefault(key, []).append((p["slew_ns"] * 1e-9, p["load_pf"] * 1e-12))
     out = tech.BUILD / "libbench_between"
-    import shutil
     shutil.rmtree(out, ignore_errors=True)
     return lb.measure(pairs, where=(), root=out, extra=extra, static=False, energy=False)
 
@@ -175,8 +175,8 @@ def test_bench_agrees_with_the_report_at_its_worst_points(libs, figures):
         assert len(got) == 1, (cell, corner, w, len(got))
         g = got[0]
         assert abs(g["sim"] - w["sim_ps"]) <= AGREE * w["sim_ps"], \
-            f"{cell} {corner} {w['kind']} {w['arc']} at {w['slew_ps']} ps, {w['load_ff']} fF: bench {g['sim']:.2f} ps, " \
-            f"report {w['sim_ps']} ps"
+            f"{cell} {corner} {w['kind']} {w['arc']} at {w['slew_ps']} ps, {w['load_ff']} fF: " \
+            f"bench {g['sim']:.2f} ps, report {w['sim_ps']} ps"
         assert abs(g["lib"] - w["table_ps"]) <= 0.02, (cell, corner, g["lib"], w["table_ps"])
         listed = any(r == w for r in e["off"])
         assert g["ok"] != listed, f"{cell} {corner}: the bench says {'within' if g['ok'] else 'off'}, the report " \
@@ -326,7 +326,8 @@ def _results(index, centre, states=1, crossings=None):
         for a in range(n1):
             tb = [{"out": "Z", "in_dir": d, "dir": d, "mode": "cmos", "rows": [a],
                    "delay": [index["delay"][a]], "trans": [index["trans"][a]], "energy": [[0.0] * n2],
-                   "crossings": [[(crossings or {}).get(("index", a, b), 1) for b in range(n2)]]} for d in ("rise", "fall")]
+                   "crossings": [[(crossings or {}).get(("index", a, b), 1) for b in range(n2)]]}
+                  for d in ("rise", "fall")]
             res.append({"input": "A", "state": [st], "rows": [a], "tables": tb, "caps": {}})
         for a in range(n1 - 1):
             c = centre[st] if isinstance(centre, list) else centre
@@ -343,7 +344,8 @@ def _linear_grid():
     sl, ld = char.SLEW["cmos"], char.LOAD["cmos"]
     f = lambda x, y: 50e-12 + 0.2 * x * 1e-9 + 2e-12 * y * 1e3    # noqa: E731
     idx = np.array([[f(x, y) for y in ld] for x in sl])
-    cen = np.array([[f(char.centre(sl, a), char.centre(ld, b)) for b in range(len(ld) - 1)] for a in range(len(sl) - 1)])
+    cen = np.array([[f(char.centre(sl, a), char.centre(ld, b)) for b in range(len(ld) - 1)]
+                    for a in range(len(sl) - 1)])
     return idx, cen
 
 
@@ -611,7 +613,8 @@ def test_last_crossing_reading_in_the_characterisation_fails(libs, figures, tmp_
     b = next(j for j in range(len(ld) - 1) if round(char.centre(ld, j) * 1e3, 3) == m["load_ff"])
     copy_ps = bad["trans"][a][b] * 1e12
     pt = _centre(libs["tt"], "uxel_c2cml_2", m)
-    bench = lb.worst([ed["outs"]["ZP"]["trans"] for ed in figures[(libs["tt"]["path"].stem, "uxel_c2cml_2")]["edges"]["A"]
+    es = figures[(libs["tt"]["path"].stem, "uxel_c2cml_2")]["edges"]["A"]
+    bench = lb.worst([ed["outs"]["ZP"]["trans"] for ed in es
                       if ed["point"] == pt and "ZP" in ed["outs"] and ed["outs"]["ZP"]["dir"] == m["edge"]]) * 1e12
     assert abs(copy_ps - bench) > AGREE * bench, (copy_ps, bench)
     assert abs(m["trans_ps"] - bench) <= AGREE * bench, (m, bench)

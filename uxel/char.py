@@ -958,7 +958,8 @@ def between_report(reports, limit):
     one = lambda x: json.dumps(x, separators=(", ", ": "))    # noqa: E731
     ents = []
     for r in sorted(reports, key=lambda r: (r["cell"], list(CORNERS).index(r["corner"]))):
-        rows = {k: "[" + ",".join(f"\n   {one(x)}" for x in r[k]) + ("\n  ]" if r[k] else "]") for k in ("off", "multi")}
+        rows = {k: "[" + ",".join(f"\n   {one(x)}" for x in r[k]) + ("\n  ]" if r[k] else "]")
+                for k in ("off", "multi")}
         ents.append(f'  {{"cell": {one(r["cell"])}, "corner": {one(r["corner"])}, "compared": {r["compared"]},\n'
                     f'   "worst": {one(r["worst"])},\n  "off": {rows["off"]},\n  "multi": {rows["multi"]}}}')
     what = ("Liberty delay and transition tables read between index points (the centre of every square of index "

@@ -137,7 +137,8 @@ def _square(slew_ps):
         for a in range(len(axis) - 1):
             if round(char.centre(axis, a) * 1e3, 2) == slew_ps:
                 return f"{axis[a] * 1e3:g}-{axis[a + 1] * 1e3:g}"
-    raise tech.FlowError("-", char.LIB_DIR / char.BETWEEN, f"{slew_ps} ps is the centre of no pair of slew index points")
+    raise tech.FlowError("-", char.LIB_DIR / char.BETWEEN,
+                         f"{slew_ps} ps is the centre of no pair of slew index points")
 
 
 def between_section(cell, path=None):
@@ -169,7 +170,8 @@ def between_section(cell, path=None):
             off.setdefault((e["corner"], r["arc"], r["kind"]), []).append(r)
     for (corner, arc, kind), rs in off.items():
         w = max(rs, key=lambda r: abs(r["err_pct"]))
-        notes.append(f"Off at {corner}: {kind} of {arc} at {len(rs)} points, in the squares between the input "
+        notes.append(f"Off at {corner}: {kind} of {arc} at {len(rs)} point{'s' if len(rs) > 1 else ''}, in the "
+                     f"squares between the input "
                      f"slews {', '.join(_square(x) for x in sorted({r['slew_ps'] for r in rs}))} ps; the worst "
                      f"{w['err_pct']:+.1f} % at {w['slew_ps']:g} ps, {w['load_ff']:g} fF (table {w['table_ps']:g} ps, "
                      f"simulation {w['sim_ps']:g} ps).")

@@ -191,12 +191,12 @@ Each cell's results are in `build/<cell>/status.json`; a failing check prints on
     1152), nearly all of them transitions (uxel_c2cml_en_2's cell_rise too), the worst +197 % (uxel_c2cml_en_2
     A -> ZP fall_transition at ff, 49 ps, 1.7 fF: table 46.4 ps, simulation 15.6 ps). One switch gate of these
     cells is driven by A and the other by an inverter of A; above an input slew of about 40-60 ps the output's
-    20-80 % time follows the input's, and near that slew the output turns back on its way (80 points over the
-    five cells and three corners), so its transition jumps between the index points 30 and 80 ps and bends
-    between 80 and 500 ps. A 9-point CMOS slew axis (0.01 to 0.5 ns, for these cells alone) was tried: it cut
+    20-80 % time follows the input's, and at input slews from 30 to 320 ps the output turns back on its way at
+    80 points over the five cells and three corners, so its transition jumps between the index points 30 and
+    80 ps and bends between 80 and 500 ps. A 9-point CMOS slew axis (0.01 to 0.5 ns, for these cells alone) was tried: it cut
     the figures off from 417 of 3072 to 266 of 6144, and not the worst (199 %), for 1.9 times the copies
     simulated; it was not kept. The cells with CML inputs (uxel_cmlbuf_*, uxel_cml2c_*) hold everywhere: the
-    converters within 1.3 %, the buffers within 6.5 % and 2 ps.
+    converters within 1.3 %, the buffers within 6.5 % (each figure past 5 % within 2 ps).
   - **The re-simulation.** `python3 -m uxel.char --verify` (and its test) re-runs one arc per cell, its fingers
     one by one, at the centre of the square of slew index points 2-3 and load index points 3-4, and judges its
     four tables there at the same limit; each verdict must be the one `lib/between.json` (merged fingers) gives.

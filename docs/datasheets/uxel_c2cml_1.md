@@ -48,11 +48,11 @@ Off at ss: fall_transition of A -> ZN at 4 points, in the squares between the in
 
 Off at ff: rise_transition of A -> ZP at 2 points, in the squares between the input slews 30-80, 80-200 ps; the worst +15.9 % at 48.99 ps, 1.732 fF (table 26.32 ps, simulation 22.7 ps).
 
-Off at ff: cell_fall of A -> ZP at 1 points, in the squares between the input slews 80-200 ps; the worst +5.2 % at 126.49 ps, 31.623 fF (table 92.41 ps, simulation 87.83 ps).
+Off at ff: cell_fall of A -> ZP at 1 point, in the squares between the input slews 80-200 ps; the worst +5.2 % at 126.49 ps, 31.623 fF (table 92.41 ps, simulation 87.83 ps).
 
 Off at ff: fall_transition of A -> ZP at 10 points, in the squares between the input slews 30-80, 80-200, 200-500 ps; the worst +155.1 % at 48.99 ps, 1.732 fF (table 37.57 ps, simulation 14.73 ps).
 
-Off at ff: cell_rise of A -> ZN at 1 points, in the squares between the input slews 80-200 ps; the worst +5.2 % at 126.49 ps, 31.623 fF (table 92.41 ps, simulation 87.83 ps).
+Off at ff: cell_rise of A -> ZN at 1 point, in the squares between the input slews 80-200 ps; the worst +5.2 % at 126.49 ps, 31.623 fF (table 92.41 ps, simulation 87.83 ps).
 
 Off at ff: rise_transition of A -> ZN at 10 points, in the squares between the input slews 30-80, 80-200, 200-500 ps; the worst +155.1 % at 48.99 ps, 1.732 fF (table 37.57 ps, simulation 14.73 ps).
 

@@ -30,13 +30,13 @@ Bench: VBN from an ideal 50 uA reference mirror (sg13_lv_nmos 1.8/0.5 um diode);
 
 Each delay and transition table read bilinearly (as a timing tool reads it) at the centre of every square of index points (geometric means), against the characterisation's simulation there; a figure is off when the table is further from it than 5 % and 2 ps (targets.toml liberty_between). From lib/between.json, written by `python3 -m uxel.char`.
 
-Off at tt: rise_transition of A -> ZP at 1 points, in the squares between the input slews 80-200 ps; the worst +9.3 % at 126.49 ps, 31.623 fF (table 56.87 ps, simulation 52.01 ps).
+Off at tt: rise_transition of A -> ZP at 1 point, in the squares between the input slews 80-200 ps; the worst +9.3 % at 126.49 ps, 31.623 fF (table 56.87 ps, simulation 52.01 ps).
 
 Off at tt: fall_transition of A -> ZP at 4 points, in the squares between the input slews 30-80 ps; the worst +47.9 % at 48.99 ps, 31.623 fF (table 64.09 ps, simulation 43.32 ps).
 
 Off at tt: rise_transition of A -> ZN at 4 points, in the squares between the input slews 30-80 ps; the worst +47.9 % at 48.99 ps, 31.623 fF (table 64.09 ps, simulation 43.32 ps).
 
-Off at tt: fall_transition of A -> ZN at 1 points, in the squares between the input slews 80-200 ps; the worst +9.3 % at 126.49 ps, 31.623 fF (table 56.87 ps, simulation 52.01 ps).
+Off at tt: fall_transition of A -> ZN at 1 point, in the squares between the input slews 80-200 ps; the worst +9.3 % at 126.49 ps, 31.623 fF (table 56.87 ps, simulation 52.01 ps).
 
 Off at ss: rise_transition of A -> ZP at 2 points, in the squares between the input slews 80-200 ps; the worst +8.2 % at 126.49 ps, 31.623 fF (table 66.63 ps, simulation 61.59 ps).
 

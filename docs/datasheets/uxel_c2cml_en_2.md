@@ -66,7 +66,7 @@ Off at tt: cell_rise of EN -> ZP at 2 points, in the squares between the input s
 
 Off at tt: rise_transition of EN -> ZP at 5 points, in the squares between the input slews 30-80, 80-200 ps; the worst +12.2 % at 48.99 ps, 1.732 fF (table 69.81 ps, simulation 62.2 ps).
 
-Off at tt: fall_transition of EN -> ZP at 1 points, in the squares between the input slews 200-500 ps; the worst +5.5 % at 316.23 ps, 31.623 fF (table 123.58 ps, simulation 117.13 ps).
+Off at tt: fall_transition of EN -> ZP at 1 point, in the squares between the input slews 200-500 ps; the worst +5.5 % at 316.23 ps, 31.623 fF (table 123.58 ps, simulation 117.13 ps).
 
 Off at tt: rise_transition of A -> ZN at 9 points, in the squares between the input slews 30-80, 80-200, 200-500 ps; the worst +166.7 % at 48.99 ps, 1.732 fF (table 52.65 ps, simulation 19.74 ps).
 
@@ -76,7 +76,7 @@ Off at tt: cell_rise of EN -> ZN at 2 points, in the squares between the input s
 
 Off at tt: rise_transition of EN -> ZN at 5 points, in the squares between the input slews 30-80, 80-200 ps; the worst +13.6 % at 48.99 ps, 1.732 fF (table 72.11 ps, simulation 63.47 ps).
 
-Off at tt: fall_transition of EN -> ZN at 1 points, in the squares between the input slews 200-500 ps; the worst +6.0 % at 316.23 ps, 31.623 fF (table 127.9 ps, simulation 120.63 ps).
+Off at tt: fall_transition of EN -> ZN at 1 point, in the squares between the input slews 200-500 ps; the worst +6.0 % at 316.23 ps, 31.623 fF (table 127.9 ps, simulation 120.63 ps).
 
 Off at ss: rise_transition of A -> ZP at 4 points, in the squares between the input slews 80-200 ps; the worst +20.2 % at 126.49 ps, 12.649 fF (table 63.84 ps, simulation 53.11 ps).
 
@@ -106,7 +106,7 @@ Off at ff: cell_rise of EN -> ZP at 3 points, in the squares between the input s
 
 Off at ff: rise_transition of EN -> ZP at 6 points, in the squares between the input slews 30-80, 80-200 ps; the worst +14.6 % at 48.99 ps, 1.732 fF (table 64.5 ps, simulation 56.29 ps).
 
-Off at ff: fall_transition of EN -> ZP at 1 points, in the squares between the input slews 200-500 ps; the worst +5.1 % at 316.23 ps, 1.732 fF (table 56.8 ps, simulation 54.06 ps).
+Off at ff: fall_transition of EN -> ZP at 1 point, in the squares between the input slews 200-500 ps; the worst +5.1 % at 316.23 ps, 1.732 fF (table 56.8 ps, simulation 54.06 ps).
 
 Off at ff: rise_transition of A -> ZN at 9 points, in the squares between the input slews 30-80, 80-200, 200-500 ps; the worst +196.9 % at 48.99 ps, 1.732 fF (table 46.41 ps, simulation 15.63 ps).
 

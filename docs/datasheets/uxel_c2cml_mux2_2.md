@@ -72,7 +72,7 @@ Off at ss: fall_transition of A1 -> ZN at 3 points, in the squares between the i
 
 Off at ff: rise_transition of S -> ZP at 2 points, in the squares between the input slews 30-80, 80-200 ps; the worst +6.8 % at 126.49 ps, 31.623 fF (table 121.44 ps, simulation 113.7 ps).
 
-Off at ff: fall_transition of S -> ZP at 1 points, in the squares between the input slews 80-200 ps; the worst +6.5 % at 126.49 ps, 31.623 fF (table 123.13 ps, simulation 115.64 ps).
+Off at ff: fall_transition of S -> ZP at 1 point, in the squares between the input slews 80-200 ps; the worst +6.5 % at 126.49 ps, 31.623 fF (table 123.13 ps, simulation 115.64 ps).
 
 Off at ff: rise_transition of A0 -> ZP at 4 points, in the squares between the input slews 30-80, 80-200 ps; the worst +19.8 % at 48.99 ps, 1.732 fF (table 28.89 ps, simulation 24.12 ps).
 
@@ -82,7 +82,7 @@ Off at ff: rise_transition of A1 -> ZP at 6 points, in the squares between the i
 
 Off at ff: fall_transition of A1 -> ZP at 9 points, in the squares between the input slews 10-30, 30-80, 200-500 ps; the worst +49.6 % at 17.32 ps, 1.732 fF (table 32.26 ps, simulation 21.57 ps).
 
-Off at ff: rise_transition of S -> ZN at 1 points, in the squares between the input slews 80-200 ps; the worst +6.5 % at 126.49 ps, 31.623 fF (table 123.13 ps, simulation 115.64 ps).
+Off at ff: rise_transition of S -> ZN at 1 point, in the squares between the input slews 80-200 ps; the worst +6.5 % at 126.49 ps, 31.623 fF (table 123.13 ps, simulation 115.64 ps).
 
 Off at ff: fall_transition of S -> ZN at 2 points, in the squares between the input slews 30-80, 80-200 ps; the worst +6.8 % at 126.49 ps, 31.623 fF (table 121.44 ps, simulation 113.7 ps).
 
