@@ -434,6 +434,24 @@ def _edge(shape):
     return char.measure_edge(plan, "tt", w, 0, "A", [], 0.0, T, False, 0.005, 800e-12)["ZP"], T
 
 
+def test_verify_takes_the_worst_over_states_in_both_orders():
+    for figs in ([20e-12, 35e-12, 50e-12], [50e-12, 35e-12, 20e-12]):
+        assert char.worst_of(figs) == 50e-12
+    with pytest.raises(tech.FlowError):
+        char.worst_of([])
+
+
+def test_measure_edge_rings_through_its_far_threshold():
+    """The falling wave passes its far slew threshold (80 % of the way), comes back above it and falls through
+    again: the transition ends at the last crossing, three crossings counted."""
+    shape = [(0, 0.0), (10, 0.0), (40, 0.9), (50, 0.7), (70, 1.0), (900, 1.0)]
+    r, T = _edge(shape)
+    t20 = 10 + 30 * 0.2 / 0.9
+    t80_last = 50 + 20 * 0.1 / 0.3
+    assert r["crossings"] == 3
+    assert r["trans"] * 1e12 == pytest.approx(t80_last - t20, abs=0.02)
+
+
 @pytest.mark.parametrize("order", ["dip first", "plain"])
 def test_measure_edge_reads_a_wave_that_turns_back_at_its_widest(order):
     """The falling differential output dips past its near slew threshold (20 % of the way), comes back to 15 % and
@@ -554,6 +572,38 @@ def test_limit_is_the_spec_value():
     t = next(t for t in tomllib.loads((tech.ROOT / "targets.toml").read_text())["target"]
              if t["id"] == "liberty_between")
     assert char.between_limit() == (float(t["max_pct"]), float(t["max_ps"])) == (5.0, 2.0)
+
+
+def test_datasheet_names_the_worst_in_both_orders(tmp_path):
+    a = {"arc": "A -> ZP", "kind": "fall_transition", "slew_ps": 48.99, "load_ff": 4.899, "sim_ps": 98.3,
+         "table_ps": 82.7, "err_pct": -15.9}
+    b = dict(a, load_ff=1.732, table_ps=160.0, err_pct=62.8)
+    for off in ([a, b], [b, a]):
+        cells = [_entry("uxel_c2cml_2", k, off if k == "ss" else []) for k in char.CORNERS]
+        (tmp_path / "b.json").write_text(json.dumps({"limit": {"pct": 5, "ps": 2}, "cells": cells}))
+        sec = datasheet.between_section("uxel_c2cml_2", tmp_path / "b.json")
+        note = next(n for n in sec["notes"] if n.startswith("Off at ss: fall_transition"))
+        assert "at 2 points" in note and "the worst +62.8 % at 48.99 ps, 1.732 fF" in note, note
+
+
+@pytest.mark.parametrize("how", ["other limit", "no entry", "missing"])
+def test_verify_refuses_a_report_it_cannot_use(monkeypatch, tmp_path, how):
+    """verify needs lib/between.json judged at targets.toml's limit, with the cell's entry at the corner."""
+    d = tmp_path / "lib"
+    d.mkdir()
+    for f in char.LIB_DIR.glob("*.lib"):
+        (d / f.name).write_text(f.read_text())
+    rep = json.loads((char.LIB_DIR / char.BETWEEN).read_text())
+    if how == "other limit":
+        rep["limit"]["pct"] = 10
+    elif how == "no entry":
+        rep["cells"] = [c for c in rep["cells"] if c["cell"] != "uxel_cmlbuf_1"]
+    if how != "missing":
+        (d / char.BETWEEN).write_text(json.dumps(rep))
+    monkeypatch.setattr(char, "LIB_DIR", d)
+    with pytest.raises(tech.FlowError, match={"other limit": "judged at", "no entry": "no entry for uxel_cmlbuf_1",
+                                              "missing": "no report"}[how]):
+        char.verify("uxel_cmlbuf_1")
 
 
 def test_datasheet_lists_where_the_tables_do_not_hold():

@@ -872,6 +872,13 @@ def between_limit(root=None):
     return tuple(out)
 
 
+def worst_of(figures):
+    """The worst (largest) of one table's figures over the input states at one point, as the tables take it."""
+    if not figures:
+        raise FlowError("-", WORK, "no figure to take the worst of")
+    return max(figures)
+
+
 def off_limit(table_ps, sim_ps, limit):
     """True when a table's figure is further from the simulation's than limit (pct, ps) allows: more than
     pct % of the simulated figure and more than ps."""
@@ -1347,7 +1354,7 @@ def verify(cell, corner="tt", lib=None):
         if kd not in sims:
             raise FlowError(cell, run_dir, f"{out} never gives a {kd} when {inp} toggles")
         a1, a2, vals, _ = tables[kd]
-        s_ps = round(max(sims[kd]) * 1e12, 2)
+        s_ps = round(worst_of(sims[kd]) * 1e12, 2)
         t_ps = round(interp2(a1, a2, vals, x, y) * 1e3, 2)
         off = off_limit(t_ps, s_ps, limit)
         said = (arc, kd, *pt) in listed

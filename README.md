@@ -185,8 +185,8 @@ Each cell's results are in `build/<cell>/status.json`; a failing check prints on
     between index points", and each CML cell is a row `liberty_between.<cell>` of `make unmet`. Energies are
     not judged between index points. A point away from a square's centre is not simulated by the
     characterisation.
-  - **What does not hold: the five cells with a CMOS input.** `python3 -m uxel.char` (2026-12-19, the tree of
-    this mend): the tables of uxel_c2cml_1, uxel_c2cml_2, uxel_c2cml_4, uxel_c2cml_en_2 and uxel_c2cml_mux2_2
+  - **What does not hold: the five cells with a CMOS input.** `python3 -m uxel.char` (2026-12-19, commit
+    6d9f28a, whose `lib/between.json` is unchanged since): the tables of uxel_c2cml_1, uxel_c2cml_2, uxel_c2cml_4, uxel_c2cml_en_2 and uxel_c2cml_mux2_2
     are off between index points at every corner: 60, 46, 44, 137 and 130 figures (of 384, 384, 384, 768 and
     1152), nearly all of them transitions (uxel_c2cml_en_2's cell_rise too), the worst +197 % (uxel_c2cml_en_2
     A -> ZP fall_transition at ff, 49 ps, 1.7 fF: table 46.4 ps, simulation 15.6 ps). One switch gate of these
@@ -233,8 +233,8 @@ Each cell's results are in `build/<cell>/status.json`; a failing check prints on
     figure of `lib/between.json`, its first point between index points with a wave that turns back, and the
     four points of the case c-lib-between. There its figures must agree with the report's within 2 %, its own bilinear
     reading of the committed table with the report's within 0.02 ps, and its verdict at the limit with the
-    report's; where a wave turns back it must count more than one crossing too. Measured 2026-12-19 on the
-    tree of this mend (the test's own run): at the 36 worst points within 0.04 % of the report, where a wave
+    report's; where a wave turns back it must count more than one crossing too. Measured 2026-12-19 at commit
+    246ac07 (the test's own checks, their deviations printed): at the 36 worst points within 0.04 % of the report, where a wave
     turns back (9 points) within 0.25 %, the tables' readings within 0.005 ps, every verdict the same. At the
     case's points the bench gives 98.4, 82.9 and 70.2 ps against the case's 98.3, 82.7 and 70.1 ps (the last the
     widest reading of a wave through a threshold three times). Each case point whose tables the bench fails
