@@ -6,16 +6,17 @@ measured by a separate bench) and against tests/libbench.py, a bench that shares
   square of index points, and is judged at the limit of targets.toml liberty_between (max_pct, max_ps).
 - At each (library, cell)'s worst point of the report the bench re-simulates the arc: its figure agrees with the
   report's simulation, its own bilinear reading of the committed table with the report's, and its verdict with the
-  report's.
+  report's. At its first point between index points where the report lists a wave that turns back, the bench
+  counts more than one crossing too and its widest reading agrees with the report's figures.
 - The case's four points are re-simulated by the bench and the committed tables judged there at the limit: a point
   that fails is a row of `make unmet` (liberty_between.<cell>), and the report lists an off figure of the same
   table in the same square of index points; a wave that passes a threshold more than once is listed too.
 - The limit just past and just inside, on each side, in its percentage and its picosecond terms, for a delay and a
   transition; one figure of one table at one corner past it while the rest pass; the worst over states and the
   worst error in both orders; the widest reading of a wave that turns back; a missing or garbled report or limit.
-- tests/faults/char_last_crossing.patch (the reading this report replaced: the first crossing of each threshold,
-  no crossing counted) applied to a copy of uxel/: the copy's report of uxel_c2cml_2 at tt must disagree with the
-  bench."""
+- tests/faults/char_last_crossing.patch (each threshold read at its last crossing, no crossing counted) applied to
+  a copy of uxel/: the copy's figures of uxel_c2cml_2 at tt, where a wave turns back, must disagree with the
+  bench, and it must list no such wave."""
 import json
 import math
 import os
