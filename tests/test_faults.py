@@ -42,6 +42,8 @@ TEST_ONLY = {
     "uxel/block.py main(argv=)": "input: the command line",
     "uxel/char.py between_limit(root=)": "input: the tree whose targets.toml is read (a garbled copy in the test)",
     "uxel/char.py verify(lib=)": "input: the library re-simulated (the damaged copy of the damage suite)",
+    "uxel/datasheet.py between_section(path=)": "input: the report of the tables between index points read (one "
+                                                 "written by the test, to name the worst in both orders)",
     "uxel/char.py main(argv=)": "input: the command line",
     "uxel/flow.py main(argv=)": "input: the command line",
     "uxel/kitedge.py kit_layout(gds=)": "input: the kit GDS read (an edited copy in the test)",
