@@ -9,12 +9,13 @@
   python3 bench/cost.py --render
         docs/cost.md again from docs/cost.json (the tests check the committed page equal to this)
 
-Run it in a clean clone (the run records `git describe --dirty`). The figures come from the meters of the
+Run it in a clean clone: the run records the commit it measured (HEAD's full hash, -dirty when any file that is
+not ignored has changes), and the unmet list counts it only while no file differs from that commit. The figures come from the meters of the
 flow (uxel.proc: each tool's CPU read from the kernel's rusage of that child) in build/<cell>/status.json,
 from the Liberty run's build/char/cost.json, the block's build/block/result.json and the suite's build/cost/tests.json (every stage:
 a test file with its tests' set-up and tear-down, or a fixture's set-up). CPU seconds are user + system. The
-unmet list (make unmet) reads the latest run's CPU per cell and 2-core wall time against targets.toml; no test
-times itself.
+unmet list (make unmet) reads the suite's own last run in build/ and else the latest run here, each only when it
+measured this tree (targets.toml, [[report]]), against targets.toml's CPU per cell and 2-core wall time.
 """
 import argparse
 import json
@@ -204,9 +205,9 @@ def write_page():
 
 
 def describe():
-    r = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], capture_output=True, text=True,
-                       cwd=ROOT)
-    return r.stdout.strip() or "unknown"
+    """The commit the run measures (uxel.unmet.commit_of); 'unknown' outside a git work tree."""
+    from uxel import unmet
+    return unmet.commit_of(ROOT) or "unknown"
 
 
 def main(argv=None):
@@ -241,13 +242,14 @@ def main(argv=None):
             cmd = ["taskset", "-c", a.cpus] + cmd
         env = dict(os.environ, PDK="ihp-sg13g2")
         print(f"cost: {' '.join(cmd)} (about 30 min on 2 cores)", flush=True)
+        head = describe()                  # read as the run starts
         t0 = time.time()
         rc = subprocess.run(cmd, cwd=ROOT, env=env).returncode
         wall = time.time() - t0
         if rc != 0:
             print(f"FAIL the suite failed (exit {rc}); its cost is not recorded")
             return 1
-        run = collect(ROOT / "build", wall, a.cpus, a.label, describe())
+        run = collect(ROOT / "build", wall, a.cpus, a.label, head)
         build = ROOT / "build"
     from uxel import tech
     if run["cells_n"] != len(tech.cell_names()):

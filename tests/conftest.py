@@ -23,6 +23,9 @@ from collections import defaultdict  # noqa: E402
 STAGES = defaultdict(lambda: [0.0, 0.0])
 TESTS = {}                 # nodeid -> [wall, cpu] of set-up + call + tear-down, less fixture set-ups
 _IN_FIXTURES = [0.0, 0.0]  # fixture set-up inside the test being run
+# what the run is: when it started, the commit it measures (uxel.unmet.commit_of, read as it starts), how many
+# tests were collected and deselected
+RUN = {"t0": time.time(), "commit": None, "collected": None, "deselected": 0}
 
 
 def _cpu():
@@ -34,6 +37,30 @@ def pytest_configure(config):
     if os.environ.get("UXEL_CELLS", "").strip() and os.environ.get("CI", "").strip():
         raise pytest.UsageError(f"UXEL_CELLS={os.environ['UXEL_CELLS']!r} narrows the suite to some cells; "
                                 "CI runs every cell: unset UXEL_CELLS")
+    from uxel import unmet
+    RUN["t0"], RUN["commit"] = time.time(), unmet.commit_of(ROOT)
+
+
+def pytest_deselected(items):
+    RUN["deselected"] += len(items)
+
+
+def pytest_collection_finish(session):
+    RUN["collected"] = len(session.items)
+
+
+def _whole(config):
+    """True when this run is the whole suite as .ci/run runs it, else the words saying how it is narrowed."""
+    why = []
+    if os.environ.get("UXEL_CELLS", "").strip():
+        why.append(f"UXEL_CELLS={os.environ['UXEL_CELLS']!r}")
+    if [(config.invocation_params.dir / str(a).split("::")[0]).resolve() for a in config.args] != [ROOT / "tests"]:
+        why.append(f"run on {' '.join(map(str, config.args))}, not tests")
+    if RUN["deselected"]:
+        why.append(f"{RUN['deselected']} tests deselected")
+    if RUN["collected"] is None or len(TESTS) != RUN["collected"]:
+        why.append(f"{len(TESTS)} of {RUN['collected']} collected tests ran")
+    return "; ".join(why) or True
 
 
 @pytest.fixture(scope="session")
@@ -95,13 +122,17 @@ def pytest_runtest_protocol(item, nextitem):
     TESTS[item.nodeid] = [round(dt, 2), round(dc, 2)]
 
 
-def _write_costs(stages, exitstatus):
-    """build/cost/tests.json: the stage table, every test's cost and the suite's exit status, read by bench/cost.py."""
+def _write_costs(stages, exitstatus, config):
+    """build/cost/tests.json: the stage table, every test's cost, the suite's exit status, and what the run was (the
+    commit it measured, whether it was the whole suite, its wall seconds, the cores it had, the cells), read by
+    bench/cost.py and by the unmet list's cost rows."""
     out = tech.BUILD / "cost"
     out.mkdir(parents=True, exist_ok=True)
     (out / "tests.json").write_text(json.dumps({
         "stages": {k: [round(v[0], 2), round(v[1], 2)] for k, v in stages.items()},
-        "tests": TESTS, "cpu_total": round(_cpu(), 2), "exitstatus": int(exitstatus)}, indent=1))
+        "tests": TESTS, "cpu_total": round(_cpu(), 2), "exitstatus": int(exitstatus),
+        "commit": RUN["commit"], "whole": _whole(config), "wall_s": round(time.time() - RUN["t0"], 1),
+        "cores": len(os.sched_getaffinity(0)), "cells_n": len(tech.cell_names())}, indent=1))
 
 
 def pytest_terminal_summary(terminalreporter, exitstatus):
@@ -117,7 +148,7 @@ def pytest_terminal_summary(terminalreporter, exitstatus):
             w.line(f"{dt:8.1f} {dc:8.1f}  {k}")
         w.line(f"{sum(v[0] for v in STAGES.values()):8.1f} {sum(v[1] for v in STAGES.values()):8.1f}  all stages; "
                f"this run's CPU in all {_cpu():.0f} s")
-        _write_costs(STAGES, exitstatus)
+        _write_costs(STAGES, exitstatus, w.config)
     mod = sys.modules.get("test_damage_suite") or sys.modules.get("tests.test_damage_suite")
     if mod is not None and any("test_damage_suite" in k for k in STAGES):
         # every damage of the suite, caught only when its test saw the check's specific failure

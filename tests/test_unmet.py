@@ -27,18 +27,25 @@ def _bench():
 # ---- the real list --------------------------------------------------------------------------------------
 
 def test_the_real_list_holds_the_brief_with_its_numbers(tmp_path):
-    """With no build/ (a fresh clone): the HBT parts not built, the offset on the wrong stage, the converters'
-    45-corner counts from the committed report, and the block's slack and the cells' figures not measured."""
+    """With no build/ (a fresh clone): the HBT parts not built, the offset on the wrong stage in a report that names
+    no commit, the converters' 45-corner counts held by a report of a commit git cannot find, and the block's slack,
+    the cells' figures and the cost of CI not measured."""
     rows = {r.id: r for r in unmet.unmet(ROOT, build=tmp_path / "build")}
     for part in ("c2ecl", "ecl2c", "ecl_release_table"):
         assert rows[part].measured == unmet.NOT_BUILT, rows[part]
     for gap in ("pages_name_their_run",):
         assert not rows[gap].met and rows[gap].measured == "not run", rows[gap]
-    assert rows["offset_receiver"].measured == "the input pair of uxel_cmlbuf_1", rows["offset_receiver"]
+    r = rows["offset_receiver"]
+    assert r.measured == unmet.NOT_MEASURED and "docs/offset.md names no commit" in r.where, r
+    assert "it holds the input pair of uxel_cmlbuf_1" in r.where, r
+    for rid in ("ci_cpu_per_cell", "ci_wall_2core"):
+        no = f"no {tmp_path / 'build' / 'cost' / 'tests.json'}; "
+        assert rows[rid].measured == unmet.NOT_MEASURED and rows[rid].where.startswith(no), rows[rid]
     data = json.loads((ROOT / "docs" / "pvt45.json").read_text())
-    for c in CONVERTERS:
-        n = data["cells"][c]["passing"]
-        assert n < 45 and rows[f"pvt45.{c}"].measured == f"{n} corners", rows[f"pvt45.{c}"]
+    for c in CONVERTERS:      # its figures, beside its commit, which this repository does not hold
+        n, r = data["cells"][c]["passing"], rows[f"pvt45.{c}"]
+        assert n < 45 and r.measured == unmet.NOT_MEASURED and f"it holds {n} corners, not counted" in r.where, r
+        assert f"names commit {data['commit']}, which git cannot find" in r.where, r
     for corner in ("tt", "ss"):
         for kind in ("setup", "hold", "limits"):
             r = rows[f"block.{kind}_{corner}"]
@@ -105,7 +112,25 @@ def root(tmp_path):
         (r / "cells" / c).mkdir(parents=True)
         shutil.copy(ROOT / "cells" / c / "spec.toml", r / "cells" / c)
     (r / "docs").mkdir()
+    (r / ".gitignore").write_text("build/\n")
+    _commit(r)
     return r
+
+
+GIT = ["git", "-c", "user.name=uxel", "-c", "user.email=uxel@localhost", "-c", "commit.gpgsign=false"]
+
+
+def _commit(r):
+    """Everything in r committed (a git work tree made if it is none); HEAD's hash, which the reports name."""
+    if not (r / ".git").exists():
+        subprocess.run(GIT + ["init", "-q", str(r)], check=True)
+    subprocess.run(GIT + ["-C", str(r), "add", "-A"], check=True)
+    subprocess.run(GIT + ["-C", str(r), "commit", "-q", "--allow-empty", "-m", "m"], check=True)
+    return _head(r)
+
+
+def _head(r):
+    return subprocess.run(["git", "-C", str(r), "rev-parse", "HEAD"], capture_output=True, text=True).stdout.strip()
 
 
 def _row(root, rid):
@@ -116,7 +141,7 @@ def _row(root, rid):
 def _pvt45(root, passing=45, delay=150.0, **over):
     runs = [{"corner": "tt 1.20 V 25 C", "ok": True, "why": "",
              "outputs": {"Z": {"worst_delay_ps": delay}, "ZN": {"worst_delay_ps": delay - 5}}}]
-    d = {"date": "2026-12-17", "corners": 45, "input_mv": 300, "rate_gbps": 5.0, "load_ff": 20,
+    d = {"date": "2026-12-17", "corners": 45, "input_mv": 300, "rate_gbps": 5.0, "load_ff": 20, "commit": _head(root),
          "source": unmet.PVT45_SOURCE, "cells": {"uxel_cml2c_1": {"passing": passing, "runs": runs}}}
     d.update(over)
     (root / "docs" / "pvt45.json").write_text(json.dumps(d))
@@ -317,14 +342,17 @@ def test_family_check_rows(root):
 
 
 def test_offset_stage(root):
-    page = "# Input offset\n\nStage: {} (extracted with Magic)\n"
-    (root / "docs" / "offset.md").write_text(page.format("uxel_cml2c_1"))
+    page = "# Input offset\n\nGenerated (commit {}).\n\nStage: {} (extracted with Magic)\n"
+    (root / "docs" / "offset.md").write_text(page.format(_head(root), "uxel_cml2c_1"))
     assert _row(root, "offset").met
-    (root / "docs" / "offset.md").write_text(page.format("uxel_cmlbuf_1"))
+    (root / "docs" / "offset.md").write_text(page.format(_head(root), "uxel_cmlbuf_1"))
     r = _row(root, "offset")
     assert not r.met and r.measured == "the input pair of uxel_cmlbuf_1"
     (root / "docs" / "offset.md").write_text("# Input offset\n")
     assert _row(root, "offset").measured == unmet.NOT_MEASURED
+    (root / "docs" / "offset.md").write_text(page.format("b162c7b", "uxel_cml2c_1"))
+    r = _row(root, "offset")
+    assert not r.met and "which git cannot find" in r.where and "it holds the input pair of uxel_cml2c_1" in r.where
 
 
 def test_check_open_until_its_test_exists(root):
@@ -348,7 +376,7 @@ def test_part_not_built_then_not_measured_then_met(root):
 
 
 def _cost(root, cpu=90.0, wall=1800.0, cores=2, label="after"):
-    run = {"label": label, "commit": "abc1234", "cores": cores, "cpu_per_cell_s": cpu, "wall_s": wall}
+    run = {"label": label, "commit": _head(root), "cores": cores, "cpu_per_cell_s": cpu, "wall_s": wall}
     (root / "docs" / "cost.json").write_text(json.dumps({"runs": {label: run}, "latest": label}))
 
 
@@ -386,7 +414,7 @@ def _study(root, passing=45, delay=130.0, current=400.0, area=200.0, other=None)
                 "tt": {"x1.5_300": {"delay_ps": d, "current_ua": i}, "x1_300": {"delay_ps": 1.0, "current_ua": 1.0}}}
     data = {"winner": {"candidate": "b", "label": "best"},
             "candidates": {"a": {"best": other or fig(0, 999.0, 999.0, 999.0)},
-                           "b": {"best": fig(passing, delay, current, area)}}}
+                           "b": {"best": dict(fig(passing, delay, current, area), commit=_head(root))}}}
     (root / "docs" / "cml2c_study.json").write_text(json.dumps(data))
 
 
@@ -432,16 +460,18 @@ def test_malformed_study_report(root, text):
 
 
 def test_everything_met_leaves_an_empty_list(root):
-    _study(root)
-    _cost(root)
-    _pvt45(root)
     _block(root)
-    (root / "docs" / "offset.md").write_text("Stage: uxel_cml2c_2\n")
     (root / "cells" / "uxel_part").mkdir()
     (root / "cells" / "uxel_part" / "spec.toml").write_text('kind = "analog"\n')
     (root / "docs" / "part.md").write_text("# table\n")
     (root / "tests").mkdir(exist_ok=True)
     (root / "tests" / "test_owed.py").write_text("def test_owed():\n    pass\n")
+    head = _commit(root)          # the reports below measure this commit
+    _study(root)
+    _pvt45(root)
+    (root / "docs" / "offset.md").write_text(f"(commit {head})\nStage: uxel_cml2c_2\n")
+    _commit(root)                 # the cost of a suite run measures the whole tree, the reports above too
+    _cost(root)
     _status(root, "uxel_cmlbuf_1", sim_tt=_sim(50.0, 300.0), sim_ss=_sim(55.0, 280.0),
             drc={"ok": True, "detail": {"violations": {}}})
     steps = {f"x_{n}": {"ok": True} for n in ("amplitude_sweep", "load_table", "dcd_power", "kit_compare")}

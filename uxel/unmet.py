@@ -10,15 +10,21 @@ Targets come from three kinds of spec file, and nowhere else:
   * cells/<cell>/spec.toml: each cell's promises (delay and swing at tt and ss, and the limits its family
     checks judge);
   * block/constraints.toml: the block's clock and its setup and hold slack at every corner it times.
-Figures come from build/ (build/<cell>/status.json, build/block/result.json) and from the committed reports
-that scripts write (docs/pvt45.json, docs/offset.md, docs/cost.json, docs/cml2c_study.json) and from the
-characterisation's lib/between.json (regenerated equal in CI). A target with no
-measurement is unmet, never met: in a clone with no build/ every figure that needs build/ is listed as not
-measured.
+Figures come from build/ (build/<cell>/status.json, build/block/result.json, build/cost/tests.json) and from the
+committed reports that scripts write (docs/pvt45.json, docs/offset.md, docs/cost.json, docs/cml2c_study.json) and
+from the characterisation's lib/between.json (regenerated equal in CI). A target with no measurement is unmet,
+never met: in a clone with no build/ every figure that needs build/ is listed as not measured.
+
+A committed report measures the tree it is read in only when it names a commit that git finds in this repository,
+and none of the files it measured (its [[report]] entry in targets.toml: git pathspecs, the report itself and the
+pages written with it left out) differs between that commit and the working tree, untracked files included. A
+report naming no commit, a commit with uncommitted changes (-dirty), one git cannot find, or one whose files have
+changed since is not a measurement: its rows are listed as not measured, with the figure it holds beside.
 """
 import argparse
 import json
 import re
+import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -79,6 +85,98 @@ def _rel(root, p):
 
 # ---- targets.toml -------------------------------------------------------------------------------------
 
+# ---- committed reports and the tree they measured -----------------------------------------------------------
+
+HASH = re.compile(r"[0-9a-f]{7,40}")
+
+
+def _git(root, *args):
+    """(exit status, stdout, first line of stderr) of git in root; (None, '', cause) when git cannot be started."""
+    try:
+        r = subprocess.run(["git", "-C", str(root), *args], capture_output=True, text=True)
+    except OSError as e:
+        return None, "", f"git cannot be started ({e.strerror or e})"
+    return r.returncode, r.stdout, (r.stderr.strip().splitlines() or [""])[0]
+
+
+def commit_of(root=tech.ROOT):
+    """The commit a run in root measures: HEAD's full hash, with -dirty when any file that is not ignored differs
+    from HEAD or is untracked; None when root is not a git work tree or git cannot tell."""
+    rc, head, _ = _git(root, "rev-parse", "--verify", "-q", "HEAD^{commit}")
+    if rc != 0:
+        return None
+    rc, st, _ = _git(root, "status", "--porcelain", "--untracked-files=all")
+    if rc != 0:
+        return None
+    return head.strip() + ("-dirty" if st.strip() else "")
+
+
+def tree_changes(root, commit, measured, leave_out=()):
+    """None when `commit` (as a report names it) is a commit git finds in root's repository and no file of the
+    pathspecs `measured`, but those in leave_out, differs between it and root's working tree (tracked or untracked,
+    ignored files aside); else why the report is not a measurement of this tree."""
+    if not isinstance(commit, str) or not commit:
+        return "names no commit"
+    if commit.endswith("-dirty"):
+        return f"was measured on {commit[:-len('-dirty')][:7]}-dirty, a tree with uncommitted changes"
+    if not HASH.fullmatch(commit):
+        return f"names {commit!r}, not a commit hash"
+    rc, top, err = _git(root, "rev-parse", "--show-toplevel")
+    if rc is None:
+        return f"cannot be tied to a tree: {err}"
+    if rc != 0 or Path(top.strip()).resolve() != Path(root).resolve():
+        return f"cannot be tied to a tree: {root} is not the top of a git work tree"
+    rc, full, err = _git(root, "rev-parse", "--verify", "-q", f"{commit}^{{commit}}")
+    if rc != 0:
+        return f"names commit {commit}, which git cannot find in this repository"
+    specs = ["--"] + list(measured) + [f":(exclude){x}" for x in leave_out]
+    rc, diff, err = _git(root, "diff", "--name-only", "--no-renames", full.strip(), *specs)
+    rc2, new, err2 = _git(root, "ls-files", "--others", "--exclude-standard", *specs)
+    if rc != 0 or rc2 != 0:
+        return f"cannot be tied to a tree: git diff against {commit} failed ({err or err2})"
+    changed = sorted(set(diff.split()) | set(new.split()))
+    if changed:
+        return (f"measured commit {commit[:7]}; {len(changed)} of the files it measured changed since ("
+                + ", ".join(changed[:3]) + (", ..." if len(changed) > 3 else "") + ")")
+    return None
+
+
+def report_entries(root, path):
+    """{file: (measured pathspecs, files written with it)} of targets.toml's [[report]] rows; FlowError when one is
+    malformed."""
+    out = {}
+    for e in specmod.read_toml(path, "targets").get("report") or []:
+        f = e.get("file") if isinstance(e, dict) else None
+        if not isinstance(f, str) or not f:
+            raise FlowError("targets", path, f"every [[report]] needs its 'file', got {e!r}")
+        lists = []
+        for k in ("measured", "written"):
+            v = e.get(k, [] if k == "written" else None)
+            if not isinstance(v, list) or not all(isinstance(x, str) and x and not x.startswith(("/", ":"))
+                                                  and ".." not in Path(x).parts for x in v):
+                raise FlowError(f, path, f"'{k}' must list paths inside the tree, got {v!r}")
+            lists.append(tuple(v))
+        if not lists[0]:
+            raise FlowError(f, path, "'measured' lists no path: a report measures some files")
+        out[f] = (lists[0], (f,) + lists[1])
+    return out
+
+
+def stale(root, path, t, rel, commit):
+    """None when the report rel, naming commit, measures this tree; else the words saying why it does not. A report a
+    target reads with no [[report]] entry in targets.toml is a FlowError: nothing says what it measured."""
+    ent = report_entries(root, path).get(rel)
+    if ent is None:
+        raise FlowError(t["id"], path, f"{rel} has no [[report]] entry saying which files it measured")
+    why = tree_changes(root, commit, *ent)
+    return None if why is None else f"{rel} {why}"
+
+
+def _with_stale(why, figure):
+    """The row's where when a report is not this tree's: why, and the figure it holds."""
+    return why + (f"; it holds {figure}, not counted" if figure and figure != NOT_MEASURED else "")
+
+
 def _part(root, t):
     """A promised cell or report: built when cells/<cell>/spec.toml exists, measured when its report exists."""
     if not (root / "cells" / t["cell"] / "spec.toml").exists():
@@ -132,16 +230,22 @@ def drc_alone_known(root=tech.ROOT):
     return out
 
 
-def _offset(root, t):
-    """The receiver's offset: the stage the committed offset report analyses must be one of `stage`'s cells."""
+def _offset(root, t, path):
+    """The receiver's offset: the stage the committed offset report analyses must be one of `stage`'s cells, in a
+    report of this tree (its first '(commit <hash>)')."""
     rep = root / t["report"]
     want = f"the input pair of {t['stage']}*"
     if not rep.exists():
         return [Row(t["id"], t["what"], want, NOT_MEASURED, f"no {t['report']}", False)]
-    m = re.search(r"^Stage: (\S+)", rep.read_text(), re.M)
+    text = rep.read_text()
+    m = re.search(r"^Stage: (\S+)", text, re.M)
     if not m:
         return [Row(t["id"], t["what"], want, NOT_MEASURED, f"{t['report']} names no 'Stage:'", False)]
     stage = m.group(1)
+    c = re.search(r"\(commit (\S+?)\)", text)
+    why = stale(root, path, t, t["report"], c.group(1) if c else None)
+    if why:
+        return [Row(t["id"], t["what"], want, NOT_MEASURED, _with_stale(why, f"the input pair of {stage}"), False)]
     return [Row(t["id"], t["what"], want, f"the input pair of {stage}", t["report"], stage.startswith(t["stage"]))]
 
 
@@ -168,6 +272,7 @@ def _pvt45(root, t, path):
         raise FlowError(t["id"], path, "'of = worst_delay_ps' needs the 'corner' it is read at")
     if not isinstance(t["cells"], list) or not t["cells"]:
         raise FlowError(t["id"], path, f"'cells' must list cells, got {t['cells']!r}")
+    old = stale(root, path, t, t["report"], data.get("commit")) if data is not None else None
     for cell in t["cells"]:
         rid, what = f"{t['id']}.{cell}", t["what"].format(cell=cell)
         where = f"{t['report']}" + (f", {data.get('date')}" if data else "")
@@ -192,6 +297,8 @@ def _pvt45(root, t, path):
                 value = max(d)
                 where += f", {t['corner']}"
         met, target, measured = compare(value, lo, hi, digits, unit)
+        if old and not why:
+            met, why, measured = False, _with_stale(old, measured), NOT_MEASURED
         rows.append(Row(rid, what, target, measured, why or where, met))
     return rows
 
@@ -239,6 +346,10 @@ def _study(root, t, path):
             where += f", caps {cond.split('_')[0]}, S = {t['input_mv']:g} mV"
             if value is None:
                 where += " (not run there)"
+        old = stale(root, path, t, t["report"], f.get("commit"))
+        if old:
+            return [Row(t["id"], t["what"], compare(None, lo, hi, digits, unit)[1], NOT_MEASURED,
+                        _with_stale(old, compare(value, lo, hi, digits, unit)[2]), False)]
     met, target, measured = compare(value, lo, hi, digits, unit)
     return [Row(t["id"], t["what"], target, measured, where, met)]
 
@@ -246,21 +357,64 @@ def _study(root, t, path):
 COST_OF = ("cpu_per_cell_s", "wall_s")
 
 
-def _cost(root, t, path):
-    """What CI costs, from the cost bench's committed report (bench/cost.py, docs/cost.json): its latest run's
-    CPU per cell or wall time; with `cores`, only a run on that many cores measures it."""
+SUITE_RUN = "build/cost/tests.json"
+
+
+def _suite_run(root, build, t, path):
+    """(figure, where, None) of the test suite's own last run in build/ (tests/conftest.py writes
+    build/cost/tests.json), or (None, None, why it does not measure this target)."""
+    p = build / "cost" / "tests.json"
+    name = _rel(root, p)
+    if not p.exists():
+        return None, None, f"no {name}"
+    data, _ = _report(t["id"], p, "a record of a suite run", lambda d: (float(d["cpu_total"]), d["exitstatus"]))
+    if "commit" not in data:        # written before a run recorded the tree it measured
+        return None, None, f"{name} names no commit (a suite run recorded before runs named their tree)"
+    _, run = _report(t["id"], p, "a record of a suite run", lambda d: (
+        d["commit"], d["whole"], d["exitstatus"], float(d["cpu_total"]), float(d["wall_s"]), int(d["cores"]),
+        int(d["cells_n"])))
+    commit, whole, status, cpu, wall, cores, cells = run
+    ent = report_entries(root, path).get(t["report"])
+    if ent is None:
+        raise FlowError(t["id"], path, f"{t['report']} has no [[report]] entry saying which files it measured")
+    why = tree_changes(root, commit, *ent)
+    if why:
+        return None, None, f"{name} {why}"
+    if whole is not True:
+        return None, None, f"{name} is not a run of the whole suite ({whole})"
+    if status != 0:
+        return None, None, f"{name}: the suite failed (exit {status})"
+    if "cores" in t and cores != t["cores"]:
+        return None, None, f"{name} ran on {cores} cores, not the target's {t['cores']}"
+    if cells <= 0:
+        return None, None, f"{name} counted {cells} cells"
+    value = {"cpu_per_cell_s": cpu / cells, "wall_s": wall}[t["of"]]
+    return value, (f"{name}, this tree's suite run at {commit[:7]} on {cores} cores, {cpu:.0f} CPU-s over "
+                   f"{cells} cells"), None
+
+
+def _cost(root, t, path, build):
+    """What CI costs: the test suite's own last run in build/ when it is a whole run of this tree (on the target's
+    `cores`, if it states them); else the cost bench's committed report (bench/cost.py, docs/cost.json), its
+    latest run, when that run measured this tree."""
     lo, hi, digits, unit = _bound(path, t, t["id"])
     if t["of"] not in COST_OF:
         raise FlowError(t["id"], path, f"'of' must be one of {', '.join(COST_OF)}, got {t['of']!r}")
+    value, where, why_suite = _suite_run(root, build, t, path)
+    if value is not None:
+        met, target, measured = compare(value, lo, hi, digits, unit)
+        return [Row(t["id"], t["what"], target, measured, where, met)]
     rep = root / t["report"]
-    value, where = None, t["report"]
     if not rep.exists():
-        where = f"no {t['report']}"
+        where = f"{why_suite}; no {t['report']}"
     else:
         data, run = _report(t["id"], rep, "a cost report", lambda d: d["runs"][d["latest"]])
         where = f"{t['report']}, run '{data['latest']}' of {run.get('commit')} on {run.get('cores')} cores"
-        if "cores" in t and run.get("cores") != t["cores"]:
-            where += f", not the target's {t['cores']}"
+        old = stale(root, path, t, t["report"], run.get("commit"))
+        if old:
+            where = f"{why_suite}; " + _with_stale(old, compare(run.get(t["of"]), lo, hi, digits, unit)[2])
+        elif "cores" in t and run.get("cores") != t["cores"]:
+            where = f"{why_suite}; {where}, not the target's {t['cores']}"
         else:
             value = run.get(t["of"])
     met, target, measured = compare(value, lo, hi, digits, unit)
@@ -327,6 +481,10 @@ KINDS = {"part": (("cell", "report"), _part), "check": (("by",), _check), "offse
          "between": (("report", "max_pct", "max_ps"), _between)}
 
 
+# the kinds whose figures come from a committed report: each such report needs its [[report]] row
+REPORT_KINDS = ("offset", "pvt45", "cost", "study")
+
+
 def library_rows(root, build=None):
     build = Path(build) if build is not None else root / "build"
     path = root / "targets.toml"
@@ -347,8 +505,11 @@ def library_rows(root, build=None):
         missing = [k for k in ("what",) + need if k not in t]
         if missing:
             raise FlowError(tid, path, f"a '{kind}' target needs {', '.join(missing)}")
-        rows += (fn(root, t, path, build) if kind == "drc" else
-                 fn(root, t, path) if kind in ("pvt45", "cost", "study", "between") else fn(root, t))
+        rows += (fn(root, t, path, build) if kind in ("drc", "cost") else
+                 fn(root, t, path) if kind in ("pvt45", "study", "between", "offset") else fn(root, t))
+        # also when the report is missing: what it would measure is stated before it is written
+        if kind in REPORT_KINDS and t["report"] not in report_entries(root, path):
+            raise FlowError(tid, path, f"{t['report']} has no [[report]] entry saying which files it measured")
     return rows
 
 

@@ -1,4 +1,20 @@
 # tests/test_unmet.py: one target of each kind, set against figures the test writes beside it
+[[report]]
+file = "docs/cost.json"
+measured = ["."]
+written = ["docs/cost.md"]
+
+[[report]]
+file = "docs/pvt45.json"
+measured = ["cells"]
+
+[[report]]
+file = "docs/cml2c_study.json"
+measured = ["cells"]
+
+[[report]]
+file = "docs/offset.md"
+measured = ["cells"]
 [[target]]
 id = "part"
 kind = "part"

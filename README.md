@@ -22,9 +22,10 @@ capacitance limits, its derates, the OpenRCX ruleset of each timed corner, and i
 `targets.toml` (the library's targets and the cells and reports it promises but has not built yet: the HBT ECL
 blocks, the receiver's offset on a converter's input pair, the converters' 45-corner sweep, the front-end study's winner before
 layout). `make unmet`
-(`python3 -m uxel.unmet`) sets each against its latest measured figure, from `build/` and from the committed
-reports that scripts write (`docs/pvt45.json`, `docs/cml2c_study.json`, `docs/offset.md`) and from the
-characterisation's `lib/between.json` (regenerated equal in CI), and prints one line per miss:
+(`python3 -m uxel.unmet`) sets each against its latest measured figure of this tree, from `build/` and from the
+committed reports that scripts write (`docs/pvt45.json`, `docs/cml2c_study.json`, `docs/offset.md`,
+`docs/cost.json`) and from the characterisation's `lib/between.json` (regenerated equal in CI), and prints one
+line per miss:
 
 ```
 UNMET <id>: <what> - target <value>, measured <value | not built | not measured> (<where measured>)
@@ -33,6 +34,28 @@ UNMET <id>: <what> - target <value>, measured <value | not built | not measured>
 and last `unmet: N`. A figure with no measurement is unmet: in a clone with no `build/` the cells' figures and
 the block's slack are listed as not measured. `make test` prints the list at its end, after the damaged-copies
 table; `make release` (a tarball of the views in `build/release/`) refuses while the list holds a row.
+
+A committed report counts only as a measurement of the tree it is read in. Its `[[report]]` row in
+`targets.toml` lists, as git pathspecs, the files its figures depend on (the benches import the flow, so whole
+folders: `uxel`, the cells they simulate; for `docs/cost.json` the whole tree). The report must name a commit
+that git finds in this repository, with no uncommitted change (`-dirty`), and none of those files may differ
+between that commit and the working tree (untracked files included; the report itself and the pages written
+with it left out). Otherwise its rows are listed as not measured, with the figure it holds beside. As of this
+commit none of the four committed reports counts: `docs/pvt45.json` names commit b162c7b, which is not in this
+repository's history; `docs/cml2c_study.json` (its winner measured at 463e167) and `docs/cost.json` (65d7e65)
+measured files that have changed since; `docs/offset.md` names no commit. Their rows were unmet on their
+figures too, except the two cost rows, which these reports had counted as met. The kit's own files (models,
+decks under the kit's root) are not in this repository and are not compared; a report stays counted across a
+kit update.
+
+The cost rows (`ci_cpu_per_cell`, `ci_wall_2core`) read first the suite's own last run:
+`tests/conftest.py` writes `build/cost/tests.json` with the commit it ran on (`-dirty` when any file that is not
+ignored had changed), whether it was the whole suite (no `UXEL_CELLS`, no file or test chosen, no test
+deselected, every collected test run), its exit status, its CPU (this process and every child it waited for),
+its wall seconds from start-up to the summary, the cores it could run on and the number of cells. A whole run
+that passed, of this tree, measures both rows (the wall time only on the target's 2 cores), so the list that
+`make test` prints at its end holds this run's cost. A narrowed, failed or dirty run does not, and then the
+cost bench's committed report is read under the rule above.
 
 A family check that measured its figures and found one outside its promise (the DCD check of uxel_cml2c_1 and
 uxel_cml2c_2 at ss today: a steady-state duty cycle of about 63 % against 50 +/- 8 %) is such a row: the
@@ -347,8 +370,9 @@ Each cell's results are in `build/<cell>/status.json`; a failing check prints on
 - `make bench` (`bench/cost.py`, in a clean clone): the whole test suite on 2 cores (`taskset -c 0,1`), then
   `docs/cost.json` and `docs/cost.md`: CPU and wall seconds per cell per step, per block step and per test
   stage, a run before and after the last cuts, ending `CI average: N CPU-s a cell`. `make unmet` reads the
-  CPU per cell and the 2-core wall time against `targets.toml`; a test checks the page equal to the JSON's
-  rendering. Every tool's CPU is read from the kernel's accounting of that process (`uxel/proc.py`).
+  CPU per cell and the 2-core wall time against `targets.toml` only while the latest run measured this tree
+  (see "What is not met yet"); the run records the full commit it started on. A test checks the page equal
+  to the JSON's rendering. Every tool's CPU is read from the kernel's accounting of that process (`uxel/proc.py`).
   `--collect BUILD --wall S --commit REV` records a suite run made elsewhere; it is refused, as a run of the
   bench's own is, when the suite's recorded exit status is not 0 (or not recorded), when BUILD holds the status
   of fewer cells than the library has, and under `UXEL_CELLS`. The wall seconds and the commit are taken as
