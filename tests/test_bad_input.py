@@ -100,3 +100,8 @@ def test_ci_refuses_a_narrowed_suite(narrow, ci, refused):
     else:
         assert r.returncode == 0 and "1 passed" in out, out
         assert ("NARROWED RUN" in out) == bool(narrow), out
+        # the run's record says it is not the whole suite, so the unmet list's cost rows do not read it
+        rec = __import__("json").loads((tech.BUILD / "cost" / "tests.json").read_text())
+        assert isinstance(rec["whole"], str) and "tests/test_bad_input.py::test_malformed_spec, not tests" in \
+            rec["whole"] and (f"UXEL_CELLS={narrow!r}" in rec["whole"]) == bool(narrow), rec["whole"]
+        assert "is not a run of the whole suite" in out, out

@@ -459,7 +459,8 @@ def test_malformed_study_report(root, text):
     assert "cml2c_study.json" in str(e.value) and "not a study report" in str(e.value), str(e.value)
 
 
-def test_everything_met_leaves_an_empty_list(root):
+def _all_met(root):
+    """Every target of the case met, each report naming the commit it measured."""
     _block(root)
     (root / "cells" / "uxel_part").mkdir()
     (root / "cells" / "uxel_part" / "spec.toml").write_text('kind = "analog"\n')
@@ -476,10 +477,47 @@ def test_everything_met_leaves_an_empty_list(root):
             drc={"ok": True, "detail": {"violations": {}}})
     steps = {f"x_{n}": {"ok": True} for n in ("amplitude_sweep", "load_table", "dcd_power", "kit_compare")}
     _status(root, "uxel_cml2c_cmp_1", sim_tt=_sim(300.0, None), sim_ss=_sim(350.0, None), **steps)
+
+
+def test_everything_met_leaves_an_empty_list(root):
+    _all_met(root)
     assert unmet.report(root) == ["unmet: 0"]
     r = subprocess.run([sys.executable, "-m", "uxel.unmet", "--release", "--root", str(root)], cwd=ROOT,
                        capture_output=True, text=True)
     assert r.returncode == 0 and r.stdout.strip() == "unmet: 0", r.stdout
+
+
+def _rename_commit(path, new):
+    """The report at path naming `new` instead of the commit it names (JSON: every 'commit' key; a page: its
+    '(commit ...)')."""
+    import re
+
+    def walk(d):
+        if isinstance(d, dict):
+            return {k: new if k == "commit" else walk(v) for k, v in d.items()}
+        return [walk(v) for v in d] if isinstance(d, list) else d
+    if path.suffix == ".json":
+        path.write_text(json.dumps(walk(json.loads(path.read_text()))))
+    else:
+        path.write_text(re.sub(r"\(commit \S+?\)", f"(commit {new})", path.read_text()))
+
+
+@pytest.mark.parametrize("report, ids", [("pvt45.json", {"pvt45", "tt_delay"}), ("cost.json", {"cpu", "wall"}),
+                                         ("cml2c_study.json", {"fe_corners", "fe_delay", "fe_current", "fe_area"}),
+                                         ("offset.md", {"offset"})])
+@pytest.mark.parametrize("how", ["unknown", "dirty"])
+def test_one_report_of_another_tree_while_the_rest_are_this_ones(root, report, ids, how):
+    """All met, then one report names a commit git cannot find, or one with uncommitted changes: exactly its
+    rows are listed, not measured, with the figure it holds; the others stay met."""
+    _all_met(root)
+    _rename_commit(root / "docs" / report, "b162c7b" if how == "unknown" else _head(root) + "-dirty")
+    if report != "cost.json":     # the suite reads every file: its cost is measured again on the changed tree
+        _commit(root)
+        _cost(root)
+    miss = unmet.unmet(root)
+    assert {r.id.split(".")[0] for r in miss} == ids, [r.line() for r in miss]
+    words = "which git cannot find" if how == "unknown" else "a tree with uncommitted changes"
+    assert all(r.measured == unmet.NOT_MEASURED and words in r.where and "it holds " in r.where for r in miss), miss
 
 
 # ---- bad input: one line naming the file and the cause ----------------------------------------------------

@@ -377,13 +377,13 @@ def _suite_run(root, build, t, path):
     ent = report_entries(root, path).get(t["report"])
     if ent is None:
         raise FlowError(t["id"], path, f"{t['report']} has no [[report]] entry saying which files it measured")
-    why = tree_changes(root, commit, *ent)
-    if why:
-        return None, None, f"{name} {why}"
     if whole is not True:
         return None, None, f"{name} is not a run of the whole suite ({whole})"
     if status != 0:
         return None, None, f"{name}: the suite failed (exit {status})"
+    why = tree_changes(root, commit, *ent)
+    if why:
+        return None, None, f"{name} {why}"
     if "cores" in t and cores != t["cores"]:
         return None, None, f"{name} ran on {cores} cores, not the target's {t['cores']}"
     if cells <= 0:
