@@ -10,12 +10,12 @@
         docs/cost.md again from docs/cost.json (the tests check the committed page equal to this)
 
 Run it in a clean clone: the run records the commit it measured (HEAD's full hash, -dirty when any file that is
-not ignored has changes), and the unmet list counts it only while no file differs from that commit. The figures come from the meters of the
-flow (uxel.proc: each tool's CPU read from the kernel's rusage of that child) in build/<cell>/status.json,
-from the Liberty run's build/char/cost.json, the block's build/block/result.json and the suite's build/cost/tests.json (every stage:
-a test file with its tests' set-up and tear-down, or a fixture's set-up). CPU seconds are user + system. The
-unmet list (make unmet) reads the suite's own last run in build/ and else the latest run here, each only when it
-measured this tree (targets.toml, [[report]]), against targets.toml's CPU per cell and 2-core wall time.
+not ignored has changes), and the unmet list counts it only while no file differs from that commit. The figures
+come from the meters of the flow (uxel.proc: each tool's CPU read from the kernel's rusage of that child) in
+build/<cell>/status.json, from the Liberty run's build/char/cost.json, the block's build/block/result.json and the
+suite's build/cost/tests.json (every stage: a test file with its tests' set-up and tear-down, or a fixture's
+set-up). CPU seconds are user + system. The unmet list (make unmet) reads the suite's own last run in build/ and
+else the latest run here, each only when it measured this tree (targets.toml, [[report]]), against targets.toml's CPU per cell and 2-core wall time.
 """
 import argparse
 import json
