@@ -15,7 +15,8 @@ come from the meters of the flow (uxel.proc: each tool's CPU read from the kerne
 build/<cell>/status.json, from the Liberty run's build/char/cost.json, the block's build/block/result.json and the
 suite's build/cost/tests.json (every stage: a test file with its tests' set-up and tear-down, or a fixture's
 set-up). CPU seconds are user + system. The unmet list (make unmet) reads the suite's own last run in build/ and
-else the latest run here, each only when it measured this tree (targets.toml, [[report]]), against targets.toml's CPU per cell and 2-core wall time.
+else the latest run here, each only when it measured this tree (targets.toml, [[report]]), against targets.toml's
+CPU per cell and 2-core wall time.
 """
 import argparse
 import json
