@@ -28,8 +28,9 @@ def _bench():
 
 def test_the_real_list_holds_the_brief_with_its_numbers(tmp_path):
     """With no build/ (a fresh clone): the HBT parts not built, the offset on the wrong stage in a report that names
-    no commit, the converters' 45-corner counts held by a report of a commit git cannot find, and the block's slack,
-    the cells' figures and the cost of CI not measured."""
+    no commit, the converters' 45-corner counts held by a report of a commit git cannot find, the front-end study and
+    the cost of CI held by reports whose files changed since, and the block's slack and the cells' figures not
+    measured. (The README says which of these reports counts as of this commit.)"""
     rows = {r.id: r for r in unmet.unmet(ROOT, build=tmp_path / "build")}
     for part in ("c2ecl", "ecl2c", "ecl_release_table"):
         assert rows[part].measured == unmet.NOT_BUILT, rows[part]
@@ -39,8 +40,11 @@ def test_the_real_list_holds_the_brief_with_its_numbers(tmp_path):
     assert r.measured == unmet.NOT_MEASURED and "docs/offset.md names no commit" in r.where, r
     assert "it holds the input pair of uxel_cmlbuf_1" in r.where, r
     for rid in ("ci_cpu_per_cell", "ci_wall_2core"):
-        no = f"no {tmp_path / 'build' / 'cost' / 'tests.json'}; "
+        no = f"no {tmp_path / 'build' / 'cost' / 'tests.json'}; docs/cost.json measured commit 65d7e65; "
         assert rows[rid].measured == unmet.NOT_MEASURED and rows[rid].where.startswith(no), rows[rid]
+    for rid in ("frontend_corners", "frontend_tt_delay", "frontend_current", "frontend_area"):
+        r = rows[rid]
+        assert r.measured == unmet.NOT_MEASURED and "docs/cml2c_study.json measured commit 463e167; " in r.where, r
     data = json.loads((ROOT / "docs" / "pvt45.json").read_text())
     for c in CONVERTERS:      # its figures, beside its commit, which this repository does not hold
         n, r = data["cells"][c]["passing"], rows[f"pvt45.{c}"]
