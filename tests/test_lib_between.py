@@ -453,6 +453,17 @@ def test_measure_edge_rings_through_its_far_threshold():
     assert r["trans"] * 1e12 == pytest.approx(t80_last - t20, abs=0.02)
 
 
+def test_measure_edge_delay_is_the_last_middle_crossing():
+    """The falling wave passes the middle level (50 %), comes back above it and falls through again: the delay ends
+    at the last middle crossing (the first would be 14 ps earlier), three crossings counted."""
+    shape = [(0, 0.0), (10, 0.0), (30, 0.6), (40, 0.4), (70, 1.0), (900, 1.0)]
+    r, T = _edge(shape)
+    t50_first, t50_last = 10 + 20 * 0.5 / 0.6, 40 + 30 * 0.1 / 0.6
+    assert r["crossings"] == 3
+    assert r["delay"] * 1e12 == pytest.approx(t50_last - T / 2 * 1e12, abs=0.02)
+    assert abs(r["delay"] * 1e12 - (t50_first - T / 2 * 1e12)) > 10
+
+
 @pytest.mark.parametrize("order", ["dip first", "plain"])
 def test_measure_edge_reads_a_wave_that_turns_back_at_its_widest(order):
     """The falling differential output dips past its near slew threshold (20 % of the way), comes back to 15 % and

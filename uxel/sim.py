@@ -235,13 +235,15 @@ def simulate(cell, spec, pex, corner, run_dir, load_pex=None):
 
 
 def _cross(t, sig, t_in):
-    """The first zero crossing of sig within one bit after t_in (linearly interpolated), or None."""
+    """The last zero crossing of sig within one bit after t_in (linearly interpolated), or None: an output that
+    passes zero more than once there is read where it stays on its new side, at its widest, as the
+    characterisation reads it."""
     m = (t > t_in) & (t < t_in + BIT)
     tt_, ss_ = t[m], sig[m]
     cross = np.nonzero(np.diff(np.sign(ss_)) != 0)[0]
     if not len(cross):
         return None
-    a = cross[0]
+    a = cross[-1]
     return tt_[a] - ss_[a] * (tt_[a + 1] - tt_[a]) / (ss_[a + 1] - ss_[a])
 
 

@@ -301,6 +301,24 @@ Each cell's results are in `build/<cell>/status.json`; a failing check prints on
   stated, so the block is the same on every machine; docs/block.md and docs/offset.md are checked equal to
   the suite's own run. The checks the library owes and does not run yet are rows of `make unmet` (kind
   `check` in `targets.toml`).
+- Worst, least and greatest values: each one that a check judges, that a datasheet, the overview or a report
+  shows, or that the Liberty holds is fed unequal inputs, in the order given and reversed, by a test that fails
+  when min and max change places, and, where a limit judges it, just inside and just past that limit:
+  `tests/test_minmax.py` (the overview's bench load, the Liberty tables' worst over input states, pin
+  capacitances and limits, the report of the tables between index points, the front-end study's role
+  capacitances and margin), `tests/test_minmax_sim.py` (the extracted-netlist check, the 4:1 selector, the
+  enable check), `tests/test_minmax_cml2c.py` (the converters' family checks, the 45-corner bench) and
+  `tests/test_minmax_bias.py` (the bias cells, uxel_isteer4). They run the product's own functions with only
+  the simulation replaced by stated numbers. Each entry of the case c-minmax is fed by one of these files, and
+  `tests/test_minmax.py` fails on an entry fed by none or by two. For the sites these files feed, a scratch
+  copy with one site's min and max swapped (or its first and last crossing) at a time was run against them
+  and failed each time; the copies were not kept. Sites that earlier tests feed (the block's least slack, the
+  kit edges, the 45-corner levels, the unmet rows, the datasheet's and the overview's worst) were not run with
+  swaps. The extracted-netlist check now reads an output's delay at its last zero crossing in the bit, where it
+  read the first; on every cell's tt and ss bench waves of commit da87c87 no output crossed zero more than
+  once in a bit, so no figure moved. Rows of `make unmet`: `minmax_rest` (the study's best draw, and the maxima
+  ngspice takes inside the bias decks, whose deck text alone is checked) and `load_table_transition_window`
+  (the load table's 20-80 % transition reads the first crossing of each level).
 - The demonstration block (`make block`, docs/block.md): its verdict fails when placement, routing, fill, the
   bias nets' layers, the kit DRC or LVS fail, when a corner's SPEF was not extracted with the ruleset
   `block/constraints.toml` [rc] names, when a driver whose net has loads lacks parasitics, or when a Uxel cell is
