@@ -33,10 +33,6 @@ LIB_WHERE = ("Liberty: a table over the input states that sensitise an arc (larg
 CASE_WHERE = (LOAD_WHERE, LIB_WHERE)
 
 
-
-
-
-
 # ---- every entry fed by one file ------------------------------------------------------------------------------
 
 def _claims():

@@ -40,10 +40,6 @@ CASE_WHERE = (STEER_WHERE,)
 TEMPS = bias.TEMPS
 
 
-
-
-
-
 def with_greatest(xs, value):
     """xs with its greatest item replaced by value (the others as given)."""
     xs = list(xs)

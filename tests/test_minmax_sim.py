@@ -40,10 +40,6 @@ SELECTOR_WHERE = "4:1 selector: the differential swing (least over select words)
 CASE_WHERE = (DELAY_WHERE, SWING_WHERE, MARGIN_WHERE, DISABLED_WHERE, SELECTOR_WHERE)
 
 
-
-
-
-
 def test_every_entry_this_file_feeds_is_in_the_case():
     for w in CASE_WHERE:
         entry(w)
