@@ -32,6 +32,7 @@ FAULTS = {
     "lef_bias_on_rail.patch": ("tests/test_damage_suite.py", "uxel"),
     "lvs_port_swap.patch": ("tests/test_lvs.py", "cells/uxel_c2cml_2"),
     "ring_top_side_dropped.patch": ("tests/test_ring.py", "uxel"),
+    "sim_gates_loosened.patch": ("tests/test_gate_limits.py", "uxel"),
     "unmet_any_tree.patch": ("tests/test_report_tree.py", "uxel"),
 }
 

@@ -28,6 +28,7 @@ import numpy as np
 import pytest
 
 from uxel import c2cml, cmlsel, proc, sim
+from logic_bench import BUF, SEQ, buf_wave, check, diff, spec_of
 from minmax_case import both, entry
 
 
@@ -46,58 +47,11 @@ def test_every_entry_this_file_feeds_is_in_the_case():
 
 
 # ---- uxel/sim.py: the extracted-netlist check (S1 least swing, S2 worst delay, S3 last crossing) -------------
-BUF = {"pins": {"cml_in": ["A"], "cml_out": ["Z"], "cmos_in": [], "cmos_out": []}, "swing": {"min_diff_mv": 200},
-       "delay": {"max_ps": 50}}
-SEQ = [(0,), (1,), (0,), (1,)]          # three input edges, three output edges
-
-
-def _diff(t, bit, edge, signs, lvls_mv, delays_ps):
-    """A differential output (V) on times t: vector i settles at signs[i] * lvls_mv[i]; at an edge where the sign
-    flips it crosses zero exactly delays_ps[i - 1] after the input edge's middle (i * bit + edge / 2), on one
-    straight line of 30 mV/ps (so unequal levels either side do not move the crossing); where the sign holds,
-    the level moves straight within 10 ps either side of that time, without a crossing."""
-    lv = [sg * x * 1e-3 for sg, x in zip(signs, lvls_mv)]
-    d = np.full_like(t, lv[0])
-    slope = 3e10
-    for i in range(1, len(lv)):
-        a, b = lv[i - 1], lv[i]
-        t_out = i * bit + edge / 2 + delays_ps[i - 1] * 1e-12
-        if a * b < 0:
-            new = np.sign(b) * np.clip(slope * (t - t_out), -abs(a), abs(b))
-        else:
-            f = np.clip((t - t_out) / 20e-12 + 0.5, 0, 1)
-            new = f * b + (1 - f) * a
-        d = np.where(t >= i * bit, new, d)
-    return d
-
-
-def _buf_wave(seq, delays_ps, swings_mv, start_mv=300.0):
-    """A buffer's waves at 1 ps (Z follows A, _diff): output edge k (at vector k + 1) crosses zero delays_ps[k]
-    after the input edge's middle; the differential level after it is swings_mv[k] (start_mv before the first)."""
-    t = np.arange(0, len(seq) * sim.BIT + 0.5e-12, 1e-12)
-    d = _diff(t, sim.BIT, sim.EDGE, [1 if v[0] else -1 for v in seq], [start_mv] + list(swings_mv), delays_ps)
-    return {"time": t, "v(zp)": 0.9 + d / 2, "v(zn)": 0.9 - d / 2, "i(vdut)": -1e-4 + 0 * t}
-
-
-def _check(tmp_path, monkeypatch, w, spec, seq=SEQ):
-    """sim.check on the waves w: the simulation replaced by sim.measure on w, the Verilog model by Z = A."""
-    Path(tmp_path).mkdir(parents=True, exist_ok=True)        # as sim.simulate makes its run folder
-    monkeypatch.setattr(sim, "simulate", lambda cell, spec, pex, corner, run_dir, load_pex=None:
-                        sim.measure(cell, spec, corner, w, seq))
-    monkeypatch.setattr(sim, "verilog_outputs", lambda cell, spec, model, s, run_dir:
-                        {"Z": "".join(str(v[0]) for v in s)})
-    return sim.check("uxel_x", spec, "x.pex.spice", "tt", tmp_path, model=tmp_path / "x.v")
-
-
-def _spec(delay_ps=100, swing_mv=200):
-    return {"pins": BUF["pins"], "swing": {"min_diff_mv": swing_mv}, "delay": {"max_ps": delay_ps}}
-
-
 def test_case_logic_bench_worst_delay_over_edges():
     """S2: max_delay_ps is the slowest output edge, wherever it is in the run."""
     e = entry(DELAY_WHERE)
     for delays in both(e["inputs_ps"]):
-        r = sim.measure("uxel_x", BUF, "tt", _buf_wave(SEQ, delays, [300.0] * 3), SEQ)
+        r = sim.measure("uxel_x", BUF, "tt", buf_wave(SEQ, delays, [300.0] * 3), SEQ)
         assert r["missed_edges"] == [] and r["outputs"]["Z"] == "0101", r
         assert r["max_delay_ps"] == pytest.approx(e["expected_ps"], abs=0.01), (delays, r["max_delay_ps"])
         assert r["mean_delay_ps"] == pytest.approx(np.mean(delays), abs=0.01)
@@ -117,7 +71,7 @@ def test_case_logic_bench_delay_promise_judges_the_worst_edge(tmp_path, monkeypa
     else:
         assert e["expected_verdict"] == "fail"
     for n, delays in enumerate(both(given)):
-        r = _check(tmp_path / str(n), monkeypatch, _buf_wave(SEQ, delays, [300.0] * 3), _spec(delay_ps=promise))
+        r = check(tmp_path / str(n), monkeypatch, buf_wave(SEQ, delays, [300.0] * 3), spec_of(delay_ps=promise))
         assert r["ok"] is ok, (delays, r["fails"])
         want = e["expected_ps"] if at is None else promise + at
         assert r["max_delay_ps"] == pytest.approx(want, abs=0.01), (delays, r["max_delay_ps"])
@@ -129,7 +83,7 @@ def test_case_logic_bench_least_swing_over_bits():
     """S1: min_swing_mv is the weakest bit of the run, wherever it is (the bit before the first edge 400 mV)."""
     e = entry(SWING_WHERE)
     for swings in both(e["inputs_mv"]):
-        r = sim.measure("uxel_x", BUF, "tt", _buf_wave(SEQ, [20.0] * 3, swings, start_mv=400.0), SEQ)
+        r = sim.measure("uxel_x", BUF, "tt", buf_wave(SEQ, [20.0] * 3, swings, start_mv=400.0), SEQ)
         assert r["outputs"]["Z"] == "0101", r
         assert r["min_swing_mv"] == pytest.approx(e["expected_mv"], abs=0.05), (swings, r["min_swing_mv"])
 
@@ -148,8 +102,8 @@ def test_case_logic_bench_swing_promise_judges_the_weakest_bit(tmp_path, monkeyp
     else:
         assert e["expected_verdict"] == "fail"
     for n, swings in enumerate(both(given)):
-        w = _buf_wave(SEQ, [20.0] * 3, swings, start_mv=400.0)
-        r = _check(tmp_path / str(n), monkeypatch, w, _spec(swing_mv=promise))
+        w = buf_wave(SEQ, [20.0] * 3, swings, start_mv=400.0)
+        r = check(tmp_path / str(n), monkeypatch, w, spec_of(swing_mv=promise))
         assert r["ok"] is ok, (swings, r["fails"])
         want = e["expected_mv"] if at is None else promise + at
         assert r["min_swing_mv"] == pytest.approx(want, abs=0.05), (swings, r["min_swing_mv"])
@@ -207,11 +161,11 @@ def _sel_word(seq):
 
 
 def _sel_wave_text(seq, swings_mv, delay_ps=40.0):
-    """wave.txt of the selector bench at 5 ps: the differential output follows the selected input (_diff: it
+    """wave.txt of the selector bench at 5 ps: the differential output follows the selected input (diff: it
     crosses zero delay_ps after each input edge's middle where it flips); vector i settles at swings_mv[i]."""
     t = np.arange(0, len(seq) * cmlsel.BIT + 2.5e-12, 5e-12)
     signs = [1 if x == "1" else -1 for x in _sel_word(seq)]
-    d = _diff(t, cmlsel.BIT, cmlsel.EDGE, signs, swings_mv, [delay_ps] * len(seq))
+    d = diff(t, cmlsel.BIT, cmlsel.EDGE, signs, swings_mv, [delay_ps] * len(seq))
     cols = {"time": t, "v(zp)": 0.9 + d / 2, "v(zn)": 0.9 - d / 2, "v(s0)": 0 * t, "v(s1)": 0 * t,
             "i(vsel)": -1e-4 + 0 * t}
     return " ".join(cols) + "\n" + "".join(" ".join(f"{cols[n][k]:.7e}" for n in cols) + "\n"
@@ -265,7 +219,7 @@ def test_case_selector_least_swing_per_word_and_overall(tmp_path, monkeypatch):
             assert all(x == pytest.approx(40.0, abs=0.05) for x in r["data_delays_ps"] + r["select_delays_ps"])
 
 
-def _selector_check(tmp_path, monkeypatch, lim, simulate=None):
+def _selectorcheck(tmp_path, monkeypatch, lim, simulate=None):
     """cmlsel.check_selector with the other cells' extractions and the Verilog words replaced; simulate: a
     replacement of cmlsel.simulate (else the real one on the fake run of _fake_selector_run)."""
     seq = cmlsel.vectors()
@@ -293,7 +247,7 @@ def test_case_selector_swing_limit_judges_the_least_word(tmp_path, monkeypatch, 
     for n, per_word in enumerate(both(given)):
         seq = cmlsel.vectors()
         _fake_selector_run(monkeypatch, _swings_per_word(seq, per_word, n))
-        out, seq = _selector_check(tmp_path / str(n), monkeypatch, LIM)
+        out, seq = _selectorcheck(tmp_path / str(n), monkeypatch, LIM)
         assert out["ok"] is ok, (per_word, out["why"])
         want = e["expected_mv"] if at is None else LIM["min_diff_mv"] + at
         for corner in ("tt", "ss"):
@@ -331,7 +285,7 @@ def test_selector_delay_limit_judges_the_worst_edge(tmp_path, monkeypatch, which
     worst = max(xs)
     for n, ys in enumerate(both(xs)):
         delays = {"data": data, "select": select, which: ys}
-        out, _ = _selector_check(tmp_path / str(n), monkeypatch, LIM, simulate=_sim_with(delays))
+        out, _ = _selectorcheck(tmp_path / str(n), monkeypatch, LIM, simulate=_sim_with(delays))
         assert out["ok"] is ok, (ys, out["why"])
         for corner in ("tt", "ss"):
             r = out["corners"][corner]

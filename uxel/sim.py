@@ -267,7 +267,10 @@ def measure(cell, spec, corner, w, seq):
     for x in p["cmos_out"]:
         v = np.interp(ts, t, w[f"v({x.lower()})"])
         res["outputs"][x] = "".join("1" if u > vdd / 2 else "0" for u in v)
-    res["min_swing_mv"] = round(float(min(swings)) * 1000, 1) if swings else None
+    # the figures as shown (0.1 mV, 0.01 ps) and as judged (to 1e-6 of the unit, which sheds only the float
+    # arithmetic's noise: a swing 0.04 mV under its promise is under it, though it shows as the promise)
+    judged = {"min_swing_mv": round(float(min(swings)) * 1000, 6) if swings else None}
+    res["min_swing_mv"] = round(judged["min_swing_mv"], 1) if swings else None
 
     def sig(x):
         return (w[f"v({x.lower()}p)"] - w[f"v({x.lower()}n)"]) if x in p["cml_out"] else w[f"v({x.lower()})"] - vdd / 2
@@ -291,7 +294,9 @@ def measure(cell, spec, corner, w, seq):
                                            or _cross(t, sig(x), i * BIT + EDGE / 2) is None):
                 missed.append(f"{x} at vector {i}")
     res["missed_edges"] = missed
-    res["max_delay_ps"] = round(float(max(delays)) * 1e12, 2) if delays and not missed else None
+    judged["max_delay_ps"] = round(float(max(delays)) * 1e12, 6) if delays and not missed else None
+    res["max_delay_ps"] = round(judged["max_delay_ps"], 2) if judged["max_delay_ps"] is not None else None
+    res["judged"] = judged
     res["mean_delay_ps"] = round(float(np.mean(delays)) * 1e12, 2) if delays and not missed else None
     i = -w["i(vdut)"]
     res["supply_ua"] = round(tmean(t, i, t > BIT) * 1e6, 1)
@@ -355,6 +360,17 @@ endmodule
     return {x: "".join(v[i] for v in vals) for i, x in enumerate(names)}
 
 
+def shown(rounded, exact, limit):
+    """A judged figure in a message: as rounded, unless that equals the limit it was judged past; then the exact
+    figure with the digits that tell it from the limit (at most 6)."""
+    if rounded is None or exact is None or float(rounded) != float(limit):
+        return rounded
+    for nd in range(2, 7):
+        if round(exact, nd) != float(limit):
+            return f"{exact:.{nd}f}"
+    return f"{exact:.6f}"
+
+
 def check(cell, spec, pex, corner, run_dir, load_pex=None, model=None):
     """The extracted-netlist-versus-Verilog check at one corner, with the swing and delay promises."""
     model = Path(model or tech.CELLS / cell / f"{cell}.v")
@@ -365,15 +381,18 @@ def check(cell, spec, pex, corner, run_dir, load_pex=None, model=None):
     fails = []
     if not r["logic_ok"]:
         fails.append("outputs differ from the Verilog model")
+    # each promise judged on the unrounded figure (measure's "judged"); the message shows the figure as shown, or
+    # with the digits that tell it from the promise when it shows as the promise
+    j = r["judged"]
     sw = spec.get("swing", {}).get("min_diff_mv")
-    if sw and spec["pins"]["cml_out"] and (r["min_swing_mv"] is None or r["min_swing_mv"] < sw):
-        fails.append(f"differential swing {r['min_swing_mv']} mV < {sw} mV")
+    if sw and spec["pins"]["cml_out"] and (j["min_swing_mv"] is None or j["min_swing_mv"] < sw):
+        fails.append(f"differential swing {shown(r['min_swing_mv'], j['min_swing_mv'], sw)} mV < {sw} mV")
     if r["missed_edges"]:
         fails.append(f"{len(r['missed_edges'])} output edges with no crossing in the bit after an input edge "
                      f"(first: {r['missed_edges'][0]}): no delay measured")
     dl = spec.get("delay", {}).get("max_ps")
-    if dl and not r["missed_edges"] and (r["max_delay_ps"] is None or r["max_delay_ps"] > dl):
-        fails.append(f"delay {r['max_delay_ps']} ps > {dl} ps")
+    if dl and not r["missed_edges"] and (j["max_delay_ps"] is None or j["max_delay_ps"] > dl):
+        fails.append(f"delay {shown(r['max_delay_ps'], j['max_delay_ps'], dl)} ps > {dl} ps")
     r["fails"] = fails
     r["ok"] = not fails
     (Path(run_dir) / "result.json").write_text(json.dumps(r, indent=1))

@@ -73,7 +73,10 @@ def compare(value, lo, hi, digits=0, unit=""):
     if value is None:
         return False, target, NOT_MEASURED
     met = (lo is None or value >= lo) and (hi is None or value <= hi)
-    return met, target, f"{_num(value, digits)}{u}"
+    nd = digits
+    while not met and nd < 6 and any(b is not None and _num(value, nd) == _num(b, nd) for b in (lo, hi)):
+        nd += 1                     # a miss that shows as its bound is shown with the digits that tell them apart
+    return met, target, f"{_num(value, nd)}{u}"
 
 
 def _rel(root, p):
@@ -537,6 +540,10 @@ def cell_rows(root, build):
             rec = (st or {}).get(step)
             detail = (rec or {}).get("detail")
             value = detail.get(key) if isinstance(detail, dict) else None
+            # the figure as the check judged it (unrounded), where the step holds it
+            judged = detail.get("judged") if isinstance(detail, dict) else None
+            if isinstance(judged, dict) and key in judged:
+                value = judged[key]
             met, target, measured = compare(value, lo, hi, 1, unit)
             why = (f"no {where}" if st is None else f"no step {step} in {where}" if rec is None
                    else f"{step}: {rec.get('error')}" if value is None else where)

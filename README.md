@@ -177,6 +177,14 @@ Each cell's results are in `build/<cell>/status.json`; a failing check prints on
   model in Icarus on the same vectors; CML outputs must reach the swing in spec.toml, driving a copy of a
   Uxel CML input. VBN comes from an ideal reference mirror stated in the bench (50 uA into a diode-connected
   sg13_lv_nmos 1.8/0.5 um; one tail unit of 2 x 1.8/0.5 um then carries 100 uA).
+  The swing promise (`[swing] min_diff_mv`, the least differential level at the sample point of every bit) and
+  the delay promise (`[delay] max_ps`, the slowest output edge) are judged on the figure to 1e-6 of its unit,
+  not on the figure as shown (0.1 mV, 0.01 ps): a swing 0.04 mV under its promise fails, though the datasheet
+  shows it as the promise, and the check's message and the unmet row show the digits that tell the two apart.
+  `tests/test_gate_limits.py` runs the case c-gate-limits through the check (each gate 0.1 under and over its
+  limit, one edge of three past in both orders, one corner past and the other inside in both assignments,
+  through the unmet list's rows too) and a copy with both gates loosened by 10 %
+  (`tests/faults/sim_gates_loosened.patch`), which passes the entries the case says fail.
 - Family checks (spec.toml `[checks] extra`) run after the extraction. A cell whose bench load or family check
   reads other cells' extractions starts once those cells are done, and reads their `build/` extractions (rebuilt
   in its own folder only if not up to date). The 4:1 selector check runs once, as uxel_cmlpair_1's;
