@@ -178,3 +178,38 @@ def test_a_copy_with_the_gates_loosened_passes_entries_that_fail(tmp_path):
 def test_the_patch_says_it_is_a_test_bug():
     head = FAULT.read_text().splitlines()[:3]
     assert any("deliberate test bug" in ln.lower() for ln in head), head
+
+
+# ---- the gates' own inputs garbled ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("old, new, cause", [
+    ("max_ps = 60 ", "max_ps = 0 ", "[delay] max_ps must be a positive number, got 0"),
+    ("max_ps = 60 ", "max_ps = -60 ", "[delay] max_ps must be a positive number, got -60"),
+    ("max_ps = 60 ", 'max_ps = "60" ', "[delay] max_ps must be a positive number, got '60'"),
+    ("max_ps = 60 ", "max_pss = 60 ", "[delay] max_ps must be a positive number, got None"),
+    ("min_diff_mv = 250 ", "min_diff_mv = 0 ", "[swing] min_diff_mv must be a positive number, got 0"),
+    ("min_diff_mv = 250 ", "min_diff = 250 ", "[swing] min_diff_mv must be a positive number, got None")])
+def test_a_promise_missing_or_garbled_stops_the_cell(old, new, cause, tmp_path):
+    """A CML cell's spec without a positive swing or delay promise is refused when it is read, naming the key: the
+    check never runs with a gate left out."""
+    from uxel import spec
+    text = (tech.CELLS / "uxel_cmlbuf_1" / "spec.toml").read_text()
+    assert old in text
+    p = tmp_path / "spec.toml"
+    p.write_text(text.replace(old, new))
+    with pytest.raises(tech.FlowError) as e:
+        spec.load("uxel_cmlbuf_1", p)
+    assert cause in str(e.value), str(e.value)
+
+
+def test_a_delay_not_measured_fails_its_gate(tmp_path, monkeypatch):
+    """An output edge with no crossing in its bit: no delay figure, and the check fails (it does not pass the delay
+    gate for want of a figure); the same waves with the edge in place pass."""
+    seq = [(0,), (1,)]
+    w = buf_wave(seq, [20.0], [300.0], start_mv=400.0)
+    assert check(tmp_path / "ok", monkeypatch, w, spec_of(50.0, 200.0), seq=seq)["ok"]
+    w = dict(w, **{"v(zp)": w["v(zp)"].copy(), "v(zn)": w["v(zn)"].copy()})
+    late = w["time"] > 1.0e-9
+    w["v(zp)"][late], w["v(zn)"][late] = 0.7, 1.1        # Z stays low: its edge never comes
+    r = check(tmp_path / "late", monkeypatch, w, spec_of(50.0, 200.0), seq=seq)
+    assert not r["ok"] and r["max_delay_ps"] is None and r["judged"]["max_delay_ps"] is None, r["fails"]
