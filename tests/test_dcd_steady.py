@@ -126,12 +126,18 @@ def test_dcd_figures_by_an_independent_deck(results, tmp_path, cn):
     vdd = c["vdd"]
     pex = tech.BUILD / cell / "pex" / f"{cell}.pex.spice"
     trap = getattr(np, "trapezoid", None) or np.trapz
-    for rate in (5.0, 1.0):
+
+    def one(rate):          # one rate per ngspice run, each in its own folder; the two side by side
         bit = 1e-9 / rate
         run = tmp_path / f"r{rate:g}"
         run.mkdir()
-        w = indep.run(run, pex, cell, c["mos"], c["res"], vdd, c["temp"], cml2c.NOMINAL_MV / 1000,
-                      bits=[0, 1] * int(round(4e-9 / bit)), bit=bit, edge=cml2c.EDGE)
+        return indep.run(run, pex, cell, c["mos"], c["res"], vdd, c["temp"], cml2c.NOMINAL_MV / 1000,
+                         bits=[0, 1] * int(round(4e-9 / bit)), bit=bit, edge=cml2c.EDGE)
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(2) as ex:
+        waves = dict(zip((5.0, 1.0), ex.map(one, (5.0, 1.0))))
+    for rate in (5.0, 1.0):
+        w = waves[rate]
         t = w["t"]
         m = (t >= 4e-9) & (t <= 8e-9)
         current = trap(w["i"][m], t[m]) / (t[m][-1] - t[m][0]) * 1e6

@@ -273,19 +273,38 @@ def test_a_netlist_without_the_cell_stops_with_one_line(tmp_path, capsys):
     assert len(out) == 1 and "missing.spice" in out[0] and "no such netlist" in out[0]
 
 
-@pytest.mark.parametrize("corner", [("tt", 1.20, 25), ("tt", 1.08, -40)])
-def test_the_committed_report_by_an_independent_deck(results, tmp_path, corner):
+INDEP_CORNERS = [("tt", 1.20, 25), ("tt", 1.08, -40)]
+
+
+@pytest.fixture(scope="module")
+def indep_runs(results, tmp_path_factory):
+    """tests/indep.py's deck on uxel_cml2c_2's extraction at each corner of INDEP_CORNERS, the two ngspice runs side
+    by side (each in its own folder, one thread each): {corner: measured figures}."""
+    from concurrent.futures import ThreadPoolExecutor
+    from uxel import tech
+    cell = "uxel_cml2c_2"
+    data = json.loads((ROOT / "docs" / "pvt45.json").read_text())
+    pex = tech.BUILD / cell / "pex" / f"{cell}.pex.spice"
+
+    def one(corner):
+        m, vdd, t = corner
+        run = tmp_path_factory.mktemp(f"indep_{m}_{vdd:g}_{t}")
+        return indep.measure(indep.run(run, pex, cell, f"mos_{m}", "res_typ", vdd, t, data["input_mv"] / 1000), vdd)
+    with ThreadPoolExecutor(2) as ex:
+        return dict(zip(INDEP_CORNERS, ex.map(one, INDEP_CORNERS)))
+
+
+@pytest.mark.parametrize("corner", INDEP_CORNERS)
+def test_the_committed_report_by_an_independent_deck(indep_runs, corner):
     """uxel_cml2c_2's extraction, as the flow builds it here, at a corner the committed report passes and one it
     fails: tests/indep.py's deck and measurements give the report's worst delay within 3 %, its run levels within
     10 mV, its duty cycle within 0.5 points and its verdict."""
-    from uxel import tech
     cell = "uxel_cml2c_2"
     m, vdd, t = corner
     data = json.loads((ROOT / "docs" / "pvt45.json").read_text())
     run = next(r for r in data["cells"][cell]["runs"] if r["corner"] == B.corner_name(corner))
     want = run["outputs"]["Z"]
-    pex = tech.BUILD / cell / "pex" / f"{cell}.pex.spice"
-    got = indep.measure(indep.run(tmp_path, pex, cell, f"mos_{m}", "res_typ", vdd, t, data["input_mv"] / 1000), vdd)
+    got = indep_runs[corner]
     assert abs(got["worst_delay_ps"] - want["worst_delay_ps"]) <= 0.03 * want["worst_delay_ps"], (got, want)
     assert abs(got["ones"] - want["ones_reach_v"]) <= 0.01 and abs(got["zeros"] - want["zeros_reach_v"]) <= 0.01, (got, want)
     assert abs(got["duty"] - want["duty_pct"]) <= 0.5, (got, want)
