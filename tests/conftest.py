@@ -14,6 +14,7 @@ from uxel import flow, tech  # noqa: E402
 
 
 import json  # noqa: E402
+import subprocess  # noqa: E402
 import time  # noqa: E402
 from collections import defaultdict  # noqa: E402
 
@@ -64,9 +65,11 @@ def _whole(config):
 
 
 @pytest.fixture(scope="session")
-def results():
+def results(request):
     """Rebuild every cell from source and run every check, cells in parallel on all cores. (A session
-    fixture's set-up does not pass through this file's pytest_fixture_setup: it times itself.)"""
+    fixture's set-up does not pass through this file's pytest_fixture_setup: it times itself.) When the run
+    holds a test of the regenerated Liberty, its characterisation starts as soon as the cells are built (see
+    char_run)."""
     t0, c0 = time.time(), _cpu()
     res = flow.check_all(tech.cell_names())   # prints one line per cell as it finishes
     dt, dc = time.time() - t0, _cpu() - c0
@@ -75,7 +78,56 @@ def results():
     st[1] += dc
     _IN_FIXTURES[0] += dt
     _IN_FIXTURES[1] += dc
+    if any("char_run" in getattr(it, "fixturenames", ()) for it in request.session.items):
+        _start_char()
     return res
+
+
+# the Liberty characterisation of every cell at the three corners into build/char/test_libs, as
+# `python3 -m uxel.char --out build/char/test_libs` runs it: one child process, started once the cells are built,
+# so that it runs beside the tests in between on the cores they leave idle (the single-threaded ones). Its
+# figures and folders are its own: char.verify, which tests call meanwhile, simulates finger by finger in
+# folders the characterisation does not use.
+CHAR = {"proc": None, "t0": None}
+CHAR_OUT = tech.BUILD / "char" / "test_libs"
+
+
+def _start_char():
+    if CHAR["proc"] is None:
+        CHAR_OUT.mkdir(parents=True, exist_ok=True)
+        log = open(tech.BUILD / "char" / "test_libs.out", "w")
+        CHAR["t0"] = time.time()
+        CHAR["proc"] = subprocess.Popen([sys.executable, "-m", "uxel.char", "--out", str(CHAR_OUT)], cwd=ROOT,
+                                        stdout=log, stderr=subprocess.STDOUT)
+        log.close()
+    return CHAR["proc"]
+
+
+@pytest.fixture(scope="session")
+def char_run(results):
+    """(exit status, printed lines, folder) of the characterisation started beside the tests (started here when
+    the run did not start it). Its CPU, reaped here, counts in this fixture's stage; the stage's wall seconds are
+    the wait only, and its own wall seconds since it started are printed in the stage's name."""
+    t0, c0 = time.time(), _cpu()
+    p = _start_char()
+    rc = p.wait()
+    dt, dc = time.time() - t0, _cpu() - c0
+    st = STAGES[f"fixture char_run (session): the Liberty regenerated, beside the tests "
+                f"({time.time() - CHAR['t0']:.0f} s since it started)"]
+    st[0] += dt
+    st[1] += dc
+    _IN_FIXTURES[0] += dt
+    _IN_FIXTURES[1] += dc
+    lines = (tech.BUILD / "char" / "test_libs.out").read_text(errors="replace").splitlines()
+    return rc, lines, CHAR_OUT
+
+
+def pytest_sessionfinish(session, exitstatus):
+    """A characterisation still running when the run ends (interrupted, or no test waited for it) is stopped."""
+    p = CHAR["proc"]
+    if p is not None and p.poll() is None:
+        p.terminate()
+        p.wait()
 
 
 @pytest.fixture(scope="session")

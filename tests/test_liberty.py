@@ -20,11 +20,13 @@ LIBS = [char.LIB_DIR / f"{char.LIBS[c]}.lib" for c in char.CORNERS]
 
 
 @pytest.fixture(scope="module")
-def regenerated(results):
-    """Every cell characterised again at the three corners, into build/char/test_libs (all cores)."""
-    out = tech.BUILD / "char" / "test_libs"
-    r = char.run(out_dir=out)
-    assert r["ok"], f"characterisation failed: {r['failed']}"
+def regenerated(char_run):
+    """Every cell characterised again at the three corners, into build/char/test_libs (all cores;
+    `python3 -m uxel.char --out build/char/test_libs`, started by tests/conftest.py once the cells are built)."""
+    rc, lines, out = char_run
+    assert rc == 0, "characterisation failed: " + " | ".join(ln for ln in lines if ln.startswith("FAIL"))[-2000:]
+    assert [ln for ln in lines if ln.startswith("wrote ")] == [f"wrote {out / (char.LIBS[c] + '.lib')}"
+                                                              for c in char.CORNERS], lines[-5:]
     return out
 
 

@@ -275,10 +275,11 @@ def _committed(root, commit, cpu=70.0, wall=800.0, cores=2):
     (root / "docs" / "cost.json").write_text(json.dumps({"runs": {"after": run}, "latest": "after"}))
 
 
-@pytest.mark.parametrize("rid, inside, past, shown", [("cpu", (1890.0, 1800.0), (1891.0, 1800.0), "90 CPU-s"),
-                                                      ("wall", (100.0, 1800.0), (100.0, 1800.1), "1800 s")])
+@pytest.mark.parametrize("rid, inside, past, shown", [("cpu", (1890.0, 1800.0), (1891.0, 1800.0), "90.05 CPU-s"),
+                                                      ("wall", (100.0, 1800.0), (100.0, 1800.1), "1800.1 s")])
 def test_suite_run_both_sides(proj, rid, inside, past, shown):
-    """21 cells: 1890 CPU-s is 90 a cell, met; 1891 is 90.05, past (shown rounded); 1800 s met, 1800.1 s past."""
+    """21 cells: 1890 CPU-s is 90 a cell, met; 1891 is 90.05, past (shown with the digits that tell it from the
+    target); 1800 s met, 1800.1 s past."""
     r, head = proj
     _suite(r / "build", head, *inside)
     assert _lib_rows(r)[rid].met, _lib_rows(r)[rid]

@@ -176,7 +176,9 @@ def make_plan(cell, merge=True):
         plan["pex"] = str(snap.resolve())
         plan["ports"] = subckt_pins(snap, cell)
         model = tech.CELLS / cell / f"{cell}.v"
-        tt = truth_table(cell, spec, model, WORK / cell / "verilog")
+        # merged (the characterisation) and finger by finger (verify) in folders of their own: the two may run
+        # side by side on one cell
+        tt = truth_table(cell, spec, model, WORK / cell / ("verilog" if merge else "verilog_fingers"))
         plan["truth"] = [[list(k), v] for k, v in tt.items()]
     return plan
 

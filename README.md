@@ -199,7 +199,9 @@ Each cell's results are in `build/<cell>/status.json`; a failing check prints on
   tests/test_dcd_steady.py checks on each converter's extraction at ss that the worst of those four edges is the
   worst of the fifteen after them within 2 ps (measured: within 1 ps).
 - Liberty: CI regenerates `lib/*.lib` and `lib/between.json` and requires them to equal the committed files byte
-  for byte. OpenSTA must read each .lib without a warning and list every arc. This shows only that the files are
+  for byte. The regeneration (`python3 -m uxel.char --out build/char/test_libs`, one child process) starts as
+  soon as the suite has built the cells and runs beside the tests in between, on the cores their
+  single-threaded runs leave idle; `tests/test_liberty.py` waits for it. OpenSTA must read each .lib without a warning and list every arc. This shows only that the files are
   what the characterisation writes.
   - **A wave that turns back** (it passes a threshold, comes back, and passes it again) is read at its widest:
     the delay to its last crossing of the output threshold, the transition from its first crossing of the slew
